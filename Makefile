@@ -1,0 +1,40 @@
+PYTHON ?= python3
+CORNER ?= tt
+NDIV ?= 24
+export PYTHONPATH := $(CURDIR)
+
+.PHONY: all setup gmid check lock tuning loop plots signoff pending clean
+
+all: check
+
+setup: build/.setup
+
+build/.setup: pyproject.toml
+	mkdir -p build
+	$(PYTHON) -m pip install -q numpy scipy pytest matplotlib
+	touch $@
+
+gmid: build/gmid/tables.npz
+
+build/gmid/tables.npz: build/.setup crobit/gmid.py
+	$(PYTHON) -m crobit.gmid build/gmid
+
+check: setup gmid
+	$(PYTHON) -m pytest -q tests
+
+lock: setup
+	$(PYTHON) -m benches.loop --corner $(CORNER) --ndiv $(NDIV)
+
+loop: lock
+
+tuning: setup
+	$(PYTHON) -m benches.tuning --corner $(CORNER)
+
+signoff: setup
+	signoff run signoff/crobit.toml
+
+pending:
+	cat signoff/pending
+
+clean:
+	rm -rf build

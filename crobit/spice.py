@@ -1,0 +1,94 @@
+"""ngspice runs for the benches: decks built on the corner's header and the cells' netlist, with the fixed
+mismatch draw, checked for errors and for reaching their stop time."""
+
+import dataclasses
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from . import corners, mismatch, netlist
+
+ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
+                   r"Timestep too small|no such command|is not a valid .* line, ignored|^Undefined parameter|"
+                   r"Unable to open input file|^Too (few|many) parameters for subcircuit|doAnalyses: ", re.M)
+FAILED_MEASURE = re.compile(r"(?im)^\s*(?:error: measure\s+(\S+)|\.?meas(?:ure)?\s+\w+\s+(\S+).*failed!)|^(\w+)\s*=\s*failed")
+VALUE = re.compile(r"(?m)^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s|$)")
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+@dataclasses.dataclass
+class Run:
+    folder: Path
+    log: str
+    values: dict
+
+    def data(self, name="wave"):
+        """Columns that `wrdata NAME.dat` wrote: time first, then one column per vector."""
+        path = self.folder / f"{name}.dat"
+        if not path.exists():
+            raise SimulationError(f"{path} was not written")
+        table = np.loadtxt(path, ndmin=2)
+        if table.size == 0:
+            raise SimulationError(f"{path} is empty")
+        return table
+
+
+def spiceinit(folder):
+    """A start-up file for runs outside signoff; under signoff its own SPICE_USERINIT_DIR serves."""
+    if os.environ.get("SPICE_USERINIT_DIR") and os.environ.get("SIGNOFF_CORNER"):
+        return os.environ["SPICE_USERINIT_DIR"]
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    path = Path(folder) / "init"
+    path.mkdir(parents=True, exist_ok=True)
+    (path / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nset numdgt=10\nosdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n")
+    return str(path)
+
+
+def deck(title, header, cells, body, control, folder, corner=None, seed=None, mismatch_on=True):
+    """The text of a whole deck. control holds the analysis lines; the mismatch alters go ahead of them."""
+    corner = corner or corners.corner()
+    text = f"* {title}\n.include \"{header}\"\n.include \"{cells}\"\n{body}\n"
+    alters = []
+    if mismatch_on:
+        names = netlist.transistors(body, Path(cells).read_text())
+        seed = corner.vt_seed if seed is None else seed
+        alters = mismatch.alter_lines(mismatch.draw(names, corner.vt_sigma, seed))
+        (Path(folder) / "mismatch.txt").write_text("\n".join(alters) + "\n")
+    # one time column in wrdata files, whatever the number of vectors
+    return text + ".control\nset wr_singlescale\n" + "\n".join([*alters, *control]) + "\n.endc\n.end\n"
+
+
+def run(text, folder, name, stop=None, timeout_s=None, wave="wave"):
+    """Run a deck in folder. Raises SimulationError on any ngspice error, failed measure, or a transient that
+    stopped short of stop (seconds), which ASAP7 can do with exit code 0."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    env = dict(os.environ, SPICE_USERINIT_DIR=spiceinit(folder), OMP_NUM_THREADS="1")
+    try:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=env, capture_output=True, text=True, timeout=timeout_s)
+    except subprocess.TimeoutExpired as error:
+        raise SimulationError(f"{path} did not finish in {timeout_s} s") from error
+    log = done.stdout + "\n" + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    errors = [line.strip() for line in log.split("\n") if ERROR.search(line)]
+    if errors:
+        raise SimulationError(f"{path}: {errors[0]}")
+    if done.returncode != 0:
+        raise SimulationError(f"{path}: ngspice exit code {done.returncode}")
+    failed = [a or b or c for a, b, c in FAILED_MEASURE.findall(log)]
+    if failed:
+        raise SimulationError(f"{path}: measure {failed[0]} found nothing")
+    result = Run(folder, log, {key.lower(): float(value) for key, value in VALUE.findall(log)})
+    if stop is not None:
+        times = result.data(wave)[:, 0]
+        if times[-1] < stop * (1 - 1e-6):
+            raise SimulationError(f"{path}: the transient stopped at {times[-1]:.4g} s, short of {stop:.4g} s")
+    return result
