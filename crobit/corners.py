@@ -60,6 +60,6 @@ def header_path(corner, folder):
     given = os.environ.get("SIGNOFF_HEADER")
     if given:
         return Path(given)
-    path = Path(folder) / f"header_{corner.name}.spice"
+    path = Path(folder).resolve() / f"header_{corner.name}.spice"
     path.write_text(header_text(corner))
     return path

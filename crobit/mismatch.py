@@ -10,7 +10,8 @@ def offset(name, sigma, seed):
     """A normal draw for one device. It depends on the seed and the device's own name alone, so adding a device
     elsewhere moves no other device's draw."""
     digest = hashlib.sha256(f"{int(seed)}:{name.lower()}".encode()).digest()
-    uniform = (int.from_bytes(digest[:8], "big") + 0.5) / 2.0**64
+    # keep the top few hashes below 1, which float rounding would otherwise turn into an infinite draw
+    uniform = min((int.from_bytes(digest[:8], "big") + 0.5) / 2.0**64, 1 - 2.0**-53)
     return float(sigma) * float(norm.ppf(uniform))
 
 

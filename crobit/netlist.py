@@ -97,7 +97,7 @@ def netlist_path(folder):
     given = os.environ.get("SIGNOFF_NETLIST")
     if given:
         return Path(given)
-    return project_netlist(Path(folder) / "cells.spice")
+    return project_netlist(Path(folder).resolve() / "cells.spice")
 
 
 def transistors(deck, netlist_text):

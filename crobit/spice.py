@@ -53,6 +53,8 @@ def spiceinit(folder):
 def deck(title, header, cells, body, control, folder, corner=None, seed=None, mismatch_on=True):
     """The text of a whole deck. control holds the analysis lines; the mismatch alters go ahead of them."""
     corner = corner or corners.corner()
+    # ngspice runs inside the run folder, so included files are named by absolute path
+    header, cells = Path(header).resolve(), Path(cells).resolve()
     text = f"* {title}\n.include \"{header}\"\n.include \"{cells}\"\n{body}\n"
     alters = []
     if mismatch_on:

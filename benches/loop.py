@@ -1,0 +1,155 @@
+"""Closed sampling loop at N x 250 MHz on the transistor schematic."""
+
+import argparse
+import dataclasses
+import json
+import math
+import os
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from crobit import ROOT, corners, gm_bench, loop_bench, measure, netlist, pump_bench, spice
+from crobit.loop_bench import C1_NODE, F_REF, SAMPLED, SAMPLER, T_REF, VR, VS, VTUNE
+
+PHASE_ERROR = 0.22  # of a VCO period, at the first sample
+SETTLE_WINDOW = 32  # reference cycles
+SETTLE_TOLERANCE = 1.0e-12
+SPUR_CYCLES = 32
+PUMP_CODE = 3
+
+
+@dataclasses.dataclass
+class Setup:
+    corner: corners.Corner
+    folder: Path
+    header: Path
+    cells: Path
+
+    def deck(self, title, body, control, seed=None):
+        return spice.deck(title, self.header, self.cells, body, control, self.folder, corner=self.corner, seed=seed)
+
+
+def sampling_instants(t, pulse, vdd):
+    """The sampler opens on the falling edge of its pulse."""
+    return measure.crossings(t, pulse, vdd / 2, -1)
+
+
+def closed_loop(setup, levels, ref_delay, initial, stop, name):
+    vectors = [f"v({SAMPLED})", f"v({SAMPLER})", "v(out)", f"v({VTUNE})", "i(vip)"]
+    text = setup.deck(name, loop_bench.body(levels, ref_delay, initial=initial), loop_bench.transient(stop, vectors))
+    return spice.run(text, setup.folder / name, name, stop=stop).data()
+
+
+def errors_of(data, level, vdd):
+    t = data[:, 0]
+    samples = sampling_instants(t, data[:, 2], vdd)
+    samples = samples[samples > t[0] + 0.5e-9]
+    return samples, measure.sampling_error(samples, t, data[:, 1], level)
+
+
+def vtune_leakage(setup, levels, vtune, name, stop=3e-9):
+    """Net current into vtune with both loops open: vtune is held by a source and the ring runs."""
+    text = setup.deck(name, loop_bench.body(levels, 1e-9, initial={VTUNE: vtune, C1_NODE: vtune})
+                      + f"vhold hold 0 {vtune:.6f}\nvsense hold {VTUNE} 0\n", loop_bench.transient(stop, ["i(vsense)"]))
+    data = spice.run(text, setup.folder / name, name, stop=stop).data()
+    t, i = data[:, 0], data[:, 1]
+    keep = t > stop / 2
+    # the source current flows from hold into vtune, so it is what the node leaks away
+    return float(np.trapz(i[keep], t[keep]) / (t[keep][-1] - t[keep][0]))
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner")
+    parser.add_argument("--ndiv", type=int, default=int(os.environ.get("SIGNOFF_NDIV", 24)))
+    parser.add_argument("--stop-ns", type=float, default=None)
+    parser.add_argument("--plot")
+    args = parser.parse_args()
+    started = time.process_time()
+
+    corner = corners.corner(args.corner)
+    ndiv, vdd = args.ndiv, corner.vdd
+    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "loop" / f"{corner.name}_n{ndiv}")
+    folder.mkdir(parents=True, exist_ok=True)
+    setup = Setup(corner, folder, corners.header_path(corner, folder), netlist.netlist_path(folder))
+    target = ndiv * F_REF
+    period = 1 / target
+
+    # VTUNE LIMITS
+    gm_limits = gm_bench.compliance(corner, folder / "gm_compliance", setup.header, setup.cells)
+    pump_limits = pump_bench.compliance(corner, folder / "pump_compliance", setup.header, setup.cells)
+    limits = (max(gm_limits[0], pump_limits[0]), min(gm_limits[1], pump_limits[1]))
+
+    # BAND, VTUNE AND LOOP GAIN
+    band, _ = loop_bench.pick_band(setup, target, ndiv, sum(limits) / 2)
+    vtune, kv, *_ = loop_bench.tune(setup, band, target, ndiv, limits)
+    ring = loop_bench.free_run(setup, band, vtune, ndiv, "ring_at_target")
+    kpd = ring.slope / (2 * math.pi * ring.frequency)
+    kcp_full = gm_bench.transconductance(corner, folder / "gm_kcp", setup.header, setup.cells, 15)
+    gm_code, kcp_needed = loop_bench.loop_gain_code(kpd, kv, {code: kcp_full * code / 15 for code in range(16)},
+                                                    corner.params["rscale"])
+
+    levels = loop_bench.controls(band, gm_code, PUMP_CODE, ndiv, gm_on=True, pump_on=False)
+    initial = {VTUNE: vtune, C1_NODE: vtune, VR: ring.level, VS: ring.level}
+
+    # PHASE ERROR AT THE FIRST SAMPLE
+    ref_delay = 1.5e-9
+    probe = closed_loop(setup, levels, ref_delay, initial, ref_delay + 2.5e-9, "probe")
+    samples = sampling_instants(probe[:, 0], probe[:, 2], vdd)
+    first = measure.sampling_error(samples[:1], probe[:, 0], probe[:, 1], ring.level)[0]
+    ref_delay += (PHASE_ERROR * period - first) % period
+
+    # SETTLING RUN
+    stop = (args.stop_ns or {24: 600, 12: 600}.get(ndiv, 600)) * 1e-9
+    data = closed_loop(setup, levels, ref_delay, initial, stop, "closed")
+    t = data[:, 0]
+    samples, errors = errors_of(data, ring.level, vdd)
+    if abs(errors[0]) < period / 5:
+        raise spice.SimulationError(f"the first sample lies {errors[0] * 1e12:.2f} ps from its crossing, "
+                                    f"less than a fifth of a VCO period")
+    lock = measure.settled(errors, SETTLE_WINDOW, SETTLE_TOLERANCE)
+    slips = int(np.sum(np.abs(np.diff(errors)) > period / 4))
+    locked = lock.locked and slips == 0
+
+    # SPUR AND POWER OVER THE LAST WHOLE REFERENCE CYCLES
+    t0 = t[-1] - SPUR_CYCLES * T_REF
+    t0 = samples[samples <= t0][-1] if np.any(samples <= t0) else t0
+    spur = measure.spur_dbc(t, data[:, 3], F_REF, target, t0, SPUR_CYCLES)
+    power = measure.supply_power(t, data[:, 5], vdd, t0, t0 + SPUR_CYCLES * T_REF)
+
+    # LEAKAGE WITH THE LOOP OPEN
+    open_levels = loop_bench.controls(band, gm_code, PUMP_CODE, ndiv, gm_on=False, pump_on=False)
+    leak = vtune_leakage(setup, open_levels, float(data[-1, 4]), "leak")
+
+    record = {"corner": corner.name, "ndiv": ndiv, "band": band, "gm_code": gm_code, "vtune_v": vtune,
+              "kv_hz_per_v": kv, "kpd_v_per_rad": kpd, "kcp_needed": kcp_needed, "kcp_full": kcp_full,
+              "limits_v": limits, "first_error_ps": errors[0] * 1e12,
+              "errors_ps": (errors * 1e12).tolist(), "samples_ns": (samples * 1e9).tolist(),
+              "cpu_s": time.process_time() - started}
+    (folder / "loop.json").write_text(json.dumps(record, indent=1))
+
+    print(f"locked = {int(locked)}")
+    print(f"static_error_ps = {abs(lock.static_error) * 1e12:.4f}")
+    print(f"error_spread_ps = {lock.spread * 1e12:.4f}")
+    print(f"cycle_slips = {slips}")
+    print(f"spur_dbc = {spur:.3f}")
+    print(f"power_mw = {power * 1e3:.4f}")
+    print(f"vtune_leak_na = {abs(leak) * 1e9:.4f}")
+    print(f"band_code = {band}")
+    print(f"gm_code = {gm_code}")
+    print(f"vtune_v = {vtune:.4f}")
+    print(f"kv_ghz_per_v = {kv / 1e9:.4f}")
+    print(f"kpd_v_per_rad = {kpd:.4f}")
+    print(f"initial_error_ps = {record['first_error_ps']:.3f}")
+
+    if args.plot:
+        from crobit import plots
+        plots.lock_transient(record, corner.name, args.plot)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

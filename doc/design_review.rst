@@ -1,0 +1,117 @@
+Design review
+=============
+
+The plan was reviewed twice before design work, by reading the requirements and the plan and working concrete
+cases through them. The first round found eight faults, and the plan was changed for each. The second round found
+five more cases in the parts that come with the logic and the monitor. The table keeps each case, its severity, what
+we did about it and the test or run that covers it. A case whose part is not built yet stays open in
+``signoff/pending``.
+
+First round
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Peaking of 2.28 dB and a closed-loop bandwidth of 1.47 fc at ff_cold, where R·C1 scales to 0.64 and the
+       transconductor's charge arrived 3 ns after the sample (fc 8.9 MHz, fz 3.1 MHz).
+     - serious
+     - Transconductor gated right after the sample (1 ns), fc 6 MHz, fz 0.8 MHz, fp 33 MHz, and a per-band
+       transconductor code that holds the loop gain inside 0.55 to 1.8 of nominal.
+     - ``tests/test_loopeq.py`` (loop equations at R·C scales 0.64, 1 and 1.44 with the 1 ns delay, and the review's
+       case). The model rows bandwidth_low, bandwidth_high and peaking come with the model.
+   * - 2
+     - 0.2 uA of net leakage on vtune gave 3.9 ps of static error at ss_hot, and the pump stayed on vtune in lock.
+     - serious
+     - At most 50 nA net on vtune at ss_hot, pump sources off in lock, act taken from the PFD pulse width.
+     - ``vtune_leak_na`` of the loop bench with the loop open, at every corner (printed, and read at ss_hot);
+       static_phase_error at N = 12 and 24.
+   * - 3
+     - The transconductor pair's offset (σ 21 mV) alone gave 3.75 ps of static error at 3.0 GHz.
+     - serious
+     - Every matched device of the transconductor built from at least 16 repeated instances.
+     - static_phase_error with the fixed draw, and the offset sweep over eight seeds in the note on the
+       transconductor offset.
+   * - 4
+     - The helper loop sat on the filter zero, and lock took 3.0 to 4.0 us.
+     - serious
+     - Helper pump current per band from a fixed table (80 to 130 uA), lock windows opened at the handoff.
+     - Comes with the logic and the model (row lock_time). Open.
+   * - 5
+     - Lock windows raced the aligned edges, and loss of lock had no exit.
+     - serious
+     - Window boundaries on the reference falling edge, a search rerun after two failed re-acquisitions, then
+       cal_fail.
+     - Comes with the logic bench. Open.
+   * - 6
+     - The CI budget was exceeded, and the transistor loop needs 1.6 us or less per device evaluation.
+     - serious
+     - The loop bench fits only what its comparison needs, and a 10 ns slice of the transistor loop at ss_hot is
+       timed first.
+     - The slice timing and the split-run decision in the note on loop run time.
+   * - 7
+     - Band overlap judged at the rails, where the output stacks have no headroom.
+     - minor
+     - The tuning bench takes its vtune limits from the measured output compliance of the transconductor and the
+       pump at each corner.
+     - tuning bench (``vtune_low_v``, ``vtune_high_v``), row band_overlap.
+   * - 8
+     - A harmonic lock at 6.25 GHz slips 160 ps a cycle and needs four cycles to leave a 380 ps zone.
+     - minor
+     - The plan says four cycles.
+     - Comes with the logic bench. Open.
+
+Second round
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The duty-cycle monitor has only the output clock, of unknown duty, so an offset in its balance reads as duty
+       (15 mV moves 50% to about 53.5%) and no trim on the chip can remove it.
+     - serious
+     - A selectable trim input of known duty (the output clock divided by two), trimmed on in the shipped
+       sequence, and the bench allowed only that sequence.
+     - Not built yet (monitor and logic). Open.
+   * - 2
+     - A resistive vmid divider can't preset the 82 pF filter before the band search at ss_hot (τ 0.86 us), so the
+       fastest bands read about 6% slow and a top bit is kept wrongly.
+     - serious
+     - Preset the C1 node as well as vtune (built in crobit_filter), buffer vmid, and wait for settling before
+       every search.
+     - Preset switches in crobit_filter. The buffer and the wait before every search come with the bias and the
+       logic. Open.
+   * - 3
+     - Handoff and lock detection accept a 6 MHz frequency error that the sampling loop can't hold at 0.55 of
+       nominal gain, so lock is asserted on a slipping loop.
+     - serious
+     - 64 quiet cycles before handoff, and the model's handoff run over starting phases and frequency errors.
+     - Comes with the logic and the model. Open.
+   * - 4
+     - With leakage pushing outwards the helper settles about 2 ps outside its own dead zone, where act never goes
+       quiet and the handoff never comes.
+     - serious
+     - act's threshold wider than the pump's dead zone while the helper runs, at every corner and under mismatch,
+       and vtune leakage in the model.
+     - crobit_pump (zones measured per corner in its note). The model part comes with the model.
+   * - 5
+     - An acquisition that can't reach its target never fails, so the search is never repeated and cal_fail stays
+       clear.
+     - serious
+     - Count an acquisition as failed after a fixed number of reference cycles, and restart the search on a
+       channel write.
+     - Comes with the logic bench. Open.

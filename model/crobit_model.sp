@@ -1,0 +1,46 @@
+* The deck must load crobit_ring_va.osdi with pre_osdi in its .control block, because plain osdi runs after the
+* netlist has been read.
+.model crobit_ring_va crobit_ring_va
+
+* RING
+.subckt crobit_ring_beh vdd vss vtune ibn b0 b1 b2 b3 b4 ph0 ph1 ph2
++ f0=6e9 v0=0.35 kv=1.5e9 kv2=0 kv3=0 tb0=0 tb1=0 tb2=0 tb3=0 tb4=0 phase0=0 sharp=0
+Nring vdd vss vtune b0 b1 b2 b3 b4 ph0 ph1 ph2 crobit_ring_va f0={f0} v0={v0} kv={kv} kv2={kv2} kv3={kv3}
++ tb0={tb0} tb1={tb1} tb2={tb2} tb3={tb3} tb4={tb4} phase0={phase0} sharp={sharp}
+.ends crobit_ring_beh
+
+* SAMPLER
+* The sample is taken when trk falls. The held value trails vin by chold/gon (0.1 ps).
+.subckt crobit_sspd_beh vdd vss ref vin vs vr gate
++ tpulse=30p gon=50m chold=5f raverage=100k caverage=1p vlogic=5m
+.param cdelay=10f
+Bdelay rbuf vss V=V(ref,vss)
+Rdelay rbuf refd {tpulse/(cdelay*ln(2))}
+Cdelay refd vss {cdelay}
+Btrack trk vss V=0.25*(1+tanh((V(ref,vss)-0.5*V(vdd,vss))/vlogic))*(1-tanh((V(refd,vss)-0.5*V(vdd,vss))/vlogic))
+Bhold vss vs I=gon*V(trk,vss)*(V(vin,vss)-V(vs,vss))
+Chold vs vss {chold}
+Bgate gate vss V=0.25*V(vdd,vss)*(1+tanh((V(ref,vss)-0.5*V(vdd,vss))/vlogic))*(1+tanh((V(refd,vss)-0.5*V(vdd,vss))/vlogic))
+Raverage vin vr {raverage}
+Caverage vr vss {caverage}
+.ends crobit_sspd_beh
+
+* TRANSCONDUCTOR
+* Current flows into out while gate and en are high, gm + gmstep*code times vr - vs, limited softly at vlinear.
+.subckt crobit_gm_beh vdd vss vs vr gate en ibn g0 g1 g2 g3 out
++ gm=9.4u gmstep=0 vlinear=10 vlogic=5m
+Bcode code vss V=0.5*(15+tanh((V(g0,vss)-0.5*V(vdd,vss))/vlogic)+2*tanh((V(g1,vss)-0.5*V(vdd,vss))/vlogic)
++ +4*tanh((V(g2,vss)-0.5*V(vdd,vss))/vlogic)+8*tanh((V(g3,vss)-0.5*V(vdd,vss))/vlogic))
+Bout vss out I=(gm+gmstep*V(code,vss))*vlinear*tanh(V(vr,vs)/vlinear)
++ *0.25*(1+tanh((V(gate,vss)-0.5*V(vdd,vss))/vlogic))*(1+tanh((V(en,vss)-0.5*V(vdd,vss))/vlogic))
+.ends crobit_gm_beh
+
+* FILTER
+* The preset switch holds vtune at vmid while preset is high.
+.subckt crobit_filter_beh vdd vss vtune vmid preset
++ r=2.5k c1=80p c2=2p gpreset=1m vlogic=5m
+R1 vtune integ {r}
+C1 integ vss {c1}
+C2 vtune vss {c2}
+Bpreset vtune vmid I=gpreset*V(vtune,vmid)*0.5*(1+tanh((V(preset,vss)-0.5*V(vdd,vss))/vlogic))
+.ends crobit_filter_beh

@@ -1,0 +1,71 @@
+// Behavioural three-phase ring whose phase is integrated on an internal node.
+`include "constants.vams"
+`include "disciplines.vams"
+
+module crobit_ring_va(vdd, vss, vtune, b0, b1, b2, b3, b4, ph0, ph1, ph2);
+    inout vdd, vss, vtune, b0, b1, b2, b3, b4, ph0, ph1, ph2;
+    electrical vdd, vss, vtune, b0, b1, b2, b3, b4, ph0, ph1, ph2;
+    electrical phase;  // excess phase over f0, in cycles
+
+    // BAND AND TUNING
+    (* type="instance" *) parameter real f0 = 6.0e9 from (0:inf);  // band code 0 at v0
+    (* type="instance" *) parameter real v0 = 0.35;
+    (* type="instance" *) parameter real kv = 1.5e9;  // Hz/V at band code 0
+    (* type="instance" *) parameter real kv2 = 0.0;  // Hz/V^2
+    (* type="instance" *) parameter real kv3 = 0.0;  // Hz/V^3
+    (* type="instance" *) parameter real tb0 = 0.0;  // period change of each set band bit, s
+    (* type="instance" *) parameter real tb1 = 0.0;
+    (* type="instance" *) parameter real tb2 = 0.0;
+    (* type="instance" *) parameter real tb3 = 0.0;
+    (* type="instance" *) parameter real tb4 = 0.0;
+    (* type="instance" *) parameter real fmin = 0.1e9 from (0:inf);
+
+    // WAVEFORM
+    (* type="instance" *) parameter real phase0 = 0.0;  // cycles
+    (* type="instance" *) parameter real sharp = 0.0 from [0:20];  // 0 gives a sine
+    (* type="instance" *) parameter real vbit = 0.02 from (0:inf);
+
+    real supply, dv, period, fband, ratio, f, theta;
+
+    analog function real shape;
+        input angle, sharp;
+        real angle, sharp;
+        begin
+            if (sharp > 0)
+                shape = tanh(sharp * sin(angle)) / tanh(sharp);
+            else
+                shape = sin(angle);
+        end
+    endfunction
+
+    analog function real level;
+        input v, supply, width;
+        real v, supply, width;
+        begin
+            level = 0.5 * (1 + tanh((v - 0.5 * supply) / width));
+        end
+    endfunction
+
+    analog begin
+        supply = V(vdd, vss);
+        dv = V(vtune, vss) - v0;
+
+        // frequency
+        period = 1 / f0 + tb0 * level(V(b0, vss), supply, vbit) + tb1 * level(V(b1, vss), supply, vbit)
+                 + tb2 * level(V(b2, vss), supply, vbit) + tb3 * level(V(b3, vss), supply, vbit)
+                 + tb4 * level(V(b4, vss), supply, vbit);
+        fband = 1 / period;
+        ratio = 1 + (kv * dv + kv2 * dv * dv + kv3 * dv * dv * dv) / f0;
+        f = max(fband * ratio, fmin);
+
+        // The node holds only the phase beyond f0·t, because the simulator judges node voltages by a relative
+        // tolerance and a node that grew by f0·t would lose the picoseconds that the loop settles to.
+        I(phase) <+ 1.0e-9 * (ddt(V(phase)) - (f - f0));
+        theta = `M_TWO_PI * (f0 * $abstime + V(phase) + phase0);
+
+        // each stage inverts and delays by a sixth of a period
+        V(ph0, vss) <+ 0.5 * supply * (1 + shape(theta, sharp));
+        V(ph1, vss) <+ 0.5 * supply * (1 + shape(theta - 4 * `M_PI / 3, sharp));
+        V(ph2, vss) <+ 0.5 * supply * (1 + shape(theta - 8 * `M_PI / 3, sharp));
+    end
+endmodule
