@@ -10,9 +10,9 @@ Nring vdd vss vtune b0 b1 b2 b3 b4 ph0 ph1 ph2 crobit_ring_va f0={f0} v0={v0} kv
 .ends crobit_ring_beh
 
 * SAMPLER
-* The sample is taken when trk falls. The held value trails vin by chold/gon (0.1 ps).
+* The sample is taken as trk falls, and the held value trails vin by chold/gon (0.5 ps).
 .subckt crobit_sspd_beh vdd vss ref vin vs vr gate
-+ tpulse=30p gon=50m chold=5f raverage=100k caverage=1p vlogic=5m
++ tpulse=30p gon=10m chold=5f raverage=100k caverage=1p vlogic=10m
 .param cdelay=10f
 Bdelay rbuf vss V=V(ref,vss)
 Rdelay rbuf refd {tpulse/(cdelay*ln(2))}
@@ -39,8 +39,8 @@ Bout vss out I=(gm+gmstep*V(code,vss))*vlinear*tanh(V(vr,vs)/vlinear)
 * The preset switch holds vtune at vmid while preset is high.
 .subckt crobit_filter_beh vdd vss vtune vmid preset
 + r=2.5k c1=80p c2=2p gpreset=1m vlogic=5m
-R1 vtune integ {r}
-C1 integ vss {c1}
+R1 vtune nc1 {r}
+C1 nc1 vss {c1}
 C2 vtune vss {c2}
 Bpreset vtune vmid I=gpreset*V(vtune,vmid)*0.5*(1+tanh((V(preset,vss)-0.5*V(vdd,vss))/vlogic))
 .ends crobit_filter_beh
