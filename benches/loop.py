@@ -58,7 +58,7 @@ def vtune_leakage(setup, levels, vtune, name, stop=3e-9):
     t, i = data[:, 0], data[:, 1]
     keep = t > stop / 2
     # the source current flows from hold into vtune, so it is what the node leaks away
-    return float(np.trapz(i[keep], t[keep]) / (t[keep][-1] - t[keep][0]))
+    return float(np.sum((i[keep][1:] + i[keep][:-1]) * np.diff(t[keep])) / 2 / (t[keep][-1] - t[keep][0]))
 
 
 def main():
@@ -84,9 +84,8 @@ def main():
     limits = (max(gm_limits[0], pump_limits[0]), min(gm_limits[1], pump_limits[1]))
 
     # BAND, VTUNE AND LOOP GAIN
-    band, _ = loop_bench.pick_band(setup, target, ndiv, sum(limits) / 2)
-    vtune, kv, *_ = loop_bench.tune(setup, band, target, ndiv, limits)
-    ring = loop_bench.free_run(setup, band, vtune, ndiv, "ring_at_target")
+    band, searched = loop_bench.pick_band(setup, target, ndiv, sum(limits) / 2)
+    vtune, kv, ring, *_ = loop_bench.tune(setup, band, target, ndiv, limits, searched[band])
     kpd = ring.slope / (2 * math.pi * ring.frequency)
     kcp_full = gm_bench.transconductance(corner, folder / "gm_kcp", setup.header, setup.cells, 15)
     gm_code, kcp_needed = loop_bench.loop_gain_code(kpd, kv, {code: kcp_full * code / 15 for code in range(16)},

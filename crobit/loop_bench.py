@@ -6,7 +6,7 @@ import math
 
 import numpy as np
 
-from . import measure, spice
+from . import ROOT, measure, spice
 
 F_REF = 250e6
 T_REF = 1 / F_REF
@@ -20,6 +20,7 @@ VR = "xtop.vr"
 VS = "xtop.vs"
 SAMPLER = "xtop.xsspd.pulse"
 SAMPLED = "xtop.ph1"
+RING_KICK = "xtop.ph0"
 
 SPINE_F = 30e-15
 R_FILTER, C1, C2 = 2.5e3, 80e-12, 2e-12
@@ -41,7 +42,8 @@ def controls(band, gm_code, pump_code, ndiv, *, gm_on, pump_on, preset=0, dzw=1)
 
 def body(levels, ref_delay, vtune_force=None, initial=None):
     """The deck around crobit_top: its own supply, control levels and reference through kit inverters, and the spine."""
-    lines = [".options method=trap", "vip vdd_ip 0 {vdd}", "vdrv vdd_drv 0 {vdd}"]
+    lines = [f'.include "{ROOT / "spice" / "crobit_top.sp"}"', ".options method=trap", "vip vdd_ip 0 {vdd}",
+             "vdrv vdd_drv 0 {vdd}"]
 
     # CONTROL LEVELS
     # One kit inverter drives every control pin of each level: the pins are static, and a driver per pin would
@@ -57,18 +59,26 @@ def body(levels, ref_delay, vtune_force=None, initial=None):
               "xref_b 0 vdd_drv ref_b ref INVx2_ASAP7_75t_L"]
 
     # PLL AND SPINE
-    pins = ["level_high" if levels[name] else "level_low" for name in CONTROLS]
+    # The divider is held in reset through the operating point, because its dynamic nodes have none otherwise,
+    # and released after 0.3 ns.
+    lines += ["vdivrst divrst_b 0 pwl(0 0 300p 0 320p {vdd})", "xdivrst 0 vdd_drv divrst_b divrst INVx1_ASAP7_75t_L"]
+    pins = ["divrst" if name == "divrst" and not levels[name] else "level_high" if levels[name] else "level_low"
+            for name in CONTROLS]
     lines.append("xtop vdd_ip 0 ref " + " ".join(pins) + " out div act crobit_top")
     lines.append(f"cspine out 0 {{{SPINE_F:.3e}*cscale}}")
     if vtune_force is not None:
-        lines += [f"vforce vtune_source 0 {vtune_force:.6f}", f"rforce vtune_source {VTUNE} 1k"]
-    if initial:
-        lines.append(".ic " + " ".join(f"v({node})={value:.6f}" for node, value in initial.items()))
+        lines += [f"vforce vtune_source 0 {vtune_force:.6f}", f"rforce vtune_source {VTUNE} 10"]
+    initial = {RING_KICK: 0.0} | (initial or {})
+    lines.append(".ic " + " ".join(f"v({node})={value:.6f}" for node, value in initial.items()))
     return "\n".join(lines) + "\n"
 
 
-def transient(stop, vectors, step=1e-12, start=0.0):
-    return ["save " + " ".join(vectors), f"tran {step:.3e} {stop:.6e} {start:.6e} {step:.3e} uic",
+MAX_STEP = 3e-12  # 55 points a cycle at 6 GHz; every run of the bench uses it, so presets and lock agree
+
+
+def transient(stop, vectors, step=MAX_STEP, start=0.0):
+    # no uic: the operating point settles the bias, and the initial conditions (ph0 among them) start the ring
+    return ["save " + " ".join(vectors), f"tran {step:.3e} {stop:.6e} {start:.6e} {step:.3e}",
             "wrdata wave.dat " + " ".join(vectors)]
 
 
@@ -79,20 +89,22 @@ class Ring:
     slope: float  # its rising slope at that level, V/s
 
 
-def free_run(setup, band, vtune, ndiv, name, stop=4e-9):
-    """Frequency, mid level and slope of the sampled node with vtune forced and both loops open."""
-    levels = controls(band, 0, 0, ndiv, gm_on=False, pump_on=False)
+def free_run(setup, band, vtune, ndiv, name, stop=2.5e-9, gm_code=8):
+    """Frequency, mid level and slope of the sampled node with vtune forced through 10 ohm, so both loops are open.
+    Every block runs as in lock, the transconductor into the forcing source, because sampler kick-back and
+    divider load move the ring by more than the loop can pull in."""
+    levels = controls(band, gm_code, 0, ndiv, gm_on=True, pump_on=False)
     text = setup.deck(name, body(levels, 1e-9, vtune_force=vtune, initial={VTUNE: vtune, C1_NODE: vtune}),
                       transient(stop, [f"v({SAMPLED})"]))
     data = spice.run(text, setup.folder / name, name, stop=stop).data()
     t, v = data[:, 0], data[:, 1]
-    keep = t > stop / 3
+    keep = t > 0.8e-9
     t, v = t[keep], v[keep]
     rising = measure.crossings(t, v, float(v.mean()), 1)
     if rising.size < 4:
         raise spice.SimulationError(f"{name}: the ring made {rising.size} cycles; it does not oscillate")
     t, v = t[(t >= rising[0]) & (t <= rising[-1])], v[(t >= rising[0]) & (t <= rising[-1])]
-    level = float(np.trapz(v, t) / (t[-1] - t[0]))
+    level = float(np.sum((v[1:] + v[:-1]) * np.diff(t)) / 2 / (t[-1] - t[0]))
     edges = measure.crossings(t, v, level, 1)
     slopes = [np.interp(edge, t[1:], np.diff(v) / np.diff(t)) for edge in edges]
     return Ring(measure.frequency(t, v, level), level, float(np.median(slopes)))
@@ -105,32 +117,46 @@ def pick_band(setup, target, ndiv, v_mid):
 
     def at(code):
         if code not in cache:
-            cache[code] = free_run(setup, code, v_mid, ndiv, f"band{code:02d}").frequency
+            cache[code] = free_run(setup, code, v_mid, ndiv, f"band{code:02d}")
         return cache[code]
 
     code = 0
     for bit in (16, 8, 4, 2, 1):
-        if at(code | bit) <= target:
+        if at(code | bit).frequency <= target:
             code |= bit
-    if code < 31 and abs(at(code + 1) - target) < abs(at(code) - target):
+    if code < 31 and abs(at(code + 1).frequency - target) < abs(at(code).frequency - target):
         code += 1
     return code, cache
 
 
-def tune(setup, band, target, ndiv, limits, points=5):
-    """vtune for the target from a sweep between the limits, and Kv there."""
-    volts = np.linspace(limits[0], limits[1], points)
-    rings = [free_run(setup, band, float(v), ndiv, f"tune{band:02d}_{k}") for k, v in enumerate(volts)]
-    freqs = np.array([ring.frequency for ring in rings])
-    if np.any(np.diff(freqs) <= 0):
-        raise spice.SimulationError(f"band {band}: frequency does not rise with vtune: {freqs / 1e9} GHz")
-    if not freqs[0] <= target <= freqs[-1]:
-        raise spice.SimulationError(f"band {band} spans {freqs[0] / 1e9:.3f} to {freqs[-1] / 1e9:.3f} GHz, "
-                                    f"not {target / 1e9:.3f} GHz")
-    vtune = float(np.interp(target, freqs, volts))
-    k = min(max(int(np.searchsorted(volts, vtune)), 1), points - 1)
-    kv = float((freqs[k] - freqs[k - 1]) / (volts[k] - volts[k - 1]))
-    return vtune, kv, rings, freqs, volts
+def tune(setup, band, target, ndiv, limits, at_mid, refinements=2, tolerance=0.3e-3):
+    """vtune for the target by secant steps from the band's two limits, and Kv there. The sampling loop pulls in
+    only a few MHz, so the preset must land within a few tenths of a per mille."""
+    volts = [float(limits[0]), float(limits[1])]
+    rings = [free_run(setup, band, volts[0], ndiv, f"tune{band:02d}_low"), free_run(setup, band, volts[1], ndiv, f"tune{band:02d}_high")]
+    if not rings[0].frequency <= target <= rings[1].frequency:
+        raise spice.SimulationError(f"band {band} spans {rings[0].frequency / 1e9:.4f} to {rings[1].frequency / 1e9:.4f} GHz"
+                                    f" between the vtune limits, not {target / 1e9:.4f} GHz")
+    volts.append(0.5 * sum(limits))
+    rings.append(at_mid)
+    for step in range(refinements + 1):
+        order = np.argsort(volts)
+        v_sorted, f_sorted = np.array(volts)[order], np.array([ring.frequency for ring in rings])[order]
+        if np.any(np.diff(f_sorted) <= 0):
+            raise spice.SimulationError(f"band {band}: frequency does not rise with vtune ({f_sorted / 1e9} GHz)")
+        nearest = int(np.argmin(np.abs(f_sorted - target)))
+        if abs(f_sorted[nearest] / target - 1) < tolerance or step == refinements:
+            break
+        vtune = float(np.interp(target, f_sorted, v_sorted))
+        volts.append(vtune)
+        rings.append(free_run(setup, band, vtune, ndiv, f"tune{band:02d}_{step}"))
+    order = np.argsort(volts)
+    v_sorted, f_sorted = np.array(volts)[order], np.array([ring.frequency for ring in rings])[order]
+    vtune = float(np.interp(target, f_sorted, v_sorted))
+    k = min(max(int(np.searchsorted(v_sorted, vtune)), 1), len(v_sorted) - 1)
+    kv = float((f_sorted[k] - f_sorted[k - 1]) / (v_sorted[k] - v_sorted[k - 1]))
+    ring = rings[int(np.argmin(np.abs(np.array(volts) - vtune)))]
+    return vtune, kv, ring, f_sorted, v_sorted
 
 
 def loop_gain_code(kpd, kv_hz, kcp_per_code, rscale):

@@ -102,7 +102,9 @@ def netlist_path(folder):
 
 def transistors(deck, netlist_text):
     """Flattened ngspice names (n.x1.x2.nm0) of every transistor that a deck places, in a stable order."""
-    cells = subcircuits(netlist_text) | subcircuits(deck)
+    included = [Path(name).read_text() for name in re.findall(r'(?im)^\.include\s+"?([^"\s]+)"?', deck)
+                if Path(name).exists() and "/asap7/models/" not in name]
+    cells = subcircuits(netlist_text) | subcircuits("\n".join(included)) | subcircuits(deck)
     top = [line for line in _strip_subckt_bodies(deck)]
     names = []
 

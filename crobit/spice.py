@@ -57,6 +57,7 @@ def deck(title, header, cells, body, control, folder, corner=None, seed=None, mi
     header, cells = Path(header).resolve(), Path(cells).resolve()
     text = f"* {title}\n.include \"{header}\"\n.include \"{cells}\"\n{body}\n"
     alters = []
+    Path(folder).mkdir(parents=True, exist_ok=True)
     if mismatch_on:
         names = netlist.transistors(body, Path(cells).read_text())
         seed = corner.vt_seed if seed is None else seed

@@ -1,0 +1,340 @@
+"""Benches of the sampling path: output compliance and average transconductance of crobit_gm behind a real
+crobit_sspd, its offset over mismatch seeds, and the sampler's own figures."""
+
+import dataclasses
+import math
+from pathlib import Path
+
+import numpy as np
+
+from . import corners, measure, netlist, spice
+
+F_REF = 250e6
+T_REF = 1 / F_REF
+FULL_CODE = 15
+COMPLIANCE_TOLERANCE = 0.10
+STEER = 0.15  # input step that steers the whole tail, V
+REFERENCE_KPD = 0.3  # V/rad, the lowest sampler gain
+REFERENCE_FREQUENCY = 3.0e9  # Hz, the slowest channel
+REF_EDGE = 1.0e-9  # first rising edge of the reference source
+KIT = ["INVx1_ASAP7_75t_L", "INVx2_ASAP7_75t_L"]
+
+
+@dataclasses.dataclass(frozen=True)
+class Offset:
+    seed: int
+    offset_mv: float  # the (vr - vs) at which the charge per cycle is zero
+    error_ps: float  # magnitude of the static error it implies at 3.0 GHz and Kpd = 0.3 V/rad
+    kcp: float  # average transconductance of the same run, A/V
+
+
+# MEASUREMENTS
+
+def reference_slope():
+    """Slope of the sampled node at its crossing, V/s, for the reference Kpd and frequency."""
+    return REFERENCE_KPD * 2 * math.pi * REFERENCE_FREQUENCY
+
+
+def charge_per_cycle(t, i, t0, period, cycles):
+    """Charge of i over each of cycles consecutive periods from t0, by the trapezoid rule on the samples and
+    linear interpolation at the period boundaries."""
+    t, i = measure._wave(t, i)
+    t0, period = measure._finite("t0", t0), measure._finite("period", period)
+    if period <= 0:
+        raise ValueError(f"period must be positive, not {period!r}")
+    if isinstance(cycles, bool) or int(cycles) != cycles or cycles < 1:
+        raise ValueError(f"cycles must be a positive integer, not {cycles!r}")
+    bounds = t0 + period * np.arange(int(cycles) + 1)
+    if bounds[0] < t[0] or bounds[-1] > t[-1] * (1 + 1e-12):
+        raise ValueError(f"the waveform ({t[0]:.4g} to {t[-1]:.4g} s) does not cover {bounds[0]:.4g} to {bounds[-1]:.4g} s")
+
+    # cumulative charge at every sample, then read at the bounds
+    cumulative = np.concatenate([[0.0], np.cumsum((i[1:] + i[:-1]) * np.diff(t) / 2)])
+    at_bounds = np.interp(bounds, t, cumulative) + _partial(t, i, bounds)
+    return np.diff(at_bounds)
+
+
+def _partial(t, i, bounds):
+    """Correction to the linear interpolation of the cumulative charge inside the sample interval that holds each
+    bound, so the trapezoid on the interpolated current is exact for a piecewise-linear i."""
+    k = np.clip(np.searchsorted(t, bounds) - 1, 0, t.size - 2)
+    h = t[k + 1] - t[k]
+    x = (bounds - t[k]) / h
+    # the exact integral of the linear current from t[k] to the bound, minus its linear share of the interval
+    exact = h * (i[k] * x + (i[k + 1] - i[k]) * x * x / 2)
+    linear = x * h * (i[k] + i[k + 1]) / 2
+    return exact - linear
+
+
+def window_means(t, v, starts, stops):
+    """Mean of v over each window [start, stop]."""
+    t, v = measure._wave(t, v)
+    starts, stops = measure._array("starts", starts), measure._array("stops", stops)
+    if starts.size != stops.size:
+        raise ValueError(f"{starts.size} window starts and {stops.size} stops")
+    if np.any(stops <= starts):
+        raise ValueError("every window must end after it starts")
+    if starts.min() < t[0] or stops.max() > t[-1]:
+        raise ValueError("a window lies outside the waveform")
+    cumulative = np.concatenate([[0.0], np.cumsum((v[1:] + v[:-1]) * np.diff(t) / 2)])
+    area = (np.interp(stops, t, cumulative) + _partial(t, v, stops)) - (np.interp(starts, t, cumulative) + _partial(t, v, starts))
+    return area / (stops - starts)
+
+
+def charge_fit(charges, differences):
+    """(slope in C/V, input offset in V) of the straight line through charge per cycle against (vr - vs). The
+    offset is the (vr - vs) at which the charge is zero."""
+    charges = measure._array("charges", charges, 3)
+    differences = measure._array("differences", differences, 3)
+    if charges.size != differences.size:
+        raise ValueError(f"{charges.size} charges and {differences.size} input differences")
+    if np.ptp(differences) < 1e-4:
+        raise ValueError("the input differences span less than 0.1 mV, so no slope can be fitted")
+    slope, intercept = np.polyfit(differences, charges, 1)
+    residual = charges - (slope * differences + intercept)
+    if np.sqrt(np.mean(residual ** 2)) > 0.1 * abs(slope) * np.ptp(differences):
+        raise ValueError("the charge per cycle is not a straight line in (vr - vs)")
+    if slope <= 0:
+        raise ValueError(f"the charge falls as (vr - vs) rises (slope {slope:.4g} C/V): the output sign is reversed")
+    return float(slope), float(-intercept / slope)
+
+
+def compliance_range(v, source, sink, centre, tolerance=COMPLIANCE_TOLERANCE):
+    """(v_low, v_high): the widest range around centre over which both the sourced current (positive) and the
+    sunk current (negative) stay within tolerance of their values at centre. Ends are interpolated."""
+    v = measure._array("v", v, 3)
+    source, sink = measure._array("source", source, 3), measure._array("sink", sink, 3)
+    if not v.size == source.size == sink.size:
+        raise ValueError("v, source and sink differ in length")
+    if np.any(np.diff(v) <= 0):
+        raise ValueError("v must rise strictly")
+    centre = measure._finite("centre", centre)
+    if not v[0] < centre < v[-1]:
+        raise ValueError(f"centre {centre} lies outside the sweep")
+    full_source, full_sink = np.interp(centre, v, source), np.interp(centre, v, sink)
+    if full_source <= 0 or full_sink >= 0:
+        raise ValueError(f"the full-scale currents at centre have the wrong signs ({full_source:.4g} and {full_sink:.4g} A)")
+
+    # margin of the worse direction: positive while both currents are within tolerance
+    margin = np.minimum(tolerance - np.abs(source / full_source - 1), tolerance - np.abs(sink / full_sink - 1))
+    k = int(np.searchsorted(v, centre))
+    if margin[k] <= 0 or margin[k - 1] <= 0:
+        raise ValueError("the currents already leave the tolerance next to centre")
+
+    def edge(indices):
+        previous = None
+        for index in indices:
+            if margin[index] <= 0:
+                return float(np.interp(0.0, [margin[index], margin[previous]], [v[index], v[previous]]))
+            previous = index
+        raise ValueError("the currents stay within tolerance up to the end of the sweep, so it is too short")
+
+    return edge(range(k - 1, -1, -1)), edge(range(k, v.size))
+
+
+# DECKS
+
+def _kit(cells):
+    text = Path(cells).read_text().lower()
+    missing = [name for name in KIT if f".subckt {name.lower()} " not in text]
+    return netlist.kit_cells(missing) + "\n" if missing else ""
+
+
+def _supplies():
+    return ["vsup vdd 0 {vdd}", "vlow low 0 0", "vhigh hib 0 {vdd}",
+            "xhigh 0 vdd low high INVx1_ASAP7_75t_L", "xlowd 0 vdd hib lowd INVx1_ASAP7_75t_L",
+            "xbias vdd 0 high ibn ibp vmid crobit_bias"]
+
+
+def _code(code):
+    if isinstance(code, bool) or int(code) != code or not 0 <= code <= 15:
+        raise ValueError(f"the transconductor code must be an integer from 0 to 15, not {code!r}")
+    return ["high" if (int(code) >> bit) & 1 else "lowd" for bit in range(4)]
+
+
+def _reference():
+    high = T_REF / 2 - 20e-12
+    return [f"vref refs 0 pulse(0 {{vdd}} {REF_EDGE:.4e} 20p 20p {high:.6e} {T_REF:.6e})", "rref refs refa 100",
+            "xrefa 0 vdd refa refb INVx2_ASAP7_75t_L", "xrefb 0 vdd refb ref INVx2_ASAP7_75t_L"]
+
+
+def compliance(corner, folder, header, cells):
+    """Output compliance of crobit_gm at full code: (v_low, v_high) in volts."""
+    corner = corners.corner(corner) if isinstance(corner, str) else corner
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    vdd = corner.vdd
+    body = [_kit(cells), *_supplies(), f"vvs vs 0 {vdd / 2:.6f}", f"vvr vr 0 {vdd / 2:.6f}", f"vout out 0 {vdd / 2:.6f}",
+            "xgm vdd 0 vs vr high high ibn " + " ".join(_code(FULL_CODE)) + " out crobit_gm"]
+    step = vdd / 350
+    sweeps = []
+    for name, vs in (("source", vdd / 2 - STEER), ("sink", vdd / 2 + STEER)):
+        sweeps += [f"alter vvs dc={vs:.6f}", f"dc vout 0 {vdd:.6f} {step:.6e}", f"wrdata {name}.dat i(vout)", "destroy all"]
+    text = spice.deck(f"crobit_gm output compliance, {corner.name}", header, cells, "\n".join(body), sweeps, folder, corner=corner)
+    run = spice.run(text, folder, "compliance")
+    source, sink = run.data("source"), run.data("sink")
+    if source.shape != sink.shape or source.shape[0] < 100:
+        raise spice.SimulationError(f"{folder}: the output sweeps are short or unequal")
+    # the source takes the current that the transconductor drives into out
+    # compliance: both full-scale directions within 10% of their values at vdd/2
+    return compliance_range(source[:, 0], source[:, 1], sink[:, 1], vdd / 2)
+
+
+def _levels(count, step):
+    """(vr - vs) steps of the transient benches, in volts: alternating signs, largest first."""
+    pattern = [1, -1, 0.5, -0.5]
+    return [step * pattern[k % len(pattern)] for k in range(count)]
+
+
+def _sampled_input(vdd, levels):
+    """PWL text of vin: flat at the mid level plus the step of each cycle from 0.5 ns before its reference edge
+    until after the window closes, and a compensating step later in the cycle, so the average stays at the mid
+    level and vr with it."""
+    mid, points = vdd / 2, [(0.0, vdd / 2)]
+    on_start, on_stop, back_start, back_stop = -0.5e-9, 2.2e-9, 2.35e-9, 3.35e-9
+    ratio = (on_stop - on_start) / (back_stop - back_start)
+    for k, level in enumerate(levels):
+        edge = REF_EDGE + k * T_REF
+        for start, stop, value in ((on_start, on_stop, mid + level), (back_start, back_stop, mid - level * ratio)):
+            points += [(edge + start, mid), (edge + start + 20e-12, value), (edge + stop, value), (edge + stop + 20e-12, mid)]
+    return " ".join(f"{time:.6e} {value:.6f}" for time, value in points)
+
+
+def _window_run(corner, folder, header, cells, code, step, cycles, seed=None, name="window"):
+    """A transient of crobit_sspd and crobit_gm with out held at vdd/2: (charges, differences) per cycle after
+    the first."""
+    vdd = corner.vdd
+    levels = _levels(cycles, step)
+    stop = REF_EDGE + cycles * T_REF - 0.3e-9
+    body = [_kit(cells), ".options method=trap", *_supplies(), *_reference(),
+            f"vin vin 0 pwl({_sampled_input(vdd, [0.0, *levels[1:]])})",
+            "xsspd vdd 0 ref vin vs vr gate crobit_sspd",
+            f"vout out 0 {vdd / 2:.6f}",
+            "xgm vdd 0 vs vr gate high ibn " + " ".join(_code(code)) + " out crobit_gm",
+            f".ic v(vr)={vdd / 2:.6f} v(vs)={vdd / 2:.6f}"]
+    vectors = ["v(ref)", "v(gate)", "v(vs)", "v(vr)", "i(vout)"]
+    control = ["save " + " ".join(vectors), f"tran 1p {stop:.6e} 0 1p uic", "wrdata wave.dat " + " ".join(vectors)]
+    text = spice.deck(f"crobit_gm behind crobit_sspd, code {code}, {corner.name}", header, cells, "\n".join(body),
+                      control, folder, corner=corner, seed=seed)
+    data = spice.run(text, folder, name, stop=stop).data()
+    t, ref, gate, vs, vr, current = data.T
+    # the inverters settle from uic in the first half nanosecond, so their edges there are not cycles
+    settled = REF_EDGE / 2
+    edges = measure.crossings(t, ref, vdd / 2, 1)
+    edges = edges[edges > settled]
+    opens, closes = measure.crossings(t, gate, vdd / 2, 1), measure.crossings(t, gate, vdd / 2, -1)
+    opens, closes = opens[opens > settled], closes[closes > settled]
+    if edges.size < cycles or opens.size < cycles - 1:
+        raise spice.SimulationError(f"{folder}: {edges.size} reference edges and {opens.size} windows in {cycles} cycles")
+
+    # cycles from 0.5 ns before each reference edge, the first left out
+    starts = edges[1:cycles] - 0.5e-9
+    if np.any(np.abs(np.diff(starts) - T_REF) > 1e-12):
+        raise spice.SimulationError(f"{folder}: the reference edges are not {T_REF * 1e9:.1f} ns apart")
+    charges = charge_per_cycle(t, current, starts[0], T_REF, starts.size)
+    windows = [(o, c) for o in opens for c in closes[closes > o][:1] if o > starts[0]]
+    if len(windows) != starts.size:
+        raise spice.SimulationError(f"{folder}: {len(windows)} transconductor windows in {starts.size} cycles")
+    differences = window_means(t, vr - vs, [w[0] for w in windows], [w[1] for w in windows])
+    return charges, differences
+
+
+def transconductance(corner, folder, header, cells, code):
+    """Average transconductance Kcp of crobit_gm at a code behind crobit_sspd on a 250 MHz reference, A/V: the
+    charge per reference cycle per volt of (vr - vs), over the reference period."""
+    corner = corners.corner(corner) if isinstance(corner, str) else corner
+    _code(code)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    if code == 0:
+        return 0.0
+    charges, differences = _window_run(corner, folder, header, cells, code, 0.01, 9)
+    slope, _ = charge_fit(charges, differences)
+    return slope / T_REF
+
+
+def offset_sweep(corner, folder, header, cells, seeds, code=FULL_CODE):
+    """Input-referred offset of crobit_gm behind crobit_sspd for each mismatch seed, at the corner's vt_sigma."""
+    corner = corners.corner(corner) if isinstance(corner, str) else corner
+    folder = Path(folder)
+    seeds = list(seeds)
+    if not seeds:
+        raise ValueError("no seeds given")
+    results = []
+    for seed in seeds:
+        if isinstance(seed, bool) or int(seed) != seed:
+            raise ValueError(f"a seed must be an integer, not {seed!r}")
+        run_folder = folder / f"seed{int(seed)}"
+        run_folder.mkdir(parents=True, exist_ok=True)
+        charges, differences = _window_run(corner, run_folder, header, cells, code, 0.01, 9, seed=int(seed))
+        slope, offset = charge_fit(charges, differences)
+        results.append(Offset(int(seed), offset * 1e3, abs(offset) / reference_slope() * 1e12, slope / T_REF))
+    return results
+
+
+def leakage(corner, folder, header, cells, volts):
+    """Current that crobit_gm and crobit_filter draw from vtune while they are off, at each vtune in volts:
+    {"gm_disabled": [...], "gm_parked": [...], "filter": [...]} in amperes, positive out of vtune. The
+    transconductor is disabled (en low) or enabled between windows (gate low, vs = vr), the filter has its
+    preset low and vmid from crobit_bias."""
+    corner = corners.corner(corner) if isinstance(corner, str) else corner
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    volts = measure._array("volts", volts)
+    if volts.min() <= 0 or volts.max() >= corner.vdd:
+        raise ValueError(f"vtune must lie between the rails, not {volts.min():.3f} to {volts.max():.3f} V")
+    vdd = corner.vdd
+    body = [_kit(cells), *_supplies(), f"vvs vs 0 {vdd / 2:.6f}", f"vvr vr 0 {vdd / 2:.6f}",
+            f"vdis vt_dis 0 {vdd / 2:.6f}", f"vpark vt_park 0 {vdd / 2:.6f}", f"vfil vt_fil 0 {vdd / 2:.6f}",
+            "xdis vdd 0 vs vr lowd lowd ibn " + " ".join(_code(FULL_CODE)) + " vt_dis crobit_gm",
+            "xpark vdd 0 vs vr lowd high ibn " + " ".join(_code(FULL_CODE)) + " vt_park crobit_gm",
+            "xfil vdd 0 vt_fil vmid lowd crobit_filter"]
+    control = []
+    for k, volt in enumerate(volts):
+        control += [f"alter vdis dc={volt:.6f}", f"alter vpark dc={volt:.6f}", f"alter vfil dc={volt:.6f}", "op",
+                    f"print i(vdis) i(vpark) i(vfil)"]
+    text = spice.deck(f"leakage into vtune, {corner.name}", header, cells, "\n".join(body), control, folder, corner=corner)
+    run = spice.run(text, folder, "leakage")
+    found = [line.split("=")[1] for line in run.log.split("\n") if line.strip().startswith(("i(vdis)", "i(vpark)", "i(vfil)"))]
+    if len(found) != 3 * volts.size:
+        raise spice.SimulationError(f"{folder}: {len(found)} leakage currents printed, {3 * volts.size} expected")
+    values = np.array([float(value) for value in found]).reshape(volts.size, 3)
+    # a source current is positive into its + node, which is what the block draws out of vtune
+    return {"gm_disabled": values[:, 0].tolist(), "gm_parked": values[:, 1].tolist(), "filter": values[:, 2].tolist()}
+
+
+def kickback(corner, folder, header, cells, band, vtune, cycles=16):
+    """Reference spur of the free-running ring at a band and a held vtune, with crobit_sspd sampling ph1 and with
+    its reference held low: (frequency in Hz, spur with the sampler running, spur with it idle), both in dBc.
+    The ring drives crobit_buffer into the spine, and the transconductor loads vs and vr."""
+    corner = corners.corner(corner) if isinstance(corner, str) else corner
+    folder = Path(folder)
+    if isinstance(band, bool) or int(band) != band or not 0 <= band <= 31:
+        raise ValueError(f"band must be an integer from 0 to 31, not {band!r}")
+    vtune = measure._finite("vtune", vtune)
+    settle = 6e-9
+    stop = REF_EDGE + settle + (cycles + 1) * T_REF
+    results = []
+    for name, reference in (("running", _reference()), ("idle", ["xrefb 0 vdd hib ref INVx2_ASAP7_75t_L"])):
+        bits = ["high" if (int(band) >> bit) & 1 else "lowd" for bit in range(5)]
+        body = [_kit(cells), ".options method=trap", *_supplies(), *reference,
+                f"vtune vtune_source 0 {vtune:.6f}", "rtune vtune_source vtune 2.5k", "ctune vtune 0 {2p*cscale}",
+                "xring vdd 0 vtune ibn " + " ".join(bits) + " ph0 ph1 ph2 crobit_ring",
+                "xbuffer vdd 0 ph0 out crobit_buffer", "cspine out 0 {30f*cscale}",
+                "xdivider_load 0 vdd ph2 ph2_load INVx2_ASAP7_75t_L",
+                "xsspd vdd 0 ref ph1 vs vr gate crobit_sspd",
+                "xgm vdd 0 vs vr gate lowd ibn lowd lowd lowd lowd vtune_gm crobit_gm",
+                f"vgm vtune_gm 0 {vtune:.6f}",
+                f".ic v(vtune)={vtune:.6f} v(vr)={corner.vdd / 2:.6f} v(ph0)=0 v(ph1)={corner.vdd:.6f}"]
+        control = ["save v(ph1)", f"tran 1p {stop:.6e} 0 1p uic", "wrdata wave.dat v(ph1)"]
+        run_folder = folder / name
+        run_folder.mkdir(parents=True, exist_ok=True)
+        text = spice.deck(f"sampler kick-back on the ring, {corner.name}", header, cells, "\n".join(body), control,
+                          run_folder, corner=corner)
+        data = spice.run(text, run_folder, "kickback", stop=stop).data()
+        t, v = data[:, 0], data[:, 1]
+        t0 = REF_EDGE + settle - 0.5e-9
+        keep = t >= t0
+        frequency = measure.frequency(t[keep], v[keep], corner.vdd / 2)
+        results.append((frequency, measure.spur_dbc(t, v, F_REF, frequency, t0, cycles)))
+    return results[0][0], results[0][1], results[1][1]

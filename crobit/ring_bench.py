@@ -1,0 +1,279 @@
+"""The ring with its loop loads: band sweeps at chosen vtune levels, the tuning figures, and the leakage of the
+ring into vtune."""
+
+import dataclasses
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+
+from . import measure, netlist, spice
+
+BANDS = 32
+BITS = ("b0", "b1", "b2", "b3", "b4")
+WINDOW = (3.0e9, 6.0e9)
+SPINE_F = 30e-15
+SOURCE_OHMS = 2.5e3  # vtune source, the loop filter's R
+VTUNE_F = 2e-12  # the loop filter's C2 on vtune
+STOP = 2.2e-9
+SETTLE = 0.5e-9
+MAX_STEP = 2e-12  # 50 steps a cycle up to 10 GHz
+SLOW_STEP = 3e-12  # for the lower 16 codes, which stay under 6 GHz
+
+
+@dataclasses.dataclass(frozen=True)
+class Point:
+    code: int
+    vtune: float
+    frequency: float  # Hz
+    ring_power: float  # W
+    buffer_power: float  # W, buffer and spine
+    rise_slope: float  # V/s at mid-swing of ph1
+    fall_slope: float  # V/s, magnitude
+
+
+# LOADS
+
+def has_cell(cells_text, name):
+    return re.search(rf"(?im)^\s*\.subckt\s+{re.escape(name)}\s", cells_text) is not None
+
+
+def loads(cells_text, divider_cell=False):
+    """Deck lines for the ring's loads and a description of each. A sampler that is not in the netlist yet is
+    replaced by a kit inverter of similar input size."""
+    lines, used = [], {}
+
+    # SPINE
+    lines += ["xbuffer vdd_buf 0 ph0 out crobit_buffer", f"cspine out 0 {{{SPINE_F:.3e}*cscale}}"]
+    used["ph0"] = "crobit_buffer into 30 fF spine"
+
+    # SAMPLER
+    # The reference is held low, so the sampling switch stays open and ph1 sees its off state and the RC average.
+    if has_cell(cells_text, "crobit_sspd"):
+        lines += ["xsspd vdd_aux 0 ref ph1 vs vr gate crobit_sspd", "xref_drive 0 vdd_aux ref_level ref INVx1_ASAP7_75t_L",
+                  "vref_level ref_level 0 {vdd}"]
+        used["ph1"] = "crobit_sspd vin, reference held low"
+    else:
+        lines += ["xsampler_load 0 vdd_aux ph1 sampler_out INVx1_ASAP7_75t_L"]
+        used["ph1"] = "INVx1_ASAP7_75t_L in place of crobit_sspd"
+
+    # DIVIDER
+    # The divider's clock input is a two-fin inverter. The bench loads ph2 with INVx1_ASAP7_75t_L (three fins each
+    # side) in its place, because the whole divider, static in reset, more than doubles the CPU time of every run
+    # and its dynamic nodes slow every operating point. divider_cell=True places the real cell instead.
+    if divider_cell:
+        if not has_cell(cells_text, "crobit_mmd"):
+            raise KeyError("the netlist has no crobit_mmd")
+        lines += ["xmmd vdd_aux 0 ph2 divrst p0 p1 p2 p3 p4 div crobit_mmd",
+                  "xdivrst_drive 0 vdd_aux divrst_level divrst INVx1_ASAP7_75t_L", "vdivrst_level divrst_level 0 0"]
+        # N = 24
+        for k, name in enumerate(("p0", "p1", "p2", "p3", "p4")):
+            level = "0" if (24 >> k) & 1 else "{vdd}"
+            lines += [f"x{name}_drive 0 vdd_aux {name}_level {name} INVx1_ASAP7_75t_L", f"v{name}_level {name}_level 0 {level}"]
+        used["ph2"] = "crobit_mmd clk at N = 24, held in reset"
+    else:
+        lines += ["xdivider_load 0 vdd_aux ph2 divider_out INVx1_ASAP7_75t_L"]
+        used["ph2"] = "INVx1_ASAP7_75t_L in place of the crobit_mmd clock input"
+    return lines, used
+
+
+def body(cells_text, vtune, start="0.1", divider_cell=False):
+    """The ring, bias and loads, with separate supplies for the ring, the buffer and everything else. start is the
+    level at which ph0 is held for the operating point."""
+    # Without the shunts the operating point fails at ff_cold, where gmin and source stepping both give up. A
+    # 1 TOhm shunt on every node moves no figure of this bench.
+    lines = [".option method=trap rshunt=1e12", "vring vdd_ring 0 {vdd}", "vbuf vdd_buf 0 {vdd}", "vaux vdd_aux 0 {vdd}",
+             "xbias vdd_aux 0 en ibn ibp vmid crobit_bias", "xen_drive 0 vdd_aux en_level en INVx1_ASAP7_75t_L",
+             "ven_level en_level 0 0",
+             "xring vdd_ring 0 vtune ibn b0 b1 b2 b3 b4 ph0 ph1 ph2 crobit_ring"]
+
+    # BAND BITS
+    for name in BITS:
+        lines += [f"x{name}_drive 0 vdd_aux {name}_level {name} INVx1_ASAP7_75t_L", f"v{name}_level {name}_level 0 {{vdd}}"]
+
+    # VTUNE SOURCE
+    lines += [f"vtune_source vtune_drive 0 {vtune:.6f}", f"rtune vtune_drive vtune {{{SOURCE_OHMS:.6g}*rscale}}",
+              f"ctune vtune 0 {{{VTUNE_F:.6g}*cscale}}"]
+
+    load_lines, _ = loads(cells_text, divider_cell)
+    lines += load_lines
+
+    # START
+    # A bench switch holds ph0 low for the operating point and opens 5 ps into the run. With the ring free at its
+    # metastable point, or held by .ic, the operating point fails to converge at some codes at ff_cold.
+    lines += [".nodeset v(ibn)=0.35 v(ibp)=0.35", f"vstart start_level 0 {start}", "vhold hold 0 pwl(0 1 5p 1 10p 0)",
+              "sstart ph0 start_level hold 0 starter", ".model starter sw vt=0.5 vh=0.1 ron=10 roff=1e12"]
+    return "\n".join(lines)
+
+
+def kit_cells(text, cells_text):
+    """The kit cells that text places and the cells' netlist lacks, as deck text. Outside signoff the netlist holds
+    only the kit cells that our own cells call."""
+    placed = {line.split()[-1] for line in text.split("\n") if line[:1] in "xX"}
+    missing = sorted(name for name in placed if netlist.KIT_CELL.fullmatch(name) and not has_cell(cells_text, name))
+    return netlist.kit_cells(missing) + "\n" if missing else ""
+
+
+def run_name(index):
+    return f"point{index:03d}"
+
+
+def control(points, vdd, mismatch=(), first=0):
+    """One transient per (code, vtune): the bit levels are inverted by their kit drivers.
+
+    Each run starts with reset and the mismatch draw again, because an operating point sought from the end of the
+    last oscillation can fail to converge, and reset clears every alter."""
+    lines = []
+    for index, (code, vtune) in enumerate(points):
+        if index:
+            lines += ["reset", *mismatch]
+        for k, name in enumerate(BITS):
+            level = 0.0 if (code >> k) & 1 else vdd
+            lines.append(f"alter v{name}_level dc={level:.6f}")
+        step = MAX_STEP if code >= BANDS // 2 else SLOW_STEP
+        lines += [f"alter vtune_source dc={vtune:.6f}", f"tran 1p {STOP:.4e} 0 {step:.1e}",
+                  f"wrdata {run_name(first + index)}.dat v(ph1) i(vring) i(vbuf) v(ibn)", "destroy all"]
+    return lines
+
+
+# MEASUREMENT
+
+def slopes(t, v, level):
+    """Mean dV/dt of v at its rising and falling crossings of level (the falling one as a magnitude)."""
+    derivative = np.gradient(v, t)
+    rise = measure.crossings(t, v, level, 1)
+    fall = measure.crossings(t, v, level, -1)
+    if rise.size == 0 or fall.size == 0:
+        raise ValueError(f"v does not cross {level} V both ways")
+    return float(np.mean(np.interp(rise, t, derivative))), float(-np.mean(np.interp(fall, t, derivative)))
+
+
+def point(code, vtune, data, vdd, settle=SETTLE):
+    """The figures of one transient, from columns time, ph1, i(vring), i(vbuf) and ibn."""
+    t = data[:, 0]
+    keep = t >= settle
+    if keep.sum() < 10:
+        raise ValueError(f"the transient holds no samples after {settle:.3g} s")
+    t, ph1, ring, buffer, ibn = t[keep], data[keep, 1], data[keep, 2], data[keep, 3], data[keep, 4]
+    if not 0.15 * vdd < ibn.mean() < 0.85 * vdd:
+        raise ValueError(f"ibn sits at {ibn.mean():.3f} V, so the bias did not start")
+    level = vdd / 2
+    edges = measure.crossings(t, ph1, level, 1)
+    frequency = measure.frequency(t, ph1, level)
+    t0, t1 = edges[0], edges[-1]
+    rise, fall = slopes(t, ph1, level)
+    return Point(code, vtune, frequency, measure.supply_power(t, ring, vdd, t0, t1),
+                 measure.supply_power(t, buffer, vdd, t0, t1), rise, fall)
+
+
+def deck(corner, header, cells, points, folder, start="0.1", first=0, divider_cell=False):
+    cells_text = Path(cells).read_text()
+    lines = body(cells_text, points[0][1], start, divider_cell)
+    lines = kit_cells(lines, cells_text) + lines
+    title = f"ring tuning sweep, {corner.name}"
+    draw = [line for line in spice.deck(title, header, cells, lines, [], folder, corner=corner).split("\n")
+            if line.startswith("alter @")]
+    return spice.deck(title, header, cells, lines, control(points, corner.vdd, draw, first), folder, corner=corner)
+
+
+def complete(folder, index):
+    path = Path(folder) / f"{run_name(index)}.dat"
+    return path.exists() and path.stat().st_size > 0 and np.loadtxt(path, ndmin=2)[-1, 0] >= STOP * (1 - 1e-6)
+
+
+def sweep(corner, folder, header, cells, points, name="tuning", divider_cell=False):
+    """Run every (code, vtune) of points in one ngspice process and measure each.
+
+    A point whose operating point or transient fails is run once more on its own, with ph0 held at the other rail
+    for the operating point; a second failure raises."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for stale in folder.glob("point*.dat"):
+        stale.unlink()
+    try:
+        spice.run(deck(corner, header, cells, points, folder, divider_cell=divider_cell), folder, name)
+    except spice.SimulationError:
+        if all(complete(folder, index) for index in range(len(points))):
+            raise
+    for index, (code, vtune) in enumerate(points):
+        if not complete(folder, index):
+            retry = deck(corner, header, cells, [(code, vtune)], folder, start="{vdd-0.1}", first=index,
+                         divider_cell=divider_cell)
+            spice.run(retry, folder, f"{name}_retry{index:03d}")
+
+    out = []
+    for index, (code, vtune) in enumerate(points):
+        if not complete(folder, index):
+            raise spice.SimulationError(f"{run_name(index)} did not reach {STOP:.4g} s")
+        out.append(point(code, vtune, np.loadtxt(folder / f"{run_name(index)}.dat", ndmin=2), corner.vdd))
+    return out
+
+
+# FIGURES
+
+def band_ranges(points, v_low, v_high):
+    """{code: (f at v_low, f at v_high)} for every band, which must all be present."""
+    table = {(p.code, round(p.vtune, 6)): p.frequency for p in points}
+    ranges = {}
+    for code in range(BANDS):
+        try:
+            ranges[code] = (table[(code, round(v_low, 6))], table[(code, round(v_high, 6))])
+        except KeyError as error:
+            raise ValueError(f"band {code} lacks a point at vtune {error.args[0][1]} V") from error
+    return ranges
+
+
+def figures(ranges, v_low, v_high, window=WINDOW):
+    """The tuning figures from {code: (f at v_low, f at v_high)} in Hz.
+
+    A pair of adjacent codes counts for overlap when the span between the top of the slower band and the bottom of
+    the faster one touches the window, so a gap at either end of the window is caught too. Kv counts every band
+    whose range meets the window."""
+    if set(ranges) != set(range(BANDS)):
+        raise ValueError(f"ranges must hold codes 0 to {BANDS - 1}")
+    if not v_high > v_low:
+        raise ValueError(f"the vtune limits are reversed or equal ({v_low} V, {v_high} V)")
+    for code, (low, high) in ranges.items():
+        if not (math.isfinite(low) and math.isfinite(high) and low > 0 and high > 0):
+            raise ValueError(f"band {code} has no valid frequencies ({low}, {high})")
+    bottom, top = window
+
+    overlaps = {}
+    for code in range(BANDS - 1):
+        upper, lower = ranges[code][1], ranges[code + 1][0]
+        if min(upper, lower) <= top and max(upper, lower) >= bottom:
+            overlaps[code] = (upper - lower) / lower * 100
+    if not overlaps:
+        raise ValueError("no pair of adjacent bands reaches the window")
+
+    kv = {code: (high - low) / (v_high - v_low) for code, (low, high) in ranges.items()
+          if min(low, high) <= top and max(low, high) >= bottom}
+    if not kv:
+        raise ValueError("no band reaches the window")
+
+    worst_pair, overlap = measure.worst(overlaps, "min")
+    return {"f_low_ghz": min(low for low, _ in ranges.values()) / 1e9,
+            "f_high_ghz": max(high for _, high in ranges.values()) / 1e9,
+            "overlap_min_pct": overlap, "overlap_worst_code": worst_pair,
+            "kv_min_ghz_per_v": measure.worst(kv, "min")[1] / 1e9,
+            "kv_max_ghz_per_v": measure.worst(kv, "max")[1] / 1e9}
+
+
+# LEAKAGE
+
+def leakage(corner, folder, header, cells, vtune):
+    """Current that the ring draws from vtune at an operating point with the ring held still, in A."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = [".option method=trap rshunt=1e12", "vdd vdd 0 {vdd}", "xbias vdd 0 en ibn ibp vmid crobit_bias", "ven en 0 {vdd}",
+             "xring vdd 0 vtune ibn b0 b1 b2 b3 b4 ph0 ph1 ph2 crobit_ring", f"vtune_source vtune 0 {vtune:.6f}",
+             ".nodeset v(ibn)=0.35 v(ibp)=0.35"]
+    lines += [f"v{name} {name} 0 0" for name in BITS]
+    control = ["op", "let drawn_from_vtune = -i(vtune_source)", "print drawn_from_vtune"]
+    text = spice.deck(f"ring leakage into vtune, {corner.name}", header, cells, "\n".join(lines), control, folder,
+                      corner=corner)
+    run = spice.run(text, folder, "leakage")
+    if "drawn_from_vtune" not in run.values:
+        raise spice.SimulationError("the leakage run printed no current")
+    return run.values["drawn_from_vtune"]

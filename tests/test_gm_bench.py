@@ -1,0 +1,169 @@
+import math
+
+import numpy as np
+import pytest
+
+from crobit import gm_bench
+
+PERIOD = 4e-9
+
+
+# CHARGE PER CYCLE
+
+def test_charge_of_a_pulse_train():
+    t = np.linspace(0, 5 * PERIOD, 20001)
+    i = np.where(np.mod(t, PERIOD) < 1e-9, 1e-6, 0.0)
+    charges = gm_bench.charge_per_cycle(t, i, 0.5e-9 - 0.5e-9 + 2e-9, PERIOD, 4)
+    assert charges == pytest.approx(np.full(4, 1e-15), rel=2e-3)
+
+
+def test_charge_ignores_a_whole_sine_and_keeps_the_mean():
+    t = np.sort(np.random.default_rng(7).uniform(0, 3 * PERIOD, 5000))
+    i = 2e-7 + 1e-6 * np.sin(2 * np.pi * t / PERIOD)
+    charges = gm_bench.charge_per_cycle(t, i, 0.3e-9, PERIOD, 2)
+    assert charges == pytest.approx(np.full(2, 2e-7 * PERIOD), rel=1e-3)
+
+
+def test_charge_is_exact_for_a_ramp_cut_between_samples():
+    t = np.array([0.0, 1.0, 2.0, 3.0])
+    charges = gm_bench.charge_per_cycle(t, t.copy(), 0.5, 1.0, 2)
+    assert charges == pytest.approx([1.0, 2.0])
+
+
+def test_charge_keeps_the_sign_of_the_current():
+    t = np.linspace(0, 2 * PERIOD, 801)
+    assert gm_bench.charge_per_cycle(t, np.full(t.size, -3e-7), 0, PERIOD, 2) == pytest.approx([-1.2e-15, -1.2e-15])
+
+
+@pytest.mark.parametrize("t, i, t0, cycles", [
+    (np.array([0.0, 2e-9, 1e-9, 8e-9]), np.zeros(4), 0.0, 1),
+    (np.linspace(0, 8e-9, 9), np.zeros(8), 0.0, 1),
+    (np.linspace(0, 8e-9, 9), np.zeros(9), 1e-9, 2),
+    (np.linspace(0, 8e-9, 9), np.zeros(9), 0.0, 0),
+    (np.linspace(0, 8e-9, 9), np.full(9, np.nan), 0.0, 1),
+    (None, np.zeros(9), 0.0, 1)])
+def test_charge_refuses_garbled_input(t, i, t0, cycles):
+    with pytest.raises(ValueError):
+        gm_bench.charge_per_cycle(t, i, t0, PERIOD, cycles)
+
+
+# WINDOW MEANS
+
+def test_window_means_of_a_ramp_and_a_step():
+    t = np.linspace(0, 10, 1001)
+    assert gm_bench.window_means(t, t, [1, 4], [3, 8]) == pytest.approx([2, 6])
+    step = np.where(t < 5, 0.0, 1.0)
+    assert gm_bench.window_means(t, step, [4], [6]) == pytest.approx([0.5], abs=1e-2)
+
+
+@pytest.mark.parametrize("starts, stops", [([3], [1]), ([1, 2], [3]), ([-1], [2]), ([1], [11])])
+def test_window_means_refuse_bad_windows(starts, stops):
+    t = np.linspace(0, 10, 101)
+    with pytest.raises(ValueError):
+        gm_bench.window_means(t, t, starts, stops)
+
+
+# CHARGE AGAINST INPUT
+
+def test_fit_recovers_slope_and_offset():
+    differences = np.array([10, -10, 5, -5, 10, -10]) * 1e-3
+    charges = 40e-18 / 1e-3 * (differences - 3e-3)
+    slope, offset = gm_bench.charge_fit(charges, differences)
+    assert slope == pytest.approx(40e-15)
+    assert offset == pytest.approx(3e-3)
+    slope, offset = gm_bench.charge_fit(charges[::-1], differences[::-1])
+    assert offset == pytest.approx(3e-3)
+
+
+@pytest.mark.parametrize("charges, differences", [
+    ([-1e-16, 1e-16, -5e-17], [0.01, -0.01, 0.005]),
+    ([1e-16, 1e-16, 4e-16, 1e-16], [0.01, -0.01, 0.0, 0.005]),
+    ([1e-16, 2e-16], [0.01, 0.02]),
+    ([1e-16, 2e-16, 3e-16], [0.01, 0.02]),
+    ([1e-16, 2e-16, 3e-16], [0.01, 0.01, 0.01]),
+    ([1e-16, np.nan, 3e-16], [0.01, 0.02, 0.03])])
+def test_fit_refuses_reversed_curved_or_short_data(charges, differences):
+    with pytest.raises(ValueError):
+        gm_bench.charge_fit(charges, differences)
+
+
+# COMPLIANCE
+
+def trapezoid(v, low, high, width=0.05):
+    """1 at the middle, falling linearly to 0 over width below low and above high."""
+    return np.clip(np.minimum((v - (low - width)) / width, ((high + width) - v) / width), 0, 1)
+
+
+def test_compliance_of_known_edges_in_both_orders():
+    v = np.linspace(0, 0.7, 701)
+    # 10% down is a tenth of the way into each 50 mV ramp
+    source, sink = 1e-6 * trapezoid(v, 0.15, 0.55), -1e-6 * trapezoid(v, 0.10, 0.60)
+    low, high = gm_bench.compliance_range(v, source, sink, 0.35)
+    assert low == pytest.approx(0.145, abs=1e-4) and high == pytest.approx(0.555, abs=1e-4)
+    low, high = gm_bench.compliance_range(v, -sink, -source, 0.35)
+    assert low == pytest.approx(0.145, abs=1e-4) and high == pytest.approx(0.555, abs=1e-4)
+
+
+def test_compliance_scales_with_neither_current():
+    v = np.linspace(0, 0.7, 701)
+    source, sink = 3e-6 * trapezoid(v, 0.2, 0.5), -0.5e-6 * trapezoid(v, 0.2, 0.5)
+    assert gm_bench.compliance_range(v, source, sink, 0.35) == pytest.approx((0.195, 0.505), abs=1e-4)
+
+
+def test_compliance_takes_the_first_exit_from_the_centre():
+    v = np.linspace(0, 0.7, 701)
+    source = 1e-6 * trapezoid(v, 0.15, 0.55)
+    source[(v > 0.45) & (v < 0.47)] *= 0.5
+    low, high = gm_bench.compliance_range(v, source, -source, 0.35)
+    assert low == pytest.approx(0.145, abs=1e-4) and 0.449 < high < 0.452
+
+
+@pytest.mark.parametrize("case", ["swapped", "centre", "short", "length", "flat"])
+def test_compliance_refuses_garbled_sweeps(case):
+    v = np.linspace(0, 0.7, 701)
+    source, sink, centre = 1e-6 * trapezoid(v, 0.15, 0.55), -1e-6 * trapezoid(v, 0.15, 0.55), 0.35
+    if case == "swapped":
+        source, sink = sink, source
+    elif case == "centre":
+        centre = 0.8
+    elif case == "short":
+        keep = (v > 0.2) & (v < 0.5)
+        v, source, sink = v[keep], source[keep], sink[keep]
+    elif case == "length":
+        sink = sink[:-1]
+    elif case == "flat":
+        v = np.concatenate([v[:10], v[9:]])
+        source, sink = np.concatenate([source[:10], source[9:]]), np.concatenate([sink[:10], sink[9:]])
+    with pytest.raises(ValueError):
+        gm_bench.compliance_range(v, source, sink, centre)
+
+
+# STIMULUS AND SCALES
+
+def test_sampled_input_holds_its_average_and_its_steps():
+    levels = [0.0, 0.01, -0.01, 0.005]
+    text = gm_bench._sampled_input(0.7, levels)
+    numbers = np.array(text.split(), dtype=float).reshape(-1, 2)
+    t, v = numbers[:, 0], numbers[:, 1]
+    assert np.all(np.diff(t) > 0)
+    for k, level in enumerate(levels):
+        start = gm_bench.REF_EDGE + k * gm_bench.T_REF - 0.6e-9
+        grid = np.linspace(start, start + gm_bench.T_REF, 40001)
+        assert np.mean(np.interp(grid, t, v)) == pytest.approx(0.35, abs=2e-6)
+        edge = gm_bench.REF_EDGE + k * gm_bench.T_REF
+        assert np.interp(edge + 0.1e-9, t, v) == pytest.approx(0.35 + level)
+
+
+def test_reference_slope_is_that_of_kpd_at_three_gigahertz():
+    assert gm_bench.reference_slope() == pytest.approx(0.3 * 2 * math.pi * 3e9)
+    assert gm_bench.reference_slope() * 1e-12 == pytest.approx(5.655e-3, rel=1e-3)
+
+
+@pytest.mark.parametrize("code", [-1, 16, 2.5, True, "3"])
+def test_codes_outside_four_bits_are_refused(code):
+    with pytest.raises(ValueError):
+        gm_bench._code(code)
+
+
+def test_code_bits_are_lsb_first():
+    assert gm_bench._code(5) == ["high", "lowd", "high", "lowd"]

@@ -1,0 +1,139 @@
+import numpy as np
+import pytest
+
+from crobit import mmd_bench, pump_bench
+
+
+# COMPLIANCE
+
+def plateau(v, low=0.2, high=0.5, level=100e-6):
+    """Flat between low and high, falling linearly to zero over 0.12 V outside, so the 10% edge lies 12 mV out."""
+    drop = np.clip(np.maximum(low - v, v - high) / 0.12, 0, 1)
+    return level * (1 - drop)
+
+
+def test_within_finds_the_ten_percent_edges():
+    v = np.round(np.arange(0, 0.7001, 0.005), 6)
+    low, high = pump_bench.within(v, plateau(v), 0.35)
+    assert low == pytest.approx(0.19, abs=1e-9)
+    assert high == pytest.approx(0.51, abs=1e-9)
+
+
+def test_within_follows_the_spread():
+    v = np.round(np.arange(0, 0.7001, 0.005), 6)
+    low, high = pump_bench.within(v, plateau(v), 0.35, spread=0.2)
+    assert (low, high) == pytest.approx((0.18, 0.52), abs=1e-9)
+
+
+def test_within_takes_a_sink_current_of_either_sign():
+    v = np.round(np.arange(0, 0.7001, 0.005), 6)
+    assert pump_bench.within(v, -plateau(v, 0.25, 0.45), 0.35) == pytest.approx((0.24, 0.46), abs=1e-9)
+
+
+def test_within_stops_at_the_first_excursion():
+    v = np.round(np.arange(0, 0.7001, 0.005), 6)
+    i = plateau(v)
+    i[v > 0.6] = 100e-6  # back in range beyond a gap, which must not count
+    assert pump_bench.within(v, i, 0.35)[1] == pytest.approx(0.51, abs=1e-9)
+
+
+@pytest.mark.parametrize("v, i, center", [
+    (np.array([0.0, 0.2, 0.1, 0.3]), np.ones(4), 0.15),
+    (np.linspace(0, 0.7, 8), np.r_[np.ones(7), np.nan], 0.35),
+    (np.linspace(0, 0.7, 8), np.ones(8), 0.9),
+    (np.linspace(0, 0.7, 8), np.zeros(8), 0.35),
+    (np.linspace(0, 0.7, 8), np.ones(7), 0.35),
+    (np.linspace(0, 0.7, 2), np.ones(2), 0.35),
+])
+def test_within_rejects_garbled_sweeps(v, i, center):
+    with pytest.raises(ValueError):
+        pump_bench.within(v, i, center)
+
+
+def test_intersect_in_both_orders():
+    assert pump_bench.intersect([(0.1, 0.6), (0.2, 0.5)]) == (0.2, 0.5)
+    assert pump_bench.intersect([(0.2, 0.5), (0.1, 0.6)]) == (0.2, 0.5)
+    assert pump_bench.intersect([(0.1, 0.5), (0.2, 0.6)]) == (0.2, 0.5)
+    assert pump_bench.intersect([(0.2, 0.6), (0.1, 0.5)]) == (0.2, 0.5)
+
+
+def test_intersect_rejects_disjoint_or_missing_ranges():
+    with pytest.raises(ValueError):
+        pump_bench.intersect([(0.1, 0.2), (0.3, 0.4)])
+    with pytest.raises(ValueError):
+        pump_bench.intersect([])
+
+
+# THRESHOLDS
+
+def errors_and_flags(up, dn):
+    magnitudes = np.arange(10, 101, 10) * 1e-12
+    errors = np.r_[magnitudes, -magnitudes]
+    flags = np.r_[magnitudes >= up, magnitudes >= dn]
+    return errors, flags
+
+
+def test_threshold_keeps_each_sign_apart():
+    found = pump_bench.threshold(*errors_and_flags(45e-12, 35e-12))
+    assert found["up"] == pytest.approx(45e-12)
+    assert found["dn"] == pytest.approx(35e-12)
+    found = pump_bench.threshold(*errors_and_flags(35e-12, 75e-12))
+    assert found["up"] == pytest.approx(35e-12)
+    assert found["dn"] == pytest.approx(75e-12)
+
+
+def test_threshold_ignores_the_order_of_the_runs():
+    errors, flags = errors_and_flags(45e-12, 35e-12)
+    order = np.random.default_rng(3).permutation(errors.size)
+    assert pump_bench.threshold(errors[order], flags[order]) == pump_bench.threshold(errors, flags)
+
+
+@pytest.mark.parametrize("change", ["flagged_everywhere", "never_flagged", "relapse", "one_sided", "short"])
+def test_threshold_rejects_what_it_cannot_bracket(change):
+    errors, flags = errors_and_flags(45e-12, 35e-12)
+    if change == "flagged_everywhere":
+        flags[:] = True
+    elif change == "never_flagged":
+        flags[errors > 0] = False
+    elif change == "relapse":
+        flags[np.isclose(errors, 80e-12)] = False
+    elif change == "one_sided":
+        errors, flags = errors[errors > 0], flags[errors > 0]
+    else:
+        flags = flags[:-1]
+    with pytest.raises(ValueError):
+        pump_bench.threshold(errors, flags)
+
+
+def test_charges_of_a_known_pulse():
+    t = np.linspace(0, 1e-9, 1001)
+    i = np.where((t >= 0.2e-9) & (t < 0.25e-9), 100e-6, 0.0) - np.where((t >= 0.6e-9) & (t < 0.7e-9), 50e-6, 0.0)
+    charge = pump_bench.charges(t, i, [0.1e-9, 0.5e-9], 0.3e-9)
+    assert charge[0] == pytest.approx(5e-15, rel=0.03)
+    assert charge[1] == pytest.approx(-5e-15, rel=0.03)
+    with pytest.raises(ValueError):
+        pump_bench.charges(t, i, [0.8e-9], 0.3e-9)
+
+
+# DIVIDER COUNT
+
+def test_divides_accepts_whole_periods_only():
+    assert mmd_bench.divides({24: np.array([24.0, 24.02]), 12: np.array([11.98])})
+    assert not mmd_bench.divides({24: np.array([24.0, 12.0]), 12: np.array([12.0])})
+    assert not mmd_bench.divides({24: np.array([24.0]), 12: np.array([6.0])})
+    assert not mmd_bench.divides({24: np.array([23.0]), 12: np.array([12.0])})
+
+
+def test_divides_counts_the_periods_it_needs():
+    assert not mmd_bench.divides({24: np.array([]), 12: np.array([12.0])})
+    assert not mmd_bench.divides({24: np.array([24.0]), 12: np.array([12.0])}, periods=2)
+    with pytest.raises(ValueError):
+        mmd_bench.divides({})
+
+
+def test_segments_leave_room_for_the_first_edge():
+    segments = mmd_bench._segments((24, 12), 10e9, 1)
+    assert [ratio for ratio, _, _ in segments] == [24, 12]
+    for ratio, release, end in segments:
+        assert (end - release) * 10e9 == pytest.approx((1 + mmd_bench.SETTLE) * ratio)
+    assert segments[1][1] - segments[0][2] == pytest.approx(mmd_bench.HOLD)

@@ -1,0 +1,138 @@
+import math
+
+import numpy as np
+import pytest
+
+from crobit import ring_bench
+from crobit.ring_bench import Point
+
+V_LOW, V_HIGH = 0.17, 0.53
+
+
+def geometric(step=1.05, fine=1.12, start=2.0e9):
+    """Bands spaced by step, each tuning over fine, so every overlap is fine/step - 1."""
+    return {code: (start * step**code, start * step**code * fine) for code in range(ring_bench.BANDS)}
+
+
+# FIGURES
+
+def test_figures_of_evenly_spaced_bands():
+    ranges = geometric()
+    result = ring_bench.figures(ranges, V_LOW, V_HIGH)
+    assert result["f_low_ghz"] == pytest.approx(2.0)
+    assert result["f_high_ghz"] == pytest.approx(2.0 * 1.05**31 * 1.12)
+    assert result["overlap_min_pct"] == pytest.approx((1.12 / 1.05 - 1) * 100)
+    slowest = min(code for code, (low, high) in ranges.items() if high >= 3.0e9)
+    fastest = max(code for code, (low, high) in ranges.items() if low <= 6.0e9)
+    assert result["kv_min_ghz_per_v"] == pytest.approx(ranges[slowest][0] * 0.12 / (V_HIGH - V_LOW) / 1e9)
+    assert result["kv_max_ghz_per_v"] == pytest.approx(ranges[fastest][0] * 0.12 / (V_HIGH - V_LOW) / 1e9)
+
+
+@pytest.mark.parametrize("narrow, wide", [(12, 16), (16, 12)])
+def test_the_least_overlap_wins_in_either_order(narrow, wide):
+    ranges = geometric()
+    low, high = ranges[narrow]
+    ranges[narrow] = (low, ranges[narrow + 1][0] * 1.02)
+    low, high = ranges[wide]
+    ranges[wide] = (low, ranges[wide + 1][0] * 1.04)
+    result = ring_bench.figures(ranges, V_LOW, V_HIGH)
+    assert result["overlap_min_pct"] == pytest.approx(2.0)
+    assert result["overlap_worst_code"] == narrow
+
+
+def test_a_gap_inside_the_window_is_negative():
+    ranges = geometric()
+    low, _ = ranges[14]
+    ranges[14] = (low, ranges[15][0] * 0.97)
+    assert ring_bench.figures(ranges, V_LOW, V_HIGH)["overlap_min_pct"] == pytest.approx(-3.0)
+
+
+def test_a_gap_across_the_window_edge_counts():
+    ranges = geometric()
+    # band 8 tops out under 3.0 GHz and band 9 starts above it
+    ranges[8] = (2.80e9, 2.98e9)
+    ranges[9] = (3.02e9, 3.30e9)
+    result = ring_bench.figures(ranges, V_LOW, V_HIGH)
+    assert result["overlap_min_pct"] == pytest.approx((2.98 / 3.02 - 1) * 100)
+
+
+def test_a_gap_above_the_window_is_ignored():
+    ranges = geometric()
+    top = max(code for code, (low, _) in ranges.items() if low <= 6.0e9)
+    low, _ = ranges[top + 2]
+    ranges[top + 2] = (low, ranges[top + 3][0] * 0.9)
+    assert ring_bench.figures(ranges, V_LOW, V_HIGH)["overlap_min_pct"] == pytest.approx((1.12 / 1.05 - 1) * 100)
+
+
+def test_figures_refuse_bad_input():
+    ranges = geometric()
+    with pytest.raises(ValueError):
+        ring_bench.figures({code: value for code, value in ranges.items() if code != 7}, V_LOW, V_HIGH)
+    with pytest.raises(ValueError):
+        ring_bench.figures(ranges, V_HIGH, V_LOW)
+    broken = dict(ranges)
+    broken[3] = (math.nan, 3e9)
+    with pytest.raises(ValueError):
+        ring_bench.figures(broken, V_LOW, V_HIGH)
+    with pytest.raises(ValueError):
+        ring_bench.figures(geometric(start=8e9), V_LOW, V_HIGH)
+
+
+def test_band_ranges_need_both_limits():
+    points = [Point(code, v, 1e9 * (code + 1) * (1 + v), 1e-3, 1e-4, 1e10, 1e10)
+              for code in range(ring_bench.BANDS) for v in (V_LOW, V_HIGH)]
+    ranges = ring_bench.band_ranges(points, V_LOW, V_HIGH)
+    assert ranges[4] == pytest.approx((5e9 * (1 + V_LOW), 5e9 * (1 + V_HIGH)))
+    with pytest.raises(ValueError):
+        ring_bench.band_ranges(points[:-1], V_LOW, V_HIGH)
+
+
+# WAVEFORMS
+
+def sawtooth(t, period, rise_share, vdd=0.7):
+    """Rises over rise_share of each period and falls over the rest, crossing vdd/2 once each way."""
+    phase = np.mod(t, period) / period
+    return np.where(phase < rise_share, phase / rise_share, (1 - phase) / (1 - rise_share)) * vdd
+
+
+@pytest.mark.parametrize("rise_share", [0.2, 0.8])
+def test_slopes_tell_the_edges_apart(rise_share):
+    period, vdd = 200e-12, 0.7
+    t = np.arange(0, 2e-9, 0.1e-12)
+    rise, fall = ring_bench.slopes(t, sawtooth(t, period, rise_share), vdd / 2)
+    assert rise == pytest.approx(vdd / (rise_share * period), rel=0.01)
+    assert fall == pytest.approx(vdd / ((1 - rise_share) * period), rel=0.01)
+
+
+def test_slopes_of_a_sine():
+    frequency, amplitude = 5e9, 0.3
+    t = np.arange(0, 2e-9, 0.1e-12)
+    rise, fall = ring_bench.slopes(t, 0.35 + amplitude * np.sin(2 * np.pi * frequency * t), 0.35)
+    assert rise == pytest.approx(amplitude * 2 * np.pi * frequency, rel=0.01)
+    assert fall == pytest.approx(amplitude * 2 * np.pi * frequency, rel=0.01)
+
+
+def transient(frequency=4e9, ring_current=-1.2e-3, buffer_current=-0.2e-3, ibn=0.37, vdd=0.7):
+    t = np.arange(0, 3e-9, 1e-12)
+    ph1 = vdd / 2 + 0.3 * np.sin(2 * np.pi * frequency * t)
+    return np.column_stack([t, ph1, np.full_like(t, ring_current), np.full_like(t, buffer_current),
+                            np.full_like(t, ibn)])
+
+
+def test_point_measures_frequency_and_power():
+    result = ring_bench.point(5, 0.3, transient(), 0.7)
+    assert result.frequency == pytest.approx(4e9, rel=1e-3)
+    assert result.ring_power == pytest.approx(0.84e-3, rel=1e-3)
+    assert result.buffer_power == pytest.approx(0.14e-3, rel=1e-3)
+
+
+def test_point_fails_when_the_bias_is_off():
+    with pytest.raises(ValueError):
+        ring_bench.point(5, 0.3, transient(ibn=0.0), 0.7)
+
+
+def test_point_fails_on_a_flat_node():
+    data = transient()
+    data[:, 1] = 0.7
+    with pytest.raises(ValueError):
+        ring_bench.point(5, 0.3, data, 0.7)
