@@ -5,8 +5,8 @@ import dataclasses
 import json
 import math
 import os
+import resource
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
@@ -15,10 +15,13 @@ from crobit import ROOT, corners, gm_bench, loop_bench, measure, netlist, pump_b
 from crobit.loop_bench import C1_NODE, F_REF, SAMPLED, SAMPLER, T_REF, VR, VS, VTUNE
 
 PHASE_ERROR = 0.22  # of a VCO period, at the first sample
-SETTLE_WINDOW = 32  # reference cycles
+SETTLE_WINDOW = 16  # reference cycles
 SETTLE_TOLERANCE = 1.0e-12
 SPUR_CYCLES = 32
 PUMP_CODE = 3
+RING_SETTLE = 40e-9
+PRESET_TOLERANCE = 0.6e-3
+CLOSED_NS = {24: 200, 12: 240}
 
 
 @dataclasses.dataclass
@@ -39,8 +42,7 @@ def sampling_instants(t, pulse, vdd):
 
 def closed_loop(setup, levels, ref_delay, initial, stop, name):
     vectors = [f"v({SAMPLED})", f"v({SAMPLER})", "v(out)", f"v({VTUNE})", "i(vip)"]
-    text = setup.deck(name, loop_bench.body(levels, ref_delay, initial=initial), loop_bench.transient(stop, vectors))
-    return spice.run(text, setup.folder / name, name, stop=stop).data()
+    return loop_bench.run(setup, name, stop, vectors, lambda shunt, kick: loop_bench.body(levels, ref_delay, initial=initial, shunt=shunt, kick=kick))
 
 
 def errors_of(data, level, vdd):
@@ -51,10 +53,10 @@ def errors_of(data, level, vdd):
 
 
 def vtune_leakage(setup, levels, vtune, name, stop=3e-9):
-    """Net current into vtune with both loops open: vtune is held by a source and the ring runs."""
-    text = setup.deck(name, loop_bench.body(levels, 1e-9, initial={VTUNE: vtune, C1_NODE: vtune})
-                      + f"vhold hold 0 {vtune:.6f}\nvsense hold {VTUNE} 0\n", loop_bench.transient(stop, ["i(vsense)"]))
-    data = spice.run(text, setup.folder / name, name, stop=stop).data()
+    """Net current into vtune with both loops open, in the lock state: vtune is held by a source, the ring runs, the
+    pump is disabled and the reference stays low, so the transconductor is gated off as between its windows."""
+    data = loop_bench.run(setup, name, stop, ["i(vsense)"], lambda shunt, kick: loop_bench.body(
+        levels, 1.0, initial={VTUNE: vtune, C1_NODE: vtune}, shunt=shunt, kick=kick) + f"vhold hold 0 {vtune:.6f}\nvsense hold {VTUNE} 0\n")
     t, i = data[:, 0], data[:, 1]
     keep = t > stop / 2
     # the source current flows from hold into vtune, so it is what the node leaks away
@@ -65,10 +67,10 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner")
     parser.add_argument("--ndiv", type=int, default=int(os.environ.get("SIGNOFF_NDIV", 24)))
-    parser.add_argument("--stop-ns", type=float, default=None)
+    parser.add_argument("--closed-ns", type=float, default=None, help="closed-loop time after the ring settles")
     parser.add_argument("--plot")
     args = parser.parse_args()
-    started = time.process_time()
+    started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
 
     corner = corners.corner(args.corner)
     ndiv, vdd = args.ndiv, corner.vdd
@@ -92,17 +94,30 @@ def main():
                                                     corner.params["rscale"])
 
     levels = loop_bench.controls(band, gm_code, PUMP_CODE, ndiv, gm_on=True, pump_on=False)
-    initial = {VTUNE: vtune, C1_NODE: vtune, VR: ring.level, VS: ring.level}
 
-    # PHASE ERROR AT THE FIRST SAMPLE
-    ref_delay = 1.5e-9
-    probe = closed_loop(setup, levels, ref_delay, initial, ref_delay + 2.5e-9, "probe")
-    samples = sampling_instants(probe[:, 0], probe[:, 2], vdd)
-    first = measure.sampling_error(samples[:1], probe[:, 0], probe[:, 1], ring.level)[0]
-    ref_delay += (PHASE_ERROR * period - first) % period
+    # SETTLED FREQUENCY AND THE FIRST SAMPLE
+    # The reference stays low for the first RING_SETTLE, so the transconductor is gated off while the ring's bias
+    # filter and band plates settle from the operating point; the short runs above read about 0.5% fast.
+    def probe(vtune_now, name):
+        initial = {VTUNE: vtune_now, C1_NODE: vtune_now, VR: ring.level, VS: ring.level}
+        data = closed_loop(setup, levels, RING_SETTLE + 0.5e-9, initial, RING_SETTLE + 3e-9, name)
+        t = data[:, 0]
+        keep = (t > RING_SETTLE / 2) & (t < RING_SETTLE)
+        settled = measure.frequency(t[keep], data[keep, 1], ring.level)
+        samples = sampling_instants(t, data[:, 2], vdd)
+        first = measure.sampling_error(samples[:1], t, data[:, 1], ring.level)[0]
+        return settled, first, initial
+
+    settled, first, initial = probe(vtune, "probe_tune")
+    vtune += (target - settled) / kv
+    settled, first, initial = probe(vtune, "probe_phase")
+    if abs(settled / target - 1) > PRESET_TOLERANCE:
+        raise spice.SimulationError(f"the preset ring runs at {settled / 1e9:.5f} GHz, not within "
+                                    f"{PRESET_TOLERANCE:.1e} of {target / 1e9:.4f} GHz")
+    ref_delay = RING_SETTLE + 0.5e-9 + (PHASE_ERROR * period - first) % period
 
     # SETTLING RUN
-    stop = (args.stop_ns or {24: 600, 12: 600}.get(ndiv, 600)) * 1e-9
+    stop = RING_SETTLE + (args.closed_ns or CLOSED_NS[ndiv]) * 1e-9
     data = closed_loop(setup, levels, ref_delay, initial, stop, "closed")
     t = data[:, 0]
     samples, errors = errors_of(data, ring.level, vdd)
@@ -120,14 +135,13 @@ def main():
     power = measure.supply_power(t, data[:, 5], vdd, t0, t0 + SPUR_CYCLES * T_REF)
 
     # LEAKAGE WITH THE LOOP OPEN
-    open_levels = loop_bench.controls(band, gm_code, PUMP_CODE, ndiv, gm_on=False, pump_on=False)
-    leak = vtune_leakage(setup, open_levels, float(data[-1, 4]), "leak")
+    leak = vtune_leakage(setup, levels, float(data[-1, 4]), "leak")
 
     record = {"corner": corner.name, "ndiv": ndiv, "band": band, "gm_code": gm_code, "vtune_v": vtune,
               "kv_hz_per_v": kv, "kpd_v_per_rad": kpd, "kcp_needed": kcp_needed, "kcp_full": kcp_full,
               "limits_v": limits, "first_error_ps": errors[0] * 1e12,
               "errors_ps": (errors * 1e12).tolist(), "samples_ns": (samples * 1e9).tolist(),
-              "cpu_s": time.process_time() - started}
+              "cpu_s": resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started}
     (folder / "loop.json").write_text(json.dumps(record, indent=1))
 
     print(f"locked = {int(locked)}")
@@ -143,6 +157,8 @@ def main():
     print(f"kv_ghz_per_v = {kv / 1e9:.4f}")
     print(f"kpd_v_per_rad = {kpd:.4f}")
     print(f"initial_error_ps = {record['first_error_ps']:.3f}")
+    print(f"preset_error_ppm = {(settled / target - 1) * 1e6:.1f}")
+    print(f"ngspice_cpu_s = {record['cpu_s']:.0f}")
 
     if args.plot:
         from crobit import plots

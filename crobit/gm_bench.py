@@ -14,10 +14,21 @@ T_REF = 1 / F_REF
 FULL_CODE = 15
 COMPLIANCE_TOLERANCE = 0.10
 STEER = 0.15  # input step that steers the whole tail, V
+STEP = 0.01  # input step of the transient benches, V
 REFERENCE_KPD = 0.3  # V/rad, the lowest sampler gain
 REFERENCE_FREQUENCY = 3.0e9  # Hz, the slowest channel
 REF_EDGE = 1.0e-9  # first rising edge of the reference source
 KIT = ["INVx1_ASAP7_75t_L", "INVx2_ASAP7_75t_L"]
+
+
+@dataclasses.dataclass(frozen=True)
+class Sampler:
+    delay: float  # reference rising edge at the sampler input to the pulse's falling edge, s
+    width: float  # pulse width at vdd/2, s
+    gap: float  # pulse falling edge to the window's rising edge, s
+    window: float  # window width, s
+    injection: dict  # {level in V: held value minus input, V} for a still input
+    aperture: dict  # {slope in V/s: pulse falling edge minus the instant at which the input had the held value, s}
 
 
 @dataclasses.dataclass(frozen=True)
@@ -181,7 +192,7 @@ def compliance(corner, folder, header, cells):
 
 
 def _levels(count, step):
-    """(vr - vs) steps of the transient benches, in volts: alternating signs, largest first."""
+    """Input steps of the transient benches, in volts: alternating signs, largest first."""
     pattern = [1, -1, 0.5, -0.5]
     return [step * pattern[k % len(pattern)] for k in range(count)]
 
@@ -200,22 +211,45 @@ def _sampled_input(vdd, levels):
     return " ".join(f"{time:.6e} {value:.6f}" for time, value in points)
 
 
-def _window_run(corner, folder, header, cells, code, step, cycles, seed=None, name="window"):
-    """A transient of crobit_sspd and crobit_gm with out held at vdd/2: (charges, differences) per cycle after
-    the first."""
+def _code_drive(codes):
+    """Deck lines and net names for the code bits: static levels when the code never changes, otherwise each
+    bit from a PWL source through a kit inverter, switching 1.5 ns before the reference edge of its cycle."""
+    for code in codes:
+        _code(code)
+    if len(set(codes)) == 1:
+        return [], _code(codes[0])
+    lines, nets = [], []
+    for bit in range(4):
+        points = [(0.0, (codes[0] >> bit) & 1)]
+        for k in range(1, len(codes)):
+            switch = REF_EDGE + k * T_REF - 1.5e-9
+            points += [(switch, (codes[k - 1] >> bit) & 1), (switch + 20e-12, (codes[k] >> bit) & 1)]
+        # the source drives the complement, which the inverter turns back
+        pwl = " ".join(f"{time:.6e} {{vdd*{1 - level}}}" for time, level in points)
+        lines += [f"vbit{bit} bit{bit}_b 0 pwl({pwl})", f"xbit{bit} 0 vdd bit{bit}_b bit{bit} INVx1_ASAP7_75t_L"]
+        nets.append(f"bit{bit}")
+    return lines, nets
+
+
+def _window_run(corner, folder, header, cells, codes, levels, seed=None, name="window"):
+    """A transient of crobit_sspd and crobit_gm with out held at vdd/2, one code and one input step per cycle:
+    (charges, differences) of every cycle but the first."""
     vdd = corner.vdd
-    levels = _levels(cycles, step)
+    cycles = len(codes)
+    if len(levels) != cycles or cycles < 4:
+        raise ValueError(f"need one input step per cycle and at least 4 cycles, not {len(levels)} steps and {cycles} codes")
     stop = REF_EDGE + cycles * T_REF - 0.3e-9
-    body = [_kit(cells), ".options method=trap", *_supplies(), *_reference(),
-            f"vin vin 0 pwl({_sampled_input(vdd, [0.0, *levels[1:]])})",
+    drive, bits = _code_drive(codes)
+    body = [_kit(cells), ".options method=trap", *_supplies(), *_reference(), *drive,
+            f"vin vin 0 pwl({_sampled_input(vdd, levels)})",
             "xsspd vdd 0 ref vin vs vr gate crobit_sspd",
             f"vout out 0 {vdd / 2:.6f}",
-            "xgm vdd 0 vs vr gate high ibn " + " ".join(_code(code)) + " out crobit_gm",
+            "xgm vdd 0 vs vr gate high ibn " + " ".join(bits) + " out crobit_gm",
             f".ic v(vr)={vdd / 2:.6f} v(vs)={vdd / 2:.6f}"]
     vectors = ["v(ref)", "v(gate)", "v(vs)", "v(vr)", "i(vout)"]
     control = ["save " + " ".join(vectors), f"tran 1p {stop:.6e} 0 1p uic", "wrdata wave.dat " + " ".join(vectors)]
-    text = spice.deck(f"crobit_gm behind crobit_sspd, code {code}, {corner.name}", header, cells, "\n".join(body),
-                      control, folder, corner=corner, seed=seed)
+    title = f"crobit_gm behind crobit_sspd, codes {min(codes)} to {max(codes)}, {corner.name}"
+    text = spice.deck(title, header, cells, "\n".join(body), control, folder, corner=corner, seed=seed)
     data = spice.run(text, folder, name, stop=stop).data()
     t, ref, gate, vs, vr, current = data.T
     # the inverters settle from uic in the first half nanosecond, so their edges there are not cycles
@@ -224,11 +258,11 @@ def _window_run(corner, folder, header, cells, code, step, cycles, seed=None, na
     edges = edges[edges > settled]
     opens, closes = measure.crossings(t, gate, vdd / 2, 1), measure.crossings(t, gate, vdd / 2, -1)
     opens, closes = opens[opens > settled], closes[closes > settled]
-    if edges.size < cycles or opens.size < cycles - 1:
+    if edges.size != cycles or opens.size < cycles - 1:
         raise spice.SimulationError(f"{folder}: {edges.size} reference edges and {opens.size} windows in {cycles} cycles")
 
     # cycles from 0.5 ns before each reference edge, the first left out
-    starts = edges[1:cycles] - 0.5e-9
+    starts = edges[1:] - 0.5e-9
     if np.any(np.abs(np.diff(starts) - T_REF) > 1e-12):
         raise spice.SimulationError(f"{folder}: the reference edges are not {T_REF * 1e9:.1f} ns apart")
     charges = charge_per_cycle(t, current, starts[0], T_REF, starts.size)
@@ -248,9 +282,33 @@ def transconductance(corner, folder, header, cells, code):
     folder.mkdir(parents=True, exist_ok=True)
     if code == 0:
         return 0.0
-    charges, differences = _window_run(corner, folder, header, cells, code, 0.01, 9)
+    charges, differences = _window_run(corner, folder, header, cells, [code] * 9, [0.0, *_levels(8, STEP)])
     slope, _ = charge_fit(charges, differences)
     return slope / T_REF
+
+
+def transconductances(corner, folder, header, cells, codes):
+    """{code: Kcp in A/V} for several codes in one run, four cycles a code with the first left to settle. Kcp
+    is not proportional to the code at the low end, where the mirrors settle within the window more slowly."""
+    corner = corners.corner(corner) if isinstance(corner, str) else corner
+    codes = list(codes)
+    for code in codes:
+        _code(code)
+    if not codes or 0 in codes:
+        raise ValueError(f"the codes must be 1 to 15, and code 0 is off: {codes!r}")
+    codes = [int(code) for code in codes]
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    per_code = 4
+    sequence = [code for code in codes for _ in range(per_code)]
+    steps = [0.0, STEP, -STEP, STEP / 2] * len(codes)
+    charges, differences = _window_run(corner, folder, header, cells, [codes[0], *sequence], [0.0, *steps])
+    table = {}
+    for k, code in enumerate(codes):
+        measured = slice(k * per_code + 1, (k + 1) * per_code)
+        slope, _ = charge_fit(charges[measured], differences[measured])
+        table[code] = slope / T_REF
+    return table
 
 
 def offset_sweep(corner, folder, header, cells, seeds, code=FULL_CODE):
@@ -266,7 +324,8 @@ def offset_sweep(corner, folder, header, cells, seeds, code=FULL_CODE):
             raise ValueError(f"a seed must be an integer, not {seed!r}")
         run_folder = folder / f"seed{int(seed)}"
         run_folder.mkdir(parents=True, exist_ok=True)
-        charges, differences = _window_run(corner, run_folder, header, cells, code, 0.01, 9, seed=int(seed))
+        charges, differences = _window_run(corner, run_folder, header, cells, [code] * 9, [0.0, *_levels(8, STEP)],
+                                           seed=int(seed))
         slope, offset = charge_fit(charges, differences)
         results.append(Offset(int(seed), offset * 1e3, abs(offset) / reference_slope() * 1e12, slope / T_REF))
     return results
@@ -338,3 +397,106 @@ def kickback(corner, folder, header, cells, band, vtune, cycles=16):
         frequency = measure.frequency(t[keep], v[keep], corner.vdd / 2)
         results.append((frequency, measure.spur_dbc(t, v, F_REF, frequency, t0, cycles)))
     return results[0][0], results[0][1], results[1][1]
+
+
+def _ramps(vdd, falls, slope, swing=0.15):
+    """PWL text of an input that crosses vdd/2 with the given slope at each instant in falls, and rests between."""
+    span = swing / slope
+    points = [(0.0, vdd / 2 - swing)]
+    for fall in falls:
+        points += [(fall - span, vdd / 2 - swing), (fall + span, vdd / 2 + swing), (fall + 1e-9, vdd / 2 + swing),
+                   (fall + 1e-9 + 2 * span, vdd / 2 - swing)]
+    return " ".join(f"{time:.6e} {value:.6f}" for time, value in points)
+
+
+def aperture_of(t, vin, held, fall, span):
+    """Pulse falling edge minus the instant, within span of it, at which the rising input had the held value."""
+    t, vin = measure._wave(t, vin)
+    inside = (t > fall - span) & (t < fall + span)
+    if inside.sum() < 3 or np.any(np.diff(vin[inside]) <= 0):
+        raise ValueError("the input does not rise steadily around the pulse edge")
+    if not vin[inside][0] <= held <= vin[inside][-1]:
+        raise ValueError(f"the held value {held:.4f} V lies outside the ramp around the pulse edge")
+    return float(fall - np.interp(held, vin[inside], t[inside]))
+
+
+def sampler(corner, folder, header, cells, offsets=(-0.05, 0.0, 0.05), slopes=(5.655e9, 20e9)):
+    """Timing, charge injection and aperture of crobit_sspd, read 20 ps after each pulse, before the window
+    opens. The transconductor loads vs and vr with its enable low."""
+    corner = corners.corner(corner) if isinstance(corner, str) else corner
+    folder = Path(folder)
+    vdd = corner.vdd
+    levels = [vdd / 2 + offset for offset in offsets]
+    hold = 20e-12
+
+    def run(name, vin, cycles):
+        stop = REF_EDGE + cycles * T_REF - 0.3e-9
+        body = [_kit(cells), ".options method=trap", *_supplies(), *_reference(), f"vin vin 0 pwl({vin})",
+                "xsspd vdd 0 ref vin vs vr gate crobit_sspd",
+                "xgm vdd 0 vs vr gate lowd ibn lowd lowd lowd lowd gm_out crobit_gm", f"vgm gm_out 0 {vdd / 2:.6f}",
+                f".ic v(vr)={vdd / 2:.6f} v(vs)={vdd / 2:.6f}"]
+        vectors = ["v(ref)", "v(xsspd.pulse)", "v(gate)", "v(vs)", "v(vin)"]
+        control = ["save " + " ".join(vectors), f"tran 0.5p {stop:.6e} 0 0.5p uic", "wrdata wave.dat " + " ".join(vectors)]
+        run_folder = folder / name
+        run_folder.mkdir(parents=True, exist_ok=True)
+        text = spice.deck(f"crobit_sspd {name}, {corner.name}", header, cells, "\n".join(body), control, run_folder,
+                          corner=corner)
+        data = spice.run(text, run_folder, name, stop=stop).data()
+        t = data[:, 0]
+        edges = measure.crossings(t, data[:, 1], vdd / 2, 1)
+        rises, falls = measure.crossings(t, data[:, 2], vdd / 2, 1), measure.crossings(t, data[:, 3], vdd / 2, 1)
+        edges, rises, falls = (x[x > REF_EDGE / 2] for x in (edges, rises, falls))
+        ends = measure.crossings(t, data[:, 2], vdd / 2, -1)
+        closes = measure.crossings(t, data[:, 3], vdd / 2, -1)
+        if not edges.size == rises.size == cycles or ends[ends > REF_EDGE / 2].size != cycles:
+            raise spice.SimulationError(f"{run_folder}: {edges.size} reference edges and {rises.size} pulses in {cycles} cycles")
+        return t, data, edges, rises, ends[ends > REF_EDGE / 2], falls, closes[closes > REF_EDGE / 2]
+
+    # still input, one level a cycle after a first cycle at mid level
+    points = [(0.0, vdd / 2)]
+    for k, level in enumerate([vdd / 2, *levels]):
+        points += [(REF_EDGE + k * T_REF - 1.5e-9, level), (REF_EDGE + (k + 1) * T_REF - 1.5e-9 - 20e-12, level)]
+    t, data, edges, rises, ends, opens, closes = run("still", " ".join(f"{a:.6e} {b:.6f}" for a, b in points), len(levels) + 1)
+    held = np.interp(ends + hold, t, data[:, 4]) - np.interp(ends + hold, t, data[:, 5])
+    injection = dict(zip(levels, held[1:1 + len(levels)].tolist()))
+    delay = float(np.mean(ends - edges))
+    width = float(np.mean(ends - rises))
+    gap = float(np.mean(opens[:ends.size] - ends))
+    window = float(np.mean(closes[:opens.size] - opens))
+
+    # ramps through vdd/2 at the pulse's falling edge, timed from the still run
+    aperture = {}
+    for slope in slopes:
+        falls = ends[0] + T_REF * np.arange(4)
+        t, data, edges, rises, ends, *_ = run(f"ramp{slope * 1e-9:.2f}", _ramps(vdd, falls, slope), 4)
+        values = [aperture_of(t, data[:, 5], np.interp(end + hold, t, data[:, 4]), end, 0.8 * 0.15 / slope) for end in ends[1:]]
+        aperture[slope] = float(np.mean(values))
+    return Sampler(delay, width, gap, window, injection, aperture)
+
+
+def filter_preset(corner, folder, header, cells, hold=120e-9, after=20e-9):
+    """crobit_filter from empty capacitors with the preset high and vmid from crobit_bias, then released:
+    (time for vtune and the C1 node to come within 1 mV of vmid, vtune step at the release in volts)."""
+    corner = corners.corner(corner) if isinstance(corner, str) else corner
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    release = REF_EDGE + hold
+    stop = release + after
+    body = [_kit(cells), ".options method=trap", *_supplies(),
+            f"vpre preset_b 0 pwl(0 0 {release:.6e} 0 {release + 20e-12:.6e} {{vdd}})",
+            "xpre 0 vdd preset_b preset INVx1_ASAP7_75t_L",
+            "xfil vdd 0 vtune vmid preset crobit_filter",
+            ".ic v(vtune)=0 v(xfil.nc1)=0"]
+    vectors = ["v(vtune)", "v(xfil.nc1)", "v(vmid)"]
+    control = ["save " + " ".join(vectors), f"tran 20p {stop:.6e} 0 20p uic", "wrdata wave.dat " + " ".join(vectors)]
+    text = spice.deck(f"crobit_filter preset, {corner.name}", header, cells, "\n".join(body), control, folder, corner=corner)
+    data = spice.run(text, folder, "preset", stop=stop).data()
+    t, vtune, node, vmid = data.T
+    before = t < release
+    error = np.maximum(np.abs(vtune - vmid), np.abs(node - vmid))
+    outside = np.flatnonzero(before & (error > 1e-3))
+    if outside.size and t[outside[-1]] >= release - 1e-9:
+        raise spice.SimulationError(f"{folder}: the preset leaves {error[before][-1] * 1e3:.2f} mV at the release")
+    settle = float(t[outside[-1] + 1] if outside.size else t[0])
+    step = float(np.interp(release + after * 0.9, t, vtune) - np.interp(release - 0.1e-9, t, vtune))
+    return settle, step

@@ -40,9 +40,14 @@ def controls(band, gm_code, pump_code, ndiv, *, gm_on, pump_on, preset=0, dzw=1)
     return levels
 
 
-def body(levels, ref_delay, vtune_force=None, initial=None):
+SHUNTS = (1e12, 1e10, 1e9)
+
+
+def body(levels, ref_delay, vtune_force=None, initial=None, shunt=SHUNTS[0], kick=0.0):
     """The deck around crobit_top: its own supply, control levels and reference through kit inverters, and the spine."""
-    lines = [f'.include "{ROOT / "spice" / "crobit_top.sp"}"', ".options method=trap", "vip vdd_ip 0 {vdd}",
+    # A shunt on every node lets the operating point converge past the divider's and the transconductor's
+    # high-impedance nodes. At 1 Gohm, the last one tried, it adds under 1 nA to any node.
+    lines = [f'.include "{ROOT / "spice" / "crobit_top.sp"}"', f".options method=trap rshunt={shunt:.0e}", "vip vdd_ip 0 {vdd}",
              "vdrv vdd_drv 0 {vdd}"]
 
     # CONTROL LEVELS
@@ -68,12 +73,25 @@ def body(levels, ref_delay, vtune_force=None, initial=None):
     lines.append(f"cspine out 0 {{{SPINE_F:.3e}*cscale}}")
     if vtune_force is not None:
         lines += [f"vforce vtune_source 0 {vtune_force:.6f}", f"rforce vtune_source {VTUNE} 10"]
-    initial = {RING_KICK: 0.0} | (initial or {})
+    initial = {RING_KICK: kick} | (initial or {})
     lines.append(".ic " + " ".join(f"v({node})={value:.6f}" for node, value in initial.items()))
     return "\n".join(lines) + "\n"
 
 
 MAX_STEP = 3e-12  # 55 points a cycle at 6 GHz; every run of the bench uses it, so presets and lock agree
+
+
+def run(setup, name, stop, vectors, make_body):
+    """Run a deck whose body make_body(shunt, kick) writes. The operating point with the ring held in one state
+    fails for some draws, so the other state and then lower node shunts are tried, in a fixed order."""
+    starts = [(shunt, kick) for shunt in SHUNTS for kick in (setup.corner.vdd, 0.0)]
+    for shunt, kick in starts:
+        text = setup.deck(name, make_body(shunt, kick), transient(stop, vectors))
+        try:
+            return spice.run(text, setup.folder / name, name, stop=stop).data()
+        except spice.SimulationError as error:
+            if "op failed" not in str(error) and "operating point" not in str(error) or (shunt, kick) == starts[-1]:
+                raise
 
 
 def transient(stop, vectors, step=MAX_STEP, start=0.0):
@@ -94,9 +112,9 @@ def free_run(setup, band, vtune, ndiv, name, stop=2.5e-9, gm_code=8):
     Every block runs as in lock, the transconductor into the forcing source, because sampler kick-back and
     divider load move the ring by more than the loop can pull in."""
     levels = controls(band, gm_code, 0, ndiv, gm_on=True, pump_on=False)
-    text = setup.deck(name, body(levels, 1e-9, vtune_force=vtune, initial={VTUNE: vtune, C1_NODE: vtune}),
-                      transient(stop, [f"v({SAMPLED})"]))
-    data = spice.run(text, setup.folder / name, name, stop=stop).data()
+    data = run(setup, name, stop, [f"v({SAMPLED})"],
+               lambda shunt, kick: body(levels, 1e-9, vtune_force=vtune, initial={VTUNE: vtune, C1_NODE: vtune},
+                                        shunt=shunt, kick=kick))
     t, v = data[:, 0], data[:, 1]
     keep = t > 0.8e-9
     t, v = t[keep], v[keep]

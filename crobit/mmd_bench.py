@@ -1,14 +1,16 @@
 """Counting tests of crobit_mmd: division ratio against input frequency, and its supply power."""
 
+from pathlib import Path
+
 import numpy as np
 
 from . import corners, measure, netlist, spice
 
-FREQUENCIES = (7e9, 8e9, 9e9, 10e9, 11e9, 12e9, 14e9)  # searched in this order of size, Hz
+FREQUENCIES = (8e9, 9e9, 10e9, 11e9, 12e9, 14e9, 16e9)  # searched in this order of size, Hz
 RATIOS = (24, 12)
-EDGE = 20e-12  # source edges ahead of the kit inverter
+EDGE = 20e-12  # edges of the reset and ratio sources
 HOLD = 0.15e-9  # reset before each ratio
-SETTLE = 1.0  # periods added for the first edge, which comes about 0.7 N cycles after reset
+LATENCY = 18  # input cycles to the first edge after reset: about 8.5 below N = 16 and 16.7 from it
 TOLERANCE = 0.25  # input cycles
 KIT = ("INVx1_ASAP7_75t_L",)
 OWN = ("crobit_mmd", "crobit_pfd")
@@ -22,8 +24,17 @@ def _corner(corner):
     return corner if isinstance(corner, corners.Corner) else corners.corner(corner)
 
 
+def _paths(folder, header, cells):
+    """Absolute paths, with the run folder made, since ngspice runs inside the folder."""
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder, Path(header).resolve(), Path(cells).resolve()
+
+
 def _require(cells, names):
-    defined = netlist.subcircuits(open(cells).read())
+    if not Path(cells).is_file():
+        raise CountError(f"no cell netlist at {cells}")
+    defined = netlist.subcircuits(Path(cells).read_text())
     missing = [name for name in names if name.lower() not in defined]
     if missing:
         raise CountError(f"{cells} defines no {', '.join(missing)}")
@@ -38,7 +49,7 @@ def _segments(ratios, frequency, periods):
     segments, time = [], 0.0
     for ratio in ratios:
         release = time + HOLD
-        end = release + (periods + SETTLE) * ratio / frequency
+        end = release + (periods * ratio + LATENCY) / frequency
         segments.append((ratio, release, end))
         time = end
     return segments
@@ -46,12 +57,13 @@ def _segments(ratios, frequency, periods):
 
 def _body(corner, frequency, segments):
     vdd = corner.vdd
-    period = 1 / frequency
 
     # reset high from t = 0 and again ahead of each ratio; rstn feeds the kit inverter
     reset = [(0.0, 0.0)]
     for _, release, end in segments:
         reset += [(release - EDGE, 0.0), (release, vdd), (end - EDGE, vdd), (end, 0.0)]
+    # a full-swing sine through a kit inverter gives ring-like edges and no breakpoints, which would cost
+    # a third of the run time
     lines = [f"Vsupply vdd 0 {vdd}", f"Vmmd vmmd 0 {vdd}",
              f"Vsource source 0 sin({vdd / 2} {vdd / 2} {frequency})",
              "Xclock 0 vdd source clk INVx1_ASAP7_75t_L",
@@ -79,6 +91,7 @@ def count(corner, folder, header, cells, frequency, ratios=RATIOS, periods=1, na
         raise ValueError("need a positive frequency, at least one ratio and one period")
     if any(not 12 <= ratio <= 24 for ratio in ratios):
         raise ValueError(f"ratios must lie in 12 to 24, not {ratios}")
+    folder, header, cells = _paths(folder, header, cells)
     _require(cells, OWN + KIT)
 
     segments = _segments(ratios, frequency, periods)

@@ -2,6 +2,8 @@
 
 import math
 
+from pathlib import Path
+
 import numpy as np
 
 from . import corners, netlist, spice
@@ -20,6 +22,9 @@ DEAD_ZONE_GRID = (10e-12, 100e-12, 10e-12)
 NARROW_GRID = (20e-12, 140e-12, 10e-12)
 WIDE_GRID = (150e-12, 750e-12, 50e-12)
 FINE_STEPS = 5
+
+RAMP = 0.5e-9  # supply ramp of the comparison decks
+SETTLE = 2.0e-9  # from the end of the ramp to the first comparison
 
 
 class BenchError(RuntimeError):
@@ -111,8 +116,17 @@ def _corner(corner):
     return corner if isinstance(corner, corners.Corner) else corners.corner(corner)
 
 
+def _paths(folder, header, cells):
+    """Absolute paths, with the run folder made, since ngspice runs inside the folder."""
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder, Path(header).resolve(), Path(cells).resolve()
+
+
 def _require(cells, names):
-    defined = netlist.subcircuits(open(cells).read())
+    if not Path(cells).is_file():
+        raise BenchError(f"no cell netlist at {cells}")
+    defined = netlist.subcircuits(Path(cells).read_text())
     missing = [name for name in names if name.lower() not in defined]
     if missing:
         raise BenchError(f"{cells} defines no {', '.join(missing)}")
@@ -122,27 +136,30 @@ def _pwl(points):
     return "pwl(" + " ".join(f"{time:.6e} {value:.6g}" for time, value in points) + ")"
 
 
-def _controls(vdd, levels):
-    """Static controls, each from a kit inverter fed with the opposite level."""
+def _controls(vdd, levels, ramp=0.0):
+    """Static controls, each from a kit inverter fed with the opposite level, rising with the supply."""
     lines = []
     for name, level in levels.items():
-        lines += [f"V{name}n {name}n 0 {vdd * (1 - level)}", f"X{name} 0 vdd {name}n {name} INVx1_ASAP7_75t_L"]
+        value = vdd * (1 - level)
+        source = f"pwl(0 0 {ramp:.6e} {value})" if ramp else f"{value}"
+        lines += [f"V{name}n {name}n 0 {source}", f"X{name} 0 vdd {name}n {name} INVx1_ASAP7_75t_L"]
     return lines
 
 
-def _common(corner, en, code, dzw, shunt=1e12):
+def _common(corner, en, code, dzw, shunt=1e12, ramp=0.0):
     vdd = corner.vdd
     # At -40 C the operating point of bias and pump does not converge without a shunt on every node. 1 Tohm
-    # (0.4 pA at out) serves the static decks; with the PFD's kit flip-flops it takes 10 Gohm (37 pA at out,
-    # under 0.1 aC in a comparison).
-    lines = [f"Vsupply vdd 0 {vdd}", f".option rshunt={shunt:g}", "Xbias vdd 0 bias_en ibn ibp vmid crobit_bias"]
-    lines += _controls(vdd, {"bias_en": 1, "en": en, "i0": code & 1, "i1": code >> 1, "dzw": dzw})
+    # (0.4 pA at out) serves the static decks, and with the PFD's kit flip-flops it takes 10 Gohm (37 pA at
+    # out, under 0.1 aC in a comparison).
+    supply = f"pwl(0 0 {ramp:.6e} {vdd})" if ramp else f"{vdd}"
+    lines = [f"Vsupply vdd 0 {supply}", f".option rshunt={shunt:g}", "Xbias vdd 0 bias_en ibn ibp vmid crobit_bias"]
+    lines += _controls(vdd, {"bias_en": 1, "en": en, "i0": code & 1, "i1": code >> 1, "dzw": dzw}, ramp)
     lines.append(f"Vout out 0 {vdd / 2}")
     return lines
 
 
 def _static(corner, up, dn, en, code):
-    lines = _common(corner, en, code, 0) + _controls(corner.vdd, {"up": up, "dn": dn, "clr": 0})
+    lines = _common(corner, en, code, 0) + _controls(corner.vdd, {"up": up, "dn": dn, "clr": 1})
     lines.append("Xpump vdd 0 up dn en dzw ibn i0 i1 out act clr crobit_pump")
     return "\n".join(lines)
 
@@ -156,6 +173,7 @@ def sweep(corner, folder, header, cells, up, dn, code=LARGEST, name="sweep"):
     """(vout, current into out) with the pump held on, from near 0 to near vdd. The sweep starts at vdd/2, where
     the operating point converges at every corner, and runs outwards."""
     corner = _corner(corner)
+    folder, header, cells = _paths(folder, header, cells)
     _check_code(code)
     if (up, dn) not in ((1, 0), (0, 1)):
         raise ValueError("hold exactly one of up and dn")
@@ -177,6 +195,8 @@ def sweep(corner, folder, header, cells, up, dn, code=LARGEST, name="sweep"):
 def currents(corner, folder, header, cells):
     """{code: (up, dn)}: magnitudes of the held currents at vdd/2, amperes."""
     corner = _corner(corner)
+    folder, header, cells = _paths(folder, header, cells)
+    _require(cells, OWN + KIT)
     found = {}
     for code in CODES:
         values = []
@@ -207,6 +227,7 @@ def compliance(corner, folder, header, cells):
 def leakage_off(corner, folder, header, cells):
     """Current that the disabled pump drives into out at vdd/2, amperes (positive raises out)."""
     corner = _corner(corner)
+    folder, header, cells = _paths(folder, header, cells)
     _require(cells, OWN + KIT)
     control = ["op", "let leak = i(vout)", "print leak"]
     text = spice.deck(f"crobit_pump off leakage, {corner.name}", header, cells, _static(corner, 1, 0, 0, LARGEST),
@@ -217,47 +238,91 @@ def leakage_off(corner, folder, header, cells):
     return run.values["leak"]
 
 
-def comparisons(corner, folder, header, cells, errors, period, en=1, dzw=0, clear=False, name="compare"):
+def comparisons(corner, folder, header, cells, errors, period, en=1, dzw=0, clear=False, name="compare", widths=False,
+                seed=None):
     """(charge into out, act after) for each phase error in turn, through crobit_pfd. A positive error puts the
-    reference edge first. With clear, clr pulses ahead of every comparison."""
+    reference edge first. With clear, clr pulses ahead of every comparison. With widths, a third list holds the
+    (up, dn) pulse widths of each comparison."""
     corner = _corner(corner)
+    folder, header, cells = _paths(folder, header, cells)
     _require(cells, OWN + KIT)
     errors = [float(error) for error in errors]
     if not errors or any(abs(error) > period / 3 for error in errors):
         raise ValueError("every error must stay under a third of the period")
-    vdd, lead = corner.vdd, 0.5e-9
+    # Kit flip-flops, the act latch and the bias leave the operating point at ff_cold without convergence
+    # for some mismatch draws, so the deck starts with every source at 0 V and ramps the supply in RAMP.
+    # clr is held until just before the first comparison.
+    vdd, lead = corner.vdd, RAMP + SETTLE
 
-    # sources feed kit inverters, so each carries the opposite level
-    reference, divided, clear_points, starts = [(0.0, vdd)], [(0.0, vdd)], [(0.0, vdd)], []
+    # Sources feed kit inverters, so each carries the opposite level. The flip-flops power up in any state,
+    # so one pair of coincident edges clears the PFD before the first comparison.
+    flush = RAMP + 0.5e-9
+    reference, divided, starts = [], [], []
+    for points in (reference, divided):
+        points += [(0.0, 0.0), (RAMP, vdd), (flush, vdd), (flush + EDGE, 0.0), (flush + 0.4e-9, 0.0),
+                   (flush + 0.4e-9 + EDGE, vdd)]
+    clear_points = [(0.0, 0.0), (lead - 0.3e-9, 0.0), (lead - 0.3e-9 + EDGE, vdd)]
     for k, error in enumerate(errors):
         start = lead + k * period
         first, second = (start, start + error) if error >= 0 else (start - error, start)
         fall = start + period / 2 + 0.2e-9
         for points, edge in ((reference, first), (divided, second)):
             points += [(edge, vdd), (edge + EDGE, 0.0), (fall, 0.0), (fall + EDGE, vdd)]
-        if clear:
+        if clear and k > 0:
             pulse = start - 0.35e-9
             clear_points += [(pulse, vdd), (pulse + EDGE, 0.0), (pulse + 0.15e-9, 0.0), (pulse + 0.15e-9 + EDGE, vdd)]
         starts.append(start)
     stop = starts[-1] + period
 
-    lines = _common(corner, en, LARGEST, dzw, shunt=1e10)
+    lines = _common(corner, en, LARGEST, dzw, shunt=1e10, ramp=RAMP)
     lines += [f"Vrefn refn 0 {_pwl(reference)}", "Xref 0 vdd refn ref INVx1_ASAP7_75t_L",
               f"Vdivn divn 0 {_pwl(divided)}", "Xdiv 0 vdd divn div INVx1_ASAP7_75t_L",
               f"Vclrn clrn 0 {_pwl(clear_points)}", "Xclr 0 vdd clrn clr INVx1_ASAP7_75t_L",
               "Xpfd vdd 0 ref div up dn crobit_pfd",
               "Xpump vdd 0 up dn en dzw ibn i0 i1 out act clr crobit_pump", ".option method=trap"]
     # out sits on an ideal source, as it would on the 80 pF of the filter over a few ns
-    control = [f"tran 1p {stop:.6e} 0 2p", f"wrdata {name}.dat i(vout) v(act)"]
+    control = [f"tran 1p {stop:.6e} 0 2p", f"wrdata {name}.dat i(vout) v(act) v(up) v(dn)"]
     text = spice.deck(f"crobit_pump comparisons, {corner.name}", header, cells, "\n".join(lines), control, folder,
-                      corner=corner)
+                      corner=corner, seed=seed)
     run = spice.run(text, folder, name, stop=stop, wave=name)
     wave = run.data(name)
-    if wave.shape[1] < 3:
-        raise BenchError(f"{folder}/{name}.dat holds {wave.shape[1]} columns, not 3")
+    if wave.shape[1] < 5:
+        raise BenchError(f"{folder}/{name}.dat holds {wave.shape[1]} columns, not 5")
     charge = charges(wave[:, 0], wave[:, 1], [start - 0.2e-9 for start in starts], period - 0.2e-9)
     act = [float(np.interp(start + period - 0.45e-9, wave[:, 0], wave[:, 2])) > vdd / 2 for start in starts]
-    return charge, act
+    if not widths:
+        return charge, act
+    found = []
+    for start in starts:
+        inside = (wave[:, 0] > start - 0.1e-9) & (wave[:, 0] < start + period / 2)
+        found.append(tuple(pulse_width(wave[inside, 0], wave[inside, column], vdd / 2) for column in (3, 4)))
+    return charge, act, found
+
+
+def pulse_width(t, v, level):
+    """Time from the first rising to the first following falling crossing of level."""
+    t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
+    above = v >= level
+    rising = np.flatnonzero(~above[:-1] & above[1:])
+    if rising.size == 0:
+        raise ValueError(f"no rising crossing of {level} V")
+    k = rising[0]
+    up = t[k] + (level - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k])
+    falling = np.flatnonzero(above[k + 1:-1] & ~above[k + 2:]) + k + 1
+    if falling.size == 0:
+        raise ValueError(f"no falling crossing of {level} V after the rise")
+    j = falling[0]
+    down = t[j] + (level - v[j]) * (t[j + 1] - t[j]) / (v[j + 1] - v[j])
+    return float(down - up)
+
+
+def reset_overlap(corner, folder, header, cells):
+    """{error: (up width, dn width)} of crobit_pfd into the pump for errors of 0 and ±5 ps, seconds. At zero error
+    both widths are the reset overlap."""
+    corner = _corner(corner)
+    errors = (0.0, 5e-12, -5e-12)
+    _, _, found = comparisons(corner, folder, header, cells, errors, 1e-9, en=0, name="overlap", widths=True)
+    return dict(zip(errors, found))
 
 
 def _grid(low, high, step):
@@ -266,24 +331,28 @@ def _grid(low, high, step):
 
 
 def _search(measure, coarse):
-    """A coarse grid on both signs, then FINE_STEPS points inside each bracket found."""
+    """A coarse grid on both signs, then FINE_STEPS points strictly inside each bracket found. The bracket ends
+    keep their coarse result, since a second run at an error right on the threshold may read either way."""
     magnitudes = _grid(*coarse)
     errors = magnitudes + [-m for m in magnitudes]
     coarse_found = threshold(errors, measure(errors, "coarse"))
     step = coarse[2]
-    fine = []
+    ends, fine = [], []
     for side, sign in (("up", 1), ("dn", -1)):
         low = coarse_found[side] - step / 2
-        fine += [sign * (low + k * step / (FINE_STEPS + 1)) for k in range(FINE_STEPS + 2)]
-    return threshold(fine, measure(fine, "fine"))
+        ends += [sign * low, sign * (low + step)]
+        fine += [sign * (low + k * step / (FINE_STEPS + 1)) for k in range(1, FINE_STEPS + 1)]
+    flags = list(measure(fine, "fine"))
+    return threshold(ends + fine, [False, True, False, True] + flags)
 
 
-def dead_zone(corner, folder, header, cells):
-    """{"up": s, "dn": s}: the phase error below which a comparison delivers no charge (under Q_MIN)."""
+def dead_zone(corner, folder, header, cells, seed=None):
+    """{"up": s, "dn": s}: the phase error below which a comparison delivers no charge (under Q_MIN). seed
+    replaces the corner's mismatch seed."""
     corner = _corner(corner)
 
     def delivered(errors, name):
-        charge, _ = comparisons(corner, folder, header, cells, errors, 1e-9, name=f"dead_zone_{name}")
+        charge, _ = comparisons(corner, folder, header, cells, errors, 1e-9, name=f"dead_zone_{name}", seed=seed)
         # the wrong sign of charge means a swapped pump, which no threshold should hide
         wrong = [error for error, q in zip(errors, charge) if q * error < 0 and abs(q) >= Q_MIN]
         if wrong:
@@ -293,7 +362,7 @@ def dead_zone(corner, folder, header, cells):
     return _search(delivered, DEAD_ZONE_GRID)
 
 
-def act_threshold(corner, folder, header, cells, wide=False):
+def act_threshold(corner, folder, header, cells, wide=False, seed=None):
     """{"up": s, "dn": s}: the phase error from which one comparison sets act, with the pump disabled as after
     the handoff. wide selects the zone under dzw."""
     corner = _corner(corner)
@@ -301,7 +370,7 @@ def act_threshold(corner, folder, header, cells, wide=False):
 
     def sets(errors, name):
         _, act = comparisons(corner, folder, header, cells, errors, period, en=0, dzw=int(wide), clear=True,
-                             name=f"act_{'wide' if wide else 'narrow'}_{name}")
+                             name=f"act_{'wide' if wide else 'narrow'}_{name}", seed=seed)
         return act
 
     return _search(sets, WIDE_GRID if wide else NARROW_GRID)

@@ -39,6 +39,20 @@ Npa da ga ts vdd pmos_lvt l=42n nfin=1 ; gm/ID 36 at 29nA, input pair unit on vs
 Npb db gb ts vdd pmos_lvt l=42n nfin=1 ; gm/ID 36 at 29nA, input pair unit on vr
 .ends crobit_gm_pair
 
+.subckt crobit_gm_follow_p vdd d g s
+N1 d g s vdd pmos_lvt l=42n nfin=1 ; gm/ID 34 at 50nA, follower input, one of four
+N2 d g s vdd pmos_lvt l=42n nfin=1 ; gm/ID 34 at 50nA, follower input, one of four
+N3 d g s vdd pmos_lvt l=42n nfin=1 ; gm/ID 34 at 50nA, follower input, one of four
+N4 d g s vdd pmos_lvt l=42n nfin=1 ; gm/ID 34 at 50nA, follower input, one of four
+.ends crobit_gm_follow_p
+
+.subckt crobit_gm_follow_n vss d g s
+N1 d g s vss nmos_lvt l=42n nfin=1 ; gm/ID 30 at 125nA, follower input, one of four
+N2 d g s vss nmos_lvt l=42n nfin=1 ; gm/ID 30 at 125nA, follower input, one of four
+N3 d g s vss nmos_lvt l=42n nfin=1 ; gm/ID 30 at 125nA, follower input, one of four
+N4 d g s vss nmos_lvt l=42n nfin=1 ; gm/ID 30 at 125nA, follower input, one of four
+.ends crobit_gm_follow_n
+
 .subckt crobit_gm_tail vdd vss rail vbp ts
 Rt rail st {700k*rscale}
 Nt ts vbp st vdd pmos_lvt l=42n nfin=1 ; gm/ID 35 at 41nA, tail unit, degenerated for current matching
@@ -137,17 +151,21 @@ Nxp x geb out vdd pmos_lvt l=42n nfin=1 ; gm/ID 5 at 6uA, output switch
 * over part of the range, so together they cover the compliance range.
 Nyn x geb p vss nmos_lvt l=42n nfin=1 ; gm/ID 5 at 8uA, parking switch
 Nyp x ge p vdd pmos_lvt l=42n nfin=1 ; gm/ID 5 at 6uA, parking switch
-Nbpt tbp vbp vdde vdd pmos_lvt l=42n nfin=2 ; gm/ID 32 at 400nA, tail of the PMOS-input follower
-Nbp1 b1 out tbp vdd pmos_lvt l=42n nfin=1 ; gm/ID 34 at 200nA, PMOS-input follower pair
-Nbp2 p p tbp vdd pmos_lvt l=42n nfin=1 ; gm/ID 34 at 200nA, PMOS-input follower pair
-Nbm1 b1 b1 vss vss nmos_lvt l=42n nfin=1 ; gm/ID 34 at 200nA, PMOS-input follower load
-Nbm2 p b1 vss vss nmos_lvt l=42n nfin=1 ; gm/ID 34 at 200nA, PMOS-input follower load
+Nbpt tbp vbp vdde vdd pmos_lvt l=42n nfin=2 ; gm/ID 28 at 400nA, tail of the PMOS-input follower
+xbp1 vdd b1 out tbp crobit_gm_follow_p
+xbp2 vdd p p tbp crobit_gm_follow_p
+Rbm1 sbm1 vss {150k*rscale}
+Nbm1 b1 b1 sbm1 vss nmos_lvt l=42n nfin=1 ; gm/ID 34 at 200nA, PMOS-input follower load, degenerated
+Rbm2 sbm2 vss {150k*rscale}
+Nbm2 p b1 sbm2 vss nmos_lvt l=42n nfin=1 ; gm/ID 34 at 200nA, PMOS-input follower load, degenerated
 Nbnt tbn ibn sbn vss nmos_lvt l=42n nfin=1 ; gm/ID 20 at 1uA, tail of the NMOS-input follower
 Rbn sbn vss {130k*rscale}
-Nbn1 b2 out tbn vss nmos_lvt l=42n nfin=1 ; gm/ID 30 at 500nA, NMOS-input follower pair
-Nbn2 p p tbn vss nmos_lvt l=42n nfin=1 ; gm/ID 30 at 500nA, NMOS-input follower pair
-Nbq1 b2 b2 vdd vdd pmos_lvt l=42n nfin=1 ; gm/ID 28 at 500nA, NMOS-input follower load
-Nbq2 p b2 vdd vdd pmos_lvt l=42n nfin=1 ; gm/ID 28 at 500nA, NMOS-input follower load
+xbn1 vss b2 out tbn crobit_gm_follow_n
+xbn2 vss p p tbn crobit_gm_follow_n
+Rbq1 vdd sbq1 {60k*rscale}
+Nbq1 b2 b2 sbq1 vdd pmos_lvt l=42n nfin=1 ; gm/ID 25 at 500nA, NMOS-input follower load, degenerated
+Rbq2 vdd sbq2 {60k*rscale}
+Nbq2 p b2 sbq2 vdd pmos_lvt l=42n nfin=1 ; gm/ID 25 at 500nA, NMOS-input follower load, degenerated
 
 * INPUT PAIR, 32 UNITS A SIDE
 xp0 vdd ts ga vr da db crobit_gm_pair
@@ -233,4 +251,8 @@ Cw_b1 b1 vss {cwire*wire_scale*cscale}
 Cw_tbn tbn vss {cwire*wire_scale*cscale}
 Cw_sbn sbn vss {cwire*wire_scale*cscale}
 Cw_b2 b2 vss {cwire*wire_scale*cscale}
+Cw_sbm1 sbm1 vss {cwire*wire_scale*cscale}
+Cw_sbm2 sbm2 vss {cwire*wire_scale*cscale}
+Cw_sbq1 sbq1 vss {cwire*wire_scale*cscale}
+Cw_sbq2 sbq2 vss {cwire*wire_scale*cscale}
 .ends crobit_gm

@@ -111,9 +111,16 @@ Nxc mx m3b vdd vdd pmos_lvt l=21n nfin=1 ; gm/ID 3 at 24uA, extension gate
 Nxd mx p4 vdd vdd pmos_lvt l=21n nfin=1 ; gm/ID 3 at 24uA, extension gate
 
 * RETIMING ON THE INPUT CLOCK
+* m0 is one input cycle long. div is m0 retimed or-ed with itself one cycle later, so it stays high for two
+* input cycles and the counter downstream sees a wider clock pulse. Its rising edge comes from qr alone.
 Xrt vdd vss ck rsti m0 vdd qr crobit_mmd_fastflop
-Non div qr vss vss nmos_lvt l=21n nfin=2 ; gm/ID 3 at 59uA, output driver into the PFD
-Nop div qr vdd vdd pmos_lvt l=21n nfin=2 ; gm/ID 3 at 49uA, output driver into the PFD
+Nr1n r1 qr vss vss nmos_lvt l=21n nfin=1 ; gm/ID 3 at 30uA, stretch inverter
+Nr1p r1 qr vdd vdd pmos_lvt l=21n nfin=1 ; gm/ID 3 at 24uA, stretch inverter
+Xst vdd vss ck rsti r1 vdd qs crobit_mmd_fastflop
+Noa div qr no vss nmos_lvt l=21n nfin=4 ; gm/ID 3 at 120uA, output nand into the PFD
+Nob no qs vss vss nmos_lvt l=21n nfin=4 ; gm/ID 3 at 120uA, output nand into the PFD
+Noc div qr vdd vdd pmos_lvt l=21n nfin=2 ; gm/ID 3 at 49uA, output nand into the PFD
+Nod div qs vdd vdd pmos_lvt l=21n nfin=2 ; gm/ID 3 at 49uA, output nand into the PFD
 
 * WIRE LOADS
 Cw_clkb clkb vss {cwire*wire_scale*cscale}
@@ -132,4 +139,7 @@ Cw_m3b m3b vss {cwire*wire_scale*cscale}
 Cw_mx mx vss {cwire*wire_scale*cscale}
 Cw_nx nx vss {cwire*wire_scale*cscale}
 Cw_qr qr vss {cwire*wire_scale*cscale}
+Cw_r1 r1 vss {cwire*wire_scale*cscale}
+Cw_qs qs vss {cwire*wire_scale*cscale}
+Cw_no no vss {cwire*wire_scale*cscale}
 .ends crobit_mmd

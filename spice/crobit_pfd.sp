@@ -1,7 +1,7 @@
 * PHASE-FREQUENCY DETECTOR
-* Kit flip-flops with a shared, delayed reset. The delay keeps up and dn high together for about
-* 60 ps on every comparison, so a small phase error still gives a full pulse and the PFD itself has
-* no dead zone. The pump removes the common part.
+* Kit flip-flops with a shared, delayed reset. The delay keeps up and dn high together for 70 to 130 ps
+* on every comparison, so a small phase error still gives a full pulse and the PFD itself has no dead
+* zone. The pump removes the common part.
 .subckt crobit_pfd vdd vss ref div up dn
 
 * FLIP-FLOPS

@@ -27,16 +27,18 @@ Npn1 pb ref pm vss nmos_lvt l=21n nfin=4 ; gm/ID 4 at 96uA, pulse NAND
 Npn2 pm r3 vss vss nmos_lvt l=21n nfin=4 ; gm/ID 4 at 96uA, pulse NAND
 Nqp pulse pb vdd vdd pmos_lvt l=21n nfin=4 ; gm/ID 4 at 80uA, NMOS switch driver
 Nqn pulse pb vss vss nmos_lvt l=21n nfin=4 ; gm/ID 4 at 96uA, NMOS switch driver
-* pulseb rises one stage after pulse falls, so the PMOS switch opens last and sets the sampling instant close
-* to the pulse edge. Driving it through a pass gate instead opened the PMOS switch 5 ps early.
+* pulseb rises one stage after pulse falls, so the PMOS switch opens last, a few picoseconds after the pulse edge,
+* and its own tracking lag brings the sampling instant back to that edge. Driving it through a pass gate opened
+* the PMOS switch 5 ps early instead.
 Nkp pbb pb vdd vdd pmos_lvt l=21n nfin=2 ; gm/ID 4 at 40uA, PMOS switch predriver
 Nkn pbb pb vss vss nmos_lvt l=21n nfin=2 ; gm/ID 4 at 48uA, PMOS switch predriver
 Nlp pulseb pbb vdd vdd pmos_lvt l=21n nfin=4 ; gm/ID 4 at 80uA, PMOS switch driver
 Nln pulseb pbb vss vss nmos_lvt l=21n nfin=4 ; gm/ID 4 at 96uA, PMOS switch driver
+Cpbb pbb vss {0.3f*cscale}
 
 * SAMPLER
 Nsn vin pulse vs vss nmos_lvt l=21n nfin=8 ; gm/ID 5 at 160uA, sampling switch
-Nsp vin pulseb vs vdd pmos_lvt l=21n nfin=6 ; gm/ID 5 at 96uA, sampling switch, smaller because it opens last
+Nsp vin pulseb vs vdd pmos_lvt l=21n nfin=5 ; gm/ID 5 at 80uA, sampling switch, smaller because it opens last
 Chold vs vss {2f*cscale}
 
 * AVERAGE OF THE RING NODE

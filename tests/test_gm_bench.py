@@ -13,7 +13,7 @@ PERIOD = 4e-9
 def test_charge_of_a_pulse_train():
     t = np.linspace(0, 5 * PERIOD, 20001)
     i = np.where(np.mod(t, PERIOD) < 1e-9, 1e-6, 0.0)
-    charges = gm_bench.charge_per_cycle(t, i, 0.5e-9 - 0.5e-9 + 2e-9, PERIOD, 4)
+    charges = gm_bench.charge_per_cycle(t, i, 2e-9, PERIOD, 4)
     assert charges == pytest.approx(np.full(4, 1e-15), rel=2e-3)
 
 
@@ -167,3 +167,53 @@ def test_codes_outside_four_bits_are_refused(code):
 
 def test_code_bits_are_lsb_first():
     assert gm_bench._code(5) == ["high", "lowd", "high", "lowd"]
+
+
+# CODE DRIVE
+
+def test_static_codes_need_no_sources():
+    lines, nets = gm_bench._code_drive([9, 9, 9])
+    assert lines == [] and nets == ["high", "lowd", "lowd", "high"]
+
+
+def test_changing_codes_drive_each_bit_through_an_inverter():
+    lines, nets = gm_bench._code_drive([1, 1, 2, 2])
+    assert nets == ["bit0", "bit1", "bit2", "bit3"]
+    source = next(line for line in lines if line.startswith("vbit0 "))
+    numbers = source[source.index("pwl(") + 4:-1].split()
+    times = np.array(numbers[0::2], dtype=float)
+    levels = numbers[1::2]
+    switch = gm_bench.REF_EDGE + 2 * gm_bench.T_REF - 1.5e-9
+    # bit 0 is high for code 1 and low for code 2, so its inverted source goes from 0 to vdd at the switch
+    assert levels[0] == "{vdd*0}" and levels[-1] == "{vdd*1}"
+    assert times[np.array(levels) == "{vdd*1}"].min() == pytest.approx(switch + 20e-12)
+    assert any(line.startswith("xbit0 0 vdd bit0_b bit0 ") for line in lines)
+
+
+def test_code_drive_refuses_a_bad_code():
+    with pytest.raises(ValueError):
+        gm_bench._code_drive([1, 17])
+
+
+# APERTURE
+
+def test_aperture_of_a_late_and_an_early_sample():
+    t = np.linspace(0, 100e-12, 1001)
+    vin = 0.35 + 5.655e9 * (t - 50e-12)
+    held = 0.35 - 5.655e9 * 2e-12
+    assert gm_bench.aperture_of(t, vin, held, 50e-12, 20e-12) == pytest.approx(2e-12)
+    assert gm_bench.aperture_of(t, vin, 0.35 + 5.655e9 * 3e-12, 50e-12, 20e-12) == pytest.approx(-3e-12)
+
+
+@pytest.mark.parametrize("held, span", [(0.5, 20e-12), (0.35, 0.05e-12)])
+def test_aperture_refuses_a_value_off_the_ramp(held, span):
+    t = np.linspace(0, 100e-12, 1001)
+    vin = 0.35 + 5.655e9 * (t - 50e-12)
+    with pytest.raises(ValueError):
+        gm_bench.aperture_of(t, vin, held, 50e-12, span)
+
+
+def test_aperture_refuses_a_falling_input():
+    t = np.linspace(0, 100e-12, 1001)
+    with pytest.raises(ValueError):
+        gm_bench.aperture_of(t, 0.35 - 5.655e9 * (t - 50e-12), 0.35, 50e-12, 20e-12)

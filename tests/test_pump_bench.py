@@ -115,6 +115,16 @@ def test_charges_of_a_known_pulse():
         pump_bench.charges(t, i, [0.8e-9], 0.3e-9)
 
 
+def test_pulse_width_of_a_known_trapezoid():
+    t = np.linspace(0, 1e-9, 2001)
+    v = 0.7 * np.clip(np.minimum((t - 0.2e-9) / 20e-12, (0.28e-9 - t) / 20e-12), 0, 1)
+    assert pump_bench.pulse_width(t, v, 0.35) == pytest.approx(60e-12, abs=0.5e-12)
+    with pytest.raises(ValueError):
+        pump_bench.pulse_width(t, np.zeros_like(t), 0.35)
+    with pytest.raises(ValueError):
+        pump_bench.pulse_width(t, 0.7 * (t > 0.5e-9), 0.35)
+
+
 # DIVIDER COUNT
 
 def test_divides_accepts_whole_periods_only():
@@ -132,8 +142,35 @@ def test_divides_counts_the_periods_it_needs():
 
 
 def test_segments_leave_room_for_the_first_edge():
-    segments = mmd_bench._segments((24, 12), 10e9, 1)
+    segments = mmd_bench._segments((24, 12), 10e9, 2)
     assert [ratio for ratio, _, _ in segments] == [24, 12]
     for ratio, release, end in segments:
-        assert (end - release) * 10e9 == pytest.approx((1 + mmd_bench.SETTLE) * ratio)
+        assert (end - release) * 10e9 == pytest.approx(2 * ratio + mmd_bench.LATENCY)
+        assert (end - release) * 10e9 > 2 * ratio + 16.7
     assert segments[1][1] - segments[0][2] == pytest.approx(mmd_bench.HOLD)
+
+
+def test_search_brackets_a_known_threshold():
+    calls = []
+
+    def measure(errors, name):
+        calls.append(name)
+        return [error >= 47e-12 if error > 0 else -error >= 31e-12 for error in errors]
+
+    found = pump_bench._search(measure, pump_bench.DEAD_ZONE_GRID)
+    assert calls == ["coarse", "fine"]
+    assert found["up"] == pytest.approx(47e-12, abs=1e-12)
+    assert found["dn"] == pytest.approx(31e-12, abs=1e-12)
+
+
+# MISSING INPUTS
+
+def test_benches_refuse_a_netlist_without_their_cells(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt crobit_pfd vdd vss ref div up dn\n.ends\n")
+    with pytest.raises(pump_bench.BenchError):
+        pump_bench.leakage_off("tt", tmp_path / "run", tmp_path / "header.spice", cells)
+    with pytest.raises(mmd_bench.CountError):
+        mmd_bench.count("tt", tmp_path / "run", tmp_path / "header.spice", cells, 10e9)
+    with pytest.raises(mmd_bench.CountError):
+        mmd_bench.max_count_hz("tt", tmp_path / "run", tmp_path / "header.spice", tmp_path / "absent.spice")
