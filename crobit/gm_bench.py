@@ -175,7 +175,8 @@ def compliance(corner, folder, header, cells):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     vdd = corner.vdd
-    body = [_kit(cells), *_supplies(), f"vvs vs 0 {vdd / 2:.6f}", f"vvr vr 0 {vdd / 2:.6f}", f"vout out 0 {vdd / 2:.6f}",
+    # the shunt lets the operating point converge at ff_cold; 1 pA at most per node against microamperes measured
+    body = [".options rshunt=1e12", _kit(cells), *_supplies(), f"vvs vs 0 {vdd / 2:.6f}", f"vvr vr 0 {vdd / 2:.6f}", f"vout out 0 {vdd / 2:.6f}",
             "xgm vdd 0 vs vr high high ibn " + " ".join(_code(FULL_CODE)) + " out crobit_gm"]
     step = vdd / 350
     sweeps = []

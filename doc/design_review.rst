@@ -55,7 +55,8 @@ First round
      - serious
      - The loop bench fits only what its comparison needs, and a 10 ns slice of the transistor loop at ss_hot is
        timed first.
-     - The slice timing and the split-run decision in the note on loop run time.
+     - The slice timing and the split-run decision in the note on loop run time. The loop bench prints its own
+       ngspice CPU time.
    * - 7
      - Band overlap judged at the rails, where the output stacks have no headroom.
      - minor
@@ -107,7 +108,9 @@ Second round
      - serious
      - act's threshold wider than the pump's dead zone while the helper runs, at every corner and under mismatch,
        and vtune leakage in the model.
-     - crobit_pump (zones measured per corner in its note). The model part comes with the model.
+     - crobit_pump: both act taps sit behind the pump's own tap on one delay line, so act's narrow threshold lies
+       20 to 70 ps above the dead zone at every corner (note on the pump's dead zone). The model part comes with
+       the model.
    * - 5
      - An acquisition that can't reach its target never fails, so the search is never repeated and cal_fail stays
        clear.
