@@ -30,4 +30,12 @@ crobit.pump_bench.dead_zone and act_threshold, through crobit_pfd with ref and d
 | ss_hot | 59.2 / 50.8 | 117.5 / 120.8 | 479.2 / 487.5 | 288 |
 | ff_cold | 32.5 / 27.5 | 52.5 / 57.5 | 262.5 / 262.5 | 225 |
 
-The narrow act threshold exceeds the pump dead zone by 20 to 30 ps at ff_cold, 33 to 45 ps at tt and 58 to 70 ps at ss_hot. The wide zone exceeds half the slowest VCO period plus the narrow act threshold by 37 ps at ff_cold, its worst corner, and the 207 ps of half the 3.0 GHz period plus a 40 ps zone by 55 ps. A harmonic lock slips 160 ps a reference cycle at 6.25 GHz, so the widest zone (488 ps at ss_hot) is left within four cycles.
+At ff_cold, where the margin is smallest, two more mismatch seeds give the following.
+
+| ff_cold, seed | pump dead zone up / dn, ps | act narrow up / dn, ps |
+|---|---|---|
+| 1 (the fixed draw) | 32.5 / 27.5 | 52.5 / 57.5 |
+| 2 | 32.5 / 27.5 | 52.5 / 55.8 |
+| 3 | 35.8 / 25.8 | 57.5 / 54.2 |
+
+The narrow act threshold exceeds the pump dead zone by 20 to 30 ps at ff_cold (at least 16.7 ps between the smallest act threshold and the largest dead zone over the three seeds), 33 to 45 ps at tt and 58 to 70 ps at ss_hot. The wide zone exceeds half the slowest VCO period plus the narrow act threshold by 37 ps at ff_cold, its worst corner, and the 207 ps of half the 3.0 GHz period plus a 40 ps zone by 55 ps. A harmonic lock slips 160 ps a reference cycle at 6.25 GHz, so the widest zone (488 ps at ss_hot) is left within four cycles.
