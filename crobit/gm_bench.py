@@ -176,15 +176,17 @@ def compliance(corner, folder, header, cells):
     folder.mkdir(parents=True, exist_ok=True)
     vdd = corner.vdd
     # the shunt lets the operating point converge at ff_cold; 1 pA at most per node against microamperes measured
-    body = [".options rshunt=1e12", _kit(cells), *_supplies(), f"vvs vs 0 {vdd / 2:.6f}", f"vvr vr 0 {vdd / 2:.6f}", f"vout out 0 {vdd / 2:.6f}",
-            "xgm vdd 0 vs vr high high ibn " + " ".join(_code(FULL_CODE)) + " out crobit_gm"]
+    body = [".options rshunt=1e12", _kit(cells), *_supplies(), f"vvs vs 0 {vdd / 2:.6f}", f"vvr vr 0 {vdd / 2:.6f}",
+            f"vout out 0 {vdd / 2:.6f}", "xgm vdd 0 vs vr high high ibn " + " ".join(_code(FULL_CODE)) + " out crobit_gm"]
     step = vdd / 350
-    sweeps = []
+    # one deck a direction: at ff_cold a second sweep in the same deck could not find its operating point
+    currents = {}
     for name, vs in (("source", vdd / 2 - STEER), ("sink", vdd / 2 + STEER)):
-        sweeps += [f"alter vvs dc={vs:.6f}", f"dc vout 0 {vdd:.6f} {step:.6e}", f"wrdata {name}.dat i(vout)", "destroy all"]
-    text = spice.deck(f"crobit_gm output compliance, {corner.name}", header, cells, "\n".join(body), sweeps, folder, corner=corner)
-    run = spice.run(text, folder, "compliance")
-    source, sink = run.data("source"), run.data("sink")
+        control = [f"alter vvs dc={vs:.6f}", f"dc vout 0 {vdd:.6f} {step:.6e}", f"wrdata {name}.dat i(vout)"]
+        text = spice.deck(f"crobit_gm output compliance, {name}, {corner.name}", header, cells, "\n".join(body),
+                          control, folder, corner=corner)
+        currents[name] = spice.run(text, folder, f"compliance_{name}").data(name)
+    source, sink = currents["source"], currents["sink"]
     if source.shape != sink.shape or source.shape[0] < 100:
         raise spice.SimulationError(f"{folder}: the output sweeps are short or unequal")
     # the source takes the current that the transconductor drives into out
@@ -386,7 +388,8 @@ def kickback(corner, folder, header, cells, band, vtune, cycles=16):
                 "xgm vdd 0 vs vr gate lowd ibn lowd lowd lowd lowd vtune_gm crobit_gm",
                 f"vgm vtune_gm 0 {vtune:.6f}",
                 f".ic v(vtune)={vtune:.6f} v(vr)={corner.vdd / 2:.6f} v(ph0)=0 v(ph1)={corner.vdd:.6f}"]
-        control = ["save v(ph1)", f"tran 1p {stop:.6e} 0 1p uic", "wrdata wave.dat v(ph1)"]
+        # no uic: the operating point holds ph0 and ph1 apart, so the ring starts at once
+        control = ["save v(ph1)", f"tran 1p {stop:.6e} 0 1p", "wrdata wave.dat v(ph1)"]
         run_folder = folder / name
         run_folder.mkdir(parents=True, exist_ok=True)
         text = spice.deck(f"sampler kick-back on the ring, {corner.name}", header, cells, "\n".join(body), control,

@@ -4,34 +4,44 @@
 
 * BIAS DIODE
 Rb vdde sb {700k*rscale}
-Nb vbp vbp sb vdd pmos_lvt l=42n nfin=1 ; gm/ID 35 at 41nA, bias diode unit, matched to the tail units
+Nb vbp vbp sb vdd pmos_lvt l=42n nfin=1 ; gm/ID 34 at 55nA, bias diode unit, matched to the tail units
 
-* SINK MIRROR OF SIDE A
-Rda sda vss {2.4meg*rscale}
-Nda da da sda vss nmos_lvt l=42n nfin=1 ; gm/ID 36 at 38nA, degenerated diode
-Roa soa vss {2.4meg*rscale}
-Noa dp da soa vss nmos_lvt l=42n nfin=1 ; gm/ID 36 at 38nA, degenerated mirror into the source mirror
-
-* SOURCE MIRROR
+* MIRRORS
+* Each mirror device is a stack of two, which holds the mirror ratio against the drain voltage. A single device
+* at l = 42 nm copied 25 to 40 % high at ss_hot at code 1, where the outputs sit 0.2 to 0.4 V above the diodes.
+Rda sda vss {1.2meg*rscale}
+Nda1 ia da sda vss nmos_lvt l=42n nfin=1 ; gm/ID 37 at 47nA, degenerated diode of side A, lower
+Nda2 da da ia vss nmos_lvt l=42n nfin=1 ; gm/ID 37 at 47nA, degenerated diode of side A, upper
+Roa soa vss {1.2meg*rscale}
+Noa1 ja da soa vss nmos_lvt l=42n nfin=1 ; gm/ID 37 at 48nA, mirror of side A into the source mirror, lower
+Noa2 dp da ja vss nmos_lvt l=42n nfin=1 ; gm/ID 37 at 48nA, mirror of side A into the source mirror, upper
 Rdp vdd sdp {800k*rscale}
-Ndp dp dp sdp vdd pmos_lvt l=42n nfin=1 ; gm/ID 35 at 38nA, degenerated diode
+Ndp1 ip dp sdp vdd pmos_lvt l=42n nfin=1 ; gm/ID 35 at 48nA, degenerated diode of the source mirror, lower
+Ndp2 dp dp ip vdd pmos_lvt l=42n nfin=1 ; gm/ID 35 at 48nA, degenerated diode of the source mirror, upper
 Rop vdd sop {800k*rscale}
-Nop x dp sop vdd pmos_lvt l=42n nfin=1 ; gm/ID 35 at 38nA, degenerated output, sources side A into x
-
-* SINK MIRROR OF SIDE B
+Nop1 jp dp sop vdd pmos_lvt l=42n nfin=1 ; gm/ID 35 at 49nA, source mirror output into x, lower
+Nop2 x dp jp vdd pmos_lvt l=42n nfin=1 ; gm/ID 35 at 49nA, source mirror output into x, upper
 Rdb sdb vss {800k*rscale}
-Ndb db db sdb vss nmos_lvt l=42n nfin=1 ; gm/ID 36 at 38nA, degenerated diode
+Ndb1 ib db sdb vss nmos_lvt l=42n nfin=1 ; gm/ID 37 at 49nA, degenerated diode of side B, lower
+Ndb2 db db ib vss nmos_lvt l=42n nfin=1 ; gm/ID 37 at 49nA, degenerated diode of side B, upper
 Rob sob vss {800k*rscale}
-Nob x db sob vss nmos_lvt l=42n nfin=1 ; gm/ID 36 at 38nA, degenerated output, sinks side B from x
+Nob1 jb db sob vss nmos_lvt l=42n nfin=1 ; gm/ID 37 at 50nA, sink mirror output from x, lower
+Nob2 x db jb vss nmos_lvt l=42n nfin=1 ; gm/ID 37 at 50nA, sink mirror output from x, upper
 
 * WIRE LOADS
 Cw_sb sb vss {cwire*wire_scale*cscale}
 Cw_sda sda vss {cwire*wire_scale*cscale}
+Cw_ia ia vss {cwire*wire_scale*cscale}
 Cw_soa soa vss {cwire*wire_scale*cscale}
+Cw_ja ja vss {cwire*wire_scale*cscale}
 Cw_sdp sdp vss {cwire*wire_scale*cscale}
+Cw_ip ip vss {cwire*wire_scale*cscale}
 Cw_sop sop vss {cwire*wire_scale*cscale}
+Cw_jp jp vss {cwire*wire_scale*cscale}
 Cw_sdb sdb vss {cwire*wire_scale*cscale}
+Cw_ib ib vss {cwire*wire_scale*cscale}
 Cw_sob sob vss {cwire*wire_scale*cscale}
+Cw_jb jb vss {cwire*wire_scale*cscale}
 .ends crobit_gm_slice
 
 .subckt crobit_gm_pair vdd ts ga gb da db

@@ -31,10 +31,29 @@ follow.
 
 ## Results
 
-Every figure below comes from the transistor schematic, and names the run that made it. Runs are the project's
-benches at one corner each (`make lock CORNER=... NDIV=...`, `make tuning CORNER=...`), or the sign-off run in CI.
+Rows of the specification on the transistor schematic. The tuning figures come from the `tuning` bench, the loop
+figures from the `loop` bench. "Sign-off" names the run of `signoff run signoff/crobit.toml` in CI on this commit;
+"standalone" names `make tuning CORNER=...` or `make lock CORNER=... NDIV=...`, which run the same bench code.
 
-RESULTS_TABLE
+| row | limit | tt | ss_hot | ff_cold | run |
+|---|---|---|---|---|---|
+| lowest frequency of the bands (GHz) | ≤ 3.0 | 2.287 | 2.008 | 2.548 | tuning, sign-off (ff_cold standalone) |
+| highest frequency of the bands (GHz) | ≥ 6.0 | 9.867 | 9.182 | 10.462 | tuning, sign-off (ff_cold standalone) |
+| least overlap of adjacent bands (%) | ≥ 5 | 23.6 | 9.7 | 46.5 | tuning, sign-off (ff_cold standalone) |
+| vtune limits from gm and pump compliance (V) | | 0.160 to 0.545 | 0.178 to 0.483 | 0.148 to 0.603 | tuning |
+| Kv over the bands (GHz/V) | | 2.0 to 4.5 | 1.5 to 3.1 | 3.4 to 6.6 | tuning |
+| divider's highest count over the fastest band | > 1.1 | 1.62 | 1.74 | 1.53 | tuning |
+LOOP_ROWS
+
+The transistor loop at 6.0 GHz starts from the band and vtune that the bench finds by its own search at that
+corner, with the ring settled for 40 ns, then closes the sampling loop with a first sampling error of 0.22 of a VCO
+period and runs for 200 ns (240 ns at N = 12). LOCK_FIGURE
+
+![Tuning curves at tt](doc/plots/tuning_tt.png)
+
+Figures not yet given (the model's bandwidth, peaking, lock time and jitter, the monitor, the logic) stand in
+`signoff/pending` with their reasons, and CI prints that list.
+
 
 ## Using it
 

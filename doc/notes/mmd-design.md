@@ -31,9 +31,11 @@ crobit.mmd_bench, with clk from a full-swing sine through a kit INVx1, controls 
 
 | corner | max_count_hz | every N from 12 to 24 at 11 GHz | N = 12, 15, 16, 24 at 2.5 GHz |
 |---|---|---|---|
-| tt | pending | correct | not run |
-| ss_hot | pending | correct | correct |
-| ff_cold | pending | correct | pending |
+| tt | 16 GHz, the top of the list | correct | not run |
+| ss_hot | 16 GHz, the top of the list | correct | correct |
+| ff_cold | 16 GHz, the top of the list | correct | correct |
+
+Each max_count_hz run bisected 11, 14 and 16 GHz. At 16 GHz and ss_hot the rising edges keep their spacing, but div stays high for four input cycles in some periods instead of two, so the pulse stretch is past its limit there. At 11 GHz div is two input cycles wide at every corner. An earlier version without the stretch flop, judged with a shorter window after reset, read 12 GHz at ss_hot and 14 GHz at tt and ff_cold on a list that ended at 14 GHz.
 
 The supply power of crobit_mmd alone at 6 GHz, tt, N = 24 is 27 µW (crobit.mmd_bench.power, over three whole output periods), against a budget of 1 mW. An earlier flat prototype of the chain (the same cells, a smaller retiming flop and no pulse stretch) counted correctly at N = 12, 13, 23 and 24 up to 16 GHz at tt, 13 GHz at ss_hot and 17 GHz at ff_cold, the highest frequencies tried there.
 

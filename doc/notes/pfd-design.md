@@ -20,8 +20,8 @@ crobit.pump_bench.reset_overlap, with ref and div from kit inverters (20 ps sour
 
 | corner | up / dn width at zero error, ps | at +5 ps (ref first) | at −5 ps |
 |---|---|---|---|
-| tt | 95.0 / 93.5 | 98.9 / 92.7 | 91.4 / 95.6 |
+| tt | 94.6 / 93.6 | 98.9 / 92.7 | 91.4 / 95.6 |
 | ss_hot | 132.5 / 131.2 | 136.6 / 130.1 | 129.0 / 133.1 |
-| ff_cold | 70.5 / 69.4 | 74.0 / 67.8 | 66.4 / 70.7 |
+| ff_cold | 69.4 / 68.4 | 74.0 / 67.8 | 66.4 / 70.7 |
 
 A 5 ps error moves the width difference by 4 to 6 ps at every corner, so the PFD passes errors well below the pump's dead zone. The 1 to 1.5 ps of offset at zero error comes from the two flip-flops' own mismatch draws.
