@@ -243,7 +243,7 @@ def _window_run(corner, folder, header, cells, codes, levels, seed=None, name="w
         raise ValueError(f"need one input step per cycle and at least 4 cycles, not {len(levels)} steps and {cycles} codes")
     stop = REF_EDGE + cycles * T_REF - 0.3e-9
     drive, bits = _code_drive(codes)
-    body = [_kit(cells), ".options method=trap", *_supplies(), *_reference(), *drive,
+    body = [_kit(cells), ".options method=trap rshunt=1e12", *_supplies(), *_reference(), *drive,
             f"vin vin 0 pwl({_sampled_input(vdd, levels)})",
             "xsspd vdd 0 ref vin vs vr gate crobit_sspd",
             f"vout out 0 {vdd / 2:.6f}",
@@ -435,7 +435,7 @@ def sampler(corner, folder, header, cells, offsets=(-0.05, 0.0, 0.05), slopes=(5
 
     def run(name, vin, cycles):
         stop = REF_EDGE + cycles * T_REF - 0.3e-9
-        body = [_kit(cells), ".options method=trap", *_supplies(), *_reference(), f"vin vin 0 pwl({vin})",
+        body = [_kit(cells), ".options method=trap rshunt=1e12", *_supplies(), *_reference(), f"vin vin 0 pwl({vin})",
                 "xsspd vdd 0 ref vin vs vr gate crobit_sspd",
                 "xgm vdd 0 vs vr gate lowd ibn lowd lowd lowd lowd gm_out crobit_gm", f"vgm gm_out 0 {vdd / 2:.6f}",
                 f".ic v(vr)={vdd / 2:.6f} v(vs)={vdd / 2:.6f}"]

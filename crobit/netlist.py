@@ -114,7 +114,8 @@ def transistors(deck, netlist_text):
             plain = [w for w in words[1:] if "=" not in w and w.lower() != "params:"]
             kind = words[0][0].lower()
             if kind == "n" and plain and plain[-1].lower() in DEVICE_MODELS:
-                names.append("n." + ".".join([*path, words[0].lower()]))
+                # ngspice names a device in a subcircuit n.x1.x2.name, and one at the top level by its own name
+                names.append("n." + ".".join([*path, words[0].lower()]) if path else words[0].lower())
             elif kind == "x" and plain:
                 child = plain[-1].lower()
                 if child not in cells:

@@ -92,11 +92,23 @@ Nc3p g3b g3 vdd vdd pmos_lvt l=21n nfin=1 ; gm/ID 4 at 20uA, code inverter
 Nc3n g3b g3 vss vss nmos_lvt l=21n nfin=1 ; gm/ID 4 at 24uA, code inverter
 
 * SUPPLY SWITCHES
-Nsen vdde enb vdd vdd pmos_lvt l=21n nfin=1 ; gm/ID 3 at 2uA, enable switch of bias and tail
+Nsen vdde enb vdd vdd pmos_lvt l=21n nfin=1 ; gm/ID 3 at 2.8uA, enable switch of bias and tail
 Nsr0 rail0 g0b vdde vdd pmos_lvt l=21n nfin=1 ; gm/ID 3 at 80nA, code switch
 Nsr1 rail1 g1b vdde vdd pmos_lvt l=21n nfin=1 ; gm/ID 3 at 170nA, code switch
 Nsr2 rail2 g2b vdde vdd pmos_lvt l=21n nfin=1 ; gm/ID 3 at 330nA, code switch
 Nsr3 rail3 g3b vdde vdd pmos_lvt l=21n nfin=1 ; gm/ID 3 at 660nA, code switch
+
+* DISABLED STATE
+* While en is low every core node is held at a rail, so the operating point has a DC path everywhere. A keeper
+* of about 5 nA does the same at code 0.
+Nden vdde enb vss vss nmos_lvt l=42n nfin=1 ; gm/ID 4 at 20uA, holds vdde low while disabled
+Nhbp vbp en vdd vdd pmos_lvt l=42n nfin=1 ; gm/ID 4 at 15uA, holds vbp high while disabled
+Nhts ts enb vss vss nmos_lvt l=42n nfin=1 ; gm/ID 4 at 20uA, holds the pair source low while disabled
+Nhda da enb vss vss nmos_lvt l=42n nfin=1 ; gm/ID 4 at 20uA, holds da low while disabled
+Nhdb db enb vss vss nmos_lvt l=42n nfin=1 ; gm/ID 4 at 20uA, holds db low while disabled
+Nhdp dp en vdd vdd pmos_lvt l=42n nfin=1 ; gm/ID 4 at 15uA, holds dp high while disabled
+Rk vdde sk {20meg*rscale}
+Nk ts vbp sk vdd pmos_lvt l=42n nfin=1 ; gm/ID 38 at 5nA, keeper of the tail at code 0
 
 * BIAS FROM IBN
 * The tail needs 40 nA units from a line that sets 5 uA per fin, so four degenerated legs drop the current
@@ -244,6 +256,7 @@ Cw_rail1 rail1 vss {cwire*wire_scale*cscale}
 Cw_rail2 rail2 vss {cwire*wire_scale*cscale}
 Cw_rail3 rail3 vss {cwire*wire_scale*cscale}
 Cw_dw dw vss {cwire*wire_scale*cscale}
+Cw_sk sk vss {cwire*wire_scale*cscale}
 Cw_sw1 sw1 vss {cwire*wire_scale*cscale}
 Cw_sw2 sw2 vss {cwire*wire_scale*cscale}
 Cw_sw3 sw3 vss {cwire*wire_scale*cscale}
