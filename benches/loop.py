@@ -139,17 +139,21 @@ def main():
 
     record = {"corner": corner.name, "ndiv": ndiv, "band": band, "gm_code": gm_code, "vtune_v": vtune,
               "kv_hz_per_v": kv, "kpd_v_per_rad": kpd, "kcp_needed": kcp_needed, "kcp_full": kcp_full,
-              "limits_v": limits, "first_error_ps": errors[0] * 1e12,
+              "limits_v": limits, "first_error_ps": errors[0] * 1e12, "locked": bool(locked),
+              "spur_dbc": spur, "power_mw": power * 1e3, "static_error_ps": lock.static_error * 1e12,
               "errors_ps": (errors * 1e12).tolist(), "samples_ns": (samples * 1e9).tolist(),
               "cpu_s": resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started}
     (folder / "loop.json").write_text(json.dumps(record, indent=1))
 
+    # static error, spur and power are figures of a locked loop, so an unlocked run leaves them out and its rows fail
     print(f"locked = {int(locked)}")
-    print(f"static_error_ps = {abs(lock.static_error) * 1e12:.4f}")
+    if locked:
+        print(f"static_error_ps = {abs(lock.static_error) * 1e12:.4f}")
+        print(f"spur_dbc = {spur:.3f}")
+        print(f"power_mw = {power * 1e3:.4f}")
+    print(f"final_error_ps = {abs(errors[-1]) * 1e12:.4f}")
     print(f"error_spread_ps = {lock.spread * 1e12:.4f}")
     print(f"cycle_slips = {slips}")
-    print(f"spur_dbc = {spur:.3f}")
-    print(f"power_mw = {power * 1e3:.4f}")
     print(f"vtune_leak_na = {abs(leak) * 1e9:.4f}")
     print(f"band_code = {band}")
     print(f"gm_code = {gm_code}")

@@ -6,9 +6,9 @@ oscillator directly, so no divider sits in the locked path. A frequency-locked h
 a dead zone) pulls the ring to the right harmonic and then goes quiet. Crobit is a pre-layout design on the ASAP7
 low-threshold FinFET models at 0.7 V ±5% and -40 to 125 °C.
 
-This release is the first closed loop: every analog block in transistors, locked at 6.0 GHz at the typical corner
-from a preset band with a phase error. The logic, the model, the duty-cycle monitor and the doubled wire loads
-follow.
+This release holds every analog block in transistors and the first closed loop at 6.0 GHz at the typical corner,
+started from a preset band with a phase error. The loop closes in the right direction but has not locked within
+its run yet (see the results). The logic, the model, the duty-cycle monitor and the doubled wire loads follow.
 
 ## Block diagram
 
@@ -43,11 +43,22 @@ figures from the `loop` bench. "Sign-off" names the run of `signoff run signoff/
 | vtune limits from gm and pump compliance (V) | | 0.160 to 0.545 | 0.178 to 0.483 | 0.148 to 0.603 | tuning |
 | Kv over the bands (GHz/V) | | 2.0 to 4.5 | 1.5 to 3.1 | 3.4 to 6.6 | tuning |
 | divider's highest count over the fastest band | > 1.1 | 1.62 | 1.74 | 1.53 | tuning |
-LOOP_ROWS
+| transistor loop at 6.0 GHz locked | 1 | 0 after 130 ns, pulling in | | | loop, standalone (`make lock`, closed 130 ns) |
+| error at the end of that run (ps) | | 8.7, falling 1.4 ps a cycle | | | same run |
+| preset error of the settled ring (ppm) | | 12 | | | same run |
+| net vtune leakage, loop open (nA) | 50 budget | 0.66 | | | same run |
+| reference spur while pulling in (dBc) | ≤ -32 in lock | -56 | | | same run, not a locked figure |
+| supply power while pulling in (mW) | ≤ 13 in lock | 1.03 | | | same run, not a locked figure |
+| ngspice CPU of the loop bench (s) | | 3031 | | | same run |
 
 The transistor loop at 6.0 GHz starts from the band and vtune that the bench finds by its own search at that
 corner, with the ring settled for 40 ns, then closes the sampling loop with a first sampling error of 0.22 of a VCO
-period and runs for 200 ns (240 ns at N = 12). LOCK_FIGURE
+period and runs for 200 ns (240 ns at N = 12). The loop closes in the right direction but slews, because the transconductor's
+linear range covers only about 2.6 ps of error at 6.0 GHz, so the loop has not locked within the run. The rows of
+lock, static error, spur and power therefore stand open, and the cause and the fix are in the note on loop pull-in.
+At ss_hot and ff_cold the loop figures come from the sign-off run, whose points are listed as open too.
+
+![Sampling-instant error at tt, N = 24](doc/plots/lock_tt.png)
 
 ![Tuning curves at tt](doc/plots/tuning_tt.png)
 

@@ -1,0 +1,27 @@
+# Loop: slew-limited pull-in from a fifth of a period
+
+## Symptom
+
+The first transistor loop at tt and N = 24 (band 26, transconductor code 1, first sample 36.6 ps after its
+crossing) closed in the right direction but pulled in slowly. Over the first 32 reference cycles the error went
+36.6, 36.3, 35.2, 33.0, 29.0, 23.5, 17.0 and 8.7 ps (every fourth cycle), so the loop had not settled when the run
+ended 130 ns after the loop closed (run `make lock` with `--closed-ns 130`, build/loop/tt_n24, 3031 s of ngspice
+CPU). The bench reported locked = 0 there. The behavioural loop of the same gain removes the same error in about
+60 ns.
+
+## Cause
+
+The sampled node rises at 26.7 V/ns at 6.0 GHz (Kpd = 0.69 V/rad), so the sampler turns 1 ps of error into about
+27 mV. The transconductor's input pair runs in weak inversion, where its linear range is about ±70 mV, which is
+only ±2.6 ps. A first error of 0.22 of a period (36.6 ps) puts about 0.3 V on its input, so the transconductor
+delivers its whole tail current every window and the loop slews. The bench picks the code from the small-signal
+loop equation, and the ring's Kv of 4.9 GHz/V (the plan assumed 0.7 to 2.3) drives that choice down to code 1,
+whose tail is the smallest. The slew rate is then far below what the small-signal crossover of 6 MHz implies.
+
+## Fix (open)
+
+- Widen the transconductor's linear range by degenerating the pair, so that a larger tail current gives the same
+  Gm and the pull-in from a fifth of a period is no longer slew-limited. A range of about ±0.3 V covers the whole
+  sampled swing.
+- Lower the ring's Kv toward the plan's range, which lets the transconductor run at a larger code.
+- Until then the row lock_typical stays open, and the loop bench runs its fixed length at every corner.
