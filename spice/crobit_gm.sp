@@ -108,7 +108,7 @@ Nhda da enb vss vss nmos_lvt l=42n nfin=1 ; gm/ID 4 at 20uA, holds da low while 
 Nhdb db enb vss vss nmos_lvt l=42n nfin=1 ; gm/ID 4 at 20uA, holds db low while disabled
 Nhdp dp en vdd vdd pmos_lvt l=42n nfin=1 ; gm/ID 4 at 15uA, holds dp high while disabled
 Rk vdde sk {20meg*rscale}
-Nk ts vbp sk vdd pmos_lvt l=42n nfin=1 ; gm/ID 38 at 5nA, keeper of the tail at code 0
+Nk ts vbp sk vdd pmos_lvt l=42n nfin=1 ; gm/ID 37 at 5nA, keeper of the tail at code 0
 
 * BIAS FROM IBN
 * The tail needs 40 nA units from a line that sets 5 uA per fin, so four degenerated legs drop the current
