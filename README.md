@@ -50,6 +50,8 @@ figures from the `loop` bench. "Sign-off" names the run of `signoff run signoff/
 | reference spur while pulling in (dBc) | ≤ -32 in lock | -56 | | | same run, not a locked figure |
 | supply power while pulling in (mW) | ≤ 13 in lock | 1.03 | | | same run, not a locked figure |
 | ngspice CPU of the loop bench (s) | | 3031 | | | same run |
+| transistor loop locked, 200 ns of loop | 1 | 0, error 36.6 to -10.2 ps | 0, error 36.7 to 49.8 ps | | loop, sign-off run in CI on the previous commit |
+| ngspice CPU of one loop point (s) | | 3879 | 3883 | | same sign-off run |
 
 The transistor loop at 6.0 GHz starts from the band and vtune that the bench finds by its own search at that
 corner, with the ring settled for 40 ns, then closes the sampling loop with a first sampling error of 0.22 of a VCO

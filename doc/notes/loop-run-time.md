@@ -31,3 +31,15 @@ must be split.
   behavioural ring and divider fitted at that corner, then ten reference cycles on transistors started in lock)
   comes with the model. The typical corner at N = 24 keeps the whole-deck run, since that row is met on it.
 - CI runs the six loop points in parallel on eight cores, so its wall time is set by the slowest point.
+
+## Recorded CPU
+
+The sign-off run in CI (on the commit before the lock-only printing) took these ngspice CPU times per loop point,
+as printed by the bench:
+
+| point | ngspice CPU | outcome |
+|---|---|---|
+| tt, N = 24 | 3879 s | not locked: the error slewed from 36.6 ps through zero at cycle 38 to -10.2 ps at cycle 50 |
+| ss_hot, N = 24 | 3883 s | not locked: the error grew from 36.7 to 49.8 ps over 50 cycles |
+| ss_hot, N = 12 | stopped at the preset | the settled ring missed 3.0 GHz by 1.4 per mille |
+| ff_cold, N = 12 and 24 | stopped at once | the transconductor compliance deck had no operating point (mended since) |
