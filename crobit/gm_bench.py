@@ -194,10 +194,15 @@ def compliance(corner, folder, header, cells):
     return compliance_range(source[:, 0], source[:, 1], sink[:, 1], vdd / 2)
 
 
-def _levels(count, step):
-    """Input steps of the transient benches, in volts: alternating signs, largest first."""
-    pattern = [1, -1, 0.5, -0.5]
-    return [step * pattern[k % len(pattern)] for k in range(count)]
+def _held_levels(step, repeat=3):
+    """Input steps of the transient benches, in volts, each held for repeat cycles, and a mask of the cycles that
+    follow a cycle at the same step. At low codes the mirrors do not settle within one window, so only those
+    cycles are fitted."""
+    levels, settled = [], []
+    for value in (step, -step, step / 2):
+        levels += [value] * repeat
+        settled += [False] + [True] * (repeat - 1)
+    return levels, np.array(settled)
 
 
 def _sampled_input(vdd, levels):
@@ -285,14 +290,15 @@ def transconductance(corner, folder, header, cells, code):
     folder.mkdir(parents=True, exist_ok=True)
     if code == 0:
         return 0.0
-    charges, differences = _window_run(corner, folder, header, cells, [code] * 9, [0.0, *_levels(8, STEP)])
-    slope, _ = charge_fit(charges, differences)
+    levels, settled = _held_levels(STEP)
+    charges, differences = _window_run(corner, folder, header, cells, [code] * (len(levels) + 1), [0.0, *levels])
+    slope, _ = charge_fit(charges[settled], differences[settled])
     return slope / T_REF
 
 
 def transconductances(corner, folder, header, cells, codes):
-    """{code: Kcp in A/V} for several codes in one run, four cycles a code with the first left to settle. Kcp
-    is not proportional to the code at the low end, where the mirrors settle within the window more slowly."""
+    """{code: Kcp in A/V} for several codes in one run, five cycles a code. Kcp is not proportional to the code at
+    the low end, where the mirrors settle more slowly than the window."""
     corner = corners.corner(corner) if isinstance(corner, str) else corner
     codes = list(codes)
     for code in codes:
@@ -302,14 +308,14 @@ def transconductances(corner, folder, header, cells, codes):
     codes = [int(code) for code in codes]
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    per_code = 4
-    sequence = [code for code in codes for _ in range(per_code)]
-    steps = [0.0, STEP, -STEP, STEP / 2] * len(codes)
-    charges, differences = _window_run(corner, folder, header, cells, [codes[0], *sequence], [0.0, *steps])
+    # per code: two cycles at +STEP and three at -STEP, of which the second and the last two are fitted
+    steps, fitted = [STEP, STEP, -STEP, -STEP, -STEP], np.array([False, True, False, True, True])
+    sequence = [code for code in codes for _ in steps]
+    charges, differences = _window_run(corner, folder, header, cells, [codes[0], *sequence], [0.0, *steps * len(codes)])
     table = {}
     for k, code in enumerate(codes):
-        measured = slice(k * per_code + 1, (k + 1) * per_code)
-        slope, _ = charge_fit(charges[measured], differences[measured])
+        measured = slice(k * len(steps), (k + 1) * len(steps))
+        slope, _ = charge_fit(charges[measured][fitted], differences[measured][fitted])
         table[code] = slope / T_REF
     return table
 
@@ -327,9 +333,10 @@ def offset_sweep(corner, folder, header, cells, seeds, code=FULL_CODE):
             raise ValueError(f"a seed must be an integer, not {seed!r}")
         run_folder = folder / f"seed{int(seed)}"
         run_folder.mkdir(parents=True, exist_ok=True)
-        charges, differences = _window_run(corner, run_folder, header, cells, [code] * 9, [0.0, *_levels(8, STEP)],
-                                           seed=int(seed))
-        slope, offset = charge_fit(charges, differences)
+        levels, settled = _held_levels(STEP)
+        charges, differences = _window_run(corner, run_folder, header, cells, [code] * (len(levels) + 1),
+                                           [0.0, *levels], seed=int(seed))
+        slope, offset = charge_fit(charges[settled], differences[settled])
         results.append(Offset(int(seed), offset * 1e3, abs(offset) / reference_slope() * 1e12, slope / T_REF))
     return results
 

@@ -1,5 +1,6 @@
 """Counting tests of crobit_mmd: division ratio against input frequency, and its supply power."""
 
+import functools
 from pathlib import Path
 
 import numpy as np
@@ -20,28 +21,10 @@ class CountError(RuntimeError):
     pass
 
 
-def _corner(corner):
-    return corner if isinstance(corner, corners.Corner) else corners.corner(corner)
-
-
-def _paths(folder, header, cells):
-    """Absolute paths, with the run folder made, since ngspice runs inside the folder."""
-    folder = Path(folder).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    return folder, Path(header).resolve(), Path(cells).resolve()
-
-
-def _require(cells, names):
-    if not Path(cells).is_file():
-        raise CountError(f"no cell netlist at {cells}")
-    defined = netlist.subcircuits(Path(cells).read_text())
-    missing = [name for name in names if name.lower() not in defined]
-    if missing:
-        raise CountError(f"{cells} defines no {', '.join(missing)}")
-
-
-def _pwl(points):
-    return "pwl(" + " ".join(f"{time:.6e} {value:.6g}" for time, value in points) + ")"
+_corner = spice.corner_of
+_paths = spice.run_paths
+_require = functools.partial(spice.require_cells, error=CountError)
+_pwl = spice.pwl
 
 
 def _segments(ratios, frequency, periods):

@@ -1,5 +1,6 @@
 """Characterisation of crobit_pump: output compliance, currents per code, dead zone, act thresholds and off leakage."""
 
+import functools
 import math
 
 from pathlib import Path
@@ -112,28 +113,10 @@ def charges(t, i, starts, length):
 
 # DECKS
 
-def _corner(corner):
-    return corner if isinstance(corner, corners.Corner) else corners.corner(corner)
-
-
-def _paths(folder, header, cells):
-    """Absolute paths, with the run folder made, since ngspice runs inside the folder."""
-    folder = Path(folder).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    return folder, Path(header).resolve(), Path(cells).resolve()
-
-
-def _require(cells, names):
-    if not Path(cells).is_file():
-        raise BenchError(f"no cell netlist at {cells}")
-    defined = netlist.subcircuits(Path(cells).read_text())
-    missing = [name for name in names if name.lower() not in defined]
-    if missing:
-        raise BenchError(f"{cells} defines no {', '.join(missing)}")
-
-
-def _pwl(points):
-    return "pwl(" + " ".join(f"{time:.6e} {value:.6g}" for time, value in points) + ")"
+_corner = spice.corner_of
+_paths = spice.run_paths
+_require = functools.partial(spice.require_cells, error=BenchError)
+_pwl = spice.pwl
 
 
 def _controls(vdd, levels, ramp=0.0):

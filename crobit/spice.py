@@ -95,3 +95,29 @@ def run(text, folder, name, stop=None, timeout_s=None, wave="wave"):
         if times[-1] < stop * (1 - 1e-6):
             raise SimulationError(f"{path}: the transient stopped at {times[-1]:.4g} s, short of {stop:.4g} s")
     return result
+
+
+# BENCH HELPERS
+
+def corner_of(corner):
+    return corner if isinstance(corner, corners.Corner) else corners.corner(corner)
+
+
+def run_paths(folder, header, cells):
+    """Absolute paths, with the run folder made, since ngspice runs inside the folder."""
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder, Path(header).resolve(), Path(cells).resolve()
+
+
+def require_cells(cells, names, error=SimulationError):
+    if not Path(cells).is_file():
+        raise error(f"no cell netlist at {cells}")
+    defined = netlist.subcircuits(Path(cells).read_text())
+    missing = [name for name in names if name.lower() not in defined]
+    if missing:
+        raise error(f"{cells} defines no {', '.join(missing)}")
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{time:.6e} {value:.6g}" for time, value in points) + ")"

@@ -217,3 +217,10 @@ def test_aperture_refuses_a_falling_input():
     t = np.linspace(0, 100e-12, 1001)
     with pytest.raises(ValueError):
         gm_bench.aperture_of(t, 0.35 - 5.655e9 * (t - 50e-12), 0.35, 50e-12, 20e-12)
+
+
+def test_held_levels_fit_only_cycles_that_repeat_a_step():
+    levels, settled = gm_bench._held_levels(0.01)
+    assert levels == pytest.approx([0.01] * 3 + [-0.01] * 3 + [0.005] * 3)
+    assert settled.tolist() == [False, True, True] * 3
+    assert all(levels[k] == levels[k - 1] for k in np.flatnonzero(settled))
