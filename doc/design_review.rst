@@ -37,8 +37,8 @@ First round
      - The transconductor pair's offset (σ 21 mV) alone gave 3.75 ps of static error at 3.0 GHz.
      - serious
      - Every matched device of the transconductor built from at least 16 repeated instances.
-     - static_phase_error with the fixed draw, and the offset sweep over eight seeds in the note on the
-       transconductor offset.
+     - static_phase_error with the fixed draw (open until the loop locks). The offset sweep over eight seeds is not
+       recorded yet and stays open.
    * - 4
      - The helper loop sat on the filter zero, and lock took 3.0 to 4.0 us.
      - serious
