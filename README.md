@@ -43,7 +43,7 @@ figures from the `loop` bench. "Sign-off" names the run of `signoff run signoff/
 | vtune limits from gm and pump compliance (V) | | 0.160 to 0.545 | 0.178 to 0.483 | 0.148 to 0.603 | tuning |
 | Kv over the bands (GHz/V) | | 2.0 to 4.5 | 1.5 to 3.1 | 3.4 to 6.6 | tuning |
 | divider's highest count over the fastest band | > 1.1 | 1.62 | 1.74 | 1.53 | tuning |
-| transistor loop at 6.0 GHz locked | 1 | 0 after 130 ns, pulling in | | | loop, standalone (`make lock`, closed 130 ns) |
+| transistor loop at 6.0 GHz locked | 1 | 0 after 130 ns, pulling in | | | loop, standalone (`python3 -m benches.loop --corner tt --ndiv 24 --closed-ns 130`) |
 | error at the end of that run (ps) | | 8.7, falling 1.4 ps a cycle | | | same run |
 | preset error of the settled ring (ppm) | | 12 | | | same run |
 | net vtune leakage, loop open (nA) | 50 budget | 0.66 | | | same run |

@@ -5,7 +5,7 @@
 The first transistor loop at tt and N = 24 (band 26, transconductor code 1, first sample 36.6 ps after its
 crossing) closed in the right direction but pulled in slowly. Over the first 32 reference cycles the error went
 36.6, 36.3, 35.2, 33.0, 29.0, 23.5, 17.0 and 8.7 ps (every fourth cycle), so the loop had not settled when the run
-ended 130 ns after the loop closed (run `make lock` with `--closed-ns 130`, build/loop/tt_n24, 3031 s of ngspice
+ended 130 ns after the loop closed (run `python3 -m benches.loop --corner tt --ndiv 24 --closed-ns 130`, 3031 s of ngspice
 CPU). The bench reported locked = 0 there. The behavioural loop of the same gain removes the same error in about
 60 ns.
 

@@ -6,8 +6,8 @@ about 3.3 iterations per time point, so one time point costs about 15 ms.
 
 ## Slice timing
 
-A 10 ns slice of the closed loop was timed first, from preset codes and voltages, with
-`build/lead/slice/slice.py` (a scratch script, not kept in the project):
+A 10 ns slice of the closed loop was timed first, from preset codes and voltages, with a scratch deck of the
+whole top level that is not kept in the project:
 
 | corner | max step | wall time for 10 ns | points |
 |---|---|---|---|
