@@ -23,9 +23,10 @@ check: setup gmid
 	$(PYTHON) -m pytest -q tests
 
 lock: setup
-	$(PYTHON) -m benches.loop --corner $(CORNER) --ndiv $(NDIV)
+	$(PYTHON) -m benches.loop --corner $(CORNER) --ndiv $(NDIV) --whole --plot build/lock_$(CORNER).png
 
-loop: lock
+loop: setup
+	$(PYTHON) -m benches.loop --corner $(CORNER) --ndiv $(NDIV)
 
 tuning: setup
 	$(PYTHON) -m benches.tuning --corner $(CORNER)

@@ -1,4 +1,5 @@
-"""Closed sampling loop at N x 250 MHz on the transistor schematic."""
+"""Closed sampling loop at N x 250 MHz: the split run of the transistor schematic at one corner, or with --whole the
+whole transistor deck from a fifth of a period."""
 
 import argparse
 import dataclasses
@@ -11,28 +12,25 @@ from pathlib import Path
 
 import numpy as np
 
-from crobit import ROOT, corners, gm_bench, loop_bench, measure, netlist, pump_bench, spice
+from crobit import ROOT, behavioural, corners, gm_bench, loop_bench, loopeq, measure, netlist, pump_bench, spice, split
 from crobit.loop_bench import C1_NODE, F_REF, SAMPLED, SAMPLER, T_REF, VR, VS, VTUNE
 
-PHASE_ERROR = 0.22  # of a VCO period, at the first sample
+PHASE_ERROR = 0.2  # of a VCO period, at the first sample of the settling run
 SETTLE_WINDOW = 16  # reference cycles
 SETTLE_TOLERANCE = 1.0e-12
-SPUR_CYCLES = 32
+SETTLE_MARGIN = 1.25  # settling run over the model's count of cycles to lock
+SETTLE_LIMIT = 160  # reference cycles
 PUMP_CODE = 3
-RING_SETTLE = 40e-9
-PRESET_TOLERANCE = 0.6e-3
-CLOSED_NS = {24: 200, 12: 240}
-
-
-@dataclasses.dataclass
-class Setup:
-    corner: corners.Corner
-    folder: Path
-    header: Path
-    cells: Path
-
-    def deck(self, title, body, control, seed=None):
-        return spice.deck(title, self.header, self.cells, body, control, self.folder, corner=self.corner, seed=seed)
+LEAD_IN = 4e-9  # transistor ring running before the first reference edge of the slice
+LOCK_CYCLES = 4  # slice cycles in lock ahead of the step
+STEP_CYCLES = 6  # slice cycles after the step, so ten whole cycles in all
+# Transconductor codes measured first. The first pair of cycles of a Kcp run reads low while the reset level
+# settles, so code 8 is measured again after it and the later reading stands.
+SPAN_CODES = (8, 2, 8, 15)
+PHASE_STEP = 3e-12  # reference delayed from the fifth slice cycle on
+MODEL_LEAD = 12  # cycles of the model in lock ahead of the slice's
+SPLIT_STEP = loop_bench.MAX_STEP  # larger steps stall on the kit drivers at the first reference edges
+PRESET_TOLERANCE = 100e-6  # half the least capture reach over the corners, as the note on capture derives it
 
 
 def sampling_instants(t, pulse, vdd):
@@ -40,134 +38,401 @@ def sampling_instants(t, pulse, vdd):
     return measure.crossings(t, pulse, vdd / 2, -1)
 
 
-def closed_loop(setup, levels, ref_delay, initial, stop, name):
-    vectors = [f"v({SAMPLED})", f"v({SAMPLER})", "v(out)", f"v({VTUNE})", "i(vip)"]
-    return loop_bench.run(setup, name, stop, vectors, lambda shunt, kick: loop_bench.body(levels, ref_delay, initial=initial, shunt=shunt, kick=kick))
+def reference_pwl(vdd, edges):
+    """PWL text of a 50% reference with rising edges at the given times, 20 ps edges."""
+    points = [(0.0, 0.0)]
+    for edge in edges:
+        points += [(edge - 10e-12, 0.0), (edge + 10e-12, vdd), (edge + T_REF / 2 - 10e-12, vdd), (edge + T_REF / 2 + 10e-12, 0.0)]
+    return spice.pwl(points)
 
 
-def errors_of(data, level, vdd):
-    t = data[:, 0]
-    samples = sampling_instants(t, data[:, 2], vdd)
-    samples = samples[samples > t[0] + 0.5e-9]
-    return samples, measure.sampling_error(samples, t, data[:, 1], level)
+def errors_of(t, sampled, pulse, level, vdd, after=0.0):
+    samples = sampling_instants(t, pulse, vdd)
+    samples = samples[samples > max(t[0] + 0.5e-9, after)]
+    return samples, measure.sampling_error(samples, t, sampled, level)
 
 
-def vtune_leakage(setup, levels, vtune, name, stop=3e-9):
-    """Net current into vtune with both loops open, in the lock state: vtune is held by a source, the ring runs, the
-    pump is disabled and the reference stays low, so the transconductor is gated off as between its windows."""
-    data = loop_bench.run(setup, name, stop, ["i(vsense)"], lambda shunt, kick: loop_bench.body(
-        levels, 1.0, initial={VTUNE: vtune, C1_NODE: vtune}, shunt=shunt, kick=kick) + f"vhold hold 0 {vtune:.6f}\nvsense hold {VTUNE} 0\n")
-    t, i = data[:, 0], data[:, 1]
-    keep = t > stop / 2
-    # the source current flows from hold into vtune, so it is what the node leaks away
-    return float(np.sum((i[keep][1:] + i[keep][:-1]) * np.diff(t[keep])) / 2 / (t[keep][-1] - t[keep][0]))
+def ring_counts(t, ring_node, divided, level, vdd):
+    """Rising crossings of the ring node between successive rising edges of div."""
+    ring = measure.crossings(t, ring_node, level, 1)
+    edges = measure.crossings(t, divided, vdd / 2, 1)
+    if edges.size < 2:
+        raise spice.SimulationError(f"div rose {edges.size} times; at least 2 edges are needed to count")
+    return np.array([int(np.sum((ring > a) & (ring <= b))) for a, b in zip(edges[:-1], edges[1:])])
+
+
+def capture_reach(kpd, kcp, kv, vlin, rscale, cscale, frequency):
+    """fc·φlin as a share of the carrier: the frequency error that the saturated proportional path can hold."""
+    loop = loopeq.from_parts(kpd, kcp, kv, loop_bench.R_FILTER * rscale, loop_bench.C1 * cscale,
+                             loop_bench.C2 * cscale, 1e-9)
+    fc = loopeq.crossover(loop)
+    return fc * (vlin / kpd) / frequency, fc
 
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner")
     parser.add_argument("--ndiv", type=int, default=int(os.environ.get("SIGNOFF_NDIV", 24)))
-    parser.add_argument("--closed-ns", type=float, default=None, help="closed-loop time after the ring settles")
+    parser.add_argument("--whole", action="store_true", help="the whole transistor deck from a fifth of a period")
+    parser.add_argument("--cycles", type=int, default=None, help="closed-loop reference cycles of the long run")
     parser.add_argument("--plot")
     args = parser.parse_args()
     started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
 
     corner = corners.corner(args.corner)
     ndiv, vdd = args.ndiv, corner.vdd
-    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "loop" / f"{corner.name}_n{ndiv}")
+    rscale, cscale = float(corner.params["rscale"]), float(corner.params["cscale"])
+    mode = "whole" if args.whole else "split"
+    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "loop" / f"{corner.name}_n{ndiv}_{mode}")
     folder.mkdir(parents=True, exist_ok=True)
-    setup = Setup(corner, folder, corners.header_path(corner, folder), netlist.netlist_path(folder))
+    setup = loop_bench.Setup(corner, folder, corners.header_path(corner, folder), netlist.netlist_path(folder))
     target = ndiv * F_REF
     period = 1 / target
+    cpu = {}
 
-    # VTUNE LIMITS
+    def lap(name):
+        cpu[name] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started - sum(cpu.values())
+
+    # BLOCK MEASUREMENTS
     gm_limits = gm_bench.compliance(corner, folder / "gm_compliance", setup.header, setup.cells)
     pump_limits = pump_bench.compliance(corner, folder / "pump_compliance", setup.header, setup.cells)
     limits = (max(gm_limits[0], pump_limits[0]), min(gm_limits[1], pump_limits[1]))
+    pump_leakage = pump_bench.leakage_off(corner, folder / "pump_leakage", setup.header, setup.cells)
+    lap("blocks")
 
     # BAND, VTUNE AND LOOP GAIN
-    band, searched = loop_bench.pick_band(setup, target, ndiv, sum(limits) / 2)
-    vtune, kv, ring, *_ = loop_bench.tune(setup, band, target, ndiv, limits, searched[band])
+    band, _ = loop_bench.pick_band_light(setup, target, sum(limits) / 2)
+    vtune, kv, ring, f_sorted, v_sorted = loop_bench.tune_light(setup, band, target, ndiv, limits)
     kpd = ring.slope / (2 * math.pi * ring.frequency)
-    kcp_full = gm_bench.transconductance(corner, folder / "gm_kcp", setup.header, setup.cells, 15)
-    gm_code, kcp_needed = loop_bench.loop_gain_code(kpd, kv, {code: kcp_full * code / 15 for code in range(16)},
-                                                    corner.params["rscale"])
-
+    kcp_table = gain_codes(setup, kpd, kv, rscale)
+    gm_code, kcp_needed = loop_bench.loop_gain_code(kpd, kv, kcp_table, rscale)
+    if not 1 < gm_code < 15:
+        raise spice.SimulationError(f"the loop gain needs Kcp = {kcp_needed * 1e6:.3f} uS, which code {gm_code} "
+                                    f"gives with no code on both sides")
+    vlin = gm_bench.linear_range(corner, folder / "gm_transfer", setup.header, setup.cells, gm_code)
+    reach, fc = capture_reach(kpd, kcp_table[gm_code], 2 * math.pi * kv, vlin, rscale, cscale, target)
     levels = loop_bench.controls(band, gm_code, PUMP_CODE, ndiv, gm_on=True, pump_on=False)
+    lap("tune")
 
-    # SETTLED FREQUENCY AND THE FIRST SAMPLE
-    # The reference stays low for the first RING_SETTLE, so the transconductor is gated off while the ring's bias
-    # filter and band plates settle from the operating point; the short runs above read about 0.5% fast.
-    def probe(vtune_now, name):
-        initial = {VTUNE: vtune_now, C1_NODE: vtune_now, VR: ring.level, VS: ring.level}
-        data = closed_loop(setup, levels, RING_SETTLE + 0.5e-9, initial, RING_SETTLE + 3e-9, name)
-        t = data[:, 0]
-        keep = (t > RING_SETTLE / 2) & (t < RING_SETTLE)
-        settled = measure.frequency(t[keep], data[keep, 1], ring.level)
-        samples = sampling_instants(t, data[:, 2], vdd)
-        first = measure.sampling_error(samples[:1], t, data[:, 1], ring.level)[0]
-        return settled, first, initial
-
-    settled, first, initial = probe(vtune, "probe_tune")
-    vtune += (target - settled) / kv
-    settled, first, initial = probe(vtune, "probe_phase")
-    if abs(settled / target - 1) > PRESET_TOLERANCE:
-        raise spice.SimulationError(f"the preset ring runs at {settled / 1e9:.5f} GHz, not within "
-                                    f"{PRESET_TOLERANCE:.1e} of {target / 1e9:.4f} GHz")
-    ref_delay = RING_SETTLE + 0.5e-9 + (PHASE_ERROR * period - first) % period
-
-    # SETTLING RUN
-    stop = RING_SETTLE + (args.closed_ns or CLOSED_NS[ndiv]) * 1e-9
-    data = closed_loop(setup, levels, ref_delay, initial, stop, "closed")
-    t = data[:, 0]
-    samples, errors = errors_of(data, ring.level, vdd)
-    if abs(errors[0]) < period / 5:
-        raise spice.SimulationError(f"the first sample lies {errors[0] * 1e12:.2f} ps from its crossing, "
-                                    f"less than a fifth of a VCO period")
-    lock = measure.settled(errors, SETTLE_WINDOW, SETTLE_TOLERANCE)
-    slips = int(np.sum(np.abs(np.diff(errors)) > period / 4))
-    locked = lock.locked and slips == 0
-
-    # SPUR AND POWER OVER THE LAST WHOLE REFERENCE CYCLES
-    t0 = t[-1] - SPUR_CYCLES * T_REF
-    t0 = samples[samples <= t0][-1] if np.any(samples <= t0) else t0
-    spur = measure.spur_dbc(t, data[:, 3], F_REF, target, t0, SPUR_CYCLES)
-    power = measure.supply_power(t, data[:, 5], vdd, t0, t0 + SPUR_CYCLES * T_REF)
-
-    # LEAKAGE WITH THE LOOP OPEN
-    leak = vtune_leakage(setup, levels, float(data[-1, 4]), "leak")
+    # PRESET
+    # The transistor ring free-runs at the preset vtune through the lead-in of the long runs, with one reference
+    # edge at its end. The crossings before that edge place the reference of the later runs, because they start
+    # from the same operating point. A preset outside the tolerance gets one more secant step.
+    for attempt in range(2):
+        preset = loop_bench.run(setup, f"preset{attempt}", LEAD_IN + 1.5e-9, [f"v({SAMPLED})", f"v({SAMPLER})"],
+                                lambda shunt, kick: loop_bench.body(levels, LEAD_IN, vtune_force=vtune,
+                                                                    initial={VTUNE: vtune, C1_NODE: vtune},
+                                                                    shunt=shunt, kick=kick))
+        t_free, v_free = preset[:, 0], preset[:, 1]
+        pulses = sampling_instants(t_free, preset[:, 2], vdd)
+        pulses = pulses[pulses > LEAD_IN]
+        if pulses.size != 1:
+            raise spice.SimulationError(f"the preset run sampled {pulses.size} times after its reference edge, not once")
+        before = t_free < pulses[0]
+        f_preset = measure.frequency(t_free[before & (t_free > 1.5e-9)], v_free[before & (t_free > 1.5e-9)], ring.level)
+        preset_error = f_preset / target - 1
+        if abs(preset_error) <= PRESET_TOLERANCE:
+            break
+        vtune += (target - f_preset) / kv
+    if abs(preset_error) > PRESET_TOLERANCE:
+        raise spice.SimulationError(f"the preset ring runs {preset_error * 1e6:.0f} ppm from {target / 1e9:.4f} GHz, "
+                                    f"outside {PRESET_TOLERANCE * 1e6:.0f} ppm")
+    sampler_delay = float(pulses[0] - LEAD_IN)
+    crossings_free = measure.crossings(t_free[before], v_free[before], ring.level, 1)
+    lap("preset")
 
     record = {"corner": corner.name, "ndiv": ndiv, "band": band, "gm_code": gm_code, "vtune_v": vtune,
-              "kv_hz_per_v": kv, "kpd_v_per_rad": kpd, "kcp_needed": kcp_needed, "kcp_full": kcp_full,
-              "limits_v": limits, "first_error_ps": errors[0] * 1e12, "locked": bool(locked),
-              "spur_dbc": spur, "power_mw": power * 1e3, "static_error_ps": lock.static_error * 1e12,
-              "errors_ps": (errors * 1e12).tolist(), "samples_ns": (samples * 1e9).tolist(),
-              "cpu_s": resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started}
-    (folder / "loop.json").write_text(json.dumps(record, indent=1))
+              "kv_hz_per_v": kv, "kpd_v_per_rad": kpd, "kcp_needed": kcp_needed, "kcp_table": kcp_table,
+              "limits_v": limits, "linear_range_v": vlin, "capture_reach_ppm": reach * 1e6, "crossover_hz": fc,
+              "preset_error_ppm": preset_error * 1e6, "sampler_delay_s": sampler_delay,
+              "pump_leakage_a": pump_leakage}
 
+    # FITTED RING AND THE MODEL'S LOCK TRANSIENT
+    # The fit runs through the short tuning runs and is raised to the preset run's settled frequency. The long
+    # runs last as many cycles as the model needs to meet the lock criterion from the same start, with margin.
+    fit = split.fit_ring(v_sorted, f_sorted, vtune, ring.level, ring.low, ring.high, ring.slope, vdd)
+    fit = split.fit_ring(v_sorted, f_sorted, vtune, ring.level, ring.low, ring.high, ring.slope, vdd,
+                         shift=f_preset - fit.f0)
+    osdi = behavioural.compile_models(folder / "osdi")
+    model_errors, predicted = model_settle(setup, fit, kcp_table[gm_code], vlin, osdi, SETTLE_LIMIT, period)
+    if predicted is None:
+        raise spice.SimulationError(f"the model does not meet the lock criterion within {SETTLE_LIMIT} cycles")
+    cycles = args.cycles or min(math.ceil(SETTLE_MARGIN * predicted) + SETTLE_WINDOW // 2, SETTLE_LIMIT)
+    record.update(fit=vars(fit), model_settle_errors_ps=(model_errors * 1e12).tolist(), model_settle_cycles=predicted,
+                  cycles=cycles)
+    lap("model")
+
+    if args.whole:
+        first = first_edge(crossings_free, PHASE_ERROR * period, sampler_delay, period)
+        figures = whole_deck(setup, levels, ring, vtune, first, target, cycles, record)
+        lap("whole")
+    else:
+        figures = split_run(setup, levels, ring, vtune, kv, fit, osdi, crossings_free, sampler_delay, target, cycles,
+                            record, lap)
+    figures["large_step_gap_pct"] = 100 * large_step_gap(record["errors_ps"], model_errors * 1e12)
+    figures["model_settle_cycles"] = predicted
+    figures["run_cycles"] = cycles
+
+    # LEAKAGE WITH THE LOOP OPEN
+    leak = loop_bench.vtune_leakage(setup, levels, record["vtune_end_v"], "leak")
+    lap("leakage")
+    record["cpu_s"] = cpu
+    (folder / "loop.json").write_text(json.dumps(record, indent=1, default=float))
+
+    locked = figures.pop("locked")
     # static error, spur and power are figures of a locked loop, so an unlocked run leaves them out and its rows fail
     print(f"locked = {int(locked)}")
-    if locked:
-        print(f"static_error_ps = {abs(lock.static_error) * 1e12:.4f}")
-        print(f"spur_dbc = {spur:.3f}")
-        print(f"power_mw = {power * 1e3:.4f}")
-    print(f"final_error_ps = {abs(errors[-1]) * 1e12:.4f}")
-    print(f"error_spread_ps = {lock.spread * 1e12:.4f}")
-    print(f"cycle_slips = {slips}")
+    for name in ("static_error_ps", "spur_dbc", "power_mw", "step_error_pct"):
+        if locked and name in figures:
+            print(f"{name} = {figures.pop(name):.4f}")
+        figures.pop(name, None)
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
     print(f"vtune_leak_na = {abs(leak) * 1e9:.4f}")
     print(f"band_code = {band}")
     print(f"gm_code = {gm_code}")
     print(f"vtune_v = {vtune:.4f}")
     print(f"kv_ghz_per_v = {kv / 1e9:.4f}")
     print(f"kpd_v_per_rad = {kpd:.4f}")
-    print(f"initial_error_ps = {record['first_error_ps']:.3f}")
-    print(f"preset_error_ppm = {(settled / target - 1) * 1e6:.1f}")
-    print(f"ngspice_cpu_s = {record['cpu_s']:.0f}")
+    print(f"linear_range_v = {vlin:.4f}")
+    print(f"capture_reach_ppm = {reach * 1e6:.1f}")
+    print(f"preset_error_ppm = {abs(preset_error) * 1e6:.1f}")
+    for name, seconds in cpu.items():
+        print(f"ngspice_cpu_{name}_s = {seconds:.0f}")
+    print(f"ngspice_cpu_s = {sum(cpu.values()):.0f}")
 
     if args.plot:
         from crobit import plots
         plots.lock_transient(record, corner.name, args.plot)
     return 0
+
+
+def model_run(setup, fit, kcp, vlin, osdi, edges, first_error, vtune, name):
+    """Sampling errors of the model's loop around a fitted ring: behavioural sampler, the transconductor's measured
+    Kcp and linear range, and the filter at this corner. The ring is placed so that the first sample lands
+    first_error after a rising crossing, with vtune and C1 starting at vtune."""
+    corner, vdd = setup.corner, setup.corner.vdd
+    rscale, cscale = float(corner.params["rscale"]), float(corner.params["cscale"])
+    folder = setup.folder / "model"
+    # the model's gate is open for the reference high phase less its pulse, so Gm = Kcp / duty
+    gm = kcp / ((T_REF / 2 - 30e-12) / T_REF)
+    run = dict(r=loop_bench.R_FILTER * rscale, c1=loop_bench.C1 * cscale, c2=loop_bench.C2 * cscale)
+    vectors = ["v(ph1)", "v(xsspd.trk)"]
+    reference = "vref ref_source 0 " + reference_pwl(vdd, edges)
+
+    def simulate(label, stop, phase0, enabled):
+        body = behavioural.loop_body(fit, vdd, reference, gm, vlin, vtune=vtune, phase0=phase0, enabled=enabled, **run)
+        control = [*behavioural.load_lines(osdi), "save " + " ".join(vectors),
+                   f"tran 1e-12 {stop:.6e} 0 1e-12 uic", "wrdata wave.dat " + " ".join(vectors)]
+        text = spice.deck(f"Crobit model loop, {label}", setup.header, behavioural.BLOCKS, body, control,
+                          folder / label, corner=corner, mismatch_on=False)
+        data = spice.run(text, folder / label, label, stop=stop).data()
+        samples = measure.crossings(data[:, 0], data[:, 2], vdd / 4, -1)
+        return data[:, 0], data[:, 1], samples[samples > edges[0]]
+
+    # the sampling instant with the loop open places the ring; until the loop acts it runs at f0 with no
+    # excess phase, as split.rising_crossings assumes
+    _, _, samples = simulate(f"{name}_calibration", edges[1] + 0.5e-9, 0.0, False)
+    phase0 = (2 / 3 - fit.f0 * (samples[0] - first_error)) % 1
+    t, ph1, samples = simulate(name, edges[-1] + 0.5e-9, phase0, True)
+    return measure.sampling_error(samples, t, ph1, fit.middle * vdd)
+
+
+def model_step(setup, fit, kcp, vlin, target, osdi, edges_of_step):
+    """The model in lock and then given the slice's reference step. It gets MODEL_LEAD more cycles in lock, because
+    it settles to its own static error from the first sample."""
+    v_lock = float(fit.v0 + (target - fit.f0) / fit.kv)
+    lock_fit = dataclasses.replace(fit, f0=target, v0=v_lock, kv=float(fit.gain(v_lock)), kv2=0.0, kv3=0.0)
+    lead = 2e-9 + MODEL_LEAD * T_REF
+    edges = np.concatenate([2e-9 + T_REF * np.arange(MODEL_LEAD), edges_of_step - edges_of_step[0] + lead])
+    return model_run(setup, lock_fit, kcp, vlin, osdi, edges, 0.0, v_lock, "step")[MODEL_LEAD:]
+
+
+def model_settle(setup, fit, kcp, vlin, osdi, cycles, period):
+    """The model from the settling run's preset and first error, and the count of samples after which it meets
+    the lock criterion, or None."""
+    edges = 2e-9 + T_REF * np.arange(cycles + 1)
+    errors = model_run(setup, fit, kcp, vlin, osdi, edges, PHASE_ERROR * period, fit.v0, "settle")
+    for count in range(SETTLE_WINDOW, errors.size + 1):
+        if measure.settled(errors[:count], SETTLE_WINDOW, SETTLE_TOLERANCE).locked:
+            return errors, count
+    return errors, None
+
+
+def step_gap(transistor, model, lock_cycles, step):
+    """Largest gap between two responses to a step after lock_cycles samples in lock, as a share of the step.
+    Each response is taken from its own mean before the step."""
+    transistor, model = np.asarray(transistor, dtype=float), np.asarray(model, dtype=float)
+    count = min(transistor.size, model.size)
+    if count < lock_cycles + 2 or lock_cycles < 1:
+        raise ValueError(f"need at least {lock_cycles + 2} samples of each response and a cycle in lock")
+    if not (np.all(np.isfinite(transistor[:count])) and np.all(np.isfinite(model[:count]))) or step == 0:
+        raise ValueError("the responses must be finite and the step non-zero")
+    normalise = [(r[lock_cycles:count] - r[:lock_cycles].mean()) / step for r in (transistor, model)]
+    return float(np.max(np.abs(normalise[0] - normalise[1])))
+
+
+def large_step_gap(errors, model):
+    """Largest gap between two lock transients from the same first error, as a share of that error."""
+    errors, model = np.asarray(errors, dtype=float), np.asarray(model, dtype=float)
+    count = min(errors.size, model.size)
+    if count < 2 or not (np.all(np.isfinite(errors[:count])) and np.all(np.isfinite(model[:count]))):
+        raise ValueError("need two finite transients of at least two samples")
+    if errors[0] == 0:
+        raise ValueError("the transients start from no error")
+    return float(np.max(np.abs(errors[:count] - model[:count])) / abs(errors[0]))
+
+
+def gain_codes(setup, kpd, kv, rscale):
+    """Kcp measured at three codes across the range, then at the code that a straight line through them puts
+    nearest the loop's need and at both its neighbours."""
+    folder, corner = setup.folder, setup.corner
+    table = gm_bench.kcp_table(corner, folder / "gm_kcp_span", setup.header, setup.cells, SPAN_CODES)
+    _, needed = loop_bench.loop_gain_code(kpd, kv, table, rscale)
+    slope, intercept = np.polyfit(list(table), list(table.values()), 1)
+    if slope <= 0:
+        raise spice.SimulationError(f"Kcp does not rise with the code: {table}")
+    guess = int(min(max(round((needed - intercept) / slope), 2), 14))
+    near = [code for code in (guess - 1, guess, guess + 1) if code not in table]
+    if near:
+        table |= gm_bench.kcp_table(corner, folder / "gm_kcp_near", setup.header, setup.cells, near)
+    return dict(sorted(table.items()))
+
+
+def first_edge(crossings, error, sampler_delay, period):
+    """The latest reference edge up to the end of the lead-in whose sample lands error after a crossing of the
+    transistor ring, from the crossings of the preset run."""
+    edges = crossings + error - sampler_delay
+    edges = edges[edges <= LEAD_IN]
+    if edges.size == 0 or LEAD_IN - edges[-1] > 1.01 * period:
+        raise spice.SimulationError("the preset run has no crossing to place the first reference edge on")
+    return float(edges[-1])
+
+
+def split_run(setup, levels, ring, vtune, kv, fit, osdi, crossings_free, sampler_delay, target, cycles, record,
+              lap):
+    corner, vdd, folder = setup.corner, setup.corner.vdd, setup.folder
+    period = 1 / target
+    load = behavioural.load_lines(osdi)
+    middle = fit.middle * vdd
+    initial = {VTUNE: vtune, C1_NODE: vtune, VR: middle, VS: middle}
+
+    # CALIBRATION: sampling instants with the loop open
+    start = 2e-9
+    open_levels = dict(levels, gmen=0)
+    leak = record["pump_leakage_a"]
+    top = split.split_top(fit, 0.0, pump_leakage=leak)
+    data = loop_bench.run(setup, "calibration", start + 1.5e-9, [f"v({SAMPLER})"], lambda shunt, kick: loop_bench.body(
+        open_levels, start, initial=initial, shunt=shunt, kick=kick, top=top), prefix=load, step=SPLIT_STEP)
+    samples = sampling_instants(data[:, 0], data[:, 1], vdd)
+    samples = samples[samples > start]
+    if samples.size != 1:
+        raise spice.SimulationError(f"the calibration run sampled {samples.size} times after its first edge, not once")
+
+    # SETTLING RUN
+    # The model's first rising crossing lies a fifth of a period before the first sample. The divider's edge is
+    # placed on the reference edge, where the helper leaves it.
+    ndiv = ndiv_of(levels)
+    phase0 = (2 / 3 - fit.f0 * (samples[0] - PHASE_ERROR * period)) % 1
+    top = split.split_top(fit, (fit.f0 * start) % ndiv, phase0, pump_leakage=leak)
+    stop = start + (cycles + 0.6) * T_REF
+    vectors = [f"v({SAMPLED})", f"v({SAMPLER})", f"v({VTUNE})", f"v({C1_NODE})", f"v({VR})", "v(div)", "v(act)"]
+    data = loop_bench.run(setup, "settling", stop, vectors, lambda shunt, kick: loop_bench.body(
+        levels, start, initial=initial, shunt=shunt, kick=kick, top=top), prefix=load, step=SPLIT_STEP)
+    t = data[:, 0]
+    samples, errors = errors_of(t, data[:, 1], data[:, 2], middle, vdd, after=start)
+    if abs(errors[0] / period - PHASE_ERROR) > 0.02:
+        raise spice.SimulationError(f"the first sample lies {errors[0] * 1e12:.2f} ps from its crossing, not "
+                                    f"{PHASE_ERROR} of a period")
+    lock = measure.settled(errors, SETTLE_WINDOW, SETTLE_TOLERANCE)
+    slips = int(np.sum(np.abs(np.diff(errors)) > period / 4))
+    act_set = bool(np.max(data[t > start, 7]) > vdd / 2)
+    last = t > t[-1] - T_REF
+    end = {name: float(np.mean(data[last, k])) for name, k in ((VTUNE, 3), (C1_NODE, 4), (VR, 5))}
+    record.update(errors_ps=(errors * 1e12).tolist(), settling_errors_ps=(errors * 1e12).tolist(),
+                  settling_samples_ns=(samples * 1e9).tolist(), settling_static_ps=lock.static_error * 1e12,
+                  settling_spread_ps=lock.spread * 1e12, settling_slips=slips, settling_act=act_set,
+                  vtune_end_v=end[VTUNE])
+    lap("settling")
+
+    # SLICE OF THE WHOLE TRANSISTOR DECK
+    # Started in lock from the settling run's state: vtune, C1 and vr as it ended, and the reference placed so
+    # that the first sample meets the transistor ring at the settled error.
+    v_lock = end[VTUNE]
+    first = first_edge(crossings_free, lock.static_error, sampler_delay, period)
+    edges = [first + k * T_REF + (PHASE_STEP if k >= LOCK_CYCLES else 0.0)
+             for k in range(LOCK_CYCLES + STEP_CYCLES + 1)]
+    slice_stop = edges[-1] + 0.5e-9
+    slice_initial = {VTUNE: v_lock, C1_NODE: end[C1_NODE], VR: end[VR], VS: end[VR]}
+    vectors = [f"v({SAMPLED})", f"v({SAMPLER})", f"v({VTUNE})", "v(out)", "i(vip)", "v(xtop.ph2)", "v(div)", "v(act)"]
+    slice_reference = "vref ref_source 0 " + reference_pwl(vdd, edges)
+    data = loop_bench.run(setup, "slice", slice_stop, vectors, lambda shunt, kick: loop_bench.body(
+        levels, 1.0, initial=slice_initial, shunt=shunt, kick=kick, reference=slice_reference))
+    t = data[:, 0]
+    samples, errors = errors_of(t, data[:, 1], data[:, 2], ring.level, vdd, after=LEAD_IN)
+    if errors.size < LOCK_CYCLES + STEP_CYCLES:
+        raise spice.SimulationError(f"the slice sampled {errors.size} times, fewer than {LOCK_CYCLES + STEP_CYCLES}")
+    before, after = errors[:LOCK_CYCLES], errors[LOCK_CYCLES:LOCK_CYCLES + STEP_CYCLES]
+    static = float(np.mean(before))
+    # the delayed reference samples later, so the error jumps up by the step and the loop must bring it back down
+    jump, final = after[0] - static, after[-1] - static
+    correction = bool(0 < final < 0.9 * jump)
+    counts = ring_counts(t[t > LEAD_IN], data[t > LEAD_IN, 6], data[t > LEAD_IN, 7], ring.level, vdd)
+    count_ok = bool(counts.size >= STEP_CYCLES and np.all(counts[1:] == ndiv))
+    t0 = samples[0]
+    spur = measure.spur_dbc(t, data[:, 4], F_REF, target, t0, LOCK_CYCLES)
+    power = measure.supply_power(t, data[:, 5], vdd, t0, t0 + LOCK_CYCLES * T_REF)
+    record.update(slice_errors_ps=(errors * 1e12).tolist(), slice_samples_ns=(samples * 1e9).tolist(),
+                  slice_counts=counts.tolist(), slice_correction=correction)
+    lap("slice")
+
+    figures = {}
+    if ndiv == 24:
+        kcp = record["kcp_table"][record["gm_code"]]
+        model = model_step(setup, fit, kcp, record["linear_range_v"], target, osdi, np.array(edges))
+        gap = step_gap(errors, model, LOCK_CYCLES, PHASE_STEP)
+        record.update(model_errors_ps=(model * 1e12).tolist(), step_gap=gap)
+        figures["step_error_pct"] = 100 * gap
+        lap("model_step")
+
+    locked = lock.locked and slips == 0 and not act_set and correction and count_ok and abs(static) < period / 4
+    return figures | {
+        "locked": locked, "static_error_ps": abs(static) * 1e12, "spur_dbc": spur, "power_mw": power * 1e3,
+        "settling_static_error_ps": abs(lock.static_error) * 1e12, "settling_spread_ps": lock.spread * 1e12,
+        "settling_first_error_ps": record["settling_errors_ps"][0], "cycle_slips": slips,
+        "slice_jump_ps": jump * 1e12, "slice_final_ps": final * 1e12,
+        "divider_count_min": float(counts[1:].min()), "divider_count_max": float(counts[1:].max())}
+
+
+def ndiv_of(levels):
+    return sum(levels[f"p{bit}"] << bit for bit in range(5))
+
+
+def whole_deck(setup, levels, ring, vtune, first, target, cycles, record):
+    """The whole transistor deck from the preset, its first sample a fifth of a period after a crossing."""
+    vdd, period = setup.corner.vdd, 1 / target
+    stop = first + (cycles + 0.6) * T_REF
+    initial = {VTUNE: vtune, C1_NODE: vtune, VR: ring.level, VS: ring.level}
+    vectors = [f"v({SAMPLED})", f"v({SAMPLER})", f"v({VTUNE})", "v(out)", "i(vip)", "v(act)"]
+    data = loop_bench.run(setup, "whole", stop, vectors, lambda shunt, kick: loop_bench.body(
+        levels, first, initial=initial, shunt=shunt, kick=kick))
+    t = data[:, 0]
+    samples, errors = errors_of(t, data[:, 1], data[:, 2], ring.level, vdd, after=LEAD_IN - period)
+    if abs(errors[0] / period - PHASE_ERROR) > 0.02:
+        raise spice.SimulationError(f"the first sample lies {errors[0] * 1e12:.2f} ps from its crossing, not "
+                                    f"{PHASE_ERROR} of a period")
+    lock = measure.settled(errors, SETTLE_WINDOW, SETTLE_TOLERANCE)
+    slips = int(np.sum(np.abs(np.diff(errors)) > period / 4))
+    act_set = bool(np.max(data[t > first, 6]) > vdd / 2)
+    t0 = samples[-SETTLE_WINDOW]
+    spur = measure.spur_dbc(t, data[:, 4], F_REF, target, t0, SETTLE_WINDOW - 1)
+    power = measure.supply_power(t, data[:, 5], vdd, t0, t0 + (SETTLE_WINDOW - 1) * T_REF)
+    record.update(errors_ps=(errors * 1e12).tolist(), samples_ns=(samples * 1e9).tolist(),
+                  vtune_end_v=float(np.mean(data[t > t[-1] - T_REF, 3])), locked=bool(lock.locked))
+    locked = lock.locked and slips == 0 and not act_set
+    return {"locked": locked, "static_error_ps": abs(lock.static_error) * 1e12, "spur_dbc": spur,
+            "power_mw": power * 1e3, "first_error_ps": errors[0] * 1e12, "final_error_ps": abs(errors[-1]) * 1e12,
+            "error_spread_ps": lock.spread * 1e12, "cycle_slips": slips}
 
 
 if __name__ == "__main__":

@@ -5,17 +5,15 @@ import argparse
 import dataclasses
 import math
 import resource
-import subprocess
 from pathlib import Path
 
 import numpy as np
 from scipy.optimize import brentq, least_squares, minimize_scalar
 
-from crobit import ROOT, corners, loopeq, measure, spice
+from crobit import ROOT, behavioural, corners, loopeq, measure, spice
+from crobit.behavioural import BLOCKS
 
 FOLDER = ROOT / "build" / "model"
-RING_SOURCE = ROOT / "model" / "crobit_ring_va.va"
-BLOCKS = ROOT / "model" / "crobit_model.sp"
 
 F_REF = 250e6
 T_REF = 1 / F_REF
@@ -183,16 +181,6 @@ def slowest_pole(loop):
 
 # DECK
 
-def compile_ring(folder):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    target = folder / "crobit_ring_va.osdi"
-    done = subprocess.run(["openvaf", str(RING_SOURCE), "-o", str(target)], capture_output=True, text=True)
-    if done.returncode != 0 or not target.exists():
-        raise RuntimeError(f"openvaf failed on {RING_SOURCE}:\n{done.stdout}\n{done.stderr}")
-    return target
-
-
 def reference(vdd, first_edge, cycles, step_cycle=None, step=0.0):
     """PWL of a 50% reference whose rising crossings lie at first_edge + k·T_REF, later by step from step_cycle
     on."""
@@ -221,7 +209,7 @@ def body(corner, reference_lines, gm, enabled):
         "rref ref_source ref 100",
 
         # bias inputs are unused by the behavioural blocks
-        f"xring vdd vss vtune vss vss vss vss vss vss ph0 ph1 ph2 crobit_ring_beh f0={NDIV * F_REF:.6e} v0={vmid:.6f} "
+        f"xring vdd vss vtune vss vss vss vss vss vss ph0 ph1 ph2 phx crobit_ring_beh f0={NDIV * F_REF:.6e} v0={vmid:.6f} "
         f"kv={KV_HZ:.6e}",
         "xsspd vdd vss ref ph1 vs vr gate crobit_sspd_beh ",
         f"xgm vdd vss vs vr gate en vss vss vss vss vss vtune crobit_gm_beh gm={gm:.6e}",
@@ -237,7 +225,7 @@ VECTORS = ["v(ph1)", "v(xsspd.trk)", "v(gate)", "v(vtune)"]
 
 def simulate(corner, folder, name, osdi, reference_lines, gm, enabled, stop):
     header = corners.header_path(corner, folder)
-    control = [f"pre_osdi {osdi}", "save " + " ".join(VECTORS),
+    control = [*behavioural.load_lines(osdi), "save " + " ".join(VECTORS),
                f"tran {MAX_STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e} uic", "wrdata wave.dat " + " ".join(VECTORS)]
     text = spice.deck(f"Crobit behavioural loop, {name}", header, BLOCKS, body(corner, reference_lines, gm, enabled),
                       control, folder, corner=corner, mismatch_on=False)
@@ -291,7 +279,7 @@ def main(argv=None):
     folder = FOLDER / corner.name
     folder.mkdir(parents=True, exist_ok=True)
     start = resource.getrusage(resource.RUSAGE_CHILDREN)
-    osdi = compile_ring(folder)
+    osdi = behavioural.compile_models(folder)
 
     vdd = corner.vdd
     f_vco = NDIV * F_REF

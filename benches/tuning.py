@@ -94,8 +94,9 @@ def main(argv=None):
         print(f"{name} = {results[name]:.4f}")
     print(f"vtune_low_v = {v_low:.4f}")
     print(f"vtune_high_v = {v_high:.4f}")
-    for name in ("kv_min_ghz_per_v", "kv_max_ghz_per_v"):
+    for name in ("kv_6g_ghz_per_v", "kv_min_ghz_per_v", "kv_max_ghz_per_v"):
         print(f"{name} = {results[name]:.4f}")
+    print(f"kv_6g_code = {results['kv_6g_code']}")
     print(f"div_margin = {div_margin:.4f}")
     return 0
 

@@ -13,12 +13,17 @@ F_REF = 250e6
 T_REF = 1 / F_REF
 FULL_CODE = 15
 COMPLIANCE_TOLERANCE = 0.10
-STEER = 0.15  # input step that steers the whole tail, V
+GATE_STEER = 0.068  # pair-gate step of the compliance bench, V, what 0.15 V of (vr - vs) gives through the coupling
 STEP = 0.01  # input step of the transient benches, V
 REFERENCE_KPD = 0.3  # V/rad, the lowest sampler gain
 REFERENCE_FREQUENCY = 3.0e9  # Hz, the slowest channel
 REF_EDGE = 1.0e-9  # first rising edge of the reference source
 KIT = ["INVx1_ASAP7_75t_L", "INVx2_ASAP7_75t_L"]
+MAX_STEP = "5p"  # transient step limit of the window benches
+TRANSFER_SPAN = 0.35  # V of (vr - vs) each side
+TRANSFER_LEVELS = 15
+COMPRESSION = 0.10
+SMALL_SIGNAL = 0.06  # V of (vr - vs) within which the small-signal line is fitted
 
 
 @dataclasses.dataclass(frozen=True)
@@ -143,6 +148,74 @@ def compliance_range(v, source, sink, centre, tolerance=COMPLIANCE_TOLERANCE):
     return edge(range(k - 1, -1, -1)), edge(range(k, v.size))
 
 
+@dataclasses.dataclass(frozen=True)
+class Transfer:
+    differences: list  # (vr - vs) over each window, V
+    charges: list  # charge into out per reference cycle, C
+    kcp: float  # small-signal average transconductance, A/V
+    offset: float  # (vr - vs) at zero charge on the small-signal line, V
+    range_low: float  # linear range below zero at COMPRESSION, V (magnitude)
+    range_high: float  # linear range above zero at COMPRESSION, V
+    compressed_low: bool  # False when the sweep ended before the compression point
+    compressed_high: bool
+    saturated_low: float  # charge per cycle at the most negative (vr - vs), C
+    saturated_high: float  # charge per cycle at the most positive (vr - vs), C
+
+
+@dataclasses.dataclass(frozen=True)
+class EndToEnd:
+    slope: float  # ramp slope at the crossing, V/s
+    ratio: float  # held-value change per second of crossing offset, over slope
+    kcp: float  # charge per cycle per volt of ramp displacement (slope times offset), over the reference period, A/V
+    kpd_kcp: float  # slope / (2 pi frequency) times kcp, A/rad, or nan when no frequency is given
+    offsets: list  # crossing minus the mean sampling instant, timed from the reference, for each fitted cycle, s
+    held: list  # held value minus vdd/2, V
+    charges: list  # charge into out per reference cycle, C
+
+
+def linear_fit(charges, differences, span=SMALL_SIGNAL):
+    """(slope in C/V, charge at zero in C) of the straight line through the points with |difference| <= span."""
+    charges = measure._array("charges", charges, 3)
+    differences = measure._array("differences", differences, 3)
+    if charges.size != differences.size:
+        raise ValueError(f"{charges.size} charges and {differences.size} input differences")
+    near = np.abs(differences) <= span
+    if near.sum() < 3 or np.ptp(differences[near]) < span / 2:
+        raise ValueError(f"fewer than three points within {span} V of zero, or too narrow a spread")
+    slope, intercept = np.polyfit(differences[near], charges[near], 1)
+    if slope <= 0:
+        raise ValueError(f"the charge falls as (vr - vs) rises (slope {slope:.4g} C/V): the output sign is reversed")
+    return float(slope), float(intercept)
+
+
+def compression_edges(charges, differences, slope, intercept, compression=COMPRESSION, span=SMALL_SIGNAL):
+    """((range below zero, compressed), (range above zero, compressed)): on each side, the first |difference|
+    beyond span at which the charge, less its value at zero, falls short of the small-signal line by compression.
+    The edge is interpolated; a side that never compresses reports its last point and False."""
+    charges = measure._array("charges", charges, 3)
+    differences = measure._array("differences", differences, 3)
+    if charges.size != differences.size:
+        raise ValueError(f"{charges.size} charges and {differences.size} input differences")
+    edges = []
+    for sign in (-1, 1):
+        side = sign * differences > span
+        if not side.any():
+            raise ValueError(f"no point beyond {span} V on the {'negative' if sign < 0 else 'positive'} side")
+        order = np.argsort(np.abs(differences[side]))
+        magnitude = np.abs(differences[side])[order]
+        gain = ((charges[side] - intercept) / (slope * differences[side]))[order]
+        margin = gain - (1 - compression)
+        below = np.flatnonzero(margin < 0)
+        if below.size == 0:
+            edges.append((float(magnitude[-1]), False))
+        elif below[0] == 0:
+            edges.append((float(span + (magnitude[0] - span) * 1 / (1 - margin[0] / compression)), True))
+        else:
+            k = below[0]
+            edges.append((float(np.interp(0.0, [margin[k], margin[k - 1]], [magnitude[k], magnitude[k - 1]])), True))
+    return edges[0], edges[1]
+
+
 # DECKS
 
 def _kit(cells):
@@ -175,14 +248,19 @@ def compliance(corner, folder, header, cells):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     vdd = corner.vdd
+    # The coupling capacitors pass no DC, so the pair gates are driven through their internal nodes, each GATE_STEER
+    # from the reset level vb.
     # the shunt lets the operating point converge at ff_cold; 1 pA at most per node against microamperes measured
     body = [".options rshunt=1e12", _kit(cells), *_supplies(), f"vvs vs 0 {vdd / 2:.6f}", f"vvr vr 0 {vdd / 2:.6f}",
-            f"vout out 0 {vdd / 2:.6f}", "xgm vdd 0 vs vr high high ibn " + " ".join(_code(FULL_CODE)) + " out crobit_gm"]
+            f"vout out 0 {vdd / 2:.6f}", "xgm vdd 0 vs vr high high ibn " + " ".join(_code(FULL_CODE)) + " out crobit_gm",
+            "ega xgm.ga steer_a xgm.vb 0 1", "egb xgm.gb steer_b xgm.vb 0 1",
+            "vsteer_a steer_a 0 0", "vsteer_b steer_b 0 0"]
     step = vdd / 350
     # one deck a direction: at ff_cold a second sweep in the same deck could not find its operating point
     currents = {}
-    for name, vs in (("source", vdd / 2 - STEER), ("sink", vdd / 2 + STEER)):
-        control = [f"alter vvs dc={vs:.6f}", f"dc vout 0 {vdd:.6f} {step:.6e}", f"wrdata {name}.dat i(vout)"]
+    for name, sign in (("source", -1), ("sink", 1)):
+        control = [f"alter vsteer_a dc={sign * GATE_STEER:.6f}", f"alter vsteer_b dc={-sign * GATE_STEER:.6f}",
+                   f"dc vout 0 {vdd:.6f} {step:.6e}", f"wrdata {name}.dat i(vout)"]
         text = spice.deck(f"crobit_gm output compliance, {name}, {corner.name}", header, cells, "\n".join(body),
                           control, folder, corner=corner)
         currents[name] = spice.run(text, folder, f"compliance_{name}").data(name)
@@ -214,7 +292,8 @@ def _sampled_input(vdd, levels):
     ratio = (on_stop - on_start) / (back_stop - back_start)
     for k, level in enumerate(levels):
         edge = REF_EDGE + k * T_REF
-        for start, stop, value in ((on_start, on_stop, mid + level), (back_start, back_stop, mid - level * ratio)):
+        back = min(max(mid - level * ratio, 0.0), vdd)
+        for start, stop, value in ((on_start, on_stop, mid + level), (back_start, back_stop, back)):
             points += [(edge + start, mid), (edge + start + 20e-12, value), (edge + stop, value), (edge + stop + 20e-12, mid)]
     return " ".join(f"{time:.6e} {value:.6f}" for time, value in points)
 
@@ -239,7 +318,19 @@ def _code_drive(codes):
     return lines, nets
 
 
-def _window_run(corner, folder, header, cells, codes, levels, seed=None, name="window"):
+def distinct_times(data):
+    """Rows of a wrdata table with every repeated time dropped but the last. Two steps closer than the printed
+    digits come out with the same time."""
+    data = np.asarray(data, dtype=float)
+    if data.ndim != 2 or data.shape[0] < 2:
+        raise ValueError("need a table of at least two rows")
+    keep = np.append(np.diff(data[:, 0]) != 0, True)
+    if np.any(np.diff(data[keep, 0]) < 0):
+        raise ValueError("time runs backwards in the table")
+    return data[keep]
+
+
+def _window_run(corner, folder, header, cells, codes, levels, seed=None, name="window", vin=None):
     """A transient of crobit_sspd and crobit_gm with out held at vdd/2, one code and one input step per cycle:
     (charges, differences) of every cycle but the first."""
     vdd = corner.vdd
@@ -249,16 +340,16 @@ def _window_run(corner, folder, header, cells, codes, levels, seed=None, name="w
     stop = REF_EDGE + cycles * T_REF - 0.3e-9
     drive, bits = _code_drive(codes)
     body = [_kit(cells), ".options method=trap rshunt=1e12", *_supplies(), *_reference(), *drive,
-            f"vin vin 0 pwl({_sampled_input(vdd, levels)})",
+            f"vin vin 0 pwl({vin or _sampled_input(vdd, levels)})",
             "xsspd vdd 0 ref vin vs vr gate crobit_sspd",
             f"vout out 0 {vdd / 2:.6f}",
             "xgm vdd 0 vs vr gate high ibn " + " ".join(bits) + " out crobit_gm",
             f".ic v(vr)={vdd / 2:.6f} v(vs)={vdd / 2:.6f}"]
     vectors = ["v(ref)", "v(gate)", "v(vs)", "v(vr)", "i(vout)"]
-    control = ["save " + " ".join(vectors), f"tran 1p {stop:.6e} 0 1p uic", "wrdata wave.dat " + " ".join(vectors)]
+    control = ["save " + " ".join(vectors), f"tran 1p {stop:.6e} 0 {MAX_STEP} uic", "wrdata wave.dat " + " ".join(vectors)]
     title = f"crobit_gm behind crobit_sspd, codes {min(codes)} to {max(codes)}, {corner.name}"
     text = spice.deck(title, header, cells, "\n".join(body), control, folder, corner=corner, seed=seed)
-    data = spice.run(text, folder, name, stop=stop).data()
+    data = distinct_times(spice.run(text, folder, name, stop=stop).data())
     t, ref, gate, vs, vr, current = data.T
     # the inverters settle from uic in the first half nanosecond, so their edges there are not cycles
     settled = REF_EDGE / 2
@@ -320,6 +411,206 @@ def transconductances(corner, folder, header, cells, codes):
     return table
 
 
+def transfer_levels(span=TRANSFER_SPAN, count=TRANSFER_LEVELS):
+    """(vr - vs) of each cycle: zero, then alternating signs of rising magnitude, so vr stays near its mean."""
+    if count < 5 or count % 2 == 0:
+        raise ValueError(f"the level count must be odd and at least 5, not {count!r}")
+    steps = np.linspace(0, span, count // 2 + 1)[1:]
+    return [0.0] + [float(sign * step) for step in steps for sign in (1, -1)]
+
+
+def transfer(corner, folder, header, cells, code):
+    """Charge per reference cycle against (vr - vs) over +-TRANSFER_SPAN at one code, with the small-signal Kcp,
+    the linear range on each side and the saturated charge."""
+    corner = corners.corner(corner) if isinstance(corner, str) else corner
+    _code(code)
+    if code == 0:
+        raise ValueError("code 0 is off")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    differences = transfer_levels()
+    # vs is vin at the sample, so vin steps by minus the wanted (vr - vs)
+    levels = [0.0] + [-value for value in differences]
+    charges, measured = _window_run(corner, folder, header, cells, [code] * len(levels), levels, name="transfer")
+    slope, intercept = linear_fit(charges, measured)
+    (low, compressed_low), (high, compressed_high) = compression_edges(charges, measured, slope, intercept)
+    return Transfer(measured.tolist(), charges.tolist(), slope / T_REF, -intercept / slope, low, high, compressed_low,
+                    compressed_high, float(charges[np.argmin(measured)]), float(charges[np.argmax(measured)]))
+
+
+def narrower_side(result):
+    """The smaller of a Transfer's two linear ranges, V. A side that never compressed counts with its last point."""
+    low, high = float(result.range_low), float(result.range_high)
+    if not (math.isfinite(low) and math.isfinite(high) and low > 0 and high > 0):
+        raise ValueError(f"the transfer gives no linear range ({low}, {high})")
+    return min(low, high)
+
+
+def linear_range(corner, folder, header, cells, code):
+    """Linear range of crobit_gm at a code, the narrower side of its transfer at COMPRESSION, V."""
+    return narrower_side(transfer(corner, folder, header, cells, code))
+
+KCP_STEP = 0.05  # (vr - vs) of the Kcp table, V, inside the linear range
+
+
+def kcp_table(corner, folder, header, cells, codes):
+    """{code: Kcp in A/V}, each code measured in its own two cycles at +-KCP_STEP. The input network is reset
+    between windows, so no cycle carries memory of the one before it beyond the mirrors' settling after a code
+    change, which ends well before the window opens."""
+    corner = corners.corner(corner) if isinstance(corner, str) else corner
+    codes = list(codes)
+    for code in codes:
+        _code(code)
+    if not codes or 0 in codes:
+        raise ValueError(f"the codes must be 1 to 15, and code 0 is off: {codes!r}")
+    codes = [int(code) for code in codes]
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    sequence = [code for code in codes for _ in (0, 1)]
+    # two quiet cycles, because at ss_hot the bias is still settling in the second
+    levels = [0.0, 0.0] + [-KCP_STEP, KCP_STEP] * len(codes)
+    charges, differences = _window_run(corner, folder, header, cells, [codes[0], codes[0], *sequence], levels, name="kcp")
+    return kcp_from_pairs(codes, charges[1:], differences[1:])
+
+
+def kcp_from_pairs(codes, charges, differences):
+    """{code: Kcp} from two cycles per code, in order: the charge difference over the input difference, over the
+    reference period."""
+    charges = measure._array("charges", charges, 2)
+    differences = measure._array("differences", differences, 2)
+    if charges.size != differences.size or charges.size != 2 * len(codes):
+        raise ValueError(f"{charges.size} charges and {differences.size} differences for {len(codes)} codes")
+    table = {}
+    for k, code in enumerate(codes):
+        spread = differences[2 * k + 1] - differences[2 * k]
+        if abs(spread) < 1e-3:
+            raise ValueError(f"code {code}: the two cycles differ by {spread * 1e3:.3f} mV of input")
+        kcp = (charges[2 * k + 1] - charges[2 * k]) / spread / T_REF
+        if kcp <= 0:
+            raise ValueError(f"code {code}: the charge falls as (vr - vs) rises: the output sign is reversed")
+        table[code] = float(kcp)
+    return table
+
+
+END_TO_END_SWING = 0.02  # held-value offsets of the end-to-end ramps, V each side, so the gain is the local one
+END_TO_END_POINTS = 5
+
+
+def pulse_delay(corner, folder, header, cells, cycles=3):
+    """Mean delay from the rising edge of the reference source to the pulse's falling edge, s, with vin still."""
+    corner = corners.corner(corner) if isinstance(corner, str) else corner
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    vdd = corner.vdd
+    stop = REF_EDGE + cycles * T_REF - 0.3e-9
+    body = [_kit(cells), ".options method=trap rshunt=1e12", *_supplies(), *_reference(), f"vin vin 0 {vdd / 2:.6f}",
+            "xsspd vdd 0 ref vin vs vr gate crobit_sspd",
+            "xgm vdd 0 vs vr gate high ibn high high high high gm_out crobit_gm", f"vgm gm_out 0 {vdd / 2:.6f}",
+            f".ic v(vr)={vdd / 2:.6f} v(vs)={vdd / 2:.6f}"]
+    vectors = ["v(ref)", "v(xsspd.pulse)"]
+    control = ["save " + " ".join(vectors), f"tran 0.5p {stop:.6e} 0 {MAX_STEP} uic", "wrdata wave.dat " + " ".join(vectors)]
+    text = spice.deck(f"crobit_sspd pulse delay, {corner.name}", header, cells, "\n".join(body), control, folder,
+                      corner=corner)
+    data = distinct_times(spice.run(text, folder, "delay", stop=stop).data())
+    return edge_delay(data[:, 0], data[:, 2], vdd, cycles)
+
+
+def edge_delay(t, pulse, vdd, cycles):
+    """Mean of the pulse falling edge minus the rising edge of the reference source in the same cycle, over every
+    cycle but the first. The source edge, not the ref node behind the kit inverters, is what the stimulus is timed
+    from."""
+    falls = measure.crossings(t, pulse, vdd / 2, -1)
+    falls = falls[falls > REF_EDGE / 2]
+    if falls.size != cycles:
+        raise spice.SimulationError(f"{falls.size} pulses in {cycles} cycles")
+    delays = falls - (REF_EDGE + T_REF * np.arange(cycles))
+    if np.any(delays <= 0) or np.any(delays > 0.5e-9):
+        raise spice.SimulationError(f"pulse delays of {delays.min() * 1e12:.1f} to {delays.max() * 1e12:.1f} ps")
+    return float(np.mean(delays[1:]))
+
+
+def _end_to_end_input(vdd, crossings, slope, swing=0.15):
+    """PWL text of vin: a rise through vdd/2 at each crossing with the given slope, held high through the
+    window, then low for as long, so the average stays at vdd/2."""
+    span = swing / slope
+    points = [(0.0, vdd / 2 - swing)]
+    for cross in crossings:
+        points += [(cross - span, vdd / 2 - swing), (cross + span, vdd / 2 + swing),
+                   (cross + 1.9e-9, vdd / 2 + swing), (cross + 1.95e-9, vdd / 2 - swing)]
+    return " ".join(f"{time:.6e} {value:.6f}" for time, value in points)
+
+
+def end_to_end(corner, folder, header, cells, code, slope, frequency=None):
+    """Gain from a ramp on vin through crobit_sspd and crobit_gm to the charge on out: the ramp crosses vdd/2 at
+    END_TO_END_POINTS offsets around the mean sampling instant, one a cycle, timed from the reference."""
+    corner = corners.corner(corner) if isinstance(corner, str) else corner
+    _code(code)
+    slope = measure._finite("slope", slope)
+    if code == 0 or slope <= 0:
+        raise ValueError(f"need a code from 1 to 15 and a positive slope, not {code!r} and {slope!r}")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    vdd = corner.vdd
+    delay = pulse_delay(corner, folder / "delay", header, cells)
+    offsets = np.linspace(-END_TO_END_SWING, END_TO_END_SWING, END_TO_END_POINTS) / slope
+    # first cycle settles the bias and is left out
+    planned = [0.0, *offsets]
+    crossings = [REF_EDGE + k * T_REF + delay + value for k, value in enumerate(planned)]
+    cycles = len(planned)
+    stop = REF_EDGE + cycles * T_REF - 0.3e-9
+    bits = _code(code)
+    body = [_kit(cells), ".options method=trap rshunt=1e12", *_supplies(), *_reference(),
+            f"vin vin 0 pwl({_end_to_end_input(vdd, crossings, slope, min(0.3, vdd / 2 - 0.03))})",
+            "xsspd vdd 0 ref vin vs vr gate crobit_sspd", f"vout out 0 {vdd / 2:.6f}",
+            "xgm vdd 0 vs vr gate high ibn " + " ".join(bits) + " out crobit_gm",
+            f".ic v(vr)={vdd / 2:.6f} v(vs)={vdd / 2:.6f}"]
+    vectors = ["v(ref)", "v(xsspd.pulse)", "v(vs)", "i(vout)"]
+    control = ["save " + " ".join(vectors), f"tran 0.5p {stop:.6e} 0 {MAX_STEP} uic", "wrdata wave.dat " + " ".join(vectors)]
+    text = spice.deck(f"crobit_sspd and crobit_gm end to end, {slope * 1e-9:.1f} V/ns, {corner.name}", header, cells,
+                      "\n".join(body), control, folder, corner=corner)
+    data = distinct_times(spice.run(text, folder, "end_to_end", stop=stop).data())
+    t, ref, pulse, vs, current = data.T
+    edges = measure.crossings(t, ref, vdd / 2, 1)
+    falls = measure.crossings(t, pulse, vdd / 2, -1)
+    edges, falls = edges[edges > REF_EDGE / 2], falls[falls > REF_EDGE / 2]
+    if edges.size != cycles or falls.size != cycles:
+        raise spice.SimulationError(f"{folder}: {edges.size} reference edges and {falls.size} pulses in {cycles} cycles")
+    charges = charge_per_cycle(t, current, edges[1] - 0.5e-9, T_REF, cycles - 1)
+    held = np.interp(falls[1:] + 20e-12, t, vs) - vdd / 2
+    # The pulse edge itself moves by up to a picosecond with the input level, through the switches' gates, so the
+    # offsets are taken from the reference, which is what the loop's phase is measured against.
+    return end_to_end_gain(slope, offsets, held, charges, frequency)
+
+
+def end_to_end_gain(slope, offsets, held, charges, frequency=None):
+    """EndToEnd from the crossing offsets (crossing minus sampling instant, s), the held values (V about the mid
+    level) and the charges per cycle (C). A later crossing holds a lower value, which raises (vr - vs) and the
+    charge."""
+    offsets = measure._array("offsets", offsets, 3)
+    held, charges = measure._array("held", held, 3), measure._array("charges", charges, 3)
+    if not offsets.size == held.size == charges.size:
+        raise ValueError("offsets, held values and charges differ in length")
+    if np.ptp(offsets) <= 0:
+        raise ValueError("the crossing offsets do not spread")
+    held_slope = np.polyfit(offsets, held, 1)[0]
+    charge_slope = np.polyfit(offsets, charges, 1)[0]
+    if held_slope >= 0:
+        raise ValueError("the held value rises as the crossing comes later: the sampler does not follow the ramp")
+    order = np.argsort(offsets)
+    if np.any(np.diff(held[order]) >= 0):
+        raise ValueError("the held value does not fall steadily as the crossing comes later")
+    # a ramp placed off the sampling instant is held on its flat ends, where the held value hardly moves
+    if np.ptp(held) < 0.5 * slope * np.ptp(offsets):
+        raise ValueError(f"the held value spans {np.ptp(held) * 1e3:.1f} mV, under half of what the ramp moved: "
+                         "the ramp missed the sampling instant")
+    kcp = charge_slope / slope / T_REF
+    if kcp <= 0:
+        raise ValueError("the charge falls as the crossing comes later: the output sign is reversed")
+    kpd_kcp = math.nan if frequency is None else slope / (2 * math.pi * measure._finite("frequency", frequency)) * kcp
+    return EndToEnd(float(slope), float(-held_slope / slope), float(kcp), float(kpd_kcp), offsets.tolist(), held.tolist(),
+                    charges.tolist())
+
+
 def offset_sweep(corner, folder, header, cells, seeds, code=FULL_CODE):
     """Input-referred offset of crobit_gm behind crobit_sspd for each mismatch seed, at the corner's vt_sigma."""
     corner = corners.corner(corner) if isinstance(corner, str) else corner
@@ -370,6 +661,27 @@ def leakage(corner, folder, header, cells, volts):
     values = np.array([float(value) for value in found]).reshape(volts.size, 3)
     # a source current is positive into its + node, which is what the block draws out of vtune
     return {"gm_disabled": values[:, 0].tolist(), "gm_parked": values[:, 1].tolist(), "filter": values[:, 2].tolist()}
+
+
+def supply_current(corner, folder, header, cells, code=FULL_CODE):
+    """Current that crobit_gm draws from vdd with en high, (in the window, between windows) in amperes, with
+    vs = vr at vdd/2 and out held there."""
+    corner = corners.corner(corner) if isinstance(corner, str) else corner
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    vdd = corner.vdd
+    body = [".options rshunt=1e12", _kit(cells), *_supplies(), "vgm vdd_gm 0 {vdd}", f"vvs vs 0 {vdd / 2:.6f}",
+            f"vvr vr 0 {vdd / 2:.6f}", f"vout out 0 {vdd / 2:.6f}", f"vgate gate 0 {vdd:.6f}",
+            "xgm vdd_gm 0 vs vr gate high ibn " + " ".join(_code(code)) + " out crobit_gm"]
+    control = ["op", "print i(vgm)", "alter vgate dc=0", "op", "print i(vgm)"]
+    text = spice.deck(f"crobit_gm supply current, {corner.name}", header, cells, "\n".join(body), control, folder,
+                      corner=corner)
+    run = spice.run(text, folder, "supply")
+    found = [float(line.split("=")[1]) for line in run.log.split("\n") if line.strip().startswith("i(vgm)")]
+    if len(found) != 2:
+        raise spice.SimulationError(f"{folder}: {len(found)} supply currents printed, 2 expected")
+    # the source delivers current out of its + node, which ngspice reports as negative
+    return -found[0], -found[1]
 
 
 def kickback(corner, folder, header, cells, band, vtune, cycles=16):

@@ -3,6 +3,7 @@ figures of lock, static error, reference spur, power and vtune leakage."""
 
 import dataclasses
 import math
+import re
 
 import numpy as np
 
@@ -27,6 +28,17 @@ R_FILTER, C1, C2 = 2.5e3, 80e-12, 2e-12
 CROSSOVER = 6e6
 
 
+@dataclasses.dataclass
+class Setup:
+    corner: object
+    folder: object
+    header: object
+    cells: object
+
+    def deck(self, title, body, control, seed=None):
+        return spice.deck(title, self.header, self.cells, body, control, self.folder, corner=self.corner, seed=seed)
+
+
 def bits(value, names):
     return {name: (int(value) >> k) & 1 for k, name in enumerate(names)}
 
@@ -43,12 +55,19 @@ def controls(band, gm_code, pump_code, ndiv, *, gm_on, pump_on, preset=0, dzw=1)
 SHUNTS = (1e12, 1e10, 1e9)
 
 
-def body(levels, ref_delay, vtune_force=None, initial=None, shunt=SHUNTS[0], kick=0.0):
-    """The deck around crobit_top: its own supply, control levels and reference through kit inverters, and the spine."""
+def body(levels, ref_delay, vtune_force=None, initial=None, shunt=SHUNTS[0], kick=0.0, top=None, reference=None):
+    """The deck around crobit_top, or around the text of another top level given as top: its own supply, control
+    levels and reference through kit inverters, and the spine. reference replaces the source line of the
+    reference, a pulse from ref_delay on."""
     # A shunt on every node lets the operating point converge past the divider's and the transconductor's
     # high-impedance nodes. At 1 Gohm, the last one tried, it adds under 1 nA to any node.
-    lines = [f'.include "{ROOT / "spice" / "crobit_top.sp"}"', f".options method=trap rshunt={shunt:.0e}", "vip vdd_ip 0 {vdd}",
-             "vdrv vdd_drv 0 {vdd}"]
+    if top is None:
+        lines, name = [f'.include "{ROOT / "spice" / "crobit_top.sp"}"'], "crobit_top"
+    else:
+        lines = [f'.include "{ROOT / "model" / "crobit_model.sp"}"', f'.include "{ROOT / "model" / "crobit_helper_beh.sp"}"',
+                 top]
+        name = re.search(r"(?im)^\.subckt\s+(\S+)", top).group(1)
+    lines += [f".options method=trap rshunt={shunt:.0e}", "vip vdd_ip 0 {vdd}", "vdrv vdd_drv 0 {vdd}"]
 
     # CONTROL LEVELS
     # One kit inverter drives every control pin of each level: the pins are static, and a driver per pin would
@@ -61,7 +80,7 @@ def body(levels, ref_delay, vtune_force=None, initial=None, shunt=SHUNTS[0], kic
 
     # REFERENCE
     high = T_REF / 2 - 20e-12
-    lines += [f"vref ref_source 0 pulse(0 {{vdd}} {ref_delay:.6e} 20p 20p {high:.6e} {T_REF:.6e})",
+    lines += [reference or f"vref ref_source 0 pulse(0 {{vdd}} {ref_delay:.6e} 20p 20p {high:.6e} {T_REF:.6e})",
               "rref ref_source ref_a 100",
               "xref_a 0 vdd_drv ref_a ref_b INVx2_ASAP7_75t_L",
               "xref_b 0 vdd_drv ref_b ref INVx2_ASAP7_75t_L"]
@@ -72,7 +91,7 @@ def body(levels, ref_delay, vtune_force=None, initial=None, shunt=SHUNTS[0], kic
     lines += ["vdivrst divrst_b 0 pwl(0 0 300p 0 320p {vdd})", "xdivrst 0 vdd_drv divrst_b divrst INVx1_ASAP7_75t_L"]
     pins = ["divrst" if name == "divrst" and not levels[name] else "level_high" if levels[name] else "level_low"
             for name in CONTROLS]
-    lines.append("xtop vdd_ip 0 ref " + " ".join(pins) + " out div act crobit_top")
+    lines.append("xtop vdd_ip 0 ref " + " ".join(pins) + f" out div act {name}")
     lines.append(f"cspine out 0 {{{SPINE_F:.3e}*cscale}}")
     if vtune_force is not None:
         lines += [f"vforce vtune_source 0 {vtune_force:.6f}", f"rforce vtune_source {VTUNE} 10"]
@@ -84,12 +103,12 @@ def body(levels, ref_delay, vtune_force=None, initial=None, shunt=SHUNTS[0], kic
 MAX_STEP = 3e-12  # 55 points a cycle at 6 GHz; every run of the bench uses it, so presets and lock agree
 
 
-def run(setup, name, stop, vectors, make_body):
+def run(setup, name, stop, vectors, make_body, prefix=(), step=None):
     """Run a deck whose body make_body(shunt, kick) writes. The operating point with the ring held in one state
     fails for some draws, so the other state and then lower node shunts are tried, in a fixed order."""
     starts = [(shunt, kick) for shunt in SHUNTS for kick in (setup.corner.vdd, 0.0)]
     for shunt, kick in starts:
-        text = setup.deck(name, make_body(shunt, kick), transient(stop, vectors))
+        text = setup.deck(name, make_body(shunt, kick), [*prefix, *transient(stop, vectors, step or MAX_STEP)])
         try:
             return spice.run(text, setup.folder / name, name, stop=stop).data()
         except spice.SimulationError as error:
@@ -108,6 +127,8 @@ class Ring:
     frequency: float
     level: float  # mean of the sampled node
     slope: float  # its rising slope at that level, V/s
+    low: float  # lowest and highest value of the sampled node
+    high: float
 
 
 def free_run(setup, band, vtune, ndiv, name, stop=2.5e-9, gm_code=8):
@@ -128,7 +149,7 @@ def free_run(setup, band, vtune, ndiv, name, stop=2.5e-9, gm_code=8):
     level = float(np.sum((v[1:] + v[:-1]) * np.diff(t)) / 2 / (t[-1] - t[0]))
     edges = measure.crossings(t, v, level, 1)
     slopes = [np.interp(edge, t[1:], np.diff(v) / np.diff(t)) for edge in edges]
-    return Ring(measure.frequency(t, v, level), level, float(np.median(slopes)))
+    return Ring(measure.frequency(t, v, level), level, float(np.median(slopes)), float(v.min()), float(v.max()))
 
 
 def pick_band(setup, target, ndiv, v_mid):
@@ -186,3 +207,73 @@ def loop_gain_code(kpd, kv_hz, kcp_per_code, rscale):
     needed = 2 * math.pi * CROSSOVER / (kpd * R_FILTER * rscale * 2 * math.pi * kv_hz * C1 / (C1 + C2))
     codes = {code: kcp for code, kcp in kcp_per_code.items() if code > 0}
     return min(codes, key=lambda code: abs(math.log(codes[code] / needed))), needed
+
+
+# BAND AND VTUNE ON THE RING'S OWN DECK
+# The ring with its loads (crobit.ring_bench) runs every band in one ngspice process for about the cost of one
+# whole-deck run, so the band and the shape of its tuning curve come from it, and the whole deck only refines vtune.
+
+TUNING_LEVELS = 5
+
+
+def pick_band_light(setup, target, v_mid):
+    """Successive approximation on the band bits at mid vtune, then the closer of the result and its faster
+    neighbour, as the logic's band search does, on the ring's own deck."""
+    from . import ring_bench
+
+    points = ring_bench.sweep(setup.corner, setup.folder / "bands", setup.header, setup.cells,
+                              [(code, v_mid) for code in range(ring_bench.BANDS)], name="bands")
+    frequency = {point.code: point.frequency for point in points}
+    return search(frequency, target), frequency
+
+
+def search(frequency, target):
+    code = 0
+    for bit in (16, 8, 4, 2, 1):
+        if frequency[code | bit] <= target:
+            code |= bit
+    if code < 31 and abs(frequency[code + 1] - target) < abs(frequency[code] - target):
+        code += 1
+    return code
+
+
+def tune_light(setup, band, target, ndiv, limits, refinements=2, tolerance=50e-6):
+    """vtune for the target on the whole deck by secant steps from the band's curve on the ring's own deck, Kv
+    there, the whole deck's waveform, and the ring deck's tuning points."""
+    from . import ring_bench
+
+    volts = np.linspace(limits[0], limits[1], TUNING_LEVELS)
+    points = ring_bench.sweep(setup.corner, setup.folder / f"curve{band:02d}", setup.header, setup.cells,
+                              [(band, float(v)) for v in volts], name="curve")
+    freqs = np.array([point.frequency for point in points])
+    if np.any(np.diff(freqs) <= 0):
+        raise spice.SimulationError(f"band {band}: frequency does not rise with vtune ({freqs / 1e9} GHz)")
+    if not freqs[0] <= target <= freqs[-1]:
+        raise spice.SimulationError(f"band {band} spans {freqs[0] / 1e9:.4f} to {freqs[-1] / 1e9:.4f} GHz between the "
+                                    f"vtune limits, not {target / 1e9:.4f} GHz")
+    curve = np.polynomial.Polynomial.fit(volts, freqs, min(3, volts.size - 1))
+    slope = curve.deriv()
+
+    vtune = float(np.interp(target, freqs, volts))
+    tried = []
+    for step in range(refinements + 1):
+        ring = free_run(setup, band, vtune, ndiv, f"tune{band:02d}_{step}")
+        tried.append((vtune, ring))
+        if abs(ring.frequency / target - 1) < tolerance or step == refinements:
+            break
+        if len(tried) > 1 and abs(tried[-1][0] - tried[-2][0]) > 1e-4:
+            kv = (tried[-1][1].frequency - tried[-2][1].frequency) / (tried[-1][0] - tried[-2][0])
+        else:
+            kv = float(slope(vtune))
+        if kv <= 0:
+            raise spice.SimulationError(f"band {band}: Kv reads {kv:.4g} Hz/V near {vtune:.4f} V")
+        vtune += (target - ring.frequency) / kv
+    vtune, ring = tried[-1]
+    if len(tried) > 1 and abs(tried[-1][0] - tried[-2][0]) > 1e-4:
+        kv = (tried[-1][1].frequency - tried[-2][1].frequency) / (tried[-1][0] - tried[-2][0])
+    else:
+        kv = float(slope(vtune))
+    if kv <= 0:
+        raise spice.SimulationError(f"band {band}: Kv reads {kv:.4g} Hz/V near {vtune:.4f} V")
+    vtune += (target - ring.frequency) / kv
+    return vtune, float(kv), ring, freqs, volts

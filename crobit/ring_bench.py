@@ -13,6 +13,8 @@ from . import measure, netlist, spice
 BANDS = 32
 BITS = ("b0", "b1", "b2", "b3", "b4")
 WINDOW = (3.0e9, 6.0e9)
+CHANNELS = tuple(n * 250e6 for n in range(12, 25))
+TOP_CHANNEL = 6.0e9
 SPINE_F = 30e-15
 SOURCE_OHMS = 2.5e3  # vtune source, the loop filter's R
 VTUNE_F = 2e-12  # the loop filter's C2 on vtune
@@ -224,12 +226,26 @@ def band_ranges(points, v_low, v_high):
     return ranges
 
 
-def figures(ranges, v_low, v_high, window=WINDOW):
+def holds(band, frequency):
+    low, high = sorted(band)
+    return low <= frequency <= high
+
+
+def top_band(ranges, frequency=TOP_CHANNEL):
+    """The band that holds frequency with the centre of its range nearest to it, as the band search would pick
+    it from a count at mid vtune."""
+    held = [code for code, band in ranges.items() if holds(band, frequency)]
+    if not held:
+        raise ValueError(f"no band holds {frequency / 1e9:.3g} GHz")
+    return min(held, key=lambda code: (abs(sum(ranges[code]) / 2 - frequency), code))
+
+
+def figures(ranges, v_low, v_high, window=WINDOW, channels=CHANNELS):
     """The tuning figures from {code: (f at v_low, f at v_high)} in Hz.
 
     A pair of adjacent codes counts for overlap when the span between the top of the slower band and the bottom of
     the faster one touches the window, so a gap at either end of the window is caught too. Kv counts every band
-    whose range meets the window."""
+    that holds a channel."""
     if set(ranges) != set(range(BANDS)):
         raise ValueError(f"ranges must hold codes 0 to {BANDS - 1}")
     if not v_high > v_low:
@@ -248,14 +264,16 @@ def figures(ranges, v_low, v_high, window=WINDOW):
         raise ValueError("no pair of adjacent bands reaches the window")
 
     kv = {code: (high - low) / (v_high - v_low) for code, (low, high) in ranges.items()
-          if min(low, high) <= top and max(low, high) >= bottom}
+          if any(holds((low, high), channel) for channel in channels)}
     if not kv:
-        raise ValueError("no band reaches the window")
+        raise ValueError("no band holds a channel")
+    six = top_band(ranges)
 
     worst_pair, overlap = measure.worst(overlaps, "min")
     return {"f_low_ghz": min(low for low, _ in ranges.values()) / 1e9,
             "f_high_ghz": max(high for _, high in ranges.values()) / 1e9,
             "overlap_min_pct": overlap, "overlap_worst_code": worst_pair,
+            "kv_6g_ghz_per_v": (ranges[six][1] - ranges[six][0]) / (v_high - v_low) / 1e9, "kv_6g_code": six,
             "kv_min_ghz_per_v": measure.worst(kv, "min")[1] / 1e9,
             "kv_max_ghz_per_v": measure.worst(kv, "max")[1] / 1e9}
 

@@ -1,13 +1,23 @@
-* The deck must load crobit_ring_va.osdi with pre_osdi in its .control block, because plain osdi runs after the
+* The deck must load crobit_ring_va.osdi and crobit_div_va.osdi with pre_osdi in its .control block, because plain osdi runs after the
 * netlist has been read.
 .model crobit_ring_va crobit_ring_va
 
+.model crobit_div_va crobit_div_va
+
 * RING
-.subckt crobit_ring_beh vdd vss vtune ibn b0 b1 b2 b3 b4 ph0 ph1 ph2
-+ f0=6e9 v0=0.35 kv=1.5e9 kv2=0 kv3=0 tb0=0 tb1=0 tb2=0 tb3=0 tb4=0 phase0=0 sharp=0
-Nring vdd vss vtune b0 b1 b2 b3 b4 ph0 ph1 ph2 crobit_ring_va f0={f0} v0={v0} kv={kv} kv2={kv2} kv3={kv3}
-+ tb0={tb0} tb1={tb1} tb2={tb2} tb3={tb3} tb4={tb4} phase0={phase0} sharp={sharp}
+* phx carries the excess phase in cycles to the behavioural divider.
+.subckt crobit_ring_beh vdd vss vtune ibn b0 b1 b2 b3 b4 ph0 ph1 ph2 phx
++ f0=6e9 v0=0.35 kv=1.5e9 kv2=0 kv3=0 tb0=0 tb1=0 tb2=0 tb3=0 tb4=0 phase0=0 sharp=0 middle=0.5 swing=0.5
+Nring vdd vss vtune b0 b1 b2 b3 b4 ph0 ph1 ph2 phx crobit_ring_va f0={f0} v0={v0} kv={kv} kv2={kv2} kv3={kv3}
++ tb0={tb0} tb1={tb1} tb2={tb2} tb3={tb3} tb4={tb4} phase0={phase0} sharp={sharp} middle={middle} swing={swing}
 .ends crobit_ring_beh
+
+* DIVIDER
+* Counts the ring's cycles from phx; clk is only a load on the ring node.
+.subckt crobit_mmd_beh vdd vss clk rst p0 p1 p2 p3 p4 div phx f0=6e9 lag=0 sharp=30 cload=1f
+Ndiv vdd vss phx rst p0 p1 p2 p3 p4 div crobit_div_va f0={f0} lag={lag} sharp={sharp}
+Cload clk vss {cload}
+.ends crobit_mmd_beh
 
 * SAMPLER
 * The sample is taken as trk falls, and the held value trails vin by chold/gon (0.5 ps).

@@ -2,9 +2,9 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module crobit_ring_va(vdd, vss, vtune, b0, b1, b2, b3, b4, ph0, ph1, ph2);
-    inout vdd, vss, vtune, b0, b1, b2, b3, b4, ph0, ph1, ph2;
-    electrical vdd, vss, vtune, b0, b1, b2, b3, b4, ph0, ph1, ph2;
+module crobit_ring_va(vdd, vss, vtune, b0, b1, b2, b3, b4, ph0, ph1, ph2, phx);
+    inout vdd, vss, vtune, b0, b1, b2, b3, b4, ph0, ph1, ph2, phx;
+    electrical vdd, vss, vtune, b0, b1, b2, b3, b4, ph0, ph1, ph2, phx;
     electrical phase;  // excess phase over f0, in cycles
 
     // BAND AND TUNING
@@ -24,6 +24,8 @@ module crobit_ring_va(vdd, vss, vtune, b0, b1, b2, b3, b4, ph0, ph1, ph2);
     (* type="instance" *) parameter real phase0 = 0.0;  // cycles
     (* type="instance" *) parameter real sharp = 0.0 from [0:20];  // 0 gives a sine
     (* type="instance" *) parameter real vbit = 0.02 from (0:inf);
+    (* type="instance" *) parameter real middle = 0.5 from (0:1);  // mean level, share of the supply
+    (* type="instance" *) parameter real swing = 0.5 from (0:1);  // half the swing, share of the supply
 
     real supply, dv, period, fband, ratio, f, theta;
 
@@ -59,13 +61,17 @@ module crobit_ring_va(vdd, vss, vtune, b0, b1, b2, b3, b4, ph0, ph1, ph2);
         f = max(fband * ratio, fmin);
 
         // The node holds only the phase beyond f0·t, because the simulator judges node voltages by a relative
-        // tolerance and a node that grew by f0·t would lose the picoseconds that the loop settles to.
-        I(phase) <+ 1.0e-9 * (ddt(V(phase)) - (f - f0));
+        // tolerance and a node that grew by f0·t would lose the picoseconds that the loop settles to. idt starts
+        // it at zero, so the operating point of a deck with transistor blocks is defined.
+        V(phase) <+ idt(f - f0, 0.0);
         theta = `M_TWO_PI * (f0 * $abstime + V(phase) + phase0);
 
         // each stage inverts and delays by a sixth of a period
-        V(ph0, vss) <+ 0.5 * supply * (1 + shape(theta, sharp));
-        V(ph1, vss) <+ 0.5 * supply * (1 + shape(theta - 4 * `M_PI / 3, sharp));
-        V(ph2, vss) <+ 0.5 * supply * (1 + shape(theta - 8 * `M_PI / 3, sharp));
+        V(ph0, vss) <+ supply * (middle + swing * shape(theta, sharp));
+        V(ph1, vss) <+ supply * (middle + swing * shape(theta - 4 * `M_PI / 3, sharp));
+        V(ph2, vss) <+ supply * (middle + swing * shape(theta - 8 * `M_PI / 3, sharp));
+
+        // excess phase for the behavioural divider, in cycles
+        V(phx, vss) <+ V(phase);
     end
 endmodule

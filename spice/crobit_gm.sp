@@ -1,281 +1,265 @@
 * Gated sampling transconductor into vtune.
 
-.subckt crobit_gm_slice vdd vss vdde vbp da db dp x
-
-* BIAS DIODE
-Rb vdde sb {700k*rscale}
-Nb vbp vbp sb vdd pmos_lvt l=42n nfin=1 ; gm/ID 34 at 55nA, bias diode unit, matched to the tail units
-
-* MIRRORS
-* Each mirror device is a stack of two, which holds the mirror ratio against the drain voltage. A single device
-* at l = 42 nm copied 25 to 40 % high at ss_hot at code 1, where the outputs sit 0.2 to 0.4 V above the diodes.
-Rda sda vss {1.2meg*rscale}
-Nda1 ia da sda vss nmos_lvt l=42n nfin=1 ; gm/ID 37 at 47nA, degenerated diode of side A, lower
-Nda2 da da ia vss nmos_lvt l=42n nfin=1 ; gm/ID 37 at 47nA, degenerated diode of side A, upper
-Roa soa vss {1.2meg*rscale}
-Noa1 ja da soa vss nmos_lvt l=42n nfin=1 ; gm/ID 37 at 48nA, mirror of side A into the source mirror, lower
-Noa2 dp da ja vss nmos_lvt l=42n nfin=1 ; gm/ID 37 at 48nA, mirror of side A into the source mirror, upper
-Rdp vdd sdp {800k*rscale}
-Ndp1 ip dp sdp vdd pmos_lvt l=42n nfin=1 ; gm/ID 35 at 48nA, degenerated diode of the source mirror, lower
-Ndp2 dp dp ip vdd pmos_lvt l=42n nfin=1 ; gm/ID 35 at 48nA, degenerated diode of the source mirror, upper
-Rop vdd sop {800k*rscale}
-Nop1 jp dp sop vdd pmos_lvt l=42n nfin=1 ; gm/ID 35 at 49nA, source mirror output into x, lower
-Nop2 x dp jp vdd pmos_lvt l=42n nfin=1 ; gm/ID 35 at 49nA, source mirror output into x, upper
-Rdb sdb vss {800k*rscale}
-Ndb1 ib db sdb vss nmos_lvt l=42n nfin=1 ; gm/ID 37 at 49nA, degenerated diode of side B, lower
-Ndb2 db db ib vss nmos_lvt l=42n nfin=1 ; gm/ID 37 at 49nA, degenerated diode of side B, upper
-Rob sob vss {800k*rscale}
-Nob1 jb db sob vss nmos_lvt l=42n nfin=1 ; gm/ID 37 at 50nA, sink mirror output from x, lower
-Nob2 x db jb vss nmos_lvt l=42n nfin=1 ; gm/ID 37 at 50nA, sink mirror output from x, upper
-
-* WIRE LOADS
-Cw_sb sb vss {cwire*wire_scale*cscale}
-Cw_sda sda vss {cwire*wire_scale*cscale}
-Cw_ia ia vss {cwire*wire_scale*cscale}
-Cw_soa soa vss {cwire*wire_scale*cscale}
-Cw_ja ja vss {cwire*wire_scale*cscale}
-Cw_sdp sdp vss {cwire*wire_scale*cscale}
-Cw_ip ip vss {cwire*wire_scale*cscale}
-Cw_sop sop vss {cwire*wire_scale*cscale}
-Cw_jp jp vss {cwire*wire_scale*cscale}
-Cw_sdb sdb vss {cwire*wire_scale*cscale}
-Cw_ib ib vss {cwire*wire_scale*cscale}
-Cw_sob sob vss {cwire*wire_scale*cscale}
-Cw_jb jb vss {cwire*wire_scale*cscale}
-.ends crobit_gm_slice
-
-.subckt crobit_gm_pair vdd ts ga gb da db
-Npa da ga ts vdd pmos_lvt l=42n nfin=1 ; gm/ID 36 at 29nA, input pair unit on vs, weak inversion for gm per current
-Npb db gb ts vdd pmos_lvt l=42n nfin=1 ; gm/ID 36 at 29nA, input pair unit on vr
+.subckt crobit_gm_pair vdd ga gb sa sb da db
+Npa da ga sa vdd pmos_lvt l=21n nfin=1 ; gm/ID 31.5 at 173nA, input pair unit of side A
+Npb db gb sb vdd pmos_lvt l=21n nfin=1 ; gm/ID 31.5 at 173nA, input pair unit of side B
 .ends crobit_gm_pair
 
-.subckt crobit_gm_follow_p vdd d g s
-N1 d g s vdd pmos_lvt l=42n nfin=1 ; gm/ID 34 at 50nA, follower input, one of four
-N2 d g s vdd pmos_lvt l=42n nfin=1 ; gm/ID 34 at 50nA, follower input, one of four
-N3 d g s vdd pmos_lvt l=42n nfin=1 ; gm/ID 34 at 50nA, follower input, one of four
-N4 d g s vdd pmos_lvt l=42n nfin=1 ; gm/ID 34 at 50nA, follower input, one of four
-.ends crobit_gm_follow_p
-
-.subckt crobit_gm_follow_n vss d g s
-N1 d g s vss nmos_lvt l=42n nfin=1 ; gm/ID 30 at 125nA, follower input, one of four
-N2 d g s vss nmos_lvt l=42n nfin=1 ; gm/ID 30 at 125nA, follower input, one of four
-N3 d g s vss nmos_lvt l=42n nfin=1 ; gm/ID 30 at 125nA, follower input, one of four
-N4 d g s vss nmos_lvt l=42n nfin=1 ; gm/ID 30 at 125nA, follower input, one of four
-.ends crobit_gm_follow_n
-
-.subckt crobit_gm_tail vdd vss rail vbp ts
-Rt rail st {700k*rscale}
-Nt ts vbp st vdd pmos_lvt l=42n nfin=1 ; gm/ID 35 at 41nA, tail unit, degenerated for current matching
-Cw_st st vss {cwire*wire_scale*cscale}
+.subckt crobit_gm_tail vdd vss vdde vbp sa sb
+Rta vdde ua {400k*rscale}
+Nta sa vbp ua vdd pmos_lvt l=42n nfin=1 ; gm/ID 29 at 173nA, tail unit of side A, degenerated for matching
+Rtb vdde ub {400k*rscale}
+Ntb sb vbp ub vdd pmos_lvt l=42n nfin=1 ; gm/ID 29 at 173nA, tail unit of side B, degenerated for matching
+Cw_ua ua vss {cwire*wire_scale*cscale}
+Cw_ub ub vss {cwire*wire_scale*cscale}
 .ends crobit_gm_tail
+
+.subckt crobit_gm_load vss da db
+Rla ua vss {150k*rscale}
+Nla da da ua vss nmos_lvt l=42n nfin=1 ; gm/ID 34 at 173nA, load diode unit of side A
+Rlb ub vss {150k*rscale}
+Nlb db db ub vss nmos_lvt l=42n nfin=1 ; gm/ID 34 at 173nA, load diode unit of side B
+Cw_ua ua vss {cwire*wire_scale*cscale}
+Cw_ub ub vss {cwire*wire_scale*cscale}
+.ends crobit_gm_load
+
+.subckt crobit_gm_nunit vss d g rail
+Rs rail u {150k*rscale}
+N1 d g u vss nmos_lvt l=42n nfin=1 ; gm/ID 34 at 175nA, NMOS mirror unit, matched to the load units
+Cw_u u vss {cwire*wire_scale*cscale}
+.ends crobit_gm_nunit
+
+.subckt crobit_gm_punit vdd vss d g rail
+Rs rail u {150k*rscale}
+N1 d g u vdd pmos_lvt l=42n nfin=1 ; gm/ID 29.7 at 166nA, PMOS mirror unit
+Cw_u u vss {cwire*wire_scale*cscale}
+.ends crobit_gm_punit
 
 .subckt crobit_gm vdd vss vs vr gate en ibn g0 g1 g2 g3 out
 
-* ENABLE AND GATE
+* ENABLE AND WINDOW
 Nenp enb en vdd vdd pmos_lvt l=21n nfin=1 ; gm/ID 4 at 20uA, enable inverter
 Nenn enb en vss vss nmos_lvt l=21n nfin=1 ; gm/ID 4 at 24uA, enable inverter
-Ngp1 geb gate vdd vdd pmos_lvt l=21n nfin=1 ; gm/ID 4 at 20uA, gate and enable NAND
-Ngp2 geb en vdd vdd pmos_lvt l=21n nfin=1 ; gm/ID 4 at 20uA, gate and enable NAND
-Ngn1 geb gate gm1 vss nmos_lvt l=21n nfin=1 ; gm/ID 4 at 24uA, gate and enable NAND
-Ngn2 gm1 en vss vss nmos_lvt l=21n nfin=1 ; gm/ID 4 at 24uA, gate and enable NAND
-Ngip ge geb vdd vdd pmos_lvt l=21n nfin=1 ; gm/ID 4 at 20uA, switch driver
-Ngin ge geb vss vss nmos_lvt l=21n nfin=1 ; gm/ID 4 at 24uA, switch driver
+Ngp1 geb gate vdd vdd pmos_lvt l=21n nfin=4 ; gm/ID 4 at 80uA, window NAND
+Ngp2 geb en vdd vdd pmos_lvt l=21n nfin=4 ; gm/ID 4 at 80uA, window NAND
+Ngn1 geb gate gm1 vss nmos_lvt l=21n nfin=4 ; gm/ID 4 at 96uA, window NAND
+Ngn2 gm1 en vss vss nmos_lvt l=21n nfin=4 ; gm/ID 4 at 96uA, window NAND
+Ngip ge geb vdd vdd pmos_lvt l=21n nfin=4 ; gm/ID 4 at 80uA, window driver
+Ngin ge geb vss vss nmos_lvt l=21n nfin=4 ; gm/ID 4 at 96uA, window driver
+Nsen vdde enb vdd vdd pmos_lvt l=21n nfin=2 ; gm/ID 4 at 40uA, enable switch of the core
+Nden vdde enb vss vss nmos_lvt l=21n nfin=1 ; gm/ID 4 at 24uA, holds vdde low while disabled
 
-* CODE
-Nc0p g0b g0 vdd vdd pmos_lvt l=21n nfin=1 ; gm/ID 4 at 20uA, code inverter
-Nc0n g0b g0 vss vss nmos_lvt l=21n nfin=1 ; gm/ID 4 at 24uA, code inverter
-Nc1p g1b g1 vdd vdd pmos_lvt l=21n nfin=1 ; gm/ID 4 at 20uA, code inverter
-Nc1n g1b g1 vss vss nmos_lvt l=21n nfin=1 ; gm/ID 4 at 24uA, code inverter
-Nc2p g2b g2 vdd vdd pmos_lvt l=21n nfin=1 ; gm/ID 4 at 20uA, code inverter
-Nc2n g2b g2 vss vss nmos_lvt l=21n nfin=1 ; gm/ID 4 at 24uA, code inverter
-Nc3p g3b g3 vdd vdd pmos_lvt l=21n nfin=1 ; gm/ID 4 at 20uA, code inverter
-Nc3n g3b g3 vss vss nmos_lvt l=21n nfin=1 ; gm/ID 4 at 24uA, code inverter
+* INPUT COUPLING
+* Between windows ta sits on vr and tb on vs, and both gates are reset to vb. In the window the plates swap, so
+* each gate moves by half the coupled (vr - vs) in opposite directions around vb. The reset switches turn off as
+* geb falls, before the plate switches on ge turn on, so the gates are floating when the plates move.
+Ntawn ta ge vs vss nmos_lvt l=21n nfin=1 ; gm/ID 5 at 10uA, ta to vs in the window
+Ntawp ta geb vs vdd pmos_lvt l=21n nfin=1 ; gm/ID 5 at 8uA, ta to vs in the window
+Ntapn ta geb vr vss nmos_lvt l=21n nfin=1 ; gm/ID 5 at 10uA, ta to vr between windows
+Ntapp ta ge vr vdd pmos_lvt l=21n nfin=1 ; gm/ID 5 at 8uA, ta to vr between windows
+Ntbwn tb ge vr vss nmos_lvt l=21n nfin=1 ; gm/ID 5 at 10uA, tb to vr in the window
+Ntbwp tb geb vr vdd pmos_lvt l=21n nfin=1 ; gm/ID 5 at 8uA, tb to vr in the window
+Ntbpn tb geb vs vss nmos_lvt l=21n nfin=1 ; gm/ID 5 at 10uA, tb to vs between windows
+Ntbpp tb ge vs vdd pmos_lvt l=21n nfin=1 ; gm/ID 5 at 8uA, tb to vs between windows
+Cca ta ga {0.6f*cscale}
+Ccb tb gb {0.6f*cscale}
+Cda ga vss {0.3f*cscale}
+Cdb gb vss {0.3f*cscale}
+Nra ga geb vb vss nmos_lvt l=21n nfin=1 ; gm/ID 5 at 10uA, reset of gate A
+Nrb gb geb vb vss nmos_lvt l=21n nfin=1 ; gm/ID 5 at 10uA, reset of gate B
+* The bleed resistors only give the floating gates a DC path; in a window they move a gate by under 0.3 %.
+Rga ga vb {1g*rscale}
+Rgb gb vb {1g*rscale}
 
-* SUPPLY SWITCHES
-Nsen vdde enb vdd vdd pmos_lvt l=21n nfin=1 ; gm/ID 3 at 2.8uA, enable switch of bias and tail
-Nsr0 rail0 g0b vdde vdd pmos_lvt l=21n nfin=1 ; gm/ID 3 at 80nA, code switch
-Nsr1 rail1 g1b vdde vdd pmos_lvt l=21n nfin=1 ; gm/ID 3 at 170nA, code switch
-Nsr2 rail2 g2b vdde vdd pmos_lvt l=21n nfin=1 ; gm/ID 3 at 330nA, code switch
-Nsr3 rail3 g3b vdde vdd pmos_lvt l=21n nfin=1 ; gm/ID 3 at 660nA, code switch
+* RESET LEVEL
+Rv1 vdde vb {300k*rscale}
+Rv2 vb vss {180k*rscale}
+Cvb vb vss {50f*cscale}
 
-* DISABLED STATE
-* While en is low every core node is held at a rail, so the operating point has a DC path everywhere. A keeper
-* of about 5 nA does the same at code 0.
-Nden vdde enb vss vss nmos_lvt l=42n nfin=1 ; gm/ID 4 at 20uA, holds vdde low while disabled
-Nhbp vbp en vdd vdd pmos_lvt l=42n nfin=1 ; gm/ID 4 at 15uA, holds vbp high while disabled
-Nhts ts enb vss vss nmos_lvt l=42n nfin=1 ; gm/ID 4 at 20uA, holds the pair source low while disabled
-Nhda da enb vss vss nmos_lvt l=42n nfin=1 ; gm/ID 4 at 20uA, holds da low while disabled
-Nhdb db enb vss vss nmos_lvt l=42n nfin=1 ; gm/ID 4 at 20uA, holds db low while disabled
-Nhdp dp en vdd vdd pmos_lvt l=42n nfin=1 ; gm/ID 4 at 15uA, holds dp high while disabled
-Rk vdde sk {20meg*rscale}
-Nk ts vbp sk vdd pmos_lvt l=42n nfin=1 ; gm/ID 37 at 5nA, keeper of the tail at code 0
+* TAIL BIAS
+Nbl vbp ibn sbl vss nmos_lvt l=42n nfin=1 ; gm/ID 26.5 at 700nA, bias leg, degenerated so that it follows 1/R
+Rbl sbl vss {150k*rscale}
+Rbd0 vdde ubd0 {400k*rscale}
+Nbd0 vbp vbp ubd0 vdd pmos_lvt l=42n nfin=1 ; gm/ID 29.4 at 175nA, tail bias diode, one of four
+Rbd1 vdde ubd1 {400k*rscale}
+Nbd1 vbp vbp ubd1 vdd pmos_lvt l=42n nfin=1 ; gm/ID 29.4 at 175nA, tail bias diode, one of four
+Rbd2 vdde ubd2 {400k*rscale}
+Nbd2 vbp vbp ubd2 vdd pmos_lvt l=42n nfin=1 ; gm/ID 29.4 at 175nA, tail bias diode, one of four
+Rbd3 vdde ubd3 {400k*rscale}
+Nbd3 vbp vbp ubd3 vdd pmos_lvt l=42n nfin=1 ; gm/ID 29.4 at 175nA, tail bias diode, one of four
 
-* BIAS FROM IBN
-* The tail needs 40 nA units from a line that sets 5 uA per fin, so four degenerated legs drop the current
-* and average their own offsets. The leg current then follows 1/R like the filter resistor.
-Nsw vbp en dw vss nmos_lvt l=21n nfin=1 ; gm/ID 4 at 660nA, enable switch of the bias legs
-Nw1 dw ibn sw1 vss nmos_lvt l=42n nfin=1 ; gm/ID 34 at 165nA, degenerated bias leg
-Nw2 dw ibn sw2 vss nmos_lvt l=42n nfin=1 ; gm/ID 34 at 165nA, degenerated bias leg
-Nw3 dw ibn sw3 vss nmos_lvt l=42n nfin=1 ; gm/ID 34 at 165nA, degenerated bias leg
-Nw4 dw ibn sw4 vss nmos_lvt l=42n nfin=1 ; gm/ID 34 at 165nA, degenerated bias leg
-Rw1 sw1 vss {650k*rscale}
-Rw2 sw2 vss {650k*rscale}
-Rw3 sw3 vss {650k*rscale}
-Rw4 sw4 vss {650k*rscale}
+* CORE, 16 UNITS A SIDE
+* Each side has its own tail, so no bias current crosses Rdeg and the pair keeps its headroom at 0.665 V.
+Rdeg sa sb {68k*rscale}
+xt0 vdd vss vdde vbp sa sb crobit_gm_tail
+xt1 vdd vss vdde vbp sa sb crobit_gm_tail
+xt2 vdd vss vdde vbp sa sb crobit_gm_tail
+xt3 vdd vss vdde vbp sa sb crobit_gm_tail
+xt4 vdd vss vdde vbp sa sb crobit_gm_tail
+xt5 vdd vss vdde vbp sa sb crobit_gm_tail
+xt6 vdd vss vdde vbp sa sb crobit_gm_tail
+xt7 vdd vss vdde vbp sa sb crobit_gm_tail
+xt8 vdd vss vdde vbp sa sb crobit_gm_tail
+xt9 vdd vss vdde vbp sa sb crobit_gm_tail
+xt10 vdd vss vdde vbp sa sb crobit_gm_tail
+xt11 vdd vss vdde vbp sa sb crobit_gm_tail
+xt12 vdd vss vdde vbp sa sb crobit_gm_tail
+xt13 vdd vss vdde vbp sa sb crobit_gm_tail
+xt14 vdd vss vdde vbp sa sb crobit_gm_tail
+xt15 vdd vss vdde vbp sa sb crobit_gm_tail
+xp0 vdd ga gb sa sb da db crobit_gm_pair
+xp1 vdd ga gb sa sb da db crobit_gm_pair
+xp2 vdd ga gb sa sb da db crobit_gm_pair
+xp3 vdd ga gb sa sb da db crobit_gm_pair
+xp4 vdd ga gb sa sb da db crobit_gm_pair
+xp5 vdd ga gb sa sb da db crobit_gm_pair
+xp6 vdd ga gb sa sb da db crobit_gm_pair
+xp7 vdd ga gb sa sb da db crobit_gm_pair
+xp8 vdd ga gb sa sb da db crobit_gm_pair
+xp9 vdd ga gb sa sb da db crobit_gm_pair
+xp10 vdd ga gb sa sb da db crobit_gm_pair
+xp11 vdd ga gb sa sb da db crobit_gm_pair
+xp12 vdd ga gb sa sb da db crobit_gm_pair
+xp13 vdd ga gb sa sb da db crobit_gm_pair
+xp14 vdd ga gb sa sb da db crobit_gm_pair
+xp15 vdd ga gb sa sb da db crobit_gm_pair
+xl0 vss da db crobit_gm_load
+xl1 vss da db crobit_gm_load
+xl2 vss da db crobit_gm_load
+xl3 vss da db crobit_gm_load
+xl4 vss da db crobit_gm_load
+xl5 vss da db crobit_gm_load
+xl6 vss da db crobit_gm_load
+xl7 vss da db crobit_gm_load
+xl8 vss da db crobit_gm_load
+xl9 vss da db crobit_gm_load
+xl10 vss da db crobit_gm_load
+xl11 vss da db crobit_gm_load
+xl12 vss da db crobit_gm_load
+xl13 vss da db crobit_gm_load
+xl14 vss da db crobit_gm_load
+xl15 vss da db crobit_gm_load
 
-* TAIL, TWO UNITS PER CODE STEP
-xt0 vdd vss rail0 vbp ts crobit_gm_tail
-xt1 vdd vss rail0 vbp ts crobit_gm_tail
-xt2 vdd vss rail1 vbp ts crobit_gm_tail
-xt3 vdd vss rail1 vbp ts crobit_gm_tail
-xt4 vdd vss rail1 vbp ts crobit_gm_tail
-xt5 vdd vss rail1 vbp ts crobit_gm_tail
-xt6 vdd vss rail2 vbp ts crobit_gm_tail
-xt7 vdd vss rail2 vbp ts crobit_gm_tail
-xt8 vdd vss rail2 vbp ts crobit_gm_tail
-xt9 vdd vss rail2 vbp ts crobit_gm_tail
-xt10 vdd vss rail2 vbp ts crobit_gm_tail
-xt11 vdd vss rail2 vbp ts crobit_gm_tail
-xt12 vdd vss rail2 vbp ts crobit_gm_tail
-xt13 vdd vss rail2 vbp ts crobit_gm_tail
-xt14 vdd vss rail3 vbp ts crobit_gm_tail
-xt15 vdd vss rail3 vbp ts crobit_gm_tail
-xt16 vdd vss rail3 vbp ts crobit_gm_tail
-xt17 vdd vss rail3 vbp ts crobit_gm_tail
-xt18 vdd vss rail3 vbp ts crobit_gm_tail
-xt19 vdd vss rail3 vbp ts crobit_gm_tail
-xt20 vdd vss rail3 vbp ts crobit_gm_tail
-xt21 vdd vss rail3 vbp ts crobit_gm_tail
-xt22 vdd vss rail3 vbp ts crobit_gm_tail
-xt23 vdd vss rail3 vbp ts crobit_gm_tail
-xt24 vdd vss rail3 vbp ts crobit_gm_tail
-xt25 vdd vss rail3 vbp ts crobit_gm_tail
-xt26 vdd vss rail3 vbp ts crobit_gm_tail
-xt27 vdd vss rail3 vbp ts crobit_gm_tail
-xt28 vdd vss rail3 vbp ts crobit_gm_tail
-xt29 vdd vss rail3 vbp ts crobit_gm_tail
+* SIDE A TO THE SOURCE
+xca0 vss dp da ra0 crobit_gm_nunit
+xca1 vss dp da ra1 crobit_gm_nunit
+xca2 vss dp da ra1 crobit_gm_nunit
+xca3 vss dp da ra2 crobit_gm_nunit
+xca4 vss dp da ra2 crobit_gm_nunit
+xca5 vss dp da ra2 crobit_gm_nunit
+xca6 vss dp da ra2 crobit_gm_nunit
+xca7 vss dp da ra3 crobit_gm_nunit
+xca8 vss dp da ra3 crobit_gm_nunit
+xca9 vss dp da ra3 crobit_gm_nunit
+xca10 vss dp da ra3 crobit_gm_nunit
+xca11 vss dp da ra3 crobit_gm_nunit
+xca12 vss dp da ra3 crobit_gm_nunit
+xca13 vss dp da ra3 crobit_gm_nunit
+xca14 vss dp da ra3 crobit_gm_nunit
+xdp0 vdd vss dp dp vdd crobit_gm_punit
+xdp1 vdd vss dp dp vdd crobit_gm_punit
+xdp2 vdd vss dp dp vdd crobit_gm_punit
+xdp3 vdd vss dp dp vdd crobit_gm_punit
+xdp4 vdd vss dp dp vdd crobit_gm_punit
+xdp5 vdd vss dp dp vdd crobit_gm_punit
+xdp6 vdd vss dp dp vdd crobit_gm_punit
+xdp7 vdd vss dp dp vdd crobit_gm_punit
+xdp8 vdd vss dp dp vdd crobit_gm_punit
+xdp9 vdd vss dp dp vdd crobit_gm_punit
+xdp10 vdd vss dp dp vdd crobit_gm_punit
+xdp11 vdd vss dp dp vdd crobit_gm_punit
+xdp12 vdd vss dp dp vdd crobit_gm_punit
+xdp13 vdd vss dp dp vdd crobit_gm_punit
+xdp14 vdd vss dp dp vdd crobit_gm_punit
+xdp15 vdd vss dp dp vdd crobit_gm_punit
+xop0 vdd vss out gp vwp crobit_gm_punit
+xop1 vdd vss out gp vwp crobit_gm_punit
+xop2 vdd vss out gp vwp crobit_gm_punit
+xop3 vdd vss out gp vwp crobit_gm_punit
+xop4 vdd vss out gp vwp crobit_gm_punit
+xop5 vdd vss out gp vwp crobit_gm_punit
+xop6 vdd vss out gp vwp crobit_gm_punit
+xop7 vdd vss out gp vwp crobit_gm_punit
+xop8 vdd vss out gp vwp crobit_gm_punit
+xop9 vdd vss out gp vwp crobit_gm_punit
+xop10 vdd vss out gp vwp crobit_gm_punit
+xop11 vdd vss out gp vwp crobit_gm_punit
+xop12 vdd vss out gp vwp crobit_gm_punit
+xop13 vdd vss out gp vwp crobit_gm_punit
+xop14 vdd vss out gp vwp crobit_gm_punit
+xop15 vdd vss out gp vwp crobit_gm_punit
 
-* INPUT SWITCHES
-* The pair sees vs only while ge is high and vr otherwise, so it carries no signal current between windows and
-* its output node stays at vtune. Switching the tail instead would leave both mirror paths to restart each cycle.
-Nias ga ge vs vss nmos_lvt l=21n nfin=1 ; gm/ID 5 at 10uA, connects vs to the pair in the window
-Nibs ga geb vs vdd pmos_lvt l=21n nfin=1 ; gm/ID 5 at 8uA, connects vs to the pair in the window
-Niar ga geb vr vss nmos_lvt l=21n nfin=1 ; gm/ID 5 at 10uA, parks the pair on vr between windows
-Nibr ga ge vr vdd pmos_lvt l=21n nfin=1 ; gm/ID 5 at 8uA, parks the pair on vr between windows
+* SIDE B TO THE SINK
+xob0 vss out gn rb0 crobit_gm_nunit
+xob1 vss out gn rb1 crobit_gm_nunit
+xob2 vss out gn rb1 crobit_gm_nunit
+xob3 vss out gn rb2 crobit_gm_nunit
+xob4 vss out gn rb2 crobit_gm_nunit
+xob5 vss out gn rb2 crobit_gm_nunit
+xob6 vss out gn rb2 crobit_gm_nunit
+xob7 vss out gn rb3 crobit_gm_nunit
+xob8 vss out gn rb3 crobit_gm_nunit
+xob9 vss out gn rb3 crobit_gm_nunit
+xob10 vss out gn rb3 crobit_gm_nunit
+xob11 vss out gn rb3 crobit_gm_nunit
+xob12 vss out gn rb3 crobit_gm_nunit
+xob13 vss out gn rb3 crobit_gm_nunit
+xob14 vss out gn rb3 crobit_gm_nunit
 
-* OUTPUT SWITCH
-Nxn x ge out vss nmos_lvt l=42n nfin=1 ; gm/ID 5 at 8uA, output switch
-Nxp x geb out vdd pmos_lvt l=42n nfin=1 ; gm/ID 5 at 6uA, output switch
+* WINDOW
+* Between windows the output units are off at their gates and at their rails. Rail switches alone leaked 48 nA into
+* out at ss_hot through the biased units, and gates alone 28 nA. Together they leave about 13 nA.
+Npg gp geb dp vdd pmos_lvt l=21n nfin=2 ; gm/ID 4 at 40uA, connects the source gates to dp in the window
+Npu gp ge vdd vdd pmos_lvt l=21n nfin=2 ; gm/ID 4 at 40uA, holds the source gates high between windows
+Nng gn ge db vss nmos_lvt l=21n nfin=2 ; gm/ID 4 at 48uA, connects the sink gates to db in the window
+Nnd gn geb vss vss nmos_lvt l=21n nfin=2 ; gm/ID 4 at 48uA, holds the sink gates low between windows
+Nwp vwp geb vdd vdd pmos_lvt l=42n nfin=16 ; gm/ID 4 at 237uA, window switch of the source rail, at l = 42 nm for lower leakage
+Nwn vwn ge vss vss nmos_lvt l=42n nfin=16 ; gm/ID 4 at 326uA, window switch of the sink rail, at l = 42 nm for lower leakage
 
-* PARKING BUFFER
-* Between windows x is parked on a follower of out. The mirrors keep carrying the offset current there, and x
-* left open would store it and hand it to out at the next window, doubling the offset. Each half follows out
-* over part of the range, so together they cover the compliance range.
-Nyn x geb p vss nmos_lvt l=42n nfin=1 ; gm/ID 5 at 8uA, parking switch
-Nyp x ge p vdd pmos_lvt l=42n nfin=1 ; gm/ID 5 at 6uA, parking switch
-Nbpt tbp vbp vdde vdd pmos_lvt l=42n nfin=2 ; gm/ID 28 at 400nA, tail of the PMOS-input follower
-xbp1 vdd b1 out tbp crobit_gm_follow_p
-xbp2 vdd p p tbp crobit_gm_follow_p
-Rbm1 sbm1 vss {150k*rscale}
-Nbm1 b1 b1 sbm1 vss nmos_lvt l=42n nfin=1 ; gm/ID 34 at 200nA, PMOS-input follower load, degenerated
-Rbm2 sbm2 vss {150k*rscale}
-Nbm2 p b1 sbm2 vss nmos_lvt l=42n nfin=1 ; gm/ID 34 at 200nA, PMOS-input follower load, degenerated
-Nbnt tbn ibn sbn vss nmos_lvt l=42n nfin=1 ; gm/ID 20 at 1uA, tail of the NMOS-input follower
-Rbn sbn vss {130k*rscale}
-xbn1 vss b2 out tbn crobit_gm_follow_n
-xbn2 vss p p tbn crobit_gm_follow_n
-Rbq1 vdd sbq1 {60k*rscale}
-Nbq1 b2 b2 sbq1 vdd pmos_lvt l=42n nfin=1 ; gm/ID 25 at 500nA, NMOS-input follower load, degenerated
-Rbq2 vdd sbq2 {60k*rscale}
-Nbq2 p b2 sbq2 vdd pmos_lvt l=42n nfin=1 ; gm/ID 25 at 500nA, NMOS-input follower load, degenerated
-
-* INPUT PAIR, 32 UNITS A SIDE
-xp0 vdd ts ga vr da db crobit_gm_pair
-xp1 vdd ts ga vr da db crobit_gm_pair
-xp2 vdd ts ga vr da db crobit_gm_pair
-xp3 vdd ts ga vr da db crobit_gm_pair
-xp4 vdd ts ga vr da db crobit_gm_pair
-xp5 vdd ts ga vr da db crobit_gm_pair
-xp6 vdd ts ga vr da db crobit_gm_pair
-xp7 vdd ts ga vr da db crobit_gm_pair
-xp8 vdd ts ga vr da db crobit_gm_pair
-xp9 vdd ts ga vr da db crobit_gm_pair
-xp10 vdd ts ga vr da db crobit_gm_pair
-xp11 vdd ts ga vr da db crobit_gm_pair
-xp12 vdd ts ga vr da db crobit_gm_pair
-xp13 vdd ts ga vr da db crobit_gm_pair
-xp14 vdd ts ga vr da db crobit_gm_pair
-xp15 vdd ts ga vr da db crobit_gm_pair
-xp16 vdd ts ga vr da db crobit_gm_pair
-xp17 vdd ts ga vr da db crobit_gm_pair
-xp18 vdd ts ga vr da db crobit_gm_pair
-xp19 vdd ts ga vr da db crobit_gm_pair
-xp20 vdd ts ga vr da db crobit_gm_pair
-xp21 vdd ts ga vr da db crobit_gm_pair
-xp22 vdd ts ga vr da db crobit_gm_pair
-xp23 vdd ts ga vr da db crobit_gm_pair
-xp24 vdd ts ga vr da db crobit_gm_pair
-xp25 vdd ts ga vr da db crobit_gm_pair
-xp26 vdd ts ga vr da db crobit_gm_pair
-xp27 vdd ts ga vr da db crobit_gm_pair
-xp28 vdd ts ga vr da db crobit_gm_pair
-xp29 vdd ts ga vr da db crobit_gm_pair
-xp30 vdd ts ga vr da db crobit_gm_pair
-xp31 vdd ts ga vr da db crobit_gm_pair
-
-* SLICES
-xs0 vdd vss vdde vbp da db dp x crobit_gm_slice
-xs1 vdd vss vdde vbp da db dp x crobit_gm_slice
-xs2 vdd vss vdde vbp da db dp x crobit_gm_slice
-xs3 vdd vss vdde vbp da db dp x crobit_gm_slice
-xs4 vdd vss vdde vbp da db dp x crobit_gm_slice
-xs5 vdd vss vdde vbp da db dp x crobit_gm_slice
-xs6 vdd vss vdde vbp da db dp x crobit_gm_slice
-xs7 vdd vss vdde vbp da db dp x crobit_gm_slice
-xs8 vdd vss vdde vbp da db dp x crobit_gm_slice
-xs9 vdd vss vdde vbp da db dp x crobit_gm_slice
-xs10 vdd vss vdde vbp da db dp x crobit_gm_slice
-xs11 vdd vss vdde vbp da db dp x crobit_gm_slice
-xs12 vdd vss vdde vbp da db dp x crobit_gm_slice
-xs13 vdd vss vdde vbp da db dp x crobit_gm_slice
-xs14 vdd vss vdde vbp da db dp x crobit_gm_slice
-xs15 vdd vss vdde vbp da db dp x crobit_gm_slice
+* CODE SWITCHES
+* Each switch is sized to its group's current, because its drop adds to the 26 mV across a unit's resistor and
+* sets the mirror ratio.
+Nsa0 ra0 g0 vss vss nmos_lvt l=21n nfin=2 ; gm/ID 4 at 48uA, code switch of the side A copy
+Nsa1 ra1 g1 vss vss nmos_lvt l=21n nfin=4 ; gm/ID 4 at 96uA, code switch of the side A copy
+Nsa2 ra2 g2 vss vss nmos_lvt l=21n nfin=8 ; gm/ID 4 at 192uA, code switch of the side A copy
+Nsa3 ra3 g3 vss vss nmos_lvt l=21n nfin=16 ; gm/ID 4 at 384uA, code switch of the side A copy
+Nsb0 rb0 g0 vwn vss nmos_lvt l=21n nfin=2 ; gm/ID 4 at 48uA, code switch of the sink
+Nsb1 rb1 g1 vwn vss nmos_lvt l=21n nfin=4 ; gm/ID 4 at 96uA, code switch of the sink
+Nsb2 rb2 g2 vwn vss nmos_lvt l=21n nfin=8 ; gm/ID 4 at 192uA, code switch of the sink
+Nsb3 rb3 g3 vwn vss nmos_lvt l=21n nfin=16 ; gm/ID 4 at 384uA, code switch of the sink
 
 * WIRE LOADS
 Cw_enb enb vss {cwire*wire_scale*cscale}
 Cw_geb geb vss {cwire*wire_scale*cscale}
 Cw_gm1 gm1 vss {cwire*wire_scale*cscale}
 Cw_ge ge vss {cwire*wire_scale*cscale}
-Cw_g0b g0b vss {cwire*wire_scale*cscale}
-Cw_g1b g1b vss {cwire*wire_scale*cscale}
-Cw_g2b g2b vss {cwire*wire_scale*cscale}
-Cw_g3b g3b vss {cwire*wire_scale*cscale}
 Cw_vdde vdde vss {cwire*wire_scale*cscale}
-Cw_rail0 rail0 vss {cwire*wire_scale*cscale}
-Cw_rail1 rail1 vss {cwire*wire_scale*cscale}
-Cw_rail2 rail2 vss {cwire*wire_scale*cscale}
-Cw_rail3 rail3 vss {cwire*wire_scale*cscale}
-Cw_dw dw vss {cwire*wire_scale*cscale}
-Cw_sk sk vss {cwire*wire_scale*cscale}
-Cw_sw1 sw1 vss {cwire*wire_scale*cscale}
-Cw_sw2 sw2 vss {cwire*wire_scale*cscale}
-Cw_sw3 sw3 vss {cwire*wire_scale*cscale}
-Cw_sw4 sw4 vss {cwire*wire_scale*cscale}
-Cw_vbp vbp vss {cwire*wire_scale*cscale}
-Cw_ts ts vss {cwire*wire_scale*cscale}
+Cw_ta ta vss {cwire*wire_scale*cscale}
+Cw_tb tb vss {cwire*wire_scale*cscale}
 Cw_ga ga vss {cwire*wire_scale*cscale}
+Cw_gb gb vss {cwire*wire_scale*cscale}
+Cw_vb vb vss {cwire*wire_scale*cscale}
+Cw_vbp vbp vss {cwire*wire_scale*cscale}
+Cw_sbl sbl vss {cwire*wire_scale*cscale}
+Cw_sa sa vss {cwire*wire_scale*cscale}
+Cw_sb sb vss {cwire*wire_scale*cscale}
 Cw_da da vss {cwire*wire_scale*cscale}
 Cw_db db vss {cwire*wire_scale*cscale}
 Cw_dp dp vss {cwire*wire_scale*cscale}
-Cw_x x vss {cwire*wire_scale*cscale}
-Cw_p p vss {cwire*wire_scale*cscale}
-Cw_tbp tbp vss {cwire*wire_scale*cscale}
-Cw_b1 b1 vss {cwire*wire_scale*cscale}
-Cw_tbn tbn vss {cwire*wire_scale*cscale}
-Cw_sbn sbn vss {cwire*wire_scale*cscale}
-Cw_b2 b2 vss {cwire*wire_scale*cscale}
-Cw_sbm1 sbm1 vss {cwire*wire_scale*cscale}
-Cw_sbm2 sbm2 vss {cwire*wire_scale*cscale}
-Cw_sbq1 sbq1 vss {cwire*wire_scale*cscale}
-Cw_sbq2 sbq2 vss {cwire*wire_scale*cscale}
+Cw_gp gp vss {cwire*wire_scale*cscale}
+Cw_gn gn vss {cwire*wire_scale*cscale}
+Cw_vwp vwp vss {cwire*wire_scale*cscale}
+Cw_vwn vwn vss {cwire*wire_scale*cscale}
+Cw_ra0 ra0 vss {cwire*wire_scale*cscale}
+Cw_ra1 ra1 vss {cwire*wire_scale*cscale}
+Cw_ra2 ra2 vss {cwire*wire_scale*cscale}
+Cw_ra3 ra3 vss {cwire*wire_scale*cscale}
+Cw_rb0 rb0 vss {cwire*wire_scale*cscale}
+Cw_rb1 rb1 vss {cwire*wire_scale*cscale}
+Cw_rb2 rb2 vss {cwire*wire_scale*cscale}
+Cw_rb3 rb3 vss {cwire*wire_scale*cscale}
+Cw_ubd0 ubd0 vss {cwire*wire_scale*cscale}
+Cw_ubd1 ubd1 vss {cwire*wire_scale*cscale}
+Cw_ubd2 ubd2 vss {cwire*wire_scale*cscale}
+Cw_ubd3 ubd3 vss {cwire*wire_scale*cscale}
 .ends crobit_gm

@@ -21,25 +21,25 @@ Cd2 r2 vss {0.5f*cscale}
 Cd3 r3 vss {0.5f*cscale}
 
 * PULSE
-Npp1 pb ref vdd vdd pmos_lvt l=21n nfin=4 ; gm/ID 4 at 80uA, pulse NAND
-Npp2 pb r3 vdd vdd pmos_lvt l=21n nfin=4 ; gm/ID 4 at 80uA, pulse NAND
-Npn1 pb ref pm vss nmos_lvt l=21n nfin=4 ; gm/ID 4 at 96uA, pulse NAND
-Npn2 pm r3 vss vss nmos_lvt l=21n nfin=4 ; gm/ID 4 at 96uA, pulse NAND
-Nqp pulse pb vdd vdd pmos_lvt l=21n nfin=4 ; gm/ID 4 at 80uA, NMOS switch driver
-Nqn pulse pb vss vss nmos_lvt l=21n nfin=4 ; gm/ID 4 at 96uA, NMOS switch driver
+Npp1 pb ref vdd vdd pmos_lvt l=21n nfin=8 ; gm/ID 4 at 160uA, pulse NAND
+Npp2 pb r3 vdd vdd pmos_lvt l=21n nfin=8 ; gm/ID 4 at 160uA, pulse NAND
+Npn1 pb ref pm vss nmos_lvt l=21n nfin=8 ; gm/ID 4 at 192uA, pulse NAND
+Npn2 pm r3 vss vss nmos_lvt l=21n nfin=8 ; gm/ID 4 at 192uA, pulse NAND
+Nqp pulse pb vdd vdd pmos_lvt l=21n nfin=10 ; gm/ID 4 at 200uA, NMOS switch driver
+Nqn pulse pb vss vss nmos_lvt l=21n nfin=10 ; gm/ID 4 at 240uA, NMOS switch driver
 * pulseb rises one stage after pulse falls, so the PMOS switch opens last, a few picoseconds after the pulse edge,
 * and its own tracking lag brings the sampling instant back to that edge. Driving it through a pass gate opened
 * the PMOS switch 5 ps early instead.
-Nkp pbb pb vdd vdd pmos_lvt l=21n nfin=2 ; gm/ID 4 at 40uA, PMOS switch predriver
-Nkn pbb pb vss vss nmos_lvt l=21n nfin=2 ; gm/ID 4 at 48uA, PMOS switch predriver
-Nlp pulseb pbb vdd vdd pmos_lvt l=21n nfin=4 ; gm/ID 4 at 80uA, PMOS switch driver
-Nln pulseb pbb vss vss nmos_lvt l=21n nfin=4 ; gm/ID 4 at 96uA, PMOS switch driver
-Cpbb pbb vss {0.3f*cscale}
+Nkp pbb pb vdd vdd pmos_lvt l=21n nfin=5 ; gm/ID 4 at 100uA, PMOS switch predriver
+Nkn pbb pb vss vss nmos_lvt l=21n nfin=5 ; gm/ID 4 at 120uA, PMOS switch predriver
+Nlp pulseb pbb vdd vdd pmos_lvt l=21n nfin=10 ; gm/ID 4 at 200uA, PMOS switch driver
+Nln pulseb pbb vss vss nmos_lvt l=21n nfin=10 ; gm/ID 4 at 240uA, PMOS switch driver
+Cpbb pbb vss {0.75f*cscale}
 
 * SAMPLER
-Nsn vin pulse vs vss nmos_lvt l=21n nfin=8 ; gm/ID 5 at 160uA, sampling switch
-Nsp vin pulseb vs vdd pmos_lvt l=21n nfin=5 ; gm/ID 5 at 80uA, sampling switch, smaller because it opens last
-Chold vs vss {2f*cscale}
+Nsn vin pulse vs vss nmos_lvt l=21n nfin=20 ; gm/ID 5 at 400uA, sampling switch
+Nsp vin pulseb vs vdd pmos_lvt l=21n nfin=12 ; gm/ID 5 at 190uA, sampling switch, smaller because it opens last
+Chold vs vss {5f*cscale}
 
 * AVERAGE OF THE RING NODE
 Rav vin vr {1.5meg*rscale}

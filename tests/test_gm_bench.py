@@ -224,3 +224,168 @@ def test_held_levels_fit_only_cycles_that_repeat_a_step():
     assert levels == pytest.approx([0.01] * 3 + [-0.01] * 3 + [0.005] * 3)
     assert settled.tolist() == [False, True, True] * 3
     assert all(levels[k] == levels[k - 1] for k in np.flatnonzero(settled))
+
+
+# TRANSFER
+
+def soft_limit(differences, slope, limit):
+    """Charge of a transconductor that saturates smoothly at limit: slope * d / (1 + (d * slope / limit)^4)^(1/4)."""
+    d = np.asarray(differences, dtype=float)
+    return slope * d / (1 + (np.abs(d) * slope / limit) ** 4) ** 0.25
+
+
+def test_transfer_levels_alternate_and_cover_the_span():
+    levels = gm_bench.transfer_levels()
+    assert len(levels) == 15 and levels[0] == 0.0
+    assert max(levels) == pytest.approx(0.35) and min(levels) == pytest.approx(-0.35)
+    assert all(levels[k] == -levels[k + 1] for k in range(1, 15, 2))
+    with pytest.raises(ValueError):
+        gm_bench.transfer_levels(count=6)
+
+
+def test_linear_fit_reads_slope_and_zero_charge():
+    d = np.array(gm_bench.transfer_levels())
+    q = 30e-15 * d + 0.2e-15
+    slope, intercept = gm_bench.linear_fit(q, d)
+    assert slope == pytest.approx(30e-15) and intercept == pytest.approx(0.2e-15)
+
+
+def test_compression_edges_of_a_known_limit_in_both_orders():
+    d = np.linspace(-0.35, 0.35, 71)
+    # the soft limit falls 10 % short where (d slope / limit)^4 = 1/0.9^4 - 1
+    slope = 30e-15
+    edge = (1 / 0.9 ** 4 - 1) ** 0.25
+    q = np.where(d > 0, soft_limit(d, slope, 0.25 * slope / edge), soft_limit(d, slope, 0.15 * slope / edge))
+    (low, low_hit), (high, high_hit) = gm_bench.compression_edges(q, d, slope, 0.0)
+    assert low == pytest.approx(0.15, abs=2e-3) and high == pytest.approx(0.25, abs=2e-3)
+    assert low_hit and high_hit
+    (low, _), (high, _) = gm_bench.compression_edges(q[::-1], d[::-1], slope, 0.0)
+    assert low == pytest.approx(0.15, abs=2e-3) and high == pytest.approx(0.25, abs=2e-3)
+
+
+def test_compression_edges_ignore_an_offset_and_report_an_open_side():
+    d = np.linspace(-0.35, 0.35, 15)
+    q = 30e-15 * d + 1e-15
+    (low, low_hit), (high, high_hit) = gm_bench.compression_edges(q, d, 30e-15, 1e-15)
+    assert (low, high) == pytest.approx((0.35, 0.35)) and not low_hit and not high_hit
+
+
+def test_compression_edges_catch_a_halved_side():
+    d = np.linspace(-0.35, 0.35, 15)
+    q = np.where(d > 0, 15e-15 * d, 30e-15 * d)
+    (low, low_hit), (high, high_hit) = gm_bench.compression_edges(q, d, 30e-15, 0.0)
+    assert high_hit and high == pytest.approx(gm_bench.SMALL_SIGNAL + (0.1 - gm_bench.SMALL_SIGNAL) * 0.2) and not low_hit
+
+
+@pytest.mark.parametrize("case", ["reversed", "short", "length", "nan"])
+def test_transfer_arithmetic_refuses_garbled_data(case):
+    d = np.array(gm_bench.transfer_levels())
+    q = 30e-15 * d
+    if case == "reversed":
+        q = -q
+    elif case == "short":
+        d, q = d[:2], q[:2]
+    elif case == "length":
+        q = q[:-1]
+    elif case == "nan":
+        q = q.copy()
+        q[3] = np.nan
+    with pytest.raises(ValueError):
+        gm_bench.linear_fit(q, d)
+
+
+# KCP TABLE
+
+def test_kcp_from_pairs_per_code():
+    codes = [15, 2]
+    d = np.array([-0.05, 0.05, -0.05, 0.05])
+    q = np.array([-0.05 * 30e-15, 0.05 * 30e-15, -0.05 * 4e-15, 0.05 * 4e-15]) + 0.1e-15
+    table = gm_bench.kcp_from_pairs(codes, q, d)
+    assert table[15] == pytest.approx(30e-15 / 4e-9) and table[2] == pytest.approx(4e-15 / 4e-9)
+
+
+@pytest.mark.parametrize("case", ["count", "reversed", "flat"])
+def test_kcp_from_pairs_refuses_bad_pairs(case):
+    codes, d, q = [15], np.array([-0.05, 0.05]), np.array([-1.5e-15, 1.5e-15])
+    if case == "count":
+        codes = [15, 8]
+    elif case == "reversed":
+        q = -q
+    elif case == "flat":
+        d = np.array([0.05, 0.05])
+    with pytest.raises(ValueError):
+        gm_bench.kcp_from_pairs(codes, q, d)
+
+
+# END TO END
+
+def test_end_to_end_gain_of_a_known_sampler():
+    slope = 35e9
+    offsets = np.linspace(-2e-12, 2e-12, 5)
+    held = -0.9 * slope * offsets  # charge sharing keeps nine tenths of the sample
+    charges = 7e-6 * 4e-9 * (-held) + 0.05e-15
+    result = gm_bench.end_to_end_gain(slope, offsets, held, charges, 6e9)
+    assert result.ratio == pytest.approx(0.9)
+    assert result.kcp == pytest.approx(0.9 * 7e-6)
+    assert result.kpd_kcp == pytest.approx(slope / (2 * math.pi * 6e9) * 0.9 * 7e-6)
+    assert math.isnan(gm_bench.end_to_end_gain(slope, offsets, held, charges).kpd_kcp)
+
+
+@pytest.mark.parametrize("case", ["held", "charge", "length", "still", "bent", "missed"])
+def test_end_to_end_gain_refuses_wrong_signs_and_garbled_input(case):
+    offsets = np.linspace(-2e-12, 2e-12, 5)
+    held, charges = -35e9 * offsets, 28e-15 * 35e9 * offsets
+    if case == "held":
+        held = -held
+    elif case == "bent":
+        held = held.copy()
+        held[-1] = held[-2] + 0.01
+    elif case == "missed":
+        held = 0.1 - 0.2 * 35e9 * offsets
+    elif case == "charge":
+        charges = -charges
+    elif case == "length":
+        charges = charges[:-1]
+    elif case == "still":
+        offsets = np.zeros(5)
+    with pytest.raises(ValueError):
+        gm_bench.end_to_end_gain(35e9, offsets, held, charges)
+
+
+def test_end_to_end_input_crosses_mid_rail_at_each_crossing():
+    crossings = [1.07e-9, 5.07e-9]
+    text = gm_bench._end_to_end_input(0.7, crossings, 35e9)
+    numbers = np.array(text.split(), dtype=float).reshape(-1, 2)
+    t, v = numbers[:, 0], numbers[:, 1]
+    assert np.all(np.diff(t) > 0)
+    for cross in crossings:
+        assert np.interp(cross, t, v) == pytest.approx(0.35)
+        assert np.interp(cross + 1e-12, t, v) - np.interp(cross, t, v) == pytest.approx(0.035, rel=1e-3)
+
+
+def test_edge_delay_of_known_edges():
+    t = np.linspace(0, 13e-9, 13001)
+    phase = np.mod(t - gm_bench.REF_EDGE, gm_bench.T_REF)
+    pulse = np.where((phase > 0.01e-9) & (phase < 0.07e-9) & (t > gm_bench.REF_EDGE), 0.7, 0.0)
+    assert gm_bench.edge_delay(t, pulse, 0.7, 3) == pytest.approx(70e-12, abs=2e-12)
+    late = np.where((phase > 0.01e-9) & (phase < 0.09e-9) & (t > gm_bench.REF_EDGE), 0.7, 0.0)
+    assert gm_bench.edge_delay(t, late, 0.7, 3) == pytest.approx(90e-12, abs=2e-12)
+    with pytest.raises(gm_bench.spice.SimulationError):
+        gm_bench.edge_delay(t, pulse, 0.7, 4)
+
+
+def test_distinct_times_keeps_the_last_of_a_repeat():
+    data = np.array([[0.0, 1.0], [1.0, 2.0], [1.0, 3.0], [2.0, 4.0]])
+    assert gm_bench.distinct_times(data).tolist() == [[0.0, 1.0], [1.0, 3.0], [2.0, 4.0]]
+    with pytest.raises(ValueError):
+        gm_bench.distinct_times(np.array([[0.0, 1.0], [2.0, 2.0], [1.0, 3.0]]))
+
+
+def test_narrower_side_of_a_transfer_in_both_orders():
+    d = np.linspace(-0.35, 0.35, 15)
+    base = dict(differences=d.tolist(), charges=(30e-15 * d).tolist(), kcp=7.5e-6, offset=0.0, compressed_low=True,
+                compressed_high=True, saturated_low=-9e-15, saturated_high=9e-15)
+    assert gm_bench.narrower_side(gm_bench.Transfer(range_low=0.21, range_high=0.28, **base)) == pytest.approx(0.21)
+    assert gm_bench.narrower_side(gm_bench.Transfer(range_low=0.28, range_high=0.21, **base)) == pytest.approx(0.21)
+    with pytest.raises(ValueError):
+        gm_bench.narrower_side(gm_bench.Transfer(range_low=math.nan, range_high=0.21, **base))

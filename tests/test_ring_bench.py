@@ -78,6 +78,71 @@ def test_figures_refuse_bad_input():
         ring_bench.figures(geometric(start=8e9), V_LOW, V_HIGH)
 
 
+def test_kv_of_the_band_that_holds_six_gigahertz():
+    ranges = geometric()
+    result = ring_bench.figures(ranges, V_LOW, V_HIGH)
+    code = result["kv_6g_code"]
+    low, high = ranges[code]
+    assert low <= 6.0e9 <= high
+    others = [c for c, (lo, hi) in ranges.items() if lo <= 6.0e9 <= hi and c != code]
+    assert others and all(abs((lo + hi) / 2 - 6.0e9) > abs((low + high) / 2 - 6.0e9) for lo, hi in
+                          (ranges[c] for c in others))
+    assert result["kv_6g_ghz_per_v"] == pytest.approx((high - low) / (V_HIGH - V_LOW) / 1e9)
+
+
+@pytest.mark.parametrize("codes", [(19, 20, 21), (21, 19, 20)])
+def test_the_band_centred_on_six_gigahertz_wins_in_any_order(codes):
+    # three bands hold 6.0 GHz; the one centred on it has neither the least nor the largest gain
+    ranges = {code: (1.0e9 + 0.1e9 * code, 1.1e9 + 0.1e9 * code) for code in range(ring_bench.BANDS)}
+    centred, narrow, wide = codes
+    ranges[centred] = (5.8e9, 6.2e9)
+    ranges[narrow] = (5.95e9, 6.15e9)
+    ranges[wide] = (5.5e9, 6.3e9)
+    assert ring_bench.top_band(ranges) == centred
+    kv = ring_bench.figures(ranges, V_LOW, V_HIGH)["kv_6g_ghz_per_v"]
+    assert kv == pytest.approx(0.4 / (V_HIGH - V_LOW))
+
+
+def test_kv_range_counts_only_bands_that_hold_a_channel():
+    ranges = geometric()
+    # band 3 sits between two channels and holds neither
+    ranges[3] = (3.05e9, 3.20e9)
+    result = ring_bench.figures(ranges, V_LOW, V_HIGH)
+    assert result["kv_min_ghz_per_v"] > 0.15 / (V_HIGH - V_LOW)
+
+
+def test_kv_figures_in_gigahertz_per_volt():
+    # every band tunes over 0.9 GHz across 0.36 V, so each Kv is 2.5 GHz/V
+    ranges = {code: (2.5e9 + 0.15e9 * code, 3.4e9 + 0.15e9 * code) for code in range(ring_bench.BANDS)}
+    result = ring_bench.figures(ranges, V_LOW, V_HIGH)
+    for name in ("kv_6g_ghz_per_v", "kv_min_ghz_per_v", "kv_max_ghz_per_v"):
+        assert result[name] == pytest.approx(2.5)
+
+
+@pytest.mark.parametrize("steep, flat", [(10, 20), (20, 10)])
+def test_kv_extremes_in_either_order(steep, flat):
+    # every band tunes over 0.9 GHz except one steeper and one flatter band, both holding channels
+    ranges = {code: (2.5e9 + 0.15e9 * code, 3.4e9 + 0.15e9 * code) for code in range(ring_bench.BANDS)}
+    low, _ = ranges[steep]
+    ranges[steep] = (low, low + 1.8e9)
+    low, _ = ranges[flat]
+    ranges[flat] = (low, low + 0.36e9)
+    result = ring_bench.figures(ranges, V_LOW, V_HIGH)
+    assert result["kv_max_ghz_per_v"] == pytest.approx(5.0)
+    assert result["kv_min_ghz_per_v"] == pytest.approx(1.0)
+
+
+def test_no_band_at_six_gigahertz_fails():
+    ranges = geometric()
+    for code, (low, high) in ranges.items():
+        if low <= 6.0e9 <= high:
+            ranges[code] = (low, 5.99e9) if low < 5.99e9 else (6.01e9, high)
+    with pytest.raises(ValueError, match="6 GHz"):
+        ring_bench.top_band(ranges)
+    with pytest.raises(ValueError):
+        ring_bench.figures(ranges, V_LOW, V_HIGH)
+
+
 def test_band_ranges_need_both_limits():
     points = [Point(code, v, 1e9 * (code + 1) * (1 + v), 1e-3, 1e-4, 1e10, 1e10)
               for code in range(ring_bench.BANDS) for v in (V_LOW, V_HIGH)]

@@ -1,0 +1,152 @@
+import math
+
+import numpy as np
+import pytest
+
+from benches import loop
+from crobit import loop_bench, spice
+
+VDD = 0.7
+T_REF = 4e-9
+
+
+def square(t, period, delay=0.0, duty=0.5):
+    return np.where(((t - delay) / period) % 1 < duty, VDD, 0.0)
+
+
+# DIVIDER COUNT
+
+@pytest.mark.parametrize("ratio", [12, 24])
+def test_ring_counts_find_the_ratio(ratio):
+    ring_period = T_REF / ratio
+    t = np.linspace(0, 5 * T_REF, 400001)
+    ring = 0.35 + 0.3 * np.sin(2 * np.pi * t / ring_period)
+    divided = square(t, T_REF, delay=0.3e-9, duty=2 / ratio)
+    counts = loop.ring_counts(t, ring, divided, 0.35, VDD)
+    assert counts.tolist() == [ratio] * 4
+
+
+def test_ring_counts_see_a_wrong_ratio():
+    t = np.linspace(0, 5 * T_REF, 400001)
+    ring = 0.35 + 0.3 * np.sin(2 * np.pi * t * 25 / T_REF)
+    counts = loop.ring_counts(t, ring, square(t, T_REF, 0.3e-9), 0.35, VDD)
+    assert set(counts.tolist()) == {25}
+
+
+def test_ring_counts_need_two_divided_edges():
+    t = np.linspace(0, T_REF, 1001)
+    with pytest.raises(spice.SimulationError):
+        loop.ring_counts(t, np.sin(t * 1e10), np.zeros_like(t), 0.0, VDD)
+
+
+# CAPTURE REACH
+
+def test_capture_reach_is_crossover_times_linear_phase():
+    kpd, kv = 0.7, 2 * math.pi * 2.0e9
+    kcp = 2 * math.pi * 6e6 / (kpd * 2.5e3 * kv * 80 / 82)
+    reach, fc = loop.capture_reach(kpd, kcp, kv, 0.2, 1.0, 1.0, 6e9)
+    assert 5e6 < fc < 7.5e6
+    assert reach == pytest.approx(fc * (0.2 / 0.7) / 6e9, rel=1e-9)
+    wider, _ = loop.capture_reach(kpd, kcp, kv, 0.4, 1.0, 1.0, 6e9)
+    assert wider == pytest.approx(2 * reach, rel=1e-9)
+    slower, _ = loop.capture_reach(kpd, kcp, kv, 0.2, 1.0, 1.0, 3e9)
+    assert slower == pytest.approx(2 * reach, rel=1e-9)
+
+
+# STEP COMPARISON
+
+def test_step_gap_of_equal_responses_is_zero():
+    response = np.concatenate([np.full(4, 1e-12), 1e-12 + 3e-12 * np.exp(-np.arange(10) / 4)])
+    assert loop.step_gap(response, response + 0.5e-12, 4, 3e-12) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_step_gap_takes_the_largest_share_of_the_step():
+    base = np.concatenate([np.zeros(4), 3e-12 * np.exp(-np.arange(10) / 4)])
+    other = base.copy()
+    other[7] += 0.6e-12
+    other[9] -= 0.3e-12
+    assert loop.step_gap(base, other, 4, 3e-12) == pytest.approx(0.2)
+    assert loop.step_gap(other, base, 4, 3e-12) == pytest.approx(0.2)
+
+
+@pytest.mark.parametrize("first, second, step", [(np.zeros(5), np.zeros(14), 3e-12), (np.zeros(14), np.zeros(14), 0.0),
+                                                 (np.full(14, np.nan), np.zeros(14), 3e-12)])
+def test_step_gap_refuses_short_or_garbled_responses(first, second, step):
+    with pytest.raises(ValueError):
+        loop.step_gap(first, second, 4, step)
+
+
+# REFERENCE PLACEMENT
+
+def test_first_edge_lands_the_sample_after_a_crossing():
+    period = 1 / 6e9
+    crossings = 0.1e-9 + period * np.arange(30)
+    edge = loop.first_edge(crossings, 5e-12, 40e-12, period)
+    assert edge <= loop.LEAD_IN and loop.LEAD_IN - edge < period
+    offsets = edge + 40e-12 - crossings
+    assert np.min(np.abs(offsets - 5e-12)) == pytest.approx(0.0, abs=1e-15)
+
+
+def test_first_edge_needs_crossings_up_to_the_lead_in():
+    with pytest.raises(spice.SimulationError):
+        loop.first_edge(np.array([0.1e-9, 0.3e-9]), 5e-12, 40e-12, 1 / 6e9)
+
+
+def test_reference_rises_at_each_edge():
+    text = loop.reference_pwl(VDD, [1e-9, 5e-9])
+    values = [float(word) for word in text[4:-1].split()]
+    times, levels = values[0::2], values[1::2]
+    rising = [0.5 * (times[k] + times[k + 1]) for k in range(len(levels) - 1) if levels[k] == 0 and levels[k + 1] == VDD]
+    assert rising == pytest.approx([1e-9, 5e-9])
+    assert all(b >= a for a, b in zip(times, times[1:]))
+
+
+def test_controls_carry_the_ratio():
+    levels = loop_bench.controls(5, 7, 3, 18, gm_on=True, pump_on=False)
+    assert loop.ndiv_of(levels) == 18
+
+
+def test_large_step_gap_is_a_share_of_the_first_error():
+    errors = np.array([33.0, 30.0, 20.0, 10.0, 2.0])
+    model = np.array([33.0, 29.0, 23.3, 10.0, 2.0, 1.0])
+    assert loop.large_step_gap(errors, model) == pytest.approx(0.1)
+    assert loop.large_step_gap(model, errors) == pytest.approx(0.1)
+    assert loop.large_step_gap(-errors, -model) == pytest.approx(0.1)
+
+
+@pytest.mark.parametrize("errors, model", [([1.0], [1.0, 2.0]), ([0.0, 1.0], [0.0, 1.0]), ([1.0, np.nan], [1.0, 2.0])])
+def test_large_step_gap_refuses_short_or_garbled_transients(errors, model):
+    with pytest.raises(ValueError):
+        loop.large_step_gap(errors, model)
+
+
+# BAND SEARCH
+
+def test_search_picks_the_band_nearest_the_target():
+    frequency = {code: 3.0e9 * (1 + 0.03 * code) for code in range(32)}
+    assert loop_bench.search(frequency, 3.0e9 * (1 + 0.03 * 10.2)) == 10
+    assert loop_bench.search(frequency, 3.0e9 * (1 + 0.03 * 10.8)) == 11
+    assert loop_bench.search(frequency, 1e9) == 0
+    assert loop_bench.search(frequency, 9e9) == 31
+
+
+# TRANSCONDUCTOR CODES
+
+def test_gain_codes_measure_the_span_then_the_pick_and_its_neighbours(monkeypatch, tmp_path):
+    asked = []
+
+    def table(corner, folder, header, cells, codes):
+        asked.append(list(codes))
+        return {code: 0.5e-6 * code for code in codes}
+
+    monkeypatch.setattr(loop.gm_bench, "kcp_table", table)
+    setup = loop_bench.Setup(None, tmp_path, None, None)
+    kpd, kv = 0.7, 2.5e9
+    needed = 2 * math.pi * 6e6 / (kpd * 2.5e3 * 2 * math.pi * kv * 80 / 82)
+    found = loop.gain_codes(setup, kpd, kv, 1.0)
+    guess = round(needed / 0.5e-6)
+    assert asked[0] == list(loop.SPAN_CODES)
+    assert sorted(asked[1]) == sorted(c for c in (guess - 1, guess, guess + 1) if c not in loop.SPAN_CODES)
+    assert {guess - 1, guess, guess + 1} <= set(found)
+    code, _ = loop_bench.loop_gain_code(kpd, kv, found, 1.0)
+    assert code == guess

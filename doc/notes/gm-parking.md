@@ -1,23 +1,24 @@
-# Transconductor: gating and the parked output
+# Transconductor: gating and the output between windows
 
-## First gating
+## Gating
 
-We gate the transconductor at its input and output and keep the core biased, so no mirror has to restart each cycle. Between windows the pair sees vr on both gates, so it carries no signal current, and the output node x (the joined drains of the output mirrors) is cut from out by a transmission gate.
+The transconductor is gated at its input and at its output rails, and its core stays biased between windows.
 
-## Symptom
+- Between windows both pair gates are reset to vb and both coupling plates sit on fixed levels, so the pair carries its bias current and no signal.
+- The PMOS source units and the sink groups are cut at their rails by the window switches. out sees only their drains, and no node between the mirrors and out is left to store charge.
 
-With x left open between windows, the transient bench (crobit_sspd on a 250 MHz reference, out held at vdd/2, fixed draw) gave an offset of 11.7 mV at code 15, where the DC sweep of the same draw gave 5.0 mV. The charge per cycle at zero input was −0.36 fC, and the output current showed a spike of about −160 aC each time the window opened.
+## Symptom in the weak-inversion cell
+
+The earlier transconductor parked its pair on vr between windows and cut its output node x from out with a transmission gate. With x open between windows, the transient bench (crobit_sspd on a 250 MHz reference, out held at vdd/2, fixed draw) gave an offset of 11.7 mV at code 15, where the DC sweep of the same draw gave 5.0 mV. The output current showed a spike of about −160 aC each time the window opened.
 
 ## Cause
 
-With the inputs parked, the mirrors still carry the offset current of the pair and mirrors. On an open x that current charges about 1.5 fF for 2 ns, and the charge reaches out when the window opens. The offset current thus flows for the whole reference period while the signal current flows only in the window, which doubles the input-referred offset. Gating the tail instead was rejected, because the sink path (one mirror) and the source path (two mirrors) would restart from zero current at different rates every cycle.
+With the inputs parked, the mirrors still carried the offset current of the pair and mirrors. On an open x that current charged about 1.5 fF for 2 ns, and the charge reached out when the window opened. The offset current thus acted for the whole reference period while the signal current acted only in the window, which doubled the input-referred offset.
 
 ## Fix
 
-Between windows x is switched to p, the output of a follower of out, which absorbs the offset current and holds x within a few millivolts of vtune. The follower has a PMOS-input half for the low part of the range and an NMOS-input half for the high part, with outputs joined. Its pairs are built from four units each and its loads are degenerated, because its own offset sets the charge that x hands to out when the window opens (about 1.9 fF times the follower offset).
+That cell parked x on a follower of out. The coupled-input cell has no x. Its output units stop conducting when their rail switch opens, so the offset current of the mirrors is not stored anywhere between windows and acts only in the window, as the signal does.
 
-After the fix the transient offset of the same kind of draw follows the DC offset within about 0.5 mV at code 15 (−3.2 mV against −2.9 mV at tt, seed 1). The follower costs 16 devices and about 1.5 µA.
+What a window still hands to out by itself comes from the output units turning on and off at their gates and rails. The transient bench measures it as the charge per cycle at (vr − vs) = 0 with no mismatch, from a line through cycles at 0 and ±50 mV (`zero_charge` in `python3 -m crobit.gm_report`). At ss_hot it is +94 aC at code 15. The runs at tt and ff_cold did not finish (see the run cost in the transconductor design note). A fixed charge per cycle acts on the loop like a leakage current of the same average, here 23 nA, or like an input offset of that charge over Kcp·T, here about 4.6 mV.
 
-## What remains
-
-The handover charge C_x·(p − out) is the same at every code, so it weighs more at low codes: at code 1 without mismatch the transient offset is −12 mV, of which the DC systematic offset is 3.8 mV. The rest is the handover and the switch charges at the window edges, 21 aC a cycle in all. A fixed charge per cycle acts on the loop like a leakage current of the same average (21 aC in 4 ns is 5 nA), so it is counted against the vtune leakage budget rather than the offset.
+That is more than the earlier cell handed over (21 aC a cycle at code 1), so on this count the parking behaviour is not kept, and it stays open. The charge is the same at every code, so it weighs more at low codes.

@@ -21,4 +21,4 @@ An unstarved inverter's current follows the devices, and the LVT devices carry 2
 
 The fall of every stage is set mostly by the fixed path, which mirrors the constant-gm bias. Its current moves by less than 2 % over the three corners, so the fall time follows only the capacitance. The tuning devices add a smaller share beside it, and the rise stays unstarved for speed. At mid vtune at tt the fixed path holds about 93 % of the foot's saturation current.
 
-The price is in the fine range. The tuning devices are driven straight from vtune, and their current at the ends of the vtune range moves by 2 to 3 times from ss_hot to ff_cold, while the fixed path does not move. The fine range is therefore about 14 to 19 % at ss_hot, 25 to 32 % at tt and 42 to 54 % at ff_cold, and Kv follows. The starving is also heavier than a flicker-minded design would choose. The fixed path is 132 fins per stage at l = 42 nm, split into four instances, to keep its own flicker and offset low, and the bias line is filtered inside the ring (10 kΩ, 2 pF, 8 MHz).
+The price was in the fine range. The tuning devices of that ring were driven straight from vtune, so their current at the ends of the vtune range moved by 2 to 3 times from ss_hot to ff_cold while the fixed path did not. The fine range was 14 to 18 % at ss_hot and 42 to 54 % at ff_cold, and Kv followed. The tuning devices were later replaced by a pair that steers a bias current (see Ring: fine range that followed the devices). The fixed path is still 132 fins per stage at l = 42 nm, split into four instances, and the bias line is filtered inside the ring (10 kΩ, 2 pF, 8 MHz).

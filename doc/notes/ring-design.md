@@ -1,6 +1,10 @@
 # Ring oscillator
 
-The ring is three single-ended inverter stages. Each stage pulls up through an unstarved PMOS and pulls down through a wide NMOS into a foot, which sets the fall. The foot holds a fixed path mirrored from the bias (ibn, filtered inside the ring), an NMOS with its gate on vtune, and a PMOS with its gate on vtune that feeds current into the foot at low vtune. Five binary band capacitors hang on every stage output, each through an NMOS switch to ground, and a set band bit turns its switch off. Code 0 is the slowest band. Devices that set the frequency (pull-up, pull-down, foot) are at l = 42 nm, and the band switches and decode inverters are at l = 21 nm.
+The ring is three single-ended inverter stages. Each stage pulls up through an unstarved PMOS and pulls down through a wide NMOS into a foot, which sets the fall. The foot holds a fixed path mirrored from the bias (ibn, filtered inside the ring) and a tuning mirror whose current rises with vtune. Five binary band capacitors hang on every stage output, each through an NMOS switch to ground, and a set band bit turns its switch off. Code 0 is the slowest band.
+
+vtune does not drive the feet directly. It sets the split of a 20 µA tail, mirrored from the bias, in a PMOS pair whose other gate sits at mid-supply. The mid-supply side feeds the diode of the tuning mirror, so every foot draws ten times that side's current. The fine range is then a share of bias current at every corner, which keeps it nearly equal across corners (see Ring: fine range that followed the devices).
+
+Devices that set the frequency (pull-up, pull-down, foot) are at l = 42 nm. The band switches and decode inverters are at l = 21 nm, and so is the tuning pair, where the shorter device needs less gate voltage in weak inversion and leaves the tails their headroom at 0.665 V. The pair's own noise acts like noise on vtune and reaches the ring through the tuning gain, so it belongs in the jitter estimate beside the loop filter's.
 
 | port | use |
 |---|---|
@@ -14,76 +18,113 @@ The ring is three single-ended inverter stages. Each stage pulls up through an u
 
 ## Sizing
 
-| device, each stage | fins | role |
+Each device is picked from the gm/ID tables at the current it carries at mid vtune at tt (the comment on its line gives the pick). Matched devices of the tuning path are repeated instances, because each device draws its own 15 mV offset.
+
+| device | instances × fins | gm/ID, current of one instance | reason |
+|---|---|---|---|
+| pull-up PMOS, each stage | 1 × 384 | 3, 7.12 mA | strong and unstarved, so the rise adds little corner spread and ph1 rises fast |
+| pull-down NMOS, each stage | 1 × 384 | 20, 676 µA | wide, so the foot sets the fall |
+| fixed path, each stage | 4 × 33 | 12, 175 µA | about 660 µA from the bias at tt |
+| tuning mirror, each stage | 4 × 10 | 18, 23 µA | ten times the mid-supply side of the pair, 0 to about 190 µA |
+| band switches | 6, 12, 23, 46, 93 | 4, 145 µA to 2.25 mA | on-resistance well below the band capacitor's reactance |
+| tail reference from ibf | 4 × 1 | 12, 5.3 µA | 20 µA into the PMOS diode |
+| PMOS diode for the tails | 4 × 6 | 20, 5.03 µA | weak inversion, matched to the tails |
+| tail, each side | 4 × 3 | 20, 2.52 µA | 10 µA a side, weak inversion for headroom |
+| pair, each side | 8 × 16 (l = 21 nm) | 34, 1.28 µA | deep weak inversion for headroom, σ of about 5 mV a side |
+| tuning mirror diode | 4 × 1 | 18, 2.3 µA | sets the 1:10 ratio into each stage |
+| band decode inverters | 2 + 2 | 4, 39.4 µA and 48.3 µA | one inverter a bit, drives the switch gates of three stages |
+
+| passive | value | use |
 |---|---|---|
-| pull-up PMOS | 256 | fast, unstarved rise |
-| pull-down NMOS | 384 | wide, so the foot sets the fall |
-| fixed path | 4 × 33 | about 660 µA in saturation at tt, mirrored from ibn |
-| vtune NMOS | 12 | fine tuning over the upper part of the range |
-| vtune PMOS | 6 | fine tuning over the lower part of the range |
-| band capacitors | 4.5, 9, 18, 36, 72 fF (cscale) | switched by 6, 12, 24, 48 and 96 fins |
+| band capacitors, each stage | 4.35, 8.7, 17.4, 34.8, 69.6 fF (cscale) | 32 bands |
+| fixed output capacitor, each stage | 20 fF (cscale) | slows the top band to what the corners need |
+| plate hold resistors | 2 MΩ down to 125 kΩ (rscale) | hold off plates at vdd (see Ring: drift from floating band-capacitor plates) |
+| tail degeneration, between the two tails | 4 kΩ (rscale) | widens the steering so the local gain does not peak |
+| mid-supply divider | 20 kΩ + 20 kΩ, 2 pF (cscale) | gate of the pair's second side, settled in 0.1 µs |
+| bias filter | 10 kΩ, 2 pF (8 MHz) | keeps ring kick-back off the shared ibn line |
 
-The band plates of off switches are held at vdd by resistors (2 MΩ down to 125 kΩ, rscale), as described in the note on floating plates. The bias line passes an RC filter (10 kΩ, 2 pF, 8 MHz) that keeps ring kick-back off the shared ibn line.
+The band plan follows from the corner spread of a band. From ss_hot to ff_cold a band speeds up by 1.36 at code 0, where the band capacitors (cscale 1.2 against 0.8) dominate, and by 1.08 at code 31. Reaching 6.6 GHz at ss_hot and 2.8 GHz at ff_cold then needs a ratio near 2.8 between the fastest and slowest band at one corner. The fixed output capacitor sets the top band, and the band capacitors were scaled to that ratio. The largest band step, near 6 GHz, is then 4.5 % at tt and 4.8 % at ss_hot, and the fine range must cover that step plus the overlap.
 
-The fixed path carries most of the fall current, so the ring is more starved than a flicker-first design would be. Doing so holds the ratio of a band's frequency at ff_cold to that at ss_hot to 0.87 to 1.27 at the low vtune limits and 1.14 to 1.73 at the high ones, where a lightly starved ring spread by 1.9 to 3.2 (see the note on corner spread).
+The fine range and Kv trade against each other. Kv on the 6.0 GHz band at tt is (fine range × 6.0 GHz)/0.385 V, and the overlap at ss_hot is the fine range there less the band step. With the ss_hot fine range at about 0.9 of that at tt, 8 % overlap at ss_hot puts Kv at about 2.2 GHz/V at tt. Scaling the fine range from these runs, Kv near 2.0 GHz/V would leave about 7 % overlap at ss_hot, or it would need a narrower band range than the corners allow.
 
 ## Results
 
 Tuning bench, transistor schematic with bias, buffer and loads, fixed mismatch draw, vtune limits from the transconductor and pump compliance at each corner (`python3 -m benches.tuning --corner NAME`).
 
-| figure | tt | ss_hot | ff_cold | limit |
+| figure | tt | ss_hot | ff_cold | required |
 |---|---|---|---|---|
-| vtune limits (V) | 0.160 to 0.545 | 0.178 to 0.483 | 0.148 to 0.603 | |
-| f_low_ghz (slowest band, low limit) | 2.287 | 2.008 | 2.548 | ≤ 3.0 |
-| f_high_ghz (fastest band, high limit) | 9.867 | 9.181 | 10.461 | ≥ 6.0 |
-| overlap_min_pct | 23.6 | 9.7 | 46.5 | ≥ 5 |
-| fine range over the bands (%) | 26 to 33 | 14 to 18 | 48 to 61 | |
-| kv_min_ghz_per_v | 1.98 | 1.50 | 3.39 | |
-| kv_max_ghz_per_v | 4.48 | 3.14 | 6.62 | |
-| div_margin | 1.42 | 1.31 | 1.34 | |
+| vtune limits (V) | 0.160 to 0.545 | 0.1847 to 0.4825 | 0.1475 to 0.6025 | |
+| f_low_ghz | 2.402 | 2.084 | 2.838 | ≤ 3.0 (specification) |
+| f_high_ghz | 6.943 | 6.533 | 7.121 | ≥ 6.0 (specification) |
+| overlap_min_pct (worst pair) | 10.4 (29, 30) | 8.6 (30, 31) | 11.0 (27, 28) | ≥ 5 (specification), 8 planned |
+| fine range over the bands (%) | 14.8 to 17.3 | 13.3 to 15.9 | 14.4 to 16.5 | |
+| kv_6g_ghz_per_v (band) | 2.20 (29) | 2.53 (30) | 1.82 (28) | ≤ 2.5 at tt (plan) |
+| kv_min_ghz_per_v | 1.17 | 1.41 | 1.03 | ≥ 0.7 (plan) |
+| kv_max_ghz_per_v | 2.27 | 2.58 | 1.87 | |
+| div_margin | 2.30 | 2.45 | 2.25 | > 1.1 (plan) |
 
-The margin on range_high is 53 % at ss_hot (9.18 GHz against 6.0 GHz), so an extracted ring still reaches 6.0 GHz down to 0.65 of its schematic speed. The extracted ring is expected at 0.45 to 0.8 of the schematic, so the lower part of that range is not covered. Doubled wire loads add 0.15 fF to nets that carry about 100 fF (ring outputs) or sit behind a switch, so they move the ring by far less than that margin. The margin on range_low is 15 % at ff_cold (2.55 GHz against 3.0 GHz).
+At ss_hot an earlier run against the previous transconductor (limits 0.1775 to 0.4825 V) gave an overlap of 8.7 % and kv_6g_ghz_per_v of 2.49, and the table holds the run against the present one. The margin on range_high is 9 % at ss_hot (6.53 GHz against 6.0 GHz) and on range_low 5 % at ff_cold (2.84 GHz against 3.0 GHz). An extracted ring, which runs at 0.45 to 0.8 of its schematic on this kit, would not be covered. Nothing analog is drawn on ASAP7, and the doubled wire loads stand in for the layout (see Margins).
 
-The fastest band at ff_cold runs at 10.46 GHz at the high vtune limit, so the divider must count at 11.5 GHz there.
+The fastest band at ff_cold runs at 7.12 GHz, so the divider counts with a margin of 2.25.
 
-Kv is above the plan's 0.7 to 2.3 GHz/V on the faster bands at every corner, and for the same output frequency it is 1.6 to 2.3 times larger at ff_cold than at ss_hot. The cause is that the tuning devices see vtune directly while the fixed path follows the bias, so their share of the foot current moves with process and temperature. The loop gain table has to cover this spread.
+## Margins
 
-| Kv of the bands that hold the channel (GHz/V, average over the vtune range) | tt | ss_hot | ff_cold |
+Two further checks cover margins that the rows do not hold directly.
+
+The transconductor and pump compliance, and with it the vtune limits, may narrow by up to 30 mV at each end. With the limits narrowed by that much (`python3 -m benches.tuning --corner NAME --vtune-limits LOW HIGH`):
+
+| figure | tt, 0.190 to 0.515 V | ss_hot, 0.2075 to 0.4525 V |
+|---|---|---|
+| overlap_min_pct | 10.2 | 7.4 |
+| f_low_ghz, f_high_ghz | 2.404, 6.938 | 2.097, 6.497 |
+| kv_6g_ghz_per_v (band) | 2.58 (29) | 2.81 (30) |
+
+The overlap keeps more than 5 %, because the pair steers most of its tail inside the narrower range. For the same reason the average Kv rises as the limits close in, and on the 6.0 GHz band at tt it passes 2.5 GHz/V by 3 % at the full 30 mV. The local gain in the middle of the range does not change.
+
+Doubled wire loads were run at every corner with a header that sets wire_scale = 2 (`SIGNOFF_HEADER=HEADER python3 -m benches.tuning --corner NAME`):
+
+| figure, wire_scale = 2 | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| 3.0 GHz | 2.0 to 2.6 (bands 0 to 10) | 1.5 to 1.7 (bands 9 to 12) | 3.4 to 3.9 (bands 0 to 7) |
-| 6.0 GHz | 3.8 to 4.5 (bands 22 to 26) | 3.0 to 3.1 (bands 25, 26) | 4.8 to 6.6 (bands 16 to 27) |
+| vtune limits (V) | 0.160 to 0.545 | 0.1852 to 0.4825 | 0.1475 to 0.6025 |
+| f_low_ghz | 2.402 | 2.085 | 2.840 |
+| f_high_ghz | 6.891 | 6.474 | 7.081 |
+| overlap_min_pct | 10.4 | 8.8 | 10.6 |
+| kv_6g_ghz_per_v | 2.19 | 2.56 | 1.82 |
+| div_margin | 2.32 | 2.47 | 2.26 |
 
-## Power
-
-At tt near 6.0 GHz (band 27 at the low limit, 6.05 GHz) the ring draws 0.84 mW and the buffer with its spine 0.13 mW, each from its own supply. Power changes little with the band, because the foot sets the current: 0.84 to 0.91 mW over the bands that reach 6.0 GHz at tt, and 1.2 mW at ff_cold.
-
-## Sampled node
-
-The sampler reads ph1. Its rise is fast and its fall is starved, so the phase-detector gain depends on which edge the loop locks to. Kpd = S/ωvco with S the slope at vdd/2, near 6.0 GHz:
-
-| corner | band, vtune | frequency (GHz) | rising slope (V/ns) | falling slope (V/ns) | Kpd rising (V/rad) | Kpd falling (V/rad) |
-|---|---|---|---|---|---|---|
-| tt | 27, 0.160 V | 6.05 | 26.7 | 6.0 | 0.70 | 0.16 |
-| ss_hot | 24, 0.483 V | 5.95 | 19.7 | 7.0 | 0.53 | 0.19 |
-| ff_cold | 16, 0.603 V | 6.02 | 32.8 | 7.0 | 0.87 | 0.19 |
-
-Only the rising edge gives a Kpd inside the plan's 0.3 to 1 V/rad.
+The doubled loads lower f_high_ghz by 0.6 to 1.0 % and move the overlap by less than 0.4 point, so 5 % holds with more than 3.7 points to spare. The low limit at ss_hot is the transconductor's, and it gives 0.1847 V with single wire loads too.
 
 ## Leakage into vtune
 
-The ring puts two gates on vtune in every stage, six in all: the vtune NMOS (12 fins) and PMOS (6 fins) of each foot. Their net current from an operating point at ss_hot (125 °C), ring held at its metastable point, every band capacitor switched in (`crobit.ring_bench.leakage`):
+The only gates on vtune are the eight instances of the pair's vtune side (128 fins at l = 21 nm). Their net current from an operating point at ss_hot (125 °C), ring held at its metastable point, every band capacitor switched in (`crobit.ring_bench.leakage` at each level):
 
 | vtune (V) | current drawn from vtune (pA) |
 |---|---|
-| 0.178 (low limit) | −28 |
-| 0.333 | −15 |
-| 0.483 (high limit) | 13 |
-| 0.665 | 65 |
+| 0.1775 | −5.1 |
+| 0.330 | −1.4 |
+| 0.4825 (high limit) | 3.7 |
+| 0.665 | 7.6 |
 
-A negative current flows out of the ring into vtune, from the PMOS gates. The ring's share stays under 0.1 nA, far below its 15 nA share of the 50 nA allowed on vtune. The figures include the 1 TΩ convergence shunt on the node (under 1 pA). The leakage of a running ring was not separated from the settling of the bench's vtune source, and the loop bench measures the net leakage of the whole node.
+A negative current flows out of the ring into vtune. The ring's share stays under 10 pA, far below its 15 nA share of the 50 nA allowed on vtune. The figures include the 1 TΩ convergence shunt on the node (under 1 pA).
+
+## Power
+
+At tt near 6.0 GHz the ring draws 0.85 mW (band 31 at the low limit, 6.05 GHz) to 0.99 mW (band 28 at the high limit, 6.15 GHz), and the buffer with its spine 0.13 mW, each from its own supply (tt tuning run above). The tuning current adds to the fall current, so power rises with vtune, and over every band it is 0.85 to 1.01 mW at tt, 0.73 to 0.87 mW at ss_hot and 1.03 to 1.20 mW at ff_cold.
+
+## Sampled node
+
+The sampler reads ph1. Its rise is fast and its fall is starved, so the phase-detector gain depends on which edge the loop locks to. Kpd = S/ωvco with S the slope at vdd/2, at the points of the tuning runs nearest 6.0 GHz:
+
+| corner | band, vtune | frequency (GHz) | rising slope (V/ns) | falling slope (V/ns) | Kpd rising (V/rad) | Kpd falling (V/rad) |
+|---|---|---|---|---|---|---|
+| tt | 31, 0.160 V | 6.05 | 27.1 | 6.2 | 0.71 | 0.16 |
+| ss_hot | 29, 0.4825 V | 5.99 | 21.3 | 7.1 | 0.56 | 0.19 |
+| ff_cold | 30, 0.1475 V | 6.01 | 31.6 | 5.5 | 0.84 | 0.15 |
+
+Only the rising edge gives a Kpd inside the plan's 0.3 to 1 V/rad.
 
 ## Tuning curves
 
-Every band rises monotonically with vtune at tt (`python3 -m benches.tuning --corner tt --plot doc/plots/tuning_tt.png`, five levels per band). The local gain over each quarter of the vtune range rises from the bottom quarter to the third and then flattens, by a factor of 2.2 on every band, for example 2.6, 4.4, 5.9 and 5.8 GHz/V on band 27. A cubic spline through the five levels matches four intermediate levels on bands 0 and 27 within 0.18 %, and straight lines between the levels within 0.46 %, so five points per band are enough for the model's fit. The curves of the other corners were sampled at five levels on bands 0, 16, 27 and 31 during sizing and have the same shape.
+Every band rises monotonically with vtune at tt (`python3 -m benches.tuning --corner tt --vtune-limits 0.16 0.545 --plot doc/plots/tuning_tt.png`, five levels per band, with the limits that the tt run measured). The pair saturates toward both limits, so the local gain is highest in the middle half of the range and low in the outer quarters. On band 29, which holds 6.0 GHz, the gain over the four quarters is 0.70, 3.88, 3.61 and 0.62 GHz/V against an average of 2.20 GHz/V, and every band has the same shape (1.75 times the average in the middle). The band search counts at mid vtune and keeps the band closer to the target, so the loop locks in the middle half, where the local gain is about 3.9 GHz/V at 6.0 GHz. That local gain, not the average, sets the loop gain and the ripple allowance for the spur, and the model's fit in vtune must carry it.
 
 ![Tuning curves at tt](../plots/tuning_tt.png)

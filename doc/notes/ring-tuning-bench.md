@@ -22,12 +22,15 @@ The vtune limits are the larger of the two low compliance limits and the smaller
 
 - f_low_ghz is the lowest frequency of any band at the low limit and f_high_ghz the highest of any band at the high limit.
 - overlap_min_pct is the least of (f_max(k) − f_min(k+1))/f_min(k+1) × 100 over adjacent codes. A pair counts when the span between f_max(k) and f_min(k+1) touches 3.0 to 6.0 GHz, so every pair whose ranges both meet the window counts, and so does a gap that straddles either end of it.
-- Kv is (f_max − f_min)/(v_high − v_low) for every band whose range meets the window, in GHz/V (multiply by 2π for rad/s/V).
+- Kv is (f_max − f_min)/(v_high − v_low) in GHz/V (multiply by 2π for rad/s/V). kv_min_ghz_per_v and kv_max_ghz_per_v are the least and largest over the bands that hold a channel (N × 250 MHz for N = 12 to 24).
+- kv_6g_ghz_per_v is the Kv of the band that holds 6.0 GHz with the centre of its range nearest 6.0 GHz, the band that the search would pick from a count at mid vtune. Its code is printed as kv_6g_code. The figure fails when no band holds 6.0 GHz.
 - div_margin is the divider's highest counting frequency at the same corner over the fastest band's frequency at the high limit.
 
 ## Run time
 
-The sweep takes 80 to 140 s of CPU a corner on this machine, and the whole bench 190 to 215 s with the compliance and divider characterisations that it calls. With `--plot` every band is also run at three inner vtune levels (160 transients, 420 s at tt).
+With the ring that steers a bias current, the whole bench took 530 to 680 s of CPU a corner (`/usr/bin/time -v python3 -m benches.tuning --corner NAME`, user time with the ngspice children), nearly all of it in the sweep at 7 to 10 s a transient. The machine was shared with other simulations at the time. Run side by side at tt, the bench took 558 s with the earlier ring, which had vtune on its feet, and 675 s with the present one, so the added tuning path costs about a fifth more. With `--plot` every band is also run at three inner vtune levels (160 transients, 1160 s at tt).
+
+A larger maximum step does not help (2.5 ps for codes 16 to 31 and 4 ps below, still 50 steps a cycle at the fastest band). A `crobit.ring_bench.sweep` of eight points at ff_cold with the larger steps took 47 s against 44 s and moved no frequency by more than 0.02 %, because ngspice's own error control sets the step at the edges. The time goes into the device evaluations of the whole loaded deck.
 
 ## Numerical problems met
 

@@ -19,4 +19,6 @@ A PMOS with its gate on vtune, source on vdd and drain on the foot was added to 
 | NMOS 14 fins, PMOS 8 fins | 2.36 | 3.66 | 4.73 | 4.66 |
 | NMOS 11 fins, PMOS 5 fins | 1.54 | 2.64 | 3.63 | 3.71 |
 
-The final stage has 12 NMOS fins and 6 PMOS fins with a fixed path of 132 fins. The PMOS costs a static current into the foot at low vtune (about 80 µA a stage at 0.17 V at tt, from the device's DC curve) and adds its gate to vtune. It also widens the corner spread of Kv, because the PMOS carries 2.8 times more current at ff_cold than at ss_hot, so a larger PMOS was not used.
+That stage had 12 NMOS fins and 6 PMOS fins with a fixed path of 132 fins. The PMOS cost a static current into the foot at low vtune (about 80 µA a stage at 0.17 V at tt, from the device's DC curve) and added its gate to vtune. It also widened the corner spread of Kv, because the PMOS carries 2.8 times more current at ff_cold than at ss_hot, so a larger PMOS was not used.
+
+Both devices were later removed from the feet. vtune now steers a bias current in a pair, which tunes over the whole range without a dead zone (see Ring: fine range that followed the devices).

@@ -24,3 +24,7 @@ These come from `build/sampling/proto/scan.py` and `pre.py`, which swap the samp
 ## Residual
 
 The injection rises with the input level, by about 130 mV/V at tt and 270 mV/V at ff_cold, because both channels hold more charge on the side where they are strong. The loop locks at the mean of ph1, so the injection there is what counts, and the loop bench reads that level from the ring.
+
+## Resized sampler
+
+For a 5 fF hold capacitor the switches, their drivers, the predriver and its capacitor were scaled by 2.5 and the pulse NAND by two. The predriver capacitor was not retuned, and the aperture at ss_hot moved to +2.8 ps at 5.65 mV/ps. The figures are in the sampler design note.
