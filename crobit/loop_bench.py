@@ -277,3 +277,15 @@ def tune_light(setup, band, target, ndiv, limits, refinements=2, tolerance=50e-6
         raise spice.SimulationError(f"band {band}: Kv reads {kv:.4g} Hz/V near {vtune:.4f} V")
     vtune += (target - ring.frequency) / kv
     return vtune, float(kv), ring, freqs, volts
+
+
+def vtune_leakage(setup, levels, vtune, name, stop=3e-9):
+    """Net current into vtune with both loops open, in the lock state: vtune is held by a source, the ring runs, the
+    pump is disabled and the reference stays low, so the transconductor is gated off as between its windows."""
+    data = run(setup, name, stop, ["i(vsense)"], lambda shunt, kick: body(
+        levels, 1.0, initial={VTUNE: vtune, C1_NODE: vtune}, shunt=shunt, kick=kick)
+        + f"vhold hold 0 {vtune:.6f}\nvsense hold {VTUNE} 0\n")
+    t, i = data[:, 0], data[:, 1]
+    keep = t > stop / 2
+    # the source current flows from hold into vtune, so it is what the node leaks away
+    return float(np.sum((i[keep][1:] + i[keep][:-1]) * np.diff(t[keep])) / 2 / (t[keep][-1] - t[keep][0]))
