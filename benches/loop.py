@@ -22,6 +22,7 @@ SETTLE_MARGIN = 1.25  # settling run over the model's count of cycles to lock
 SETTLE_LIMIT = 160  # reference cycles
 PUMP_CODE = 3
 LEAD_IN = 4e-9  # transistor ring running before the first reference edge of the slice
+PRESET_AFTER = 3e-9  # preset run after its reference edge, past the window's close
 LOCK_CYCLES = 4  # slice cycles in lock ahead of the step
 STEP_CYCLES = 6  # slice cycles after the step, so ten whole cycles in all
 # Transconductor codes measured first. The first pair of cycles of a Kcp run reads low while the reset level
@@ -39,10 +40,11 @@ def sampling_instants(t, pulse, vdd):
 
 
 def reference_pwl(vdd, edges):
-    """PWL text of a 50% reference with rising edges at the given times, 20 ps edges."""
+    """PWL text of a 50% reference whose 20 ps rising edges start at the given times, as a pulse source's delay
+    does."""
     points = [(0.0, 0.0)]
     for edge in edges:
-        points += [(edge - 10e-12, 0.0), (edge + 10e-12, vdd), (edge + T_REF / 2 - 10e-12, vdd), (edge + T_REF / 2 + 10e-12, 0.0)]
+        points += [(edge, 0.0), (edge + 20e-12, vdd), (edge + T_REF / 2, vdd), (edge + T_REF / 2 + 20e-12, 0.0)]
     return spice.pwl(points)
 
 
@@ -115,11 +117,13 @@ def main():
     lap("tune")
 
     # PRESET
-    # The transistor ring free-runs at the preset vtune through the lead-in of the long runs, with one reference
-    # edge at its end. The crossings before that edge place the reference of the later runs, because they start
-    # from the same operating point. A preset outside the tolerance gets one more secant step.
+    # The transistor ring free-runs at the preset vtune through the lead-in of the long runs, then meets one
+    # reference edge. The crossings before that edge place the reference of the later runs, because they start
+    # from the same operating point. The sampler and the window delay the ring at every reference cycle, and the
+    # crossings after the window closes give that delay, so the preset counts the ring's frequency in lock. A
+    # preset outside the tolerance gets one more secant step.
     for attempt in range(2):
-        preset = loop_bench.run(setup, f"preset{attempt}", LEAD_IN + 1.5e-9, [f"v({SAMPLED})", f"v({SAMPLER})"],
+        preset = loop_bench.run(setup, f"preset{attempt}", LEAD_IN + PRESET_AFTER, [f"v({SAMPLED})", f"v({SAMPLER})"],
                                 lambda shunt, kick: loop_bench.body(levels, LEAD_IN, vtune_force=vtune,
                                                                     initial={VTUNE: vtune, C1_NODE: vtune},
                                                                     shunt=shunt, kick=kick))
@@ -128,8 +132,9 @@ def main():
         pulses = pulses[pulses > LEAD_IN]
         if pulses.size != 1:
             raise spice.SimulationError(f"the preset run sampled {pulses.size} times after its reference edge, not once")
-        before = t_free < pulses[0]
-        f_preset = measure.frequency(t_free[before & (t_free > 1.5e-9)], v_free[before & (t_free > 1.5e-9)], ring.level)
+        crossings = measure.crossings(t_free[t_free > 1.5e-9], v_free[t_free > 1.5e-9], ring.level, 1)
+        f_free, delay = kick_delay(crossings, pulses[0], LEAD_IN + T_REF / 2 + 0.2e-9)
+        f_preset = f_free * (1 - delay / T_REF)
         preset_error = f_preset / target - 1
         if abs(preset_error) <= PRESET_TOLERANCE:
             break
@@ -138,14 +143,14 @@ def main():
         raise spice.SimulationError(f"the preset ring runs {preset_error * 1e6:.0f} ppm from {target / 1e9:.4f} GHz, "
                                     f"outside {PRESET_TOLERANCE * 1e6:.0f} ppm")
     sampler_delay = float(pulses[0] - LEAD_IN)
-    crossings_free = measure.crossings(t_free[before], v_free[before], ring.level, 1)
+    crossings_free = crossings[crossings < pulses[0]]
     lap("preset")
 
     record = {"corner": corner.name, "ndiv": ndiv, "band": band, "gm_code": gm_code, "vtune_v": vtune,
               "kv_hz_per_v": kv, "kpd_v_per_rad": kpd, "kcp_needed": kcp_needed, "kcp_table": kcp_table,
               "limits_v": limits, "linear_range_v": vlin, "capture_reach_ppm": reach * 1e6, "crossover_hz": fc,
               "preset_error_ppm": preset_error * 1e6, "sampler_delay_s": sampler_delay,
-              "pump_leakage_a": pump_leakage}
+              "pump_leakage_a": pump_leakage, "free_running_hz": f_free, "sampling_delay_of_ring_s": delay}
 
     # FITTED RING AND THE MODEL'S LOCK TRANSIENT
     # The fit runs through the short tuning runs and is raised to the preset run's settled frequency. The long
@@ -297,6 +302,19 @@ def gain_codes(setup, kpd, kv, rscale):
     if near:
         table |= gm_bench.kcp_table(corner, folder / "gm_kcp_near", setup.header, setup.cells, near)
     return dict(sorted(table.items()))
+
+
+def kick_delay(crossings, sample, quiet):
+    """(frequency, delay): the free-running frequency from the rising crossings before the sample, and how much
+    later than that line the crossings after quiet come (the ring's delay for one reference cycle)."""
+    crossings = np.asarray(crossings, dtype=float)
+    before, after = crossings[crossings < sample], crossings[crossings > quiet]
+    if before.size < 4 or after.size < 2:
+        raise spice.SimulationError(f"{before.size} crossings before the sample and {after.size} after the window; "
+                                    f"4 and 2 are needed")
+    slope, intercept = np.polyfit(np.arange(before.size), before, 1)
+    count = before.size + np.round((after - before[-1]) / slope) - 1
+    return 1 / slope, float(np.mean(after - (intercept + slope * count)))
 
 
 def first_edge(crossings, error, sampler_delay, period):

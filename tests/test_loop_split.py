@@ -97,7 +97,7 @@ def test_reference_rises_at_each_edge():
     values = [float(word) for word in text[4:-1].split()]
     times, levels = values[0::2], values[1::2]
     rising = [0.5 * (times[k] + times[k + 1]) for k in range(len(levels) - 1) if levels[k] == 0 and levels[k + 1] == VDD]
-    assert rising == pytest.approx([1e-9, 5e-9])
+    assert rising == pytest.approx([1e-9 + 10e-12, 5e-9 + 10e-12])
     assert all(b >= a for a, b in zip(times, times[1:]))
 
 
@@ -150,3 +150,22 @@ def test_gain_codes_measure_the_span_then_the_pick_and_its_neighbours(monkeypatc
     assert {guess - 1, guess, guess + 1} <= set(found)
     code, _ = loop_bench.loop_gain_code(kpd, kv, found, 1.0)
     assert code == guess
+
+
+# KICK OF THE SAMPLER
+
+def test_kick_delay_reads_a_late_ring():
+    period = 1 / 6e9
+    before = 1e-9 + period * np.arange(20)
+    after = before[-1] + period * np.arange(8, 20) + 0.45e-12
+    frequency, delay = loop.kick_delay(np.concatenate([before, after]), before[-1] + 0.5 * period, after[0] - 0.1e-12)
+    assert frequency == pytest.approx(6e9, rel=1e-9)
+    assert delay == pytest.approx(0.45e-12, abs=1e-15)
+    _, early = loop.kick_delay(np.concatenate([before, after - 0.9e-12]), before[-1] + 0.5 * period, after[0] - 1e-12)
+    assert early == pytest.approx(-0.45e-12, abs=1e-15)
+
+
+def test_kick_delay_needs_crossings_on_both_sides():
+    period = 1 / 6e9
+    with pytest.raises(spice.SimulationError):
+        loop.kick_delay(period * np.arange(10), 20 * period, 21 * period)
