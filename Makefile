@@ -3,7 +3,7 @@ CORNER ?= tt
 NDIV ?= 24
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all setup gmid check lock tuning loop plots signoff pending clean
+.PHONY: all setup gmid check lock tuning loop logic model jitter signoff pending clean
 
 all: check
 
@@ -30,6 +30,15 @@ loop: setup
 
 tuning: setup
 	$(PYTHON) -m benches.tuning --corner $(CORNER)
+
+logic: setup
+	$(PYTHON) -m benches.logic all
+
+model: setup
+	$(PYTHON) -m benches.model --corner $(CORNER)
+
+jitter: setup
+	$(PYTHON) -m crobit.jitter --corner $(CORNER) --plot build/phase_noise_$(CORNER).png
 
 signoff: setup
 	signoff run signoff/crobit.toml

@@ -237,8 +237,8 @@ def search(frequency, target):
     return code
 
 
-def tune_light(setup, band, target, ndiv, limits, refinements=2, tolerance=50e-6):
-    """vtune for the target on the whole deck by secant steps from the band's curve on the ring's own deck, Kv
+def tune_light(setup, band, target, ndiv, limits, refinements=2, tolerance=100e-6):
+    """vtune for the target on the whole deck by Newton steps on the band's curve from the ring's own deck, Kv
     there, the whole deck's waveform, and the ring deck's tuning points."""
     from . import ring_bench
 
@@ -254,27 +254,17 @@ def tune_light(setup, band, target, ndiv, limits, refinements=2, tolerance=50e-6
     curve = np.polynomial.Polynomial.fit(volts, freqs, min(3, volts.size - 1))
     slope = curve.deriv()
 
+    # Kv comes from the ring deck's curve: two whole-deck runs a few tenths of a millivolt apart differ by less
+    # than their own read-out scatter, and gave Kv of the wrong sign at ss_hot
     vtune = float(np.interp(target, freqs, volts))
-    tried = []
     for step in range(refinements + 1):
         ring = free_run(setup, band, vtune, ndiv, f"tune{band:02d}_{step}")
-        tried.append((vtune, ring))
-        if abs(ring.frequency / target - 1) < tolerance or step == refinements:
-            break
-        if len(tried) > 1 and abs(tried[-1][0] - tried[-2][0]) > 1e-4:
-            kv = (tried[-1][1].frequency - tried[-2][1].frequency) / (tried[-1][0] - tried[-2][0])
-        else:
-            kv = float(slope(vtune))
+        kv = float(slope(vtune))
         if kv <= 0:
             raise spice.SimulationError(f"band {band}: Kv reads {kv:.4g} Hz/V near {vtune:.4f} V")
+        if abs(ring.frequency / target - 1) < tolerance or step == refinements:
+            break
         vtune += (target - ring.frequency) / kv
-    vtune, ring = tried[-1]
-    if len(tried) > 1 and abs(tried[-1][0] - tried[-2][0]) > 1e-4:
-        kv = (tried[-1][1].frequency - tried[-2][1].frequency) / (tried[-1][0] - tried[-2][0])
-    else:
-        kv = float(slope(vtune))
-    if kv <= 0:
-        raise spice.SimulationError(f"band {band}: Kv reads {kv:.4g} Hz/V near {vtune:.4f} V")
     vtune += (target - ring.frequency) / kv
     return vtune, float(kv), ring, freqs, volts
 

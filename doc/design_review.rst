@@ -37,26 +37,30 @@ First round
      - The transconductor pair's offset (σ 21 mV) alone gave 3.75 ps of static error at 3.0 GHz.
      - serious
      - Every matched device of the transconductor built from at least 16 repeated instances.
-     - static_phase_error with the fixed draw (open until the loop locks). The offset sweep over eight seeds is not
-       recorded yet and stays open.
+     - static_phase_error with the fixed draw, and the offset sweep over eight seeds in the note on the
+       transconductor's offset. The wide-range transconductor spreads by 20.6 mV (σ) at ss_hot, over the 8 mV that
+       the budget gives it, so the budget stays open (``gm_offset_budget`` in ``signoff/pending``).
    * - 4
      - The helper loop sat on the filter zero, and lock took 3.0 to 4.0 us.
      - serious
      - Helper pump current per band from a fixed table (80 to 130 uA), lock windows opened at the handoff.
-     - Comes with the logic and the model (row lock_time). Open.
+     - The logic's per-band pump table and the windows opened at the handoff (``rtl/crobit_logic.sv``). Row
+       lock_time comes with the model bench in the sign-off; outside it the model bench reads 2.86 us at tt and
+       3.45 us at ss_hot (note on the model bench). Open.
    * - 5
      - Lock windows raced the aligned edges, and loss of lock had no exit.
      - serious
      - Window boundaries on the reference falling edge, a search rerun after two failed re-acquisitions, then
        cal_fail.
-     - Comes with the logic bench. Open.
+     - Logic bench cases ``boundary_0`` and ``boundary_1`` (div edges drawn near the boundary) and
+       ``lasting_loss``, row logic_bench.
    * - 6
      - The CI budget was exceeded, and the transistor loop needs 1.6 us or less per device evaluation.
      - serious
      - The loop bench fits only what its comparison needs, and a 10 ns slice of the transistor loop at ss_hot is
        timed first.
-     - The slice timing and the split-run decision in the note on loop run time. The loop bench prints its own
-       ngspice CPU time.
+     - The slice timing and the split-run decision in the notes on loop run time and on the split run. The loop
+       bench prints its own ngspice CPU time, and the README records CI's wall time.
    * - 7
      - Band overlap judged at the rails, where the output stacks have no headroom.
      - minor
@@ -67,7 +71,7 @@ First round
      - A harmonic lock at 6.25 GHz slips 160 ps a cycle and needs four cycles to leave a 380 ps zone.
      - minor
      - The plan says four cycles.
-     - Comes with the logic bench. Open.
+     - Logic bench case ``harmonic``, row logic_bench.
 
 Second round
 ------------
@@ -94,14 +98,16 @@ Second round
      - serious
      - Preset the C1 node as well as vtune (built in crobit_filter), buffer vmid, and wait for settling before
        every search.
-     - Preset switches in crobit_filter. The buffer and the wait before every search come with the bias and the
-       logic. Open.
+     - Preset switches in crobit_filter, and the logic's settling wait (SETTLE, 32 cycles) before every search,
+       reruns included. The model's preset path is not fitted yet. Open (``preset_settling``).
    * - 3
      - Handoff and lock detection accept a 6 MHz frequency error that the sampling loop can't hold at 0.55 of
        nominal gain, so lock is asserted on a slipping loop.
      - serious
-     - 64 quiet cycles before handoff, and the model's handoff run over starting phases and frequency errors.
-     - Comes with the logic and the model. Open.
+     - A quiet count derived from the capture reach, and the model's handoff run over starting phases and
+       frequency errors.
+     - The logic keeps the count as a parameter (64 cycles). The derivation in the note on capture asks for more,
+       and the model's handoff run is not built. Open (``handoff_capture``).
    * - 4
      - With leakage pushing outwards the helper settles about 2 ps outside its own dead zone, where act never goes
        quiet and the handoff never comes.
@@ -117,4 +123,60 @@ Second round
      - serious
      - Count an acquisition as failed after a fixed number of reference cycles, and restart the search on a
        channel write.
-     - Comes with the logic bench. Open.
+     - Logic bench cases ``timeout`` and ``channel_write``, row logic_bench.
+
+Review of the first loop
+------------------------
+
+The first closed loop, with every block in first-cut transistors, pulled in but did not lock. A third review read
+its netlists, benches and notes. Each case below changed the design or the benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 9
+     - The transconductor's weak-inversion pair covered ±70 mV (±2.6 ps at 6.0 GHz), so the saturated loop held
+       about 80 ppm of frequency error, less than the preset and the helper hand it, and slewed from a fifth of a
+       period.
+     - serious
+     - A capacitively coupled, degenerated pair with a linear range of 0.2 V or more at every corner, the capture
+       reach computed at every loop point, and the preset tolerance and quiet count derived from it.
+     - ``crobit.gm_bench.transfer`` at each corner (note on the transconductor); ``capture_reach_ppm`` and
+       ``preset_error_ppm`` of every loop point; lock from a fifth of a period in the split run. The quiet count
+       that the derivation asks for is not in the logic yet (``handoff_capture`` in ``signoff/pending``).
+   * - 10
+     - The whole-deck run was too short to show lock even for a healthy loop, and cost about 65 CPU minutes a
+       corner.
+     - serious
+     - The split run at every corner in CI, its length taken from the fitted model's transient, and the whole deck
+       from a fifth of a period as ``make lock``.
+     - lock_typical and lock_corners on the split run; the recorded ``make lock`` result in the README; the note
+       on the split run.
+   * - 11
+     - The transconductor's switched input shared charge with a 2 fF hold capacitor, halving Kpd and dragging vr
+       toward vs.
+     - serious
+     - Hold capacitor 5 fF against a switched input of about 0.44 fF, a ratio of 11.
+     - ``crobit.gm_bench.end_to_end`` at tt and ss_hot (at ff_cold the function rejects its own ramp placement,
+       listed in the note on the transconductor).
+   * - 12
+     - The ring's Kv (2 to 6.6 GHz/V) broke the transconductor table, and Kcp was scaled from code 15.
+     - serious
+     - The ring tunes through a current-steering pair (2.2 GHz/V on average on the 6.0 GHz band at tt), the bands
+       cover 3.0 to 6.0 GHz with at least 8.6 % overlap at every corner, and Kcp is measured per code at the
+       pick and both its neighbours.
+     - tuning bench (``kv_6g_ghz_per_v``, ``kv_min_ghz_per_v``, ``kv_max_ghz_per_v``); the loop bench's code
+       pick. The model's bandwidth and peaking rows come with the model bench in the sign-off.
+   * - 13
+     - The behavioural model was linear with a fixed Kv, so it hid the slewing.
+     - serious
+     - The model's transconductor has the measured Kcp and a soft limit at the measured linear range, and its ring
+       is fitted at each corner from the bench's own runs.
+     - model_agreement at N = 24 on a small step, and ``large_step_gap_pct`` from a fifth of a period in the
+       loop bench and in ``make lock``.

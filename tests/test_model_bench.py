@@ -1,0 +1,325 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from benches import logic, model
+from crobit import model_fit, split
+
+VDD = 0.7
+CASES = Path(__file__).parent / "cases"
+FORM = model_fit.RingForm(2.6e9, 0.35, 1.0e9, -0.3e9, 0.1e9, (-6e-12, -13e-12, -29e-12, -60e-12, -120e-12))
+
+
+def form_points(form, bands=(0, 31), levels=(0.16, 0.35, 0.545), single=(1, 2, 4, 8, 16)):
+    rows = [(b, v, float(form.frequency(b, v))) for b in bands for v in levels]
+    return rows + [(b, 0.35, float(form.frequency(b, 0.35))) for b in single]
+
+
+# RING FORM
+
+def test_ring_form_recovers_a_known_ring():
+    form, residual = model_fit.fit_ring_form(form_points(FORM, levels=(0.16, 0.25, 0.45, 0.545)), 0.35, degree=3)
+    assert residual < 1e-9
+    assert form.f0 == pytest.approx(FORM.f0, rel=1e-7)
+    assert form.kv == pytest.approx(FORM.kv, rel=1e-5)
+    assert form.kv2 == pytest.approx(FORM.kv2, rel=1e-4)
+    assert form.periods == pytest.approx(FORM.periods, rel=1e-5)
+
+
+def test_ring_form_band_arithmetic():
+    # band 5 sets bits 0 and 2
+    assert FORM.band_frequency(5) == pytest.approx(1 / (1 / 2.6e9 - 6e-12 - 29e-12))
+    assert FORM.frequency(0, 0.45) == pytest.approx(2.6e9 + 1e8 - 0.3e7 + 0.1e6)
+    # Kv scales with the band, so band 31 gains more per volt than band 0
+    assert FORM.gain(31, 0.35) / FORM.gain(0, 0.35) == pytest.approx(FORM.band_frequency(31) / 2.6e9)
+    assert "tb4=-1.200000e-10" in FORM.parameters() and "f0=2.600000000e+09" in FORM.parameters()
+
+
+def test_ring_form_fits_the_measured_tt_points():
+    rows = np.loadtxt(CASES / "model_ring_points_tt.csv", delimiter=",", skiprows=1)
+    form, residual = model_fit.fit_ring_form(rows, 0.35)
+    assert residual < 0.01
+    assert form.f0 == pytest.approx(2.61e9, rel=0.01)
+    assert 2.0e9 < form.gain(31, 0.35) < 3.0e9
+
+
+@pytest.mark.parametrize("points", [
+    form_points(FORM, bands=(0,), single=(1, 2, 4, 8)),
+    [row for row in form_points(FORM) if row[0] != 0],
+    form_points(FORM, levels=(0.35,)),
+    [(b, v, -f) for b, v, f in form_points(FORM)],
+    [(b, v, math.nan) for b, v, f in form_points(FORM)],
+    [(b + 0.5, v, f) for b, v, f in form_points(FORM)],
+])
+def test_ring_form_refuses_incomplete_or_garbled_points(points):
+    with pytest.raises(ValueError):
+        model_fit.fit_ring_form(points, 0.35)
+
+
+def test_band_fit_scales_the_one_band_ring():
+    shape = model_fit.Shape(0.5, 0.4, 2.0, VDD)
+    fit = FORM.band_fit(31, shape)
+    assert isinstance(fit, split.RingFit)
+    assert fit.f0 == pytest.approx(FORM.band_frequency(31))
+    assert fit.gain(0.45) == pytest.approx(FORM.gain(31, 0.45))
+    assert fit.sharp / math.tanh(fit.sharp) == pytest.approx(2.0, rel=1e-6)
+
+
+# WAVEFORM
+
+def test_waveform_of_a_sine_and_a_steep_wave():
+    t = np.linspace(0, 2e-9, 20001)
+    sine = 0.3 + 0.2 * np.sin(2 * math.pi * 5e9 * t)
+    shape, frequency = model_fit.waveform(t, sine, VDD)
+    assert frequency == pytest.approx(5e9, rel=1e-4)
+    assert shape.middle * VDD == pytest.approx(0.3, abs=1e-4)
+    assert shape.swing * VDD == pytest.approx(0.2, rel=1e-3)
+    assert shape.steepness == pytest.approx(1.0, rel=1e-3)
+    steep = 0.3 + 0.2 * np.tanh(3 * np.sin(2 * math.pi * 5e9 * t)) / math.tanh(3)
+    shape, _ = model_fit.waveform(t, steep, VDD)
+    assert shape.steepness == pytest.approx(3 / math.tanh(3), rel=2e-3)
+
+
+@pytest.mark.parametrize("v", [np.full(1000, 0.3), np.linspace(0, 0.7, 1000), np.r_[np.zeros(999), math.nan]])
+def test_waveform_refuses_a_node_that_does_not_oscillate(v):
+    with pytest.raises(ValueError):
+        model_fit.waveform(np.linspace(0, 1e-9, 1000), v, VDD)
+
+
+# BAND SEARCH AND TUNING
+
+def linear_ring(code):
+    return 3.0e9 + 0.1e9 * code
+
+
+@pytest.mark.parametrize("target, band", [(3.0e9, 0), (3.26e9, 3), (3.24e9, 2), (6.1e9, 31), (4.5e9, 15),
+                                          (9.0e9, 31)])
+def test_search_keeps_the_nearest_band(target, band):
+    assert model_fit.search_band(linear_ring, target) == band
+
+
+def test_search_keeps_the_slower_band_on_a_tie():
+    assert model_fit.search_band(linear_ring, 3.25e9) == 2
+
+
+def test_search_follows_the_fitted_form():
+    for ndiv in model_fit.CHANNELS:
+        band = model_fit.search_band(FORM.band_frequency, ndiv * 250e6)
+        nearest = min(range(32), key=lambda b: abs(FORM.band_frequency(b) - ndiv * 250e6))
+        assert band == nearest
+
+
+def test_vtune_for_a_target_and_outside_the_band():
+    v = model_fit.vtune_for(FORM, 0, 2.7e9, (0.16, 0.545))
+    assert float(FORM.frequency(0, v)) == pytest.approx(2.7e9, rel=1e-9)
+    assert model_fit.vtune_for(FORM, 0, 2.7e9, (0.545, 0.16)) == pytest.approx(v)
+    with pytest.raises(ValueError):
+        model_fit.vtune_for(FORM, 0, 3.5e9, (0.16, 0.545))
+
+
+# TRANSCONDUCTOR
+
+def test_rtl_table_matches_the_logic_bench():
+    table = model_fit.rtl_gm_table()
+    assert table == {band: logic.gm_table(band) for band in range(32)}
+
+
+RTL = """function automatic logic [3:0] gm_code_of(input logic [4:0] code);
+    case (code)
+        5'd0, 5'd1: return 4'd9;
+        5'd2: return 4'd8;
+        default: return 4'd3;
+    endcase
+endfunction"""
+
+
+def test_rtl_table_reads_a_short_case():
+    table = model_fit.rtl_gm_table(RTL)
+    assert (table[0], table[1], table[2], table[3], table[31]) == (9, 9, 8, 3, 3)
+
+
+@pytest.mark.parametrize("text", ["module x; endmodule", RTL.replace("default: return 4'd3;", ""),
+                                  RTL.replace("5'd2:", "5'd1:"), RTL.replace("4'd8", "4'd0")])
+def test_rtl_table_refuses_a_garbled_case(text):
+    with pytest.raises(ValueError):
+        model_fit.rtl_gm_table(text)
+
+
+def test_kcp_checks():
+    assert model_fit.check_kcp({6: 3e-6, 7: 3.7e-6, 8: 3.7e-6}, [8, 6, 7]) == {6: 3e-6, 7: 3.7e-6, 8: 3.7e-6}
+    for table in ({6: 3e-6, 7: 3.7e-6}, {6: 3e-6, 7: -3.7e-6, 8: 4e-6}, {6: 3e-6, 7: math.nan, 8: 4e-6}):
+        with pytest.raises(ValueError):
+            model_fit.check_kcp(table, [6, 7, 8])
+
+
+def test_needed_codes_cover_both_neighbours():
+    table = {band: 12 - band // 5 for band in range(32)}
+    codes = model_fit.needed_codes(FORM, table, channels=(24,))
+    band = model_fit.search_band(FORM.band_frequency, 6e9)
+    assert codes == sorted({table[b] for b in (band - 1, band, band + 1) if b < 32})
+
+
+def test_model_gm_opens_for_the_high_phase_less_the_pulse():
+    assert model_fit.window_duty() == pytest.approx((2e-9 - 30e-12) / 4e-9)
+    assert model_fit.model_gm(3e-6) == pytest.approx(3e-6 * 4e-9 / 1.97e-9)
+
+
+class Transfer:
+    def __init__(self, low, high):
+        self.range_low, self.range_high = low, high
+
+
+def test_linear_range_takes_the_smaller_side_in_both_orders():
+    assert model_fit.linear_range(Transfer(0.30, 0.21)) == 0.21
+    assert model_fit.linear_range(Transfer(0.21, 0.30)) == 0.21
+    for low, high in ((0.0, 0.2), (0.2, math.nan), (-0.1, 0.2)):
+        with pytest.raises(ValueError):
+            model_fit.linear_range(Transfer(low, high))
+
+
+# PUMP AND LEAKAGE
+
+def test_pump_fit_recovers_a_straight_table():
+    currents = {code: (80e-6 + 17e-6 * code, 80e-6 + 17e-6 * code) for code in range(4)}
+    fit = model_fit.fit_pump(currents, {"up": 30e-12, "dn": 50e-12}, {"up": 70e-12, "dn": 90e-12},
+                             {"up": 400e-12, "dn": 300e-12})
+    assert (fit.ibase, fit.istep) == pytest.approx((80e-6, 17e-6))
+    assert (fit.zone, fit.narrow, fit.wide) == pytest.approx((40e-12, 80e-12, 350e-12))
+    assert "zone=4.0000e-11" in fit.parameters() and "istep=1.700000e-05" in fit.parameters()
+
+
+@pytest.mark.parametrize("currents, zone", [
+    ({code: (80e-6, 80e-6) for code in range(3)}, {"up": 40e-12, "dn": 40e-12}),
+    ({code: (-80e-6, 80e-6) for code in range(4)}, {"up": 40e-12, "dn": 40e-12}),
+    ({code: (80e-6, 80e-6) for code in range(4)}, {"up": 40e-12}),
+    ({code: (80e-6, 80e-6) for code in range(4)}, {"up": 90e-12, "dn": 90e-12}),
+])
+def test_pump_fit_refuses_missing_or_misordered_values(currents, zone):
+    with pytest.raises(ValueError):
+        model_fit.fit_pump(currents, zone, {"up": 80e-12, "dn": 80e-12}, {"up": 350e-12, "dn": 350e-12})
+
+
+def test_dead_zone_from_two_comparisons_a_side():
+    errors = [60e-12, 100e-12, -60e-12, -100e-12]
+    charges = [80e-6 * (60e-12 - 35e-12), 80e-6 * (100e-12 - 35e-12), -90e-6 * (60e-12 - 45e-12),
+               -90e-6 * (100e-12 - 45e-12)]
+    zone = model_fit.dead_zone_from_charges(errors, charges)
+    assert zone == pytest.approx({"up": 35e-12, "dn": 45e-12})
+    # the comparisons may come in any order
+    order = [3, 0, 2, 1]
+    assert model_fit.dead_zone_from_charges([errors[k] for k in order], [charges[k] for k in order]) == zone
+
+
+@pytest.mark.parametrize("errors, charges", [
+    ([60e-12, 100e-12, -60e-12, -100e-12], [2e-15, 5e-15, 2e-15, 5e-15]),  # dn side of the wrong sign
+    ([60e-12, 100e-12, -60e-12, -100e-12], [5e-15, 2e-15, -2e-15, -5e-15]),  # up side shrinking
+    ([60e-12, 60e-12, -60e-12, -100e-12], [2e-15, 2e-15, -2e-15, -5e-15]),
+    ([60e-12, 100e-12, -60e-12], [2e-15, 5e-15, -2e-15]),
+    ([60e-12, 100e-12, -60e-12, -100e-12], [2e-15, 5e-15, -2e-15, math.nan]),
+])
+def test_dead_zone_refuses_swapped_or_missing_comparisons(errors, charges):
+    with pytest.raises(ValueError):
+        model_fit.dead_zone_from_charges(errors, charges)
+
+
+def test_leakage_signs():
+    # the pump drives into vtune and offsets what the other blocks draw
+    assert model_fit.vtune_leakage(10e-9, 5e-9, 1e-9, 4e-9) == pytest.approx(12e-9)
+    assert model_fit.vtune_leakage(0, 0, 0, 4e-9) == pytest.approx(-4e-9)
+    with pytest.raises(ValueError):
+        model_fit.vtune_leakage(math.inf, 0, 0, 0)
+
+
+# RUN FIGURES
+
+def test_lock_time_from_release():
+    edges = 2e-9 + 4e-9 * np.arange(10)
+    locked = np.array([0, 0, 0, 0, 0, 0, 1, 1, 0, 1])
+    assert model_fit.lock_time(locked, edges, 16e-9) == pytest.approx(26e-9 - 16e-9)
+    assert model_fit.lock_time(np.zeros(10), edges, 16e-9) == math.inf
+    # a status still showing lock before the release does not count
+    assert model_fit.lock_time(np.array([1, 1, 0, 0, 0, 0, 0, 0, 1, 0]), edges, 16e-9) == pytest.approx(18e-9)
+
+
+@pytest.mark.parametrize("locked, edges, release", [(np.zeros(5), 4e-9 * np.arange(6), 1e-9),
+                                                    (np.zeros(5), 4e-9 * np.arange(5), 30e-9),
+                                                    (np.zeros(0), np.zeros(0), 0.0)])
+def test_lock_time_refuses_a_garbled_record(locked, edges, release):
+    with pytest.raises(ValueError):
+        model_fit.lock_time(locked, edges, release)
+
+
+def test_worst_picks_in_both_orders_and_fails_on_a_channel_that_never_locked():
+    assert model_fit.worst_of({12: 2.1e-6, 24: 2.8e-6}, "max") == (24, 2.8e-6)
+    assert model_fit.worst_of({12: 2.8e-6, 24: 2.1e-6}, "max") == (12, 2.8e-6)
+    assert model_fit.worst_of({12: 5e6, 24: 9e6}, "min") == (12, 5e6)
+    assert model_fit.worst_of({12: 9e6, 24: 5e6}, "min") == (24, 5e6)
+    with pytest.raises(ValueError):
+        model_fit.worst_of({12: 2.1e-6, 24: math.inf}, "max")
+    with pytest.raises(ValueError):
+        model_fit.worst_of({}, "max")
+
+
+# LOCK DECK
+
+def fits():
+    shape = model_fit.Shape(0.5, 0.45, 2.0, VDD)
+    pump = model_fit.PumpFit(80e-6, 17e-6, 40e-12, 80e-12, 350e-12)
+    return model.Fits((0.16, 0.545), FORM, 0.001, [(3e9, shape), (6e9, shape)], {6: 3e-6, 7: 3.7e-6},
+                      model_fit.rtl_gm_table(), 0.2, 6, pump, 20e-9, {})
+
+
+def test_lock_deck_places_every_fitted_block_once(tmp_path):
+    from crobit import corners
+    case = logic.Case("lock_n24", ndiv=24, cycles=20)
+    edges = logic.reference_edges(case)
+    text, band = model.lock_body(case, corners.corner("tt"), tmp_path / "x.so", tmp_path / "program.txt", edges,
+                                 fits())
+    assert band == model_fit.search_band(FORM.band_frequency, 6e9)
+    assert text.count("crobit_gm_table_beh") == 1 and "crobit_gm_beh" not in text
+    assert f"k6={3e-6 / model_fit.window_duty():.6e}" in text and "k12=0.000000e+00" in text
+    assert "tb4=-1.200000e-10" in text and "zone=4.0000e-11" in text
+    assert "ileak vtune vss dc 2.000000e-08" in text
+
+
+def test_lock_deck_refuses_a_bench_deck_it_does_not_recognise(tmp_path, monkeypatch):
+    from crobit import corners
+    monkeypatch.setattr(logic, "body", lambda *args: "xring a b c\n")
+    case = logic.Case("lock_n24", ndiv=24, cycles=20)
+    with pytest.raises(RuntimeError):
+        model.lock_body(case, corners.corner("tt"), tmp_path / "x.so", tmp_path / "p.txt",
+                        logic.reference_edges(case), fits())
+
+
+def test_ring_points_cover_every_bit_and_three_levels():
+    points = model.ring_points((0.16, 0.545), VDD)
+    form, _ = model_fit.fit_ring_form([(b, v, float(FORM.frequency(b, v))) for b, v in points], 0.35)
+    assert form.f0 == pytest.approx(FORM.f0, rel=1e-3)
+
+
+def test_jitter_refuses_an_estimate_that_is_not_a_number(monkeypatch, tmp_path):
+    from crobit import corners, jitter
+
+    class Estimate:
+        jitter_ps = math.nan
+
+    monkeypatch.setattr(jitter, "estimate", lambda *args, **kwargs: Estimate())
+    channel = {"kpd": 0.8, "kcp": 3e-6, "kv_hz": 2.3e9, "band": 29, "vtune": 0.37, "gm_code": 6}
+    with pytest.raises(RuntimeError):
+        model.jitter(corners.corner("tt"), tmp_path, tmp_path / "h", tmp_path / "c", fits(), channel)
+
+
+def test_channel_loop_at_6ghz():
+    from crobit import corners
+    corner = corners.corner("tt")
+    loop = model.channel_loop(fits(), 24, corner)
+    assert loop["band"] == model_fit.search_band(FORM.band_frequency, 6e9)
+    assert float(FORM.frequency(loop["band"], loop["vtune"])) == pytest.approx(6e9, rel=1e-9)
+    assert loop["kv_hz"] == pytest.approx(float(FORM.gain(loop["band"], loop["vtune"])), rel=1e-9)
+    assert loop["fit"].f0 == pytest.approx(6e9) and loop["fit"].kv2 == 0.0
+    # Kpd is the rising slope at the crossing over 2πf: half swing times vdd times the steepness
+    assert loop["kpd"] == pytest.approx(0.45 * corner.vdd * 2.0, rel=1e-6)
+    assert loop["kcp"] == fits().kcp[loop["gm_code"]]
+

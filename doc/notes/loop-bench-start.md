@@ -10,10 +10,13 @@ and closes the sampling loop with a known phase error. Five things went wrong on
 - Cause: the tuning runs measure 2.5 ns after the operating point, where the ring is held in one state. The bias
   line inside the ring (10 kΩ, 2 pF) and the floating band plates settle to their running values over tens of
   nanoseconds, so the short runs read fast. The sampling loop pulls in only a few MHz.
-- Fix: every closed run holds the reference low for its first 40 ns, so the transconductor stays gated off while
-  the ring settles. Two probe runs of the same deck measure the settled frequency over 20 to 40 ns and the error
-  of the first sample. The first corrects vtune by the measured Kv, and the second sets the reference delay. The
-  bench stops when the settled preset is more than 600 ppm off.
+- Fix, first release: every closed run held the reference low for its first 40 ns, and two probe runs of the
+  same deck measured the settled frequency and the error of the first sample.
+- Later: a 40 ns free run of the whole deck at tt with vtune forced through 10 Ω read 6.1369 GHz over 1 to 3 ns
+  and 6.1381 to 6.1387 GHz over every later window up to 40 ns, so with vtune held the ring settles within about
+  60 ppm in 2.5 ns (a scratch deck of the loop bench's body, not kept). The drift of the first
+  closed runs came with vtune free. The split run now uses a 4 ns lead-in and measures the preset in the same
+  deck (note on the split run).
 
 ## Divider has no operating point while running
 

@@ -18,10 +18,14 @@ delivers its whole tail current every window and the loop slews. The bench picks
 loop equation, and the ring's Kv of 4.9 GHz/V (the plan assumed 0.7 to 2.3) drives that choice down to code 1,
 whose tail is the smallest. The slew rate is then far below what the small-signal crossover of 6 MHz implies.
 
-## Fix (open)
+## Fix
 
-- Widen the transconductor's linear range by degenerating the pair, so that a larger tail current gives the same
-  Gm and the pull-in from a fifth of a period is no longer slew-limited. A range of about ±0.3 V covers the whole
-  sampled swing.
-- Lower the ring's Kv toward the plan's range, which lets the transconductor run at a larger code.
-- Until then the row lock_typical stays open, and the loop bench runs its fixed length at every corner.
+- The transconductor was rebuilt as a capacitively coupled, degenerated pair whose linear range is 0.2 V or more
+  at every corner (note on the transconductor), so a larger tail gives the same Gm.
+- The ring was retuned to a current-steering pair with about 2.2 GHz/V on the 6.0 GHz band at tt (note on the ring),
+  so the loop's code sits in the middle of the table.
+- The loop bench prints the capture reach (fc·φlin) and the preset error at every point.
+
+The split run at tt and N = 24 now goes from a fifth of a period (32.7 ps) to a settled -2.5 ps in about 60
+reference cycles, slewing at about 2 ps a cycle while the error is outside the linear range (settling run of the
+split loop bench, transistor schematic with the fitted ring, divider and helper).

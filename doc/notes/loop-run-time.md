@@ -22,20 +22,23 @@ must be split.
 
 ## Decision
 
-- Every run of the bench uses a 3 ps maximum step, which is 55 points a cycle at 6 GHz. The presets are measured
-  at the same step, so the step moves the preset and the lock alike.
-- The ring settles for 40 ns with the reference held low, then the loop runs for 340 ns at N = 24 (400 ns at
-  N = 12). Lock is judged on the last 32 reference cycles.
-- The whole transistor deck still runs at every corner in this release, and its CPU time is printed by the bench
-  (`ngspice_cpu_s`). It is over 30 minutes a corner, so the split run of the architecture (the settling run on the
-  behavioural ring and divider fitted at that corner, then ten reference cycles on transistors started in lock)
-  comes with the model. The typical corner at N = 24 keeps the whole-deck run, since that row is met on it.
-- CI runs the six loop points in parallel on eight cores, so its wall time is set by the slowest point.
+The first release ran the whole deck at every corner, 200 ns at N = 24 and 240 ns at N = 12, and no point locked
+within it (CPU below). The loop bench now runs the split run of the note on the split run at every point, and the
+whole deck from a fifth of a period is `make lock`. Every run of the bench uses a 3 ps maximum step, 55 points a
+cycle at 6 GHz, and the presets are measured at the same step.
 
-## Recorded CPU
+Larger steps were tried on the split deck and gave no gain. At 6 ps and 10 ps the transient stopped with a time
+step too small on the kit inverter that drives the static control pins, at the first reference edges. With a tighter
+gmin, abstol and chgtol it ran at 10 ps, but took 163 s against 184 s for 20 ns, because each step needed more
+Newton iterations. KLU was slower than the default solver on the same deck.
 
-The sign-off run in CI (on the commit before the lock-only printing) took these ngspice CPU times per loop point,
-as printed by the bench:
+Where the time of the split deck goes was found by leaving blocks out of a 22 ns run (scratch decks at tt, not
+kept): 217 s with every block, 147 s without the PFD, 143 s without the pump and 78 s without both. The settling
+run therefore uses the model's PFD and pump, as the note on the split run explains.
+
+## Recorded CPU of the first release
+
+The sign-off run in CI on the first release took these ngspice CPU times per loop point, as printed by the bench:
 
 | point | ngspice CPU | outcome |
 |---|---|---|

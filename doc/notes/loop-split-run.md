@@ -1,28 +1,37 @@
 # Loop bench: the split run
 
-The whole transistor deck costs about 14 s of ngspice CPU per simulated nanosecond at tt (752 BSIM-CMG devices,
-3 ps steps, measured on a 40 ns free run of the first transconductor's deck), and the loop needs 250 to 450 ns to
-settle from a fifth of a period. The loop bench therefore splits each point into the runs below, and the whole deck
-from a fifth of a period stays a recorded make target (`make lock`).
+The whole transistor deck costs about 14 s of ngspice CPU per simulated nanosecond at tt (a 40 ns free run of the
+first loop's deck, 3 ps steps), and the loop needs 200 to 450 ns to meet its lock criterion from a fifth of a
+period. The loop bench therefore splits each point into the runs below. The whole deck from a fifth of a period is
+the make target `make lock`, whose result is recorded in the README.
 
 ## Runs of one point
 
 | run | deck | what it gives |
 |---|---|---|
-| block measurements | crobit_gm and crobit_pump compliance decks, the transconductor's Kcp per code and its transfer | vtune limits, the code table, the linear range |
-| band and vtune | whole deck with vtune forced through 10 Ω, 2.5 ns each | the band by successive approximation, vtune for N × 250 MHz by secant steps, Kv and the ring's waveform |
-| preset | whole deck, vtune forced, the ring free-running for 4 ns and one reference edge | the settled frequency at the preset (preset_error_ppm), the sampler delay, and the crossings that place later reference edges |
+| block measurements | crobit_gm and crobit_pump compliance decks, the disabled pump's leakage, the transconductor's Kcp at codes 2, 8 and 15 and then at the pick and both neighbours, and the transfer at the pick | vtune limits, the code, the linear range |
+| band | the ring with its loads (the tuning bench's deck), every band at mid vtune in one process | the band, by the logic's successive approximation |
+| vtune | the ring deck at five levels of that band, then the whole deck with vtune forced through 10 Ω, 2.5 ns a run, by secant steps | vtune for N × 250 MHz, Kv there, the ring's waveform, the tuning points of the fit |
+| preset | whole deck, vtune forced, the ring free for 4 ns, then one reference edge and 3 ns more | the free-running frequency, the ring's delay at a sample and a window, so the frequency in lock (preset_error_ppm), the sampler delay, and the crossings that place later reference edges |
+| model | the model's loop around the fitted ring, from the same preset and first error | how many cycles the long run needs, and a large-step transient to compare with |
 | calibration | split deck, loop open | the sampling instant of the split deck |
-| settling | split deck: crobit_ring_va and crobit_div_va fitted at the corner, every other block in transistors | lock from a fifth of a period, the settled error, and the end state |
-| slice | whole deck started in the settling run's end state: 4 cycles in lock, then a 3 ps later reference for 10 cycles | static error, spur and power on transistors, the divider's count, the sign of the correction |
-| model (N = 24) | the model's loop around the same fitted ring | the model's response to the same step, for step_error_pct |
+| settling | split deck from the preset and a fifth of a period | lock, the settled error, and the end state |
+| slice | whole deck started in the settling run's end state: 4 cycles in lock, then a reference 3 ps later for 6 cycles | static error, spur and power on transistors, the divider's count, the sign of the correction |
+| model step (N = 24) | the model's loop in lock, given the same step | step_error_pct |
 | leakage | whole deck, both loops open | vtune_leak_na |
 
-The fitted ring is a cubic in vtune through the band's tuning points, raised to the frequency that the preset run
-measured at the preset vtune, so the settling run starts with the transistor ring's own preset error. Its sampled
-node has the transistor ring's mean level, swing and rising slope at the crossing, so the sampler sees the same
-Kpd. The divider counts the model ring's phase and puts its rising edge on the reference edge, where the helper
-leaves it.
+The split deck is crobit_top with four blocks in behavioural form: the ring (crobit_ring_va), the divider
+(crobit_div_va), and the helper's PFD and pump (crobit_pfd_beh, crobit_pump_beh). Every other block is the
+transistor cell. The helper is idle in lock (its pump sources are off), but the kit flip-flops of the PFD and the
+pump's delay lines still switch at every reference edge and took 64% of the split deck's CPU (a 22 ns run took
+217 s with them and 76 s without). A current source on vtune carries the disabled transistor pump's measured
+leakage in their place, and the slice runs both cells in transistors, where act must stay low.
+
+The fitted ring is a cubic in vtune through the band's tuning points, raised to the preset run's frequency in lock.
+Each sample and window delays the transistor ring by a fraction of a picosecond (about 0.45 ps a cycle at tt), which
+the loop must hold as a frequency offset, so the preset counts it. The model ring's sampled node has the transistor
+ring's mean level, swing and rising slope at the crossing, so the sampler sees the same Kpd. The divider counts the
+model ring's phase and puts its rising edge on the reference edge, where the helper leaves it.
 
 ## Lock
 
@@ -36,4 +45,13 @@ A point is locked when all of these hold:
 - after the reference step the error returns toward the lock point and ends between zero and 0.9 of the step.
 
 Static error, spur and power are printed only for a locked point. The static error is the mean of the slice's four
-cycles in lock, and spur and power come from the same four whole reference cycles.
+cycles in lock, and spur and power come from the same four whole reference cycles. The settling run lasts 1.25
+times the count of cycles that the model needed to meet the lock criterion, plus 8, and at most 160 cycles.
+
+## Model comparison
+
+At N = 24 the model's loop (behavioural sampler, the transconductor's measured Kcp and linear range, the corner's R
+and C) runs around the same fitted ring in lock and gets the slice's reference step. step_error_pct is the largest
+gap between the two normalised responses over the six cycles after the step, as a share of the step. The large-step
+gap between the settling run and the model's transient from the same start is printed too (large_step_gap_pct),
+and `make lock` prints the same gap for the whole deck.
