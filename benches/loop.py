@@ -23,6 +23,7 @@ SETTLE_LIMIT = 160  # reference cycles
 PUMP_CODE = 3
 LEAD_IN = 4e-9  # transistor ring running before the first reference edge of the slice
 PRESET_AFTER = 3e-9  # preset run after its reference edge, past the window's close
+PRESET_ATTEMPTS = 3
 LOCK_CYCLES = 4  # slice cycles in lock ahead of the step
 STEP_CYCLES = 6  # slice cycles after the step, so ten whole cycles in all
 # Transconductor codes measured first. The first pair of cycles of a Kcp run reads low while the reset level
@@ -121,8 +122,9 @@ def main():
     # reference edge. The crossings before that edge place the reference of the later runs, because they start
     # from the same operating point. The sampler and the window delay the ring at every reference cycle, and the
     # crossings after the window closes give that delay, so the preset counts the ring's frequency in lock. A
-    # preset outside the tolerance gets one more secant step.
-    for attempt in range(2):
+    # preset outside the tolerance gets up to two more steps.
+    tried = []
+    for attempt in range(PRESET_ATTEMPTS):
         preset = loop_bench.run(setup, f"preset{attempt}", LEAD_IN + PRESET_AFTER, [f"v({SAMPLED})", f"v({SAMPLER})"],
                                 lambda shunt, kick: loop_bench.body(levels, LEAD_IN, vtune_force=vtune,
                                                                     initial={VTUNE: vtune, C1_NODE: vtune},
@@ -138,7 +140,14 @@ def main():
         preset_error = f_preset / target - 1
         if abs(preset_error) <= PRESET_TOLERANCE:
             break
-        vtune += (target - f_preset) / kv
+        # later steps take the secant of the preset runs, because the ring deck's slope can be far off the whole
+        # deck's on the steep part of a band (1.7 times at ss_hot on band 30)
+        tried.append((vtune, f_preset))
+        step_kv = kv
+        if len(tried) > 1 and tried[-1][0] != tried[-2][0]:
+            secant = (tried[-1][1] - tried[-2][1]) / (tried[-1][0] - tried[-2][0])
+            step_kv = secant if secant > 0 else kv
+        vtune += (target - f_preset) / step_kv
     if abs(preset_error) > PRESET_TOLERANCE:
         raise spice.SimulationError(f"the preset ring runs {preset_error * 1e6:.0f} ppm from {target / 1e9:.4f} GHz, "
                                     f"outside {PRESET_TOLERANCE * 1e6:.0f} ppm")
