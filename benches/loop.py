@@ -368,11 +368,7 @@ def split_run(setup, levels, ring, vtune, kv, fit, osdi, crossings_free, sampler
         levels, start, initial=initial, shunt=shunt, kick=kick, top=top), prefix=load, step=SPLIT_STEP)
     t = data[:, 0]
     samples, errors = errors_of(t, data[:, 1], data[:, 2], middle, vdd, after=start)
-    if abs(errors[0] / period - PHASE_ERROR) > 0.02:
-        raise spice.SimulationError(f"the first sample lies {errors[0] * 1e12:.2f} ps from its crossing, not "
-                                    f"{PHASE_ERROR} of a period")
-    lock = measure.settled(errors, SETTLE_WINDOW, SETTLE_TOLERANCE)
-    slips = int(np.sum(np.abs(np.diff(errors)) > period / 4))
+    lock, slips = judge_transient(errors, period)
     act_set = bool(np.max(data[t > start, 7]) > vdd / 2)
     last = t > t[-1] - T_REF
     end = {name: float(np.mean(data[last, k])) for name, k in ((VTUNE, 3), (C1_NODE, 4), (VR, 5))}
@@ -431,6 +427,15 @@ def split_run(setup, levels, ring, vtune, kv, fit, osdi, crossings_free, sampler
         "divider_count_min": float(counts[1:].min()), "divider_count_max": float(counts[1:].max())}
 
 
+def judge_transient(errors, period):
+    """The lock criterion and the count of cycle slips of a transient that starts a fifth of a period out."""
+    if abs(errors[0] / period - PHASE_ERROR) > 0.02:
+        raise spice.SimulationError(f"the first sample lies {errors[0] * 1e12:.2f} ps from its crossing, not "
+                                    f"{PHASE_ERROR} of a period")
+    lock = measure.settled(errors, SETTLE_WINDOW, SETTLE_TOLERANCE)
+    return lock, int(np.sum(np.abs(np.diff(errors)) > period / 4))
+
+
 def ndiv_of(levels):
     return sum(levels[f"p{bit}"] << bit for bit in range(5))
 
@@ -445,11 +450,7 @@ def whole_deck(setup, levels, ring, vtune, first, target, cycles, record):
         levels, first, initial=initial, shunt=shunt, kick=kick))
     t = data[:, 0]
     samples, errors = errors_of(t, data[:, 1], data[:, 2], ring.level, vdd, after=LEAD_IN - period)
-    if abs(errors[0] / period - PHASE_ERROR) > 0.02:
-        raise spice.SimulationError(f"the first sample lies {errors[0] * 1e12:.2f} ps from its crossing, not "
-                                    f"{PHASE_ERROR} of a period")
-    lock = measure.settled(errors, SETTLE_WINDOW, SETTLE_TOLERANCE)
-    slips = int(np.sum(np.abs(np.diff(errors)) > period / 4))
+    lock, slips = judge_transient(errors, period)
     act_set = bool(np.max(data[t > first, 6]) > vdd / 2)
     t0 = samples[-SETTLE_WINDOW]
     spur = measure.spur_dbc(t, data[:, 4], F_REF, target, t0, SETTLE_WINDOW - 1)

@@ -152,55 +152,6 @@ def free_run(setup, band, vtune, ndiv, name, stop=2.5e-9, gm_code=8):
     return Ring(measure.frequency(t, v, level), level, float(np.median(slopes)), float(v.min()), float(v.max()))
 
 
-def pick_band(setup, target, ndiv, v_mid):
-    """Successive approximation on the band bits at mid vtune, then the closer of the result and its faster
-    neighbour, as the band search of the logic will do."""
-    cache = {}
-
-    def at(code):
-        if code not in cache:
-            cache[code] = free_run(setup, code, v_mid, ndiv, f"band{code:02d}")
-        return cache[code]
-
-    code = 0
-    for bit in (16, 8, 4, 2, 1):
-        if at(code | bit).frequency <= target:
-            code |= bit
-    if code < 31 and abs(at(code + 1).frequency - target) < abs(at(code).frequency - target):
-        code += 1
-    return code, cache
-
-
-def tune(setup, band, target, ndiv, limits, at_mid, refinements=2, tolerance=0.3e-3):
-    """vtune for the target by secant steps from the band's two limits, and Kv there. The sampling loop pulls in
-    only a few MHz, so the preset must land within a few tenths of a per mille."""
-    volts = [float(limits[0]), float(limits[1])]
-    rings = [free_run(setup, band, volts[0], ndiv, f"tune{band:02d}_low"), free_run(setup, band, volts[1], ndiv, f"tune{band:02d}_high")]
-    if not rings[0].frequency <= target <= rings[1].frequency:
-        raise spice.SimulationError(f"band {band} spans {rings[0].frequency / 1e9:.4f} to {rings[1].frequency / 1e9:.4f} GHz"
-                                    f" between the vtune limits, not {target / 1e9:.4f} GHz")
-    volts.append(0.5 * sum(limits))
-    rings.append(at_mid)
-    for step in range(refinements + 1):
-        order = np.argsort(volts)
-        v_sorted, f_sorted = np.array(volts)[order], np.array([ring.frequency for ring in rings])[order]
-        if np.any(np.diff(f_sorted) <= 0):
-            raise spice.SimulationError(f"band {band}: frequency does not rise with vtune ({f_sorted / 1e9} GHz)")
-        nearest = int(np.argmin(np.abs(f_sorted - target)))
-        if abs(f_sorted[nearest] / target - 1) < tolerance or step == refinements:
-            break
-        vtune = float(np.interp(target, f_sorted, v_sorted))
-        volts.append(vtune)
-        rings.append(free_run(setup, band, vtune, ndiv, f"tune{band:02d}_{step}"))
-    order = np.argsort(volts)
-    v_sorted, f_sorted = np.array(volts)[order], np.array([ring.frequency for ring in rings])[order]
-    vtune = float(np.interp(target, f_sorted, v_sorted))
-    k = min(max(int(np.searchsorted(v_sorted, vtune)), 1), len(v_sorted) - 1)
-    kv = float((f_sorted[k] - f_sorted[k - 1]) / (v_sorted[k] - v_sorted[k - 1]))
-    ring = rings[int(np.argmin(np.abs(np.array(volts) - vtune)))]
-    return vtune, kv, ring, f_sorted, v_sorted
-
-
 def loop_gain_code(kpd, kv_hz, kcp_per_code, rscale):
     """The transconductor code that puts the crossover nearest 6 MHz, from the loop equation
     wc = Kpd Kcp R Kv C1/(C1+C2)."""
