@@ -35,7 +35,7 @@ RESET_CYCLES = 3
 BAND_ZERO = 2.6e9
 PERIOD_STEP = -7.52e-12
 KV_AT_BAND_ZERO = 0.38 * BAND_ZERO
-GM_STEP = 9.4e-6 * 1.5 / 2.28 / 6  # Gm per code, for a 6 MHz crossover at the 6.0 GHz band's code
+GM_STEP = 9.4e-6 * 1.5 / 2.28 / 3  # Gm per code, for a 6 MHz crossover at the 6.0 GHz band's code
 
 
 def rtl_parameter(name, source=ROOT / "rtl" / "crobit_logic.sv"):
@@ -62,7 +62,7 @@ def nearest_band(ndiv, band_zero=BAND_ZERO):
 
 def gm_table(code):
     """The controller's transconductor table, for the checks."""
-    for last, value in [(1, 12), (4, 11), (8, 10), (13, 9), (19, 8), (26, 7), (31, 6)]:
+    for last, value in [(7, 6), (15, 5), (23, 4), (31, 3)]:
         if code <= last:
             return value
     raise ValueError(f"no band {code}")

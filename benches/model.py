@@ -8,6 +8,7 @@ import math
 import os
 import re
 import resource
+import subprocess
 import sys
 from pathlib import Path
 
@@ -24,13 +25,14 @@ R_FILTER, C1, C2 = 2.5e3, 80e-12, 2e-12
 # PHASE STEP
 PHASE_STEP = 2e-12  # reference delay, well inside the transconductor's linear range on every band
 STEP_LEAD = 24  # reference cycles in lock before the step
-STEP_CYCLES = 150  # after it, enough to pass the settling check of step_response
+STEP_CYCLES = 250  # after it, enough to pass the settling check of step_response
 STEP_MAX = 2e-12  # 0.2 to 0.6% on the first samples against 0.1 ps, far under the rows' margins
 FIRST_EDGE = 2e-9
 
 # LOCK FROM RESET
 ACT_NARROW, ACT_WIDE = 80e-12, 350e-12  # design values of crobit_pump_beh, not measured here
 LOCK_CYCLES = 1000  # 4 us, so a lock later than the 3 us row is still timed
+LOCK_TAIL = 2  # cycles run on after STATUS first reads locked
 
 
 @dataclasses.dataclass
@@ -55,20 +57,22 @@ class Fits:
 
 
 class Clock:
-    """CPU of this process and its children by part."""
+    """CPU by part: of the child processes (ngspice, and the model compilers) and of the bench with them."""
 
     def __init__(self):
-        self.parts = {}
+        self.parts, self.ngspice = {}, {}
         self.last = self.now()
 
     @staticmethod
     def now():
         own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
-        return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+        return own.ru_utime + own.ru_stime, children.ru_utime + children.ru_stime
 
     def lap(self, name):
         now = self.now()
-        self.parts[name] = self.parts.get(name, 0.0) + now - self.last
+        own, children = (now[k] - self.last[k] for k in (0, 1))
+        self.parts[name] = self.parts.get(name, 0.0) + own + children
+        self.ngspice[name] = self.ngspice.get(name, 0.0) + children
         self.last = now
 
 
@@ -164,43 +168,102 @@ def channel_loop(fits, ndiv, corner):
             "kpd": kpd}
 
 
-def step_run(corner, folder, header, osdi, channel, vlin):
-    vdd = corner.vdd
-    rscale, cscale = float(corner.params["rscale"]), float(corner.params["cscale"])
-    fit, target = channel["fit"], channel["fit"].f0
-    vectors = ["v(ph1)", "v(xsspd.trk)"]
+LOOP_BLOCKS = ("xring", "xsspd", "xgm", "xfilter")
+LOOP_NODES = ("ph0", "ph1", "ph2", "phx", "vs", "vr", "gate", "vtune")
 
-    def simulate(name, reference, stop, phase0, enabled):
-        body = behavioural.loop_body(fit, vdd, reference, model_fit.model_gm(channel["kcp"]), vlin,
-                                     R_FILTER * rscale, C1 * cscale, C2 * cscale, channel["vtune"], phase0=phase0,
-                                     enabled=enabled)
+
+def channel_lines(corner, channel, vlin, phase0, suffix):
+    """One channel's loop for a deck that holds several: the blocks and nodes of behavioural.loop_body with a
+    suffix, around the shared supplies, enable and reference."""
+    rscale, cscale = float(corner.params["rscale"]), float(corner.params["cscale"])
+    text = behavioural.loop_body(channel["fit"], corner.vdd, "* reference", model_fit.model_gm(channel["kcp"]), vlin,
+                                 R_FILTER * rscale, C1 * cscale, C2 * cscale, channel["vtune"], phase0=phase0)
+    lines = [line for line in text.split("\n") if line.startswith(("x", ".ic"))]
+    if [line.split()[0] for line in lines] != [*LOOP_BLOCKS, ".ic"]:
+        raise RuntimeError("behavioural.loop_body no longer gives the ring, sampler, transconductor and filter")
+    blocks = re.compile(rf"\b({'|'.join(LOOP_BLOCKS)})\b")
+    nodes = re.compile(rf"(?<![\w.=])({'|'.join(LOOP_NODES)})(?![\w=])")
+    return [nodes.sub(rf"\1_{suffix}", blocks.sub(rf"\1_{suffix}", line)) for line in lines]
+
+
+def loops_body(corner, reference, loops, vlin, phases, enabled):
+    vdd = corner.vdd
+    lines = [f"vdd vdd 0 {vdd}", "vss vss 0 0", f"vmid vmid 0 {vdd / 2}", f"ven en 0 {vdd if enabled else 0.0}",
+             reference, "rref ref_source ref 100"]
+    for ndiv, channel in loops.items():
+        lines += channel_lines(corner, channel, vlin, phases.get(ndiv, 0.0), f"n{ndiv}")
+    return "\n".join(lines)
+
+
+def aperture(sample, level, fit, vdd):
+    """Time from the sampling instant to where the placed ring's ph1 passes the held level, from the ring's own
+    waveform about its rising crossing at the sample."""
+    times = sample + np.linspace(-0.1, 0.1, 2001) / fit.f0
+    # the one-band ring at its lock point, with its rising crossing of the middle level at the sample
+    angle = np.sin(2 * np.pi * fit.f0 * (times - sample))
+    shape = np.tanh(fit.sharp * angle) / np.tanh(fit.sharp) if fit.sharp > 0 else angle
+    wave = (fit.middle + fit.swing * shape) * vdd
+    if not wave[0] < level < wave[-1]:
+        raise spice.SimulationError(f"the held level {level:.4f} V lies off the ring's edge at the sample")
+    return float(np.interp(level, wave, times) - sample)
+
+
+def step_runs(corner, folder, header, osdi, loops, vlin):
+    """The phase step on every channel's loop, all loops in one deck on the shared reference. {N: StepResponse}"""
+    vdd = corner.vdd
+    first = min(loops)
+    track = f"v(xsspd_n{first}.trk)"
+
+    def simulate(name, reference, stop, phases, enabled, chosen, node="ph1"):
+        vectors = [track] + [f"v({node}_n{ndiv})" for ndiv in chosen]
         control = [*behavioural.load_lines(osdi), "save " + " ".join(vectors),
                    f"tran {STEP_MAX:.3e} {stop:.6e} 0 {STEP_MAX:.3e} uic", "wrdata wave.dat " + " ".join(vectors)]
+        body = loops_body(corner, reference, {ndiv: loops[ndiv] for ndiv in chosen}, vlin, phases, enabled)
         text = spice.deck(f"Crobit model phase step, {name}", header, behavioural.BLOCKS, body, control,
                           folder / name, corner=corner, mismatch_on=False)
         data = spice.run(text, folder / name, name, stop=stop).data()
-        return data[:, 0], data[:, 1], data[:, 2]
+        return data[:, 0], data[:, 1], {ndiv: data[:, 2 + k] for k, ndiv in enumerate(chosen)}
 
-    # sampling instant with the loop open, then the ring placed on it
-    cycles = STEP_LEAD + STEP_CYCLES
+    def sampling_instants(t, trk):
+        samples = measure.crossings(t, trk, 0.5, -1)
+        return samples[samples > FIRST_EDGE - T_REF / 2]
+
+    # The sampler's track pulse follows the reference alone, so one open loop finds the sampling instant of all.
     calibration = model_loop.reference(vdd, FIRST_EDGE, 2)
-    t, _, track = simulate("calibration", calibration, FIRST_EDGE + 1.5 * T_REF, 0.0, False)
-    samples = measure.crossings(t, track, 0.5, -1)
-    samples = samples[samples > FIRST_EDGE - T_REF / 2]
+    t, trk, _ = simulate("calibration", calibration, FIRST_EDGE + 1.5 * T_REF, {}, False, [first])
+    samples = sampling_instants(t, trk)
     if samples.size < 1:
         raise spice.SimulationError(f"{folder}: the open loop never sampled")
-    phase0 = (2 / 3 - target * samples[0]) % 1
+    sample = samples[0]
+
+    # The held value belongs to an instant a fraction of a picosecond off the sampling instant, so a loop started
+    # with its crossing on the sample would settle that far, with a tail as slow as the step's own. A second open
+    # run with every ring on the sample reads that offset, and the step run starts each ring at its lock point.
+    placed = {ndiv: (2 / 3 - loop["fit"].f0 * sample) % 1 for ndiv, loop in loops.items()}
+    t, _, held = simulate("aperture", calibration, FIRST_EDGE + 1.5 * T_REF, placed, False, sorted(loops), "vs")
+    phases = {}
+    for ndiv, vs in held.items():
+        fit = loops[ndiv]["fit"]
+        level = float(np.interp(sample + T_REF / 8, t, vs))
+        offset = aperture(sample, level, fit, vdd)
+        phases[ndiv] = (placed[ndiv] - fit.f0 * offset) % 1
+
+    cycles = STEP_LEAD + STEP_CYCLES
     reference = model_loop.reference(vdd, FIRST_EDGE, cycles + 1, STEP_LEAD, PHASE_STEP)
     stop = FIRST_EDGE + (cycles - 0.5) * T_REF
-    t, ph1, track = simulate("step", reference, stop, phase0, True)
-    samples = measure.crossings(t, track, 0.5, -1)
-    samples = samples[samples > FIRST_EDGE - T_REF / 2]
+    t, trk, phase_nodes = simulate("step", reference, stop, phases, True, sorted(loops))
+    samples = sampling_instants(t, trk)
     if samples.size != cycles:
         raise spice.SimulationError(f"{folder}: {samples.size} samples for {cycles} reference edges")
-    errors = measure.sampling_error(samples, t, ph1, fit.middle * vdd)
-    if np.max(np.abs(errors)) > 0.1 / target:
-        raise spice.SimulationError(f"{folder}: the loop left its lock point by {np.max(np.abs(errors)) * 1e12:.1f} ps")
-    return model_loop.step_response(errors, STEP_LEAD, PHASE_STEP, T_REF)
+    responses = {}
+    for ndiv, ph1 in phase_nodes.items():
+        fit = loops[ndiv]["fit"]
+        errors = measure.sampling_error(samples, t, ph1, fit.middle * vdd)
+        if np.max(np.abs(errors)) > 0.1 / fit.f0:
+            raise spice.SimulationError(f"{folder}: the loop of N = {ndiv} left its lock point by "
+                                        f"{np.max(np.abs(errors)) * 1e12:.1f} ps")
+        responses[ndiv] = model_loop.step_response(errors, STEP_LEAD, PHASE_STEP, T_REF)
+    return responses
 
 
 # LOCK FROM RESET
@@ -230,6 +293,31 @@ def lock_body(case, corner, library, program, edges, fits):
     return text + f"\nileak vtune vss dc {fits.leakage:.6e}", band
 
 
+PAUSED = "doAnalyses: pause requested"
+
+
+def run_errors(log):
+    return [line.strip() for line in log.split("\n") if spice.ERROR.search(line) and line.strip() != PAUSED]
+
+
+def run_to_lock(text, folder, name):
+    """spice.run for a deck whose transient a stop condition may end early. ngspice reports that pause as it
+    reports an analysis error, so that one line is let through and every other error still fails the run."""
+    folder = Path(folder)
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    env = dict(os.environ, SPICE_USERINIT_DIR=spice.spiceinit(folder), OMP_NUM_THREADS="1")
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=env, capture_output=True, text=True)
+    log = done.stdout + "\n" + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    errors = run_errors(log)
+    if errors:
+        raise spice.SimulationError(f"{path}: {errors[0]}")
+    if done.returncode != 0:
+        raise spice.SimulationError(f"{path}: ngspice exit code {done.returncode}")
+    return spice.Run(folder, log, {}).data()[-1, 0]
+
+
 def lock_run(case, corner, folder, header, library, osdi, fits):
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -237,28 +325,43 @@ def lock_run(case, corner, folder, header, library, osdi, fits):
     program, addresses = logic.register_program(case, edges)
     (folder / "program.txt").write_text(program)
     stop = edges[case.cycles]
+
+    # The run ends LOCK_TAIL cycles after STATUS first reads locked. The CTRL write early in the run also
+    # drives r0 high for a cycle, so the condition opens only after it.
+    armed = edges[logic.RESET_CYCLES + 8]
+    probe = [f".model lock_seen d_buffer rise_delay={LOCK_TAIL * T_REF:.4e} fall_delay=1p",
+             "Alockseen dr0 dlockseen lock_seen", "Alockprobe [dlockseen] [lockseen] logic_out"]
     dump = " ".join("d" + name for name in logic.OUTPUTS) + " dref ddiv dact"
-    control = [*behavioural.load_lines(osdi), "save v(vtune)",
+    control = [*behavioural.load_lines(osdi), "save v(vtune) v(lockseen)",
+               f"stop when time > {armed:.6e} when v(lockseen) > {corner.vdd / 2:.4f}",
                f"tran 1n {stop:.6e} 0 {logic.MAX_STEP:.3e} uic",
                f"eprvcd {dump} > logic.vcd", "wrdata wave.dat v(vtune)"]
     cells = folder / "blocks.sp"
     cells.write_text(f'.include "{behavioural.BLOCKS}"\n.include "{logic.HELPER}"\n.include "{FIT_BLOCKS}"\n')
     body, band = lock_body(case, corner, library, folder / "program.txt", edges, fits)
-    text = spice.deck(f"Crobit model lock from reset, {case.name}", header, cells, body, control, folder,
-                      corner=corner, mismatch_on=False)
+    text = spice.deck(f"Crobit model lock from reset, {case.name}", header, cells, body + "\n" + "\n".join(probe),
+                      control, folder, corner=corner, mismatch_on=False)
     vcd = folder / "logic.vcd"
-    vcd.unlink(missing_ok=True)
-    spice.run(text, folder, case.name, stop=stop)
+    for stale in (vcd, folder / "wave.dat"):
+        stale.unlink(missing_ok=True)
+    end = run_to_lock(text, folder, case.name)
     if not vcd.exists():
         raise spice.SimulationError(f"{case.name}: ngspice wrote no event dump")
-    cycles = Cycles(read_vcd(vcd.read_text()), edges[:case.cycles] + T_REF / 4, addresses)
+
+    # cycles read before the run ended, each a quarter cycle after its edge
+    read = edges[:case.cycles] + T_REF / 4
+    count = int(np.searchsorted(read, end, side="right"))
+    if count < logic.RESET_CYCLES + 2:
+        raise spice.SimulationError(f"{case.name}: the run ended at {end:.4g} s, before the controller left reset")
+    cycles = Cycles(read_vcd(vcd.read_text()), read[:count], addresses[:count])
     status = cycles.status()
     release = 0.5 * (edges[logic.RESET_CYCLES] + edges[logic.RESET_CYCLES + 1])
-    time = model_fit.lock_time(status["locked"], edges[:case.cycles], release)
-    read, words = cycles.register(logic.ADDRESS["BAND"])
-    chosen = (int(words[-1] & 31), int(words[-1] >> 5 & 15)) if read.size else (None, None)
+    time = model_fit.lock_time(status["locked"], edges[:count], release)
+    if not math.isfinite(time) and end < stop * (1 - 1e-6):
+        raise spice.SimulationError(f"{case.name}: the run stopped at {end:.4g} s with no lock read")
+    chosen = int(cycles.field("band")[-1]), int(cycles.field("gm_code")[-1])
     return {"lock_time_s": time, "band": chosen[0], "gm_code": chosen[1], "band_predicted": band,
-            "cal_fail": int(np.max(status["cal_fail"])), "lost": int(np.max(status["lost"]))}
+            "cal_fail": int(np.max(status["cal_fail"])), "lost": int(np.max(status["lost"])), "end_s": float(end)}
 
 
 # JITTER
@@ -311,11 +414,11 @@ def main(argv=None):
     # BANDWIDTH AND PEAKING
     steps, loops = {}, {}
     try:
-        for ndiv in channels:
-            loops[ndiv] = channel_loop(fits, ndiv, corner)
-            steps[ndiv] = step_run(corner, folder / "step" / f"n{ndiv}", header, osdi, loops[ndiv], fits.vlin)
+        loops = {ndiv: channel_loop(fits, ndiv, corner) for ndiv in channels}
+        steps = step_runs(corner, folder / "step", header, osdi, loops, fits.vlin)
+        for ndiv, step in steps.items():
             print(f"# N = {ndiv}: band {loops[ndiv]['band']}, code {loops[ndiv]['gm_code']}, "
-                  f"bandwidth {steps[ndiv].bandwidth / 1e6:.3f} MHz, peaking {steps[ndiv].peaking:.3f} dB", flush=True)
+                  f"bandwidth {step.bandwidth / 1e6:.3f} MHz, peaking {step.peaking:.3f} dB", flush=True)
     except (RuntimeError, ValueError, spice.SimulationError) as error:
         print(f"error: phase step failed: {error}", file=sys.stderr)
         missing.append("bandwidth")
@@ -367,10 +470,12 @@ def main(argv=None):
     print(f"ring_fit_residual_pct = {100 * fits.form_residual:.3f}")
     print(f"linear_range_v = {fits.vlin:.4f}")
     print(f"vtune_leakage_na = {fits.leakage * 1e9:.3f}")
-    for name, seconds in clock.parts.items():
-        print(f"cpu_{name}_s = {seconds:.0f}")
+    for name, seconds in clock.ngspice.items():
+        print(f"ngspice_cpu_{name}_s = {seconds:.0f}")
+    print(f"ngspice_cpu_s = {sum(clock.ngspice.values()):.0f}")
     print(f"cpu_s = {sum(clock.parts.values()):.0f}")
     record["cpu_s"] = clock.parts
+    record["ngspice_cpu_s"] = clock.ngspice
     (folder / "model.json").write_text(json.dumps(record, indent=1, default=float))
     if missing:
         print(f"error: no figure for {', '.join(missing)}", file=sys.stderr)

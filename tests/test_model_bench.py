@@ -267,7 +267,7 @@ def test_worst_picks_in_both_orders_and_fails_on_a_channel_that_never_locked():
 def fits():
     shape = model_fit.Shape(0.5, 0.45, 2.0, VDD)
     pump = model_fit.PumpFit(80e-6, 17e-6, 40e-12, 80e-12, 350e-12)
-    return model.Fits((0.16, 0.545), FORM, 0.001, [(3e9, shape), (6e9, shape)], {6: 3e-6, 7: 3.7e-6},
+    return model.Fits((0.16, 0.545), FORM, 0.001, [(3e9, shape), (6e9, shape)], {3: 1.6e-6, 4: 1.9e-6, 6: 3e-6},
                       model_fit.rtl_gm_table(), 0.2, 6, pump, 20e-9, {})
 
 
@@ -279,7 +279,7 @@ def test_lock_deck_places_every_fitted_block_once(tmp_path):
                                  fits())
     assert band == model_fit.search_band(FORM.band_frequency, 6e9)
     assert text.count("crobit_gm_table_beh") == 1 and "crobit_gm_beh" not in text
-    assert f"k6={3e-6 / model_fit.window_duty():.6e}" in text and "k12=0.000000e+00" in text
+    assert f"k3={1.6e-6 / model_fit.window_duty():.6e}" in text and "k12=0.000000e+00" in text
     assert "tb4=-1.200000e-10" in text and "zone=4.0000e-11" in text
     assert "ileak vtune vss dc 2.000000e-08" in text
 
@@ -323,3 +323,45 @@ def test_channel_loop_at_6ghz():
     assert loop["kpd"] == pytest.approx(0.45 * corner.vdd * 2.0, rel=1e-6)
     assert loop["kcp"] == fits().kcp[loop["gm_code"]]
 
+
+
+# DECKS OF SEVERAL CHANNELS
+
+def test_channel_lines_keep_every_loop_apart():
+    from crobit import corners
+    corner = corners.corner("tt")
+    loops = {ndiv: model.channel_loop(fits(), ndiv, corner) for ndiv in (12, 24)}
+    text = model.loops_body(corner, "vref ref_source 0 0", loops, 0.2, {12: 0.25}, True)
+    lines = text.split("\n")
+    for ndiv in (12, 24):
+        own = [line for line in lines if f"_n{ndiv}" in line]
+        assert [line.split()[0] for line in own] == [f"{name}_n{ndiv}" for name in model.LOOP_BLOCKS] + [".ic"]
+        assert f"ph1_n{ndiv} vs_n{ndiv} vr_n{ndiv} gate_n{ndiv}" in text
+        assert f"v(xfilter_n{ndiv}.nc1)=" in text and f"v(vtune_n{ndiv})=" in text
+    assert "phase0=0.250000000" in lines[[line.split()[0] for line in lines].index("xring_n12")]
+    # supplies, enable and reference stay shared
+    assert text.count("vdd vss") == 8 and " en vss " in text and "ref ph1_n12" in text
+    assert not any(node in text.split() for node in model.LOOP_NODES)
+
+
+def test_only_the_stop_condition_passes_as_no_error():
+    assert model.run_errors("doAnalyses: pause requested\ntran simulation interrupted\n") == []
+    assert model.run_errors("doAnalyses: pause requested\nTimestep too small; time = 1e-9\n") == [
+        "Timestep too small; time = 1e-9"]
+    assert model.run_errors("doAnalyses: iteration limit reached\n") == ["doAnalyses: iteration limit reached"]
+
+
+def test_aperture_reads_the_offset_of_the_held_level():
+    from crobit import split
+    fit = split.RingFit(6e9, 0.35, 2e9, 0.0, 0.0, 0.6, 0.4, 3.0)
+    vdd, sample = 0.7, 2.03e-9
+
+    def level_at(offset):
+        angle = 2 * math.pi * fit.f0 * offset
+        return (fit.middle + fit.swing * math.tanh(fit.sharp * math.sin(angle)) / math.tanh(fit.sharp)) * vdd
+
+    for offset in (0.3e-12, -0.45e-12):
+        assert model.aperture(sample, level_at(offset), fit, vdd) == pytest.approx(offset, abs=2e-15)
+    assert model.aperture(sample, fit.middle * vdd, fit, vdd) == pytest.approx(0.0, abs=1e-15)
+    with pytest.raises(model.spice.SimulationError):
+        model.aperture(sample, 0.69, fit, vdd)

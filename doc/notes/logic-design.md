@@ -73,17 +73,14 @@ The timeout is about 1.5 times the longest acquisition in the bench, 1.34 µs fr
 
 ## Per-band tables
 
-The tables are a first cut from the loop plan in the Crobit architecture, section Loop, and the loop benches will refine them. Gm must follow 1/Kv to hold the loop gain, and Kv grows with the band's frequency, so the transconductor code falls from 12 on the slowest bands to 6 on the fastest. That leaves codes free above and below every pick. The helper pump gives a crossover near 3 MHz with 80 µA at the top band, where Kv/f is highest, and more current below.
+Gm must follow 1/Kv to hold the loop gain, and Kv grows with the band's frequency. The transconductor code drops by one for each quarter of the bands (6 on bands 0 to 7, down to 3 on bands 24 to 31), which puts the asymptotic crossover near the 6 MHz of the loop plan (Crobit architecture, section Loop) on every channel. The codes were picked on the model's own fits at tt and ss_hot, as described in the note Model bench. The first table (12 down to 6) gave about 2.4 times the design crossover on the fast bands. Codes 7 to 15 stay free above every pick. The helper pump gives a crossover near 3 MHz with 80 µA at the top band, where Kv/f is highest, and more current below.
 
 | bands | transconductor code | | bands | pump code (i1 i0) | pump current |
 |---|---|---|---|---|---|
-| 0 to 1 | 12 | | 0 to 7 | 3 | 130 µA |
-| 2 to 4 | 11 | | 8 to 15 | 2 | 113 µA |
-| 5 to 8 | 10 | | 16 to 23 | 1 | 97 µA |
-| 9 to 13 | 9 | | 24 to 31 | 0 | 80 µA |
-| 14 to 19 | 8 | | | | |
-| 20 to 26 | 7 | | | | |
-| 27 to 31 | 6 | | | | |
+| 0 to 7 | 6 | | 0 to 7 | 3 | 130 µA |
+| 8 to 15 | 5 | | 8 to 15 | 2 | 113 µA |
+| 16 to 23 | 4 | | 16 to 23 | 1 | 97 µA |
+| 24 to 31 | 3 | | 24 to 31 | 0 | 80 µA |
 
 ## Monitor trim
 
@@ -103,21 +100,21 @@ A start write runs a successive approximation from the top trim bit. Each bit re
 
 ### Bench
 
-`python3 -m benches.logic bench` verilates the controller with `ngspice vlnggen` behind model/crobit_logic_wrap.v, which packs the inputs into one vector of 20 bits and the outputs into one of 32. The register port and reset come from a d_source program that changes on falling edges of the reference, and the bench reads STATUS in every cycle and BAND in the last seven. The loop around it is the behavioural loop of model/ (Verilog-A ring with phx, Verilog-A divider, sampler, transconductor, filter) with the behavioural PFD and pump of model/crobit_helper_beh.sp (40 ps pump zone, act at 80 ps or 350 ps under dzw). The bench ring runs from 2.6 GHz at band 0 to 6.6 GHz at band 31 at vmid, with Kv = 0.38·f per volt. The transient uses a 40 ps maximum step, since the ring and divider integrate their phase on a node. The bench runs at tt.
+`python3 -m benches.logic bench` verilates the controller with `ngspice vlnggen` behind model/crobit_logic_wrap.v, which packs the inputs into one vector of 20 bits and the outputs into one of 32. The register port and reset come from a d_source program that changes on falling edges of the reference, and the bench reads STATUS in every cycle and BAND in the last seven. The loop around it is the behavioural loop of model/ (Verilog-A ring with phx, Verilog-A divider, sampler, transconductor, filter) with the behavioural PFD and pump of model/crobit_helper_beh.sp (40 ps pump zone, act at 80 ps or 350 ps under dzw). The bench ring runs from 2.6 GHz at band 0 to 6.6 GHz at band 31 at vmid, with Kv = 0.38·f per volt, and its transconductor gives 2.06 µS a code (over rscale), so code 3 on the 6.0 GHz band crosses over near 6 MHz. The transient uses a 40 ps maximum step, since the ring and divider integrate their phase on a node. The bench runs at tt.
 
 | case | set-up | expected | result |
 |---|---|---|---|
-| lock_n12 | search, N = 12 | locked, band 7 or 8, codes from the tables | pass, band 7 (3.012 GHz), locked 2.84 µs after reset |
-| lock_n18 | search, N = 18 | locked, band 21 or 22 | pass, band 21 (4.411 GHz), locked 2.74 µs after reset |
-| lock_n24 | search, N = 24 | locked, band 29 or 30 | pass, band 29 (6.005 GHz), locked 2.80 µs after reset |
+| lock_n12 | search, N = 12 | locked, band 7 or 8, codes from the tables | pass, band 7 (3.012 GHz), locked 2.92 µs after reset |
+| lock_n18 | search, N = 18 | locked, band 21 or 22 | pass, band 21 (4.411 GHz), locked 2.68 µs after reset |
+| lock_n24 | search, N = 24 | locked, band 29 or 30 | pass, band 29 (6.005 GHz), locked 2.86 µs after reset |
 | cal_fail | band 31 at 3.75 GHz, N = 24 | FAIL with cal_fail, no further change | pass, FAIL from cycle 445 to the end |
 | boundary_0, boundary_1 | manual band 7, N = 12, divider lag and ring phase drawn with seed 20261222 | locked for at least five windows with no loss | pass, six windows each, div edges +5 ps and −49 ps from the rising edge |
 | lasting_loss | search, N = 24, reference to 320 MHz after 800 cycles | lost, two failed re-acquisitions, one rerun of the search, then FAIL | pass, lost 4 cycles after the change, one rerun, FAIL |
 | harmonic | manual band 29, N = 24, reference to 240 MHz after 480 cycles (ring on the 25th harmonic) | act within four cycles, LOCKED left within eight | pass, act after 2 cycles, LOCKED left after 4 |
-| channel_write | manual band 29, N = 24, CTRL write to N = 18 in HELPER | SETTLE within three cycles, then lock at N = 18 | pass, SETTLE after 2 cycles, band 21, locked 2.66 µs after the write |
+| channel_write | manual band 29, N = 24, CTRL write to N = 18 in HELPER | SETTLE within three cycles, then lock at N = 18 | pass, SETTLE after 2 cycles, band 21, locked 2.65 µs after the write |
 | timeout | manual band 0, N = 24 | two timeouts of 512 cycles, then the rerun | pass, rerun 1024 cycles after the helper started |
 
-The run printed `failures = 0` and took 301 s of CPU, the Verilator build included (a clean build adds about 16 s). The lock times include the whole sequence from reset and so depend on the bench's stand-in blocks. The lock-time row of the specification is judged on the model.
+The results are those of `python3 -m benches.logic all` with the transconductor table above. It printed `reset_unknown_outputs = 0` and `failures = 0` and took 177 s of CPU, the Verilator build included. The lock times include the whole sequence from reset and so depend on the bench's stand-in blocks. The lock-time row of the specification is judged on the model.
 
 ## Problems met
 
@@ -127,7 +124,7 @@ The run printed `failures = 0` and took 301 s of CPU, the Verilator build includ
 
 ## Open points
 
-- The lock time is close to the 3 µs of the specification (2.84 µs in lock_n12, 2.80 µs in lock_n24). The search's acknowledge overhead, the settling wait and the 64 quiet cycles together take about 0.5 µs more than the lock-time budget of the Crobit architecture, section Budgets, books for them.
+- The lock time is close to the 3 µs of the specification here (2.92 µs in lock_n12), and on the model it exceeds 3 µs at ss_hot. What sets it, step by step, is in the note Model: lock time.
 - The behavioural filter's preset is a 1 mS conductance, so C1 settles with a time constant of about 280 ns against a 128 ns wait. The first search starts from a settled preset, but a rerun starts from wherever the helper left vtune. The model's preset path must be fitted to the transistor filter before the rerun's band choice can be judged.
 - The quiet count of 64 does not bound the handed-over error to half the capture reach (see Handoff and lock). The narrow act threshold of the transistor pump is about 80 ps at tt, which makes the bound 625 ppm. The bench cannot show this, because its behavioural transconductor does not saturate.
 - The monitor's trim is not simulated, because its cell does not exist.

@@ -20,75 +20,100 @@ The helper pump's zone is the intercept of a line through the charge at 60 and 1
 
 ## Loop runs
 
-Phase step. For each channel the band is the one that the controller's search keeps on the fitted ring at vdd/2, and vtune is where that band runs at N × 250 MHz. The ring is linearised there (crobit.split.RingFit with Kv at the lock point) and closed by crobit.behavioural.loop_body with the band's Kcp, the linear range and the corner's R, C1 and C2. An open-loop run finds the sampling instant and the ring is placed on it. The loop then runs 24 reference cycles in lock, the reference steps 2 ps later, and 150 cycles follow, at a 2 ps step limit. benches.model_loop.step_response gives bandwidth and peaking from the samples. The leakage source is left out of this run, because a constant current moves only the lock point of the linear loop.
+Phase step. For each channel the band is the one that the controller's search keeps on the fitted ring at vdd/2, and vtune is where that band runs at N × 250 MHz. The ring is linearised there (crobit.split.RingFit with Kv at the lock point) and closed by crobit.behavioural.loop_body with the band's Kcp, the linear range and the corner's R, C1 and C2. The 13 loops share one deck and one reference, each with its own ring, sampler, transconductor and filter. The sampler's track pulse follows the reference alone, so a short open-loop run of one loop finds the sampling instant for all, and every ring is placed on it. The loops then run 24 reference cycles in lock, the reference steps 2 ps later, and 250 cycles follow, at a 2 ps step limit. benches.model_loop.step_response gives bandwidth and peaking from each loop's samples. The leakage source is left out of this run, because a constant current moves only the lock point of the linear loop.
 
-Lock from reset. The deck is the logic bench's (benches.logic.body) with its ring, divider, transconductor and pump lines replaced by the fitted blocks and the leakage source added. The controller is rtl/crobit_logic.sv, verilated by `ngspice vlnggen` behind model/crobit_logic_wrap.v and run through d_cosim. Every channel runs 1000 reference cycles (4 µs) from reset. Lock time is taken from reset release (the falling reference edge after the third cycle) to the first cycle whose STATUS reads locked.
+The step record is long because of the closed-loop pole near the filter zero (0.8 MHz at tt, 0.55 MHz at ss_hot), whose tail decays with a time constant of 40 to 65 reference cycles and carries the low-frequency part of the peaking. At the design crossover it still held 2.6% of the step after 150 cycles at tt, over the 2% that step_response accepts.
+
+The held value of the behavioural sampler belongs to an instant about 0.4 ps off the sampling instant, so a ring placed with its crossing on the sample settled by that much during the lead, with the same slow tail. At ss_hot that drift still ran 3% of the step after 250 cycles and failed the settling check. A second open run of 1.5 cycles, with every ring placed on the sample, now reads the held level of each loop, and the step run starts each ring where its crossing passes that level (benches.model.aperture). The loops then move by about 0.02 ps over the lead (about 0.5 ps before).
+
+One deck of 13 loops took 11% less CPU than 13 decks of one loop, and gave the same figures to the printed digits. The step limit sets the cost. A limit of 10 ps away from the sampler's pulse, with breakpoints every 2 ps about each reference edge, was stopped after it had used more CPU than the plain 2 ps run needs for the whole record, so it was dropped.
+
+Lock from reset. The deck is the logic bench's (benches.logic.body) with its ring, divider, transconductor and pump lines replaced by the fitted blocks and the leakage source added. The controller is rtl/crobit_logic.sv, verilated by `ngspice vlnggen` behind model/crobit_logic_wrap.v and run through d_cosim. Every channel runs from reset for at most 1000 reference cycles (4 µs). A stop condition ends the transient two cycles after STATUS first reads locked, armed after the early CTRL write, which also drives the read bit. Lock time is taken from reset release (the falling reference edge after the third cycle) to the first cycle whose STATUS reads locked, and the band and code are read from the controller's outputs in the last cycle read. Stopping after lock cut the lock runs' CPU by a third to a half. Each channel keeps its own deck. The shim that vlnggen builds keeps the previous outputs of its model in one static array, so several d_cosim instances of the same library would share it.
 
 Jitter. crobit.jitter.estimate runs at the band and vtune of the 6.0 GHz channel with the model's Kpd, Kcp, Kv, R, C1 and C2. A failure of that module leaves jitter_ps unprinted and the bench exits with an error.
 
-Each worst figure names its channel (bandwidth_min_channel and so on), and model.json in the run folder holds every fit and every channel.
+Each worst figure names its channel (bandwidth_min_channel and so on), and model.json in the run folder holds every fit and every channel. The bench prints the CPU of its child processes by part (ngspice_cpu_PART_s, with openvaf and the Verilator build in the step and lock parts) and cpu_s for the bench with them.
+
+## Transconductor table
+
+The controller's table (gm_code_of, see the note Controller logic) was picked on this model. For each band the code was chosen whose asymptotic crossover, Kpd·Kcp·R·Kv·C1/(C1 + C2), has its geometric mean over tt and ss_hot nearest the 6 MHz of the loop plan, with the model's own Kpd and Kv at the band's channel (or at vdd/2 on a band that no channel uses) and the Kcp of each code. Kcp at codes 1 to 8 came from crobit.gm_bench.kcp_table run on its own at both corners, in the joint run of all eight codes.
+
+| code | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
+|---|---|---|---|---|---|---|---|---|
+| Kcp, tt (µA/V) | 0.592 | 1.044 | 1.639 | 1.916 | 2.665 | 3.117 | 3.709 | 3.711 |
+| Kcp, ss_hot (µA/V) | 0.536 | 1.026 | 1.529 | 1.732 | 2.329 | 2.672 | 3.143 | 3.111 |
+
+The pick came out as one code per quarter of the bands, 6 on bands 0 to 7 down to 3 on bands 24 to 31 (band 31 alone would have taken code 2, and keeps 3). With the Kcp that the bench itself measures, the crossovers run from 5.8 to 7.3 MHz at tt and from 4.7 to 6.0 MHz at ss_hot. crobit.loopeq with a 1 ns charge delay predicts the step runs' bandwidth within 1% (8.23 to 10.79 MHz at tt against 8.19 to 10.71 MHz measured, and 23.5 against 23.4 MHz at N = 21 with the first table), so the pick needed no loop runs of its own. At ss_hot the equation with the bench's Kcp reads 1 to 3% under the step runs. Its peaking agrees within 0.06 dB at both corners (0.89 dB on N = 15 at tt in both).
+
+Kcp of a code depends on the joint run it is measured in at ss_hot. Code 3 read 1.53 µA/V in the run of codes 1 to 8 and 1.24 µA/V in the bench's run of codes 3 to 5, so the ss_hot bandwidths came out about 20% under the pick's estimate. They still lie 1.7 times above the 4 MHz row.
+
+The first table (12 down to 6), a first cut from the loop plan, gave about 2.4 times the design crossover on the fast bands and 23.4 MHz at tt. ff_cold has no fits yet (see Results). At tt the widest bandwidth is 10.7 MHz, so a rise of up to 1.8 times at ff_cold would still meet 20 MHz.
 
 ## Results
 
-Every figure below comes from the model, fitted to the transistor schematic by the same run, and was printed by `python3 -m benches.model --corner tt` and `python3 -m benches.model --corner ss_hot`. The jitter is an estimate from simulated sensitivities and device noise (crobit.jitter), with flicker from the BSIM-CMG defaults. There is no ff_cold column, because `python3 -m benches.model --corner ff_cold` stops in its block runs and exits with an error. crobit.gm_bench.kcp_table fails there with "Timestep too small" on the kit inverter that drives the transconductor's enable (node xhigh.n_m0_d), in the joint run of codes 6 to 9 and in a run of code 9 alone. The model rows at ff_cold stay open until that deck runs.
+Every figure below comes from the model, fitted to the transistor schematic by the same run, and was printed by `python3 -m benches.model --corner tt` and `python3 -m benches.model --corner ss_hot` with the transconductor table above. The jitter is an estimate from simulated sensitivities and device noise (crobit.jitter), with flicker from the BSIM-CMG defaults. There is no ff_cold column, because `python3 -m benches.model --corner ff_cold` stops in its block runs (see ff_cold below).
 
 | figure | specification | tt | ss_hot |
 |---|---|---|---|
-| lock_time_us | at most 3 µs | 2.858 (N = 23) | 3.446 (N = 18) |
-| bandwidth_min_mhz | at least 4 MHz | 17.457 (N = 15) | 12.022 (N = 13) |
-| bandwidth_max_mhz | at most 20 MHz | 23.386 (N = 21) | 18.628 (N = 20) |
-| peaking_max_db | at most 2 dB | 0.621 (N = 15) | 0.823 (N = 20) |
-| jitter_ps | at most 5 ps | 5.528 | 5.161 |
+| lock_time_us | at most 3 µs | 2.850 (N = 23) | 3.454 (N = 18) |
+| bandwidth_min_mhz | at least 4 MHz | 8.19 (N = 15) | 6.84 (N = 18) |
+| bandwidth_max_mhz | at most 20 MHz | 10.71 (N = 12) | 9.27 (N = 23) |
+| peaking_max_db | at most 2 dB | 0.89 (N = 15) | 0.73 (N = 14) |
+| jitter_ps | at most 5 ps | 9.47 | 8.28 |
 
-Figures outside the specification's limits:
+### ff_cold
 
-- At tt the bandwidth exceeds 20 MHz on six channels (N = 14 and 18 to 24). With the Kpd, Kcp and Kv of N = 24 below, the loop equation puts the crossover at about 14 MHz, 2.4 times the 6 MHz design, past the 1.8 of the gain window (Crobit architecture, section Loop). The controller's table would need lower codes on the fast bands.
-- At ss_hot lock takes more than 3 µs on six channels (N = 18 and 20 to 24).
-- The jitter estimate exceeds 5 ps at tt and at ss_hot.
+`python3 -m benches.model --corner ff_cold` stops in its block runs and exits with an error. Compliance and the ring sweep run, and crobit.gm_bench.kcp_table (the joint run of codes 3 to 6) fails with "Timestep too small" at 15.5 ns on the kit inverter that drives the transconductor's enable (node xhigh.n_m0_d). No step, lock or jitter run follows, so the model rows at ff_cold stay open until that deck runs.
 
-Peaking stays under 1 dB on every channel at both corners.
+### Lock time
 
-At tt the controller kept the band of the step run on every channel. At ss_hot it kept the band below it for N = 21, 22 and 23, where the fitted ring puts the target nearly half-way between two bands. Both bands hold the channel within the vtune limits, but the step on the band that the controller kept was not run, so those three channels are judged on the neighbouring band.
+At ss_hot six channels lock later than 3 µs (N = 18 and 20 to 24, 3.12 to 3.45 µs). The helper's pull-in sets it, and the note Model: lock time gives the breakdown and the options that were weighed. The transconductor table does not move the lock time, and the tt lock times stayed within 0.03 µs of those with the first table.
+
+### Jitter
+
+The jitter estimate now runs the loop at the design crossover, and the ring's noise is filtered less than at the 22 MHz of the first table (5.53 ps at tt and 5.16 ps at ss_hot then). With the design's loop numbers the estimate was already 8 to 13 ps, nearly all from noise on the ring's bias line (note Jitter estimate).
 
 ### Per channel, tt
 
 | N | band, step | band, lock | code | Kv (GHz/V) | Kpd (V/rad) | bandwidth (MHz) | peaking (dB) | lock (µs) |
 |---|---|---|---|---|---|---|---|---|
-| 12 | 7 | 7 | 10 | 1.173 | 0.827 | 19.12 | 0.57 | 2.586 |
-| 13 | 10 | 10 | 9 | 1.266 | 0.827 | 18.88 | 0.60 | 2.754 |
-| 14 | 13 | 13 | 9 | 1.354 | 0.826 | 20.18 | 0.56 | 2.634 |
-| 15 | 16 | 16 | 8 | 1.507 | 0.826 | 17.46 | 0.62 | 2.850 |
-| 16 | 18 | 18 | 8 | 1.582 | 0.826 | 18.38 | 0.59 | 2.798 |
-| 17 | 20 | 20 | 7 | 1.682 | 0.826 | 19.78 | 0.58 | 2.694 |
-| 18 | 22 | 22 | 7 | 1.790 | 0.826 | 21.06 | 0.55 | 2.838 |
-| 19 | 23 | 23 | 7 | 1.818 | 0.826 | 21.43 | 0.56 | 2.486 |
-| 20 | 24 | 24 | 7 | 1.921 | 0.787 | 21.55 | 0.56 | 2.826 |
-| 21 | 26 | 26 | 7 | 2.080 | 0.787 | 23.39 | 0.58 | 2.430 |
-| 22 | 27 | 27 | 6 | 2.134 | 0.787 | 20.52 | 0.56 | 2.534 |
-| 23 | 28 | 28 | 6 | 2.245 | 0.787 | 21.64 | 0.56 | 2.858 |
-| 24 | 29 | 29 | 6 | 2.317 | 0.787 | 22.30 | 0.56 | 2.790 |
+| 12 | 7 | 7 | 6 | 1.173 | 0.827 | 10.71 | 0.73 | 2.586 |
+| 13 | 10 | 10 | 5 | 1.266 | 0.827 | 9.81 | 0.80 | 2.758 |
+| 14 | 13 | 13 | 5 | 1.354 | 0.826 | 10.52 | 0.75 | 2.634 |
+| 15 | 16 | 16 | 4 | 1.507 | 0.826 | 8.19 | 0.89 | 2.822 |
+| 16 | 18 | 18 | 4 | 1.582 | 0.826 | 8.61 | 0.85 | 2.798 |
+| 17 | 20 | 20 | 4 | 1.682 | 0.826 | 9.24 | 0.82 | 2.694 |
+| 18 | 22 | 22 | 4 | 1.790 | 0.826 | 9.88 | 0.78 | 2.838 |
+| 19 | 23 | 23 | 4 | 1.818 | 0.826 | 10.06 | 0.78 | 2.494 |
+| 20 | 24 | 24 | 3 | 1.921 | 0.787 | 8.45 | 0.86 | 2.810 |
+| 21 | 26 | 26 | 3 | 2.080 | 0.787 | 9.24 | 0.82 | 2.430 |
+| 22 | 27 | 27 | 3 | 2.134 | 0.787 | 9.49 | 0.80 | 2.534 |
+| 23 | 28 | 28 | 3 | 2.245 | 0.787 | 10.05 | 0.78 | 2.850 |
+| 24 | 29 | 29 | 3 | 2.317 | 0.787 | 10.39 | 0.76 | 2.786 |
 
 ### Per channel, ss_hot
 
 | N | band, step | band, lock | code | Kv (GHz/V) | Kpd (V/rad) | bandwidth (MHz) | peaking (dB) | lock (µs) |
 |---|---|---|---|---|---|---|---|---|
-| 12 | 12 | 12 | 9 | 1.403 | 0.596 | 14.64 | 0.48 | 2.974 |
-| 13 | 15 | 15 | 8 | 1.486 | 0.595 | 12.02 | 0.56 | 2.702 |
-| 14 | 17 | 17 | 8 | 1.642 | 0.595 | 13.42 | 0.50 | 2.542 |
-| 15 | 19 | 19 | 8 | 1.722 | 0.595 | 14.23 | 0.51 | 2.930 |
-| 16 | 21 | 21 | 7 | 1.849 | 0.595 | 15.21 | 0.49 | 2.854 |
-| 17 | 23 | 23 | 7 | 1.978 | 0.595 | 16.39 | 0.51 | 2.346 |
-| 18 | 24 | 24 | 7 | 2.166 | 0.603 | 18.15 | 0.58 | 3.446 |
-| 19 | 25 | 25 | 7 | 2.186 | 0.603 | 17.92 | 0.73 | 2.898 |
-| 20 | 26 | 26 | 7 | 2.282 | 0.603 | 18.63 | 0.82 | 3.166 |
-| 21 | 28 | 27 | 6 | 2.582 | 0.603 | 15.73 | 0.60 | 3.254 |
-| 22 | 29 | 28 | 6 | 2.644 | 0.603 | 16.09 | 0.60 | 3.142 |
-| 23 | 30 | 29 | 6 | 2.817 | 0.603 | 17.08 | 0.66 | 3.126 |
-| 24 | 30 | 30 | 6 | 2.732 | 0.603 | 16.59 | 0.62 | 3.198 |
+| 12 | 12 | 12 | 5 | 1.403 | 0.596 | 8.33 | 0.64 | 2.982 |
+| 13 | 15 | 15 | 5 | 1.486 | 0.595 | 8.97 | 0.63 | 2.702 |
+| 14 | 17 | 17 | 4 | 1.642 | 0.595 | 6.86 | 0.73 | 2.542 |
+| 15 | 19 | 19 | 4 | 1.722 | 0.595 | 7.28 | 0.71 | 2.890 |
+| 16 | 21 | 21 | 4 | 1.849 | 0.595 | 7.89 | 0.66 | 2.806 |
+| 17 | 23 | 23 | 4 | 1.978 | 0.595 | 8.55 | 0.64 | 2.346 |
+| 18 | 24 | 24 | 3 | 2.166 | 0.603 | 6.84 | 0.73 | 3.454 |
+| 19 | 25 | 25 | 3 | 2.186 | 0.603 | 6.94 | 0.73 | 2.882 |
+| 20 | 26 | 26 | 3 | 2.282 | 0.603 | 7.27 | 0.70 | 3.210 |
+| 21 | 28 | 27 | 3 | 2.582 | 0.603 | 8.39 | 0.64 | 3.234 |
+| 22 | 29 | 28 | 3 | 2.644 | 0.603 | 8.61 | 0.62 | 3.162 |
+| 23 | 30 | 29 | 3 | 2.817 | 0.603 | 9.27 | 0.60 | 3.122 |
+| 24 | 30 | 30 | 3 | 2.732 | 0.603 | 8.95 | 0.60 | 3.202 |
+
+At tt the controller kept the band of the step run on every channel. At ss_hot it kept the band below it for N = 21, 22 and 23, where the fitted ring puts the target nearly half-way between two bands. Both bands hold the channel within the vtune limits and take the same transconductor code, but the step on the band that the controller kept was not run, so those three channels are judged on the neighbouring band.
 
 ## Fitted parameters
 
-From the same runs. The ring's kv and kv2 belong to band 0 and scale with each band's frequency. Kcp is the average over the reference cycle, and the model's Gm is Kcp over 0.4925. Codes 7 and 8 read almost alike at both corners.
+From the same runs. The ring's kv and kv2 belong to band 0 and scale with each band's frequency. Kcp is the average over the reference cycle, and the model's Gm is Kcp over 0.4925. The bench measures only the codes that the table gives the channels' bands and their neighbours.
 
 | parameter | tt | ss_hot |
 |---|---|---|
@@ -100,32 +125,32 @@ From the same runs. The ring's kv and kv2 belong to band 0 and scale with each b
 | largest residual of the ring fit (%) | 0.39 | 0.77 |
 | ph1 mean and half swing, band 28 (share of vdd) | 0.607, 0.405 | 0.601, 0.404 |
 | ph1 rising slope over a sine's, band 28 | 2.773 | 2.246 |
-| Kcp, code 6 (µA/V) | 3.205 | 2.242 |
-| Kcp, code 7 (µA/V) | 3.721 | 3.023 |
-| Kcp, code 8 (µA/V) | 3.704 | 3.051 |
-| Kcp, code 9 (µA/V) | 4.706 | 3.882 |
-| Kcp, code 10 (µA/V) | 5.160 | not measured |
-| linear range (V) | 0.204 (code 6) | 0.327 (code 6) |
+| Kcp, code 3 (µA/V) | 1.634 | 1.236 |
+| Kcp, code 4 (µA/V) | 1.918 | 1.663 |
+| Kcp, code 5 (µA/V) | 2.667 | 2.306 |
+| Kcp, code 6 (µA/V) | 3.120 | not measured |
+| linear range (V) | 0.209 (code 3) | 0.327 (code 3) |
 | pump ibase, istep (µA) | 79.0, 18.7 | 76.6, 17.7 |
 | pump zone, charge-line intercept (ps) | 15.1 | 44.1 |
-| vtune leakage (nA) | 0.21 | 13.05 |
-| of which the parked transconductor (nA) | 0.19 | 13.01 |
+| vtune leakage (nA) | 0.26 | 13.05 |
+| of which the parked transconductor (nA) | 0.24 | 13.01 |
 
 ## CPU
 
-CPU of the bench and its child processes, by part, in seconds (from the same runs). At tt and ss_hot the bench takes about three times the 8 minutes that the plan gives it, most of it in the 13 step runs and the 13 lock runs.
+CPU of the child processes by part (ngspice_cpu_PART_s), and of the bench with them (cpu_s), in seconds, from the same runs. The plan gives the bench 8 minutes a corner. It now takes 12 to 13 minutes on a shared machine, against 23 to 25 minutes before, and about 10.6 minutes (638 s) in an earlier tt run of the same code with less load on the machine. The step run is the largest part, and its 2 ps step limit and 274 cycles are what the figures need (see Loop runs).
 
 | part | tt | ss_hot |
 |---|---|---|
-| compliance | 16 | 18 |
-| ring | 65 | 68 |
-| transconductor | 172 | 153 |
-| pump | 71 | 56 |
-| leakage | 4 | 3 |
-| step | 386 | 358 |
-| lock | 522 | 477 |
-| jitter | 258 | 247 |
-| total | 1494 | 1380 |
+| compliance | 6 | 9 |
+| ring | 27 | 38 |
+| transconductor | 57 | 60 |
+| pump | 27 | 23 |
+| leakage | 2 | 1 |
+| step | 294 | 286 |
+| lock | 209 | 197 |
+| jitter | 104 | 90 |
+| all child processes | 726 | 704 |
+| bench with them | 763 | 737 |
 
 ## Not modelled
 
