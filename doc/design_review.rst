@@ -3,9 +3,13 @@ Design review
 
 The plan was reviewed twice before design work, by reading the requirements and the plan and working concrete
 cases through them. The first round found eight faults, and the plan was changed for each. The second round found
-five more cases in the parts that come with the logic and the monitor. The table keeps each case, its severity, what
-we did about it and the test or run that covers it. A case whose part is not built yet stays open in
-``signoff/pending``.
+five more cases in the parts that come with the logic and the monitor. A third review read the first closed loop
+and found five more, numbered on from the first round. The tables keep each case, its severity, what we did about
+it and the test or run that covers it. A case whose part is not built yet stays open in ``signoff/pending``.
+
+Logic bench cases are those of ``benches/logic.py`` (``python3 -m benches.logic all``), which judges row
+logic_bench. Tests are those of ``tests/`` run by ``make check``. The model bench is ``benches/model.py``
+(``python3 -m benches.model --corner NAME``), and it is not in the sign-off yet.
 
 First round
 -----------
@@ -25,53 +29,69 @@ First round
      - serious
      - Transconductor gated right after the sample (1 ns), fc 6 MHz, fz 0.8 MHz, fp 33 MHz, and a per-band
        transconductor code that holds the loop gain inside 0.55 to 1.8 of nominal.
-     - ``tests/test_loopeq.py`` (loop equations at R·C scales 0.64, 1 and 1.44 with the 1 ns delay, and the review's
-       case). The model rows bandwidth_low, bandwidth_high and peaking come with the model.
+     - ``tests/test_loopeq.py``: ``test_planned_loop_at_every_rc_scale`` (R·C scales 0.64, 1 and 1.44 with the 1 ns
+       delay), ``test_gain_window_holds_bandwidth_and_peaking``, ``test_review_case_peaking`` and
+       ``test_review_case_bandwidth``. ``test_planned_peaking_at_nominal_gain`` is marked as an expected failure,
+       because the equations give 1.22 dB at scale 0.64. Rows bandwidth_low, bandwidth_high and peaking are
+       ``bandwidth_min_mhz``, ``bandwidth_max_mhz`` and ``peaking_max_db`` of the model bench. Outside the sign-off,
+       with a transconductor table of codes 6 to 12, ``bandwidth_max_mhz`` read 23.4 MHz at tt, and the bandwidth was
+       over the limit at N = 14 and 18 to 24 (note on the model bench). Open.
    * - 2
      - 0.2 uA of net leakage on vtune gave 3.9 ps of static error at ss_hot, and the pump stayed on vtune in lock.
      - serious
      - At most 50 nA net on vtune at ss_hot, pump sources off in lock, act taken from the PFD pulse width.
-     - ``vtune_leak_na`` of the loop bench with the loop open, at every corner (printed, and read at ss_hot);
-       static_phase_error at N = 12 and 24.
+     - ``vtune_leak_na`` of the loop bench with both loops open, at every loop point. The model bench's
+       ``vtune_leakage_na`` read 13.05 nA at ss_hot, 13.01 nA of it from the parked transconductor (notes on the
+       model bench and on leakage into vtune). static_phase_error at N = 12 and 24 is printed only for a locked
+       point, and no locked point is recorded. Open.
    * - 3
      - The transconductor pair's offset (σ 21 mV) alone gave 3.75 ps of static error at 3.0 GHz.
      - serious
-     - Every matched device of the transconductor built from at least 16 repeated instances.
-     - static_phase_error with the fixed draw, and the offset sweep over eight seeds in the note on the
-       transconductor's offset. The wide-range transconductor spreads by 20.6 mV (σ) at ss_hot, over the 8 mV that
-       the budget gives it, so the budget stays open (``gm_offset_budget`` in ``signoff/pending``).
+     - Every matched device of the transconductor built from at least 16 repeated instances. The output copies have
+       15 units at code 15, because the code groups are binary.
+     - static_phase_error with the fixed draw (open, see 2), and ``crobit.gm_bench.offset_sweep`` over seeds 1 to 8
+       at ss_hot in the note on the transconductor's offset. The wide-range transconductor spreads by 20.6 mV (σ)
+       there, over the 8 mV that the budget gives it, so the budget stays open (``gm_offset_budget``).
    * - 4
      - The helper loop sat on the filter zero, and lock took 3.0 to 4.0 us.
      - serious
      - Helper pump current per band from a fixed table (80 to 130 uA), lock windows opened at the handoff.
-     - The logic's per-band pump table and the windows opened at the handoff (``rtl/crobit_logic.sv``). Row
-       lock_time comes with the model bench in the sign-off; outside it the model bench reads 2.86 us at tt and
-       3.45 us at ss_hot (note on the model bench). Open.
+     - Logic bench cases ``lock_n12``, ``lock_n18`` and ``lock_n24``: the pump code while the helper runs is the
+       table's for the band on the outputs (check ``helper_pump_code_mismatches``), and lock comes within 3.0 us of
+       the end of reset on the bench's stand-in loop (check ``lock_time``). The Icarus test
+       ``test_search_keeps_a_band_next_to_the_target_and_locks`` holds 128 to 150 cycles from the helper's start to
+       lock at every N. Row lock_time is ``lock_time_us`` of the model bench. Outside the sign-off, with a
+       transconductor table of codes 6 to 12, it read 2.86 us at tt and 3.45 us at ss_hot, over 3 us on six channels
+       there (note on the model bench). Open.
    * - 5
      - Lock windows raced the aligned edges, and loss of lock had no exit.
      - serious
      - Window boundaries on the reference falling edge, a search rerun after two failed re-acquisitions, then
        cal_fail.
-     - Logic bench cases ``boundary_0`` and ``boundary_1`` (div edges drawn near the boundary) and
-       ``lasting_loss``, row logic_bench.
+     - Logic bench cases ``boundary_0`` and ``boundary_1`` (N = 12, divider lag and ring phase drawn from a fixed
+       seed, lock held for at least five windows) and ``lasting_loss`` (loss flagged within 16 cycles, one rerun of
+       the search, then FAIL with cal_fail). The Icarus test ``test_lock_holds_for_div_edges_around_the_rising_edge``
+       holds lock at N = 12 for div edges from 200 ps before to 150 ps after the reference rising edge.
    * - 6
      - The CI budget was exceeded, and the transistor loop needs 1.6 us or less per device evaluation.
      - serious
      - The loop bench fits only what its comparison needs, and a 10 ns slice of the transistor loop at ss_hot is
        timed first.
-     - The slice timing and the split-run decision in the notes on loop run time and on the split run. The loop
-       bench prints its own ngspice CPU time, and the README records CI's wall time.
+     - The slice timing and the split-run decision in the notes on loop run time and on the split run. The loop bench
+       prints ``ngspice_cpu_s`` and the CPU of each of its runs. The CI time of the split run is not recorded yet.
    * - 7
      - Band overlap judged at the rails, where the output stacks have no headroom.
      - minor
-     - The tuning bench takes its vtune limits from the measured output compliance of the transconductor and the
-       pump at each corner.
-     - tuning bench (``vtune_low_v``, ``vtune_high_v``), row band_overlap.
+     - The tuning bench takes its vtune limits from the measured output compliance of the transconductor and the pump
+       at each corner.
+     - Tuning bench (``vtune_low_v``, ``vtune_high_v``), row band_overlap.
    * - 8
      - A harmonic lock at 6.25 GHz slips 160 ps a cycle and needs four cycles to leave a 380 ps zone.
      - minor
      - The plan says four cycles.
-     - Logic bench case ``harmonic``, row logic_bench.
+     - Logic bench case ``harmonic`` (reference moved to 240 MHz with the ring held on band 29, act within four
+       cycles and LOCKED left within eight), row logic_bench. The Icarus test ``test_harmonic_count_never_locks``
+       holds a divider on the 25th harmonic out of lock.
 
 Second round
 ------------
@@ -89,47 +109,59 @@ Second round
      - The duty-cycle monitor has only the output clock, of unknown duty, so an offset in its balance reads as duty
        (15 mV moves 50% to about 53.5%) and no trim on the chip can remove it.
      - serious
-     - A selectable trim input of known duty (the output clock divided by two), trimmed on in the shipped
-       sequence, and the bench allowed only that sequence.
-     - Not built yet (monitor and logic). Open.
+     - A selectable trim input of known duty (the output clock divided by two), trimmed on in the shipped sequence,
+       and the bench allowed only that sequence.
+     - Not built yet (monitor and its bench). Open (``monitor_trim_input``).
    * - 2
      - A resistive vmid divider can't preset the 82 pF filter before the band search at ss_hot (τ 0.86 us), so the
        fastest bands read about 6% slow and a top bit is kept wrongly.
      - serious
-     - Preset the C1 node as well as vtune (built in crobit_filter), buffer vmid, and wait for settling before
-       every search.
-     - Preset switches in crobit_filter, and the logic's settling wait (SETTLE, 32 cycles) before every search,
-       reruns included. The model's preset path is not fitted yet. Open (``preset_settling``).
+     - Preset the C1 node as well as vtune (built in crobit_filter), buffer vmid, and wait for settling before every
+       search.
+     - Preset switches in crobit_filter, a class-AB vmid follower in crobit_bias, and the logic's settling wait
+       (SETTLE_CYCLES, 32) before every search. Logic bench cases ``lasting_loss`` (one rerun of the search) and
+       ``channel_write`` (SETTLE within three cycles of the write). vmid settles 96 pF from a rail to within 9 mV in
+       128 ns at ss_hot (note on the bias). ``crobit.gm_bench.filter_preset`` measures the filter's own preset, but
+       no run of it is recorded, and the model's preset path is not fitted. Open (``preset_settling``).
    * - 3
-     - Handoff and lock detection accept a 6 MHz frequency error that the sampling loop can't hold at 0.55 of
-       nominal gain, so lock is asserted on a slipping loop.
+     - Handoff and lock detection accept a 6 MHz frequency error that the sampling loop can't hold at 0.55 of nominal
+       gain, so lock is asserted on a slipping loop.
      - serious
-     - A quiet count derived from the capture reach, and the model's handoff run over starting phases and
-       frequency errors.
-     - The logic keeps the count as a parameter (64 cycles). The derivation in the note on capture asks for more,
-       and the model's handoff run is not built. Open (``handoff_capture``).
+     - A quiet count derived from the capture reach, and the model's handoff run over starting phases and frequency
+       errors.
+     - The logic keeps the count as a parameter (QUIET_CYCLES, 64), and
+       ``test_search_keeps_a_band_next_to_the_target_and_locks`` holds the 64 quiet cycles and two windows. With the
+       transistor pump's narrow act threshold (53 to 121 ps over the corners, note on the pump's dead zone) the
+       derivation in the note on capture asks for far more. The model's handoff run is not built. Open
+       (``handoff_capture``).
    * - 4
      - With leakage pushing outwards the helper settles about 2 ps outside its own dead zone, where act never goes
        quiet and the handoff never comes.
      - serious
-     - act's threshold wider than the pump's dead zone while the helper runs, at every corner and under mismatch,
-       and vtune leakage in the model.
-     - crobit_pump: both act taps sit behind the pump's own tap on one delay line, so act's narrow threshold lies
-       20 to 70 ps above the dead zone at every corner (note on the pump's dead zone). The model part comes with
-       the model.
+     - act's threshold wider than the pump's dead zone while the helper runs, at every corner and under mismatch, and
+       vtune leakage in the model.
+     - crobit_pump: both act taps sit behind the pump's own tap on one delay line. ``crobit.pump_bench.dead_zone``
+       and ``act_threshold`` put act's narrow threshold 20 to 70 ps above the dead zone at every corner with the
+       fixed draw, and at least 16.7 ps above it over three seeds at ff_cold (note on the pump's dead zone). The
+       model bench carries the measured vtune leakage, but its act thresholds keep the behavioural pump's design
+       values (80 and 350 ps), and no case shows a helper resting just outside its dead zone. Open
+       (``helper_leakage_model``).
    * - 5
      - An acquisition that can't reach its target never fails, so the search is never repeated and cal_fail stays
        clear.
      - serious
-     - Count an acquisition as failed after a fixed number of reference cycles, and restart the search on a
-       channel write.
-     - Logic bench cases ``timeout`` and ``channel_write``, row logic_bench.
+     - Count an acquisition as failed after a fixed number of reference cycles, and restart the search on a channel
+       write.
+     - Logic bench cases ``timeout`` (two timeouts of ACQUIRE_CYCLES, 512, then the rerun) and ``channel_write``
+       (SETTLE within three cycles of the write, then lock at N = 18), row logic_bench.
+       ``test_timeout_check_wants_two_timeouts`` tests the timeout check itself.
 
 Review of the first loop
 ------------------------
 
 The first closed loop, with every block in first-cut transistors, pulled in but did not lock. A third review read
-its netlists, benches and notes. Each case below changed the design or the benches.
+its netlists, benches and notes. Each case below changed the design or the benches, and none of them is closed
+yet, because no locked loop point is recorded on the transistor schematic.
 
 .. list-table::
    :header-rows: 1
@@ -141,42 +173,78 @@ its netlists, benches and notes. Each case below changed the design or the bench
      - Fix
      - Covered by
    * - 9
-     - The transconductor's weak-inversion pair covered ±70 mV (±2.6 ps at 6.0 GHz), so the saturated loop held
-       about 80 ppm of frequency error, less than the preset and the helper hand it, and slewed from a fifth of a
-       period.
+     - The transconductor's weak-inversion pair was linear over only ±70 mV (±2.6 ps at 6.0 GHz). At code 1 the
+       saturated proportional path held about 80 ppm of frequency error, less than the preset and the helper hand it,
+       so the loop slewed from a fifth of a period and at ss_hot never caught about 65 ppm.
      - serious
-     - A capacitively coupled, degenerated pair with a linear range of 0.2 V or more at every corner, the capture
-       reach computed at every loop point, and the preset tolerance and quiet count derived from it.
-     - ``crobit.gm_bench.transfer`` at each corner (note on the transconductor); ``capture_reach_ppm`` and
-       ``preset_error_ppm`` of every loop point; lock from a fifth of a period in the split run. The quiet count
-       that the derivation asks for is not in the logic yet (``handoff_capture`` in ``signoff/pending``).
+     - crobit_gm rebuilt as a capacitively coupled pair degenerated by 68 kΩ, with the tail raised to match. The loop
+       bench computes the capture reach fc·φlin at every point from its measured Kpd, Kcp, Kv and linear range, and
+       accepts a preset within 100 ppm (PRESET_TOLERANCE, half the least reach as the note on capture derives it).
+       The quiet count of the handoff is still 64 cycles.
+     - ``crobit.gm_bench.transfer`` over ±0.35 V at codes 15 and 2 at each corner (note on the transconductor): at
+       least 0.2 V at code 15 at every corner, but 0.186 V on the positive side at code 2 at ff_cold. The loop bench
+       runs ``crobit.gm_bench.linear_range`` at its pick and prints ``linear_range_v``, ``capture_reach_ppm`` and
+       ``preset_error_ppm`` at every point, and ``test_capture_reach_is_crossover_times_linear_phase`` checks the
+       arithmetic. The bench does not compare the tolerance with the reach that it prints. The quiet count that the
+       derivation asks for is not in the logic (``handoff_capture``). Lock from a fifth of a period is not shown (see
+       10). Open.
    * - 10
-     - The whole-deck run was too short to show lock even for a healthy loop, and cost about 65 CPU minutes a
-       corner.
+     - The whole-deck run (200 ns, 16-cycle window) was too short to show lock even for a healthy loop, cost about 65
+       CPU minutes a corner, and its note asked for 340 ns and 32 cycles.
      - serious
-     - The split run at every corner in CI, its length taken from the fitted model's transient, and the whole deck
-       from a fifth of a period as ``make lock``.
-     - lock_typical and lock_corners on the split run; the recorded ``make lock`` result in the README; the note
-       on the split run.
+     - Every point runs the split run: a settling run of the split deck from a fifth of a period, lasting 1.25 times
+       the cycles that the fitted model needs to meet the lock criterion, plus 8 and at most 160, then a ten-cycle
+       slice of the whole deck with a 3 ps reference step. The lock criterion (the last 16 errors within 1 ps, with
+       less than 0.5 ps of drift) is the same in the code and the note. The whole deck from a fifth of a period is
+       ``make lock``.
+     - lock_typical and lock_corners on the split run. ``tests/test_loop_split.py`` and ``tests/test_split.py`` test
+       the bench's arithmetic (divider counts, step gap, first edge, ring fit and the split top level). Not passed:
+       at tt and N = 24 the settling run settles, but the slice overcorrects the step, so the point reads unlocked,
+       and at ff_cold both points stop in the transconductor's Kcp deck (``lock_typical``, ``lock_corners``). No
+       ``make lock`` result is recorded. Open.
    * - 11
-     - The transconductor's switched input shared charge with a 2 fF hold capacitor, halving Kpd and dragging vr
-       toward vs.
+     - The transconductor's switched input (32 PMOS gates, about 2 fF) shared charge with a 2 fF hold capacitor,
+       halving Kpd and dragging vr toward vs like a 2 MΩ resistor.
      - serious
-     - Hold capacitor 5 fF against a switched input of about 0.44 fF, a ratio of 11.
-     - ``crobit.gm_bench.end_to_end`` at tt and ss_hot (at ff_cold the function rejects its own ramp placement,
-       listed in the note on the transconductor).
+     - Hold capacitor 5 fF, with the sampler's switches and drivers scaled by 2.5, against a switched input of about
+       0.44 fF estimated from the gm/ID tables, a ratio of 11. Kpd·Kcp measured end to end from a ramp on the
+       sampler's input to the charge on out.
+     - ``crobit.gm_bench.end_to_end`` at code 15 at 35 and 5.65 V/ns, at tt and ss_hot. At ff_cold both runs were
+       refused by the function's own checks (note on the transconductor). ``test_end_to_end_gain_of_a_known_sampler``
+       and ``test_end_to_end_gain_refuses_wrong_signs_and_garbled_input`` test the arithmetic. The loop and model
+       benches still take Kpd from the ring's slope alone, although the held value moves 2.10 times the ramp at tt
+       and 1.44 times at ss_hot on the 6.0 GHz slope. The pull of vr toward vs during pull-in (about a quarter of
+       their difference, note on the sub-sampling phase detector) has no bench. Open.
    * - 12
-     - The ring's Kv (2 to 6.6 GHz/V) broke the transconductor table, and Kcp was scaled from code 15.
+     - The ring's Kv (2 to 6.6 GHz/V over 2.3 to 9.9 GHz at tt) put the 6.0 GHz band's pick on code 1 with no code
+       below it, past the 1.8 gain window at ff_cold, and the code was scaled linearly from code 15.
      - serious
-     - The ring tunes through a current-steering pair (2.2 GHz/V on average on the 6.0 GHz band at tt), the bands
-       cover 3.0 to 6.0 GHz with at least 8.6 % overlap at every corner, and Kcp is measured per code at the
-       pick and both its neighbours.
-     - tuning bench (``kv_6g_ghz_per_v``, ``kv_min_ghz_per_v``, ``kv_max_ghz_per_v``); the loop bench's code
-       pick. The model's bandwidth and peaking rows come with the model bench in the sign-off.
+     - The ring tunes through a current-steering pair, and its bands span 2.4 to 6.9 GHz at tt. The controller's
+       per-band table (gm_code_of in ``rtl/crobit_logic.sv``) leaves a code on both sides of every pick. The loop
+       bench measures Kcp at codes 2, 8 and 15, then at the code nearest the loop's need and both its neighbours, and
+       stops if the pick has no code on either side.
+     - Tuning bench figures ``kv_6g_ghz_per_v`` (2.20 GHz/V on band 29 at tt, 2.53 at ss_hot, 1.82 at ff_cold),
+       ``kv_min_ghz_per_v``, ``kv_max_ghz_per_v`` and ``overlap_min_pct`` (at least 8.6 %), in the note on the ring
+       oscillator. That note also shows a local gain of about 3.9 GHz/V in the middle of the range at tt, where the
+       loop locks. ``test_gain_codes_measure_the_span_then_the_pick_and_its_neighbours``. The model bench, run with a
+       table of codes 6 to 12, read ``bandwidth_max_mhz`` 23.4 MHz at tt, because that table gave about 2.4 times the
+       design crossover on the fast bands (note on the model bench). The spur at this Kv is printed only for a locked
+       point. Open.
    * - 13
-     - The behavioural model was linear with a fixed Kv, so it hid the slewing.
+     - The behavioural model was linear, with a fixed Kv of 1.5 GHz/V, so it removed a 37.5 ps error in 60 ns where
+       the transistors had not settled after 200 ns, and the lock-time budget's settling step came from it.
      - serious
-     - The model's transconductor has the measured Kcp and a soft limit at the measured linear range, and its ring
-       is fitted at each corner from the bench's own runs.
-     - model_agreement at N = 24 on a small step, and ``large_step_gap_pct`` from a fifth of a period in the
-       loop bench and in ``make lock``.
+     - The model's transconductor has the measured Kcp per code and a soft limit that compresses by 10 % at the
+       measured linear range. Its ring is fitted at each corner from the bench's own runs (``crobit.split.fit_ring``
+       in the loop bench, ``crobit.model_fit.fit_ring_form`` in the model bench), and the model bench adds the
+       measured vtune leakage.
+     - model_agreement (``step_error_pct``, a 3 ps step at N = 24) and ``large_step_gap_pct`` from a fifth of a
+       period, in the split run and in ``make lock``. Neither figure has a recorded run, and ``large_step_gap_pct``
+       has no limit. Row lock_time (``lock_time_us`` of the model bench) read 2.86 us at tt and 3.45 us at ss_hot
+       outside the sign-off (see 4). The sampler's loading, the filter's preset path and the act thresholds are not
+       fitted (``model``). Open.
+
+The same review found that two notes held placeholders where tables belonged and that the offset sweep over eight
+seeds was not recorded. The note on the transconductor now holds the Kcp table (run in full at ss_hot only), the
+note on the sub-sampling phase detector says that the kick-back of the resized sampler is not measured, and the
+sweep is in the note on the transconductor's offset.

@@ -11,6 +11,8 @@ The bias is a beta multiplier. A diode NMOS (ibn) and a degenerated NMOS eight t
 
 ## Unit currents
 
+Every figure in this note comes from the transistor schematic of crobit_bias as it is in spice/. The decks that made them are not kept in the project, so no project command repeats them.
+
 The NMOS reference is four l = 42 nm fins carrying 20 µA at tt, so a mirror fin at l = 42 nm draws 5 µA in saturation. The PMOS reference is six l = 42 nm fins carrying the same 20 µA. Operating point without mismatch:
 
 | corner | reference current (µA) | ibn (V) | ibp (V) | one NMOS mirror fin at 0.35 V (µA) | one PMOS mirror fin at 0.35 V (µA) |

@@ -19,11 +19,13 @@ crobit_filter is R in series with C1 from vtune to vss, with C2 across both, and
 
 Each end of R has its own transmission gate to vmid, so a preset leaves the same voltage on C1 and C2 and nothing flows through R when it is released. The gate on nc1 is large (16 fins each side, l = 21 nm) because it charges C1, and the one on vtune is small (2 fins each side), since vtune follows nc1 through R within R·C2 = 5 ns. An inverter inside the block makes the PMOS drive from preset.
 
-Between the two gates the preset time is set by vmid, a class-AB follower in crobit_bias, and the on-resistance of the large gate. PRESET_TEXT
+Between the two gates the preset time is set by vmid, a class-AB follower in crobit_bias, and the on-resistance of the large gate. The logic allows 32 reference cycles (128 ns) of preset before every band search.
+
+`crobit.gm_bench.filter_preset` measures the preset on the transistor schematic: both capacitors start empty, the preset is held for about 120 ns with vmid from crobit_bias, and the function returns the time at which vtune and nc1 come within 1 mV of vmid and the step on vtune 18 ns after the release. No run of it is recorded, so the preset time of the filter at each corner is not known yet. What is recorded is vmid alone driving 96 pF from a rail, which leaves 9 mV at 128 ns at ss_hot (note on the bias and mid-supply buffer). That run left out the preset switch's resistance.
 
 ## Leakage
 
-The gates are off with their gate at a rail and both sides near mid-supply, so each device sees a negative gate-source voltage and leaks far less than a device at zero gate-source voltage. The filter is measured by `crobit.gm_bench.leakage` (script `build/sampling/proto/leak.py`), with vtune held by a source, preset low and vmid from crobit_bias, fixed mismatch draw.
+The gates are off with their gate at a rail and both sides near mid-supply, so each device sees a negative gate-source voltage and leaks far less than a device at zero gate-source voltage. The filter is measured by `crobit.gm_bench.leakage` on the transistor schematic, with vtune held by a source, preset low, vmid from crobit_bias and the fixed mismatch draw. The five levels below were passed to it by a scratch script that is not kept, so no project command repeats this run. `python3 -m crobit.gm_report` runs the same function at 0.15 to 0.55 V, and its filter figures are not recorded here.
 
 | vtune at ss_hot (V) | 0.160 | 0.250 | 0.333 | 0.420 | 0.490 |
 |---|---|---|---|---|---|

@@ -10,4 +10,4 @@ When a band switch is off its plate floats. It starts at whatever the operating 
 
 ## Fix
 
-Each plate has a resistor to vdd, scaled with its capacitor so every plate has the same time constant (2 MΩ for the 4.5 fF plate, 9 ns). The plate of an off switch then sits at vdd from the operating point on and swings between about vdd/2 and 3vdd/2, so the switch never turns on. With the switch on the resistor draws at most 5.6 µA (the 72 fF plate, 125 kΩ), about 23 µW for all fifteen plates when every switch is on. The time constant is a few hundred ring periods, so the resistor does not load the capacitor at the ring frequency.
+Each plate has a resistor to vdd, scaled with its capacitor so every plate has the same time constant (2 MΩ for the 4.35 fF plate, 8.7 ns). The plate of an off switch then sits at vdd from the operating point on and swings between about vdd/2 and 3vdd/2, so the switch never turns on. With the switch on the resistor draws at most 5.6 µA (the 69.6 fF plate, 125 kΩ), about 23 µW for all fifteen plates when every switch is on. The time constant is 20 to 60 ring periods, so at the ring frequency each resistor is about a hundred times its capacitor's reactance or more and does not load it.

@@ -10,7 +10,7 @@ The pass gate delays pb by a slow RC edge, and the PMOS switch opens when pulseb
 
 ## Fix
 
-The PMOS switch is now driven through two inverters, one stage after the NMOS switch, with 0.3 fF on the predriver output. The PMOS switch opens last, a few picoseconds after the pulse edge, and its own tracking lag brings the effective instant back to that edge. The switch that opens last decides the injected charge, so the PMOS switch was cut to 5 fins against 8 for the NMOS. Each fin of PMOS moved the injection by about 6 mV, and the delay of pulseb moved the aperture by about 2 ps per step, so the pair was chosen for the smallest aperture over the corners.
+The PMOS switch was then driven through two inverters, one stage after the NMOS switch, with 0.3 fF on the predriver output. The PMOS switch opens last, a few picoseconds after the pulse edge, and its own tracking lag brings the effective instant back to that edge. The switch that opens last decides the injected charge, so the PMOS switch was cut to 5 fins against 8 for the NMOS. Each fin of PMOS moved the injection by about 6 mV, and the delay of pulseb moved the aperture by about 2 ps per step, so the pair was chosen for the smallest aperture over the corners.
 
 | variant (tt unless named) | injection at 0.35 V | aperture at 5.65 mV/ps |
 |---|---|---|
@@ -19,7 +19,7 @@ The PMOS switch is now driven through two inverters, one stage after the NMOS sw
 | two inverters, N8 P5 | +0.8 mV | 2.2 ps, 3.9 ps at ss_hot |
 | two inverters and 0.3 fF, N8 P5 (kept) | +4.1 mV | 0.4 ps, 1.4 ps at ss_hot, −1.2 ps at ff_cold |
 
-These come from `build/sampling/proto/scan.py` and `pre.py`, which swap the sampler text and run the still and ramp inputs with the transconductor disabled. The figures of the kept design at each corner are in the sampler design note.
+These come from scratch scripts that swapped the sampler text and ran the still and ramp inputs with the transconductor disabled, on the transistor schematic. The scripts are not kept, so no project command repeats these runs. `crobit.gm_bench.sampler` measures the same figures for the sampler in spice/, and its results for the resized sampler are in the note on the sub-sampling phase detector.
 
 ## Residual
 
@@ -27,4 +27,4 @@ The injection rises with the input level, by about 130 mV/V at tt and 270 mV/V a
 
 ## Resized sampler
 
-For a 5 fF hold capacitor the switches, their drivers, the predriver and its capacitor were scaled by 2.5 and the pulse NAND by two. The predriver capacitor was not retuned, and the aperture at ss_hot moved to +2.8 ps at 5.65 mV/ps. The figures are in the sampler design note.
+For a 5 fF hold capacitor the switches, their drivers, the predriver and its capacitor were scaled by 2.5 and the pulse NAND by two, so the switches are now 20 fins NMOS and 12 fins PMOS and the predriver carries 0.75 fF. The predriver capacitor was not retuned, and the aperture at ss_hot moved to +2.8 ps at 5.65 mV/ps. The figures are in the note on the sub-sampling phase detector.
