@@ -23,6 +23,7 @@ SETTLE_LIMIT = 160  # reference cycles
 PUMP_CODE = 3
 LEAD_IN = 4e-9  # transistor ring running before the first reference edge of the slice
 PRESET_AFTER = 3e-9  # preset run after its reference edge, past the window's close
+BIAS_HOLD = LEAD_IN - 0.5e-9  # the ring's bias filter held until then, before the earliest first edge
 PRESET_ATTEMPTS = 3
 LOCK_CYCLES = 4  # slice cycles in lock ahead of the step
 STEP_CYCLES = 6  # slice cycles after the step, so ten whole cycles in all
@@ -107,13 +108,18 @@ def main():
     band, _ = loop_bench.pick_band_light(setup, target, sum(limits) / 2)
     vtune, kv, ring, f_sorted, v_sorted = loop_bench.tune_light(setup, band, target, ndiv, limits)
     kpd = ring.slope / (2 * math.pi * ring.frequency)
-    kcp_table = gain_codes(setup, kpd, kv, rscale)
-    gm_code, kcp_needed = loop_bench.loop_gain_code(kpd, kv, kcp_table, rscale)
+    kcp_table, sampler_gain = gain_codes(setup, kpd, kv, rscale, ring.slope, target)
+    gm_code, kcp_needed = loop_bench.loop_gain_code(kpd * sampler_gain, kv, kcp_table, rscale)
     if not 1 < gm_code < 15:
         raise spice.SimulationError(f"the loop gain needs Kcp = {kcp_needed * 1e6:.3f} uS, which code {gm_code} "
                                     f"gives with no code on both sides")
+    # The loop's Kpd·Kcp is the end-to-end one at the picked code, from a ramp of the ring's slope on the sampler's
+    # input. The sampling instant moves with the input level, so the held value changes by more than the ring does
+    # at its crossing, and the linear range in held volts covers less phase.
+    e2e = gm_bench.end_to_end(corner, folder / "gm_end_to_end", setup.header, setup.cells, gm_code, ring.slope,
+                              target)
     vlin = gm_bench.linear_range(corner, folder / "gm_transfer", setup.header, setup.cells, gm_code)
-    reach, fc = capture_reach(kpd, kcp_table[gm_code], 2 * math.pi * kv, vlin, rscale, cscale, target)
+    reach, fc = capture_reach(kpd, e2e.kcp, 2 * math.pi * kv, vlin / e2e.ratio, rscale, cscale, target)
     levels = loop_bench.controls(band, gm_code, PUMP_CODE, ndiv, gm_on=True, pump_on=False)
     lap("tune")
 
@@ -121,42 +127,48 @@ def main():
     # The transistor ring free-runs at the preset vtune through the lead-in of the long runs, then meets one
     # reference edge. The crossings before that edge place the reference of the later runs, because they start
     # from the same operating point. The sampler and the window delay the ring at every reference cycle, and the
-    # crossings after the window closes give that delay, so the preset counts the ring's frequency in lock. A
-    # preset outside the tolerance gets up to two more steps.
-    tried = []
-    for attempt in range(PRESET_ATTEMPTS):
+    # crossings after the window closes give that delay, so the preset counts the ring's frequency in lock.
+    # The delay depends on where the sample lands on the waveform, so the first run only places the edge, and every
+    # later run samples the ring on its rising crossing, as in lock. A preset outside the tolerance gets up to two
+    # more steps.
+    edge, tried = LEAD_IN, []
+    for attempt in range(PRESET_ATTEMPTS + 1):
         preset = loop_bench.run(setup, f"preset{attempt}", LEAD_IN + PRESET_AFTER, [f"v({SAMPLED})", f"v({SAMPLER})"],
-                                lambda shunt, kick: loop_bench.body(levels, LEAD_IN, vtune_force=vtune,
+                                lambda shunt, kick: loop_bench.body(levels, edge, vtune_force=vtune,
                                                                     initial={VTUNE: vtune, C1_NODE: vtune},
-                                                                    shunt=shunt, kick=kick))
+                                                                    shunt=shunt, kick=kick, bias_hold=BIAS_HOLD))
         t_free, v_free = preset[:, 0], preset[:, 1]
         pulses = sampling_instants(t_free, preset[:, 2], vdd)
-        pulses = pulses[pulses > LEAD_IN]
+        pulses = pulses[pulses > edge]
         if pulses.size != 1:
             raise spice.SimulationError(f"the preset run sampled {pulses.size} times after its reference edge, not once")
         crossings = measure.crossings(t_free[t_free > 1.5e-9], v_free[t_free > 1.5e-9], ring.level, 1)
-        f_free, delay = kick_delay(crossings, pulses[0], LEAD_IN + T_REF / 2 + 0.2e-9)
+        f_free, delay = kick_delay(crossings, pulses[0], edge + T_REF / 2 + 0.2e-9)
         f_preset = f_free * (1 - delay / T_REF)
         preset_error = f_preset / target - 1
-        if abs(preset_error) <= PRESET_TOLERANCE:
-            break
-        # later steps take the secant of the preset runs, because the ring deck's slope can be far off the whole
-        # deck's on the steep part of a band (1.7 times at ss_hot on band 30)
-        tried.append((vtune, f_preset))
-        step_kv = kv
-        if len(tried) > 1 and tried[-1][0] != tried[-2][0]:
-            secant = (tried[-1][1] - tried[-2][1]) / (tried[-1][0] - tried[-2][0])
-            step_kv = secant if secant > 0 else kv
-        vtune += (target - f_preset) / step_kv
+        sampler_delay = float(pulses[0] - edge)
+        crossings_free = free_crossings(crossings, pulses[0], LEAD_IN + period)
+        if attempt > 0:
+            if abs(preset_error) <= PRESET_TOLERANCE:
+                break
+            # later steps take the secant of the preset runs, because the ring deck's slope can be far off the
+            # whole deck's on the steep part of a band (1.7 times at ss_hot on band 30)
+            tried.append((vtune, f_preset))
+            step_kv = kv
+            if len(tried) > 1 and tried[-1][0] != tried[-2][0]:
+                secant = (tried[-1][1] - tried[-2][1]) / (tried[-1][0] - tried[-2][0])
+                step_kv = secant if secant > 0 else kv
+            if attempt < PRESET_ATTEMPTS:
+                vtune += (target - f_preset) / step_kv
+        edge = first_edge(crossings_free, 0.0, sampler_delay, period)
     if abs(preset_error) > PRESET_TOLERANCE:
         raise spice.SimulationError(f"the preset ring runs {preset_error * 1e6:.0f} ppm from {target / 1e9:.4f} GHz, "
                                     f"outside {PRESET_TOLERANCE * 1e6:.0f} ppm")
-    sampler_delay = float(pulses[0] - LEAD_IN)
-    crossings_free = crossings[crossings < pulses[0]]
     lap("preset")
 
     record = {"corner": corner.name, "ndiv": ndiv, "band": band, "gm_code": gm_code, "vtune_v": vtune,
               "kv_hz_per_v": kv, "kpd_v_per_rad": kpd, "kcp_needed": kcp_needed, "kcp_table": kcp_table,
+              "sampler_gain_code8": sampler_gain, "end_to_end": vars(e2e),
               "limits_v": limits, "linear_range_v": vlin, "capture_reach_ppm": reach * 1e6, "crossover_hz": fc,
               "preset_error_ppm": preset_error * 1e6, "sampler_delay_s": sampler_delay,
               "pump_leakage_a": pump_leakage, "free_running_hz": f_free, "sampling_delay_of_ring_s": delay}
@@ -168,7 +180,7 @@ def main():
     fit = split.fit_ring(v_sorted, f_sorted, vtune, ring.level, ring.low, ring.high, ring.slope, vdd,
                          shift=f_preset - fit.f0)
     osdi = behavioural.compile_models(folder / "osdi")
-    model_errors, predicted = model_settle(setup, fit, kcp_table[gm_code], vlin, osdi, SETTLE_LIMIT, period)
+    model_errors, predicted = model_settle(setup, fit, e2e.kcp, vlin / e2e.ratio, osdi, SETTLE_LIMIT, period)
     if predicted is None:
         raise spice.SimulationError(f"the model does not meet the lock criterion within {SETTLE_LIMIT} cycles")
     cycles = args.cycles or min(math.ceil(SETTLE_MARGIN * predicted) + SETTLE_WINDOW // 2, SETTLE_LIMIT)
@@ -208,6 +220,8 @@ def main():
     print(f"vtune_v = {vtune:.4f}")
     print(f"kv_ghz_per_v = {kv / 1e9:.4f}")
     print(f"kpd_v_per_rad = {kpd:.4f}")
+    print(f"sampler_gain = {e2e.ratio:.4f}")
+    print(f"kpd_kcp_ua_per_rad = {e2e.kpd_kcp * 1e6:.4f}")
     print(f"linear_range_v = {vlin:.4f}")
     print(f"capture_reach_ppm = {reach * 1e6:.1f}")
     print(f"preset_error_ppm = {abs(preset_error) * 1e6:.1f}")
@@ -222,8 +236,8 @@ def main():
 
 
 def model_run(setup, fit, kcp, vlin, osdi, edges, first_error, vtune, name):
-    """Sampling errors of the model's loop around a fitted ring: behavioural sampler, the transconductor's measured
-    Kcp and linear range, and the filter at this corner. The ring is placed so that the first sample lands
+    """Sampling errors of the model's loop around a fitted ring: behavioural sampler, the end-to-end Kcp and the
+    linear range as the ring moves it at the sampler's input, and the filter at this corner. The ring is placed so that the first sample lands
     first_error after a rising crossing, with vtune and C1 starting at vtune."""
     corner, vdd = setup.corner, setup.corner.vdd
     rscale, cscale = float(corner.params["rscale"]), float(corner.params["cscale"])
@@ -297,20 +311,23 @@ def large_step_gap(errors, model):
     return float(np.max(np.abs(errors[:count] - model[:count])) / abs(errors[0]))
 
 
-def gain_codes(setup, kpd, kv, rscale):
+def gain_codes(setup, kpd, kv, rscale, slope, target):
     """Kcp measured at three codes across the range, then at the code that a straight line through them puts
-    nearest the loop's need and at both its neighbours."""
+    nearest the loop's need and at both its neighbours, with the need taken from Kpd times the sampler's
+    end-to-end gain at code 8. Returns the table and that gain."""
     folder, corner = setup.folder, setup.corner
     table = gm_bench.kcp_table(corner, folder / "gm_kcp_span", setup.header, setup.cells, SPAN_CODES)
-    _, needed = loop_bench.loop_gain_code(kpd, kv, table, rscale)
-    slope, intercept = np.polyfit(list(table), list(table.values()), 1)
-    if slope <= 0:
+    e2e = gm_bench.end_to_end(corner, folder / "gm_end_to_end_8", setup.header, setup.cells, 8, slope, target)
+    gain = e2e.kcp / table[8]
+    _, needed = loop_bench.loop_gain_code(kpd * gain, kv, table, rscale)
+    slope_kcp, intercept = np.polyfit(list(table), list(table.values()), 1)
+    if slope_kcp <= 0:
         raise spice.SimulationError(f"Kcp does not rise with the code: {table}")
-    guess = int(min(max(round((needed - intercept) / slope), 2), 14))
+    guess = int(min(max(round((needed - intercept) / slope_kcp), 2), 14))
     near = [code for code in (guess - 1, guess, guess + 1) if code not in table]
     if near:
         table |= gm_bench.kcp_table(corner, folder / "gm_kcp_near", setup.header, setup.cells, near)
-    return dict(sorted(table.items()))
+    return dict(sorted(table.items())), float(gain)
 
 
 def kick_delay(crossings, sample, quiet):
@@ -324,6 +341,19 @@ def kick_delay(crossings, sample, quiet):
     slope, intercept = np.polyfit(np.arange(before.size), before, 1)
     count = before.size + np.round((after - before[-1]) / slope) - 1
     return 1 / slope, float(np.mean(after - (intercept + slope * count)))
+
+
+def free_crossings(crossings, sample, until):
+    """Rising crossings of the free-running ring: those before the sample, and after them the straight line through
+    them up to until. A sample placed on a crossing disturbs that crossing, and the later runs need the crossing
+    that the ring would have made there without it."""
+    crossings = np.asarray(crossings, dtype=float)
+    before = crossings[crossings < sample]
+    if before.size < 4:
+        raise spice.SimulationError(f"{before.size} crossings before the sample; 4 are needed")
+    slope, intercept = np.polyfit(np.arange(before.size), before, 1)
+    later = intercept + slope * np.arange(before.size, before.size + math.ceil((until - before[-1]) / slope) + 1)
+    return np.concatenate([before, later[later <= until]])
 
 
 def first_edge(crossings, error, sampler_delay, period):
@@ -390,9 +420,9 @@ def split_run(setup, levels, ring, vtune, kv, fit, osdi, crossings_free, sampler
     vectors = [f"v({SAMPLED})", f"v({SAMPLER})", f"v({VTUNE})", "v(out)", "i(vip)", "v(xtop.ph2)", "v(div)", "v(act)"]
     slice_reference = "vref ref_source 0 " + reference_pwl(vdd, edges)
     data = loop_bench.run(setup, "slice", slice_stop, vectors, lambda shunt, kick: loop_bench.body(
-        levels, 1.0, initial=slice_initial, shunt=shunt, kick=kick, reference=slice_reference))
+        levels, 1.0, initial=slice_initial, shunt=shunt, kick=kick, reference=slice_reference, bias_hold=BIAS_HOLD))
     t = data[:, 0]
-    samples, errors = errors_of(t, data[:, 1], data[:, 2], ring.level, vdd, after=LEAD_IN)
+    samples, errors = errors_of(t, data[:, 1], data[:, 2], ring.level, vdd, after=first)
     if errors.size < LOCK_CYCLES + STEP_CYCLES:
         raise spice.SimulationError(f"the slice sampled {errors.size} times, fewer than {LOCK_CYCLES + STEP_CYCLES}")
     before, after = errors[:LOCK_CYCLES], errors[LOCK_CYCLES:LOCK_CYCLES + STEP_CYCLES]
@@ -411,8 +441,9 @@ def split_run(setup, levels, ring, vtune, kv, fit, osdi, crossings_free, sampler
 
     figures = {}
     if ndiv == 24:
-        kcp = record["kcp_table"][record["gm_code"]]
-        model = model_step(setup, fit, kcp, record["linear_range_v"], target, osdi, np.array(edges))
+        e2e = record["end_to_end"]
+        model = model_step(setup, fit, e2e["kcp"], record["linear_range_v"] / e2e["ratio"], target, osdi,
+                           np.array(edges))
         gap = step_gap(errors, model, LOCK_CYCLES, PHASE_STEP)
         record.update(model_errors_ps=(model * 1e12).tolist(), step_gap=gap)
         figures["step_error_pct"] = 100 * gap
@@ -447,7 +478,7 @@ def whole_deck(setup, levels, ring, vtune, first, target, cycles, record):
     initial = {VTUNE: vtune, C1_NODE: vtune, VR: ring.level, VS: ring.level}
     vectors = [f"v({SAMPLED})", f"v({SAMPLER})", f"v({VTUNE})", "v(out)", "i(vip)", "v(act)"]
     data = loop_bench.run(setup, "whole", stop, vectors, lambda shunt, kick: loop_bench.body(
-        levels, first, initial=initial, shunt=shunt, kick=kick))
+        levels, first, initial=initial, shunt=shunt, kick=kick, bias_hold=BIAS_HOLD))
     t = data[:, 0]
     samples, errors = errors_of(t, data[:, 1], data[:, 2], ring.level, vdd, after=LEAD_IN - period)
     lock, slips = judge_transient(errors, period)

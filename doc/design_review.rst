@@ -198,10 +198,12 @@ yet, because no locked loop point is recorded on the transistor schematic.
        less than 0.5 ps of drift) is the same in the code and the note. The whole deck from a fifth of a period is
        ``make lock``.
      - lock_typical and lock_corners on the split run. ``tests/test_loop_split.py`` and ``tests/test_split.py`` test
-       the bench's arithmetic (divider counts, step gap, first edge, ring fit and the split top level). Not passed:
-       at tt and N = 24 the settling run settles, but the slice overcorrects the step, so the point reads unlocked,
-       and at ff_cold both points stop in the transconductor's Kcp deck (``lock_typical``, ``lock_corners``). No
-       ``make lock`` result is recorded. Open.
+       the bench's arithmetic (divider counts, step gap, first edge, ring fit and the split top level). At tt and N = 24 the point
+       locks (static error 1.88 ps, spur -52.3 dBc, 1.19 mW, standalone ``make loop``), after the slice's start was
+       mended (note on the slice). At N = 12 the slice drifts through the step at tt and ss_hot, at ss_hot and
+       N = 24 the preset misses, and at ff_cold both points stop in the transconductor's Kcp deck
+       (``lock_corners``). ``make lock`` was run once after the repairs, on the bench before the slice's mends: 50
+       cycles, no slip, but a last-16 spread of 1.11 ps against 1.0 ps, so not locked. Open.
    * - 11
      - The transconductor's switched input (32 PMOS gates, about 2 fF) shared charge with a 2 fF hold capacitor,
        halving Kpd and dragging vr toward vs like a 2 MΩ resistor.
@@ -211,10 +213,12 @@ yet, because no locked loop point is recorded on the transistor schematic.
        sampler's input to the charge on out.
      - ``crobit.gm_bench.end_to_end`` at code 15 at 35 and 5.65 V/ns, at tt and ss_hot. At ff_cold both runs were
        refused by the function's own checks (note on the transconductor). ``test_end_to_end_gain_of_a_known_sampler``
-       and ``test_end_to_end_gain_refuses_wrong_signs_and_garbled_input`` test the arithmetic. The loop and model
-       benches still take Kpd from the ring's slope alone, although the held value moves 2.10 times the ramp at tt
-       and 1.44 times at ss_hot on the 6.0 GHz slope. The pull of vr toward vs during pull-in (about a quarter of
-       their difference, note on the sub-sampling phase detector) has no bench. Open.
+       and ``test_end_to_end_gain_refuses_wrong_signs_and_garbled_input`` test the arithmetic. The loop bench now
+       measures the end-to-end gain with a ramp of the ring's own slope at code 8 and at its pick and uses it for
+       the code, the capture reach and its model runs (held-value gain 1.24 at 6.0 GHz and 0.62 at 3.0 GHz at tt);
+       the model bench still takes Kpd from the ring's slope. The pull of vr toward vs during pull-in (about a
+       quarter of their difference, note on the sub-sampling phase detector) has no bench, and the slice shows a
+       pull of the sampler on the ring itself that no model carries (note on the slice). Open.
    * - 12
      - The ring's Kv (2 to 6.6 GHz/V over 2.3 to 9.9 GHz at tt) put the 6.0 GHz band's pick on code 1 with no code
        below it, past the 1.8 gain window at ff_cold, and the code was scaled linearly from code 15.
@@ -239,10 +243,11 @@ yet, because no locked loop point is recorded on the transistor schematic.
        in the loop bench, ``crobit.model_fit.fit_ring_form`` in the model bench), and the model bench adds the
        measured vtune leakage.
      - model_agreement (``step_error_pct``, a 3 ps step at N = 24) and ``large_step_gap_pct`` from a fifth of a
-       period, in the split run and in ``make lock``. Neither figure has a recorded run, and ``large_step_gap_pct``
-       has no limit. Row lock_time (``lock_time_us`` of the model bench) read 2.86 us at tt and 3.45 us at ss_hot
-       outside the sign-off (see 4). The sampler's loading, the filter's preset path and the act thresholds are not
-       fitted (``model``). Open.
+       period, in the split run and in ``make lock``. At tt and N = 24 the split run gives
+       ``step_error_pct`` 102 % and ``large_step_gap_pct`` 6.5 % (standalone ``make loop``), and ``make lock``
+       gave 18 % on the earlier bench; ``large_step_gap_pct`` has no limit. Row lock_time reads 2.85 us at tt and
+       3.45 us at ss_hot in the model bench, which now runs in the sign-off. The sampler's loading and pull on the
+       ring, the filter's preset path and the act thresholds are not fitted (``model``). Open.
 
 The same review found that two notes held placeholders where tables belonged and that the offset sweep over eight
 seeds was not recorded. The note on the transconductor now holds the Kcp table (run in full at ss_hot only), the

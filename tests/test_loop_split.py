@@ -132,23 +132,29 @@ def test_search_picks_the_band_nearest_the_target():
 
 # TRANSCONDUCTOR CODES
 
-def test_gain_codes_measure_the_span_then_the_pick_and_its_neighbours(monkeypatch, tmp_path):
+@pytest.mark.parametrize("gain", [1.0, 2.0])
+def test_gain_codes_measure_the_span_then_the_pick_and_its_neighbours(monkeypatch, tmp_path, gain):
     asked = []
 
     def table(corner, folder, header, cells, codes):
         asked.append(list(codes))
         return {code: 0.5e-6 * code for code in codes}
 
+    def end_to_end(corner, folder, header, cells, code, slope, frequency):
+        return loop.gm_bench.EndToEnd(slope, gain, gain * 0.5e-6 * code, math.nan, [], [], [])
+
     monkeypatch.setattr(loop.gm_bench, "kcp_table", table)
+    monkeypatch.setattr(loop.gm_bench, "end_to_end", end_to_end)
     setup = loop_bench.Setup(None, tmp_path, None, None)
-    kpd, kv = 0.7, 2.5e9
-    needed = 2 * math.pi * 6e6 / (kpd * 2.5e3 * 2 * math.pi * kv * 80 / 82)
-    found = loop.gain_codes(setup, kpd, kv, 1.0)
+    kpd, kv = 0.7, 1.2e9
+    needed = 2 * math.pi * 6e6 / (kpd * gain * 2.5e3 * 2 * math.pi * kv * 80 / 82)
+    found, measured = loop.gain_codes(setup, kpd, kv, 1.0, 30e9, 6e9)
     guess = round(needed / 0.5e-6)
+    assert measured == pytest.approx(gain)
     assert asked[0] == list(loop.SPAN_CODES)
     assert sorted(asked[1]) == sorted(c for c in (guess - 1, guess, guess + 1) if c not in loop.SPAN_CODES)
     assert {guess - 1, guess, guess + 1} <= set(found)
-    code, _ = loop_bench.loop_gain_code(kpd, kv, found, 1.0)
+    code, _ = loop_bench.loop_gain_code(kpd * measured, kv, found, 1.0)
     assert code == guess
 
 
@@ -169,3 +175,20 @@ def test_kick_delay_needs_crossings_on_both_sides():
     period = 1 / 6e9
     with pytest.raises(spice.SimulationError):
         loop.kick_delay(period * np.arange(10), 20 * period, 21 * period)
+
+
+def test_free_crossings_continue_the_line_past_the_sample():
+    period = 1 / 6e9
+    crossings = 1e-9 + period * np.arange(20)
+    # the sampled crossing and those after it come late
+    disturbed = np.where(crossings > 2.5e-9, crossings + 0.5e-12, crossings)
+    free = loop.free_crossings(disturbed, 2.5e-9, 4.2e-9)
+    expected = crossings[crossings <= 4.2e-9]
+    assert free.size == expected.size
+    assert np.allclose(free, expected, atol=1e-15)
+    assert free[-1] > 4.2e-9 - period
+
+
+def test_free_crossings_need_four_before_the_sample():
+    with pytest.raises(spice.SimulationError):
+        loop.free_crossings(np.array([1e-9, 1.2e-9, 1.4e-9, 3e-9]), 2e-9, 4e-9)
