@@ -3,12 +3,14 @@
 Crobit is a sub-sampling PLL that clocks the cores of a many-core accelerator. It takes a 250 MHz reference and
 gives 3.0 to 6.0 GHz in 250 MHz steps (N = 12 to 24). The reference samples a node of a three-stage ring
 oscillator directly, so no divider sits in the locked path. A frequency-locked helper (divider, PFD and a pump with
-a dead zone) pulls the ring to the right harmonic and then goes quiet. Crobit is a pre-layout design on the ASAP7
-low-threshold FinFET models at 0.7 V ±5% and -40 to 125 °C.
+a dead zone) pulls the ring to the right harmonic and then goes quiet. A controller clocked by the reference runs
+the reset sequence, a binary band search, the handoff to the sampling loop, lock detection and the registers.
+Crobit is a pre-layout design on the ASAP7 low-threshold FinFET models at 0.7 V ±5% and -40 to 125 °C.
 
-This release holds every analog block in transistors and the first closed loop at 6.0 GHz at the typical corner,
-started from a preset band with a phase error. The loop closes in the right direction but has not locked within
-its run yet (see the results). The logic, the model, the duty-cycle monitor and the doubled wire loads follow.
+This release holds every analog block in transistors, the controller in SystemVerilog and the behavioural model.
+The transistor loop locks at 6.0 GHz at the typical corner on the split run. It does not lock yet at 3.0 GHz or at
+the other corners, and the model's agreement with the transistors, the jitter and the lock time at ss_hot are
+still open (see the results). The duty-cycle monitor, the doubled wire loads and the logic's flow follow.
 
 ## Block diagram
 
@@ -23,50 +25,74 @@ its run yet (see the results). The logic, the model, the duty-cycle monitor and 
                 |       | crobit_buffer crobit_mmd (N = 12..24) --div--+             |  |
                 |       |       |                                      v             |  |
                 +-------|-------|------------------------------> crobit_pfd --> crobit_pump (dead zone, act)
-                        |       v                                                    |
-                        | crobit_bias  constant-gm, ibn, ibp, vmid                   |
-                        +-------|---------------------------------------------------+
-                                v out (30 fF spine)
+                |       |       v                                                    |      |
+                |       | crobit_bias  constant-gm, ibn, ibp, vmid                   |      |
+                |       +-------|---------------------------------------------------+      |
+                |               v out (30 fF spine)                                         |
+                |       +------------------------------------------------------------+     |
+                +------>| crobit_logic  reset, band search, handoff, lock detect,    |<----+ act, div
+                        |               registers (CTRL, STATUS, BAND, MONITOR)      |
+                        +---- band, gm code, pump code, N, preset, enables ---------->  to the analog top
 ```
 
 ## Results
 
-Rows of the specification on the transistor schematic. The tuning figures come from the `tuning` bench, the loop
-figures from the `loop` bench. "Sign-off" names the run of `signoff run signoff/crobit.toml` in CI on this commit;
-"standalone" names `make tuning CORNER=...` or `make lock CORNER=... NDIV=...`, which run the same bench code.
+Every figure names the run that made it and whether it comes from the transistor schematic, the split run, the
+model or an estimate. The split run (transistor schematic with the ring and divider as fitted behavioural blocks
+for the settling, then ten reference cycles of the whole transistor deck) is described in the note on the split
+run. "Standalone" runs are `make loop CORNER=... NDIV=...` or `make model CORNER=...` on the code of this release,
+which is the bench code that the sign-off runs. "CI, previous release" is `signoff run signoff/crobit.toml` on
+the previous commit's CI run, for figures whose blocks have not changed since.
 
-| row | limit | tt | ss_hot | ff_cold | run |
+| row | limit | tt | ss_hot | ff_cold | source and run |
 |---|---|---|---|---|---|
-| lowest frequency of the bands (GHz) | ≤ 3.0 | 2.287 | 2.008 | 2.548 | tuning, sign-off (ff_cold standalone) |
-| highest frequency of the bands (GHz) | ≥ 6.0 | 9.867 | 9.182 | 10.462 | tuning, sign-off (ff_cold standalone) |
-| least overlap of adjacent bands (%) | ≥ 5 | 23.6 | 9.7 | 46.5 | tuning, sign-off (ff_cold standalone) |
-| vtune limits from gm and pump compliance (V) | | 0.160 to 0.545 | 0.178 to 0.483 | 0.148 to 0.603 | tuning |
-| Kv over the bands (GHz/V) | | 2.0 to 4.5 | 1.5 to 3.1 | 3.4 to 6.6 | tuning |
-| divider's highest count over the fastest band | > 1.1 | 1.62 | 1.74 | 1.53 | tuning |
-| transistor loop at 6.0 GHz locked | 1 | 0 after 130 ns, pulling in | | | loop, standalone (`python3 -m benches.loop --corner tt --ndiv 24 --closed-ns 130`) |
-| error at the end of that run (ps) | | 8.7, falling 1.4 ps a cycle | | | same run |
-| preset error of the settled ring (ppm) | | 12 | | | same run |
-| net vtune leakage, loop open (nA) | 50 budget | 0.66 | | | same run |
-| reference spur while pulling in (dBc) | ≤ -32 in lock | -56 | | | same run, not a locked figure |
-| supply power while pulling in (mW) | ≤ 13 in lock | 1.03 | | | same run, not a locked figure |
-| ngspice CPU of the loop bench (s) | | 3031 | | | same run |
-| transistor loop locked, 200 ns of loop | 1 | 0, error 36.6 to -10.2 ps | 0, error 36.7 to 49.8 ps | | loop, sign-off run in CI on the previous commit |
-| ngspice CPU of one loop point (s) | | 3879 | 3883 | | same sign-off run |
+| lowest frequency of the bands (GHz) | ≤ 3.0 | 2.401 | 2.084 | 2.838 | transistor schematic, `tuning`, CI, previous release |
+| highest frequency of the bands (GHz) | ≥ 6.0 | 6.943 | 6.533 | 7.121 | same |
+| least overlap of adjacent bands (%) | ≥ 5 | 10.4 | 8.6 | 11.0 | same |
+| Kv on the band of 6.0 GHz (GHz/V) | ≤ 2.5 (plan) | 2.20 | 2.53 | 1.82 | same, mean over the vtune range |
+| locked at N = 24 | 1 | 1 | stops | stops | split run, standalone; ss_hot stops in its preset, ff_cold in the transconductor's Kcp deck |
+| locked at N = 12 | 1 | 0 | 0 | stops | same |
+| static phase error, N = 24 (ps) | ≤ 5 | 1.88 |  | | whole-deck slice of the split run, standalone |
+| reference spur, N = 24 (dBc) | ≤ -32 | -52.3 |  | | same |
+| power at 6.0 GHz (mW) | ≤ 13 | 1.19 | | | same |
+| model agreement, N = 24 (%) | ≤ 20 | 102 |  | | slice against the model's loop on the same step, standalone |
+| capture reach, N = 24 and 12 (ppm) | | 335, 873 | not reached, 828 | | split run, from measured Kpd, end-to-end Kcp, Kv and linear range |
+| preset error, N = 24 and 12 (ppm) | ≤ 100 | 90.5, 81.4 | -379 (stops), 8.5 | | preset runs of the whole deck |
+| vtune leakage, loop open, N = 24 (nA) | | 0.057 | 11.9 (N = 12) | | whole deck, standalone |
+| lock time over N = 12 to 24 (µs) | ≤ 3 | 2.85 | 3.45 | stops | model, `make model`, standalone |
+| closed-loop bandwidth (MHz) | 4 to 20 | 8.19 to 10.71 | 6.84 to 9.27 | stops | same |
+| peaking (dB) | ≤ 2 | 0.89 | 0.73 | stops | same |
+| jitter, 10 kHz to 100 MHz at 6.0 GHz (ps) | ≤ 5 | 9.47 | 8.28 | stops | estimate on the model's loop, same runs |
+| logic bench failures | 0 | 0 | | | controller through d_cosim around the behavioural loop, `make logic` |
+| unknown outputs after reset | 0 | 0 | | | controller in Icarus, `make logic` |
+| duty-cycle monitor, setup and hold slack, routing | | not built | | | |
 
-The transistor loop at 6.0 GHz starts from the band and vtune that the bench finds by its own search at that
-corner, with the ring settled for 40 ns, then closes the sampling loop with a first sampling error of 0.22 of a VCO
-period and runs for 200 ns (240 ns at N = 12). The loop closes in the right direction but slews, because the transconductor's
-linear range covers only about 2.6 ps of error at 6.0 GHz, so the loop has not locked within the run. The rows of
-lock, static error, spur and power therefore stand open, and the cause and the fix are in the note on loop pull-in.
-At ss_hot and ff_cold the loop figures come from the sign-off run, whose points are listed as open too.
+`make lock`, the whole transistor deck at tt and N = 24 from a fifth of a period for 50 reference cycles, was run
+once on the previous release's bench (before the end-to-end Kcp, the preset on the ring's crossing and the bias
+filter hold of this release). It did not meet the lock criterion: the first error of 32.9 ps fell to 5.6 ps with
+no cycle slip, but the last 16 errors spread by 1.11 ps against the 1.0 ps of the criterion. Its gap to the model
+on that large step was 18 %, and it took 4057 s of ngspice CPU.
 
-![Sampling-instant error at tt, N = 24](doc/plots/lock_tt.png)
+At tt and N = 24 the split run settles from 32.7 ps to a static error of 3.2 ps in 55 cycles, and the slice of the
+whole deck keeps the divider at 24 ring cycles, act low and corrects the 3 ps step in the right direction. The
+transistor loop is not in its steady state in the slice, though: its error moves by 0.8 ps a cycle toward zero
+before the step, and its response to the step is not the model's (102 % gap). At N = 12 the slice's error drifts
+by 0.6 to 1 ps a cycle through the step at tt and at ss_hot, so the correction check fails. At ss_hot and N = 24
+the preset does not come within its tolerance in three steps. The note on the slice gives what was
+measured and what is not explained yet.
+
+The figure below is drawn from the record (loop.json) of the standalone split run at tt and N = 24 on the code of
+this release.
+
+![Split run at tt, N = 24: settling run and whole-deck slice](doc/plots/lock_tt.png)
+
+The tuning curves come from `python3 -m benches.tuning --corner tt --plot doc/plots/tuning_tt.png` on the
+transistor schematic of the ring as it is now (the same figures as the table's tt column).
 
 ![Tuning curves at tt](doc/plots/tuning_tt.png)
 
-Figures not yet given (the model's bandwidth, peaking, lock time and jitter, the monitor, the logic) stand in
-`signoff/pending` with their reasons, and CI prints that list.
-
+Figures not yet met or parts not yet built stand in `signoff/pending` with their reasons, and CI prints that list.
+CI's wall time on 8 cores was 3133 s on the previous release; `.ci/run` prints it at its end.
 
 ## Using it
 
@@ -74,27 +100,40 @@ Two commands do all the set-up on a fresh machine:
 
 | command | what it does |
 |---|---|
-| `make lock` | builds the netlist, runs the closed loop at 6.0 GHz at tt on transistors and prints its figures (`CORNER=ss_hot NDIV=12` for others) |
+| `make lock` | builds the netlist, presets the loop at 6.0 GHz at tt and runs the whole transistor deck from a fifth of a period, printing its figures (`CORNER=ss_hot NDIV=12` for others) |
 | `make check` | installs the Python packages, builds the gm/ID tables and runs the tests (pytest) |
 
-Other jobs of the Makefile: `make tuning` (every band at both vtune limits at one corner), `make gmid` (the gm/ID
-tables in build/gmid), `make signoff` (the whole sign-off), `make pending` (what is still open).
+Other jobs of the Makefile:
+
+| command | what it does |
+|---|---|
+| `make loop` | the split run of the loop bench at one point (`CORNER`, `NDIV`), as the sign-off runs it |
+| `make tuning` | every band at both vtune limits at one corner |
+| `make model` | the model bench at one corner: lock time over every channel, bandwidth, peaking and the jitter estimate |
+| `make logic` | the controller's reset test in Icarus and its closed-loop bench through d_cosim |
+| `make jitter` | the jitter estimate with its phase noise by source |
+| `make gmid` | the gm/ID tables in build/gmid |
+| `make signoff` | the whole sign-off |
+| `make pending` | what is still open |
 
 ## Sign-off
 
 The project needs the `signoff` command, which judges what the project has built against the specification's
 locked limits in `signoff/crobit.limits.toml`. `signoff run signoff/crobit.toml` runs every bench at the corners of
-the limits file, and its last line gives the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
-everything that failed is listed in `signoff/pending`, which CI prints with each reason.
+the limits file and plants the faults of the configuration in copies of the project. Its last line gives the
+verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
+`signoff/pending`, which CI prints with each reason. `.ci/run` installs what it uses, runs `make check` and the
+whole sign-off, prints the pending list and its own wall time.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | spice/ | one hand-written subcircuit a block, and crobit_top.sp that joins them |
-| benches/ | the sign-off benches (tuning, loop) and the behavioural loop |
-| crobit/ | Python: gm/ID tables and picks, measurements, loop equations, figure of merit, mismatch draw, deck runner |
-| model/ | behavioural blocks (Verilog-A ring, sampler, transconductor) |
+| rtl/ | the controller in SystemVerilog |
+| benches/ | the sign-off benches (tuning, loop, model, logic) |
+| crobit/ | Python: gm/ID tables and picks, block benches, measurements, loop equations, figure of merit, mismatch draw, deck runner, jitter estimate |
+| model/ | behavioural blocks (Verilog-A ring and divider, helper, transconductor and sampler) and the controller's d_cosim wrapper |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | design review, design notes and plots |
-| tests/ | unit tests, with test inputs in tests/cases/ |
+| tests/ | unit tests, with test inputs in tests/cases/ and planted faults in tests/faults/ |
