@@ -202,8 +202,9 @@ yet, because no locked loop point is recorded on the transistor schematic.
        locks (static error 1.88 ps, spur -52.3 dBc, 1.19 mW, standalone ``make loop``), after the slice's start was
        mended (note on the slice). At N = 12 the slice drifts through the step at tt and ss_hot, at ss_hot and
        N = 24 the preset misses, and at ff_cold both points stop in the transconductor's Kcp deck
-       (``lock_corners``). ``make lock`` was run once after the repairs, on the bench before the slice's mends: 50
-       cycles, no slip, but a last-16 spread of 1.11 ps against 1.0 ps, so not locked. Open.
+       (``lock_corners``). ``make lock`` on this bench settled from 32.0 ps to -3.6 ps in 47 cycles with a last-16
+       spread of 0.45 ps and no slip, but reads unlocked because act stayed high: the deck's divider leaves reset
+       at an arbitrary phase and nothing aligns it (README, results). Open.
    * - 11
      - The transconductor's switched input (32 PMOS gates, about 2 fF) shared charge with a 2 fF hold capacitor,
        halving Kpd and dragging vr toward vs like a 2 MΩ resistor.

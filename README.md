@@ -67,11 +67,16 @@ the previous commit's CI run, for figures whose blocks have not changed since.
 | unknown outputs after reset | 0 | 0 | | | controller in Icarus, `make logic` |
 | duty-cycle monitor, setup and hold slack, routing | | not built | | | |
 
-`make lock`, the whole transistor deck at tt and N = 24 from a fifth of a period for 50 reference cycles, was run
-once on the previous release's bench (before the end-to-end Kcp, the preset on the ring's crossing and the bias
-filter hold of this release). It did not meet the lock criterion: the first error of 32.9 ps fell to 5.6 ps with
-no cycle slip, but the last 16 errors spread by 1.11 ps against the 1.0 ps of the criterion. Its gap to the model
-on that large step was 18 %, and it took 4057 s of ngspice CPU.
+`make lock`, the whole transistor deck at tt and N = 24 from a fifth of a period, was run once on this release's
+loop bench, with one change to the transconductor's block benches that was still in the working tree (a 3 ps step
+limit in place of 5 ps), which read the sampler's end-to-end gain as 2.01 where the committed bench reads 1.24.
+The picked code (2) and the preset (90.5 ppm) were the same. In 47 reference cycles the error fell from 32.0 ps to
+a static -3.6 ps with no cycle slip, and the last 16 errors spread by 0.45 ps, inside the lock criterion. The point
+still reads unlocked, because act stayed high from 3.5 ns to the end. In this deck the divider leaves reset at an
+arbitrary phase against the reference and the helper's pump is off, so nothing aligns it, which the helper does
+before the handoff in the product. The run took 2013 s of ngspice CPU, 1402 s of it in the whole deck, and its gap
+to the model on this large step was 59 %. The run before it, on the previous release's bench, ended 5.6 ps from its
+crossing with a last-16 spread of 1.11 ps after 50 cycles.
 
 At tt and N = 24 the split run settles from 32.7 ps to a static error of 3.2 ps in 55 cycles, and the slice of the
 whole deck keeps the divider at 24 ring cycles, act low and corrects the 3 ps step in the right direction. The
@@ -92,7 +97,10 @@ transistor schematic of the ring as it is now (the same figures as the table's t
 ![Tuning curves at tt](doc/plots/tuning_tt.png)
 
 Figures not yet met or parts not yet built stand in `signoff/pending` with their reasons, and CI prints that list.
-CI's wall time on 8 cores was 3133 s on the previous release; `.ci/run` prints it at its end.
+`.ci/run` on a clean clone of this release took 1966 s of wall time on 8 cores (157 CPU minutes), with every
+bench and both faults. A loop point took 1322 s of ngspice CPU there at tt and N = 24, 1219 s at tt and N = 12 and
+1523 s at ss_hot and N = 12, and the model bench 775 s at tt and 747 s at ss_hot. The ss_hot N = 24 point and
+every ff_cold run stop early.
 
 ## Using it
 
