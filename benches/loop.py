@@ -108,7 +108,8 @@ def main():
     band, _ = loop_bench.pick_band_light(setup, target, sum(limits) / 2)
     vtune, kv, ring, f_sorted, v_sorted = loop_bench.tune_light(setup, band, target, ndiv, limits)
     kpd = ring.slope / (2 * math.pi * ring.frequency)
-    kcp_table, sampler_gain = gain_codes(setup, kpd, kv, rscale, ring.slope, target)
+    kcp_table, e2e_8 = gain_codes(setup, kpd, kv, rscale, ring.slope, target)
+    sampler_gain = e2e_8.kcp / kcp_table[8]
     gm_code, kcp_needed = loop_bench.loop_gain_code(kpd * sampler_gain, kv, kcp_table, rscale)
     if not 1 < gm_code < 15:
         raise spice.SimulationError(f"the loop gain needs Kcp = {kcp_needed * 1e6:.3f} uS, which code {gm_code} "
@@ -116,8 +117,8 @@ def main():
     # The loop's Kpd·Kcp is the end-to-end one at the picked code, from a ramp of the ring's slope on the sampler's
     # input. The sampling instant moves with the input level, so the held value changes by more than the ring does
     # at its crossing, and the linear range in held volts covers less phase.
-    e2e = gm_bench.end_to_end(corner, folder / "gm_end_to_end", setup.header, setup.cells, gm_code, ring.slope,
-                              target)
+    e2e = e2e_8 if gm_code == 8 else gm_bench.end_to_end(corner, folder / "gm_end_to_end", setup.header,
+                                                         setup.cells, gm_code, ring.slope, target)
     vlin = gm_bench.linear_range(corner, folder / "gm_transfer", setup.header, setup.cells, gm_code)
     reach, fc = capture_reach(kpd, e2e.kcp, 2 * math.pi * kv, vlin / e2e.ratio, rscale, cscale, target)
     levels = loop_bench.controls(band, gm_code, PUMP_CODE, ndiv, gm_on=True, pump_on=False)
@@ -237,8 +238,8 @@ def main():
 
 def model_run(setup, fit, kcp, vlin, osdi, edges, first_error, vtune, name):
     """Sampling errors of the model's loop around a fitted ring: behavioural sampler, the end-to-end Kcp and the
-    linear range as the ring moves it at the sampler's input, and the filter at this corner. The ring is placed so that the first sample lands
-    first_error after a rising crossing, with vtune and C1 starting at vtune."""
+    linear range as the ring moves it at the sampler's input, and the filter at this corner. The ring is placed so
+    that the first sample lands first_error after a rising crossing, with vtune and C1 starting at vtune."""
     corner, vdd = setup.corner, setup.corner.vdd
     rscale, cscale = float(corner.params["rscale"]), float(corner.params["cscale"])
     folder = setup.folder / "model"
@@ -314,7 +315,7 @@ def large_step_gap(errors, model):
 def gain_codes(setup, kpd, kv, rscale, slope, target):
     """Kcp measured at three codes across the range, then at the code that a straight line through them puts
     nearest the loop's need and at both its neighbours, with the need taken from Kpd times the sampler's
-    end-to-end gain at code 8. Returns the table and that gain."""
+    end-to-end gain at code 8. Returns the table and that end-to-end run."""
     folder, corner = setup.folder, setup.corner
     table = gm_bench.kcp_table(corner, folder / "gm_kcp_span", setup.header, setup.cells, SPAN_CODES)
     e2e = gm_bench.end_to_end(corner, folder / "gm_end_to_end_8", setup.header, setup.cells, 8, slope, target)
@@ -327,18 +328,28 @@ def gain_codes(setup, kpd, kv, rscale, slope, target):
     near = [code for code in (guess - 1, guess, guess + 1) if code not in table]
     if near:
         table |= gm_bench.kcp_table(corner, folder / "gm_kcp_near", setup.header, setup.cells, near)
-    return dict(sorted(table.items())), float(gain)
+    return dict(sorted(table.items())), e2e
+
+
+def free_line(crossings, sample):
+    """(before, period, first): the rising crossings before the sample and the straight line through them, the
+    ring running free."""
+    crossings = np.asarray(crossings, dtype=float)
+    before = crossings[crossings < sample]
+    if before.size < 4:
+        raise spice.SimulationError(f"{before.size} crossings before the sample; 4 are needed")
+    period, first = np.polyfit(np.arange(before.size), before, 1)
+    return before, period, first
 
 
 def kick_delay(crossings, sample, quiet):
     """(frequency, delay): the free-running frequency from the rising crossings before the sample, and how much
     later than that line the crossings after quiet come (the ring's delay for one reference cycle)."""
-    crossings = np.asarray(crossings, dtype=float)
-    before, after = crossings[crossings < sample], crossings[crossings > quiet]
-    if before.size < 4 or after.size < 2:
-        raise spice.SimulationError(f"{before.size} crossings before the sample and {after.size} after the window; "
-                                    f"4 and 2 are needed")
-    slope, intercept = np.polyfit(np.arange(before.size), before, 1)
+    before, slope, intercept = free_line(crossings, sample)
+    after = np.asarray(crossings, dtype=float)
+    after = after[after > quiet]
+    if after.size < 2:
+        raise spice.SimulationError(f"{after.size} crossings after the window; 2 are needed")
     count = before.size + np.round((after - before[-1]) / slope) - 1
     return 1 / slope, float(np.mean(after - (intercept + slope * count)))
 
@@ -347,11 +358,7 @@ def free_crossings(crossings, sample, until):
     """Rising crossings of the free-running ring: those before the sample, and after them the straight line through
     them up to until. A sample placed on a crossing disturbs that crossing, and the later runs need the crossing
     that the ring would have made there without it."""
-    crossings = np.asarray(crossings, dtype=float)
-    before = crossings[crossings < sample]
-    if before.size < 4:
-        raise spice.SimulationError(f"{before.size} crossings before the sample; 4 are needed")
-    slope, intercept = np.polyfit(np.arange(before.size), before, 1)
+    before, slope, intercept = free_line(crossings, sample)
     later = intercept + slope * np.arange(before.size, before.size + math.ceil((until - before[-1]) / slope) + 1)
     return np.concatenate([before, later[later <= until]])
 

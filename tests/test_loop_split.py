@@ -148,7 +148,8 @@ def test_gain_codes_measure_the_span_then_the_pick_and_its_neighbours(monkeypatc
     setup = loop_bench.Setup(None, tmp_path, None, None)
     kpd, kv = 0.7, 1.2e9
     needed = 2 * math.pi * 6e6 / (kpd * gain * 2.5e3 * 2 * math.pi * kv * 80 / 82)
-    found, measured = loop.gain_codes(setup, kpd, kv, 1.0, 30e9, 6e9)
+    found, run_8 = loop.gain_codes(setup, kpd, kv, 1.0, 30e9, 6e9)
+    measured = run_8.kcp / found[8]
     guess = round(needed / 0.5e-6)
     assert measured == pytest.approx(gain)
     assert asked[0] == list(loop.SPAN_CODES)
