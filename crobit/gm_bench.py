@@ -19,7 +19,14 @@ REFERENCE_KPD = 0.3  # V/rad, the lowest sampler gain
 REFERENCE_FREQUENCY = 3.0e9  # Hz, the slowest channel
 REF_EDGE = 1.0e-9  # first rising edge of the reference source
 KIT = ["INVx1_ASAP7_75t_L", "INVx2_ASAP7_75t_L"]
-MAX_STEP = "5p"  # transient step limit of the window benches
+# The kit's BSIM-CMG limits none of its Newton steps. At ff_cold a step of 4 ps or more across the sampler's or
+# the code drivers' edges sends some iterates to megavolts and then to nan, and ngspice retries from that nan.
+MAX_STEP = "3p"  # transient step limit of the window benches
+# Its 1 mOhm source and drain resistances leave the near-zero source currents with more roundoff than the default
+# 1 pA abstol, and the step then collapsed for thousands of points where nothing moved. 10 pA against the
+# microamperes measured.
+TRANSIENT_OPTIONS = ".options method=trap rshunt=1e12 abstol=1e-11"
+CODE_EDGE = 200e-12  # ramp of the code sources, so the code switches on the floating sink rails turn over several steps
 TRANSFER_SPAN = 0.35  # V of (vr - vs) each side
 TRANSFER_LEVELS = 15
 COMPRESSION = 0.10
@@ -300,7 +307,7 @@ def _sampled_input(vdd, levels):
 
 def _code_drive(codes):
     """Deck lines and net names for the code bits: static levels when the code never changes, otherwise each
-    bit from a PWL source through a kit inverter, switching 1.5 ns before the reference edge of its cycle."""
+    bit from a PWL source through a kit inverter, ramping from 1.5 ns before the reference edge of its cycle."""
     for code in codes:
         _code(code)
     if len(set(codes)) == 1:
@@ -310,7 +317,7 @@ def _code_drive(codes):
         points = [(0.0, (codes[0] >> bit) & 1)]
         for k in range(1, len(codes)):
             switch = REF_EDGE + k * T_REF - 1.5e-9
-            points += [(switch, (codes[k - 1] >> bit) & 1), (switch + 20e-12, (codes[k] >> bit) & 1)]
+            points += [(switch, (codes[k - 1] >> bit) & 1), (switch + CODE_EDGE, (codes[k] >> bit) & 1)]
         # the source drives the complement, which the inverter turns back
         pwl = " ".join(f"{time:.6e} {{vdd*{1 - level}}}" for time, level in points)
         lines += [f"vbit{bit} bit{bit}_b 0 pwl({pwl})", f"xbit{bit} 0 vdd bit{bit}_b bit{bit} INVx1_ASAP7_75t_L"]
@@ -339,7 +346,7 @@ def _window_run(corner, folder, header, cells, codes, levels, seed=None, name="w
         raise ValueError(f"need one input step per cycle and at least 4 cycles, not {len(levels)} steps and {cycles} codes")
     stop = REF_EDGE + cycles * T_REF - 0.3e-9
     drive, bits = _code_drive(codes)
-    body = [_kit(cells), ".options method=trap rshunt=1e12", *_supplies(), *_reference(), *drive,
+    body = [_kit(cells), TRANSIENT_OPTIONS, *_supplies(), *_reference(), *drive,
             f"vin vin 0 pwl({vin or _sampled_input(vdd, levels)})",
             "xsspd vdd 0 ref vin vs vr gate crobit_sspd",
             f"vout out 0 {vdd / 2:.6f}",
@@ -454,9 +461,9 @@ KCP_STEP = 0.05  # (vr - vs) of the Kcp table, V, inside the linear range
 
 
 def kcp_table(corner, folder, header, cells, codes):
-    """{code: Kcp in A/V}, each code measured in its own two cycles at +-KCP_STEP. The input network is reset
-    between windows, so no cycle carries memory of the one before it beyond the mirrors' settling after a code
-    change, which ends well before the window opens."""
+    """{code: Kcp in A/V}, each code measured in two cycles at +-KCP_STEP after a cycle of its own at zero input.
+    The input network is reset between windows, but the side-A mirror of a low code is still settling in the
+    first window after a change: code 2 read 0.58 uS after code 8 at ff_cold, against 1.32 uS on its own."""
     corner = corners.corner(corner) if isinstance(corner, str) else corner
     codes = list(codes)
     for code in codes:
@@ -466,11 +473,20 @@ def kcp_table(corner, folder, header, cells, codes):
     codes = [int(code) for code in codes]
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    sequence = [code for code in codes for _ in (0, 1)]
-    # two quiet cycles, because at ss_hot the bias is still settling in the second
-    levels = [0.0, 0.0] + [-KCP_STEP, KCP_STEP] * len(codes)
-    charges, differences = _window_run(corner, folder, header, cells, [codes[0], codes[0], *sequence], levels, name="kcp")
-    return kcp_from_pairs(codes, charges[1:], differences[1:])
+    sequence, levels, fitted = kcp_plan(codes)
+    charges, differences = _window_run(corner, folder, header, cells, sequence, levels, name="kcp")
+    return kcp_from_pairs(codes, charges[fitted], differences[fitted])
+
+
+def kcp_plan(codes):
+    """(code of each cycle, input step of each cycle, mask of the fitted cycles among all but the first) for
+    kcp_table: a first cycle that _window_run leaves out, then per code one cycle at zero and a pair at
+    -KCP_STEP and +KCP_STEP. The zero cycle of the first code also lets the bias settle from the start."""
+    per_code = [0.0, -KCP_STEP, KCP_STEP]
+    sequence = [codes[0]] + [code for code in codes for _ in per_code]
+    levels = [0.0] + per_code * len(codes)
+    fitted = np.array([False, True, True] * len(codes))
+    return sequence, levels, fitted
 
 
 def kcp_from_pairs(codes, charges, differences):
@@ -503,7 +519,7 @@ def pulse_delay(corner, folder, header, cells, cycles=3):
     folder.mkdir(parents=True, exist_ok=True)
     vdd = corner.vdd
     stop = REF_EDGE + cycles * T_REF - 0.3e-9
-    body = [_kit(cells), ".options method=trap rshunt=1e12", *_supplies(), *_reference(), f"vin vin 0 {vdd / 2:.6f}",
+    body = [_kit(cells), TRANSIENT_OPTIONS, *_supplies(), *_reference(), f"vin vin 0 {vdd / 2:.6f}",
             "xsspd vdd 0 ref vin vs vr gate crobit_sspd",
             "xgm vdd 0 vs vr gate high ibn high high high high gm_out crobit_gm", f"vgm gm_out 0 {vdd / 2:.6f}",
             f".ic v(vr)={vdd / 2:.6f} v(vs)={vdd / 2:.6f}"]
@@ -559,7 +575,7 @@ def end_to_end(corner, folder, header, cells, code, slope, frequency=None):
     cycles = len(planned)
     stop = REF_EDGE + cycles * T_REF - 0.3e-9
     bits = _code(code)
-    body = [_kit(cells), ".options method=trap rshunt=1e12", *_supplies(), *_reference(),
+    body = [_kit(cells), TRANSIENT_OPTIONS, *_supplies(), *_reference(),
             f"vin vin 0 pwl({_end_to_end_input(vdd, crossings, slope, min(0.3, vdd / 2 - 0.03))})",
             "xsspd vdd 0 ref vin vs vr gate crobit_sspd", f"vout out 0 {vdd / 2:.6f}",
             "xgm vdd 0 vs vr gate high ibn " + " ".join(bits) + " out crobit_gm",
@@ -754,7 +770,7 @@ def sampler(corner, folder, header, cells, offsets=(-0.05, 0.0, 0.05), slopes=(5
 
     def run(name, vin, cycles):
         stop = REF_EDGE + cycles * T_REF - 0.3e-9
-        body = [_kit(cells), ".options method=trap rshunt=1e12", *_supplies(), *_reference(), f"vin vin 0 pwl({vin})",
+        body = [_kit(cells), TRANSIENT_OPTIONS, *_supplies(), *_reference(), f"vin vin 0 pwl({vin})",
                 "xsspd vdd 0 ref vin vs vr gate crobit_sspd",
                 "xgm vdd 0 vs vr gate lowd ibn lowd lowd lowd lowd gm_out crobit_gm", f"vgm gm_out 0 {vdd / 2:.6f}",
                 f".ic v(vr)={vdd / 2:.6f} v(vs)={vdd / 2:.6f}"]

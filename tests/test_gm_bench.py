@@ -186,7 +186,7 @@ def test_changing_codes_drive_each_bit_through_an_inverter():
     switch = gm_bench.REF_EDGE + 2 * gm_bench.T_REF - 1.5e-9
     # bit 0 is high for code 1 and low for code 2, so its inverted source goes from 0 to vdd at the switch
     assert levels[0] == "{vdd*0}" and levels[-1] == "{vdd*1}"
-    assert times[np.array(levels) == "{vdd*1}"].min() == pytest.approx(switch + 20e-12)
+    assert times[np.array(levels) == "{vdd*1}"].min() == pytest.approx(switch + gm_bench.CODE_EDGE)
     assert any(line.startswith("xbit0 0 vdd bit0_b bit0 ") for line in lines)
 
 
@@ -315,6 +315,25 @@ def test_kcp_from_pairs_refuses_bad_pairs(case):
         d = np.array([0.05, 0.05])
     with pytest.raises(ValueError):
         gm_bench.kcp_from_pairs(codes, q, d)
+
+
+def test_kcp_plan_fits_no_cycle_that_follows_a_code_change():
+    sequence, levels, fitted = gm_bench.kcp_plan([8, 2, 15])
+    step = gm_bench.KCP_STEP
+    assert sequence == [8, 8, 8, 8, 2, 2, 2, 15, 15, 15]
+    assert levels == [0.0, 0.0, -step, step, 0.0, -step, step, 0.0, -step, step]
+    # fitted covers every cycle but the first, which _window_run leaves out
+    assert len(fitted) == len(sequence) - 1
+    after = np.array(sequence[1:]) != np.array(sequence[:-1])
+    assert fitted.sum() == 6 and not np.any(fitted & after)
+    assert np.array(levels[1:])[fitted].tolist() == [-step, step] * 3
+
+
+def test_window_benches_keep_their_step_and_current_tolerance():
+    step = float(gm_bench.MAX_STEP.rstrip("p")) * 1e-12
+    assert 0 < step <= 3e-12
+    options = dict(item.split("=") for item in gm_bench.TRANSIENT_OPTIONS.split()[1:])
+    assert options["method"] == "trap" and float(options["abstol"]) <= 1e-11
 
 
 # END TO END

@@ -46,27 +46,27 @@ Every figure below comes from the transistor schematic, with crobit_bias as the 
 
 ### Kcp per code
 
-`crobit.gm_bench.kcp_table`, each code measured in its own two cycles at (vr − vs) = ±50 mV. Kcp in µS. The table ran in full at ss_hot only. At tt and ff_cold its run, with the code changing every two cycles, had not finished after 14 and 26 CPU minutes and was stopped. There the transfer runs below give codes 15 and 2 (7.66 and 1.14 µS at tt).
+`crobit.gm_bench.kcp_table` at codes 15 to 1 in one run, each code measured in two cycles at (vr − vs) = ±50 mV after a cycle of its own at zero input. Kcp in µS. The tt and ff_cold columns come from the deck of the note on the Kcp deck at ff_cold (3 ps step, zero-input cycle), called directly rather than through the report. The ss_hot column comes from the earlier deck with two cycles a code. There a code that followed another read a few per cent off, and a low code after a large change far off, so the column must be run again.
 
 | code | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| 15 | not run | 5.18 | not run |
-| 14 | not run | 5.46 | not run |
-| 13 | not run | 5.18 | not run |
-| 12 | not run | 4.89 | not run |
-| 11 | not run | 4.42 | not run |
-| 10 | not run | 4.15 | not run |
-| 9 | not run | 3.71 | not run |
-| 8 | not run | 3.37 | not run |
-| 7 | not run | 2.68 | not run |
-| 6 | not run | 2.59 | not run |
-| 5 | not run | 2.14 | not run |
-| 4 | not run | 1.79 | not run |
-| 3 | not run | 1.29 | not run |
-| 2 | not run | 0.98 | not run |
-| 1 | not run | 0.52 | not run |
+| 15 | 7.65 | 5.18 | 9.24 |
+| 14 | 7.23 | 5.46 | 8.65 |
+| 13 | 6.71 | 5.18 | 8.01 |
+| 12 | 6.22 | 4.89 | 7.42 |
+| 11 | 5.70 | 4.42 | 6.79 |
+| 10 | 5.21 | 4.15 | 6.20 |
+| 9 | 4.67 | 3.71 | 5.55 |
+| 8 | 4.18 | 3.37 | 4.96 |
+| 7 | 3.70 | 2.68 | 4.40 |
+| 6 | 3.20 | 2.59 | 3.79 |
+| 5 | 2.65 | 2.14 | 3.13 |
+| 4 | 2.16 | 1.79 | 2.54 |
+| 3 | 1.63 | 1.29 | 1.90 |
+| 2 | 1.14 | 0.98 | 1.30 |
+| 1 | 0.58 | 0.52 | 0.63 |
 
-Kcp follows the code to within the mismatch of the output units, and code 15 sits near 7.6 µS at tt. Code 1 gives about 0.5 µS at ss_hot, so a band whose pick lies near 1 µS has a code below it. At ss_hot, code 15 reads below code 14. Code 15 is the first code of the run, and the reset level vb starts from zero in these benches and settles with a time constant of about 8 ns at ss_hot, so the first pairs of cycles are probably still moving. We have not verified this, and a longer quiet start is the next thing to try.
+Kcp follows the code to within the mismatch of the output units, and code 15 sits near 7.7 µS at tt and 9.2 µS at ff_cold, close to the transfer runs below. Code 1 gives 0.58 µS at tt and 0.63 µS at ff_cold, so a band whose pick lies near 1 µS has a code below it. At ss_hot, code 15 read below code 14 in the earlier deck. At tt and ff_cold the zero-input cycle ahead of each pair leaves every code above the one below it.
 
 ### Transfer and linear range
 
@@ -124,22 +124,23 @@ The previous transconductor gave compliance from 0.122 to 0.570 V at tt, 0.157 t
 
 ### Run cost
 
-CPU seconds of ngspice for each measurement, from the same runs.
+CPU seconds of ngspice for each measurement. The rows for the Kcp table and the transfer at code 6, and the tt and ff_cold compliance, come from the deck of the note on the Kcp deck at ff_cold (3 ps step, 10 pA abstol). The other rows come from the same runs as the figures above, with the earlier 5 ps deck.
 
 | run | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | transfer 15 | 209 | 82 | 100 |
 | transfer 2 | 66 | 78 | 141 |
-| kcp table | stopped after 14 min | 173 | stopped after 26 min |
+| transfer 6 | 62 | not run | 61 |
+| kcp table, codes 15 to 1 | 179 | 173 (two cycles a code) | 181 |
 | end to end 6 GHz | 64 | 41 | 35 |
 | end to end 3 GHz | 67 | 41 | 43 |
-| compliance | ran, not timed | 4 | ran, not timed |
+| compliance | 2.5 | 4 | 2.6 |
 | leakage | ran, not timed | 4 | stopped after 4 min |
 | supply | ran, not timed | 1 | not run |
 | zero charge | stopped after 9 min | 21 | not run |
 | sampler | not run | 541 | not run |
 
-At ss_hot every measurement but the full Kcp table and the sampler stays within 90 s, and the Kcp table costs about 11 s a code, so the loop bench should ask only for the codes around its pick. At tt and ff_cold the same decks run far slower: the tt transfer at code 15 took 209 s, five quiet cycles at tt did not finish in 9 minutes, and the Kcp tables were stopped after 14 and 26 minutes. At tt the solver cut its step below 0.01 fs more than 1300 times in one transfer. The likely cause is the rail nodes of the output units (vwp and vwn), which float between windows when both the rail switch and the units are off. They drift past the rails and are then held only by leakage, which is large at ss_hot and tiny at tt and ff_cold. 100 MΩ bleeds to the rails did not help, and a firmer keeper or dropping the rail switches (at the cost of leakage) has not been tried. Until this is mended the cell does not meet the 90 s a measurement that the loop bench needs at tt and ff_cold.
+With the earlier deck the tt and ff_cold runs were far slower than those at ss_hot, and the Kcp tables were stopped after 14 and 26 minutes. The note on the Kcp deck at ff_cold gives the cause. Newton ran to its limit in quiet parts of the cycle, because the kit model's 1 mΩ source and drain resistances leave the near-zero source currents with more roundoff than the 1 pA abstol, and the step then collapsed for thousands of points. The stall went away with the 10 pA abstol alone, with the rails vwp and vwn floating as before. With the 10 pA abstol and the 3 ps step, the Kcp table costs about 12 s a code at both corners and the transfer about 60 s, so every measurement of the loop bench (a Kcp table of up to four codes, about 50 s, and one transfer) stays within 90 s. The rows still at the earlier deck have not been run again.
 
 ## Open
 
@@ -151,4 +152,5 @@ At ss_hot every measurement but the full Kcp table and the sampler stays within 
 - The linear range at code 2 at ff_cold is 0.186 V on the positive side.
 - The end-to-end figures at ff_cold were refused, so tracking of a 35 V/ns edge there is not shown.
 - The resized sampler's aperture at ss_hot (+2.8 ps at 5.65 mV/ps) is above its 1 ps share, and its kick-back on the ring is not measured.
-- At tt and ff_cold the transient benches of this cell run two to three times slower than at ss_hot, and the Kcp table for all fifteen codes takes many minutes there.
+- The linear range at code 6 at ff_cold is 0.174 V on the positive side, and the offset at code 6 is about −52 mV at tt and −55 mV at ff_cold (fixed draw), four times that at codes 15 and 2.
+- The ss_hot Kcp column and the transfer, end-to-end, leakage, supply and sampler rows have not been run with the 3 ps deck.
