@@ -333,6 +333,15 @@ def check_lock(case, cycles, signals, edges):
     return lock_checks(case, cycles, edges) + helper_codes_checks(cycles)
 
 
+def check_end_band(case, cycles, signals, edges):
+    """Band 0 kept although it runs fast at vmid. How long the helper takes to pull vtune that far is the lock time
+    row's, which the model bench judges at the corner that needs it, so it is printed here and not judged."""
+    checks = lock_checks(case, cycles, edges, band_zero=case.band_zero)
+    time = next(check for check in checks if check.name == "lock_time")
+    shown = time.detail.split(" (want")[0]
+    return [check for check in checks if check is not time] + [Check("lock_time_printed", True, f"{shown} (not judged)")]
+
+
 def check_cal_fail(case, cycles, signals, edges):
     status, last = final_status(cycles)
     table = cycles.status()
@@ -456,6 +465,8 @@ def cases():
         (Case("lock_n18", ndiv=18, cycles=850), check_lock),
         (Case("lock_n24", ndiv=24, cycles=850), check_lock),
         (Case("cal_fail", ndiv=24, cycles=520, band_zero=2.0e9), check_cal_fail),
+        # band 0 runs two counts fast at vmid, past half a band step, and vtune must cover the rest (ff_cold, N = 12)
+        (Case("end_band", ndiv=12, cycles=1300, band_zero=3.1e9), check_end_band),
         *[(case, check_boundary) for case in boundary],
         (Case("lasting_loss", ndiv=24, cycles=2400, reference_change=(800, 320e6)),
          check_lasting_loss),

@@ -25,6 +25,7 @@ LEAD_IN = 4e-9  # transistor ring running before the first reference edge of the
 PRESET_AFTER = 3e-9  # preset run after its reference edge, past the window's close
 BIAS_HOLD = LEAD_IN - 0.5e-9  # the ring's bias filter held until then, before the earliest first edge
 PRESET_ATTEMPTS = 3
+PRESET_SAMPLES = 4  # reference cycles of a preset run after the first; the first sample is left out of its drift
 LOCK_CYCLES = 4  # slice cycles in lock ahead of the step
 STEP_CYCLES = 6  # slice cycles after the step, so ten whole cycles in all
 # Transconductor codes measured first. The first pair of cycles of a Kcp run reads low while the reset level
@@ -125,31 +126,36 @@ def main():
     lap("tune")
 
     # PRESET
-    # The transistor ring free-runs at the preset vtune through the lead-in of the long runs, then meets one
-    # reference edge. The crossings before that edge place the reference of the later runs, because they start
-    # from the same operating point. The sampler and the window delay the ring at every reference cycle, and the
-    # crossings after the window closes give that delay, so the preset counts the ring's frequency in lock.
-    # The delay depends on where the sample lands on the waveform, so the first run only places the edge, and every
-    # later run samples the ring on its rising crossing, as in lock. A preset outside the tolerance gets up to two
-    # more steps.
-    edge, tried = LEAD_IN, []
+    # The transistor ring free-runs at the preset vtune through the lead-in of the long runs, then meets the
+    # reference. The crossings before its first edge place the reference of the later runs, because they start
+    # from the same operating point. The first run only places the edge. Every later run samples the ring on its
+    # rising crossing, as in lock, for PRESET_SAMPLES cycles with vtune forced, and the drift of the sampling error
+    # from the second sample on gives the ring's frequency in lock, the sampler's and the window's kicks included.
+    # A preset outside the tolerance gets up to two more steps.
+    edge, tried, ring_start = LEAD_IN, [], None
+    preset_initial = {VTUNE: vtune, C1_NODE: vtune, VR: ring.level, VS: ring.level}
     for attempt in range(PRESET_ATTEMPTS + 1):
-        preset = loop_bench.run(setup, f"preset{attempt}", LEAD_IN + PRESET_AFTER, [f"v({SAMPLED})", f"v({SAMPLER})"],
-                                lambda shunt, kick: loop_bench.body(levels, edge, vtune_force=vtune,
-                                                                    initial={VTUNE: vtune, C1_NODE: vtune},
-                                                                    shunt=shunt, kick=kick, bias_hold=BIAS_HOLD))
+        samples_wanted = 1 if attempt == 0 else PRESET_SAMPLES
+        stop = edge + (samples_wanted - 1) * T_REF + PRESET_AFTER
+        preset, ring_start = loop_bench.run_started(
+            setup, f"preset{attempt}", stop, [f"v({SAMPLED})", f"v({SAMPLER})"],
+            lambda shunt, kick: loop_bench.body(levels, edge, vtune_force=vtune, initial=preset_initial, shunt=shunt,
+                                                kick=kick, bias_hold=stop + 1e-9), kick=ring_start)
         t_free, v_free = preset[:, 0], preset[:, 1]
         pulses = sampling_instants(t_free, preset[:, 2], vdd)
         pulses = pulses[pulses > edge]
-        if pulses.size != 1:
-            raise spice.SimulationError(f"the preset run sampled {pulses.size} times after its reference edge, not once")
+        if pulses.size != samples_wanted:
+            raise spice.SimulationError(f"the preset run sampled {pulses.size} times after its reference edge, "
+                                        f"not {samples_wanted}")
         crossings = measure.crossings(t_free[t_free > 1.5e-9], v_free[t_free > 1.5e-9], ring.level, 1)
-        f_free, delay = kick_delay(crossings, pulses[0], edge + T_REF / 2 + 0.2e-9)
-        f_preset = f_free * (1 - delay / T_REF)
-        preset_error = f_preset / target - 1
         sampler_delay = float(pulses[0] - edge)
         crossings_free = free_crossings(crossings, pulses[0], LEAD_IN + period)
+        f_free = 1 / free_line(crossings, pulses[0])[1]
         if attempt > 0:
+            _, errors = errors_of(t_free, v_free, preset[:, 2], ring.level, vdd, after=edge)
+            drift = preset_drift(errors)
+            preset_error = drift / T_REF
+            f_preset = target * (1 + preset_error)
             if abs(preset_error) <= PRESET_TOLERANCE:
                 break
             # later steps take the secant of the preset runs, because the ring deck's slope can be far off the
@@ -161,6 +167,7 @@ def main():
                 step_kv = secant if secant > 0 else kv
             if attempt < PRESET_ATTEMPTS:
                 vtune += (target - f_preset) / step_kv
+                preset_initial = {VTUNE: vtune, C1_NODE: vtune, VR: ring.level, VS: ring.level}
         edge = first_edge(crossings_free, 0.0, sampler_delay, period)
     if abs(preset_error) > PRESET_TOLERANCE:
         raise spice.SimulationError(f"the preset ring runs {preset_error * 1e6:.0f} ppm from {target / 1e9:.4f} GHz, "
@@ -172,7 +179,7 @@ def main():
               "sampler_gain_code8": sampler_gain, "end_to_end": vars(e2e),
               "limits_v": limits, "linear_range_v": vlin, "capture_reach_ppm": reach * 1e6, "crossover_hz": fc,
               "preset_error_ppm": preset_error * 1e6, "sampler_delay_s": sampler_delay,
-              "pump_leakage_a": pump_leakage, "free_running_hz": f_free, "sampling_delay_of_ring_s": delay}
+              "pump_leakage_a": pump_leakage, "free_running_hz": f_free, "preset_drift_s": drift}
 
     # FITTED RING AND THE MODEL'S LOCK TRANSIENT
     # The fit runs through the short tuning runs and is raised to the preset run's settled frequency. The long
@@ -191,11 +198,11 @@ def main():
 
     if args.whole:
         first = first_edge(crossings_free, PHASE_ERROR * period, sampler_delay, period)
-        figures = whole_deck(setup, levels, ring, vtune, first, target, cycles, record)
+        figures = whole_deck(setup, levels, ring, vtune, first, target, cycles, record, ring_start)
         lap("whole")
     else:
         figures = split_run(setup, levels, ring, vtune, kv, fit, osdi, crossings_free, sampler_delay, target, cycles,
-                            record, lap)
+                            record, lap, ring_start)
     figures["large_step_gap_pct"] = 100 * large_step_gap(record["errors_ps"], model_errors * 1e12)
     figures["model_settle_cycles"] = predicted
     figures["run_cycles"] = cycles
@@ -342,16 +349,11 @@ def free_line(crossings, sample):
     return before, period, first
 
 
-def kick_delay(crossings, sample, quiet):
-    """(frequency, delay): the free-running frequency from the rising crossings before the sample, and how much
-    later than that line the crossings after quiet come (the ring's delay for one reference cycle)."""
-    before, slope, intercept = free_line(crossings, sample)
-    after = np.asarray(crossings, dtype=float)
-    after = after[after > quiet]
-    if after.size < 2:
-        raise spice.SimulationError(f"{after.size} crossings after the window; 2 are needed")
-    count = before.size + np.round((after - before[-1]) / slope) - 1
-    return 1 / slope, float(np.mean(after - (intercept + slope * count)))
+def preset_drift(errors):
+    """Sampling error gained per reference cycle (s) over the samples of a preset run after its first, whose hold
+    capacitor starts from the operating point rather than from the last sample. Positive when the ring runs fast."""
+    errors = measure._array("errors", errors, 3)
+    return float(np.polyfit(np.arange(errors.size - 1), errors[1:], 1)[0])
 
 
 def free_crossings(crossings, sample, until):
@@ -374,7 +376,7 @@ def first_edge(crossings, error, sampler_delay, period):
 
 
 def split_run(setup, levels, ring, vtune, kv, fit, osdi, crossings_free, sampler_delay, target, cycles, record,
-              lap):
+              lap, ring_start):
     corner, vdd, folder = setup.corner, setup.corner.vdd, setup.folder
     period = 1 / target
     load = behavioural.load_lines(osdi)
@@ -426,8 +428,9 @@ def split_run(setup, levels, ring, vtune, kv, fit, osdi, crossings_free, sampler
     slice_initial = {VTUNE: v_lock, C1_NODE: end[C1_NODE], VR: end[VR], VS: end[VR]}
     vectors = [f"v({SAMPLED})", f"v({SAMPLER})", f"v({VTUNE})", "v(out)", "i(vip)", "v(xtop.ph2)", "v(div)", "v(act)"]
     slice_reference = "vref ref_source 0 " + reference_pwl(vdd, edges)
-    data = loop_bench.run(setup, "slice", slice_stop, vectors, lambda shunt, kick: loop_bench.body(
-        levels, 1.0, initial=slice_initial, shunt=shunt, kick=kick, reference=slice_reference, bias_hold=BIAS_HOLD))
+    data, _ = loop_bench.run_started(setup, "slice", slice_stop, vectors, lambda shunt, kick: loop_bench.body(
+        levels, 1.0, initial=slice_initial, shunt=shunt, kick=kick, reference=slice_reference,
+        bias_hold=slice_stop + 1e-9), kick=ring_start)
     t = data[:, 0]
     samples, errors = errors_of(t, data[:, 1], data[:, 2], ring.level, vdd, after=first)
     if errors.size < LOCK_CYCLES + STEP_CYCLES:
@@ -478,14 +481,14 @@ def ndiv_of(levels):
     return sum(levels[f"p{bit}"] << bit for bit in range(5))
 
 
-def whole_deck(setup, levels, ring, vtune, first, target, cycles, record):
+def whole_deck(setup, levels, ring, vtune, first, target, cycles, record, ring_start):
     """The whole transistor deck from the preset, its first sample a fifth of a period after a crossing."""
     vdd, period = setup.corner.vdd, 1 / target
     stop = first + (cycles + 0.6) * T_REF
     initial = {VTUNE: vtune, C1_NODE: vtune, VR: ring.level, VS: ring.level}
     vectors = [f"v({SAMPLED})", f"v({SAMPLER})", f"v({VTUNE})", "v(out)", "i(vip)", "v(act)"]
-    data = loop_bench.run(setup, "whole", stop, vectors, lambda shunt, kick: loop_bench.body(
-        levels, first, initial=initial, shunt=shunt, kick=kick, bias_hold=BIAS_HOLD))
+    data, _ = loop_bench.run_started(setup, "whole", stop, vectors, lambda shunt, kick: loop_bench.body(
+        levels, first, initial=initial, shunt=shunt, kick=kick, bias_hold=BIAS_HOLD), kick=ring_start)
     t = data[:, 0]
     samples, errors = errors_of(t, data[:, 1], data[:, 2], ring.level, vdd, after=LEAD_IN - period)
     lock, slips = judge_transient(errors, period)

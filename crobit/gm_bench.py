@@ -27,6 +27,7 @@ MAX_STEP = "3p"  # transient step limit of the window benches
 # microamperes measured.
 TRANSIENT_OPTIONS = ".options method=trap rshunt=1e12 abstol=1e-11"
 CODE_EDGE = 200e-12  # ramp of the code sources, so the code switches on the floating sink rails turn over several steps
+LEAKAGE_FALLBACK = ".options rshunt=1e12 gmin=1e-9"  # operating point of the leakage deck where the plain one fails
 TRANSFER_SPAN = 0.35  # V of (vr - vs) each side
 TRANSFER_LEVELS = 15
 COMPRESSION = 0.10
@@ -480,12 +481,13 @@ def kcp_table(corner, folder, header, cells, codes):
 
 def kcp_plan(codes):
     """(code of each cycle, input step of each cycle, mask of the fitted cycles among all but the first) for
-    kcp_table: a first cycle that _window_run leaves out, then per code one cycle at zero and a pair at
-    -KCP_STEP and +KCP_STEP. The zero cycle of the first code also lets the bias settle from the start."""
+    kcp_table: a first cycle that _window_run leaves out and a second at zero input, then per code one cycle at
+    zero and a pair at -KCP_STEP and +KCP_STEP. At ss_hot the first code still read 17 % low with one cycle
+    fewer, because the bias was settling from the start."""
     per_code = [0.0, -KCP_STEP, KCP_STEP]
-    sequence = [codes[0]] + [code for code in codes for _ in per_code]
-    levels = [0.0] + per_code * len(codes)
-    fitted = np.array([False, True, True] * len(codes))
+    sequence = [codes[0], codes[0]] + [code for code in codes for _ in per_code]
+    levels = [0.0, 0.0] + per_code * len(codes)
+    fitted = np.array([False] + [False, True, True] * len(codes))
     return sequence, levels, fitted
 
 
@@ -669,14 +671,26 @@ def leakage(corner, folder, header, cells, volts):
     for k, volt in enumerate(volts):
         control += [f"alter vdis dc={volt:.6f}", f"alter vpark dc={volt:.6f}", f"alter vfil dc={volt:.6f}", "op",
                     f"print i(vdis) i(vpark) i(vfil)"]
-    text = spice.deck(f"leakage into vtune, {corner.name}", header, cells, "\n".join(body), control, folder, corner=corner)
-    run = spice.run(text, folder, "leakage")
+    # At ff_cold the operating point of the disabled cell, whose rails and gates float, fails on the kit's
+    # BSIM-CMG. It is then solved with 1 nS of gmin and 1 TOhm node shunts, which moved the tt and ss_hot currents
+    # by 15 % and 0.2 %. The shunts' own current reaches vtune (0.14 nA at 100 GOhm at ff_cold, scaling as
+    # 1/R), so the ff_cold figure of about 25 pA holds some 14 pA of it and is an upper bound.
+    for options in ("", LEAKAGE_FALLBACK):
+        text = spice.deck(f"leakage into vtune, {corner.name}", header, cells, "\n".join([options, *body]), control,
+                          folder, corner=corner)
+        try:
+            run = spice.run(text, folder, "leakage")
+            break
+        except spice.SimulationError as error:
+            if options or "operating point" not in str(error) and "op failed" not in str(error):
+                raise
     found = [line.split("=")[1] for line in run.log.split("\n") if line.strip().startswith(("i(vdis)", "i(vpark)", "i(vfil)"))]
     if len(found) != 3 * volts.size:
         raise spice.SimulationError(f"{folder}: {len(found)} leakage currents printed, {3 * volts.size} expected")
     values = np.array([float(value) for value in found]).reshape(volts.size, 3)
     # a source current is positive into its + node, which is what the block draws out of vtune
-    return {"gm_disabled": values[:, 0].tolist(), "gm_parked": values[:, 1].tolist(), "filter": values[:, 2].tolist()}
+    return {"gm_disabled": values[:, 0].tolist(), "gm_parked": values[:, 1].tolist(), "filter": values[:, 2].tolist(),
+            "options": options}
 
 
 def supply_current(corner, folder, header, cells, code=FULL_CODE):

@@ -120,13 +120,21 @@ MAX_STEP = 3e-12  # 55 points a cycle at 6 GHz; every run of the bench uses it, 
 def run(setup, name, stop, vectors, make_body, prefix=(), step=None):
     """Run a deck whose body make_body(shunt, kick) writes. The operating point with the ring held in one state
     fails for some draws, so the other state and then lower node shunts are tried, in a fixed order."""
-    starts = [(shunt, kick) for shunt in SHUNTS for kick in (setup.corner.vdd, 0.0)]
-    for shunt, kick in starts:
-        text = setup.deck(name, make_body(shunt, kick), [*prefix, *transient(stop, vectors, step or MAX_STEP)])
+    return run_started(setup, name, stop, vectors, make_body, prefix, step)[0]
+
+
+def run_started(setup, name, stop, vectors, make_body, prefix=(), step=None, kick=None):
+    """(data, kick) of run. Given a kick, only that start of the ring is tried, with each node shunt in turn: the
+    two starts leave the ring half a period apart, so runs whose reference edges were placed on another run's
+    crossings must start as it did."""
+    kicks = (setup.corner.vdd, 0.0) if kick is None else (kick,)
+    starts = [(shunt, each) for shunt in SHUNTS for each in kicks]
+    for shunt, each in starts:
+        text = setup.deck(name, make_body(shunt, each), [*prefix, *transient(stop, vectors, step or MAX_STEP)])
         try:
-            return spice.run(text, setup.folder / name, name, stop=stop).data()
+            return spice.run(text, setup.folder / name, name, stop=stop).data(), each
         except spice.SimulationError as error:
-            if "op failed" not in str(error) and "operating point" not in str(error) or (shunt, kick) == starts[-1]:
+            if "op failed" not in str(error) and "operating point" not in str(error) or (shunt, each) == starts[-1]:
                 raise
 
 

@@ -4,6 +4,7 @@ module crobit_logic #(
     parameter int HOLD_CYCLES = 32,        // bias and ring held after reset
     parameter int SETTLE_CYCLES = 32,      // preset settling before every search
     parameter int TRIAL_CYCLES = 64,       // counting window of one band trial
+    parameter int END_REACH = 2,           // counts that vtune may still cover beyond an end band
     parameter int QUIET_CYCLES = 64,       // act-free cycles before the handoff
     parameter int WINDOW_CYCLES = 32,      // lock window
     parameter int ACQUIRE_CYCLES = 512,    // acquisition timeout, from helper start to lock
@@ -447,7 +448,8 @@ module crobit_logic #(
                                     if (!has_fast) begin
                                         // top band and still slow, so the span is taken from the band below
                                         band <= code;
-                                        if ({slow_miss, 1'b0} > {1'b0, distance(slow_count, slower_count)}) begin
+                                        if (slow_count < TRIAL_TARGET ? slow_miss > 8'(END_REACH)
+                                                : {slow_miss, 1'b0} > {1'b0, distance(slow_count, slower_count)}) begin
                                             state <= FAIL;
                                             cal_fail <= 1'b1;
                                         end
@@ -459,7 +461,9 @@ module crobit_logic #(
                                         end
                                     end else begin
                                         band <= code;
-                                        if ({slow_miss, 1'b0} > {1'b0, distance(fast_count, slow_count)}) begin
+                                        // band 0 still fast: vtune below its middle covers a few counts more
+                                        if (slow_count > TRIAL_TARGET ? slow_miss > 8'(END_REACH)
+                                                : {slow_miss, 1'b0} > {1'b0, distance(fast_count, slow_count)}) begin
                                             state <= FAIL;
                                             cal_fail <= 1'b1;
                                         end

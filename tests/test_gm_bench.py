@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from crobit import gm_bench
+from crobit import gm_bench, spice
 
 PERIOD = 4e-9
 
@@ -320,8 +320,8 @@ def test_kcp_from_pairs_refuses_bad_pairs(case):
 def test_kcp_plan_fits_no_cycle_that_follows_a_code_change():
     sequence, levels, fitted = gm_bench.kcp_plan([8, 2, 15])
     step = gm_bench.KCP_STEP
-    assert sequence == [8, 8, 8, 8, 2, 2, 2, 15, 15, 15]
-    assert levels == [0.0, 0.0, -step, step, 0.0, -step, step, 0.0, -step, step]
+    assert sequence == [8, 8, 8, 8, 8, 2, 2, 2, 15, 15, 15]
+    assert levels == [0.0, 0.0, 0.0, -step, step, 0.0, -step, step, 0.0, -step, step]
     # fitted covers every cycle but the first, which _window_run leaves out
     assert len(fitted) == len(sequence) - 1
     after = np.array(sequence[1:]) != np.array(sequence[:-1])
@@ -408,3 +408,54 @@ def test_narrower_side_of_a_transfer_in_both_orders():
     assert gm_bench.narrower_side(gm_bench.Transfer(range_low=0.28, range_high=0.21, **base)) == pytest.approx(0.21)
     with pytest.raises(ValueError):
         gm_bench.narrower_side(gm_bench.Transfer(range_low=math.nan, range_high=0.21, **base))
+
+
+# LEAKAGE
+
+def _leakage_log(values):
+    return "\n".join(f"{name} = {value:.6e}" for name, value in zip(("i(vdis)", "i(vpark)", "i(vfil)"), values))
+
+
+def test_leakage_retries_a_failed_operating_point_with_the_fallback(monkeypatch, tmp_path):
+    decks = []
+
+    def run(text, folder, name, **_):
+        decks.append(text)
+        if len(decks) == 1:
+            raise spice.SimulationError("leakage.sp: Error: The operating point could not be simulated successfully.")
+        return spice.Run(folder, _leakage_log([2e-11, -3e-11, 4e-12]), {})
+
+    monkeypatch.setattr(spice, "run", run)
+    monkeypatch.setattr(spice, "deck", lambda title, header, cells, body, control, folder, corner=None: body)
+    monkeypatch.setattr(gm_bench, "_kit", lambda cells: "* kit")
+    result = gm_bench.leakage("ff_cold", tmp_path, tmp_path / "header", tmp_path / "cells", [0.35])
+    assert gm_bench.LEAKAGE_FALLBACK not in decks[0] and gm_bench.LEAKAGE_FALLBACK in decks[1]
+    assert result["gm_disabled"] == [2e-11] and result["gm_parked"] == [-3e-11] and result["filter"] == [4e-12]
+    assert result["options"] == gm_bench.LEAKAGE_FALLBACK
+
+
+def test_leakage_raises_other_errors_and_a_second_failure(monkeypatch, tmp_path):
+    monkeypatch.setattr(spice, "deck", lambda title, header, cells, body, control, folder, corner=None: body)
+    monkeypatch.setattr(gm_bench, "_kit", lambda cells: "* kit")
+
+    def broken(text, folder, name, **_):
+        raise spice.SimulationError("leakage.sp: Error: unknown subckt crobit_gm")
+
+    monkeypatch.setattr(spice, "run", broken)
+    with pytest.raises(spice.SimulationError, match="unknown subckt"):
+        gm_bench.leakage("tt", tmp_path, tmp_path / "header", tmp_path / "cells", [0.35])
+
+    def never(text, folder, name, **_):
+        raise spice.SimulationError("leakage.sp: Error: The operating point could not be simulated successfully.")
+
+    monkeypatch.setattr(spice, "run", never)
+    with pytest.raises(spice.SimulationError, match="operating point"):
+        gm_bench.leakage("ff_cold", tmp_path, tmp_path / "header", tmp_path / "cells", [0.35])
+
+
+def test_leakage_refuses_a_missing_current(monkeypatch, tmp_path):
+    monkeypatch.setattr(spice, "deck", lambda title, header, cells, body, control, folder, corner=None: body)
+    monkeypatch.setattr(gm_bench, "_kit", lambda cells: "* kit")
+    monkeypatch.setattr(spice, "run", lambda text, folder, name, **_: spice.Run(folder, _leakage_log([1e-11, 2e-11]), {}))
+    with pytest.raises(spice.SimulationError, match="2 leakage currents"):
+        gm_bench.leakage("tt", tmp_path, tmp_path / "header", tmp_path / "cells", [0.35])

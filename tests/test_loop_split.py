@@ -159,23 +159,20 @@ def test_gain_codes_measure_the_span_then_the_pick_and_its_neighbours(monkeypatc
     assert code == guess
 
 
-# KICK OF THE SAMPLER
+# PRESET DRIFT
 
-def test_kick_delay_reads_a_late_ring():
-    period = 1 / 6e9
-    before = 1e-9 + period * np.arange(20)
-    after = before[-1] + period * np.arange(8, 20) + 0.45e-12
-    frequency, delay = loop.kick_delay(np.concatenate([before, after]), before[-1] + 0.5 * period, after[0] - 0.1e-12)
-    assert frequency == pytest.approx(6e9, rel=1e-9)
-    assert delay == pytest.approx(0.45e-12, abs=1e-15)
-    _, early = loop.kick_delay(np.concatenate([before, after - 0.9e-12]), before[-1] + 0.5 * period, after[0] - 1e-12)
-    assert early == pytest.approx(-0.45e-12, abs=1e-15)
+def test_preset_drift_reads_a_fast_ring_and_leaves_out_the_first_sample():
+    # a ring 250 ppm fast gains 1 ps a cycle against the 250 MHz reference; the first sample is off by its own kick
+    errors = np.array([-5.0, 0.2, 1.2, 2.2]) * 1e-12
+    assert loop.preset_drift(errors) == pytest.approx(1e-12, rel=1e-9)
+    assert loop.preset_drift(errors) / loop.T_REF == pytest.approx(250e-6, rel=1e-9)
+    assert loop.preset_drift(-errors) == pytest.approx(-1e-12, rel=1e-9)
 
 
-def test_kick_delay_needs_crossings_on_both_sides():
-    period = 1 / 6e9
-    with pytest.raises(spice.SimulationError):
-        loop.kick_delay(period * np.arange(10), 20 * period, 21 * period)
+@pytest.mark.parametrize("errors", [None, [1e-12, 2e-12], [0.0, 1e-12, float("nan")], "1 2 3"])
+def test_preset_drift_refuses_short_or_garbled_errors(errors):
+    with pytest.raises(ValueError):
+        loop.preset_drift(errors)
 
 
 def test_free_crossings_continue_the_line_past_the_sample():
@@ -193,3 +190,44 @@ def test_free_crossings_continue_the_line_past_the_sample():
 def test_free_crossings_need_four_before_the_sample():
     with pytest.raises(spice.SimulationError):
         loop.free_crossings(np.array([1e-9, 1.2e-9, 1.4e-9, 3e-9]), 2e-9, 4e-9)
+
+
+# RING START
+
+class _Setup(loop_bench.Setup):
+    def deck(self, title, body, control, seed=None):
+        return body
+
+
+def _runs(monkeypatch, failing):
+    tried = []
+
+    def run(text, folder, name, stop=None):
+        tried.append(text)
+        if text in failing:
+            raise spice.SimulationError(f"{name}.sp: Error: The operating point could not be simulated successfully.")
+        return spice.Run(folder, "", {})
+
+    monkeypatch.setattr(spice, "run", run)
+    monkeypatch.setattr(spice.Run, "data", lambda self, wave="wave": np.zeros((2, 2)))
+    return tried
+
+
+def test_run_started_keeps_a_given_ring_start_through_the_shunts(monkeypatch, tmp_path):
+    from crobit import corners
+    setup = _Setup(corners.corner("tt"), tmp_path, None, None)
+    vdd = setup.corner.vdd
+    tried = _runs(monkeypatch, {f"{loop_bench.SHUNTS[0]:.0e} 0.0"})
+    _, kick = loop_bench.run_started(setup, "x", 1e-9, [], lambda shunt, kick: f"{shunt:.0e} {kick}", kick=0.0)
+    assert kick == 0.0 and tried == [f"{loop_bench.SHUNTS[0]:.0e} 0.0", f"{loop_bench.SHUNTS[1]:.0e} 0.0"]
+    tried.clear()
+    _, kick = loop_bench.run_started(setup, "x", 1e-9, [], lambda shunt, kick: f"{shunt:.0e} {kick}")
+    assert kick == vdd and len(tried) == 1
+
+
+def test_run_started_fails_when_the_given_start_never_converges(monkeypatch, tmp_path):
+    from crobit import corners
+    setup = _Setup(corners.corner("tt"), tmp_path, None, None)
+    _runs(monkeypatch, {f"{shunt:.0e} 0.0" for shunt in loop_bench.SHUNTS})
+    with pytest.raises(spice.SimulationError, match="operating point"):
+        loop_bench.run_started(setup, "x", 1e-9, [], lambda shunt, kick: f"{shunt:.0e} {kick}", kick=0.0)
