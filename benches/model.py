@@ -52,8 +52,8 @@ class Fits:
     def shape(self, frequency):
         return min(self.shapes, key=lambda item: abs(item[0] - frequency))[1]
 
-    def band_fit(self, band):
-        return self.form.band_fit(band, self.shape(self.form.band_frequency(band)))
+    def band_fit(self, band, vtune):
+        return self.form.band_fit(band, self.shape(self.form.band_frequency(band)), vtune)
 
 
 class Clock:
@@ -78,13 +78,28 @@ class Clock:
 
 # BLOCK RUNS AND FITS
 
+RING_OFFSETS = (-0.1, -0.05, 0.0, 0.05, 0.1)  # V about vdd/2, where the channels lock
+GAIN_CHANNELS = (12, 18, 24)  # 3.0, 4.5 and 6.0 GHz
+GAIN_STEP = 5e-3  # V each side of the lock point
+
+
 def ring_points(limits, vdd):
-    """Bands 8 and 28, near both ends of the channels, at both limits and mid vtune, and band 0 and the other
-    band bits alone at mid vtune."""
+    """Bands 8 and 28, near both ends of the channels, at both limits and at vdd/2 and four levels about it, and
+    band 0 and the other band bits alone at vdd/2."""
     low, high = limits
     middle = vdd / 2
-    points = [(band, v) for band in (8, 28) for v in (low, middle, high)]
+    levels = [low] + [middle + offset for offset in RING_OFFSETS if low < middle + offset < high] + [high]
+    points = [(band, v) for band in (8, 28) for v in levels]
     return points + [(band, middle) for band in (0, 1, 2, 4, 16)]
+
+
+def kcp_run(codes):
+    """The codes of the Kcp run, the first one twice. At ss_hot the first code of a run reads about 17% low (code 2
+    gave 0.899 uA/V alone and 1.049 uA/V after code 3), and the later reading of a repeated code is the one kept."""
+    codes = list(codes)
+    if not codes:
+        raise ValueError("no transconductor code to measure")
+    return [codes[0], *codes]
 
 
 def characterise(corner, folder, header, cells, clock):
@@ -99,7 +114,9 @@ def characterise(corner, folder, header, cells, clock):
     # RING
     grid = ring_points(limits, vdd)
     sweep_folder = folder / "ring"
-    points = ring_bench.sweep(corner, sweep_folder, header, cells, grid)
+    # ph0 is held high for the operating point, because from the low side the bias filter is still settling when
+    # the count ends and every point reads about 0.5% fast.
+    points = ring_bench.sweep(corner, sweep_folder, header, cells, grid, start=ring_bench.HIGH_START)
     form, residual = model_fit.fit_ring_form([(p.code, p.vtune, p.frequency) for p in points], vdd / 2)
     shapes = []
     for index, (band, v) in enumerate(grid):
@@ -113,7 +130,7 @@ def characterise(corner, folder, header, cells, clock):
     # TRANSCONDUCTOR
     table = model_fit.rtl_gm_table()
     codes = model_fit.needed_codes(form, table)
-    kcp = model_fit.check_kcp(gm_bench.kcp_table(corner, folder / "gm_kcp", header, cells, codes), codes)
+    kcp = model_fit.check_kcp(gm_bench.kcp_table(corner, folder / "gm_kcp", header, cells, kcp_run(codes)), codes)
     six = model_fit.search_band(form.band_frequency, 24 * F_REF)
     transfer = gm_bench.transfer(corner, folder / "gm_transfer", header, cells, table[six])
     vlin = model_fit.linear_range(transfer)
@@ -158,14 +175,27 @@ def channel_loop(fits, ndiv, corner):
         break
     else:
         raise ValueError(f"no band around {band} reaches {target / 1e9:.3f} GHz within the vtune limits")
-    fit = fits.band_fit(band)
-    gain = float(fit.gain(vtune))
-    locked = dataclasses.replace(fit, f0=target, v0=vtune, kv=gain, kv2=0.0, kv3=0.0)
+    fit = fits.band_fit(band, vtune)
+    gain = fit.kv
+    locked = dataclasses.replace(fit, f0=target)
     code = fits.gm_table[band]
     # the rising slope at the crossing over 2πf
     kpd = fit.swing * corner.vdd * fit.sharp / math.tanh(fit.sharp)
     return {"band": band, "vtune": vtune, "fit": locked, "gm_code": code, "kcp": fits.kcp[code], "kv_hz": gain,
             "kpd": kpd}
+
+
+def ring_gain(corner, folder, header, cells, fits):
+    """The ring's Kv at the lock point of each GAIN_CHANNELS channel, from a transistor pair GAIN_STEP either side,
+    against the fitted form's. {N: (band, vtune, transistor Kv, model Kv, error)}"""
+    loops = {ndiv: channel_loop(fits, ndiv, corner) for ndiv in GAIN_CHANNELS}
+    grid = [(loop["band"], loop["vtune"] + side * GAIN_STEP) for loop in loops.values() for side in (-1, 1)]
+    points = ring_bench.sweep(corner, folder, header, cells, grid, name="gain", start=ring_bench.HIGH_START)
+    found = {}
+    for k, (ndiv, loop) in enumerate(loops.items()):
+        pair = [(p.code, p.vtune, p.frequency) for p in points[2 * k:2 * k + 2]]
+        found[ndiv] = (loop["band"], loop["vtune"], *model_fit.gain_error(pair, fits.form))
+    return found
 
 
 LOOP_BLOCKS = ("xring", "xsspd", "xgm", "xfilter")
@@ -410,6 +440,22 @@ def main(argv=None):
                       "transfer_code": fits.transfer_code, "pump": dataclasses.asdict(fits.pump),
                       "vtune_leakage_a": fits.leakage, "leakage_parts_a": fits.leakage_parts,
                       "shapes": [(f, dataclasses.asdict(s)) for f, s in fits.shapes]}
+
+    # RING GAIN AT THE LOCK POINT
+    try:
+        gains = ring_gain(corner, folder / "blocks" / "ring_gain", header, cells, fits)
+        for ndiv, (band, vtune, measured, modelled, error) in gains.items():
+            print(f"# N = {ndiv}: band {band} at {vtune:.4f} V, Kv {measured / 1e9:.3f} GHz/V on the transistor ring "
+                  f"and {modelled / 1e9:.3f} GHz/V in the model ({100 * error:+.1f}%)", flush=True)
+        worst = model_fit.worst_of({ndiv: abs(gain[4]) for ndiv, gain in gains.items()}, "max")
+        print(f"ring_gain_error_max_pct = {100 * worst[1]:.2f}")
+        print(f"ring_gain_error_channel = {worst[0]}")
+        record["ring_gain"] = {ndiv: dict(zip(("band", "vtune_v", "transistor_hz_per_v", "model_hz_per_v", "error"),
+                                              gain)) for ndiv, gain in gains.items()}
+    except (RuntimeError, ValueError, spice.SimulationError) as error:
+        print(f"error: ring gain check failed: {error}", file=sys.stderr)
+        missing.append("ring_gain")
+    clock.lap("ring_gain")
 
     # BANDWIDTH AND PEAKING
     steps, loops = {}, {}

@@ -23,45 +23,63 @@ SAMPLER_PULSE = 30e-12  # tpulse of crobit_sspd_beh, which shortens its transcon
 
 @dataclasses.dataclass(frozen=True)
 class RingForm:
-    """Period 1/f0 + Σ bi·tbi of the band, times 1/(1 + p(vtune − v0)/f0) with p = kv·dv + kv2·dv² + kv3·dv³, as
-    crobit_ring_va computes it."""
+    """Band period 1/f0 + Σ bi·tbi, of which all but tfix is divided by 1 + p(vtune)/f0, as crobit_ring_va
+    computes it, with p = kv·dv + kv2·dv² + kv3·dv³ + ksteer·wsteer·(tanh((vtune − vsteer)/wsteer) −
+    tanh((v0 − vsteer)/wsteer)) and dv = vtune − v0."""
     f0: float  # Hz, band 0 at v0
     v0: float  # V
     kv: float  # Hz/V
     kv2: float  # Hz/V^2
     kv3: float  # Hz/V^3
     periods: tuple  # s, tb0..tb4
+    ksteer: float = 0.0  # Hz/V, peak of the tanh term's slope
+    vsteer: float = 0.35  # V
+    wsteer: float = 0.1  # V
+    tfix: float = 0.0  # s, untuned part of every period
 
-    def band_frequency(self, band):
+    def band_period(self, band):
         check_band(band)
         period = 1 / self.f0 + sum(step for bit, step in enumerate(self.periods) if band >> bit & 1)
         if period <= 0:
             raise ValueError(f"band {band} has a period of {period:.4g} s")
-        return 1 / period
+        return period
+
+    def band_frequency(self, band):
+        return 1 / self.band_period(band)
+
+    def tuning(self, v):
+        """p(vtune) in Hz at band 0, and its slope in Hz/V."""
+        v = np.asarray(v, dtype=float)
+        dv = v - self.v0
+        steer = np.tanh((v - self.vsteer) / self.wsteer)
+        p = (self.kv * dv + self.kv2 * dv**2 + self.kv3 * dv**3
+             + self.ksteer * self.wsteer * (steer - math.tanh((self.v0 - self.vsteer) / self.wsteer)))
+        slope = self.kv + 2 * self.kv2 * dv + 3 * self.kv3 * dv**2 + self.ksteer * (1 - steer**2)
+        return p, slope
 
     def ratio(self, v):
-        dv = np.asarray(v, dtype=float) - self.v0
-        return 1 + (self.kv * dv + self.kv2 * dv**2 + self.kv3 * dv**3) / self.f0
+        return 1 + self.tuning(v)[0] / self.f0
 
     def frequency(self, band, v):
-        return self.band_frequency(band) * self.ratio(v)
+        return 1 / (self.tfix + (self.band_period(band) - self.tfix) / self.ratio(v))
 
     def gain(self, band, v):
-        dv = np.asarray(v, dtype=float) - self.v0
-        return self.band_frequency(band) * (self.kv + 2 * self.kv2 * dv + 3 * self.kv3 * dv**2) / self.f0
+        ratio = self.ratio(v)
+        return (self.frequency(band, v) ** 2 * (self.band_period(band) - self.tfix) * self.tuning(v)[1]
+                / (self.f0 * ratio**2))
 
     def parameters(self):
         """Instance parameters of crobit_ring_beh."""
         steps = " ".join(f"tb{bit}={step:.6e}" for bit, step in enumerate(self.periods))
         return (f"f0={self.f0:.9e} v0={self.v0:.6f} kv={self.kv:.6e} kv2={self.kv2:.6e} kv3={self.kv3:.6e} "
+                f"ksteer={self.ksteer:.6e} vsteer={self.vsteer:.6f} wsteer={self.wsteer:.6f} tfix={self.tfix:.6e} "
                 f"{steps}")
 
-    def band_fit(self, band, shape):
-        """The one-band ring of crobit.split (a cubic about v0) with the waveform of the sampled node."""
-        scale = self.band_frequency(band) / self.f0
-        f0 = self.band_frequency(band)
-        return split.RingFit(f0, self.v0, self.kv * scale, self.kv2 * scale, self.kv3 * scale, shape.middle,
-                             shape.swing, shape.sharp_at(f0))
+    def band_fit(self, band, shape, v):
+        """The one-band ring of crobit.split, linear about vtune v, with the waveform of the sampled node."""
+        f = float(self.frequency(band, v))
+        return split.RingFit(f, float(v), float(self.gain(band, v)), 0.0, 0.0, shape.middle, shape.swing,
+                             shape.sharp_at(f))
 
 
 def check_band(band):
@@ -69,15 +87,17 @@ def check_band(band):
         raise ValueError(f"a band code runs from 0 to {BANDS - 1}, not {band!r}")
 
 
-def fit_ring_form(points, v0, degree=2):
-    """RingForm through (band, vtune, frequency) points, least squares on the relative frequency error. Every band
-    bit must be set in some point, band 0 must be measured, and there must be more vtune levels than the
-    polynomial's degree. Returns the form and the largest relative residual."""
+TUNED_LEVELS = 5  # vtune levels on each of two bands, one more than the tuning's kv, ksteer, vsteer and wsteer
+
+
+def fit_ring_form(points, v0):
+    """RingForm through (band, vtune, frequency) points, least squares on the relative frequency error, with kv2
+    and kv3 at zero. Every band bit must be set in some point, band 0 must be measured, and two bands of
+    different frequency need TUNED_LEVELS vtune levels each, since tfix is read from how their relative gain
+    differs. Returns the form and the largest relative residual."""
     rows = np.asarray(points, dtype=float)
     if rows.ndim != 2 or rows.shape[1] != 3 or not np.all(np.isfinite(rows)):
         raise ValueError("points must be finite (band, vtune, frequency) rows")
-    if not 1 <= degree <= 3:
-        raise ValueError(f"the vtune polynomial has degree 1 to 3, not {degree}")
     bands = rows[:, 0].astype(int)
     if np.any(bands != rows[:, 0]) or np.any((bands < 0) | (bands >= BANDS)):
         raise ValueError("band codes must be whole numbers from 0 to 31")
@@ -88,32 +108,63 @@ def fit_ring_form(points, v0, degree=2):
     for bit in range(BAND_BITS):
         if not np.any(bands >> bit & 1):
             raise ValueError(f"no point sets band bit {bit}")
-    if np.unique(np.round(rows[:, 1], 6)).size <= degree:
-        raise ValueError(f"a polynomial of degree {degree} needs {degree + 1} vtune levels")
-    unknowns = 1 + BAND_BITS + degree
-    if rows.shape[0] < unknowns:
-        raise ValueError(f"{rows.shape[0]} points for {unknowns} unknowns")
+    tuned = [band for band in np.unique(bands)
+             if np.unique(np.round(rows[bands == band, 1], 6)).size >= TUNED_LEVELS]
+    if len(tuned) < 2:
+        raise ValueError(f"two bands need {TUNED_LEVELS} vtune levels each, {len(tuned)} have them")
 
+    volts = rows[:, 1]
+    low, high = float(volts.min()), float(volts.max())
     base = rows[(bands == 0)]
     f_guess = float(np.interp(v0, *zip(*sorted(zip(base[:, 1], base[:, 2]))))) if base.shape[0] > 1 else base[0, 2]
+    # peak gain of a tanh about twice its average over the range, on the tuned band with the widest span
+    span = max(tuned, key=lambda band: np.ptp(volts[bands == band]))
+    mine = rows[bands == span]
+    average = np.polyfit(mine[:, 1], mine[:, 2] / mine[:, 2].mean(), 1)[0]
     matrix = (bands[:, None] >> np.arange(BAND_BITS)) & 1
 
-    # unknowns in GHz, ps and GHz/V^k, so the solver sees numbers near one
-    def model(x):
-        period = 1 / (x[0] * 1e9) + matrix @ (x[1:1 + BAND_BITS] * 1e-12)
-        dv = rows[:, 1] - v0
-        p = sum(x[1 + BAND_BITS + k] * 1e9 * dv ** (k + 1) for k in range(degree))
-        return (1 + p / (x[0] * 1e9)) / period
+    # unknowns in GHz, ps, GHz/V and V, so the solver sees numbers near one
+    def form_of(x):
+        return RingForm(x[0] * 1e9, v0, x[7] * 1e9, 0.0, 0.0, tuple(x[1:6] * 1e-12), x[8] * 1e9, x[9], x[10],
+                        x[6] * 1e-12)
 
-    start = np.concatenate([[f_guess / 1e9], np.zeros(BAND_BITS), [0.3 * f_guess / 1e9], np.zeros(degree - 1)])
-    found = least_squares(lambda x: model(x) / rows[:, 2] - 1, start, x_scale="jac")
-    if not found.success:
-        raise ValueError(f"the ring fit did not converge: {found.message}")
-    x = found.x
-    poly = [x[1 + BAND_BITS + k] * 1e9 for k in range(degree)] + [0.0] * (3 - degree)
-    form = RingForm(float(x[0]) * 1e9, float(v0), *map(float, poly), tuple(float(t) * 1e-12 for t in x[1:1 + BAND_BITS]))
-    residual = float(np.max(np.abs(model(x) / rows[:, 2] - 1)))
-    return form, residual
+    def misses(x):
+        form = form_of(x)
+        band_period = 1 / form.f0 + matrix @ np.asarray(form.periods)
+        return 1 / (form.tfix + (band_period - form.tfix) / form.ratio(volts)) / rows[:, 2] - 1
+
+    lower = [0.1, *[-1e3] * BAND_BITS, -100, -np.inf, 0.0, low - 0.3, 0.01]
+    upper = [100, *[1e3] * BAND_BITS, 100, np.inf, np.inf, high + 0.3, 1.0]
+    best = None
+    # a tanh fit has more than one minimum, so three widths are tried
+    for width in (0.5, 1.0, 2.0):
+        steer = max(2 * average, 0.01) * f_guess / 1e9
+        start = np.concatenate([[f_guess / 1e9], np.zeros(BAND_BITS), [0.0, 0.0, steer, v0, width * (high - low) / 4]])
+        found = least_squares(misses, start, bounds=(lower, upper), x_scale="jac")
+        if found.success and (best is None or found.cost < best.cost):
+            best = found
+    if best is None:
+        raise ValueError("the ring fit did not converge")
+    return form_of(best.x), float(np.max(np.abs(misses(best.x))))
+
+
+def gain_error(pair, form):
+    """(measured, modelled, modelled/measured − 1) for two (band, vtune, frequency) rows on one band: the slope
+    between them, and the form's gain at their middle."""
+    rows = np.asarray(pair, dtype=float)
+    if rows.shape != (2, 3) or not np.all(np.isfinite(rows)):
+        raise ValueError("need two finite (band, vtune, frequency) rows")
+    (band, v1, f1), (other, v2, f2) = rows
+    if band != other:
+        raise ValueError(f"the pair lies on bands {band:g} and {other:g}")
+    check_band(band)
+    if v1 == v2:
+        raise ValueError(f"both points lie at {v1} V")
+    measured = (f2 - f1) / (v2 - v1)
+    if not measured > 0:
+        raise ValueError(f"the frequency falls as vtune rises ({measured:.4g} Hz/V)")
+    modelled = float(form.gain(int(band), 0.5 * (v1 + v2)))
+    return float(measured), modelled, modelled / measured - 1
 
 
 @dataclasses.dataclass(frozen=True)

@@ -184,7 +184,10 @@ def complete(folder, index):
     return path.exists() and path.stat().st_size > 0 and np.loadtxt(path, ndmin=2)[-1, 0] >= STOP * (1 - 1e-6)
 
 
-def sweep(corner, folder, header, cells, points, name="tuning", divider_cell=False):
+HIGH_START = "{vdd-0.1}"
+
+
+def sweep(corner, folder, header, cells, points, name="tuning", divider_cell=False, start="0.1"):
     """Run every (code, vtune) of points in one ngspice process and measure each.
 
     A point whose operating point or transient fails is run once more on its own, with ph0 held at the other rail
@@ -194,13 +197,14 @@ def sweep(corner, folder, header, cells, points, name="tuning", divider_cell=Fal
     for stale in folder.glob("point*.dat"):
         stale.unlink()
     try:
-        spice.run(deck(corner, header, cells, points, folder, divider_cell=divider_cell), folder, name)
+        spice.run(deck(corner, header, cells, points, folder, start, divider_cell=divider_cell), folder, name)
     except spice.SimulationError:
         if all(complete(folder, index) for index in range(len(points))):
             raise
+    other = "0.1" if start == HIGH_START else HIGH_START
     for index, (code, vtune) in enumerate(points):
         if not complete(folder, index):
-            retry = deck(corner, header, cells, [(code, vtune)], folder, start="{vdd-0.1}", first=index,
+            retry = deck(corner, header, cells, [(code, vtune)], folder, start=other, first=index,
                          divider_cell=divider_cell)
             spice.run(retry, folder, f"{name}_retry{index:03d}")
 

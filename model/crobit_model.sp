@@ -7,9 +7,11 @@
 * RING
 * phx carries the excess phase in cycles to the behavioural divider.
 .subckt crobit_ring_beh vdd vss vtune ibn b0 b1 b2 b3 b4 ph0 ph1 ph2 phx
-+ f0=6e9 v0=0.35 kv=1.5e9 kv2=0 kv3=0 tb0=0 tb1=0 tb2=0 tb3=0 tb4=0 phase0=0 sharp=0 middle=0.5 swing=0.5
++ f0=6e9 v0=0.35 kv=1.5e9 kv2=0 kv3=0 ksteer=0 vsteer=0.35 wsteer=0.1 tfix=0 tb0=0 tb1=0 tb2=0 tb3=0 tb4=0
++ phase0=0 sharp=0 middle=0.5 swing=0.5
 Nring vdd vss vtune b0 b1 b2 b3 b4 ph0 ph1 ph2 phx crobit_ring_va f0={f0} v0={v0} kv={kv} kv2={kv2} kv3={kv3}
-+ tb0={tb0} tb1={tb1} tb2={tb2} tb3={tb3} tb4={tb4} phase0={phase0} sharp={sharp} middle={middle} swing={swing}
++ ksteer={ksteer} vsteer={vsteer} wsteer={wsteer} tfix={tfix} tb0={tb0} tb1={tb1} tb2={tb2} tb3={tb3} tb4={tb4}
++ phase0={phase0} sharp={sharp} middle={middle} swing={swing}
 .ends crobit_ring_beh
 
 * DIVIDER

@@ -10,9 +10,13 @@ module crobit_ring_va(vdd, vss, vtune, b0, b1, b2, b3, b4, ph0, ph1, ph2, phx);
     // BAND AND TUNING
     (* type="instance" *) parameter real f0 = 6.0e9 from (0:inf);  // band code 0 at v0
     (* type="instance" *) parameter real v0 = 0.35;
-    (* type="instance" *) parameter real kv = 1.5e9;  // Hz/V at band code 0
+    (* type="instance" *) parameter real kv = 1.5e9;  // Hz/V of the tuned part at band code 0
     (* type="instance" *) parameter real kv2 = 0.0;  // Hz/V^2
     (* type="instance" *) parameter real kv3 = 0.0;  // Hz/V^3
+    (* type="instance" *) parameter real ksteer = 0.0;  // Hz/V, peak gain of the steered part at band code 0
+    (* type="instance" *) parameter real vsteer = 0.35;  // V, where the steering is steepest
+    (* type="instance" *) parameter real wsteer = 0.1 from (0:inf);  // V
+    (* type="instance" *) parameter real tfix = 0.0;  // s, part of every period that vtune does not reach
     (* type="instance" *) parameter real tb0 = 0.0;  // period change of each set band bit, s
     (* type="instance" *) parameter real tb1 = 0.0;
     (* type="instance" *) parameter real tb2 = 0.0;
@@ -27,7 +31,7 @@ module crobit_ring_va(vdd, vss, vtune, b0, b1, b2, b3, b4, ph0, ph1, ph2, phx);
     (* type="instance" *) parameter real middle = 0.5 from (0:1);  // mean level, share of the supply
     (* type="instance" *) parameter real swing = 0.5 from (0:1);  // half the swing, share of the supply
 
-    real supply, dv, period, fband, ratio, f, theta;
+    real supply, dv, steer, period, ratio, f, theta;
 
     analog function real shape;
         input angle, sharp;
@@ -56,9 +60,11 @@ module crobit_ring_va(vdd, vss, vtune, b0, b1, b2, b3, b4, ph0, ph1, ph2, phx);
         period = 1 / f0 + tb0 * level(V(b0, vss), supply, vbit) + tb1 * level(V(b1, vss), supply, vbit)
                  + tb2 * level(V(b2, vss), supply, vbit) + tb3 * level(V(b3, vss), supply, vbit)
                  + tb4 * level(V(b4, vss), supply, vbit);
-        fband = 1 / period;
-        ratio = 1 + (kv * dv + kv2 * dv * dv + kv3 * dv * dv * dv) / f0;
-        f = max(fband * ratio, fmin);
+        // vtune scales the tuned part of the period alone, so Kv over frequency falls on the fast bands as on the
+        // transistor ring
+        steer = wsteer * (tanh((V(vtune, vss) - vsteer) / wsteer) - tanh((v0 - vsteer) / wsteer));
+        ratio = 1 + (kv * dv + kv2 * dv * dv + kv3 * dv * dv * dv + ksteer * steer) / f0;
+        f = max(1 / (tfix + (period - tfix) / max(ratio, 1e-3)), fmin);
 
         // The node holds only the phase beyond f0·t, because the simulator judges node voltages by a relative
         // tolerance and a node that grew by f0·t would lose the picoseconds that the loop settles to. idt starts

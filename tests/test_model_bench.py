@@ -1,3 +1,4 @@
+import dataclasses
 import math
 from pathlib import Path
 
@@ -10,9 +11,12 @@ from crobit import model_fit, split
 VDD = 0.7
 CASES = Path(__file__).parent / "cases"
 FORM = model_fit.RingForm(2.6e9, 0.35, 1.0e9, -0.3e9, 0.1e9, (-6e-12, -13e-12, -29e-12, -60e-12, -120e-12))
+STEERED = model_fit.RingForm(2.6e9, 0.35, -0.5e9, 0.0, 0.0, (-6e-12, -13e-12, -29e-12, -60e-12, -120e-12), ksteer=3.1e9,
+                             vsteer=0.352, wsteer=0.11, tfix=30e-12)
+LEVELS = (0.16, 0.25, 0.3, 0.35, 0.4, 0.45, 0.545)
 
 
-def form_points(form, bands=(0, 31), levels=(0.16, 0.35, 0.545), single=(1, 2, 4, 8, 16)):
+def form_points(form, bands=(8, 28), levels=LEVELS, single=(0, 1, 2, 4, 16)):
     rows = [(b, v, float(form.frequency(b, v))) for b in bands for v in levels]
     return rows + [(b, 0.35, float(form.frequency(b, 0.35))) for b in single]
 
@@ -20,21 +24,41 @@ def form_points(form, bands=(0, 31), levels=(0.16, 0.35, 0.545), single=(1, 2, 4
 # RING FORM
 
 def test_ring_form_recovers_a_known_ring():
-    form, residual = model_fit.fit_ring_form(form_points(FORM, levels=(0.16, 0.25, 0.45, 0.545)), 0.35, degree=3)
-    assert residual < 1e-9
-    assert form.f0 == pytest.approx(FORM.f0, rel=1e-7)
-    assert form.kv == pytest.approx(FORM.kv, rel=1e-5)
-    assert form.kv2 == pytest.approx(FORM.kv2, rel=1e-4)
-    assert form.periods == pytest.approx(FORM.periods, rel=1e-5)
+    form, residual = model_fit.fit_ring_form(form_points(STEERED), 0.35)
+    assert residual < 1e-7
+    assert form.f0 == pytest.approx(STEERED.f0, rel=1e-6)
+    assert form.periods == pytest.approx(STEERED.periods, rel=1e-4)
+    assert form.tfix == pytest.approx(30e-12, rel=1e-3)
+    assert (form.ksteer, form.vsteer, form.wsteer) == pytest.approx((3.1e9, 0.352, 0.11), rel=1e-3)
+    for band in (7, 22, 29):
+        assert form.gain(band, 0.37) == pytest.approx(STEERED.gain(band, 0.37), rel=1e-4)
 
 
 def test_ring_form_band_arithmetic():
     # band 5 sets bits 0 and 2
     assert FORM.band_frequency(5) == pytest.approx(1 / (1 / 2.6e9 - 6e-12 - 29e-12))
     assert FORM.frequency(0, 0.45) == pytest.approx(2.6e9 + 1e8 - 0.3e7 + 0.1e6)
-    # Kv scales with the band, so band 31 gains more per volt than band 0
+    # with no untuned part Kv scales with the band, so band 31 gains more per volt than band 0
     assert FORM.gain(31, 0.35) / FORM.gain(0, 0.35) == pytest.approx(FORM.band_frequency(31) / 2.6e9)
     assert "tb4=-1.200000e-10" in FORM.parameters() and "f0=2.600000000e+09" in FORM.parameters()
+    assert "tfix=3.000000e-11" in STEERED.parameters() and "wsteer=0.110000" in STEERED.parameters()
+
+
+def test_untuned_part_lowers_kv_over_frequency_on_fast_bands():
+    fast, slow = STEERED.band_frequency(31), STEERED.band_frequency(0)
+    relative = (STEERED.gain(31, 0.35) / fast) / (STEERED.gain(0, 0.35) / slow)
+    assert relative == pytest.approx((1 - 30e-12 * fast) / (1 - 30e-12 * slow), rel=1e-9)
+    # with the tanh centred on v0 and no untuned part, band 0 gains kv + ksteer there
+    centred = dataclasses.replace(STEERED, vsteer=0.35, tfix=0.0)
+    assert centred.gain(0, 0.35) == pytest.approx(-0.5e9 + 3.1e9, rel=1e-12)
+    assert centred.frequency(0, 0.35) == pytest.approx(2.6e9, rel=1e-12)
+
+
+@pytest.mark.parametrize("band", [0, 13, 31])
+def test_ring_form_gain_is_the_slope_of_its_frequency(band):
+    for v in (0.2, 0.35, 0.41, 0.5):
+        slope = (STEERED.frequency(band, v + 1e-6) - STEERED.frequency(band, v - 1e-6)) / 2e-6
+        assert STEERED.gain(band, v) == pytest.approx(slope, rel=1e-6)
 
 
 def test_ring_form_fits_the_measured_tt_points():
@@ -42,29 +66,61 @@ def test_ring_form_fits_the_measured_tt_points():
     form, residual = model_fit.fit_ring_form(rows, 0.35)
     assert residual < 0.01
     assert form.f0 == pytest.approx(2.61e9, rel=0.01)
-    assert 2.0e9 < form.gain(31, 0.35) < 3.0e9
+    # the transistor pair about the 6.0 GHz lock point, 5 mV each side of it, in the same run
+    v = model_fit.vtune_for(form, 29, 6e9, (0.16, 0.545))
+    assert v == pytest.approx(0.368, abs=0.005)
+    assert float(form.gain(29, v)) == pytest.approx(4.61e9, rel=0.05)
 
 
 @pytest.mark.parametrize("points", [
-    form_points(FORM, bands=(0,), single=(1, 2, 4, 8)),
-    [row for row in form_points(FORM) if row[0] != 0],
-    form_points(FORM, levels=(0.35,)),
-    [(b, v, -f) for b, v, f in form_points(FORM)],
-    [(b, v, math.nan) for b, v, f in form_points(FORM)],
-    [(b + 0.5, v, f) for b, v, f in form_points(FORM)],
+    form_points(STEERED, bands=(8, 12), single=(0, 1, 2, 4)),
+    [row for row in form_points(STEERED) if row[0] != 0],
+    form_points(STEERED, levels=(0.35,)),
+    form_points(STEERED, bands=(8,)),
+    form_points(STEERED, levels=(0.16, 0.35, 0.545)),
+    [(b, v, -f) for b, v, f in form_points(STEERED)],
+    [(b, v, math.nan) for b, v, f in form_points(STEERED)],
+    [(b + 0.5, v, f) for b, v, f in form_points(STEERED)],
 ])
 def test_ring_form_refuses_incomplete_or_garbled_points(points):
     with pytest.raises(ValueError):
         model_fit.fit_ring_form(points, 0.35)
 
 
-def test_band_fit_scales_the_one_band_ring():
+def test_band_fit_is_the_band_linearised_at_the_lock_point():
     shape = model_fit.Shape(0.5, 0.4, 2.0, VDD)
-    fit = FORM.band_fit(31, shape)
+    fit = STEERED.band_fit(31, shape, 0.38)
     assert isinstance(fit, split.RingFit)
-    assert fit.f0 == pytest.approx(FORM.band_frequency(31))
-    assert fit.gain(0.45) == pytest.approx(FORM.gain(31, 0.45))
+    assert fit.f0 == pytest.approx(float(STEERED.frequency(31, 0.38)))
+    assert fit.v0 == 0.38 and fit.kv2 == 0.0 and fit.kv3 == 0.0
+    assert fit.gain(0.38) == pytest.approx(float(STEERED.gain(31, 0.38)))
     assert fit.sharp / math.tanh(fit.sharp) == pytest.approx(2.0, rel=1e-6)
+
+
+# GAIN AT THE LOCK POINT
+
+def test_gain_error_of_a_pair_in_both_orders():
+    pair = [(29, v, float(STEERED.frequency(29, v))) for v in (0.365, 0.375)]
+    measured, modelled, error = model_fit.gain_error(pair, STEERED)
+    assert measured == pytest.approx(float(STEERED.gain(29, 0.37)), rel=1e-3)
+    assert abs(error) < 1e-3
+    assert model_fit.gain_error(pair[::-1], STEERED) == pytest.approx((measured, modelled, error))
+    # a transistor ring with twice the gain shows the form 50% low
+    double = [(29, 0.365, pair[0][2]), (29, 0.375, pair[0][2] + 2 * (pair[1][2] - pair[0][2]))]
+    assert model_fit.gain_error(double, STEERED)[2] == pytest.approx(-0.5, abs=1e-3)
+
+
+@pytest.mark.parametrize("pair", [
+    [(29, 0.365, 6.0e9)],
+    [(29, 0.365, 6.0e9), (28, 0.375, 6.05e9)],
+    [(29, 0.37, 6.0e9), (29, 0.37, 6.05e9)],
+    [(29, 0.365, 6.05e9), (29, 0.375, 6.0e9)],
+    [(29, 0.365, 6.0e9), (29, 0.375, math.nan)],
+    [(29.5, 0.365, 6.0e9), (29.5, 0.375, 6.05e9)],
+])
+def test_gain_error_refuses_a_garbled_pair(pair):
+    with pytest.raises(ValueError):
+        model_fit.gain_error(pair, STEERED)
 
 
 # WAVEFORM
@@ -159,6 +215,19 @@ def test_needed_codes_cover_both_neighbours():
     codes = model_fit.needed_codes(FORM, table, channels=(24,))
     band = model_fit.search_band(FORM.band_frequency, 6e9)
     assert codes == sorted({table[b] for b in (band - 1, band, band + 1) if b < 32})
+
+
+def test_kcp_run_repeats_the_first_code_and_keeps_the_later_reading():
+    from crobit import gm_bench
+    assert model.kcp_run([2, 3]) == [2, 2, 3]
+    sequence, _, fitted = gm_bench.kcp_plan(model.kcp_run([2, 3]))
+    assert sequence[1:4] == [2, 2, 2] and fitted.sum() == 6
+    # the second pair of code 2 overwrites the first
+    table = gm_bench.kcp_from_pairs(model.kcp_run([2, 3]), [0.0, 1e-15, 0.0, 2e-15, 0.0, 3e-15],
+                                    [-0.01, 0.01] * 3)
+    assert table == pytest.approx({2: 2e-15 / 0.02 / 4e-9, 3: 3e-15 / 0.02 / 4e-9})
+    with pytest.raises(ValueError):
+        model.kcp_run([])
 
 
 def test_model_gm_opens_for_the_high_phase_less_the_pulse():
@@ -267,7 +336,8 @@ def test_worst_picks_in_both_orders_and_fails_on_a_channel_that_never_locked():
 def fits():
     shape = model_fit.Shape(0.5, 0.45, 2.0, VDD)
     pump = model_fit.PumpFit(80e-6, 17e-6, 40e-12, 80e-12, 350e-12)
-    return model.Fits((0.16, 0.545), FORM, 0.001, [(3e9, shape), (6e9, shape)], {3: 1.6e-6, 4: 1.9e-6, 6: 3e-6},
+    return model.Fits((0.16, 0.545), FORM, 0.001, [(3e9, shape), (6e9, shape)],
+                      {2: 1.1e-6, 3: 1.6e-6, 4: 1.9e-6, 6: 3e-6},
                       model_fit.rtl_gm_table(), 0.2, 6, pump, 20e-9, {})
 
 
@@ -293,10 +363,14 @@ def test_lock_deck_refuses_a_bench_deck_it_does_not_recognise(tmp_path, monkeypa
                         logic.reference_edges(case), fits())
 
 
-def test_ring_points_cover_every_bit_and_three_levels():
+def test_ring_points_carry_the_fit_and_stay_inside_the_limits():
     points = model.ring_points((0.16, 0.545), VDD)
-    form, _ = model_fit.fit_ring_form([(b, v, float(FORM.frequency(b, v))) for b, v in points], 0.35)
-    assert form.f0 == pytest.approx(FORM.f0, rel=1e-3)
+    assert sorted({v for b, v in points if b == 28}) == pytest.approx([0.16, 0.25, 0.3, 0.35, 0.4, 0.45, 0.545])
+    form, _ = model_fit.fit_ring_form([(b, v, float(STEERED.frequency(b, v))) for b, v in points], 0.35)
+    assert form.gain(29, 0.37) == pytest.approx(STEERED.gain(29, 0.37), rel=1e-3)
+    # a narrow range keeps only the levels inside it
+    narrow = model.ring_points((0.27, 0.43), VDD)
+    assert sorted({v for b, v in narrow if b == 8}) == pytest.approx([0.27, 0.3, 0.35, 0.4, 0.43])
 
 
 def test_jitter_refuses_an_estimate_that_is_not_a_number(monkeypatch, tmp_path):

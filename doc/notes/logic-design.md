@@ -73,7 +73,7 @@ The timeout is about 1.5 times the longest acquisition in the bench, 1.34 µs fr
 
 ## Per-band tables
 
-Gm must follow 1/Kv to hold the loop gain, and Kv grows with the band's frequency. The transconductor code drops by one for each quarter of the bands (6 on bands 0 to 7, down to 3 on bands 24 to 31), which puts the asymptotic crossover near the 6 MHz of the loop plan (Crobit architecture, section Loop) on every channel. The codes were picked on the model's own fits at tt and ss_hot, as described in the note Model bench. The first table (12 down to 6) gave about 2.4 times the design crossover on the fast bands. Codes 7 to 15 stay free above every pick. The helper pump gives a crossover near 3 MHz with 80 µA at the top band, where Kv/f is highest, and more current below.
+Gm should follow 1/Kv to hold the loop gain, and Kv grows with the band's frequency. The transconductor code is 3 on bands 0 to 7 and 2 on every band above. Code 1 would nearly halve Gm and take the fast bands under 5 MHz at ss_hot, so the upper three quarters share one code. The codes were picked on the model's fits at tt and ss_hot, as described in the note Model bench. The two earlier tables (12 down to 6, then 6 down to 3) were picked on a model whose Kv was half the ring's at the lock point (see Model: ring gain at the lock point). Codes 4 to 15 stay free above every pick. The helper pump gives a crossover near 3 MHz with 80 µA at the top band, where Kv/f is highest, and more current below.
 
 | bands | transconductor code | | bands | pump code (i1 i0) | pump current |
 |---|---|---|---|---|---|
