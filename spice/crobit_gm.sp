@@ -16,22 +16,22 @@ Cw_ub ub vss {cwire*wire_scale*cscale}
 
 .subckt crobit_gm_load vss da db
 Rla ua vss {150k*rscale}
-Nla da da ua vss nmos_lvt l=42n nfin=1 ; gm/ID 34 at 173nA, load diode unit of side A
+Nla da da ua vss nmos_lvt l=42n nfin=2 ; gm/ID 36.1 at 173nA, load diode unit of side A, two mirror units wide
 Rlb ub vss {150k*rscale}
-Nlb db db ub vss nmos_lvt l=42n nfin=1 ; gm/ID 34 at 173nA, load diode unit of side B
+Nlb db db ub vss nmos_lvt l=42n nfin=2 ; gm/ID 36.1 at 173nA, load diode unit of side B, two mirror units wide
 Cw_ua ua vss {cwire*wire_scale*cscale}
 Cw_ub ub vss {cwire*wire_scale*cscale}
 .ends crobit_gm_load
 
 .subckt crobit_gm_nunit vss d g rail
-Rs rail u {150k*rscale}
-N1 d g u vss nmos_lvt l=42n nfin=1 ; gm/ID 34 at 175nA, NMOS mirror unit, matched to the load units
+Rs rail u {300k*rscale}
+N1 d g u vss nmos_lvt l=42n nfin=1 ; gm/ID 36.1 at 87nA, NMOS mirror unit, half a load unit
 Cw_u u vss {cwire*wire_scale*cscale}
 .ends crobit_gm_nunit
 
 .subckt crobit_gm_punit vdd vss d g rail
-Rs rail u {150k*rscale}
-N1 d g u vdd pmos_lvt l=42n nfin=1 ; gm/ID 29.7 at 166nA, PMOS mirror unit
+Rs rail u {300k*rscale}
+N1 d g u vdd pmos_lvt l=42n nfin=1 ; gm/ID 32.8 at 81nA, PMOS mirror unit
 Cw_u u vss {cwire*wire_scale*cscale}
 .ends crobit_gm_punit
 
@@ -90,7 +90,7 @@ Nbd3 vbp vbp ubd3 vdd pmos_lvt l=42n nfin=1 ; gm/ID 29.4 at 175nA, tail bias dio
 
 * CORE, 16 UNITS A SIDE
 * Each side has its own tail, so no bias current crosses Rdeg and the pair keeps its headroom at 0.665 V.
-Rdeg sa sb {68k*rscale}
+Rdeg sa sb {100k*rscale}
 xt0 vdd vss vdde vbp sa sb crobit_gm_tail
 xt1 vdd vss vdde vbp sa sb crobit_gm_tail
 xt2 vdd vss vdde vbp sa sb crobit_gm_tail

@@ -8,7 +8,7 @@ The run is `crobit.gm_bench.offset_sweep` at code 15, made by `python3 -m crobit
 
 ## Results
 
-From the transistor schematic, coupled-input transconductor at code 15, ss_hot. The sweep ran at ss_hot because this cell simulates two to three times faster there than at tt, and ss_hot gave the larger offset of the fixed draw (−16 mV against −12 mV at tt, from the transfer runs in the design note).
+From the transistor schematic, coupled-input transconductor before the change of Kcp (Rdeg 68 kΩ, output ratio 1), at code 15, ss_hot. The sweep ran at ss_hot because this cell simulates two to three times faster there than at tt, and ss_hot gave the larger offset of the fixed draw (−16 mV against −12 mV at tt, from the transfer runs in the design note).
 
 | seed | offset (mV) | static error at 3.0 GHz (ps) | Kcp (µS) |
 |---|---|---|---|
@@ -27,12 +27,35 @@ Kcp spreads from 5.7 to 6.2 µS over the seeds, ±4 % about its mean, against ±
 
 ## Cause
 
-Without mismatch the same kind of bench gave 0.2 mV for the version with the output gated at its rails only. The final gating at gates and rails hands a fixed charge to out at each window, about 4.6 mV of equivalent offset at ss_hot (see the design note). The rest of the spread is mismatch. A linear range of ±0.2 V needs each side's bias current I0 to exceed the largest signal current, so I0/Gm, referred to (vr − vs), is about 0.17 V. Every current mismatch between the two paths to out is multiplied by that. Both paths carry I0 through 16-unit mirrors in weak inversion, where a unit's 15 mV draw moves its current by tens of percent. We therefore degenerated every mirror unit by 150 kΩ (26 mV at 173 nA) and every tail unit by 400 kΩ (69 mV), which halved the fixed draw's offset at tt (−15 to −6.7 mV with the rail-gated output). More degeneration costs output compliance at both ends.
+Without mismatch the same kind of bench gave 0.2 mV for the version with the output gated at its rails only. The final gating at gates and rails hands a fixed charge to out at each window, about 4.6 mV of equivalent offset at ss_hot (see the design note). The rest of the spread is mismatch. A linear range of ±0.2 V needs each side's bias current I0 to exceed the largest signal current, so I0/Gm, referred to (vr − vs), is about 0.17 V. Every current mismatch between the two paths to out is multiplied by that. Both paths carry I0 through 16-unit mirrors in weak inversion, where a unit's 15 mV draw moves its current by tens of percent. We therefore degenerated every mirror unit by 26 mV (150 kΩ at 173 nA in the loads, 300 kΩ at 87 nA in the copies since the change of Kcp) and every tail unit by 400 kΩ (69 mV), which halved the fixed draw's offset at tt (−15 to −6.7 mV with the rail-gated output). More degeneration costs output compliance at both ends.
 
 The pair's own draw adds ΔVt/(2a), about 6 mV (σ) with 16 units a side, and the tails add their current mismatch times Rdeg/(4a), about 5 mV.
+
+## At the picks after the change of Kcp
+
+The design note's section on the output ratio and Rdeg lowers Kcp per code about 2.5 times, so a band now picks a higher code for the same Kcp. We compared the two circuits at equal Kcp, each at the code nearest the need, with the same sweep at ss_hot (seeds 1 to 8). Each sweep was `crobit.gm_bench.offset_sweep` called from Python with the corner's header and cell list, in two runs of four seeds. A Kcp near 0.5 µS is what the 6.0 GHz channel needs and one near 1.4 µS what the 3.0 GHz channel needs. "Previous" is the circuit before the change.
+
+| seed | previous, code 1 (mV) | code 3 (mV) | previous, code 3 (mV) | code 8 (mV) |
+|---|---|---|---|---|
+| 1 | -100.9 | -69.0 | -60.9 | +39.8 |
+| 2 | -20.2 | -29.6 | -43.8 | +35.5 |
+| 3 | -103.8 | -99.5 | -87.4 | -49.2 |
+| 4 | -22.5 | +15.0 | +16.4 | +28.7 |
+| 5 | +28.4 | +50.0 | +30.6 | +8.9 |
+| 6 | -161.8 | -86.4 | -70.9 | +3.5 |
+| 7 | +80.2 | +116.5 | +68.6 | -33.8 |
+| 8 | -32.4 | -75.7 | -65.9 | -27.8 |
+| mean | -41.6 | -22.3 | -26.7 | +0.7 |
+| standard deviation | 77.9 | 76.6 | 57.1 | 34.0 |
+| mean Kcp (µS) | 0.52 | 0.55 | 1.29 | 1.36 |
+| CPU (s) | 306 | 299 | 364 | 368 |
+
+The sampler turns a held offset into phase at the ring's slope times the end-to-end ratio, which is the same for both circuits (design note, end to end). At ss_hot that is 30.3 mV/ps at 6.0 GHz (21.3 V/ns, ratio 1.421) and 13.1 mV/ps at 3.0 GHz (10.7 V/ns, ratio 1.226). The spread at the 6.0 GHz Kcp is therefore 2.5 ps for both circuits (standard deviation), and at the 3.0 GHz Kcp it fell from 4.4 to 2.6 ps. Both are still far above the 1.5 ps share.
+
+The low codes spread far more than code 15, because few output units carry the side currents and each unit's mismatch is referred to the input through I0 over the pair's Gm. Moving the pick to twice the units at half the current takes out part of that. The larger Rdeg lowers the pair's Gm and takes back part of that gain. The fixed draw alone does not follow the spread at every corner. At tt and the 3.0 GHz pick (code 7) it gives −65.1 mV (3.3 ps at 19.9 mV/ps), against −39.5 mV (2.0 ps) for the previous circuit at code 3.
 
 ## What remains
 
 The budget of about 8 mV is not met. The fix that removes every contribution at once is to zero the offset between windows, when both gates sit at vb and the input is exactly zero, for example by storing the correction on the coupling capacitors through a feedback path from the output. That needs a parked output node at vtune, as in the note on leakage into vtune, and has not been tried.
 
-At code 2 the fixed draw gives −8.7 mV at tt and −35 mV at ss_hot, because only three output units carry the current. Low codes serve the fast bands, where the ring's slope is several times steeper, so the same voltage is fewer picoseconds there.
+With the previous circuit at code 2, the fixed draw gave −8.7 mV at tt and −35 mV at ss_hot, because only three output units carry the current. Low codes serve the fast bands, where the ring's slope is several times steeper, so the same voltage is fewer picoseconds there.
