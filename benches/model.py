@@ -93,15 +93,6 @@ def ring_points(limits, vdd):
     return points + [(band, middle) for band in (0, 1, 2, 4, 16)]
 
 
-def kcp_run(codes):
-    """The codes of the Kcp run, the first one twice. At ss_hot the first code of a run reads about 17% low (code 2
-    gave 0.899 uA/V alone and 1.049 uA/V after code 3), and the later reading of a repeated code is the one kept."""
-    codes = list(codes)
-    if not codes:
-        raise ValueError("no transconductor code to measure")
-    return [codes[0], *codes]
-
-
 def characterise(corner, folder, header, cells, clock):
     vdd = corner.vdd
     gm_limits = gm_bench.compliance(corner, folder / "gm_compliance", header, cells)
@@ -130,7 +121,7 @@ def characterise(corner, folder, header, cells, clock):
     # TRANSCONDUCTOR
     table = model_fit.rtl_gm_table()
     codes = model_fit.needed_codes(form, table)
-    kcp = model_fit.check_kcp(gm_bench.kcp_table(corner, folder / "gm_kcp", header, cells, kcp_run(codes)), codes)
+    kcp = model_fit.check_kcp(gm_bench.kcp_table(corner, folder / "gm_kcp", header, cells, codes), codes)
     six = model_fit.search_band(form.band_frequency, 24 * F_REF)
     transfer = gm_bench.transfer(corner, folder / "gm_transfer", header, cells, table[six])
     vlin = model_fit.linear_range(transfer)

@@ -217,19 +217,6 @@ def test_needed_codes_cover_both_neighbours():
     assert codes == sorted({table[b] for b in (band - 1, band, band + 1) if b < 32})
 
 
-def test_kcp_run_repeats_the_first_code_and_keeps_the_later_reading():
-    from crobit import gm_bench
-    assert model.kcp_run([2, 3]) == [2, 2, 3]
-    sequence, _, fitted = gm_bench.kcp_plan(model.kcp_run([2, 3]))
-    assert sequence[1:4] == [2, 2, 2] and fitted.sum() == 6
-    # the second pair of code 2 overwrites the first
-    table = gm_bench.kcp_from_pairs(model.kcp_run([2, 3]), [0.0, 1e-15, 0.0, 2e-15, 0.0, 3e-15],
-                                    [-0.01, 0.01] * 3)
-    assert table == pytest.approx({2: 2e-15 / 0.02 / 4e-9, 3: 3e-15 / 0.02 / 4e-9})
-    with pytest.raises(ValueError):
-        model.kcp_run([])
-
-
 def test_model_gm_opens_for_the_high_phase_less_the_pulse():
     assert model_fit.window_duty() == pytest.approx((2e-9 - 30e-12) / 4e-9)
     assert model_fit.model_gm(3e-6) == pytest.approx(3e-6 * 4e-9 / 1.97e-9)

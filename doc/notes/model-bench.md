@@ -9,7 +9,7 @@ The model bench fits the behavioural loop of model/ to block runs that it makes 
 | vtune range | crobit.gm_bench.compliance and crobit.pump_bench.compliance | the narrower of the two output ranges | limits of every tuning point |
 | ring | crobit.ring_bench.sweep, ring with its loads, bias and buffer, ph0 held high for the operating point: bands 8 and 28 at both limits, at vdd/2 and 50 and 100 mV either side of it, and bands 0, 1, 2, 4 and 16 at vdd/2 (19 transients) | base period, one period term per band bit, the untuned part of the period, and a linear and a tanh term in vtune, by least squares on the relative frequency error; mean level, swing and rising slope of ph1 | crobit_ring_va |
 | ring gain | crobit.ring_bench.sweep on the band of N = 12, 18 and 24, 5 mV either side of the lock point (6 transients) | none, the slope of each pair is compared with the fitted Kv | |
-| transconductor | crobit.gm_bench.kcp_table at the codes of every channel's band and both its neighbours, the first code twice, and crobit.gm_bench.transfer at the code of the 6.0 GHz band | Kcp per code, and the linear range as the smaller side at 10% compression | crobit_gm_table_beh (lock run), crobit_gm_beh (step run) |
+| transconductor | crobit.gm_bench.kcp_table at the codes of every channel's band and both its neighbours, and crobit.gm_bench.transfer at the code of the 6.0 GHz band | Kcp per code, and the linear range as the smaller side at 10% compression | crobit_gm_table_beh (lock run), crobit_gm_beh (step run) |
 | helper pump | crobit.pump_bench.currents, and four comparisons (±60 and ±100 ps) through crobit.pump_bench.comparisons | a straight line through the mean of the up and dn currents at codes 0 to 3, and the zone of each side as the intercept of its charge line | crobit_pump_beh |
 | vtune leakage | crobit.ring_bench.leakage, crobit.gm_bench.leakage (transconductor parked, filter) and crobit.pump_bench.leakage_off, at vdd/2 | net current out of vtune | current source on vtune (lock run) |
 
@@ -19,7 +19,7 @@ The ring gain runs check the fit on every run. For N = 12, 18 and 24 the bench s
 
 The sweeps hold ph0 at vdd − 0.1 V for the operating point. From the low side the ring's bias filter is still settling when the count ends, and every point reads about 0.5% fast.
 
-The transconductor code of each band is the controller's own table, read from gm_code_of in rtl/crobit_logic.sv, so the model runs the shipped design. At ss_hot the first code of a Kcp run reads about 17% low (code 2 gave 0.899 µA/V alone and 1.049 µA/V after code 3), so the bench runs its first code twice and keeps the later reading. The behavioural transconductor opens for the reference high phase less the 30 ps sampler pulse (duty 0.4925), so its Gm is the measured Kcp over that duty. Codes that no channel can reach are not measured. crobit_gm_table_beh gives them no current, so a controller that picked one would fail to lock visibly.
+The transconductor code of each band is the controller's own table, read from gm_code_of in rtl/crobit_logic.sv, so the model runs the shipped design. At ss_hot the first code of a Kcp run read about 17% low (code 2 gave 0.899 µA/V alone and 1.049 µA/V after code 3), so kcp_table now gives the first code a second cycle at zero input before its own. The behavioural transconductor opens for the reference high phase less the 30 ps sampler pulse (duty 0.4925), so its Gm is the measured Kcp over that duty. Codes that no channel can reach are not measured. crobit_gm_table_beh gives them no current, so a controller that picked one would fail to lock visibly.
 
 The helper pump's zone is the intercept of a line through the charge at 60 and 100 ps, which is what the behavioural pump (charge I·(error − zone)) needs in order to deliver the transistor charge above its threshold. It is smaller than the pump's hard threshold, because the transistor pump delivers its first 3 to 5 fC at once (see the note Pump: dead zone and act threshold).
 
@@ -151,7 +151,7 @@ From the same runs. The ring's kv and ksteer belong to band 0, and vtune scales 
 
 ## CPU
 
-CPU of the child processes by part (ngspice_cpu_PART_s), and of the bench with them (cpu_s), in seconds, from the same runs on a shared machine. The plan gives the bench 8 minutes a corner, and it takes 13 to 14 minutes. The ring part and its gain pairs take about 45 s more than the three-level sweep did (27 and 38 s), and the transconductor part 27 to 49 s more, with the present Kcp deck and the repeated first code. The step run is the largest part, and its 2 ps step limit and 274 cycles are what the figures need (see Loop runs).
+CPU of the child processes by part (ngspice_cpu_PART_s), and of the bench with them (cpu_s), in seconds, from the same runs on a shared machine. The plan gives the bench 8 minutes a corner, and it takes 13 to 14 minutes. The ring part and its gain pairs take about 45 s more than the three-level sweep did (27 and 38 s), and the transconductor part 27 to 49 s more, with the present Kcp deck. The step run is the largest part, and its 2 ps step limit and 274 cycles are what the figures need (see Loop runs).
 
 | part | tt | ss_hot |
 |---|---|---|
