@@ -231,3 +231,28 @@ def test_run_started_fails_when_the_given_start_never_converges(monkeypatch, tmp
     _runs(monkeypatch, {f"{shunt:.0e} 0.0" for shunt in loop_bench.SHUNTS})
     with pytest.raises(spice.SimulationError, match="operating point"):
         loop_bench.run_started(setup, "x", 1e-9, [], lambda shunt, kick: f"{shunt:.0e} {kick}", kick=0.0)
+
+
+def test_run_started_repeats_a_stalled_transient_once_at_half_the_step(monkeypatch, tmp_path):
+    from crobit import corners
+    setup = _Setup(corners.corner("ff_cold"), tmp_path, None, None)
+    steps = []
+    monkeypatch.setattr(loop_bench, "transient", lambda stop, vectors, step: [f"step {step}"])
+    monkeypatch.setattr(setup.__class__, "deck", lambda self, title, body, control, seed=None: control[0])
+
+    def run(text, folder, name, stop=None):
+        steps.append(float(text.split()[1]))
+        if len(steps) == 1 or stalls:
+            raise spice.SimulationError(f"{name}.sp: doAnalyses: TRAN:  Timestep too small; time = 3.0755e-09")
+        return spice.Run(folder, "", {})
+
+    monkeypatch.setattr(spice, "run", run)
+    monkeypatch.setattr(spice.Run, "data", lambda self, wave="wave": np.zeros((2, 2)))
+    stalls = False
+    loop_bench.run_started(setup, "x", 1e-9, [], lambda shunt, kick: "", kick=0.0)
+    assert steps == [loop_bench.MAX_STEP, loop_bench.MAX_STEP / 2]
+    steps.clear()
+    stalls = True
+    with pytest.raises(spice.SimulationError, match="Timestep too small"):
+        loop_bench.run_started(setup, "x", 1e-9, [], lambda shunt, kick: "", kick=0.0)
+    assert steps == [loop_bench.MAX_STEP, loop_bench.MAX_STEP / 2]
