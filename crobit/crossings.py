@@ -138,7 +138,7 @@ def bias_deck(corner):
     return "\n".join([f"vdd vdd 0 {vdd:.6f}", "ven en 0 {vdd}", "xbias vdd 0 en ibn ibp vmid crobit_bias",
                       f"vnd nd 0 {FIN_VOLTS}", f"vpd pd 0 {FIN_VOLTS}",
                       "nfin_n nd ibn 0 0 nmos_lvt l=42n nfin=1", "nfin_p pd ibp vdd vdd pmos_lvt l=42n nfin=1",
-                      ".nodeset v(ibn)=0.35 v(ibp)=0.35", ".option rshunt=1e12"])
+                      ".nodeset v(ibn)=0.35 v(ibp)=0.35 v(xbias.core)=0.35", ".option rshunt=1e12"])
 
 
 def bias_figures(values, vdd):

@@ -104,7 +104,9 @@ def body(cells_text, vtune, start="0.1", divider_cell=False):
     # START
     # A bench switch holds ph0 low for the operating point and opens 5 ps into the run. With the ring free at its
     # metastable point, or held by .ic, the operating point fails to converge at some codes at ff_cold.
-    lines += [".nodeset v(ibn)=0.35 v(ibp)=0.35", f"vstart start_level 0 {start}", "vhold hold 0 pwl(0 1 5p 1 10p 0)",
+    # The hint goes on xbias.core as well, the diode line of the bias behind its 2 Mohm output filter. With the hint on
+    # ibn alone the operating point failed at ss_hot on one band.
+    lines += [".nodeset v(ibn)=0.35 v(ibp)=0.35 v(xbias.core)=0.35", f"vstart start_level 0 {start}", "vhold hold 0 pwl(0 1 5p 1 10p 0)",
               "sstart ph0 start_level hold 0 starter", ".model starter sw vt=0.5 vh=0.1 ron=10 roff=1e12"]
     return "\n".join(lines)
 
@@ -286,7 +288,7 @@ def leakage(corner, folder, header, cells, vtune):
     folder.mkdir(parents=True, exist_ok=True)
     lines = [".option method=trap rshunt=1e12", "vdd vdd 0 {vdd}", "xbias vdd 0 en ibn ibp vmid crobit_bias", "ven en 0 {vdd}",
              "xring vdd 0 vtune ibn b0 b1 b2 b3 b4 ph0 ph1 ph2 crobit_ring", f"vtune_source vtune 0 {vtune:.6f}",
-             ".nodeset v(ibn)=0.35 v(ibp)=0.35"]
+             ".nodeset v(ibn)=0.35 v(ibp)=0.35 v(xbias.core)=0.35"]
     lines += [f"v{name} {name} 0 0" for name in BITS]
     control = ["op", "let drawn_from_vtune = -i(vtune_source)", "print drawn_from_vtune"]
     text = spice.deck(f"ring leakage into vtune, {corner.name}", header, cells, "\n".join(lines), control, folder,

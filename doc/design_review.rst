@@ -228,8 +228,8 @@ yet, because no locked loop point is recorded on the transistor schematic.
        per-band table (gm_code_of in ``rtl/crobit_logic.sv``) leaves a code on both sides of every pick. The loop
        bench measures Kcp at codes 2, 8 and 15, then at the code nearest the loop's need and both its neighbours, and
        stops if the pick has no code on either side.
-     - Tuning bench figures ``kv_6g_ghz_per_v`` (2.20 GHz/V on band 29 at tt, 2.53 at ss_hot, 1.82 at ff_cold),
-       ``kv_min_ghz_per_v``, ``kv_max_ghz_per_v`` and ``overlap_min_pct`` (at least 8.6 %), in the note on the ring
+     - Tuning bench figures ``kv_6g_ghz_per_v`` (2.20 GHz/V on band 29 at tt, 2.62 at ss_hot, 1.81 at ff_cold),
+       ``kv_min_ghz_per_v``, ``kv_max_ghz_per_v`` and ``overlap_min_pct`` (at least 9.3 %), in the note on the ring
        oscillator. That note also shows a local gain of about 3.9 GHz/V in the middle of the range at tt, where the
        loop locks. ``test_gain_codes_measure_the_span_then_the_pick_and_its_neighbours``. The model bench, run with a
        table of codes 6 to 12, read ``bandwidth_max_mhz`` 23.4 MHz at tt, because that table gave about 2.4 times the

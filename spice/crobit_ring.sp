@@ -9,14 +9,14 @@ Npd out in foot vss nmos_lvt l=42n nfin=384 ; gm/ID 20 at 676uA, pull-down, wide
 
 * FOOT
 * The fixed path sets most of the fall current, so it is split into four instances to average their offsets.
-Nfix0 foot ibf vss vss nmos_lvt l=42n nfin=33 ; gm/ID 12 at 175uA, fixed starving path from the bias, one of four
-Nfix1 foot ibf vss vss nmos_lvt l=42n nfin=33 ; gm/ID 12 at 175uA, fixed starving path from the bias, one of four
-Nfix2 foot ibf vss vss nmos_lvt l=42n nfin=33 ; gm/ID 12 at 175uA, fixed starving path from the bias, one of four
-Nfix3 foot ibf vss vss nmos_lvt l=42n nfin=33 ; gm/ID 12 at 175uA, fixed starving path from the bias, one of four
-Ntune0 foot steer vss vss nmos_lvt l=42n nfin=10 ; gm/ID 18 at 23uA, tuning mirror, one of four
-Ntune1 foot steer vss vss nmos_lvt l=42n nfin=10 ; gm/ID 18 at 23uA, tuning mirror, one of four
-Ntune2 foot steer vss vss nmos_lvt l=42n nfin=10 ; gm/ID 18 at 23uA, tuning mirror, one of four
-Ntune3 foot steer vss vss nmos_lvt l=42n nfin=10 ; gm/ID 18 at 23uA, tuning mirror, one of four
+Nfix0 foot ibf vss vss nmos_lvt l=42n nfin=39 ; gm/ID 12 at 207uA, fixed starving path from the bias, one of four
+Nfix1 foot ibf vss vss nmos_lvt l=42n nfin=39 ; gm/ID 12 at 207uA, fixed starving path from the bias, one of four
+Nfix2 foot ibf vss vss nmos_lvt l=42n nfin=39 ; gm/ID 12 at 207uA, fixed starving path from the bias, one of four
+Nfix3 foot ibf vss vss nmos_lvt l=42n nfin=39 ; gm/ID 12 at 207uA, fixed starving path from the bias, one of four
+Ntune0 foot steer vss vss nmos_lvt l=42n nfin=12 ; gm/ID 18 at 27.6uA, tuning mirror, one of four
+Ntune1 foot steer vss vss nmos_lvt l=42n nfin=12 ; gm/ID 18 at 27.6uA, tuning mirror, one of four
+Ntune2 foot steer vss vss nmos_lvt l=42n nfin=12 ; gm/ID 18 at 27.6uA, tuning mirror, one of four
+Ntune3 foot steer vss vss nmos_lvt l=42n nfin=12 ; gm/ID 18 at 27.6uA, tuning mirror, one of four
 
 * BAND CAPACITORS
 Cb0 out plate0 {4.35f*cscale}
@@ -48,10 +48,11 @@ Cw_plate4 plate4 vss {cwire*wire_scale*cscale}
 .subckt crobit_ring vdd vss vtune ibn b0 b1 b2 b3 b4 ph0 ph1 ph2
 
 * BIAS FILTER
-* The RC keeps the ring's kick-back off the shared ibn line and the bias noise above 8 MHz off the ring. The
+* The slow filter of the bias line is in crobit_bias. This RC only keeps the ring's kick-back off the shared ibn
+* line, so its resistor is kept small to hold its own thermal noise well under that of the bias filter. The
 * capacitor is large next to the feet's gate capacitance, so the start of oscillation barely moves ibf.
-Rfilt ibn ibf {10k*rscale}
-Cfilt ibf vss {2p*cscale}
+Rfilt ibn ibf {500*rscale}
+Cfilt ibf vss {4p*cscale}
 
 * TUNING PAIR
 * vtune steers a tail current from the bias against mid-supply, so the fine range follows the bias and not the

@@ -20,7 +20,7 @@ The phase step of a kick comes from a least-squares fit of the rising and fallin
 
 The kick run uses 100 steps a cycle, half of the 200 that the Kit and tool notes (section ngspice) give for jitter, to keep the estimate near 5 CPU minutes a corner. At that step the kicks scatter about a fit of eight harmonics by 0.04 to 0.16 in Γ (rms), against a Γrms of 1.37 to 1.71, so the scatter inflates Γrms by under 0.5 %.
 
-Note that the ring drifts slowly after it starts, because the 10 kΩ, 2 pF bias filter inside the ring recovers over tens of nanoseconds. The kick run's mean frequency is 0.14 to 0.49 % under that of the 3 ns probe run that planned it. The measured kick phases are used, so the drift only spreads the kicks unevenly.
+Note that the ring drifts slowly after it starts, because the start moves charge onto its bias line. The kick run's mean frequency is 0.08 to 0.14 % under that of the 3 ns probe run that planned it. The measured kick phases are used, so the drift only spreads the kicks unevenly.
 
 ## Device noise
 
@@ -77,55 +77,51 @@ The loop numbers are arguments. These runs used Kpd = 0.7 V/rad, R = 2.5 kΩ·rs
 
 ## Results
 
-All figures are estimates from the transistor schematic with the fixed mismatch draw, made by `python3 -m crobit.jitter --corner NAME --plot PATH` on the netlists of 2026-12-22. Its Kv at the 6.0 GHz band (3.3 to 4.8 GHz/V) is above the plan's 2.5 GHz/V, and the figures will move with the ring's gain. Flicker comes from the BSIM-CMG defaults. Jitter is integrated from 10 kHz to 100 MHz at the ring's frequency.
+All figures are estimates from the transistor schematic with the fixed mismatch draw, made by `python3 -m crobit.jitter --corner NAME --folder FOLDER --plot PATH` on the cells with the bias filter of the note on bias noise. Its Kv at the 6.0 GHz band (3.5 to 4.9 GHz/V) is the local slope of the spline at the operating point, above the plan's 2.5 GHz/V average, and the figures will move with the ring's gain. Flicker comes from the BSIM-CMG defaults. Jitter is integrated from 10 kHz to 100 MHz at the ring's frequency.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| band, vtune (V) | 29, 0.356 | 30, 0.363 | 28, 0.366 |
-| ring frequency (GHz) | 6.003 | 6.003 | 5.997 |
-| Kv (GHz/V) | 4.38 | 3.26 | 4.79 |
-| Kcp for a 6 MHz crossover (µA/V) | 0.808 | 0.925 | 0.903 |
+| band, vtune (V) | 29, 0.353 | 29, 0.363 | 29, 0.363 |
+| ring frequency (GHz) | 6.003 | 6.004 | 5.993 |
+| Kv (GHz/V) | 4.67 | 3.51 | 4.87 |
+| Kcp for a 6 MHz crossover (µA/V) | 0.759 | 0.860 | 0.890 |
 | closed-loop bandwidth (MHz), peaking (dB) | 8.61, 0.86 | 9.11, 0.64 | 8.34, 1.23 |
-| **jitter, total (ps rms)** | **11.11** | **8.07** | **12.82** |
-| ring devices (ps) | 2.23 | 2.28 | 2.11 |
-| bias (ps) | 10.88 | 7.73 | 12.64 |
+| **jitter, total (ps rms)** | **2.63** | **2.57** | **2.59** |
+| ring devices (ps) | 2.40 | 2.43 | 2.24 |
+| bias (ps) | 1.00 | 0.73 | 1.25 |
 | sampler (ps) | 0.013 | 0.014 | 0.013 |
-| transconductor (ps) | 0.101 | 0.106 | 0.089 |
-| filter resistor (ps) | 0.385 | 0.357 | 0.336 |
-| buffer (ps) | 0.033 | 0.044 | 0.027 |
-| bias share of the variance (%) | 95.8 | 91.8 | 97.2 |
-| ring devices' share (%) | 4.0 | 8.0 | 2.7 |
-| Γrms, Γdc of ph1 | 1.55, −0.58 | 1.37, −0.46 | 1.71, −0.68 |
-| q_max (fC) | 64.1 | 53.4 | 75.8 |
-| device 1/f corner (MHz) | 0.466 | 0.430 | 0.411 |
-| 1/f³ corner, (Γdc/Γrms)² × device corner (kHz) | 64.8 | 48.4 | 64.2 |
-| 1/f³ corner from the weighted spectra (kHz) | 92.2 | 84.9 | 78.2 |
-| free-running L(1 MHz), ring devices (dBc/Hz) | −78.9 | −78.9 | −79.4 |
-| free-running L(1 MHz), bias (dBc/Hz) | −61.0 | −63.4 | −60.7 |
-| ring power (mW) | 0.93 | 0.80 | 1.11 |
-| white L(1 MHz) of the switching devices, .noise / gm/ID form (dBc/Hz) | −90.8 / −85.3 | −89.2 / −84.9 | −91.8 / −85.8 |
-| ngspice CPU (s) | 306 | 258 | 309 |
-| CPU with Python (s) | 356 | 313 | 366 |
+| transconductor (ps) | 0.102 | 0.109 | 0.088 |
+| filter resistor (ps) | 0.410 | 0.385 | 0.341 |
+| buffer (ps) | 0.033 | 0.043 | 0.028 |
+| bias share of the variance (%) | 14.3 | 8.0 | 23.3 |
+| ring devices' share (%) | 83.1 | 89.5 | 74.8 |
+| Γrms, Γdc of ph1 | 1.55, −0.58 | 1.39, −0.46 | 1.71, −0.65 |
+| q_max (fC) | 64.6 | 57.0 | 73.5 |
+| device 1/f corner (MHz) | 0.395 | 0.390 | 0.325 |
+| 1/f³ corner, (Γdc/Γrms)² × device corner (kHz) | 54.4 | 43.1 | 47.3 |
+| 1/f³ corner from the weighted spectra (kHz) | 76.9 | 77.0 | 57.7 |
+| free-running L(1 MHz), ring devices (dBc/Hz) | −78.3 | −78.4 | −78.9 |
+| free-running L(1 MHz), bias (dBc/Hz) | −79.1 | −83.3 | −75.3 |
+| ring power (mW) | 0.93 | 0.84 | 1.07 |
+| white L(1 MHz) of the switching devices, .noise / gm/ID form (dBc/Hz) | −90.8 / −85.4 | −89.4 / −85.1 | −92.2 / −85.7 |
+| ngspice CPU (s) | 227 | 258 | 548 |
+| CPU with Python (s) | 249 | 288 | 579 |
 
-The worst corner is ff_cold, at 12.8 ps against the specification's 5 ps (stretch 3.5 ps), so the row is not met by this estimate at any corner. The split of the architecture's budget holds for everything but the bias. The ring's own devices give 2.1 to 2.3 ps against 3.0 ps, the sampler, transconductor and filter resistor together under 0.4 ps against 1.0 ps, and the buffer under 0.05 ps against 0.5 ps.
+The worst corner is tt, at 2.63 ps against the specification's 5 ps and the stretch figure of 3.5 ps. The split of the architecture's budget now holds for every source. The ring's own devices give 2.2 to 2.4 ps against 3.0 ps, the sampler, transconductor and filter resistor together under 0.45 ps against 1.0 ps, and the buffer under 0.05 ps against 0.5 ps. With the earlier bias line (the ring's 10 kΩ, 2 pF filter alone) the same command gave 11.11, 8.07 and 12.82 ps, nearly all of it from the bias.
 
-At ff_cold the noise decks' operating points failed with 1 TΩ node shunts and the run used 10 GΩ. The other corners ran at 1 TΩ.
+At ff_cold the noise decks' operating points failed with 1 TΩ node shunts and the run used 1 GΩ. The other corners ran at 1 TΩ.
 
 ![Phase noise by source at ff_cold, estimate](../plots/phase_noise_ff_cold.png)
 
 ## Bias noise
 
-The ring's fall is set by the fixed path in each foot, four 33-fin devices mirrored from ibn, and ibn is the 4-fin reference diode of crobit_bias. Every current fluctuation of the bias is therefore copied about 33 times into each stage, and into all three at once. Below the 8 MHz corner of the ring's bias filter it reaches the ring as frequency noise. Between the loop's 0.8 MHz zero and its 6 MHz crossover the loop suppresses it by only 20 dB a decade, which is where the bias term peaks (see the plot).
+The ring's fall is set by the fixed path in each foot, four 39-fin devices mirrored from ibn. Every current fluctuation of the bias is therefore copied into each stage, and into all three at once, and below the corner of the bias line's filter it reaches the ring as frequency noise. The line is now filtered inside crobit_bias at a corner near 18 kHz, so its noise sits far below the loop's 0.8 MHz zero, where the loop removes it by 40 dB a decade (see Bias noise). The bias term fell from 7.7 to 12.6 ps to 0.7 to 1.3 ps.
 
-At tt the largest single term at 1 MHz is the thermal noise of the ring's own 10 kΩ filter resistor, a fifth of the bias term. Next come the one-fin reference diodes and mirrors of crobit_bias and its 5.2 kΩ resistor, and the one-fin devices dominate at 100 kHz through their flicker.
-
-We checked this part of the estimate once by a second route at tt, with two 6 ns ring runs and one .noise run made outside the module, so no project command repeats it. A DC current of ±0.5 µA into ibf moved it by 16.7 mV and the ring from 5.595 to 6.399 GHz, so the ring's gain from its bias gate line is about 48 GHz/V, eleven times Kv. Multiplying the square of that gain by the .noise voltage density of ibf (ring nodes held at the first bias point) gives a free-running bias phase noise of −5.9, −35.0, −60.4 and −88.8 dBc/Hz at 10 kHz, 100 kHz, 1 MHz and 10 MHz. The ISF route gives −6.5, −35.6, −61.0 and −89.4 dBc/Hz at the same offsets.
-
-The bias line therefore needs a noise budget of its own. Options are a filter corner well below the loop's crossover, larger bias devices, or a smaller mirror ratio into the feet. Each of them moves Kv or the corner spread of the ring.
+We checked this part of the estimate once by a second route at tt, on the earlier bias line, with two 6 ns ring runs and one .noise run made outside the module, so no project command repeats it. A DC current of ±0.5 µA into ibf moved it by 16.7 mV and the ring from 5.595 to 6.399 GHz, so the ring's gain from its bias gate line is about 48 GHz/V, eleven times Kv. Multiplying the square of that gain by the .noise voltage density of ibf (ring nodes held at the first bias point) gave a free-running bias phase noise of −5.9, −35.0, −60.4 and −88.8 dBc/Hz at 10 kHz, 100 kHz, 1 MHz and 10 MHz. The ISF route gave −6.5, −35.6, −61.0 and −89.4 dBc/Hz at the same offsets. The check was not repeated on the new filter.
 
 ## Figure of merit
 
-`crobit.fom.figure_of_merit` at 1 MHz gives 136 to 140 dB for the free-running ring with its bias, and about 155 dB for the ring's own devices alone (−78.9 dBc/Hz at 0.93 mW, tt). The second figure is typical of inverter rings, so the shortfall is in the bias and not in the stages.
+`crobit.fom.figure_of_merit` at 1 MHz gives 149.0 to 153.5 dB for the free-running ring with its bias, and about 154 dB for the ring's own devices alone (−78.3 dBc/Hz at 0.93 mW, tt), which is typical of inverter rings. With the earlier bias line the first figure was 136 to 140 dB.
 
 ## Limits
 

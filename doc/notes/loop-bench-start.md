@@ -8,7 +8,7 @@ and closes the sampling loop with a known phase error. Five things went wrong on
 - Symptom: the first closed run at tt drifted from 6.005 to 5.975 GHz over 50 ns with vtune nearly still, and the
   loop slipped cycles.
 - Cause: the tuning runs measure 2.5 ns after the operating point, where the ring is held in one state. The bias
-  line inside the ring (10 kΩ, 2 pF) and the floating band plates settle to their running values over tens of
+  line inside the ring (then 10 kΩ, 2 pF) and the floating band plates settle to their running values over tens of
   nanoseconds, so the short runs read fast. The sampling loop pulls in only a few MHz.
 - Fix, first release: every closed run held the reference low for its first 40 ns, and two probe runs of the
   same deck measured the settled frequency and the error of the first sample.

@@ -22,8 +22,8 @@ slice deck rerun with more nets saved.
   measures the end-to-end gain (crobit.gm_bench.end_to_end) with a ramp of the ring's own slope at code 8, picks
   the code with it and measures it again at the pick. The model's loop takes that end-to-end Kcp, and its linear
   range is divided by the held-value gain. At N = 24 the pick moved from code 3 to code 2.
-- **Start of the ring's bias filter.** A probe of the slice saved the ring's internal bias node ibf (10 kΩ and
-  2 pF). The start of oscillation from the operating point pushed it 75 µV above ibn, and it fell back by about
+- **Start of the ring's bias filter.** A probe of the slice saved the ring's internal bias node ibf (then 10 kΩ
+  and 2 pF). The start of oscillation from the operating point pushed it 75 µV above ibn, and it fell back by about
   10 µV a cycle (a time constant near 35 ns) through the whole slice. The ring gains about 48 GHz/V from that node
   (Jitter estimate, section Bias noise), so the ring slowed by about 2 MHz over the slice. Every whole-deck run of
   the bench now holds ibf with a 1 nF capacitor through a switch until 0.5 ns before the earliest first reference
