@@ -99,10 +99,11 @@ def body(levels, ref_delay, vtune_force=None, initial=None, shunt=SHUNTS[0], kic
     if vtune_force is not None:
         lines += [f"vforce vtune_source 0 {vtune_force:.6f}", f"rforce vtune_source {VTUNE} 10"]
     # BIAS FILTER HOLD
-    # The ring's start from the operating point pushes its bias filter (ibf, about 35 ns) up by some 0.1 mV, and
-    # the ring gains about 48 GHz/V from that node, so a run of a few nanoseconds would drift by hundreds of ppm.
-    # A 1 nF capacitor holds the node at its operating point through the start and is switched off before the
-    # first reference edge; from then on the cell runs alone.
+    # The running ring moves its bias node ibf away from the operating point, and the bias line behind it settles
+    # over microseconds (2 MOhm filter), while the ring gains about 48 GHz/V from that node. A 1 nF capacitor
+    # holds the node at its operating point until bias_hold, so a run of tens of nanoseconds sees one ring
+    # throughout; the short runs hold it to their end, and the long whole-deck run releases it before its first
+    # reference edge.
     if bias_hold is not None:
         if top is not None:
             raise ValueError("the bias filter hold needs the transistor ring")
