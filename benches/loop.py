@@ -24,7 +24,7 @@ PUMP_CODE = 3
 LEAD_IN = 4e-9  # transistor ring running before the first reference edge of the slice
 PRESET_AFTER = 3e-9  # preset run after its reference edge, past the window's close
 BIAS_HOLD = LEAD_IN - 0.5e-9  # the ring's bias filter held until then, before the earliest first edge
-PRESET_ATTEMPTS = 3
+PRESET_ATTEMPTS = 5  # three steps left 296 ppm at ff_cold and N = 24, where the band flattens
 PRESET_SAMPLES = 4  # reference cycles of a preset run after the first; the first sample is left out of its drift
 LOCK_CYCLES = 4  # slice cycles in lock ahead of the step
 STEP_CYCLES = 6  # slice cycles after the step, so ten whole cycles in all
@@ -131,7 +131,7 @@ def main():
     # from the same operating point. The first run only places the edge. Every later run samples the ring on its
     # rising crossing, as in lock, for PRESET_SAMPLES cycles with vtune forced, and the drift of the sampling error
     # from the second sample on gives the ring's frequency in lock, the sampler's and the window's kicks included.
-    # A preset outside the tolerance gets up to two more steps.
+    # A preset outside the tolerance takes another secant step, up to PRESET_ATTEMPTS runs that sample.
     edge, tried, ring_start = LEAD_IN, [], None
     preset_initial = {VTUNE: vtune, C1_NODE: vtune, VR: ring.level, VS: ring.level}
     for attempt in range(PRESET_ATTEMPTS + 1):
