@@ -250,7 +250,67 @@ yet, because no locked loop point is recorded on the transistor schematic.
        3.45 us at ss_hot in the model bench, which now runs in the sign-off. The sampler's loading and pull on the
        ring, the filter's preset path and the act thresholds are not fitted (``model``). Open.
 
+
 The same review found that two notes held placeholders where tables belonged and that the offset sweep over eight
 seeds was not recorded. The note on the transconductor now holds the Kcp table (run in full at ss_hot only), the
 note on the sub-sampling phase detector says that the kick-back of the resized sampler is not measured, and the
 sweep is in the note on the transconductor's offset.
+
+Cases found while closing the loop
+----------------------------------
+
+These cases came up in the loop, model and logic benches after the review of the first loop. They are numbered on.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14
+     - The short whole-deck runs start the ring from its operating point. Running, the ring draws a few nanoamperes
+       from its bias node that the operating point does not have, and the bias line settles far more slowly than
+       the runs last: a free-running probe at tt rose from +107 to +868 ppm in 40 ns. The preset measured another
+       ring than the slice, whose error drifted by about 1 ps a cycle at N = 12.
+     - serious (bench)
+     - The preset and slice runs hold the ring's bias node at its operating point to their end. The preset reads
+       the ring's frequency in lock from the drift of the sampling error over four sampled cycles, and every run
+       placed on another run's crossings starts the ring as that run did.
+     - ``test_preset_drift_*`` and ``test_run_started_*``. ``make loop CORNER=tt NDIV=12`` locks (note on the
+       slice). The ss_hot N = 24 preset, which had stopped 379 ppm out, comes to 9.3 ppm.
+   * - 15
+     - The transconductor's block benches ran at a 5 ps step, which read the sampler's end-to-end gain as 1.24
+       instead of 2.0 and a low code after a large code change two to three times low. With the true gain the
+       loop at 6.0 GHz needed code 1, which has no code below it.
+     - serious
+     - The sampling-path decks run at 3 ps with a 10 pA abstol and a settling cycle before each code. crobit_gm's
+       output copies carry half a load unit and Rdeg is 100 kΩ, so Kcp per code is about 2.5 times lower and the
+       linear range is at least 0.228 V at every corner.
+     - Note on the transconductor's design (Kcp per code and transfer at three corners), ``test_kcp_plan_*``. The
+       loop bench picks code 2 at tt and N = 24 and code 7 at N = 12.
+   * - 16
+     - The model bench fitted each band through three vtune levels, which gives the band's mean Kv. At the lock
+       point the ring's own gain is 50 to 70 % higher, so the controller's transconductor table was picked on too
+       little gain.
+     - serious
+     - The model's ring has a steered tanh term and an untuned part of the period, fitted at seven levels, and
+       the bench checks Kv with transistor points at the lock points of N = 12, 18 and 24.
+     - ``ring_gain_error_max_pct`` of the model bench (within 4.2 % at three corners, note on the model ring's
+       gain), ``tests/test_model_bench.py``.
+   * - 17
+     - At ff_cold band 0 runs 2.3 % fast at vmid. The search ended on band 0 with a miss of more than half a band
+       step and declared cal_fail at N = 12, although vtune reaches 3.0 GHz on that band.
+     - serious
+     - An end band is kept while its miss is within END_REACH (2 counts of the 64-cycle window, about half the
+       least vtune reach of an end band).
+     - Logic bench case ``end_band`` (band 0 two counts fast; the earlier controller ends it in cal_fail).
+   * - 18
+     - At ff_cold the whole deck's transient stalled at a 3 ps step, and the operating point of the disabled
+       transconductor in the leakage deck failed.
+     - minor (bench)
+     - A stalled whole-deck run is repeated once at 1.5 ps. The leakage deck falls back to 1 nS of gmin and 1 TΩ
+       shunts and says so in its result, and its ff_cold figure is an upper bound.
+     - ``test_run_started_repeats_a_stalled_transient_once_at_half_the_step``, ``test_leakage_*``.
