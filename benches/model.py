@@ -348,9 +348,10 @@ def lock_run(case, corner, folder, header, library, osdi, fits):
     stop = edges[case.cycles]
 
     # The run ends LOCK_TAIL cycles after STATUS first reads locked. The CTRL write early in the run also
-    # drives r0 high for a cycle, so the condition opens only after it.
+    # drives r0 high for a cycle, so the condition opens only after it. Both delays are equal, because with a
+    # short fall the queued rise of that one-cycle pulse sometimes survived the fall and held the probe high.
     armed = edges[logic.RESET_CYCLES + 8]
-    probe = [f".model lock_seen d_buffer rise_delay={LOCK_TAIL * T_REF:.4e} fall_delay=1p",
+    probe = [f".model lock_seen d_buffer rise_delay={LOCK_TAIL * T_REF:.4e} fall_delay={LOCK_TAIL * T_REF:.4e}",
              "Alockseen dr0 dlockseen lock_seen", "Alockprobe [dlockseen] [lockseen] logic_out"]
     dump = " ".join("d" + name for name in logic.OUTPUTS) + " dref ddiv dact"
     control = [*behavioural.load_lines(osdi), "save v(vtune) v(lockseen)",

@@ -71,13 +71,16 @@ module crobit_logic #(
     localparam logic [7:0] WINDOW_TARGET = 8'(WINDOW_CYCLES);
 
     // PER-BAND TABLES
-    // Gm should follow 1/Kv, but the step from code 2 to code 1 nearly halves Gm, so every band from 8 up keeps
-    // code 2 and only the slowest quarter takes code 3. The helper pump runs from 130 uA on the slowest bands
-    // (code 3) to 80 uA on the fastest (code 0).
+    // Gm follows 1/Kv in three steps, picked to keep the bandwidth on every channel's band inside 4 to 20 MHz at
+    // tt, ss_hot and ff_cold. A band holds a slower channel at ss_hot than at ff_cold, so only about 13% is left
+    // at either end. The helper pump runs from 130 uA on the slowest bands (code 3) to 80 uA on the fastest
+    // (code 0).
     function automatic logic [3:0] gm_code_of(input logic [4:0] code);
         case (code)
-            5'd0, 5'd1, 5'd2, 5'd3, 5'd4, 5'd5, 5'd6, 5'd7: return 4'd3;
-            default: return 4'd2;
+            5'd0, 5'd1, 5'd2, 5'd3, 5'd4, 5'd5, 5'd6, 5'd7,
+            5'd8, 5'd9, 5'd10, 5'd11, 5'd12, 5'd13, 5'd14, 5'd15: return 4'd5;
+            5'd16, 5'd17, 5'd18, 5'd19, 5'd20, 5'd21, 5'd22, 5'd23: return 4'd4;
+            default: return 4'd3;
         endcase
     endfunction
 

@@ -324,7 +324,7 @@ def fits():
     shape = model_fit.Shape(0.5, 0.45, 2.0, VDD)
     pump = model_fit.PumpFit(80e-6, 17e-6, 40e-12, 80e-12, 350e-12)
     return model.Fits((0.16, 0.545), FORM, 0.001, [(3e9, shape), (6e9, shape)],
-                      {2: 1.1e-6, 3: 1.6e-6, 4: 1.9e-6, 6: 3e-6},
+                      {2: 1.1e-6, 3: 1.6e-6, 4: 1.9e-6, 5: 2.4e-6, 6: 3e-6},
                       model_fit.rtl_gm_table(), 0.2, 6, pump, 20e-9, {})
 
 

@@ -59,10 +59,10 @@ the previous commit's CI run, for figures whose blocks have not changed since.
 | capture reach, N = 24 and 12 (ppm) | | 335, 873 | not reached, 828 | | split run, from measured Kpd, end-to-end Kcp, Kv and linear range |
 | preset error, N = 24 and 12 (ppm) | ≤ 100 | 90.5, 81.4 | -379 (stops), 8.5 | | preset runs of the whole deck |
 | vtune leakage, loop open, N = 24 (nA) | | 0.057 | 11.9 (N = 12) | | whole deck, standalone |
-| lock time over N = 12 to 24 (µs) | ≤ 3 | 2.80 | 3.28 | not run | model, `make model`, standalone |
-| closed-loop bandwidth (MHz) | 4 to 20 | 9.44 to 15.30 | 5.25 to 10.36 | not run | same |
-| peaking (dB) | ≤ 2 | 0.82 | 0.88 | not run | same |
-| jitter, 10 kHz to 100 MHz at 6.0 GHz (ps) | ≤ 5 | 7.32 | 7.50 | not run | estimate on the model's loop, same runs |
+| lock time over N = 12 to 24 (µs) | ≤ 3 | 2.81 | 3.25 | 2.93 | model, `make model`, standalone |
+| closed-loop bandwidth (MHz) | 4 to 20 | 7.38 to 9.61 | 4.42 to 5.98 | 11.62 to 17.34 | same |
+| peaking (dB) | ≤ 2 | 0.94 | 1.13 | 0.98 | same |
+| jitter, 10 kHz to 100 MHz at 6.0 GHz (ps) | ≤ 5 | 11.18 | 11.31 | 9.19 | estimate on the model's loop, same runs |
 | logic bench failures | 0 | 0 | | | controller through d_cosim around the behavioural loop, `make logic` |
 | unknown outputs after reset | 0 | 0 | | | controller in Icarus, `make logic` |
 | duty-cycle monitor, setup and hold slack, routing | | not built | | | |

@@ -126,7 +126,7 @@ The ff_cold slope at 3.0 GHz is assumed. It is 32.2 V/ns over the ratio of the 6
 | ff_cold | 10 | 2.435 | 0.305 | 0.324 | +41.3 | 66 |
 | ff_cold | 15 | 3.630 | 0.335 or more | 0.294 | −9.2 | 68 |
 
-The narrowest range is 0.228 V, at code 3 at ff_cold, so every code that a pick uses has at least ±0.2 V. With the previous circuit the same bench gave 0.173 V at code 3 and 0.133 V at code 1 at ff_cold, and 0.160 V at code 1 at tt. The offsets of the fixed draw change sign from code to code, because each code group has its own output units. The note on the offset sweep compares the spread over eight seeds at the picks.
+The narrowest range is 0.228 V, at code 3 at ff_cold, so every code that a pick uses has at least ±0.2 V. The controller's table, picked on the model with the Kcp per code above (note Model bench, section Transconductor table), uses codes 5, 4 and 3, and the 6.0 GHz band takes code 3 at every corner. With the previous circuit the same bench gave 0.173 V at code 3 and 0.133 V at code 1 at ff_cold, and 0.160 V at code 1 at tt. The offsets of the fixed draw change sign from code to code, because each code group has its own output units. The note on the offset sweep compares the spread over eight seeds at the picks.
 
 ### End to end
 
@@ -165,7 +165,6 @@ Compliance costs 23 to 44 mV at the low end and 18 to 30 mV at the high end. The
 
 - Offset: at the N = 12 Kcp the spread over eight seeds at ss_hot fell from 57 to 34 mV, and at the N = 24 Kcp it stayed at 77 mV, against about 8 mV in the budget. The note on the offset sweep gives the figures. The fixed draw at tt and code 7 (−65 mV, 3.3 ps at 3.0 GHz) is worse than that of the previous circuit at code 3 (−40 mV, 2.0 ps).
 - Compliance fell by 18 to 44 mV at both ends (see above).
-- The controller's table of codes a band (3 to 6 in gm_code_of) was picked on the previous Kcp, and the model's Kcp per code with it. Both need picking again.
 - The N = 12 needs rest on loop records of the earlier deck, and the ff_cold N = 12 and ss_hot N = 24 needs are not known. The ff_cold slope at 3.0 GHz is assumed.
 - Leakage at ss_hot is 11 to 14 nA against 5 nA.
 - The output copies have 15 units at code 15, not 16.

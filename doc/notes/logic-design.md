@@ -73,11 +73,11 @@ The timeout is about 1.5 times the longest acquisition in the bench, 1.34 µs fr
 
 ## Per-band tables
 
-Gm should follow 1/Kv to hold the loop gain, and Kv grows with the band's frequency. The transconductor code is 3 on bands 0 to 7 and 2 on every band above. Code 1 would nearly halve Gm and take the fast bands under 5 MHz at ss_hot, so the upper three quarters share one code. The codes were picked on the model's fits at tt and ss_hot, as described in the note Model bench. The two earlier tables (12 down to 6, then 6 down to 3) were picked on a model whose Kv was half the ring's at the lock point (see Model: ring gain at the lock point). Codes 4 to 15 stay free above every pick. The helper pump gives a crossover near 3 MHz with 80 µA at the top band, where Kv/f is highest, and more current below.
+Gm should follow 1/Kv to hold the loop gain, and Kv grows with the band's frequency. The transconductor code is 5 on bands 0 to 15, 4 on bands 16 to 23 and 3 on bands 24 to 31. The codes were picked on the model's fits at tt, ss_hot and ff_cold to keep the bandwidth on every channel's band inside 4 to 20 MHz, as described in the note Model bench. A band holds a slower channel at ss_hot than at ff_cold, so only about 13% is left at either end. Codes 2 and 6 stay free on both sides of the picks. The earlier tables were picked on a model whose Kv was half the ring's at the lock point (see Model: ring gain at the lock point), or on the transconductor before its Kcp per code fell about 2.5 times. The helper pump gives a crossover near 3 MHz with 80 µA at the top band, where Kv/f is highest, and more current below.
 
 | bands | transconductor code | | bands | pump code (i1 i0) | pump current |
 |---|---|---|---|---|---|
-| 0 to 7 | 6 | | 0 to 7 | 3 | 130 µA |
+| 0 to 7 | 5 | | 0 to 7 | 3 | 130 µA |
 | 8 to 15 | 5 | | 8 to 15 | 2 | 113 µA |
 | 16 to 23 | 4 | | 16 to 23 | 1 | 97 µA |
 | 24 to 31 | 3 | | 24 to 31 | 0 | 80 µA |
@@ -105,16 +105,16 @@ A start write runs a successive approximation from the top trim bit. Each bit re
 | case | set-up | expected | result |
 |---|---|---|---|
 | lock_n12 | search, N = 12 | locked, band 7 or 8, codes from the tables | pass, band 7 (3.012 GHz), locked 2.92 µs after reset |
-| lock_n18 | search, N = 18 | locked, band 21 or 22 | pass, band 21 (4.411 GHz), locked 2.68 µs after reset |
-| lock_n24 | search, N = 24 | locked, band 29 or 30 | pass, band 29 (6.005 GHz), locked 2.86 µs after reset |
+| lock_n18 | search, N = 18 | locked, band 21 or 22 | pass, band 21 (4.411 GHz), locked 2.75 µs after reset |
+| lock_n24 | search, N = 24 | locked, band 29 or 30 | pass, band 29 (6.005 GHz), locked 2.81 µs after reset |
 | cal_fail | band 31 at 3.75 GHz, N = 24 | FAIL with cal_fail, no further change | pass, FAIL from cycle 445 to the end |
-| boundary_0, boundary_1 | manual band 7, N = 12, divider lag and ring phase drawn with seed 20261222 | locked for at least five windows with no loss | pass, six windows each, div edges +5 ps and −49 ps from the rising edge |
+| boundary_0, boundary_1 | manual band 7, N = 12, divider lag and ring phase drawn with seed 20261222 | locked for at least five windows with no loss | pass, six windows each, div edges +4 ps and −49 ps from the rising edge |
 | lasting_loss | search, N = 24, reference to 320 MHz after 800 cycles | lost, two failed re-acquisitions, one rerun of the search, then FAIL | pass, lost 4 cycles after the change, one rerun, FAIL |
 | harmonic | manual band 29, N = 24, reference to 240 MHz after 480 cycles (ring on the 25th harmonic) | act within four cycles, LOCKED left within eight | pass, act after 2 cycles, LOCKED left after 4 |
-| channel_write | manual band 29, N = 24, CTRL write to N = 18 in HELPER | SETTLE within three cycles, then lock at N = 18 | pass, SETTLE after 2 cycles, band 21, locked 2.65 µs after the write |
+| channel_write | manual band 29, N = 24, CTRL write to N = 18 in HELPER | SETTLE within three cycles, then lock at N = 18 | pass, SETTLE after 2 cycles, band 21, locked 2.68 µs after the write |
 | timeout | manual band 0, N = 24 | two timeouts of 512 cycles, then the rerun | pass, rerun 1024 cycles after the helper started |
 
-The results are those of `python3 -m benches.logic all` with the transconductor table above. It printed `reset_unknown_outputs = 0` and `failures = 0` and took 177 s of CPU, the Verilator build included. The lock times include the whole sequence from reset and so depend on the bench's stand-in blocks. The lock-time row of the specification is judged on the model.
+The results are those of `python3 -m benches.logic all` with the transconductor table above. It printed `reset_unknown_outputs = 0` and `failures = 0` and took 208 s of CPU, the Verilator build included. The lock times include the whole sequence from reset and so depend on the bench's stand-in blocks. The lock-time row of the specification is judged on the model.
 
 ## Problems met
 

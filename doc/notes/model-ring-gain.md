@@ -47,7 +47,7 @@ Kv at the model's lock point, in GHz/V. The transistor figure is the slope of th
 
 The largest residual of the fit is 0.36% at tt, 0.77% at ss_hot and 0.12% at ff_cold. It sits on the single-bit bands at vdd/2 (band 0 reads 0.36% and 0.77% high), because the bit periods do not add exactly. The tuned bands fit within 0.1%.
 
-With the true gain the old transconductor table (codes 6, 5, 4 and 3 by quarter) gave 20.6 to 27.2 MHz at tt and 9.6 to 13.7 MHz at ss_hot in the step runs, so tt left the 20 MHz row. The table was picked again (code 3 on bands 0 to 7, code 2 above, see Model bench), and the step runs then gave 9.44 to 15.30 MHz at tt and 5.25 to 10.36 MHz at ss_hot, with at most 0.88 dB of peaking.
+With the true gain the old transconductor table (codes 6, 5, 4 and 3 by quarter) gave 20.6 to 27.2 MHz at tt and 9.6 to 13.7 MHz at ss_hot in the step runs, so tt left the 20 MHz row. The table was picked again on the true gain and, after the transconductor's Kcp per code fell about 2.5 times, once more on the new Kcp (code 5 on bands 0 to 15, 4 on 16 to 23 and 3 on 24 to 31, see Model bench). With it the step runs of `python3 -m benches.model` gave 7.38 to 9.61 MHz at tt, 4.42 to 5.98 MHz at ss_hot and 11.62 to 17.34 MHz at ff_cold, with at most 1.13 dB of peaking. The same runs put the model's Kv within 1.7%, 2.1% and 4.1% of the transistor ring at the three lock points of each corner.
 
 The ring part of the bench now takes 56 to 58 CPU seconds against 27 to 38 s, and the gain pairs 18 to 25 s, so the ring costs the bench about 45 s more a corner.
 
