@@ -51,11 +51,21 @@ With this, the tt N = 12 point holds its error at −4.8 to −5.0 ps for the fo
 
 ## Not explained yet
 
-- At N = 24 the slice before this change started at the settling run's static error (−3.1 ps) and moved by
-  +0.8 ps a cycle toward zero before the step, and its step response missed the model's by 102 %. Its ring ran
-  +292 ppm off the channel between samples in the first cycle, against the −91 ppm that the preset had found,
-  which fits the cause above. It has not been rerun with the hold kept, because the transconductor's code range
-  no longer gives the point a code below its pick (note on the transconductor's design).
+- At N = 24 the transconductor was rescaled (note on the transconductor's design), because with the true gain the
+  point needed code 1. Three runs of `python3 -m benches.loop --corner tt --ndiv 24` followed, none locked:
+
+  | run | bias | code | settling cycles | settling static (ps) | spread (ps) | slice jump, final (ps) | CPU (s) |
+  |---|---|---|---|---|---|---|---|
+  | 1 | earlier cell | 2 | 67 | 10.1 | 2.46 | 3.78, 4.34 | 1399 |
+  | 2 | earlier cell | 2 | 140 (`--cycles 140`) | 10.8 | 1.79 | 4.38, 5.78 | 1843 |
+  | 3 | 2 MΩ bias filter | 3 | 140 (`--cycles 140`) | 1.97 | 0.38 | 3.08, 4.05 | 2703 |
+
+  On the earlier bias the settling run drifted to −13 ps over 400 ns while the sampler's reference average vr
+  swung from 0.443 to 0.483 and down to 0.369 V, far slower than the model. On the new bias it settles to about
+  −2 ps, and the slice holds −2.1 to −2.5 ps before the step. After the step the error keeps rising by 0.2 ps a
+  cycle. Between samples the transistor ring ran −1, +73, +120 and +148 ppm off the channel in the four cycles
+  before the step, at a vtune that moved by 0.07 mV and with its bias node held, so some other node of the ring
+  or its bias is still settling from the operating point. This was not probed further.
 - In the run before the bias filter hold (static error −0.3 ps), the ring's frequency fell by 1.2 to 1.5 MHz after
   the step and stayed low for the six cycles, while vtune returned above its lock value. A pull of the sampler on
   the ring toward sampling at the crossing was suspected. The hold capacitor (5 fF) tracks the ring node through
