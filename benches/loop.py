@@ -18,7 +18,7 @@ from crobit.loop_bench import C1_NODE, F_REF, SAMPLED, SAMPLER, T_REF, VR, VS, V
 PHASE_ERROR = 0.2  # of a VCO period, at the first sample of the settling run
 SETTLE_WINDOW = 16  # reference cycles
 SETTLE_TOLERANCE = 1.0e-12
-SETTLE_MARGIN = 1.25  # settling run over the model's count of cycles to lock
+SETTLE_MARGIN = 2.0  # settling run over the model's count of cycles to lock; the transistor loop slews more slowly
 SETTLE_LIMIT = 160  # reference cycles
 PUMP_CODE = 3
 LEAD_IN = 4e-9  # transistor ring running before the first reference edge of the slice

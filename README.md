@@ -41,66 +41,70 @@ Every figure names the run that made it and whether it comes from the transistor
 model or an estimate. The split run (transistor schematic with the ring and divider as fitted behavioural blocks
 for the settling, then ten reference cycles of the whole transistor deck) is described in the note on the split
 run. "Standalone" runs are `make loop CORNER=... NDIV=...` or `make model CORNER=...` on the code of this release,
-which is the bench code that the sign-off runs. "CI, previous release" is `signoff run signoff/crobit.toml` on
-the previous commit's CI run, for figures whose blocks have not changed since.
+which is the bench code that the sign-off runs. "CI of this release" is `signoff run signoff/crobit.toml` on the
+clean clone of commit 394e079, read from its run folders.
 
 | row | limit | tt | ss_hot | ff_cold | source and run |
 |---|---|---|---|---|---|
-| lowest frequency of the bands (GHz) | ≤ 3.0 | 2.401 | 2.084 | 2.838 | transistor schematic, `tuning`, CI, previous release |
-| highest frequency of the bands (GHz) | ≥ 6.0 | 6.943 | 6.533 | 7.121 | same |
-| least overlap of adjacent bands (%) | ≥ 5 | 10.4 | 8.6 | 11.0 | same |
-| Kv on the band of 6.0 GHz (GHz/V) | ≤ 2.5 (plan) | 2.20 | 2.53 | 1.82 | same, mean over the vtune range |
-| locked at N = 24 | 1 | 1 | stops | stops | split run, standalone; ss_hot stops in its preset, ff_cold in the transconductor's Kcp deck |
-| locked at N = 12 | 1 | 0 | 0 | stops | same |
-| static phase error, N = 24 (ps) | ≤ 5 | 1.88 |  | | whole-deck slice of the split run, standalone |
-| reference spur, N = 24 (dBc) | ≤ -32 | -52.3 |  | | same |
-| power at 6.0 GHz (mW) | ≤ 13 | 1.19 | | | same |
-| model agreement, N = 24 (%) | ≤ 20 | 102 |  | | slice against the model's loop on the same step, standalone |
-| capture reach, N = 24 and 12 (ppm) | | 335, 873 | not reached, 828 | | split run, from measured Kpd, end-to-end Kcp, Kv and linear range |
-| preset error, N = 24 and 12 (ppm) | ≤ 100 | 90.5, 81.4 | -379 (stops), 8.5 | | preset runs of the whole deck |
-| vtune leakage, loop open, N = 24 (nA) | | 0.057 | 11.9 (N = 12) | | whole deck, standalone |
-| lock time over N = 12 to 24 (µs) | ≤ 3 | 2.81 | 3.25 | 2.93 | model, `make model`, standalone |
+| lowest frequency of the bands (GHz) | ≤ 3.0 | 2.403 | 2.193 | 2.739 | transistor schematic, `tuning`, CI of this release |
+| highest frequency of the bands (GHz) | ≥ 6.0 | 6.979 | 6.825 | 6.927 | same |
+| least overlap of adjacent bands (%) | ≥ 5 | 10.6 | 8.7 | 10.7 | same |
+| Kv on the band of 6.0 GHz (GHz/V) | ≤ 2.5 (plan, tt) | 2.35 | 2.80 | 1.92 | same, mean over the vtune range |
+| locked at N = 24 | 1 | 0 | 0 | not reached | split run on the present cells; tt standalone with 140 settling cycles and in CI, ss_hot in CI; the ff_cold CI run had not ended at the stop |
+| locked at N = 12 | 1 | 1 (0 in CI) | 0 | not reached | split run; tt 1 standalone on the earlier bias, 0 in CI on the present cells (settling spread 1.67 ps after 67 cycles), ss_hot in CI |
+| static phase error, N = 12 (ps) | ≤ 5 | 4.39 | | | whole-deck slice of the split run, standalone on the earlier bias |
+| reference spur, N = 12 (dBc) | | -61.4 | | | same |
+| power at 3.0 GHz (mW) | | 1.15 | | | same |
+| settling static error, N = 24 (ps) | | 1.97 | | | split run's settling, standalone, 140 cycles |
+| capture reach, N = 24 and 12 (ppm) | | 269, 495 | | | split run, from measured Kpd, end-to-end Kcp, Kv and linear range |
+| preset error, N = 24 and 12 (ppm) | ≤ 100 | 10.0, 37.1 | 9.3 (N = 24, earlier bias) | | preset runs of the whole deck, standalone |
+| lock time over N = 12 to 24 (µs) | ≤ 3 | 2.81 | 3.25 | 2.93 | model, `make model`, standalone before the bias filter landed |
 | closed-loop bandwidth (MHz) | 4 to 20 | 7.38 to 9.61 | 4.42 to 5.98 | 11.62 to 17.34 | same |
 | peaking (dB) | ≤ 2 | 0.94 | 1.13 | 0.98 | same |
-| jitter, 10 kHz to 100 MHz at 6.0 GHz (ps) | ≤ 5 | 11.18 | 11.31 | 9.19 | estimate on the model's loop, same runs |
+| closed-loop bandwidth, present cells (MHz) | 4 to 20 | not reached | 4.82 to 6.09 | stops | model, CI of this release; ff_cold stops in its pump fit, and tt had not ended at the stop |
+| jitter, 10 kHz to 100 MHz at 6.0 GHz (ps) | ≤ 5 | 2.63 | 2.57 | 2.59 | estimate, `make jitter` on the present cells at the design crossover (note on bias noise) |
 | logic bench failures | 0 | 0 | | | controller through d_cosim around the behavioural loop, `make logic` |
 | unknown outputs after reset | 0 | 0 | | | controller in Icarus, `make logic` |
 | duty-cycle monitor, setup and hold slack, routing | | not built | | | |
 
-`make lock`, the whole transistor deck at tt and N = 24 from a fifth of a period, was run once on this release's
-loop bench, with one change to the transconductor's block benches that was still in the working tree (a 3 ps step
-limit in place of 5 ps), which read the sampler's end-to-end gain as 2.01 where the committed bench reads 1.24.
-The picked code (2) and the preset (90.5 ppm) were the same. In 47 reference cycles the error fell from 32.0 ps to
-a static -3.6 ps with no cycle slip, and the last 16 errors spread by 0.45 ps, inside the lock criterion. The point
-still reads unlocked, because act stayed high from 3.5 ns to the end. In this deck the divider leaves reset at an
-arbitrary phase against the reference and the helper's pump is off, so nothing aligns it, which the helper does
-before the handoff in the product. The run took 2013 s of ngspice CPU, 1402 s of it in the whole deck, and its gap
-to the model on this large step was 59 %. The run before it, on the previous release's bench, ended 5.6 ps from its
-crossing with a last-16 spread of 1.11 ps after 50 cycles.
+`make lock`, the whole transistor deck at tt and N = 24 from a fifth of a period, was run once on the previous
+release's loop bench, before the transconductor was rescaled and the bias filter landed, and was not repeated on
+this release. In 47 reference cycles the error fell from 32.0 ps to a static -3.6 ps with no cycle slip, and the
+last 16 errors spread by 0.45 ps, inside the lock criterion. The point still read unlocked, because act stayed
+high from 3.5 ns to the end: in that deck the divider leaves reset at an arbitrary phase against the reference and
+the helper's pump is off, so nothing aligns it, which the helper does before the handoff in the product. The run
+took 2013 s of ngspice CPU.
 
-At tt and N = 24 the split run settles from 32.7 ps to a static error of 3.2 ps in 55 cycles, and the slice of the
-whole deck keeps the divider at 24 ring cycles, act low and corrects the 3 ps step in the right direction. The
-transistor loop is not in its steady state in the slice, though: its error moves by 0.8 ps a cycle toward zero
-before the step, and its response to the step is not the model's (102 % gap). At N = 12 the slice's error drifts
-by 0.6 to 1 ps a cycle through the step at tt and at ss_hot, so the correction check fails. At ss_hot and N = 24
-the preset does not come within its tolerance in three steps. The note on the slice gives what was
-measured and what is not explained yet.
+The split run of this release locks at tt and N = 12 (`make loop CORNER=tt NDIV=12`, standalone, code 7, static
+error 4.39 ps, spur -61.4 dBc, 1.15 mW). At tt and N = 24 it does not lock. Three runs are recorded in the note on
+the slice: on the earlier bias the settling run drifted to -11 and -13 ps, and on the present bias it settles to
+1.97 ps with a 0.38 ps spread, but in the slice the transistor ring's frequency still rises by about 150 ppm over
+the four cycles before the step at a held vtune and bias node, so the error keeps rising after the 3 ps step and
+the correction check fails. The previous release's bench locked this point on the earlier transconductor, whose
+block benches had read its gain wrongly (note on the transconductor's ff_cold stall). The preset now reads the
+ring's frequency in lock from four sampled cycles with the ring's bias held, which brought the ss_hot N = 24
+preset from 379 ppm off to 9.3 ppm.
 
-The figure below is drawn from the record (loop.json) of the standalone split run at tt and N = 24 on the code of
-this release.
+The figure below is drawn from the record (loop.json) of the standalone split run at tt and N = 24 on the previous
+release's bench and cells, the last run of that point that locked.
 
 ![Split run at tt, N = 24: settling run and whole-deck slice](doc/plots/lock_tt.png)
 
 The tuning curves come from `python3 -m benches.tuning --corner tt --plot doc/plots/tuning_tt.png` on the
-transistor schematic of the ring as it is now (the same figures as the table's tt column).
+transistor schematic of the ring before the bias filter landed, which widened the ring's feet; the table's tt
+column holds the present figures.
 
 ![Tuning curves at tt](doc/plots/tuning_tt.png)
 
 Figures not yet met or parts not yet built stand in `signoff/pending` with their reasons, and CI prints that list.
-`.ci/run` on a clean clone of this release took 1966 s of wall time on 8 cores (157 CPU minutes), with every
-bench and both faults. A loop point took 1322 s of ngspice CPU there at tt and N = 24, 1219 s at tt and N = 12 and
-1523 s at ss_hot and N = 12, and the model bench 775 s at tt and 747 s at ss_hot. The ss_hot N = 24 point and
-every ff_cold run stop early.
+`.ci/run` was started on a clean clone of commit 394e079 and had not finished when this release was closed (about
+50 minutes in, still in the ff_cold loop points, before the faults). The figures marked CI above are read from its
+run folders. That run will end in SIGNOFF FAIL, because its pending list did not yet cover bandwidth, peaking and
+jitter, which the present cells no longer give at every corner (the model bench stops at ff_cold in its pump fit,
+and its jitter probe stops at ss_hot); the pending list that follows it covers them. The previous release's CI took
+1966 s of wall time on 8 cores (157 CPU minutes). This release's loop points take 1300 to 2700 s of ngspice CPU
+standalone, the longer preset and a settling run of twice the model's count of cycles included, so CI's wall time
+will be well above the 60 minutes that this configuration allows.
 
 ## Using it
 

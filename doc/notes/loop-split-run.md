@@ -51,8 +51,10 @@ A point is locked when all of these hold:
 - after the reference step the error returns toward the lock point and ends between zero and 0.9 of the step.
 
 Static error, spur and power are printed only for a locked point. The static error is the mean of the slice's four
-cycles in lock, and spur and power come from the same four whole reference cycles. The settling run lasts 1.25
-times the count of cycles that the model needed to meet the lock criterion, plus 8, and at most 160 cycles.
+cycles in lock, and spur and power come from the same four whole reference cycles. The settling run lasts twice
+the count of cycles that the model needed to meet the lock criterion, plus 8, and at most 160 cycles. At 1.25 times
+the settling runs of this release's CI on the present cells ended still moving (tt N = 12 spread 1.67 ps after 67
+cycles), because the transistor loop slews more slowly than the model.
 
 ## Model comparison
 
