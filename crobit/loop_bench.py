@@ -130,18 +130,20 @@ def run_started(setup, name, stop, vectors, make_body, prefix=(), step=None, kic
     crossings must start as it did."""
     kicks = (setup.corner.vdd, 0.0) if kick is None else (kick,)
     starts = [(shunt, each) for shunt in SHUNTS for each in kicks]
+    limit = step or MAX_STEP
     for shunt, each in starts:
         # At ff_cold the kit's BSIM-CMG sent the whole deck's Newton iterates to nan at a 3 ps step limit (a preset
         # run stopped at 3.08 ns with the step collapsed) and ran through at 1.5 ps, so such a run is repeated once
-        # at half the limit.
-        for limit in (step or MAX_STEP, (step or MAX_STEP) / 2):
-            text = setup.deck(name, make_body(shunt, each), [*prefix, *transient(stop, vectors, limit)])
+        # at half the limit. A failed operating point goes to the next start instead.
+        for tried in (limit, limit / 2):
+            text = setup.deck(name, make_body(shunt, each), [*prefix, *transient(stop, vectors, tried)])
             try:
                 return spice.run(text, setup.folder / name, name, stop=stop).data(), each
             except spice.SimulationError as error:
-                if "imestep too small" in str(error) and limit == (step or MAX_STEP):
+                failed_op = "op failed" in str(error) or "operating point" in str(error)
+                if not failed_op and "imestep too small" in str(error) and tried == limit:
                     continue
-                if "op failed" not in str(error) and "operating point" not in str(error) or (shunt, each) == starts[-1]:
+                if not failed_op or (shunt, each) == starts[-1]:
                     raise
                 break
 

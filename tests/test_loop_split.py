@@ -256,3 +256,22 @@ def test_run_started_repeats_a_stalled_transient_once_at_half_the_step(monkeypat
     with pytest.raises(spice.SimulationError, match="Timestep too small"):
         loop_bench.run_started(setup, "x", 1e-9, [], lambda shunt, kick: "", kick=0.0)
     assert steps == [loop_bench.MAX_STEP, loop_bench.MAX_STEP / 2]
+
+
+def test_run_started_moves_a_failed_operating_point_to_the_next_shunt_at_the_same_step(monkeypatch, tmp_path):
+    from crobit import corners
+    setup = _Setup(corners.corner("ff_cold"), tmp_path, None, None)
+    tried = []
+    monkeypatch.setattr(loop_bench, "transient", lambda stop, vectors, step: [f"{step}"])
+    monkeypatch.setattr(setup.__class__, "deck", lambda self, title, body, control, seed=None: f"{body} {control[0]}")
+
+    def run(text, folder, name, stop=None):
+        tried.append(text)
+        if len(tried) == 1:
+            raise spice.SimulationError(f"{name}.sp: Error: Transient op failed, timestep too small")
+        return spice.Run(folder, "", {})
+
+    monkeypatch.setattr(spice, "run", run)
+    monkeypatch.setattr(spice.Run, "data", lambda self, wave="wave": np.zeros((2, 2)))
+    loop_bench.run_started(setup, "x", 1e-9, [], lambda shunt, kick: f"{shunt:.0e}", kick=0.0)
+    assert tried == [f"{loop_bench.SHUNTS[0]:.0e} {loop_bench.MAX_STEP}", f"{loop_bench.SHUNTS[1]:.0e} {loop_bench.MAX_STEP}"]
