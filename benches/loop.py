@@ -12,7 +12,8 @@ from pathlib import Path
 
 import numpy as np
 
-from crobit import ROOT, behavioural, corners, gm_bench, loop_bench, loopeq, measure, netlist, pump_bench, spice, split
+from crobit import (ROOT, behavioural, corners, gm_bench, loop_bench, loopeq, measure, model_fit, netlist,
+                    pump_bench, spice, split)
 from crobit.loop_bench import C1_NODE, F_REF, SAMPLED, SAMPLER, T_REF, VR, VS, VTUNE
 
 PHASE_ERROR = 0.2  # of a VCO period, at the first sample of the settling run
@@ -22,15 +23,12 @@ SETTLE_MARGIN = 2.0  # settling run over the model's count of cycles to lock; th
 SETTLE_LIMIT = 160  # reference cycles
 PUMP_CODE = 3
 LEAD_IN = 4e-9  # transistor ring running before the first reference edge of the slice
-PRESET_AFTER = 3e-9  # preset run after its reference edge, past the window's close
+PRESET_AFTER = 0.3e-9  # preset run after its last reference edge, past the sampling pulse
 BIAS_HOLD = LEAD_IN - 0.5e-9  # the ring's bias filter held until then, before the earliest first edge
 PRESET_ATTEMPTS = 5  # three steps left 296 ppm at ff_cold and N = 24, where the band flattens
 PRESET_SAMPLES = 4  # reference cycles of a preset run after the first; the first sample is left out of its drift
 LOCK_CYCLES = 4  # slice cycles in lock ahead of the step
 STEP_CYCLES = 6  # slice cycles after the step, so ten whole cycles in all
-# Transconductor codes measured first. The first pair of cycles of a Kcp run reads low while the reset level
-# settles, so code 8 is measured again after it and the later reading stands.
-SPAN_CODES = (8, 2, 8, 15)
 PHASE_STEP = 3e-12  # reference delayed from the fifth slice cycle on
 MODEL_LEAD = 12  # cycles of the model in lock ahead of the slice's
 SPLIT_STEP = loop_bench.MAX_STEP  # larger steps stall on the kit drivers at the first reference edges
@@ -109,17 +107,10 @@ def main():
     band, _ = loop_bench.pick_band_light(setup, target, sum(limits) / 2)
     vtune, kv, ring, f_sorted, v_sorted = loop_bench.tune_light(setup, band, target, ndiv, limits)
     kpd = ring.slope / (2 * math.pi * ring.frequency)
-    kcp_table, e2e_8 = gain_codes(setup, kpd, kv, rscale, ring.slope, target)
-    sampler_gain = e2e_8.kcp / kcp_table[8]
-    gm_code, kcp_needed = loop_bench.loop_gain_code(kpd * sampler_gain, kv, kcp_table, rscale)
-    if not 1 < gm_code < 15:
-        raise spice.SimulationError(f"the loop gain needs Kcp = {kcp_needed * 1e6:.3f} uS, which code {gm_code} "
-                                    f"gives with no code on both sides")
-    # The loop's Kpd·Kcp is the end-to-end one at the picked code, from a ramp of the ring's slope on the sampler's
-    # input. The sampling instant moves with the input level, so the held value changes by more than the ring does
-    # at its crossing, and the linear range in held volts covers less phase.
-    e2e = e2e_8 if gm_code == 8 else gm_bench.end_to_end(corner, folder / "gm_end_to_end", setup.header,
-                                                         setup.cells, gm_code, ring.slope, target)
+    # the controller's transconductor code for the band, so the loop runs as the product does
+    gm_code = model_fit.rtl_gm_table()[band]
+    e2e = gm_bench.end_to_end(corner, folder / "gm_end_to_end", setup.header, setup.cells, gm_code, ring.slope,
+                              target)
     vlin = gm_bench.linear_range(corner, folder / "gm_transfer", setup.header, setup.cells, gm_code)
     reach, fc = capture_reach(kpd, e2e.kcp, 2 * math.pi * kv, vlin / e2e.ratio, rscale, cscale, target)
     levels = loop_bench.controls(band, gm_code, PUMP_CODE, ndiv, gm_on=True, pump_on=False)
@@ -140,7 +131,7 @@ def main():
         preset, ring_start = loop_bench.run_started(
             setup, f"preset{attempt}", stop, [f"v({SAMPLED})", f"v({SAMPLER})"],
             lambda shunt, kick: loop_bench.body(levels, edge, vtune_force=vtune, initial=preset_initial, shunt=shunt,
-                                                kick=kick, bias_hold=stop + 1e-9), kick=ring_start)
+                                                kick=kick, bias_hold=stop + 1e-9), start=ring_start)
         t_free, v_free = preset[:, 0], preset[:, 1]
         pulses = sampling_instants(t_free, preset[:, 2], vdd)
         pulses = pulses[pulses > edge]
@@ -175,11 +166,11 @@ def main():
     lap("preset")
 
     record = {"corner": corner.name, "ndiv": ndiv, "band": band, "gm_code": gm_code, "vtune_v": vtune,
-              "kv_hz_per_v": kv, "kpd_v_per_rad": kpd, "kcp_needed": kcp_needed, "kcp_table": kcp_table,
-              "sampler_gain_code8": sampler_gain, "end_to_end": vars(e2e),
+              "kv_hz_per_v": kv, "kpd_v_per_rad": kpd, "end_to_end": vars(e2e),
               "limits_v": limits, "linear_range_v": vlin, "capture_reach_ppm": reach * 1e6, "crossover_hz": fc,
               "preset_error_ppm": preset_error * 1e6, "sampler_delay_s": sampler_delay,
-              "pump_leakage_a": pump_leakage, "free_running_hz": f_free, "preset_drift_s": drift}
+              "pump_leakage_a": pump_leakage, "free_running_hz": f_free, "preset_drift_s": drift,
+              "start_shunt_ohm": ring_start.shunt}
 
     # FITTED RING AND THE MODEL'S LOCK TRANSIENT
     # The fit runs through the short tuning runs and is raised to the preset run's settled frequency. The long
@@ -319,25 +310,6 @@ def large_step_gap(errors, model):
     return float(np.max(np.abs(errors[:count] - model[:count])) / abs(errors[0]))
 
 
-def gain_codes(setup, kpd, kv, rscale, slope, target):
-    """Kcp measured at three codes across the range, then at the code that a straight line through them puts
-    nearest the loop's need and at both its neighbours, with the need taken from Kpd times the sampler's
-    end-to-end gain at code 8. Returns the table and that end-to-end run."""
-    folder, corner = setup.folder, setup.corner
-    table = gm_bench.kcp_table(corner, folder / "gm_kcp_span", setup.header, setup.cells, SPAN_CODES)
-    e2e = gm_bench.end_to_end(corner, folder / "gm_end_to_end_8", setup.header, setup.cells, 8, slope, target)
-    gain = e2e.kcp / table[8]
-    _, needed = loop_bench.loop_gain_code(kpd * gain, kv, table, rscale)
-    slope_kcp, intercept = np.polyfit(list(table), list(table.values()), 1)
-    if slope_kcp <= 0:
-        raise spice.SimulationError(f"Kcp does not rise with the code: {table}")
-    guess = int(min(max(round((needed - intercept) / slope_kcp), 2), 14))
-    near = [code for code in (guess - 1, guess, guess + 1) if code not in table]
-    if near:
-        table |= gm_bench.kcp_table(corner, folder / "gm_kcp_near", setup.header, setup.cells, near)
-    return dict(sorted(table.items())), e2e
-
-
 def free_line(crossings, sample):
     """(before, period, first): the rising crossings before the sample and the straight line through them, the
     ring running free."""
@@ -430,7 +402,7 @@ def split_run(setup, levels, ring, vtune, kv, fit, osdi, crossings_free, sampler
     slice_reference = "vref ref_source 0 " + reference_pwl(vdd, edges)
     data, _ = loop_bench.run_started(setup, "slice", slice_stop, vectors, lambda shunt, kick: loop_bench.body(
         levels, 1.0, initial=slice_initial, shunt=shunt, kick=kick, reference=slice_reference,
-        bias_hold=slice_stop + 1e-9), kick=ring_start)
+        bias_hold=slice_stop + 1e-9), start=ring_start)
     t = data[:, 0]
     samples, errors = errors_of(t, data[:, 1], data[:, 2], ring.level, vdd, after=first)
     if errors.size < LOCK_CYCLES + STEP_CYCLES:
@@ -488,7 +460,7 @@ def whole_deck(setup, levels, ring, vtune, first, target, cycles, record, ring_s
     initial = {VTUNE: vtune, C1_NODE: vtune, VR: ring.level, VS: ring.level}
     vectors = [f"v({SAMPLED})", f"v({SAMPLER})", f"v({VTUNE})", "v(out)", "i(vip)", "v(act)"]
     data, _ = loop_bench.run_started(setup, "whole", stop, vectors, lambda shunt, kick: loop_bench.body(
-        levels, first, initial=initial, shunt=shunt, kick=kick, bias_hold=BIAS_HOLD), kick=ring_start)
+        levels, first, initial=initial, shunt=shunt, kick=kick, bias_hold=BIAS_HOLD), start=ring_start)
     t = data[:, 0]
     samples, errors = errors_of(t, data[:, 1], data[:, 2], ring.level, vdd, after=LEAD_IN - period)
     lock, slips = judge_transient(errors, period)

@@ -26,7 +26,9 @@ RING_BIAS = "xtop.xring.ibf"
 
 SPINE_F = 30e-15
 R_FILTER, C1, C2 = 2.5e3, 80e-12, 2e-12
-CROSSOVER = 6e6
+
+
+SHUNTS = (1e12, 1e10, 1e9)
 
 
 @dataclasses.dataclass
@@ -35,6 +37,7 @@ class Setup:
     folder: object
     header: object
     cells: object
+    shunt: float = SHUNTS[0]  # the node shunt that last converged
 
     def deck(self, title, body, control, seed=None):
         return spice.deck(title, self.header, self.cells, body, control, self.folder, corner=self.corner, seed=seed)
@@ -51,9 +54,6 @@ def controls(band, gm_code, pump_code, ndiv, *, gm_on, pump_on, preset=0, dzw=1)
     levels |= bits(band, ["b0", "b1", "b2", "b3", "b4"]) | bits(gm_code, ["g0", "g1", "g2", "g3"])
     levels |= bits(pump_code, ["i0", "i1"]) | bits(ndiv, ["p0", "p1", "p2", "p3", "p4"])
     return levels
-
-
-SHUNTS = (1e12, 1e10, 1e9)
 
 
 def body(levels, ref_delay, vtune_force=None, initial=None, shunt=SHUNTS[0], kick=0.0, top=None, reference=None,
@@ -124,21 +124,45 @@ def run(setup, name, stop, vectors, make_body, prefix=(), step=None):
     return run_started(setup, name, stop, vectors, make_body, prefix, step)[0]
 
 
-def run_started(setup, name, stop, vectors, make_body, prefix=(), step=None, kick=None):
-    """(data, kick) of run. Given a kick, only that start of the ring is tried, with each node shunt in turn: the
-    two starts leave the ring half a period apart, so runs whose reference edges were placed on another run's
-    crossings must start as it did."""
-    kicks = (setup.corner.vdd, 0.0) if kick is None else (kick,)
-    starts = [(shunt, each) for shunt in SHUNTS for each in kicks]
+@dataclasses.dataclass(frozen=True)
+class Start:
+    shunt: float
+    kick: float
+    nodes: dict  # the run's operating point, {node: volts}
+
+
+def nodeset_lines(nodes, body):
+    """.nodeset lines for every node of nodes that the body's .ic leaves free."""
+    fixed = {name.lower() for line in body.split("\n") if line.lower().startswith(".ic")
+             for name in re.findall(r"v\(([^)]+)\)", line, re.I)}
+    items = [f"v({node})={volts:.6g}" for node, volts in nodes.items() if node.lower() not in fixed]
+    return "".join(".nodeset " + " ".join(items[k:k + 8]) + "\n" for k in range(0, len(items), 8))
+
+
+def run_started(setup, name, stop, vectors, make_body, prefix=(), step=None, start=None):
+    """(data, Start) of run. Given the Start of an earlier run, its kick is the only one tried, from its shunt down,
+    and its operating point is the nodeset: the two kicks leave the ring half a period apart, and the ring's bias
+    node settles where the operating point's iterations leave it (at ss_hot a slice whose operating point took a
+    lower shunt than its preset ran 3700 ppm slow), so runs whose reference edges were placed on another run's
+    crossings must start as it did. Without a start, the shunt that last converged on this setup is tried first,
+    because at ff_cold the highest one fails on every whole-deck run."""
+    if start is None:
+        kicks, shunts = (setup.corner.vdd, 0.0), SHUNTS[SHUNTS.index(setup.shunt):]
+    else:
+        kicks, shunts = (start.kick,), SHUNTS[SHUNTS.index(start.shunt):]
+    starts = [(shunt, each) for shunt in shunts for each in kicks]
     limit = step or MAX_STEP
     for shunt, each in starts:
+        body_text = make_body(shunt, each)
+        if start is not None:
+            body_text += nodeset_lines(start.nodes, body_text)
         # At ff_cold the kit's BSIM-CMG sent the whole deck's Newton iterates to nan at a 3 ps step limit (a preset
         # run stopped at 3.08 ns with the step collapsed) and ran through at 1.5 ps, so such a run is repeated once
         # at half the limit. A failed operating point goes to the next start instead.
         for tried in (limit, limit / 2):
-            text = setup.deck(name, make_body(shunt, each), [*prefix, *transient(stop, vectors, tried)])
+            text = setup.deck(name, body_text, [*prefix, *transient(stop, vectors, tried)])
             try:
-                return spice.run(text, setup.folder / name, name, stop=stop).data(), each
+                done = spice.run(text, setup.folder / name, name, stop=stop)
             except spice.SimulationError as error:
                 failed_op = "op failed" in str(error) or "operating point" in str(error)
                 if not failed_op and "imestep too small" in str(error) and tried == limit:
@@ -146,6 +170,8 @@ def run_started(setup, name, stop, vectors, make_body, prefix=(), step=None, kic
                 if not failed_op or (shunt, each) == starts[-1]:
                     raise
                 break
+            setup.shunt = shunt
+            return done.data(), Start(shunt, each, spice.operating_point(done.log))
 
 
 def transient(stop, vectors, step=MAX_STEP, start=0.0):
@@ -184,14 +210,6 @@ def free_run(setup, band, vtune, ndiv, name, stop=2.5e-9, gm_code=8):
     return Ring(measure.frequency(t, v, level), level, float(np.median(slopes)), float(v.min()), float(v.max()))
 
 
-def loop_gain_code(kpd, kv_hz, kcp_per_code, rscale):
-    """The transconductor code that puts the crossover nearest 6 MHz, from the loop equation
-    wc = Kpd Kcp R Kv C1/(C1+C2)."""
-    needed = 2 * math.pi * CROSSOVER / (kpd * R_FILTER * rscale * 2 * math.pi * kv_hz * C1 / (C1 + C2))
-    codes = {code: kcp for code, kcp in kcp_per_code.items() if code > 0}
-    return min(codes, key=lambda code: abs(math.log(codes[code] / needed))), needed
-
-
 # BAND AND VTUNE ON THE RING'S OWN DECK
 # The ring with its loads (crobit.ring_bench) runs every band in one ngspice process for about the cost of one
 # whole-deck run, so the band and the shape of its tuning curve come from it, and the whole deck only refines vtune.
@@ -201,21 +219,30 @@ TUNING_LEVELS = 5
 
 def pick_band_light(setup, target, v_mid):
     """Successive approximation on the band bits at mid vtune, then the closer of the result and its faster
-    neighbour, as the logic's band search does, on the ring's own deck."""
+    neighbour, as the logic's band search does, on the ring's own deck. Only the bands that the search reads are
+    run, one short deck each. Returns the band and {band: frequency} of the bands run."""
     from . import ring_bench
 
-    points = ring_bench.sweep(setup.corner, setup.folder / "bands", setup.header, setup.cells,
-                              [(code, v_mid) for code in range(ring_bench.BANDS)], name="bands")
-    frequency = {point.code: point.frequency for point in points}
-    return search(frequency, target), frequency
+    measured = {}
+
+    def frequency(code):
+        if code not in measured:
+            point, = ring_bench.sweep(setup.corner, setup.folder / "bands" / f"band{code:02d}", setup.header,
+                                      setup.cells, [(code, v_mid)], name="bands")
+            measured[code] = point.frequency
+        return measured[code]
+
+    return search(frequency, target), measured
 
 
 def search(frequency, target):
+    """The band search on frequency(code), a function or a table."""
+    read = frequency.__getitem__ if isinstance(frequency, dict) else frequency
     code = 0
     for bit in (16, 8, 4, 2, 1):
-        if frequency[code | bit] <= target:
+        if read(code | bit) <= target:
             code |= bit
-    if code < 31 and abs(frequency[code + 1] - target) < abs(frequency[code] - target):
+    if code < 31 and abs(read(code + 1) - target) < abs(read(code) - target):
         code += 1
     return code
 

@@ -3,6 +3,7 @@ mismatch draw, checked for errors and for reaching their stop time."""
 
 import dataclasses
 import os
+import resource
 import re
 import subprocess
 from pathlib import Path
@@ -75,12 +76,18 @@ def run(text, folder, name, stop=None, timeout_s=None, wave="wave"):
     path = folder / f"{name}.sp"
     path.write_text(text)
     env = dict(os.environ, SPICE_USERINIT_DIR=spiceinit(folder), OMP_NUM_THREADS="1")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
         done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=env, capture_output=True, text=True, timeout=timeout_s)
     except subprocess.TimeoutExpired as error:
         raise SimulationError(f"{path} did not finish in {timeout_s} s") from error
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
     log = done.stdout + "\n" + done.stderr
     (folder / f"{name}.log").write_text(log)
+    # CPU of every run, retries included, for the benches' timing
+    with open(folder / "cpu.txt", "a") as record:
+        record.write(f"{name} {cpu:.1f}\n")
     errors = [line.strip() for line in log.split("\n") if ERROR.search(line)]
     if errors:
         raise SimulationError(f"{path}: {errors[0]}")
@@ -95,6 +102,37 @@ def run(text, folder, name, stop=None, timeout_s=None, wave="wave"):
         if times[-1] < stop * (1 - 1e-6):
             raise SimulationError(f"{path}: the transient stopped at {times[-1]:.4g} s, short of {stop:.4g} s")
     return result
+
+
+def operating_point(log):
+    """{node: volts} of the table that ngspice prints as the initial transient solution, branch currents left
+    out."""
+    lines = log.split("\n")
+    try:
+        first = next(k for k, line in enumerate(lines) if line.strip() == "Initial Transient Solution")
+    except StopIteration:
+        raise SimulationError("the log holds no initial transient solution") from None
+    header = next((k for k in range(first + 1, min(first + 5, len(lines))) if lines[k].split()[:2] == ["Node", "Voltage"]),
+                  None)
+    if header is None or not set((lines[header + 1].split() or ["?"])[0]) <= {"-"}:
+        raise SimulationError("the initial transient solution has no node table")
+    nodes = {}
+    for line in lines[header + 2:]:
+        fields = line.split()
+        if not fields:
+            break
+        if len(fields) != 2:
+            raise SimulationError(f"unreadable line in the initial transient solution: {line.strip()!r}")
+        name, value = fields
+        try:
+            volts = float(value)
+        except ValueError:
+            raise SimulationError(f"unreadable value in the initial transient solution: {line.strip()!r}") from None
+        if "#" not in name:
+            nodes[name] = volts
+    if not nodes:
+        raise SimulationError("the initial transient solution lists no node")
+    return nodes
 
 
 # BENCH HELPERS

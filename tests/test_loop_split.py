@@ -130,33 +130,15 @@ def test_search_picks_the_band_nearest_the_target():
     assert loop_bench.search(frequency, 9e9) == 31
 
 
-# TRANSCONDUCTOR CODES
+def test_search_on_a_function_reads_six_bands_at_most():
+    read = []
 
-@pytest.mark.parametrize("gain", [1.0, 2.0])
-def test_gain_codes_measure_the_span_then_the_pick_and_its_neighbours(monkeypatch, tmp_path, gain):
-    asked = []
+    def frequency(code):
+        read.append(code)
+        return 3.0e9 * (1 + 0.03 * code)
 
-    def table(corner, folder, header, cells, codes):
-        asked.append(list(codes))
-        return {code: 0.5e-6 * code for code in codes}
-
-    def end_to_end(corner, folder, header, cells, code, slope, frequency):
-        return loop.gm_bench.EndToEnd(slope, gain, gain * 0.5e-6 * code, math.nan, [], [], [])
-
-    monkeypatch.setattr(loop.gm_bench, "kcp_table", table)
-    monkeypatch.setattr(loop.gm_bench, "end_to_end", end_to_end)
-    setup = loop_bench.Setup(None, tmp_path, None, None)
-    kpd, kv = 0.7, 1.2e9
-    needed = 2 * math.pi * 6e6 / (kpd * gain * 2.5e3 * 2 * math.pi * kv * 80 / 82)
-    found, run_8 = loop.gain_codes(setup, kpd, kv, 1.0, 30e9, 6e9)
-    measured = run_8.kcp / found[8]
-    guess = round(needed / 0.5e-6)
-    assert measured == pytest.approx(gain)
-    assert asked[0] == list(loop.SPAN_CODES)
-    assert sorted(asked[1]) == sorted(c for c in (guess - 1, guess, guess + 1) if c not in loop.SPAN_CODES)
-    assert {guess - 1, guess, guess + 1} <= set(found)
-    code, _ = loop_bench.loop_gain_code(kpd * measured, kv, found, 1.0)
-    assert code == guess
+    assert loop_bench.search(frequency, 3.0e9 * (1 + 0.03 * 21.3)) == 21
+    assert set(read) == {16, 24, 20, 22, 21}
 
 
 # PRESET DRIFT
@@ -194,6 +176,9 @@ def test_free_crossings_need_four_before_the_sample():
 
 # RING START
 
+OP_LOG = "Initial Transient Solution\n---\n\nNode   Voltage\n----   -------\nxtop.ph0   0.1\nxtop.xring.ibf   0.38\n\n"
+
+
 class _Setup(loop_bench.Setup):
     def deck(self, title, body, control, seed=None):
         return body
@@ -206,7 +191,7 @@ def _runs(monkeypatch, failing):
         tried.append(text)
         if text in failing:
             raise spice.SimulationError(f"{name}.sp: Error: The operating point could not be simulated successfully.")
-        return spice.Run(folder, "", {})
+        return spice.Run(folder, OP_LOG, {})
 
     monkeypatch.setattr(spice, "run", run)
     monkeypatch.setattr(spice.Run, "data", lambda self, wave="wave": np.zeros((2, 2)))
@@ -218,11 +203,31 @@ def test_run_started_keeps_a_given_ring_start_through_the_shunts(monkeypatch, tm
     setup = _Setup(corners.corner("tt"), tmp_path, None, None)
     vdd = setup.corner.vdd
     tried = _runs(monkeypatch, {f"{loop_bench.SHUNTS[0]:.0e} 0.0"})
-    _, kick = loop_bench.run_started(setup, "x", 1e-9, [], lambda shunt, kick: f"{shunt:.0e} {kick}", kick=0.0)
-    assert kick == 0.0 and tried == [f"{loop_bench.SHUNTS[0]:.0e} 0.0", f"{loop_bench.SHUNTS[1]:.0e} 0.0"]
+    start = loop_bench.Start(loop_bench.SHUNTS[0], 0.0, {})
+    _, start = loop_bench.run_started(setup, "x", 1e-9, [], lambda shunt, kick: f"{shunt:.0e} {kick}", start=start)
+    assert (start.shunt, start.kick) == (loop_bench.SHUNTS[1], 0.0)
+    assert tried == [f"{loop_bench.SHUNTS[0]:.0e} 0.0", f"{loop_bench.SHUNTS[1]:.0e} 0.0"]
     tried.clear()
-    _, kick = loop_bench.run_started(setup, "x", 1e-9, [], lambda shunt, kick: f"{shunt:.0e} {kick}")
-    assert kick == vdd and len(tried) == 1
+    _, start = loop_bench.run_started(setup, "x", 1e-9, [], lambda shunt, kick: f"{shunt:.0e} {kick}")
+    assert (start.shunt, start.kick) == (loop_bench.SHUNTS[1], vdd) and len(tried) == 1
+    assert start.nodes == {"xtop.ph0": 0.1, "xtop.xring.ibf": 0.38}
+
+
+def test_run_started_begins_at_the_shunt_that_last_converged(monkeypatch, tmp_path):
+    from crobit import corners
+    setup = _Setup(corners.corner("tt"), tmp_path, None, None)
+    vdd = setup.corner.vdd
+    tried = _runs(monkeypatch, {f"{loop_bench.SHUNTS[0]:.0e} {vdd}", f"{loop_bench.SHUNTS[0]:.0e} 0.0"})
+    _, start = loop_bench.run_started(setup, "x", 1e-9, [], lambda shunt, kick: f"{shunt:.0e} {kick}")
+    assert (start.shunt, start.kick) == (loop_bench.SHUNTS[1], vdd) and len(tried) == 3
+    tried.clear()
+    loop_bench.run(setup, "x", 1e-9, [], lambda shunt, kick: f"{shunt:.0e} {kick}")
+    assert tried == [f"{loop_bench.SHUNTS[1]:.0e} {vdd}"]
+    tried.clear()
+    # a given start is never tried above its own shunt
+    _, start = loop_bench.run_started(setup, "x", 1e-9, [], lambda shunt, kick: f"{shunt:.0e} {kick}",
+                                      start=loop_bench.Start(loop_bench.SHUNTS[2], 0.0, {}))
+    assert tried == [f"{loop_bench.SHUNTS[2]:.0e} 0.0"] and (start.shunt, start.kick) == (loop_bench.SHUNTS[2], 0.0)
 
 
 def test_run_started_fails_when_the_given_start_never_converges(monkeypatch, tmp_path):
@@ -230,7 +235,8 @@ def test_run_started_fails_when_the_given_start_never_converges(monkeypatch, tmp
     setup = _Setup(corners.corner("tt"), tmp_path, None, None)
     _runs(monkeypatch, {f"{shunt:.0e} 0.0" for shunt in loop_bench.SHUNTS})
     with pytest.raises(spice.SimulationError, match="operating point"):
-        loop_bench.run_started(setup, "x", 1e-9, [], lambda shunt, kick: f"{shunt:.0e} {kick}", kick=0.0)
+        loop_bench.run_started(setup, "x", 1e-9, [], lambda shunt, kick: f"{shunt:.0e} {kick}",
+                               start=loop_bench.Start(loop_bench.SHUNTS[0], 0.0, {}))
 
 
 def test_run_started_repeats_a_stalled_transient_once_at_half_the_step(monkeypatch, tmp_path):
@@ -244,17 +250,17 @@ def test_run_started_repeats_a_stalled_transient_once_at_half_the_step(monkeypat
         steps.append(float(text.split()[1]))
         if len(steps) == 1 or stalls:
             raise spice.SimulationError(f"{name}.sp: doAnalyses: TRAN:  Timestep too small; time = 3.0755e-09")
-        return spice.Run(folder, "", {})
+        return spice.Run(folder, OP_LOG, {})
 
     monkeypatch.setattr(spice, "run", run)
     monkeypatch.setattr(spice.Run, "data", lambda self, wave="wave": np.zeros((2, 2)))
     stalls = False
-    loop_bench.run_started(setup, "x", 1e-9, [], lambda shunt, kick: "", kick=0.0)
+    loop_bench.run_started(setup, "x", 1e-9, [], lambda shunt, kick: "", start=loop_bench.Start(loop_bench.SHUNTS[0], 0.0, {}))
     assert steps == [loop_bench.MAX_STEP, loop_bench.MAX_STEP / 2]
     steps.clear()
     stalls = True
     with pytest.raises(spice.SimulationError, match="Timestep too small"):
-        loop_bench.run_started(setup, "x", 1e-9, [], lambda shunt, kick: "", kick=0.0)
+        loop_bench.run_started(setup, "x", 1e-9, [], lambda shunt, kick: "", start=loop_bench.Start(loop_bench.SHUNTS[0], 0.0, {}))
     assert steps == [loop_bench.MAX_STEP, loop_bench.MAX_STEP / 2]
 
 
@@ -269,9 +275,26 @@ def test_run_started_moves_a_failed_operating_point_to_the_next_shunt_at_the_sam
         tried.append(text)
         if len(tried) == 1:
             raise spice.SimulationError(f"{name}.sp: Error: Transient op failed, timestep too small")
-        return spice.Run(folder, "", {})
+        return spice.Run(folder, OP_LOG, {})
 
     monkeypatch.setattr(spice, "run", run)
     monkeypatch.setattr(spice.Run, "data", lambda self, wave="wave": np.zeros((2, 2)))
-    loop_bench.run_started(setup, "x", 1e-9, [], lambda shunt, kick: f"{shunt:.0e}", kick=0.0)
+    loop_bench.run_started(setup, "x", 1e-9, [], lambda shunt, kick: f"{shunt:.0e}",
+                           start=loop_bench.Start(loop_bench.SHUNTS[0], 0.0, {}))
     assert tried == [f"{loop_bench.SHUNTS[0]:.0e} {loop_bench.MAX_STEP}", f"{loop_bench.SHUNTS[1]:.0e} {loop_bench.MAX_STEP}"]
+
+
+def test_a_given_start_sets_every_node_that_the_initial_conditions_leave_free(monkeypatch, tmp_path):
+    from crobit import corners
+    setup = _Setup(corners.corner("tt"), tmp_path, None, None)
+    tried = _runs(monkeypatch, set())
+    start = loop_bench.Start(loop_bench.SHUNTS[0], 0.0, {"xtop.ph0": 0.1, "xtop.xring.ibf": 0.38, "xtop.vtune": 0.3})
+    loop_bench.run_started(setup, "x", 1e-9, [], lambda shunt, kick: f".ic v(xtop.vtune)=0.31 v(xtop.ph0)={kick}\n",
+                           start=start)
+    assert tried == [".ic v(xtop.vtune)=0.31 v(xtop.ph0)=0.0\n.nodeset v(xtop.xring.ibf)=0.38\n"]
+
+
+def test_nodeset_lines_hold_eight_nodes_a_line():
+    nodes = {f"n{k}": k / 10 for k in range(10)}
+    lines = loop_bench.nodeset_lines(nodes, ".IC v(N3)=0\n").strip().split("\n")
+    assert len(lines) == 2 and lines[0].count("v(") == 8 and "v(n3)" not in " ".join(lines)
