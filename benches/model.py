@@ -31,7 +31,7 @@ FIRST_EDGE = 2e-9
 
 # LOCK FROM RESET
 ACT_NARROW, ACT_WIDE = 80e-12, 350e-12  # design values of crobit_pump_beh, not measured here
-LOCK_CYCLES = 1000  # 4 us, so a lock later than the 3 us row is still timed
+LOCK_CYCLES = 1500  # 6 us, so a lock well past the 3 us row is still timed; each run stops soon after its lock
 LOCK_TAIL = 2  # cycles run on after STATUS first reads locked
 
 
@@ -129,9 +129,9 @@ def characterise(corner, folder, header, cells, clock):
 
     # PUMP
     currents = pump_bench.currents(corner, folder / "pump_currents", header, cells)
-    charges, _ = pump_bench.comparisons(corner, folder / "pump_zone", header, cells, model_fit.ZONE_ERRORS, 1e-9,
-                                        name="zone")
-    zone = model_fit.dead_zone_from_charges(model_fit.ZONE_ERRORS, charges)
+    errors = model_fit.ZONE_ERRORS * model_fit.ZONE_PASSES
+    charges, _ = pump_bench.comparisons(corner, folder / "pump_zone", header, cells, errors, 1e-9, name="zone")
+    zone = model_fit.settled_dead_zone(errors, charges)
     # The act thresholds keep the behavioural pump's design values, because the searches of crobit.pump_bench
     # take several CPU minutes each at every corner.
     pump = model_fit.fit_pump(currents, zone, {"up": ACT_NARROW, "dn": ACT_NARROW}, {"up": ACT_WIDE, "dn": ACT_WIDE})
@@ -193,12 +193,13 @@ LOOP_BLOCKS = ("xring", "xsspd", "xgm", "xfilter")
 LOOP_NODES = ("ph0", "ph1", "ph2", "phx", "vs", "vr", "gate", "vtune")
 
 
-def channel_lines(corner, channel, vlin, phase0, suffix):
-    """One channel's loop for a deck that holds several: the blocks and nodes of behavioural.loop_body with a
-    suffix, around the shared supplies, enable and reference."""
+def channel_lines(corner, channel, vlin, phase0, suffix, enabled=True):
+    """One channel's loop with a suffix on its blocks and nodes: those of behavioural.loop_body around the
+    shared supplies and reference."""
     rscale, cscale = float(corner.params["rscale"]), float(corner.params["cscale"])
     text = behavioural.loop_body(channel["fit"], corner.vdd, "* reference", model_fit.model_gm(channel["kcp"]), vlin,
-                                 R_FILTER * rscale, C1 * cscale, C2 * cscale, channel["vtune"], phase0=phase0)
+                                 R_FILTER * rscale, C1 * cscale, C2 * cscale, channel["vtune"], phase0=phase0,
+                                 enabled=enabled)
     lines = [line for line in text.split("\n") if line.startswith(("x", ".ic"))]
     if [line.split()[0] for line in lines] != [*LOOP_BLOCKS, ".ic"]:
         raise RuntimeError("behavioural.loop_body no longer gives the ring, sampler, transconductor and filter")
@@ -208,11 +209,9 @@ def channel_lines(corner, channel, vlin, phase0, suffix):
 
 
 def loops_body(corner, reference, loops, vlin, phases, enabled):
-    vdd = corner.vdd
-    lines = [f"vdd vdd 0 {vdd}", "vss vss 0 0", f"vmid vmid 0 {vdd / 2}", f"ven en 0 {vdd if enabled else 0.0}",
-             reference, "rref ref_source ref 100"]
+    lines = [f"vdd vdd 0 {corner.vdd}", "vss vss 0 0", reference, "rref ref_source ref 100"]
     for ndiv, channel in loops.items():
-        lines += channel_lines(corner, channel, vlin, phases.get(ndiv, 0.0), f"n{ndiv}")
+        lines += channel_lines(corner, channel, vlin, phases.get(ndiv, 0.0), f"n{ndiv}", enabled)
     return "\n".join(lines)
 
 
@@ -229,62 +228,76 @@ def aperture(sample, level, fit, vdd):
     return float(np.interp(level, wave, times) - sample)
 
 
+def sampling_instants(t, trk):
+    samples = measure.crossings(t, trk, 0.5, -1)
+    return samples[samples > FIRST_EDGE - T_REF / 2]
+
+
+def channel_step(loop, errors, cycles):
+    """StepResponse of one channel from the sampling errors of its step run, which must hold one sample for each
+    reference edge and stay near its lock point."""
+    if errors.size != cycles:
+        raise spice.SimulationError(f"{errors.size} samples for {cycles} reference edges")
+    limit = 0.1 / loop["fit"].f0
+    if np.max(np.abs(errors)) > limit:
+        raise spice.SimulationError(f"the loop left its lock point by {np.max(np.abs(errors)) * 1e12:.1f} ps")
+    return model_loop.step_response(errors, STEP_LEAD, PHASE_STEP, T_REF)
+
+
 def step_runs(corner, folder, header, osdi, loops, vlin):
-    """The phase step on every channel's loop, all loops in one deck on the shared reference. {N: StepResponse}"""
+    """The phase step on every channel's loop, one deck a channel on the same reference. ({N: StepResponse},
+    {N: reason}) with every channel that failed in the second."""
     vdd = corner.vdd
     first = min(loops)
-    track = f"v(xsspd_n{first}.trk)"
 
-    def simulate(name, reference, stop, phases, enabled, chosen, node="ph1"):
-        vectors = [track] + [f"v({node}_n{ndiv})" for ndiv in chosen]
-        control = [*behavioural.load_lines(osdi), "save " + " ".join(vectors),
-                   f"tran {STEP_MAX:.3e} {stop:.6e} 0 {STEP_MAX:.3e} uic", "wrdata wave.dat " + " ".join(vectors)]
-        body = loops_body(corner, reference, {ndiv: loops[ndiv] for ndiv in chosen}, vlin, phases, enabled)
+    def simulate(name, reference, stop, ndiv, phase0, enabled, node):
+        track, wave = f"v(xsspd_n{ndiv}.trk)", f"v({node}_n{ndiv})"
+        control = [*behavioural.load_lines(osdi), f"save {track} {wave}",
+                   f"tran {STEP_MAX:.3e} {stop:.6e} 0 {STEP_MAX:.3e} uic", f"wrdata wave.dat {track} {wave}"]
+        body = loops_body(corner, reference, {ndiv: loops[ndiv]}, vlin, {ndiv: phase0}, enabled)
         text = spice.deck(f"Crobit model phase step, {name}", header, behavioural.BLOCKS, body, control,
                           folder / name, corner=corner, mismatch_on=False)
         data = spice.run(text, folder / name, name, stop=stop).data()
-        return data[:, 0], data[:, 1], {ndiv: data[:, 2 + k] for k, ndiv in enumerate(chosen)}
-
-    def sampling_instants(t, trk):
-        samples = measure.crossings(t, trk, 0.5, -1)
-        return samples[samples > FIRST_EDGE - T_REF / 2]
+        return data[:, 0], data[:, 1], data[:, 2]
 
     # The sampler's track pulse follows the reference alone, so one open loop finds the sampling instant of all.
     calibration = model_loop.reference(vdd, FIRST_EDGE, 2)
-    t, trk, _ = simulate("calibration", calibration, FIRST_EDGE + 1.5 * T_REF, {}, False, [first])
+    open_stop = FIRST_EDGE + 1.5 * T_REF
+    t, trk, _ = simulate("calibration", calibration, open_stop, first, 0.0, False, "ph1")
     samples = sampling_instants(t, trk)
     if samples.size < 1:
         raise spice.SimulationError(f"{folder}: the open loop never sampled")
     sample = samples[0]
 
-    # The held value belongs to an instant a fraction of a picosecond off the sampling instant, so a loop started
-    # with its crossing on the sample would settle that far, with a tail as slow as the step's own. A second open
-    # run with every ring on the sample reads that offset, and the step run starts each ring at its lock point.
-    placed = {ndiv: (2 / 3 - loop["fit"].f0 * sample) % 1 for ndiv, loop in loops.items()}
-    t, _, held = simulate("aperture", calibration, FIRST_EDGE + 1.5 * T_REF, placed, False, sorted(loops), "vs")
-    phases = {}
-    for ndiv, vs in held.items():
-        fit = loops[ndiv]["fit"]
-        level = float(np.interp(sample + T_REF / 8, t, vs))
-        offset = aperture(sample, level, fit, vdd)
-        phases[ndiv] = (placed[ndiv] - fit.f0 * offset) % 1
-
     cycles = STEP_LEAD + STEP_CYCLES
     reference = model_loop.reference(vdd, FIRST_EDGE, cycles + 1, STEP_LEAD, PHASE_STEP)
     stop = FIRST_EDGE + (cycles - 0.5) * T_REF
-    t, trk, phase_nodes = simulate("step", reference, stop, phases, True, sorted(loops))
-    samples = sampling_instants(t, trk)
-    if samples.size != cycles:
-        raise spice.SimulationError(f"{folder}: {samples.size} samples for {cycles} reference edges")
-    responses = {}
-    for ndiv, ph1 in phase_nodes.items():
-        fit = loops[ndiv]["fit"]
-        errors = measure.sampling_error(samples, t, ph1, fit.middle * vdd)
-        if np.max(np.abs(errors)) > 0.1 / fit.f0:
-            raise spice.SimulationError(f"{folder}: the loop of N = {ndiv} left its lock point by "
-                                        f"{np.max(np.abs(errors)) * 1e12:.1f} ps")
-        responses[ndiv] = model_loop.step_response(errors, STEP_LEAD, PHASE_STEP, T_REF)
-    return responses
+    responses, failures = {}, {}
+    for ndiv, loop in loops.items():
+        fit = loop["fit"]
+        try:
+            # The held value belongs to an instant a fraction of a picosecond off the sampling instant, so a loop
+            # started with its crossing on the sample would settle that far, with a tail as slow as the step's
+            # own. An open run with the ring on the sample reads that offset, and the step run starts the ring
+            # at its lock point.
+            placed = (2 / 3 - fit.f0 * sample) % 1
+            t, _, vs = simulate(f"aperture_n{ndiv}", calibration, open_stop, ndiv, placed, False, "vs")
+            level = float(np.interp(sample + T_REF / 8, t, vs))
+            phase = (placed - fit.f0 * aperture(sample, level, fit, vdd)) % 1
+
+            # A deck of its own for each loop, because a deck of 12 or 13 loops stalled at tt on the first
+            # reference edge with no error.
+            name = f"step_n{ndiv}"
+            t, trk, ph1 = simulate(name, reference, stop, ndiv, phase, True, "ph1")
+            own = sampling_instants(t, trk)
+            errors = measure.sampling_error(own, t, ph1, fit.middle * vdd)
+            # the waveform runs to tens of megabytes a channel, and the samples hold what the figures need
+            np.savez(folder / name / "samples.npz", samples=own, errors=errors)
+            (folder / name / "wave.dat").unlink()
+            responses[ndiv] = channel_step(loop, errors, cycles)
+        except (ValueError, spice.SimulationError) as error:
+            failures[ndiv] = str(error)
+    return responses, failures
 
 
 # LOCK FROM RESET
@@ -379,8 +392,10 @@ def lock_run(case, corner, folder, header, library, osdi, fits):
     status = cycles.status()
     release = 0.5 * (edges[logic.RESET_CYCLES] + edges[logic.RESET_CYCLES + 1])
     time = model_fit.lock_time(status["locked"], edges[:count], release)
-    if not math.isfinite(time) and end < stop * (1 - 1e-6):
-        raise spice.SimulationError(f"{case.name}: the run stopped at {end:.4g} s with no lock read")
+    if not math.isfinite(time):
+        # The last cycles read BAND, whose bit 0 can also end the run.
+        raise spice.SimulationError(f"{case.name}: no lock read in {case.cycles} cycles (the run ended at "
+                                    f"{end:.4g} s)")
     chosen = int(cycles.field("band")[-1]), int(cycles.field("gm_code")[-1])
     return {"lock_time_s": time, "band": chosen[0], "gm_code": chosen[1], "band_predicted": band,
             "cal_fail": int(np.max(status["cal_fail"])), "lost": int(np.max(status["lost"])), "end_s": float(end)}
@@ -453,10 +468,15 @@ def main(argv=None):
     steps, loops = {}, {}
     try:
         loops = {ndiv: channel_loop(fits, ndiv, corner) for ndiv in channels}
-        steps = step_runs(corner, folder / "step", header, osdi, loops, fits.vlin)
-        for ndiv, step in steps.items():
+        steps, failures = step_runs(corner, folder / "step", header, osdi, loops, fits.vlin)
+        for ndiv in channels:
+            if ndiv in failures:
+                print(f"error: phase step failed on N = {ndiv}: {failures[ndiv]}", file=sys.stderr)
+                continue
             print(f"# N = {ndiv}: band {loops[ndiv]['band']}, code {loops[ndiv]['gm_code']}, "
-                  f"bandwidth {step.bandwidth / 1e6:.3f} MHz, peaking {step.peaking:.3f} dB", flush=True)
+                  f"bandwidth {steps[ndiv].bandwidth / 1e6:.3f} MHz, peaking {steps[ndiv].peaking:.3f} dB", flush=True)
+        if failures:
+            missing.append("bandwidth")
     except (RuntimeError, ValueError, spice.SimulationError) as error:
         print(f"error: phase step failed: {error}", file=sys.stderr)
         missing.append("bandwidth")
@@ -476,22 +496,28 @@ def main(argv=None):
         print(f"peaking_max_channel = {peaking[0]}")
 
     # LOCK FROM RESET
-    locks = {}
+    locks, unlocked = {}, []
     try:
         library = logic.build_logic(folder / "verilated")
         for ndiv in channels:
             case = logic.Case(f"lock_n{ndiv}", ndiv=ndiv, cycles=LOCK_CYCLES)
-            locks[ndiv] = lock_run(case, corner, folder / "lock" / case.name, header, library, osdi, fits)
+            try:
+                locks[ndiv] = lock_run(case, corner, folder / "lock" / case.name, header, library, osdi, fits)
+            except (RuntimeError, ValueError, TraceError, OSError, spice.SimulationError) as error:
+                print(f"error: lock from reset failed: {error}", file=sys.stderr)
+                unlocked.append(ndiv)
+                continue
             print(f"# N = {ndiv}: locked after {locks[ndiv]['lock_time_s'] * 1e6:.3f} us on band "
                   f"{locks[ndiv]['band']}, code {locks[ndiv]['gm_code']}", flush=True)
-        record["locks"] = locks
+        if unlocked:
+            raise RuntimeError(f"no lock time for N = {', '.join(map(str, unlocked))}")
         slowest = model_fit.worst_of({n: lock["lock_time_s"] for n, lock in locks.items()}, "max")
         print(f"lock_time_us = {slowest[1] * 1e6:.4f}")
         print(f"lock_time_channel = {slowest[0]}")
     except (RuntimeError, ValueError, TraceError, OSError, spice.SimulationError) as error:
-        record["locks"] = locks
         print(f"error: lock from reset failed: {error}", file=sys.stderr)
         missing.append("lock_time")
+    record["locks"] = locks
     clock.lap("lock")
 
     # JITTER AT 6.0 GHZ

@@ -37,16 +37,16 @@ COMPRESSION_X = 0.5615  # tanh(x)/x = 0.9, so a soft limit at vlin/x compresses 
 def loop_body(fit, vdd, reference, gm, vlin, r, c1, c2, vtune, phase0=0.0, enabled=True):
     """The sampling loop of the model around a fitted ring: behavioural sampler, transconductor with gm while
     its window is open and a soft limit that compresses by 10% at vlin, and the filter. reference is the line of
-    a source on node ref_source."""
+    a source on node ref_source. An open loop gets no transconductor current."""
     middle = fit.middle * vdd
     model = (f"f0={fit.f0:.9e} v0={fit.v0:.6f} kv={fit.kv:.6e} kv2={fit.kv2:.6e} kv3={fit.kv3:.6e} "
              f"sharp={fit.sharp:.6f} middle={fit.middle:.6f} swing={fit.swing:.6f} phase0={phase0:.9f}")
     return "\n".join([
-        f"vdd vdd 0 {vdd}", "vss vss 0 0", f"vmid vmid 0 {vdd / 2}", f"ven en 0 {vdd if enabled else 0.0}",
-        reference, "rref ref_source ref 100",
+        f"vdd vdd 0 {vdd}", "vss vss 0 0", reference, "rref ref_source ref 100",
         f"xring vdd vss vtune vss vss vss vss vss vss ph0 ph1 ph2 phx crobit_ring_beh {model}",
         "xsspd vdd vss ref ph1 vs vr gate crobit_sspd_beh",
-        f"xgm vdd vss vs vr gate en vss vss vss vss vss vtune crobit_gm_beh gm={gm:.6e} vlinear={vlin / COMPRESSION_X:.6e}",
-        f"xfilter vdd vss vtune vmid vss crobit_filter_beh r={r:.6e} c1={c1:.6e} c2={c2:.6e}",
+        f"xgm vdd vss vs vr gate vtune crobit_gm_fixed_beh gm={gm if enabled else 0.0:.6e} "
+        f"vlinear={vlin / COMPRESSION_X:.6e}",
+        f"xfilter vtune vss crobit_filter_rc_beh r={r:.6e} c1={c1:.6e} c2={c2:.6e}",
         f".ic v(vtune)={vtune:.6f} v(xfilter.nc1)={vtune:.6f} v(vr)={middle:.6f} v(vs)={middle:.6f}",
     ])

@@ -51,6 +51,7 @@ HELD = RING_NODES + BUFFER_NODES
 KICKED = 1  # ph1, the sampled node
 PROBE_STOP = 3.0e-9
 SHUNTS = (1e12, 1e10, 1e9)  # node shunts of the noise decks, tried in turn
+START_LEVELS = ("0.1", ring_bench.HIGH_START)  # ph0 held for the operating point of the probe, tried in turn
 SOURCES = ("ring", "bias", "sampler", "transconductor", "filter resistor", "buffer")
 
 
@@ -230,9 +231,9 @@ def _cells_text(cells):
     return Path(cells).read_text()
 
 
-def _ring_lines(cells, vtune, start=True, shunt=SHUNTS[0]):
+def _ring_lines(cells, vtune, start=True, shunt=SHUNTS[0], level=START_LEVELS[0]):
     text = _cells_text(cells)
-    lines = ring_bench.body(text, vtune).replace("rshunt=1e12", f"rshunt={shunt:.0e}")
+    lines = ring_bench.body(text, vtune, level).replace("rshunt=1e12", f"rshunt={shunt:.0e}")
     if not start:
         # the start switch would tie ph0 to its level through 10 ohm, which is noise on a held node
         lines = "\n".join(line for line in lines.split("\n") if not line.lower().startswith("sstart"))
@@ -288,17 +289,26 @@ class Probe:
     period: float
     start: float  # a rising crossing of ph1 at mid level
     power: float  # ring supply, W
+    level: str = START_LEVELS[0]  # where ph0 was held for the operating point
 
 
 def probe(corner, folder, header, cells, band, vtune, period_guess):
-    """One short run that gives the period, the ph1 edge grid and one cycle of every held node."""
-    lines = _ring_lines(cells, vtune)
+    """One short run that gives the period, the ph1 edge grid and one cycle of every held node. A start whose
+    operating point fails is tried again with ph0 held at the other rail, as crobit.ring_bench.sweep does; at
+    ss_hot the low start failed on band 30."""
     step = period_guess / STEPS_PER_CYCLE
     vectors = " ".join(f"v({node})" for node in HELD)
     control = [*_bits(band, corner.vdd), f"tran {step / 4:.3e} {PROBE_STOP:.4e} 0 {step:.3e}",
                f"wrdata probe.dat {vectors} i(vring)"]
-    text = spice.deck(f"ring probe, {corner.name}", header, cells, lines, control, folder, corner=corner)
-    data = spice.run(text, folder, "probe", stop=PROBE_STOP, wave="probe").data("probe")
+    for held in START_LEVELS:
+        lines = _ring_lines(cells, vtune, level=held)
+        text = spice.deck(f"ring probe, {corner.name}", header, cells, lines, control, folder, corner=corner)
+        try:
+            data = spice.run(text, folder, "probe", stop=PROBE_STOP, wave="probe").data("probe")
+            break
+        except spice.SimulationError as error:
+            if held == START_LEVELS[-1] or not OP_FAILED.search(str(error)):
+                raise
     t, waves = data[:, 0], data[:, 1:1 + len(HELD)].T
     level = corner.vdd / 2
     edges = measure.crossings(t, waves[KICKED], level, 1)
@@ -307,7 +317,7 @@ def probe(corner, folder, header, cells, band, vtune, period_guess):
         raise spice.SimulationError(f"the probe made {edges.size} cycles after {PROBE_STOP / 3:.3g} s")
     period = float(np.polyfit(np.arange(edges.size), edges, 1)[0])
     power = measure.supply_power(t, data[:, 1 + len(HELD)], corner.vdd, edges[0], edges[-1])
-    return Probe(t, waves, period, float(edges[-2]), power)
+    return Probe(t, waves, period, float(edges[-2]), power, held)
 
 
 def held_levels(probe_run, points=BIAS_POINTS):
@@ -512,7 +522,7 @@ def kick_run(corner, folder, header, cells, band, vtune, probe_run, capacitance,
     vdd = corner.vdd
     times = kick_times(probe_run, kicks)
     charge = RING_FRACTION * capacitance[KICKED] * vdd
-    lines = _ring_lines(cells, vtune) + f"\nikick 0 {HELD[KICKED]} {_pwl(times, charge)}"
+    lines = _ring_lines(cells, vtune, level=probe_run.level) + f"\nikick 0 {HELD[KICKED]} {_pwl(times, charge)}"
     stop = times[-1] + (GROUP + 1) * probe_run.period
     step = probe_run.period / KICK_STEPS
     control = [*_bits(band, vdd), f"tran {step / 4:.3e} {stop:.9e} 0 {step:.3e}",

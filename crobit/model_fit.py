@@ -330,8 +330,9 @@ def fit_pump(currents, zone, narrow, wide):
         if set(sides) != {"up", "dn"}:
             raise ValueError(f"the {name} needs its up and dn sides")
         value = 0.5 * (float(sides["up"]) + float(sides["dn"]))
-        if not (math.isfinite(value) and value > 0):
-            raise ValueError(f"the {name} must be positive, not {value!r}")
+        if not (math.isfinite(value) and (value >= 0 if name == "dead zone" else value > 0)):
+            raise ValueError(f"the {name} must be {'zero or more' if name == 'dead zone' else 'positive'}, "
+                             f"not {value!r}")
         times.append(value)
     if not times[0] < times[1] < times[2]:
         raise ValueError("the dead zone, narrow and wide thresholds must rise in that order")
@@ -339,11 +340,16 @@ def fit_pump(currents, zone, narrow, wide):
 
 
 ZONE_ERRORS = (60e-12, 100e-12, -60e-12, -100e-12)  # both above the dead zone on each side
+ZONE_PASSES = 4  # runs of ZONE_ERRORS in one deck, of which the last is fitted
+ZONE_REPEAT = 1e-12  # s, largest change of a side's zone between the last two passes
+ZONE_FLOOR = 5e-12  # s, how far below zero error a charge line may cross and still read as no dead zone
 
 
 def dead_zone_from_charges(errors, charges):
     """{"up": s, "dn": s}: the dead zone of each side from two comparisons above it, where the charge grows as
-    I·(|error| - zone). A positive error puts the reference first and must deliver positive charge."""
+    I·(|error| - zone). A positive error puts the reference first and must deliver positive charge. A line that
+    crosses zero charge at most ZONE_FLOOR below zero error gives a zone of zero, since the behavioural pump
+    cannot deliver charge without an error."""
     errors = np.asarray(errors, dtype=float)
     charges = np.asarray(charges, dtype=float)
     if errors.shape != charges.shape or errors.ndim != 1 or not np.all(np.isfinite(charges)):
@@ -359,10 +365,30 @@ def dead_zone_from_charges(errors, charges):
         if q1 <= 0 or q2 <= q1:
             raise ValueError(f"the {side} charges ({q1:.3g}, {q2:.3g} C) do not grow with the error")
         zone = e1 - q1 * (e2 - e1) / (q2 - q1)
-        if zone < 0:
+        if zone < -ZONE_FLOOR:
             raise ValueError(f"the {side} charges put the dead zone below zero ({zone:.3g} s)")
-        found[side] = float(zone)
+        found[side] = max(float(zone), 0.0)
     return found
+
+
+def settled_dead_zone(errors, charges, passes=ZONE_PASSES, repeat=ZONE_REPEAT):
+    """dead_zone_from_charges of the last of several passes over the same errors, checked against the pass before
+    it, because the pump's charge is still rising over the first passes after the supply ramp."""
+    errors = np.asarray(errors, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if passes < 2 or errors.ndim != 1 or errors.size % passes or errors.shape != charges.shape:
+        raise ValueError(f"need {passes} passes over the same errors, with one charge per error")
+    size = errors.size // passes
+    pattern = errors[:size]
+    if not np.array_equal(errors, np.tile(pattern, passes)):
+        raise ValueError("every pass must repeat the errors of the first")
+    before = dead_zone_from_charges(pattern, charges[-2 * size:-size])
+    last = dead_zone_from_charges(pattern, charges[-size:])
+    for side in last:
+        if abs(last[side] - before[side]) > repeat:
+            raise ValueError(f"the {side} zone moved by {(last[side] - before[side]) * 1e12:.2f} ps between the "
+                             f"last two passes")
+    return last
 
 
 def vtune_leakage(ring, gm_parked, filter_off, pump_off):

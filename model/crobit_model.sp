@@ -26,7 +26,7 @@ Cload clk vss {cload}
 .subckt crobit_sspd_beh vdd vss ref vin vs vr gate
 + tpulse=30p gon=10m chold=5f raverage=100k caverage=1p vlogic=10m
 .param cdelay=10f
-Bdelay rbuf vss V=V(ref,vss)
+Edelay rbuf vss ref vss 1
 Rdelay rbuf refd {tpulse/(cdelay*ln(2))}
 Cdelay refd vss {cdelay}
 Btrack trk vss V=0.25*(1+tanh((V(ref,vss)-0.5*V(vdd,vss))/vlogic))*(1-tanh((V(refd,vss)-0.5*V(vdd,vss))/vlogic))
@@ -47,6 +47,13 @@ Bout vss out I=(gm+gmstep*V(code,vss))*vlinear*tanh(V(vr,vs)/vlinear)
 + *0.25*(1+tanh((V(gate,vss)-0.5*V(vdd,vss))/vlogic))*(1+tanh((V(en,vss)-0.5*V(vdd,vss))/vlogic))
 .ends crobit_gm_beh
 
+* TRANSCONDUCTOR AT ONE CODE
+* crobit_gm_beh without the code inputs and the enable, for loops that keep one code. ngspice evaluates every B
+* source at every iteration, and in the step runs the idle code decoder alone took a sixth of the CPU.
+.subckt crobit_gm_fixed_beh vdd vss vs vr gate out gm=9.4u vlinear=10 vlogic=5m
+Bout vss out I=gm*vlinear*tanh(V(vr,vs)/vlinear)*0.5*(1+tanh((V(gate,vss)-0.5*V(vdd,vss))/vlogic))
+.ends crobit_gm_fixed_beh
+
 * FILTER
 * The preset switch holds vtune at vmid while preset is high.
 .subckt crobit_filter_beh vdd vss vtune vmid preset
@@ -56,3 +63,11 @@ C1 nc1 vss {c1}
 C2 vtune vss {c2}
 Bpreset vtune vmid I=gpreset*V(vtune,vmid)*0.5*(1+tanh((V(preset,vss)-0.5*V(vdd,vss))/vlogic))
 .ends crobit_filter_beh
+
+* FILTER WITHOUT PRESET
+* crobit_filter_beh without its preset source, which costs a tenth of a step run's CPU even while it is off.
+.subckt crobit_filter_rc_beh vtune vss r=2.5k c1=80p c2=2p
+R1 vtune nc1 {r}
+C1 nc1 vss {c1}
+C2 vtune vss {c2}
+.ends crobit_filter_rc_beh

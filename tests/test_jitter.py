@@ -306,3 +306,40 @@ def _stub(name, value):
 def test_missing_or_garbled_input_fails(call):
     with pytest.raises(ValueError):
         call()
+
+
+# PROBE START
+
+def fake_probe_runs(monkeypatch, failure):
+    """Probe decks that fail at the low start with failure and run at the high one, with the levels tried."""
+    from crobit import ring_bench, spice
+    tried = []
+    monkeypatch.setattr(jitter, "_ring_lines", lambda cells, vtune, level="0.1", **_: f"* start {level}")
+    monkeypatch.setattr(spice, "deck", lambda title, header, cells, lines, control, folder, corner=None: lines)
+
+    def run(text, folder, name, stop=None, wave="wave"):
+        tried.append(text.split()[-1])
+        if text.endswith(" 0.1"):
+            raise spice.SimulationError(f"{folder}/probe.sp: {failure}")
+        t = np.linspace(0, jitter.PROBE_STOP, 20001)
+        waves = [0.35 + 0.3 * np.sin(2 * math.pi * CARRIER * t - k * 2 * math.pi / 3) for k in range(6)]
+        np.savetxt(folder / "probe.dat", np.column_stack([t, *waves, np.full_like(t, -1e-3)]))
+        return spice.Run(folder, "", {})
+
+    monkeypatch.setattr(spice, "run", run)
+    return tried, ring_bench.HIGH_START
+
+
+def test_probe_falls_back_to_the_high_start_when_the_operating_point_fails(monkeypatch, tmp_path):
+    tried, high = fake_probe_runs(monkeypatch, "Error: Transient op failed, timestep too small")
+    found = jitter.probe(corners.corner("ss_hot"), tmp_path, tmp_path / "h", tmp_path / "c", 30, 0.3, PERIOD)
+    assert tried == ["0.1", high] and found.level == high
+    assert found.period == pytest.approx(PERIOD, rel=1e-4)
+
+
+def test_probe_does_not_hide_another_failure(monkeypatch, tmp_path):
+    from crobit import spice
+    tried, _ = fake_probe_runs(monkeypatch, "the transient stopped at 1e-9 s, short of 3e-9 s")
+    with pytest.raises(spice.SimulationError):
+        jitter.probe(corners.corner("ss_hot"), tmp_path, tmp_path / "h", tmp_path / "c", 30, 0.3, PERIOD)
+    assert tried == ["0.1"]

@@ -280,6 +280,57 @@ def test_dead_zone_refuses_swapped_or_missing_comparisons(errors, charges):
         model_fit.dead_zone_from_charges(errors, charges)
 
 
+def test_dead_zone_at_a_fast_corner_reads_zero():
+    # a dn line through (60 ps, 8.01 fC) and (100 ps, 13.17 fC) crosses zero 2.2 ps below zero error
+    errors = [60e-12, 100e-12, -60e-12, -100e-12]
+    slope = (13.165e-15 - 8.012e-15) / 40e-12
+    charges = [7.146e-15, 12.028e-15, -8.012e-15, -13.165e-15]
+    zone = model_fit.dead_zone_from_charges(errors, charges)
+    assert zone["dn"] == 0.0 and zone["up"] == pytest.approx(60e-12 - 7.146e-15 / (4.882e-15 / 40e-12), rel=1e-6)
+    assert 60e-12 - 8.012e-15 / slope == pytest.approx(-2.2e-12, abs=0.1e-12)
+    fit = model_fit.fit_pump({code: (80e-6, 80e-6) for code in range(4)}, {"up": 0.0, "dn": 0.0},
+                             {"up": 80e-12, "dn": 80e-12}, {"up": 350e-12, "dn": 350e-12})
+    assert fit.zone == 0.0
+    # a line that crosses well below zero error means charge without an error, and fails
+    with pytest.raises(ValueError):
+        model_fit.dead_zone_from_charges(errors, [7.146e-15, 12.028e-15, -9.0e-15, -13.165e-15])
+    with pytest.raises(ValueError):
+        model_fit.fit_pump({code: (80e-6, 80e-6) for code in range(4)}, {"up": -2e-12, "dn": 0.0},
+                           {"up": 80e-12, "dn": 80e-12}, {"up": 350e-12, "dn": 350e-12})
+
+
+def zone_passes(zones, current=80e-6):
+    """Charges of one deck of passes over ZONE_ERRORS, each pass with its own (up, dn) zone."""
+    out = []
+    for up, dn in zones:
+        out += [current * (60e-12 - up), current * (100e-12 - up), -current * (60e-12 - dn),
+                -current * (100e-12 - dn)]
+    return out
+
+
+def test_settled_dead_zone_takes_the_last_pass():
+    errors = model_fit.ZONE_ERRORS * 4
+    # the first pass reads a zone twice as wide, as at tt
+    charges = zone_passes([(39.3e-12, 17e-12), (20.5e-12, 8.5e-12), (19.4e-12, 8.2e-12), (19.3e-12, 8.2e-12)])
+    assert model_fit.settled_dead_zone(errors, charges, passes=4) == pytest.approx({"up": 19.3e-12, "dn": 8.2e-12})
+    assert model_fit.settled_dead_zone(errors[4:], charges[4:], passes=3) == pytest.approx(
+        {"up": 19.3e-12, "dn": 8.2e-12})
+
+
+@pytest.mark.parametrize("errors, charges", [
+    (model_fit.ZONE_ERRORS * 4, zone_passes([(40e-12, 17e-12), (30e-12, 12e-12), (25e-12, 10e-12),
+                                             (19.3e-12, 8.2e-12)])),
+    (model_fit.ZONE_ERRORS * 4, zone_passes([(40e-12, 17e-12), (30e-12, 12e-12), (19.3e-12, 10e-12),
+                                             (19.3e-12, 8.2e-12)])),
+    (model_fit.ZONE_ERRORS * 3 + model_fit.ZONE_ERRORS[::-1], zone_passes([(20e-12, 8e-12)] * 4)),
+    (model_fit.ZONE_ERRORS * 4, zone_passes([(20e-12, 8e-12)] * 4)[:-1]),
+    (model_fit.ZONE_ERRORS, zone_passes([(20e-12, 8e-12)])),
+])
+def test_settled_dead_zone_refuses_an_unsettled_or_garbled_run(errors, charges):
+    with pytest.raises(ValueError):
+        model_fit.settled_dead_zone(errors, charges, passes=4)
+
+
 def test_leakage_signs():
     # the pump drives into vtune and offsets what the other blocks draw
     assert model_fit.vtune_leakage(10e-9, 5e-9, 1e-9, 4e-9) == pytest.approx(12e-9)
@@ -400,9 +451,53 @@ def test_channel_lines_keep_every_loop_apart():
         assert f"ph1_n{ndiv} vs_n{ndiv} vr_n{ndiv} gate_n{ndiv}" in text
         assert f"v(xfilter_n{ndiv}.nc1)=" in text and f"v(vtune_n{ndiv})=" in text
     assert "phase0=0.250000000" in lines[[line.split()[0] for line in lines].index("xring_n12")]
-    # supplies, enable and reference stay shared
-    assert text.count("vdd vss") == 8 and " en vss " in text and "ref ph1_n12" in text
+    # supplies and reference stay shared
+    assert text.count("vdd vss") == 6 and "ref ph1_n12" in text
     assert not any(node in text.split() for node in model.LOOP_NODES)
+    # the loops keep one code and no preset, so they place the lean blocks
+    assert text.count("crobit_gm_fixed_beh") == 2 and text.count("crobit_filter_rc_beh") == 2
+    assert "crobit_gm_beh" not in text and "crobit_filter_beh" not in text
+
+
+def test_an_open_loop_gets_no_transconductor_current():
+    from crobit import corners
+    corner = corners.corner("tt")
+    loop = {24: model.channel_loop(fits(), 24, corner)}
+    closed = model.loops_body(corner, "vref ref_source 0 0", loop, 0.2, {}, True)
+    opened = model.loops_body(corner, "vref ref_source 0 0", loop, 0.2, {}, False)
+    gm = f"gm={model_fit.model_gm(loop[24]['kcp']):.6e}"
+    assert gm in closed and gm not in opened and "gm=0.000000e+00" in opened
+
+
+# STEP OF ONE CHANNEL
+
+def step_errors(cycles, excursion=0.0):
+    """Sampling errors of a loop that follows a reference step with a first-order response of 20 cycles."""
+    k = np.arange(cycles - model.STEP_LEAD)
+    after = model.PHASE_STEP * np.exp(-(k + 1) / 20.0)
+    errors = np.concatenate([np.full(model.STEP_LEAD, -0.3e-12), -0.3e-12 + after])
+    errors[model.STEP_LEAD + 5] += excursion
+    return errors
+
+
+def test_channel_step_reads_the_response_of_its_own_samples():
+    from crobit import corners
+    loop = model.channel_loop(fits(), 24, corners.corner("tt"))
+    cycles = model.STEP_LEAD + model.STEP_CYCLES
+    found = model.channel_step(loop, step_errors(cycles), cycles)
+    # one pole at exp(-1/20) a cycle: -3 dB near 1/(2π·20 cycles) = 2.0 MHz
+    assert found.bandwidth == pytest.approx(-math.log(math.exp(-1 / 20)) / (2 * math.pi * model.T_REF), rel=0.05)
+    assert found.peaking == pytest.approx(0.0, abs=0.05)
+
+
+def test_channel_step_fails_on_a_missing_sample_or_a_lost_lock():
+    from crobit import corners
+    loop = model.channel_loop(fits(), 24, corners.corner("tt"))
+    cycles = model.STEP_LEAD + model.STEP_CYCLES
+    with pytest.raises(model.spice.SimulationError):
+        model.channel_step(loop, step_errors(cycles)[:-1], cycles)
+    with pytest.raises(model.spice.SimulationError):
+        model.channel_step(loop, step_errors(cycles, excursion=0.2 / 6e9), cycles)
 
 
 def test_only_the_stop_condition_passes_as_no_error():

@@ -12,6 +12,8 @@ The ASAP7 model cards have empty noise sections, so every flicker density below 
 
 The ring carries the loads of the tuning bench (`crobit.ring_bench`): the buffer into 30 fF of spine, the sampler on ph1, a kit inverter on ph2, vtune through 2.5 kΩ with 2 pF, crobit_bias on ibn and the fixed mismatch draw. The band is found by successive approximation on the band bits at mid vtune, then the closer of the result and its faster neighbour is kept, as the logic's search does. Five vtune levels of that band give a cubic spline, whose root at 6.0 GHz is the operating vtune and whose slope there is Kv. The search covers 0.25 to 0.75 of vdd unless `--vtune-limits` is given.
 
+The probe run holds ph0 at 0.1 V for its operating point, as the tuning bench does. Where that operating point fails, the probe starts again with ph0 at vdd − 0.1 V, and the kick run then starts the same way. At ss_hot the low start failed on band 30 at 0.298 V (timestep too small at xbias.enb) and the high one ran.
+
 ## ISF
 
 One transient carries 40 kicks on ph1, one every four cycles after ten cycles of settling. Successive kicks step by the golden ratio of a cycle, so they stay spread over the cycle while the ring drifts. Each kick is a 1 ps trapezoid of current carrying 1 % of C·vdd, where C is the mean capacitance of ph1 from .ac at 1 GHz with the ring nodes held.
@@ -109,7 +111,7 @@ All figures are estimates from the transistor schematic with the fixed mismatch 
 
 The worst corner is tt, at 2.63 ps against the specification's 5 ps and the stretch figure of 3.5 ps. The split of the architecture's budget now holds for every source. The ring's own devices give 2.2 to 2.4 ps against 3.0 ps, the sampler, transconductor and filter resistor together under 0.45 ps against 1.0 ps, and the buffer under 0.05 ps against 0.5 ps. With the earlier bias line (the ring's 10 kΩ, 2 pF filter alone) the same command gave 11.11, 8.07 and 12.82 ps, nearly all of it from the bias.
 
-At ff_cold the noise decks' operating points failed with 1 TΩ node shunts and the run used 1 GΩ. The other corners ran at 1 TΩ.
+At ff_cold the noise decks' operating points failed with 1 TΩ node shunts, and the run went on with a lower shunt (1 GΩ for the table above, 10 GΩ in the model bench's present runs). The other corners ran at 1 TΩ. The 1 TΩ deck fails late at ff_cold, after about 170 s of CPU. Starting every corner at 10 GΩ was tried and moved the waste to tt, whose 10 GΩ deck failed as late and ran at 1 GΩ, so the order was kept.
 
 ![Phase noise by source at ff_cold, estimate](../plots/phase_noise_ff_cold.png)
 

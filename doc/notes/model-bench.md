@@ -10,7 +10,7 @@ The model bench fits the behavioural loop of model/ to block runs that it makes 
 | ring | crobit.ring_bench.sweep, ring with its loads, bias and buffer, ph0 held high for the operating point: bands 8 and 28 at both limits, at vdd/2 and 50 and 100 mV either side of it, and bands 0, 1, 2, 4 and 16 at vdd/2 (19 transients) | base period, one period term per band bit, the untuned part of the period, and a linear and a tanh term in vtune, by least squares on the relative frequency error; mean level, swing and rising slope of ph1 | crobit_ring_va |
 | ring gain | crobit.ring_bench.sweep on the band of N = 12, 18 and 24, 5 mV either side of the lock point (6 transients) | none, the slope of each pair is compared with the fitted Kv | |
 | transconductor | crobit.gm_bench.kcp_table at the codes of every channel's band and both its neighbours, and crobit.gm_bench.transfer at the code of the 6.0 GHz band | Kcp per code, and the linear range as the smaller side at 10% compression | crobit_gm_table_beh (lock run), crobit_gm_beh (step run) |
-| helper pump | crobit.pump_bench.currents, and four comparisons (±60 and ±100 ps) through crobit.pump_bench.comparisons | a straight line through the mean of the up and dn currents at codes 0 to 3, and the zone of each side as the intercept of its charge line | crobit_pump_beh |
+| helper pump | crobit.pump_bench.currents, and four comparisons (±60 and ±100 ps) through crobit.pump_bench.comparisons, four times over in one run | a straight line through the mean of the up and dn currents at codes 0 to 3, and the zone of each side as the intercept of its charge line in the last pass | crobit_pump_beh |
 | vtune leakage | crobit.ring_bench.leakage, crobit.gm_bench.leakage (transconductor parked, filter) and crobit.pump_bench.leakage_off, at vdd/2 | net current out of vtune | current source on vtune (lock run) |
 
 The ring form is the one that crobit_ring_va computes, so the same fit serves every band. vtune scales the band's period less a fixed part (tfix, about 30 ps), which lowers Kv over frequency on the fast bands as on the transistor ring. The tuning is a tanh with a linear term, because the tuning pair flattens the curve near both limits and the channels lock near vdd/2, where it is steepest. A quadratic through the limits and vdd/2 gave the average gain over the range, half the local gain at the lock points, and the note Model: ring gain at the lock point gives the figures. Bands 8 and 28 carry the vtune levels because they lie near both ends of the channels (3.09 and 5.71 GHz at vdd/2 at tt).
@@ -23,19 +23,27 @@ The transconductor code of each band is the controller's own table, read from gm
 
 The helper pump's zone is the intercept of a line through the charge at 60 and 100 ps, which is what the behavioural pump (charge I·(error − zone)) needs in order to deliver the transistor charge above its threshold. It is smaller than the pump's hard threshold, because the transistor pump delivers its first 3 to 5 fC at once (see the note Pump: dead zone and act threshold).
 
+The pump's charge is still rising over the first comparisons after the supply ramp. In a check outside the bench, with the four comparisons run four times over in one deck of crobit.pump_bench.comparisons, the first 60 ps comparison delivered 2.6 fC at tt against 5.6 fC from the third pass on, and the first pass put the zones at 39.3 and 17.0 ps (up and dn) against 19.3 and 8.2 ps settled. The zones of the second and third passes differed by up to 1.14 ps (tt, up), and those of the third and fourth by at most 0.08 ps. The bench therefore runs four passes and fits the last, and it fails when a side's zone moves by more than 1 ps from the third pass to the fourth.
+
+At ff_cold the settled dn line (8.01 fC at 60 ps, 13.17 fC at 100 ps) crosses zero charge 2.2 ps below zero error, and the up line crosses 1.5 ps above it. The transistor pump's charge there grows steeply just past its hard threshold (none at 20 ps and 4.95 fC at 40 ps on the dn side, in a further check with 20 and 40 ps comparisons) and at the pump current from there, so the line through the two comparisons runs through the origin. The behavioural pump cannot deliver charge without an error, so a line that crosses up to 5 ps below zero error is read as a zone of zero, which leaves the model's dn charge 0.28 fC (3.5%) under the transistor's at 60 ps. A line that crosses further below fails the fit.
+
 ## Loop runs
 
-Phase step. For each channel the band is the one that the controller's search keeps on the fitted ring at vdd/2, and vtune is where that band runs at N × 250 MHz. The ring is linearised there (crobit.split.RingFit with Kv at the lock point) and closed by crobit.behavioural.loop_body with the band's Kcp, the linear range and the corner's R, C1 and C2. The 13 loops share one deck and one reference, each with its own ring, sampler, transconductor and filter. The sampler's track pulse follows the reference alone, so a short open-loop run of one loop finds the sampling instant for all, and every ring is placed on it. The loops then run 24 reference cycles in lock, the reference steps 2 ps later, and 250 cycles follow, at a 2 ps step limit. benches.model_loop.step_response gives bandwidth and peaking from each loop's samples. The leakage source is left out of this run, because a constant current moves only the lock point of the linear loop.
+Phase step. For each channel the band is the one that the controller's search keeps on the fitted ring at vdd/2, and vtune is where that band runs at N × 250 MHz. The ring is linearised there (crobit.split.RingFit with Kv at the lock point) and closed by crobit.behavioural.loop_body with the band's Kcp, the linear range and the corner's R, C1 and C2. Each loop runs in a deck of its own on the same reference, and its own sampler's track pulse gives its sampling instants. The sampler's track pulse follows the reference alone, so a short open-loop run of one loop finds the sampling instant for all, and every ring is placed on it. The loops then run 24 reference cycles in lock, the reference steps 2 ps later, and 250 cycles follow, at a 2 ps step limit. benches.model_loop.step_response gives bandwidth and peaking from each loop's samples. The leakage source is left out of this run, because a constant current moves only the lock point of the linear loop.
 
 The step record is long because of the closed-loop pole near the filter zero (0.8 MHz at tt, 0.55 MHz at ss_hot), whose tail decays with a time constant of 40 to 65 reference cycles and carries the low-frequency part of the peaking. At the design crossover it still held 2.6% of the step after 150 cycles at tt, over the 2% that step_response accepts.
 
-The held value of the behavioural sampler belongs to an instant about 0.4 ps off the sampling instant, so a ring placed with its crossing on the sample settled by that much during the lead, with the same slow tail. At ss_hot that drift still ran 3% of the step after 250 cycles and failed the settling check. A second open run of 1.5 cycles, with every ring placed on the sample, now reads the held level of each loop, and the step run starts each ring where its crossing passes that level (benches.model.aperture). The loops then move by about 0.02 ps over the lead (about 0.5 ps before).
+The held value of the behavioural sampler belongs to an instant about 0.4 ps off the sampling instant, so a ring placed with its crossing on the sample settled by that much during the lead, with the same slow tail. At ss_hot that drift still ran 3% of the step after 250 cycles and failed the settling check. A second open run of 1.5 cycles for each loop, with its ring placed on the sample, now reads the held level, and the step run starts each ring where its crossing passes that level (benches.model.aperture). The loops then move by about 0.02 ps over the lead (about 0.5 ps before).
 
-One deck of 13 loops took 11% less CPU than 13 decks of one loop, and gave the same figures to the printed digits. The step limit sets the cost. A limit of 10 ps away from the sampler's pulse, with breakpoints every 2 ps about each reference edge, was stopped after it had used more CPU than the plain 2 ps run needs for the whole record, so it was dropped.
+The 13 loops once shared one deck, which took 11% less CPU than 13 decks of one loop. At tt that deck stalled for ever at the first reference edge (1.99 ns) with no error. Every channel alone ran, and so did every set of up to 9 channels, while every set of 12 or 13 stalled. With one deck a channel, a channel that fails is reported alone and the others keep their figures, but bandwidth and peaking are printed only when every channel has them.
 
-Lock from reset. The deck is the logic bench's (benches.logic.body) with its ring, divider, transconductor and pump lines replaced by the fitted blocks and the leakage source added. The controller is rtl/crobit_logic.sv, verilated by `ngspice vlnggen` behind model/crobit_logic_wrap.v and run through d_cosim. Every channel runs from reset for at most 1000 reference cycles (4 µs). A stop condition ends the transient two cycles after STATUS first reads locked, armed after the early CTRL write, which also drives the read bit. Lock time is taken from reset release (the falling reference edge after the third cycle) to the first cycle whose STATUS reads locked, and the band and code are read from the controller's outputs in the last cycle read. Stopping after lock cut the lock runs' CPU by a third to a half. Each channel keeps its own deck. The shim that vlnggen builds keeps the previous outputs of its model in one static array, so several d_cosim instances of the same library would share it.
+The figures moved with the change, mostly in peaking. At ss_hot N = 15 read 5.473 MHz and 1.095 dB in the shared deck and 5.293 MHz and 0.891 dB in a deck of its own, on the same fits. The sampling errors of the two runs agree within 3 fs until 22 cycles after the step, where the error of the shared run bends, and it bends again 72 cycles after the step. The run of its own shows no bend, and N = 24 bends at the same cycle 72 in the shared deck. Gaussian noise of 2 fs rms on the errors moves the figures by under 0.03 MHz and 0.003 dB, so the bends account for the difference. Their cause in the shared deck was not traced.
 
-Jitter. crobit.jitter.estimate runs at the band and vtune of the 6.0 GHz channel with the model's Kpd, Kcp, Kv, R, C1 and C2. A failure of that module leaves jitter_ps unprinted and the bench exits with an error.
+The step decks place crobit_gm_fixed_beh and crobit_filter_rc_beh, the transconductor without its code inputs and enable and the filter without its preset. ngspice evaluates every B source at every iteration, and the idle code decoder and preset took about 30% of a step run's CPU. The sampler's delay copy of the reference is a VCVS in place of a B source. In a check outside the bench, a 100 ns run of one loop at tt gave the same waveforms to every printed digit with the lean blocks and with the full ones, in 62% of the CPU. The step limit sets the rest of the cost. A limit of 10 ps away from the sampler's pulse, with breakpoints every 2 ps about each reference edge, was stopped after it had used more CPU than the plain 2 ps run needs for the whole record, so it was dropped.
+
+Lock from reset. The deck is the logic bench's (benches.logic.body) with its ring, divider, transconductor and pump lines replaced by the fitted blocks and the leakage source added. The controller is rtl/crobit_logic.sv, verilated by `ngspice vlnggen` behind model/crobit_logic_wrap.v and run through d_cosim. Every channel runs from reset for at most 1500 reference cycles (6 µs), so a channel that locks past the 3 µs row is still timed and the row gets its worst figure. The run ends soon after lock, so the longer limit costs only on a channel that locks late. At ss_hot N = 21 had not locked within the earlier 1000 cycles. The last eight cycles read BAND, whose bit 0 can also set the stop condition, so a run with no lock read in its record fails. A channel that fails is reported alone and the others still run. A stop condition ends the transient two cycles after STATUS first reads locked, armed after the early CTRL write, which also drives the read bit. Lock time is taken from reset release (the falling reference edge after the third cycle) to the first cycle whose STATUS reads locked, and the band and code are read from the controller's outputs in the last cycle read. Stopping after lock cut the lock runs' CPU by a third to a half. Each channel keeps its own deck. The shim that vlnggen builds keeps the previous outputs of its model in one static array, so several d_cosim instances of the same library would share it.
+
+Jitter. crobit.jitter.estimate runs at the band and vtune of the 6.0 GHz channel with the model's Kpd, Kcp, Kv, R, C1 and C2. At ss_hot its probe needed the high start of the note Jitter estimate (section Operating point). A failure of that module leaves jitter_ps unprinted and the bench exits with an error.
 
 Each worst figure names its channel (bandwidth_min_channel and so on), and model.json in the run folder holds every fit and every channel. The bench prints the CPU of its child processes by part (ngspice_cpu_PART_s, with openvaf and the Verilator build in the step and lock parts) and cpu_s for the bench with them.
 
@@ -61,86 +69,88 @@ With each run's own fits and Kcp, the loop equation gives the step runs' bandwid
 
 ## Results
 
-Every figure below comes from the model, fitted to the transistor schematic by the same run, and was printed by `python3 -m benches.model --corner tt`, `--corner ss_hot` and `--corner ff_cold` with the transconductor table above, one core each. The jitter is an estimate from simulated sensitivities and device noise (crobit.jitter), with flicker from the BSIM-CMG defaults.
+Every figure below comes from the model, fitted to the transistor schematic by the same run, and was printed by `python3 -m benches.model --corner tt`, `--corner ss_hot` and `--corner ff_cold` with the transconductor table above, the three run at once, one core each. The jitter is an estimate from simulated sensitivities and device noise (crobit.jitter), with flicker from the BSIM-CMG defaults.
 
 | figure | specification | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| lock_time_us | at most 3 µs | 2.810 (N = 22) | 3.246 (N = 18) | 2.926 (N = 12) |
-| bandwidth_min_mhz | at least 4 MHz | 7.38 (N = 20) | 4.42 (N = 18) | 11.62 (N = 21) |
-| bandwidth_max_mhz | at most 20 MHz | 9.61 (N = 18) | 5.98 (N = 24) | 17.34 (N = 16) |
-| peaking_max_db | at most 2 dB | 0.94 (N = 20) | 1.13 (N = 14) | 0.98 (N = 21) |
-| jitter_ps | at most 5 ps | 11.18 | 11.31 | 9.19 |
-| ring_gain_error_max_pct | | 1.69 (N = 24) | 2.09 (N = 18) | 4.14 (N = 24) |
+| lock_time_us | at most 3 µs | 2.890 (N = 15) | 3.622 (N = 16) | 2.650 (N = 22) |
+| bandwidth_min_mhz | at least 4 MHz | 7.72 (N = 20) | 4.73 (N = 14) | 12.58 (N = 22) |
+| bandwidth_max_mhz | at most 20 MHz | 10.39 (N = 19) | 6.03 (N = 23) | 18.98 (N = 16) |
+| peaking_max_db | at most 2 dB | 0.92 (N = 20) | 1.09 (N = 20) | 0.93 (N = 22) |
+| jitter_ps | at most 5 ps | 2.56 | 2.90 | 2.01 |
+| ring_gain_error_max_pct |  | 1.70 (N = 24) | 3.96 (N = 18) | 4.81 (N = 24) |
 
-The bandwidth rows hold at all three corners, with 10.6% to spare at the 4 MHz row (ss_hot, N = 18) and 15.3% at the 20 MHz row (ff_cold, N = 16).
+The bandwidth rows hold at all three corners, with 18% to spare at the 4 MHz row (ss_hot, N = 14) and 5.1% at the 20 MHz row (ff_cold, N = 16). The lock time row fails at ss_hot.
 
 ### ff_cold
 
-The first ff_cold run of this table stopped in the lock run of N = 14, 46 ns after the start, with no lock read. The probe that ends a lock run delays r0 by two cycles with a d_buffer whose fall delay was 1 ps. The CTRL write drives r0 high for one cycle at 32 ns, and in that run the rise queued for 40 ns survived the fall at 36 ns. The probe then stayed high, and the stop condition fired as soon as it was armed. The same deck with the fall delay equal to the rise delay ran past 200 ns with the probe high only from 40 to 44 ns, before the condition opens. The bench now uses equal delays, and the ff_cold figures above come from the run after that change. The tt and ss_hot runs started before it and were not affected, since their probes fell with r0.
+An earlier ff_cold run stopped in the lock run of N = 14, 46 ns after the start, with no lock read. The probe that ends a lock run delays r0 by two cycles with a d_buffer whose fall delay was 1 ps. The CTRL write drives r0 high for one cycle at 32 ns, and in that run the rise queued for 40 ns survived the fall at 36 ns. The probe then stayed high, and the stop condition fired as soon as it was armed. The same deck with the fall delay equal to the rise delay ran past 200 ns with the probe high only from 40 to 44 ns, before the condition opens. The bench now uses equal delays.
+
+The pump fit of the run before the present one stopped at ff_cold with a dn zone of −0.70 ps, from a first pass of comparisons that had not settled (see Block runs and fits).
 
 ### Lock time
 
-At ss_hot seven channels lock later than 3 µs (N = 12, 18, 20, 21, 22, 23 and 24, 3.05 to 3.25 µs). The helper's pull-in sets it, and the note Model: lock time gives the breakdown and the options that were weighed.
+At ss_hot seven channels lock later than 3 µs (N = 12, 14, 16, 17, 20, 21 and 22, 3.03 to 3.62 µs). The helper's pull-in sets it, and the note Model: lock time gives the breakdown and the options that were weighed. The settled pump zone at ss_hot (43.8 ps) lies 36 ps under the 80 ps narrow act threshold, as before. tt and ff_cold lock within 2.89 and 2.65 µs.
 
 ### Jitter
 
-The estimate is 11.18 ps at tt, 11.31 ps at ss_hot and 9.19 ps at ff_cold. With the previous table it was 7.32 and 7.50 ps at tt and ss_hot. The bandwidth at 6.0 GHz is now 8.3 MHz at tt against 15.3 MHz, and noise on the ring's bias line, 96% of the total at tt, is suppressed over a narrower band (note Jitter estimate).
+The estimate is 2.56 ps at tt, 2.90 ps at ss_hot and 2.01 ps at ff_cold, against 5 ps in the specification. The bench's earlier runs, on earlier cells, gave 9.2 to 11.3 ps.
 
 ### Per channel, tt
 
 | N | band, step | band, lock | code | vtune (V) | Kv (GHz/V) | Kpd (V/rad) | bandwidth (MHz) | peaking (dB) | lock (µs) |
 |---|---|---|---|---|---|---|---|---|---|
-| 12 | 7 | 7 | 5 | 0.355 | 2.714 | 0.828 | 8.07 | 0.88 | 2.550 |
-| 13 | 10 | 10 | 5 | 0.359 | 2.895 | 0.828 | 8.70 | 0.86 | 2.750 |
-| 14 | 13 | 13 | 5 | 0.364 | 3.043 | 0.826 | 9.13 | 0.82 | 2.626 |
-| 15 | 16 | 16 | 4 | 0.335 | 3.296 | 0.826 | 8.02 | 0.90 | 2.694 |
-| 16 | 18 | 18 | 4 | 0.347 | 3.526 | 0.826 | 8.61 | 0.85 | 2.310 |
-| 17 | 20 | 20 | 4 | 0.347 | 3.714 | 0.826 | 9.14 | 0.83 | 2.314 |
-| 18 | 22 | 22 | 4 | 0.343 | 3.895 | 0.826 | 9.61 | 0.79 | 2.518 |
-| 19 | 23 | 23 | 4 | 0.374 | 3.779 | 0.826 | 9.29 | 0.82 | 2.366 |
-| 20 | 25 | 25 | 3 | 0.336 | 4.214 | 0.787 | 7.38 | 0.94 | 2.366 |
-| 21 | 26 | 26 | 3 | 0.347 | 4.427 | 0.787 | 7.79 | 0.92 | 2.610 |
-| 22 | 27 | 27 | 3 | 0.364 | 4.458 | 0.787 | 7.83 | 0.91 | 2.810 |
-| 23 | 28 | 28 | 3 | 0.359 | 4.683 | 0.787 | 8.26 | 0.88 | 2.786 |
-| 24 | 29 | 29 | 3 | 0.368 | 4.690 | 0.787 | 8.25 | 0.88 | 2.634 |
+| 12 | 7 | 7 | 5 | 0.352 | 2.978 | 0.831 | 8.75 | 0.83 | 2.294 |
+| 13 | 10 | 10 | 5 | 0.355 | 3.186 | 0.831 | 9.49 | 0.81 | 2.374 |
+| 14 | 13 | 13 | 5 | 0.359 | 3.366 | 0.829 | 10.03 | 0.77 | 2.490 |
+| 15 | 16 | 16 | 4 | 0.333 | 3.550 | 0.829 | 8.55 | 0.87 | 2.890 |
+| 16 | 18 | 18 | 4 | 0.344 | 3.843 | 0.829 | 9.31 | 0.81 | 2.458 |
+| 17 | 20 | 20 | 4 | 0.343 | 4.046 | 0.829 | 9.89 | 0.79 | 2.646 |
+| 18 | 22 | 22 | 4 | 0.340 | 4.226 | 0.829 | 10.35 | 0.76 | 2.470 |
+| 19 | 23 | 23 | 4 | 0.368 | 4.236 | 0.829 | 10.39 | 0.76 | 2.590 |
+| 20 | 24 | 24 | 3 | 0.366 | 4.455 | 0.787 | 7.72 | 0.92 | 2.762 |
+| 21 | 26 | 26 | 3 | 0.343 | 4.823 | 0.787 | 8.43 | 0.87 | 2.402 |
+| 22 | 27 | 27 | 3 | 0.358 | 4.950 | 0.787 | 8.65 | 0.85 | 2.798 |
+| 23 | 28 | 28 | 3 | 0.354 | 5.173 | 0.787 | 9.09 | 0.83 | 2.582 |
+| 24 | 29 | 29 | 3 | 0.362 | 5.242 | 0.787 | 9.21 | 0.82 | 2.546 |
 
 ### Per channel, ss_hot
 
 | N | band, step | band, lock | code | vtune (V) | Kv (GHz/V) | Kpd (V/rad) | bandwidth (MHz) | peaking (dB) | lock (µs) |
 |---|---|---|---|---|---|---|---|---|---|
-| 12 | 12 | 12 | 5 | 0.338 | 2.029 | 0.596 | 5.01 | 1.10 | 3.046 |
-| 13 | 15 | 15 | 5 | 0.358 | 2.080 | 0.596 | 5.24 | 1.09 | 2.786 |
-| 14 | 17 | 17 | 4 | 0.337 | 2.328 | 0.596 | 4.57 | 1.13 | 2.962 |
-| 15 | 19 | 19 | 4 | 0.356 | 2.367 | 0.596 | 4.76 | 1.12 | 2.862 |
-| 16 | 21 | 21 | 4 | 0.351 | 2.542 | 0.596 | 5.31 | 1.05 | 2.350 |
-| 17 | 23 | 23 | 4 | 0.345 | 2.709 | 0.596 | 5.74 | 1.01 | 2.990 |
-| 18 | 24 | 24 | 3 | 0.313 | 2.900 | 0.602 | 4.42 | 1.12 | 3.246 |
-| 19 | 25 | 25 | 3 | 0.354 | 2.906 | 0.602 | 4.46 | 1.12 | 2.398 |
-| 20 | 27 | 26 | 3 | 0.315 | 3.167 | 0.602 | 5.13 | 1.04 | 3.062 |
-| 21 | 28 | 27 | 3 | 0.293 | 3.171 | 0.602 | 5.14 | 1.04 | 3.150 |
-| 22 | 29 | 29 | 3 | 0.315 | 3.418 | 0.602 | 5.63 | 0.98 | 3.062 |
-| 23 | 30 | 29 | 3 | 0.297 | 3.440 | 0.602 | 5.67 | 0.96 | 3.154 |
-| 24 | 31 | 30 | 3 | 0.308 | 3.629 | 0.602 | 5.98 | 0.92 | 3.222 |
+| 12 | 10 | 11 | 5 | 0.342 | 2.190 | 0.590 | 5.08 | 0.90 | 3.034 |
+| 13 | 14 | 13 | 5 | 0.316 | 2.389 | 0.589 | 5.61 | 0.86 | 2.870 |
+| 14 | 16 | 15 | 4 | 0.297 | 2.454 | 0.589 | 4.73 | 0.96 | 3.062 |
+| 15 | 18 | 18 | 4 | 0.318 | 2.712 | 0.589 | 5.29 | 0.89 | 2.770 |
+| 16 | 20 | 20 | 4 | 0.315 | 2.859 | 0.589 | 5.60 | 0.84 | 3.622 |
+| 17 | 22 | 22 | 4 | 0.314 | 3.007 | 0.589 | 5.96 | 0.82 | 3.126 |
+| 18 | 23 | 23 | 4 | 0.363 | 2.903 | 0.589 | 5.73 | 0.83 | 2.926 |
+| 19 | 24 | 24 | 3 | 0.323 | 3.317 | 0.596 | 5.10 | 0.91 | 2.434 |
+| 20 | 25 | 26 | 3 | 0.361 | 3.198 | 0.596 | 5.08 | 1.09 | 3.446 |
+| 21 | 27 | 27 | 3 | 0.322 | 3.598 | 0.596 | 5.82 | 0.98 | 3.422 |
+| 22 | 28 | 28 | 3 | 0.297 | 3.579 | 0.596 | 5.75 | 0.98 | 3.390 |
+| 23 | 29 | 29 | 3 | 0.317 | 3.857 | 0.596 | 6.03 | 0.80 | 2.538 |
+| 24 | 30 | 29 | 3 | 0.298 | 3.840 | 0.596 | 5.99 | 0.79 | 2.982 |
 
 ### Per channel, ff_cold
 
 | N | band, step | band, lock | code | vtune (V) | Kv (GHz/V) | Kpd (V/rad) | bandwidth (MHz) | peaking (dB) | lock (µs) |
 |---|---|---|---|---|---|---|---|---|---|
-| 12 | 0 | 0 | 5 | 0.355 | 3.389 | 1.090 | 12.71 | 0.91 | 2.926 |
-| 13 | 4 | 3 | 5 | 0.362 | 3.755 | 1.077 | 14.16 | 0.87 | 2.350 |
-| 14 | 8 | 8 | 5 | 0.358 | 3.955 | 1.065 | 14.75 | 0.83 | 2.462 |
-| 15 | 11 | 11 | 5 | 0.367 | 4.287 | 1.065 | 16.25 | 0.80 | 2.526 |
-| 16 | 14 | 14 | 5 | 0.364 | 4.522 | 1.070 | 17.34 | 0.76 | 2.262 |
-| 17 | 16 | 16 | 4 | 0.371 | 4.770 | 1.070 | 14.56 | 0.85 | 2.506 |
-| 18 | 19 | 19 | 4 | 0.358 | 4.912 | 1.070 | 15.00 | 0.83 | 2.482 |
-| 19 | 21 | 20 | 4 | 0.359 | 5.148 | 1.070 | 15.85 | 0.81 | 2.590 |
-| 20 | 23 | 22 | 4 | 0.356 | 5.297 | 1.070 | 16.33 | 0.79 | 2.450 |
-| 21 | 24 | 24 | 3 | 0.368 | 5.694 | 0.983 | 11.62 | 0.98 | 2.514 |
-| 22 | 26 | 25 | 3 | 0.355 | 5.713 | 0.983 | 11.63 | 0.97 | 2.378 |
-| 23 | 27 | 27 | 3 | 0.369 | 6.122 | 0.983 | 12.55 | 0.93 | 2.634 |
-| 24 | 28 | 28 | 3 | 0.375 | 6.271 | 0.983 | 12.86 | 0.91 | 2.454 |
+| 12 | 1 | 1 | 5 | 0.369 | 3.865 | 1.104 | 14.50 | 0.84 | 2.374 |
+| 13 | 5 | 6 | 5 | 0.375 | 4.115 | 1.097 | 15.55 | 0.82 | 2.486 |
+| 14 | 9 | 9 | 5 | 0.370 | 4.431 | 1.081 | 16.59 | 0.78 | 2.422 |
+| 15 | 12 | 12 | 5 | 0.373 | 4.687 | 1.081 | 17.77 | 0.76 | 2.434 |
+| 16 | 15 | 15 | 5 | 0.373 | 4.961 | 1.084 | 18.98 | 0.72 | 2.326 |
+| 17 | 17 | 17 | 4 | 0.378 | 5.141 | 1.084 | 15.60 | 0.82 | 2.606 |
+| 18 | 20 | 20 | 4 | 0.361 | 5.398 | 1.084 | 16.46 | 0.78 | 2.330 |
+| 19 | 22 | 22 | 4 | 0.361 | 5.654 | 1.084 | 17.38 | 0.76 | 2.594 |
+| 20 | 23 | 23 | 4 | 0.382 | 5.768 | 1.084 | 17.73 | 0.75 | 2.462 |
+| 21 | 25 | 25 | 3 | 0.369 | 6.241 | 1.002 | 12.78 | 0.92 | 2.538 |
+| 22 | 27 | 26 | 3 | 0.355 | 6.172 | 1.002 | 12.58 | 0.93 | 2.650 |
+| 23 | 28 | 28 | 3 | 0.362 | 6.626 | 1.002 | 13.62 | 0.88 | 2.606 |
+| 24 | 29 | 29 | 3 | 0.371 | 6.927 | 1.002 | 14.29 | 0.85 | 2.390 |
 
-At tt the controller kept the band of the step run on every channel. At ss_hot it kept the band below it for N = 20, 21, 23 and 24, and at ff_cold for N = 19, 20 and 22, where the fitted ring puts the target nearly half-way between two bands. Those bands hold the channel within the vtune limits, but the step on them was not run, so those channels are judged on the neighbouring band. With the run's own fits and Kcp the loop equation gives 4.51, 3.86, 4.33 and 5.13 MHz on the ss_hot lock bands of N = 20, 21, 23 and 24, and 15.7, 16.7 and 11.4 MHz on the ff_cold ones.
+At tt the controller kept the band of the step run on every channel. At ss_hot it kept another band for N = 12, 13, 14, 20 and 24, and at ff_cold for N = 13 and 22, where the fitted ring puts the target nearly half-way between two bands. Those bands hold the channel within the vtune limits, but the step on them was not run, so those channels are judged on the step run's band.
 
 ## Fitted parameters
 
@@ -148,40 +158,42 @@ From the same runs. The ring's kv and ksteer belong to band 0, and vtune scales 
 
 | parameter | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| vtune limits (V) | 0.185 to 0.545 | 0.208 to 0.476 | 0.176 to 0.596 |
-| ring f0 at vdd/2, band 0 (GHz) | 2.6092 | 2.2666 | 3.0454 |
-| ring kv, band 0 (GHz/V) | -0.5155 | -2.0533 | -0.1715 |
-| ring ksteer, band 0 (GHz/V) | 3.1316 | 3.7606 | 4.1176 |
-| ring vsteer, wsteer (V) | 0.3512, 0.1107 | 0.3305, 0.2199 | 0.3715, 0.0719 |
-| ring tfix (ps) | 30.48 | 32.17 | 30.55 |
-| tb0 to tb4 (ps) | -6.07, -13.76, -28.51, -59.42, -120.11 | -5.98, -15.69, -33.56, -73.09, -148.69 | -5.24, -11.05, -22.51, -45.71, -92.14 |
-| largest residual of the ring fit (%) | 0.36 | 0.77 | 0.12 |
-| ph1 mean and half swing, band 28 (share of vdd) | 0.607, 0.405 | 0.601, 0.403 | 0.622, 0.392 |
-| ph1 rising slope over a sine's, band 28 | 2.777 | 2.245 | 3.412 |
-| Kcp, codes 3, 4, 5 (µA/V) | 0.658, 0.859, 1.048 | 0.629, 0.812, 0.977 | 0.752, 1.000, 1.224 |
-| linear range (V) | 0.274 (code 3) | 0.327 (code 3) | 0.228 (code 3) |
-| pump ibase, istep (µA) | 79.0, 18.7 | 76.6, 17.7 | 81.6, 19.9 |
-| pump zone, charge-line intercept (ps) | 15.1 | 44.1 | 2.1 |
-| vtune leakage (nA) | 0.26 | 12.99 | 0.02 |
-| of which the parked transconductor (nA) | 0.24 | 12.96 | -0.02 |
+| vtune limits (V) | 0.181 to 0.550 | 0.206 to 0.479 | 0.168 to 0.603 |
+| ring f0 at vdd/2, band 0 (GHz) | 2.6163 | 2.3834 | 2.9450 |
+| ring kv, band 0 (GHz/V) | -0.3543 | -0.7349 | -0.0945 |
+| ring ksteer, band 0 (GHz/V) | 3.2159 | 2.6865 | 4.2971 |
+| ring vsteer, wsteer (V) | 0.3519, 0.0974 | 0.3307, 0.1536 | 0.3721, 0.0636 |
+| ring tfix (ps) | 30.20 | 31.74 | 31.08 |
+| tb0 to tb4 (ps) | -6.07, -13.74, -28.47, -59.33, -119.91 | -5.38, -14.62, -31.64, -69.33, -141.07 | -5.47, -11.51, -23.41, -47.54, -95.76 |
+| largest residual of the ring fit (%) | 0.35 | 0.76 | 0.11 |
+| ph1 mean and half swing, band 28 (share of vdd) | 0.607, 0.405 | 0.596, 0.408 | 0.624, 0.389 |
+| ph1 rising slope over a sine's, band 28 | 2.775 | 2.197 | 3.504 |
+| Kcp, codes 3, 4, 5 (µA/V) | 0.648, 0.842, 1.025 | 0.622, 0.804, 0.966 | 0.734, 0.973, 1.189 |
+| linear range (V) | 0.278 (code 3) | 0.327 (code 3) | 0.206 (code 3) |
+| pump ibase, istep (µA) | 67.1, 16.1 | 66.3, 15.4 | 66.4, 16.5 |
+| pump zone, charge-line intercept (ps) | 13.8 | 43.8 | 0.7 |
+| vtune leakage (nA) | 0.26 | 12.99 | 0.01 |
+| of which the parked transconductor (nA) | 0.24 | 12.95 | -0.03 |
 
 ## CPU
 
-CPU of the child processes by part (ngspice_cpu_PART_s), and of the bench with them (cpu_s), in seconds, from the same runs on a shared machine. The plan gives the bench 8 minutes a corner, and it takes 13 to 15 minutes. The step run is the largest part, and its 2 ps step limit and 274 cycles are what the figures need (see Loop runs).
+CPU of the child processes by part (ngspice_cpu_PART_s), and of the bench with them (cpu_s), in seconds, from the same runs, three at once on a shared machine. Three later runs, whose code differed only in the noise shunts of the jitter estimate, read up to a third less on the other parts, so the figures carry the load of the machine.
 
 | part | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| compliance | 6 | 5 | 7 |
-| ring | 47 | 46 | 50 |
-| transconductor | 96 | 97 | 95 |
-| pump | 27 | 22 | 25 |
-| leakage | 1 | 1 | 65 |
-| ring gain | 17 | 16 | 18 |
-| step | 268 | 281 | 297 |
-| lock | 181 | 191 | 197 |
-| jitter | 90 | 89 | 94 |
-| all child processes | 733 | 747 | 848 |
-| bench with them | 767 | 785 | 888 |
+| compliance | 14 | 15 | 21 |
+| ring | 123 | 116 | 101 |
+| transconductor | 149 | 132 | 143 |
+| pump | 98 | 74 | 77 |
+| leakage | 6 | 5 | 77 |
+| ring gain | 31 | 34 | 32 |
+| step | 199 | 209 | 203 |
+| lock | 203 | 215 | 210 |
+| jitter | 192 | 189 | 422 |
+| all child processes | 1017 | 991 | 1286 |
+| bench with them | 1079 | 1058 | 1354 |
+
+Before these changes the bench used 814 s at ss_hot on the same machine (step 304 s for the shared deck, lock 171 s for ten channels before N = 21 failed, jitter 5 s before its probe failed). The step runs now take 190 to 210 s for 13 decks, about a third less than the shared deck, because of the lean blocks. The lock runs now time all 13 channels and the jitter estimate now runs at every corner, which adds back more than the step saves. The four pump passes add 40 to 65 s. At ff_cold the jitter estimate spends about 170 s on a noise deck at 1 TΩ that fails late (note Jitter estimate, section Results), and the vtune leakage runs take 75 s there against 5 s at the other corners. No run was shortened: the step record keeps 24 and 250 cycles, because on the shared deck's ss_hot record bandwidth and peaking still moved by up to 0.7% and 0.3% from 225 cycles after the step to 250.
 
 ## Not modelled
 
@@ -192,6 +204,7 @@ CPU of the child processes by part (ngspice_cpu_PART_s), and of the bench with t
 
 ## Open
 
-- At ss_hot the controller locks N = 21 on band 27, where the loop equation gives 3.86 MHz with the run's fits, under the 4 MHz row. The rows are judged on the step run's band (5.15 MHz), and the step on band 27 was not run. The table with code 4 on bands 16 to 27 scores 1.123 on the step bands (8.07 to 10.72, 4.56 to 6.44 and 12.88 to 17.81 MHz at tt, ss_hot and ff_cold) and with the scoring's inputs puts N = 21 on band 27 at 5.03 MHz against 4.03 MHz. It has not been run on the bench.
-- The jitter estimate rose to 11.2 ps at tt with the lower bandwidth, against 5 ps in the specification.
-- The ff_cold inputs of the scoring came from the gain-check runs, not from this bench. The step runs at ff_cold (11.62 to 17.34 MHz) came within 2% of the score's 11.69 to 17.63 MHz.
+- At ss_hot the lock time is 3.62 µs (N = 16), over the 3 µs row (see Lock time).
+- Seven channels lock on a band next to the step run's (see Per channel), and the rows are judged on the step run's band.
+- The ff_cold inputs of the scoring came from the gain-check runs, not from this bench.
+- The bench uses 900 to 1300 s of CPU a corner on a shared machine, over the plan's 8 minutes (see CPU).

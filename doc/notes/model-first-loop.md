@@ -10,6 +10,8 @@ The sampling loop was closed at 6.0 GHz (N = 24) on the behavioural blocks in mo
 | crobit_sspd_beh | vdd vss ref vin vs vr gate | Tracks vin onto 5 fF (10 mS, 0.5 ps) from the reference rising edge until a copy of the reference delayed by an RC (tpulse = 30 ps) crosses vdd/2. vr is vin through 100 kΩ into 1 pF. gate is the reference high phase after the sample. |
 | crobit_gm_beh | vdd vss vs vr gate en ibn g0..g3 out | Sources (gm + gmstep·code)·(vr − vs) into out while gate and en are high, with a soft limit at vlinear (10 V by default, so linear). |
 | crobit_filter_beh | vdd vss vtune vmid preset | R in series with C1, C2 across both, and a 1 mS preset path to vmid. |
+| crobit_gm_fixed_beh | vdd vss vs vr gate out | crobit_gm_beh at one code with en high, for the loops of crobit.behavioural.loop_body. |
+| crobit_filter_rc_beh | vtune vss | crobit_filter_beh without the preset path, for the same loops. |
 
 The bias input ibn is not used by any behavioural block, and the bench ties it to vss. The band bits were held at zero in this loop. A separate check of the ring (tb0 = −10 ps, kv2 = 1 GHz/V², vtune 0.45 V) gave 6.5532 GHz against the 6.5532 GHz that the expression predicts, and the tanh shaping with sharp = 3 raised the crossing slope by 3.013 against 3/tanh 3 = 3.015.
 
