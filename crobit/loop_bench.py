@@ -115,7 +115,7 @@ def body(levels, ref_delay, vtune_force=None, initial=None, shunt=SHUNTS[0], kic
     return "\n".join(lines) + "\n"
 
 
-MAX_STEP = 3e-12  # 55 points a cycle at 6 GHz; every run of the bench uses it, so presets and lock agree
+MAX_STEP = 3e-12  # 55 points a cycle at 6 GHz; the runs placed on a preset run keep its limit, so presets and lock agree
 
 
 def run(setup, name, stop, vectors, make_body, prefix=(), step=None):
@@ -129,6 +129,7 @@ class Start:
     shunt: float
     kick: float
     nodes: dict  # the run's operating point, {node: volts}
+    step: float = MAX_STEP  # the step limit it ran at
 
 
 def nodeset_lines(nodes, body):
@@ -140,18 +141,19 @@ def nodeset_lines(nodes, body):
 
 
 def run_started(setup, name, stop, vectors, make_body, prefix=(), step=None, start=None):
-    """(data, Start) of run. Given the Start of an earlier run, its kick is the only one tried, from its shunt down,
-    and its operating point is the nodeset: the two kicks leave the ring half a period apart, and the ring's bias
-    node settles where the operating point's iterations leave it (at ss_hot a slice whose operating point took a
-    lower shunt than its preset ran 3700 ppm slow), so runs whose reference edges were placed on another run's
-    crossings must start as it did. Without a start, the shunt that last converged on this setup is tried first,
-    because at ff_cold the highest one fails on every whole-deck run."""
+    """(data, Start) of run. Given the Start of an earlier run, its kick and shunt are the only ones tried, and its
+    operating point is the nodeset: the two kicks leave the ring half a period apart, and the shunts draw their
+    current through the 2 MOhm bias filter (at ss_hot a slice whose operating point took 10 GOhm where its preset
+    had 1 TOhm ran 3700 ppm slow), so runs whose reference edges were placed on another run's crossings must start
+    as it did, at the same step limit, or fail. Without a start, the shunt that last converged on this setup is
+    tried first, because at ff_cold the highest one fails on every whole-deck run."""
     if start is None:
         kicks, shunts = (setup.corner.vdd, 0.0), SHUNTS[SHUNTS.index(setup.shunt):]
     else:
-        kicks, shunts = (start.kick,), SHUNTS[SHUNTS.index(start.shunt):]
+        kicks, shunts = (start.kick,), (start.shunt,)
     starts = [(shunt, each) for shunt in shunts for each in kicks]
     limit = step or MAX_STEP
+    first = limit if start is None else start.step
     for shunt, each in starts:
         body_text = make_body(shunt, each)
         if start is not None:
@@ -159,7 +161,7 @@ def run_started(setup, name, stop, vectors, make_body, prefix=(), step=None, sta
         # At ff_cold the kit's BSIM-CMG sent the whole deck's Newton iterates to nan at a 3 ps step limit (a preset
         # run stopped at 3.08 ns with the step collapsed) and ran through at 1.5 ps, so such a run is repeated once
         # at half the limit. A failed operating point goes to the next start instead.
-        for tried in (limit, limit / 2):
+        for tried in (first, first / 2) if first == limit else (first,):
             text = setup.deck(name, body_text, [*prefix, *transient(stop, vectors, tried)])
             try:
                 done = spice.run(text, setup.folder / name, name, stop=stop)
@@ -171,7 +173,7 @@ def run_started(setup, name, stop, vectors, make_body, prefix=(), step=None, sta
                     raise
                 break
             setup.shunt = shunt
-            return done.data(), Start(shunt, each, spice.operating_point(done.log))
+            return done.data(), Start(shunt, each, spice.operating_point(done.log), tried)
 
 
 def transient(stop, vectors, step=MAX_STEP, start=0.0):

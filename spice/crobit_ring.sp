@@ -29,11 +29,13 @@ Nsw1 plate1 s1 vss vss nmos_lvt l=21n nfin=12 ; gm/ID 4 at 290uA, band switch fo
 Nsw2 plate2 s2 vss vss nmos_lvt l=21n nfin=23 ; gm/ID 4 at 556uA, band switch for 17.4 fF
 Nsw3 plate3 s3 vss vss nmos_lvt l=21n nfin=46 ; gm/ID 4 at 1.11mA, band switch for 34.8 fF
 Nsw4 plate4 s4 vss vss nmos_lvt l=21n nfin=93 ; gm/ID 4 at 2.25mA, band switch for 69.6 fF
-Rh0 plate0 vdd {2meg*rscale}
-Rh1 plate1 vdd {1meg*rscale}
-Rh2 plate2 vdd {500k*rscale}
-Rh3 plate3 vdd {250k*rscale}
-Rh4 plate4 vdd {125k*rscale}
+* The plates' resistors give every plate 0.87 ns, so an off plate settles within a reference cycle after a start
+* or a band change, and stay 16 times the plate's reactance at 3 GHz.
+Rh0 plate0 vdd {200k*rscale}
+Rh1 plate1 vdd {100k*rscale}
+Rh2 plate2 vdd {50k*rscale}
+Rh3 plate3 vdd {25k*rscale}
+Rh4 plate4 vdd {12.5k*rscale}
 Cfixed out vss {20f*cscale}
 
 * WIRE LOADS

@@ -198,15 +198,15 @@ def _runs(monkeypatch, failing):
     return tried
 
 
-def test_run_started_keeps_a_given_ring_start_through_the_shunts(monkeypatch, tmp_path):
+def test_run_started_keeps_a_given_ring_start_and_its_shunt(monkeypatch, tmp_path):
     from crobit import corners
     setup = _Setup(corners.corner("tt"), tmp_path, None, None)
     vdd = setup.corner.vdd
-    tried = _runs(monkeypatch, {f"{loop_bench.SHUNTS[0]:.0e} 0.0"})
-    start = loop_bench.Start(loop_bench.SHUNTS[0], 0.0, {})
+    tried = _runs(monkeypatch, set())
+    start = loop_bench.Start(loop_bench.SHUNTS[1], 0.0, {})
     _, start = loop_bench.run_started(setup, "x", 1e-9, [], lambda shunt, kick: f"{shunt:.0e} {kick}", start=start)
     assert (start.shunt, start.kick) == (loop_bench.SHUNTS[1], 0.0)
-    assert tried == [f"{loop_bench.SHUNTS[0]:.0e} 0.0", f"{loop_bench.SHUNTS[1]:.0e} 0.0"]
+    assert tried == [f"{loop_bench.SHUNTS[1]:.0e} 0.0"]
     tried.clear()
     _, start = loop_bench.run_started(setup, "x", 1e-9, [], lambda shunt, kick: f"{shunt:.0e} {kick}")
     assert (start.shunt, start.kick) == (loop_bench.SHUNTS[1], vdd) and len(tried) == 1
@@ -242,31 +242,39 @@ def test_run_started_fails_when_the_given_start_never_converges(monkeypatch, tmp
 def test_run_started_repeats_a_stalled_transient_once_at_half_the_step(monkeypatch, tmp_path):
     from crobit import corners
     setup = _Setup(corners.corner("ff_cold"), tmp_path, None, None)
-    steps = []
+    steps, calls = [], []
     monkeypatch.setattr(loop_bench, "transient", lambda stop, vectors, step: [f"step {step}"])
     monkeypatch.setattr(setup.__class__, "deck", lambda self, title, body, control, seed=None: control[0])
 
     def run(text, folder, name, stop=None):
         steps.append(float(text.split()[1]))
-        if len(steps) == 1 or stalls:
+        calls.append(name)
+        if len(calls) == 1 or stalls:
             raise spice.SimulationError(f"{name}.sp: doAnalyses: TRAN:  Timestep too small; time = 3.0755e-09")
         return spice.Run(folder, OP_LOG, {})
 
     monkeypatch.setattr(spice, "run", run)
     monkeypatch.setattr(spice.Run, "data", lambda self, wave="wave": np.zeros((2, 2)))
     stalls = False
-    loop_bench.run_started(setup, "x", 1e-9, [], lambda shunt, kick: "", start=loop_bench.Start(loop_bench.SHUNTS[0], 0.0, {}))
-    assert steps == [loop_bench.MAX_STEP, loop_bench.MAX_STEP / 2]
+    _, start = loop_bench.run_started(setup, "x", 1e-9, [], lambda shunt, kick: "",
+                                      start=loop_bench.Start(loop_bench.SHUNTS[0], 0.0, {}))
+    assert steps == [loop_bench.MAX_STEP, loop_bench.MAX_STEP / 2] and start.step == loop_bench.MAX_STEP / 2
+    # a run placed on it keeps the halved limit and is not halved again
+    steps.clear()
+    loop_bench.run_started(setup, "x", 1e-9, [], lambda shunt, kick: "", start=start)
+    assert steps == [loop_bench.MAX_STEP / 2]
     steps.clear()
     stalls = True
     with pytest.raises(spice.SimulationError, match="Timestep too small"):
-        loop_bench.run_started(setup, "x", 1e-9, [], lambda shunt, kick: "", start=loop_bench.Start(loop_bench.SHUNTS[0], 0.0, {}))
+        loop_bench.run_started(setup, "x", 1e-9, [], lambda shunt, kick: "",
+                               start=loop_bench.Start(loop_bench.SHUNTS[0], 0.0, {}))
     assert steps == [loop_bench.MAX_STEP, loop_bench.MAX_STEP / 2]
 
 
-def test_run_started_moves_a_failed_operating_point_to_the_next_shunt_at_the_same_step(monkeypatch, tmp_path):
+def test_run_started_moves_a_failed_operating_point_to_the_next_start_at_the_same_step(monkeypatch, tmp_path):
     from crobit import corners
     setup = _Setup(corners.corner("ff_cold"), tmp_path, None, None)
+    vdd = setup.corner.vdd
     tried = []
     monkeypatch.setattr(loop_bench, "transient", lambda stop, vectors, step: [f"{step}"])
     monkeypatch.setattr(setup.__class__, "deck", lambda self, title, body, control, seed=None: f"{body} {control[0]}")
@@ -279,9 +287,9 @@ def test_run_started_moves_a_failed_operating_point_to_the_next_shunt_at_the_sam
 
     monkeypatch.setattr(spice, "run", run)
     monkeypatch.setattr(spice.Run, "data", lambda self, wave="wave": np.zeros((2, 2)))
-    loop_bench.run_started(setup, "x", 1e-9, [], lambda shunt, kick: f"{shunt:.0e}",
-                           start=loop_bench.Start(loop_bench.SHUNTS[0], 0.0, {}))
-    assert tried == [f"{loop_bench.SHUNTS[0]:.0e} {loop_bench.MAX_STEP}", f"{loop_bench.SHUNTS[1]:.0e} {loop_bench.MAX_STEP}"]
+    loop_bench.run_started(setup, "x", 1e-9, [], lambda shunt, kick: f"{shunt:.0e} {kick}")
+    step = loop_bench.MAX_STEP
+    assert tried == [f"{loop_bench.SHUNTS[0]:.0e} {vdd} {step}", f"{loop_bench.SHUNTS[0]:.0e} 0.0 {step}"]
 
 
 def test_a_given_start_sets_every_node_that_the_initial_conditions_leave_free(monkeypatch, tmp_path):
