@@ -37,7 +37,6 @@ class Setup:
     folder: object
     header: object
     cells: object
-    shunt: float = SHUNTS[0]  # the node shunt that last converged
 
     def deck(self, title, body, control, seed=None):
         return spice.deck(title, self.header, self.cells, body, control, self.folder, corner=self.corner, seed=seed)
@@ -145,10 +144,10 @@ def run_started(setup, name, stop, vectors, make_body, prefix=(), step=None, sta
     operating point is the nodeset: the two kicks leave the ring half a period apart, and the shunts draw their
     current through the 2 MOhm bias filter (at ss_hot a slice whose operating point took 10 GOhm where its preset
     had 1 TOhm ran 3700 ppm slow), so runs whose reference edges were placed on another run's crossings must start
-    as it did, at the same step limit, or fail. Without a start, the shunt that last converged on this setup is
-    tried first, because at ff_cold the highest one fails on every whole-deck run."""
+    as it did, at the same step limit, or fail. Without a start, every kick and shunt is tried from the highest shunt
+    down, whatever the earlier runs took, because a lower shunt moves the ring."""
     if start is None:
-        kicks, shunts = (setup.corner.vdd, 0.0), SHUNTS[SHUNTS.index(setup.shunt):]
+        kicks, shunts = (setup.corner.vdd, 0.0), SHUNTS
     else:
         kicks, shunts = (start.kick,), (start.shunt,)
     starts = [(shunt, each) for shunt in shunts for each in kicks]
@@ -172,7 +171,6 @@ def run_started(setup, name, stop, vectors, make_body, prefix=(), step=None, sta
                 if not failed_op or (shunt, each) == starts[-1]:
                     raise
                 break
-            setup.shunt = shunt
             return done.data(), Start(shunt, each, spice.operating_point(done.log), tried)
 
 

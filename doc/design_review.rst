@@ -314,3 +314,34 @@ These cases came up in the loop, model and logic benches after the review of the
      - A stalled whole-deck run is repeated once at 1.5 ps. The leakage deck falls back to 1 nS of gmin and 1 TΩ
        shunts and says so in its result, and its ff_cold figure is an upper bound.
      - ``test_run_started_repeats_a_stalled_transient_once_at_half_the_step``, ``test_leakage_*``.
+   * - 19
+     - At ss_hot the slice's operating point failed at the 1 TΩ node shunt of its preset runs and fell back to
+       10 GΩ. The shunts draw their current through the 2 MΩ bias filter, so the bias node sat 0.55 mV lower and
+       the ring ran 3700 ppm slow, and the slice slipped.
+     - serious (bench)
+     - A run placed on another run's crossings keeps that run's kick, shunt and step limit or fails, and takes
+       its operating point as the nodeset, with which the slice converges at 1 TΩ. Runs with no placed run start at
+       the shunt that last converged.
+     - ``test_run_started_keeps_a_given_ring_start_and_its_shunt``,
+       ``test_a_given_start_sets_every_node_that_the_initial_conditions_leave_free``, ``test_operating_point_*``.
+   * - 20
+     - The off band plates settled through their resistors in 8.7 ns after a start or a band change. The preset
+       measured a ring still speeding up, and after the slice's step the error kept rising by 0.15 to 0.26 ps a
+       cycle at tt, N = 24 and ss_hot, N = 12.
+     - serious
+     - The plate resistors are a tenth of their first values (0.87 ns). Every off plate still sits at vdd.
+     - Note on the floating band plates, the loop points of the README.
+   * - 21
+     - The model bench's phase-step deck, thirteen loops on one reference, stalled for ever at the first reference
+       edge at tt, with no error, and the bench ran into its time limit.
+     - serious (bench)
+     - One step deck a channel, each with its own placement run, so a failing channel is reported alone.
+     - ``tests/test_model_bench.py`` (single-channel step and its refusals).
+   * - 22
+     - The pump's charge was read in the first comparisons after the supply ramp, while it was still rising, so
+       the fitted dead zones were about twice their settled values and the dn line crossed zero below zero error
+       at ff_cold.
+     - serious (bench)
+     - Four passes of the comparisons, the last fitted, with a failure if a zone moves by more than 1 ps between
+       the last two. A dn line that crosses zero up to 5 ps below zero error reads as no dead zone.
+     - ``tests/test_model_bench.py`` (settled fit, zero zone, unsettled and garbled input).

@@ -209,25 +209,8 @@ def test_run_started_keeps_a_given_ring_start_and_its_shunt(monkeypatch, tmp_pat
     assert tried == [f"{loop_bench.SHUNTS[1]:.0e} 0.0"]
     tried.clear()
     _, start = loop_bench.run_started(setup, "x", 1e-9, [], lambda shunt, kick: f"{shunt:.0e} {kick}")
-    assert (start.shunt, start.kick) == (loop_bench.SHUNTS[1], vdd) and len(tried) == 1
+    assert (start.shunt, start.kick) == (loop_bench.SHUNTS[0], vdd) and len(tried) == 1
     assert start.nodes == {"xtop.ph0": 0.1, "xtop.xring.ibf": 0.38}
-
-
-def test_run_started_begins_at_the_shunt_that_last_converged(monkeypatch, tmp_path):
-    from crobit import corners
-    setup = _Setup(corners.corner("tt"), tmp_path, None, None)
-    vdd = setup.corner.vdd
-    tried = _runs(monkeypatch, {f"{loop_bench.SHUNTS[0]:.0e} {vdd}", f"{loop_bench.SHUNTS[0]:.0e} 0.0"})
-    _, start = loop_bench.run_started(setup, "x", 1e-9, [], lambda shunt, kick: f"{shunt:.0e} {kick}")
-    assert (start.shunt, start.kick) == (loop_bench.SHUNTS[1], vdd) and len(tried) == 3
-    tried.clear()
-    loop_bench.run(setup, "x", 1e-9, [], lambda shunt, kick: f"{shunt:.0e} {kick}")
-    assert tried == [f"{loop_bench.SHUNTS[1]:.0e} {vdd}"]
-    tried.clear()
-    # a given start is never tried above its own shunt
-    _, start = loop_bench.run_started(setup, "x", 1e-9, [], lambda shunt, kick: f"{shunt:.0e} {kick}",
-                                      start=loop_bench.Start(loop_bench.SHUNTS[2], 0.0, {}))
-    assert tried == [f"{loop_bench.SHUNTS[2]:.0e} 0.0"] and (start.shunt, start.kick) == (loop_bench.SHUNTS[2], 0.0)
 
 
 def test_run_started_fails_when_the_given_start_never_converges(monkeypatch, tmp_path):
