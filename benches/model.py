@@ -182,6 +182,13 @@ def ring_gain(corner, folder, header, cells, fits):
     loops = {ndiv: channel_loop(fits, ndiv, corner) for ndiv in GAIN_CHANNELS}
     grid = [(loop["band"], loop["vtune"] + side * GAIN_STEP) for loop in loops.values() for side in (-1, 1)]
     points = ring_bench.sweep(corner, folder, header, cells, grid, name="gain", start=ring_bench.HIGH_START)
+    # a point rerun from the other start (its operating point failed) has its partner rerun from that start too,
+    # because the pair's difference is far smaller than the gap between two starts' short runs
+    for index in range(len(grid)):
+        partner = index ^ 1
+        if Path(folder, f"gain_retry{index:03d}.log").exists() and not Path(folder, f"gain_retry{partner:03d}.log").exists():
+            points[partner], = ring_bench.sweep(corner, Path(folder) / f"partner{partner:03d}", header, cells,
+                                                [grid[partner]], name="gain", start="0.1")
     found = {}
     for k, (ndiv, loop) in enumerate(loops.items()):
         pair = [(p.code, p.vtune, p.frequency) for p in points[2 * k:2 * k + 2]]

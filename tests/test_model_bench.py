@@ -1,5 +1,6 @@
 import dataclasses
 import math
+import types
 from pathlib import Path
 
 import numpy as np
@@ -521,3 +522,36 @@ def test_aperture_reads_the_offset_of_the_held_level():
     assert model.aperture(sample, fit.middle * vdd, fit, vdd) == pytest.approx(0.0, abs=1e-15)
     with pytest.raises(model.spice.SimulationError):
         model.aperture(sample, 0.69, fit, vdd)
+
+
+# RING GAIN PAIRS
+
+def test_ring_gain_reruns_the_partner_of_a_retried_point_from_the_same_start(monkeypatch, tmp_path):
+    from benches import model
+    from crobit import ring_bench
+
+    loops = {12: {"band": 3, "vtune": 0.30}, 18: {"band": 20, "vtune": 0.35}, 24: {"band": 28, "vtune": 0.33}}
+    monkeypatch.setattr(model, "channel_loop", lambda fits, ndiv, corner: loops[ndiv])
+    monkeypatch.setattr(model, "GAIN_CHANNELS", (12, 18, 24))
+    calls = []
+
+    def sweep(corner, folder, header, cells, points, name="tuning", divider_cell=False, start="0.1"):
+        calls.append((Path(folder).name, list(points), start))
+        if len(calls) == 1:
+            # the first point of N = 18 had its operating point fail and ran from the other start
+            (Path(folder) / "gain_retry002.log").write_text("")
+        offsets = [1e7 if start == "0.1" or (len(calls) == 1 and k == 2) else 0.0 for k in range(len(points))]
+        return [ring_bench.Point(code, vtune, 1e9 * vtune + offset, *([0.0] * 4))
+                for (code, vtune), offset in zip(points, offsets)]
+
+    monkeypatch.setattr(ring_bench, "sweep", sweep)
+
+    class Form:
+        def gain(self, band, vtune):
+            return 1e9
+
+    found = model.ring_gain(None, tmp_path, None, None, types.SimpleNamespace(form=Form()))
+    assert calls[1] == ("partner003", [(20, 0.35 + model.GAIN_STEP)], "0.1")
+    assert len(calls) == 2
+    for ndiv in (12, 18, 24):
+        assert found[ndiv][2] == pytest.approx(1e9, rel=1e-9)

@@ -8,9 +8,10 @@ the reset sequence, a binary band search, the handoff to the sampling loop, lock
 Crobit is a pre-layout design on the ASAP7 low-threshold FinFET models at 0.7 V ±5% and -40 to 125 °C.
 
 This release holds every analog block in transistors, the controller in SystemVerilog and the behavioural model.
-The transistor loop locks at 6.0 GHz at the typical corner on the split run. It does not lock yet at 3.0 GHz or at
-the other corners, and the model's agreement with the transistors, the jitter and the lock time at ss_hot are
-still open (see the results). The duty-cycle monitor, the doubled wire loads and the logic's flow follow.
+The model meets bandwidth, peaking and the jitter estimate at every corner and the lock time at tt and ff_cold. On
+the transistor split run the loop locks at 3.0 GHz at the typical corner; at 6.0 GHz it starts in lock and corrects
+a phase step with the right sign, but more slowly than the bench asks, and the other corners are still open (see
+the results). The duty-cycle monitor, the doubled wire loads and the logic's flow follow.
 
 ## Block diagram
 
@@ -40,32 +41,39 @@ still open (see the results). The duty-cycle monitor, the doubled wire loads and
 Every figure names the run that made it and whether it comes from the transistor schematic, the split run, the
 model or an estimate. The split run (transistor schematic with the ring and divider as fitted behavioural blocks
 for the settling, then ten reference cycles of the whole transistor deck) is described in the note on the split
-run. "Standalone" runs are `make loop CORNER=... NDIV=...` or `make model CORNER=...` on the code of this release,
-which is the bench code that the sign-off runs. "CI of this release" is `signoff run signoff/crobit.toml` on the
-clean clone of commit 394e079, read from its run folders.
+run. "Standalone" runs are `python3 -m benches.<bench> --corner C` (and `--ndiv N` for the loop) on the code of this
+release, which is the bench code that the sign-off runs, each with the bench's own run folder.
 
 | row | limit | tt | ss_hot | ff_cold | source and run |
 |---|---|---|---|---|---|
-| lowest frequency of the bands (GHz) | ≤ 3.0 | 2.403 | 2.193 | 2.739 | transistor schematic, `tuning`, CI of this release |
-| highest frequency of the bands (GHz) | ≥ 6.0 | 6.979 | 6.825 | 6.927 | same |
-| least overlap of adjacent bands (%) | ≥ 5 | 10.6 | 8.7 | 10.7 | same |
-| Kv on the band of 6.0 GHz (GHz/V) | ≤ 2.5 (plan, tt) | 2.35 | 2.80 | 1.92 | same, mean over the vtune range |
-| locked at N = 24 | 1 | 0 | 0 | not reached | split run on the present cells; tt standalone with 140 settling cycles and in CI, ss_hot in CI; the ff_cold CI run had not ended at the stop |
-| locked at N = 12 | 1 | 1 (0 in CI) | 0 | not reached | split run; tt 1 standalone on the earlier bias, 0 in CI on the present cells (settling spread 1.67 ps after 67 cycles), ss_hot in CI |
-| static phase error, N = 12 (ps) | ≤ 5 | 4.39 | | | whole-deck slice of the split run, standalone on the earlier bias |
-| reference spur, N = 12 (dBc) | | -61.4 | | | same |
-| power at 3.0 GHz (mW) | | 1.15 | | | same |
-| settling static error, N = 24 (ps) | | 1.97 | | | split run's settling, standalone, 140 cycles |
-| capture reach, N = 24 and 12 (ppm) | | 269, 495 | | | split run, from measured Kpd, end-to-end Kcp, Kv and linear range |
-| preset error, N = 24 and 12 (ppm) | ≤ 100 | 10.0, 37.1 | 9.3 (N = 24, earlier bias) | | preset runs of the whole deck, standalone |
-| lock time over N = 12 to 24 (µs) | ≤ 3 | 2.81 | 3.25 | 2.93 | model, `make model`, standalone before the bias filter landed |
-| closed-loop bandwidth (MHz) | 4 to 20 | 7.38 to 9.61 | 4.42 to 5.98 | 11.62 to 17.34 | same |
-| peaking (dB) | ≤ 2 | 0.94 | 1.13 | 0.98 | same |
-| closed-loop bandwidth, present cells (MHz) | 4 to 20 | not reached | 4.82 to 6.09 | stops | model, CI of this release; ff_cold stops in its pump fit, and tt had not ended at the stop |
-| jitter, 10 kHz to 100 MHz at 6.0 GHz (ps) | ≤ 5 | 2.63 | 2.57 | 2.59 | estimate, `make jitter` on the present cells at the design crossover (note on bias noise) |
+| lowest frequency of the bands (GHz) | ≤ 3.0 | 2.403 | 2.193 | 2.739 | transistor schematic, `tuning`, standalone |
+| highest frequency of the bands (GHz) | ≥ 6.0 | 7.157 | 6.992 | 7.111 | same |
+| least overlap of adjacent bands (%) | ≥ 5 | 10.1 | 8.2 | 10.5 | same |
+| Kv on the band of 6.0 GHz (GHz/V) | ≤ 2.5 (plan, tt) | 2.27 | 2.79 | 1.85 | same, mean over the vtune range |
+| locked at N = 24 | 1 | 0 | 0 | in CI | split run, standalone |
+| locked at N = 12 | 1 | 1 | 0 | in CI | same |
+| static phase error (ps) | ≤ 5 | 2.01 (N = 12) | | in CI | whole-deck slice of the split run, standalone; printed only for a locked point |
+| reference spur (dBc) | ≤ -32 at N = 24 | -63.3 (N = 12) | | in CI | same |
+| power (mW) | ≤ 13 at N = 24 | 1.40 (N = 12) | | | same |
+| settling static error and spread, N = 24 (ps) | | 4.93, 0.85 | 0.58, 0.28 | in CI | split run's settling, standalone |
+| slice jump and final error after the 3 ps step, N = 24 (ps) | final between 0 and 0.9 of the jump | 3.059, 2.754 | 2.03, -0.40 | in CI | whole-deck slice, standalone |
+| capture reach, N = 24 and 12 (ppm) | | 337, 521 | 463, 805 | | split run, from measured Kpd, end-to-end Kcp, Kv and linear range |
+| preset error, N = 24 and 12 (ppm) | ≤ 100 | 70.9, 29.8 | 12.4, 1.4 | | preset runs of the whole deck, standalone |
+| lock time over N = 12 to 24 (µs) | ≤ 3 | 2.79 | 3.19 | 2.66 | model, `model`, standalone |
+| closed-loop bandwidth (MHz) | 4 to 20 | 7.46 to 10.37 | 4.17 to 5.82 | 11.78 to 18.32 | same |
+| peaking (dB) | ≤ 2 | 0.94 | 1.07 | 0.97 | same |
+| jitter, 10 kHz to 100 MHz at 6.0 GHz (ps) | ≤ 5 | 2.44 | 3.19 | 2.09 | estimate, `model`, standalone |
 | logic bench failures | 0 | 0 | | | controller through d_cosim around the behavioural loop, `make logic` |
 | unknown outputs after reset | 0 | 0 | | | controller in Icarus, `make logic` |
 | duty-cycle monitor, setup and hold slack, routing | | not built | | | |
+
+At 6.0 GHz and tt the slice now starts in lock and corrects the 3 ps step with the right sign, but by only 0.31 ps
+in six cycles, so its final error stays 0.0006 ps above the 0.9 of the jump that the bench asks for, and the point
+reads unlocked. This is the fourth recorded attempt at this point (note on the slice). Two faults of the bench and
+one of the ring were found on the way: a slice whose operating point fell back to a lower node shunt than its
+preset ran 3700 ppm slow at ss_hot, and the off band plates of the ring settled in 8.7 ns, so the preset measured a
+ring that was still speeding up. Runs placed on a preset now keep its shunt, step limit and operating point, and
+the plate resistors are a tenth of their first value (notes on the slice and on the floating band plates).
 
 `make lock`, the whole transistor deck at tt and N = 24 from a fifth of a period, was run once on the previous
 release's loop bench, before the transconductor was rescaled and the bias filter landed, and was not repeated on
@@ -75,36 +83,20 @@ high from 3.5 ns to the end: in that deck the divider leaves reset at an arbitra
 the helper's pump is off, so nothing aligns it, which the helper does before the handoff in the product. The run
 took 2013 s of ngspice CPU.
 
-The split run of this release locks at tt and N = 12 (`make loop CORNER=tt NDIV=12`, standalone, code 7, static
-error 4.39 ps, spur -61.4 dBc, 1.15 mW). At tt and N = 24 it does not lock. Three runs are recorded in the note on
-the slice: on the earlier bias the settling run drifted to -11 and -13 ps, and on the present bias it settles to
-1.97 ps with a 0.38 ps spread, but in the slice the transistor ring's frequency still rises by about 150 ppm over
-the four cycles before the step at a held vtune and bias node, so the error keeps rising after the 3 ps step and
-the correction check fails. The previous release's bench locked this point on the earlier transconductor, whose
-block benches had read its gain wrongly (note on the transconductor's ff_cold stall). The preset now reads the
-ring's frequency in lock from four sampled cycles with the ring's bias held, which brought the ss_hot N = 24
-preset from 379 ppm off to 9.3 ppm.
-
 The figure below is drawn from the record (loop.json) of the standalone split run at tt and N = 24 on the previous
 release's bench and cells, the last run of that point that locked.
 
 ![Split run at tt, N = 24: settling run and whole-deck slice](doc/plots/lock_tt.png)
 
 The tuning curves come from `python3 -m benches.tuning --corner tt --plot doc/plots/tuning_tt.png` on the
-transistor schematic of the ring before the bias filter landed, which widened the ring's feet; the table's tt
-column holds the present figures.
+transistor schematic of the ring before the bias filter landed and before the plate resistors were lowered; the
+table's tt column holds the present figures.
 
 ![Tuning curves at tt](doc/plots/tuning_tt.png)
 
 Figures not yet met or parts not yet built stand in `signoff/pending` with their reasons, and CI prints that list.
-`.ci/run` was started on a clean clone of commit 394e079 and had not finished when this release was closed (about
-50 minutes in, still in the ff_cold loop points, before the faults). The figures marked CI above are read from its
-run folders. That run will end in SIGNOFF FAIL, because its pending list did not yet cover bandwidth, peaking and
-jitter, which the present cells no longer give at every corner (the model bench stops at ff_cold in its pump fit,
-and its jitter probe stops at ss_hot); the pending list that follows it covers them. The previous release's CI took
-1966 s of wall time on 8 cores (157 CPU minutes). This release's loop points take 1300 to 2700 s of ngspice CPU
-standalone, the longer preset and a settling run of twice the model's count of cycles included, so CI's wall time
-will be well above the 60 minutes that this configuration allows.
+The ff_cold loop points of this release are read from the CI run, whose wall time is recorded in the commit
+that follows it.
 
 ## Using it
 

@@ -21,7 +21,9 @@ slice deck rerun with more nets saved.
   6.0 GHz, slope 26.7 V/ns) or less (0.62 times at 3.0 GHz) than the ring does at its crossing. The bench now
   measures the end-to-end gain (crobit.gm_bench.end_to_end) with a ramp of the ring's own slope at code 8, picks
   the code with it and measures it again at the pick. The model's loop takes that end-to-end Kcp, and its linear
-  range is divided by the held-value gain. At N = 24 the pick moved from code 3 to code 2.
+  range is divided by the held-value gain. At N = 24 the pick moved from code 3 to code 2. The bench now takes
+  the controller's code for the band (gm_code_of in the controller) and measures the end-to-end gain at that code
+  only, so the loop runs as the product does.
 - **Start of the ring's bias filter.** A probe of the slice saved the ring's internal bias node ibf (then 10 kΩ
   and 2 pF). The start of oscillation from the operating point pushed it 75 µV above ibn, and it fell back by about
   10 µV a cycle (a time constant near 35 ns) through the whole slice. The ring gains about 48 GHz/V from that node
@@ -49,6 +51,46 @@ With this, the tt N = 12 point holds its error at −4.8 to −5.0 ps for the fo
 3.0 ps and comes back by 0.1 ps a cycle (`make loop CORNER=tt NDIV=12`, locked, static error 4.94 ps, spur
 −61.2 dBc, 1539 s of ngspice CPU). Between samples the ring now runs within +7 to +113 ppm of the channel.
 
+## Node shunt and band plates
+
+The loop bench at ss_hot did not start the slice in lock in the previous sign-off run. At N = 12 its errors fell
+from -4.0 to -114.8 ps over eleven samples, and at N = 24 it slipped after five, although the preset runs had put
+the ring within 67 and 47 ppm of the channel. The probes below reran decks kept from that run (transistor
+schematic) with the change named.
+
+- **Node shunt of the slice.** The slice's operating point failed at the 1 TΩ node shunt of its preset runs, so the
+  slice ran at 10 GΩ. The shunts draw their current through the 2 MΩ bias filter. The preset deck of ss_hot,
+  N = 12 rerun at 10 GΩ put ibn at 0.383653 V against 0.384199 V at 1 TΩ, and its ring ran at 2.9888 GHz
+  against 3.0001 GHz, 3700 ppm slow at the same forced vtune. A run placed on another run's crossings now keeps
+  that run's kick, shunt and step limit, or fails, and takes that run's operating point (the initial transient
+  solution of its log) as the nodeset of every node that its own .ic leaves free. With that nodeset the ss_hot
+  slice deck converged at 1 TΩ and its ring ran at 2.99986 GHz. A run with no placed run still tries every shunt
+  from the highest down: letting later runs start at the shunt that last converged took ff_cold, N = 12 down to
+  1 GΩ, where the ring ran 13800 ppm slow and the preset steps diverged.
+- **Floating band plates.** The plates of the off band switches settled through their resistors in 8.7 ns after
+  the start. In the tt, N = 24 preset deck the plates of stage 0 averaged 0.49, 0.56, 0.61 and 0.64 V over the
+  four sampled cycles and the ring ran -101, -29, +23 and +56 ppm off the channel, so the preset measured a ring
+  that was still speeding up, and after the slice's step the error kept rising by 0.15 to 0.26 ps a cycle at
+  tt, N = 24 and ss_hot, N = 12. The resistors are now a tenth of their first values (note on the floating band
+  plates).
+
+With both, the loop points of this release (`python3 -m benches.loop --corner C --ndiv N`, transistor schematic
+for the presets and the slice) read:
+
+| point | settling static, spread (ps) | slice before the step (ps) | jump, final (ps) | locked |
+|---|---|---|---|---|
+| tt, N = 12 | 1.78, 0.84 | -1.95 to -2.06 | 3.06, 2.75 | 1 (static 2.01 ps, spur -63.3 dBc, 1.40 mW) |
+| tt, N = 24 | 4.93, 0.85 | -4.67 to -4.81 | 3.06, 2.754 | 0 |
+| ss_hot, N = 12 | 6.82, 0.23 | 6.13 to 6.30 | 3.00, 3.22 | 0 |
+| ss_hot, N = 24 | 0.58, 0.28 | -0.42 to -1.89 | 2.03, -0.40 | 0 |
+
+At tt, N = 24 the slice starts in lock and corrects with the right sign, but by 0.31 ps in six cycles, so the
+final error is 0.0006 ps above the 0.9 of the jump that the bench asks for. At ss_hot, N = 12 (code 5) the error
+still rises by 0.02 to 0.08 ps a cycle after the step, and at ss_hot, N = 24 the slice drifts by -0.26 to
+-0.78 ps a cycle before the step, so its level in lock is not settled. The transistor loop corrects the step far
+more slowly than the model, whose bandwidth at these points is 5 to 10 MHz. A kick of the sampler on the ring that
+moves with the sampling phase would slow the correction in this way, but it was not measured.
+
 ## Not explained yet
 
 - At N = 24 the transconductor was rescaled (note on the transconductor's design), because with the true gain the
@@ -59,6 +101,7 @@ With this, the tt N = 12 point holds its error at −4.8 to −5.0 ps for the fo
   | 1 | earlier cell | 2 | 67 | 10.1 | 2.46 | 3.78, 4.34 | 1399 |
   | 2 | earlier cell | 2 | 140 (`--cycles 140`) | 10.8 | 1.79 | 4.38, 5.78 | 1843 |
   | 3 | 2 MΩ bias filter | 3 | 140 (`--cycles 140`) | 1.97 | 0.38 | 3.08, 4.05 | 2703 |
+  | 4 | plate resistors a tenth, slice on the preset's shunt | 3 | 86 | 4.93 | 0.85 | 3.06, 2.754 | 1543 |
 
   On the earlier bias the settling run drifted to −13 ps over 400 ns while the sampler's reference average vr
   swung from 0.443 to 0.483 and down to 0.369 V, far slower than the model. On the new bias it settles to about
@@ -73,5 +116,9 @@ With this, the tt N = 12 point holds its error at −4.8 to −5.0 ps for the fo
 
 ## Run cost
 
-At tt the point takes 1100 to 1200 s of ngspice CPU standalone: tuning 330 to 360 s, the four preset runs 150 to
-165 s, the settling run about 325 s and the slice 260 to 285 s.
+On this release a point at tt or ss_hot takes 1430 to 1590 s of ngspice CPU standalone, with four to six other
+benches running on the same machine: block runs 13 to 17 s, band, vtune and the transconductor at the
+controller's code 290 to 330 s, the preset runs 240 to 370 s, the settling run 580 to 600 s and the slice 230 to
+260 s. The band search on single-band decks of the ring took the band pick from 190 s to about 20 s, and taking the
+controller's code for the band left out four Kcp runs (about 180 s). Every run writes its CPU to cpu.txt in its
+folder.

@@ -9,14 +9,14 @@ the make target `make lock`, whose result is recorded in the README.
 
 | run | deck | what it gives |
 |---|---|---|
-| block measurements | crobit_gm and crobit_pump compliance decks, the disabled pump's leakage, the transconductor's Kcp at codes 2, 8 and 15, the end-to-end gain from a ramp of the ring's slope at code 8, Kcp at the code nearest the need and both its neighbours, then the end-to-end gain and the transfer at the pick | vtune limits, the code, Kpd·Kcp, the linear range |
-| band | the ring with its loads (the tuning bench's deck), every band at mid vtune in one process | the band, by the logic's successive approximation |
+| block measurements | crobit_gm and crobit_pump compliance decks, the disabled pump's leakage, then at the controller's transconductor code for the band the end-to-end gain from a ramp of the ring's slope and the transfer | vtune limits, Kpd·Kcp, the linear range |
+| band | the ring with its loads (the tuning bench's deck) at mid vtune, one short deck for each band that the logic's successive approximation reads | the band |
 | vtune | the ring deck at five levels of that band, then the whole deck with vtune forced through 10 Ω, 2.5 ns a run, by secant steps | vtune for N × 250 MHz, Kv there, the ring's waveform, the tuning points of the fit |
-| preset | whole deck, vtune forced and the ring's bias filter held, the ring free for 4 ns; the first run meets one reference edge and places the edge, and up to five more sample the ring on its rising crossing for four cycles, with secant steps of vtune | the drift of the sampling error from the second sample on, so the frequency in lock with the kicks in it (preset_error_ppm), the sampler delay, and the crossings that place later reference edges |
+| preset | whole deck, vtune forced and the ring's bias filter held, the ring free for 4 ns, every run after the first on the first run's kick, shunt, step limit and operating point; the first run meets one reference edge and places the edge, and up to five more sample the ring on its rising crossing for four cycles, with secant steps of vtune | the drift of the sampling error from the second sample on, so the frequency in lock with the kicks in it (preset_error_ppm), the sampler delay, and the crossings that place later reference edges |
 | model | the model's loop around the fitted ring, from the same preset and first error | how many cycles the long run needs, and a large-step transient to compare with |
 | calibration | split deck, loop open | the sampling instant of the split deck |
 | settling | split deck from the preset and a fifth of a period | lock, the settled error, and the end state |
-| slice | whole deck started in the settling run's end state: 4 cycles in lock, then a reference 3 ps later for 6 cycles | static error, spur and power on transistors, the divider's count, the sign of the correction |
+| slice | whole deck started in the settling run's end state, on the last preset run's kick, shunt, step limit and operating point: 4 cycles in lock, then a reference 3 ps later for 6 cycles | static error, spur and power on transistors, the divider's count, the sign of the correction |
 | model step (N = 24) | the model's loop in lock, given the same step | step_error_pct |
 | leakage | whole deck, both loops open | vtune_leak_na |
 
