@@ -50,13 +50,14 @@ release, which is the bench code that the sign-off runs, each with the bench's o
 | highest frequency of the bands (GHz) | ≥ 6.0 | 7.157 | 6.992 | 7.111 | same |
 | least overlap of adjacent bands (%) | ≥ 5 | 10.1 | 8.2 | 10.5 | same |
 | Kv on the band of 6.0 GHz (GHz/V) | ≤ 2.5 (plan, tt) | 2.27 | 2.79 | 1.85 | same, mean over the vtune range |
-| locked at N = 24 | 1 | 0 | 0 | in CI | split run, standalone |
-| locked at N = 12 | 1 | 1 | 0 | in CI | same |
-| static phase error (ps) | ≤ 5 | 2.01 (N = 12) | | in CI | whole-deck slice of the split run, standalone; printed only for a locked point |
-| reference spur (dBc) | ≤ -32 at N = 24 | -63.3 (N = 12) | | in CI | same |
+| locked at N = 24 | 1 | 0 | 0 | 1 | split run, standalone (ff_cold in CI of commit 328d552) |
+| locked at N = 12 | 1 | 1 | 0 | stops in its preset | same; at ff_cold the five preset steps end 1905 ppm off the channel |
+| static phase error (ps) | ≤ 5 | 2.01 (N = 12) | | 3.25 (N = 24) | whole-deck slice of the split run, standalone; printed only for a locked point |
+| reference spur (dBc) | ≤ -32 at N = 24 | -63.3 (N = 12) | | -63.3 (N = 24) | same |
 | power (mW) | ≤ 13 at N = 24 | 1.40 (N = 12) | | | same |
-| settling static error and spread, N = 24 (ps) | | 4.93, 0.85 | 0.58, 0.28 | in CI | split run's settling, standalone |
-| slice jump and final error after the 3 ps step, N = 24 (ps) | final between 0 and 0.9 of the jump | 3.059, 2.754 | 2.03, -0.40 | in CI | whole-deck slice, standalone |
+| settling static error and spread, N = 24 (ps) | | 4.93, 0.85 | 0.58, 0.28 | 3.20, 0.91 | split run's settling, standalone |
+| slice jump and final error after the 3 ps step, N = 24 (ps) | final between 0 and 0.9 of the jump | 3.059, 2.754 | 2.03, -0.40 | 2.53, 2.25 | whole-deck slice, standalone |
+| model agreement, N = 24 (%) | ≤ 20 | | | 35.1 | slice against the model's step, CI of commit 328d552 |
 | capture reach, N = 24 and 12 (ppm) | | 337, 521 | 463, 805 | | split run, from measured Kpd, end-to-end Kcp, Kv and linear range |
 | preset error, N = 24 and 12 (ppm) | ≤ 100 | 70.9, 29.8 | 12.4, 1.4 | | preset runs of the whole deck, standalone |
 | lock time over N = 12 to 24 (µs) | ≤ 3 | 2.79 | 3.19 | 2.66 | model, `model`, standalone |
@@ -95,8 +96,11 @@ table's tt column holds the present figures.
 ![Tuning curves at tt](doc/plots/tuning_tt.png)
 
 Figures not yet met or parts not yet built stand in `signoff/pending` with their reasons, and CI prints that list.
-The ff_cold loop points of this release are read from the CI run, whose wall time is recorded in the commit
-that follows it.
+The ff_cold loop points are read from the run folders of `.ci/run` on a clean clone of commit 328d552, the last
+commit with code changes. Its sign-off check of the rows ended OPEN (every failing row pending) after 4396 s, with
+the ff_cold N = 24 point the longest at 3981 s of ngspice CPU; the faults were still running when this release
+was closed, so CI's total wall time is not recorded here. It will be above the 60 minutes that this configuration
+allows and under the 120-minute limit only if the faults take less than about 40 minutes.
 
 ## Using it
 

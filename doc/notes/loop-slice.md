@@ -75,7 +75,7 @@ schematic) with the change named.
   plates).
 
 With both, the loop points of this release (`python3 -m benches.loop --corner C --ndiv N`, transistor schematic
-for the presets and the slice) read:
+for the presets and the slice; the ff_cold rows from the CI run of commit 328d552) read:
 
 | point | settling static, spread (ps) | slice before the step (ps) | jump, final (ps) | locked |
 |---|---|---|---|---|
@@ -83,6 +83,8 @@ for the presets and the slice) read:
 | tt, N = 24 | 4.93, 0.85 | -4.67 to -4.81 | 3.06, 2.754 | 0 |
 | ss_hot, N = 12 | 6.82, 0.23 | 6.13 to 6.30 | 3.00, 3.22 | 0 |
 | ss_hot, N = 24 | 0.58, 0.28 | -0.42 to -1.89 | 2.03, -0.40 | 0 |
+| ff_cold, N = 24 | 3.20, 0.91 | | 2.53, 2.25 | 1 (static 3.25 ps, spur -63.3 dBc, step gap 35.1 %) |
+| ff_cold, N = 12 | | | | stops: the five preset steps end 1905 ppm off the channel |
 
 At tt, N = 24 the slice starts in lock and corrects with the right sign, but by 0.31 ps in six cycles, so the
 final error is 0.0006 ps above the 0.9 of the jump that the bench asks for. At ss_hot, N = 12 (code 5) the error
