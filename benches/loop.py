@@ -97,10 +97,12 @@ def main():
         cpu[name] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started - sum(cpu.values())
 
     # BLOCK MEASUREMENTS
-    gm_limits = gm_bench.compliance(corner, folder / "gm_compliance", setup.header, setup.cells)
-    pump_limits = pump_bench.compliance(corner, folder / "pump_compliance", setup.header, setup.cells)
+    blocks = spice.side_by_side({
+        "gm": lambda: gm_bench.compliance(corner, folder / "gm_compliance", setup.header, setup.cells),
+        "pump": lambda: pump_bench.compliance(corner, folder / "pump_compliance", setup.header, setup.cells),
+        "leakage": lambda: pump_bench.leakage_off(corner, folder / "pump_leakage", setup.header, setup.cells)})
+    gm_limits, pump_limits, pump_leakage = blocks["gm"], blocks["pump"], blocks["leakage"]
     limits = (max(gm_limits[0], pump_limits[0]), min(gm_limits[1], pump_limits[1]))
-    pump_leakage = pump_bench.leakage_off(corner, folder / "pump_leakage", setup.header, setup.cells)
     lap("blocks")
 
     # BAND, VTUNE AND LOOP GAIN
@@ -109,9 +111,11 @@ def main():
     kpd = ring.slope / (2 * math.pi * ring.frequency)
     # the controller's transconductor code for the band, so the loop runs as the product does
     gm_code = model_fit.rtl_gm_table()[band]
-    e2e = gm_bench.end_to_end(corner, folder / "gm_end_to_end", setup.header, setup.cells, gm_code, ring.slope,
-                              target)
-    vlin = gm_bench.linear_range(corner, folder / "gm_transfer", setup.header, setup.cells, gm_code)
+    gm_runs = spice.side_by_side({
+        "e2e": lambda: gm_bench.end_to_end(corner, folder / "gm_end_to_end", setup.header, setup.cells, gm_code,
+                                           ring.slope, target),
+        "vlin": lambda: gm_bench.linear_range(corner, folder / "gm_transfer", setup.header, setup.cells, gm_code)})
+    e2e, vlin = gm_runs["e2e"], gm_runs["vlin"]
     reach, fc = capture_reach(kpd, e2e.kcp, 2 * math.pi * kv, vlin / e2e.ratio, rscale, cscale, target)
     levels = loop_bench.controls(band, gm_code, PUMP_CODE, ndiv, gm_on=True, pump_on=False)
     lap("tune")
@@ -207,7 +211,10 @@ def main():
     locked = figures.pop("locked")
     # static error, spur and power are figures of a locked loop, so an unlocked run leaves them out and its rows fail
     print(f"locked = {int(locked)}")
-    for name in ("static_error_ps", "spur_dbc", "power_mw", "step_error_pct"):
+    # model_agreement measures the gap between the two loops, so it is printed whenever the step ran
+    if "step_error_pct" in figures:
+        print(f"step_error_pct = {figures.pop('step_error_pct'):.4f}")
+    for name in ("static_error_ps", "spur_dbc", "power_mw"):
         if locked and name in figures:
             print(f"{name} = {figures.pop(name):.4f}")
         figures.pop(name, None)
@@ -389,46 +396,64 @@ def split_run(setup, levels, ring, vtune, kv, fit, osdi, crossings_free, sampler
                   vtune_end_v=end[VTUNE])
     lap("settling")
 
-    # SLICE OF THE WHOLE TRANSISTOR DECK
-    # Started in lock from the settling run's state: vtune, C1 and vr as it ended, and the reference placed so
-    # that the first sample meets the transistor ring at the settled error.
+    # SLICE AND ITS TWIN OF THE WHOLE TRANSISTOR DECK
+    # Both start in lock from the settling run's state: vtune, C1 and vr as it ended, and the reference placed so
+    # that the first sample meets the transistor ring at the settled error. The twin keeps the reference on its
+    # grid, so the difference of the two is the response to the step alone, whatever start transient or drift
+    # the two share. They run side by side.
     v_lock = end[VTUNE]
     first = first_edge(crossings_free, lock.static_error, sampler_delay, period)
-    edges = [first + k * T_REF + (PHASE_STEP if k >= LOCK_CYCLES else 0.0)
-             for k in range(LOCK_CYCLES + STEP_CYCLES + 1)]
-    slice_stop = edges[-1] + 0.5e-9
     slice_initial = {VTUNE: v_lock, C1_NODE: end[C1_NODE], VR: end[VR], VS: end[VR]}
     vectors = [f"v({SAMPLED})", f"v({SAMPLER})", f"v({VTUNE})", "v(out)", "i(vip)", "v(xtop.ph2)", "v(div)", "v(act)"]
-    slice_reference = "vref ref_source 0 " + reference_pwl(vdd, edges)
-    data, _ = loop_bench.run_started(setup, "slice", slice_stop, vectors, lambda shunt, kick: loop_bench.body(
-        levels, 1.0, initial=slice_initial, shunt=shunt, kick=kick, reference=slice_reference,
-        bias_hold=slice_stop + 1e-9), start=ring_start)
-    t = data[:, 0]
-    samples, errors = errors_of(t, data[:, 1], data[:, 2], ring.level, vdd, after=first)
-    if errors.size < LOCK_CYCLES + STEP_CYCLES:
-        raise spice.SimulationError(f"the slice sampled {errors.size} times, fewer than {LOCK_CYCLES + STEP_CYCLES}")
-    before, after = errors[:LOCK_CYCLES], errors[LOCK_CYCLES:LOCK_CYCLES + STEP_CYCLES]
-    static = float(np.mean(before))
+    slice_stop = first + (LOCK_CYCLES + STEP_CYCLES) * T_REF + PHASE_STEP + 0.5e-9
+
+    def slice_job(name, step):
+        edges = [first + k * T_REF + (step if k >= LOCK_CYCLES else 0.0) for k in range(LOCK_CYCLES + STEP_CYCLES + 1)]
+        reference = "vref ref_source 0 " + reference_pwl(vdd, edges)
+        return lambda: loop_bench.run_started(setup, name, slice_stop, vectors, lambda shunt, kick: loop_bench.body(
+            levels, 1.0, initial=slice_initial, shunt=shunt, kick=kick, reference=reference,
+            bias_hold=slice_stop + 1e-9), start=ring_start)[0]
+
+    runs = spice.side_by_side({"slice": slice_job("slice", PHASE_STEP), "twin": slice_job("twin", 0.0)})
+    sliced = {}
+    for name, data in runs.items():
+        t = data[:, 0]
+        samples, errors = errors_of(t, data[:, 1], data[:, 2], ring.level, vdd, after=first)
+        if errors.size < LOCK_CYCLES + STEP_CYCLES:
+            raise spice.SimulationError(f"the {name} sampled {errors.size} times, fewer than "
+                                        f"{LOCK_CYCLES + STEP_CYCLES}")
+        counts = ring_counts(t[t > LEAD_IN], data[t > LEAD_IN, 6], data[t > LEAD_IN, 7], ring.level, vdd)
+        sliced[name] = (t, data, samples, errors[:LOCK_CYCLES + STEP_CYCLES], counts)
+    t, data, samples, errors_twin, counts_twin = sliced["twin"]
+    errors, counts = sliced["slice"][3], sliced["slice"][4]
+    difference = errors - errors_twin
+    response = difference[LOCK_CYCLES:]
     # the delayed reference samples later, so the error jumps up by the step and the loop must bring it back down
-    jump, final = after[0] - static, after[-1] - static
-    correction = bool(0 < final < 0.9 * jump)
-    counts = ring_counts(t[t > LEAD_IN], data[t > LEAD_IN, 6], data[t > LEAD_IN, 7], ring.level, vdd)
-    count_ok = bool(counts.size >= STEP_CYCLES and np.all(counts[1:] == ndiv))
+    decay = measure.step_decay(response)
+    jump, final = response[0], response[-1]
+    correction = bool(jump > 0 and decay.rate > decay.error)
+    count_ok = all(c.size >= STEP_CYCLES and np.all(c[1:] == ndiv) for c in (counts, counts_twin))
+    static = float(np.mean(errors_twin))
     t0 = samples[0]
-    spur = measure.spur_dbc(t, data[:, 4], F_REF, target, t0, LOCK_CYCLES)
-    power = measure.supply_power(t, data[:, 5], vdd, t0, t0 + LOCK_CYCLES * T_REF)
-    record.update(slice_errors_ps=(errors * 1e12).tolist(), slice_samples_ns=(samples * 1e9).tolist(),
-                  slice_counts=counts.tolist(), slice_correction=correction)
+    spur = measure.spur_dbc(t, data[:, 4], F_REF, target, t0, LOCK_CYCLES + STEP_CYCLES - 1)
+    power = measure.supply_power(t, data[:, 5], vdd, t0, t0 + (LOCK_CYCLES + STEP_CYCLES - 1) * T_REF)
+    record.update(slice_errors_ps=(errors * 1e12).tolist(), twin_errors_ps=(errors_twin * 1e12).tolist(),
+                  slice_samples_ns=(sliced["slice"][2] * 1e9).tolist(), slice_counts=counts.tolist(),
+                  twin_counts=counts_twin.tolist(), slice_response_ps=(response * 1e12).tolist(),
+                  slice_decay=decay.rate, slice_decay_error=decay.error, slice_correction=correction)
     lap("slice")
 
     figures = {}
     if ndiv == 24:
         e2e = record["end_to_end"]
         model = model_step(setup, fit, e2e["kcp"], record["linear_range_v"] / e2e["ratio"], target, osdi,
-                           np.array(edges))
-        gap = step_gap(errors, model, LOCK_CYCLES, PHASE_STEP)
-        record.update(model_errors_ps=(model * 1e12).tolist(), step_gap=gap)
+                           first + T_REF * np.arange(LOCK_CYCLES + STEP_CYCLES + 1)
+                           + PHASE_STEP * (np.arange(LOCK_CYCLES + STEP_CYCLES + 1) >= LOCK_CYCLES))
+        gap = step_gap(difference, model, LOCK_CYCLES, PHASE_STEP)
+        model_decay = measure.step_decay(model[LOCK_CYCLES:LOCK_CYCLES + STEP_CYCLES] - np.mean(model[:LOCK_CYCLES]))
+        record.update(model_errors_ps=(model * 1e12).tolist(), step_gap=gap, model_decay=model_decay.rate)
         figures["step_error_pct"] = 100 * gap
+        figures["model_decay_per_cycle"] = model_decay.rate
         lap("model_step")
 
     locked = lock.locked and slips == 0 and not act_set and correction and count_ok and abs(static) < period / 4
@@ -436,8 +461,10 @@ def split_run(setup, levels, ring, vtune, kv, fit, osdi, crossings_free, sampler
         "locked": locked, "static_error_ps": abs(static) * 1e12, "spur_dbc": spur, "power_mw": power * 1e3,
         "settling_static_error_ps": abs(lock.static_error) * 1e12, "settling_spread_ps": lock.spread * 1e12,
         "settling_first_error_ps": record["settling_errors_ps"][0], "cycle_slips": slips,
-        "slice_jump_ps": jump * 1e12, "slice_final_ps": final * 1e12,
-        "divider_count_min": float(counts[1:].min()), "divider_count_max": float(counts[1:].max())}
+        "slice_jump_ps": jump * 1e12, "slice_final_ps": final * 1e12, "slice_decay_per_cycle": decay.rate,
+        "slice_decay_error": decay.error,
+        "divider_count_min": float(min(counts[1:].min(), counts_twin[1:].min())),
+        "divider_count_max": float(max(counts[1:].max(), counts_twin[1:].max()))}
 
 
 def judge_transient(errors, period):

@@ -171,7 +171,7 @@ def run_started(setup, name, stop, vectors, make_body, prefix=(), step=None, sta
                 if not failed_op or (shunt, each) == starts[-1]:
                     raise
                 break
-            return done.data(), Start(shunt, each, spice.operating_point(done.log), tried)
+            return done.data(transient=True), Start(shunt, each, spice.operating_point(done.log), tried)
 
 
 def transient(stop, vectors, step=MAX_STEP, start=0.0):

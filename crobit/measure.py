@@ -188,6 +188,28 @@ def supply_power(t, i, vdd, t0, t1):
     return power
 
 
+# STEP RESPONSE
+
+@dataclasses.dataclass(frozen=True)
+class Decay:
+    rate: float  # share of the remaining error removed per cycle
+    error: float  # standard error of rate from the fit's residuals
+
+
+def step_decay(response):
+    """Per-cycle decay of a step response d(k) = (1 - rate)^k d(0), fitted by least squares on
+    d(k) - d(k+1) = rate·d(k) over every pair of successive samples. A response that grows gives a negative rate."""
+    response = _array("response", response, 4)
+    now, following = response[:-1], response[1:]
+    weight = float(np.sum(now**2))
+    if weight == 0:
+        raise ValueError("the response is zero throughout")
+    rate = float(np.sum(now * (now - following)) / weight)
+    residuals = (now - following) - rate * now
+    error = math.sqrt(float(np.sum(residuals**2)) / (now.size - 1) / weight)
+    return Decay(rate, error)
+
+
 # WORST CASE
 
 def worst(values, sense):

@@ -1,9 +1,9 @@
 """ngspice runs for the benches: decks built on the corner's header and the cells' netlist, with the fixed
 mismatch draw, checked for errors and for reaching their stop time."""
 
+import concurrent.futures
 import dataclasses
 import os
-import resource
 import re
 import subprocess
 from pathlib import Path
@@ -29,15 +29,23 @@ class Run:
     log: str
     values: dict
 
-    def data(self, name="wave"):
-        """Columns that `wrdata NAME.dat` wrote: time first, then one column per vector."""
+    def data(self, name="wave", transient=False):
+        """Columns that `wrdata NAME.dat` wrote: time (or the swept value) first, then one column per vector. A
+        transient's rows must not fall in time, and rows of one printed time are merged."""
         path = self.folder / f"{name}.dat"
         if not path.exists():
             raise SimulationError(f"{path} was not written")
         table = np.loadtxt(path, ndmin=2)
         if table.size == 0:
             raise SimulationError(f"{path} is empty")
-        return table
+        if not transient:
+            return table
+        step = np.diff(table[:, 0])
+        if np.any(step < 0):
+            raise SimulationError(f"{path}: time falls at row {int(np.argmax(step < 0)) + 1}")
+        # A time step cut at a breakpoint can fall below the printed resolution (1e-17 s at 10 digits). Rows of
+        # one printed time keep the last, which is the converged point.
+        return table[np.concatenate([step > 0, [True]])]
 
 
 def spiceinit(folder):
@@ -68,7 +76,7 @@ def deck(title, header, cells, body, control, folder, corner=None, seed=None, mi
     return text + ".control\nset wr_singlescale\n" + "\n".join([*alters, *control]) + "\n.endc\n.end\n"
 
 
-def run(text, folder, name, stop=None, timeout_s=None, wave="wave"):
+def run(text, folder, name, stop=None, wave="wave"):
     """Run a deck in folder. Raises SimulationError on any ngspice error, failed measure, or a transient that
     stopped short of stop (seconds), which ASAP7 can do with exit code 0."""
     folder = Path(folder)
@@ -76,23 +84,28 @@ def run(text, folder, name, stop=None, timeout_s=None, wave="wave"):
     path = folder / f"{name}.sp"
     path.write_text(text)
     env = dict(os.environ, SPICE_USERINIT_DIR=spiceinit(folder), OMP_NUM_THREADS="1")
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=env, capture_output=True, text=True, timeout=timeout_s)
-    except subprocess.TimeoutExpired as error:
-        raise SimulationError(f"{path} did not finish in {timeout_s} s") from error
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
-    log = done.stdout + "\n" + done.stderr
+    # The child's own rusage from wait4, so runs started side by side from threads each get their own CPU.
+    with open(folder / f"{name}.out", "w+") as out, open(folder / f"{name}.err", "w+") as err:
+        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, env=env, stdout=out, stderr=err)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        out.seek(0)
+        err.seek(0)
+        log = out.read() + "\n" + err.read()
+    (folder / f"{name}.out").unlink()
+    (folder / f"{name}.err").unlink()
+    cpu = usage.ru_utime + usage.ru_stime
     (folder / f"{name}.log").write_text(log)
     # CPU of every run, retries included, for the benches' timing
     with open(folder / "cpu.txt", "a") as record:
         record.write(f"{name} {cpu:.1f}\n")
+    if process.returncode != 0 and not log.strip():
+        raise SimulationError(f"{path}: ngspice exit code {process.returncode} with no output")
     errors = [line.strip() for line in log.split("\n") if ERROR.search(line)]
     if errors:
         raise SimulationError(f"{path}: {errors[0]}")
-    if done.returncode != 0:
-        raise SimulationError(f"{path}: ngspice exit code {done.returncode}")
+    if process.returncode != 0:
+        raise SimulationError(f"{path}: ngspice exit code {process.returncode}")
     failed = [a or b or c for a, b, c in FAILED_MEASURE.findall(log)]
     if failed:
         raise SimulationError(f"{path}: measure {failed[0]} found nothing")
@@ -159,3 +172,20 @@ def require_cells(cells, names, error=SimulationError):
 
 def pwl(points):
     return "pwl(" + " ".join(f"{time:.6e} {value:.6g}" for time, value in points) + ")"
+
+
+def side_by_side(jobs, workers=3):
+    """Results of the callables in jobs, {name: callable}, run in threads, at most workers at once: each waits on
+    its own ngspice process. Every job runs to its end; then the first error, in the order given, is raised."""
+    if not jobs:
+        return {}
+    results = {}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, min(workers, len(jobs)))) as pool:
+        futures = {name: pool.submit(job) for name, job in jobs.items()}
+        concurrent.futures.wait(futures.values())
+    for name, future in futures.items():
+        error = future.exception()
+        if error is not None:
+            raise error
+        results[name] = future.result()
+    return results

@@ -83,8 +83,8 @@ def rising_crossings(fit, start, stop, phase0=0.0):
 
 
 def split_top(fit, lag, phase0=0.0, pump_leakage=0.0, top_text=None):
-    """crobit_top with the ring and divider replaced by their fitted models, and the helper's PFD and pump by the
-    model's, as the subcircuit crobit_top_split. phase0 (cycles) sets the ring's phase at t = 0, the divider's
+    """crobit_top with the ring and divider replaced by their fitted models, the helper's PFD and pump by the
+    model's, and the output buffer left out, as the subcircuit crobit_top_split. phase0 (cycles) sets the ring's phase at t = 0, the divider's
     rising edges come where f0·t + phx - lag is a whole number of N cycles, and pump_leakage (A, positive raises
     vtune) stands for the disabled transistor pump."""
     text = TOP.read_text() if top_text is None else top_text
@@ -92,8 +92,10 @@ def split_top(fit, lag, phase0=0.0, pump_leakage=0.0, top_text=None):
     divider = re.compile(r"(?im)^(xmmd\s+vdd\s+vss\s+ph2\s+divrst\s+p0\s+p1\s+p2\s+p3\s+p4\s+div)\s+crobit_mmd\s*$")
     pfd = re.compile(r"(?im)^(xpfd\s+vdd\s+vss\s+ref\s+div\s+up\s+dn)\s+crobit_pfd\s*$")
     pump = re.compile(r"(?im)^(xpump\s+vdd\s+vss\s+up\s+dn\s+pumpen\s+dzw\s+ibn\s+i0\s+i1\s+vtune\s+act\s+clr)\s+crobit_pump\s*$")
+    buffer = re.compile(r"(?im)^xbuffer\s+vdd\s+vss\s+ph0\s+out\s+crobit_buffer\s*$")
     head = re.compile(r"(?im)^\.subckt\s+crobit_top\b")
-    for pattern, name in ((ring, "ring"), (divider, "divider"), (pfd, "PFD"), (pump, "pump"), (head, "subcircuit line")):
+    for pattern, name in ((ring, "ring"), (divider, "divider"), (pfd, "PFD"), (pump, "pump"), (buffer, "buffer"),
+                          (head, "subcircuit line")):
         if len(pattern.findall(text)) != 1:
             raise ValueError(f"the top level must hold exactly one {name} as crobit_top places it")
     model = (f"f0={fit.f0:.9e} v0={fit.v0:.6f} kv={fit.kv:.6e} kv2={fit.kv2:.6e} kv3={fit.kv3:.6e} "
@@ -102,5 +104,8 @@ def split_top(fit, lag, phase0=0.0, pump_leakage=0.0, top_text=None):
     text = divider.sub(lambda m: f"{m.group(1)} phx crobit_mmd_beh f0={fit.f0:.9e} lag={lag:.6f}", text)
     text = pfd.sub(lambda m: f"{m.group(1)} crobit_pfd_beh", text)
     text = pump.sub(lambda m: f"{m.group(1)} crobit_pump_beh\nileak vss vtune {pump_leakage:.6e}", text)
+    # The fitted ring drives ph0 as an ideal source and the supply is ideal, so nothing of the buffer reaches the
+    # loop, and it took about a third of the settling run's CPU.
+    text = buffer.sub("", text)
     text = head.sub(f".subckt {SPLIT_TOP}", text)
     return text.replace(".ends crobit_top", f".ends {SPLIT_TOP}")

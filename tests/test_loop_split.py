@@ -194,7 +194,7 @@ def _runs(monkeypatch, failing):
         return spice.Run(folder, OP_LOG, {})
 
     monkeypatch.setattr(spice, "run", run)
-    monkeypatch.setattr(spice.Run, "data", lambda self, wave="wave": np.zeros((2, 2)))
+    monkeypatch.setattr(spice.Run, "data", lambda self, wave="wave", transient=False: np.zeros((2, 2)))
     return tried
 
 
@@ -237,7 +237,7 @@ def test_run_started_repeats_a_stalled_transient_once_at_half_the_step(monkeypat
         return spice.Run(folder, OP_LOG, {})
 
     monkeypatch.setattr(spice, "run", run)
-    monkeypatch.setattr(spice.Run, "data", lambda self, wave="wave": np.zeros((2, 2)))
+    monkeypatch.setattr(spice.Run, "data", lambda self, wave="wave", transient=False: np.zeros((2, 2)))
     stalls = False
     _, start = loop_bench.run_started(setup, "x", 1e-9, [], lambda shunt, kick: "",
                                       start=loop_bench.Start(loop_bench.SHUNTS[0], 0.0, {}))
@@ -269,7 +269,7 @@ def test_run_started_moves_a_failed_operating_point_to_the_next_start_at_the_sam
         return spice.Run(folder, OP_LOG, {})
 
     monkeypatch.setattr(spice, "run", run)
-    monkeypatch.setattr(spice.Run, "data", lambda self, wave="wave": np.zeros((2, 2)))
+    monkeypatch.setattr(spice.Run, "data", lambda self, wave="wave", transient=False: np.zeros((2, 2)))
     loop_bench.run_started(setup, "x", 1e-9, [], lambda shunt, kick: f"{shunt:.0e} {kick}")
     step = loop_bench.MAX_STEP
     assert tried == [f"{loop_bench.SHUNTS[0]:.0e} {vdd} {step}", f"{loop_bench.SHUNTS[0]:.0e} 0.0 {step}"]

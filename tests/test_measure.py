@@ -257,3 +257,28 @@ def test_waveform_checks(t, v):
 def test_crossing_settings_checks(level, direction):
     with pytest.raises(ValueError):
         measure.crossings([0, 1, 2], [0, 1, 0], level, direction)
+
+
+# STEP DECAY
+
+def test_step_decay_reads_a_known_geometric_decay():
+    decay = measure.step_decay(3e-12 * 0.9 ** np.arange(7))
+    assert decay.rate == pytest.approx(0.1, rel=1e-9)
+    assert decay.error < 1e-9
+    assert measure.step_decay(3e-12 * 0.8 ** np.arange(7)).rate == pytest.approx(0.2, rel=1e-9)
+
+
+def test_step_decay_of_a_growing_error_is_negative():
+    assert measure.step_decay(-2e-12 * 1.1 ** np.arange(6)).rate == pytest.approx(-0.1, rel=1e-9)
+
+
+def test_step_decay_error_grows_with_scatter():
+    clean = 3e-12 * 0.95 ** np.arange(7)
+    noisy = clean + 0.2e-12 * np.array([1, -1, 1, -1, 1, -1, 1])
+    assert measure.step_decay(noisy).error > 10 * measure.step_decay(clean).error
+
+
+def test_step_decay_fails_on_missing_short_or_garbled_input():
+    for bad in (None, [1.0, 0.9, 0.8], [1.0, np.nan, 0.8, 0.7], [0.0] * 5, "abc"):
+        with pytest.raises(ValueError):
+            measure.step_decay(bad)

@@ -109,6 +109,7 @@ def test_split_top_swaps_ring_and_divider():
     assert ring.split()[13:15] == ["phx", "crobit_ring_beh"] and "phase0=0.300000000" in ring
     assert divider.split()[11:13] == ["phx", "crobit_mmd_beh"] and "lag=12.500000" in divider
     assert "crobit_ring\n" not in text and " crobit_mmd\n" not in text
+    assert "crobit_buffer" not in text and "xsspd " in text and "xgm " in text and "xbias " in text
 
 
 def test_split_top_needs_the_cells_it_replaces():
@@ -116,3 +117,5 @@ def test_split_top_needs_the_cells_it_replaces():
     text = split.TOP.read_text().replace("crobit_mmd\n", "crobit_mmd_other\n")
     with pytest.raises(ValueError):
         split.split_top(fit, 0.0, top_text=text)
+    with pytest.raises(ValueError, match="buffer"):
+        split.split_top(fit, 0.0, top_text=split.TOP.read_text().replace("ph0 out crobit_buffer", "ph1 out crobit_buffer"))
