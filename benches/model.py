@@ -1,5 +1,6 @@
 """The model at one corner: block runs on the transistor schematic, the fits, the phase step on the band of every
-channel, lock from reset on every channel with the shipped controller, and the jitter estimate at 6.0 GHz."""
+channel, lock from reset on every channel with the shipped controller, and the jitter estimate at 6.0 GHz, each
+part in worker processes of its own."""
 
 import argparse
 import dataclasses
@@ -8,8 +9,10 @@ import math
 import os
 import re
 import resource
+import signal
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -34,6 +37,13 @@ ACT_NARROW, ACT_WIDE = 80e-12, 350e-12  # design values of crobit_pump_beh, not 
 LOCK_CYCLES = 1500  # 6 us, so a lock well past the 3 us row is still timed; each run stops soon after its lock
 LOCK_TAIL = 2  # cycles run on after STATUS first reads locked
 
+# WORKERS
+WORKERS = 4  # ngspice processes of one bench at once, so three corners and the loop bench fit 8 cores
+INPUT, RESULT, LOG = "input.json", "result.json", "worker.log"
+PARTS = ("compliance", "ring", "transconductor", "pump", "leakage", "ring_gain", "step", "lock", "jitter")
+STEP_PART = ("compliance", "ring", "transconductor", "step")  # the step runs and every block run they need
+LOCK_PART = ("pump", "leakage", "lock")
+
 
 @dataclasses.dataclass
 class Fits:
@@ -43,11 +53,11 @@ class Fits:
     shapes: list  # (frequency, Shape) of the measured points at mid vtune
     kcp: dict
     gm_table: dict
-    vlin: float
+    vlin: float  # None until the transfer has run
     transfer_code: int
-    pump: model_fit.PumpFit
-    leakage: float
-    leakage_parts: dict
+    pump: model_fit.PumpFit = None  # the lock runs alone need the pump and the leakage
+    leakage: float = None
+    leakage_parts: dict = None
 
     def shape(self, frequency):
         return min(self.shapes, key=lambda item: abs(item[0] - frequency))[1]
@@ -56,29 +66,32 @@ class Fits:
         return self.form.band_fit(band, self.shape(self.form.band_frequency(band)), vtune)
 
 
-class Clock:
-    """CPU by part: of the child processes (ngspice, and the model compilers) and of the bench with them."""
+def fits_record(fits):
+    """Fits as JSON for a worker, keys as strings."""
+    return {"limits": list(fits.limits), "form": dataclasses.asdict(fits.form), "residual": fits.form_residual,
+            "shapes": [[frequency, dataclasses.asdict(shape)] for frequency, shape in fits.shapes],
+            "kcp": {str(code): value for code, value in fits.kcp.items()},
+            "gm_table": {str(band): code for band, code in fits.gm_table.items()}, "vlin": fits.vlin,
+            "transfer_code": fits.transfer_code, "pump": dataclasses.asdict(fits.pump) if fits.pump else None,
+            "leakage": fits.leakage, "leakage_parts": fits.leakage_parts}
 
-    def __init__(self):
-        self.parts, self.ngspice = {}, {}
-        self.last = self.now()
 
-    @staticmethod
-    def now():
-        own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
-        return own.ru_utime + own.ru_stime, children.ru_utime + children.ru_stime
-
-    def lap(self, name):
-        now = self.now()
-        own, children = (now[k] - self.last[k] for k in (0, 1))
-        self.parts[name] = self.parts.get(name, 0.0) + own + children
-        self.ngspice[name] = self.ngspice.get(name, 0.0) + children
-        self.last = now
+def fits_from(record):
+    form = dict(record["form"], periods=tuple(record["form"]["periods"]))
+    return Fits(tuple(record["limits"]), model_fit.RingForm(**form), float(record["residual"]),
+                [(float(frequency), model_fit.Shape(**shape)) for frequency, shape in record["shapes"]],
+                {int(code): float(value) for code, value in record["kcp"].items()},
+                {int(band): int(code) for band, code in record["gm_table"].items()},
+                None if record["vlin"] is None else float(record["vlin"]),
+                int(record["transfer_code"]), model_fit.PumpFit(**record["pump"]) if record["pump"] else None,
+                record["leakage"], record["leakage_parts"])
 
 
 # BLOCK RUNS AND FITS
 
 RING_OFFSETS = (-0.1, -0.05, 0.0, 0.05, 0.1)  # V about vdd/2, where the channels lock
+TUNED_BANDS = (8, 28)
+BIT_BANDS = (0, 1, 2, 4, 16)
 GAIN_CHANNELS = (12, 18, 24)  # 3.0, 4.5 and 6.0 GHz
 GAIN_STEP = 5e-3  # V each side of the lock point
 
@@ -89,64 +102,112 @@ def ring_points(limits, vdd):
     low, high = limits
     middle = vdd / 2
     levels = [low] + [middle + offset for offset in RING_OFFSETS if low < middle + offset < high] + [high]
-    points = [(band, v) for band in (8, 28) for v in levels]
-    return points + [(band, middle) for band in (0, 1, 2, 4, 16)]
+    points = [(band, v) for band in TUNED_BANDS for v in levels]
+    return points + [(band, middle) for band in BIT_BANDS]
 
 
-def characterise(corner, folder, header, cells, clock):
-    vdd = corner.vdd
-    gm_limits = gm_bench.compliance(corner, folder / "gm_compliance", header, cells)
-    pump_limits = pump_bench.compliance(corner, folder / "pump_compliance", header, cells)
+def vtune_limits(gm_limits, pump_limits, vdd):
     limits = (max(gm_limits[0], pump_limits[0]), min(gm_limits[1], pump_limits[1]))
     if not limits[0] < vdd / 2 < limits[1]:
         raise spice.SimulationError(f"the vtune limits {limits} do not hold vdd/2")
-    clock.lap("compliance")
+    return limits
 
-    # RING
-    grid = ring_points(limits, vdd)
-    sweep_folder = folder / "ring"
+
+def ring_sweep(corner, folder, header, cells, grid):
+    """(band, vtune, frequency) of every point of grid on the transistor ring, and the Shape of each point at
+    vdd/2 with its frequency."""
     # ph0 is held high for the operating point, because from the low side the bias filter is still settling when
     # the count ends and every point reads about 0.5% fast.
-    points = ring_bench.sweep(corner, sweep_folder, header, cells, grid, start=ring_bench.HIGH_START)
-    form, residual = model_fit.fit_ring_form([(p.code, p.vtune, p.frequency) for p in points], vdd / 2)
+    points = ring_bench.sweep(corner, folder, header, cells, grid, start=ring_bench.HIGH_START)
     shapes = []
     for index, (band, v) in enumerate(grid):
-        if abs(v - vdd / 2) < 1e-9:
-            data = np.loadtxt(sweep_folder / f"{ring_bench.run_name(index)}.dat", ndmin=2)
+        if abs(v - corner.vdd / 2) < 1e-9:
+            data = np.loadtxt(Path(folder) / f"{ring_bench.run_name(index)}.dat", ndmin=2)
             keep = data[:, 0] >= ring_bench.SETTLE
-            shape, frequency = model_fit.waveform(data[keep, 0], data[keep, 1], vdd)
-            shapes.append((frequency, shape))
-    clock.lap("ring")
+            shape, frequency = model_fit.waveform(data[keep, 0], data[keep, 1], corner.vdd)
+            shapes.append([frequency, dataclasses.asdict(shape)])
+    return {"points": [[p.code, p.vtune, p.frequency] for p in points], "shapes": shapes}
 
-    # TRANSCONDUCTOR
-    table = model_fit.rtl_gm_table()
-    codes = model_fit.needed_codes(form, table)
-    kcp = model_fit.check_kcp(gm_bench.kcp_table(corner, folder / "gm_kcp", header, cells, codes), codes)
+
+def fit_ring(sweeps, vdd):
+    """(RingForm, largest residual, shapes) from the results of every ring sweep."""
+    points = [tuple(point) for sweep in sweeps for point in sweep["points"]]
+    form, residual = model_fit.fit_ring_form(points, vdd / 2)
+    shapes = [(float(frequency), model_fit.Shape(**shape)) for sweep in sweeps for frequency, shape in sweep["shapes"]]
+    if not shapes:
+        raise ValueError("no ring point at vdd/2 gave a waveform")
+    return form, residual, shapes
+
+
+def six_code(form, table):
+    """Band that the search keeps for 6.0 GHz and its transconductor code."""
     six = model_fit.search_band(form.band_frequency, 24 * F_REF)
-    transfer = gm_bench.transfer(corner, folder / "gm_transfer", header, cells, table[six])
-    vlin = model_fit.linear_range(transfer)
-    clock.lap("transconductor")
+    return table[six]
 
-    # PUMP
-    currents = pump_bench.currents(corner, folder / "pump_currents", header, cells)
+
+def leakage_runs(corner, folder, header, cells):
+    """Currents out of vtune at vdd/2, the middle of the range over which the channels lock."""
+    vdd = corner.vdd
+    folder = Path(folder)
+    ring_leak = ring_bench.leakage(corner, folder / "ring", header, cells, vdd / 2)
+    blocks = gm_bench.leakage(corner, folder / "gm", header, cells, [vdd / 2])
+    pump_leak = pump_bench.leakage_off(corner, folder / "pump", header, cells)
+    return {"ring": ring_leak, "gm_parked": blocks["gm_parked"][0], "filter": blocks["filter"][0], "pump_off": pump_leak}
+
+
+def fit_pump(currents, charges):
     errors = model_fit.ZONE_ERRORS * model_fit.ZONE_PASSES
-    charges, _ = pump_bench.comparisons(corner, folder / "pump_zone", header, cells, errors, 1e-9, name="zone")
     zone = model_fit.settled_dead_zone(errors, charges)
     # The act thresholds keep the behavioural pump's design values, because the searches of crobit.pump_bench
     # take several CPU minutes each at every corner.
-    pump = model_fit.fit_pump(currents, zone, {"up": ACT_NARROW, "dn": ACT_NARROW}, {"up": ACT_WIDE, "dn": ACT_WIDE})
-    clock.lap("pump")
+    return model_fit.fit_pump(currents, zone, {"up": ACT_NARROW, "dn": ACT_NARROW}, {"up": ACT_WIDE, "dn": ACT_WIDE})
 
-    # VTUNE LEAKAGE
-    # Taken at vdd/2, the middle of the range over which the channels lock.
-    ring_leak = ring_bench.leakage(corner, folder / "ring_leak", header, cells, vdd / 2)
-    blocks = gm_bench.leakage(corner, folder / "gm_leak", header, cells, [vdd / 2])
-    pump_leak = pump_bench.leakage_off(corner, folder / "pump_leak", header, cells)
-    parts = {"ring": ring_leak, "gm_parked": blocks["gm_parked"][0], "filter": blocks["filter"][0],
-             "pump_off": pump_leak}
-    leakage = model_fit.vtune_leakage(parts["ring"], parts["gm_parked"], parts["filter"], parts["pump_off"])
-    clock.lap("leakage")
-    return Fits(limits, form, residual, shapes, kcp, table, vlin, table[six], pump, leakage, parts)
+
+# LEAN BLOCKS
+
+LEAN = ("crobit_sspd_beh", "crobit_gm_fixed_beh", "crobit_gm_table_beh", "crobit_pump_beh", "crobit_filter_beh")
+LEAN_SOURCES = (behavioural.BLOCKS, FIT_BLOCKS, logic.HELPER)
+
+
+def lean_name(name):
+    return f"{name}_lean"
+
+
+def lean_blocks(text, names, supply):
+    """Copies of the named subcircuits, each called NAME_lean, whose B sources read the supply as a parameter and
+    every node against ground. Each V(a,b) of a B source is differentiated at every iteration, and these took
+    about 40% of a step run's CPU. The copies hold only in decks whose vss is 0 V and whose vdd is constant."""
+    found = {}
+    for name in names:
+        block = re.search(rf"(?ims)^\.subckt\s+{name}\s.*?^\.ends\b[^\n]*", text)
+        if not block:
+            continue
+        lines = block.group(0).split("\n")
+        lines[0] = re.sub(rf"(?i)^\.subckt\s+{name}\b", f".subckt {lean_name(name)}", lines[0]) + f" supply={supply:g}"
+        lines[-1] = f".ends {lean_name(name)}"
+        body = "\n".join(lines)
+        body = re.sub(r"(?i)\bV\(\s*vdd\s*,\s*vss\s*\)", "supply", body)
+        body = re.sub(r"(?i)\bV\(\s*(\w+)\s*,\s*vss\s*\)", r"V(\1)", body)
+        if re.search(r"(?i)\bvss\s*\)", body):
+            raise ValueError(f"{name} reads vss in a way that its lean copy would not follow")
+        found[name] = body
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise ValueError(f"no subcircuit {', '.join(missing)} to copy")
+    return "\n\n".join(found[name] for name in names) + "\n"
+
+
+def lean_deck_blocks(folder, supply, includes):
+    """A blocks file that includes the model's own files and adds the lean copies."""
+    text = "\n".join(Path(path).read_text() for path in LEAN_SOURCES)
+    path = Path(folder) / "blocks.sp"
+    lines = [f'.include "{include}"' for include in includes]
+    path.write_text("\n".join(lines) + "\n" + lean_blocks(text, LEAN, supply))
+    return path
+
+
+def use_lean(text):
+    return re.sub(rf"\b({'|'.join(LEAN)})\b", lambda found: lean_name(found.group(1)), text)
 
 
 # PHASE STEP ON EACH CHANNEL'S BAND
@@ -172,8 +233,8 @@ def channel_loop(fits, ndiv, corner):
     code = fits.gm_table[band]
     # the rising slope at the crossing over 2πf
     kpd = fit.swing * corner.vdd * fit.sharp / math.tanh(fit.sharp)
-    return {"band": band, "vtune": vtune, "fit": locked, "gm_code": code, "kcp": fits.kcp[code], "kv_hz": gain,
-            "kpd": kpd}
+    return {"ndiv": ndiv, "band": band, "vtune": vtune, "fit": locked, "gm_code": code, "kcp": fits.kcp[code],
+            "kv_hz": gain, "kpd": kpd}
 
 
 def ring_gain(corner, folder, header, cells, fits):
@@ -212,7 +273,7 @@ def channel_lines(corner, channel, vlin, phase0, suffix, enabled=True):
         raise RuntimeError("behavioural.loop_body no longer gives the ring, sampler, transconductor and filter")
     blocks = re.compile(rf"\b({'|'.join(LOOP_BLOCKS)})\b")
     nodes = re.compile(rf"(?<![\w.=])({'|'.join(LOOP_NODES)})(?![\w=])")
-    return [nodes.sub(rf"\1_{suffix}", blocks.sub(rf"\1_{suffix}", line)) for line in lines]
+    return [use_lean(nodes.sub(rf"\1_{suffix}", blocks.sub(rf"\1_{suffix}", line))) for line in lines]
 
 
 def loops_body(corner, reference, loops, vlin, phases, enabled):
@@ -251,60 +312,64 @@ def channel_step(loop, errors, cycles):
     return model_loop.step_response(errors, STEP_LEAD, PHASE_STEP, T_REF)
 
 
-def step_runs(corner, folder, header, osdi, loops, vlin):
-    """The phase step on every channel's loop, one deck a channel on the same reference. ({N: StepResponse},
-    {N: reason}) with every channel that failed in the second."""
-    vdd = corner.vdd
-    first = min(loops)
+def step_deck(corner, folder, name, header, osdi, channel, vlin, reference, stop, phase0, enabled, node):
+    """One channel's loop on the reference: time, track pulse and one node of the loop."""
+    folder = Path(folder)
+    track, wave = f"v(xsspd_n{channel['ndiv']}.trk)", f"v({node}_n{channel['ndiv']})"
+    control = [*behavioural.load_lines(osdi), f"save {track} {wave}",
+               f"tran {STEP_MAX:.3e} {stop:.6e} 0 {STEP_MAX:.3e} uic", f"wrdata wave.dat {track} {wave}"]
+    body = loops_body(corner, reference, {channel["ndiv"]: channel}, vlin, {channel["ndiv"]: phase0}, enabled)
+    run = folder / name
+    run.mkdir(parents=True, exist_ok=True)
+    blocks = lean_deck_blocks(run, corner.vdd, [behavioural.BLOCKS])
+    text = spice.deck(f"Crobit model phase step, {name}", header, blocks, body, control, run, corner=corner,
+                      mismatch_on=False)
+    data = spice.run(text, run, name, stop=stop).data()
+    return data[:, 0], data[:, 1], data[:, 2]
 
-    def simulate(name, reference, stop, ndiv, phase0, enabled, node):
-        track, wave = f"v(xsspd_n{ndiv}.trk)", f"v({node}_n{ndiv})"
-        control = [*behavioural.load_lines(osdi), f"save {track} {wave}",
-                   f"tran {STEP_MAX:.3e} {stop:.6e} 0 {STEP_MAX:.3e} uic", f"wrdata wave.dat {track} {wave}"]
-        body = loops_body(corner, reference, {ndiv: loops[ndiv]}, vlin, {ndiv: phase0}, enabled)
-        text = spice.deck(f"Crobit model phase step, {name}", header, behavioural.BLOCKS, body, control,
-                          folder / name, corner=corner, mismatch_on=False)
-        data = spice.run(text, folder / name, name, stop=stop).data()
-        return data[:, 0], data[:, 1], data[:, 2]
 
-    # The sampler's track pulse follows the reference alone, so one open loop finds the sampling instant of all.
-    calibration = model_loop.reference(vdd, FIRST_EDGE, 2)
-    open_stop = FIRST_EDGE + 1.5 * T_REF
-    t, trk, _ = simulate("calibration", calibration, open_stop, first, 0.0, False, "ph1")
+OPEN_CYCLES = 1.5  # reference cycles of the open runs
+
+
+def step_calibration(corner, folder, header, osdi, channel, vlin):
+    """The first sampling instant. The sampler's track pulse follows the reference alone, so one open loop finds
+    it for every channel."""
+    calibration = model_loop.reference(corner.vdd, FIRST_EDGE, 2)
+    t, trk, _ = step_deck(corner, folder, "calibration", header, osdi, channel, vlin, calibration,
+                          FIRST_EDGE + OPEN_CYCLES * T_REF, 0.0, False, "ph1")
     samples = sampling_instants(t, trk)
     if samples.size < 1:
         raise spice.SimulationError(f"{folder}: the open loop never sampled")
-    sample = samples[0]
+    return float(samples[0])
+
+
+def step_run(corner, folder, header, osdi, channel, vlin, sample):
+    """StepResponse of one channel's loop, and its samples."""
+    vdd = corner.vdd
+    fit = channel["fit"]
+    ndiv = channel["ndiv"]
+    calibration = model_loop.reference(vdd, FIRST_EDGE, 2)
+
+    # The held value belongs to an instant a fraction of a picosecond off the sampling instant, so a loop started
+    # with its crossing on the sample would settle that far, with a tail as slow as the step's own. An open run
+    # with the ring on the sample reads that offset, and the step run starts the ring at its lock point.
+    placed = (2 / 3 - fit.f0 * sample) % 1
+    t, _, vs = step_deck(corner, folder, f"aperture_n{ndiv}", header, osdi, channel, vlin, calibration,
+                         FIRST_EDGE + OPEN_CYCLES * T_REF, placed, False, "vs")
+    level = float(np.interp(sample + T_REF / 8, t, vs))
+    phase = (placed - fit.f0 * aperture(sample, level, fit, vdd)) % 1
 
     cycles = STEP_LEAD + STEP_CYCLES
     reference = model_loop.reference(vdd, FIRST_EDGE, cycles + 1, STEP_LEAD, PHASE_STEP)
     stop = FIRST_EDGE + (cycles - 0.5) * T_REF
-    responses, failures = {}, {}
-    for ndiv, loop in loops.items():
-        fit = loop["fit"]
-        try:
-            # The held value belongs to an instant a fraction of a picosecond off the sampling instant, so a loop
-            # started with its crossing on the sample would settle that far, with a tail as slow as the step's
-            # own. An open run with the ring on the sample reads that offset, and the step run starts the ring
-            # at its lock point.
-            placed = (2 / 3 - fit.f0 * sample) % 1
-            t, _, vs = simulate(f"aperture_n{ndiv}", calibration, open_stop, ndiv, placed, False, "vs")
-            level = float(np.interp(sample + T_REF / 8, t, vs))
-            phase = (placed - fit.f0 * aperture(sample, level, fit, vdd)) % 1
-
-            # A deck of its own for each loop, because a deck of 12 or 13 loops stalled at tt on the first
-            # reference edge with no error.
-            name = f"step_n{ndiv}"
-            t, trk, ph1 = simulate(name, reference, stop, ndiv, phase, True, "ph1")
-            own = sampling_instants(t, trk)
-            errors = measure.sampling_error(own, t, ph1, fit.middle * vdd)
-            # the waveform runs to tens of megabytes a channel, and the samples hold what the figures need
-            np.savez(folder / name / "samples.npz", samples=own, errors=errors)
-            (folder / name / "wave.dat").unlink()
-            responses[ndiv] = channel_step(loop, errors, cycles)
-        except (ValueError, spice.SimulationError) as error:
-            failures[ndiv] = str(error)
-    return responses, failures
+    name = f"step_n{ndiv}"
+    t, trk, ph1 = step_deck(corner, folder, name, header, osdi, channel, vlin, reference, stop, phase, True, "ph1")
+    own = sampling_instants(t, trk)
+    errors = measure.sampling_error(own, t, ph1, fit.middle * vdd)
+    # the waveform runs to tens of megabytes a channel, and the samples hold what the figures need
+    np.savez(Path(folder) / name / "samples.npz", samples=own, errors=errors)
+    (Path(folder) / name / "wave.dat").unlink()
+    return channel_step(channel, errors, cycles)
 
 
 # LOCK FROM RESET
@@ -331,7 +396,7 @@ def lock_body(case, corner, library, program, edges, fits):
         text, count = re.subn(rf"(?m)^{name} .*$", lambda _: line, text)
         if count != 1:
             raise RuntimeError(f"the logic bench's deck holds {count} lines of {name}, not one")
-    return text + f"\nileak vtune vss dc {fits.leakage:.6e}", band
+    return use_lean(text) + f"\nileak vtune vss dc {fits.leakage:.6e}", band
 
 
 PAUSED = "doAnalyses: pause requested"
@@ -378,8 +443,7 @@ def lock_run(case, corner, folder, header, library, osdi, fits):
                f"stop when time > {armed:.6e} when v(lockseen) > {corner.vdd / 2:.4f}",
                f"tran 1n {stop:.6e} 0 {logic.MAX_STEP:.3e} uic",
                f"eprvcd {dump} > logic.vcd", "wrdata wave.dat v(vtune)"]
-    cells = folder / "blocks.sp"
-    cells.write_text(f'.include "{behavioural.BLOCKS}"\n.include "{logic.HELPER}"\n.include "{FIT_BLOCKS}"\n')
+    cells = lean_deck_blocks(folder, corner.vdd, [behavioural.BLOCKS, logic.HELPER, FIT_BLOCKS])
     body, band = lock_body(case, corner, library, folder / "program.txt", edges, fits)
     text = spice.deck(f"Crobit model lock from reset, {case.name}", header, cells, body + "\n" + "\n".join(probe),
                       control, folder, corner=corner, mismatch_on=False)
@@ -423,130 +487,477 @@ def jitter(corner, folder, header, cells, fits, channel):
     return result
 
 
+
+
+# WORKERS
+
+class WorkerError(RuntimeError):
+    pass
+
+
+@dataclasses.dataclass
+class Task:
+    name: str  # also the name of its run folder
+    part: str  # the CPU figure that it counts in
+    kind: str  # a key of KINDS
+    needs: tuple = ()  # tasks whose results its inputs read
+    inputs: object = None  # called with every result so far once the needs are met, gives the worker's job
+
+
+def fork_worker(folder, env):
+    """Run the job of folder in a child of this process, which has every module loaded already, in a session of
+    its own. Its output goes to folder/worker.log."""
+    for stream in (sys.stdout, sys.stderr):
+        stream.flush()
+    pid = os.fork()
+    if pid:
+        return pid
+    code = 1
+    try:
+        for number in (signal.SIGTERM, signal.SIGHUP, signal.SIGINT):
+            signal.signal(number, signal.SIG_DFL)
+        os.setsid()
+        os.environ.update(env)
+        log = open(Path(folder) / LOG, "w", buffering=1)
+        os.dup2(log.fileno(), 1)
+        os.dup2(log.fileno(), 2)
+        sys.stdout = sys.stderr = log
+        code = worker(folder)
+    except BaseException:  # the child must end here whatever happens, never in the parent's code
+        import traceback
+        traceback.print_exc()
+    finally:
+        for stream in (sys.stdout, sys.stderr):
+            stream.flush()
+        os._exit(code)
+
+
+def read_result(folder):
+    path = Path(folder) / RESULT
+    if not path.is_file():
+        raise WorkerError(f"{path} was not written")
+    try:
+        record = json.loads(path.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise WorkerError(f"{path} is garbled: {error}") from None
+    if not isinstance(record, dict) or "result" not in record:
+        raise WorkerError(f"{path} holds no result")
+    return record["result"]
+
+
+def last_line(path):
+    lines = [line.strip() for line in Path(path).read_text(errors="replace").split("\n") if line.strip()]
+    return lines[-1] if lines else "no output"
+
+
+def run_tasks(tasks, folder, context, workers=WORKERS, launch=fork_worker):
+    """Run every task in a worker process of its own, each in folder/NAME, starting them in the order given as
+    soon as their needs have results and at most workers at once. ({name: result}, {name: reason},
+    {name: CPU seconds of the worker and its children})."""
+    folder = Path(folder)
+    waiting = {task.name: task for task in tasks}
+    if len(waiting) != len(tasks):
+        raise ValueError("two tasks share a name")
+    unknown = {need for task in tasks for need in task.needs} - set(waiting)
+    if unknown:
+        raise ValueError(f"tasks need {', '.join(sorted(unknown))}, which no task gives")
+    results, failures, cpu, running = {}, {}, {}, {}
+    env = {"OMP_NUM_THREADS": "1"}
+    try:
+        while waiting or running:
+            for task in list(waiting.values()):
+                if len(running) >= workers:
+                    break
+                failed = [need for need in task.needs if need in failures]
+                if failed:
+                    failures[task.name] = f"needs {failed[0]}, which failed"
+                    del waiting[task.name]
+                    continue
+                if not all(need in results for need in task.needs):
+                    continue
+                del waiting[task.name]
+                run = folder / task.name
+                run.mkdir(parents=True, exist_ok=True)
+                for stale in (run / RESULT, run / INPUT):
+                    stale.unlink(missing_ok=True)
+                try:
+                    job = task.inputs(results) if task.inputs else {}
+                    (run / INPUT).write_text(json.dumps({**context, "kind": task.kind, "job": job}, default=float))
+                except Exception as error:  # a fit that fails in the parent fails the task that needed it
+                    failures[task.name] = f"{type(error).__name__}: {error}"
+                    continue
+                running[launch(run, env)] = (task, run)
+            if not running:
+                break
+            pid, status, usage = os.wait4(-1, 0)
+            if pid not in running:
+                continue
+            task, run = running.pop(pid)
+            code = os.waitstatus_to_exitcode(status)
+            cpu[task.name] = usage.ru_utime + usage.ru_stime
+            if code < 0:
+                failures[task.name] = f"the worker was killed by signal {-code}"
+            elif code != 0:
+                failures[task.name] = f"{last_line(run / LOG)} (exit code {code}, see {run / LOG})"
+            else:
+                try:
+                    results[task.name] = read_result(run)
+                except WorkerError as error:
+                    failures[task.name] = str(error)
+    finally:
+        for pid in running:
+            try:
+                os.killpg(pid, signal.SIGTERM)
+            except ProcessLookupError:
+                pass
+            os.waitpid(pid, 0)
+    for name in waiting:
+        failures[name] = "its needs never finished"
+    return results, failures, cpu
+
+
+def worker(folder):
+    """Run the job in folder/input.json and write folder/result.json, so that a worker that stops early leaves no
+    result."""
+    folder = Path(folder).resolve()
+    record = json.loads((folder / INPUT).read_text())
+    corner = corners.corner(record["corner"])
+    result = KINDS[record["kind"]](corner, folder, Path(record["header"]), Path(record["cells"]), record["job"])
+    partial = folder / (RESULT + ".part")
+    partial.write_text(json.dumps({"result": result}, default=float))
+    partial.replace(folder / RESULT)
+    return 0
+
+
+# WORKER KINDS
+
+def work_compliance(corner, folder, header, cells, job):
+    bench = {"gm": gm_bench, "pump": pump_bench}[job["block"]]
+    return list(bench.compliance(corner, folder, header, cells))
+
+
+def work_ring(corner, folder, header, cells, job):
+    return ring_sweep(corner, folder, header, cells, [tuple(point) for point in job["grid"]])
+
+
+def work_kcp(corner, folder, header, cells, job):
+    table = gm_bench.kcp_table(corner, folder, header, cells, job["codes"])
+    return {str(code): value for code, value in model_fit.check_kcp(table, job["codes"]).items()}
+
+
+def work_transfer(corner, folder, header, cells, job):
+    return model_fit.linear_range(gm_bench.transfer(corner, folder, header, cells, job["code"]))
+
+
+def work_pump_currents(corner, folder, header, cells, job):
+    return {str(code): list(values) for code, values in pump_bench.currents(corner, folder, header, cells).items()}
+
+
+def work_pump_zone(corner, folder, header, cells, job):
+    errors = model_fit.ZONE_ERRORS * model_fit.ZONE_PASSES
+    charges, _ = pump_bench.comparisons(corner, folder, header, cells, errors, 1e-9, name="zone")
+    return [float(charge) for charge in charges]
+
+
+def work_leakage(corner, folder, header, cells, job):
+    return leakage_runs(corner, folder, header, cells)
+
+
+def work_osdi(corner, folder, header, cells, job):
+    return [str(path) for path in behavioural.compile_models(folder)]
+
+
+def work_verilate(corner, folder, header, cells, job):
+    return str(logic.build_logic(folder))
+
+
+def work_ring_gain(corner, folder, header, cells, job):
+    gains = ring_gain(corner, folder, header, cells, fits_from(job["fits"]))
+    return {str(ndiv): list(gain) for ndiv, gain in gains.items()}
+
+
+def work_calibration(corner, folder, header, cells, job):
+    channel = channel_loop(fits_from(job["fits"]), job["ndiv"], corner)
+    return step_calibration(corner, folder, header, job["osdi"], channel, job["fits"]["vlin"])
+
+
+def work_step(corner, folder, header, cells, job):
+    channel = channel_loop(fits_from(job["fits"]), job["ndiv"], corner)
+    response = step_run(corner, folder, header, job["osdi"], channel, job["fits"]["vlin"], job["sample"])
+    return {"bandwidth_hz": response.bandwidth, "peaking_db": response.peaking}
+
+
+def work_lock(corner, folder, header, cells, job):
+    case = logic.Case(f"lock_n{job['ndiv']}", ndiv=job["ndiv"], cycles=LOCK_CYCLES)
+    return lock_run(case, corner, folder, header, Path(job["library"]), job["osdi"], fits_from(job["fits"]))
+
+
+def work_jitter(corner, folder, header, cells, job):
+    fits = fits_from(job["fits"])
+    estimate = jitter(corner, folder, header, cells, fits, channel_loop(fits, 24, corner))
+    return {"jitter_ps": estimate.jitter_ps, "summary": estimate.summary()}
+
+
+KINDS = {"compliance": work_compliance, "ring": work_ring, "kcp": work_kcp, "transfer": work_transfer,
+         "pump_currents": work_pump_currents, "pump_zone": work_pump_zone, "leakage": work_leakage,
+         "osdi": work_osdi, "verilate": work_verilate, "ring_gain": work_ring_gain, "calibration": work_calibration,
+         "step": work_step, "lock": work_lock, "jitter": work_jitter}
+
+
+# PLAN
+
+COMPLIANCE = ("gm_compliance", "pump_compliance")
+RING = ("ring_bits", "ring_band8", "ring_band28")
+TRANSCONDUCTOR = ("gm_kcp", "gm_transfer")
+PUMP = ("pump_currents", "pump_zone")
+
+
+class Plan:
+    """The bench's tasks, and the fits that the parent makes from their results as they come in."""
+
+    def __init__(self, corner, channels):
+        self.corner, self.channels = corner, channels
+        self.table = model_fit.rtl_gm_table()
+        self.made = {}
+
+    def limits(self, results):
+        return vtune_limits(results["gm_compliance"], results["pump_compliance"], self.corner.vdd)
+
+    def band_grid(self, results, band):
+        return [point for point in ring_points(self.limits(results), self.corner.vdd) if point[0] == band]
+
+    def ring(self, results):
+        if "ring" not in self.made:
+            self.made["ring"] = fit_ring([results[name] for name in RING], self.corner.vdd)
+        return self.made["ring"]
+
+    def codes(self):
+        # every code of the controller's table, because the codes that the channels reach are known only after
+        # the ring fit
+        return sorted(set(self.table.values()))
+
+    def fits(self, results, lock=False):
+        form, residual, shapes = self.ring(results)
+        kcp = {int(code): float(value) for code, value in results["gm_kcp"].items()}
+        vlin = float(results["gm_transfer"]) if "gm_transfer" in results else None
+        fits = Fits(self.limits(results), form, residual, shapes, kcp, self.table, vlin, six_code(form, self.table))
+        if lock:
+            if "pump" not in self.made:
+                currents = {int(code): tuple(values) for code, values in results["pump_currents"].items()}
+                self.made["pump"] = fit_pump(currents, results["pump_zone"])
+            parts = results["leakage"]
+            fits.pump = self.made["pump"]
+            fits.leakage = model_fit.vtune_leakage(parts["ring"], parts["gm_parked"], parts["filter"], parts["pump_off"])
+            fits.leakage_parts = parts
+        return fits
+
+    def tasks(self):
+        vdd = self.corner.vdd
+        first = min(self.channels)
+        fitted = RING + ("gm_kcp",)
+        step_needs = fitted + ("gm_transfer", "osdi")
+        tasks = [
+            Task("gm_compliance", "compliance", "compliance", inputs=lambda results: {"block": "gm"}),
+            Task("pump_compliance", "compliance", "compliance", inputs=lambda results: {"block": "pump"}),
+            Task("ring_bits", "ring", "ring", inputs=lambda results: {"grid": [(band, vdd / 2) for band in BIT_BANDS]}),
+            *[Task(f"ring_band{band}", "ring", "ring", COMPLIANCE,
+                   lambda results, band=band: {"grid": self.band_grid(results, band)}) for band in TUNED_BANDS],
+            Task("gm_kcp", "transconductor", "kcp", inputs=lambda results: {"codes": self.codes()}),
+            Task("gm_transfer", "transconductor", "transfer", RING + COMPLIANCE,
+                 lambda results: {"code": six_code(self.ring(results)[0], self.table)}),
+            Task("osdi", "step", "osdi"),
+            Task("jitter", "jitter", "jitter", fitted,
+                 lambda results: {"fits": fits_record(self.fits(results))}),
+            Task("step_calibration", "step", "calibration", step_needs,
+                 lambda results: {"fits": fits_record(self.fits(results)), "ndiv": first, "osdi": results["osdi"]}),
+            *[Task(f"step_n{ndiv}", "step", "step", step_needs + ("step_calibration",),
+                   lambda results, ndiv=ndiv: {"fits": fits_record(self.fits(results)), "ndiv": ndiv,
+                                               "osdi": results["osdi"], "sample": results["step_calibration"]})
+              for ndiv in self.channels],
+            Task("pump_currents", "pump", "pump_currents"),
+            Task("pump_zone", "pump", "pump_zone"),
+            Task("leakage", "leakage", "leakage"),
+            Task("verilate", "lock", "verilate"),
+            *[Task(f"lock_n{ndiv}", "lock", "lock", step_needs + PUMP + ("leakage", "verilate"),
+                   lambda results, ndiv=ndiv: {"fits": fits_record(self.fits(results, lock=True)), "ndiv": ndiv,
+                                               "osdi": results["osdi"], "library": results["verilate"]})
+              for ndiv in self.channels],
+            Task("ring_gain", "ring_gain", "ring_gain", fitted,
+                 lambda results: {"fits": fits_record(self.fits(results))}),
+        ]
+        return tasks
+
+
+def gathered(results, failures, names):
+    """{key: result} of the named tasks in the order given, and the reasons of those that failed."""
+    found, missing = {}, {}
+    for key, name in names.items():
+        if name in results:
+            found[key] = results[name]
+        else:
+            missing[key] = failures.get(name, "it did not run")
+    return found, missing
+
+
+def part_cpu(cpu, tasks):
+    spent = {part: 0.0 for part in PARTS}
+    for task in tasks:
+        spent[task.part] += cpu.get(task.name, 0.0)
+    return spent
+
+
+# FIGURES
+
+def report_ring_gain(results, failures, record):
+    if "ring_gain" not in results:
+        print(f"error: ring gain check failed: {failures.get('ring_gain', 'it did not run')}", file=sys.stderr)
+        return False
+    gains = {int(ndiv): gain for ndiv, gain in results["ring_gain"].items()}
+    for ndiv in sorted(gains):
+        band, vtune, measured, modelled, error = gains[ndiv]
+        print(f"# N = {ndiv}: band {band} at {vtune:.4f} V, Kv {measured / 1e9:.3f} GHz/V on the transistor ring "
+              f"and {modelled / 1e9:.3f} GHz/V in the model ({100 * error:+.1f}%)")
+    worst = model_fit.worst_of({ndiv: abs(gain[4]) for ndiv, gain in gains.items()}, "max")
+    print(f"ring_gain_error_max_pct = {100 * worst[1]:.2f}")
+    print(f"ring_gain_error_channel = {worst[0]}")
+    record["ring_gain"] = {ndiv: dict(zip(("band", "vtune_v", "transistor_hz_per_v", "model_hz_per_v", "error"), gain))
+                           for ndiv, gain in gains.items()}
+    return True
+
+
+def report_steps(results, failures, channels, loops, record):
+    steps, missing = gathered(results, failures, {ndiv: f"step_n{ndiv}" for ndiv in channels})
+    for ndiv in channels:
+        if ndiv in missing:
+            print(f"error: phase step failed on N = {ndiv}: {missing[ndiv]}", file=sys.stderr)
+            continue
+        print(f"# N = {ndiv}: band {loops[ndiv]['band']}, code {loops[ndiv]['gm_code']}, "
+              f"bandwidth {steps[ndiv]['bandwidth_hz'] / 1e6:.3f} MHz, peaking {steps[ndiv]['peaking_db']:.3f} dB")
+    record["steps"] = steps
+    if missing:
+        return False
+    lowest = model_fit.worst_of({n: s["bandwidth_hz"] for n, s in steps.items()}, "min")
+    highest = model_fit.worst_of({n: s["bandwidth_hz"] for n, s in steps.items()}, "max")
+    peaking = model_fit.worst_of({n: s["peaking_db"] for n, s in steps.items()}, "max")
+    print(f"bandwidth_min_mhz = {lowest[1] / 1e6:.4f}")
+    print(f"bandwidth_max_mhz = {highest[1] / 1e6:.4f}")
+    print(f"peaking_max_db = {peaking[1]:.4f}")
+    print(f"bandwidth_min_channel = {lowest[0]}")
+    print(f"bandwidth_max_channel = {highest[0]}")
+    print(f"peaking_max_channel = {peaking[0]}")
+    return True
+
+
+def report_locks(results, failures, channels, record):
+    locks, missing = gathered(results, failures, {ndiv: f"lock_n{ndiv}" for ndiv in channels})
+    for ndiv in channels:
+        if ndiv in missing:
+            print(f"error: lock from reset failed on N = {ndiv}: {missing[ndiv]}", file=sys.stderr)
+            continue
+        print(f"# N = {ndiv}: locked after {locks[ndiv]['lock_time_s'] * 1e6:.3f} us on band {locks[ndiv]['band']}, "
+              f"code {locks[ndiv]['gm_code']}")
+    record["locks"] = locks
+    if missing:
+        return False
+    slowest = model_fit.worst_of({n: lock["lock_time_s"] for n, lock in locks.items()}, "max")
+    print(f"lock_time_us = {slowest[1] * 1e6:.4f}")
+    print(f"lock_time_channel = {slowest[0]}")
+    return True
+
+
+def report_jitter(results, failures, record):
+    try:
+        if "jitter" not in results:
+            raise WorkerError(failures.get("jitter", "it did not run"))
+        value = float(results["jitter"]["jitter_ps"])
+        if not (math.isfinite(value) and value > 0):
+            raise WorkerError(f"the estimate gave {value!r}")
+    except (WorkerError, KeyError, TypeError, ValueError) as error:
+        print(f"error: jitter estimate failed: {error}", file=sys.stderr)
+        return False
+    print(f"jitter_ps = {value:.4f}")
+    record["jitter"] = results["jitter"]["summary"]
+    return True
+
+
+def stop(number, frame):
+    raise SystemExit(128 + number)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", help="corner name; under signoff SIGNOFF_CORNER")
     parser.add_argument("--channels", type=int, nargs="+", default=list(model_fit.CHANNELS), metavar="N",
                         help="characterisation only: run these channels instead of N = 12 to 24")
+    parser.add_argument("--workers", type=int, default=WORKERS, help="worker processes at once")
+    parser.add_argument("--worker", type=Path, help=argparse.SUPPRESS)
     args = parser.parse_args(argv)
-    clock = Clock()
+    if args.worker:
+        return worker(args.worker)
+    started, wall = resource.getrusage(resource.RUSAGE_SELF), time.monotonic()
+    # A bench stopped from outside stops its workers too, which run in sessions of their own.
+    for number in (signal.SIGTERM, signal.SIGHUP):
+        signal.signal(number, stop)
 
     corner = corners.corner(args.corner)
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "model_bench" / corner.name).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    header = corners.header_path(corner, folder)
-    cells = netlist.netlist_path(folder)
+    header = corners.header_path(corner, folder).resolve()
+    cells = netlist.netlist_path(folder).resolve()
     channels = sorted(set(args.channels))
-    if not channels or any(n not in model_fit.CHANNELS for n in channels):
-        print(f"error: channels must lie in 12 to 24, not {args.channels}", file=sys.stderr)
+    if not channels or any(n not in model_fit.CHANNELS for n in channels) or args.workers < 1:
+        print(f"error: channels must lie in 12 to 24 and workers be at least 1, not {args.channels} and "
+              f"{args.workers}", file=sys.stderr)
         return 1
-    record = {"corner": corner.name}
+
+    plan = Plan(corner, channels)
+    tasks = plan.tasks()
+    context = {"corner": corner.name, "header": str(header), "cells": str(cells)}
+    results, failures, cpu = run_tasks(tasks, folder, context, args.workers)
+    for name, reason in failures.items():
+        print(f"# {name} failed: {reason}", file=sys.stderr)
+
+    record = {"corner": corner.name, "failures": failures}
     missing = []
-
+    loops = {}
     try:
-        fits = characterise(corner, folder / "blocks", header, cells, clock)
-        osdi = behavioural.compile_models(folder / "osdi")
-    except (RuntimeError, ValueError, KeyError, OSError, spice.SimulationError, pump_bench.BenchError) as error:
-        print(f"error: block runs or fits failed: {error}", file=sys.stderr)
-        return 1
-    record["fits"] = {"limits_v": fits.limits, "ring": dataclasses.asdict(fits.form), "ring_residual": fits.form_residual,
-                      "kcp_a_per_v": fits.kcp, "gm_table": fits.gm_table, "linear_range_v": fits.vlin,
-                      "transfer_code": fits.transfer_code, "pump": dataclasses.asdict(fits.pump),
-                      "vtune_leakage_a": fits.leakage, "leakage_parts_a": fits.leakage_parts,
-                      "shapes": [(f, dataclasses.asdict(s)) for f, s in fits.shapes]}
-
-    # RING GAIN AT THE LOCK POINT
-    try:
-        gains = ring_gain(corner, folder / "blocks" / "ring_gain", header, cells, fits)
-        for ndiv, (band, vtune, measured, modelled, error) in gains.items():
-            print(f"# N = {ndiv}: band {band} at {vtune:.4f} V, Kv {measured / 1e9:.3f} GHz/V on the transistor ring "
-                  f"and {modelled / 1e9:.3f} GHz/V in the model ({100 * error:+.1f}%)", flush=True)
-        worst = model_fit.worst_of({ndiv: abs(gain[4]) for ndiv, gain in gains.items()}, "max")
-        print(f"ring_gain_error_max_pct = {100 * worst[1]:.2f}")
-        print(f"ring_gain_error_channel = {worst[0]}")
-        record["ring_gain"] = {ndiv: dict(zip(("band", "vtune_v", "transistor_hz_per_v", "model_hz_per_v", "error"),
-                                              gain)) for ndiv, gain in gains.items()}
-    except (RuntimeError, ValueError, spice.SimulationError) as error:
-        print(f"error: ring gain check failed: {error}", file=sys.stderr)
-        missing.append("ring_gain")
-    clock.lap("ring_gain")
-
-    # BANDWIDTH AND PEAKING
-    steps, loops = {}, {}
-    try:
+        fits = plan.fits(results)
         loops = {ndiv: channel_loop(fits, ndiv, corner) for ndiv in channels}
-        steps, failures = step_runs(corner, folder / "step", header, osdi, loops, fits.vlin)
-        for ndiv in channels:
-            if ndiv in failures:
-                print(f"error: phase step failed on N = {ndiv}: {failures[ndiv]}", file=sys.stderr)
-                continue
-            print(f"# N = {ndiv}: band {loops[ndiv]['band']}, code {loops[ndiv]['gm_code']}, "
-                  f"bandwidth {steps[ndiv].bandwidth / 1e6:.3f} MHz, peaking {steps[ndiv].peaking:.3f} dB", flush=True)
-        if failures:
-            missing.append("bandwidth")
-    except (RuntimeError, ValueError, spice.SimulationError) as error:
-        print(f"error: phase step failed: {error}", file=sys.stderr)
-        missing.append("bandwidth")
-    clock.lap("step")
+        record["fits"] = fits_record(plan.fits(results, lock=True) if all(
+            name in results for name in PUMP + ("leakage",)) else fits)
+    except Exception as error:  # any missing block run or failed fit leaves the figures that need it unprinted
+        print(f"error: block runs or fits failed: {type(error).__name__}: {error}", file=sys.stderr)
     record["channels"] = {n: {k: v for k, v in loop.items() if k != "fit"} | {"fit": dataclasses.asdict(loop["fit"])}
                           for n, loop in loops.items()}
-    record["steps"] = {n: {"bandwidth_hz": s.bandwidth, "peaking_db": s.peaking} for n, s in steps.items()}
-    if "bandwidth" not in missing:
-        lowest = model_fit.worst_of({n: s.bandwidth for n, s in steps.items()}, "min")
-        highest = model_fit.worst_of({n: s.bandwidth for n, s in steps.items()}, "max")
-        peaking = model_fit.worst_of({n: s.peaking for n, s in steps.items()}, "max")
-        print(f"bandwidth_min_mhz = {lowest[1] / 1e6:.4f}")
-        print(f"bandwidth_max_mhz = {highest[1] / 1e6:.4f}")
-        print(f"peaking_max_db = {peaking[1]:.4f}")
-        print(f"bandwidth_min_channel = {lowest[0]}")
-        print(f"bandwidth_max_channel = {highest[0]}")
-        print(f"peaking_max_channel = {peaking[0]}")
 
-    # LOCK FROM RESET
-    locks, unlocked = {}, []
-    try:
-        library = logic.build_logic(folder / "verilated")
-        for ndiv in channels:
-            case = logic.Case(f"lock_n{ndiv}", ndiv=ndiv, cycles=LOCK_CYCLES)
-            try:
-                locks[ndiv] = lock_run(case, corner, folder / "lock" / case.name, header, library, osdi, fits)
-            except (RuntimeError, ValueError, TraceError, OSError, spice.SimulationError) as error:
-                print(f"error: lock from reset failed: {error}", file=sys.stderr)
-                unlocked.append(ndiv)
-                continue
-            print(f"# N = {ndiv}: locked after {locks[ndiv]['lock_time_s'] * 1e6:.3f} us on band "
-                  f"{locks[ndiv]['band']}, code {locks[ndiv]['gm_code']}", flush=True)
-        if unlocked:
-            raise RuntimeError(f"no lock time for N = {', '.join(map(str, unlocked))}")
-        slowest = model_fit.worst_of({n: lock["lock_time_s"] for n, lock in locks.items()}, "max")
-        print(f"lock_time_us = {slowest[1] * 1e6:.4f}")
-        print(f"lock_time_channel = {slowest[0]}")
-    except (RuntimeError, ValueError, TraceError, OSError, spice.SimulationError) as error:
-        print(f"error: lock from reset failed: {error}", file=sys.stderr)
+    if not report_ring_gain(results, failures, record):
+        missing.append("ring_gain")
+    if not (loops and report_steps(results, failures, channels, loops, record)):
+        missing.append("bandwidth")
+    if not report_locks(results, failures, channels, record):
         missing.append("lock_time")
-    record["locks"] = locks
-    clock.lap("lock")
-
-    # JITTER AT 6.0 GHZ
-    try:
-        loop = loops.get(24) or channel_loop(fits, 24, corner)
-        estimate = jitter(corner, folder / "jitter", header, cells, fits, loop)
-        print(f"jitter_ps = {estimate.jitter_ps:.4f}")
-        record["jitter"] = estimate.summary()
-    except Exception as error:  # a jitter module that is missing or broken must fail the figure, whatever it raised
-        print(f"error: jitter estimate failed: {type(error).__name__}: {error}", file=sys.stderr)
+    if not report_jitter(results, failures, record):
         missing.append("jitter")
-    clock.lap("jitter")
 
-    print(f"ring_fit_residual_pct = {100 * fits.form_residual:.3f}")
-    print(f"linear_range_v = {fits.vlin:.4f}")
-    print(f"vtune_leakage_na = {fits.leakage * 1e9:.3f}")
-    for name, seconds in clock.ngspice.items():
-        print(f"ngspice_cpu_{name}_s = {seconds:.0f}")
-    print(f"ngspice_cpu_s = {sum(clock.ngspice.values()):.0f}")
-    print(f"cpu_s = {sum(clock.parts.values()):.0f}")
-    record["cpu_s"] = clock.parts
-    record["ngspice_cpu_s"] = clock.ngspice
+    if "fits" in record:
+        print(f"ring_fit_residual_pct = {100 * record['fits']['residual']:.3f}")
+        if record["fits"]["vlin"] is not None:
+            print(f"linear_range_v = {record['fits']['vlin']:.4f}")
+        if record["fits"]["leakage"] is not None:
+            print(f"vtune_leakage_na = {record['fits']['leakage'] * 1e9:.3f}")
+
+    # CPU
+    spent = part_cpu(cpu, tasks)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    bench = own.ru_utime + own.ru_stime - started.ru_utime - started.ru_stime
+    for part in PARTS:
+        print(f"cpu_{part}_s = {spent[part]:.0f}")
+    print(f"cpu_step_part_s = {sum(spent[part] for part in STEP_PART):.0f}")
+    print(f"cpu_lock_part_s = {sum(spent[part] for part in LOCK_PART):.0f}")
+    print(f"cpu_bench_s = {bench:.0f}")
+    print(f"cpu_s = {bench + sum(cpu.values()):.0f}")
+    print(f"wall_s = {time.monotonic() - wall:.0f}")
+    record["cpu_s"] = {"tasks": cpu, "parts": spent, "bench": bench}
     (folder / "model.json").write_text(json.dumps(record, indent=1, default=float))
     if missing:
         print(f"error: no figure for {', '.join(missing)}", file=sys.stderr)

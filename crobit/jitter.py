@@ -367,6 +367,10 @@ class DeviceNoise:
     flicker: np.ndarray  # the 1/f part of the same
     capacitance: dict  # F, by held node: ph1 at every CAPACITANCE_EVERY-th point, the others at the first
     ops: dict  # name: values at the bias points
+    shunts: dict = None  # node shunt of each noise deck, by its first bias point
+
+
+NOISE_CHUNK = 3  # bias points a noise deck, so a failed operating point reruns three points alone
 
 
 def device_noise(corner, folder, header, cells, vtune, band, levels):
@@ -374,27 +378,57 @@ def device_noise(corner, folder, header, cells, vtune, band, levels):
     their levels. Every analysis finds its own operating point, which costs most of the run, so there are two
     outputs a point: the stages are alike, and the ring's other nodes follow from ph1 by their delays.
 
-    Some operating points fail at ff_cold with the 1 Tohm node shunts, so lower shunts are tried in turn. At 1 Gohm
-    a shunt's own noise is 1e-29 A²/Hz, far under any device's."""
-    for shunt in SHUNTS:
-        try:
-            return _device_noise(corner, folder, header, cells, vtune, band, levels, shunt)
-        except spice.SimulationError as error:
-            if shunt == SHUNTS[-1] or not OP_FAILED.search(str(error)):
-                raise
+    Some operating points fail with the 1 Tohm node shunts (at ff_cold, and at tt on one point), so each deck of
+    NOISE_CHUNK points tries lower shunts in turn, and a failure costs that deck alone. At 1 Gohm a shunt's own
+    noise is 1e-29 A²/Hz, far under any device's, and its conductance is under 1e-5 of a node's."""
+    folder = Path(folder)
+    points = levels.shape[1]
+    names, parts, shunts = None, [], {}
+    for first in range(0, points, NOISE_CHUNK):
+        chunk = list(range(first, min(first + NOISE_CHUNK, points)))
+        for shunt in SHUNTS:
+            try:
+                if names is None:
+                    names = _noise_names(corner, folder, header, cells, vtune, band, levels, shunt)
+                parts.append(_device_noise(corner, folder / f"points{first:02d}", header, cells, vtune, band, levels,
+                                           chunk, shunt, names))
+                shunts[first] = shunt
+                break
+            except spice.SimulationError as error:
+                if shunt == SHUNTS[-1] or not OP_FAILED.search(str(error)):
+                    raise
+    return merge_noise(parts, shunts)
 
 
-def _device_noise(corner, folder, header, cells, vtune, band, levels, shunt):
-    names = _noise_names(corner, folder, header, cells, vtune, band, levels, shunt)
+def merge_noise(parts, shunts):
+    """One DeviceNoise from the decks of successive bias points, in order."""
+    if not parts or any(part.names != parts[0].names for part in parts) or any(
+            not np.array_equal(part.frequencies, parts[0].frequencies) for part in parts):
+        raise spice.SimulationError("the noise decks list different devices or frequencies")
+    total = np.concatenate([part.total for part in parts], axis=2)
+    flicker = np.concatenate([part.flicker for part in parts], axis=2)
+    capacitance = {index: np.concatenate([part.capacitance.get(index, np.zeros(0)) for part in parts])
+                   for index in parts[0].capacitance}
+    ops = {name: np.concatenate([part.ops[name] for part in parts]) for name in parts[0].ops}
+    return DeviceNoise(parts[0].names, parts[0].frequencies, total, flicker, capacitance, ops, shunts)
+
+
+def _device_noise(corner, folder, header, cells, vtune, band, levels, chunk, shunt, names):
     lines = _ring_lines(cells, vtune, start=False, shunt=shunt)
-    body = lines + "\n" + _holds(levels[:, 0])
+    body = lines + "\n" + _holds(levels[:, chunk[0]])
     vectors = [f"onoise_{name}" for name in names] + [f"onoise_{name}_1overf" for name in names]
     chunks = [vectors[k:k + 40] for k in range(0, len(vectors), 40)]
     switching = [f"n.xring.xstage{KICKED}.{device}" for device in ("npu", "npd")]
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for stale in folder.glob("noise_*.dat"):
+        stale.unlink()
+
+    def measured(point):
+        return range(len(HELD)) if point == 0 else [KICKED] if point % CAPACITANCE_EVERY == 0 else []
 
     control = [*_bits(band, corner.vdd)]
-    points = levels.shape[1]
-    for point in range(points):
+    for point in chunk:
         control += [f"alter vhold{index} dc={levels[index, point]:.6f}" for index in range(len(HELD))]
         for output in OUTPUTS:
             control.append(f"noise v(sense_{output}) vhold{KICKED} {NOISE_GRID} 1")
@@ -404,12 +438,12 @@ def _device_noise(corner, folder, header, cells, vtune, band, levels, shunt):
                     control += [f"let {label}_gm_{point} = @{device}[gm]", f"let {label}_ids_{point} = @{device}[ids]",
                                 f"print {label}_gm_{point} {label}_ids_{point}"]
             control.append("setplot noise1")
-            control += [f"wrdata noise_{point:02d}_{output}_{part}.dat {' '.join(chunk)}"
-                        for part, chunk in enumerate(chunks)]
+            control += [f"wrdata noise_{point:02d}_{output}_{part}.dat {' '.join(chunk_vectors)}"
+                        for part, chunk_vectors in enumerate(chunks)]
             control.append("destroy all")
 
         # node capacitance from the imaginary part of the held source's current at 1 GHz
-        for index in (range(len(HELD)) if point == 0 else [KICKED] if point % CAPACITANCE_EVERY == 0 else []):
+        for index in measured(point):
             control += [f"alter @vhold{j}[acmag]={1 if j == index else 0}" for j in range(len(HELD))]
             control += ["ac lin 1 1g 1g", f"let cap_{index}_{point} = abs(imag(i(vhold{index})))/(2*pi*1e9)",
                         f"print cap_{index}_{point}", "destroy all"]
@@ -420,31 +454,30 @@ def _device_noise(corner, folder, header, cells, vtune, band, levels, shunt):
 
     count = len(names)
     total = flicker = frequencies = None
-    for point in range(points):
+    for slot_point, point in enumerate(chunk):
         for slot, output in enumerate(OUTPUTS):
             tables = [np.loadtxt(folder / f"noise_{point:02d}_{output}_{part}.dat", ndmin=2)
                       for part in range(len(chunks))]
             if frequencies is None:
                 frequencies = tables[0][:, 0]
-                total = np.zeros((count, len(OUTPUTS), points, frequencies.size))
+                total = np.zeros((count, len(OUTPUTS), len(chunk), frequencies.size))
                 flicker = np.zeros_like(total)
             values = np.concatenate([table[:, 1:] for table in tables], axis=1)
             if values.shape != (frequencies.size, 2 * count):
                 raise spice.SimulationError(f"noise point {point}, output {output}: {values.shape} values written")
-            total[:, slot, point, :] = values[:, :count].T
-            flicker[:, slot, point, :] = values[:, count:].T
+            total[:, slot, slot_point, :] = values[:, :count].T
+            flicker[:, slot, slot_point, :] = values[:, count:].T
     try:
-        capacitance = {index: np.array([run.values[f"cap_{index}_{point}"] for point in
-                                        (range(0, points, CAPACITANCE_EVERY) if index == KICKED else [0])])
+        capacitance = {index: np.array([run.values[f"cap_{index}_{point}"] for point in chunk if index in measured(point)])
                        for index in range(len(HELD))}
         ops = {f"{device}[{field}]": np.array([run.values[f"{device.replace('.', '_')}_{field}_{point}"]
-                                               for point in range(points)])
+                                               for point in chunk])
                for device in switching for field in ("gm", "ids")}
     except KeyError as error:
         raise spice.SimulationError(f"the noise run printed no {error.args[0]}") from error
     if not (np.all(np.isfinite(total)) and all(np.all(value > 0) for value in capacitance.values())):
         raise spice.SimulationError("the noise run gave non-finite densities or no node capacitance")
-    return DeviceNoise(names, frequencies, total, flicker, capacitance, ops)
+    return DeviceNoise(names, frequencies, total, flicker, capacitance, ops, {chunk[0]: shunt})
 
 
 def category(name):
@@ -790,7 +823,7 @@ def estimate(corner, folder, header, cells, kpd=KPD, kcp=None, kv=None, r=None, 
     ring_1mhz = float(isf.dbc(np.interp(1e6, OFFSETS, free["ring"] + free["bias"])))
     details = {"capacitance_f": [capacitance[index] for index in range(len(HELD))], "hold_f": hold,
                "average_r": average_r, "average_c": average_c, "gm_white_a2_hz": white, "gm_flicker_a2": flicker,
-               "gm_on_a_per_v": gm_on, "gm_code": gm_code, **kick_details,
+               "gm_on_a_per_v": gm_on, "gm_code": gm_code, "noise_shunts_ohm": noise.shunts, **kick_details,
                "loop_bandwidth_hz": loopeq.bandwidth(loop.equations()), "peaking_db": loopeq.peaking(loop.equations())}
     return Estimate(corner.name, carrier, band, vtune, loop, OFFSETS, spectra, free, jitter_ps, by_source, shares,
                     gamma_rms, gamma_dc, ring_isf.q_max, device_corner,

@@ -343,3 +343,59 @@ def test_probe_does_not_hide_another_failure(monkeypatch, tmp_path):
     with pytest.raises(spice.SimulationError):
         jitter.probe(corners.corner("ss_hot"), tmp_path, tmp_path / "h", tmp_path / "c", 30, 0.3, PERIOD)
     assert tried == ["0.1"]
+
+
+# NOISE DECKS
+
+def fake_noise_decks(monkeypatch, failing):
+    calls = []
+    monkeypatch.setattr(jitter, "_noise_names", lambda *args: ["a", "b"])
+
+    def deck(corner, folder, header, cells, vtune, band, levels, chunk, shunt, names):
+        calls.append((chunk[0], shunt))
+        if (chunk[0], shunt) in failing:
+            raise jitter.spice.SimulationError(failing[(chunk[0], shunt)])
+        total = np.zeros((2, 2, len(chunk), 3))
+        total[:, :, :, :] = np.array(chunk)[None, None, :, None]
+        capacitance = {index: np.full(sum(point % jitter.CAPACITANCE_EVERY == 0 for point in chunk), 1e-15)
+                       for index in range(len(jitter.HELD))}
+        ops = {"gm": np.array(chunk, dtype=float)}
+        return jitter.DeviceNoise(names, np.array([1e3, 1e4, 1e5]), total, total / 2, capacitance, ops,
+                                  {chunk[0]: shunt})
+
+    monkeypatch.setattr(jitter, "_device_noise", deck)
+    return calls
+
+
+def test_a_noise_deck_whose_operating_point_fails_reruns_alone_at_the_next_shunt(monkeypatch, tmp_path):
+    monkeypatch.setattr(jitter, "NOISE_CHUNK", 6)
+    failing = {(6, 1e12): "NOISE operating point failed -"}
+    calls = fake_noise_decks(monkeypatch, failing)
+    levels = np.zeros((len(jitter.HELD), 24))
+    noise = jitter.device_noise(corners.corner("tt"), tmp_path, "h", "c", 0.35, 29, levels)
+    assert calls == [(0, 1e12), (6, 1e12), (6, 1e10), (12, 1e12), (18, 1e12)]
+    assert noise.shunts == {0: 1e12, 6: 1e10, 12: 1e12, 18: 1e12}
+    # the bias points come back in order
+    assert noise.total.shape == (2, 2, 24, 3) and list(noise.total[0, 0, :, 0]) == list(range(24))
+    assert list(noise.ops["gm"]) == list(range(24))
+    assert noise.capacitance[jitter.KICKED].size == 6
+
+
+def test_a_noise_deck_that_fails_otherwise_or_at_every_shunt_fails_the_estimate(monkeypatch, tmp_path):
+    monkeypatch.setattr(jitter, "NOISE_CHUNK", 6)
+    levels = np.zeros((len(jitter.HELD), 12))
+    fake_noise_decks(monkeypatch, {(6, 1e12): "measure cap_1_8 found nothing"})
+    with pytest.raises(jitter.spice.SimulationError):
+        jitter.device_noise(corners.corner("tt"), tmp_path, "h", "c", 0.35, 29, levels)
+    fake_noise_decks(monkeypatch, {(0, shunt): "NOISE operating point failed -" for shunt in jitter.SHUNTS})
+    with pytest.raises(jitter.spice.SimulationError):
+        jitter.device_noise(corners.corner("tt"), tmp_path, "h", "c", 0.35, 29, levels)
+
+
+def test_noise_decks_of_different_devices_do_not_merge():
+    part = jitter.DeviceNoise(["a"], np.array([1.0]), np.zeros((1, 2, 1, 1)), np.zeros((1, 2, 1, 1)), {}, {})
+    other = jitter.DeviceNoise(["b"], np.array([1.0]), np.zeros((1, 2, 1, 1)), np.zeros((1, 2, 1, 1)), {}, {})
+    with pytest.raises(jitter.spice.SimulationError):
+        jitter.merge_noise([part, other], {})
+    with pytest.raises(jitter.spice.SimulationError):
+        jitter.merge_noise([], {})

@@ -1,5 +1,9 @@
 import dataclasses
+import json
 import math
+import os
+import re
+import signal
 import types
 from pathlib import Path
 
@@ -555,3 +559,253 @@ def test_ring_gain_reruns_the_partner_of_a_retried_point_from_the_same_start(mon
     assert len(calls) == 2
     for ndiv in (12, 18, 24):
         assert found[ndiv][2] == pytest.approx(1e9, rel=1e-9)
+
+
+# WORKERS
+
+def fake_kind(corner, folder, header, cells, job):
+    if job.get("action") == "fail":
+        raise model.spice.SimulationError("the block run failed")
+    if job.get("action") == "kill":
+        os.kill(os.getpid(), signal.SIGKILL)
+    if job.get("action") == "garble":
+        (Path(folder) / model.RESULT).write_text('{"result": 3')
+        os._exit(0)
+    return job.get("value")
+
+
+@pytest.fixture
+def kinds(monkeypatch):
+    monkeypatch.setitem(model.KINDS, "test", fake_kind)
+
+
+def task(name, action=None, value=None, needs=(), inputs=None):
+    return model.Task(name, "step", "test", needs, inputs or (lambda results: {"action": action, "value": value}))
+
+
+CONTEXT = {"corner": "tt", "header": "header.spice", "cells": "cells.spice"}
+
+
+def test_tasks_get_their_needs_and_a_failed_worker_fails_its_own_and_its_dependants(tmp_path, kinds):
+    tasks = [task("first", value=3),
+             task("second", needs=("first",), inputs=lambda results: {"value": results["first"] * 2}),
+             task("failing", "fail"), task("after_failing", value=1, needs=("failing",)), task("killed", "kill"),
+             task("garbled", "garble"), task("last", value=7)]
+    results, failures, cpu = model.run_tasks(tasks, tmp_path, CONTEXT, workers=2)
+    assert results == {"first": 3, "second": 6, "last": 7}
+    assert "the block run failed" in failures["failing"]
+    assert failures["after_failing"] == "needs failing, which failed"
+    assert "signal 9" in failures["killed"]
+    assert "garbled" in failures["garbled"]
+    assert set(cpu) == {"first", "second", "failing", "killed", "garbled", "last"}
+    assert all(seconds >= 0 for seconds in cpu.values())
+    assert "SimulationError: the block run failed" in (tmp_path / "failing" / model.LOG).read_text()
+
+
+def test_a_job_that_cannot_be_made_fails_its_task_alone(tmp_path, kinds):
+    def broken(results):
+        raise ValueError("the ring fit did not converge")
+
+    tasks = [task("fit", inputs=broken), task("other", value=1)]
+    results, failures, _ = model.run_tasks(tasks, tmp_path, CONTEXT, workers=1)
+    assert results == {"other": 1} and "the ring fit did not converge" in failures["fit"]
+
+
+def test_tasks_refuse_an_unknown_need_or_a_repeated_name(tmp_path):
+    with pytest.raises(ValueError):
+        model.run_tasks([task("a", needs=("nothing",))], tmp_path, CONTEXT)
+    with pytest.raises(ValueError):
+        model.run_tasks([task("a"), task("a")], tmp_path, CONTEXT)
+
+
+def test_results_are_read_back_and_a_missing_or_garbled_file_fails(tmp_path):
+    (tmp_path / model.RESULT).write_text('{"result": {"bandwidth_hz": 8e6}}')
+    assert model.read_result(tmp_path) == {"bandwidth_hz": 8e6}
+    for text in ('{"result": 3', '{"value": 3}', "[1, 2]", "\udcff"):
+        (tmp_path / model.RESULT).write_text(text, errors="surrogateescape")
+        with pytest.raises(model.WorkerError):
+            model.read_result(tmp_path)
+    (tmp_path / model.RESULT).unlink()
+    with pytest.raises(model.WorkerError):
+        model.read_result(tmp_path)
+
+
+def test_a_worker_writes_its_result_only_when_its_job_ends(monkeypatch, tmp_path):
+    (tmp_path / model.INPUT).write_text(json.dumps({"corner": "tt", "header": "h", "cells": "c", "kind": "test",
+                                                    "job": {"value": 5}}))
+    monkeypatch.setitem(model.KINDS, "test", lambda corner, folder, header, cells, job: job["value"] * 2)
+    assert model.worker(tmp_path) == 0
+    assert model.read_result(tmp_path) == 10
+
+    (tmp_path / model.RESULT).unlink()
+
+    def broken(corner, folder, header, cells, job):
+        raise model.spice.SimulationError("timestep too small")
+
+    monkeypatch.setitem(model.KINDS, "test", broken)
+    with pytest.raises(model.spice.SimulationError):
+        model.worker(tmp_path)
+    assert not (tmp_path / model.RESULT).exists()
+
+
+def test_results_are_gathered_in_channel_order_with_the_reasons_of_the_missing():
+    results = {"step_n14": 3, "step_n12": 1}
+    found, missing = model.gathered(results, {"step_n13": "timestep too small"},
+                                    {12: "step_n12", 13: "step_n13", 14: "step_n14", 15: "step_n15"})
+    assert list(found.items()) == [(12, 1), (14, 3)]
+    assert missing == {13: "timestep too small", 15: "it did not run"}
+
+
+def test_cpu_is_summed_by_part():
+    tasks = [model.Task("ring_bits", "ring", "ring"), model.Task("ring_band8", "ring", "ring"),
+             model.Task("step_n12", "step", "step"), model.Task("jitter", "jitter", "jitter")]
+    spent = model.part_cpu({"ring_bits": 20.0, "ring_band8": 30.0, "step_n12": 8.0}, tasks)
+    assert spent["ring"] == 50.0 and spent["step"] == 8.0 and spent["jitter"] == 0.0 and spent["lock"] == 0.0
+
+
+def test_fits_survive_the_trip_to_a_worker():
+    original = fits()
+    back = model.fits_from(json.loads(json.dumps(model.fits_record(original))))
+    assert back == original
+    assert back.form.periods == FORM.periods and isinstance(back.form.periods, tuple)
+    partial = dataclasses.replace(original, pump=None, leakage=None, leakage_parts=None, vlin=None)
+    assert model.fits_from(json.loads(json.dumps(model.fits_record(partial)))) == partial
+
+
+# FIGURES FROM THE WORKERS
+
+def channel_steps(bandwidths):
+    return {f"step_n{ndiv}": {"bandwidth_hz": value, "peaking_db": 0.5 + value / 1e8}
+            for ndiv, value in bandwidths.items()}
+
+
+def test_step_figures_pick_the_worst_channel_in_both_orders(capsys):
+    from crobit import corners
+    loops = {ndiv: model.channel_loop(fits(), ndiv, corners.corner("tt")) for ndiv in (12, 13)}
+    for bandwidths, low, high in (({12: 7e6, 13: 9e6}, 12, 13), ({12: 9e6, 13: 7e6}, 13, 12)):
+        record = {}
+        assert model.report_steps(channel_steps(bandwidths), {}, [12, 13], loops, record)
+        out = capsys.readouterr().out
+        assert "bandwidth_min_mhz = 7.0000" in out and f"bandwidth_min_channel = {low}" in out
+        assert "bandwidth_max_mhz = 9.0000" in out and f"bandwidth_max_channel = {high}" in out
+        assert f"peaking_max_channel = {high}" in out
+        assert list(record["steps"]) == [12, 13]
+
+
+def test_a_channel_without_its_step_fails_the_bandwidth(capsys):
+    from crobit import corners
+    loops = {ndiv: model.channel_loop(fits(), ndiv, corners.corner("tt")) for ndiv in (12, 13)}
+    record = {}
+    assert not model.report_steps(channel_steps({12: 7e6}), {"step_n13": "worker killed"}, [12, 13], loops, record)
+    captured = capsys.readouterr()
+    assert "bandwidth_min_mhz" not in captured.out and "N = 13: worker killed" in captured.err
+
+
+def test_jitter_fails_on_a_missing_or_garbled_result(capsys):
+    assert model.report_jitter({"jitter": {"jitter_ps": 2.5, "summary": ""}}, {}, {})
+    assert "jitter_ps = 2.5000" in capsys.readouterr().out
+    for results in ({}, {"jitter": {"jitter_ps": math.nan, "summary": ""}}, {"jitter": {"summary": ""}},
+                    {"jitter": {"jitter_ps": "2.5 ps", "summary": ""}}, {"jitter": [2.5]}):
+        assert not model.report_jitter(results, {"jitter": "killed"}, {})
+    assert "jitter_ps" not in capsys.readouterr().out
+
+
+def test_locks_fail_when_one_channel_has_no_lock_time(capsys):
+    lock = {"lock_time_s": 2.5e-6, "band": 7, "gm_code": 5}
+    record = {}
+    assert model.report_locks({"lock_n12": lock, "lock_n13": dict(lock, lock_time_s=2.9e-6)}, {}, [12, 13], record)
+    assert "lock_time_us = 2.9000" in capsys.readouterr().out
+    assert not model.report_locks({"lock_n12": lock}, {}, [12, 13], record)
+    assert "lock_time_us" not in capsys.readouterr().out
+
+
+# LEAN BLOCKS
+
+def test_lean_copies_read_the_supply_as_a_parameter():
+    from crobit import behavioural
+    text = "\n".join(Path(path).read_text() for path in model.LEAN_SOURCES)
+    lean = model.lean_blocks(text, model.LEAN, 0.665)
+    for name in model.LEAN:
+        assert f".subckt {name}_lean " in lean and f".ends {name}_lean" in lean
+        original = re.search(rf"(?m)^\.subckt {name} (.*)$", text).group(1)
+        copy = re.search(rf"(?m)^\.subckt {name}_lean (.*)$", lean).group(1)
+        assert copy == original + " supply=0.665"
+    assert ",vss)" not in lean and "V(vdd" not in lean
+    assert "I=gon*V(trk)*(V(vin)-V(vs))" in lean and "(supply-0.05-V(out))" in lean
+    with pytest.raises(ValueError):
+        model.lean_blocks(text, ("crobit_nothing_beh",), 0.7)
+    with pytest.raises(ValueError):
+        model.lean_blocks(".subckt odd a vss\nBx a 0 V=V(vss)\n.ends\n", ("odd",), 0.7)
+
+
+def test_lean_names_replace_whole_block_names_only():
+    line = "xsspd vdd vss ref ph1 vs vr gate crobit_sspd_beh\nxgm a b crobit_gm_table_beh k3=1u"
+    assert model.use_lean(line) == ("xsspd vdd vss ref ph1 vs vr gate crobit_sspd_beh_lean\n"
+                                    "xgm a b crobit_gm_table_beh_lean k3=1u")
+    assert model.use_lean("crobit_sspd_beh_lean") == "crobit_sspd_beh_lean"
+
+
+# THE BENCH WITH A PART MISSING
+
+def worker_results(form=STEERED):
+    shape = {"middle": 0.6, "swing": 0.4, "steepness": 2.5, "vdd": VDD}
+    rows = form_points(form)
+    results = {"gm_compliance": [0.16, 0.56], "pump_compliance": [0.15, 0.545],
+               "ring_bits": {"points": rows[14:], "shapes": [[2.6e9, shape], [4e9, shape]]},
+               "ring_band8": {"points": rows[:7], "shapes": []}, "ring_band28": {"points": rows[7:14], "shapes": []},
+               "gm_kcp": {"3": 0.65e-6, "4": 0.84e-6, "5": 1.02e-6}, "gm_transfer": 0.28,
+               "jitter": {"jitter_ps": 2.44, "summary": "jitter_ps = 2.4400"},
+               "ring_gain": {"12": [7, 0.35, 2.9e9, 2.92e9, 0.007], "24": [29, 0.34, 5.2e9, 5.23e9, 0.006]}}
+    for ndiv in model_fit.CHANNELS:
+        results[f"step_n{ndiv}"] = {"bandwidth_hz": 7e6 + 0.1e6 * ndiv, "peaking_db": 0.8}
+        results[f"lock_n{ndiv}"] = {"lock_time_s": 2.3e-6 + 0.01e-6 * ndiv, "band": 7, "gm_code": 5}
+    return results
+
+
+def test_a_failed_part_leaves_the_others_printed_and_fails_the_bench(monkeypatch, tmp_path, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    results = worker_results()
+    del results["step_n17"], results["jitter"]
+    failures = {"step_n17": "the worker was killed by signal 9", "jitter": "NOISE operating point failed"}
+    monkeypatch.setattr(model, "run_tasks", lambda tasks, folder, context, workers: (
+        results, failures, {task.name: 1.0 for task in tasks}))
+    assert model.main(["--corner", "tt"]) == 1
+    captured = capsys.readouterr()
+    assert "lock_time_us = 2.5400" in captured.out and "lock_time_channel = 24" in captured.out
+    assert "ring_gain_error_max_pct = 0.70" in captured.out
+    assert "bandwidth_min_mhz" not in captured.out and "jitter_ps" not in captured.out
+    assert "N = 17: the worker was killed by signal 9" in captured.err
+    assert "no figure for bandwidth, jitter" in captured.err
+    assert "cpu_step_part_s = " in captured.out and "cpu_s = " in captured.out
+    record = json.loads((tmp_path / "model.json").read_text())
+    assert record["failures"] == failures
+
+
+def test_the_bench_passes_with_every_part(monkeypatch, tmp_path, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setattr(model, "run_tasks", lambda tasks, folder, context, workers: (
+        worker_results(), {}, {task.name: 2.0 for task in tasks}))
+    assert model.main(["--corner", "tt"]) == 0
+    out = capsys.readouterr().out
+    assert "bandwidth_min_mhz = 8.2000" in out and "bandwidth_max_mhz = 9.4000" in out and "jitter_ps = 2.4400" in out
+    tasks = model.Plan(model.corners.corner("tt"), list(model_fit.CHANNELS)).tasks()
+    step_part = sum(2.0 for task in tasks if task.part in model.STEP_PART)
+    assert f"cpu_step_part_s = {step_part:.0f}" in out
+
+
+def test_the_plan_runs_every_channel_and_block_once():
+    from crobit import corners
+    tasks = model.Plan(corners.corner("tt"), list(model_fit.CHANNELS)).tasks()
+    names = [task.name for task in tasks]
+    assert len(set(names)) == len(names)
+    for ndiv in model_fit.CHANNELS:
+        assert f"step_n{ndiv}" in names and f"lock_n{ndiv}" in names
+    needs = {task.name: set(task.needs) for task in tasks}
+    # the step runs wait for no pump or lock task, and the jitter for no step
+    assert not needs["step_n12"] & {"pump_currents", "pump_zone", "leakage", "verilate"}
+    assert not needs["jitter"] & set(names[names.index("step_calibration"):])
+    assert {"pump_zone", "leakage", "verilate", "gm_transfer"} <= needs["lock_n24"]
