@@ -195,6 +195,28 @@ CPU of the child processes by part (ngspice_cpu_PART_s), and of the bench with t
 
 Before these changes the bench used 814 s at ss_hot on the same machine (step 304 s for the shared deck, lock 171 s for ten channels before N = 21 failed, jitter 5 s before its probe failed). The step runs now take 190 to 210 s for 13 decks, about a third less than the shared deck, because of the lean blocks. The lock runs now time all 13 channels and the jitter estimate now runs at every corner, which adds back more than the step saves. The four pump passes add 40 to 65 s. At ff_cold the jitter estimate spends about 170 s on a noise deck at 1 TΩ that fails late (note Jitter estimate, section Results), and the vtune leakage runs take 75 s there against 5 s at the other corners. No run was shortened: the step record keeps 24 and 250 cycles, because on the shared deck's ss_hot record bandwidth and peaking still moved by up to 0.7% and 0.3% from 225 cycles after the step to 250.
 
+## Workers
+
+Every block run and every loop run is a task in a worker process forked from the bench, with its own run folder (SIGNOFF_DIR/TASK) and one ngspice thread, started as soon as the results it needs exist. At most four run at once (`--workers`). A worker that fails, is killed or leaves a result that cannot be read fails its own figures and every task that needs it, and the bench exits with an error naming the missing figures. Worker CPU is read with wait4, so it includes its ngspice and compilers. The bench prints cpu_PART_s, cpu_step_part_s (compliance, ring, transconductor and step), cpu_lock_part_s (pump, leakage and lock), cpu_s and wall_s.
+
+The step and lock decks place lean copies of the sampler, transconductor, pump and filter, whose B sources read the supply as a parameter and every node against ground. The noise decks of the jitter estimate hold three bias points each, and each deck tries the lower shunts in turn, so a failed operating point reruns three points alone.
+
+| part, tt (s) | before, one process | two workers |
+|---|---|---|
+| compliance | 10 | 11 |
+| ring | 74 | 80 |
+| transconductor | 118 | 120 |
+| pump | 87 | 75 |
+| leakage | 5 | 7 |
+| ring gain | 29 | 28 |
+| step | 204 | 125 |
+| lock | 199 | 116 |
+| jitter | 465 | 269 |
+| all | 1248 | 830 |
+| wall | 1214 | 397 |
+
+Both columns are single tt runs on a shared machine. Bandwidth and peaking were the same to every printed digit (7.4567 to 10.3699 MHz, 0.9423 dB). Lock times moved by up to one or two reference cycles (worst 2.786 to 2.782 µs, N = 23). The jitter went from 2.437 to 2.463 ps (+1.1%), because most noise decks now run at 1 TΩ where the old run ended at 1 GΩ for all points after two failed decks. The step part costs 335 s and the bench 830 s, over the 300 s and 480 s aimed at. The ss_hot and ff_cold runs with this code were not made.
+
 ## Not modelled
 
 - The act thresholds of the behavioural pump keep their design values (80 ps narrow, 350 ps wide). The threshold searches of crobit.pump_bench cost several CPU minutes each at every corner. The note Pump: dead zone and act threshold gives about 120 and 480 ps at ss_hot, so there the model's helper is stricter than the transistors.
