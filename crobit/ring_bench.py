@@ -22,6 +22,11 @@ STOP = 2.2e-9
 SETTLE = 0.5e-9
 MAX_STEP = 2e-12  # 50 steps a cycle up to 10 GHz
 SLOW_STEP = 3e-12  # for the lower 16 codes, which stay under 6 GHz
+FORCE_OHMS = 10  # vtune source of the drift and sensitivity runs
+DRIFT_WINDOW = (10e-9, 60e-9)
+DRIFT_STOP = 61e-9
+SENSITIVITY_STEP = 2e-3  # V, each side of the bias line's operating point
+SENSITIVITY_STOP = 6e-9
 
 
 @dataclasses.dataclass(frozen=True)
@@ -80,22 +85,25 @@ def loads(cells_text, divider_cell=False):
     return lines, used
 
 
-def body(cells_text, vtune, start="0.1", divider_cell=False):
+def body(cells_text, vtune, start="0.1", divider_cell=False, source_ohms=SOURCE_OHMS, bias_offset=None):
     """The ring, bias and loads, with separate supplies for the ring, the buffer and everything else. start is the
-    level at which ph0 is held for the operating point."""
+    level at which ph0 is held for the operating point. bias_offset (V) places a source in series with the bias
+    line between the two cells."""
     # Without the shunts the operating point fails at ff_cold, where gmin and source stepping both give up. A
     # 1 TOhm shunt on every node moves no figure of this bench.
     lines = [".option method=trap rshunt=1e12", "vring vdd_ring 0 {vdd}", "vbuf vdd_buf 0 {vdd}", "vaux vdd_aux 0 {vdd}",
              "xbias vdd_aux 0 en ibn ibp vmid crobit_bias", "xen_drive 0 vdd_aux en_level en INVx1_ASAP7_75t_L",
              "ven_level en_level 0 0",
-             "xring vdd_ring 0 vtune ibn b0 b1 b2 b3 b4 ph0 ph1 ph2 crobit_ring"]
+             f"xring vdd_ring 0 vtune {'ibn' if bias_offset is None else 'ibn_ring'} b0 b1 b2 b3 b4 ph0 ph1 ph2 crobit_ring"]
+    if bias_offset is not None:
+        lines.append(f"vbias_offset ibn_ring ibn {bias_offset:.6f}")
 
     # BAND BITS
     for name in BITS:
         lines += [f"x{name}_drive 0 vdd_aux {name}_level {name} INVx1_ASAP7_75t_L", f"v{name}_level {name}_level 0 {{vdd}}"]
 
     # VTUNE SOURCE
-    lines += [f"vtune_source vtune_drive 0 {vtune:.6f}", f"rtune vtune_drive vtune {{{SOURCE_OHMS:.6g}*rscale}}",
+    lines += [f"vtune_source vtune_drive 0 {vtune:.6f}", f"rtune vtune_drive vtune {{{source_ohms:.6g}*rscale}}",
               f"ctune vtune 0 {{{VTUNE_F:.6g}*cscale}}"]
 
     load_lines, _ = loads(cells_text, divider_cell)
@@ -282,6 +290,95 @@ def figures(ranges, v_low, v_high, window=WINDOW, channels=CHANNELS):
             "kv_6g_ghz_per_v": (ranges[six][1] - ranges[six][0]) / (v_high - v_low) / 1e9, "kv_6g_code": six,
             "kv_min_ghz_per_v": measure.worst(kv, "min")[1] / 1e9,
             "kv_max_ghz_per_v": measure.worst(kv, "max")[1] / 1e9}
+
+
+# DRIFT AND BIAS SENSITIVITY
+
+def drift(t, v, level, window=DRIFT_WINDOW):
+    """Slope of the frequency of v over window, in ppm of its mean frequency per ns, from a parabola fitted to the
+    count of rising crossings of level against time. The fit takes every edge, so interpolation errors of single
+    edges do not add up as they would in cycle-to-cycle frequencies."""
+    start, stop = window
+    if not stop > start:
+        raise ValueError(f"the drift window is reversed or empty ({start}, {stop})")
+    edges = measure.crossings(t, v, level, 1)
+    inside = edges[(edges >= start) & (edges <= stop)]
+    if inside.size < 20:
+        raise ValueError(f"{inside.size} rising edges inside the drift window, at least 20 are needed")
+    period = (inside[-1] - inside[0]) / (inside.size - 1)
+    if inside[0] - start > 2 * period or stop - inside[-1] > 2 * period:
+        raise ValueError("the edges do not cover the drift window")
+    centre = (start + stop) / 2
+    scaled = (inside - centre) / (stop - start)
+    curvature, slope, _ = np.polyfit(scaled, np.arange(inside.size, dtype=float), 2)
+    frequency = slope / (stop - start)
+    rate = 2 * curvature / (stop - start) ** 2
+    return rate / frequency * 1e6 * 1e-9
+
+
+def sensitivity(f_low, f_high, step):
+    """Gain of the ring from its bias line in GHz/V, from the frequencies with the line offset by -step and +step."""
+    values = [float(f_low), float(f_high), float(step)]
+    if not all(math.isfinite(value) for value in values) or f_low <= 0 or f_high <= 0:
+        raise ValueError(f"the frequencies must be positive ({f_low}, {f_high})")
+    if not step > 0:
+        raise ValueError(f"the step must be positive, not {step}")
+    return (f_high - f_low) / (2 * step) / 1e9
+
+
+def _single_deck(corner, header, cells, code, vtune, folder, title, bias_offset, runs):
+    """A deck on body() with vtune forced through FORCE_OHMS and one transient per (offset, stop, file) of runs."""
+    cells_text = Path(cells).read_text()
+    lines = body(cells_text, vtune, source_ohms=FORCE_OHMS, bias_offset=bias_offset)
+    lines = kit_cells(lines, cells_text) + lines
+    draw = [line for line in spice.deck(title, header, cells, lines, [], folder, corner=corner).split("\n")
+            if line.startswith("alter @")]
+    control = []
+    for index, (offset, stop, name) in enumerate(runs):
+        if index:
+            control += ["reset", *draw]
+        for k, bit in enumerate(BITS):
+            level = 0.0 if (code >> k) & 1 else corner.vdd
+            control.append(f"alter v{bit}_level dc={level:.6f}")
+        if offset is not None:
+            control.append(f"alter vbias_offset dc={offset:.6f}")
+        control += [f"tran 1p {stop:.4e} 0 {MAX_STEP:.1e}", f"wrdata {name}.dat v(ph1) v(ibn)", "destroy all"]
+    return spice.deck(title, header, cells, lines, control, folder, corner=corner)
+
+
+def _loaded(folder, name, stop):
+    path = Path(folder) / f"{name}.dat"
+    if not path.exists() or path.stat().st_size == 0:
+        raise spice.SimulationError(f"{path} was not written")
+    data = np.loadtxt(path, ndmin=2)
+    if data[-1, 0] < stop * (1 - 1e-6):
+        raise spice.SimulationError(f"{path} stops at {data[-1, 0]:.4g} s, short of {stop:.4g} s")
+    return data
+
+
+def drift_run(corner, folder, header, cells, code, vtune):
+    """Drift of the ring in ppm/ns over DRIFT_WINDOW after a start from the operating point, with vtune forced
+    through FORCE_OHMS and nothing on the bias line. The start switch on ph0 opens 10 ps into the run."""
+    folder = Path(folder)
+    text = _single_deck(corner, header, cells, code, vtune, folder, f"ring drift, {corner.name}", None,
+                        [(None, DRIFT_STOP, "drift")])
+    spice.run(text, folder, "drift")
+    data = _loaded(folder, "drift", DRIFT_STOP)
+    return drift(data[:, 0], data[:, 1], corner.vdd / 2)
+
+
+def sensitivity_run(corner, folder, header, cells, code, vtune, step=SENSITIVITY_STEP):
+    """The ring's gain from its bias line (GHz/V), the line offset by a source between the bias and the ring."""
+    folder = Path(folder)
+    runs = [(-step, SENSITIVITY_STOP, "bias_low"), (step, SENSITIVITY_STOP, "bias_high")]
+    text = _single_deck(corner, header, cells, code, vtune, folder, f"ring bias sensitivity, {corner.name}", 0.0, runs)
+    spice.run(text, folder, "sensitivity")
+    frequencies = []
+    for _, stop, name in runs:
+        data = _loaded(folder, name, stop)
+        keep = data[:, 0] >= 2e-9
+        frequencies.append(measure.frequency(data[keep, 0], data[keep, 1], corner.vdd / 2))
+    return sensitivity(*frequencies, step)
 
 
 # LEAKAGE

@@ -201,3 +201,60 @@ def test_point_fails_on_a_flat_node():
     data[:, 1] = 0.7
     with pytest.raises(ValueError):
         ring_bench.point(5, 0.3, data, 0.7)
+
+
+# DRIFT AND BIAS SENSITIVITY
+
+def chirp(rate_ppm_per_ns, frequency=6e9, stop=61e-9, centre=35e-9, vdd=0.7):
+    """A sine whose frequency passes frequency at centre and moves by rate_ppm_per_ns throughout."""
+    t = np.arange(0, stop, 1e-12)
+    slope = frequency * rate_ppm_per_ns * 1e-6 / 1e-9
+    phase = 2 * np.pi * (frequency * (t - centre) + slope * (t - centre) ** 2 / 2)
+    return t, vdd / 2 + 0.3 * np.sin(phase)
+
+
+@pytest.mark.parametrize("rate", [3.0, -1.2, 0.4])
+def test_drift_of_a_chirp(rate):
+    t, v = chirp(rate)
+    assert ring_bench.drift(t, v, 0.35) == pytest.approx(rate, rel=0.02, abs=0.01)
+
+
+def test_drift_of_a_steady_ring_is_nil():
+    t, v = chirp(0.0)
+    assert abs(ring_bench.drift(t, v, 0.35)) < 0.01
+
+
+def test_drift_reads_only_its_window():
+    # the frequency jumps by 2000 ppm at 5 ns, before the window opens
+    t, v = chirp(1.0)
+    early = t < 5e-9
+    _, fast = chirp(1.0, frequency=6e9 * 1.002)
+    v = np.where(early, fast, v)
+    assert ring_bench.drift(t, v, 0.35) == pytest.approx(1.0, rel=0.02)
+
+
+def test_drift_refuses_bad_input():
+    t, v = chirp(1.0)
+    with pytest.raises(ValueError):
+        ring_bench.drift(t, v, 0.35, window=(60e-9, 10e-9))
+    with pytest.raises(ValueError):
+        ring_bench.drift(t[t < 40e-9], v[t < 40e-9], 0.35)
+    with pytest.raises(ValueError):
+        ring_bench.drift(t, np.full_like(t, 0.7), 0.35)
+    broken = v.copy()
+    broken[1000] = np.nan
+    with pytest.raises(ValueError):
+        ring_bench.drift(t, broken, 0.35)
+
+
+def test_sensitivity_in_gigahertz_per_volt():
+    assert ring_bench.sensitivity(5.99e9, 6.01e9, 2e-3) == pytest.approx(5.0)
+    assert ring_bench.sensitivity(6.01e9, 5.99e9, 2e-3) == pytest.approx(-5.0)
+    assert ring_bench.sensitivity(5.99e9, 6.01e9, 1e-3) == pytest.approx(10.0)
+
+
+@pytest.mark.parametrize("f_low, f_high, step", [(math.nan, 6e9, 2e-3), (0.0, 6e9, 2e-3), (5.99e9, 6.01e9, 0.0),
+                                                 (5.99e9, 6.01e9, -2e-3)])
+def test_sensitivity_refuses_bad_input(f_low, f_high, step):
+    with pytest.raises(ValueError):
+        ring_bench.sensitivity(f_low, f_high, step)
