@@ -345,3 +345,61 @@ These cases came up in the loop, model and logic benches after the review of the
      - Four passes of the comparisons, the last fitted, with a failure if a zone moves by more than 1 ps between
        the last two. A dn line that crosses zero up to 5 ps below zero error reads as no dead zone.
      - ``tests/test_model_bench.py`` (settled fit, zero zone, unsettled and garbled input).
+
+Review of the second release
+----------------------------
+
+A fourth review read the second release (controller, fitted model, the split run at three corners). Its six cases
+are numbered on. The figures are those of standalone runs of this release's benches (loop points by
+``python3 -m benches.loop --corner C --ndiv N``, model by ``python3 -m benches.model --corner C``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 23
+     - The transistor loop corrected a 3 ps step four to six times more slowly than its parts predict, read as the
+       slice's error against its own level before the step while the slice was still leaving its start.
+     - serious
+     - The step response is the difference from a twin run without the step, judged by its fitted per-cycle decay,
+       and model_agreement is printed whenever the step ran. In situ at tt, N = 24 Kpd·Kcp is 0.55 of the
+       end-to-end figure and the sampler's pull adds 0.22 of the loop's correction. The model is not yet built on
+       the in-situ figures, and ff_cold decays by 0.0056 a cycle against the model's 0.128 (open).
+     - ``test_step_decay_*``, ``tests/test_insitu.py``, model_agreement (20.3, 40.3 and 40.8 %), note on the
+       loop gain in situ.
+   * - 24
+     - A bench switch and 1 nF hold the ring's bias node through the presets and slices. The ring gains 52 to
+       71 GHz/V from it and drifts 4.3 to 7.7 ppm/ns at constant vtune without the hold.
+     - serious
+     - Open. A low-impedance bias line removed the drift but cost 0.9 mW to keep its noise and did not start at
+       ss_hot. The tuning bench now prints the gain and the drift.
+     - ``bias_sensitivity_ghz_per_v`` and ``drift_ppm_per_ns`` of the tuning bench, ``test_drift_*``,
+       ``test_sensitivity_*``, note on the ring pulling its bias line, ``signoff/pending`` (loop_bias_hold).
+   * - 25
+     - The transconductor's offset decides static_phase_error (34 to 77 mV σ over eight seeds at ss_hot).
+     - serious
+     - Open. ss_hot, N = 12 reads 6.39 ps on the twin slice.
+     - ``signoff/pending`` (gm_offset_budget).
+   * - 26
+     - The ring misses 3.0 to 6.0 GHz at the corner crossings.
+     - serious
+     - Open.
+     - ``signoff/pending`` (corner_crossings).
+   * - 27
+     - The handoff hands over more frequency error than the sampling loop can hold, and LOCKED follows a count.
+     - serious
+     - Open.
+     - ``signoff/pending`` (handoff_capture).
+   * - 28
+     - CI's critical path left no room for the doubled wire loads (98 of 120 minutes).
+     - serious (bench)
+     - Runs of a point side by side with each run's own CPU from wait4, the settling run without the buffer
+       that the fitted ring drives (693 to 387 s at tt, N = 24), and the model bench's parts in workers (1248 to
+       830 s at tt). A loop point still costs 1307 to 2621 s against 1200.
+     - ``test_side_by_side_*``, ``test_run_records_the_cpu_of_its_own_process``, ``tests/test_model_bench.py``,
+       CI's wall time in the README.
