@@ -9,9 +9,10 @@ Crobit is a pre-layout design on the ASAP7 low-threshold FinFET models at 0.7 V 
 
 This release holds every analog block in transistors, the controller in SystemVerilog and the behavioural model.
 The model meets bandwidth, peaking and the jitter estimate at every corner and the lock time at tt and ff_cold. On
-the transistor split run the loop locks at 3.0 GHz at the typical corner; at 6.0 GHz it starts in lock and corrects
-a phase step with the right sign, but more slowly than the bench asks, and the other corners are still open (see
-the results). The duty-cycle monitor, the doubled wire loads and the logic's flow follow.
+the transistor split run the loop locks at 3.0 and 6.0 GHz at tt and ss_hot; at ff_cold, N = 24 its settling run
+has not settled and N = 12 stops in its preset. The slice's step response is now read against a twin run without
+the step. The ring's bias node is still held by a bench element in the transistor runs (see the results). The
+duty-cycle monitor, the doubled wire loads and the logic's flow follow.
 
 ## Block diagram
 
@@ -49,40 +50,45 @@ release, which is the bench code that the sign-off runs, each with the bench's o
 | lowest frequency of the bands (GHz) | ≤ 3.0 | 2.403 | 2.193 | 2.739 | transistor schematic, `tuning`, standalone |
 | highest frequency of the bands (GHz) | ≥ 6.0 | 7.157 | 6.992 | 7.111 | same |
 | least overlap of adjacent bands (%) | ≥ 5 | 10.1 | 8.2 | 10.5 | same |
-| Kv on the band of 6.0 GHz (GHz/V) | ≤ 2.5 (plan, tt) | 2.27 | 2.79 | 1.85 | same, mean over the vtune range |
-| locked at N = 24 | 1 | 0 | 0 | 1 | split run, standalone (ff_cold in CI of commit 328d552) |
-| locked at N = 12 | 1 | 1 | 0 | stops in its preset | same; at ff_cold the five preset steps end 1905 ppm off the channel |
-| static phase error (ps) | ≤ 5 | 2.01 (N = 12) | | 3.25 (N = 24) | whole-deck slice of the split run, standalone; printed only for a locked point |
-| reference spur (dBc) | ≤ -32 at N = 24 | -63.3 (N = 12) | | -63.3 (N = 24) | same |
-| power (mW) | ≤ 13 at N = 24 | 1.40 (N = 12) | | | same |
-| settling static error and spread, N = 24 (ps) | | 4.93, 0.85 | 0.58, 0.28 | 3.20, 0.91 | split run's settling, standalone |
-| slice jump and final error after the 3 ps step, N = 24 (ps) | final between 0 and 0.9 of the jump | 3.059, 2.754 | 2.03, -0.40 | 2.53, 2.25 | whole-deck slice, standalone |
-| model agreement, N = 24 (%) | ≤ 20 | | | 35.1 | slice against the model's step, CI of commit 328d552 |
+| Kv on the band of 6.0 GHz (GHz/V) | ≤ 2.5 (plan, tt) | 2.27 | 2.79 | 1.85 | same, mean over the vtune range; 3.95 local at the lock point (tt, N = 24) |
+| ring's gain from its bias node, 6.0 GHz band (GHz/V) | near Kv (plan) | | | 71.3 | transistor schematic, `tuning`, standalone (ff_cold); tt and ss_hot not run through the bench on these cells |
+| ring's drift at constant vtune, 10 to 60 ns (ppm/ns) | ≤ 1.5 (plan) | 4.33 | 6.59 | 7.68 | drift deck of `crobit.ring_bench` (tt, ss_hot) and `tuning` (ff_cold), standalone |
+| locked at N = 24 | 1 | 1 | 1 | 0 | split run, standalone |
+| locked at N = 12 | 1 | 1 | 1 | stops in its preset | same; at ff_cold the five preset steps end 1905 ppm off the channel |
+| static phase error (ps) | ≤ 5 | 4.36 (N = 24), 1.59 (N = 12) | 1.80 (N = 24), 6.39 (N = 12) | | twin of the split run's slice, standalone; printed only for a locked point |
+| reference spur at N = 24 (dBc) | ≤ -32 | -53.1 | -54.7 | | same |
+| power at N = 24 (mW) | ≤ 13 | 1.33 | | | same |
+| settling static error and spread, N = 24 (ps) | | 4.84, 0.81 | 0.58 | 3.08, 1.19 | split run's settling, standalone |
+| slice decay a cycle, transistor and model, N = 24 | above its fit error | 0.080 ± 0.009, 0.143 | 0.268 ± 0.014, 0.106 | 0.0056 ± 0.0022, 0.128 | slice minus its twin, and the model's step, standalone |
+| model agreement, N = 24 (%) | ≤ 20 | 20.3 | 40.3 | 40.8 | same |
 | capture reach, N = 24 and 12 (ppm) | | 337, 521 | 463, 805 | | split run, from measured Kpd, end-to-end Kcp, Kv and linear range |
 | preset error, N = 24 and 12 (ppm) | ≤ 100 | 70.9, 29.8 | 12.4, 1.4 | | preset runs of the whole deck, standalone |
-| lock time over N = 12 to 24 (µs) | ≤ 3 | 2.79 | 3.19 | 2.66 | model, `model`, standalone |
+| lock time over N = 12 to 24 (µs) | ≤ 3 | 2.78 | 3.13 | 2.65 | model, `model`, standalone |
 | closed-loop bandwidth (MHz) | 4 to 20 | 7.46 to 10.37 | 4.17 to 5.82 | 11.78 to 18.32 | same |
 | peaking (dB) | ≤ 2 | 0.94 | 1.07 | 0.97 | same |
-| jitter, 10 kHz to 100 MHz at 6.0 GHz (ps) | ≤ 5 | 2.44 | 3.19 | 2.09 | estimate, `model`, standalone |
+| jitter, 10 kHz to 100 MHz at 6.0 GHz (ps) | ≤ 5 | 2.46 | 3.19 | 2.09 | estimate, `model`, standalone |
 | logic bench failures | 0 | 0 | | | controller through d_cosim around the behavioural loop, `make logic` |
 | unknown outputs after reset | 0 | 0 | | | controller in Icarus, `make logic` |
 | duty-cycle monitor, setup and hold slack, routing | | not built | | | |
 
-At 6.0 GHz and tt the slice now starts in lock and corrects the 3 ps step with the right sign, but by only 0.31 ps
-in six cycles, so its final error stays 0.0006 ps above the 0.9 of the jump that the bench asks for, and the point
-reads unlocked. This is the fourth recorded attempt at this point (note on the slice). Two faults of the bench and
-one of the ring were found on the way: a slice whose operating point fell back to a lower node shunt than its
-preset ran 3700 ppm slow at ss_hot, and the off band plates of the ring settled in 8.7 ns, so the preset measured a
-ring that was still speeding up. Runs placed on a preset now keep its shunt, step limit and operating point, and
-the plate resistors are a tenth of their first value (notes on the slice and on the floating band plates).
+The slice's step response is the difference between the slice and a twin run of the same deck without the step,
+run side by side, so the start transient and any drift cancel, and its test asks for a fitted per-cycle decay above
+its own fit error (note on the slice). On that reading tt, N = 24 locks with a decay of 0.080 a cycle against the
+model's 0.143, and model_agreement reads 20.3 %, just over its 20 % limit. In situ at that point
+(`python3 -m crobit.insitu`, note on the loop gain in situ) Kpd·Kcp is 0.55 of the end-to-end figure that the model
+uses, local Kv agrees within 3 %, and the sampler loses 0.16 ps of the ring's phase a sample and adds a pull of 0.22
+of the loop's correction, over the tenth that the plan allows. The model is not yet rebuilt on these figures.
 
-`make lock`, the whole transistor deck at tt and N = 24 from a fifth of a period, was run once on the previous
-release's loop bench, before the transconductor was rescaled and the bias filter landed, and was not repeated on
-this release. In 47 reference cycles the error fell from 32.0 ps to a static -3.6 ps with no cycle slip, and the
-last 16 errors spread by 0.45 ps, inside the lock criterion. The point still read unlocked, because act stayed
-high from 3.5 ns to the end: in that deck the divider leaves reset at an arbitrary phase against the reference and
-the helper's pump is off, so nothing aligns it, which the helper does before the handoff in the product. The run
-took 2013 s of ngspice CPU.
+The ring's bias node ibf is still held by a bench switch and 1 nF through the presets and slices. Without it the
+ring drifts 4.3 to 7.7 ppm/ns at constant vtune, against about 1.5 ppm/ns that the integral path can follow,
+because its feet draw a few nanoamperes less gate current once it runs and that current flows through the 2 MΩ
+bias filter (note on the ring pulling its bias line). This stays open in `signoff/pending` (loop_bias_hold).
+
+`make lock`, the whole transistor deck at tt and N = 24 from a fifth of a period, was last run on the second
+release's cells, which this release keeps (hold released at 3.5 ns, 2652 s of ngspice CPU). It did not lock.
+Between samples the ring went from +100 to +1470 ppm in 290 ns while vtune stayed within 0.5 mV of 307 mV, the
+error grew from 32.6 to 85 ps, slipped a cycle at 215 ns and ran on through zero (locked = 0, spread 75.5 ps).
+That is the drift of the bias node above, and it was not rerun on this release, whose cells are unchanged.
 
 The figure below is drawn from the record (loop.json) of the standalone split run at tt and N = 24 on the previous
 release's bench and cells, the last run of that point that locked.

@@ -37,4 +37,4 @@ The output line settles within 5 ns of a ring start and the drift is gone. The u
 
 - The cells in spice/ are unchanged, so the loop bench still needs its hold on ibf.
 - The jitter of the low-impedance version was run at tt only, and its start-up was not made to work.
-- The tuning bench now prints the bias gain and the drift at every corner. They were run at tt on the scratch version only.
+- The tuning bench now prints the bias gain and the drift at every corner. Through the bench they were run at tt on the scratch version and at ff_cold on the present cells (71.3 GHz/V, 7.68 ppm/ns, `python3 -m benches.tuning --corner ff_cold`).

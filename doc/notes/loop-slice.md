@@ -36,7 +36,8 @@ the slice and twin.
 At ff_cold, N = 24 the settling run had not settled (spread 1.19 ps over its last 16 cycles against 1.0 ps), so
 the point reads unlocked although its slice corrects with the right sign. The transistor loop there decays twenty
 times more slowly than the model, which the in-situ figures at tt (Kpd·Kcp at 0.55 of the end-to-end figure) do
-not explain. ss_hot, N = 12 misses static_phase_error by 1.39 ps.
+not explain. At ss_hot, N = 24 the
+transistor loop decays 2.5 times faster than the model. ss_hot, N = 12 misses static_phase_error by 1.39 ps.
 
 ## Run cost
 
