@@ -87,15 +87,6 @@ def main(argv=None):
     if arguments.plot:
         plot(points, corner, v_low, v_high, arguments.plot)
 
-    # BIAS SENSITIVITY AND DRIFT
-    # Both run on the band that holds 6.0 GHz at mid vtune, with vtune forced through 10 Ohm.
-    middle = (v_low + v_high) / 2
-    six = results["kv_6g_code"]
-    drift = ring_bench.drift_run(corner, folder / "drift", header, cells, six, middle)
-    bias_gain = ring_bench.sensitivity_run(corner, folder / "sensitivity", header, cells, six, middle)
-    record["figures"] |= {"drift_ppm_per_ns": drift, "bias_sensitivity_ghz_per_v": bias_gain}
-    (folder / "tuning.json").write_text(json.dumps(record, indent=1))
-
     fastest = max(high for _, high in ranges.values())
     div_margin = divider_limit(corner, folder, header, cells) / fastest
 
@@ -107,8 +98,6 @@ def main(argv=None):
         print(f"{name} = {results[name]:.4f}")
     print(f"kv_6g_code = {results['kv_6g_code']}")
     print(f"div_margin = {div_margin:.4f}")
-    print(f"bias_sensitivity_ghz_per_v = {bias_gain:.4f}")
-    print(f"drift_ppm_per_ns = {abs(drift):.4f}")
     return 0
 
 

@@ -377,8 +377,8 @@ are numbered on. The figures are those of standalone runs of this release's benc
        71 GHz/V from it and drifts 4.3 to 7.7 ppm/ns at constant vtune without the hold.
      - serious
      - Open. A low-impedance bias line removed the drift but cost 0.9 mW to keep its noise and did not start at
-       ss_hot. The tuning bench now prints the gain and the drift.
-     - ``bias_sensitivity_ghz_per_v`` and ``drift_ppm_per_ns`` of the tuning bench, ``test_drift_*``,
+       ss_hot. The drift and bias-gain runs are in ``crobit.ring_bench``, not yet in the tuning bench.
+     - ``crobit.ring_bench.drift_run`` and ``sensitivity_run``, ``test_drift_*``,
        ``test_sensitivity_*``, note on the ring pulling its bias line, ``signoff/pending`` (loop_bias_hold).
    * - 25
      - The transconductor's offset decides static_phase_error (34 to 77 mV σ over eight seeds at ss_hot).

@@ -51,8 +51,8 @@ release, which is the bench code that the sign-off runs, each with the bench's o
 | highest frequency of the bands (GHz) | ≥ 6.0 | 7.157 | 6.992 | 7.111 | same |
 | least overlap of adjacent bands (%) | ≥ 5 | 10.1 | 8.2 | 10.5 | same |
 | Kv on the band of 6.0 GHz (GHz/V) | ≤ 2.5 (plan, tt) | 2.27 | 2.79 | 1.85 | same, mean over the vtune range; 3.95 local at the lock point (tt, N = 24) |
-| ring's gain from its bias node, 6.0 GHz band (GHz/V) | near Kv (plan) | | | 71.3 | transistor schematic, `tuning`, standalone (ff_cold); tt and ss_hot not run through the bench on these cells |
-| ring's drift at constant vtune, 10 to 60 ns (ppm/ns) | ≤ 1.5 (plan) | 4.33 | 6.59 | 7.68 | drift deck of `crobit.ring_bench` (tt, ss_hot) and `tuning` (ff_cold), standalone |
+| ring's gain from its bias node, 6.0 GHz band (GHz/V) | near Kv (plan) | | | 71.3 | transistor schematic, `crobit.ring_bench.sensitivity_run` run by the tuning bench at ff_cold on an intermediate commit; tt and ss_hot not run on these cells |
+| ring's drift at constant vtune, 10 to 60 ns (ppm/ns) | ≤ 1.5 (plan) | 4.33 | 6.59 | 7.68 | drift deck of `crobit.ring_bench`, standalone |
 | locked at N = 24 | 1 | 1 | 1 | 0 | split run, standalone |
 | locked at N = 12 | 1 | 1 | 1 | stops in its preset | same; at ff_cold the five preset steps end 1905 ppm off the channel |
 | static phase error (ps) | ≤ 5 | 4.36 (N = 24), 1.59 (N = 12) | 1.80 (N = 24), 6.39 (N = 12) | | twin of the split run's slice, standalone; printed only for a locked point |

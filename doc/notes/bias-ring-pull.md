@@ -37,4 +37,4 @@ The output line settles within 5 ns of a ring start and the drift is gone. The u
 
 - The cells in spice/ are unchanged, so the loop bench still needs its hold on ibf.
 - The jitter of the low-impedance version was run at tt only, and its start-up was not made to work.
-- The tuning bench now prints the bias gain and the drift at every corner. Through the bench they were run at tt on the scratch version and at ff_cold on the present cells (71.3 GHz/V, 7.68 ppm/ns, `python3 -m benches.tuning --corner ff_cold`).
+- `crobit.ring_bench` has the drift and bias-gain runs with their tests, but the tuning bench does not call them. Called from the tuning bench on an intermediate commit they read 71.3 GHz/V and 7.68 ppm/ns at ff_cold on the present cells, and the sensitivity deck stopped with a time step too small at ff_cold on the ring of the planted band fault, which voided the bench's figures there. They come back into the bench once that deck converges on a faulty ring too.
