@@ -102,11 +102,21 @@ table's tt column holds the present figures.
 ![Tuning curves at tt](doc/plots/tuning_tt.png)
 
 Figures not yet met or parts not yet built stand in `signoff/pending` with their reasons, and CI prints that list.
-The ff_cold loop points are read from the run folders of `.ci/run` on a clean clone of commit 328d552, the last
-commit with code changes. Its sign-off check of the rows ended OPEN (every failing row pending) after 4396 s, with
-the ff_cold N = 24 point the longest at 3981 s of ngspice CPU; the faults were still running when this release
-was closed, so CI's total wall time is not recorded here. It will be above the 60 minutes that this configuration
-allows and under the 120-minute limit only if the faults take less than about 40 minutes.
+`.ci/run` on a clean clone of commit e8bc324 with an empty HOME gave every loop and model figure above to the last
+printed digit. Its check of the rows ended OPEN (every failing row pending) after 3092 s and its faults took 964 s,
+about 68 minutes in all against the 45 that this configuration allows. Its verdict was FAIL, because the drift and
+bias-gain runs then in the tuning bench stopped at ff_cold on the planted ring fault, so band_overlap gave no value
+there; those runs were taken out of the bench in commit 273ad0a, and the faults were rerun on that commit (below).
+CPU of each bench in that run, as each printed it:
+
+| bench | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| loop, N = 24 (ngspice s) | 1451 | 1541 | 2892 |
+| loop, N = 12 (ngspice s) | 1410 | 1418 | stops in its preset |
+| model (s, its own and every child's) | 711 | 686 | 778 |
+| model, wall (s) | 262 | 218 | 244 |
+
+Every loop point is over the 1200 CPU seconds planned, and the tuning bench does not print its CPU.
 
 ## Using it
 
