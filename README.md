@@ -106,7 +106,11 @@ Figures not yet met or parts not yet built stand in `signoff/pending` with their
 printed digit. Its check of the rows ended OPEN (every failing row pending) after 3092 s and its faults took 964 s,
 about 68 minutes in all against the 45 that this configuration allows. Its verdict was FAIL, because the drift and
 bias-gain runs then in the tuning bench stopped at ff_cold on the planted ring fault, so band_overlap gave no value
-there; those runs were taken out of the bench in commit 273ad0a, and the faults were rerun on that commit (below).
+there; those runs were taken out of the bench in commit 273ad0a. `signoff run --only faults` on a clean clone of
+273ad0a then ran each planted fault: the ring fault made band_overlap fail at tt, ss_hot and ff_cold (-29.5,
+-34.1 and -25.2 %) with no stop, and the gm and logic faults failed their runs as before. Its clean reference run
+of the rows, which reruns the loop points, had not finished when this release was closed, so that verdict is not
+recorded.
 CPU of each bench in that run, as each printed it:
 
 | bench | tt | ss_hot | ff_cold |
