@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from crobit import (ROOT, behavioural, corners, gm_bench, loop_bench, loopeq, measure, model_fit, netlist,
+from crobit import (ROOT, behavioural, corners, gm_bench, insitu, loop_bench, loopeq, measure, model_fit, netlist,
                     pump_bench, spice, split)
 from crobit.loop_bench import C1_NODE, F_REF, SAMPLED, SAMPLER, T_REF, VR, VS, VTUNE
 
@@ -26,10 +26,14 @@ LEAD_IN = 4e-9  # transistor ring running before the first reference edge of the
 PRESET_AFTER = 0.3e-9  # preset run after its last reference edge, past the sampling pulse
 BIAS_HOLD = LEAD_IN - 0.5e-9  # the ring's bias filter held until then, before the earliest first edge
 PRESET_ATTEMPTS = 5  # three steps left 296 ppm at ff_cold and N = 24, where the band flattens
+COARSE_TOLERANCE = 2000e-6  # over six times the sampler's largest pull on the ring's frequency (ss_hot)
+COARSE_STEPS = 3
 PRESET_SAMPLES = 4  # reference cycles of a preset run after the first; the first sample is left out of its drift
-LOCK_CYCLES = 4  # slice cycles in lock ahead of the step
-STEP_CYCLES = 6  # slice cycles after the step, so ten whole cycles in all
-PHASE_STEP = 3e-12  # reference delayed from the fifth slice cycle on
+# The slice and its twin are the same deck up to the step, so one cycle ahead of it is enough for the difference.
+LOCK_CYCLES = 1  # slice cycles in lock ahead of the step
+STEP_CYCLES = 6  # slice cycles after the step
+PHASE_STEP = 3e-12  # reference delayed from the second slice cycle on
+SLICE_WORKERS = 4  # slice, twin and the in-situ runs side by side
 MODEL_LEAD = 12  # cycles of the model in lock ahead of the slice's
 SPLIT_STEP = loop_bench.MAX_STEP  # larger steps stall on the kit drivers at the first reference edges
 PRESET_TOLERANCE = 100e-6  # half the least capture reach over the corners, as the note on capture derives it
@@ -123,14 +127,16 @@ def main():
     # PRESET
     # The transistor ring free-runs at the preset vtune through the lead-in of the long runs, then meets the
     # reference. The crossings before its first edge place the reference of the later runs, because they start
-    # from the same operating point. The first run only places the edge. Every later run samples the ring on its
+    # from the same operating point. A placement run only places the edge. Every later run samples the ring on its
     # rising crossing, as in lock, for PRESET_SAMPLES cycles with vtune forced, and the drift of the sampling error
     # from the second sample on gives the ring's frequency in lock, the sampler's and the window's kicks included.
-    # A preset outside the tolerance takes another secant step, up to PRESET_ATTEMPTS runs that sample.
-    edge, tried, ring_start = LEAD_IN, [], None
+    # A preset outside the tolerance takes another secant step, up to PRESET_ATTEMPTS runs that sample. A ring
+    # more than COARSE_TOLERANCE off in its lead-in first takes steps on that free-running frequency, each with a
+    # new placement run, because its sampling error would wrap round a period within the few samples of a run.
+    edge, tried, ring_start, placed, sampled, coarse = LEAD_IN, [], None, False, 0, 0
     preset_initial = {VTUNE: vtune, C1_NODE: vtune, VR: ring.level, VS: ring.level}
-    for attempt in range(PRESET_ATTEMPTS + 1):
-        samples_wanted = 1 if attempt == 0 else PRESET_SAMPLES
+    for attempt in range(PRESET_ATTEMPTS + COARSE_STEPS + 1):
+        samples_wanted = PRESET_SAMPLES if placed else 1
         stop = edge + (samples_wanted - 1) * T_REF + PRESET_AFTER
         preset, ring_start = loop_bench.run_started(
             setup, f"preset{attempt}", stop, [f"v({SAMPLED})", f"v({SAMPLER})"],
@@ -146,24 +152,36 @@ def main():
         sampler_delay = float(pulses[0] - edge)
         crossings_free = free_crossings(crossings, pulses[0], LEAD_IN + period)
         f_free = 1 / free_line(crossings, pulses[0])[1]
-        if attempt > 0:
+        if abs(f_free / target - 1) > COARSE_TOLERANCE:
+            if coarse == COARSE_STEPS:
+                raise spice.SimulationError(f"the preset ring runs {(f_free / target - 1) * 1e6:.0f} ppm from "
+                                            f"{target / 1e9:.4f} GHz in its lead-in after {coarse} coarse steps")
+            vtune += (target - f_free) / kv
+            preset_initial = {VTUNE: vtune, C1_NODE: vtune, VR: ring.level, VS: ring.level}
+            edge, placed, coarse = LEAD_IN, False, coarse + 1
+            continue
+        if placed:
             _, errors = errors_of(t_free, v_free, preset[:, 2], ring.level, vdd, after=edge)
             drift = preset_drift(errors)
             preset_error = drift / T_REF
             f_preset = target * (1 + preset_error)
-            if abs(preset_error) <= PRESET_TOLERANCE:
+            sampled += 1
+            if abs(preset_error) <= PRESET_TOLERANCE or sampled == PRESET_ATTEMPTS:
                 break
             # later steps take the secant of the preset runs, because the ring deck's slope can be far off the
             # whole deck's on the steep part of a band (1.7 times at ss_hot on band 30)
-            tried.append((vtune, f_preset))
+            # a run that fell back to half the step limit reads the ring some hundred ppm off the runs before it,
+            # so the secant takes only runs at one step limit
+            tried.append((vtune, f_preset, ring_start.step))
             step_kv = kv
-            if len(tried) > 1 and tried[-1][0] != tried[-2][0]:
+            if len(tried) > 1 and tried[-1][0] != tried[-2][0] and tried[-1][2] == tried[-2][2]:
                 secant = (tried[-1][1] - tried[-2][1]) / (tried[-1][0] - tried[-2][0])
                 step_kv = secant if secant > 0 else kv
-            if attempt < PRESET_ATTEMPTS:
-                vtune += (target - f_preset) / step_kv
-                preset_initial = {VTUNE: vtune, C1_NODE: vtune, VR: ring.level, VS: ring.level}
-        edge = first_edge(crossings_free, 0.0, sampler_delay, period)
+            vtune += (target - f_preset) / step_kv
+            preset_initial = {VTUNE: vtune, C1_NODE: vtune, VR: ring.level, VS: ring.level}
+        edge, placed = first_edge(crossings_free, 0.0, sampler_delay, period), True
+    if not placed or sampled == 0:
+        raise spice.SimulationError("the preset ran out of runs before it sampled the ring")
     if abs(preset_error) > PRESET_TOLERANCE:
         raise spice.SimulationError(f"the preset ring runs {preset_error * 1e6:.0f} ppm from {target / 1e9:.4f} GHz, "
                                     f"outside {PRESET_TOLERANCE * 1e6:.0f} ppm")
@@ -198,6 +216,9 @@ def main():
     else:
         figures = split_run(setup, levels, ring, vtune, kv, fit, osdi, crossings_free, sampler_delay, target, cycles,
                             record, lap, ring_start)
+        # the in-situ runs ran beside the slice, and each one's CPU is its own
+        cpu["insitu"] = sum(record["insitu"]["cpu_s"].values())
+        cpu["slice"] -= cpu["insitu"]
     figures["large_step_gap_pct"] = 100 * large_step_gap(record["errors_ps"], model_errors * 1e12)
     figures["model_settle_cycles"] = predicted
     figures["run_cycles"] = cycles
@@ -414,7 +435,16 @@ def split_run(setup, levels, ring, vtune, kv, fit, osdi, crossings_free, sampler
             levels, 1.0, initial=slice_initial, shunt=shunt, kick=kick, reference=reference,
             bias_hold=slice_stop + 1e-9), start=ring_start)[0]
 
-    runs = spice.side_by_side({"slice": slice_job("slice", PHASE_STEP), "twin": slice_job("twin", 0.0)})
+    # the in-situ runs hold vtune at the lock value, where the transistor ring runs off the preset by Kv times the
+    # step from the preset vtune
+    drift = record["preset_drift_s"] + float(fit.gain(vtune)) * (v_lock - vtune) / target * T_REF
+    point = insitu.Point(setup, levels, v_lock, ring_start, crossings_free, sampler_delay, period, lock.static_error,
+                         ring.level, drift, bias_hold=True)
+    jobs = {"slice": slice_job("slice", PHASE_STEP), "twin": slice_job("twin", 0.0)} | dict(insitu.jobs(point))
+    runs = spice.side_by_side(jobs, workers=SLICE_WORKERS)
+    gains = insitu.combine(point, {name: runs.pop(name) for name, _ in insitu.jobs(point)}, record["end_to_end"]["kpd_kcp"],
+                           float(fit.gain(v_lock)))
+    record["insitu"] = dataclasses.asdict(gains)
     sliced = {}
     for name, data in runs.items():
         t = data[:, 0]
@@ -456,6 +486,11 @@ def split_run(setup, levels, ring, vtune, kv, fit, osdi, crossings_free, sampler
         figures["model_decay_per_cycle"] = model_decay.rate
         lap("model_step")
 
+    figures |= {"kpd_kcp_insitu_ua_per_rad": gains.kpd_kcp * 1e6, "kv_insitu_ghz_per_v": gains.kv / 1e9,
+                "sampler_loss_ps": gains.loss * 1e12, "sampler_kick_gain": gains.kick_gain,
+                "sampler_kick_own": gains.kick_own, "sampler_pull_share": gains.pull_share,
+                "loop_correction_insitu": gains.correction,
+                **{f"insitu_ratio_{name}": value for name, value in gains.ratios.items()}}
     locked = lock.locked and slips == 0 and not act_set and correction and count_ok and abs(static) < period / 4
     return figures | {
         "locked": locked, "static_error_ps": abs(static) * 1e12, "spur_dbc": spur, "power_mw": power * 1e3,
