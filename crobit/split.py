@@ -13,6 +13,10 @@ from . import ROOT
 TOP = ROOT / "spice" / "crobit_top.sp"
 SPLIT_TOP = "crobit_top_split"
 SHARPEST = 20.0  # upper bound of the ring model's waveform parameter
+TRACK_WINDOW = 63e-12  # crobit_sspd's track pulse at half the supply, tt
+# ngspice names a node of a placed subcircuit by its instance and node, inside crobit_top_split as outside it, so
+# the ring's track input joins the sampler's pulse by this name without a port on crobit_sspd
+TRACK_NODE = "xsspd.pulse"
 
 
 @dataclasses.dataclass(frozen=True)
@@ -82,25 +86,36 @@ def rising_crossings(fit, start, stop, phase0=0.0):
     return (np.arange(first, last + 1) + 2 / 3 - phase0) / fit.f0
 
 
-def split_top(fit, lag, phase0=0.0, pump_leakage=0.0, top_text=None):
+def split_top(fit, lag, phase0=0.0, pump_leakage=0.0, top_text=None, loss=0.0, kick=0.0, kick_last=0.0,
+              window=TRACK_WINDOW):
     """crobit_top with the ring and divider replaced by their fitted models, the helper's PFD and pump by the
     model's, and the output buffer left out, as the subcircuit crobit_top_split. phase0 (cycles) sets the ring's phase at t = 0, the divider's
     rising edges come where f0·t + phx - lag is a whole number of N cycles, and pump_leakage (A, positive raises
-    vtune) stands for the disabled transistor pump."""
+    vtune) stands for the disabled transistor pump. The ring's track input is the sampler's pulse, and each track
+    window of width window (s) delays the ring by loss (s, at zero timing error) plus kick times the window's timing
+    error from the rising crossing of ph1 plus kick_last times that of the window before."""
+    for name, value in (("loss", loss), ("kick", kick), ("kick_last", kick_last), ("window", window)):
+        if not math.isfinite(value):
+            raise ValueError(f"{name} must be finite, not {value!r}")
+    if window <= 0:
+        raise ValueError(f"the track window must be positive, not {window!r}")
     text = TOP.read_text() if top_text is None else top_text
-    ring = re.compile(r"(?im)^(xring\s+vdd\s+vss\s+vtune\s+ibn\s+b0\s+b1\s+b2\s+b3\s+b4\s+ph0\s+ph1\s+ph2)\s+crobit_ring\s*$")
+    ring = re.compile(r"(?im)^xring\s+vdd\s+vss\s+vtune\s+ibn\s+(b0\s+b1\s+b2\s+b3\s+b4\s+ph0\s+ph1\s+ph2)\s+crobit_ring\s*$")
+    sampler = re.compile(r"(?im)^xsspd\s+vdd\s+vss\s+ref\s+ph1\s+vs\s+vr\s+gate\s+crobit_sspd\s*$")
     divider = re.compile(r"(?im)^(xmmd\s+vdd\s+vss\s+ph2\s+divrst\s+p0\s+p1\s+p2\s+p3\s+p4\s+div)\s+crobit_mmd\s*$")
     pfd = re.compile(r"(?im)^(xpfd\s+vdd\s+vss\s+ref\s+div\s+up\s+dn)\s+crobit_pfd\s*$")
     pump = re.compile(r"(?im)^(xpump\s+vdd\s+vss\s+up\s+dn\s+pumpen\s+dzw\s+ibn\s+i0\s+i1\s+vtune\s+act\s+clr)\s+crobit_pump\s*$")
     buffer = re.compile(r"(?im)^xbuffer\s+vdd\s+vss\s+ph0\s+out\s+crobit_buffer\s*$")
     head = re.compile(r"(?im)^\.subckt\s+crobit_top\b")
-    for pattern, name in ((ring, "ring"), (divider, "divider"), (pfd, "PFD"), (pump, "pump"), (buffer, "buffer"),
-                          (head, "subcircuit line")):
+    for pattern, name in ((ring, "ring"), (sampler, "sampler"), (divider, "divider"), (pfd, "PFD"), (pump, "pump"),
+                          (buffer, "buffer"), (head, "subcircuit line")):
         if len(pattern.findall(text)) != 1:
             raise ValueError(f"the top level must hold exactly one {name} as crobit_top places it")
     model = (f"f0={fit.f0:.9e} v0={fit.v0:.6f} kv={fit.kv:.6e} kv2={fit.kv2:.6e} kv3={fit.kv3:.6e} "
              f"sharp={fit.sharp:.6f} middle={fit.middle:.6f} swing={fit.swing:.6f} phase0={phase0:.9f}")
-    text = ring.sub(lambda m: f"{m.group(1)} phx crobit_ring_beh {model}", text)
+    pull = f"loss={loss:.6e} kick={kick:.6e} kick_last={kick_last:.6e} window={window:.6e}"
+    # the Verilog-A ring is placed without crobit_ring_beh, which has no track input
+    text = ring.sub(lambda m: f"nring vdd vss vtune {m.group(1)} phx {TRACK_NODE} crobit_ring_va {model} {pull}", text)
     text = divider.sub(lambda m: f"{m.group(1)} phx crobit_mmd_beh f0={fit.f0:.9e} lag={lag:.6f}", text)
     text = pfd.sub(lambda m: f"{m.group(1)} crobit_pfd_beh", text)
     text = pump.sub(lambda m: f"{m.group(1)} crobit_pump_beh\nileak vss vtune {pump_leakage:.6e}", text)

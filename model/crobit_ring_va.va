@@ -2,10 +2,13 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module crobit_ring_va(vdd, vss, vtune, b0, b1, b2, b3, b4, ph0, ph1, ph2, phx);
-    inout vdd, vss, vtune, b0, b1, b2, b3, b4, ph0, ph1, ph2, phx;
-    electrical vdd, vss, vtune, b0, b1, b2, b3, b4, ph0, ph1, ph2, phx;
+module crobit_ring_va(vdd, vss, vtune, b0, b1, b2, b3, b4, ph0, ph1, ph2, phx, track);
+    inout vdd, vss, vtune, b0, b1, b2, b3, b4, ph0, ph1, ph2, phx, track;
+    electrical vdd, vss, vtune, b0, b1, b2, b3, b4, ph0, ph1, ph2, phx, track;
     electrical phase;  // excess phase over f0, in cycles
+    electrical age;  // time since the track window opened, ps
+    electrical held;  // timing error at the end of the window, ps
+    electrical last;  // that of the window before, ps
 
     // BAND AND TUNING
     (* type="instance" *) parameter real f0 = 6.0e9 from (0:inf);  // band code 0 at v0
@@ -31,7 +34,16 @@ module crobit_ring_va(vdd, vss, vtune, b0, b1, b2, b3, b4, ph0, ph1, ph2, phx);
     (* type="instance" *) parameter real middle = 0.5 from (0:1);  // mean level, share of the supply
     (* type="instance" *) parameter real swing = 0.5 from (0:1);  // half the swing, share of the supply
 
-    real supply, dv, steer, period, ratio, f, theta;
+    // SAMPLER PULL
+    // Each track window delays the ring by loss + kick·e + kick_last·e_last, where e is the window's timing error
+    // from the rising crossing of ph1 at its end (positive when the window ends after the crossing) and e_last
+    // that of the window before.
+    (* type="instance" *) parameter real loss = 0.0;  // s, at zero timing error
+    (* type="instance" *) parameter real kick = 0.0;
+    (* type="instance" *) parameter real kick_last = 0.0;
+    (* type="instance" *) parameter real window = 63e-12 from (0:inf);  // s, track window at half the supply
+
+    real supply, dv, steer, period, ratio, f, theta, tracking, memory, error, pull;
 
     analog function real shape;
         input angle, sharp;
@@ -69,8 +81,23 @@ module crobit_ring_va(vdd, vss, vtune, b0, b1, b2, b3, b4, ph0, ph1, ph2, phx);
         // The node holds only the phase beyond f0·t, because the simulator judges node voltages by a relative
         // tolerance and a node that grew by f0·t would lose the picoseconds that the loop settles to. idt starts
         // it at zero, so the operating point of a deck with transistor blocks is defined.
-        V(phase) <+ idt(f - f0, 0.0);
         theta = `M_TWO_PI * (f0 * $abstime + V(phase) + phase0);
+
+        // sampler pull
+        // Over the window ph1's own error sweeps from the window's end error less its width up to that end error,
+        // so half the width is added back. The state nodes move only with kick_last set, because their time
+        // constants would otherwise recut the time steps of every deck that ties track. The 1 pS on track and the
+        // 1 nS on the state nodes set their operating point and hold track low where it is left open.
+        tracking = level(V(track, vss), supply, vbit);
+        error = atan2(sin(theta - 4 * `M_PI / 3), cos(theta - 4 * `M_PI / 3)) / (`M_TWO_PI * f);
+        memory = kick_last != 0 ? tracking : 0;
+        pull = -tracking * (loss + kick * (error + 0.5 * window) + kick_last * 1e-12 * V(last)) * f / window;
+        I(track, vss) <+ 1e-12 * V(track, vss);
+        I(age) <+ ddt(1e-12 * V(age)) - memory + 0.05 * (1 - memory) * V(age) + 1e-9 * V(age);
+        I(held) <+ ddt(1e-12 * V(held)) - 0.2 * memory * (1e12 * (error + window) - V(age) - V(held))
+                   + 1e-9 * V(held);
+        I(last) <+ ddt(1e-12 * V(last)) - 0.05 * (1 - memory) * (V(held) - V(last)) + 1e-9 * V(last);
+        V(phase) <+ idt(f - f0 + pull, 0.0);
 
         // each stage inverts and delays by a sixth of a period
         V(ph0, vss) <+ supply * (middle + swing * shape(theta, sharp));

@@ -104,12 +104,23 @@ def test_split_top_swaps_ring_and_divider():
     assert [line for line in text.split("\n") if line.startswith("xpfd")][0].endswith(" crobit_pfd_beh")
     assert [line for line in text.split("\n") if line.startswith("xpump")][0].endswith(" crobit_pump_beh")
     assert "ileak vss vtune -2.000000e-10" in text
-    ring = [line for line in text.split("\n") if line.startswith("xring")][0]
+    ring = [line for line in text.split("\n") if line.startswith("nring")][0]
     divider = [line for line in text.split("\n") if line.startswith("xmmd")][0]
-    assert ring.split()[13:15] == ["phx", "crobit_ring_beh"] and "phase0=0.300000000" in ring
+    assert ring.split()[12:15] == ["phx", "xsspd.pulse", "crobit_ring_va"] and "phase0=0.300000000" in ring
+    assert "loss=0.000000e+00 kick=0.000000e+00 kick_last=0.000000e+00" in ring
     assert divider.split()[11:13] == ["phx", "crobit_mmd_beh"] and "lag=12.500000" in divider
     assert "crobit_ring\n" not in text and " crobit_mmd\n" not in text
     assert "crobit_buffer" not in text and "xsspd " in text and "xgm " in text and "xbias " in text
+
+
+def test_split_top_passes_the_sampler_pull():
+    fit = split.RingFit(6e9, 0.35, 2e9, 0, 0, 0.5, 0.45, 2.0)
+    text = split.split_top(fit, 12.5, loss=0.28e-12, kick=0.0677, kick_last=-0.0436, window=63.2e-12)
+    ring = [line for line in text.split("\n") if line.startswith("nring")][0]
+    assert "loss=2.800000e-13 kick=6.770000e-02 kick_last=-4.360000e-02 window=6.320000e-11" in ring
+    for bad in (dict(window=0.0), dict(window=-63e-12), dict(kick=math.nan), dict(loss=math.inf)):
+        with pytest.raises(ValueError):
+            split.split_top(fit, 12.5, **bad)
 
 
 def test_split_top_needs_the_cells_it_replaces():
@@ -117,5 +128,7 @@ def test_split_top_needs_the_cells_it_replaces():
     text = split.TOP.read_text().replace("crobit_mmd\n", "crobit_mmd_other\n")
     with pytest.raises(ValueError):
         split.split_top(fit, 0.0, top_text=text)
+    with pytest.raises(ValueError, match="sampler"):
+        split.split_top(fit, 0.0, top_text=split.TOP.read_text().replace("gate crobit_sspd", "gate crobit_sspd_other"))
     with pytest.raises(ValueError, match="buffer"):
         split.split_top(fit, 0.0, top_text=split.TOP.read_text().replace("ph0 out crobit_buffer", "ph1 out crobit_buffer"))

@@ -36,6 +36,29 @@ The kick is positive, so the sampler's pull corrects the phase error in the same
 
 These figures account for about a factor of two between the model and the slice, not the whole gap. A step judged against a twin run without the step is still needed.
 
+## Loss and pull in the fitted ring
+
+crobit_ring_va can take the sampler's loss and pull on its own phase. It has a track input, and while track is above half the supply its excess phase is driven so that each window delays the ring by loss + kick·e + kick_last·e_last, spread evenly over the window. e is the timing error at the end of the window from the rising crossing of ph1, taken through atan2 of the sine and cosine of ph1's angle, and e_last is that of the window before. phx carries the delay to the behavioural divider. crobit.split.split_top ties track to the sampler's pulse (xsspd.pulse, which ngspice names alike inside crobit_top_split) and passes the four parameters.
+
+| parameter | unit | default | tt, N = 24, steady form | tt, N = 24, own-phase form |
+|---|---|---|---|---|
+| loss | ps, at zero error | 0 | 0.282 | 0.282 |
+| kick | | 0 | 0.0241 | 0.0677 |
+| kick_last | | 0 | 0 | −0.0436 |
+| window | ps, at half the supply | 63 | 63.2 | 63.2 |
+
+The in-situ loss of 0.163 ps holds at the settled error of −4.93 ps, so the loss at zero error is 0.163 + 0.0241 × 4.93 ps. With every parameter at zero the ring runs as before. The nodes that hold e_last move only with kick_last set, because their time constants recut the time steps, and in the settling run they brought steps of about 0.1 ps into the sampled errors. We therefore use the steady form for the settling run, where the error changes by less than 0.06 ps a cycle over the last sixteen samples, and keep the own-phase form for step responses.
+
+Settling run of the split top at tt, N = 24 (86 cycles, on the preset and fit of the loop bench's run), against the same run with no pull:
+
+| ring | static error (ps) | spread (ps) | drift (ps a cycle) | vtune (mV) | C1 (mV) | vr (mV) | CPU (s) |
+|---|---|---|---|---|---|---|---|
+| no pull | −4.839 | 0.807 | 0.054 | 307.577 | 307.470 | 402.36 | 611 |
+| steady form | −4.884 | 0.793 | 0.053 | +0.069 | +0.074 | −4.27 | 584 |
+| own-phase form | −4.677 | 0.735 | 0.048 | +0.082 | +0.083 | −5.72 | 494 |
+
+The end state is given as the change from the run with no pull. The pull speeds the first cycles (the error is 7.7 ps lower than without it at the tenth sample), while the last sixteen errors move by only −0.04 ps in the steady form. vtune ends 0.07 mV higher, which at Kv = 3.93 GHz/V advances the ring by 0.18 ps a cycle against the 0.16 ps that loss and pull take at the settled error. The run with no pull gives the same static error, spread and first error to the printed digits as the loop bench's own settling run, and no sample differs by more than 0.0001 ps. The run has not settled in either form, so its end state still drifts by about 0.05 ps a cycle into the slice.
+
 ## Hazards of the runs
 
 - Without the bias filter hold the ring at the lock vtune runs about 850 ppm fast once its bias has moved (from 3 ns on), so the sample drifts by about 3 ps a cycle. The preset of the present loop bench holds the bias, so its crossings and drift do not fit these runs. `--drift-ps` and `--shift-ps` carry the drift and the offset measured in a first run. A bench whose preset runs without the hold can pass its own drift.
