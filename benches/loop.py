@@ -262,10 +262,11 @@ def main():
     return 0
 
 
-def model_run(setup, fit, kcp, vlin, osdi, edges, first_error, vtune, name):
-    """Sampling errors of the model's loop around a fitted ring: behavioural sampler, the end-to-end Kcp and the
+def model_run(setup, fit, kcp, vlin, osdi, edges, first_error, vtune, name, pull=None):
+    """Sampling errors of the model's loop around a fitted ring: behavioural sampler, the given Kcp and the
     linear range as the ring moves it at the sampler's input, and the filter at this corner. The ring is placed so
-    that the first sample lands first_error after a rising crossing, with vtune and C1 starting at vtune."""
+    that the first sample lands first_error after a rising crossing, with vtune and C1 starting at vtune. pull,
+    {loss, kick, kick_last}, gives the ring the sampler's loss and pull over the behavioural track window."""
     corner, vdd = setup.corner, setup.corner.vdd
     rscale, cscale = float(corner.params["rscale"]), float(corner.params["cscale"])
     folder = setup.folder / "model"
@@ -275,32 +276,43 @@ def model_run(setup, fit, kcp, vlin, osdi, edges, first_error, vtune, name):
     vectors = ["v(ph1)", "v(xsspd.trk)"]
     reference = "vref ref_source 0 " + reference_pwl(vdd, edges)
 
-    def simulate(label, stop, phase0, enabled):
-        body = behavioural.loop_body(fit, vdd, reference, gm, vlin, vtune=vtune, phase0=phase0, enabled=enabled, **run)
+    def simulate(label, stop, phase0, enabled, pull_terms):
+        body = behavioural.loop_body(fit, vdd, reference, gm, vlin, vtune=vtune, phase0=phase0, enabled=enabled,
+                                     pull=pull_terms, **run)
         control = [*behavioural.load_lines(osdi), "save " + " ".join(vectors),
                    f"tran 1e-12 {stop:.6e} 0 1e-12 uic", "wrdata wave.dat " + " ".join(vectors)]
         text = spice.deck(f"Crobit model loop, {label}", setup.header, behavioural.BLOCKS, body, control,
                           folder / label, corner=corner, mismatch_on=False)
         data = spice.run(text, folder / label, label, stop=stop).data()
         samples = measure.crossings(data[:, 0], data[:, 2], vdd / 4, -1)
-        return data[:, 0], data[:, 1], samples[samples > edges[0]]
+        return data[:, 0], data[:, 1], data[:, 2], samples[samples > edges[0]]
 
     # the sampling instant with the loop open places the ring; until the loop acts it runs at f0 with no
     # excess phase, as split.rising_crossings assumes
-    _, _, samples = simulate(f"{name}_calibration", edges[1] + 0.5e-9, 0.0, False)
+    t, _, track, samples = simulate(f"{name}_calibration", edges[1] + 0.5e-9, 0.0, False, None)
     phase0 = (2 / 3 - fit.f0 * (samples[0] - first_error)) % 1
-    t, ph1, samples = simulate(name, edges[-1] + 0.5e-9, phase0, True)
+    pull_terms = None
+    if pull is not None:
+        # the ring reads the track window at half the supply
+        opened = measure.crossings(t, track, vdd / 2, 1)
+        closed = measure.crossings(t, track, vdd / 2, -1)
+        closed = closed[closed > opened[0]]
+        if opened.size == 0 or closed.size == 0:
+            raise spice.SimulationError("the model's track window did not open and close in its calibration run")
+        pull_terms = dict(pull, window=float(closed[0] - opened[0]))
+    t, ph1, _, samples = simulate(name, edges[-1] + 0.5e-9, phase0, True, pull_terms)
     return measure.sampling_error(samples, t, ph1, fit.middle * vdd)
 
 
-def model_step(setup, fit, kcp, vlin, target, osdi, edges_of_step):
+def model_step(setup, fit, kcp, vlin, target, osdi, edges_of_step, kv=None, pull=None, name="step"):
     """The model in lock and then given the slice's reference step. It gets MODEL_LEAD more cycles in lock, because
-    it settles to its own static error from the first sample."""
+    it settles to its own static error from the first sample. kv replaces the fitted ring's gain at lock."""
     v_lock = float(fit.v0 + (target - fit.f0) / fit.kv)
-    lock_fit = dataclasses.replace(fit, f0=target, v0=v_lock, kv=float(fit.gain(v_lock)), kv2=0.0, kv3=0.0)
+    gain = float(fit.gain(v_lock)) if kv is None else kv
+    lock_fit = dataclasses.replace(fit, f0=target, v0=v_lock, kv=gain, kv2=0.0, kv3=0.0)
     lead = 2e-9 + MODEL_LEAD * T_REF
     edges = np.concatenate([2e-9 + T_REF * np.arange(MODEL_LEAD), edges_of_step - edges_of_step[0] + lead])
-    return model_run(setup, lock_fit, kcp, vlin, osdi, edges, 0.0, v_lock, "step")[MODEL_LEAD:]
+    return model_run(setup, lock_fit, kcp, vlin, osdi, edges, 0.0, v_lock, name, pull=pull)[MODEL_LEAD:]
 
 
 def model_settle(setup, fit, kcp, vlin, osdi, cycles, period):
@@ -475,15 +487,26 @@ def split_run(setup, levels, ring, vtune, kv, fit, osdi, crossings_free, sampler
 
     figures = {}
     if ndiv == 24:
+        # The model of record is built on the in-situ figures: Kpd·Kcp and Kv measured on the whole deck at this
+        # state, and the sampler's pull on the ring. The model on the end-to-end block figures, which the model
+        # bench still uses, is printed beside it.
         e2e = record["end_to_end"]
-        model = model_step(setup, fit, e2e["kcp"], record["linear_range_v"] / e2e["ratio"], target, osdi,
-                           first + T_REF * np.arange(LOCK_CYCLES + STEP_CYCLES + 1)
-                           + PHASE_STEP * (np.arange(LOCK_CYCLES + STEP_CYCLES + 1) >= LOCK_CYCLES))
-        gap = step_gap(difference, model, LOCK_CYCLES, PHASE_STEP)
-        model_decay = measure.step_decay(model[LOCK_CYCLES:LOCK_CYCLES + STEP_CYCLES] - np.mean(model[:LOCK_CYCLES]))
-        record.update(model_errors_ps=(model * 1e12).tolist(), step_gap=gap, model_decay=model_decay.rate)
-        figures["step_error_pct"] = 100 * gap
-        figures["model_decay_per_cycle"] = model_decay.rate
+        vlin = record["linear_range_v"] / e2e["ratio"]
+        edges = (first + T_REF * np.arange(LOCK_CYCLES + STEP_CYCLES + 1)
+                 + PHASE_STEP * (np.arange(LOCK_CYCLES + STEP_CYCLES + 1) >= LOCK_CYCLES))
+        pull = {"loss": 0.0, "kick": gains.kick_own, "kick_last": gains.kick_last}
+        models = spice.side_by_side({
+            "insitu": lambda: model_step(setup, fit, e2e["kcp"] * gains.ratios["kpd_kcp"], vlin, target, osdi, edges,
+                                         kv=gains.kv, pull=pull, name="step_insitu"),
+            "e2e": lambda: model_step(setup, fit, e2e["kcp"], vlin, target, osdi, edges)})
+        for label, model in models.items():
+            gap = step_gap(difference, model, LOCK_CYCLES, PHASE_STEP)
+            decay = measure.step_decay(model[LOCK_CYCLES:LOCK_CYCLES + STEP_CYCLES] - np.mean(model[:LOCK_CYCLES]))
+            suffix = "" if label == "insitu" else "_e2e"
+            record.update({f"model_errors{suffix}_ps": (model * 1e12).tolist(), f"step_gap{suffix}": gap,
+                           f"model_decay{suffix}": decay.rate})
+            figures[f"step_error{suffix}_pct"] = 100 * gap
+            figures[f"model_decay{suffix}_per_cycle"] = decay.rate
         lap("model_step")
 
     figures |= {"kpd_kcp_insitu_ua_per_rad": gains.kpd_kcp * 1e6, "kv_insitu_ghz_per_v": gains.kv / 1e9,
