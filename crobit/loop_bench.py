@@ -29,6 +29,7 @@ R_FILTER, C1, C2 = 2.5e3, 80e-12, 2e-12
 
 
 SHUNTS = (1e12, 1e10, 1e9)
+_LOWEST_SHUNT = {}  # (run folder of a point, split deck): index in SHUNTS of the lowest shunt that a run without a start took
 
 
 @dataclasses.dataclass
@@ -145,9 +146,12 @@ def run_started(setup, name, stop, vectors, make_body, prefix=(), step=None, sta
     current through the 2 MOhm bias filter (at ss_hot a slice whose operating point took 10 GOhm where its preset
     had 1 TOhm ran 3700 ppm slow), so runs whose reference edges were placed on another run's crossings must start
     as it did, at the same step limit, or fail. Without a start, every kick and shunt is tried from the highest shunt
-    down, whatever the earlier runs took, because a lower shunt moves the ring."""
+    down that no earlier run of the point's deck fell below."""
+    kind = (str(setup.folder), bool(prefix))  # the split deck's runs apart from the whole deck's
     if start is None:
-        kicks, shunts = (setup.corner.vdd, 0.0), SHUNTS
+        # a shunt whose operating point failed on an earlier run of this point is not tried again, because each
+        # failure costs tens of CPU seconds on the whole deck (six of them at ff_cold, N = 12)
+        kicks, shunts = (setup.corner.vdd, 0.0), SHUNTS[_LOWEST_SHUNT.get(kind, 0):]
     else:
         kicks, shunts = (start.kick,), (start.shunt,)
     starts = [(shunt, each) for shunt in shunts for each in kicks]
@@ -171,6 +175,8 @@ def run_started(setup, name, stop, vectors, make_body, prefix=(), step=None, sta
                 if not failed_op or (shunt, each) == starts[-1]:
                     raise
                 break
+            if start is None:
+                _LOWEST_SHUNT[kind] = max(_LOWEST_SHUNT.get(kind, 0), SHUNTS.index(shunt))
             return done.data(transient=True), Start(shunt, each, spice.operating_point(done.log), tried)
 
 

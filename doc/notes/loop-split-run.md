@@ -12,12 +12,13 @@ the make target `make lock`, whose result is recorded in the README.
 | block measurements | crobit_gm and crobit_pump compliance decks, the disabled pump's leakage, then at the controller's transconductor code for the band the end-to-end gain from a ramp of the ring's slope and the transfer | vtune limits, Kpd·Kcp, the linear range |
 | band | the ring with its loads (the tuning bench's deck) at mid vtune, one short deck for each band that the logic's successive approximation reads | the band |
 | vtune | the ring deck at five levels of that band, then the whole deck with vtune forced through 10 Ω, 2.5 ns a run, by secant steps | vtune for N × 250 MHz, Kv there, the ring's waveform, the tuning points of the fit |
-| preset | whole deck, vtune forced and the ring's bias filter held, the ring free for 4 ns, every run after the first on the first run's kick, shunt, step limit and operating point; the first run meets one reference edge and places the edge, and up to five more sample the ring on its rising crossing for four cycles, with secant steps of vtune | the drift of the sampling error from the second sample on, so the frequency in lock with the kicks in it (preset_error_ppm), the sampler delay, and the crossings that place later reference edges |
+| preset | whole deck, vtune forced and the ring's bias filter held, the ring free for 4 ns, every run after the first on the first run's kick, shunt, step limit and operating point; a placement run meets one reference edge and places the edge, and up to five more sample the ring on its rising crossing for four cycles, with secant steps of vtune over runs at one step limit; a ring more than 2000 ppm off in its lead-in first takes up to three steps on its free-running frequency, each with a new placement run | the drift of the sampling error from the second sample on, so the frequency in lock with the kicks in it (preset_error_ppm), the sampler delay, and the crossings that place later reference edges |
 | model | the model's loop around the fitted ring, from the same preset and first error | how many cycles the long run needs, and a large-step transient to compare with |
 | calibration | split deck, loop open | the sampling instant of the split deck |
 | settling | split deck from the preset and a fifth of a period | lock, the settled error, and the end state |
-| slice | whole deck started in the settling run's end state, on the last preset run's kick, shunt, step limit and operating point: 4 cycles in lock, then a reference 3 ps later for 6 cycles | static error, spur and power on transistors, the divider's count, the sign of the correction |
-| model step (N = 24) | the model's loop in lock, given the same step | step_error_pct |
+| slice and twin | whole deck started in the settling run's end state, on the last preset run's kick, shunt, step limit and operating point: one cycle in lock, then a reference 3 ps later for 6 cycles; the twin keeps the reference on its grid | the step response as their difference, the divider's count; the twin gives static error, spur and power |
+| in situ | whole deck at the same state with vtune forced at its lock value through 10 Ω (note on the loop gain in situ), beside the slice | Kpd·Kcp, the sampler's loss and pull, local Kv, each against the model's figure |
+| model step (N = 24) | the model's loop in lock, given the same step, once on the in-situ figures and once on the end-to-end ones | step_error_pct, step_error_e2e_pct |
 | leakage | whole deck, both loops open | vtune_leak_na |
 
 The split deck is crobit_top with four blocks in behavioural form: the ring (crobit_ring_va), the divider
@@ -48,18 +49,21 @@ A point is locked when all of these hold:
 - no cycle slips (no step of more than a quarter of a VCO period between samples) and act stays low under the wide
   zone;
 - in the slice, every whole divided period holds exactly N ring cycles;
-- after the reference step the error returns toward the lock point and ends between zero and 0.9 of the step.
+- the slice's difference from its twin jumps by the step and decays, at a rate per cycle above its own fit error.
 
-Static error, spur and power are printed only for a locked point. The static error is the mean of the slice's four
-cycles in lock, and spur and power come from the same four whole reference cycles. The settling run lasts twice
+Static error, spur and power are printed only for a locked point. The static error is the mean of the twin's seven
+samples, and spur and power come from its six whole reference cycles. The settling run lasts twice
 the count of cycles that the model needed to meet the lock criterion, plus 8, and at most 160 cycles. At 1.25 times
 the settling runs of this release's CI on the present cells ended still moving (tt N = 12 spread 1.67 ps after 67
 cycles), because the transistor loop slews more slowly than the model.
 
 ## Model comparison
 
-At N = 24 the model's loop (behavioural sampler, the transconductor's measured Kcp and linear range, the corner's R
-and C) runs around the same fitted ring in lock and gets the slice's reference step. step_error_pct is the largest
-gap between the two normalised responses over the six cycles after the step, as a share of the step. The large-step
+At N = 24 the model's loop (behavioural sampler, the transconductor's linear range, the corner's R and C) runs
+around the same fitted ring in lock and gets the slice's reference step. step_error_pct is the largest gap between
+the slice's response and the model's over the six cycles after the step, as a share of the step. The model of
+record takes Kpd·Kcp and Kv from the in-situ runs of the point, and its ring carries the sampler's pull (kick on
+the sample's own phase and on the last one's). The model on the end-to-end Kcp and the fitted Kv, which the model
+bench still uses, gives step_error_e2e_pct. The large-step
 gap between the settling run and the model's transient from the same start is printed too (large_step_gap_pct),
 and `make lock` prints the same gap for the whole deck.
