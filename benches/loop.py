@@ -170,12 +170,15 @@ def main():
                 break
             # later steps take the secant of the preset runs, because the ring deck's slope can be far off the
             # whole deck's on the steep part of a band (1.7 times at ss_hot on band 30)
-            # a run that fell back to half the step limit reads the ring some hundred ppm off the runs before it,
-            # so the secant takes only runs at one step limit
+            # a run that fell back to half the step limit reads the ring some hundred ppm off the runs before it
+            # (470 against 510 ppm at ff_cold, N = 24, 0.6 mV lower), so the secant takes the last two runs at one
+            # step limit, whose slope holds at the other
             tried.append((vtune, f_preset, ring_start.step))
             step_kv = kv
-            if len(tried) > 1 and tried[-1][0] != tried[-2][0] and tried[-1][2] == tried[-2][2]:
-                secant = (tried[-1][1] - tried[-2][1]) / (tried[-1][0] - tried[-2][0])
+            pairs = [(a, b) for a, b in zip(tried[:-1], tried[1:]) if a[2] == b[2] and a[0] != b[0]]
+            if pairs:
+                (v_a, f_a, _), (v_b, f_b, _) = pairs[-1]
+                secant = (f_b - f_a) / (v_b - v_a)
                 step_kv = secant if secant > 0 else kv
             vtune += (target - f_preset) / step_kv
             preset_initial = {VTUNE: vtune, C1_NODE: vtune, VR: ring.level, VS: ring.level}
