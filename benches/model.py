@@ -15,7 +15,10 @@ import sys
 import time
 from pathlib import Path
 
-import numpy as np
+# One BLAS thread a process, set before numpy loads it: every worker's CPU is counted, and idle BLAS threads spin.
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+
+import numpy as np  # noqa: E402
 
 from benches import logic, model_loop
 from crobit import ROOT, behavioural, corners, gm_bench, measure, model_fit, netlist, pump_bench, ring_bench, spice
@@ -89,6 +92,11 @@ def fits_from(record):
 
 # BLOCK RUNS AND FITS
 
+# The Kcp run steps at most 6 ps, against 3 ps in crobit.gm_bench: the window and pulse edges are placed by the
+# truncation error, and between them the 250 MHz reference sets the pace. It halves the run's CPU and moved Kcp by
+# 0.9% at most (tt, code 3). The transfer keeps 3 ps, because at 6 ps it lost the time step at ff_cold.
+WINDOW_STEP = "6p"
+
 RING_OFFSETS = (-0.1, -0.05, 0.0, 0.05, 0.1)  # V about vdd/2, where the channels lock
 TUNED_BANDS = (8, 28)
 BIT_BANDS = (0, 1, 2, 4, 16)
@@ -150,7 +158,9 @@ def leakage_runs(corner, folder, header, cells):
     vdd = corner.vdd
     folder = Path(folder)
     ring_leak = ring_bench.leakage(corner, folder / "ring", header, cells, vdd / 2)
-    blocks = gm_bench.leakage(corner, folder / "gm", header, cells, [vdd / 2])
+    # The disabled transconductor is left out: its figure is not used, and at ff_cold its operating point failed
+    # after a minute of CPU before the fallback options solved the deck.
+    blocks = gm_bench.leakage(corner, folder / "gm", header, cells, [vdd / 2], disabled=False)
     pump_leak = pump_bench.leakage_off(corner, folder / "pump", header, cells)
     return {"ring": ring_leak, "gm_parked": blocks["gm_parked"][0], "filter": blocks["filter"][0], "pump_off": pump_leak}
 
@@ -312,19 +322,54 @@ def channel_step(loop, errors, cycles):
     return model_loop.step_response(errors, STEP_LEAD, PHASE_STEP, T_REF)
 
 
+WAVE = "wave.raw"
+
+
+def read_raw(path, names):
+    """The named vectors of an ngspice binary raw file of real data, as columns after its scale. A file that
+    is short, complex or lacks a name fails."""
+    data = Path(path).read_bytes()
+    marker = data.find(b"Binary:\n")
+    header = data[:marker].decode(errors="replace") if marker >= 0 else ""
+    count = re.search(r"No\. Variables:\s*(\d+)", header)
+    points = re.search(r"No\. Points:\s*(\d+)", header)
+    if not (count and points and re.search(r"(?m)^Flags:\s*real\s*$", header)):
+        raise spice.SimulationError(f"{path} is not a binary raw file of real vectors")
+    count, points = int(count.group(1)), int(points.group(1))
+    listed = re.findall(r"(?m)^\s+\d+\s+(\S+)\s+\S+", header.split("Variables:")[-1])
+    if len(listed) != count or len(data) - marker - 8 < 8 * count * points:
+        raise spice.SimulationError(f"{path} holds fewer values than its header lists")
+    missing = [name for name in names if name.lower() not in [entry.lower() for entry in listed]]
+    if missing:
+        raise spice.SimulationError(f"{path} has no vector {missing[0]}")
+    table = np.frombuffer(data, "<f8", count * points, marker + 8).reshape(points, count)
+    columns = [0] + [[entry.lower() for entry in listed].index(name.lower()) for name in names]
+    table = table[:, columns]
+    # a step cut at a breakpoint can repeat a time, and the last row of one time is the converged one
+    return table[np.concatenate([np.diff(table[:, 0]) > 0, [True]])]
+
+
 def step_deck(corner, folder, name, header, osdi, channel, vlin, reference, stop, phase0, enabled, node):
     """One channel's loop on the reference: time, track pulse and one node of the loop."""
     folder = Path(folder)
     track, wave = f"v(xsspd_n{channel['ndiv']}.trk)", f"v({node}_n{channel['ndiv']})"
+    # The waveform goes out as binary, because printing half a million rows as text took 15 to 20% of a step
+    # run's CPU.
     control = [*behavioural.load_lines(osdi), f"save {track} {wave}",
-               f"tran {STEP_MAX:.3e} {stop:.6e} 0 {STEP_MAX:.3e} uic", f"wrdata wave.dat {track} {wave}"]
+               f"tran {STEP_MAX:.3e} {stop:.6e} 0 {STEP_MAX:.3e} uic", "set filetype=binary",
+               f"write {WAVE} {track} {wave}"]
     body = loops_body(corner, reference, {channel["ndiv"]: channel}, vlin, {channel["ndiv"]: phase0}, enabled)
     run = folder / name
     run.mkdir(parents=True, exist_ok=True)
+    (run / WAVE).unlink(missing_ok=True)
     blocks = lean_deck_blocks(run, corner.vdd, [behavioural.BLOCKS])
     text = spice.deck(f"Crobit model phase step, {name}", header, blocks, body, control, run, corner=corner,
                       mismatch_on=False)
-    data = spice.run(text, run, name, stop=stop).data()
+    spice.run(text, run, name)
+    data = read_raw(run / WAVE, [track, wave])
+    if data[-1, 0] < stop * (1 - 1e-6):
+        raise spice.SimulationError(f"{run / name}: the transient stopped at {data[-1, 0]:.4g} s, short of "
+                                    f"{stop:.4g} s")
     return data[:, 0], data[:, 1], data[:, 2]
 
 
@@ -368,7 +413,7 @@ def step_run(corner, folder, header, osdi, channel, vlin, sample):
     errors = measure.sampling_error(own, t, ph1, fit.middle * vdd)
     # the waveform runs to tens of megabytes a channel, and the samples hold what the figures need
     np.savez(Path(folder) / name / "samples.npz", samples=own, errors=errors)
-    (Path(folder) / name / "wave.dat").unlink()
+    (Path(folder) / name / WAVE).unlink()
     return channel_step(channel, errors, cycles)
 
 
@@ -474,6 +519,9 @@ def lock_run(case, corner, folder, header, library, osdi, fits):
 
 # JITTER
 
+KICK_STEPS = 50  # steps a cycle of the kick run, against 100 in the estimate alone; the jitter moved by 0.8% at ff_cold
+
+
 def jitter(corner, folder, header, cells, fits, channel):
     from crobit import jitter as estimate_jitter
 
@@ -481,7 +529,7 @@ def jitter(corner, folder, header, cells, fits, channel):
     result = estimate_jitter.estimate(corner, folder, header, cells, kpd=channel["kpd"], kcp=channel["kcp"],
                                       kv=2 * math.pi * channel["kv_hz"], r=R_FILTER * rscale, c1=C1 * cscale,
                                       c2=C2 * cscale, band=channel["band"], vtune=channel["vtune"],
-                                      limits=fits.limits, gm_code=channel["gm_code"])
+                                      limits=fits.limits, gm_code=channel["gm_code"], kick_steps=KICK_STEPS)
     if not (math.isfinite(result.jitter_ps) and result.jitter_ps > 0):
         raise RuntimeError(f"the jitter estimate returned {result.jitter_ps!r}")
     return result
@@ -640,8 +688,19 @@ def work_ring(corner, folder, header, cells, job):
     return ring_sweep(corner, folder, header, cells, [tuple(point) for point in job["grid"]])
 
 
+def window_run(run, *args):
+    """A transconductor window run of crobit.gm_bench at WINDOW_STEP, or again at the bench's own limit if its time
+    step collapses."""
+    try:
+        return run(*args, max_step=WINDOW_STEP)
+    except spice.SimulationError as error:
+        if "timestep too small" not in str(error).lower():
+            raise
+    return run(*args)
+
+
 def work_kcp(corner, folder, header, cells, job):
-    table = gm_bench.kcp_table(corner, folder, header, cells, job["codes"])
+    table = window_run(gm_bench.kcp_table, corner, folder, header, cells, job["codes"])
     return {str(code): value for code, value in model_fit.check_kcp(table, job["codes"]).items()}
 
 

@@ -338,7 +338,8 @@ def distinct_times(data):
     return data[keep]
 
 
-def _window_run(corner, folder, header, cells, codes, levels, seed=None, name="window", vin=None):
+def _window_run(corner, folder, header, cells, codes, levels, seed=None, name="window", vin=None,
+                max_step=MAX_STEP):
     """A transient of crobit_sspd and crobit_gm with out held at vdd/2, one code and one input step per cycle:
     (charges, differences) of every cycle but the first."""
     vdd = corner.vdd
@@ -354,7 +355,7 @@ def _window_run(corner, folder, header, cells, codes, levels, seed=None, name="w
             "xgm vdd 0 vs vr gate high ibn " + " ".join(bits) + " out crobit_gm",
             f".ic v(vr)={vdd / 2:.6f} v(vs)={vdd / 2:.6f}"]
     vectors = ["v(ref)", "v(gate)", "v(vs)", "v(vr)", "i(vout)"]
-    control = ["save " + " ".join(vectors), f"tran 1p {stop:.6e} 0 {MAX_STEP} uic", "wrdata wave.dat " + " ".join(vectors)]
+    control = ["save " + " ".join(vectors), f"tran 1p {stop:.6e} 0 {max_step} uic", "wrdata wave.dat " + " ".join(vectors)]
     title = f"crobit_gm behind crobit_sspd, codes {min(codes)} to {max(codes)}, {corner.name}"
     text = spice.deck(title, header, cells, "\n".join(body), control, folder, corner=corner, seed=seed)
     data = distinct_times(spice.run(text, folder, name, stop=stop).data())
@@ -427,7 +428,7 @@ def transfer_levels(span=TRANSFER_SPAN, count=TRANSFER_LEVELS):
     return [0.0] + [float(sign * step) for step in steps for sign in (1, -1)]
 
 
-def transfer(corner, folder, header, cells, code):
+def transfer(corner, folder, header, cells, code, max_step=MAX_STEP):
     """Charge per reference cycle against (vr - vs) over +-TRANSFER_SPAN at one code, with the small-signal Kcp,
     the linear range on each side and the saturated charge."""
     corner = corners.corner(corner) if isinstance(corner, str) else corner
@@ -439,7 +440,8 @@ def transfer(corner, folder, header, cells, code):
     differences = transfer_levels()
     # vs is vin at the sample, so vin steps by minus the wanted (vr - vs)
     levels = [0.0] + [-value for value in differences]
-    charges, measured = _window_run(corner, folder, header, cells, [code] * len(levels), levels, name="transfer")
+    charges, measured = _window_run(corner, folder, header, cells, [code] * len(levels), levels, name="transfer",
+                                    max_step=max_step)
     slope, intercept = linear_fit(charges, measured)
     (low, compressed_low), (high, compressed_high) = compression_edges(charges, measured, slope, intercept)
     return Transfer(measured.tolist(), charges.tolist(), slope / T_REF, -intercept / slope, low, high, compressed_low,
@@ -461,7 +463,7 @@ def linear_range(corner, folder, header, cells, code):
 KCP_STEP = 0.05  # (vr - vs) of the Kcp table, V, inside the linear range
 
 
-def kcp_table(corner, folder, header, cells, codes):
+def kcp_table(corner, folder, header, cells, codes, max_step=MAX_STEP):
     """{code: Kcp in A/V}, each code measured in two cycles at +-KCP_STEP after a cycle of its own at zero input.
     The input network is reset between windows, but the side-A mirror of a low code is still settling in the
     first window after a change: code 2 read 0.58 uS after code 8 at ff_cold, against 1.32 uS on its own."""
@@ -475,7 +477,7 @@ def kcp_table(corner, folder, header, cells, codes):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     sequence, levels, fitted = kcp_plan(codes)
-    charges, differences = _window_run(corner, folder, header, cells, sequence, levels, name="kcp")
+    charges, differences = _window_run(corner, folder, header, cells, sequence, levels, name="kcp", max_step=max_step)
     return kcp_from_pairs(codes, charges[fitted], differences[fitted])
 
 
@@ -650,11 +652,12 @@ def offset_sweep(corner, folder, header, cells, seeds, code=FULL_CODE):
     return results
 
 
-def leakage(corner, folder, header, cells, volts):
+def leakage(corner, folder, header, cells, volts, disabled=True):
     """Current that crobit_gm and crobit_filter draw from vtune while they are off, at each vtune in volts:
     {"gm_disabled": [...], "gm_parked": [...], "filter": [...]} in amperes, positive out of vtune. The
     transconductor is disabled (en low) or enabled between windows (gate low, vs = vr), the filter has its
-    preset low and vmid from crobit_bias."""
+    preset low and vmid from crobit_bias. Without disabled the deck leaves out the disabled cell, and
+    "gm_disabled" is None."""
     corner = corners.corner(corner) if isinstance(corner, str) else corner
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -662,15 +665,18 @@ def leakage(corner, folder, header, cells, volts):
     if volts.min() <= 0 or volts.max() >= corner.vdd:
         raise ValueError(f"vtune must lie between the rails, not {volts.min():.3f} to {volts.max():.3f} V")
     vdd = corner.vdd
+    sources = ["vdis", "vpark", "vfil"] if disabled else ["vpark", "vfil"]
     body = [_kit(cells), *_supplies(), f"vvs vs 0 {vdd / 2:.6f}", f"vvr vr 0 {vdd / 2:.6f}",
             f"vdis vt_dis 0 {vdd / 2:.6f}", f"vpark vt_park 0 {vdd / 2:.6f}", f"vfil vt_fil 0 {vdd / 2:.6f}",
             "xdis vdd 0 vs vr lowd lowd ibn " + " ".join(_code(FULL_CODE)) + " vt_dis crobit_gm",
             "xpark vdd 0 vs vr lowd high ibn " + " ".join(_code(FULL_CODE)) + " vt_park crobit_gm",
             "xfil vdd 0 vt_fil vmid lowd crobit_filter"]
+    if not disabled:
+        body = [line for line in body if not line.startswith(("vdis ", "xdis "))]
     control = []
     for k, volt in enumerate(volts):
-        control += [f"alter vdis dc={volt:.6f}", f"alter vpark dc={volt:.6f}", f"alter vfil dc={volt:.6f}", "op",
-                    f"print i(vdis) i(vpark) i(vfil)"]
+        control += [f"alter {source} dc={volt:.6f}" for source in sources]
+        control += ["op", "print " + " ".join(f"i({source})" for source in sources)]
     # At ff_cold the operating point of the disabled cell, whose rails and gates float, fails on the kit's
     # BSIM-CMG. It is then solved with 1 nS of gmin and 1 TOhm node shunts, which moved the tt and ss_hot currents
     # by 15 % and 0.2 %. The shunts' own current reaches vtune (0.14 nA at 100 GOhm at ff_cold, scaling as
@@ -684,13 +690,15 @@ def leakage(corner, folder, header, cells, volts):
         except spice.SimulationError as error:
             if options or "operating point" not in str(error) and "op failed" not in str(error):
                 raise
-    found = [line.split("=")[1] for line in run.log.split("\n") if line.strip().startswith(("i(vdis)", "i(vpark)", "i(vfil)"))]
-    if len(found) != 3 * volts.size:
-        raise spice.SimulationError(f"{folder}: {len(found)} leakage currents printed, {3 * volts.size} expected")
-    values = np.array([float(value) for value in found]).reshape(volts.size, 3)
+    names = tuple(f"i({source})" for source in sources)
+    found = [line.split("=")[1] for line in run.log.split("\n") if line.strip().startswith(names)]
+    if len(found) != len(names) * volts.size:
+        raise spice.SimulationError(f"{folder}: {len(found)} leakage currents printed, {len(names) * volts.size} "
+                                    "expected")
+    values = dict(zip(sources, np.array([float(value) for value in found]).reshape(volts.size, len(names)).T))
     # a source current is positive into its + node, which is what the block draws out of vtune
-    return {"gm_disabled": values[:, 0].tolist(), "gm_parked": values[:, 1].tolist(), "filter": values[:, 2].tolist(),
-            "options": options}
+    return {"gm_disabled": values["vdis"].tolist() if disabled else None, "gm_parked": values["vpark"].tolist(),
+            "filter": values["vfil"].tolist(), "options": options}
 
 
 def supply_current(corner, folder, header, cells, code=FULL_CODE):

@@ -346,9 +346,13 @@ def _holds(levels):
 
 
 def _noise_names(corner, folder, header, cells, vtune, band, levels, shunt):
+    """The devices that the noise runs list, and the operating point of the first bias point as start levels
+    (see start_levels)."""
     lines = _ring_lines(cells, vtune, start=False, shunt=shunt)
     body = lines + "\n" + _holds(levels[:, 0])
-    control = [*_bits(band, corner.vdd), "noise v(sense_ring) vhold1 lin 1 1k 1k 1", "setplot noise1", "display"]
+    control = [*_bits(band, corner.vdd), "op", f"print all > {OP_LEVELS}",
+               "noise v(sense_ring) vhold1 lin 1 1k 1k 1", "setplot noise1", "display"]
+    Path(folder, OP_LEVELS).unlink(missing_ok=True)
     text = spice.deck(f"ring noise names, {corner.name}", header, cells, body, control, folder, corner=corner)
     log = spice.run(text, folder, "noise_names").log
     # kit cells hold resistors named with %, which ngspice reads as an operator; they sit inside the band-bit
@@ -356,7 +360,46 @@ def _noise_names(corner, folder, header, cells, vtune, band, levels, shunt):
     names = sorted(name for name in set(COMPONENT.findall(log)) if re.fullmatch(r"[\w.]+", name))
     if not names:
         raise spice.SimulationError("the noise run listed no device contributions")
-    return names
+    path = Path(folder, OP_LEVELS)
+    if not path.is_file():
+        raise spice.SimulationError("the noise names run printed no operating point")
+    return names, start_levels(path.read_text())
+
+
+OP_LEVELS = "op_levels.txt"
+VALUE_LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?\d[\d.]*(?:[eE][-+]?\d+)?)\s*$", re.M)
+
+
+def start_levels(text):
+    """{node: volts} from an ngspice "print all" of an operating point, for every node that keeps its level
+    through the cycle: the held nodes, their sense outputs and the nodes of the ring stages are left out, and so
+    are device-internal nodes and branch currents."""
+    found = {}
+    for name, value in VALUE_LINE.findall(text):
+        lowered = name.lower()
+        if lowered in HELD or lowered.startswith("sense_") or "xstage" in lowered:
+            continue
+        found[lowered] = float(value)
+    if not found:
+        raise ValueError("no node levels in the operating point")
+    return found
+
+
+def nodesets(levels, per_line=8):
+    items = [f"v({node})={value:.6g}" for node, value in sorted(levels.items())]
+    return "\n".join(".nodeset " + " ".join(items[k:k + per_line]) for k in range(0, len(items), per_line))
+
+
+def _noise_lines(cells, vtune, shunt, start):
+    """The ring deck of the noise runs. Every operating point of a noise or AC analysis starts from scratch, and
+    from zero it took gmin stepping, about 1.5 s of CPU each at ff_cold. With the bias and band nodes set to the
+    first point's levels the Newton run converges directly in under 0.1 s, to the same point within 0.5 mV
+    (the sampler's held node) and 0.3% of any device's noise."""
+    lines = _ring_lines(cells, vtune, start=False, shunt=shunt)
+    if not start:
+        return lines
+    kept = [line for line in lines.split("\n") if not line.lower().startswith(".nodeset")]
+    return "\n".join(kept) + "\n" + nodesets(start)
 
 
 @dataclasses.dataclass
@@ -383,15 +426,15 @@ def device_noise(corner, folder, header, cells, vtune, band, levels):
     noise is 1e-29 A²/Hz, far under any device's, and its conductance is under 1e-5 of a node's."""
     folder = Path(folder)
     points = levels.shape[1]
-    names, parts, shunts = None, [], {}
+    names, start, parts, shunts = None, None, [], {}
     for first in range(0, points, NOISE_CHUNK):
         chunk = list(range(first, min(first + NOISE_CHUNK, points)))
         for shunt in SHUNTS:
             try:
                 if names is None:
-                    names = _noise_names(corner, folder, header, cells, vtune, band, levels, shunt)
+                    names, start = _noise_names(corner, folder, header, cells, vtune, band, levels, shunt)
                 parts.append(_device_noise(corner, folder / f"points{first:02d}", header, cells, vtune, band, levels,
-                                           chunk, shunt, names))
+                                           chunk, shunt, names, start))
                 shunts[first] = shunt
                 break
             except spice.SimulationError as error:
@@ -413,8 +456,8 @@ def merge_noise(parts, shunts):
     return DeviceNoise(parts[0].names, parts[0].frequencies, total, flicker, capacitance, ops, shunts)
 
 
-def _device_noise(corner, folder, header, cells, vtune, band, levels, chunk, shunt, names):
-    lines = _ring_lines(cells, vtune, start=False, shunt=shunt)
+def _device_noise(corner, folder, header, cells, vtune, band, levels, chunk, shunt, names, start=None):
+    lines = _noise_lines(cells, vtune, shunt, start)
     body = lines + "\n" + _holds(levels[:, chunk[0]])
     vectors = [f"onoise_{name}" for name in names] + [f"onoise_{name}_1overf" for name in names]
     chunks = [vectors[k:k + 40] for k in range(0, len(vectors), 40)]
@@ -549,7 +592,8 @@ def _pwl(times, charge):
     return "pwl(" + "\n+ ".join(" ".join(pairs[k:k + 6]) for k in range(0, len(pairs), 6)) + ")"
 
 
-def kick_run(corner, folder, header, cells, band, vtune, probe_run, capacitance, kicks=RING_KICKS):
+def kick_run(corner, folder, header, cells, band, vtune, probe_run, capacitance, kicks=RING_KICKS,
+             steps=KICK_STEPS):
     """The ISF of ph1 from one transient with every kick. The kick charge is RING_FRACTION of C·vdd, and q_max is
     C times the node's swing, with C the node's mean capacitance at the bias points."""
     vdd = corner.vdd
@@ -557,7 +601,7 @@ def kick_run(corner, folder, header, cells, band, vtune, probe_run, capacitance,
     charge = RING_FRACTION * capacitance[KICKED] * vdd
     lines = _ring_lines(cells, vtune, level=probe_run.level) + f"\nikick 0 {HELD[KICKED]} {_pwl(times, charge)}"
     stop = times[-1] + (GROUP + 1) * probe_run.period
-    step = probe_run.period / KICK_STEPS
+    step = probe_run.period / steps
     control = [*_bits(band, vdd), f"tran {step / 4:.3e} {stop:.9e} 0 {step:.3e}",
                "wrdata kicks.dat " + " ".join(f"v({node})" for node in RING_NODES)]
     text = spice.deck(f"ring kicks, {corner.name}", header, cells, lines, control, folder, corner=corner)
@@ -655,21 +699,20 @@ def element_value(cells_text, cell, element, corner):
 
 # ESTIMATE
 
-def _grid_matrix(count, points, shift=0.0):
-    """Periodic linear interpolation from count evenly spaced phases onto points, as a matrix."""
+def _grid_weights(count, points, shift=0.0):
+    """Periodic linear interpolation from count evenly spaced phases onto points: (lower index, fraction)."""
     position = ((np.arange(points) * 2 * math.pi / points - shift) % (2 * math.pi)) / (2 * math.pi) * count
     lower = np.floor(position).astype(int) % count
-    fraction = position - np.floor(position)
-    matrix = np.zeros((points, count))
-    matrix[np.arange(points), lower] += 1 - fraction
-    matrix[np.arange(points), (lower + 1) % count] += fraction
-    return matrix
+    return lower, position - np.floor(position)
 
 
 def _on_grid(values, points=isf.GRID, shift=0.0):
     """Values at evenly spaced bias phases on the last axis, resampled periodically onto the grid."""
+    # Two neighbours a point, by indexing. The same product as an interpolation matrix went through BLAS, whose
+    # threads spun on every core and gave the estimate's own process several times the CPU of one thread.
     values = np.asarray(values, dtype=float)
-    return values @ _grid_matrix(values.shape[-1], points, shift).T
+    lower, fraction = _grid_weights(values.shape[-1], points, shift)
+    return values[..., lower] * (1 - fraction) + values[..., (lower + 1) % values.shape[-1]] * fraction
 
 
 def _amplitudes(noise, device, slot, offsets, carrier, part="total", shifts=(0.0,)):
@@ -771,7 +814,7 @@ def gmid_check(noise, ring_isf, temp, period, offset=1e6):
 
 
 def estimate(corner, folder, header, cells, kpd=KPD, kcp=None, kv=None, r=None, c1=None, c2=None, band=None,
-             vtune=None, limits=None, gm_code=GM_CODE):
+             vtune=None, limits=None, gm_code=GM_CODE, kick_steps=KICK_STEPS):
     """The whole estimate at one corner. band and vtune are searched when not given; kv (rad/s/V) is measured
     when not given, and kcp is solved for a 6 MHz crossover when not given."""
     corner = spice.corner_of(corner)
@@ -801,7 +844,8 @@ def estimate(corner, folder, header, cells, kpd=KPD, kcp=None, kv=None, r=None, 
     capacitance = {index: float(np.mean(values)) for index, values in noise.capacitance.items()}
 
     # ISF and buffer sensitivities
-    ring_isf, kick_details = kick_run(corner, folder / "kicks", header, cells, band, vtune, run, capacitance)
+    ring_isf, kick_details = kick_run(corner, folder / "kicks", header, cells, band, vtune, run, capacitance,
+                                      steps=kick_steps)
     buffer_g = buffer_sensitivity(run, capacitance, corner.vdd)
     cells_text = _cells_text(cells)
     free, buffer, device_corner, spectral_corner = spectra_from_noise(noise, ring_isf, ring_shifts(run, corner.vdd),

@@ -453,9 +453,49 @@ def test_leakage_raises_other_errors_and_a_second_failure(monkeypatch, tmp_path)
         gm_bench.leakage("ff_cold", tmp_path, tmp_path / "header", tmp_path / "cells", [0.35])
 
 
+def test_leakage_without_the_disabled_cell(monkeypatch, tmp_path):
+    decks = []
+
+    def run(text, folder, name, **_):
+        decks.append(text)
+        return spice.Run(folder, "i(vpark) = -3.000000e-11\ni(vfil) = 4.000000e-12", {})
+
+    monkeypatch.setattr(spice, "run", run)
+    monkeypatch.setattr(spice, "deck", lambda title, header, cells, body, control, folder, corner=None: body + "\n" +
+                        "\n".join(control))
+    monkeypatch.setattr(gm_bench, "_kit", lambda cells: "* kit")
+    result = gm_bench.leakage("tt", tmp_path, tmp_path / "header", tmp_path / "cells", [0.35], disabled=False)
+    assert "xdis" not in decks[0] and "vdis" not in decks[0] and "xpark" in decks[0]
+    assert result["gm_disabled"] is None and result["gm_parked"] == [-3e-11] and result["filter"] == [4e-12]
+    # a missing current fails the run
+    monkeypatch.setattr(spice, "run", lambda text, folder, name, **_: spice.Run(
+        folder, "i(vpark) = -3.000000e-11", {}))
+    with pytest.raises(spice.SimulationError, match="1 leakage currents"):
+        gm_bench.leakage("tt", tmp_path, tmp_path / "header", tmp_path / "cells", [0.35], disabled=False)
+
+
 def test_leakage_refuses_a_missing_current(monkeypatch, tmp_path):
     monkeypatch.setattr(spice, "deck", lambda title, header, cells, body, control, folder, corner=None: body)
     monkeypatch.setattr(gm_bench, "_kit", lambda cells: "* kit")
     monkeypatch.setattr(spice, "run", lambda text, folder, name, **_: spice.Run(folder, _leakage_log([1e-11, 2e-11]), {}))
     with pytest.raises(spice.SimulationError, match="2 leakage currents"):
         gm_bench.leakage("tt", tmp_path, tmp_path / "header", tmp_path / "cells", [0.35])
+
+
+def test_window_runs_take_a_step_limit_and_keep_their_own_by_default(monkeypatch, tmp_path):
+    decks = []
+
+    def run(text, folder, name, **_):
+        decks.append(text)
+        raise spice.SimulationError("stop here")
+
+    monkeypatch.setattr(spice, "run", run)
+    monkeypatch.setattr(spice, "deck", lambda title, header, cells, body, control, folder, corner=None, seed=None:
+                        "\n".join(control))
+    monkeypatch.setattr(gm_bench, "_kit", lambda cells: "* kit")
+    for call in (lambda **step: gm_bench.kcp_table("tt", tmp_path, "h", "c", [3, 4], **step),
+                 lambda **step: gm_bench.transfer("tt", tmp_path, "h", "c", 3, **step)):
+        for step, expected in (({}, f" 0 {gm_bench.MAX_STEP} uic"), ({"max_step": "6p"}, " 0 6p uic")):
+            with pytest.raises(spice.SimulationError):
+                call(**step)
+            assert expected in decks[-1]

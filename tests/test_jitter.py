@@ -349,9 +349,10 @@ def test_probe_does_not_hide_another_failure(monkeypatch, tmp_path):
 
 def fake_noise_decks(monkeypatch, failing):
     calls = []
-    monkeypatch.setattr(jitter, "_noise_names", lambda *args: ["a", "b"])
+    monkeypatch.setattr(jitter, "_noise_names", lambda *args: (["a", "b"], {"ibn": 0.35}))
 
-    def deck(corner, folder, header, cells, vtune, band, levels, chunk, shunt, names):
+    def deck(corner, folder, header, cells, vtune, band, levels, chunk, shunt, names, start):
+        assert start == {"ibn": 0.35}
         calls.append((chunk[0], shunt))
         if (chunk[0], shunt) in failing:
             raise jitter.spice.SimulationError(failing[(chunk[0], shunt)])
@@ -399,3 +400,38 @@ def test_noise_decks_of_different_devices_do_not_merge():
         jitter.merge_noise([part, other], {})
     with pytest.raises(jitter.spice.SimulationError):
         jitter.merge_noise([], {})
+
+
+# START LEVELS OF THE NOISE DECKS
+
+PRINTED = """b0 = 8.5815113675e-08
+ibn = 3.5559800000e-01
+xbias.core = 3.9000000000e-01
+xring.tail_a = 1.2000000000e-01
+xring.xstage1.mid = 4.0000000000e-01
+ph0 = 1.4823400000e-01
+xbuffer.stage1 = 7.3229000000e-01
+sense_ring = 1.0000000000e-04
+n.xring.xstage1.npu#di = 7.0000000000e-01
+vhold0#branch = -1.2000000000e-05
+Note: Simulation executed from .control section
+"""
+
+
+def test_start_levels_keep_the_nodes_that_hold_through_the_cycle():
+    levels = jitter.start_levels(PRINTED)
+    assert levels == {"b0": pytest.approx(8.5815113675e-08), "ibn": pytest.approx(0.355598),
+                      "xbias.core": pytest.approx(0.39), "xring.tail_a": pytest.approx(0.12)}
+    with pytest.raises(ValueError):
+        jitter.start_levels("Note: Simulation executed from .control section\n")
+
+
+def test_noise_decks_carry_the_start_levels_in_place_of_the_ring_bench_hint(monkeypatch):
+    body = "vdd vdd 0 0.7\n.nodeset v(ibn)=0.35 v(ibp)=0.35\nxring a b crobit_ring"
+    monkeypatch.setattr(jitter, "_ring_lines", lambda cells, vtune, start=True, shunt=1e12: body)
+    plain = jitter._noise_lines("cells", 0.35, 1e12, None)
+    assert plain == body
+    lines = jitter._noise_lines("cells", 0.35, 1e12, {f"n{k}": 0.1 * k for k in range(10)})
+    nodesets = [line for line in lines.split("\n") if line.startswith(".nodeset")]
+    assert "v(ibn)=0.35" not in lines and len(nodesets) == 2
+    assert "v(n3)=0.3 " in nodesets[0] + " " and "v(n9)=0.9" in nodesets[1]

@@ -809,3 +809,59 @@ def test_the_plan_runs_every_channel_and_block_once():
     assert not needs["step_n12"] & {"pump_currents", "pump_zone", "leakage", "verilate"}
     assert not needs["jitter"] & set(names[names.index("step_calibration"):])
     assert {"pump_zone", "leakage", "verilate", "gm_transfer"} <= needs["lock_n24"]
+
+
+# BINARY WAVEFORMS
+
+def raw_file(path, rows, names=("time", "v(trk)", "v(ph1)"), flags="real", cut=0):
+    header = ["Title: * test", "Plotname: Transient Analysis", f"Flags: {flags}", f"No. Variables: {len(names)}",
+              f"No. Points: {len(rows)}", "Variables:"]
+    header += [f"\t{k}\t{name}\t{'time' if k == 0 else 'voltage'}" for k, name in enumerate(names)]
+    values = np.array(rows, dtype="<f8").tobytes()
+    path.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + values[:len(values) - cut])
+    return path
+
+
+def test_read_raw_gives_the_named_columns_in_the_order_asked(tmp_path):
+    from benches import model
+    rows = [[0.0, 0.1, 0.7], [1e-12, 0.2, 0.6], [1e-12, 0.25, 0.55], [2e-12, 0.3, 0.5]]
+    path = raw_file(tmp_path / "wave.raw", rows)
+    table = model.read_raw(path, ["V(ph1)", "v(trk)"])
+    # the repeated time keeps its last row
+    assert table.tolist() == [[0.0, 0.7, 0.1], [1e-12, 0.55, 0.25], [2e-12, 0.5, 0.3]]
+
+
+def test_read_raw_refuses_a_short_complex_or_incomplete_file(tmp_path):
+    from benches import model
+    rows = [[0.0, 0.1, 0.7], [1e-12, 0.2, 0.6]]
+    with pytest.raises(model.spice.SimulationError):
+        model.read_raw(raw_file(tmp_path / "short.raw", rows, cut=8), ["v(trk)"])
+    with pytest.raises(model.spice.SimulationError):
+        model.read_raw(raw_file(tmp_path / "complex.raw", rows, flags="complex"), ["v(trk)"])
+    with pytest.raises(model.spice.SimulationError):
+        model.read_raw(raw_file(tmp_path / "other.raw", rows), ["v(vs)"])
+    (tmp_path / "text.raw").write_text("0 0.1 0.7\n")
+    with pytest.raises(model.spice.SimulationError):
+        model.read_raw(tmp_path / "text.raw", ["v(trk)"])
+
+
+# TRANSCONDUCTOR WINDOW RUNS
+
+def test_window_runs_fall_back_to_the_bench_limit_when_the_step_collapses():
+    from benches import model
+    calls = []
+
+    def run(*args, max_step=None):
+        calls.append(max_step)
+        if max_step is not None:
+            raise model.spice.SimulationError("doAnalyses: TRAN:  Timestep too small; time = 1.0e-09")
+        return args
+
+    assert model.window_run(run, "corner", 3) == ("corner", 3)
+    assert calls == [model.WINDOW_STEP, None]
+
+    def broken(*args, max_step=None):
+        raise model.spice.SimulationError("unknown subckt crobit_gm")
+
+    with pytest.raises(model.spice.SimulationError, match="unknown subckt"):
+        model.window_run(broken, "corner")
