@@ -177,23 +177,7 @@ From the same runs. The ring's kv and ksteer belong to band 0, and vtune scales 
 
 ## CPU
 
-CPU of the child processes by part (ngspice_cpu_PART_s), and of the bench with them (cpu_s), in seconds, from the same runs, three at once on a shared machine. Three later runs, whose code differed only in the noise shunts of the jitter estimate, read up to a third less on the other parts, so the figures carry the load of the machine.
-
-| part | tt | ss_hot | ff_cold |
-|---|---|---|---|
-| compliance | 14 | 15 | 21 |
-| ring | 123 | 116 | 101 |
-| transconductor | 149 | 132 | 143 |
-| pump | 98 | 74 | 77 |
-| leakage | 6 | 5 | 77 |
-| ring gain | 31 | 34 | 32 |
-| step | 199 | 209 | 203 |
-| lock | 203 | 215 | 210 |
-| jitter | 192 | 189 | 422 |
-| all child processes | 1017 | 991 | 1286 |
-| bench with them | 1079 | 1058 | 1354 |
-
-Before these changes the bench used 814 s at ss_hot on the same machine (step 304 s for the shared deck, lock 171 s for ten channels before N = 21 failed, jitter 5 s before its probe failed). The step runs now take 190 to 210 s for 13 decks, about a third less than the shared deck, because of the lean blocks. The lock runs now time all 13 channels and the jitter estimate now runs at every corner, which adds back more than the step saves. The four pump passes add 40 to 65 s. At ff_cold the jitter estimate spends about 170 s on a noise deck at 1 TΩ that fails late (note Jitter estimate, section Results), and the vtune leakage runs take 75 s there against 5 s at the other corners. No run was shortened: the step record keeps 24 and 250 cycles, because on the shared deck's ss_hot record bandwidth and peaking still moved by up to 0.7% and 0.3% from 225 cycles after the step to 250.
+The bench prints the CPU of each part's own worker processes (cpu_PART_s), of the step and lock parts, and of the bench with them (cpu_s). The runs in the tables above used 991 to 1286 s a corner, three at once on a shared machine. The note Model: bench cost gives what was changed to bring that down, the figures before and after, and where the CPU still goes.
 
 ## Workers
 
@@ -229,4 +213,4 @@ Both columns are single tt runs on a shared machine. Bandwidth and peaking were 
 - At ss_hot the lock time is 3.62 µs (N = 16), over the 3 µs row (see Lock time).
 - Seven channels lock on a band next to the step run's (see Per channel), and the rows are judged on the step run's band.
 - The ff_cold inputs of the scoring came from the gain-check runs, not from this bench.
-- The bench uses 900 to 1300 s of CPU a corner on a shared machine, over the plan's 8 minutes (see CPU).
+- The bench is still over the plan's 8 minutes of CPU a corner (see the note Model: bench cost).
