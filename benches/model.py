@@ -93,7 +93,7 @@ def fits_from(record):
 # BLOCK RUNS AND FITS
 
 # The Kcp run steps at most 6 ps, against 3 ps in crobit.gm_bench: the window and pulse edges are placed by the
-# truncation error, and between them the 250 MHz reference sets the pace. It halves the run's CPU and moved Kcp by
+# truncation error, and between them the 250 MHz reference sets the pace. It about halves the run's CPU and moved Kcp by
 # 0.9% at most (tt, code 3). The transfer keeps 3 ps, because at 6 ps it lost the time step at ff_cold.
 WINDOW_STEP = "6p"
 
@@ -353,8 +353,7 @@ def step_deck(corner, folder, name, header, osdi, channel, vlin, reference, stop
     """One channel's loop on the reference: time, track pulse and one node of the loop."""
     folder = Path(folder)
     track, wave = f"v(xsspd_n{channel['ndiv']}.trk)", f"v({node}_n{channel['ndiv']})"
-    # The waveform goes out as binary, because printing half a million rows as text took 15 to 20% of a step
-    # run's CPU.
+    # binary, so half a million rows are neither printed nor parsed as text
     control = [*behavioural.load_lines(osdi), f"save {track} {wave}",
                f"tran {STEP_MAX:.3e} {stop:.6e} 0 {STEP_MAX:.3e} uic", "set filetype=binary",
                f"write {WAVE} {track} {wave}"]
@@ -519,7 +518,7 @@ def lock_run(case, corner, folder, header, library, osdi, fits):
 
 # JITTER
 
-KICK_STEPS = 50  # steps a cycle of the kick run, against 100 in the estimate alone; the jitter moved by 0.8% at ff_cold
+KICK_STEPS = 50  # steps a cycle of the kick run, against 100 in the estimate alone; jitter moved by -1.0 to +1.8%
 
 
 def jitter(corner, folder, header, cells, fits, channel):

@@ -14,7 +14,7 @@ Kcp run. It steps at most 6 ps instead of 3 ps, which halves its CPU, because th
 
 Kick run. 50 steps a cycle of the 6 GHz ring instead of 100, which halves its CPU.
 
-Step runs. The waveform is written as a binary raw file, because printing half a million rows as text took 15 to 20% of a step run.
+Step runs. The waveform is written as a binary raw file instead of half a million rows of text. A single run saved about 1 s of 9 s, but the bench totals show no saving.
 
 ## Tried and not kept
 
@@ -41,7 +41,7 @@ CPU by part in seconds, from `python3 -m benches.model --corner NAME --workers 3
 | step part | 471 | 321 | 335 | 389 | 328 | 379 |
 | all | 1130 | 635 | 725 | 742 | 806 | 763 |
 
-Scaled by those ratios, ss_hot and ff_cold come to about 555 and 525 s and their step parts to about 290 and 260 s, so the 480 s budget is not met and the step part meets its own without margin. The CPU still goes to the 13 step runs (about 9 s each at the 2 ps that the sampler needs), the transfer at 3 ps (about 65 s), the 13 lock runs, the four passes of pump comparisons (about 55 s), the 19 ring points and the kick run (about 35 s).
+A second ff_cold run at a load average of 8, where the unchanged runs took 1.07 times their earlier CPU, used 627 s in all and 317 s in the step part (compliance 17, ring 88, transconductor 97, pump 71, leakage 3, ring gain 43, step 116, lock 100, jitter 92), with the same figures to every digit. The bench is therefore still about 150 s over its 480 s and the step part about 15 s over its 300 s. The jitter estimate (−56%), the leakage runs at ff_cold and the Kcp run (−44%) account for the saving. The step part still goes to the 13 step runs (about 9 s each at the 2 ps that the sampler needs), the transfer at 3 ps (about 65 s) and the 19 ring points, and the rest to the 13 lock runs, the four passes of pump comparisons (about 55 s) and the kick run (about 35 s).
 
 Figures of the same runs. Each channel's bandwidth moved by −0.4 to +1.0% (tt +0.6 to +1.0%, from the Kcp run), peaking by −0.7 to +0.2%, and lock time by at most 0.056 µs (14 reference cycles, ss_hot). No worst channel changed.
 
