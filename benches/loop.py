@@ -504,12 +504,12 @@ def split_run(setup, levels, ring, vtune, kv, fit, osdi, crossings_free, sampler
             "e2e": lambda: model_step(setup, fit, e2e["kcp"], vlin, target, osdi, edges)})
         for label, model in models.items():
             gap = step_gap(difference, model, LOCK_CYCLES, PHASE_STEP)
-            decay = measure.step_decay(model[LOCK_CYCLES:LOCK_CYCLES + STEP_CYCLES] - np.mean(model[:LOCK_CYCLES]))
+            model_decay = measure.step_decay(model[LOCK_CYCLES:LOCK_CYCLES + STEP_CYCLES] - np.mean(model[:LOCK_CYCLES]))
             suffix = "" if label == "insitu" else "_e2e"
             record.update({f"model_errors{suffix}_ps": (model * 1e12).tolist(), f"step_gap{suffix}": gap,
-                           f"model_decay{suffix}": decay.rate})
+                           f"model_decay{suffix}": model_decay.rate})
             figures[f"step_error{suffix}_pct"] = 100 * gap
-            figures[f"model_decay{suffix}_per_cycle"] = decay.rate
+            figures[f"model_decay{suffix}_per_cycle"] = model_decay.rate
         lap("model_step")
 
     figures |= {"kpd_kcp_insitu_ua_per_rad": gains.kpd_kcp * 1e6, "kv_insitu_ghz_per_v": gains.kv / 1e9,

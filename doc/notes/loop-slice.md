@@ -2,15 +2,17 @@
 
 The slice of the split run starts the whole transistor deck in lock from the settling run's end state (vtune, C1
 and vr as it ended, the reference placed so that the first sample meets the transistor ring at the settled error)
-and runs ten reference cycles, the last six with the reference delayed by 3 ps. A twin of the same deck, started
+and runs seven reference cycles, the last six with the reference delayed by 3 ps. A twin of the same deck, started
 from the same operating point with the reference left on its grid, runs beside it. The two agree to the last
 digit up to the step, so their difference is the response to the step alone, and whatever start transient or
-drift the two share cancels. The twin gives the static error (mean of its ten samples), the spur and the power.
+drift the two share cancels. One cycle ahead of the step is therefore enough. The twin gives the static error
+(mean of its seven samples), the spur and the power over its six whole cycles.
 
 The slice's test fits the per-cycle decay of the difference, d(k) − d(k+1) = rate·d(k), by least squares
 (`crobit.measure.step_decay`) and asks for a positive jump and a rate above its own standard error. The divider
 must count N on every cycle of both runs. model_agreement is the largest gap between the difference and the
-model's response to the same step, as a share of the step, and is printed whenever the step ran.
+model's response to the same step, as a share of the step, and is printed whenever the step ran. The model of
+record is built on the in-situ figures of the point (note on the loop gain in situ).
 
 ## Why the twin
 
