@@ -367,11 +367,13 @@ are numbered on. The figures are those of standalone runs of this release's benc
        slice's error against its own level before the step while the slice was still leaving its start.
      - serious
      - The step response is the difference from a twin run without the step, judged by its fitted per-cycle decay,
-       and model_agreement is printed whenever the step ran. In situ at tt, N = 24 Kpd·Kcp is 0.55 of the
-       end-to-end figure and the sampler's pull adds 0.22 of the loop's correction. The model is not yet built on
-       the in-situ figures, and ff_cold decays by 0.0056 a cycle against the model's 0.128 (open).
-     - ``test_step_decay_*``, ``tests/test_insitu.py``, model_agreement (20.3, 40.3 and 40.8 %), note on the
-       loop gain in situ.
+       and model_agreement is printed whenever the step ran. The loop bench runs the in-situ gain at every point:
+       Kpd·Kcp is 0.49 to 0.71 of the block bench's end-to-end figure, Kv at ff_cold, N = 24 is 0.54 of the fitted
+       ring's, and the sampler pulls the ring by 0.35 (tt) to 3.7 (ss_hot) times the loop's own correction. A model
+       step on these figures, its ring carrying the pull, agrees with the slice within 5.2 to 11.9 % at N = 24. The
+       model bench still runs on the end-to-end figures, and the sampler's pull is over the tenth allowed (open).
+     - ``test_step_decay_*``, ``tests/test_insitu.py``, ``tests/test_ring_pull.py``, model_agreement, the
+       ``insitu_ratio_*`` and ``sampler_*`` lines of the loop bench, note on the loop gain in situ.
    * - 24
      - A bench switch and 1 nF hold the ring's bias node through the presets and slices. The ring gains 52 to
        71 GHz/V from it and drifts 4.3 to 7.7 ppm/ns at constant vtune without the hold.
@@ -400,6 +402,8 @@ are numbered on. The figures are those of standalone runs of this release's benc
      - serious (bench)
      - Runs of a point side by side with each run's own CPU from wait4, the settling run without the buffer
        that the fitted ring drives (693 to 387 s at tt, N = 24), and the model bench's parts in workers (1248 to
-       830 s at tt). A loop point still costs 1307 to 2621 s against 1200.
+       830 s at tt), the slice and twin cut to one cycle ahead of the step, the model bench's noise decks started
+       from a recorded operating point (806 to 627 s at ff_cold), and a failed shunt not tried again on a point's
+       later runs. A loop point still costs more than 1200 s, and ff_cold runs at half the step limit.
      - ``test_side_by_side_*``, ``test_run_records_the_cpu_of_its_own_process``, ``tests/test_model_bench.py``,
        CI's wall time in the README.

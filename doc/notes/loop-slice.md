@@ -24,35 +24,36 @@ leaving its start: before the step its ring drifted from +65 to +125 ppm and its
 ## Results
 
 Split run, standalone on this release (`python3 -m benches.loop --corner C --ndiv N`), transistor schematic for
-the slice and twin.
+the slice and twin, with the machine shared by other runs, so the CPU figures read high. The tt, N = 24 run came
+before the model step on the in-situ figures was added to the bench; its figures for that model (marked *) are
+from the same model step run afterwards on that run's in-situ figures.
 
-| point | locked | twin static (ps) | jump, final (ps) | decay a cycle, transistor | model | model_agreement (%) | spur (dBc) | power (mW) | CPU (s) |
+| point | locked | twin static (ps) | jump, final (ps) | decay a cycle, transistor | model in situ, end to end | model_agreement in situ, end to end (%) | spur (dBc) | power (mW) | CPU (s) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt, N = 24 | 1 | 4.36 | 2.83, 1.82 | 0.080 ± 0.009 | 0.143 | 20.3 | -53.1 | 1.33 | 1400 |
-| tt, N = 12 | 1 | 1.59 | 2.91, 1.83 | 0.083 ± 0.014 | | | -63.6 | 1.40 | 1307 |
-| ss_hot, N = 24 | 1 | 1.80 | 2.79, 0.49 | 0.268 ± 0.014 | 0.106 | 40.3 | -54.7 | 1.19 | 1419 |
-| ss_hot, N = 12 | 1 | 6.39 | 2.95, 2.61 | 0.024 ± 0.006 | | | -62.0 | 1.25 | 1330 |
-| ff_cold, N = 24 | 0 | | 2.72, 2.64 | 0.0056 ± 0.0022 | 0.128 | 40.8 | | | 2621 |
-| ff_cold, N = 12 | stops in its preset, 1905 ppm off the channel | | | | | | | | |
+| tt, N = 24 | 1 | 4.55 | 2.84, 1.81 | 0.081 ± 0.010 | 0.101*, 0.142 | 5.2*, 19.5 | −53.2 | 1.33 | 2368 |
+| ss_hot, N = 24 | 1 | 1.64 | 2.80, 0.49 | 0.266 ± 0.015 | 0.308, 0.104 | 5.7, 40.7 | −52.6 | 1.19 | 2101 |
+| ff_cold, N = 24 | 0: settling spread 1.19 ps | | 2.74, 2.66 | 0.0058 ± 0.0023 | −0.002, 0.126 | 11.9, 41.1 | | | 3511 |
+| ff_cold, N = 12 | 1 | 0.14 | 2.95, 1.04 | 0.162 ± 0.025 | | | −66.2 | 1.69 | 4096 |
 
-At ff_cold, N = 24 the settling run had not settled (spread 1.19 ps over its last 16 cycles against 1.0 ps), so
-the point reads unlocked although its slice corrects with the right sign. The transistor loop there decays twenty
-times more slowly than the model, which the in-situ figures at tt (Kpd·Kcp at 0.55 of the end-to-end figure) do
-not explain. At ss_hot, N = 24 the
-transistor loop decays 2.5 times faster than the model. ss_hot, N = 12 misses static_phase_error by 1.39 ps.
+The model on the in-situ figures follows the transistor loop at every corner, including the near-zero decay at
+ff_cold, N = 24, where the whole deck's Kv at lock is 0.54 of the fitted ring's and the sampler pushes the ring
+away from the sample. ff_cold, N = 12, which stopped in its preset on the last release (the ring ran 2.7% slow in
+its lead-in and the sampling error wrapped round a period between samples), now takes coarse preset steps on the
+lead-in frequency and locks.
 
 ## Run cost
 
-At tt, N = 24 the point took 1400 s of ngspice CPU: band, vtune and the transconductor 231 s, two preset runs that
-sample 219 s, the settling run 387 s, slice and twin 504 s side by side. The settling run leaves out the buffer,
-which the fitted ring drives as an ideal source on an ideal supply, so nothing of it reaches the loop; that took
-the run from 693 to 387 s. At ff_cold, N = 24 six preset runs took 757 s and each slice 435 s. Every run writes
-its CPU to cpu.txt in its folder, from the child's own rusage, so runs side by side each get their own figure.
+At tt, N = 24 the point took 2368 s of ngspice CPU with the machine shared: band, vtune and the transconductor
+281 s, three preset runs 358 s, the settling run 560 s, slice and twin 624 s, the in-situ runs 458 s. The same
+settling run took 387 s on a quiet machine. At ff_cold every whole-deck run after the first preset ran at the
+1.5 ps step limit, because the 3 ps limit stopped on a collapsed step at 3.38 ns (tried also at 2.9 and 2.5 ps,
+with xmu 0.45, trtol 1 and reltol 5e-4: the last two pass at 3 ps but cost more than the half step), and the
+operating points of six runs failed at the higher shunts before one converged. A shunt that failed on a run of
+the point is no longer tried on its later runs, and the preset's secant keeps its slope across a fall-back.
 
 ## Open
 
-- The ring's bias node is still held by a bench switch and 1 nF through the presets and both slices (note on the
-  ring pulling its bias line).
-- The model is not yet built on the in-situ figures, and the settling run's ring carries neither the sampler's
-  phase loss nor its pull.
+- The ring's bias node is still held by a bench switch and 1 nF through the presets, both slices and the in-situ
+  runs (note on the ring pulling its bias line).
+- The model bench is not yet built on the in-situ figures.
 - A point costs more than 1200 CPU seconds.
