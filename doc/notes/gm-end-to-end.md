@@ -34,7 +34,7 @@ Split into the sampler and the transconductor (held value in V/rad, Kcp per held
 - The draw keyed by name moves the figure by 3% at tt and by a third at ff_cold, where code 5 under the old names sat on a larger offset. Out at the lock vtune changes nothing.
 - The start from uic is the largest cause at tt. Fitting only settled cycles takes 35% off at tt and 15% off at ff_cold, and the ramp bench then gives the in-situ Kcp per held volt within 9% at tt and 6% at ff_cold.
 - The rest is the held value, which depends on where on the ring's edge the deck locks. The deck at tt locks 4.4 ps later than its own phase of zero charge, because the window charge balances the other currents on vtune. There the held value is about 0.32 V and the ring rises at 20.9 V/ns, against 26.3 V/ns at the bench's zero-charge level (0.42 V) and 25.3 V/ns at vdd/2. Driven from the ring's period at that level, the bench gives the in-situ held value within 1% at tt. At ff_cold the deck's zero-charge phase is its lock phase, and the ring-driven bench gives the in-situ held value within 3%.
-- At the deck's lock level at tt, (vr − vs) is about 125 mV, and the bench reads Kcp per held volt 16% under the in-situ figure, so Kpd·Kcp comes out 15% low. The ramp bench, at about 45 mV, reads 9% low.
+- At the deck's lock level at tt, (vr − vs) is about 125 mV, and the bench reads Kcp per held volt 16% under the in-situ figure, so Kpd·Kcp comes out 15% low. The ramp bench, at 35 to 90 mV, reads 9% low.
 - The negative current at the start of each window (300 to 360 nA at ff_cold) is present in the bench as well, so it is part of both figures.
 
 ## Model bench at tt
