@@ -120,7 +120,11 @@ def body(cells_text, vtune, start="0.1", divider_cell=False, source_ohms=SOURCE_
     # metastable point, or held by .ic, the operating point fails to converge at some codes at ff_cold.
     # The hint goes on xbias.core as well, the diode line of the bias core. With the hint on ibn alone the operating
     # point failed at ss_hot on one band.
-    lines += [".nodeset v(ibn)=0.35 v(ibp)=0.35 v(xbias.core)=0.35", f"vstart start_level 0 {start}", "vhold hold 0 pwl(0 1 5p 1 10p 0)",
+    # A deck that starts disabled gets the disabled levels as its hint instead, because at ff_cold the operating
+    # point failed from the enabled ones.
+    hint = ".nodeset v(ibn)=0.35 v(ibp)=0.35 v(xbias.core)=0.35" if enable_at is None else \
+        ".nodeset v(ibn)=0 v(xbias.core)=0"
+    lines += [hint, f"vstart start_level 0 {start}", "vhold hold 0 pwl(0 1 5p 1 10p 0)",
               "sstart ph0 start_level hold 0 starter", ".model starter sw vt=0.5 vh=0.1 ron=10 roff=1e12"]
     return "\n".join(lines)
 

@@ -160,8 +160,10 @@ Nfastdio15 fastp fastp vdd vdd pmos_lvt l=21n nfin=8 ; gm/ID 10 at 50uA, diode o
 Rfilt fastp quiet {50k*rscale}
 Cfilt quiet vdd {37p*cscale}
 Nbypass quiet running fastp vss nmos_lvt l=21n nfin=192 ; gm/ID 4 at 4.6mA, shorts the filter resistor while running is high
-* The switch's gate falls slowly, so its channel charge returns through fastp and leaves quiet within a few
-* microvolts. A half-size dummy on quiet stepped it by about 20 uV instead.
+* The dummy takes up the share of the switch's channel charge that reaches quiet as it opens. Without it quiet
+* stepped down by about 35 uV, which the filter would take 2 us to remove. It is sized on that step, not at half
+* the switch, because the switch's slow gate edge returns most of its charge through fastp.
+Ndummy quiet stopped quiet vss nmos_lvt l=21n nfin=56 ; gm/ID 4 at 1.34mA, charge dummy of the bypass switch
 
 * OUTPUT STAGE
 * ibn is a diode line of about 60 ohm, so the ring's gate current cannot move it. The output current is set by
@@ -207,6 +209,8 @@ Rtimer en timer {2meg*rscale}
 Ctimer timer vss {57f*cscale}
 Npta running timer vdd vdd pmos_lvt l=21n nfin=1 ; gm/ID 4 at 20uA, timer inverter pull-up
 Nnta running timer vss vss nmos_lvt l=21n nfin=1 ; gm/ID 4 at 24uA, timer inverter pull-down
+Nptb stopped running vdd vdd pmos_lvt l=21n nfin=1 ; gm/ID 4 at 20uA, dummy driver pull-up
+Nntb stopped running vss vss nmos_lvt l=21n nfin=1 ; gm/ID 4 at 24uA, dummy driver pull-down
 
 * MID-SUPPLY STRING
 Nstop top enb vdd vdd pmos_lvt l=21n nfin=1 ; gm/ID 4 at 20uA, string switch
@@ -228,6 +232,7 @@ Nfolp vss gp vmid vdd pmos_lvt l=21n nfin=64 ; gm/ID 20 at 83.1uA, pull-down fol
 Cw_core core vss {cwire*wire_scale*cscale}
 Cw_timer timer vss {cwire*wire_scale*cscale}
 Cw_running running vss {cwire*wire_scale*cscale}
+Cw_stopped stopped vss {cwire*wire_scale*cscale}
 Cw_enb enb vss {cwire*wire_scale*cscale}
 Cw_src src vss {cwire*wire_scale*cscale}
 Cw_kick kick vss {cwire*wire_scale*cscale}
