@@ -30,6 +30,7 @@ SENSITIVITY_STOP = 6e-9
 ENABLE_AT = 1e-9  # en rises in the start-up run
 SEARCH_WAIT = 128e-9  # 32 reference cycles from en to the band search
 SETTLED_SPAN = 8e-9  # frequency window that ends at the band search
+POWER_UP_LEAD = 20e-9  # en held low after a start from 0 V, when the disabled operating point fails
 
 
 @dataclasses.dataclass(frozen=True)
@@ -352,8 +353,10 @@ def settling(t, v, level, final, at=ENABLE_AT + SEARCH_WAIT, span=SETTLED_SPAN):
     return (1 / period / final - 1) * 1e6
 
 
-def _single_deck(corner, header, cells, code, vtune, folder, title, bias_offset, runs, start="0.1", enable_at=None):
-    """A deck on body() with vtune forced through FORCE_OHMS and one transient per (offset, stop, file) of runs."""
+def _single_deck(corner, header, cells, code, vtune, folder, title, bias_offset, runs, start="0.1", enable_at=None,
+                 power_up=False):
+    """A deck on body() with vtune forced through FORCE_OHMS and one transient per (offset, stop, file) of runs.
+    power_up starts every transient from 0 V on every node instead of an operating point."""
     cells_text = Path(cells).read_text()
     lines = body(cells_text, vtune, start=start, source_ohms=FORCE_OHMS, bias_offset=bias_offset, enable_at=enable_at)
     lines = kit_cells(lines, cells_text) + lines
@@ -368,7 +371,8 @@ def _single_deck(corner, header, cells, code, vtune, folder, title, bias_offset,
             control.append(f"alter v{bit}_level dc={level:.6f}")
         if offset is not None:
             control.append(f"alter vbias_offset dc={offset:.6f}")
-        control += [f"tran 1p {stop:.4e} 0 {MAX_STEP:.1e}", f"wrdata {name}.dat v(ph1) v(ibn)", "destroy all"]
+        control += [f"tran 1p {stop:.4e} 0 {MAX_STEP:.1e}{' uic' if power_up else ''}", f"wrdata {name}.dat v(ph1) v(ibn)",
+                    "destroy all"]
     return spice.deck(title, header, cells, lines, control, folder, corner=corner)
 
 
@@ -423,11 +427,26 @@ def sensitivity_run(corner, folder, header, cells, code, vtune, step=SENSITIVITY
 
 def settling_run(corner, folder, header, cells, code, vtune, final):
     """Offset in ppm of the ring from final (Hz) just before the band search, with en raised at ENABLE_AT from
-    the disabled state and vtune forced through FORCE_OHMS."""
+    the disabled state and vtune forced through FORCE_OHMS.
+
+    At ff_cold the disabled operating point can fail to converge, because the ring's nodes float with no bias. The
+    run then starts from 0 V on every node with en low for POWER_UP_LEAD, which holds the cells' disabled levels
+    before en rises."""
+    title = f"ring start from enable, {corner.name}"
     stop = ENABLE_AT + SEARCH_WAIT + 0.2e-9
-    data, = _run_single(corner, header, cells, code, vtune, folder, f"ring start from enable, {corner.name}", None,
-                        [(None, stop, "settling")], "settling", enable_at=ENABLE_AT)
-    return settling(data[:, 0], data[:, 1], corner.vdd / 2, final)
+    try:
+        data, = _run_single(corner, header, cells, code, vtune, folder, title, None, [(None, stop, "settling")],
+                            "settling", enable_at=ENABLE_AT)
+        return settling(data[:, 0], data[:, 1], corner.vdd / 2, final)
+    except spice.SimulationError:
+        pass
+    stop = POWER_UP_LEAD + SEARCH_WAIT + 0.2e-9
+    (Path(folder) / "settling.dat").unlink(missing_ok=True)
+    text = _single_deck(corner, header, cells, code, vtune, folder, title, None, [(None, stop, "settling")],
+                        enable_at=POWER_UP_LEAD, power_up=True)
+    spice.run(text, folder, "settling_power_up")
+    data = _loaded(folder, "settling", stop)
+    return settling(data[:, 0], data[:, 1], corner.vdd / 2, final, at=POWER_UP_LEAD + SEARCH_WAIT)
 
 
 # LEAKAGE

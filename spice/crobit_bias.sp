@@ -163,7 +163,7 @@ Nbypass quiet running fastp vss nmos_lvt l=21n nfin=192 ; gm/ID 4 at 4.6mA, shor
 * The dummy takes up the share of the switch's channel charge that reaches quiet as it opens. Without it quiet
 * stepped down by about 35 uV, which the filter would take 2 us to remove. It is sized on that step, not at half
 * the switch, because the switch's slow gate edge returns most of its charge through fastp.
-Ndummy quiet stopped quiet vss nmos_lvt l=21n nfin=56 ; gm/ID 4 at 1.34mA, charge dummy of the bypass switch
+Ndummy quiet stopped quiet vss nmos_lvt l=21n nfin=80 ; gm/ID 4 at 1.92mA, charge dummy of the bypass switch
 
 * OUTPUT STAGE
 * ibn is a diode line of about 60 ohm, so the ring's gate current cannot move it. The output current is set by
