@@ -120,22 +120,22 @@ Nkick ibp kick core vss nmos_lvt l=21n nfin=8 ; gm/ID 12 at 52uA, injects curren
 * FAST COPY
 * A copy of the core at ten times its current drives the filter, so the filter capacitance charges within the
 * start-up window while the core itself carries no load beyond these gates.
-Ncopy0 fastp core vss vss nmos_lvt l=42n nfin=10 ; gm/ID 12 at 50uA, mirror from the core, one of sixteen
-Ncopy1 fastp core vss vss nmos_lvt l=42n nfin=10 ; gm/ID 12 at 50uA, mirror from the core, one of sixteen
-Ncopy2 fastp core vss vss nmos_lvt l=42n nfin=10 ; gm/ID 12 at 50uA, mirror from the core, one of sixteen
-Ncopy3 fastp core vss vss nmos_lvt l=42n nfin=10 ; gm/ID 12 at 50uA, mirror from the core, one of sixteen
-Ncopy4 fastp core vss vss nmos_lvt l=42n nfin=10 ; gm/ID 12 at 50uA, mirror from the core, one of sixteen
-Ncopy5 fastp core vss vss nmos_lvt l=42n nfin=10 ; gm/ID 12 at 50uA, mirror from the core, one of sixteen
-Ncopy6 fastp core vss vss nmos_lvt l=42n nfin=10 ; gm/ID 12 at 50uA, mirror from the core, one of sixteen
-Ncopy7 fastp core vss vss nmos_lvt l=42n nfin=10 ; gm/ID 12 at 50uA, mirror from the core, one of sixteen
-Ncopy8 fastp core vss vss nmos_lvt l=42n nfin=10 ; gm/ID 12 at 50uA, mirror from the core, one of sixteen
-Ncopy9 fastp core vss vss nmos_lvt l=42n nfin=10 ; gm/ID 12 at 50uA, mirror from the core, one of sixteen
-Ncopy10 fastp core vss vss nmos_lvt l=42n nfin=10 ; gm/ID 12 at 50uA, mirror from the core, one of sixteen
-Ncopy11 fastp core vss vss nmos_lvt l=42n nfin=10 ; gm/ID 12 at 50uA, mirror from the core, one of sixteen
-Ncopy12 fastp core vss vss nmos_lvt l=42n nfin=10 ; gm/ID 12 at 50uA, mirror from the core, one of sixteen
-Ncopy13 fastp core vss vss nmos_lvt l=42n nfin=10 ; gm/ID 12 at 50uA, mirror from the core, one of sixteen
-Ncopy14 fastp core vss vss nmos_lvt l=42n nfin=10 ; gm/ID 12 at 50uA, mirror from the core, one of sixteen
-Ncopy15 fastp core vss vss nmos_lvt l=42n nfin=10 ; gm/ID 12 at 50uA, mirror from the core, one of sixteen
+Ncopy0 fastp core vss vss nmos_lvt l=42n nfin=10 ; gm/ID 12 at 53uA, mirror from the core, one of sixteen
+Ncopy1 fastp core vss vss nmos_lvt l=42n nfin=10 ; gm/ID 12 at 53uA, mirror from the core, one of sixteen
+Ncopy2 fastp core vss vss nmos_lvt l=42n nfin=10 ; gm/ID 12 at 53uA, mirror from the core, one of sixteen
+Ncopy3 fastp core vss vss nmos_lvt l=42n nfin=10 ; gm/ID 12 at 53uA, mirror from the core, one of sixteen
+Ncopy4 fastp core vss vss nmos_lvt l=42n nfin=10 ; gm/ID 12 at 53uA, mirror from the core, one of sixteen
+Ncopy5 fastp core vss vss nmos_lvt l=42n nfin=10 ; gm/ID 12 at 53uA, mirror from the core, one of sixteen
+Ncopy6 fastp core vss vss nmos_lvt l=42n nfin=10 ; gm/ID 12 at 53uA, mirror from the core, one of sixteen
+Ncopy7 fastp core vss vss nmos_lvt l=42n nfin=10 ; gm/ID 12 at 53uA, mirror from the core, one of sixteen
+Ncopy8 fastp core vss vss nmos_lvt l=42n nfin=10 ; gm/ID 12 at 53uA, mirror from the core, one of sixteen
+Ncopy9 fastp core vss vss nmos_lvt l=42n nfin=10 ; gm/ID 12 at 53uA, mirror from the core, one of sixteen
+Ncopy10 fastp core vss vss nmos_lvt l=42n nfin=10 ; gm/ID 12 at 53uA, mirror from the core, one of sixteen
+Ncopy11 fastp core vss vss nmos_lvt l=42n nfin=10 ; gm/ID 12 at 53uA, mirror from the core, one of sixteen
+Ncopy12 fastp core vss vss nmos_lvt l=42n nfin=10 ; gm/ID 12 at 53uA, mirror from the core, one of sixteen
+Ncopy13 fastp core vss vss nmos_lvt l=42n nfin=10 ; gm/ID 12 at 53uA, mirror from the core, one of sixteen
+Ncopy14 fastp core vss vss nmos_lvt l=42n nfin=10 ; gm/ID 12 at 53uA, mirror from the core, one of sixteen
+Ncopy15 fastp core vss vss nmos_lvt l=42n nfin=10 ; gm/ID 12 at 53uA, mirror from the core, one of sixteen
 Nfastdio0 fastp fastp vdd vdd pmos_lvt l=21n nfin=8 ; gm/ID 10 at 50uA, diode of the fast copy, one of sixteen
 Nfastdio1 fastp fastp vdd vdd pmos_lvt l=21n nfin=8 ; gm/ID 10 at 50uA, diode of the fast copy, one of sixteen
 Nfastdio2 fastp fastp vdd vdd pmos_lvt l=21n nfin=8 ; gm/ID 10 at 50uA, diode of the fast copy, one of sixteen
@@ -159,11 +159,11 @@ Nfastdio15 fastp fastp vdd vdd pmos_lvt l=21n nfin=8 ; gm/ID 10 at 50uA, diode o
 * until the timer runs out, so the capacitor charges from the fast copy's diode.
 Rfilt fastp quiet {50k*rscale}
 Cfilt quiet vdd {37p*cscale}
-Nbypass quiet running fastp vss nmos_lvt l=21n nfin=192 ; gm/ID 4 at 4.6mA, shorts the filter resistor while running is high
+Nbypass quiet running fastp vss nmos_lvt l=21n nfin=192 ; gm/ID 4 at 4.65mA, shorts the filter resistor while running is high
 * The dummy takes up the share of the switch's channel charge that reaches quiet as it opens. Without it quiet
 * stepped down by about 35 uV, which the filter would take 2 us to remove. It is sized on that step, not at half
 * the switch, because the switch's slow gate edge returns most of its charge through fastp.
-Ndummy quiet stopped quiet vss nmos_lvt l=21n nfin=80 ; gm/ID 4 at 1.92mA, charge dummy of the bypass switch
+Ndummy quiet stopped quiet vss nmos_lvt l=21n nfin=80 ; gm/ID 4 at 1.94mA, charge dummy of the bypass switch
 
 * OUTPUT STAGE
 * ibn is a diode line of about 60 ohm, so the ring's gate current cannot move it. The output current is set by
