@@ -34,7 +34,7 @@ Three demands meet on the filter:
 
 The output stage is not filtered, so its current is set by noise. At 1.5 mA it alone gave 0.89 ps of bias jitter at tt (filter capacitor raised to 2 nF to remove everything else), and 2 mA brings the whole bias term back to about its old value.
 
-The switch's gate falls over a few nanoseconds, so most of its channel charge returns through fastp and a dummy of half its size overcorrects. The dummy was sized on the start offset at the band search (below), which was +264, +49 and +542 ppm at tt, ss_hot and ff_cold without a dummy, +73, +6 and +175 ppm with 56 fins, and is −14 and −12 ppm at tt and ss_hot with 80 fins.
+The switch's gate falls over a few nanoseconds, so most of its channel charge returns through fastp and a dummy of half its size overcorrects. The dummy was sized on the start offset at the band search (below), which was +264, +49 and +542 ppm at tt, ss_hot and ff_cold without a dummy, +73, +6 and +175 ppm with 56 fins, and is −14, −12 and +24 ppm with 80 fins.
 
 ## Results
 
@@ -46,9 +46,9 @@ Tuning bench, `python3 -m benches.tuning --corner NAME`, on the cells as committ
 |---|---|---|---|---|---|---|---|---|
 | tt | 2.383 | 7.108 | 10.08 | 2.43, 29 | 53.3 | 0.27 | −13.7 | 859 |
 | ss_hot | 2.085 | 6.728 | 8.24 | 2.76, 30 | 37.5 | 0.15 | −12.5 | 724 |
-| ff_cold | FFROW |
+| ff_cold | 2.793 | 7.230 | 10.61 | 1.91, 28 | 69.9 | 0.40 | +23.7 | 1154 |
 
-The drift is the slope of the ring's frequency over 10 to 60 ns after a start from the operating point, at constant vtune, against 4.33 (tt), 6.59 (ss_hot) and 7.68 ppm/ns (ff_cold) on the 2 MΩ line. The start offset is the ring's frequency over the 8 ns before the band search (128 ns after en rises from the disabled state) against its frequency in the drift run. The start decks took 281 s (tt) and 238 s (ss_hot) of CPU, the drift decks 130 s and 120 s, the gain decks 29 s and 25 s.
+The drift is the slope of the ring's frequency over 10 to 60 ns after a start from the operating point, at constant vtune, against 4.33 (tt), 6.59 (ss_hot) and 7.68 ppm/ns (ff_cold) on the 2 MΩ line. The start offset is the ring's frequency over the 8 ns before the band search (128 ns after en rises from the disabled state) against its frequency in the drift run. The start decks took 281 s (tt), 238 s (ss_hot) and 439 s (ff_cold, where the first operating point failed and the retry converged) of CPU, the drift decks 130 s, 120 s and 175 s, the gain decks 29 s, 25 s and 36 s.
 
 The bias gain is unchanged (53 GHz/V at tt against 52 before), as expected for a copy at the same density. The line no longer moves, so the gain matters only for the noise that reaches ibf.
 
@@ -57,13 +57,13 @@ Jitter estimate, `python3 -m crobit.jitter --corner NAME` (flicker from BSIM-CMG
 | corner | total before (ps) | bias before (ps) | total after (ps) | bias after (ps) | CPU before, after (s) |
 |---|---|---|---|---|---|
 | tt | 2.62 | 0.96 | 2.49 | 1.02 | 288, 243 |
-| ss_hot | SSBEFORE | 2.53 | 0.86 | SSCPU |
+| ss_hot | 2.48 | 0.72 | 2.53 | 0.86 | 230, 231 |
 
-The bias term rises by 0.06 ps at tt and by SSRISE ps at ss_hot, and the totals stay about half the 5 ps row. The ring's own term moved with the lock point the estimate picked (band 29 against 28 at tt).
+The bias term rises by 0.06 ps at tt and by 0.14 ps at ss_hot, and the totals stay about half the 5 ps row. The ring's own term moved with the lock point the estimate picked (band 29 against 28 at tt).
 
 Power: the bias now draws about 2.9 mA from its supply at tt (operating point), of which 2.0 mA is the output stage and 0.8 mA the fast copy, about 2.0 mW in all and 1.8 mW more than before.
 
-Faulty ring (tests/faults/ring_msb_on_bit3.patch on a copy of the tree), tuning bench at ff_cold: FAULTROW
+Faulty ring (tests/faults/ring_msb_on_bit3.patch on a copy of the tree), tuning bench at ff_cold: the sweep gives a least overlap of −25.0 % (band_overlap fails as it should) and picks code 12 for 6.0 GHz, and the drift and gain decks on that code converged (189 s and 39 s of CPU). Both operating points of its start deck failed, and the start from 0 V had not finished when this note was written.
 
 ## Limits and open points
 
@@ -75,4 +75,7 @@ Faulty ring (tests/faults/ring_msb_on_bit3.patch on a copy of the tree), tuning 
 
 ## Not run
 
-NOTRUN
+- The start-from-0 V fallback of the start deck on the faulty ring had not finished, so the faulty bench's end at ff_cold is not confirmed.
+- The jitter estimate at ff_cold, and any jitter run on the committed 80-fin dummy.
+- The loop, model and crossing benches, the doubled wire loads and sign-off.
+- tests/test_logic.py and tests/test_spice.py, which start the simulators. The rest of tests/ passes.
