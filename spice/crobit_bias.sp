@@ -166,7 +166,7 @@ Nbypass quiet running fastp vss nmos_lvt l=21n nfin=192 ; gm/ID 4 at 4.65mA, sho
 Ndummy quiet stopped quiet vss nmos_lvt l=21n nfin=80 ; gm/ID 4 at 1.94mA, charge dummy of the bypass switch
 
 * OUTPUT STAGE
-* ibn is a diode line of about 60 ohm, so the ring's gate current cannot move it. The output current is set by
+* ibn is a diode line of about 40 ohm, so the ring's gate current cannot move it. The output current is set by
 * noise, because the sources and the diode are not filtered.
 Nsource0 ibn quiet vdd vdd pmos_lvt l=21n nfin=20 ; gm/ID 10 at 125uA, output source on the filtered line, one of sixteen
 Nsource1 ibn quiet vdd vdd pmos_lvt l=21n nfin=20 ; gm/ID 10 at 125uA, output source on the filtered line, one of sixteen
