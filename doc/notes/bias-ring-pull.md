@@ -63,7 +63,7 @@ The bias term rises by 0.06 ps at tt and by 0.14 ps at ss_hot, and the totals st
 
 Power: the bias now draws about 2.9 mA from its supply at tt (operating point), of which 2.0 mA is the output stage and 0.8 mA the fast copy, about 2.0 mW in all and 1.8 mW more than before.
 
-Faulty ring (tests/faults/ring_msb_on_bit3.patch on a copy of the tree), tuning bench at ff_cold: the sweep gives a least overlap of −25.0 % (band_overlap fails as it should) and picks code 12 for 6.0 GHz, and the drift and gain decks on that code converged (189 s and 39 s of CPU). Both operating points of its start deck failed, and the start from 0 V had not finished when this note was written.
+Faulty ring (tests/faults/ring_msb_on_bit3.patch on a copy of the tree), tuning bench at ff_cold: the sweep gives a least overlap of −25.0 % (band_overlap fails as it should) and picks code 12 for 6.0 GHz, and the bench ran to its end. On that code the drift deck gave 0.36 ppm/ns (189 s of CPU), the gain deck 69.9 GHz/V (39 s) and the start deck +10.8 ppm (381 s, its first operating point failed and the retry converged).
 
 ## Limits and open points
 
@@ -75,7 +75,7 @@ Faulty ring (tests/faults/ring_msb_on_bit3.patch on a copy of the tree), tuning 
 
 ## Not run
 
-- The start-from-0 V fallback of the start deck on the faulty ring had not finished, so the faulty bench's end at ff_cold is not confirmed.
+- The start deck's fallback from 0 V was exercised on a short 30 ns deck of the faulty ring at ff_cold (it converged, 47 s of CPU) but was not needed in any bench run above.
 - The jitter estimate at ff_cold, and any jitter run on the committed 80-fin dummy.
 - The loop, model and crossing benches, the doubled wire loads and sign-off.
 - tests/test_logic.py and tests/test_spice.py, which start the simulators. The rest of tests/ passes.
