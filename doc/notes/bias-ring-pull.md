@@ -61,7 +61,7 @@ Jitter estimate, `python3 -m crobit.jitter --corner NAME` (flicker from BSIM-CMG
 
 The bias term rises by 0.06 ps at tt and by 0.14 ps at ss_hot, and the totals stay about half the 5 ps row. The ring's own term moved with the lock point the estimate picked (band 29 against 28 at tt).
 
-Power: at the operating point at tt the supply of the bias and the bench's drivers carries 2.86 mA (2.0 mW), of which 2.0 mA is the output stage and 0.8 mA the fast copy. That run used the 96-fin dummy and two bypass switches, which carry no current. The old cell's draw was not measured in the same deck.
+Power: at the operating point at tt the supply of the bias and the bench's drivers carries 2.86 mA (2.0 mW), of which 2.0 mA is the output stage and 0.8 mA the fast copy. That run had an earlier, smaller bypass switch and dummy, which carry no current. The old cell's draw was not measured in the same deck.
 
 Faulty ring (tests/faults/ring_msb_on_bit3.patch on a copy of the tree), tuning bench at ff_cold: the sweep gives a least overlap of −25.0 % (band_overlap fails as it should) and picks code 12 for 6.0 GHz, and the bench ran to its end. On that code the drift deck gave 0.36 ppm/ns (189 s of CPU), the gain deck 69.9 GHz/V (39 s) and the start deck +10.8 ppm (381 s, its first operating point failed and the retry converged).
 
