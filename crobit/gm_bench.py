@@ -232,37 +232,10 @@ def _kit(cells):
     return netlist.kit_cells(missing) + "\n" if missing else ""
 
 
-def _supplies(bias=True):
-    lines = ["vsup vdd 0 {vdd}", "vlow low 0 0", "vhigh hib 0 {vdd}",
-             "xhigh 0 vdd low high INVx1_ASAP7_75t_L", "xlowd 0 vdd hib lowd INVx1_ASAP7_75t_L"]
-    return lines + ["xbias vdd 0 high ibn ibp vmid crobit_bias"] if bias else lines
-
-
-# SAMPLING PATH AS PLACED IN THE TOP
-
-# The mismatch draw is keyed by the flattened device name, so the path is placed as xtop, with crobit_top's own
-# instance names and wire loads, and every device takes the offset of its namesake in the loop deck.
-LOOP_INSTANCE = "xtop"
-PATH_CELL = "crobit_sampling_path"
-PATH_WIRES = ("ibn", "ibp", "vmid", "ph1", "vs", "vr", "gate", "vtune")
-
-
-def path_cell():
-    """Subcircuit text of the wrapper: crobit_bias, crobit_sspd and crobit_gm wired as in crobit_top."""
-    wires = [f"cw_{net} {net} vss {{cwire*wire_scale*cscale}}" for net in PATH_WIRES]
-    return "\n".join([f".subckt {PATH_CELL} vdd vss ref en ph1 vs vr gate gmen g0 g1 g2 g3 vtune",
-                      "xbias vdd vss en ibn ibp vmid crobit_bias",
-                      "xsspd vdd vss ref ph1 vs vr gate crobit_sspd",
-                      "xgm vdd vss vs vr gate gmen ibn g0 g1 g2 g3 vtune crobit_gm",
-                      *wires, f".ends {PATH_CELL}"])
-
-
-def _sampling_path(vin, out, bits, enable="high"):
-    """Deck lines of the wrapper, placed as LOOP_INSTANCE, with its pulse node's name."""
-    if len(bits) != 4:
-        raise ValueError(f"need four code bits, not {bits!r}")
-    line = f"{LOOP_INSTANCE} vdd 0 ref high {vin} vs vr gate {enable} {' '.join(bits)} {out} {PATH_CELL}"
-    return [path_cell(), line], f"{LOOP_INSTANCE}.xsspd.pulse"
+def _supplies():
+    return ["vsup vdd 0 {vdd}", "vlow low 0 0", "vhigh hib 0 {vdd}",
+            "xhigh 0 vdd low high INVx1_ASAP7_75t_L", "xlowd 0 vdd hib lowd INVx1_ASAP7_75t_L",
+            "xbias vdd 0 high ibn ibp vmid crobit_bias"]
 
 
 def _code(code):
@@ -375,9 +348,11 @@ def _window_run(corner, folder, header, cells, codes, levels, seed=None, name="w
         raise ValueError(f"need one input step per cycle and at least 4 cycles, not {len(levels)} steps and {cycles} codes")
     stop = REF_EDGE + cycles * T_REF - 0.3e-9
     drive, bits = _code_drive(codes)
-    path, _ = _sampling_path("vin", "out", bits)
-    body = [_kit(cells), TRANSIENT_OPTIONS, *_supplies(bias=False), *_reference(), *drive,
-            f"vin vin 0 pwl({vin or _sampled_input(vdd, levels)})", *path, f"vout out 0 {vdd / 2:.6f}",
+    body = [_kit(cells), TRANSIENT_OPTIONS, *_supplies(), *_reference(), *drive,
+            f"vin vin 0 pwl({vin or _sampled_input(vdd, levels)})",
+            "xsspd vdd 0 ref vin vs vr gate crobit_sspd",
+            f"vout out 0 {vdd / 2:.6f}",
+            "xgm vdd 0 vs vr gate high ibn " + " ".join(bits) + " out crobit_gm",
             f".ic v(vr)={vdd / 2:.6f} v(vs)={vdd / 2:.6f}"]
     vectors = ["v(ref)", "v(gate)", "v(vs)", "v(vr)", "i(vout)"]
     control = ["save " + " ".join(vectors), f"tran 1p {stop:.6e} 0 {max_step} uic", "wrdata wave.dat " + " ".join(vectors)]
@@ -539,11 +514,6 @@ def kcp_from_pairs(codes, charges, differences):
 
 END_TO_END_SWING = 0.02  # held-value offsets of the end-to-end ramps, V each side, so the gain is the local one
 END_TO_END_POINTS = 5
-# The deck starts from uic, and at tt, code 3 the charge at one held value still moved by 34 aC from the second
-# cycle to the third. So the first offset is held for END_TO_END_LEAD cycles that are not fitted, and each offset
-# then for END_TO_END_REPEAT cycles of which the last is fitted, the gain of a phase that holds as in lock.
-END_TO_END_LEAD = 3
-END_TO_END_REPEAT = 2
 
 
 def pulse_delay(corner, folder, header, cells, cycles=3):
@@ -553,10 +523,11 @@ def pulse_delay(corner, folder, header, cells, cycles=3):
     folder.mkdir(parents=True, exist_ok=True)
     vdd = corner.vdd
     stop = REF_EDGE + cycles * T_REF - 0.3e-9
-    path, pulse = _sampling_path("vin", "gm_out", ["high"] * 4)
-    body = [_kit(cells), TRANSIENT_OPTIONS, *_supplies(bias=False), *_reference(), f"vin vin 0 {vdd / 2:.6f}",
-            *path, f"vgm gm_out 0 {vdd / 2:.6f}", f".ic v(vr)={vdd / 2:.6f} v(vs)={vdd / 2:.6f}"]
-    vectors = ["v(ref)", f"v({pulse})"]
+    body = [_kit(cells), TRANSIENT_OPTIONS, *_supplies(), *_reference(), f"vin vin 0 {vdd / 2:.6f}",
+            "xsspd vdd 0 ref vin vs vr gate crobit_sspd",
+            "xgm vdd 0 vs vr gate high ibn high high high high gm_out crobit_gm", f"vgm gm_out 0 {vdd / 2:.6f}",
+            f".ic v(vr)={vdd / 2:.6f} v(vs)={vdd / 2:.6f}"]
+    vectors = ["v(ref)", "v(xsspd.pulse)"]
     control = ["save " + " ".join(vectors), f"tran 0.5p {stop:.6e} 0 {MAX_STEP} uic", "wrdata wave.dat " + " ".join(vectors)]
     text = spice.deck(f"crobit_sspd pulse delay, {corner.name}", header, cells, "\n".join(body), control, folder,
                       corner=corner)
@@ -589,10 +560,9 @@ def _end_to_end_input(vdd, crossings, slope, swing=0.15):
     return " ".join(f"{time:.6e} {value:.6f}" for time, value in points)
 
 
-def end_to_end(corner, folder, header, cells, code, slope, frequency=None, vtune=None):
+def end_to_end(corner, folder, header, cells, code, slope, frequency=None):
     """Gain from a ramp on vin through crobit_sspd and crobit_gm to the charge on out: the ramp crosses vdd/2 at
-    END_TO_END_POINTS offsets around the mean sampling instant, each for END_TO_END_REPEAT cycles after
-    END_TO_END_LEAD cycles at the first, timed from the reference. out is held at vtune, vdd/2 unless given."""
+    END_TO_END_POINTS offsets around the mean sampling instant, one a cycle, timed from the reference."""
     corner = corners.corner(corner) if isinstance(corner, str) else corner
     _code(code)
     slope = measure._finite("slope", slope)
@@ -603,41 +573,22 @@ def end_to_end(corner, folder, header, cells, code, slope, frequency=None, vtune
     vdd = corner.vdd
     delay = pulse_delay(corner, folder / "delay", header, cells)
     offsets = np.linspace(-END_TO_END_SWING, END_TO_END_SWING, END_TO_END_POINTS) / slope
-    crossings = _held_crossings(delay, offsets)
-    vin = _end_to_end_input(vdd, crossings, slope, min(0.3, vdd / 2 - 0.03))
-    held, charges = _end_to_end_run(corner, folder, header, cells, code, vin, len(crossings), vdd / 2, vtune,
-                                    f"{slope * 1e-9:.1f} V/ns ramp")
-    fitted = _fitted_cycles(len(offsets))
-    held, charges = held[fitted], charges[fitted]
-    # The pulse edge itself moves by up to a picosecond with the input level, through the switches' gates, so the
-    # offsets are taken from the reference, which is what the loop's phase is measured against.
-    return end_to_end_gain(slope, offsets, held - vdd / 2, charges, frequency)
-
-
-def _held_crossings(delay, offsets, repeat=END_TO_END_REPEAT, lead=END_TO_END_LEAD):
-    """Crossing times of vin: lead cycles at the first offset, then each offset for repeat cycles."""
-    planned = [offsets[0]] * lead + [value for value in offsets for _ in range(repeat)]
-    return [REF_EDGE + k * T_REF + delay + value for k, value in enumerate(planned)]
-
-
-def _fitted_cycles(count, repeat=END_TO_END_REPEAT, lead=END_TO_END_LEAD):
-    """Indices, among every cycle but the first, of the last cycle of each offset."""
-    return np.arange(count) * repeat + lead - 2 + repeat
-
-
-def _end_to_end_run(corner, folder, header, cells, code, vin, cycles, mean, vtune, what, name="end_to_end"):
-    """(held values in V, charges per cycle in C) of every cycle but the first, with vin from a PWL text and vr
-    started at its mean."""
-    vdd = corner.vdd
+    # first cycle settles the bias and is left out
+    planned = [0.0, *offsets]
+    crossings = [REF_EDGE + k * T_REF + delay + value for k, value in enumerate(planned)]
+    cycles = len(planned)
     stop = REF_EDGE + cycles * T_REF - 0.3e-9
-    path, pulse = _sampling_path("vin", "out", _code(code))
-    vtune = vdd / 2 if vtune is None else measure._finite("vtune", vtune)
-    body = [_kit(cells), TRANSIENT_OPTIONS, *_supplies(bias=False), *_reference(), f"vin vin 0 pwl({vin})", *path, f"vout out 0 {vtune:.6f}", f".ic v(vr)={mean:.6f} v(vs)={mean:.6f}"]
-    vectors = ["v(ref)", f"v({pulse})", "v(vs)", "i(vout)"]
+    bits = _code(code)
+    body = [_kit(cells), TRANSIENT_OPTIONS, *_supplies(), *_reference(),
+            f"vin vin 0 pwl({_end_to_end_input(vdd, crossings, slope, min(0.3, vdd / 2 - 0.03))})",
+            "xsspd vdd 0 ref vin vs vr gate crobit_sspd", f"vout out 0 {vdd / 2:.6f}",
+            "xgm vdd 0 vs vr gate high ibn " + " ".join(bits) + " out crobit_gm",
+            f".ic v(vr)={vdd / 2:.6f} v(vs)={vdd / 2:.6f}"]
+    vectors = ["v(ref)", "v(xsspd.pulse)", "v(vs)", "i(vout)"]
     control = ["save " + " ".join(vectors), f"tran 0.5p {stop:.6e} 0 {MAX_STEP} uic", "wrdata wave.dat " + " ".join(vectors)]
-    text = spice.deck(f"crobit_sspd and crobit_gm end to end, {what}, {corner.name}", header, cells,
+    text = spice.deck(f"crobit_sspd and crobit_gm end to end, {slope * 1e-9:.1f} V/ns, {corner.name}", header, cells,
                       "\n".join(body), control, folder, corner=corner)
-    data = distinct_times(spice.run(text, folder, name, stop=stop).data())
+    data = distinct_times(spice.run(text, folder, "end_to_end", stop=stop).data())
     t, ref, pulse, vs, current = data.T
     edges = measure.crossings(t, ref, vdd / 2, 1)
     falls = measure.crossings(t, pulse, vdd / 2, -1)
@@ -645,131 +596,10 @@ def _end_to_end_run(corner, folder, header, cells, code, vin, cycles, mean, vtun
     if edges.size != cycles or falls.size != cycles:
         raise spice.SimulationError(f"{folder}: {edges.size} reference edges and {falls.size} pulses in {cycles} cycles")
     charges = charge_per_cycle(t, current, edges[1] - 0.5e-9, T_REF, cycles - 1)
-    held = np.interp(falls[1:] + 20e-12, t, vs)
-    return held, charges
-
-
-# RING-DRIVEN END TO END
-
-RING_SEARCH_SWING = 0.15  # V of held value each side, over which the zero-charge phase is searched
-RING_SEARCH_POINTS = 7
-
-
-@dataclasses.dataclass(frozen=True)
-class RingPeriod:
-    """One period of the sampled ring node, from a rising crossing of its mean."""
-    times: np.ndarray  # s from the crossing
-    volts: np.ndarray
-    period: float  # s
-    mean: float  # V, what vr settles to
-    slope: float  # rising slope at the mean, V/s
-
-
-def ring_period(t, v):
-    """RingPeriod from a trace of the free-running node over at least three whole periods: the mean of its periods,
-    each resampled from its own rising crossing of the trace's mean."""
-    t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
-    if t.ndim != 1 or t.shape != v.shape or t.size < 20 or not np.all(np.isfinite(v)) or np.any(np.diff(t) <= 0):
-        raise ValueError("need a finite ring trace with rising time")
-    rising = measure.crossings(t, v, float(np.mean(v)), 1)
-    if rising.size < 4:
-        raise ValueError(f"the ring trace rose {rising.size} times, at least 4 crossings are needed")
-    periods = np.diff(rising)
-    if np.ptp(periods) > 0.02 * np.mean(periods):
-        raise ValueError(f"the ring periods spread by {np.ptp(periods) * 1e12:.2f} ps: the trace is not free running")
-    period = float(np.mean(periods))
-    phase = np.linspace(0, period, 200, endpoint=False)
-    volts = np.mean([np.interp(edge + phase, t, v) for edge in rising[:-1]], axis=0)
-    mean = float(np.mean(volts))
-    # from the crossing of the period's own mean
-    shift, = measure.crossings(np.append(phase, period), np.append(volts, volts[0]), mean, 1)[:1]
-    times = np.linspace(0, period, 200, endpoint=False)
-    volts = np.interp((times + shift) % period, np.append(phase, period), np.append(volts, volts[0]))
-    step = period / 200
-    slope = float((np.interp(step, times, volts) - np.interp(-step % period, times, volts)) / (2 * step))
-    if slope <= 0:
-        raise ValueError("the ring period does not rise at its mean")
-    return RingPeriod(times, volts, period, mean, slope)
-
-
-def _ring_input(ring, crossings):
-    """PWL text of vin: the ring period repeated, with a rising crossing of its mean at each crossing. Each cycle
-    runs from half a reference period before its crossing, where the phase step does not reach the sampler."""
-    points = []
-    bounds = [0.0] + [(a + b) / 2 for a, b in zip(crossings[:-1], crossings[1:])] + [crossings[-1] + T_REF / 2]
-    for cross, start, end in zip(crossings, bounds[:-1], bounds[1:]):
-        first = math.floor((start - cross) / ring.period)
-        last = math.ceil((end - cross) / ring.period)
-        times = np.concatenate([cross + (k * ring.period + ring.times) for k in range(first, last + 1)])
-        keep = (times >= start) & (times < end)
-        values = np.tile(ring.volts, last - first + 1)[keep]
-        points += list(zip(times[keep], values))
-    return " ".join(f"{time:.6e} {value:.6f}" for time, value in points)
-
-
-def ring_end_to_end(corner, folder, header, cells, code, ring, vtune, frequency=None, lock=None):
-    """End-to-end gain of the sampler and transconductor driven by the ring's own period, about lock, given as
-    (phase offset in s, held value in V). Without it a first run takes the phase of zero charge over
-    +-RING_SEARCH_SWING of held value. The EndToEnd slope is the ring's slope at the held level, and its offsets
-    are from the lock phase. The deck's own lock can lie off the zero-charge phase, because in the loop the window
-    charge also balances the other currents on vtune."""
-    corner = corners.corner(corner) if isinstance(corner, str) else corner
-    _code(code)
-    if code == 0:
-        raise ValueError("code 0 is off")
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    delay = pulse_delay(corner, folder / "delay", header, cells)
-    frequency = 1 / ring.period if frequency is None else frequency
-
-    def run(name, offsets, repeat, lead):
-        crossings = _held_crossings(delay, offsets, repeat, lead)
-        return _end_to_end_run(corner, folder, header, cells, code, _ring_input(ring, crossings), len(crossings),
-                               ring.mean, vtune, f"ring of {ring.period * 1e12:.1f} ps", name=name)
-
-    # the search holds each phase for one cycle only, which places the lock phase well enough
-    if lock is None:
-        search = np.linspace(-RING_SEARCH_SWING, RING_SEARCH_SWING, RING_SEARCH_POINTS) / ring.slope
-        held, charges = run("search", search, 1, 1)
-        lock = zero_charge_offset(search, charges)
-        level = float(np.interp(lock, search, held))
-    else:
-        lock, level = lock
-    # the ring's slope where it is held at lock
-    slope = ring_slope_at(ring, level)
-    offsets = np.linspace(-END_TO_END_SWING, END_TO_END_SWING, END_TO_END_POINTS) / slope
-    held, charges = run("end_to_end", lock + offsets, END_TO_END_REPEAT, END_TO_END_LEAD)
-    fitted = _fitted_cycles(len(offsets))
-    return end_to_end_gain(slope, offsets, held[fitted] - level, charges[fitted], frequency)
-
-
-def zero_charge_offset(offsets, charges):
-    """Offset at which the charge per cycle crosses zero, interpolated between the bracketing points. The charge
-    must rise with the offset."""
-    offsets, charges = measure._array("offsets", offsets, 3), measure._array("charges", charges, 3)
-    if offsets.size != charges.size or np.any(np.diff(offsets) <= 0):
-        raise ValueError("need rising offsets, one charge each")
-    if np.any(np.diff(charges) <= 0):
-        raise ValueError("the charge does not rise steadily with a later crossing")
-    if not charges[0] < 0 < charges[-1]:
-        raise ValueError(f"the charge runs from {charges[0]:.3g} to {charges[-1]:.3g} C without crossing zero")
-    return float(np.interp(0.0, charges, offsets))
-
-
-def ring_slope_at(ring, level):
-    """Rising slope of the ring period where it passes level, V/s."""
-    rising = np.flatnonzero(np.diff(ring.volts) > 0)
-    low, high = ring.volts[rising].min(), ring.volts[rising].max()
-    if not low < level < high:
-        raise ValueError(f"the ring never rises through {level:.3f} V")
-    step = ring.times[1] - ring.times[0]
-    # the single rising edge around the period's start
-    edge = np.concatenate([ring.volts[ring.times > ring.period / 2], ring.volts[ring.times <= ring.period / 2]])
-    times = np.concatenate([ring.times[ring.times > ring.period / 2] - ring.period, ring.times[ring.times <= ring.period / 2]])
-    cross = measure.crossings(times, edge, level, 1)
-    if cross.size != 1:
-        raise ValueError(f"the ring rises through {level:.3f} V {cross.size} times in a period")
-    return float((np.interp(cross[0] + step, times, edge) - np.interp(cross[0] - step, times, edge)) / (2 * step))
+    held = np.interp(falls[1:] + 20e-12, t, vs) - vdd / 2
+    # The pulse edge itself moves by up to a picosecond with the input level, through the switches' gates, so the
+    # offsets are taken from the reference, which is what the loop's phase is measured against.
+    return end_to_end_gain(slope, offsets, held, charges, frequency)
 
 
 def end_to_end_gain(slope, offsets, held, charges, frequency=None):

@@ -1,11 +1,9 @@
 import math
-import re
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-from crobit import gm_bench, mismatch, netlist, spice
+from crobit import gm_bench, spice
 
 PERIOD = 4e-9
 
@@ -501,117 +499,3 @@ def test_window_runs_take_a_step_limit_and_keep_their_own_by_default(monkeypatch
             with pytest.raises(spice.SimulationError):
                 call(**step)
             assert expected in decks[-1]
-
-
-# SAMPLING PATH AS PLACED IN THE TOP
-
-SPICE = Path(__file__).resolve().parent.parent / "spice"
-
-
-def _cells():
-    text = "\n".join(path.read_text() for path in sorted(SPICE.glob("*.sp")))
-    # the kit's standard cells hold no drawn device, so empty ones stand in for them
-    kit = sorted(set(re.findall(r"\b(\w+_ASAP7_75t_L)\b", text)))
-    return text + "\n" + "\n".join(f".subckt {name} a\n.ends {name}" for name in kit)
-
-
-def test_wrapper_gives_each_device_the_loop_deck_name():
-    cells = _cells()
-    path, pulse = gm_bench._sampling_path("vin", "out", ["high", "lowd", "high", "lowd"])
-    bench = netlist.transistors("\n".join(path), cells)
-    pins = " ".join(["p"] * 29)
-    top = netlist.transistors(f"xtop {pins} crobit_top", cells)
-    own = [name for name in top if name.split(".")[2] in ("xbias", "xsspd", "xgm")]
-    assert pulse == "xtop.xsspd.pulse"
-    assert sorted(bench) == sorted(own)
-    assert any(name.startswith("n.xtop.xgm.") for name in bench)
-    assert any(name.startswith("n.xtop.xsspd.") for name in bench)
-    # the same names draw the same offsets, which the bench's own top-level instances did not
-    assert mismatch.draw(bench, 0.015, 1) == {name: value for name, value in mismatch.draw(top, 0.015, 1).items()
-                                              if name in bench}
-
-
-def test_wrapper_carries_the_top_wire_loads():
-    text = gm_bench.path_cell()
-    for net in ("ph1", "vs", "vr", "gate", "vtune", "ibn"):
-        assert f"cw_{net} {net} vss {{cwire*wire_scale*cscale}}" in text
-    assert "xgm vdd vss vs vr gate gmen ibn g0 g1 g2 g3 vtune crobit_gm" in text
-    with pytest.raises(ValueError):
-        gm_bench._sampling_path("vin", "out", ["high"] * 3)
-
-
-# RING-DRIVEN END TO END
-
-def _sine(frequency=6e9, amplitude=0.3, mean=0.42, periods=6, points=3000):
-    t = np.linspace(0, periods / frequency, points)
-    return t, mean + amplitude * np.sin(2 * math.pi * frequency * t + 0.4)
-
-
-def test_ring_period_of_a_sine():
-    ring = gm_bench.ring_period(*_sine())
-    assert ring.period == pytest.approx(1 / 6e9, rel=1e-4)
-    assert ring.mean == pytest.approx(0.42, abs=1e-4)
-    assert ring.slope == pytest.approx(0.3 * 2 * math.pi * 6e9, rel=1e-3)
-    assert ring.volts[0] == pytest.approx(0.42, abs=1e-3)
-    slow = gm_bench.ring_period(*_sine(frequency=3e9))
-    assert slow.slope == pytest.approx(ring.slope / 2, rel=1e-3)
-
-
-@pytest.mark.parametrize("case", ["short", "nan", "backwards", "chirp"])
-def test_ring_period_refuses_garbled_traces(case):
-    t, v = _sine()
-    if case == "short":
-        t, v = t[:400], v[:400]
-    elif case == "nan":
-        v = v.copy()
-        v[100] = np.nan
-    elif case == "backwards":
-        t = t[::-1]
-    elif case == "chirp":
-        v = 0.42 + 0.3 * np.sin(2 * math.pi * 6e9 * t * (1 + 2e8 * t))
-    with pytest.raises(ValueError):
-        gm_bench.ring_period(t, v)
-
-
-def test_ring_slope_at_a_level_off_the_mean():
-    ring = gm_bench.ring_period(*_sine())
-    expected = 0.3 * 2 * math.pi * 6e9 * math.cos(math.asin(-0.1 / 0.3))
-    assert gm_bench.ring_slope_at(ring, 0.32) == pytest.approx(expected, rel=2e-3)
-    with pytest.raises(ValueError):
-        gm_bench.ring_slope_at(ring, 0.75)
-
-
-def test_ring_input_crosses_the_mean_at_each_crossing():
-    ring = gm_bench.ring_period(*_sine())
-    crossings = [1.07e-9, 5.0702e-9, 9.0698e-9]
-    numbers = np.array(gm_bench._ring_input(ring, crossings).split(), dtype=float).reshape(-1, 2)
-    t, v = numbers[:, 0], numbers[:, 1]
-    assert np.all(np.diff(t) > 0)
-    for cross in crossings:
-        assert np.interp(cross, t, v) == pytest.approx(0.42, abs=1e-3)
-        assert np.interp(cross + 1e-12, t, v) > np.interp(cross - 1e-12, t, v)
-        assert np.interp(cross + ring.period / 4, t, v) == pytest.approx(0.72, abs=2e-3)
-
-
-def test_zero_charge_offset_of_a_line_and_refusals():
-    offsets = np.linspace(-3e-12, 3e-12, 7)
-    assert gm_bench.zero_charge_offset(offsets, 1e-4 * (offsets - 1e-12)) == pytest.approx(1e-12)
-    assert gm_bench.zero_charge_offset(offsets, 1e-4 * (offsets + 2e-12)) == pytest.approx(-2e-12)
-    for charges in (-1e-4 * offsets, 1e-4 * (offsets + 5e-12), np.full(7, 1e-16)):
-        with pytest.raises(ValueError):
-            gm_bench.zero_charge_offset(offsets, charges)
-    with pytest.raises(ValueError):
-        gm_bench.zero_charge_offset(offsets[::-1], 1e-4 * offsets[::-1])
-
-
-def test_end_to_end_fits_the_last_cycle_of_each_offset_after_the_lead():
-    offsets = [-2e-12, -1e-12, 0.0, 1e-12, 2e-12]
-    crossings = np.array(gm_bench._held_crossings(0.1e-9, offsets))
-    planned = crossings - gm_bench.REF_EDGE - 0.1e-9 - gm_bench.T_REF * np.arange(crossings.size)
-    lead, repeat = gm_bench.END_TO_END_LEAD, gm_bench.END_TO_END_REPEAT
-    assert crossings.size == lead + repeat * len(offsets)
-    # every cycle but the first reaches the fit, as _end_to_end_run returns them
-    fitted = gm_bench._fitted_cycles(len(offsets))
-    assert np.allclose(planned[1:][fitted], offsets)
-    assert np.allclose(planned[1:][fitted - 1], offsets)
-    assert fitted[-1] == crossings.size - 2

@@ -65,7 +65,7 @@ Every figure below comes from the transistor schematic, with crobit_bias as the 
 
 ### Kcp per code
 
-`kcp_table` of the kept version at codes 15 to 1 in one run, in µS. These tables were made with the devices at the top level of the deck and one cycle at each step. The note Transconductor: end-to-end gain in the loop's placement gives what the present bench (placed as xtop, two cycles at each step) reads at the controller's codes.
+`kcp_table` of the kept version at codes 15 to 1 in one run, in µS:
 
 | code | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -130,9 +130,7 @@ The narrowest range is 0.228 V, at code 3 at ff_cold, so every code that a pick 
 
 ### End to end
 
-The table below was made with the devices at the top level and one cycle at each offset. The bench now places the path as xtop and holds each offset for two cycles, and the note Transconductor: end-to-end gain in the loop's placement gives its figures against the loop deck.
-
-`crobit.gm_bench.end_to_end`: vin is a ramp that crosses vdd/2 at five offsets from the mean sampling instant, timed from the reference, so that the held value moves by ±20 mV. The ratio is the change in the held value over the change in the ramp at the sampling instant, and Kpd·Kcp is the charge per cycle per radian of a ring at the named frequency, over the reference period. The slopes are the ring's, as the loop bench measured them.
+`crobit.gm_bench.end_to_end`: vin is a ramp that crosses vdd/2 at five offsets from the mean sampling instant, one a cycle, timed from the reference, so that the held value moves by ±20 mV. The ratio is the change in the held value over the change in the ramp at the sampling instant, and Kpd·Kcp is the charge per cycle per radian of a ring at the named frequency, over the reference period. The slopes are the ring's, as the loop bench measured them.
 
 | corner | code | slope (V/ns), ring | ratio | Kcp seen from vin (µS) | Kpd·Kcp (µA/rad) | CPU (s) |
 |---|---|---|---|---|---|---|
