@@ -8,11 +8,11 @@ the reset sequence, a binary band search, the handoff to the sampling loop, lock
 Crobit is a pre-layout design on the ASAP7 low-threshold FinFET models at 0.7 V ±5% and -40 to 125 °C.
 
 This release holds every analog block in transistors, the controller in SystemVerilog and the behavioural model.
-The model meets bandwidth, peaking and the jitter estimate at every corner and the lock time at tt and ff_cold. On
-the transistor split run the loop locks at 3.0 and 6.0 GHz at tt and ss_hot; at ff_cold, N = 24 its settling run
-has not settled and N = 12 stops in its preset. The slice's step response is now read against a twin run without
-the step. The ring's bias node is still held by a bench element in the transistor runs (see the results). The
-duty-cycle monitor, the doubled wire loads and the logic's flow follow.
+The ring's bias line is now a low-impedance output diode that the running ring cannot pull, so no bench element
+sits inside a block in any measured run. At every loop point the loop bench measures the loop gain in situ on the
+whole transistor deck, and a model step built on those figures follows the transistor loop's step response. The
+model bench itself still runs on the block benches' figures. The duty-cycle monitor, the doubled wire loads and
+the logic's flow follow.
 
 ## Block diagram
 
