@@ -67,10 +67,11 @@ Faulty ring (tests/faults/ring_msb_on_bit3.patch on a copy of the tree), tuning 
 
 ## Limits and open points
 
-- The loop bench no longer holds ibf: its presets, slices, in-situ runs and the whole deck of `make lock` run on this line as it is.
+- The loop bench still holds ibf through its ideal switch and 1 nF. With these cells it no longer needs to, but the hold is not removed here.
 - At ff_cold the operating point with en low does not converge on some bands, because the ring's nodes float with no bias. The start deck then retries with ph0 held at the other rail, and if that fails too it starts from 0 V on every node with en low for 20 ns before en rises.
 - The start offset depends on the dummy's charge at each corner. It was tuned on these three corners and the fixed draw only.
 - Bias sensitivity near Kv was not reached. The gain is set by the feet's gm/ID, as explained at the top.
+- The notes Bias and mid-supply buffer, Bias noise and Bias start-up still describe the 2 MΩ output filter.
 
 ## Not run
 
