@@ -8,11 +8,10 @@ the reset sequence, a binary band search, the handoff to the sampling loop, lock
 Crobit is a pre-layout design on the ASAP7 low-threshold FinFET models at 0.7 V ±5% and -40 to 125 °C.
 
 This release holds every analog block in transistors, the controller in SystemVerilog and the behavioural model.
-The ring's bias line is now a low-impedance output diode that the running ring cannot pull, so no bench element
-sits inside a block in any measured run. At every loop point the loop bench measures the loop gain in situ on the
-whole transistor deck, and a model step built on those figures follows the transistor loop's step response. The
-model bench itself still runs on the block benches' figures. The duty-cycle monitor, the doubled wire loads and
-the logic's flow follow.
+At every loop point the loop bench measures the loop gain in situ on the whole transistor deck, and a model step
+built on those figures follows the transistor loop's step response. The model bench itself still runs on the block
+benches' figures, and the ring's bias node is still held by a bench element in the transistor runs. The
+duty-cycle monitor, the doubled wire loads and the logic's flow follow.
 
 ## Block diagram
 
@@ -50,45 +49,49 @@ release, which is the bench code that the sign-off runs, each with the bench's o
 | lowest frequency of the bands (GHz) | ≤ 3.0 | 2.403 | 2.193 | 2.739 | transistor schematic, `tuning`, standalone |
 | highest frequency of the bands (GHz) | ≥ 6.0 | 7.157 | 6.992 | 7.111 | same |
 | least overlap of adjacent bands (%) | ≥ 5 | 10.1 | 8.2 | 10.5 | same |
-| Kv on the band of 6.0 GHz (GHz/V) | ≤ 2.5 (plan, tt) | 2.27 | 2.79 | 1.85 | same, mean over the vtune range; 3.95 local at the lock point (tt, N = 24) |
-| ring's gain from its bias node, 6.0 GHz band (GHz/V) | near Kv (plan) | | | 71.3 | transistor schematic, `crobit.ring_bench.sensitivity_run` run by the tuning bench at ff_cold on an intermediate commit; tt and ss_hot not run on these cells |
+| Kv on the band of 6.0 GHz (GHz/V) | ≤ 2.5 (plan, tt) | 2.27 | 2.79 | 1.85 | same, mean over the vtune range; 4.07 local at the lock point in situ (tt, N = 24) |
+| ring's gain from its bias node, 6.0 GHz band (GHz/V) | near Kv (plan) | | | 71.3 | transistor schematic, `crobit.ring_bench.sensitivity_run` at ff_cold on an intermediate commit; tt and ss_hot not run on these cells |
 | ring's drift at constant vtune, 10 to 60 ns (ppm/ns) | ≤ 1.5 (plan) | 4.33 | 6.59 | 7.68 | drift deck of `crobit.ring_bench`, standalone |
-| locked at N = 24 | 1 | 1 | 1 | 0 | split run, standalone |
-| locked at N = 12 | 1 | 1 | 1 | stops in its preset | same; at ff_cold the five preset steps end 1905 ppm off the channel |
-| static phase error (ps) | ≤ 5 | 4.36 (N = 24), 1.59 (N = 12) | 1.80 (N = 24), 6.39 (N = 12) | | twin of the split run's slice, standalone; printed only for a locked point |
-| reference spur at N = 24 (dBc) | ≤ -32 | -53.1 | -54.7 | | same |
+| locked at N = 24 | 1 | 1 | 1 | 0 | split run, standalone with the bench's hold on ibf |
+| locked at N = 12 | 1 | not rerun | 1 | 1 | same; ff_cold now takes coarse preset steps |
+| static phase error (ps) | ≤ 5 | 4.55 (N = 24) | 1.64 (N = 24), 6.27 (N = 12) | 0.14 (N = 12) | twin of the slice, same runs; printed only for a locked point |
+| reference spur at N = 24 (dBc) | ≤ -32 | -53.2 | -52.6 | | same |
 | power at N = 24 (mW) | ≤ 13 | 1.33 | | | same |
-| settling static error and spread, N = 24 (ps) | | 4.84, 0.81 | 0.58 | 3.08, 1.19 | split run's settling, standalone |
-| slice decay a cycle, transistor and model, N = 24 | above its fit error | 0.080 ± 0.009, 0.143 | 0.268 ± 0.014, 0.106 | 0.0056 ± 0.0022, 0.128 | slice minus its twin, and the model's step, standalone |
-| model agreement, N = 24 (%) | ≤ 20 | 20.3 | 40.3 | 40.8 | same |
-| capture reach, N = 24 and 12 (ppm) | | 337, 521 | 463, 805 | | split run, from measured Kpd, end-to-end Kcp, Kv and linear range |
-| preset error, N = 24 and 12 (ppm) | ≤ 100 | 70.9, 29.8 | 12.4, 1.4 | | preset runs of the whole deck, standalone |
-| lock time over N = 12 to 24 (µs) | ≤ 3 | 2.78 | 3.13 | 2.65 | model, `model`, standalone |
-| closed-loop bandwidth (MHz) | 4 to 20 | 7.46 to 10.37 | 4.17 to 5.82 | 11.78 to 18.32 | same |
+| settling static error and spread, N = 24 (ps) | | 4.84, 0.81 | 0.58, 0.34 | 3.08, 1.19 | split run's settling, same runs |
+| slice decay a cycle, transistor, model in situ and on block figures, N = 24 | above its fit error | 0.081 ± 0.010, 0.101, 0.142 | 0.266 ± 0.015, 0.308, 0.104 | 0.0058 ± 0.0023, −0.002, 0.126 | slice minus its twin, and the model's steps, same runs |
+| model agreement, N = 24, in situ and on block figures (%) | ≤ 20 | 5.2, 19.5 | 5.7, 40.7 | 11.9, 41.1 | same; the tt in-situ figure from the same model step run afterwards on that run's record |
+| capture reach, N = 24 and 12 (ppm) | | 337, not rerun | 463, 805 | 133, 310 | split run, from measured Kpd, end-to-end Kcp, Kv and linear range |
+| preset error, N = 24 and 12 (ppm) | ≤ 100 | 70.9, not rerun | 12.4, 1.4 | 13.3, 96.3 | preset runs of the whole deck, same runs |
+| lock time over N = 12 to 24 (µs) | ≤ 3 | 2.75 | 3.11 | 2.65 | model, `model`, standalone |
+| closed-loop bandwidth (MHz) | 4 to 20 | 7.53 to 10.43 | 4.16 to 5.81 | 11.83 to 18.32 | same, on the block benches' gain |
 | peaking (dB) | ≤ 2 | 0.94 | 1.07 | 0.97 | same |
-| jitter, 10 kHz to 100 MHz at 6.0 GHz (ps) | ≤ 5 | 2.46 | 3.19 | 2.09 | estimate, `model`, standalone |
+| jitter, 10 kHz to 100 MHz at 6.0 GHz (ps) | ≤ 5 | 2.46 | 3.24 | 2.07 | estimate, `model`, standalone |
 | logic bench failures | 0 | 0 | | | controller through d_cosim around the behavioural loop, `make logic` |
 | unknown outputs after reset | 0 | 0 | | | controller in Icarus, `make logic` |
 | duty-cycle monitor, setup and hold slack, routing | | not built | | | |
 
 The slice's step response is the difference between the slice and a twin run of the same deck without the step,
-run side by side, so the start transient and any drift cancel, and its test asks for a fitted per-cycle decay above
-its own fit error (note on the slice). On that reading tt, N = 24 locks with a decay of 0.080 a cycle against the
-model's 0.143, and model_agreement reads 20.3 %, just over its 20 % limit. In situ at that point
-(`python3 -m crobit.insitu`, note on the loop gain in situ) Kpd·Kcp is 0.55 of the end-to-end figure that the model
-uses, local Kv agrees within 3 %, and the sampler loses 0.16 ps of the ring's phase a sample and adds a pull of 0.22
-of the loop's correction, over the tenth that the plan allows. The model is not yet rebuilt on these figures.
+run side by side, so the start transient and any drift cancel (note on the slice). Beside them the loop bench
+runs the whole deck at the slice's state with vtune forced, and prints Kpd·Kcp, the sampler's loss and pull and
+the local Kv against the figures that the model takes from the block benches (note on the loop gain in situ).
+Standalone, with the bench's hold on ibf, Kpd·Kcp in situ was 0.47 to 0.71 of the block
+bench's end-to-end figure and the sampler pulled the ring by 0.35 (tt) to 3.7 (ss_hot) times the loop's own
+correction. A model step built on the in-situ figures followed the transistor slice within 5.2 % (tt), 5.7 %
+(ss_hot) and 11.9 % (ff_cold) at N = 24, where the model on the block figures was 19.5 to 41 % off. So the loop and
+its parts now agree, while the model bench still runs on the block figures and reads a loop about twice as fast
+as the transistor one. The sampler's pull, over the tenth that the plan allows, stays open (`sampler_pull`).
 
-The ring's bias node ibf is still held by a bench switch and 1 nF through the presets and slices. Without it the
-ring drifts 4.3 to 7.7 ppm/ns at constant vtune, against about 1.5 ppm/ns that the integral path can follow,
-because its feet draw a few nanoamperes less gate current once it runs and that current flows through the 2 MΩ
-bias filter (note on the ring pulling its bias line). This stays open in `signoff/pending` (loop_bias_hold).
+The ring's bias node ibf is still held by a bench switch and 1 nF through the presets, slices and in-situ runs.
+Without it the ring drifts 4.3 to 7.7 ppm/ns at constant vtune, against about 1.5 ppm/ns that the integral path
+can follow, because its feet draw a few nanoamperes less gate current once it runs and that current flows through
+the 2 MΩ bias filter (note on the ring pulling its bias line). A bias cell that drives ibn from a 2 mA output diode,
+fed by sources on a 50 kΩ, 37 pF filtered line, was built and brought the drift to 0.15 to 0.40 ppm/ns with every
+tuning row met, but on a clean clone's CI run the model bench failed on it at every corner (the pump's dead-zone
+passes did not converge, one ring-gain operating point failed, and bandwidth_low read 3.56 MHz at ss_hot), so it
+was taken back and stays open in `signoff/pending` (loop_bias_hold).
 
-`make lock`, the whole transistor deck at tt and N = 24 from a fifth of a period, was last run on the second
-release's cells, which this release keeps (hold released at 3.5 ns, 2652 s of ngspice CPU). It did not lock.
-Between samples the ring went from +100 to +1470 ppm in 290 ns while vtune stayed within 0.5 mV of 307 mV, the
-error grew from 32.6 to 85 ps, slipped a cycle at 215 ns and ran on through zero (locked = 0, spread 75.5 ps).
-That is the drift of the bias node above, and it was not rerun on this release, whose cells are unchanged.
+`make lock`, the whole transistor deck at tt and N = 24 from a fifth of a period, was not rerun on this release. On
+the second release's cells, which this release keeps, it did not lock, because of the bias drift above.
 
 The figure below is drawn from the record (loop.json) of the standalone split run at tt and N = 24 on the previous
 release's bench and cells, the last run of that point that locked.
@@ -102,25 +105,25 @@ table's tt column holds the present figures.
 ![Tuning curves at tt](doc/plots/tuning_tt.png)
 
 Figures not yet met or parts not yet built stand in `signoff/pending` with their reasons, and CI prints that list.
-`.ci/run` on a clean clone of commit e8bc324 with an empty HOME gave every loop and model figure above to the last
-printed digit. Its check of the rows ended OPEN (every failing row pending) after 3092 s and its faults took 964 s,
-about 68 minutes in all against the 45 that this configuration allows. Its verdict was FAIL, because the drift and
-bias-gain runs then in the tuning bench stopped at ff_cold on the planted ring fault, so band_overlap gave no value
-there; those runs were taken out of the bench in commit 273ad0a. `signoff run --only faults` on a clean clone of
-273ad0a then ran each planted fault: the ring fault made band_overlap fail at tt, ss_hot and ff_cold (-29.5,
--34.1 and -25.2 %) with no stop, and the gm and logic faults failed their runs as before. Its clean reference run
-of the rows, which reruns the loop points, had not finished when this release was closed, so that verdict is not
-recorded.
-CPU of each bench in that run, as each printed it:
+`.ci/run` was not run whole on this release's final commit. It was started on a clean clone with an empty HOME on
+the commit that still held the low-impedance bias line (bd7104d with the block bench's placement fix taken back,
+commit 6a78d81), and its figures up to the time of writing are these: the tuning rows passed at every corner with
+the drift at 0.15 to 0.40 ppm/ns; tt, N = 12 locked without any hold on ibf (static error 5.97 ps, spur −61.8 dBc,
+power 3.22 mW, 1972 CPU s); the model bench failed at every corner as described above. Its verdict is therefore a
+FAIL on that commit, and it was not awaited. An earlier start of the same run on commit bd7104d had stopped on the
+block bench's placement fix at ff_cold, which was then taken back.
+
+CPU of each bench, standalone runs of this release's bench code on a machine shared with other runs (so the
+figures read high; the same settling run took 387 s alone and 560 s shared):
 
 | bench | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| loop, N = 24 (ngspice s) | 1451 | 1541 | 2892 |
-| loop, N = 12 (ngspice s) | 1410 | 1418 | stops in its preset |
-| model (s, its own and every child's) | 711 | 686 | 778 |
-| model, wall (s) | 262 | 218 | 244 |
+| loop, N = 24 (ngspice s) | 2368, of which in situ 458 | 2101, in situ 330 | 3511, in situ 496 |
+| loop, N = 12 (ngspice s) | not rerun | 2095, in situ 327 | 4096, in situ 648 |
+| model (s, its own and every child's) | 635 | 742 | 627 to 763 |
 
-Every loop point is over the 1200 CPU seconds planned, and the tuning bench does not print its CPU.
+Every loop point is over the 1200 CPU seconds planned (pending `loop_cost`). At ff_cold every whole-deck run after
+the first falls back to the 1.5 ps step limit (note on the slice).
 
 ## Using it
 
