@@ -36,5 +36,14 @@ The output line settles within 5 ns of a ring start and the drift is gone. The u
 ## Open
 
 - The cells in spice/ are unchanged, so the loop bench still needs its hold on ibf.
-- The jitter of the low-impedance version was run at tt only, and its start-up was not made to work.
+- The jitter of the first low-impedance version was run at tt only, and its start-up was not made to work.
+- A second version (a fast copy of the core for start-up, a 50 kΩ, 37 pF filter on a copy that only the output
+  sources load, 2 mA of PMOS sources into an 384-fin NMOS diode as ibn, a charge dummy on the bypass switch, and
+  20 Ω in place of the ring's 500 Ω) started at every corner and passed the tuning rows: drift 0.27, 0.15 and
+  0.40 ppm/ns, offset −13.7, −12.5 and +23.7 ppm 128 ns after en, bias gain 53, 38 and 70 GHz/V at tt, ss_hot and
+  ff_cold, jitter 2.49 ps at tt and 2.53 ps at ss_hot by `crobit.jitter`, about 2 mW. With it tt, N = 12 locked in
+  CI with no hold on ibf. The model bench failed on it at every corner in the same CI run: the pump's dead-zone
+  passes did not converge (the up zone moved by 3 to 8.5 ps between the last two passes), one ring-gain operating
+  point failed at tt, and bandwidth_low read 3.56 MHz at ss_hot. It is therefore not in spice/, and why the pump's
+  zone moves with it was not found.
 - `crobit.ring_bench` has the drift and bias-gain runs with their tests, but the tuning bench does not call them. Called from the tuning bench on an intermediate commit they read 71.3 GHz/V and 7.68 ppm/ns at ff_cold on the present cells, and the sensitivity deck stopped with a time step too small at ff_cold on the ring of the planted band fault, which voided the bench's figures there. They come back into the bench once that deck converges on a faulty ring too.
