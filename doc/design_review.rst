@@ -378,8 +378,10 @@ are numbered on. The figures are those of standalone runs of this release's benc
      - A bench switch and 1 nF hold the ring's bias node through the presets and slices. The ring gains 52 to
        71 GHz/V from it and drifts 4.3 to 7.7 ppm/ns at constant vtune without the hold.
      - serious
-     - Open. A low-impedance bias line removed the drift but cost 0.9 mW to keep its noise and did not start at
-       ss_hot. The drift and bias-gain runs are in ``crobit.ring_bench``, not yet in the tuning bench.
+     - Open. A first low-impedance bias line removed the drift but did not start at ss_hot. A second one (2 mA
+       output diode on a 50 kΩ, 37 pF filtered line) started at every corner, met the tuning rows with a drift of
+       0.15 to 0.40 ppm/ns and locked tt, N = 12 without the hold in CI, but the model bench failed on it at every
+       corner, so it is not in the cells. The drift and bias-gain runs are in ``crobit.ring_bench``.
      - ``crobit.ring_bench.drift_run`` and ``sensitivity_run``, ``test_drift_*``,
        ``test_sensitivity_*``, note on the ring pulling its bias line, ``signoff/pending`` (loop_bias_hold).
    * - 25
