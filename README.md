@@ -109,7 +109,9 @@ Figures not yet met or parts not yet built stand in `signoff/pending` with their
 the commit that still held the low-impedance bias line (bd7104d with the block bench's placement fix taken back,
 commit 6a78d81), and its figures up to the time of writing are these: the tuning rows passed at every corner with
 the drift at 0.15 to 0.40 ppm/ns; tt, N = 12 locked without any hold on ibf (static error 5.97 ps, spur −61.8 dBc,
-power 3.22 mW, 1972 CPU s); the model bench failed at every corner as described above. Its verdict is therefore a
+power 3.22 mW, 1972 CPU s) and ss_hot, N = 12 locked (2.13 ps, 2590 CPU s), but tt, N = 24 did not (its settling run
+spread 1.13 ps over the last 16 cycles against 1.0; model_agreement 8.6 %); the model bench failed at every corner
+as described above. Its verdict is therefore a
 FAIL on that commit, and it was not awaited. An earlier start of the same run on commit bd7104d had stopped on the
 block bench's placement fix at ff_cold, which was then taken back.
 
