@@ -59,7 +59,7 @@ release, which is the bench code that the sign-off runs, each with the bench's o
 | power at N = 24 (mW) | ≤ 13 | 1.33 | | | same |
 | settling static error and spread, N = 24 (ps) | | 4.84, 0.81 | 0.58, 0.34 | 3.08, 1.19 | split run's settling, same runs |
 | slice decay a cycle, transistor, model in situ and on block figures, N = 24 | above its fit error | 0.081 ± 0.010, 0.101, 0.142 | 0.266 ± 0.015, 0.308, 0.104 | 0.0058 ± 0.0023, −0.002, 0.126 | slice minus its twin, and the model's steps, same runs |
-| model agreement, N = 24, in situ and on block figures (%) | ≤ 20 | 5.2, 19.5 | 5.7, 40.7 | 11.9, 41.1 | same; the tt in-situ figure from the same model step run afterwards on that run's record |
+| model agreement, N = 24, in situ and on block figures (%) | ≤ 20 | 5.23, 19.5 | 5.7, 40.7 | 11.9, 41.1 | same; tt from a standalone run of the final commit |
 | capture reach, N = 24 and 12 (ppm) | | 337, not rerun | 463, 805 | 133, 310 | split run, from measured Kpd, end-to-end Kcp, Kv and linear range |
 | preset error, N = 24 and 12 (ppm) | ≤ 100 | 70.9, not rerun | 12.4, 1.4 | 13.3, 96.3 | preset runs of the whole deck, same runs |
 | lock time over N = 12 to 24 (µs) | ≤ 3 | 2.75 | 3.11 | 2.65 | model, `model`, standalone |
@@ -120,7 +120,7 @@ figures read high; the same settling run took 387 s alone and 560 s shared):
 
 | bench | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| loop, N = 24 (ngspice s) | 2368, of which in situ 458 | 2101, in situ 330 | 3511, in situ 496 |
+| loop, N = 24 (ngspice s) | 1983 on the final commit, of which in situ 351 | 2101, in situ 330 | 3511, in situ 496 |
 | loop, N = 12 (ngspice s) | not rerun | 2095, in situ 327 | 4096, in situ 648 |
 | model (s, its own and every child's) | 635 | 742 | 627 to 763 |
 
