@@ -41,7 +41,7 @@ Each device is picked from the gm/ID tables at the current it carries at mid vtu
 | plate hold resistors | 2 MΩ down to 125 kΩ (rscale) | hold off plates at vdd (see Ring: drift from floating band-capacitor plates) |
 | tail degeneration, between the two tails | 4 kΩ (rscale) | widens the steering so the local gain does not peak |
 | mid-supply divider | 20 kΩ + 20 kΩ, 2 pF (cscale) | gate of the pair's second side, settled in 0.1 µs |
-| bias filter | 500 Ω, 4 pF (rscale, cscale) | keeps ring kick-back off the shared ibn line, behind the 2 MΩ filter in crobit_bias (see Bias noise) |
+| bias filter | 20 Ω, 4 pF (rscale, cscale) | keeps ring kick-back off the shared ibn line, which is the 40 Ω output diode of crobit_bias (see Bias: a ring bias line that the running ring cannot pull) |
 
 The band plan follows from the corner spread of a band. From ss_hot to ff_cold a band speeds up by 1.36 at code 0, where the band capacitors (cscale 1.2 against 0.8) dominate, and by 1.08 at code 31. Reaching 6.6 GHz at ss_hot and 2.8 GHz at ff_cold then needs a ratio near 2.8 between the fastest and slowest band at one corner. The fixed output capacitor sets the top band, and the band capacitors were scaled to that ratio. The largest band step, near 6 GHz, is then 4.5 % at tt and 4.8 % at ss_hot, and the fine range must cover that step plus the overlap.
 

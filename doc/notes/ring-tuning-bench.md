@@ -38,4 +38,4 @@ A larger maximum step does not help (2.5 ps for codes 16 to 31 and 4 ps below, s
 - At ff_cold the operating point failed at some codes, first with gmin and source stepping both giving up, later with NaN node voltages. Three changes cleared most cases: a 1 TΩ shunt on every node (rshunt), ph0 held at 0.1 V for the operating point by a bench switch that opens 5 ps into the run (in place of .ic), and the divider's dynamic nodes kept out of the deck (see below). A point that still fails is run once more on its own with ph0 held at vdd − 0.1 V, and a second failure stops the bench.
 - Releasing the divider's reset during the run stopped the transient (timestep too small), so the divider, when placed, stays in reset. Its clock input loads ph2 in the same way.
 - The whole divider held static more than doubled the CPU time of every run (about 7 s against 3 s a point at ff_cold) and slowed every operating point. By default ph2 is loaded with a kit inverter slightly larger than the divider's input stage. On an earlier version of the ring at ff_cold the two loads gave f_low 2.6643 against 2.6668 GHz and f_high 9.967 against 9.989 GHz, so the inverter reads low by 0.1 to 0.2 %.
-- With the bias filter in the ring at 100 kΩ and 200 fF, the start of oscillation kicked ibf by about 4 mV through the feet's gate capacitance, and the frequency then drifted by 3.5 % over 40 ns as the filter recovered. The filter then became 10 kΩ with 2 pF, which kept the same corner (8 MHz) and left a drift of 0.15 % over 20 ns. It is now 500 Ω with 4 pF behind the 2 MΩ output filter of crobit_bias (see Bias noise), and the jitter estimate's kick runs (about 30 ns) now read 0.08 to 0.14 % under the 3 ns probe runs that planned them.
+- With the bias filter in the ring at 100 kΩ and 200 fF, the start of oscillation kicked ibf by about 4 mV through the feet's gate capacitance, and the frequency then drifted by 3.5 % over 40 ns as the filter recovered. The filter then became 10 kΩ with 2 pF, which kept the same corner (8 MHz) and left a drift of 0.15 % over 20 ns. It was then 500 Ω with 4 pF behind a 2 MΩ output filter in crobit_bias, and is now 20 Ω with 4 pF on the bias cell's low-impedance output diode (see Bias: a ring bias line that the running ring cannot pull).
