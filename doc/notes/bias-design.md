@@ -1,19 +1,21 @@
 # Bias and mid-supply buffer
 
-The bias is a beta multiplier. A diode NMOS (core) and a degenerated NMOS eight times its size share a PMOS mirror (ibp), and the resistor in the degenerated source sets the current, so the transconductance of a device biased from it follows 1/Rset. ibn is the core line behind a 2 MΩ output filter, which a switch shorts for about 150 ns after enable (see Bias noise). The transconductor's Gm therefore tracks the filter resistor, which is of the same kind, and the resistor spread cancels in Gm·R. A start-up device injects current from ibp into the core while the core is low, and a sense device turns it off once the core runs. Every core device is a row of one-fin or four-fin instances to average the fixed threshold draw (see the note on mismatch).
+The bias is a beta multiplier. A diode NMOS (core) and a degenerated NMOS eight times its size share a PMOS mirror (ibp), and the resistor in the degenerated source sets the current, so the transconductance of a device biased from it follows 1/Rset. The transconductor's Gm therefore tracks the loop filter's resistor, which is of the same kind, and the resistor spread cancels in Gm·R. A start-up device injects current from ibp into the core while the core is low, and a sense device turns it off once the core runs. Every core device is a row of one-fin or four-fin instances to average the fixed threshold draw (see Bias: core current lost to the fixed mismatch draw).
+
+ibn is not the core line itself. A fast copy of the core, at ten times its current, charges a 50 kΩ, 37 pF filter, and the filtered line (quiet) drives 2 mA of PMOS output sources into an NMOS diode whose gate line is ibn, about 40 Ω. A switch shorts the filter resistor until the enable timer runs out, and a dummy cancels its charge on quiet. Every stage of this chain is a mirror of the core, so ibn follows 1/Rset like the core. The output stage, its sizes and its measured figures are in Bias: a ring bias line that the running ring cannot pull.
 
 | port | use |
 |---|---|
 | en | high enables, low stops every current |
-| ibn | gate line of the NMOS reference diode, behind the output filter |
-| ibp | gate line of the PMOS reference diode |
+| ibn | gate line of the output NMOS diode, 2 mA at tt, about 40 Ω |
+| ibp | gate line of the core's PMOS diode, 80 µA at tt |
 | vmid | vdd/2 for the filter preset, buffered |
 
 ## Unit currents
 
-Every figure in this note comes from the transistor schematic of crobit_bias as it is in spice/. The decks that made them are not kept in the project, so no project command repeats them.
+The core's NMOS diode is 16 fins and its PMOS diode 24 fins, all at l = 42 nm, and both carry 80 µA at tt. The output diode is 384 fins at l = 42 nm carrying 2 mA, so ibn keeps a density of 5 µA per fin and a mirror fin at l = 42 nm draws 5 µA in saturation. ibn sits at 368.2 mV at tt, against 368.8 mV on the earlier 2 MΩ line.
 
-The NMOS reference is 16 l = 42 nm fins carrying 80 µA at tt, so a mirror fin at l = 42 nm draws 5 µA in saturation. The PMOS reference is 24 l = 42 nm fins carrying the same 80 µA. Operating point without mismatch:
+The operating point below was measured without mismatch on the earlier 2 MΩ line, where ibn was the core's own diode line behind the filter. The core and Rset are unchanged since, but the ibn column and the mirror fin currents have not been repeated on the output diode. The decks are not kept in the project.
 
 | corner | reference current, through Rset (µA) | ibn (V) | ibp (V) | one NMOS mirror fin at 0.35 V (µA) | one PMOS mirror fin at 0.35 V (µA) |
 |---|---|---|---|---|---|
@@ -21,13 +23,13 @@ The NMOS reference is 16 l = 42 nm fins carrying 80 µA at tt, so a mirror fin a
 | ss_hot | 86.3 | 0.388 | 0.278 | 5.00 | 3.54 |
 | ff_cold | 82.5 | 0.358 | 0.360 | 5.14 | 3.41 |
 
-The mirror currents hold within 3 % over the corners because the resistor spread (1.2 at ss_hot, 0.8 at ff_cold) offsets the change in the devices.
+The mirror currents held within 3 % over the corners because the resistor spread (1.2 at ss_hot, 0.8 at ff_cold) offsets the change in the devices.
 
 ## Mid-supply buffer
 
 The filter preset holds vtune (80 pF, up to 96 pF with cscale) at vmid and must settle within 32 reference cycles (128 ns). A plain divider would need a few hundred ohms and draw about 0.5 mW, so vmid comes from a class-AB source follower instead. An equal-resistor string (30 kΩ each side, rscale) carries a diode NMOS and a diode PMOS in its middle, and 64-fin follower devices copy those two diodes onto vmid. The follower carries about 114 µA at tt with no load and gives much more on a large step.
 
-Settling of 96 pF from a rail, transient with the fixed mismatch draw. These runs were made before the output filter and were not repeated, and the path changed only by two switches that are off while enabled:
+The settling of 96 pF from a rail below was measured by transient with the fixed mismatch draw on the cell before any output filter, and was not repeated. The string and the follower have since gained only two switches, which are off while enabled.
 
 | corner | final vmid (V) | vdd/2 (V) | error at 128 ns from 0 V (mV) | error at 128 ns from vdd (mV) |
 |---|---|---|---|---|
@@ -39,8 +41,10 @@ The 9 mV left at ss_hot is 3 % of the vtune range and shifts the ring by under 0
 
 ## Power and enable
 
-With en high the bias draws about 280 µA at tt without mismatch (0.20 mW), of which the core takes about 165 µA and the follower most of the rest, and about 260 µA with the fixed draw. With en low every current path is cut, and two switches hold the string's middle and vmid low so that no node floats: the supply current is 18 nA at tt, 335 nA at ss_hot and 3 nA at ff_cold, all leakage.
+At the operating point at tt the supply of the bias and the bench's drivers carries 2.86 mA (2.0 mW), of which the output stage takes 2.0 mA and the fast copy 0.8 mA. The output current is set by noise (see Bias noise).
+
+With en low every current path is cut. enb holds the core low, so the fast copy and the output sources are off, and further switches hold ibp high, ibn low, and the string's middle and vmid low, so that no node floats. quiet is left on the bypass switch, which is on while disabled. On the cell before the fast copy and the output stage, the supply current with en low was 18 nA at tt, 335 nA at ss_hot and 3 nA at ff_cold, all leakage.
 
 ## Operating point
 
-The first version of the core, with single devices, gave ngspice a wrong operating point at tt without a hint (ibp above vdd after gmin stepping). The present core converges on its own at all three corners (at ss_hot through source stepping), but the tuning bench's full deck still places .nodeset on ibn, ibp and the core line and a 1 TΩ shunt on every node, which it needs at ff_cold.
+The first version of the core, with single devices, gave ngspice a wrong operating point at tt without a hint (ibp above vdd after gmin stepping). The tuning bench's full deck places .nodeset on ibn, ibp and the core line and a 1 TΩ shunt on every node, which it needs at ff_cold.
