@@ -24,7 +24,6 @@ SETTLE_LIMIT = 160  # reference cycles
 PUMP_CODE = 3
 LEAD_IN = 4e-9  # transistor ring running before the first reference edge of the slice
 PRESET_AFTER = 0.3e-9  # preset run after its last reference edge, past the sampling pulse
-BIAS_HOLD = LEAD_IN - 0.5e-9  # the ring's bias filter held until then, before the earliest first edge
 PRESET_ATTEMPTS = 5  # three steps left 296 ppm at ff_cold and N = 24, where the band flattens
 COARSE_TOLERANCE = 2000e-6  # over six times the sampler's largest pull on the ring's frequency (ss_hot)
 COARSE_STEPS = 3
@@ -141,7 +140,7 @@ def main():
         preset, ring_start = loop_bench.run_started(
             setup, f"preset{attempt}", stop, [f"v({SAMPLED})", f"v({SAMPLER})"],
             lambda shunt, kick: loop_bench.body(levels, edge, vtune_force=vtune, initial=preset_initial, shunt=shunt,
-                                                kick=kick, bias_hold=stop + 1e-9), start=ring_start)
+                                                kick=kick), start=ring_start)
         t_free, v_free = preset[:, 0], preset[:, 1]
         pulses = sampling_instants(t_free, preset[:, 2], vdd)
         pulses = pulses[pulses > edge]
@@ -447,14 +446,13 @@ def split_run(setup, levels, ring, vtune, kv, fit, osdi, crossings_free, sampler
         edges = [first + k * T_REF + (step if k >= LOCK_CYCLES else 0.0) for k in range(LOCK_CYCLES + STEP_CYCLES + 1)]
         reference = "vref ref_source 0 " + reference_pwl(vdd, edges)
         return lambda: loop_bench.run_started(setup, name, slice_stop, vectors, lambda shunt, kick: loop_bench.body(
-            levels, 1.0, initial=slice_initial, shunt=shunt, kick=kick, reference=reference,
-            bias_hold=slice_stop + 1e-9), start=ring_start)[0]
+            levels, 1.0, initial=slice_initial, shunt=shunt, kick=kick, reference=reference), start=ring_start)[0]
 
     # the in-situ runs hold vtune at the lock value, where the transistor ring runs off the preset by Kv times the
     # step from the preset vtune
     drift = record["preset_drift_s"] + float(fit.gain(vtune)) * (v_lock - vtune) / target * T_REF
     point = insitu.Point(setup, levels, v_lock, ring_start, crossings_free, sampler_delay, period, lock.static_error,
-                         ring.level, drift, bias_hold=True)
+                         ring.level, drift)
     jobs = {"slice": slice_job("slice", PHASE_STEP), "twin": slice_job("twin", 0.0)} | dict(insitu.jobs(point))
     runs = spice.side_by_side(jobs, workers=SLICE_WORKERS)
     gains = insitu.combine(point, {name: runs.pop(name) for name, _ in insitu.jobs(point)}, record["end_to_end"]["kpd_kcp"],
@@ -548,7 +546,7 @@ def whole_deck(setup, levels, ring, vtune, first, target, cycles, record, ring_s
     initial = {VTUNE: vtune, C1_NODE: vtune, VR: ring.level, VS: ring.level}
     vectors = [f"v({SAMPLED})", f"v({SAMPLER})", f"v({VTUNE})", "v(out)", "i(vip)", "v(act)"]
     data, _ = loop_bench.run_started(setup, "whole", stop, vectors, lambda shunt, kick: loop_bench.body(
-        levels, first, initial=initial, shunt=shunt, kick=kick, bias_hold=BIAS_HOLD), start=ring_start)
+        levels, first, initial=initial, shunt=shunt, kick=kick), start=ring_start)
     t = data[:, 0]
     samples, errors = errors_of(t, data[:, 1], data[:, 2], ring.level, vdd, after=LEAD_IN - period)
     lock, slips = judge_transient(errors, period)

@@ -182,7 +182,6 @@ class Point:
     lock_error: float  # sampling error that the settling run settled to
     level: float  # mean of ph1
     drift: float = 0.0  # sampling error gained per reference cycle with vtune forced, s
-    bias_hold: bool = False  # the ring's bias node held to the run's end, as the slice holds it
 
 
 @dataclasses.dataclass
@@ -236,7 +235,7 @@ def window_run(point, name, gm_on, placements=PLACEMENTS):
     reference = "vref ref_source 0 " + loop_run.reference_pwl(vdd, edges)
     data, _ = loop_bench.run_started(setup, name, stop, vectors, lambda shunt, kick: loop_bench.body(
         levels, 1.0, vtune_force=point.vtune, initial=_initial(point, point.vtune), shunt=shunt, kick=kick,
-        reference=reference, bias_hold=stop + 1e-9 if point.bias_hold else None), start=point.start)
+        reference=reference), start=point.start)
     t, ph1, pulse, vs, ph2, current = data.T
     samples, errors = loop_run.errors_of(t, ph1, pulse, point.level, vdd, after=edges[0])
     if samples.size != edges.size:
@@ -261,8 +260,7 @@ def ring_run(point, name, offset):
     setup = point.setup
     vtune = point.vtune + offset
     data, _ = loop_bench.run_started(setup, name, KV_STOP, [f"v({RING_READ})"], lambda shunt, kick: loop_bench.body(
-        point.levels, 1.0, vtune_force=vtune, initial=_initial(point, vtune), shunt=shunt, kick=kick,
-        bias_hold=KV_STOP + 1e-9 if point.bias_hold else None), start=point.start)
+        point.levels, 1.0, vtune_force=vtune, initial=_initial(point, vtune), shunt=shunt, kick=kick), start=point.start)
     t, ph2 = data[:, 0], data[:, 1]
     level = float(np.mean(ph2[t > KV_FROM]))
     frequency = ring_frequency(measure.crossings(t, ph2, level, 1), KV_FROM, KV_STOP)

@@ -56,12 +56,10 @@ def controls(band, gm_code, pump_code, ndiv, *, gm_on, pump_on, preset=0, dzw=1)
     return levels
 
 
-def body(levels, ref_delay, vtune_force=None, initial=None, shunt=SHUNTS[0], kick=0.0, top=None, reference=None,
-         bias_hold=None):
+def body(levels, ref_delay, vtune_force=None, initial=None, shunt=SHUNTS[0], kick=0.0, top=None, reference=None):
     """The deck around crobit_top, or around the text of another top level given as top: its own supply, control
     levels and reference through kit inverters, and the spine. reference replaces the source line of the
-    reference, a pulse from ref_delay on. bias_hold (s) holds the ring's bias filter at its operating point until
-    then."""
+    reference, a pulse from ref_delay on."""
     # A shunt on every node lets the operating point converge past the divider's and the transconductor's
     # high-impedance nodes. At 1 Gohm, the last one tried, it adds under 1 nA to any node.
     if top is None:
@@ -98,18 +96,6 @@ def body(levels, ref_delay, vtune_force=None, initial=None, shunt=SHUNTS[0], kic
     lines.append(f"cspine out 0 {{{SPINE_F:.3e}*cscale}}")
     if vtune_force is not None:
         lines += [f"vforce vtune_source 0 {vtune_force:.6f}", f"rforce vtune_source {VTUNE} 10"]
-    # BIAS FILTER HOLD
-    # The running ring moves its bias node ibf away from the operating point, and the bias line behind it settles
-    # over microseconds (2 MOhm filter), while the ring gains about 48 GHz/V from that node. A 1 nF capacitor
-    # holds the node at its operating point until bias_hold, so a run of tens of nanoseconds sees one ring
-    # throughout; the short runs hold it to their end, and the long whole-deck run releases it before its first
-    # reference edge.
-    if bias_hold is not None:
-        if top is not None:
-            raise ValueError("the bias filter hold needs the transistor ring")
-        lines += [f"shold {RING_BIAS} bias_hold hold_control 0 bias_switch",
-                  f"vhold_control hold_control 0 pwl(0 1 {bias_hold:.6e} 1 {bias_hold + 10e-12:.6e} 0)",
-                  "chold bias_hold 0 1n", ".model bias_switch sw vt=0.5 vh=0.1 ron=1 roff=1e15"]
     initial = {RING_KICK: kick} | (initial or {})
     lines.append(".ic " + " ".join(f"v({node})={value:.6f}" for node, value in initial.items()))
     return "\n".join(lines) + "\n"
@@ -202,7 +188,7 @@ def free_run(setup, band, vtune, ndiv, name, stop=2.5e-9, gm_code=8):
     levels = controls(band, gm_code, 0, ndiv, gm_on=True, pump_on=False)
     data = run(setup, name, stop, [f"v({SAMPLED})"],
                lambda shunt, kick: body(levels, 1e-9, vtune_force=vtune, initial={VTUNE: vtune, C1_NODE: vtune},
-                                        shunt=shunt, kick=kick, bias_hold=0.7e-9))
+                                        shunt=shunt, kick=kick))
     t, v = data[:, 0], data[:, 1]
     keep = t > 0.8e-9
     t, v = t[keep], v[keep]
