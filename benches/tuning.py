@@ -87,6 +87,18 @@ def main(argv=None):
     if arguments.plot:
         plot(points, corner, v_low, v_high, arguments.plot)
 
+    # BIAS SENSITIVITY, DRIFT AND START
+    # All three run on the band that holds 6.0 GHz, at mid vtune forced through 10 ohm. The start run raises en
+    # from the disabled state and compares the ring just before the band search with the drift run's frequency.
+    middle = (v_low + v_high) / 2
+    six = results["kv_6g_code"]
+    drift, final = ring_bench.drift_run(corner, folder / "drift", header, cells, six, middle)
+    bias_gain = ring_bench.sensitivity_run(corner, folder / "sensitivity", header, cells, six, middle)
+    settling = ring_bench.settling_run(corner, folder / "settling", header, cells, six, middle, final)
+    record["figures"] |= {"drift_ppm_per_ns": drift, "bias_sensitivity_ghz_per_v": bias_gain,
+                          "start_offset_ppm": settling, "drift_frequency_ghz": final / 1e9}
+    (folder / "tuning.json").write_text(json.dumps(record, indent=1))
+
     fastest = max(high for _, high in ranges.values())
     div_margin = divider_limit(corner, folder, header, cells) / fastest
 
@@ -98,6 +110,9 @@ def main(argv=None):
         print(f"{name} = {results[name]:.4f}")
     print(f"kv_6g_code = {results['kv_6g_code']}")
     print(f"div_margin = {div_margin:.4f}")
+    print(f"bias_sensitivity_ghz_per_v = {bias_gain:.4f}")
+    print(f"drift_ppm_per_ns = {abs(drift):.4f}")
+    print(f"start_offset_ppm = {abs(settling):.2f}")
     return 0
 
 

@@ -27,6 +27,10 @@ DRIFT_WINDOW = (10e-9, 60e-9)
 DRIFT_STOP = 61e-9
 SENSITIVITY_STEP = 2e-3  # V, each side of the bias line's operating point
 SENSITIVITY_STOP = 6e-9
+ENABLE_AT = 1e-9  # en rises in the start-up run
+SEARCH_WAIT = 128e-9  # 32 reference cycles from en to the band search
+SETTLED_SPAN = 8e-9  # frequency window that ends at the band search
+POWER_UP_LEAD = 20e-9  # en held low after a start from 0 V, when the disabled operating point fails
 
 
 @dataclasses.dataclass(frozen=True)
@@ -85,15 +89,18 @@ def loads(cells_text, divider_cell=False):
     return lines, used
 
 
-def body(cells_text, vtune, start="0.1", divider_cell=False, source_ohms=SOURCE_OHMS, bias_offset=None):
+def body(cells_text, vtune, start="0.1", divider_cell=False, source_ohms=SOURCE_OHMS, bias_offset=None,
+         enable_at=None):
     """The ring, bias and loads, with separate supplies for the ring, the buffer and everything else. start is the
     level at which ph0 is held for the operating point. bias_offset (V) places a source in series with the bias
-    line between the two cells."""
+    line between the two cells. enable_at (s) holds en low until then, so the bias starts from its disabled state;
+    otherwise en is high from the operating point on."""
     # Without the shunts the operating point fails at ff_cold, where gmin and source stepping both give up. A
     # 1 TOhm shunt on every node moves no figure of this bench.
     lines = [".option method=trap rshunt=1e12", "vring vdd_ring 0 {vdd}", "vbuf vdd_buf 0 {vdd}", "vaux vdd_aux 0 {vdd}",
              "xbias vdd_aux 0 en ibn ibp vmid crobit_bias", "xen_drive 0 vdd_aux en_level en INVx1_ASAP7_75t_L",
-             "ven_level en_level 0 0",
+             "ven_level en_level 0 0" if enable_at is None else
+             f"ven_level en_level 0 pwl(0 {{vdd}} {enable_at:.6e} {{vdd}} {enable_at + 20e-12:.6e} 0)",
              f"xring vdd_ring 0 vtune {'ibn' if bias_offset is None else 'ibn_ring'} b0 b1 b2 b3 b4 ph0 ph1 ph2 crobit_ring"]
     if bias_offset is not None:
         lines.append(f"vbias_offset ibn_ring ibn {bias_offset:.6f}")
@@ -112,9 +119,13 @@ def body(cells_text, vtune, start="0.1", divider_cell=False, source_ohms=SOURCE_
     # START
     # A bench switch holds ph0 low for the operating point and opens 5 ps into the run. With the ring free at its
     # metastable point, or held by .ic, the operating point fails to converge at some codes at ff_cold.
-    # The hint goes on xbias.core as well, the diode line of the bias behind its 2 Mohm output filter. With the hint on
-    # ibn alone the operating point failed at ss_hot on one band.
-    lines += [".nodeset v(ibn)=0.35 v(ibp)=0.35 v(xbias.core)=0.35", f"vstart start_level 0 {start}", "vhold hold 0 pwl(0 1 5p 1 10p 0)",
+    # The hint goes on xbias.core as well, the diode line of the bias core. With the hint on ibn alone the operating
+    # point failed at ss_hot on one band.
+    # A deck that starts disabled gets the disabled levels as its hint instead, because at ff_cold the operating
+    # point failed from the enabled ones.
+    hint = ".nodeset v(ibn)=0.35 v(ibp)=0.35 v(xbias.core)=0.35" if enable_at is None else \
+        ".nodeset v(ibn)=0 v(xbias.core)=0"
+    lines += [hint, f"vstart start_level 0 {start}", "vhold hold 0 pwl(0 1 5p 1 10p 0)",
               "sstart ph0 start_level hold 0 starter", ".model starter sw vt=0.5 vh=0.1 ron=10 roff=1e12"]
     return "\n".join(lines)
 
@@ -326,10 +337,28 @@ def sensitivity(f_low, f_high, step):
     return (f_high - f_low) / (2 * step) / 1e9
 
 
-def _single_deck(corner, header, cells, code, vtune, folder, title, bias_offset, runs):
-    """A deck on body() with vtune forced through FORCE_OHMS and one transient per (offset, stop, file) of runs."""
+def settling(t, v, level, final, at=ENABLE_AT + SEARCH_WAIT, span=SETTLED_SPAN):
+    """Offset in ppm of the frequency of v over the span that ends at at, from final (Hz)."""
+    if not (math.isfinite(final) and final > 0):
+        raise ValueError(f"the final frequency must be positive, not {final}")
+    if not span > 0:
+        raise ValueError(f"the span must be positive, not {span}")
+    edges = measure.crossings(t, v, level, 1)
+    inside = edges[(edges >= at - span) & (edges <= at)]
+    if inside.size < 10:
+        raise ValueError(f"{inside.size} rising edges in the {span:.3g} s before {at:.4g} s, at least 10 are needed")
+    period = (inside[-1] - inside[0]) / (inside.size - 1)
+    if inside[0] - (at - span) > 2 * period or at - inside[-1] > 2 * period:
+        raise ValueError("the edges do not cover the settling window")
+    return (1 / period / final - 1) * 1e6
+
+
+def _single_deck(corner, header, cells, code, vtune, folder, title, bias_offset, runs, start="0.1", enable_at=None,
+                 power_up=False):
+    """A deck on body() with vtune forced through FORCE_OHMS and one transient per (offset, stop, file) of runs.
+    power_up starts every transient from 0 V on every node instead of an operating point."""
     cells_text = Path(cells).read_text()
-    lines = body(cells_text, vtune, source_ohms=FORCE_OHMS, bias_offset=bias_offset)
+    lines = body(cells_text, vtune, start=start, source_ohms=FORCE_OHMS, bias_offset=bias_offset, enable_at=enable_at)
     lines = kit_cells(lines, cells_text) + lines
     draw = [line for line in spice.deck(title, header, cells, lines, [], folder, corner=corner).split("\n")
             if line.startswith("alter @")]
@@ -342,7 +371,8 @@ def _single_deck(corner, header, cells, code, vtune, folder, title, bias_offset,
             control.append(f"alter v{bit}_level dc={level:.6f}")
         if offset is not None:
             control.append(f"alter vbias_offset dc={offset:.6f}")
-        control += [f"tran 1p {stop:.4e} 0 {MAX_STEP:.1e}", f"wrdata {name}.dat v(ph1) v(ibn)", "destroy all"]
+        control += [f"tran 1p {stop:.4e} 0 {MAX_STEP:.1e}{' uic' if power_up else ''}", f"wrdata {name}.dat v(ph1) v(ibn)",
+                    "destroy all"]
     return spice.deck(title, header, cells, lines, control, folder, corner=corner)
 
 
@@ -356,29 +386,67 @@ def _loaded(folder, name, stop):
     return data
 
 
+def _run_single(corner, header, cells, code, vtune, folder, title, bias_offset, runs, name, enable_at=None):
+    """Run a _single_deck and load every file of runs. A deck whose operating point or transient fails is run once
+    more with ph0 held at the other rail for the operating point, as the sweep does; a second failure raises."""
+    folder = Path(folder)
+    for start in ("0.1", HIGH_START):
+        for _, _, file in runs:
+            (folder / f"{file}.dat").unlink(missing_ok=True)
+        text = _single_deck(corner, header, cells, code, vtune, folder, title, bias_offset, runs, start, enable_at)
+        try:
+            spice.run(text, folder, name if start == "0.1" else f"{name}_retry")
+            return [_loaded(folder, file, stop) for _, stop, file in runs]
+        except spice.SimulationError:
+            if start == HIGH_START:
+                raise
+
+
 def drift_run(corner, folder, header, cells, code, vtune):
     """Drift of the ring in ppm/ns over DRIFT_WINDOW after a start from the operating point, with vtune forced
-    through FORCE_OHMS and nothing on the bias line. The start switch on ph0 opens 10 ps into the run."""
-    folder = Path(folder)
-    text = _single_deck(corner, header, cells, code, vtune, folder, f"ring drift, {corner.name}", None,
-                        [(None, DRIFT_STOP, "drift")])
-    spice.run(text, folder, "drift")
-    data = _loaded(folder, "drift", DRIFT_STOP)
-    return drift(data[:, 0], data[:, 1], corner.vdd / 2)
+    through FORCE_OHMS and nothing on the bias line, and the ring's mean frequency (Hz) over that window. The start
+    switch on ph0 opens 10 ps into the run."""
+    data, = _run_single(corner, header, cells, code, vtune, folder, f"ring drift, {corner.name}", None,
+                        [(None, DRIFT_STOP, "drift")], "drift")
+    keep = (data[:, 0] >= DRIFT_WINDOW[0]) & (data[:, 0] <= DRIFT_WINDOW[1])
+    level = corner.vdd / 2
+    return drift(data[:, 0], data[:, 1], level), measure.frequency(data[keep, 0], data[keep, 1], level)
 
 
 def sensitivity_run(corner, folder, header, cells, code, vtune, step=SENSITIVITY_STEP):
     """The ring's gain from its bias line (GHz/V), the line offset by a source between the bias and the ring."""
-    folder = Path(folder)
     runs = [(-step, SENSITIVITY_STOP, "bias_low"), (step, SENSITIVITY_STOP, "bias_high")]
-    text = _single_deck(corner, header, cells, code, vtune, folder, f"ring bias sensitivity, {corner.name}", 0.0, runs)
-    spice.run(text, folder, "sensitivity")
+    loaded = _run_single(corner, header, cells, code, vtune, folder, f"ring bias sensitivity, {corner.name}", 0.0, runs,
+                         "sensitivity")
     frequencies = []
-    for _, stop, name in runs:
-        data = _loaded(folder, name, stop)
+    for data in loaded:
         keep = data[:, 0] >= 2e-9
         frequencies.append(measure.frequency(data[keep, 0], data[keep, 1], corner.vdd / 2))
     return sensitivity(*frequencies, step)
+
+
+def settling_run(corner, folder, header, cells, code, vtune, final):
+    """Offset in ppm of the ring from final (Hz) just before the band search, with en raised at ENABLE_AT from
+    the disabled state and vtune forced through FORCE_OHMS.
+
+    At ff_cold the disabled operating point can fail to converge, because the ring's nodes float with no bias. The
+    run then starts from 0 V on every node with en low for POWER_UP_LEAD, which holds the cells' disabled levels
+    before en rises."""
+    title = f"ring start from enable, {corner.name}"
+    stop = ENABLE_AT + SEARCH_WAIT + 0.2e-9
+    try:
+        data, = _run_single(corner, header, cells, code, vtune, folder, title, None, [(None, stop, "settling")],
+                            "settling", enable_at=ENABLE_AT)
+        return settling(data[:, 0], data[:, 1], corner.vdd / 2, final)
+    except spice.SimulationError:
+        pass
+    stop = POWER_UP_LEAD + SEARCH_WAIT + 0.2e-9
+    (Path(folder) / "settling.dat").unlink(missing_ok=True)
+    text = _single_deck(corner, header, cells, code, vtune, folder, title, None, [(None, stop, "settling")],
+                        enable_at=POWER_UP_LEAD, power_up=True)
+    spice.run(text, folder, "settling_power_up")
+    data = _loaded(folder, "settling", stop)
+    return settling(data[:, 0], data[:, 1], corner.vdd / 2, final, at=POWER_UP_LEAD + SEARCH_WAIT)
 
 
 # LEAKAGE

@@ -1,5 +1,5 @@
-* ibn is the filtered gate line of a diode NMOS (16 l=42n fins) carrying 80 uA at tt, so a mirror device of
-* l=42n draws 5 uA per fin in saturation. ibp is the gate line of a diode PMOS (24 l=42n fins) carrying the same 80 uA.
+* ibn is the gate line of an output diode NMOS (384 l=42n fins) carrying 2 mA at tt, so a mirror device of l=42n
+* draws 5 uA per fin in saturation. ibp is the gate line of the core's diode PMOS (24 l=42n fins) carrying 80 uA.
 
 .subckt crobit_bias vdd vss en ibn ibp vmid
 
@@ -111,32 +111,106 @@ Npdio22 ibp ibp vdd vdd pmos_lvt l=42n nfin=1 ; gm/ID 12 at 3.1uA, PMOS referenc
 Npdio23 ibp ibp vdd vdd pmos_lvt l=42n nfin=1 ; gm/ID 12 at 3.1uA, PMOS reference diode, one of twenty-four
 
 * START-UP
-* The kick carries the core and the filter capacitance most of the way to the operating point. From a small
-* current the beta multiplier alone charges them too slowly to settle before the band search at ss_hot.
+* The kick carries the core most of the way to the operating point. From a small current the beta multiplier
+* alone starts too slowly to settle before the band search at ss_hot.
 Rstart en kick {250k*rscale}
 Nsense kick core vss vss nmos_lvt l=42n nfin=2 ; gm/ID 25 at 1.79uA, pulls kick low once the core runs
 Nkick ibp kick core vss nmos_lvt l=21n nfin=8 ; gm/ID 12 at 52uA, injects current while kick is high
 
+* FAST COPY
+* A copy of the core at ten times its current drives the filter, so the filter capacitance charges within the
+* start-up window while the core itself carries no load beyond these gates.
+Ncopy0 fastp core vss vss nmos_lvt l=42n nfin=10 ; gm/ID 12 at 53uA, mirror from the core, one of sixteen
+Ncopy1 fastp core vss vss nmos_lvt l=42n nfin=10 ; gm/ID 12 at 53uA, mirror from the core, one of sixteen
+Ncopy2 fastp core vss vss nmos_lvt l=42n nfin=10 ; gm/ID 12 at 53uA, mirror from the core, one of sixteen
+Ncopy3 fastp core vss vss nmos_lvt l=42n nfin=10 ; gm/ID 12 at 53uA, mirror from the core, one of sixteen
+Ncopy4 fastp core vss vss nmos_lvt l=42n nfin=10 ; gm/ID 12 at 53uA, mirror from the core, one of sixteen
+Ncopy5 fastp core vss vss nmos_lvt l=42n nfin=10 ; gm/ID 12 at 53uA, mirror from the core, one of sixteen
+Ncopy6 fastp core vss vss nmos_lvt l=42n nfin=10 ; gm/ID 12 at 53uA, mirror from the core, one of sixteen
+Ncopy7 fastp core vss vss nmos_lvt l=42n nfin=10 ; gm/ID 12 at 53uA, mirror from the core, one of sixteen
+Ncopy8 fastp core vss vss nmos_lvt l=42n nfin=10 ; gm/ID 12 at 53uA, mirror from the core, one of sixteen
+Ncopy9 fastp core vss vss nmos_lvt l=42n nfin=10 ; gm/ID 12 at 53uA, mirror from the core, one of sixteen
+Ncopy10 fastp core vss vss nmos_lvt l=42n nfin=10 ; gm/ID 12 at 53uA, mirror from the core, one of sixteen
+Ncopy11 fastp core vss vss nmos_lvt l=42n nfin=10 ; gm/ID 12 at 53uA, mirror from the core, one of sixteen
+Ncopy12 fastp core vss vss nmos_lvt l=42n nfin=10 ; gm/ID 12 at 53uA, mirror from the core, one of sixteen
+Ncopy13 fastp core vss vss nmos_lvt l=42n nfin=10 ; gm/ID 12 at 53uA, mirror from the core, one of sixteen
+Ncopy14 fastp core vss vss nmos_lvt l=42n nfin=10 ; gm/ID 12 at 53uA, mirror from the core, one of sixteen
+Ncopy15 fastp core vss vss nmos_lvt l=42n nfin=10 ; gm/ID 12 at 53uA, mirror from the core, one of sixteen
+Nfastdio0 fastp fastp vdd vdd pmos_lvt l=21n nfin=8 ; gm/ID 10 at 50uA, diode of the fast copy, one of sixteen
+Nfastdio1 fastp fastp vdd vdd pmos_lvt l=21n nfin=8 ; gm/ID 10 at 50uA, diode of the fast copy, one of sixteen
+Nfastdio2 fastp fastp vdd vdd pmos_lvt l=21n nfin=8 ; gm/ID 10 at 50uA, diode of the fast copy, one of sixteen
+Nfastdio3 fastp fastp vdd vdd pmos_lvt l=21n nfin=8 ; gm/ID 10 at 50uA, diode of the fast copy, one of sixteen
+Nfastdio4 fastp fastp vdd vdd pmos_lvt l=21n nfin=8 ; gm/ID 10 at 50uA, diode of the fast copy, one of sixteen
+Nfastdio5 fastp fastp vdd vdd pmos_lvt l=21n nfin=8 ; gm/ID 10 at 50uA, diode of the fast copy, one of sixteen
+Nfastdio6 fastp fastp vdd vdd pmos_lvt l=21n nfin=8 ; gm/ID 10 at 50uA, diode of the fast copy, one of sixteen
+Nfastdio7 fastp fastp vdd vdd pmos_lvt l=21n nfin=8 ; gm/ID 10 at 50uA, diode of the fast copy, one of sixteen
+Nfastdio8 fastp fastp vdd vdd pmos_lvt l=21n nfin=8 ; gm/ID 10 at 50uA, diode of the fast copy, one of sixteen
+Nfastdio9 fastp fastp vdd vdd pmos_lvt l=21n nfin=8 ; gm/ID 10 at 50uA, diode of the fast copy, one of sixteen
+Nfastdio10 fastp fastp vdd vdd pmos_lvt l=21n nfin=8 ; gm/ID 10 at 50uA, diode of the fast copy, one of sixteen
+Nfastdio11 fastp fastp vdd vdd pmos_lvt l=21n nfin=8 ; gm/ID 10 at 50uA, diode of the fast copy, one of sixteen
+Nfastdio12 fastp fastp vdd vdd pmos_lvt l=21n nfin=8 ; gm/ID 10 at 50uA, diode of the fast copy, one of sixteen
+Nfastdio13 fastp fastp vdd vdd pmos_lvt l=21n nfin=8 ; gm/ID 10 at 50uA, diode of the fast copy, one of sixteen
+Nfastdio14 fastp fastp vdd vdd pmos_lvt l=21n nfin=8 ; gm/ID 10 at 50uA, diode of the fast copy, one of sixteen
+Nfastdio15 fastp fastp vdd vdd pmos_lvt l=21n nfin=8 ; gm/ID 10 at 50uA, diode of the fast copy, one of sixteen
+
 * OUTPUT FILTER
-* ibn is the core's diode line behind 2 Mohm. With the ring's 4 pF on ibf the corner is near 18 kHz, so the
-* core's noise and the resistor's own noise stay far inside the loop bandwidth. The core cannot charge that
-* capacitance through 2 Mohm, so an NMOS switch shorts the resistor until the timer runs out, about
-* 150 ns after en rises at tt.
-Rfilt core ibn {2meg*rscale}
-Cfilt ibn vss {0.5p*cscale}
-Nbypass core fast ibn vss nmos_lvt l=21n nfin=32 ; gm/ID 4 at 768uA, shorts the filter resistor while fast is high
+* The filter sits on the gate line of the output sources, whose gate current does not change when the ring
+* starts. Its resistor is kept at 50 kohm so that this current moves quiet by microvolts. The switch shorts it
+* until the timer runs out, so the capacitor charges from the fast copy's diode.
+Rfilt fastp quiet {50k*rscale}
+Cfilt quiet vdd {37p*cscale}
+Nbypass quiet running fastp vss nmos_lvt l=21n nfin=192 ; gm/ID 4 at 4.65mA, shorts the filter resistor while running is high
+* The dummy takes up the share of the switch's channel charge that reaches quiet as it opens. Without it quiet
+* stepped down by about 35 uV, which the filter would take 2 us to remove. It is sized on that step, not at half
+* the switch, because the switch's slow gate edge returns most of its charge through fastp.
+Ndummy quiet stopped quiet vss nmos_lvt l=21n nfin=80 ; gm/ID 4 at 1.94mA, charge dummy of the bypass switch
+
+* OUTPUT STAGE
+* ibn is a diode line of about 40 ohm, so the ring's gate current cannot move it. The output current is set by
+* noise, because the sources and the diode are not filtered.
+Nsource0 ibn quiet vdd vdd pmos_lvt l=21n nfin=20 ; gm/ID 10 at 125uA, output source on the filtered line, one of sixteen
+Nsource1 ibn quiet vdd vdd pmos_lvt l=21n nfin=20 ; gm/ID 10 at 125uA, output source on the filtered line, one of sixteen
+Nsource2 ibn quiet vdd vdd pmos_lvt l=21n nfin=20 ; gm/ID 10 at 125uA, output source on the filtered line, one of sixteen
+Nsource3 ibn quiet vdd vdd pmos_lvt l=21n nfin=20 ; gm/ID 10 at 125uA, output source on the filtered line, one of sixteen
+Nsource4 ibn quiet vdd vdd pmos_lvt l=21n nfin=20 ; gm/ID 10 at 125uA, output source on the filtered line, one of sixteen
+Nsource5 ibn quiet vdd vdd pmos_lvt l=21n nfin=20 ; gm/ID 10 at 125uA, output source on the filtered line, one of sixteen
+Nsource6 ibn quiet vdd vdd pmos_lvt l=21n nfin=20 ; gm/ID 10 at 125uA, output source on the filtered line, one of sixteen
+Nsource7 ibn quiet vdd vdd pmos_lvt l=21n nfin=20 ; gm/ID 10 at 125uA, output source on the filtered line, one of sixteen
+Nsource8 ibn quiet vdd vdd pmos_lvt l=21n nfin=20 ; gm/ID 10 at 125uA, output source on the filtered line, one of sixteen
+Nsource9 ibn quiet vdd vdd pmos_lvt l=21n nfin=20 ; gm/ID 10 at 125uA, output source on the filtered line, one of sixteen
+Nsource10 ibn quiet vdd vdd pmos_lvt l=21n nfin=20 ; gm/ID 10 at 125uA, output source on the filtered line, one of sixteen
+Nsource11 ibn quiet vdd vdd pmos_lvt l=21n nfin=20 ; gm/ID 10 at 125uA, output source on the filtered line, one of sixteen
+Nsource12 ibn quiet vdd vdd pmos_lvt l=21n nfin=20 ; gm/ID 10 at 125uA, output source on the filtered line, one of sixteen
+Nsource13 ibn quiet vdd vdd pmos_lvt l=21n nfin=20 ; gm/ID 10 at 125uA, output source on the filtered line, one of sixteen
+Nsource14 ibn quiet vdd vdd pmos_lvt l=21n nfin=20 ; gm/ID 10 at 125uA, output source on the filtered line, one of sixteen
+Nsource15 ibn quiet vdd vdd pmos_lvt l=21n nfin=20 ; gm/ID 10 at 125uA, output source on the filtered line, one of sixteen
+Nout0 ibn ibn vss vss nmos_lvt l=42n nfin=24 ; gm/ID 12 at 125uA, output diode, one of sixteen
+Nout1 ibn ibn vss vss nmos_lvt l=42n nfin=24 ; gm/ID 12 at 125uA, output diode, one of sixteen
+Nout2 ibn ibn vss vss nmos_lvt l=42n nfin=24 ; gm/ID 12 at 125uA, output diode, one of sixteen
+Nout3 ibn ibn vss vss nmos_lvt l=42n nfin=24 ; gm/ID 12 at 125uA, output diode, one of sixteen
+Nout4 ibn ibn vss vss nmos_lvt l=42n nfin=24 ; gm/ID 12 at 125uA, output diode, one of sixteen
+Nout5 ibn ibn vss vss nmos_lvt l=42n nfin=24 ; gm/ID 12 at 125uA, output diode, one of sixteen
+Nout6 ibn ibn vss vss nmos_lvt l=42n nfin=24 ; gm/ID 12 at 125uA, output diode, one of sixteen
+Nout7 ibn ibn vss vss nmos_lvt l=42n nfin=24 ; gm/ID 12 at 125uA, output diode, one of sixteen
+Nout8 ibn ibn vss vss nmos_lvt l=42n nfin=24 ; gm/ID 12 at 125uA, output diode, one of sixteen
+Nout9 ibn ibn vss vss nmos_lvt l=42n nfin=24 ; gm/ID 12 at 125uA, output diode, one of sixteen
+Nout10 ibn ibn vss vss nmos_lvt l=42n nfin=24 ; gm/ID 12 at 125uA, output diode, one of sixteen
+Nout11 ibn ibn vss vss nmos_lvt l=42n nfin=24 ; gm/ID 12 at 125uA, output diode, one of sixteen
+Nout12 ibn ibn vss vss nmos_lvt l=42n nfin=24 ; gm/ID 12 at 125uA, output diode, one of sixteen
+Nout13 ibn ibn vss vss nmos_lvt l=42n nfin=24 ; gm/ID 12 at 125uA, output diode, one of sixteen
+Nout14 ibn ibn vss vss nmos_lvt l=42n nfin=24 ; gm/ID 12 at 125uA, output diode, one of sixteen
+Nout15 ibn ibn vss vss nmos_lvt l=42n nfin=24 ; gm/ID 12 at 125uA, output diode, one of sixteen
+Nibnoff ibn enb vss vss nmos_lvt l=21n nfin=2 ; gm/ID 4 at 48uA, holds ibn low while disabled
 
 * FILTER TIMER
-* Three inverters square the slow ramp on timer, so the switch opens within a nanosecond instead of fading out
-* while the ramp crosses one threshold.
+* The inverter turns the slow ramp on timer into an edge of a few nanoseconds on the switch's gate, which opens
+* about 80 ns after en at tt, 120 ns at ss_hot and 50 ns at ff_cold.
 Rtimer en timer {2meg*rscale}
-Ctimer timer vss {110f*cscale}
+Ctimer timer vss {57f*cscale}
 Npta running timer vdd vdd pmos_lvt l=21n nfin=1 ; gm/ID 4 at 20uA, timer inverter pull-up
 Nnta running timer vss vss nmos_lvt l=21n nfin=1 ; gm/ID 4 at 24uA, timer inverter pull-down
-Nptb stopped running vdd vdd pmos_lvt l=21n nfin=1 ; gm/ID 4 at 20uA, timer inverter pull-up
-Nntb stopped running vss vss nmos_lvt l=21n nfin=1 ; gm/ID 4 at 24uA, timer inverter pull-down
-Nptf fast stopped vdd vdd pmos_lvt l=21n nfin=1 ; gm/ID 4 at 20uA, timer inverter pull-up
-Nntf fast stopped vss vss nmos_lvt l=21n nfin=1 ; gm/ID 4 at 24uA, timer inverter pull-down
+Nptb stopped running vdd vdd pmos_lvt l=21n nfin=1 ; gm/ID 4 at 20uA, dummy driver pull-up
+Nntb stopped running vss vss nmos_lvt l=21n nfin=1 ; gm/ID 4 at 24uA, dummy driver pull-down
 
 * MID-SUPPLY STRING
 Nstop top enb vdd vdd pmos_lvt l=21n nfin=1 ; gm/ID 4 at 20uA, string switch
@@ -159,10 +233,11 @@ Cw_core core vss {cwire*wire_scale*cscale}
 Cw_timer timer vss {cwire*wire_scale*cscale}
 Cw_running running vss {cwire*wire_scale*cscale}
 Cw_stopped stopped vss {cwire*wire_scale*cscale}
-Cw_fast fast vss {cwire*wire_scale*cscale}
 Cw_enb enb vss {cwire*wire_scale*cscale}
 Cw_src src vss {cwire*wire_scale*cscale}
 Cw_kick kick vss {cwire*wire_scale*cscale}
+Cw_fastp fastp vss {cwire*wire_scale*cscale}
+Cw_quiet quiet vss {cwire*wire_scale*cscale}
 Cw_top top vss {cwire*wire_scale*cscale}
 Cw_gn gn vss {cwire*wire_scale*cscale}
 Cw_mid mid vss {cwire*wire_scale*cscale}

@@ -50,10 +50,9 @@ Cw_plate4 plate4 vss {cwire*wire_scale*cscale}
 .subckt crobit_ring vdd vss vtune ibn b0 b1 b2 b3 b4 ph0 ph1 ph2
 
 * BIAS FILTER
-* The slow filter of the bias line is in crobit_bias. This RC only keeps the ring's kick-back off the shared ibn
-* line, so its resistor is kept small to hold its own thermal noise well under that of the bias filter. The
-* capacitor is large next to the feet's gate capacitance, so the start of oscillation barely moves ibf.
-Rfilt ibn ibf {500*rscale}
+* ibn is a low-impedance diode line from crobit_bias, shared with the other blocks. This RC only keeps the ring's
+* kick-back off it. Its resistor is small because nothing filters its thermal noise on the way to the feet.
+Rfilt ibn ibf {20*rscale}
 Cfilt ibf vss {4p*cscale}
 
 * TUNING PAIR

@@ -258,3 +258,39 @@ def test_sensitivity_in_gigahertz_per_volt():
 def test_sensitivity_refuses_bad_input(f_low, f_high, step):
     with pytest.raises(ValueError):
         ring_bench.sensitivity(f_low, f_high, step)
+
+
+# START FROM ENABLE
+
+def steady(frequency, stop=130e-9, vdd=0.7):
+    t = np.arange(0, stop, 1e-12)
+    return t, vdd / 2 + 0.3 * np.sin(2 * np.pi * frequency * t)
+
+
+@pytest.mark.parametrize("offset", [100.0, -250.0])
+def test_settling_in_ppm_of_the_final_frequency(offset):
+    t, v = steady(6e9 * (1 + offset * 1e-6))
+    assert ring_bench.settling(t, v, 0.35, 6e9) == pytest.approx(offset, abs=2.0)
+
+
+def test_settling_reads_only_the_span_before_the_search():
+    # 2000 ppm fast until 100 ns, then on frequency
+    t, v = steady(6e9)
+    _, fast = steady(6e9 * 1.002)
+    v = np.where(t < 100e-9, fast, v)
+    assert abs(ring_bench.settling(t, v, 0.35, 6e9)) < 2.0
+    assert ring_bench.settling(t, v, 0.35, 6e9, at=99e-9) == pytest.approx(2000.0, abs=5.0)
+
+
+def test_settling_refuses_bad_input():
+    t, v = steady(6e9)
+    with pytest.raises(ValueError):
+        ring_bench.settling(t, v, 0.35, 0.0)
+    with pytest.raises(ValueError):
+        ring_bench.settling(t, v, 0.35, math.nan)
+    with pytest.raises(ValueError):
+        ring_bench.settling(t, v, 0.35, 6e9, span=-8e-9)
+    with pytest.raises(ValueError):
+        ring_bench.settling(t[t < 100e-9], v[t < 100e-9], 0.35, 6e9)
+    with pytest.raises(ValueError):
+        ring_bench.settling(t, np.full_like(t, 0.7), 0.35, 6e9)
