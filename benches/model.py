@@ -126,7 +126,7 @@ def ring_sweep(corner, folder, header, cells, grid):
     vdd/2 with its frequency."""
     # ph0 is held high for the operating point, because from the low side the bias filter is still settling when
     # the count ends and every point reads about 0.5% fast.
-    points = ring_bench.sweep(corner, folder, header, cells, grid, start=ring_bench.HIGH_START)
+    points = ring_bench.sweep(corner, folder, header, cells, grid, start=ring_bench.HIGH_START, bias_hint=True)
     shapes = []
     for index, (band, v) in enumerate(grid):
         if abs(v - corner.vdd / 2) < 1e-9:
@@ -252,14 +252,15 @@ def ring_gain(corner, folder, header, cells, fits):
     against the fitted form's. {N: (band, vtune, transistor Kv, model Kv, error)}"""
     loops = {ndiv: channel_loop(fits, ndiv, corner) for ndiv in GAIN_CHANNELS}
     grid = [(loop["band"], loop["vtune"] + side * GAIN_STEP) for loop in loops.values() for side in (-1, 1)]
-    points = ring_bench.sweep(corner, folder, header, cells, grid, name="gain", start=ring_bench.HIGH_START)
+    points = ring_bench.sweep(corner, folder, header, cells, grid, name="gain", start=ring_bench.HIGH_START,
+                              bias_hint=True)
     # a point rerun from the other start (its operating point failed) has its partner rerun from that start too,
     # because the pair's difference is far smaller than the gap between two starts' short runs
     for index in range(len(grid)):
         partner = index ^ 1
         if Path(folder, f"gain_retry{index:03d}.log").exists() and not Path(folder, f"gain_retry{partner:03d}.log").exists():
             points[partner], = ring_bench.sweep(corner, Path(folder) / f"partner{partner:03d}", header, cells,
-                                                [grid[partner]], name="gain", start="0.1")
+                                                [grid[partner]], name="gain", start="0.1", bias_hint=True)
     found = {}
     for k, (ndiv, loop) in enumerate(loops.items()):
         pair = [(p.code, p.vtune, p.frequency) for p in points[2 * k:2 * k + 2]]

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import corners, measure, netlist, spice
+from . import bias_bench, corners, measure, netlist, spice
 
 F_REF = 250e6
 T_REF = 1 / F_REF
@@ -238,6 +238,15 @@ def _supplies():
             "xbias vdd 0 high ibn ibp vmid crobit_bias"]
 
 
+def _bias_start(corner, folder, header, cells, seed=None):
+    """.ic lines that hold crobit_bias and its enable at their running levels for the operating point. From 0 V
+    the output line needs about 50 ns at tt and 100 ns at ss_hot to settle, longer than these decks run, and the
+    product waits 128 ns after enable before the loop uses the bias. The decks that use it must not run with uic:
+    from .ic levels under uic the BSIM-CMG devices start with no charge, and the bias collapsed within 10 ps."""
+    found = bias_bench.levels(corner, folder, header, cells, seed=seed)
+    return [*bias_bench.start_lines(found), f".ic v(high)={corner.vdd:.6f}"]
+
+
 def _code(code):
     if isinstance(code, bool) or int(code) != code or not 0 <= code <= 15:
         raise ValueError(f"the transconductor code must be an integer from 0 to 15, not {code!r}")
@@ -353,14 +362,14 @@ def _window_run(corner, folder, header, cells, codes, levels, seed=None, name="w
             "xsspd vdd 0 ref vin vs vr gate crobit_sspd",
             f"vout out 0 {vdd / 2:.6f}",
             "xgm vdd 0 vs vr gate high ibn " + " ".join(bits) + " out crobit_gm",
-            f".ic v(vr)={vdd / 2:.6f} v(vs)={vdd / 2:.6f}"]
+            f".ic v(vr)={vdd / 2:.6f} v(vs)={vdd / 2:.6f}", *_bias_start(corner, folder, header, cells, seed)]
     vectors = ["v(ref)", "v(gate)", "v(vs)", "v(vr)", "i(vout)"]
-    control = ["save " + " ".join(vectors), f"tran 1p {stop:.6e} 0 {max_step} uic", "wrdata wave.dat " + " ".join(vectors)]
+    control = ["save " + " ".join(vectors), f"tran 1p {stop:.6e} 0 {max_step}", "wrdata wave.dat " + " ".join(vectors)]
     title = f"crobit_gm behind crobit_sspd, codes {min(codes)} to {max(codes)}, {corner.name}"
     text = spice.deck(title, header, cells, "\n".join(body), control, folder, corner=corner, seed=seed)
     data = distinct_times(spice.run(text, folder, name, stop=stop).data())
     t, ref, gate, vs, vr, current = data.T
-    # the inverters settle from uic in the first half nanosecond, so their edges there are not cycles
+    # edges in the first half nanosecond are not cycles
     settled = REF_EDGE / 2
     edges = measure.crossings(t, ref, vdd / 2, 1)
     edges = edges[edges > settled]
@@ -573,7 +582,7 @@ def end_to_end(corner, folder, header, cells, code, slope, frequency=None):
     vdd = corner.vdd
     delay = pulse_delay(corner, folder / "delay", header, cells)
     offsets = np.linspace(-END_TO_END_SWING, END_TO_END_SWING, END_TO_END_POINTS) / slope
-    # first cycle settles the bias and is left out
+    # the first cycle, in which the sampler settles, is left out
     planned = [0.0, *offsets]
     crossings = [REF_EDGE + k * T_REF + delay + value for k, value in enumerate(planned)]
     cycles = len(planned)
@@ -583,9 +592,9 @@ def end_to_end(corner, folder, header, cells, code, slope, frequency=None):
             f"vin vin 0 pwl({_end_to_end_input(vdd, crossings, slope, min(0.3, vdd / 2 - 0.03))})",
             "xsspd vdd 0 ref vin vs vr gate crobit_sspd", f"vout out 0 {vdd / 2:.6f}",
             "xgm vdd 0 vs vr gate high ibn " + " ".join(bits) + " out crobit_gm",
-            f".ic v(vr)={vdd / 2:.6f} v(vs)={vdd / 2:.6f}"]
+            f".ic v(vr)={vdd / 2:.6f} v(vs)={vdd / 2:.6f}", *_bias_start(corner, folder, header, cells)]
     vectors = ["v(ref)", "v(xsspd.pulse)", "v(vs)", "i(vout)"]
-    control = ["save " + " ".join(vectors), f"tran 0.5p {stop:.6e} 0 {MAX_STEP} uic", "wrdata wave.dat " + " ".join(vectors)]
+    control = ["save " + " ".join(vectors), f"tran 0.5p {stop:.6e} 0 {MAX_STEP}", "wrdata wave.dat " + " ".join(vectors)]
     text = spice.deck(f"crobit_sspd and crobit_gm end to end, {slope * 1e-9:.1f} V/ns, {corner.name}", header, cells,
                       "\n".join(body), control, folder, corner=corner)
     data = distinct_times(spice.run(text, folder, "end_to_end", stop=stop).data())

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import corners, netlist, spice
+from . import bias_bench, corners, netlist, spice
 
 CODES = (0, 1, 2, 3)  # i1 i0
 LARGEST = 3
@@ -119,24 +119,34 @@ _require = functools.partial(spice.require_cells, error=BenchError)
 _pwl = spice.pwl
 
 
-def _controls(vdd, levels, ramp=0.0):
+def _controls(vdd, levels, ramp=0.0, supply="vdd"):
     """Static controls, each from a kit inverter fed with the opposite level, rising with the supply."""
     lines = []
     for name, level in levels.items():
         value = vdd * (1 - level)
         source = f"pwl(0 0 {ramp:.6e} {value})" if ramp else f"{value}"
-        lines += [f"V{name}n {name}n 0 {source}", f"X{name} 0 vdd {name}n {name} INVx1_ASAP7_75t_L"]
+        lines += [f"V{name}n {name}n 0 {source}", f"X{name} 0 {supply} {name}n {name} INVx1_ASAP7_75t_L"]
     return lines
 
 
-def _common(corner, en, code, dzw, shunt=1e12, ramp=0.0):
+def _common(corner, en, code, dzw, shunt=1e12, ramp=0.0, bias_levels=None):
+    """Supply, bias, controls and out. With bias_levels the bias runs from its own supply, held at those levels for
+    the operating point, while the rest ramps up from 0 V."""
     vdd = corner.vdd
     # At -40 C the operating point of bias and pump does not converge without a shunt on every node. 1 Tohm
     # (0.4 pA at out) serves the static decks, and with the PFD's kit flip-flops it takes 10 Gohm (37 pA at
     # out, under 0.1 aC in a comparison).
     supply = f"pwl(0 0 {ramp:.6e} {vdd})" if ramp else f"{vdd}"
-    lines = [f"Vsupply vdd 0 {supply}", f".option rshunt={shunt:g}", "Xbias vdd 0 bias_en ibn ibp vmid crobit_bias"]
-    lines += _controls(vdd, {"bias_en": 1, "en": en, "i0": code & 1, "i1": code >> 1, "dzw": dzw}, ramp)
+    lines = [f"Vsupply vdd 0 {supply}", f".option rshunt={shunt:g}"]
+    controls = {"en": en, "i0": code & 1, "i1": code >> 1, "dzw": dzw}
+    if bias_levels is None:
+        lines.append("Xbias vdd 0 bias_en ibn ibp vmid crobit_bias")
+        lines += _controls(vdd, {"bias_en": 1, **controls}, ramp)
+    else:
+        lines += [f"Vsupply_bias vdd_bias 0 {vdd}", "Xbias vdd_bias 0 bias_en ibn ibp vmid crobit_bias",
+                  *_controls(vdd, {"bias_en": 1}, supply="vdd_bias"), *bias_bench.start_lines(bias_levels),
+                  f".ic v(bias_en)={vdd:.6f}"]
+        lines += _controls(vdd, controls, ramp)
     lines.append(f"Vout out 0 {vdd / 2}")
     return lines
 
@@ -232,9 +242,11 @@ def comparisons(corner, folder, header, cells, errors, period, en=1, dzw=0, clea
     errors = [float(error) for error in errors]
     if not errors or any(abs(error) > period / 3 for error in errors):
         raise ValueError("every error must stay under a third of the period")
-    # Kit flip-flops, the act latch and the bias leave the operating point at ff_cold without convergence
-    # for some mismatch draws, so the deck starts with every source at 0 V and ramps the supply in RAMP.
-    # clr is held until just before the first comparison.
+    # Kit flip-flops and the act latch leave the operating point at ff_cold without convergence for some
+    # mismatch draws, so the deck starts with every source at 0 V and ramps the supply in RAMP. clr is held until
+    # just before the first comparison.
+    # The bias keeps a supply of its own and starts at its running levels. From 0 V its output line took 50 ns at
+    # tt and 100 ns at ss_hot to settle, and the pump's charge rose over every pass of the comparisons.
     vdd, lead = corner.vdd, RAMP + SETTLE
 
     # Sources feed kit inverters, so each carries the opposite level. The flip-flops power up in any state,
@@ -257,7 +269,8 @@ def comparisons(corner, folder, header, cells, errors, period, en=1, dzw=0, clea
         starts.append(start)
     stop = starts[-1] + period
 
-    lines = _common(corner, en, LARGEST, dzw, shunt=1e10, ramp=RAMP)
+    running = bias_bench.levels(corner, folder, header, cells, seed=seed)
+    lines = _common(corner, en, LARGEST, dzw, shunt=1e10, ramp=RAMP, bias_levels=running)
     lines += [f"Vrefn refn 0 {_pwl(reference)}", "Xref 0 vdd refn ref INVx1_ASAP7_75t_L",
               f"Vdivn divn 0 {_pwl(divided)}", "Xdiv 0 vdd divn div INVx1_ASAP7_75t_L",
               f"Vclrn clrn 0 {_pwl(clear_points)}", "Xclr 0 vdd clrn clr INVx1_ASAP7_75t_L",

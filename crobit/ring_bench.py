@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure, netlist, spice
+from . import bias_bench, measure, netlist, spice
 
 BANDS = 32
 BITS = ("b0", "b1", "b2", "b3", "b4")
@@ -90,11 +90,12 @@ def loads(cells_text, divider_cell=False):
 
 
 def body(cells_text, vtune, start="0.1", divider_cell=False, source_ohms=SOURCE_OHMS, bias_offset=None,
-         enable_at=None):
+         enable_at=None, bias_levels=None):
     """The ring, bias and loads, with separate supplies for the ring, the buffer and everything else. start is the
     level at which ph0 is held for the operating point. bias_offset (V) places a source in series with the bias
     line between the two cells. enable_at (s) holds en low until then, so the bias starts from its disabled state;
-    otherwise en is high from the operating point on."""
+    otherwise en is high from the operating point on. bias_levels ({node: V}, from crobit.bias_bench.levels)
+    replace the hint on the bias line with every level of the running bias."""
     # Without the shunts the operating point fails at ff_cold, where gmin and source stepping both give up. A
     # 1 TOhm shunt on every node moves no figure of this bench.
     lines = [".option method=trap rshunt=1e12", "vring vdd_ring 0 {vdd}", "vbuf vdd_buf 0 {vdd}", "vaux vdd_aux 0 {vdd}",
@@ -123,8 +124,12 @@ def body(cells_text, vtune, start="0.1", divider_cell=False, source_ohms=SOURCE_
     # point failed at ss_hot on one band.
     # A deck that starts disabled gets the disabled levels as its hint instead, because at ff_cold the operating
     # point failed from the enabled ones.
+    # With those three hints alone, one point of the model bench's gain pairs failed at tt on the bias line with
+    # its output filter (singular matrix at the filter switch's charge dummy). Every running level converged.
     hint = ".nodeset v(ibn)=0.35 v(ibp)=0.35 v(xbias.core)=0.35" if enable_at is None else \
         ".nodeset v(ibn)=0 v(xbias.core)=0"
+    if bias_levels is not None and enable_at is None:
+        hint = "\n".join(bias_bench.start_lines(bias_levels, ".nodeset"))
     lines += [hint, f"vstart start_level 0 {start}", "vhold hold 0 pwl(0 1 5p 1 10p 0)",
               "sstart ph0 start_level hold 0 starter", ".model starter sw vt=0.5 vh=0.1 ron=10 roff=1e12"]
     return "\n".join(lines)
@@ -190,9 +195,9 @@ def point(code, vtune, data, vdd, settle=SETTLE):
                  measure.supply_power(t, buffer, vdd, t0, t1), rise, fall)
 
 
-def deck(corner, header, cells, points, folder, start="0.1", first=0, divider_cell=False):
+def deck(corner, header, cells, points, folder, start="0.1", first=0, divider_cell=False, bias_levels=None):
     cells_text = Path(cells).read_text()
-    lines = body(cells_text, points[0][1], start, divider_cell)
+    lines = body(cells_text, points[0][1], start, divider_cell, bias_levels=bias_levels)
     lines = kit_cells(lines, cells_text) + lines
     title = f"ring tuning sweep, {corner.name}"
     draw = [line for line in spice.deck(title, header, cells, lines, [], folder, corner=corner).split("\n")
@@ -208,8 +213,9 @@ def complete(folder, index):
 HIGH_START = "{vdd-0.1}"
 
 
-def sweep(corner, folder, header, cells, points, name="tuning", divider_cell=False, start="0.1"):
-    """Run every (code, vtune) of points in one ngspice process and measure each.
+def sweep(corner, folder, header, cells, points, name="tuning", divider_cell=False, start="0.1", bias_hint=False):
+    """Run every (code, vtune) of points in one ngspice process and measure each. With bias_hint the operating
+    point starts from every level of the running bias, found in a run of the bias alone.
 
     A point whose operating point or transient fails is run once more on its own, with ph0 held at the other rail
     for the operating point; a second failure raises."""
@@ -217,8 +223,10 @@ def sweep(corner, folder, header, cells, points, name="tuning", divider_cell=Fal
     folder.mkdir(parents=True, exist_ok=True)
     for stale in folder.glob("point*.dat"):
         stale.unlink()
+    levels = bias_bench.levels(corner, folder, header, cells) if bias_hint else None
     try:
-        spice.run(deck(corner, header, cells, points, folder, start, divider_cell=divider_cell), folder, name)
+        spice.run(deck(corner, header, cells, points, folder, start, divider_cell=divider_cell, bias_levels=levels),
+                  folder, name)
     except spice.SimulationError:
         if all(complete(folder, index) for index in range(len(points))):
             raise
@@ -226,7 +234,7 @@ def sweep(corner, folder, header, cells, points, name="tuning", divider_cell=Fal
     for index, (code, vtune) in enumerate(points):
         if not complete(folder, index):
             retry = deck(corner, header, cells, [(code, vtune)], folder, start=other, first=index,
-                         divider_cell=divider_cell)
+                         divider_cell=divider_cell, bias_levels=levels)
             spice.run(retry, folder, f"{name}_retry{index:03d}")
 
     out = []

@@ -493,9 +493,36 @@ def test_window_runs_take_a_step_limit_and_keep_their_own_by_default(monkeypatch
     monkeypatch.setattr(spice, "deck", lambda title, header, cells, body, control, folder, corner=None, seed=None:
                         "\n".join(control))
     monkeypatch.setattr(gm_bench, "_kit", lambda cells: "* kit")
+    monkeypatch.setattr(gm_bench.bias_bench, "levels", lambda *args, **kwargs: {"ibn": 0.368})
     for call in (lambda **step: gm_bench.kcp_table("tt", tmp_path, "h", "c", [3, 4], **step),
                  lambda **step: gm_bench.transfer("tt", tmp_path, "h", "c", 3, **step)):
-        for step, expected in (({}, f" 0 {gm_bench.MAX_STEP} uic"), ({"max_step": "6p"}, " 0 6p uic")):
+        for step, expected in (({}, f" 0 {gm_bench.MAX_STEP}"), ({"max_step": "6p"}, " 0 6p")):
             with pytest.raises(spice.SimulationError):
                 call(**step)
             assert expected in decks[-1]
+            # the bias starts from .ic levels, which the kit's devices do not honour under uic
+            assert "uic" not in decks[-1]
+
+
+def test_window_runs_start_the_bias_at_its_running_levels(monkeypatch, tmp_path):
+    decks, seeds = [], []
+
+    def run(text, folder, name, **_):
+        decks.append(text)
+        raise spice.SimulationError("stop here")
+
+    def levels(corner, folder, header, cells, seed=None):
+        seeds.append(seed)
+        return {"ibn": 0.368227, "xbias.quiet": 0.323048}
+
+    monkeypatch.setattr(spice, "run", run)
+    monkeypatch.setattr(spice, "deck", lambda title, header, cells, body, control, folder, corner=None, seed=None:
+                        body)
+    monkeypatch.setattr(gm_bench, "_kit", lambda cells: "* kit")
+    monkeypatch.setattr(gm_bench.bias_bench, "levels", levels)
+    with pytest.raises(spice.SimulationError):
+        gm_bench._window_run(gm_bench.corners.corner("tt"), tmp_path, "h", "c", [3] * 4, [0.0] * 4, seed=7)
+    assert ".ic v(ibn)=0.368227 v(xbias.quiet)=0.323048" in decks[-1].split("\n")
+    assert ".ic v(high)=0.700000" in decks[-1].split("\n")
+    # the levels come from the same mismatch draw as the deck
+    assert seeds == [7]

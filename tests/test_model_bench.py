@@ -539,7 +539,8 @@ def test_ring_gain_reruns_the_partner_of_a_retried_point_from_the_same_start(mon
     monkeypatch.setattr(model, "GAIN_CHANNELS", (12, 18, 24))
     calls = []
 
-    def sweep(corner, folder, header, cells, points, name="tuning", divider_cell=False, start="0.1"):
+    def sweep(corner, folder, header, cells, points, name="tuning", divider_cell=False, start="0.1", bias_hint=False):
+        assert bias_hint
         calls.append((Path(folder).name, list(points), start))
         if len(calls) == 1:
             # the first point of N = 18 had its operating point fail and ran from the other start

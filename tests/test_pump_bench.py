@@ -125,6 +125,27 @@ def test_pulse_width_of_a_known_trapezoid():
         pump_bench.pulse_width(t, 0.7 * (t > 0.5e-9), 0.35)
 
 
+# BIAS START
+
+def test_comparison_supply_ramps_while_the_bias_starts_at_its_levels():
+    from crobit import corners
+    lines = pump_bench._common(corners.corner("tt"), 1, 3, 0, ramp=0.5e-9, bias_levels={"ibn": 0.368, "xbias.quiet": 0.323})
+    assert "Vsupply vdd 0 pwl(0 0 5.000000e-10 0.7)" in lines
+    assert "Vsupply_bias vdd_bias 0 0.7" in lines
+    assert "Xbias vdd_bias 0 bias_en ibn ibp vmid crobit_bias" in lines
+    assert "Xbias_en 0 vdd_bias bias_enn bias_en INVx1_ASAP7_75t_L" in lines
+    assert ".ic v(ibn)=0.368 v(xbias.quiet)=0.323" in lines
+    # every other control still rises with the ramped supply
+    assert "Xen 0 vdd enn en INVx1_ASAP7_75t_L" in lines
+
+
+def test_static_decks_keep_one_supply():
+    from crobit import corners
+    lines = pump_bench._common(corners.corner("tt"), 1, 3, 0)
+    assert "Xbias vdd 0 bias_en ibn ibp vmid crobit_bias" in lines
+    assert not any(line.startswith((".ic", "Vsupply_bias")) for line in lines)
+
+
 # DIVIDER COUNT
 
 def test_divides_accepts_whole_periods_only():

@@ -294,3 +294,15 @@ def test_settling_refuses_bad_input():
         ring_bench.settling(t[t < 100e-9], v[t < 100e-9], 0.35, 6e9)
     with pytest.raises(ValueError):
         ring_bench.settling(t, np.full_like(t, 0.7), 0.35, 6e9)
+
+
+# BIAS HINT
+
+def test_body_hints_every_running_level_of_the_bias():
+    levels = {"ibn": 0.368227, "xbias.quiet": 0.323048}
+    text = ring_bench.body("", 0.35, bias_levels=levels)
+    assert ".nodeset v(ibn)=0.368227 v(xbias.quiet)=0.323048" in text
+    assert "v(ibn)=0.35 " not in text
+    # a start from the disabled state keeps its own hint
+    assert ".nodeset v(ibn)=0 v(xbias.core)=0" in ring_bench.body("", 0.35, bias_levels=levels, enable_at=1e-9)
+    assert ".nodeset v(ibn)=0.35 v(ibp)=0.35 v(xbias.core)=0.35" in ring_bench.body("", 0.35)
