@@ -49,7 +49,11 @@ RING_NODES = ("ph0", "ph1", "ph2")
 BUFFER_NODES = ("xbuffer.stage1", "xbuffer.stage2", "out")
 HELD = RING_NODES + BUFFER_NODES
 KICKED = 1  # ph1, the sampled node
-PROBE_STOP = 3.0e-9
+PROBE_STOP = 6.0e-9
+# The ring's period still rises for a few ns after its start, with a time constant near 1.5 ns. Read from 1 to 3 ns
+# it was 0.33 % (tt) and 0.43 % (ss_hot) short of the kick run's, and at ss_hot the kicks then stepped by about 3/5
+# of a cycle and bunched into five groups.
+PROBE_SETTLE = 3.0e-9  # edges of the probe after this give its period
 SHUNTS = (1e12, 1e10, 1e9)  # node shunts of the noise decks, tried in turn
 START_LEVELS = ("0.1", ring_bench.HIGH_START)  # ph0 held for the operating point of the probe, tried in turn
 SOURCES = ("ring", "bias", "sampler", "transconductor", "filter resistor", "buffer")
@@ -312,9 +316,9 @@ def probe(corner, folder, header, cells, band, vtune, period_guess):
     t, waves = data[:, 0], data[:, 1:1 + len(HELD)].T
     level = corner.vdd / 2
     edges = measure.crossings(t, waves[KICKED], level, 1)
-    edges = edges[edges > PROBE_STOP / 3]
+    edges = edges[edges > PROBE_SETTLE]
     if edges.size < 4:
-        raise spice.SimulationError(f"the probe made {edges.size} cycles after {PROBE_STOP / 3:.3g} s")
+        raise spice.SimulationError(f"the probe made {edges.size} cycles after {PROBE_SETTLE:.3g} s")
     period = float(np.polyfit(np.arange(edges.size), edges, 1)[0])
     power = measure.supply_power(t, data[:, 1 + len(HELD)], corner.vdd, edges[0], edges[-1])
     return Probe(t, waves, period, float(edges[-2]), power, held)

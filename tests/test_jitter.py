@@ -337,6 +337,27 @@ def test_probe_falls_back_to_the_high_start_when_the_operating_point_fails(monke
     assert found.period == pytest.approx(PERIOD, rel=1e-4)
 
 
+def test_probe_reads_the_period_after_the_ring_settles(monkeypatch, tmp_path):
+    from crobit import spice
+    monkeypatch.setattr(jitter, "_ring_lines", lambda cells, vtune, level="0.1", **_: "* ring")
+    monkeypatch.setattr(spice, "deck", lambda title, header, cells, lines, control, folder, corner=None: lines)
+    early = PERIOD * 0.99
+
+    def run(text, folder, name, stop=None, wave="wave"):
+        t = np.linspace(0, jitter.PROBE_STOP, 60001)
+        # 1 % fast until PROBE_SETTLE, at PERIOD after it, with the phase continuous
+        phase = np.where(t < jitter.PROBE_SETTLE, t / early,
+                         jitter.PROBE_SETTLE / early + (t - jitter.PROBE_SETTLE) / PERIOD)
+        waves = [0.35 + 0.3 * np.sin(2 * math.pi * phase - k * 2 * math.pi / 3) for k in range(6)]
+        np.savetxt(folder / "probe.dat", np.column_stack([t, *waves, np.full_like(t, -1e-3)]))
+        return spice.Run(folder, "", {})
+
+    monkeypatch.setattr(spice, "run", run)
+    found = jitter.probe(corners.corner("tt"), tmp_path, tmp_path / "h", tmp_path / "c", 29, 0.35, PERIOD)
+    assert found.period == pytest.approx(PERIOD, rel=2e-4)
+    assert found.start > jitter.PROBE_SETTLE
+
+
 def test_probe_does_not_hide_another_failure(monkeypatch, tmp_path):
     from crobit import spice
     tried, _ = fake_probe_runs(monkeypatch, "the transient stopped at 1e-9 s, short of 3e-9 s")

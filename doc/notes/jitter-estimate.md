@@ -22,11 +22,11 @@ The phase step of a kick comes from a least-squares fit of the rising and fallin
 
 The kick run uses 100 steps a cycle, half of the 200 that the Kit and tool notes (section ngspice) give for jitter, to keep the estimate near 5 CPU minutes a corner. At that step the kicks scatter about a fit of eight harmonics by 0.04 to 0.16 in Γ (rms), against a Γrms of 1.37 to 1.71, so the scatter inflates Γrms by under 0.5 %.
 
-Note that the ring drifts slowly after it starts, because the start moves charge onto its bias line. The kick run's mean frequency is 0.08 to 0.14 % under that of the 3 ns probe run that planned it. The measured kick phases are used, so the drift only spreads the kicks unevenly.
+Note that the ring's period still rises for a few nanoseconds after it starts, with a time constant near 1.5 ns on the present bias line. The probe therefore runs 6 ns and takes its period from the edges after 3 ns. Read from 1 to 3 ns, as before, it was 0.33 % (tt) and 0.43 % (ss_hot) short of the kick run's, and at ss_hot the kicks stepped by about 3/5 of a cycle and bunched into five groups, which the check on their spread refused. The measured kick phases are used, so a small drift only spreads the kicks unevenly.
 
 ## Device noise
 
-We take 24 bias points evenly spaced through one cycle of a 3 ns probe run at the operating point. At each point the three ring nodes and the three buffer nodes are held by sources at their levels in the probe, and two .noise analyses run:
+We take 24 bias points evenly spaced through the last whole cycle of the probe run at the operating point. At each point the three ring nodes and the three buffer nodes are held by sources at their levels in the probe, and two .noise analyses run:
 
 - the current into ph1, read through a 1 Ω CCVS;
 - the summed current into the buffer nodes.
