@@ -241,8 +241,8 @@ def _supplies():
 def _bias_start(corner, folder, header, cells, seed=None):
     """.ic lines that hold crobit_bias and its enable at their running levels for the operating point. From 0 V
     the output line needs about 50 ns at tt and 100 ns at ss_hot to settle, longer than these decks run, and the
-    product waits 128 ns after enable before the loop uses the bias. The decks that use it must not run with uic:
-    from .ic levels under uic the BSIM-CMG devices start with no charge, and the bias collapsed within 10 ps."""
+    product waits 128 ns after enable before the loop uses the bias. The decks that use it must not run with uic,
+    under which the bias left its .ic levels at the first time point and ibn fell to 0.2 V within 10 ps."""
     found = bias_bench.levels(corner, folder, header, cells, seed=seed)
     return [*bias_bench.start_lines(found), f".ic v(high)={corner.vdd:.6f}"]
 

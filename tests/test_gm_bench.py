@@ -500,7 +500,7 @@ def test_window_runs_take_a_step_limit_and_keep_their_own_by_default(monkeypatch
             with pytest.raises(spice.SimulationError):
                 call(**step)
             assert expected in decks[-1]
-            # the bias starts from .ic levels, which the kit's devices do not honour under uic
+            # the bias starts from .ic levels, which it does not keep under uic
             assert "uic" not in decks[-1]
 
 

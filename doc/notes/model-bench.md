@@ -23,7 +23,7 @@ The transconductor code of each band is the controller's own table, read from gm
 
 The helper pump's zone is the intercept of a line through the charge at 60 and 100 ps, which is what the behavioural pump (charge I·(error − zone)) needs in order to deliver the transistor charge above its threshold. It is smaller than the pump's hard threshold, because the transistor pump delivers its first 3 to 5 fC at once (see the note Pump: dead zone and act threshold).
 
-The pump's charge is still rising over the first comparisons after the supply ramp. In a check outside the bench, with the four comparisons run four times over in one deck of crobit.pump_bench.comparisons, the first 60 ps comparison delivered 2.6 fC at tt against 5.6 fC from the third pass on, and the first pass put the zones at 39.3 and 17.0 ps (up and dn) against 19.3 and 8.2 ps settled. The zones of the second and third passes differed by up to 1.14 ps (tt, up), and those of the third and fourth by at most 0.08 ps. The bench therefore runs four passes and fits the last, and it fails when a side's zone moves by more than 1 ps from the third pass to the fourth.
+The comparisons start the bias at its running levels on a supply of its own, while the pump and the PFD ramp up from 0 V (see Bias: a ring bias line that the running ring cannot pull, section Model bench on this line). The four comparisons run four times over in one deck, the bench fits the last pass, and it fails when a side's zone moves by more than 1 ps from the third pass to the fourth. At tt the first pass put the up zone at 19.77 ps and every later pass at 19.30 ps, with the dn zone at 8.13 ps throughout.
 
 At ff_cold the settled dn line (8.01 fC at 60 ps, 13.17 fC at 100 ps) crosses zero charge 2.2 ps below zero error, and the up line crosses 1.5 ps above it. The transistor pump's charge there grows steeply just past its hard threshold (none at 20 ps and 4.95 fC at 40 ps on the dn side, in a further check with 20 and 40 ps comparisons) and at the pump current from there, so the line through the two comparisons runs through the origin. The behavioural pump cannot deliver charge without an error, so a line that crosses up to 5 ps below zero error is read as a zone of zero, which leaves the model's dn charge 0.28 fC (3.5%) under the transistor's at 60 ps. A line that crosses further below fails the fit.
 
