@@ -22,7 +22,7 @@ Tuning bench, `python3 -m benches.tuning --corner NAME`, transistor schematic, f
 | ss_hot | 2.085 | 6.728 | 8.24 | 37.5 | 0.15 | −12.5 | 724 |
 | ff_cold | 2.793 | 7.230 | 10.61 | 69.9 | 0.40 | +23.7 | 1154 |
 
-The drift is the slope of the ring's frequency from 10 to 60 ns after a start at the operating point. The start offset is the ring's frequency over the 8 ns before the band search against that of the drift run. The jitter estimate (`crobit.jitter`), run with an earlier 56-fin dummy, gave 2.49 ps at tt and 2.53 ps at ss_hot, with the bias term at 1.02 and 0.86 ps. The bias draws about 2 mW.
+A rerun at ss_hot after the bench changes below gave the same figures to the printed digit (1201 s of ngspice CPU on a shared machine). The drift is the slope of the ring's frequency from 10 to 60 ns after a start at the operating point. The start offset is the ring's frequency over the 8 ns before the band search against that of the drift run. The jitter estimate (`crobit.jitter`), run with an earlier 56-fin dummy, gave 2.49 ps at tt and 2.53 ps at ss_hot, with the bias term at 1.02 and 0.86 ps. The bias draws about 2 mW.
 
 ## Model bench on this line
 
