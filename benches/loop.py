@@ -19,7 +19,9 @@ from crobit.loop_bench import C1_NODE, F_REF, SAMPLED, SAMPLER, T_REF, VR, VS, V
 PHASE_ERROR = 0.2  # of a VCO period, at the first sample of the settling run
 SETTLE_WINDOW = 16  # reference cycles
 SETTLE_TOLERANCE = 1.0e-12
-SETTLE_MARGIN = 2.0  # settling run over the model's count of cycles to lock; the transistor loop slews more slowly
+# The settling run lasts this many times the model's count of cycles to lock. The model takes the block benches'
+# gain, and the in-situ runs place the transistor loop's at 0.47 to 0.71 of it, so its integral tail is slower.
+SETTLE_MARGIN = 3.0
 SETTLE_LIMIT = 160  # reference cycles
 PUMP_CODE = 3
 LEAD_IN = 4e-9  # transistor ring running before the first reference edge of the slice

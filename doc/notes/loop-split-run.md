@@ -52,7 +52,7 @@ A point is locked when all of these hold:
 - the slice's difference from its twin jumps by the step and decays, at a rate per cycle above its own fit error.
 
 Static error, spur and power are printed only for a locked point. The static error is the mean of the twin's seven
-samples, and spur and power come from its six whole reference cycles. The settling run lasts twice
+samples, and spur and power come from its six whole reference cycles. The settling run lasts three times
 the count of cycles that the model needed to meet the lock criterion, plus 8, and at most 160 cycles. At 1.25 times
 the settling runs of this release's CI on the present cells ended still moving (tt N = 12 spread 1.67 ps after 67
 cycles), because the transistor loop slews more slowly than the model.
