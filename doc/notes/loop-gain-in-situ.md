@@ -14,7 +14,8 @@ The first sample of each window run only conditions the hold capacitor and is le
 each sample's own phase with the phase of the sample before it, so the gain for a phase that holds from cycle to
 cycle (steady) is told apart from the part that a step meets first (own). The ring's shift at a sample is the step
 between the straight lines through ph2's crossings over 1.6 ns before and after it, which cancels a steady drift.
-Like the slice, these runs still hold the ring's bias node (note on the ring pulling its bias line).
+The figures below were measured with the ring's bias node held, on the 2 MΩ line. These runs now leave it free
+on the low-impedance line (note on the ring pulling its bias line).
 
 ## Results
 

@@ -53,7 +53,7 @@ the point is no longer tried on its later runs, and the preset's secant keeps it
 
 ## Open
 
-- The ring's bias node is still held by a bench switch and 1 nF through the presets, both slices and the in-situ
-  runs (note on the ring pulling its bias line).
+- The figures above were measured with the ring's bias node held by a bench switch and 1 nF, on the 2 MΩ bias
+  line. The bench no longer holds it, and the runs of the low-impedance line are in the README.
 - The model bench is not yet built on the in-situ figures.
 - A point costs more than 1200 CPU seconds.

@@ -28,11 +28,9 @@ pump's delay lines still switch at every reference edge and took 64% of the spli
 217 s with them and 76 s without). A current source on vtune carries the disabled transistor pump's measured
 leakage in their place, and the slice runs both cells in transistors, where act must stay low.
 
-The preset and slice runs hold the ring's bias filter node at its operating point for their whole length, and
-the whole-deck run of `make lock` until 0.5 ns before its first reference edge. The running ring moves that node
-and the shared bias line far more slowly than these runs last, and the ring gains about 48 GHz/V from it (note on
-the slice). The model's loop takes the end-to-end Kcp at the pick, and its linear range divided by the sampler's
-held-value gain.
+No run puts an element inside a block. The ring's bias node is driven by the low-impedance line of the bias
+cell, so the running ring cannot pull it (note on the ring pulling its bias line). The model's loop takes the
+end-to-end Kcp at the pick, and its linear range divided by the sampler's held-value gain.
 
 The fitted ring is a cubic in vtune through the band's tuning points, raised to the preset run's frequency in lock.
 Each sample and window delays the transistor ring by a fraction of a picosecond (about 0.45 ps a cycle at tt), which
