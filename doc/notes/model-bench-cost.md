@@ -26,8 +26,8 @@ Step runs. The waveform is written as a binary raw file instead of half a millio
   one step deck took 8.1 and 7.0 s against 11.4 and 9.3 s, but under a load average of 3 to 24 the whole bench
   did not read under 480 s at any corner. Bandwidth moved by about −0.1 % at tt and ff_cold and by −1.5 to −7.3 %
   a channel at ss_hot, where two channels rerun at reltol 1e-4 with either form agreed with the compiled one
-  within 0.1 %, so the B-source step decks carry a solver error of up to 8 % at ss_hot. It is kept apart on a
-  branch until the bandwidth rows are judged on the tighter figure.
+  within 0.1 %, so the B-source step decks carry a solver error of up to 8 % at ss_hot. It is not taken until
+  the bandwidth rows are judged on the tighter figure.
 - Lock decks compiled the same way (36 % less CPU a run), nodesets in the ring sweeps (about 17 s a corner) and
   KLU (about 6 %): lock time moved by two to four reference cycles at tt on changes of one part in a million, so
   none of them is taken before the lock runs' sensitivity is understood.
