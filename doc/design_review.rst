@@ -378,16 +378,18 @@ are numbered on. The figures are those of standalone runs of this release's benc
      - A bench switch and 1 nF hold the ring's bias node through the presets and slices. The ring gains 52 to
        71 GHz/V from it and drifts 4.3 to 7.7 ppm/ns at constant vtune without the hold.
      - serious
-     - Open. A first low-impedance bias line removed the drift but did not start at ss_hot. A second one (2 mA
-       output diode on a 50 kΩ, 37 pF filtered line) started at every corner, met the tuning rows with a drift of
-       0.15 to 0.40 ppm/ns and locked tt, N = 12 without the hold in CI, but the model bench failed on it at every
-       corner, so it is not in the cells. The drift and bias-gain runs are in ``crobit.ring_bench``.
-     - ``crobit.ring_bench.drift_run`` and ``sensitivity_run``, ``test_drift_*``,
-       ``test_sensitivity_*``, note on the ring pulling its bias line, ``signoff/pending`` (loop_bias_hold).
+     - A low-impedance bias line: ibn is the gate line of a 2 mA output diode fed by PMOS sources on a 50 kΩ,
+       37 pF filtered copy of the core, and the ring's resistor is 20 Ω. The drift fell to 0.15 to 0.40 ppm/ns with
+       every tuning row met. The block decks start the bias at its running levels, and the loop bench holds no
+       node. In CI tt and ss_hot at N = 24 and ss_hot and ff_cold at N = 12 lock with no hold.
+     - ``crobit.ring_bench.drift_run`` and ``sensitivity_run``, ``test_drift_*``, ``test_sensitivity_*``,
+       ``crobit.bias_bench``, the tuning bench's ``drift_ppm_per_ns`` and ``bias_sensitivity_ghz_per_v``, note on
+       the ring pulling its bias line.
    * - 25
      - The transconductor's offset decides static_phase_error (34 to 77 mV σ over eight seeds at ss_hot).
      - serious
-     - Open. ss_hot, N = 12 reads 6.39 ps on the twin slice.
+     - Open. ss_hot, N = 12 read 6.27 ps on the twin slice on the 2 MΩ bias line and 3.95 ps on the present line
+       in CI, with the same fixed draw.
      - ``signoff/pending`` (gm_offset_budget).
    * - 26
      - The ring misses 3.0 to 6.0 GHz at the corner crossings.

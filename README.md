@@ -8,10 +8,10 @@ the reset sequence, a binary band search, the handoff to the sampling loop, lock
 Crobit is a pre-layout design on the ASAP7 low-threshold FinFET models at 0.7 V ±5% and -40 to 125 °C.
 
 This release holds every analog block in transistors, the controller in SystemVerilog and the behavioural model.
-At every loop point the loop bench measures the loop gain in situ on the whole transistor deck, and a model step
-built on those figures follows the transistor loop's step response. The model bench itself still runs on the block
-benches' figures, and the ring's bias node is still held by a bench element in the transistor runs. The
-duty-cycle monitor, the doubled wire loads and the logic's flow follow.
+The ring's bias node is driven by a low-impedance line, so the transistor runs hold no node of any block. At every
+loop point the loop bench measures the loop gain in situ on the whole transistor deck, and a model step built on
+those figures follows the transistor loop's step response. The model bench itself still runs on the block
+benches' figures. The duty-cycle monitor, the doubled wire loads and the logic's flow follow.
 
 ## Block diagram
 
@@ -40,61 +40,65 @@ duty-cycle monitor, the doubled wire loads and the logic's flow follow.
 
 Every figure names the run that made it and whether it comes from the transistor schematic, the split run, the
 model or an estimate. The split run (transistor schematic with the ring and divider as fitted behavioural blocks
-for the settling, then ten reference cycles of the whole transistor deck) is described in the note on the split
-run. "Standalone" runs are `python3 -m benches.<bench> --corner C` (and `--ndiv N` for the loop) on the code of this
-release, which is the bench code that the sign-off runs, each with the bench's own run folder.
+for the settling, then seven reference cycles of the whole transistor deck) is described in the note on the split
+run. "CI" figures come from `.ci/run` on a clean clone of this release with an empty HOME (`signoff run
+signoff/crobit.toml`, one run folder a point); "standalone" runs are `python3 -m benches.<bench> --corner C`.
 
 | row | limit | tt | ss_hot | ff_cold | source and run |
 |---|---|---|---|---|---|
-| lowest frequency of the bands (GHz) | ≤ 3.0 | 2.403 | 2.193 | 2.739 | transistor schematic, `tuning`, standalone |
-| highest frequency of the bands (GHz) | ≥ 6.0 | 7.157 | 6.992 | 7.111 | same |
-| least overlap of adjacent bands (%) | ≥ 5 | 10.1 | 8.2 | 10.5 | same |
-| Kv on the band of 6.0 GHz (GHz/V) | ≤ 2.5 (plan, tt) | 2.27 | 2.79 | 1.85 | same, mean over the vtune range; 4.07 local at the lock point in situ (tt, N = 24) |
-| ring's gain from its bias node, 6.0 GHz band (GHz/V) | near Kv (plan) | | | 71.3 | transistor schematic, `crobit.ring_bench.sensitivity_run` at ff_cold on an intermediate commit; tt and ss_hot not run on these cells |
-| ring's drift at constant vtune, 10 to 60 ns (ppm/ns) | ≤ 1.5 (plan) | 4.33 | 6.59 | 7.68 | drift deck of `crobit.ring_bench`, standalone |
-| locked at N = 24 | 1 | 1 | 1 | 0 | split run, standalone with the bench's hold on ibf |
-| locked at N = 12 | 1 | not rerun | 1 | 1 | same; ff_cold now takes coarse preset steps |
-| static phase error (ps) | ≤ 5 | 4.55 (N = 24) | 1.64 (N = 24), 6.27 (N = 12) | 0.14 (N = 12) | twin of the slice, same runs; printed only for a locked point |
-| reference spur at N = 24 (dBc) | ≤ -32 | -53.2 | -52.6 | | same |
-| power at N = 24 (mW) | ≤ 13 | 1.33 | | | same |
-| settling static error and spread, N = 24 (ps) | | 4.84, 0.81 | 0.58, 0.34 | 3.08, 1.19 | split run's settling, same runs |
-| slice decay a cycle, transistor, model in situ and on block figures, N = 24 | above its fit error | 0.081 ± 0.010, 0.101, 0.142 | 0.266 ± 0.015, 0.308, 0.104 | 0.0058 ± 0.0023, −0.002, 0.126 | slice minus its twin, and the model's steps, same runs |
-| model agreement, N = 24, in situ and on block figures (%) | ≤ 20 | 5.23, 19.5 | 5.7, 40.7 | 11.9, 41.1 | same; tt from a standalone run of the final commit |
-| capture reach, N = 24 and 12 (ppm) | | 337, not rerun | 463, 805 | 133, 310 | split run, from measured Kpd, end-to-end Kcp, Kv and linear range |
-| preset error, N = 24 and 12 (ppm) | ≤ 100 | 70.9, not rerun | 12.4, 1.4 | 13.3, 96.3 | preset runs of the whole deck, same runs |
-| lock time over N = 12 to 24 (µs) | ≤ 3 | 2.75 | 3.11 | 2.65 | model, `model`, standalone |
-| closed-loop bandwidth (MHz) | 4 to 20 | 7.53 to 10.43 | 4.16 to 5.81 | 11.83 to 18.32 | same, on the block benches' gain |
-| peaking (dB) | ≤ 2 | 0.94 | 1.07 | 0.97 | same |
-| jitter, 10 kHz to 100 MHz at 6.0 GHz (ps) | ≤ 5 | 2.46 | 3.24 | 2.07 | estimate, `model`, standalone |
+| lowest frequency of the bands (GHz) | ≤ 3.0 | 2.383 | 2.085 | 2.793 | transistor schematic, `tuning`, CI |
+| highest frequency of the bands (GHz) | ≥ 6.0 | 7.108 | 6.728 | 7.230 | same |
+| least overlap of adjacent bands (%) | ≥ 5 | 10.1 | 8.2 | 10.6 | same |
+| Kv on the band of 6.0 GHz (GHz/V) | ≤ 2.5 (plan, tt) | 2.43 | 2.76 | 1.91 | same, mean over the vtune range; 3.42 local at the lock point in situ (tt, N = 24) |
+| ring's gain from its bias node, 6.0 GHz band (GHz/V) | near Kv (plan) | 53.3 | 37.5 | 69.9 | same |
+| ring's drift at constant vtune, 10 to 60 ns (ppm/ns) | ≤ 1.5 (plan) | 0.27 | 0.15 | 0.40 | same |
+| locked at N = 24 | 1 | 1 | 1 | 1 | split run, CI |
+| locked at N = 12 | 1 | 0 (settling spread 1.12 ps) | 1 | 1 | same |
+| static phase error (ps) | ≤ 5 | 3.09 (N = 24) | 1.71 (N = 24), 3.95 (N = 12) | 2.72 (N = 24), 0.73 (N = 12) | twin of the slice, same runs; printed only for a locked point |
+| reference spur at N = 24 (dBc) | ≤ −32 | −53.6 | −54.5 | −65.9 | same |
+| power at N = 24 (mW) | ≤ 13 | 3.14 | 2.79 | 3.53 | same, every analog block with the bias line's 2 mA output stage |
+| settling static error and spread, N = 24 (ps) | | 3.32, 0.66 | 0.21, 0.44 | 2.04, 0.08 | split run's settling, same runs |
+| slice decay a cycle, transistor and model in situ, N = 24 | above its fit error | 0.055 ± 0.010, 0.060 | 0.284 ± 0.018, 0.331 | 0.106 ± 0.016, 0.070 | slice minus its twin, and the model's step, same runs |
+| model agreement, N = 24, in situ and on block figures (%) | ≤ 20 | 2.72, 13.8 | 6.20, 55.1 | 17.3, 12.5 | same |
+| Kpd·Kcp and Kv in situ against the model's figures, N = 24 | | 0.70, 1.03 | 0.73, 1.01 | 0.81, 1.10 | in-situ runs, same runs |
+| sampler's pull against the loop's correction, N = 24 | ≤ 0.1 (plan) | −0.03 | 3.50 | −0.35 | same |
+| capture reach, N = 24 and 12 (ppm) | | 244, 357 | 275, 371 | 183, 298 | split run, from measured Kpd, end-to-end Kcp, Kv and linear range |
+| preset error, N = 24 and 12 (ppm) | ≤ 100 | 65.9, 71.0 | 67.4, 53.4 | 27.5, 40.8 | preset runs of the whole deck, same runs |
+| lock time over N = 12 to 24 (µs) | ≤ 3 | 2.78 | 3.48 | 2.71 | model, `model`, CI |
+| closed-loop bandwidth (MHz) | 4 to 20 | 7.48 to 10.20 | 4.34 to 6.16 | 11.28 to 18.13 | same, on the block benches' gain |
+| peaking (dB) | ≤ 2 | 0.94 | 1.02 | 1.00 | same |
+| jitter, 10 kHz to 100 MHz at 6.0 GHz (ps) | ≤ 5 | 2.52 | 2.96 | 1.95 | estimate, `model`, CI |
 | logic bench failures | 0 | 0 | | | controller through d_cosim around the behavioural loop, `make logic` |
 | unknown outputs after reset | 0 | 0 | | | controller in Icarus, `make logic` |
 | duty-cycle monitor, setup and hold slack, routing | | not built | | | |
+
+The ring's bias node is the gate line of a 2 mA output diode fed by PMOS sources on a 50 kΩ, 37 pF filtered copy of
+the bias core, so the running ring cannot pull it and no bench puts an element inside a block. The ring's drift at
+constant vtune fell from 4.3 to 7.7 ppm/ns on the earlier 2 MΩ line to 0.15 to 0.40 ppm/ns. The block decks of the
+model bench now start the bias at its running levels, because the filtered line takes 50 to 100 ns to charge from
+0 V, which the logic's 32-cycle wait after enable covers but the short block decks did not (note on the ring
+pulling its bias line).
 
 The slice's step response is the difference between the slice and a twin run of the same deck without the step,
 run side by side, so the start transient and any drift cancel (note on the slice). Beside them the loop bench
 runs the whole deck at the slice's state with vtune forced, and prints Kpd·Kcp, the sampler's loss and pull and
 the local Kv against the figures that the model takes from the block benches (note on the loop gain in situ).
-Standalone, with the bench's hold on ibf, Kpd·Kcp in situ was 0.47 to 0.71 of the block
-bench's end-to-end figure and the sampler pulled the ring by 0.35 (tt) to 3.7 (ss_hot) times the loop's own
-correction. A model step built on the in-situ figures followed the transistor slice within 5.2 % (tt), 5.7 %
-(ss_hot) and 11.9 % (ff_cold) at N = 24, where the model on the block figures was 19.5 to 41 % off. So the loop and
-its parts now agree, while the model bench still runs on the block figures and reads a loop about twice as fast
-as the transistor one. The sampler's pull, over the tenth that the plan allows, stays open (`sampler_pull`).
+Kpd·Kcp in situ is 0.70 to 0.81 of the block bench's end-to-end figure and the local Kv within 10 % of the
+fitted ring's. A model step built on the in-situ figures follows the transistor slice within 2.7 % (tt), 6.2 % (ss_hot) and 17.3 % (ff_cold) at N = 24,
+where the model on the block figures is 12.5 to 55 % off. The model bench still runs on the block figures. The
+sampler's pull is small at tt but 3.5 times the loop's own correction at ss_hot, N = 24 (`sampler_pull`).
 
-The ring's bias node ibf is still held by a bench switch and 1 nF through the presets, slices and in-situ runs.
-Without it the ring drifts 4.3 to 7.7 ppm/ns at constant vtune, against about 1.5 ppm/ns that the integral path
-can follow, because its feet draw a few nanoamperes less gate current once it runs and that current flows through
-the 2 MΩ bias filter (note on the ring pulling its bias line). A bias cell that drives ibn from a 2 mA output diode,
-fed by sources on a 50 kΩ, 37 pF filtered line, was built and brought the drift to 0.15 to 0.40 ppm/ns with every
-tuning row met, but on a clean clone's CI run the model bench failed on it at every corner (the pump's dead-zone
-passes did not converge, one ring-gain operating point failed, and bandwidth_low read 3.56 MHz at ss_hot), so it
-was taken back and stays open in `signoff/pending` (loop_bias_hold).
+The settling run lasts three times the model's count of cycles to lock, at most 160 cycles, because the transistor
+loop's integral tail runs at about 0.7 of the model's gain. tt, N = 12 ends on that tail (errors falling 0.07 ps a
+cycle through −0.7 ps), with a spread of 1.12 ps over its last 16 cycles against 1.0 ps. Run standalone with
+`--cycles 240` on the same code, the point meets the lock criterion from 168 cycles on and locks (settling spread
+0.06 ps, static error 1.38 ps, spur −72.1 dBc, 3236 CPU s). The cap stays at 160 until the loop's cost comes down
+(`loop_cost`), so tt, N = 12 stays open in `lock_corners`.
 
-`make lock`, the whole transistor deck at tt and N = 24 from a fifth of a period, was not rerun on this release. On
-the second release's cells, which this release keeps, it did not lock, because of the bias drift above.
+`make lock`, the whole transistor deck at tt and N = 24 from a fifth of a period, was not run on this release.
 
-The figure below is drawn from the record (loop.json) of the standalone split run at tt and N = 24 on the previous
-release's bench and cells, the last run of that point that locked.
+The figure below is drawn from the record (loop.json) of a standalone split run at tt and N = 24 on an earlier
+release's bench and cells.
 
 ![Split run at tt, N = 24: settling run and whole-deck slice](doc/plots/lock_tt.png)
 
@@ -105,27 +109,26 @@ table's tt column holds the present figures.
 ![Tuning curves at tt](doc/plots/tuning_tt.png)
 
 Figures not yet met or parts not yet built stand in `signoff/pending` with their reasons, and CI prints that list.
-`.ci/run` was not run whole on this release's final commit. It was started on a clean clone with an empty HOME on
-the commit that still held the low-impedance bias line (bd7104d with the block bench's placement fix taken back,
-commit 6a78d81), and its figures up to the time of writing are these: the tuning rows passed at every corner with
-the drift at 0.15 to 0.40 ppm/ns; tt, N = 12 locked without any hold on ibf (static error 5.97 ps, spur −61.8 dBc,
-power 3.22 mW, 1972 CPU s) and ss_hot, N = 12 locked (2.13 ps, 2590 CPU s), but tt, N = 24 did not (its settling run
-spread 1.13 ps over the last 16 cycles against 1.0; model_agreement 8.6 %); the model bench failed at every corner
-as described above. Its verdict is therefore a
-FAIL on that commit, and it was not awaited. An earlier start of the same run on commit bd7104d had stopped on the
-block bench's placement fix at ff_cold, which was then taken back.
+`.ci/run` ran whole on a clean clone with an empty HOME on this release's cells and benches (commit 6c1d645, which
+differs from the final commit only by the tuning bench's side-by-side runs, the pending list and the docs). It took
+113 minutes of wall time on 8 cores, with a standalone loop point of 4 processes beside it for its last 50 minutes:
+4486 s for the specification rows and 2282 s for the three planted faults, each of which failed its row. Its
+verdict was FAIL only because model_agreement and reference_spur, met at every point, were still listed as
+pending, and both rows are removed; every other failure is listed in `signoff/pending`. The ring's planted fault
+reran the tuning bench, whose run at ff_cold took 19 minutes and ended the stage. Its drift, bias-gain, start and
+divider runs, about 11 minutes of it, now run side by side. CI's wall time is over the 45 minutes planned (pending `loop_cost`).
 
-CPU of each bench, standalone runs of this release's bench code on a machine shared with other runs (so the
-figures read high; the same settling run took 387 s alone and 560 s shared):
+CPU of each bench in that run, ngspice's own for the loop and every process's for the model bench:
 
 | bench | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| loop, N = 24 (ngspice s) | 1983 on the final commit, of which in situ 351 | 2101, in situ 330 | 3511, in situ 496 |
-| loop, N = 12 (ngspice s) | not rerun | 2095, in situ 327 | 4096, in situ 648 |
-| model (s, its own and every child's) | 635 | 742 | 627 to 763 |
+| loop, N = 24 (ngspice s) | 2782 (settling 1009, slice and twin 582) | 3213 (1107, 637) | 4272 (1067, 1025) |
+| loop, N = 12 (ngspice s) | 2602 (1124, 545) | 3062 (1107, 574) | 3716 (1087, 1061) |
+| model (s, its own and every child's) | 846 (step part 416) | 813 (403) | 826 (408) |
+| tuning (wall s, one ngspice process at a time) | 1128 | 1003 | 1159 |
 
-Every loop point is over the 1200 CPU seconds planned (pending `loop_cost`). At ff_cold every whole-deck run after
-the first falls back to the 1.5 ps step limit (note on the slice).
+Every loop point is over the 1200 CPU seconds planned and the model bench over its 480 s (pending `loop_cost` and
+`model`). At ff_cold the whole-deck runs after the first fall back to the 1.5 ps step limit (note on the slice).
 
 ## Using it
 

@@ -61,7 +61,12 @@ The last three passes of the pump's comparisons now give the same zones to the p
 
 The jitter estimate failed at ss_hot on the first run after the change, because the kicks bunched into five groups of phase. Its probe read the ring's period from 1 to 3 ns after the start, while on this line the period still rises for a few nanoseconds, so the probe now runs 6 ns (see Jitter estimate, section ISF).
 
+## Loop on this line
+
+The loop bench ran every point in a clean clone's CI with no hold on ibf. tt, ss_hot and ff_cold at N = 24 and ss_hot and ff_cold at N = 12 locked, with static errors of 0.73 to 3.95 ps and power of 2.79 to 3.53 mW at N = 24. tt, N = 12 ended its settling run on the loop's slow integral tail (see the README). In an operating point of the bias with the transconductor at tt under the fixed draw, ibn sits at 361.4 mV against 372.3 mV on the 2 MΩ line, while without the draw the two lines are 0.7 mV apart. The draws of the rows between the core and ibn therefore set it about 11 mV low, so the transconductor's bias leg carries about 494 nA instead of 544 nA and the loop runs slower than on the 2 MΩ line.
+
 ## Open
 
-- The end-to-end run of the loop bench and the pump's threshold searches (Pump: dead zone and act threshold) start the bias the same way now. The end-to-end run alone at tt, code 3 and 29.7 V/ns gave Kcp 0.768 µA/V from charges of 0.068 to 0.195 fC a cycle, against 0.772 µA/V before from charges that were still rising from −0.002 fC. The loop bench and the threshold searches were not rerun.
+- The end-to-end run of the loop bench and the pump's threshold searches (Pump: dead zone and act threshold) start the bias the same way now. The end-to-end run alone at tt, code 3 and 29.7 V/ns gave Kcp 0.768 µA/V from charges of 0.068 to 0.195 fC a cycle, against 0.772 µA/V before from charges that were still rising from −0.002 fC. The threshold searches were not rerun.
 - The start offset depends on the dummy's charge at each corner. It was tuned on three corners and the fixed draw only.
+- The offset of ibn under the fixed draw comes from the rows of devices between the core and ibn. Larger rows or fewer mirror stages were not tried.
