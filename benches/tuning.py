@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from crobit import ROOT, corners, gm_bench, mmd_bench, netlist, pump_bench, ring_bench
+from crobit import ROOT, corners, gm_bench, mmd_bench, netlist, pump_bench, ring_bench, spice
 
 PLOT_POINTS = 5  # vtune levels per band on the plot, limits included
 
@@ -92,15 +92,22 @@ def main(argv=None):
     # from the disabled state and compares the ring just before the band search with the drift run's frequency.
     middle = (v_low + v_high) / 2
     six = results["kv_6g_code"]
-    drift, final = ring_bench.drift_run(corner, folder / "drift", header, cells, six, middle)
-    bias_gain = ring_bench.sensitivity_run(corner, folder / "sensitivity", header, cells, six, middle)
-    settling = ring_bench.settling_run(corner, folder / "settling", header, cells, six, middle, final)
+    # The four runs are independent decks, so they run side by side, one ngspice process each.
+    runs = spice.side_by_side({
+        "drift": lambda: ring_bench.drift_run(corner, folder / "drift", header, cells, six, middle),
+        "sensitivity": lambda: ring_bench.sensitivity_run(corner, folder / "sensitivity", header, cells, six, middle),
+        "start": lambda: ring_bench.start_trace(corner, folder / "settling", header, cells, six, middle),
+        "divider": lambda: divider_limit(corner, folder, header, cells)}, workers=4)
+    drift, final = runs["drift"]
+    bias_gain = runs["sensitivity"]
+    t, v, at = runs["start"]
+    settling = ring_bench.settling(t, v, corner.vdd / 2, final, at=at)
     record["figures"] |= {"drift_ppm_per_ns": drift, "bias_sensitivity_ghz_per_v": bias_gain,
                           "start_offset_ppm": settling, "drift_frequency_ghz": final / 1e9}
     (folder / "tuning.json").write_text(json.dumps(record, indent=1))
 
     fastest = max(high for _, high in ranges.values())
-    div_margin = divider_limit(corner, folder, header, cells) / fastest
+    div_margin = runs["divider"] / fastest
 
     for name in ("f_low_ghz", "f_high_ghz", "overlap_min_pct"):
         print(f"{name} = {results[name]:.4f}")

@@ -433,8 +433,8 @@ def sensitivity_run(corner, folder, header, cells, code, vtune, step=SENSITIVITY
     return sensitivity(*frequencies, step)
 
 
-def settling_run(corner, folder, header, cells, code, vtune, final):
-    """Offset in ppm of the ring from final (Hz) just before the band search, with en raised at ENABLE_AT from
+def start_trace(corner, folder, header, cells, code, vtune):
+    """Time, ph1 and the instant just before the band search of a ring started with en raised at ENABLE_AT from
     the disabled state and vtune forced through FORCE_OHMS.
 
     At ff_cold the disabled operating point can fail to converge, because the ring's nodes float with no bias. The
@@ -445,7 +445,7 @@ def settling_run(corner, folder, header, cells, code, vtune, final):
     try:
         data, = _run_single(corner, header, cells, code, vtune, folder, title, None, [(None, stop, "settling")],
                             "settling", enable_at=ENABLE_AT)
-        return settling(data[:, 0], data[:, 1], corner.vdd / 2, final)
+        return data[:, 0], data[:, 1], ENABLE_AT + SEARCH_WAIT
     except spice.SimulationError:
         pass
     stop = POWER_UP_LEAD + SEARCH_WAIT + 0.2e-9
@@ -454,7 +454,13 @@ def settling_run(corner, folder, header, cells, code, vtune, final):
                         enable_at=POWER_UP_LEAD, power_up=True)
     spice.run(text, folder, "settling_power_up")
     data = _loaded(folder, "settling", stop)
-    return settling(data[:, 0], data[:, 1], corner.vdd / 2, final, at=POWER_UP_LEAD + SEARCH_WAIT)
+    return data[:, 0], data[:, 1], POWER_UP_LEAD + SEARCH_WAIT
+
+
+def settling_run(corner, folder, header, cells, code, vtune, final):
+    """Offset in ppm of the ring from final (Hz) just before the band search (start_trace)."""
+    t, v, at = start_trace(corner, folder, header, cells, code, vtune)
+    return settling(t, v, corner.vdd / 2, final, at=at)
 
 
 # LEAKAGE
