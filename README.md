@@ -116,7 +116,8 @@ differs from the final commit only by the tuning bench's side-by-side runs, the 
 verdict was FAIL only because model_agreement and reference_spur, met at every point, were still listed as
 pending, and both rows are removed; every other failure is listed in `signoff/pending`. The ring's planted fault
 reran the tuning bench, whose run at ff_cold took 19 minutes and ended the stage. Its drift, bias-gain, start and
-divider runs, about 11 minutes of it, now run side by side. CI's wall time is over the 45 minutes planned (pending `loop_cost`).
+divider runs, about 11 minutes of it, now run side by side. On the final commit `signoff sim signoff/crobit.toml tuning --corner ff_cold`
+gave every tuning figure of that run to the printed digit, in 795 s of wall time on an otherwise idle machine. CI's wall time is over the 45 minutes planned (pending `loop_cost`).
 
 CPU of each bench in that run, ngspice's own for the loop and every process's for the model bench:
 
