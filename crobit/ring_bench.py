@@ -457,12 +457,6 @@ def start_trace(corner, folder, header, cells, code, vtune):
     return data[:, 0], data[:, 1], POWER_UP_LEAD + SEARCH_WAIT
 
 
-def settling_run(corner, folder, header, cells, code, vtune, final):
-    """Offset in ppm of the ring from final (Hz) just before the band search (start_trace)."""
-    t, v, at = start_trace(corner, folder, header, cells, code, vtune)
-    return settling(t, v, corner.vdd / 2, final, at=at)
-
-
 # LEAKAGE
 
 def leakage(corner, folder, header, cells, vtune):
