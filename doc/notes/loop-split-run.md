@@ -55,6 +55,12 @@ the count of cycles that the model needed to meet the lock criterion, plus 8, an
 the settling runs of this release's CI on the present cells ended still moving (tt N = 12 spread 1.67 ps after 67
 cycles), because the transistor loop slews more slowly than the model.
 
+The model meets the criterion first at the bottom of its undershoot, so its count runs short of the tail that
+follows, and in situ the transistor loop runs at about 0.75 of the model's gain. With the settling run at twice the
+count, tt, N = 24 ended with a spread of 1.13 ps in CI. At three times the count it locked (0.66 ps), but tt,
+N = 12 reaches the 160-cycle cap still on its tail (1.12 ps). Run standalone for 240 cycles it meets the criterion
+from 168 cycles on. The cap stays until a point costs less (README).
+
 ## Model comparison
 
 At N = 24 the model's loop (behavioural sampler, the transconductor's linear range, the corner's R and C) runs
