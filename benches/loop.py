@@ -22,7 +22,7 @@ SETTLE_TOLERANCE = 1.0e-12
 # The settling run lasts this many times the model's count of cycles to lock. The model takes the block benches'
 # gain, and the in-situ runs place the transistor loop's at 0.47 to 0.71 of it, so its integral tail is slower.
 SETTLE_MARGIN = 3.0
-SETTLE_LIMIT = 160  # reference cycles
+SETTLE_LIMIT = 240  # reference cycles; tt, N = 12 met the lock criterion from 168 cycles on, run to 240
 PUMP_CODE = 3
 LEAD_IN = 4e-9  # transistor ring running before the first reference edge of the slice
 PRESET_AFTER = 0.3e-9  # preset run after its last reference edge, past the sampling pulse
@@ -36,7 +36,11 @@ STEP_CYCLES = 6  # slice cycles after the step
 PHASE_STEP = 3e-12  # reference delayed from the second slice cycle on
 SLICE_WORKERS = 4  # slice, twin and the in-situ runs side by side
 MODEL_LEAD = 12  # cycles of the model in lock ahead of the slice's
-SPLIT_STEP = loop_bench.MAX_STEP  # larger steps stall on the kit drivers at the first reference edges
+# The split deck's ring bounds the step to the whole deck's limit around each reference edge and through each track
+# window, where larger steps stall the kit drivers and the sampler times the ring; between them the transient's
+# limit is ten times as long. Over 41 cycles at tt, N = 12 (errors 66 ps down to 3.5 ps), the errors stayed within
+# 0.01 ps of a run at 3 ps throughout, in 105 CPU s against 299 s; a 60 ps limit moved them by 0.05 to 0.15 ps.
+SPLIT_STEP = 10 * loop_bench.MAX_STEP
 PRESET_TOLERANCE = 100e-6  # half the least capture reach over the corners, as the note on capture derives it
 
 
@@ -403,9 +407,11 @@ def split_run(setup, levels, ring, vtune, kv, fit, osdi, crossings_free, sampler
     start = 2e-9
     open_levels = dict(levels, gmen=0)
     leak = record["pump_leakage_a"]
-    top = split.split_top(fit, 0.0, pump_leakage=leak)
+    fine = dict(fine_step=loop_bench.MAX_STEP, fine_edge=start, fine_every=T_REF / 2)  # both edges of the reference
+    top = split.split_top(fit, 0.0, pump_leakage=leak, **fine)
     data = loop_bench.run(setup, "calibration", start + 1.5e-9, [f"v({SAMPLER})"], lambda shunt, kick: loop_bench.body(
-        open_levels, start, initial=initial, shunt=shunt, kick=kick, top=top), prefix=load, step=SPLIT_STEP)
+        open_levels, start, initial=initial, shunt=shunt, kick=kick, top=top), prefix=load, step=SPLIT_STEP,
+        first_step=loop_bench.MAX_STEP)
     samples = sampling_instants(data[:, 0], data[:, 1], vdd)
     samples = samples[samples > start]
     if samples.size != 1:
@@ -416,11 +422,12 @@ def split_run(setup, levels, ring, vtune, kv, fit, osdi, crossings_free, sampler
     # placed on the reference edge, where the helper leaves it.
     ndiv = ndiv_of(levels)
     phase0 = (2 / 3 - fit.f0 * (samples[0] - PHASE_ERROR * period)) % 1
-    top = split.split_top(fit, (fit.f0 * start) % ndiv, phase0, pump_leakage=leak)
+    top = split.split_top(fit, (fit.f0 * start) % ndiv, phase0, pump_leakage=leak, **fine)
     stop = start + (cycles + 0.6) * T_REF
     vectors = [f"v({SAMPLED})", f"v({SAMPLER})", f"v({VTUNE})", f"v({C1_NODE})", f"v({VR})", "v(div)", "v(act)"]
     data = loop_bench.run(setup, "settling", stop, vectors, lambda shunt, kick: loop_bench.body(
-        levels, start, initial=initial, shunt=shunt, kick=kick, top=top), prefix=load, step=SPLIT_STEP)
+        levels, start, initial=initial, shunt=shunt, kick=kick, top=top), prefix=load, step=SPLIT_STEP,
+        first_step=loop_bench.MAX_STEP)
     t = data[:, 0]
     samples, errors = errors_of(t, data[:, 1], data[:, 2], middle, vdd, after=start)
     lock, slips = judge_transient(errors, period)

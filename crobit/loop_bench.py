@@ -104,10 +104,11 @@ def body(levels, ref_delay, vtune_force=None, initial=None, shunt=SHUNTS[0], kic
 MAX_STEP = 3e-12  # 55 points a cycle at 6 GHz; the runs placed on a preset run keep its limit, so presets and lock agree
 
 
-def run(setup, name, stop, vectors, make_body, prefix=(), step=None):
+def run(setup, name, stop, vectors, make_body, prefix=(), step=None, first_step=None):
     """Run a deck whose body make_body(shunt, kick) writes. The operating point with the ring held in one state
-    fails for some draws, so the other state and then lower node shunts are tried, in a fixed order."""
-    return run_started(setup, name, stop, vectors, make_body, prefix, step)[0]
+    fails for some draws, so the other state and then lower node shunts are tried, in a fixed order. step is the
+    transient's step limit and first_step, if given, its first step (the step limit otherwise)."""
+    return run_started(setup, name, stop, vectors, make_body, prefix, step, first_step=first_step)[0]
 
 
 @dataclasses.dataclass(frozen=True)
@@ -126,7 +127,7 @@ def nodeset_lines(nodes, body):
     return "".join(".nodeset " + " ".join(items[k:k + 8]) + "\n" for k in range(0, len(items), 8))
 
 
-def run_started(setup, name, stop, vectors, make_body, prefix=(), step=None, start=None):
+def run_started(setup, name, stop, vectors, make_body, prefix=(), step=None, start=None, first_step=None):
     """(data, Start) of run. Given the Start of an earlier run, its kick and shunt are the only ones tried, and its
     operating point is the nodeset: the two kicks leave the ring half a period apart, and the shunts draw their
     current through the 2 MOhm bias filter (at ss_hot a slice whose operating point took 10 GOhm where its preset
@@ -151,7 +152,7 @@ def run_started(setup, name, stop, vectors, make_body, prefix=(), step=None, sta
         # run stopped at 3.08 ns with the step collapsed) and ran through at 1.5 ps, so such a run is repeated once
         # at half the limit. A failed operating point goes to the next start instead.
         for tried in (first, first / 2) if first == limit else (first,):
-            text = setup.deck(name, body_text, [*prefix, *transient(stop, vectors, tried)])
+            text = setup.deck(name, body_text, [*prefix, *transient(stop, vectors, tried, first_step=first_step)])
             try:
                 done = spice.run(text, setup.folder / name, name, stop=stop)
             except spice.SimulationError as error:
@@ -166,9 +167,10 @@ def run_started(setup, name, stop, vectors, make_body, prefix=(), step=None, sta
             return done.data(transient=True), Start(shunt, each, spice.operating_point(done.log), tried)
 
 
-def transient(stop, vectors, step=MAX_STEP, start=0.0):
+def transient(stop, vectors, step=MAX_STEP, start=0.0, first_step=None):
     # no uic: the operating point settles the bias, and the initial conditions (ph0 among them) start the ring
-    return ["save " + " ".join(vectors), f"tran {step:.3e} {stop:.6e} {start:.6e} {step:.3e}",
+    first = min(step, first_step or step)
+    return ["save " + " ".join(vectors), f"tran {first:.3e} {stop:.6e} {start:.6e} {step:.3e}",
             "wrdata wave.dat " + " ".join(vectors)]
 
 

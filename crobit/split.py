@@ -87,18 +87,24 @@ def rising_crossings(fit, start, stop, phase0=0.0):
 
 
 def split_top(fit, lag, phase0=0.0, pump_leakage=0.0, top_text=None, loss=0.0, kick=0.0, kick_last=0.0,
-              window=TRACK_WINDOW):
+              window=TRACK_WINDOW, fine_step=0.0, fine_edge=0.0, fine_every=2e-9):
     """crobit_top with the ring and divider replaced by their fitted models, the helper's PFD and pump by the
     model's, and the output buffer left out, as the subcircuit crobit_top_split. phase0 (cycles) sets the ring's phase at t = 0, the divider's
     rising edges come where f0·t + phx - lag is a whole number of N cycles, and pump_leakage (A, positive raises
     vtune) stands for the disabled transistor pump. The ring's track input is the sampler's pulse, and each track
     window of width window (s) delays the ring by loss (s, at zero timing error) plus kick times the window's timing
-    error from the rising crossing of ph1 plus kick_last times that of the window before."""
-    for name, value in (("loss", loss), ("kick", kick), ("kick_last", kick_last), ("window", window)):
+    error from the rising crossing of ph1 plus kick_last times that of the window before. With fine_step (s) set,
+    the ring bounds the time step to it around the reference edges, the first at fine_edge and then every
+    fine_every (s), and through each track window, and the transient's own limit holds between them."""
+    for name, value in (("loss", loss), ("kick", kick), ("kick_last", kick_last), ("window", window),
+                        ("fine_step", fine_step), ("fine_edge", fine_edge), ("fine_every", fine_every)):
         if not math.isfinite(value):
             raise ValueError(f"{name} must be finite, not {value!r}")
     if window <= 0:
         raise ValueError(f"the track window must be positive, not {window!r}")
+    if fine_step < 0 or fine_every <= 0:
+        raise ValueError(f"the fine step must be at least 0 and its edges positive apart, not {fine_step!r} every "
+                         f"{fine_every!r}")
     text = TOP.read_text() if top_text is None else top_text
     ring = re.compile(r"(?im)^xring\s+vdd\s+vss\s+vtune\s+ibn\s+(b0\s+b1\s+b2\s+b3\s+b4\s+ph0\s+ph1\s+ph2)\s+crobit_ring\s*$")
     sampler = re.compile(r"(?im)^xsspd\s+vdd\s+vss\s+ref\s+ph1\s+vs\s+vr\s+gate\s+crobit_sspd\s*$")
@@ -114,6 +120,8 @@ def split_top(fit, lag, phase0=0.0, pump_leakage=0.0, top_text=None, loss=0.0, k
     model = (f"f0={fit.f0:.9e} v0={fit.v0:.6f} kv={fit.kv:.6e} kv2={fit.kv2:.6e} kv3={fit.kv3:.6e} "
              f"sharp={fit.sharp:.6f} middle={fit.middle:.6f} swing={fit.swing:.6f} phase0={phase0:.9f}")
     pull = f"loss={loss:.6e} kick={kick:.6e} kick_last={kick_last:.6e} window={window:.6e}"
+    if fine_step > 0:
+        pull += f" fine_step={fine_step:.3e} fine_edge={fine_edge:.6e} fine_every={fine_every:.6e}"
     # the Verilog-A ring is placed without crobit_ring_beh, which has no track input
     text = ring.sub(lambda m: f"nring vdd vss vtune {m.group(1)} phx {TRACK_NODE} crobit_ring_va {model} {pull}", text)
     text = divider.sub(lambda m: f"{m.group(1)} phx crobit_mmd_beh f0={fit.f0:.9e} lag={lag:.6f}", text)

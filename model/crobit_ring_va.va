@@ -43,6 +43,19 @@ module crobit_ring_va(vdd, vss, vtune, b0, b1, b2, b3, b4, ph0, ph1, ph2, phx, t
     (* type="instance" *) parameter real kick_last = 0.0;
     (* type="instance" *) parameter real window = 63e-12 from (0:inf);  // s, track window at half the supply
 
+    // STEP BOUND
+    // With fine_step set, the step is bounded to fine_step from the start until fine_after past the first reference
+    // edge fine_edge, from fine_before ahead of to fine_after behind every later edge, fine_every apart, and
+    // through every track window; between them the transient's own limit holds. Kit inverters stall the transient
+    // at coarser steps on their edges, and the track window times the ring's crossing, while between them only the
+    // ring's phase and the slow nodes of the loop move. 0 leaves the step to the transient alone.
+    (* type="instance" *) parameter real fine_step = 0.0 from [0:inf);  // s
+    (* type="instance" *) parameter real fine_edge = 0.0;  // s
+    (* type="instance" *) parameter real fine_every = 2e-9 from (0:inf);  // s
+    (* type="instance" *) parameter real fine_before = 0.03e-9 from [0:inf);  // s
+    (* type="instance" *) parameter real fine_after = 0.25e-9 from [0:inf);  // s
+
+    real since;
     real supply, dv, steer, period, ratio, f, theta, tracking, memory, error, pull;
 
     analog function real shape;
@@ -98,6 +111,14 @@ module crobit_ring_va(vdd, vss, vtune, b0, b1, b2, b3, b4, ph0, ph1, ph2, phx, t
                    + 1e-9 * V(held);
         I(last) <+ ddt(1e-12 * V(last)) - 0.05 * (1 - memory) * (V(held) - V(last)) + 1e-9 * V(last);
         V(phase) <+ idt(f - f0 + pull, 0.0);
+
+        // step bound
+        if (fine_step > 0) begin
+            since = $abstime - fine_edge + fine_before;
+            since = since - fine_every * floor(since / fine_every);
+            if ($abstime < fine_edge + fine_after || tracking > 1e-3 || since < fine_before + fine_after)
+                $bound_step(fine_step);
+        end
 
         // each stage inverts and delays by a sixth of a period
         V(ph0, vss) <+ supply * (middle + swing * shape(theta, sharp));

@@ -76,3 +76,41 @@ def test_ring_pull_sign_follows_the_error(tmp_path, osdi):
 def test_ring_is_not_pulled_by_default(tmp_path, osdi):
     _, delays = run_ring(tmp_path, osdi)
     assert np.all(np.abs(delays) < 1e-21)
+
+
+# STEP BOUND
+
+def ring_steps(folder, osdi, parameters, track="0"):
+    """Time points of the ring alone, at a 30 ps transient limit, with the step bound set by parameters."""
+    deck = "\n".join([
+        "* ring step bound", ".model crobit_ring_va crobit_ring_va", f"vdd vdd 0 {VDD}", "vtune vtune 0 0.35",
+        f"vtrack track 0 {track}",
+        f"nring vdd 0 vtune 0 0 0 0 0 ph0 ph1 ph2 phx track crobit_ring_va f0={F0:.6e} v0=0.35 kv=1.5e9 sharp=2 "
+        f"{parameters}",
+        ".control", *behavioural.load_lines(osdi), "set wr_singlescale",
+        "tran 3p 10n 0 30p", "wrdata wave.dat v(ph1)", ".endc", ".end"])
+    return spice.run(deck, folder, "ring_steps", stop=10e-9).data(transient=True)[:, 0]
+
+
+def widest(t, start, stop):
+    inside = t[(t >= start) & (t <= stop)]
+    return float(np.max(np.diff(inside)))
+
+
+def test_ring_bounds_the_step_around_edges_and_windows(tmp_path, osdi):
+    t = ring_steps(tmp_path, osdi, "fine_step=3e-12 fine_edge=2e-9 fine_every=2e-9")
+    bound = 3e-12 * (1 + 1e-6)
+    assert widest(t, 0.1e-9, 2.2e-9) <= bound  # from the start to past the first edge
+    for edge in (4e-9, 6e-9, 8e-9):
+        assert widest(t, edge - 0.02e-9, edge + 0.24e-9) <= bound
+        assert widest(t, edge - 1.6e-9, edge - 0.3e-9) > 10e-12  # the transient's own limit between edges
+    # a track window between edges bounds the step too
+    window = spice.pwl([(0, 0), (3.0e-9, 0), (3.01e-9, VDD), (3.07e-9, VDD), (3.08e-9, 0)])
+    t = ring_steps(tmp_path / "window", osdi, "fine_step=3e-12 fine_edge=2e-9 fine_every=2e-9", window)
+    assert widest(t, 3.015e-9, 3.07e-9) <= bound
+    assert widest(t, 3.3e-9, 3.9e-9) > 10e-12
+
+
+def test_ring_leaves_the_step_alone_by_default(tmp_path, osdi):
+    t = ring_steps(tmp_path, osdi, "")
+    assert widest(t, 1.9e-9, 2.3e-9) > 10e-12

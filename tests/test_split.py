@@ -123,6 +123,18 @@ def test_split_top_passes_the_sampler_pull():
             split.split_top(fit, 12.5, **bad)
 
 
+def test_split_top_passes_the_step_bound_only_when_set():
+    fit = split.RingFit(6e9, 0.35, 2e9, 0, 0, 0.5, 0.45, 2.0)
+    plain = [line for line in split.split_top(fit, 12.5).split("\n") if line.startswith("nring")][0]
+    assert "fine_" not in plain
+    text = split.split_top(fit, 12.5, fine_step=3e-12, fine_edge=2e-9, fine_every=2e-9)
+    ring = [line for line in text.split("\n") if line.startswith("nring")][0]
+    assert ring.endswith("fine_step=3.000e-12 fine_edge=2.000000e-09 fine_every=2.000000e-09")
+    for bad in (dict(fine_step=-1e-12), dict(fine_step=3e-12, fine_every=0.0), dict(fine_edge=math.nan)):
+        with pytest.raises(ValueError):
+            split.split_top(fit, 12.5, **bad)
+
+
 def test_split_top_needs_the_cells_it_replaces():
     fit = split.RingFit(6e9, 0.35, 2e9, 0, 0, 0.5, 0.45, 2.0)
     text = split.TOP.read_text().replace("crobit_mmd\n", "crobit_mmd_other\n")
