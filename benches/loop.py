@@ -84,7 +84,7 @@ def capture_reach(kpd, kcp, kv, vlin, rscale, cscale, frequency):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner")
-    parser.add_argument("--ndiv", type=int, default=int(os.environ.get("SIGNOFF_NDIV", 24)))
+    parser.add_argument("--ndiv", type=int, default=corners.whole_number(os.environ.get("SIGNOFF_NDIV", "24")))
     parser.add_argument("--whole", action="store_true", help="the whole transistor deck from a fifth of a period")
     parser.add_argument("--cycles", type=int, default=None, help="closed-loop reference cycles of the long run")
     parser.add_argument("--plot")

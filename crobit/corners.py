@@ -11,6 +11,14 @@ LIMITS = ROOT / "signoff" / "crobit.limits.toml"
 WIRE_INCLUDE = ROOT / "signoff" / "wire1x.spice"
 
 
+def whole_number(text):
+    """A count given as text, as signoff writes a point's value ("12" or "12.0"); anything else is an error."""
+    value = float(text)
+    if not value.is_integer():
+        raise ValueError(f"{text!r} is not a whole number")
+    return int(value)
+
+
 @dataclasses.dataclass(frozen=True)
 class Corner:
     name: str
