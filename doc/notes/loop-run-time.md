@@ -27,10 +27,29 @@ within it (CPU below). The loop bench now runs the split run of the note on the 
 whole deck from a fifth of a period is `make lock`. Every run of the bench uses a 3 ps maximum step, 55 points a
 cycle at 6 GHz, and the presets are measured at the same step.
 
-Larger steps were tried on the split deck and gave no gain. At 6 ps and 10 ps the transient stopped with a time
-step too small on the kit inverter that drives the static control pins, at the first reference edges. With a tighter
-gmin, abstol and chgtol it ran at 10 ps, but took 163 s against 184 s for 20 ns, because each step needed more
-Newton iterations. KLU was slower than the default solver on the same deck.
+A larger limit on the whole split deck gave no gain. At 6 ps and 10 ps the transient stopped with a time step too
+small on the kit inverters, at the reference and divider-reset edges. With a tighter gmin, abstol and chgtol it ran
+at 10 ps, but took 163 s against 184 s for 20 ns, because each step needed more Newton iterations. KLU was slower
+than the default solver on the same deck.
+
+The split deck's fitted ring now bounds the step itself (`$bound_step` in crobit_ring_va): 3 ps from the start
+until 0.25 ns past the first reference edge, from 0.03 ns before to 0.25 ns after every edge of the reference, and
+through every track window, with a 30 ps limit between them. Between those windows only the ring's phase, vtune and
+the bias move. Scratch runs of the settling decks of the last CI, 41 cycles from the same start:
+
+| point | step | CPU | largest change of a sampled error |
+|---|---|---|---|
+| tt, N = 12 | 3 ps throughout | 299 s | |
+| tt, N = 12 | bounded, 30 ps between | 105 s | 0.009 ps |
+| tt, N = 12 | bounded, 60 ps between | 100 s | 0.15 ps |
+| tt, N = 12 | bound only at the start and in the windows, 30 ps | stopped at 6.14 ns (time step too small) | |
+| ff_cold, N = 24 | 3 ps throughout | 303 s | |
+| ff_cold, N = 24 | bounded, 30 ps between | 113 s | 0.18 ps at one sample, 0.03 ps after it |
+
+The one sample at ff_cold that moved by 0.18 ps is read from a track pulse whose falling edge was interpolated
+across a different pair of time points, so its size is that of the 3 ps grid itself. The settling run and its
+calibration run take this bound; the whole-deck runs keep the 3 ps limit, because the transistor ring runs through
+every step.
 
 Where the time of the split deck goes was found by leaving blocks out of a 22 ns run (scratch decks at tt, not
 kept): 217 s with every block, 147 s without the PFD, 143 s without the pump and 78 s without both. The settling
