@@ -1,8 +1,13 @@
 # Bias and mid-supply buffer
 
-The bias is a beta multiplier. A diode NMOS (core) and a degenerated NMOS eight times its size share a PMOS mirror (ibp), and the resistor in the degenerated source sets the current, so the transconductance of a device biased from it follows 1/Rset. The transconductor's Gm therefore tracks the loop filter's resistor, which is of the same kind, and the resistor spread cancels in Gm·R. A start-up device injects current from ibp into the core while the core is low, and a sense device turns it off once the core runs. Every core device is a row of one-fin or four-fin instances to average the fixed threshold draw (see Bias: core current lost to the fixed mismatch draw).
+The bias is a beta multiplier. A diode NMOS (core) and a degenerated NMOS eight times its size share a PMOS mirror (ibp), and the resistor in the degenerated source sets the current, so the gm of a device biased from it follows 1/Rset. The transconductor's Gm therefore tracks the loop filter's resistor, which is of the same kind, and the spread cancels in Gm·R. A start-up device injects current from ibp into the core while the core is low, and a sense device turns it off once the core runs. Every core device is a row of small instances to average the fixed threshold draw (Bias: core current lost to the fixed mismatch draw).
 
-ibn is not the core line itself. A fast copy of the core, at ten times its current, charges a 50 kΩ, 37 pF filter, and the filtered line (quiet) drives 2 mA of PMOS output sources into an NMOS diode whose gate line is ibn, about 40 Ω. A switch shorts the filter resistor until the enable timer runs out, and a dummy cancels its charge on quiet. Every stage of this chain is a mirror of the core, so ibn follows 1/Rset like the core. The output stage, its sizes and its measured figures are in Bias: a ring bias line that the running ring cannot pull.
+ibn is not the core line itself, because the running ring must not be able to pull it (Bias: a ring bias line that the running ring cannot pull). The chain from the core is:
+- a fast copy, an NMOS mirror from the core at ten times its current into a PMOS diode (fastp);
+- the output filter, 50 kΩ from fastp to quiet and 37 pF from quiet to vdd, with a switch that shorts the resistor until the enable timer runs out and a dummy that cancels its charge on quiet;
+- the output stage, 2 mA of PMOS sources on quiet into a 384-fin NMOS diode whose gate line is ibn, about 40 Ω.
+
+Every stage is a mirror of the core, so ibn follows 1/Rset like the core.
 
 | port | use |
 |---|---|
@@ -13,23 +18,23 @@ ibn is not the core line itself. A fast copy of the core, at ten times its curre
 
 ## Unit currents
 
-The core's NMOS diode is 16 fins and its PMOS diode 24 fins, all at l = 42 nm, and both carry 80 µA at tt. The output diode is 384 fins at l = 42 nm carrying 2 mA, so ibn keeps a density of 5 µA per fin and a mirror fin at l = 42 nm draws 5 µA in saturation. ibn sits at 368.2 mV at tt, against 368.8 mV on the earlier 2 MΩ line.
+The core's NMOS diode is 16 fins and its PMOS diode 24 fins, all at l = 42 nm, and both carry 80 µA at tt. The output diode is 384 fins at l = 42 nm carrying 2 mA, so ibn keeps 5 µA per fin and a mirror fin at l = 42 nm draws 5 µA in saturation. ibn sits at 368.2 mV at tt.
 
-The operating point below was measured without mismatch on the earlier 2 MΩ line, where ibn was the core's own diode line behind the filter. The core and Rset are unchanged since, but the ibn column and the mirror fin currents have not been repeated on the output diode. The decks are not kept in the project.
+The operating point below was measured without mismatch on the earlier 2 MΩ line, where ibn was the core's own diode line. The core and Rset are unchanged since, but the mirror fin currents have not been repeated on the output diode.
 
-| corner | reference current, through Rset (µA) | ibn (V) | ibp (V) | one NMOS mirror fin at 0.35 V (µA) | one PMOS mirror fin at 0.35 V (µA) |
-|---|---|---|---|---|---|
-| tt | 82.7 | 0.372 | 0.321 | 5.04 | 3.41 |
-| ss_hot | 86.3 | 0.388 | 0.278 | 5.00 | 3.54 |
-| ff_cold | 82.5 | 0.358 | 0.360 | 5.14 | 3.41 |
+| corner | current through Rset (µA) | ibp (V) | NMOS mirror fin at 0.35 V (µA) | PMOS mirror fin at 0.35 V (µA) |
+|---|---|---|---|---|
+| tt | 82.7 | 0.321 | 5.04 | 3.41 |
+| ss_hot | 86.3 | 0.278 | 5.00 | 3.54 |
+| ff_cold | 82.5 | 0.360 | 5.14 | 3.41 |
 
-The mirror currents held within 3 % over the corners because the resistor spread (1.2 at ss_hot, 0.8 at ff_cold) offsets the change in the devices.
+The mirror currents hold within 3 % over the corners, because the resistor spread (1.2 at ss_hot, 0.8 at ff_cold) offsets the change in the devices.
 
 ## Mid-supply buffer
 
-The filter preset holds vtune (80 pF, up to 96 pF with cscale) at vmid and must settle within 32 reference cycles (128 ns). A plain divider would need a few hundred ohms and draw about 0.5 mW, so vmid comes from a class-AB source follower instead. An equal-resistor string (30 kΩ each side, rscale) carries a diode NMOS and a diode PMOS in its middle, and 64-fin follower devices copy those two diodes onto vmid. The follower carries about 114 µA at tt with no load and gives much more on a large step.
+The filter preset holds vtune (up to 96 pF with cscale) at vmid and must settle within 32 reference cycles (128 ns). A plain divider would need a few hundred ohms and about 0.5 mW, so vmid comes from a class-AB source follower. An equal-resistor string (30 kΩ each side, rscale) carries a diode NMOS and a diode PMOS in its middle, and 64-fin follower devices copy them onto vmid. The follower carries about 114 µA at tt with no load and much more on a large step.
 
-The settling of 96 pF from a rail below was measured by transient with the fixed mismatch draw on the cell before any output filter, and was not repeated. The string and the follower have since gained only two switches, which are off while enabled.
+The settling of 96 pF from a rail was measured by transient with the fixed draw on the cell before the output filter, without the preset switch's resistance, and was not repeated. The string and the follower have since gained only two switches, which are off while enabled.
 
 | corner | final vmid (V) | vdd/2 (V) | error at 128 ns from 0 V (mV) | error at 128 ns from vdd (mV) |
 |---|---|---|---|---|
@@ -37,14 +42,12 @@ The settling of 96 pF from a rail below was measured by transient with the fixed
 | ss_hot | 0.317 | 0.333 | −4.9 | 9.1 |
 | ff_cold | 0.370 | 0.368 | 0.0 | 1.4 |
 
-The 9 mV left at ss_hot is 3 % of the vtune range and shifts the ring by under 0.5 % during the band search, and it keeps settling through the search. vmid sits up to 16 mV from vdd/2 with this draw (5 to 12 mV without mismatch), because the follower devices and the diodes draw their own offsets. The preset only needs a point well inside the vtune range, so this is left as it is. The preset switch's own resistance was not included in these runs.
+The 9 mV left at ss_hot is 3 % of the vtune range and shifts the ring by under 0.5 % during the band search. vmid sits up to 16 mV from vdd/2 with this draw (5 to 12 mV without mismatch), because the follower devices and the diodes draw their own offsets. The preset only needs a point well inside the vtune range, so this is left as it is.
 
 ## Power and enable
 
-At the operating point at tt the supply of the bias and the bench's drivers carries 2.86 mA (2.0 mW), of which the output stage takes 2.0 mA and the fast copy 0.8 mA. The output current is set by noise (see Bias noise).
+At the operating point at tt the supply of the bias and the bench's drivers carries 2.86 mA (2.0 mW), of which the output stage takes 2.0 mA and the fast copy 0.8 mA. The output current is set by noise (Bias noise).
 
-With en low every current path is cut. enb holds the core low, so the fast copy and the output sources are off, and further switches hold ibp high, ibn low, and the string's middle and vmid low, so that no node floats. quiet is left on the bypass switch, which is on while disabled. On the cell before the fast copy and the output stage, the supply current with en low was 18 nA at tt, 335 nA at ss_hot and 3 nA at ff_cold, all leakage.
+With en low every current path is cut. enb holds the core low, so the fast copy and the output sources are off, and further switches hold ibp high, ibn low, and the string's middle and vmid low, so that no node floats (Bias: start-up from enable with the output filter). quiet is left on the bypass switch, which is on while disabled.
 
-## Operating point
-
-The first version of the core, with single devices, gave ngspice a wrong operating point at tt without a hint (ibp above vdd after gmin stepping). The tuning bench's full deck places .nodeset on ibn, ibp and the core line and a 1 TΩ shunt on every node, which it needs at ff_cold.
+The tuning bench's full deck places .nodeset on ibn, ibp and the core line and a 1 TΩ shunt on every node, which it needs at ff_cold.

@@ -4,7 +4,7 @@ The ring's fall current comes mostly from the fixed path in each foot, which mir
 
 ## Design
 
-The core's noise is filtered before it reaches ibn. A fast copy of the core drives a 50 kΩ, 37 pF filter onto quiet, the gate line of the output sources, and the sources feed the output diode whose gate line is ibn (see Bias: a ring bias line that the running ring cannot pull). Three sources of noise are left at the ring:
+The core's noise is filtered before it reaches ibn, by the 50 kΩ, 37 pF filter between the fast copy and the output sources (Bias and mid-supply buffer). Three sources of noise are left at the ring:
 - The filter resistor. Above the filter's corner its noise at the ring scales as (gm/ID of the sources)/(√R·C). With the sources at gm/ID 10, √R·C near 8·10⁻⁹ gives the bias term of the earlier 2 MΩ line again once the output stage is added.
 - The output stage. The sources and the diode are not filtered, so their current is set by noise. At 1.5 mA the stage alone gave 0.89 ps of bias jitter at tt (with the filter capacitor raised to 2 nF to remove everything else), and 2 mA brings the whole bias term back to about its earlier value.
 - The ring's own resistor between ibn and ibf. With ibn at about 40 Ω nothing filters its thermal noise on the way to the feet, so it is 20 Ω.
@@ -17,41 +17,18 @@ The core's noise is filtered before it reaches ibn. A fast copy of the core driv
 | Rfilt (crobit_ring) | 20 Ω (rscale) | its noise reaches the feet unfiltered |
 | Cfilt (crobit_ring) | 4 pF (cscale) | keeps the ring's kick-back off ibn |
 
-The filter resistor is also held to 50 kΩ to limit its DC offset. The sources' gate current flows through it once the bypass switch opens and moves quiet by about 3 µV at tt and 14 µV at ss_hot, about 120 ppm of frequency at ss_hot. The settling of the filter after enable is described in Bias: start-up from enable with the output filter.
+The filter resistor is also held to 50 kΩ to limit its DC offset. The sources' gate current flows through it once the bypass switch opens and moves quiet by about 3 µV at tt and 14 µV at ss_hot, about 120 ppm of frequency at ss_hot.
 
 ## Estimate
 
-`python3 -m crobit.jitter --corner NAME` on the transistor schematic with the fixed mismatch draw, flicker from the BSIM-CMG defaults, integrated from 10 kHz to 100 MHz at the ring's frequency. These runs were made on cells with a 56-fin charge dummy, which differ from the committed cells only in that dummy, a device with no current in operation:
+`python3 -m crobit.jitter --corner NAME` on the transistor schematic with the fixed mismatch draw, flicker from the BSIM-CMG defaults, integrated from 10 kHz to 100 MHz at the ring's frequency. These runs were made on cells with a 56-fin charge dummy, which differ from the committed cells only in that dummy, a device with no current in operation.
 
 | corner | total (ps rms) | bias (ps) | CPU (s) |
 |---|---|---|---|
 | tt | 2.49 | 1.02 | 243 |
 | ss_hot | 2.53 | 0.86 | 231 |
 
-Both meet the specification's 5 ps and the stretch figure of 3.5 ps. ff_cold has not been run on the present line.
-
-The breakdown below was measured with the same command on the earlier 2 MΩ line, with the ring filter at 500 Ω and 4 pF. It is kept for the terms that the bias does not set, and for ff_cold, where the bias term was largest:
-
-| figure | tt | ss_hot | ff_cold |
-|---|---|---|---|
-| band, vtune (V) | 29, 0.353 | 29, 0.363 | 29, 0.363 |
-| Kv (GHz/V) | 4.67 | 3.51 | 4.87 |
-| closed-loop bandwidth (MHz), peaking (dB) | 8.61, 0.86 | 9.11, 0.64 | 8.34, 1.23 |
-| jitter, total (ps rms) | 2.63 | 2.57 | 2.59 |
-| ring devices (ps) | 2.40 | 2.43 | 2.24 |
-| bias (ps) | 1.00 | 0.73 | 1.25 |
-| sampler (ps) | 0.013 | 0.014 | 0.013 |
-| transconductor (ps) | 0.102 | 0.109 | 0.088 |
-| filter resistor (ps) | 0.410 | 0.385 | 0.341 |
-| buffer (ps) | 0.033 | 0.043 | 0.028 |
-| ring power (mW) | 0.93 | 0.84 | 1.07 |
-| CPU with Python (s) | 249 | 288 | 579 |
-
-On that line the noise decks' operating points failed at ff_cold with the 1 TΩ node shunts, and the run used 1 GΩ, as the module allows.
-
-## Loop bench
-
-The loop bench runs on the cells as they are. Its presets, slices, in-situ runs and whole deck no longer hold ibf, because the running ring cannot pull the 40 Ω line (see Bias: a ring bias line that the running ring cannot pull).
+Both meet the specification's 5 ps and the stretch figure of 3.5 ps. ff_cold has not been run on the present line. The breakdown by source on the earlier 2 MΩ line, where the bias term was largest at ff_cold (1.25 ps), is in Jitter estimate, section Results.
 
 ## Limits
 
