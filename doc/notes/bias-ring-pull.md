@@ -1,20 +1,20 @@
 # Bias: a ring bias line that the running ring cannot pull
 
-The ring's fall current is a mirror from ibf, so its frequency follows that line with a gain of f·(gm/ID) times the fixed path's share, about 50 GHz/V at 6.0 GHz and ten times Kv. A gain near Kv would need well over 0.6 V of overdrive or degeneration at the feet, which a stack of foot and pull-down at 0.665 V cannot give. We keep the gain and drive the line from a low impedance instead. On the earlier line, the core's diode behind 2 MΩ, the feet took a few nA less gate current once the ring ran, and ibf crept with a time constant near 9 µs. The ring drifted 4.3 to 7.7 ppm/ns at constant vtune against the 1.5 ppm/ns that the integral path can follow.
+The ring's fall current is a mirror from ibf, so its frequency follows that line with a gain of f·(gm/ID) times the fixed path's share, about 50 GHz/V at 6.0 GHz and ten times Kv. A gain near Kv would need well over 0.6 V of overdrive or degeneration at the feet, which a stack of foot and pull-down at 0.665 V cannot give. On the earlier line, the core's diode behind 2 MΩ, the feet took a few nA less gate current once the ring ran, and ibf crept with a time constant near 9 µs. The ring drifted 4.3 to 7.7 ppm/ns at constant vtune against the 1.5 ppm/ns that the integral path can follow. We therefore keep the gain and drive the line from a low impedance.
 
 ## Fix
 
-ibn is now the gate line of a 384-fin NMOS diode fed by 2 mA of PMOS sources, about 40 Ω, and the sources' gates sit on a 50 kΩ, 37 pF filtered copy of the core (Bias and mid-supply buffer). The filter carries only the gate current of the output sources, which does not change when the ring starts. The ring's resistor between ibn and ibf is 20 Ω. Sizes and noise are in Bias noise, and start-up in Bias: start-up from enable with the output filter.
+ibn is now the gate line of a 384-fin NMOS diode fed by 2 mA of PMOS sources, about 40 Ω, and the sources' gates sit on a 50 kΩ, 37 pF filtered copy of the core (Bias and mid-supply buffer). The filter carries only the gate current of the sources, which does not change when the ring starts. The ring's resistor between ibn and ibf is 20 Ω (Bias noise).
 
 ## Results
 
-Tuning bench, `python3 -m benches.tuning --corner NAME`, transistor schematic, fixed mismatch draw, band of 6.0 GHz at mid vtune forced through 10 Ω. The drift is the slope of the ring's frequency from 10 to 60 ns after a start at the operating point. The start offset is the ring's frequency over the 8 ns before the band search against that of the drift run.
+Tuning bench, `python3 -m benches.tuning --corner NAME`, transistor schematic, fixed mismatch draw, band of 6.0 GHz at mid vtune forced through 10 Ω. The drift is the slope of the ring's frequency from 10 to 60 ns after a start at the operating point. The start offset is the ring's frequency over the 8 ns before the band search against that of the drift run. Their band range and overlap figures are those of the README and meet every row.
 
-| corner | f_low (GHz) | f_high (GHz) | least overlap (%) | bias gain (GHz/V) | drift (ppm/ns) | start offset (ppm) | CPU (s) |
-|---|---|---|---|---|---|---|---|
-| tt | 2.383 | 7.108 | 10.08 | 53.3 | 0.27 | −13.7 | 859 |
-| ss_hot | 2.085 | 6.728 | 8.24 | 37.5 | 0.15 | −12.5 | 724 |
-| ff_cold | 2.793 | 7.230 | 10.61 | 69.9 | 0.40 | +23.7 | 1154 |
+| corner | bias gain (GHz/V) | drift (ppm/ns) | start offset (ppm) | CPU (s) |
+|---|---|---|---|---|
+| tt | 53.3 | 0.27 | −13.7 | 859 |
+| ss_hot | 37.5 | 0.15 | −12.5 | 724 |
+| ff_cold | 69.9 | 0.40 | +23.7 | 1154 |
 
 ## Model bench on this line
 

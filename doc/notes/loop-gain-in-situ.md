@@ -36,8 +36,9 @@ on the block figures at tt and ss_hot. Its figures are in Loop bench: the whole-
   threshold offsets than xtop.xgm, because the draw is keyed by the flattened name. In the first probes (tt,
   N = 24, earlier 2 MΩ bias line) the held value moved 1.10 V per ring volt in situ against 1.47 in the block
   bench. Each window in the deck also starts with a negative transient of 140 to 270 nA lasting about 0.5 ns.
-- The sampler pulls the ring toward the sample. At ss_hot the pull comes mostly from the last sample's held value,
-  which the hold capacitor shares with the ring node at the next track window. The architecture allows a tenth.
+- The sampler pulls the ring toward the sample. In the first probes at ss_hot the pull came mostly from the last
+  sample's held value, which the hold capacitor shares with the ring node at the next track window. The
+  architecture allows a tenth.
 - Kv is not the cause.
 
 The model bench still runs on the block figures and its ring carries no pull, so its bandwidth and lock time are

@@ -29,7 +29,8 @@ spur and power are printed only for a locked point, and the model step runs at N
 | ff_cold, N = 12 | 1 | 0.73 | | | | | 1061 |
 
 tt, N = 12 ends its 160-cycle settling run on the loop's integral tail. The longer run on which it locks is in
-Loop bench: the split run.
+Loop bench: the split run. The slice also shows the sampler pulling the ring toward the sample, which no model of
+the block figures carries. The in-situ runs measure that pull (note on the loop gain in situ).
 
 ## Failures and fixes
 

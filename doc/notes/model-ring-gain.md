@@ -18,7 +18,7 @@ The old fit put a quadratic in vtune through both limits and vdd/2 on bands 8 an
 
 Two smaller errors sat behind it:
 - Kv over frequency falls on the fast bands (amplitude over band frequency 0.083 on band 0 and 0.074 on band 29 at tt), which one common ratio scaled by the band frequency cannot follow. A part of every period that vtune does not reach explains it, and the fits put it at 30 to 32 ps.
-- crobit.ring_bench holds ph0 at 0.1 V for the operating point, so the ring's bias filter settled through the whole count and every point read about 0.5 % fast. A point retried from the other rail read 0.4 to 0.7 % under its neighbours, which spoils a slope from two close points.
+- crobit.ring_bench holds ph0 at 0.1 V for the operating point, so the ring's bias filter (then 10 kΩ and 2 pF) settled through the whole count and every point read about 0.5 % fast. A point retried from the other rail read 0.4 to 0.7 % under its neighbours, which spoils a slope from two close points.
 
 ## Fix
 
