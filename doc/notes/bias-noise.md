@@ -28,7 +28,7 @@ The filter resistor is also held to 50 kΩ to limit its DC offset. The sources' 
 | tt | 2.49 | 1.02 | 243 |
 | ss_hot | 2.53 | 0.86 | 231 |
 
-Both meet the specification's 5 ps and the stretch figure of 3.5 ps. ff_cold has not been run on the present line. The breakdown by source on the earlier 2 MΩ line, where the bias term was largest at ff_cold (1.25 ps), is in Jitter estimate, section Results.
+Both meet the specification's 5 ps and the stretch figure of 3.5 ps. ff_cold was not run with this command on the present line. The model bench's estimate at every corner is in Bias: a ring bias line that the running ring cannot pull, section Model bench on this line. The breakdown by source on the earlier 2 MΩ line, where the bias term was largest at ff_cold (1.25 ps), is in Jitter estimate, section Results.
 
 ## Limits
 

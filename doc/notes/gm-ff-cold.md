@@ -4,7 +4,7 @@ The Kcp deck (`crobit.gm_bench.kcp_table`) runs crobit_sspd and crobit_gm on a 2
 
 ## Symptom
 
-At ff_cold the deck stopped with "Timestep too small ... trouble with node xhigh.n_m0_d", for codes 6 to 9 and for code 9 alone. A 20 fF or 1 pF load on the inverter output, gear integration and step limits of 1 and 2 ps did not help. The deck was also slow, and the fifteen-code table was stopped after 14 CPU minutes at tt and 26 at ff_cold.
+At ff_cold the deck stopped with "Timestep too small ... trouble with node xhigh.n_m0_d", for codes 6 to 9 and for code 9 alone. A 20 fF or 1 pF load on the inverter output, gear integration and step limits of 1 and 2 ps did not help. The deck was also slow (Results).
 
 ## Cause
 
@@ -33,4 +33,12 @@ The runs also showed a fault in the measurement. With two cycles per code, a low
 
 ## Results
 
-The fifteen-code table now finishes in about 3 CPU minutes at tt and ff_cold (179 and 181 s of ngspice), where the earlier deck was stopped after 14 and 26 minutes. A window run costs about 4 CPU seconds a cycle at tt with the 3 ps limit, against about 2.7 s with the 5 ps limit when no stall occurs, and the four-code table takes 13 cycles instead of 10. These runs were made on the transconductor before its Kcp per code was rescaled. Kcp per code on the present cell is in Sampling transconductor, section Kcp per code, measured on this deck.
+Kcp deck with the fix, transistor schematic with crobit_bias and the fixed mismatch draw, called from Python with the header of `crobit.corners.header_path`, on the transconductor before its Kcp per code was rescaled. Kcp per code on the present cell is in Sampling transconductor, section Kcp per code, measured on this deck.
+
+| run | tt | ff_cold |
+|---|---|---|
+| `kcp_table`, codes 15 to 1, ngspice CPU (s) | 179 | 181 |
+| the same on the earlier deck | stopped after 14 CPU minutes | stopped after 26 CPU minutes |
+| window run, CPU a cycle (s) | about 4 at 3 ps, against about 2.7 at 5 ps without a stall | |
+
+With the zero-input cycle the four-code table takes 13 cycles instead of 10.

@@ -39,7 +39,7 @@ on the block figures at tt and ss_hot. Its figures are in Loop bench: the whole-
 - The sampler pulls the ring toward the sample. In the first probes at ss_hot the pull came mostly from the last
   sample's held value, which the hold capacitor shares with the ring node at the next track window. The
   architecture allows a tenth.
-- Kv is not the cause.
+- Kv is not the cause. In situ it is within 10 % of the fitted ring's.
 
 The model bench still runs on the block figures and its ring carries no pull, so its bandwidth and lock time are
 not those of the transistor loop. The transconductor table was not picked again on the in-situ gain.
@@ -53,7 +53,8 @@ e_last move only with kick_last set, because they recut the time steps.
 
 The model step uses the own-phase form, timed on the behavioural sampler. The settling run does not carry it,
 because at tt, N = 24 the steady form moved its last sixteen errors by −0.04 ps and vtune by +0.07 mV against
-the same run without it (584 and 611 s CPU). Its fitted ring is raised to the preset's sampled frequency, which holds the loss.
+the same run without it (584 and 611 s CPU). Its fitted ring is raised to the preset's sampled frequency, which
+holds the loss.
 
 ## Sampler variants tried
 

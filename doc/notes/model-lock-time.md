@@ -20,7 +20,7 @@ The fixed steps take 566 cycles (2.26 µs), which leaves 184 cycles (0.74 µs) f
 
 ## Cause
 
-The helper's pull-in into the act threshold sets the lock time at ss_hot. In those runs, on N = 18 vtune reached its final level within about 0.2 µs of the helper's start, but act kept firing for about 1 µs after that while the phase error crept down into the threshold. The fitted pump delivers I·(error − zone), and at ss_hot only 36 ps separated its zone (44 ps) from the narrow act threshold (80 ps), so the correction near the threshold is weak. Neither the frequency error left at the preset nor the transconductor table set this time. At tt the pull-in showed no trend with the preset's frequency error (0.06 to 1.8 %).
+The helper's pull-in into the act threshold sets the lock time at ss_hot. In those runs, on N = 18 vtune reached its final level within about 0.2 µs of the helper's start, but act kept firing for about 1 µs after that while the phase error crept down into the threshold. The fitted pump delivers I·(error − zone), and at ss_hot only 36 ps separated its zone (44 ps) from the narrow act threshold (80 ps), so the correction near the threshold is weak. Neither the frequency error left at the preset nor the transconductor table set this time. At tt the pull-in showed no trend with the preset's frequency error (0.06 to 1.8 %), and a new transconductor table moved no tt lock time by more than 0.03 µs.
 
 ## Options
 
