@@ -1,6 +1,6 @@
 # Model: ring gain at the lock point
 
-The model bench fits one ring form per corner to a sweep of the transistor ring, and the phase step takes Kv from that form at each channel's lock point. The form follows the shape of the tuning curve, and every run of the bench checks the fitted Kv against pairs of transistor points at three lock points (ring_gain_error_max_pct, no limit set).
+The model bench fits one ring form per corner to a sweep of the transistor ring, and the phase step takes Kv from that form at each channel's lock point. The form follows the shape of the tuning curve, and every run checks the fitted Kv against the transistor ring at three lock points.
 
 ## Symptom
 
@@ -17,16 +17,16 @@ The tuning pair steers a share of a tail current into the feet (Ring oscillator,
 The old fit put a quadratic in vtune through both limits and vdd/2 on bands 8 and 28, which has nearly the slope of the chord at vdd/2 and so returned the average gain.
 
 Two smaller errors sat behind it:
-- Kv over frequency falls on the fast bands (amplitude over band frequency 0.083 on band 0 and 0.074 on band 29 at tt), which one common ratio scaled by the band frequency cannot follow. A part of every period that vtune does not reach explains it, and the fits put it at 30 to 32 ps.
+- Kv over frequency falls on the fast bands (0.083 on band 0 and 0.074 on band 29 at tt), which one common ratio cannot follow. A part of every period that vtune does not reach explains it, and the fits put it at 30 to 32 ps.
 - crobit.ring_bench holds ph0 at 0.1 V for the operating point, so the ring's bias filter (then 10 kΩ and 2 pF) settled through the whole count and every point read about 0.5 % fast. A point retried from the other rail read 0.4 to 0.7 % under its neighbours, which spoils a slope from two close points.
 
 ## Fix
 
 - crobit_ring_va has a tanh term in its tuning, ksteer·wsteer·tanh((vtune − vsteer)/wsteer), and a part of the period, tfix, that vtune does not scale. Both default to no effect, so the other users of the ring keep their frequency.
-- crobit.model_fit.fit_ring_form fits f0, the five bit periods, tfix, kv, ksteer, vsteer and wsteer by least squares on the relative error, with kv2 and kv3 at zero, from three starting widths, because a tanh fit has more than one minimum.
+- crobit.model_fit.fit_ring_form fits f0, the five bit periods, tfix, kv, ksteer, vsteer and wsteer by least squares on the relative error, from three starting widths, because a tanh fit has more than one minimum.
 - Bands 8 and 28 are swept at seven levels: both limits, vdd/2, and 50 and 100 mV either side of it. Without the ±50 mV levels the fit gave Kv 24 to 29 % high at the lock points at tt.
 - The model bench sweeps with ph0 held at vdd − 0.1 V for the operating point (a start argument of crobit.ring_bench.sweep, whose retry uses the other rail).
-- The bench runs every band and vtune of N = 12, 18 and 24 (3.0, 4.5 and 6.0 GHz) 5 mV either side on the transistor ring and compares the slope with the form's Kv at the lock point.
+- The bench runs the band and vtune of N = 12, 18 and 24 at 5 mV either side on the transistor ring and prints the largest gap between that slope and the form's Kv (ring_gain_error_max_pct, no limit set).
 
 ## Results
 
