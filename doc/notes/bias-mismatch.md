@@ -12,6 +12,6 @@ The core current is set by the difference in gate-source voltage between the two
 
 - K raised to 8, so the core has more gate-source difference to lose.
 - Every core device built from repeated instances: the reference diode from four one-fin devices, the degenerated side from eight four-fin devices, and each PMOS side from six one-fin devices. The offset between the NMOS sides drops to about 9 mV (σ), and the mirror ratio error to about 9 mV as well.
-- Rset set to 5.2 kΩ for 20 µA at tt. Every row was later made four times as long, with Rset at 1.3 kΩ for 80 µA (see Bias noise).
+- Rset set to 5.2 kΩ for 20 µA at tt. Every row was later made four times as long, with Rset at 1.3 kΩ for 80 µA, when the 2 MΩ filter was added for the bias noise.
 
 With the draw applied the core now sits within a few percent of its nominal current, and the start-up node is pulled to about 6 mV at every corner.

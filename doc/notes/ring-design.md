@@ -63,7 +63,7 @@ Tuning bench, transistor schematic with bias, buffer and loads, fixed mismatch d
 | kv_max_ghz_per_v | 2.27 | 2.73 | 1.86 | |
 | div_margin | 2.29 | 2.34 | 2.31 | > 1.1 (plan) |
 
-The feet were widened from 4 × 33 and 4 × 10 fins when the bias gained its output filter, because with the fixed draw the new bias sits 13 mV lower on ibf and the old feet lost about 10 % at every band (see Bias noise). The margin on range_high is now 14 % at ss_hot (6.83 GHz against 6.0 GHz) and on range_low 9 % at ff_cold (2.74 GHz against 3.0 GHz). An extracted ring, which runs at 0.45 to 0.8 of its schematic on this kit, would not be covered. Nothing analog is drawn on ASAP7, and the doubled wire loads stand in for the layout (see Margins).
+The feet were widened from 4 × 33 and 4 × 10 fins when the bias gained its output filter, because with the fixed draw the bias of the 2 MΩ line, which has since been replaced, sat 13 mV lower on ibf and the old feet lost about 10 % at every band. The present line's levels are in Bias: a ring bias line that the running ring cannot pull. The margin on range_high is now 14 % at ss_hot (6.83 GHz against 6.0 GHz) and on range_low 9 % at ff_cold (2.74 GHz against 3.0 GHz). An extracted ring, which runs at 0.45 to 0.8 of its schematic on this kit, would not be covered. Nothing analog is drawn on ASAP7, and the doubled wire loads stand in for the layout (see Margins).
 
 The fastest band at ff_cold runs at 6.93 GHz, so the divider counts with a margin of 2.31.
 
