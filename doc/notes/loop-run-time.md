@@ -65,3 +65,13 @@ The sign-off run in CI on the first release took these ngspice CPU times per loo
 | ss_hot, N = 24 | 3883 s | not locked: the error grew from 36.7 to 49.8 ps over 50 cycles |
 | ss_hot, N = 12 | stopped at the preset | the settled ring missed 3.0 GHz by 1.4 per mille |
 | ff_cold, N = 12 and 24 | stopped at once | the transconductor compliance deck had no operating point (mended since) |
+
+## The 1.5 ps fallback at ff_cold
+
+At ff_cold the whole-deck runs after the first preset fall back to a 1.5 ps limit, which doubles their CPU. The
+failing preset of the last CI (ff_cold, N = 24, its second preset at 3 ps) was rerun in a scratch folder. It stops
+at 7.379 ns with a time step of 4e-24 s on the internal drain node of the kit inverter that drives the static high
+level. With 100 fF instead of 20 fF on the level nets it stops at the same instant. With the level nets driven by
+ideal sources through 1 kΩ it runs past that instant and stops at 11.379 ns, exactly one reference period later, on
+the level net itself. The cause is therefore in the deck at a fixed phase of the reference cycle, not in the
+driver, and it is not found yet.

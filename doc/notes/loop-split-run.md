@@ -50,16 +50,20 @@ A point is locked when all of these hold:
 - the slice's difference from its twin jumps by the step and decays, at a rate per cycle above its own fit error.
 
 Static error, spur and power are printed only for a locked point. The static error is the mean of the twin's seven
-samples, and spur and power come from its six whole reference cycles. The settling run lasts three times
-the count of cycles that the model needed to meet the lock criterion, plus 8, and at most 160 cycles. At 1.25 times
-the settling runs of this release's CI on the present cells ended still moving (tt N = 12 spread 1.67 ps after 67
-cycles), because the transistor loop slews more slowly than the model.
+samples, and spur and power come from its six whole reference cycles. The settling run lasts three times the count
+of cycles that the model needed to meet the lock criterion, plus 8, and at most 240 cycles. At 1.25 times the count
+the settling runs ended still moving (tt, N = 12 spread 1.67 ps after 67 cycles), because the transistor loop
+slews more slowly than the model.
 
 The model meets the criterion first at the bottom of its undershoot, so its count runs short of the tail that
-follows, and in situ the transistor loop runs at about 0.75 of the model's gain. With the settling run at twice the
-count, tt, N = 24 ended with a spread of 1.13 ps in CI. At three times the count it locked (0.66 ps), but tt,
-N = 12 reaches the 160-cycle cap still on its tail (1.12 ps). Run standalone for 240 cycles it meets the criterion
-from 168 cycles on. The cap stays until a point costs less (README).
+follows, and in situ the transistor loop runs at about 0.75 of the model's gain. At twice the count tt, N = 24
+ended with a spread of 1.13 ps in CI. At three times the count it locked (0.66 ps), but tt, N = 12 reached the
+160-cycle cap of that release still on its tail (1.12 ps). The split deck's ring now bounds the time step only
+around the reference edges and the track windows (note on the loop bench's run time), so a settling cycle costs
+about a third of what it did and the cap was raised to 240. tt, N = 12 then runs 179 cycles and locks
+(`signoff sim signoff/crobit.toml loop --corner tt --at ndiv=12`: settling spread 0.58 ps, static error 0.04 ps,
+spur −67.9 dBc, 447 CPU s of settling against 1124 s for 160 cycles in the last CI, 2064 s of ngspice CPU for
+the point).
 
 ## Model comparison
 
