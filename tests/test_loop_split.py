@@ -226,7 +226,7 @@ def test_run_started_repeats_a_stalled_transient_once_at_half_the_step(monkeypat
     from crobit import corners
     setup = _Setup(corners.corner("ff_cold"), tmp_path, None, None)
     steps, calls = [], []
-    monkeypatch.setattr(loop_bench, "transient", lambda stop, vectors, step: [f"step {step}"])
+    monkeypatch.setattr(loop_bench, "transient", lambda stop, vectors, step, first_step=None: [f"step {step}"])
     monkeypatch.setattr(setup.__class__, "deck", lambda self, title, body, control, seed=None: control[0])
 
     def run(text, folder, name, stop=None):
@@ -259,7 +259,7 @@ def test_run_started_moves_a_failed_operating_point_to_the_next_start_at_the_sam
     setup = _Setup(corners.corner("ff_cold"), tmp_path, None, None)
     vdd = setup.corner.vdd
     tried = []
-    monkeypatch.setattr(loop_bench, "transient", lambda stop, vectors, step: [f"{step}"])
+    monkeypatch.setattr(loop_bench, "transient", lambda stop, vectors, step, first_step=None: [f"{step}"])
     monkeypatch.setattr(setup.__class__, "deck", lambda self, title, body, control, seed=None: f"{body} {control[0]}")
 
     def run(text, folder, name, stop=None):
@@ -289,3 +289,12 @@ def test_nodeset_lines_hold_eight_nodes_a_line():
     nodes = {f"n{k}": k / 10 for k in range(10)}
     lines = loop_bench.nodeset_lines(nodes, ".IC v(N3)=0\n").strip().split("\n")
     assert len(lines) == 2 and lines[0].count("v(") == 8 and "v(n3)" not in " ".join(lines)
+
+
+def test_transient_starts_at_the_first_step_under_its_limit():
+    plain = loop_bench.transient(1e-8, ["v(a)"], 3e-12)
+    assert plain[1] == "tran 3.000e-12 1.000000e-08 0.000000e+00 3.000e-12"
+    split_run = loop_bench.transient(1e-8, ["v(a)"], 30e-12, first_step=3e-12)
+    assert split_run[1] == "tran 3.000e-12 1.000000e-08 0.000000e+00 3.000e-11"
+    # a first step above the limit is held to the limit
+    assert loop_bench.transient(1e-8, ["v(a)"], 3e-12, first_step=30e-12)[1] == plain[1]
