@@ -88,12 +88,11 @@ fitted ring's. A model step built on the in-situ figures follows the transistor 
 where the model on the block figures is 12.5 to 55 % off. The model bench still runs on the block figures. The
 sampler's pull is small at tt but 3.5 times the loop's own correction at ss_hot, N = 24 (`sampler_pull`).
 
-The settling run lasts three times the model's count of cycles to lock, at most 160 cycles, because the transistor
-loop's integral tail runs at about 0.7 of the model's gain. tt, N = 12 ends on that tail (errors falling 0.07 ps a
-cycle through −0.7 ps), with a spread of 1.12 ps over its last 16 cycles against 1.0 ps. Run standalone with
-`--cycles 240` on the same code, the point meets the lock criterion from 168 cycles on and locks (settling spread
-0.06 ps, static error 1.38 ps, spur −72.1 dBc, 3236 CPU s). The cap stays at 160 until the loop's cost comes down
-(`loop_cost`), so tt, N = 12 stays open in `lock_corners`.
+The settling run lasts three times the model's count of cycles to lock, at most 240 cycles, because the transistor
+loop's integral tail runs at about 0.7 of the model's gain. The split deck's fitted ring bounds the time step to
+3 ps only around the reference edges and through the track windows, with a 30 ps limit between them, which cut a
+settling cycle's CPU to about a third with the sampled errors within 0.01 ps of the 3 ps run (note on the loop
+bench's run time). With the cap at 240, tt, N = 12 runs 179 cycles and locks (note on the split run).
 
 `make lock`, the whole transistor deck at tt and N = 24 from a fifth of a period, was not run on this release.
 
