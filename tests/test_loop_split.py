@@ -226,7 +226,7 @@ def test_run_started_repeats_a_stalled_transient_once_at_half_the_step(monkeypat
     from crobit import corners
     setup = _Setup(corners.corner("ff_cold"), tmp_path, None, None)
     steps, calls = [], []
-    monkeypatch.setattr(loop_bench, "transient", lambda stop, vectors, step: [f"step {step}"])
+    monkeypatch.setattr(loop_bench, "transient", lambda stop, vectors, step, first_step=None: [f"step {step}"])
     monkeypatch.setattr(setup.__class__, "deck", lambda self, title, body, control, seed=None: control[0])
 
     def run(text, folder, name, stop=None):
@@ -259,7 +259,7 @@ def test_run_started_moves_a_failed_operating_point_to_the_next_start_at_the_sam
     setup = _Setup(corners.corner("ff_cold"), tmp_path, None, None)
     vdd = setup.corner.vdd
     tried = []
-    monkeypatch.setattr(loop_bench, "transient", lambda stop, vectors, step: [f"{step}"])
+    monkeypatch.setattr(loop_bench, "transient", lambda stop, vectors, step, first_step=None: [f"{step}"])
     monkeypatch.setattr(setup.__class__, "deck", lambda self, title, body, control, seed=None: f"{body} {control[0]}")
 
     def run(text, folder, name, stop=None):
