@@ -238,12 +238,13 @@ def _supplies():
             "xbias vdd 0 high ibn ibp vmid crobit_bias"]
 
 
-def _bias_start(corner, folder, header, cells, seed=None):
+def _bias_start(corner, folder, header, cells, seed=None, bias_levels=None):
     """.ic lines that hold crobit_bias and its enable at their running levels for the operating point. From 0 V
     the output line needs about 50 ns at tt and 100 ns at ss_hot to settle, longer than these decks run, and the
     product waits 128 ns after enable before the loop uses the bias. The decks that use it must not run with uic,
-    under which the bias left its .ic levels at the first time point and ibn fell to 0.2 V within 10 ps."""
-    found = bias_bench.levels(corner, folder, header, cells, seed=seed)
+    under which the bias left its .ic levels at the first time point and ibn fell to 0.2 V within 10 ps.
+    bias_levels, from crobit.bias_bench.levels with the same seed, saves the run of the bias alone."""
+    found = bias_levels if bias_levels is not None else bias_bench.levels(corner, folder, header, cells, seed=seed)
     return [*bias_bench.start_lines(found), f".ic v(high)={corner.vdd:.6f}"]
 
 
@@ -348,7 +349,7 @@ def distinct_times(data):
 
 
 def _window_run(corner, folder, header, cells, codes, levels, seed=None, name="window", vin=None,
-                max_step=MAX_STEP):
+                max_step=MAX_STEP, bias_levels=None):
     """A transient of crobit_sspd and crobit_gm with out held at vdd/2, one code and one input step per cycle:
     (charges, differences) of every cycle but the first."""
     vdd = corner.vdd
@@ -362,7 +363,7 @@ def _window_run(corner, folder, header, cells, codes, levels, seed=None, name="w
             "xsspd vdd 0 ref vin vs vr gate crobit_sspd",
             f"vout out 0 {vdd / 2:.6f}",
             "xgm vdd 0 vs vr gate high ibn " + " ".join(bits) + " out crobit_gm",
-            f".ic v(vr)={vdd / 2:.6f} v(vs)={vdd / 2:.6f}", *_bias_start(corner, folder, header, cells, seed)]
+            f".ic v(vr)={vdd / 2:.6f} v(vs)={vdd / 2:.6f}", *_bias_start(corner, folder, header, cells, seed, bias_levels)]
     vectors = ["v(ref)", "v(gate)", "v(vs)", "v(vr)", "i(vout)"]
     control = ["save " + " ".join(vectors), f"tran 1p {stop:.6e} 0 {max_step}", "wrdata wave.dat " + " ".join(vectors)]
     title = f"crobit_gm behind crobit_sspd, codes {min(codes)} to {max(codes)}, {corner.name}"
@@ -437,7 +438,7 @@ def transfer_levels(span=TRANSFER_SPAN, count=TRANSFER_LEVELS):
     return [0.0] + [float(sign * step) for step in steps for sign in (1, -1)]
 
 
-def transfer(corner, folder, header, cells, code, max_step=MAX_STEP):
+def transfer(corner, folder, header, cells, code, max_step=MAX_STEP, bias_levels=None):
     """Charge per reference cycle against (vr - vs) over +-TRANSFER_SPAN at one code, with the small-signal Kcp,
     the linear range on each side and the saturated charge."""
     corner = corners.corner(corner) if isinstance(corner, str) else corner
@@ -450,7 +451,7 @@ def transfer(corner, folder, header, cells, code, max_step=MAX_STEP):
     # vs is vin at the sample, so vin steps by minus the wanted (vr - vs)
     levels = [0.0] + [-value for value in differences]
     charges, measured = _window_run(corner, folder, header, cells, [code] * len(levels), levels, name="transfer",
-                                    max_step=max_step)
+                                    max_step=max_step, bias_levels=bias_levels)
     slope, intercept = linear_fit(charges, measured)
     (low, compressed_low), (high, compressed_high) = compression_edges(charges, measured, slope, intercept)
     return Transfer(measured.tolist(), charges.tolist(), slope / T_REF, -intercept / slope, low, high, compressed_low,
@@ -472,7 +473,7 @@ def linear_range(corner, folder, header, cells, code):
 KCP_STEP = 0.05  # (vr - vs) of the Kcp table, V, inside the linear range
 
 
-def kcp_table(corner, folder, header, cells, codes, max_step=MAX_STEP):
+def kcp_table(corner, folder, header, cells, codes, max_step=MAX_STEP, bias_levels=None):
     """{code: Kcp in A/V}, each code measured in two cycles at +-KCP_STEP after a cycle of its own at zero input.
     The input network is reset between windows, but the side-A mirror of a low code is still settling in the
     first window after a change: code 2 read 0.58 uS after code 8 at ff_cold, against 1.32 uS on its own."""
@@ -486,7 +487,8 @@ def kcp_table(corner, folder, header, cells, codes, max_step=MAX_STEP):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     sequence, levels, fitted = kcp_plan(codes)
-    charges, differences = _window_run(corner, folder, header, cells, sequence, levels, name="kcp", max_step=max_step)
+    charges, differences = _window_run(corner, folder, header, cells, sequence, levels, name="kcp", max_step=max_step,
+                                       bias_levels=bias_levels)
     return kcp_from_pairs(codes, charges[fitted], differences[fitted])
 
 

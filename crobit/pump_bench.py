@@ -232,10 +232,11 @@ def leakage_off(corner, folder, header, cells):
 
 
 def comparisons(corner, folder, header, cells, errors, period, en=1, dzw=0, clear=False, name="compare", widths=False,
-                seed=None):
+                seed=None, bias_levels=None):
     """(charge into out, act after) for each phase error in turn, through crobit_pfd. A positive error puts the
     reference edge first. With clear, clr pulses ahead of every comparison. With widths, a third list holds the
-    (up, dn) pulse widths of each comparison."""
+    (up, dn) pulse widths of each comparison. bias_levels, from crobit.bias_bench.levels with the same seed, saves
+    the run of the bias alone."""
     corner = _corner(corner)
     folder, header, cells = _paths(folder, header, cells)
     _require(cells, OWN + KIT)
@@ -269,7 +270,7 @@ def comparisons(corner, folder, header, cells, errors, period, en=1, dzw=0, clea
         starts.append(start)
     stop = starts[-1] + period
 
-    running = bias_bench.levels(corner, folder, header, cells, seed=seed)
+    running = bias_levels if bias_levels is not None else bias_bench.levels(corner, folder, header, cells, seed=seed)
     lines = _common(corner, en, LARGEST, dzw, shunt=1e10, ramp=RAMP, bias_levels=running)
     lines += [f"Vrefn refn 0 {_pwl(reference)}", "Xref 0 vdd refn ref INVx1_ASAP7_75t_L",
               f"Vdivn divn 0 {_pwl(divided)}", "Xdiv 0 vdd divn div INVx1_ASAP7_75t_L",

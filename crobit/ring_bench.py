@@ -213,9 +213,11 @@ def complete(folder, index):
 HIGH_START = "{vdd-0.1}"
 
 
-def sweep(corner, folder, header, cells, points, name="tuning", divider_cell=False, start="0.1", bias_hint=False):
+def sweep(corner, folder, header, cells, points, name="tuning", divider_cell=False, start="0.1", bias_hint=False,
+          bias_levels=None):
     """Run every (code, vtune) of points in one ngspice process and measure each. With bias_hint the operating
-    point starts from every level of the running bias, found in a run of the bias alone.
+    point starts from every level of the running bias, found in a run of the bias alone unless bias_levels gives
+    them.
 
     A point whose operating point or transient fails is run once more on its own, with ph0 held at the other rail
     for the operating point; a second failure raises."""
@@ -223,7 +225,9 @@ def sweep(corner, folder, header, cells, points, name="tuning", divider_cell=Fal
     folder.mkdir(parents=True, exist_ok=True)
     for stale in folder.glob("point*.dat"):
         stale.unlink()
-    levels = bias_bench.levels(corner, folder, header, cells) if bias_hint else None
+    levels = None
+    if bias_hint:
+        levels = bias_levels if bias_levels is not None else bias_bench.levels(corner, folder, header, cells)
     try:
         spice.run(deck(corner, header, cells, points, folder, start, divider_cell=divider_cell, bias_levels=levels),
                   folder, name)

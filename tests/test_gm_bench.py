@@ -526,3 +526,26 @@ def test_window_runs_start_the_bias_at_its_running_levels(monkeypatch, tmp_path)
     assert ".ic v(high)=0.700000" in decks[-1].split("\n")
     # the levels come from the same mismatch draw as the deck
     assert seeds == [7]
+
+
+def test_window_runs_take_levels_solved_once_without_running_the_bias_again(monkeypatch, tmp_path):
+    decks = []
+
+    def run(text, folder, name, **_):
+        decks.append(text)
+        raise spice.SimulationError("stop here")
+
+    def levels(*args, **kwargs):
+        raise AssertionError("the bias ran again")
+
+    monkeypatch.setattr(spice, "run", run)
+    monkeypatch.setattr(spice, "deck", lambda title, header, cells, body, control, folder, corner=None, seed=None:
+                        body)
+    monkeypatch.setattr(gm_bench, "_kit", lambda cells: "* kit")
+    monkeypatch.setattr(gm_bench.bias_bench, "levels", levels)
+    shared = {"ibn": 0.368227, "xbias.quiet": 0.323048}
+    for call in (lambda: gm_bench.kcp_table("tt", tmp_path, "h", "c", [3, 4], bias_levels=shared),
+                 lambda: gm_bench.transfer("tt", tmp_path, "h", "c", 3, bias_levels=shared)):
+        with pytest.raises(spice.SimulationError):
+            call()
+        assert ".ic v(ibn)=0.368227 v(xbias.quiet)=0.323048" in decks[-1].split("\n")
