@@ -21,7 +21,7 @@ os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 import numpy as np  # noqa: E402
 
 from benches import logic, model_loop
-from crobit import ROOT, behavioural, corners, gm_bench, measure, model_fit, netlist, pump_bench, ring_bench, spice
+from crobit import ROOT, behavioural, bias_bench, corners, gm_bench, measure, model_fit, netlist, pump_bench, ring_bench, spice
 from crobit.logic_sim import Cycles, TraceError, read_vcd
 
 FIT_BLOCKS = ROOT / "model" / "crobit_model_fit.sp"
@@ -33,6 +33,9 @@ PHASE_STEP = 2e-12  # reference delay, well inside the transconductor's linear r
 STEP_LEAD = 24  # reference cycles in lock before the step
 STEP_CYCLES = 250  # after it, enough to pass the settling check of step_response
 STEP_MAX = 2e-12  # 0.2 to 0.6% on the first samples against 0.1 ps, far under the rows' margins
+STEP_BETWEEN = 10e-12  # transient limit away from the reference edges and track windows
+FINE_BEFORE = 30e-12  # the ring holds STEP_MAX from this far ahead of each reference edge
+FINE_AFTER = 100e-12  # to at least this far behind it, past the track window and the gate's edge
 FIRST_EDGE = 2e-9
 
 # LOCK FROM RESET
@@ -43,8 +46,8 @@ LOCK_TAIL = 2  # cycles run on after STATUS first reads locked
 # WORKERS
 WORKERS = 4  # ngspice processes of one bench at once, so three corners and the loop bench fit 8 cores
 INPUT, RESULT, LOG = "input.json", "result.json", "worker.log"
-PARTS = ("compliance", "ring", "transconductor", "pump", "leakage", "ring_gain", "step", "lock", "jitter")
-STEP_PART = ("compliance", "ring", "transconductor", "step")  # the step runs and every block run they need
+PARTS = ("bias", "compliance", "ring", "transconductor", "pump", "leakage", "ring_gain", "step", "lock", "jitter")
+STEP_PART = ("bias", "compliance", "ring", "transconductor", "step")  # the step runs and every block run they need
 LOCK_PART = ("pump", "leakage", "lock")
 
 
@@ -121,12 +124,13 @@ def vtune_limits(gm_limits, pump_limits, vdd):
     return limits
 
 
-def ring_sweep(corner, folder, header, cells, grid):
+def ring_sweep(corner, folder, header, cells, grid, bias_levels):
     """(band, vtune, frequency) of every point of grid on the transistor ring, and the Shape of each point at
     vdd/2 with its frequency."""
     # ph0 is held high for the operating point, because from the low side the bias filter is still settling when
     # the count ends and every point reads about 0.5% fast.
-    points = ring_bench.sweep(corner, folder, header, cells, grid, start=ring_bench.HIGH_START, bias_hint=True)
+    points = ring_bench.sweep(corner, folder, header, cells, grid, start=ring_bench.HIGH_START, bias_hint=True,
+                              bias_levels=bias_levels)
     shapes = []
     for index, (band, v) in enumerate(grid):
         if abs(v - corner.vdd / 2) < 1e-9:
@@ -247,20 +251,21 @@ def channel_loop(fits, ndiv, corner):
             "kv_hz": gain, "kpd": kpd}
 
 
-def ring_gain(corner, folder, header, cells, fits):
+def ring_gain(corner, folder, header, cells, fits, bias_levels):
     """The ring's Kv at the lock point of each GAIN_CHANNELS channel, from a transistor pair GAIN_STEP either side,
     against the fitted form's. {N: (band, vtune, transistor Kv, model Kv, error)}"""
     loops = {ndiv: channel_loop(fits, ndiv, corner) for ndiv in GAIN_CHANNELS}
     grid = [(loop["band"], loop["vtune"] + side * GAIN_STEP) for loop in loops.values() for side in (-1, 1)]
     points = ring_bench.sweep(corner, folder, header, cells, grid, name="gain", start=ring_bench.HIGH_START,
-                              bias_hint=True)
+                              bias_hint=True, bias_levels=bias_levels)
     # a point rerun from the other start (its operating point failed) has its partner rerun from that start too,
     # because the pair's difference is far smaller than the gap between two starts' short runs
     for index in range(len(grid)):
         partner = index ^ 1
         if Path(folder, f"gain_retry{index:03d}.log").exists() and not Path(folder, f"gain_retry{partner:03d}.log").exists():
             points[partner], = ring_bench.sweep(corner, Path(folder) / f"partner{partner:03d}", header, cells,
-                                                [grid[partner]], name="gain", start="0.1", bias_hint=True)
+                                                [grid[partner]], name="gain", start="0.1", bias_hint=True,
+                                                bias_levels=bias_levels)
     found = {}
     for k, (ndiv, loop) in enumerate(loops.items()):
         pair = [(p.code, p.vtune, p.frequency) for p in points[2 * k:2 * k + 2]]
@@ -270,11 +275,37 @@ def ring_gain(corner, folder, header, cells, fits):
 
 LOOP_BLOCKS = ("xring", "xsspd", "xgm", "xfilter")
 LOOP_NODES = ("ph0", "ph1", "ph2", "phx", "vs", "vr", "gate", "vtune")
+BEHAVIOURAL_RING = re.compile(r"^xring (\S+ \S+ \S+) \S+ (\S+ \S+ \S+ \S+ \S+ \S+ \S+ \S+ \S+) crobit_ring_beh (.*)$")
 
 
-def channel_lines(corner, channel, vlin, phase0, suffix, enabled=True):
+def fine_after(frequency, before=FINE_BEFORE, least=FINE_AFTER):
+    """Time behind each reference edge to which the step stays fine, so that the fine span about the edge holds a
+    whole number of ring periods and reaches at least least past the edge."""
+    if not (math.isfinite(frequency) and frequency > 0 and before >= 0 and least > 0):
+        raise ValueError(f"need a positive ring frequency and span, not {frequency!r}, {before!r} and {least!r}")
+    periods = math.ceil((before + least) * frequency - 1e-9)
+    return periods / frequency - before
+
+
+def bounded_ring(line, fine_step, fine_edge, fine_every, fine_before, fine_after):
+    """The ring line of behavioural.loop_body as crobit_ring_va itself, with the sampler's track pulse on its track
+    input and its step bound set. Its pull terms stay at zero, so only the time points change."""
+    found = BEHAVIOURAL_RING.match(line)
+    if not found:
+        raise RuntimeError(f"behavioural.loop_body places its ring in a way that the step bound does not follow: {line}")
+    if not (fine_step > 0 and fine_every > 0 and fine_before >= 0 and fine_after > 0):
+        raise ValueError(f"the fine step, span and edge spacing must be positive, not {fine_step!r}, {fine_before!r}, "
+                         f"{fine_after!r} and {fine_every!r}")
+    supplies, phases, model = found.groups()
+    return (f"nring {supplies} {phases} xsspd.trk crobit_ring_va {model} fine_step={fine_step:.3e} "
+            f"fine_edge={fine_edge:.6e} fine_every={fine_every:.6e} fine_before={fine_before:.6e} "
+            f"fine_after={fine_after:.9e}")
+
+
+def channel_lines(corner, channel, vlin, phase0, suffix, enabled=True, bound=None):
     """One channel's loop with a suffix on its blocks and nodes: those of behavioural.loop_body around the
-    shared supplies and reference."""
+    shared supplies and reference. bound, {fine_step, fine_edge, fine_every} of crobit_ring_va, places the ring
+    with its step bound."""
     rscale, cscale = float(corner.params["rscale"]), float(corner.params["cscale"])
     text = behavioural.loop_body(channel["fit"], corner.vdd, "* reference", model_fit.model_gm(channel["kcp"]), vlin,
                                  R_FILTER * rscale, C1 * cscale, C2 * cscale, channel["vtune"], phase0=phase0,
@@ -282,15 +313,17 @@ def channel_lines(corner, channel, vlin, phase0, suffix, enabled=True):
     lines = [line for line in text.split("\n") if line.startswith(("x", ".ic"))]
     if [line.split()[0] for line in lines] != [*LOOP_BLOCKS, ".ic"]:
         raise RuntimeError("behavioural.loop_body no longer gives the ring, sampler, transconductor and filter")
-    blocks = re.compile(rf"\b({'|'.join(LOOP_BLOCKS)})\b")
+    if bound is not None:
+        lines[0] = bounded_ring(lines[0], **bound)
+    blocks = re.compile(rf"\b({'|'.join(('nring', *LOOP_BLOCKS))})\b")
     nodes = re.compile(rf"(?<![\w.=])({'|'.join(LOOP_NODES)})(?![\w=])")
     return [use_lean(nodes.sub(rf"\1_{suffix}", blocks.sub(rf"\1_{suffix}", line))) for line in lines]
 
 
-def loops_body(corner, reference, loops, vlin, phases, enabled):
+def loops_body(corner, reference, loops, vlin, phases, enabled, bound=None):
     lines = [f"vdd vdd 0 {corner.vdd}", "vss vss 0 0", reference, "rref ref_source ref 100"]
     for ndiv, channel in loops.items():
-        lines += channel_lines(corner, channel, vlin, phases.get(ndiv, 0.0), f"n{ndiv}", enabled)
+        lines += channel_lines(corner, channel, vlin, phases.get(ndiv, 0.0), f"n{ndiv}", enabled, bound)
     return "\n".join(lines)
 
 
@@ -354,11 +387,21 @@ def step_deck(corner, folder, name, header, osdi, channel, vlin, reference, stop
     """One channel's loop on the reference: time, track pulse and one node of the loop."""
     folder = Path(folder)
     track, wave = f"v(xsspd_n{channel['ndiv']}.trk)", f"v({node}_n{channel['ndiv']})"
+    # The ring holds the step at STEP_MAX through every track window and about both edges of the reference, where
+    # the sampler and the transconductor's gate switch. Between them only the ring's phase and the filter move, but
+    # the sampler's averaging of ph1 (vr) integrates the coarse steps' error on the ring's waveform, which recurs
+    # every reference cycle. A fine span of whole ring periods about each edge leaves each coarse span starting and
+    # ending at the same ring phase, where that error cancels. With 280 ps spans at N = 18 the samples moved by up
+    # to 3.6 fs and peaking by 0.45%, against 0.1 fs and 0.02% with whole periods.
+    frequency = channel["fit"].f0
+    bound = {"fine_step": STEP_MAX, "fine_edge": FIRST_EDGE, "fine_every": T_REF / 2, "fine_before": FINE_BEFORE,
+             "fine_after": fine_after(frequency)}
     # binary, so half a million rows are neither printed nor parsed as text
     control = [*behavioural.load_lines(osdi), f"save {track} {wave}",
-               f"tran {STEP_MAX:.3e} {stop:.6e} 0 {STEP_MAX:.3e} uic", "set filetype=binary",
+               f"tran {STEP_MAX:.3e} {stop:.6e} 0 {STEP_BETWEEN:.3e} uic", "set filetype=binary",
                f"write {WAVE} {track} {wave}"]
-    body = loops_body(corner, reference, {channel["ndiv"]: channel}, vlin, {channel["ndiv"]: phase0}, enabled)
+    body = loops_body(corner, reference, {channel["ndiv"]: channel}, vlin, {channel["ndiv"]: phase0}, enabled,
+                      bound)
     run = folder / name
     run.mkdir(parents=True, exist_ok=True)
     (run / WAVE).unlink(missing_ok=True)
@@ -679,33 +722,38 @@ def worker(folder):
 
 # WORKER KINDS
 
+def work_bias(corner, folder, header, cells, job):
+    return bias_bench.levels(corner, folder, header, cells)
+
+
 def work_compliance(corner, folder, header, cells, job):
     bench = {"gm": gm_bench, "pump": pump_bench}[job["block"]]
     return list(bench.compliance(corner, folder, header, cells))
 
 
 def work_ring(corner, folder, header, cells, job):
-    return ring_sweep(corner, folder, header, cells, [tuple(point) for point in job["grid"]])
+    return ring_sweep(corner, folder, header, cells, [tuple(point) for point in job["grid"]], job["bias"])
 
 
-def window_run(run, *args):
+def window_run(run, *args, **options):
     """A transconductor window run of crobit.gm_bench at WINDOW_STEP, or again at the bench's own limit if its time
     step collapses."""
     try:
-        return run(*args, max_step=WINDOW_STEP)
+        return run(*args, max_step=WINDOW_STEP, **options)
     except spice.SimulationError as error:
         if "timestep too small" not in str(error).lower():
             raise
-    return run(*args)
+    return run(*args, **options)
 
 
 def work_kcp(corner, folder, header, cells, job):
-    table = window_run(gm_bench.kcp_table, corner, folder, header, cells, job["codes"])
+    table = window_run(gm_bench.kcp_table, corner, folder, header, cells, job["codes"], bias_levels=job["bias"])
     return {str(code): value for code, value in model_fit.check_kcp(table, job["codes"]).items()}
 
 
 def work_transfer(corner, folder, header, cells, job):
-    return model_fit.linear_range(gm_bench.transfer(corner, folder, header, cells, job["code"]))
+    return model_fit.linear_range(gm_bench.transfer(corner, folder, header, cells, job["code"],
+                                                    bias_levels=job["bias"]))
 
 
 def work_pump_currents(corner, folder, header, cells, job):
@@ -714,7 +762,8 @@ def work_pump_currents(corner, folder, header, cells, job):
 
 def work_pump_zone(corner, folder, header, cells, job):
     errors = model_fit.ZONE_ERRORS * model_fit.ZONE_PASSES
-    charges, _ = pump_bench.comparisons(corner, folder, header, cells, errors, 1e-9, name="zone")
+    charges, _ = pump_bench.comparisons(corner, folder, header, cells, errors, 1e-9, name="zone",
+                                        bias_levels=job["bias"])
     return [float(charge) for charge in charges]
 
 
@@ -731,7 +780,7 @@ def work_verilate(corner, folder, header, cells, job):
 
 
 def work_ring_gain(corner, folder, header, cells, job):
-    gains = ring_gain(corner, folder, header, cells, fits_from(job["fits"]))
+    gains = ring_gain(corner, folder, header, cells, fits_from(job["fits"]), job["bias"])
     return {str(ndiv): list(gain) for ndiv, gain in gains.items()}
 
 
@@ -757,7 +806,7 @@ def work_jitter(corner, folder, header, cells, job):
     return {"jitter_ps": estimate.jitter_ps, "summary": estimate.summary()}
 
 
-KINDS = {"compliance": work_compliance, "ring": work_ring, "kcp": work_kcp, "transfer": work_transfer,
+KINDS = {"bias": work_bias, "compliance": work_compliance, "ring": work_ring, "kcp": work_kcp, "transfer": work_transfer,
          "pump_currents": work_pump_currents, "pump_zone": work_pump_zone, "leakage": work_leakage,
          "osdi": work_osdi, "verilate": work_verilate, "ring_gain": work_ring_gain, "calibration": work_calibration,
          "step": work_step, "lock": work_lock, "jitter": work_jitter}
@@ -765,6 +814,7 @@ KINDS = {"compliance": work_compliance, "ring": work_ring, "kcp": work_kcp, "tra
 
 # PLAN
 
+BIAS = "bias_levels"
 COMPLIANCE = ("gm_compliance", "pump_compliance")
 RING = ("ring_bits", "ring_band8", "ring_band28")
 TRANSCONDUCTOR = ("gm_kcp", "gm_transfer")
@@ -815,15 +865,20 @@ class Plan:
         first = min(self.channels)
         fitted = RING + ("gm_kcp",)
         step_needs = fitted + ("gm_transfer", "osdi")
+        # the bias runs alone once, and every deck that places it starts from its levels
         tasks = [
+            Task(BIAS, "bias", "bias"),
             Task("gm_compliance", "compliance", "compliance", inputs=lambda results: {"block": "gm"}),
             Task("pump_compliance", "compliance", "compliance", inputs=lambda results: {"block": "pump"}),
-            Task("ring_bits", "ring", "ring", inputs=lambda results: {"grid": [(band, vdd / 2) for band in BIT_BANDS]}),
-            *[Task(f"ring_band{band}", "ring", "ring", COMPLIANCE,
-                   lambda results, band=band: {"grid": self.band_grid(results, band)}) for band in TUNED_BANDS],
-            Task("gm_kcp", "transconductor", "kcp", inputs=lambda results: {"codes": self.codes()}),
-            Task("gm_transfer", "transconductor", "transfer", RING + COMPLIANCE,
-                 lambda results: {"code": six_code(self.ring(results)[0], self.table)}),
+            Task("ring_bits", "ring", "ring", (BIAS,),
+                 lambda results: {"grid": [(band, vdd / 2) for band in BIT_BANDS], "bias": results[BIAS]}),
+            *[Task(f"ring_band{band}", "ring", "ring", (BIAS, *COMPLIANCE),
+                   lambda results, band=band: {"grid": self.band_grid(results, band), "bias": results[BIAS]})
+              for band in TUNED_BANDS],
+            Task("gm_kcp", "transconductor", "kcp", (BIAS,),
+                 lambda results: {"codes": self.codes(), "bias": results[BIAS]}),
+            Task("gm_transfer", "transconductor", "transfer", (BIAS, *RING, *COMPLIANCE),
+                 lambda results: {"code": six_code(self.ring(results)[0], self.table), "bias": results[BIAS]}),
             Task("osdi", "step", "osdi"),
             Task("jitter", "jitter", "jitter", fitted,
                  lambda results: {"fits": fits_record(self.fits(results))}),
@@ -834,15 +889,15 @@ class Plan:
                                                "osdi": results["osdi"], "sample": results["step_calibration"]})
               for ndiv in self.channels],
             Task("pump_currents", "pump", "pump_currents"),
-            Task("pump_zone", "pump", "pump_zone"),
+            Task("pump_zone", "pump", "pump_zone", (BIAS,), lambda results: {"bias": results[BIAS]}),
             Task("leakage", "leakage", "leakage"),
             Task("verilate", "lock", "verilate"),
             *[Task(f"lock_n{ndiv}", "lock", "lock", step_needs + PUMP + ("leakage", "verilate"),
                    lambda results, ndiv=ndiv: {"fits": fits_record(self.fits(results, lock=True)), "ndiv": ndiv,
                                                "osdi": results["osdi"], "library": results["verilate"]})
               for ndiv in self.channels],
-            Task("ring_gain", "ring_gain", "ring_gain", fitted,
-                 lambda results: {"fits": fits_record(self.fits(results))}),
+            Task("ring_gain", "ring_gain", "ring_gain", (BIAS, *fitted),
+                 lambda results: {"fits": fits_record(self.fits(results)), "bias": results[BIAS]}),
         ]
         return tasks
 

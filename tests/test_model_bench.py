@@ -464,6 +464,62 @@ def test_channel_lines_keep_every_loop_apart():
     assert "crobit_gm_beh" not in text and "crobit_filter_beh" not in text
 
 
+@pytest.mark.parametrize("ndiv, periods", [(12, 1), (18, 1), (24, 1)])
+def test_fine_span_holds_whole_ring_periods_past_the_least(ndiv, periods):
+    frequency = ndiv * model.F_REF
+    after = model.fine_after(frequency)
+    span = (model.FINE_BEFORE + after) * frequency
+    assert span == pytest.approx(periods, abs=1e-9)
+    assert after >= model.FINE_AFTER
+    # 6.0 GHz: 30 ps before and 136.67 ps after the edge make one 166.67 ps period
+    assert model.fine_after(6e9) == pytest.approx(136.667e-12, abs=0.01e-12)
+
+
+def test_fine_span_grows_by_a_period_when_one_is_too_short():
+    assert model.fine_after(10e9, before=30e-12, least=100e-12) == pytest.approx(170e-12, rel=1e-9)
+    assert model.fine_after(10e9, before=30e-12, least=70e-12) == pytest.approx(70e-12, rel=1e-9)
+
+
+@pytest.mark.parametrize("frequency, before, least", [(0.0, 30e-12, 1e-10), (-6e9, 30e-12, 1e-10),
+                                                      (float("nan"), 30e-12, 1e-10), (6e9, -1e-12, 1e-10),
+                                                      (6e9, 30e-12, 0.0)])
+def test_fine_span_refuses_a_garbled_input(frequency, before, least):
+    with pytest.raises(ValueError):
+        model.fine_after(frequency, before, least)
+
+
+def test_step_loops_place_the_ring_with_its_step_bound_and_no_pull():
+    from crobit import corners
+    corner = corners.corner("tt")
+    loop = {24: model.channel_loop(fits(), 24, corner)}
+    bound = {"fine_step": 2e-12, "fine_edge": 2e-9, "fine_every": 2e-9, "fine_before": 30e-12,
+             "fine_after": model.fine_after(6e9)}
+    plain = model.loops_body(corner, "vref ref_source 0 0", loop, 0.2, {24: 0.25}, True)
+    text = model.loops_body(corner, "vref ref_source 0 0", loop, 0.2, {24: 0.25}, True, bound)
+    ring = [line for line in text.split("\n") if line.startswith("nring_n24 ")]
+    assert len(ring) == 1 and "xring" not in text
+    nodes = ring[0].split(" crobit_ring_va ")[0].split()[1:]
+    assert nodes == ["vdd", "vss", "vtune_n24", "vss", "vss", "vss", "vss", "vss", "ph0_n24", "ph1_n24", "ph2_n24",
+                     "phx_n24", "xsspd_n24.trk"]
+    assert "fine_step=2.000e-12 fine_edge=2.000000e-09 fine_every=2.000000e-09 fine_before=3.000000e-11" in ring[0]
+    assert "fine_after=1.366666667e-10" in ring[0]
+    assert not re.search(r"\b(loss|kick|kick_last)=", ring[0])
+    # the ring's own parameters and every other line are those of the plain loop
+    plain_ring = next(line for line in plain.split("\n") if line.startswith("xring_n24 "))
+    assert plain_ring.split(" crobit_ring_beh ")[1] in ring[0]
+    assert [line for line in plain.split("\n") if not line.startswith("xring")] == \
+        [line for line in text.split("\n") if not line.startswith("nring")]
+
+
+def test_step_bound_refuses_a_ring_line_it_does_not_recognise():
+    bound = {"fine_step": 2e-12, "fine_edge": 2e-9, "fine_every": 2e-9, "fine_before": 30e-12, "fine_after": 1e-10}
+    with pytest.raises(RuntimeError):
+        model.bounded_ring("xring vdd vss vtune ph0 ph1 crobit_ring_beh f0=1e9", **bound)
+    line = "xring vdd vss vtune vss vss vss vss vss vss ph0 ph1 ph2 phx crobit_ring_beh f0=1e9"
+    with pytest.raises(ValueError):
+        model.bounded_ring(line, **dict(bound, fine_step=0.0))
+
+
 def test_an_open_loop_gets_no_transconductor_current():
     from crobit import corners
     corner = corners.corner("tt")
@@ -539,8 +595,11 @@ def test_ring_gain_reruns_the_partner_of_a_retried_point_from_the_same_start(mon
     monkeypatch.setattr(model, "GAIN_CHANNELS", (12, 18, 24))
     calls = []
 
-    def sweep(corner, folder, header, cells, points, name="tuning", divider_cell=False, start="0.1", bias_hint=False):
-        assert bias_hint
+    levels = {"ibn": 0.31}
+
+    def sweep(corner, folder, header, cells, points, name="tuning", divider_cell=False, start="0.1", bias_hint=False,
+              bias_levels=None):
+        assert bias_hint and bias_levels is levels
         calls.append((Path(folder).name, list(points), start))
         if len(calls) == 1:
             # the first point of N = 18 had its operating point fail and ran from the other start
@@ -555,7 +614,7 @@ def test_ring_gain_reruns_the_partner_of_a_retried_point_from_the_same_start(mon
         def gain(self, band, vtune):
             return 1e9
 
-    found = model.ring_gain(None, tmp_path, None, None, types.SimpleNamespace(form=Form()))
+    found = model.ring_gain(None, tmp_path, None, None, types.SimpleNamespace(form=Form()), levels)
     assert calls[1] == ("partner003", [(20, 0.35 + model.GAIN_STEP)], "0.1")
     assert len(calls) == 2
     for ndiv in (12, 18, 24):
@@ -866,3 +925,18 @@ def test_window_runs_fall_back_to_the_bench_limit_when_the_step_collapses():
 
     with pytest.raises(model.spice.SimulationError, match="unknown subckt"):
         model.window_run(broken, "corner")
+
+
+def test_the_bias_runs_once_and_every_deck_that_places_it_gets_its_levels():
+    from crobit import corners
+    plan = model.Plan(corners.corner("tt"), [12, 24])
+    tasks = {task.name: task for task in plan.tasks()}
+    placing = ("ring_bits", "ring_band8", "ring_band28", "gm_kcp", "gm_transfer", "pump_zone", "ring_gain")
+    assert tasks[model.BIAS].needs == () and tasks[model.BIAS].part in model.STEP_PART
+    for name in placing:
+        assert model.BIAS in tasks[name].needs
+    levels = {"ibn": 0.368227}
+    for name in ("ring_bits", "gm_kcp", "pump_zone"):
+        assert tasks[name].inputs({model.BIAS: levels})["bias"] is levels
+    # the step and lock decks place no transistor bias
+    assert not any(model.BIAS in task.needs for task in tasks.values() if task.kind in ("step", "lock", "jitter"))
