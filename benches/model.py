@@ -392,11 +392,12 @@ def step_deck(corner, folder, name, header, osdi, channel, vlin, reference, stop
     # the sampler's averaging of ph1 (vr) integrates the coarse steps' error on the ring's waveform, which recurs
     # every reference cycle. A fine span of whole ring periods about each edge leaves each coarse span starting and
     # ending at the same ring phase, where that error cancels. With 280 ps spans at N = 18 the samples moved by up
-    # to 3.6 fs and peaking by 0.45%, against 0.1 fs and 0.02% with whole periods.
+    # to 3.6 fs and peaking by 0.45%, against 0.4 fs and 0.08% at most on every channel at three corners with whole
+    # periods.
     frequency = channel["fit"].f0
     bound = {"fine_step": STEP_MAX, "fine_edge": FIRST_EDGE, "fine_every": T_REF / 2, "fine_before": FINE_BEFORE,
              "fine_after": fine_after(frequency)}
-    # binary, so half a million rows are neither printed nor parsed as text
+    # binary, so the rows are neither printed nor parsed as text
     control = [*behavioural.load_lines(osdi), f"save {track} {wave}",
                f"tran {STEP_MAX:.3e} {stop:.6e} 0 {STEP_BETWEEN:.3e} uic", "set filetype=binary",
                f"write {WAVE} {track} {wave}"]

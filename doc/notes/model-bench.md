@@ -29,7 +29,7 @@ At ff_cold the settled dn line (8.01 fC at 60 ps, 13.17 fC at 100 ps) crosses ze
 
 ## Loop runs
 
-Phase step. For each channel the band is the one that the controller's search keeps on the fitted ring at vdd/2, and vtune is where that band runs at N × 250 MHz. The ring is linearised there (crobit.split.RingFit with Kv at the lock point) and closed by crobit.behavioural.loop_body with the band's Kcp, the linear range and the corner's R, C1 and C2. Each loop runs in a deck of its own on the same reference, and its own sampler's track pulse gives its sampling instants. The sampler's track pulse follows the reference alone, so a short open-loop run of one loop finds the sampling instant for all, and every ring is placed on it. The loops then run 24 reference cycles in lock, the reference steps 2 ps later, and 250 cycles follow, at a 2 ps step limit. benches.model_loop.step_response gives bandwidth and peaking from each loop's samples. The leakage source is left out of this run, because a constant current moves only the lock point of the linear loop.
+Phase step. For each channel the band is the one that the controller's search keeps on the fitted ring at vdd/2, and vtune is where that band runs at N × 250 MHz. The ring is linearised there (crobit.split.RingFit with Kv at the lock point) and closed by crobit.behavioural.loop_body with the band's Kcp, the linear range and the corner's R, C1 and C2. Each loop runs in a deck of its own on the same reference, and its own sampler's track pulse gives its sampling instants. The sampler's track pulse follows the reference alone, so a short open-loop run of one loop finds the sampling instant for all, and every ring is placed on it. The loops then run 24 reference cycles in lock, the reference steps 2 ps later, and 250 cycles follow. The ring bounds the time step to 2 ps through every track window and over a span of whole ring periods about each reference edge, and the transient's limit is 10 ps between them (see the note Model: bench cost). benches.model_loop.step_response gives bandwidth and peaking from each loop's samples. The leakage source is left out of this run, because a constant current moves only the lock point of the linear loop.
 
 The step record is long because of the closed-loop pole near the filter zero (0.8 MHz at tt, 0.55 MHz at ss_hot), whose tail decays with a time constant of 40 to 65 reference cycles and carries the low-frequency part of the peaking. At the design crossover it still held 2.6% of the step after 150 cycles at tt, over the 2% that step_response accepts.
 
@@ -39,7 +39,7 @@ The 13 loops once shared one deck, which took 11% less CPU than 13 decks of one 
 
 The figures moved with the change, mostly in peaking. At ss_hot N = 15 read 5.473 MHz and 1.095 dB in the shared deck and 5.293 MHz and 0.891 dB in a deck of its own, on the same fits. The sampling errors of the two runs agree within 3 fs until 22 cycles after the step, where the error of the shared run bends, and it bends again 72 cycles after the step. The run of its own shows no bend, and N = 24 bends at the same cycle 72 in the shared deck. Gaussian noise of 2 fs rms on the errors moves the figures by under 0.03 MHz and 0.003 dB, so the bends account for the difference. Their cause in the shared deck was not traced.
 
-The step decks place crobit_gm_fixed_beh and crobit_filter_rc_beh, the transconductor without its code inputs and enable and the filter without its preset. ngspice evaluates every B source at every iteration, and the idle code decoder and preset took about 30% of a step run's CPU. The sampler's delay copy of the reference is a VCVS in place of a B source. In a check outside the bench, a 100 ns run of one loop at tt gave the same waveforms to every printed digit with the lean blocks and with the full ones, in 62% of the CPU. The step limit sets the rest of the cost. A limit of 10 ps away from the sampler's pulse, with breakpoints every 2 ps about each reference edge, was stopped after it had used more CPU than the plain 2 ps run needs for the whole record, so it was dropped.
+The step decks place crobit_gm_fixed_beh and crobit_filter_rc_beh, the transconductor without its code inputs and enable and the filter without its preset. ngspice evaluates every B source at every iteration, and the idle code decoder and preset took about 30% of a step run's CPU. The sampler's delay copy of the reference is a VCVS in place of a B source. In a check outside the bench, a 100 ns run of one loop at tt gave the same waveforms to every printed digit with the lean blocks and with the full ones, in 62% of the CPU. The step limit sets the rest of the cost. Breakpoints every 2 ps about each reference edge with a 10 ps limit elsewhere had cost more CPU than the plain 2 ps run, while the ring's own step bound gives the same samples within 0.2 fs at about a third of the time points.
 
 Lock from reset. The deck is the logic bench's (benches.logic.body) with its ring, divider, transconductor and pump lines replaced by the fitted blocks and the leakage source added. The controller is rtl/crobit_logic.sv, verilated by `ngspice vlnggen` behind model/crobit_logic_wrap.v and run through d_cosim. Every channel runs from reset for at most 1500 reference cycles (6 µs), so a channel that locks past the 3 µs row is still timed and the row gets its worst figure. The run ends soon after lock, so the longer limit costs only on a channel that locks late. At ss_hot N = 21 had not locked within the earlier 1000 cycles. The last eight cycles read BAND, whose bit 0 can also set the stop condition, so a run with no lock read in its record fails. A channel that fails is reported alone and the others still run. A stop condition ends the transient two cycles after STATUS first reads locked, armed after the early CTRL write, which also drives the read bit. Lock time is taken from reset release (the falling reference edge after the third cycle) to the first cycle whose STATUS reads locked, and the band and code are read from the controller's outputs in the last cycle read. Stopping after lock cut the lock runs' CPU by a third to a half. Each channel keeps its own deck. The shim that vlnggen builds keeps the previous outputs of its model in one static array, so several d_cosim instances of the same library would share it.
 
@@ -181,7 +181,7 @@ The bench prints the CPU of each part's own worker processes (cpu_PART_s), of th
 
 ## Workers
 
-Every block run and every loop run is a task in a worker process forked from the bench, with its own run folder (SIGNOFF_DIR/TASK) and one ngspice thread, started as soon as the results it needs exist. At most four run at once (`--workers`). A worker that fails, is killed or leaves a result that cannot be read fails its own figures and every task that needs it, and the bench exits with an error naming the missing figures. Worker CPU is read with wait4, so it includes its ngspice and compilers. The bench prints cpu_PART_s, cpu_step_part_s (compliance, ring, transconductor and step), cpu_lock_part_s (pump, leakage and lock), cpu_s and wall_s.
+Every block run and every loop run is a task in a worker process forked from the bench, with its own run folder (SIGNOFF_DIR/TASK) and one ngspice thread, started as soon as the results it needs exist. At most four run at once (`--workers`). A worker that fails, is killed or leaves a result that cannot be read fails its own figures and every task that needs it, and the bench exits with an error naming the missing figures. Worker CPU is read with wait4, so it includes its ngspice and compilers. The bench prints cpu_PART_s, cpu_step_part_s (bias, compliance, ring, transconductor and step), cpu_lock_part_s (pump, leakage and lock), cpu_s and wall_s.
 
 The step and lock decks place lean copies of the sampler, transconductor, pump and filter, whose B sources read the supply as a parameter and every node against ground. The noise decks of the jitter estimate hold three bias points each, and each deck tries the lower shunts in turn, so a failed operating point reruns three points alone.
 
