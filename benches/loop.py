@@ -41,7 +41,7 @@ MODEL_LEAD = 12  # cycles of the model in lock ahead of the slice's
 # limit is ten times as long. Over 41 cycles at tt, N = 12 (errors 66 ps down to 3.5 ps), the errors stayed within
 # 0.01 ps of a run at 3 ps throughout, in 105 CPU s against 299 s; a 60 ps limit moved them by 0.05 to 0.15 ps.
 SPLIT_STEP = 10 * loop_bench.MAX_STEP
-PRESET_TOLERANCE = 100e-6  # half the least capture reach over the corners, as the note on capture derives it
+PRESET_TOLERANCE = 90e-6  # under half the least capture reach over the points (note on capture)
 
 
 def sampling_instants(t, pulse, vdd):

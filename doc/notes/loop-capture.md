@@ -17,11 +17,10 @@ channels, so that the proportional path holds it with margin while the integral 
 
 The loop bench presets vtune by secant steps and then measures the ring in lock, as the preset run of the split
 run describes. It accepts a preset within PRESET_TOLERANCE of the channel and takes one more secant step otherwise.
-The tolerance is 100 ppm, under half of the least reach measured when it was set (335 ppm, tt, N = 24, on an
-earlier release of the loop bench).
-
-The README gives the capture reach and preset error of every point of this release in CI. Their least reach is
-lower (183 ppm at ff_cold, N = 24), so neither the tolerance nor the quiet count below is shown to hold on them.
+The tolerance is 90 ppm, under half of the least reach of this release's CI (183 ppm at ff_cold, N = 24; the
+README gives every point's reach and preset error). It was 100 ppm, set on the least reach of an earlier release
+(335 ppm, tt, N = 24). Every preset of that CI run ended within 27.5 to 71 ppm, so the tighter tolerance takes the
+same secant steps on those points.
 
 ## Quiet count of the handoff
 
@@ -32,13 +31,15 @@ threshold θ for Q cycles has moved by at most 2θ in Q·Tref, so the frequency 
 Q ≥ 4θ/(Tref·R).
 
 The act threshold θ is the pump's narrow one (Pump: dead zone and act threshold, section Measured), the larger
-side at each corner. With R = 335 ppm and Tref = 4 ns:
+side at each corner. With R = 183 ppm, the least reach of this release's CI, and Tref = 4 ns:
 
 | corner | θ (ps) | Q needed |
 |---|---|---|
-| tt | 80.8 | 241 |
-| ss_hot | 120.8 | 361 |
-| ff_cold | 57.5 | 172 |
+| tt | 80.8 | 442 |
+| ss_hot | 120.8 | 661 |
+| ff_cold | 57.5 | 315 |
+
+On the 335 ppm reach of the earlier release the same bound asked for 172 to 361 cycles.
 
 The controller hands over after 64 quiet cycles, far fewer than this bound asks for. The bound is a worst case
 (an error that walks the whole threshold in one direction), and the model's lock runs hand over after 64 cycles
