@@ -279,8 +279,8 @@ These cases came up in the loop, model and logic benches after the review of the
      - The preset and slice runs hold the ring's bias node at its operating point to their end. The preset reads
        the ring's frequency in lock from the drift of the sampling error over four sampled cycles, and every run
        placed on another run's crossings starts the ring as that run did.
-     - ``test_preset_drift_*`` and ``test_run_started_*``. ``make loop CORNER=tt NDIV=12`` locks (note on the
-       slice). The ss_hot N = 24 preset, which had stopped 379 ppm out, comes to 9.3 ppm.
+     - ``test_preset_drift_*`` and ``test_run_started_*``. The ss_hot N = 24 preset, which had stopped 379 ppm out,
+       came to 9.3 ppm. The hold itself was later replaced by the low-impedance bias line (case 24).
    * - 15
      - The transconductor's block benches ran at a 5 ps step, which read the sampler's end-to-end gain as 1.24
        instead of 2.0 and a low code after a large code change two to three times low. With the true gain the
@@ -408,6 +408,9 @@ are numbered on. The figures are those of standalone runs of this release's benc
        that the fitted ring drives (693 to 387 s at tt, N = 24), and the model bench's parts in workers (1248 to
        830 s at tt), the slice and twin cut to one cycle ahead of the step, the model bench's noise decks started
        from a recorded operating point (806 to 627 s at ff_cold), and a failed shunt not tried again on a point's
-       later runs. A loop point still costs more than 1200 s, and ff_cold runs at half the step limit.
+       later runs. The split deck's ring bounds the step to 3 ps only around the reference edges and the track
+       windows, with 30 ps between them, which cut the settling run to about a third of its CPU a cycle (the model
+       bench's step decks take the same bound, 2 ps and 10 ps, at a third of their CPU), and the settling cap rose from 160 to 240 cycles, so tt, N = 12 locks. A loop point still costs more than 1200 s,
+       and ff_cold runs at half the step limit.
      - ``test_side_by_side_*``, ``test_run_records_the_cpu_of_its_own_process``, ``tests/test_model_bench.py``,
-       CI's wall time in the README.
+       ``test_ring_bounds_the_step_around_edges_and_windows``, CI's wall time in the README.

@@ -53,17 +53,17 @@ signoff/crobit.toml`, one run folder a point); "standalone" runs are `python3 -m
 | ring's gain from its bias node, 6.0 GHz band (GHz/V) | near Kv (plan) | 53.3 | 37.5 | 69.9 | same |
 | ring's drift at constant vtune, 10 to 60 ns (ppm/ns) | ≤ 1.5 (plan) | 0.27 | 0.15 | 0.40 | same |
 | locked at N = 24 | 1 | 1 | 1 | 1 | split run, CI |
-| locked at N = 12 | 1 | 0 (settling spread 1.12 ps) | 1 | 1 | same |
-| static phase error (ps) | ≤ 5 | 3.09 (N = 24) | 1.71 (N = 24), 3.95 (N = 12) | 2.72 (N = 24), 0.73 (N = 12) | twin of the slice, same runs; printed only for a locked point |
-| reference spur at N = 24 (dBc) | ≤ −32 | −53.6 | −54.5 | −65.9 | same |
+| locked at N = 12 | 1 | 1 | 1 | 1 | same |
+| static phase error (ps) | ≤ 5 | 3.08 (N = 24), 0.04 (N = 12) | 1.70 (N = 24), **7.65** (N = 12) | 2.70 (N = 24), 0.57 (N = 12) | twin of the slice, same runs; printed only for a locked point |
+| reference spur at N = 24 (dBc) | ≤ −32 | −53.6 | −54.4 | −65.9 | same |
 | power at N = 24 (mW) | ≤ 13 | 3.14 | 2.79 | 3.53 | same, every analog block with the bias line's 2 mA output stage |
-| settling static error and spread, N = 24 (ps) | | 3.32, 0.66 | 0.21, 0.44 | 2.04, 0.08 | split run's settling, same runs |
-| slice decay a cycle, transistor and model in situ, N = 24 | above its fit error | 0.055 ± 0.010, 0.060 | 0.284 ± 0.018, 0.331 | 0.106 ± 0.016, 0.070 | slice minus its twin, and the model's step, same runs |
-| model agreement, N = 24, in situ and on block figures (%) | ≤ 20 | 2.72, 13.8 | 6.20, 55.1 | 17.3, 12.5 | same |
+| settling static error and spread, N = 24 (ps) | | 3.32, 0.66 | 0.19, 0.45 | 2.03, 0.08 | split run's settling, same runs |
+| slice decay a cycle, transistor and model in situ, N = 24 | above its fit error | 0.055 ± 0.010, 0.060 | 0.284 ± 0.018, 0.331 | 0.106 ± 0.015, 0.071 | slice minus its twin, and the model's step, same runs |
+| model agreement, N = 24, in situ and on block figures (%) | ≤ 20 | 2.71, 13.8 | 6.15, 55.1 | 16.8, 12.8 | same |
 | Kpd·Kcp and Kv in situ against the model's figures, N = 24 | | 0.70, 1.03 | 0.73, 1.01 | 0.81, 1.10 | in-situ runs, same runs |
 | sampler's pull against the loop's correction, N = 24 | ≤ 0.1 (plan) | −0.03 | 3.50 | −0.35 | same |
 | capture reach, N = 24 and 12 (ppm) | | 244, 357 | 275, 371 | 183, 298 | split run, from measured Kpd, end-to-end Kcp, Kv and linear range |
-| preset error, N = 24 and 12 (ppm) | ≤ 100 | 65.9, 71.0 | 67.4, 53.4 | 27.5, 40.8 | preset runs of the whole deck, same runs |
+| preset error, N = 24 and 12 (ppm) | ≤ 90 | 65.9, 71.0 | 67.4, 53.4 | 27.5, 40.8 | preset runs of the whole deck, same runs |
 | lock time over N = 12 to 24 (µs) | ≤ 3 | 2.78 | 3.48 | 2.71 | model, `model`, CI |
 | closed-loop bandwidth (MHz) | 4 to 20 | 7.48 to 10.20 | 4.34 to 6.16 | 11.28 to 18.13 | same, on the block benches' gain |
 | peaking (dB) | ≤ 2 | 0.94 | 1.02 | 1.00 | same |
@@ -84,8 +84,8 @@ run side by side, so the start transient and any drift cancel (note on the slice
 runs the whole deck at the slice's state with vtune forced, and prints Kpd·Kcp, the sampler's loss and pull and
 the local Kv against the figures that the model takes from the block benches (note on the loop gain in situ).
 Kpd·Kcp in situ is 0.70 to 0.81 of the block bench's end-to-end figure and the local Kv within 10 % of the
-fitted ring's. A model step built on the in-situ figures follows the transistor slice within 2.7 % (tt), 6.2 % (ss_hot) and 17.3 % (ff_cold) at N = 24,
-where the model on the block figures is 12.5 to 55 % off. The model bench still runs on the block figures. The
+fitted ring's. A model step built on the in-situ figures follows the transistor slice within 2.7 % (tt), 6.2 % (ss_hot) and 16.8 % (ff_cold) at N = 24,
+where the model on the block figures is 12.8 to 55 % off. The model bench still runs on the block figures. The
 sampler's pull is small at tt but 3.5 times the loop's own correction at ss_hot, N = 24 (`sampler_pull`).
 
 The settling run lasts three times the model's count of cycles to lock, at most 240 cycles, because the transistor
@@ -94,7 +94,15 @@ loop's integral tail runs at about 0.7 of the model's gain. The split deck's fit
 settling cycle's CPU to about a third with the sampled errors within 0.01 ps of the 3 ps run (note on the loop
 bench's run time). With the cap at 240, tt, N = 12 runs 179 cycles and locks (note on the split run).
 
-`make lock`, the whole transistor deck at tt and N = 24 from a fifth of a period, was not run on this release.
+`make lock`, the whole transistor deck at tt and N = 24 from a fifth of a period (149 cycles), was run once on a
+clean clone of this release's cells and whole-deck bench (commit ec9509e, before the split deck's step bound, which
+the whole deck does not use). It prints locked = 0. The sampled error fell from 32.5 ps through zero at about
+cycle 50, undershot to −7.7 ps at cycle 70 and came back on the integral tail at 0.04 ps a cycle to −4.68 ps at
+cycle 149, with no cycle slip and a spread of 0.57 ps over the last 16 cycles, which the lock criterion accepts.
+The point fails on act, which went high at 3.47 ns, inside the 4 ns lead-in: the transistor divider runs from
+reset before the first reference edge, so the PFD sees divided edges alone, and the bench holds clr low, so the
+flag stays set. The split run places its behavioural divider on the reference edge and does not meet this. The
+run took 7480 s of ngspice CPU (6622 s of it the whole deck) and 2 h 23 min of wall time.
 
 The figure below is drawn from the record (loop.json) of a standalone split run at tt and N = 24 on an earlier
 release's bench and cells.
@@ -108,27 +116,32 @@ table's tt column holds the present figures.
 ![Tuning curves at tt](doc/plots/tuning_tt.png)
 
 Figures not yet met or parts not yet built stand in `signoff/pending` with their reasons, and CI prints that list.
-`.ci/run` ran whole on a clean clone with an empty HOME on this release's cells and benches (commit 6c1d645, which
-differs from the final commit only by the tuning bench's side-by-side runs, the pending list and the docs). It took
-113 minutes of wall time on 8 cores, with a standalone loop point of 4 processes beside it for its last 50 minutes:
-4486 s for the specification rows and 2282 s for the three planted faults, each of which failed its row. Its
-verdict was FAIL only because model_agreement and reference_spur, met at every point, were still listed as
-pending, and both rows are removed; every other failure is listed in `signoff/pending`. The ring's planted fault
-reran the tuning bench, whose run at ff_cold took 19 minutes and ended the stage. Its drift, bias-gain, start and
-divider runs, about 11 minutes of it, now run side by side. On the final commit `signoff sim signoff/crobit.toml tuning --corner ff_cold`
-gave every tuning figure of that run to the printed digit, in 795 s of wall time on an otherwise idle machine. CI's wall time is over the 45 minutes planned (pending `loop_cost`).
+`.ci/run` ran whole on a clean clone with an empty HOME on commit e9fdcb9, which differs from the final commit only by
+the pending list and the docs. It took 122 minutes of wall time on 8 cores, 2 minutes over the 120 that CI allows,
+with one `make lock` process beside it for its first hour: 5220 s for the specification rows and 2089 s for the three
+planted faults, each of which failed its row (the faults' stage starts only when every row has run). Its verdict was
+FAIL only because static_phase_error, which reads 7.65 ps at ss_hot, N = 12 on that run, had been taken out of the
+pending list; it is back in it. Every other failure is listed in `signoff/pending`. In that run signoff started eight
+commands at once, and ff_cold, N = 24, the dearest point, started 23 minutes in, when a tuning run ended, and ran 64
+minutes, so it set the end of the rows' stage. CI's wall time is over the 45 minutes planned (pending `loop_cost`).
 
-CPU of each bench in that run, ngspice's own for the loop and every process's for the model bench:
+CPU of each bench in that run, ngspice's own for the loop, every process's for the model bench and ngspice's for
+the tuning bench. The machine ran up to 14 processes on 8 cores through most of it, and the same whole-deck runs
+took about 1.5 times the CPU of the run before, so only the settling run's figure shows the change (its CPU before
+the split deck's step bound in brackets):
 
 | bench | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| loop, N = 24 (ngspice s) | 2782 (settling 1009, slice and twin 582) | 3213 (1107, 637) | 4272 (1067, 1025) |
-| loop, N = 12 (ngspice s) | 2602 (1124, 545) | 3062 (1107, 574) | 3716 (1087, 1061) |
-| model (s, its own and every child's) | 846 (step part 416) | 813 (403) | 826 (408) |
-| tuning (wall s, one ngspice process at a time) | 1128 | 1003 | 1159 |
+| loop, N = 24 (ngspice s) | 3142 (settling 509 [1009], slice and twin 909) | 3534 (554 [1107], 863) | 4847 (457 [1067], 1420) |
+| loop, N = 12 (ngspice s) | 2600 (563 [1124], 722) | 3446 (795 [1107], 748) | 4383 (719 [1087], 1443) |
+| model (s, its own and every child's) | 859 (step part 383) | 804 (356) | 868 (366) |
+| tuning (ngspice s, four runs side by side) | 1556 | 1410 | 1589 |
 
 Every loop point is over the 1200 CPU seconds planned and the model bench over its 480 s (pending `loop_cost` and
-`model`). At ff_cold the whole-deck runs after the first fall back to the 1.5 ps step limit (note on the slice).
+`model`). At ff_cold the whole-deck runs after the first fall back to the 1.5 ps step limit (note on the loop
+bench's run time). The model bench's 13 step decks take the split deck's step bound too (2 ps about the reference
+edges and track windows, 10 ps between) and cost 41 to 45 s a corner in CI, against 125 to 152 s in standalone
+runs before the bound, with every figure of the bench within 0.02 % (note on the model bench's cost).
 
 ## Using it
 

@@ -75,3 +75,13 @@ the sample's own phase and on the last one's). The model on the end-to-end Kcp a
 bench still uses, gives step_error_e2e_pct. The large-step
 gap between the settling run and the model's transient from the same start is printed too (large_step_gap_pct),
 and `make lock` prints the same gap for the whole deck.
+
+## The whole deck from a fifth of a period
+
+`make lock` on this release's cells (tt, N = 24, 149 cycles, 7480 s of ngspice CPU) settles without a slip: the
+error falls from 32.5 ps through zero near cycle 50, undershoots to −7.7 ps and returns on the integral tail to
+−4.68 ps at cycle 149, spreading 0.57 ps over the last 16 cycles. It still prints locked = 0, because act went
+high at 3.47 ns and stayed high. The transistor divider runs from reset through the 4 ns lead-in before the
+first reference edge, so the PFD sees divided edges alone, and the bench holds clr low. A clr pulse after the
+lead-in, as the controller gives before its handoff, is the fix; it has not been run, because one run of this
+deck takes over two hours. The large-step gap to the model from the same start is 64.8 %.
