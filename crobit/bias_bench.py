@@ -21,10 +21,13 @@ def running_levels(nodes, vdd):
     return found
 
 
-def levels(corner, folder, header, cells, seed=None):
+def levels(corner, folder, header, cells, seed=None, known=None):
     """{node: V} of crobit_bias enabled and alone, at the operating point with the same mismatch draw as a deck
     that places it as xbias. en is high and the filter timer has run out, as long after enable. The run goes in
-    a folder of its own under folder, so the caller's mismatch record is kept."""
+    a folder of its own under folder, so the caller's mismatch record is kept. known, the levels of an earlier
+    run with the same corner and draw, is returned as it is and the run is not repeated."""
+    if known is not None:
+        return known
     corner = spice.corner_of(corner)
     folder, header, cells = spice.run_paths(Path(folder) / "bias_levels", header, cells)
     spice.require_cells(cells, ("crobit_bias",))

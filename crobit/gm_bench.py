@@ -244,7 +244,7 @@ def _bias_start(corner, folder, header, cells, seed=None, bias_levels=None):
     product waits 128 ns after enable before the loop uses the bias. The decks that use it must not run with uic,
     under which the bias left its .ic levels at the first time point and ibn fell to 0.2 V within 10 ps.
     bias_levels, from crobit.bias_bench.levels with the same seed, saves the run of the bias alone."""
-    found = bias_levels if bias_levels is not None else bias_bench.levels(corner, folder, header, cells, seed=seed)
+    found = bias_bench.levels(corner, folder, header, cells, seed=seed, known=bias_levels)
     return [*bias_bench.start_lines(found), f".ic v(high)={corner.vdd:.6f}"]
 
 

@@ -270,7 +270,7 @@ def comparisons(corner, folder, header, cells, errors, period, en=1, dzw=0, clea
         starts.append(start)
     stop = starts[-1] + period
 
-    running = bias_levels if bias_levels is not None else bias_bench.levels(corner, folder, header, cells, seed=seed)
+    running = bias_bench.levels(corner, folder, header, cells, seed=seed, known=bias_levels)
     lines = _common(corner, en, LARGEST, dzw, shunt=1e10, ramp=RAMP, bias_levels=running)
     lines += [f"Vrefn refn 0 {_pwl(reference)}", "Xref 0 vdd refn ref INVx1_ASAP7_75t_L",
               f"Vdivn divn 0 {_pwl(divided)}", "Xdiv 0 vdd divn div INVx1_ASAP7_75t_L",

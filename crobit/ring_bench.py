@@ -225,9 +225,7 @@ def sweep(corner, folder, header, cells, points, name="tuning", divider_cell=Fal
     folder.mkdir(parents=True, exist_ok=True)
     for stale in folder.glob("point*.dat"):
         stale.unlink()
-    levels = None
-    if bias_hint:
-        levels = bias_levels if bias_levels is not None else bias_bench.levels(corner, folder, header, cells)
+    levels = bias_bench.levels(corner, folder, header, cells, known=bias_levels) if bias_hint else None
     try:
         spice.run(deck(corner, header, cells, points, folder, start, divider_cell=divider_cell, bias_levels=levels),
                   folder, name)

@@ -45,3 +45,12 @@ def test_start_lines_refuse_an_unknown_card_or_no_levels():
         bias_bench.start_lines({"ibn": 0.35}, ".option")
     with pytest.raises(ValueError, match="no levels"):
         bias_bench.start_lines({})
+
+
+def test_levels_known_from_an_earlier_run_are_not_solved_again(monkeypatch, tmp_path):
+    def run(*args, **kwargs):
+        raise AssertionError("the bias ran again")
+
+    monkeypatch.setattr(spice, "run", run)
+    known = {"ibn": 0.368227, "ibp": 0.401, "vmid": 0.35, "xbias.core": 0.36, "xbias.quiet": 0.323048}
+    assert bias_bench.levels("tt", tmp_path, "h", "c", known=known) is known

@@ -511,7 +511,7 @@ def test_window_runs_start_the_bias_at_its_running_levels(monkeypatch, tmp_path)
         decks.append(text)
         raise spice.SimulationError("stop here")
 
-    def levels(corner, folder, header, cells, seed=None):
+    def levels(corner, folder, header, cells, seed=None, known=None):
         seeds.append(seed)
         return {"ibn": 0.368227, "xbias.quiet": 0.323048}
 
@@ -535,8 +535,10 @@ def test_window_runs_take_levels_solved_once_without_running_the_bias_again(monk
         decks.append(text)
         raise spice.SimulationError("stop here")
 
-    def levels(*args, **kwargs):
-        raise AssertionError("the bias ran again")
+    def levels(*args, known=None, **kwargs):
+        if known is None:
+            raise AssertionError("the bias ran again")
+        return known
 
     monkeypatch.setattr(spice, "run", run)
     monkeypatch.setattr(spice, "deck", lambda title, header, cells, body, control, folder, corner=None, seed=None:
