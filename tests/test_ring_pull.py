@@ -30,17 +30,23 @@ def track_pwl():
     return spice.pwl(points)
 
 
+def ring_deck(title, osdi, track, parameters, tran, vectors):
+    """The ring alone at f0 with vtune held, its track input driven by the source track."""
+    return "\n".join([
+        f"* {title}", ".model crobit_ring_va crobit_ring_va", f"vdd vdd 0 {VDD}", "vtune vtune 0 0.35",
+        f"vtrack track 0 {track}",
+        f"nring vdd 0 vtune 0 0 0 0 0 ph0 ph1 ph2 phx track crobit_ring_va f0={F0:.6e} v0=0.35 kv=1.5e9 sharp=2 "
+        f"{parameters}",
+        ".control", *behavioural.load_lines(osdi), "set wr_singlescale",
+        tran, f"wrdata wave.dat {vectors}", ".endc", ".end"])
+
+
 def run_ring(folder, osdi, parameters=""):
     """The ring at f0 with a train of track windows that end at ERRORS after the unpulled ring's crossings:
     (sampling errors, ring delay of each window), both in seconds."""
     stop = (SPACING * (len(ERRORS) + 1) + 1) / F0
-    deck = "\n".join([
-        "* ring pull", ".model crobit_ring_va crobit_ring_va", f"vdd vdd 0 {VDD}", "vtune vtune 0 0.35",
-        f"vtrack track 0 {track_pwl()}",
-        f"nring vdd 0 vtune 0 0 0 0 0 ph0 ph1 ph2 phx track crobit_ring_va f0={F0:.6e} v0=0.35 kv=1.5e9 sharp=2 "
-        f"window={WINDOW:.6e} {parameters}",
-        ".control", *behavioural.load_lines(osdi), "set wr_singlescale",
-        f"tran 0.2p {stop:.6e} 0 0.2p", "wrdata wave.dat v(ph1) v(track) v(phx)", ".endc", ".end"])
+    deck = ring_deck("ring pull", osdi, track_pwl(), f"window={WINDOW:.6e} {parameters}",
+                     f"tran 0.2p {stop:.6e} 0 0.2p", "v(ph1) v(track) v(phx)")
     data = spice.run(deck, folder, "ring_pull", stop=stop).data(transient=True)
     t, ph1, track, phx = data.T
     ends = measure.crossings(t, track, VDD / 2, -1)
@@ -82,13 +88,7 @@ def test_ring_is_not_pulled_by_default(tmp_path, osdi):
 
 def ring_steps(folder, osdi, parameters, track="0"):
     """Time points of the ring alone, at a 30 ps transient limit, with the step bound set by parameters."""
-    deck = "\n".join([
-        "* ring step bound", ".model crobit_ring_va crobit_ring_va", f"vdd vdd 0 {VDD}", "vtune vtune 0 0.35",
-        f"vtrack track 0 {track}",
-        f"nring vdd 0 vtune 0 0 0 0 0 ph0 ph1 ph2 phx track crobit_ring_va f0={F0:.6e} v0=0.35 kv=1.5e9 sharp=2 "
-        f"{parameters}",
-        ".control", *behavioural.load_lines(osdi), "set wr_singlescale",
-        "tran 3p 10n 0 30p", "wrdata wave.dat v(ph1)", ".endc", ".end"])
+    deck = ring_deck("ring step bound", osdi, track, parameters, "tran 3p 10n 0 30p", "v(ph1)")
     return spice.run(deck, folder, "ring_steps", stop=10e-9).data(transient=True)[:, 0]
 
 
