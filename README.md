@@ -116,14 +116,17 @@ table's tt column holds the present figures.
 ![Tuning curves at tt](doc/plots/tuning_tt.png)
 
 Figures not yet met or parts not yet built stand in `signoff/pending` with their reasons, and CI prints that list.
-`.ci/run` ran whole on a clean clone with an empty HOME on commit e9fdcb9, which differs from the final commit only by
-the pending list and the docs. It took 122 minutes of wall time on 8 cores, 2 minutes over the 120 that CI allows,
-with one `make lock` process beside it for its first hour: 5220 s for the specification rows and 2089 s for the three
-planted faults, each of which failed its row (the faults' stage starts only when every row has run). Its verdict was
-FAIL only because static_phase_error, which reads 7.65 ps at ss_hot, N = 12 on that run, had been taken out of the
-pending list; it is back in it. Every other failure is listed in `signoff/pending`. In that run signoff started eight
-commands at once, and ff_cold, N = 24, the dearest point, started 23 minutes in, when a tuning run ended, and ran 64
-minutes, so it set the end of the rows' stage. CI's wall time is over the 45 minutes planned (pending `loop_cost`).
+`.ci/run` ran whole on a clean clone with an empty HOME on commit e9fdcb9, which differs from the final commit by the
+pending list, the docs, the test of the ring's step bound and one code change that keeps every deck as it was: the
+ring, transconductor and pump benches now pass the levels of an earlier bias run through crobit.bias_bench.levels
+instead of each choosing them itself. After that change `make check` passed on the final commit; `.ci/run` was not
+repeated on it. It took 122 minutes of wall time on 8 cores, 2 minutes over the 120 that CI allows, with one `make
+lock` process beside it for its first hour: 5220 s for the specification rows and 2089 s for the three planted faults,
+each of which failed its row (the faults' stage starts only when every row has run). Its verdict was FAIL only because
+static_phase_error, which reads 7.65 ps at ss_hot, N = 12 on that run, had been taken out of the pending list; it is
+back in it. Every other failure is listed in `signoff/pending`. In that run signoff started eight commands at once,
+and ff_cold, N = 24, the dearest point, started 23 minutes in, when a tuning run ended, and ran 64 minutes, so it set
+the end of the rows' stage. CI's wall time is over the 45 minutes planned (pending `loop_cost`).
 
 CPU of each bench in that run, ngspice's own for the loop, every process's for the model bench and ngspice's for
 the tuning bench. The machine ran up to 14 processes on 8 cores through most of it, and the same whole-deck runs
