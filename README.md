@@ -120,8 +120,8 @@ Figures not yet met or parts not yet built stand in `signoff/pending` with their
 pending list, the docs, the test of the ring's step bound and one code change that keeps every deck as it was: the
 ring, transconductor and pump benches now pass the levels of an earlier bias run through crobit.bias_bench.levels
 instead of each choosing them itself. After that change `make check` passed on the final commit; `.ci/run` was not
-repeated on it. It took 122 minutes of wall time on 8 cores, 2 minutes over the 120 that CI allows, with one `make
-lock` process beside it for its first hour: 5220 s for the specification rows and 2089 s for the three planted faults,
+repeated on it. It took 122 minutes of wall time on 8 cores, 2 minutes over the 120 that CI allows, with one
+`make lock` process beside it for its first hour: 5220 s for the specification rows and 2089 s for the three planted faults,
 each of which failed its row (the faults' stage starts only when every row has run). Its verdict was FAIL only because
 static_phase_error, which reads 7.65 ps at ss_hot, N = 12 on that run, had been taken out of the pending list; it is
 back in it. Every other failure is listed in `signoff/pending`. In that run signoff started eight commands at once,
