@@ -14,7 +14,8 @@ import numpy as np
 
 from crobit import (ROOT, behavioural, corners, gm_bench, insitu, loop_bench, loopeq, measure, model_fit, netlist,
                     pump_bench, spice, split)
-from crobit.loop_bench import C1_NODE, F_REF, SAMPLED, SAMPLER, T_REF, VR, VS, VTUNE
+from crobit.loop_bench import (C1_NODE, F_REF, LEAD_IN, PUMP_CODE, SAMPLED, SAMPLER, T_REF, VR, VS, VTUNE, errors_of, first_edge,
+                               free_crossings, free_line, reference_pwl, sampling_instants)
 
 PHASE_ERROR = 0.2  # of a VCO period, at the first sample of the settling run
 SETTLE_WINDOW = 16  # reference cycles
@@ -23,18 +24,22 @@ SETTLE_TOLERANCE = 1.0e-12
 # gain, and the in-situ runs place the transistor loop's at 0.47 to 0.71 of it, so its integral tail is slower.
 SETTLE_MARGIN = 3.0
 SETTLE_LIMIT = 240  # reference cycles; tt, N = 12 met the lock criterion from 168 cycles on, run to 240
-PUMP_CODE = 3
-LEAD_IN = 4e-9  # transistor ring running before the first reference edge of the slice
 PRESET_AFTER = 0.3e-9  # preset run after its last reference edge, past the sampling pulse
 PRESET_ATTEMPTS = 5  # three steps left 296 ppm at ff_cold and N = 24, where the band flattens
 COARSE_TOLERANCE = 2000e-6  # over six times the sampler's largest pull on the ring's frequency (ss_hot)
 COARSE_STEPS = 3
 PRESET_SAMPLES = 4  # reference cycles of a preset run after the first; the first sample is left out of its drift
-# The slice and its twin are the same deck up to the step, so one cycle ahead of it is enough for the difference.
-LOCK_CYCLES = 1  # slice cycles in lock ahead of the step
-STEP_CYCLES = 6  # slice cycles after the step
-PHASE_STEP = 3e-12  # reference delayed from the second slice cycle on
-SLICE_WORKERS = 4  # slice, twin and the in-situ runs side by side
+# The slice: its first sample left out, five cycles for the trend ahead of the step, six after it.
+LOCK_CYCLES = 6  # slice samples ahead of the step
+STEP_CYCLES = 6  # slice samples from the step on
+TREND_FROM = 1  # first sample of the trend; the first meets a hold capacitor started from the operating point
+# The integral tail's time constant is 50 to 72 cycles, so a slice that moves faster than this hides a few ps of
+# static error under the lock criterion.
+TREND_LIMIT = 0.01e-12  # s a cycle
+PHASE_STEP = 3e-12  # reference delayed from sample LOCK_CYCLES on
+SLICE_WORKERS = 4  # in-situ runs side by side
+INSITU_NDIV = 24  # the model_agreement point, where the in-situ runs give the loop's own gain
+ACT_AFTER_CLEAR = 0.2e-9  # act is read this long after clr falls
 MODEL_LEAD = 12  # cycles of the model in lock ahead of the slice's
 # The split deck's ring bounds the step to the whole deck's limit around each reference edge and through each track
 # window, where larger steps stall the kit drivers and the sampler times the ring; between them the transient's
@@ -44,24 +49,10 @@ SPLIT_STEP = 10 * loop_bench.MAX_STEP
 PRESET_TOLERANCE = 90e-6  # under half the least capture reach over the points (note on capture)
 
 
-def sampling_instants(t, pulse, vdd):
-    """The sampler opens on the falling edge of its pulse."""
-    return measure.crossings(t, pulse, vdd / 2, -1)
 
 
-def reference_pwl(vdd, edges):
-    """PWL text of a 50% reference whose 20 ps rising edges start at the given times, as a pulse source's delay
-    does."""
-    points = [(0.0, 0.0)]
-    for edge in edges:
-        points += [(edge, 0.0), (edge + 20e-12, vdd), (edge + T_REF / 2, vdd), (edge + T_REF / 2 + 20e-12, 0.0)]
-    return spice.pwl(points)
 
 
-def errors_of(t, sampled, pulse, level, vdd, after=0.0):
-    samples = sampling_instants(t, pulse, vdd)
-    samples = samples[samples > max(t[0] + 0.5e-9, after)]
-    return samples, measure.sampling_error(samples, t, sampled, level)
 
 
 def ring_counts(t, ring_node, divided, level, vdd):
@@ -104,6 +95,7 @@ def main():
 
     def lap(name):
         cpu[name] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started - sum(cpu.values())
+        print(f"{corner.name}, N = {ndiv}: {name} done, {cpu[name]:.0f} CPU s", file=sys.stderr, flush=True)
 
     # BLOCK MEASUREMENTS
     blocks = spice.side_by_side({
@@ -144,7 +136,7 @@ def main():
         samples_wanted = PRESET_SAMPLES if placed else 1
         stop = edge + (samples_wanted - 1) * T_REF + PRESET_AFTER
         preset, ring_start = loop_bench.run_started(
-            setup, f"preset{attempt}", stop, [f"v({SAMPLED})", f"v({SAMPLER})"],
+            setup, f"preset{attempt}", stop, [f"v({SAMPLED})", f"v({SAMPLER})", "v(div)"],
             lambda shunt, kick: loop_bench.body(levels, edge, vtune_force=vtune, initial=preset_initial, shunt=shunt,
                                                 kick=kick), start=ring_start)
         t_free, v_free = preset[:, 0], preset[:, 1]
@@ -155,7 +147,7 @@ def main():
                                         f"not {samples_wanted}")
         crossings = measure.crossings(t_free[t_free > 1.5e-9], v_free[t_free > 1.5e-9], ring.level, 1)
         sampler_delay = float(pulses[0] - edge)
-        crossings_free = free_crossings(crossings, pulses[0], LEAD_IN + period)
+        crossings_free = free_crossings(crossings, pulses[0], LEAD_IN + T_REF)
         f_free = 1 / free_line(crossings, pulses[0])[1]
         if abs(f_free / target - 1) > COARSE_TOLERANCE:
             if coarse == COARSE_STEPS:
@@ -193,6 +185,12 @@ def main():
     if abs(preset_error) > PRESET_TOLERANCE:
         raise spice.SimulationError(f"the preset ring runs {preset_error * 1e6:.0f} ppm from {target / 1e9:.4f} GHz, "
                                     f"outside {PRESET_TOLERANCE * 1e6:.0f} ppm")
+    # the divider runs from its reset release whatever the reference does, so its first edge is the same in every
+    # run that starts from the preset's operating point
+    divided = measure.crossings(t_free, preset[:, 3], vdd / 2, 1)
+    if divided.size == 0:
+        raise spice.SimulationError("div did not rise in the last preset run")
+    divided = float(divided[0])
     lap("preset")
 
     record = {"corner": corner.name, "ndiv": ndiv, "band": band, "gm_code": gm_code, "vtune_v": vtune,
@@ -200,7 +198,8 @@ def main():
               "limits_v": limits, "linear_range_v": vlin, "capture_reach_ppm": reach * 1e6, "crossover_hz": fc,
               "preset_error_ppm": preset_error * 1e6, "sampler_delay_s": sampler_delay,
               "pump_leakage_a": pump_leakage, "free_running_hz": f_free, "preset_drift_s": drift,
-              "start_shunt_ohm": ring_start.shunt}
+              "start_shunt_ohm": ring_start.shunt, "divided_s": divided, "sampled_level_v": ring.level,
+              "preset_hz": f_preset}
 
     # FITTED RING AND THE MODEL'S LOCK TRANSIENT
     # The fit runs through the short tuning runs and is raised to the preset run's settled frequency. The long
@@ -218,15 +217,12 @@ def main():
     lap("model")
 
     if args.whole:
-        first = first_edge(crossings_free, PHASE_ERROR * period, sampler_delay, period)
+        first = first_edge(crossings_free, PHASE_ERROR * period, sampler_delay, period, divided)
         figures = whole_deck(setup, levels, ring, vtune, first, target, cycles, record, ring_start)
         lap("whole")
     else:
         figures = split_run(setup, levels, ring, vtune, kv, fit, osdi, crossings_free, sampler_delay, target, cycles,
                             record, lap, ring_start)
-        # the in-situ runs ran beside the slice, and each one's CPU is its own
-        cpu["insitu"] = sum(record["insitu"]["cpu_s"].values())
-        cpu["slice"] -= cpu["insitu"]
     figures["large_step_gap_pct"] = 100 * large_step_gap(record["errors_ps"], model_errors * 1e12)
     figures["model_settle_cycles"] = predicted
     figures["run_cycles"] = cycles
@@ -358,15 +354,6 @@ def large_step_gap(errors, model):
     return float(np.max(np.abs(errors[:count] - model[:count])) / abs(errors[0]))
 
 
-def free_line(crossings, sample):
-    """(before, period, first): the rising crossings before the sample and the straight line through them, the
-    ring running free."""
-    crossings = np.asarray(crossings, dtype=float)
-    before = crossings[crossings < sample]
-    if before.size < 4:
-        raise spice.SimulationError(f"{before.size} crossings before the sample; 4 are needed")
-    period, first = np.polyfit(np.arange(before.size), before, 1)
-    return before, period, first
 
 
 def preset_drift(errors):
@@ -376,28 +363,13 @@ def preset_drift(errors):
     return float(np.polyfit(np.arange(errors.size - 1), errors[1:], 1)[0])
 
 
-def free_crossings(crossings, sample, until):
-    """Rising crossings of the free-running ring: those before the sample, and after them the straight line through
-    them up to until. A sample placed on a crossing disturbs that crossing, and the later runs need the crossing
-    that the ring would have made there without it."""
-    before, slope, intercept = free_line(crossings, sample)
-    later = intercept + slope * np.arange(before.size, before.size + math.ceil((until - before[-1]) / slope) + 1)
-    return np.concatenate([before, later[later <= until]])
 
 
-def first_edge(crossings, error, sampler_delay, period):
-    """The latest reference edge up to the end of the lead-in whose sample lands error after a crossing of the
-    transistor ring, from the crossings of the preset run."""
-    edges = crossings + error - sampler_delay
-    edges = edges[edges <= LEAD_IN]
-    if edges.size == 0 or LEAD_IN - edges[-1] > 1.01 * period:
-        raise spice.SimulationError("the preset run has no crossing to place the first reference edge on")
-    return float(edges[-1])
 
 
 def split_run(setup, levels, ring, vtune, kv, fit, osdi, crossings_free, sampler_delay, target, cycles, record,
               lap, ring_start):
-    corner, vdd, folder = setup.corner, setup.corner.vdd, setup.folder
+    vdd = setup.corner.vdd
     period = 1 / target
     load = behavioural.load_lines(osdi)
     middle = fit.middle * vdd
@@ -431,7 +403,7 @@ def split_run(setup, levels, ring, vtune, kv, fit, osdi, crossings_free, sampler
     t = data[:, 0]
     samples, errors = errors_of(t, data[:, 1], data[:, 2], middle, vdd, after=start)
     lock, slips = judge_transient(errors, period)
-    act_set = bool(np.max(data[t > start, 7]) > vdd / 2)
+    act_set = bool(np.max(data[t > start + T_REF / 2 + ACT_AFTER_CLEAR, 7]) > vdd / 2)
     last = t > t[-1] - T_REF
     end = {name: float(np.mean(data[last, k])) for name, k in ((VTUNE, 3), (C1_NODE, 4), (VR, 5))}
     record.update(errors_ps=(errors * 1e12).tolist(), settling_errors_ps=(errors * 1e12).tolist(),
@@ -440,99 +412,152 @@ def split_run(setup, levels, ring, vtune, kv, fit, osdi, crossings_free, sampler
                   vtune_end_v=end[VTUNE])
     lap("settling")
 
-    # SLICE AND ITS TWIN OF THE WHOLE TRANSISTOR DECK
-    # Both start in lock from the settling run's state: vtune, C1 and vr as it ended, and the reference placed so
-    # that the first sample meets the transistor ring at the settled error. The twin keeps the reference on its
-    # grid, so the difference of the two is the response to the step alone, whatever start transient or drift
-    # the two share. They run side by side.
-    v_lock = end[VTUNE]
-    first = first_edge(crossings_free, lock.static_error, sampler_delay, period)
-    slice_initial = {VTUNE: v_lock, C1_NODE: end[C1_NODE], VR: end[VR], VS: end[VR]}
+    # EQUILIBRIUM OF THE TRANSISTOR LOOP
+    # vtune where the transistor ring runs on the channel, from the preset run's frequency in lock, and the sampling
+    # error at which the charge into vtune over a cycle, leakage included, is zero there. The in-situ runs hold
+    # vtune at that value with the reference placed about the settling run's error, and the slice starts from the
+    # zero that they give. At N = 24 the rest of the in-situ runs give the loop's own gain beside them.
+    v_channel = vtune + (target - record["preset_hz"]) / float(fit.gain(vtune))
+    drift = record["preset_drift_s"] + float(fit.gain(vtune)) * (v_channel - vtune) / target * T_REF
+    point = insitu.Point(setup, levels, v_channel, ring_start, crossings_free, sampler_delay, period, lock.static_error,
+                         ring.level, drift, record["divided_s"])
+    wanted = {name: job for name, job in insitu.jobs(point) if ndiv == INSITU_NDIV or name == insitu.GAIN_RUN}
+    runs = spice.side_by_side(wanted, workers=SLICE_WORKERS)
+    zero = insitu.charge_zero(point, runs[insitu.GAIN_RUN])
+    gains = None
+    if ndiv == INSITU_NDIV:
+        gains = insitu.combine(point, runs, record["end_to_end"]["kpd_kcp"], float(fit.gain(v_channel)))
+        record["insitu"] = dataclasses.asdict(gains)
+    record.update(vtune_channel_v=v_channel, charge_zero_ps=zero * 1e12,
+                  insitu_cpu_s={name: run.cpu_s for name, run in runs.items()})
+    lap("insitu")
+
+    # SLICE OF THE WHOLE TRANSISTOR DECK
+    # The slice starts at that equilibrium, with its first reference edge on the divider's first edge as in lock,
+    # and clr falls half a cycle later. Its first sample meets a hold capacitor and a transconductor started from
+    # the operating point, so it is left out. The trend of the cycles ahead of the step shows whether the loop sits
+    # at its own equilibrium. Where it does, the step response is read against the straight line through them;
+    # where it does not, a twin of the same deck without the step runs after it and the response is the
+    # difference of the two.
+    first = first_edge(crossings_free, zero, sampler_delay, period, record["divided_s"])
+    clear = first + T_REF / 2
+    slice_initial = {VTUNE: v_channel, C1_NODE: v_channel, VR: ring.level, VS: ring.level}
     vectors = [f"v({SAMPLED})", f"v({SAMPLER})", f"v({VTUNE})", "v(out)", "i(vip)", "v(xtop.ph2)", "v(div)", "v(act)"]
-    slice_stop = first + (LOCK_CYCLES + STEP_CYCLES) * T_REF + PHASE_STEP + 0.5e-9
+    total = LOCK_CYCLES + STEP_CYCLES
+    slice_stop = first + (total - 1) * T_REF + PHASE_STEP + 0.5e-9
+    edges_of = {name: first + T_REF * np.arange(total + 1) + step * (np.arange(total + 1) >= LOCK_CYCLES)
+                for name, step in (("slice", PHASE_STEP), ("twin", 0.0))}
 
-    def slice_job(name, step):
-        edges = [first + k * T_REF + (step if k >= LOCK_CYCLES else 0.0) for k in range(LOCK_CYCLES + STEP_CYCLES + 1)]
-        reference = "vref ref_source 0 " + reference_pwl(vdd, edges)
-        return lambda: loop_bench.run_started(setup, name, slice_stop, vectors, lambda shunt, kick: loop_bench.body(
-            levels, 1.0, initial=slice_initial, shunt=shunt, kick=kick, reference=reference), start=ring_start)[0]
-
-    # the in-situ runs hold vtune at the lock value, where the transistor ring runs off the preset by Kv times the
-    # step from the preset vtune
-    drift = record["preset_drift_s"] + float(fit.gain(vtune)) * (v_lock - vtune) / target * T_REF
-    point = insitu.Point(setup, levels, v_lock, ring_start, crossings_free, sampler_delay, period, lock.static_error,
-                         ring.level, drift)
-    jobs = {"slice": slice_job("slice", PHASE_STEP), "twin": slice_job("twin", 0.0)} | dict(insitu.jobs(point))
-    runs = spice.side_by_side(jobs, workers=SLICE_WORKERS)
-    gains = insitu.combine(point, {name: runs.pop(name) for name, _ in insitu.jobs(point)}, record["end_to_end"]["kpd_kcp"],
-                           float(fit.gain(v_lock)))
-    record["insitu"] = dataclasses.asdict(gains)
-    sliced = {}
-    for name, data in runs.items():
+    def slice_run(name):
+        reference = "vref ref_source 0 " + reference_pwl(vdd, edges_of[name])
+        data, _ = loop_bench.run_started(setup, name, slice_stop, vectors, lambda shunt, kick: loop_bench.body(
+            levels, 1.0, initial=slice_initial, shunt=shunt, kick=kick, reference=reference, clear_until=clear),
+            start=ring_start)
         t = data[:, 0]
         samples, errors = errors_of(t, data[:, 1], data[:, 2], ring.level, vdd, after=first)
-        if errors.size < LOCK_CYCLES + STEP_CYCLES:
-            raise spice.SimulationError(f"the {name} sampled {errors.size} times, fewer than "
-                                        f"{LOCK_CYCLES + STEP_CYCLES}")
-        counts = ring_counts(t[t > LEAD_IN], data[t > LEAD_IN, 6], data[t > LEAD_IN, 7], ring.level, vdd)
-        sliced[name] = (t, data, samples, errors[:LOCK_CYCLES + STEP_CYCLES], counts)
-    t, data, samples, errors_twin, counts_twin = sliced["twin"]
-    errors, counts = sliced["slice"][3], sliced["slice"][4]
-    difference = errors - errors_twin
-    response = difference[LOCK_CYCLES:]
+        if errors.size < total:
+            raise spice.SimulationError(f"the {name} sampled {errors.size} times, fewer than {total}")
+        counts = ring_counts(t[t > first - T_REF / 2], data[t > first - T_REF / 2, 6],
+                             data[t > first - T_REF / 2, 7], ring.level, vdd)
+        act = bool(np.max(data[t > clear + ACT_AFTER_CLEAR, 8]) > vdd / 2)
+        return t, data, samples[:total], errors[:total], counts, act
+
+    t, data, samples, errors, counts, act_slice = slice_run("slice")
+    trend = slice_trend(errors)
+    before = np.arange(total)
+    runs_slice = {"slice": counts}
+    if abs(trend.slope) <= TREND_LIMIT:
+        response = errors - (trend.value + trend.slope * (before - TREND_FROM))
+        twin_act = False
+    else:
+        _, _, _, errors_twin, counts_twin, twin_act = slice_run("twin")
+        runs_slice["twin"] = counts_twin
+        response = errors - errors_twin
+        response = response - np.mean(response[TREND_FROM:LOCK_CYCLES])
+        record["twin_errors_ps"] = (errors_twin * 1e12).tolist()
+    after = response[LOCK_CYCLES:]
     # the delayed reference samples later, so the error jumps up by the step and the loop must bring it back down
-    decay = measure.step_decay(response)
-    jump, final = response[0], response[-1]
-    correction = bool(jump > 0 and decay.rate > decay.error)
-    count_ok = all(c.size >= STEP_CYCLES and np.all(c[1:] == ndiv) for c in (counts, counts_twin))
-    static = float(np.mean(errors_twin))
-    t0 = samples[0]
-    spur = measure.spur_dbc(t, data[:, 4], F_REF, target, t0, LOCK_CYCLES + STEP_CYCLES - 1)
-    power = measure.supply_power(t, data[:, 5], vdd, t0, t0 + (LOCK_CYCLES + STEP_CYCLES - 1) * T_REF)
-    record.update(slice_errors_ps=(errors * 1e12).tolist(), twin_errors_ps=(errors_twin * 1e12).tolist(),
-                  slice_samples_ns=(sliced["slice"][2] * 1e9).tolist(), slice_counts=counts.tolist(),
-                  twin_counts=counts_twin.tolist(), slice_response_ps=(response * 1e12).tolist(),
-                  slice_decay=decay.rate, slice_decay_error=decay.error, slice_correction=correction)
+    decay = measure.step_decay(after)
+    correction = bool(after[0] > 0 and decay.rate > decay.error)
+    count_ok = all(c.size >= total - 2 and np.all(c[1:] == ndiv) for c in runs_slice.values())
+    static = float(np.mean(errors[TREND_FROM:LOCK_CYCLES]))
+    # spur and power over the cycles ahead of the step
+    t0 = samples[TREND_FROM]
+    spur = measure.spur_dbc(t, data[:, 4], F_REF, target, t0, LOCK_CYCLES - TREND_FROM)
+    power = measure.supply_power(t, data[:, 5], vdd, t0, t0 + (LOCK_CYCLES - TREND_FROM) * T_REF)
+    record.update(slice_errors_ps=(errors * 1e12).tolist(), slice_samples_ns=(samples * 1e9).tolist(),
+                  slice_counts=counts.tolist(), slice_response_ps=(response * 1e12).tolist(),
+                  slice_trend_ps=trend.slope * 1e12, slice_trend_error_ps=trend.error * 1e12,
+                  slice_decay=decay.rate, slice_decay_error=decay.error, slice_correction=correction,
+                  slice_act=act_slice or twin_act, slice_first_edge_s=first)
     lap("slice")
 
     figures = {}
-    if ndiv == 24:
-        # The model of record is built on the in-situ figures: Kpd·Kcp and Kv measured on the whole deck at this
-        # state, and the sampler's pull on the ring. The model on the end-to-end block figures, which the model
-        # bench still uses, is printed beside it.
+    if ndiv == INSITU_NDIV:
+        # model_agreement is judged on the model of record, whose Kpd·Kcp and Kv come from the block benches as in
+        # the model bench. The model on the in-situ figures is printed beside it as the check on those figures.
         e2e = record["end_to_end"]
         vlin = record["linear_range_v"] / e2e["ratio"]
-        edges = (first + T_REF * np.arange(LOCK_CYCLES + STEP_CYCLES + 1)
-                 + PHASE_STEP * (np.arange(LOCK_CYCLES + STEP_CYCLES + 1) >= LOCK_CYCLES))
+        edges = edges_of["slice"][TREND_FROM:total]
         pull = {"loss": 0.0, "kick": gains.kick_own, "kick_last": gains.kick_last}
         models = spice.side_by_side({
             "insitu": lambda: model_step(setup, fit, e2e["kcp"] * gains.ratios["kpd_kcp"], vlin, target, osdi, edges,
                                          kv=gains.kv, pull=pull, name="step_insitu"),
             "e2e": lambda: model_step(setup, fit, e2e["kcp"], vlin, target, osdi, edges)})
+        lead = LOCK_CYCLES - TREND_FROM
         for label, model in models.items():
-            gap = step_gap(difference, model, LOCK_CYCLES, PHASE_STEP)
-            model_decay = measure.step_decay(model[LOCK_CYCLES:LOCK_CYCLES + STEP_CYCLES] - np.mean(model[:LOCK_CYCLES]))
-            suffix = "" if label == "insitu" else "_e2e"
+            gap = step_gap(response[TREND_FROM:], model, lead, PHASE_STEP)
+            model_decay = measure.step_decay(model[lead:lead + STEP_CYCLES] - np.mean(model[:lead]))
+            suffix = "" if label == "e2e" else "_insitu"
             record.update({f"model_errors{suffix}_ps": (model * 1e12).tolist(), f"step_gap{suffix}": gap,
                            f"model_decay{suffix}": model_decay.rate})
             figures[f"step_error{suffix}_pct"] = 100 * gap
             figures[f"model_decay{suffix}_per_cycle"] = model_decay.rate
         lap("model_step")
+        figures |= {"kpd_kcp_insitu_ua_per_rad": gains.kpd_kcp * 1e6, "kv_insitu_ghz_per_v": gains.kv / 1e9,
+                    "sampler_loss_ps": gains.loss * 1e12, "sampler_kick_gain": gains.kick_gain,
+                    "sampler_kick_own": gains.kick_own, "sampler_pull_share": gains.pull_share,
+                    "loop_correction_insitu": gains.correction,
+                    **{f"insitu_ratio_{name}": value for name, value in gains.ratios.items()}}
 
-    figures |= {"kpd_kcp_insitu_ua_per_rad": gains.kpd_kcp * 1e6, "kv_insitu_ghz_per_v": gains.kv / 1e9,
-                "sampler_loss_ps": gains.loss * 1e12, "sampler_kick_gain": gains.kick_gain,
-                "sampler_kick_own": gains.kick_own, "sampler_pull_share": gains.pull_share,
-                "loop_correction_insitu": gains.correction,
-                **{f"insitu_ratio_{name}": value for name, value in gains.ratios.items()}}
-    locked = lock.locked and slips == 0 and not act_set and correction and count_ok and abs(static) < period / 4
-    return figures | {
-        "locked": locked, "static_error_ps": abs(static) * 1e12, "spur_dbc": spur, "power_mw": power * 1e3,
-        "settling_static_error_ps": abs(lock.static_error) * 1e12, "settling_spread_ps": lock.spread * 1e12,
-        "settling_first_error_ps": record["settling_errors_ps"][0], "cycle_slips": slips,
-        "slice_jump_ps": jump * 1e12, "slice_final_ps": final * 1e12, "slice_decay_per_cycle": decay.rate,
-        "slice_decay_error": decay.error,
-        "divider_count_min": float(min(counts[1:].min(), counts_twin[1:].min())),
-        "divider_count_max": float(max(counts[1:].max(), counts_twin[1:].max()))}
+    locked = (lock.locked and slips == 0 and not act_set and not (act_slice or twin_act) and correction and count_ok
+              and abs(static) < period / 4)
+    figures |= {"locked": locked, "spur_dbc": spur, "power_mw": power * 1e3,
+                "slice_trend_ps_per_cycle": trend.slope * 1e12, "slice_trend_error_ps": trend.error * 1e12,
+                "charge_zero_ps": zero * 1e12, "slice_static_ps": static * 1e12, "slice_twin": float("twin" in runs_slice),
+                "slice_act": float(act_slice or twin_act),
+                "settling_static_error_ps": abs(lock.static_error) * 1e12, "settling_spread_ps": lock.spread * 1e12,
+                "settling_first_error_ps": record["settling_errors_ps"][0], "cycle_slips": slips,
+                "slice_jump_ps": after[0] * 1e12, "slice_final_ps": after[-1] * 1e12,
+                "slice_decay_per_cycle": decay.rate, "slice_decay_error": decay.error,
+                "divider_count_min": float(min(c[1:].min() for c in runs_slice.values())),
+                "divider_count_max": float(max(c[1:].max() for c in runs_slice.values()))}
+    # the static error is a figure of a loop at its own equilibrium, so a slice still moving leaves it out
+    if abs(trend.slope) <= TREND_LIMIT:
+        figures["static_error_ps"] = abs(static) * 1e12
+    return figures
+
+
+@dataclasses.dataclass(frozen=True)
+class Trend:
+    slope: float  # s a cycle
+    value: float  # s, at the first cycle of the fit
+    error: float  # standard error of the slope, s a cycle
+
+
+def slice_trend(errors, first=None, stop=None):
+    """Straight line through the sampling errors from TREND_FROM up to the step, with its slope's standard error."""
+    first = TREND_FROM if first is None else first
+    stop = LOCK_CYCLES if stop is None else stop
+    errors = measure._array("errors", errors, stop)
+    y = errors[first:stop]
+    if y.size < 3:
+        raise ValueError(f"a trend needs three cycles ahead of the step, not {y.size}")
+    x = np.arange(y.size, dtype=float)
+    slope, value = np.polyfit(x, y, 1)
+    residual = y - (value + slope * x)
+    error = math.sqrt(float(np.sum(residual**2)) / (y.size - 2) / float(np.sum((x - x.mean())**2)))
+    return Trend(float(slope), float(value), error)
 
 
 def judge_transient(errors, period):
@@ -557,9 +582,12 @@ def whole_deck(setup, levels, ring, vtune, first, target, cycles, record, ring_s
     data, _ = loop_bench.run_started(setup, "whole", stop, vectors, lambda shunt, kick: loop_bench.body(
         levels, first, initial=initial, shunt=shunt, kick=kick), start=ring_start)
     t = data[:, 0]
-    samples, errors = errors_of(t, data[:, 1], data[:, 2], ring.level, vdd, after=LEAD_IN - period)
+    samples, errors = errors_of(t, data[:, 1], data[:, 2], ring.level, vdd, after=first)
     lock, slips = judge_transient(errors, period)
-    act_set = bool(np.max(data[t > first, 6]) > vdd / 2)
+    act_set = bool(np.max(data[t > first + T_REF / 2 + ACT_AFTER_CLEAR, 6]) > vdd / 2)
+    # the run's own end: the trend of its last lock window, which must lie within TREND_LIMIT for its error to be
+    # the loop's static error
+    trend = slice_trend(errors, errors.size - SETTLE_WINDOW, errors.size)
     t0 = samples[-SETTLE_WINDOW]
     spur = measure.spur_dbc(t, data[:, 4], F_REF, target, t0, SETTLE_WINDOW - 1)
     power = measure.supply_power(t, data[:, 5], vdd, t0, t0 + (SETTLE_WINDOW - 1) * T_REF)
@@ -567,6 +595,8 @@ def whole_deck(setup, levels, ring, vtune, first, target, cycles, record, ring_s
                   vtune_end_v=float(np.mean(data[t > t[-1] - T_REF, 3])), locked=bool(lock.locked))
     locked = lock.locked and slips == 0 and not act_set
     return {"locked": locked, "static_error_ps": abs(lock.static_error) * 1e12, "spur_dbc": spur,
+            "end_trend_ps_per_cycle": trend.slope * 1e12, "end_trend_error_ps": trend.error * 1e12,
+            "act_set": float(act_set),
             "power_mw": power * 1e3, "first_error_ps": errors[0] * 1e12, "final_error_ps": abs(errors[-1]) * 1e12,
             "error_spread_ps": lock.spread * 1e12, "cycle_slips": slips}
 

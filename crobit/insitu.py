@@ -15,7 +15,6 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import loop as loop_run
 from . import corners, loop_bench, measure, netlist, spice, split
 from .loop_bench import C1_NODE, SAMPLED, SAMPLER, T_REF, VR, VS, VTUNE
 
@@ -46,9 +45,8 @@ def _times(name, values, minimum=1):
     return values
 
 
-def charge_per_window(t, current, edges, width=T_REF / 2 + WINDOW_AFTER, guard=BASELINE_GUARD):
-    """Charge (C) that current delivers from each reference edge over width, less the mean current of the low phase
-    before that edge times width, so that leakage and the ring's ripple on the forced node cancel."""
+def _windows(t, current, edges, width, guard):
+    """(charge from each edge over width, mean current of the low phase before that edge)."""
     t, current = measure._wave(t, current)
     edges = _times("edges", edges)
     width, guard = measure._finite("width", width), measure._finite("guard", guard)
@@ -65,8 +63,20 @@ def charge_per_window(t, current, edges, width=T_REF / 2 + WINDOW_AFTER, guard=B
         return np.interp(b, t, cumulative) - np.interp(a, t, cumulative)
 
     low_from, low_to = edges - T_REF + width + guard, edges - guard
-    baseline = integral(low_from, low_to) / (low_to - low_from)
-    return integral(edges, edges + width) - baseline * width
+    return integral(edges, edges + width), integral(low_from, low_to) / (low_to - low_from)
+
+
+def charge_per_window(t, current, edges, width=T_REF / 2 + WINDOW_AFTER, guard=BASELINE_GUARD):
+    """Charge (C) that current delivers from each reference edge over width, less the mean current of the low phase
+    before that edge times width, so that leakage and the ring's ripple on the forced node cancel."""
+    charges, baseline = _windows(t, current, edges, width, guard)
+    return charges - baseline * measure._finite("width", width)
+
+
+def low_phase_current(t, current, edges, width=T_REF / 2 + WINDOW_AFTER, guard=BASELINE_GUARD):
+    """Mean current (A) of the low phase before each reference edge, with the window closed: the leakage that the
+    window's charge must balance over a whole reference cycle in lock."""
+    return _windows(t, current, edges, width, guard)[1]
 
 
 def phase_shifts(crossings, samples, span=SPAN, before=GUARD_BEFORE, after=GUARD_AFTER):
@@ -176,12 +186,13 @@ class Point:
     levels: dict  # control levels of lock, from loop_bench.controls
     vtune: float  # lock vtune
     start: object  # loop_bench.Start of the preset run
-    crossings: object  # free-running rising crossings of ph1 (benches.loop.free_crossings)
+    crossings: object  # free-running rising crossings of ph1 (loop_bench.free_crossings)
     sampler_delay: float  # reference edge to sampling instant
     period: float  # of the channel
     lock_error: float  # sampling error that the settling run settled to
     level: float  # mean of ph1
     drift: float = 0.0  # sampling error gained per reference cycle with vtune forced, s
+    divided: float = None  # first rising edge of div, which the first reference edge meets
 
 
 @dataclasses.dataclass
@@ -192,6 +203,7 @@ class Samples:
     at_sample: list  # ph1 at the sampling instant, V
     shifts: list  # shift of ph2's crossings at each sample, s
     charges: list  # charge per window into vtune, C (transconductor on only)
+    leakage: list  # low-phase current ahead of each window, A (transconductor on only)
     cpu_s: float
 
 
@@ -218,8 +230,8 @@ def _initial(point, vtune):
 def reference_edges(point, placements=PLACEMENTS):
     """Reference edges, one a cycle, whose samples land at each placement from the lock point on the free-running
     ring, each cycle shortened by the drift so that the ring's own frequency offset does not add up."""
-    first = loop_run.first_edge(np.asarray(point.crossings), point.lock_error + placements[0], point.sampler_delay,
-                                point.period)
+    first = loop_bench.first_edge(np.asarray(point.crossings), point.lock_error + placements[0], point.sampler_delay,
+                                  point.period, point.divided)
     return np.array([first + k * (T_REF - point.drift) + placement - placements[0]
                      for k, placement in enumerate(placements)])
 
@@ -232,27 +244,28 @@ def window_run(point, name, gm_on, placements=PLACEMENTS):
     stop = edges[-1] + T_REF / 2 + WINDOW_AFTER + 0.05e-9
     levels = dict(point.levels, gmen=int(gm_on))
     vectors = [f"v({SAMPLED})", f"v({SAMPLER})", f"v({VS})", f"v({RING_READ})", FORCE_CURRENT]
-    reference = "vref ref_source 0 " + loop_run.reference_pwl(vdd, edges)
+    reference = "vref ref_source 0 " + loop_bench.reference_pwl(vdd, edges)
     data, _ = loop_bench.run_started(setup, name, stop, vectors, lambda shunt, kick: loop_bench.body(
         levels, 1.0, vtune_force=point.vtune, initial=_initial(point, point.vtune), shunt=shunt, kick=kick,
-        reference=reference), start=point.start)
+        reference=reference, clear_until=edges[0] + T_REF / 2), start=point.start)
     t, ph1, pulse, vs, ph2, current = data.T
-    samples, errors = loop_run.errors_of(t, ph1, pulse, point.level, vdd, after=edges[0])
+    samples, errors = loop_bench.errors_of(t, ph1, pulse, point.level, vdd, after=edges[0])
     if samples.size != edges.size:
         raise spice.SimulationError(f"{name}: {samples.size} samples after {edges.size} reference edges")
     if np.any(np.abs(samples - edges - point.sampler_delay) > 0.1 * T_REF):
         raise spice.SimulationError(f"{name}: a sample lies far from its reference edge plus the sampler delay")
     held = np.interp(samples + HELD_AFTER, t, vs)
     at_sample = np.interp(samples, t, ph1)
-    ring = measure.crossings(t, ph2, float(np.mean(ph2[t > loop_run.LEAD_IN / 2])), 1)
+    ring = measure.crossings(t, ph2, float(np.mean(ph2[t > loop_bench.LEAD_IN / 2])), 1)
     shifts = phase_shifts(ring, samples[CONDITIONING:], span=min(SPAN, t[-1] - samples[-1] - GUARD_AFTER))
     shifts = np.concatenate([np.full(CONDITIONING, math.nan), shifts])
     charges = charge_per_window(t, current, edges) if gm_on else np.full(edges.size, math.nan)
+    leakage = low_phase_current(t, current, edges) if gm_on else np.full(edges.size, math.nan)
     # The first sample meets a hold capacitor and a transconductor started from the operating point, and its
     # charge and kick differ from those of the next sample at the same phase, so it is left out.
     kept = slice(CONDITIONING, None)
     return Samples(errors[kept].tolist(), errors[CONDITIONING - 1:-1].tolist(), held[kept].tolist(), at_sample[kept].tolist(), shifts[kept].tolist(),
-                   charges[kept].tolist(), run_cpu(setup.folder / name, name))
+                   charges[kept].tolist(), leakage[kept].tolist(), run_cpu(setup.folder / name, name))
 
 
 def ring_run(point, name, offset):
@@ -265,6 +278,9 @@ def ring_run(point, name, offset):
     level = float(np.mean(ph2[t > KV_FROM]))
     frequency = ring_frequency(measure.crossings(t, ph2, level, 1), KV_FROM, KV_STOP)
     return Ring(vtune, frequency, run_cpu(setup.folder / name, name))
+
+
+GAIN_RUN = "insitu_gain"
 
 
 def jobs(point):
@@ -284,7 +300,7 @@ class Figures:
     kcp: float  # A/V, average over the reference cycle, per held volt
     held_memory: float  # share of the held value's phase gain that comes from the last sample
     charge_memory: float  # the same for the window charge
-    charge_zero: float  # sampling error (s) at which the window charge crosses zero
+    charge_zero: float  # sampling error (s) at which the charge over a cycle, leakage included, crosses zero
     loss: float  # ring phase lost per sample at the lock point, s, transconductor off
     kick_gain: float  # ring phase per sampling phase, per sample, transconductor off, phase held
     kick_own: float  # the part from the sample's own phase, which a step meets first
@@ -298,6 +314,20 @@ class Figures:
     ratios: dict
     errors_ps: dict
     cpu_s: dict
+
+
+def charge_zero(point, gain):
+    """Sampling error (s) at which the charge into vtune over a whole reference cycle is zero: the window's charge
+    against the sample's own and the last sample's phase, plus the low-phase leakage over the cycle. This is where
+    the transistor loop holds its phase with vtune at the forced value."""
+    radians = 2 * math.pi / point.period
+    own = np.asarray(gain.errors, dtype=float) * radians
+    last = np.asarray(gain.previous, dtype=float) * radians
+    cycle = np.asarray(gain.charges, dtype=float) + np.asarray(gain.leakage, dtype=float) * T_REF
+    plane = plane_at(own, last, cycle, point.lock_error * radians, "charge over a cycle")
+    if plane.steady >= 0:
+        raise spice.SimulationError(f"the charge over a cycle ({plane.steady:.3g} C/rad) rises with a later sample")
+    return point.lock_error - plane.value / (plane.steady * radians)
 
 
 def combine(point, results, model_kpd_kcp, model_kv):
@@ -322,7 +352,7 @@ def combine(point, results, model_kpd_kcp, model_kv):
     if kpd_kcp <= 0 or held.steady <= 0:
         raise spice.SimulationError(f"the window charge ({charge.steady:.3g} C/rad) or the held value "
                                     f"({held.steady:.3g} V/rad) moves the wrong way with a later sample")
-    charge_zero = point.lock_error + charge.value / (charge.steady * radians)
+    zero = charge_zero(point, gain)
 
     # ring phase against sampling phase
     def shifts_of(samples):
@@ -337,7 +367,7 @@ def combine(point, results, model_kpd_kcp, model_kv):
     model_correction = model_kpd_kcp * loop_bench.R_FILTER * rscale * 2 * math.pi * model_kv * T_REF
     ratios = {"kpd_kcp": kpd_kcp / model_kpd_kcp, "kv": kv / model_kv, "correction": correction / model_correction}
     return Figures(kpd_kcp, held.steady, -charge.steady / held.steady / T_REF, held.last / held.steady,
-                   charge.last / charge.steady, charge_zero, off.value, off.steady, off.own, off.last, on.value,
+                   charge.last / charge.steady, zero, off.value, off.steady, off.own, off.last, on.value,
                    on.steady, kv, f_lock, correction, off.steady / correction, ratios,
                    {"gain": [e * 1e12 for e in gain.errors], "kick": [e * 1e12 for e in kick.errors]},
                    {name: results[name].cpu_s for name in names})
@@ -371,11 +401,11 @@ def point_of(folder, out, drift=None, shift=0.0):
     corner = corners.corner(record["corner"])
     out.mkdir(parents=True, exist_ok=True)
     setup = loop_bench.Setup(corner, out, corners.header_path(corner, out), netlist.netlist_path(out))
-    levels = loop_bench.controls(record["band"], record["gm_code"], loop_run.PUMP_CODE, record["ndiv"], gm_on=True,
+    levels = loop_bench.controls(record["band"], record["gm_code"], loop_bench.PUMP_CODE, record["ndiv"], gm_on=True,
                                  pump_on=False)
     vdd, period = corner.vdd, 1 / (record["ndiv"] * loop_bench.F_REF)
     fit = split.RingFit(**record["fit"])
-    level = fit.middle * vdd
+    level = record["sampled_level_v"]
 
     preset = _last_preset(folder)
     deck = (preset / f"{preset.name}.sp").read_text()
@@ -386,11 +416,11 @@ def point_of(folder, out, drift=None, shift=0.0):
     data = np.loadtxt(preset / "wave.dat", ndmin=2)
     t, ph1, pulse = data[:, 0], data[:, 1], data[:, 2]
     crossings = measure.crossings(t[t > 1.5e-9], ph1[t > 1.5e-9], level, 1)
-    sample = loop_run.sampling_instants(t, pulse, vdd)[0]
-    free = loop_run.free_crossings(crossings, sample, loop_run.LEAD_IN + period)
-    point = Point(setup, levels, record["vtune_end_v"], start, (free + shift).tolist(), record["sampler_delay_s"],
-                  period, record["settling_static_ps"] * 1e-12, level,
-                  record["preset_drift_s"] if drift is None else drift)
+    sample = loop_bench.sampling_instants(t, pulse, vdd)[0]
+    free = loop_bench.free_crossings(crossings, sample, loop_bench.LEAD_IN + loop_bench.T_REF)
+    point = Point(setup, levels, record["vtune_channel_v"], start, (free + shift).tolist(), record["sampler_delay_s"],
+                  period, record["settling_static_ps"] * 1e-12, level, 0.0 if drift is None else drift,
+                  record["divided_s"] + shift)
     return point, record, fit
 
 

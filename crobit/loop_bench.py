@@ -4,6 +4,7 @@ figures of lock, static error, reference spur, power and vtune leakage."""
 import dataclasses
 import math
 import re
+import sys
 
 import numpy as np
 
@@ -25,6 +26,7 @@ RING_KICK = "xtop.ph0"
 RING_BIAS = "xtop.xring.ibf"
 
 SPINE_F = 30e-15
+PUMP_CODE = 3  # helper pump current code of the loop runs
 R_FILTER, C1, C2 = 2.5e3, 80e-12, 2e-12
 
 
@@ -50,16 +52,23 @@ def bits(value, names):
 def controls(band, gm_code, pump_code, ndiv, *, gm_on, pump_on, preset=0, dzw=1):
     if not 12 <= ndiv <= 24:
         raise ValueError(f"N = {ndiv} is outside 12 to 24")
-    levels = {"en": 1, "preset": preset, "gmen": int(gm_on), "pumpen": int(pump_on), "dzw": dzw, "divrst": 0, "clr": 0}
+    levels = {"en": 1, "preset": preset, "gmen": int(gm_on), "pumpen": int(pump_on), "dzw": dzw, "divrst": 0}
     levels |= bits(band, ["b0", "b1", "b2", "b3", "b4"]) | bits(gm_code, ["g0", "g1", "g2", "g3"])
     levels |= bits(pump_code, ["i0", "i1"]) | bits(ndiv, ["p0", "p1", "p2", "p3", "p4"])
     return levels
 
 
-def body(levels, ref_delay, vtune_force=None, initial=None, shunt=SHUNTS[0], kick=0.0, top=None, reference=None):
+def body(levels, ref_delay, vtune_force=None, initial=None, shunt=SHUNTS[0], kick=0.0, top=None, reference=None,
+         clear_until=None):
     """The deck around crobit_top, or around the text of another top level given as top: its own supply, control
     levels and reference through kit inverters, and the spine. reference replaces the source line of the
-    reference, a pulse from ref_delay on."""
+    reference, a pulse from ref_delay on. clr is high until clear_until and low after it, as the controller drives
+    it: high until it watches act. With the pulse reference that is half a reference period past its first edge;
+    a deck that gives its own reference gives clear_until too."""
+    if clear_until is None:
+        if reference is not None:
+            raise ValueError("a deck with its own reference must say when clr falls")
+        clear_until = ref_delay + T_REF / 2
     # A shunt on every node lets the operating point converge past the divider's and the transconductor's
     # high-impedance nodes. At 1 Gohm, the last one tried, it adds under 1 nA to any node.
     if top is None:
@@ -90,8 +99,10 @@ def body(levels, ref_delay, vtune_force=None, initial=None, shunt=SHUNTS[0], kic
     # The divider is held in reset through the operating point, because its dynamic nodes have none otherwise,
     # and released after 0.3 ns.
     lines += ["vdivrst divrst_b 0 pwl(0 0 300p 0 320p {vdd})", "xdivrst 0 vdd_drv divrst_b divrst INVx1_ASAP7_75t_L"]
-    pins = ["divrst" if name == "divrst" and not levels[name] else "level_high" if levels[name] else "level_low"
-            for name in CONTROLS]
+    lines += [f"vclr clr_b 0 pwl(0 0 {clear_until:.6e} 0 {clear_until + 20e-12:.6e} {{vdd}})",
+              "xclr 0 vdd_drv clr_b clr INVx1_ASAP7_75t_L"]
+    pins = ["clr" if name == "clr" else "divrst" if name == "divrst" and not levels[name] else
+            "level_high" if levels[name] else "level_low" for name in CONTROLS]
     lines.append("xtop vdd_ip 0 ref " + " ".join(pins) + f" out div act {name}")
     lines.append(f"cspine out 0 {{{SPINE_F:.3e}*cscale}}")
     if vtune_force is not None:
@@ -101,6 +112,7 @@ def body(levels, ref_delay, vtune_force=None, initial=None, shunt=SHUNTS[0], kic
     return "\n".join(lines) + "\n"
 
 
+LEAD_IN = 4e-9  # transistor ring running before the first reference edge of a whole-deck run
 MAX_STEP = 3e-12  # 55 points a cycle at 6 GHz; the runs placed on a preset run keep its limit, so presets and lock agree
 
 
@@ -164,6 +176,8 @@ def run_started(setup, name, stop, vectors, make_body, prefix=(), step=None, sta
                 break
             if start is None:
                 _LOWEST_SHUNT[kind] = max(_LOWEST_SHUNT.get(kind, 0), SHUNTS.index(shunt))
+            print(f"{setup.corner.name} {name}: {stop * 1e9:.1f} ns at a {tried * 1e12:.2f} ps limit", file=sys.stderr,
+                  flush=True)
             return done.data(transient=True), Start(shunt, each, spice.operating_point(done.log), tried)
 
 
@@ -283,3 +297,69 @@ def vtune_leakage(setup, levels, vtune, name, stop=3e-9):
     keep = t > stop / 2
     # the source current flows from hold into vtune, so it is what the node leaks away
     return float(np.sum((i[keep][1:] + i[keep][:-1]) * np.diff(t[keep])) / 2 / (t[keep][-1] - t[keep][0]))
+
+
+# REFERENCE PLACEMENT ON THE WHOLE DECK
+
+def sampling_instants(t, pulse, vdd):
+    """The sampler opens on the falling edge of its pulse."""
+    return measure.crossings(t, pulse, vdd / 2, -1)
+
+
+def reference_pwl(vdd, edges):
+    """PWL text of a 50% reference whose 20 ps rising edges start at the given times, as a pulse source's delay
+    does."""
+    points = [(0.0, 0.0)]
+    for edge in edges:
+        points += [(edge, 0.0), (edge + 20e-12, vdd), (edge + T_REF / 2, vdd), (edge + T_REF / 2 + 20e-12, 0.0)]
+    return spice.pwl(points)
+
+
+def errors_of(t, sampled, pulse, level, vdd, after=0.0):
+    samples = sampling_instants(t, pulse, vdd)
+    samples = samples[samples > max(t[0] + 0.5e-9, after)]
+    return samples, measure.sampling_error(samples, t, sampled, level)
+
+
+def free_line(crossings, sample):
+    """(before, period, first): the rising crossings before the sample and the straight line through them, the
+    ring running free."""
+    crossings = np.asarray(crossings, dtype=float)
+    before = crossings[crossings < sample]
+    if before.size < 4:
+        raise spice.SimulationError(f"{before.size} crossings before the sample; 4 are needed")
+    period, first = np.polyfit(np.arange(before.size), before, 1)
+    return before, period, first
+
+
+def free_crossings(crossings, sample, until):
+    """Rising crossings of the free-running ring: those before the sample, and after them the straight line through
+    them up to until. A sample placed on a crossing disturbs that crossing, and the later runs need the crossing
+    that the ring would have made there without it."""
+    before, slope, intercept = free_line(crossings, sample)
+    later = intercept + slope * np.arange(before.size, before.size + math.ceil((until - before[-1]) / slope) + 1)
+    return np.concatenate([before, later[later <= until]])
+
+
+DIVIDED_FROM = 2e-9  # the ring has settled from its operating point by then
+
+
+def first_edge(crossings, error, sampler_delay, period, divided=None):
+    """The reference edge whose sample lands error after a crossing of the transistor ring, from the crossings of a
+    preset run: the latest up to the end of the lead-in or, given the first rising edge of div, the one nearest to
+    it. In lock the divider's edge lies within half a ring period of the reference edge, so the PFD's pulses stay
+    under the wide act threshold, and a first reference edge that meets the divider's first edge starts the PFD in
+    that state."""
+    edges = np.asarray(crossings, dtype=float) + error - sampler_delay
+    if divided is None:
+        edges = edges[edges <= LEAD_IN]
+        if edges.size == 0 or LEAD_IN - edges[-1] > 1.01 * period:
+            raise spice.SimulationError("the preset run has no crossing to place the first reference edge on")
+        return float(edges[-1])
+    if not math.isfinite(divided) or divided < DIVIDED_FROM:
+        raise spice.SimulationError(f"div first rose at {divided:.4g} s, before the ring settles at "
+                                    f"{DIVIDED_FROM:.4g} s")
+    nearest = edges[np.argmin(np.abs(edges - divided))]
+    if abs(nearest - divided) > 0.51 * period:
+        raise spice.SimulationError(f"the preset run's crossings end before div first rose at {divided:.4g} s")
+    return float(nearest)

@@ -56,7 +56,7 @@ def spiceinit(folder):
     path = Path(folder) / "init"
     path.mkdir(parents=True, exist_ok=True)
     (path / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nset numdgt=10\nosdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n")
-    return str(path)
+    return str(path.resolve())
 
 
 def deck(title, header, cells, body, control, folder, corner=None, seed=None, mismatch_on=True):

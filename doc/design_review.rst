@@ -414,3 +414,51 @@ are numbered on. The figures are those of standalone runs of this release's benc
        and ff_cold runs at half the step limit.
      - ``test_side_by_side_*``, ``test_run_records_the_cpu_of_its_own_process``, ``tests/test_model_bench.py``,
        ``test_ring_bounds_the_step_around_edges_and_windows``, CI's wall time in the README.
+
+Review of the third release
+---------------------------
+
+A fifth review read the third release (the split run locked at every point). Its four cases are numbered on.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 29
+     - model_agreement is met by a model that no signed-off row uses, and the model of record is 13.8 to 55.1 %
+       off the slice.
+     - serious
+     - Open. model_agreement now prints the gap of the model of record (block figures, as the model bench), and
+       the model on the in-situ figures is printed beside it as the check. The model bench is not yet built on
+       the loop's own gain.
+     - model_agreement, ``step_error_insitu_pct``, ``signoff/pending`` (model_agreement).
+   * - 30
+     - The static error and lock are read on an unsettled integral tail, from seven cycles started at the
+       behavioural loop's state.
+     - serious
+     - The slice runs twelve cycles of the whole deck from the in-situ charge zero (leakage included) at the vtune
+       where the ring runs on the channel, prints its trend over samples 1 to 5, and prints static_error_ps only
+       where the trend is within 0.01 ps a cycle. The twin runs only where the trend exceeds that. The slices of
+       this release still move 0.03 to 0.08 ps a cycle from the charge zero, so no settled static error is on
+       record (open).
+     - ``test_slice_trend_*``, ``test_charge_zero_*``, ``slice_trend_ps_per_cycle`` and ``charge_zero_ps`` of the
+       loop bench, `make lock` in the README, note on the whole-deck slice.
+   * - 31
+     - CI cannot hold the doubled-wire configuration.
+     - serious (bench)
+     - The in-situ runs other than the gain run only at N = 24, the slice's twin only where the trend needs it,
+       and the cost of each bench recorded in the README from CI. Open where a point still costs more than
+       30 CPU minutes.
+     - CI's wall time and each point's CPU in the README, ``signoff/pending`` (loop_cost).
+   * - 32
+     - The transistor act latch is never judged in lock, and the benches hold clr low.
+     - serious
+     - Every whole-deck run drives clr high until half a cycle after the first reference edge, through a kit
+       inverter, and the first reference edge falls on the divider's first edge. The slice's and twin's act is
+       read from 0.2 ns after clr falls and is part of locked.
+     - ``test_clr_falls_where_the_deck_says``, ``test_first_edge_*``, ``slice_act`` of the loop bench, `make lock`.

@@ -172,7 +172,7 @@ def point():
     return insitu.Point(SimpleNamespace(corner=corner), {}, 0.3, None, [], 95e-12, PERIOD, LOCK, 0.44)
 
 
-def results(kpd_kcp=KPD_KCP, kick=KICK, kv=KV, memory=0.0):
+def results(kpd_kcp=KPD_KCP, kick=KICK, kv=KV, memory=0.0, leakage=0.0):
     errors = LOCK + np.array([-2.8e-12, 3.4e-12, 3.1e-12])
     previous = LOCK + np.array([-3.2e-12, -2.8e-12, 3.4e-12])
     radians, last = 2 * math.pi * (errors - LOCK) / PERIOD, 2 * math.pi * (previous - LOCK) / PERIOD
@@ -180,9 +180,9 @@ def results(kpd_kcp=KPD_KCP, kick=KICK, kv=KV, memory=0.0):
     charges = -kpd_kcp * T_REF * ((1 - memory) * radians + memory * last) + 1e-16
     shifts = LOSS + kick * (errors - LOCK) + KICK_LAST * (previous - LOCK)
     samples = insitu.Samples(errors.tolist(), previous.tolist(), held.tolist(), held.tolist(), shifts.tolist(),
-                             charges.tolist(), 100.0)
+                             charges.tolist(), [leakage] * 3, 100.0)
     off = insitu.Samples(errors.tolist(), previous.tolist(), held.tolist(), held.tolist(), shifts.tolist(),
-                         [math.nan] * 3, 90.0)
+                         [math.nan] * 3, [math.nan] * 3, 90.0)
     return {"insitu_gain": samples, "insitu_kick": off,
             "insitu_kv_low": insitu.Ring(0.295, 6e9 - kv * 5e-3, 20.0),
             "insitu_kv_high": insitu.Ring(0.305, 6e9 + kv * 5e-3, 21.0)}
@@ -203,6 +203,35 @@ def test_combine_recovers_the_parts():
     assert figures.pull_share == pytest.approx((KICK + KICK_LAST) / correction, rel=1e-6)
     assert figures.ratios == pytest.approx({"kpd_kcp": 1.0, "kv": 1.0, "correction": 1.0})
     assert figures.cpu_s["insitu_gain"] == 100.0
+
+
+def test_charge_zero_lies_where_the_cycle_charge_vanishes():
+    # the window charge is 1e-16 C at the lock error and falls by KPD_KCP·T_REF a radian, so it crosses zero later
+    later = 1e-16 / (KPD_KCP * T_REF) * PERIOD / (2 * math.pi)
+    assert insitu.charge_zero(point(), results()["insitu_gain"]) == pytest.approx(LOCK + later, rel=1e-6)
+    assert insitu.combine(point(), results(), KPD_KCP, KV).charge_zero == pytest.approx(LOCK + later, rel=1e-6)
+    # a leakage of -1e-16 C over a cycle cancels the offset, and twice that moves the zero as far the other way
+    assert insitu.charge_zero(point(), results(leakage=-1e-16 / T_REF)["insitu_gain"]) == pytest.approx(LOCK, abs=1e-18)
+    assert insitu.charge_zero(point(), results(leakage=-2e-16 / T_REF)["insitu_gain"]) == pytest.approx(
+        LOCK - later, rel=1e-6)
+
+
+def test_charge_zero_refuses_a_rising_or_garbled_charge():
+    with pytest.raises(spice.SimulationError):
+        insitu.charge_zero(point(), results(kpd_kcp=-KPD_KCP)["insitu_gain"])
+    garbled = results()["insitu_gain"]
+    garbled.leakage[0] = math.nan
+    with pytest.raises(ValueError):
+        insitu.charge_zero(point(), garbled)
+
+
+def test_low_phase_current_reads_the_leakage():
+    t = np.linspace(0, 12e-9, 120001)
+    edges = [4e-9, 8e-9]
+    current = window_current(t, edges, [1e-15, 1e-15], baseline=-3e-9)
+    # the ring's 20 nA ripple leaves under 0.4 nA over the low phase
+    assert insitu.low_phase_current(t, current, edges) == pytest.approx([-3e-9, -3e-9], abs=0.5e-9)
+    assert insitu.charge_per_window(t, current, edges) == pytest.approx([1e-15, 1e-15], rel=1e-3)
 
 
 def test_combine_sees_a_sample_that_keeps_the_last_one():

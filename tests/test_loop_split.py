@@ -81,19 +81,76 @@ def test_step_gap_refuses_short_or_garbled_responses(first, second, step):
 def test_first_edge_lands_the_sample_after_a_crossing():
     period = 1 / 6e9
     crossings = 0.1e-9 + period * np.arange(30)
-    edge = loop.first_edge(crossings, 5e-12, 40e-12, period)
-    assert edge <= loop.LEAD_IN and loop.LEAD_IN - edge < period
+    edge = loop_bench.first_edge(crossings, 5e-12, 40e-12, period)
+    assert edge <= loop_bench.LEAD_IN and loop_bench.LEAD_IN - edge < period
     offsets = edge + 40e-12 - crossings
     assert np.min(np.abs(offsets - 5e-12)) == pytest.approx(0.0, abs=1e-15)
 
 
 def test_first_edge_needs_crossings_up_to_the_lead_in():
     with pytest.raises(spice.SimulationError):
-        loop.first_edge(np.array([0.1e-9, 0.3e-9]), 5e-12, 40e-12, 1 / 6e9)
+        loop_bench.first_edge(np.array([0.1e-9, 0.3e-9]), 5e-12, 40e-12, 1 / 6e9)
+
+
+def test_first_edge_meets_the_divider_within_half_a_ring_period():
+    period = 1 / 6e9
+    crossings = 0.1e-9 + period * np.arange(60)
+    for divided in (3.07e-9, 5.41e-9):
+        edge = loop_bench.first_edge(crossings, 5e-12, 40e-12, period, divided)
+        assert abs(edge - divided) <= period / 2
+        assert np.min(np.abs(edge + 40e-12 - crossings - 5e-12)) == pytest.approx(0.0, abs=1e-15)
+    # a divider edge later by a whole ring period moves the reference edge by one period, not a reference cycle
+    later = loop_bench.first_edge(crossings, 5e-12, 40e-12, period, 3.07e-9 + period)
+    assert later - loop_bench.first_edge(crossings, 5e-12, 40e-12, period, 3.07e-9) == pytest.approx(period, rel=1e-9)
+
+
+def test_first_edge_refuses_an_early_or_uncovered_divider_edge():
+    period = 1 / 6e9
+    crossings = 0.1e-9 + period * np.arange(30)
+    with pytest.raises(spice.SimulationError):
+        loop_bench.first_edge(crossings, 5e-12, 40e-12, period, 1.0e-9)  # before the ring settles
+    with pytest.raises(spice.SimulationError):
+        loop_bench.first_edge(crossings, 5e-12, 40e-12, period, 9e-9)  # past the last crossing
+    with pytest.raises(spice.SimulationError):
+        loop_bench.first_edge(crossings, 5e-12, 40e-12, period, math.nan)
+
+
+def test_clr_falls_where_the_deck_says():
+    levels = loop_bench.controls(10, 3, 3, 24, gm_on=True, pump_on=False)
+    text = loop_bench.body(levels, 4e-9)
+    assert "vclr clr_b 0 pwl(0 0 6.000000e-09 0 6.020000e-09 {vdd})" in text
+    assert " clr out div act crobit_top" in text
+    given = loop_bench.body(levels, 1.0, reference="vref ref_source 0 0", clear_until=3.5e-9)
+    assert "pwl(0 0 3.500000e-09 0 3.520000e-09 {vdd})" in given
+    with pytest.raises(ValueError):
+        loop_bench.body(levels, 1.0, reference="vref ref_source 0 0")
+
+
+# SLICE TREND
+
+def test_slice_trend_reads_a_slope_and_leaves_out_the_first_sample():
+    errors = np.array([9.0, 1.0, 1.02, 1.04, 1.06, 1.08, 4.0, 3.0]) * 1e-12
+    trend = loop.slice_trend(errors)
+    assert trend.slope == pytest.approx(0.02e-12, rel=1e-6)
+    assert trend.value == pytest.approx(1.0e-12, rel=1e-6)
+    assert trend.error == pytest.approx(0.0, abs=1e-20)
+    assert loop.slice_trend(-errors).slope == pytest.approx(-0.02e-12, rel=1e-6)
+
+
+def test_slice_trend_error_grows_with_scatter():
+    flat = np.array([0.0, 1.0, 1.0, 1.0, 1.0, 1.0, 0.0]) * 1e-12
+    rough = np.array([0.0, 1.0, 1.1, 0.9, 1.1, 0.9, 0.0]) * 1e-12
+    assert loop.slice_trend(flat).error < 1e-20 < loop.slice_trend(rough).error
+
+
+@pytest.mark.parametrize("errors", [[1e-12, 2e-12], [0.0, 1e-12, math.nan, 1e-12, 1e-12, 1e-12]])
+def test_slice_trend_refuses_short_or_garbled_errors(errors):
+    with pytest.raises(ValueError):
+        loop.slice_trend(errors)
 
 
 def test_reference_rises_at_each_edge():
-    text = loop.reference_pwl(VDD, [1e-9, 5e-9])
+    text = loop_bench.reference_pwl(VDD, [1e-9, 5e-9])
     values = [float(word) for word in text[4:-1].split()]
     times, levels = values[0::2], values[1::2]
     rising = [0.5 * (times[k] + times[k + 1]) for k in range(len(levels) - 1) if levels[k] == 0 and levels[k + 1] == VDD]
@@ -162,7 +219,7 @@ def test_free_crossings_continue_the_line_past_the_sample():
     crossings = 1e-9 + period * np.arange(20)
     # the sampled crossing and those after it come late
     disturbed = np.where(crossings > 2.5e-9, crossings + 0.5e-12, crossings)
-    free = loop.free_crossings(disturbed, 2.5e-9, 4.2e-9)
+    free = loop_bench.free_crossings(disturbed, 2.5e-9, 4.2e-9)
     expected = crossings[crossings <= 4.2e-9]
     assert free.size == expected.size
     assert np.allclose(free, expected, atol=1e-15)
@@ -171,7 +228,7 @@ def test_free_crossings_continue_the_line_past_the_sample():
 
 def test_free_crossings_need_four_before_the_sample():
     with pytest.raises(spice.SimulationError):
-        loop.free_crossings(np.array([1e-9, 1.2e-9, 1.4e-9, 3e-9]), 2e-9, 4e-9)
+        loop_bench.free_crossings(np.array([1e-9, 1.2e-9, 1.4e-9, 3e-9]), 2e-9, 4e-9)
 
 
 # RING START

@@ -1,24 +1,30 @@
 # Loop gain in situ
 
-At every loop point the loop bench runs the whole transistor deck at the slice's state (the settling run's lock
-vtune, the last preset run's start and crossings) with vtune forced through 10 Ω. The loop is open, and every
-block loads the ring as in lock. The ring's bias node is left free on the low-impedance line. crobit.insitu gives
-four runs beside the slice and its twin:
+The loop bench runs the whole transistor deck with vtune forced through 10 Ω at the value where the ring runs on
+the channel (the last preset run's frequency in lock and the fitted ring's local gain), from the last preset run's
+start and crossings, with the reference about the settling run's error. The loop is open, and every block loads
+the ring as in lock. The ring's bias node is left free on the low-impedance line, and clr is released half a
+cycle after the first reference edge, as the controller does. crobit.insitu gives four runs. The gain run runs at
+every point, because the slice starts at its charge zero (note on the whole-deck slice). The other three serve
+the model_agreement point and run at N = 24 only:
 
 | run | content |
 |---|---|
-| insitu_gain | samples at −3, −3, +3 and +3 ps about the lock point, charge per window from the forcing source less its low-phase baseline |
+| insitu_gain | samples at −3, −3, +3 and +3 ps about the settling run's error, charge per window from the forcing source less its low-phase baseline, and that baseline (the leakage into vtune) |
 | insitu_kick | the same with gmen low, shift of ph2's rising crossings at each sample |
 | insitu_kv_low, insitu_kv_high | reference held low, vtune at lock ± 5 mV, frequency from ph2 |
 
 The first sample of a window run only conditions the hold capacitor and is left out. The other three pair each
 sample's phase with that of the sample before it, which separates the gain for a phase held from cycle to cycle
 (steady) from the part that a step meets first (own). The ring's shift at a sample is the step between straight
-lines through ph2's crossings over 1.6 ns either side, so a steady drift cancels.
+lines through ph2's crossings over 1.6 ns either side, so a steady drift cancels. The charge zero is the error at
+which the window's charge plus the low-phase current times the reference period is zero over a cycle, on the plane
+through the three samples' own and last phases.
 
 ## Results
 
-Split run in CI on this release (the README's run), transistor schematic, N = 24. Ratios are against the model's
+Split run in CI on the release before this one (its README's run), transistor schematic, N = 24, with the runs
+placed at the settling run's end vtune. Ratios are against the model's
 figures, the block bench's end-to-end Kpd·Kcp and the fitted ring's Kv at lock.
 
 | figure | tt | ss_hot | ff_cold |
@@ -28,7 +34,7 @@ figures, the block bench's end-to-end Kpd·Kcp and the fitted ring's Kv at lock.
 | sampler's pull against the loop's correction | −0.03 | 3.50 | −0.35 |
 
 A model step on the in-situ figures, its ring carrying the sampler's kick, follows the slice far closer than one
-on the block figures at tt and ss_hot. Its figures are in Loop bench: the whole-deck slice and its twin.
+on the block figures at tt and ss_hot. Its figures are in Loop bench: the whole-deck slice.
 
 ## Why the transistor loop is slower
 

@@ -1,53 +1,59 @@
-# Loop bench: the whole-deck slice and its twin
+# Loop bench: the whole-deck slice
 
-The slice of the split run starts the whole transistor deck in lock from the settling run's end state (vtune, C1
-and vr as it ended, the reference placed so that the first sample meets the transistor ring at the settled error)
-and runs seven reference cycles, the last six with the reference delayed by 3 ps. A twin of the same deck, started
-from the same operating point with the reference left on its grid, runs beside it. The two agree to the last digit
-up to the step, so their difference is the response to the step alone, and any start transient or drift that
-they share cancels. One cycle ahead of the step is therefore enough. The twin gives the static error (mean of its
-seven samples), the spur and the power over its six whole cycles.
+The slice runs the whole transistor deck for twelve reference cycles, six in lock and six with the reference
+delayed by 3 ps. It starts at the transistor loop's own equilibrium as the in-situ runs find it, not at the state
+of the behavioural settling run:
 
-The test fits the per-cycle decay of the difference, d(k) − d(k+1) = rate·d(k), by least squares
-(`crobit.measure.step_decay`) and asks for a positive jump and a rate above its own standard error. The divider
-must count N on every cycle of both runs. model_agreement is the largest gap between the difference and the
-model's response to the same step, as a share of the step, and is printed whenever the step ran. The model of
-record is built on the in-situ figures of the point (note on the loop gain in situ).
+- vtune and C1 start at the value where the transistor ring runs on the channel. That value comes from the last
+  preset run's frequency in lock (sampled as in lock, vtune forced) and the fitted ring's local gain.
+- The first reference edge falls on the divider's first rising edge, as in lock, and is placed on the free-running
+  ring's crossings so that the first sample lands at the in-situ charge zero. The charge zero is the sampling error
+  at which the charge into vtune over a whole reference cycle is zero: the window's charge against the sample's own
+  and the last sample's phase, plus the low-phase leakage times the reference period (`crobit.insitu.charge_zero`).
+  It comes from the gain run, which holds vtune forced at the same value, so every point runs that one in-situ run
+  and N = 24 runs the other three beside it for the loop-gain figures.
+- clr is held high until half a cycle after the first reference edge and then released through a kit inverter,
+  as the controller does when it starts watching act. The transistor act latch is read from 0.2 ns after clr
+  falls, and a set act fails locked.
+
+The first sample meets a hold capacitor and a transconductor started from the operating point, so the trend of the
+loop is the straight line through samples 1 to 5. Its slope and standard error are printed
+(`slice_trend_ps_per_cycle`). Where the slope is within 0.01 ps a cycle the loop sits at its own equilibrium, the
+mean of samples 1 to 5 is printed as static_error_ps, and the step response is read against the trend line. Where
+it is not, no static error is printed, and a twin of the same deck without the step runs after the slice, so the
+response is the difference of the two. The reason for the 0.01 ps limit is the loop's integral tail: at a time
+constant of 50 to 72 cycles, a larger slope hides 3 to 4.5 ps of static error.
+
+The test of the step fits the per-cycle decay of the response, d(k) − d(k+1) = rate·d(k), by least squares
+(`crobit.measure.step_decay`) and asks for a positive jump and a rate above its own standard error. The divider must
+count N on every cycle. Spur and power are read over the five cycles ahead of the step. model_agreement is the
+largest gap between the response and the model of record's step (block figures), as a share of the step; the model
+on the in-situ figures is printed beside it (`step_error_insitu_pct`).
 
 ## Results
 
-Split run in CI on this release (the README's run), transistor schematic for the slice and twin. Static error,
-spur and power are printed only for a locked point, and the model step runs at N = 24 only.
+Runs of this release's loop bench on the transistor schematic, standalone (`python3 -m benches.loop`), one run
+folder a point:
 
-| point | locked | twin static (ps) | spur (dBc) | power (mW) | decay a cycle, transistor and model in situ | model_agreement in situ, block figures (%) | slice and twin CPU (s) |
+| point | charge zero (ps) | slice, samples 1 to 5 (ps) | trend (ps a cycle) | twin's last sample (ps) | settling run's static (ps) | act | locked |
 |---|---|---|---|---|---|---|---|
-| tt, N = 24 | 1 | 3.09 | −53.6 | 3.14 | 0.055 ± 0.010, 0.060 | 2.72, 13.8 | 582 |
-| ss_hot, N = 24 | 1 | 1.71 | −54.5 | 2.79 | 0.284 ± 0.018, 0.331 | 6.20, 55.1 | 637 |
-| ff_cold, N = 24 | 1 | 2.72 | −65.9 | 3.53 | 0.106 ± 0.016, 0.070 | 17.3, 12.5 | 1025 |
-| tt, N = 12 | 0: settling spread 1.12 ps | | | | | | 545 |
-| ss_hot, N = 12 | 1 | 3.95 | | | | | 574 |
-| ff_cold, N = 12 | 1 | 0.73 | | | | | 1061 |
+| tt, N = 24 | −1.10 | −1.17 | 0.032 ± 0.008 | −0.71 | −3.31 | low | 1 |
+| ss_hot, N = 12 | 5.64 | 5.08 | 0.075 ± 0.014 | 6.10 | 8.20 | low | 1 |
 
-tt, N = 12 ends its 160-cycle settling run on the loop's integral tail. The longer run on which it locks is in
-Loop bench: the split run. The slice also shows the sampler pulling the ring toward the sample, which no model of
-the block figures carries. The in-situ runs measure that pull (note on the loop gain in situ).
+Neither point holds at the charge zero. At tt, N = 24 the twin rises from −1.14 to −0.71 ps over eleven cycles,
+slowing from 0.065 to 0.055 ps a cycle, and at ss_hot, N = 12 it rises faster toward the end (0.14 ps a cycle),
+toward the settling run's 8.2 ps. So the in-situ charge zero, read with vtune forced, is not the closed loop's
+equilibrium, and the static error stays unprinted at both points (pending `static_phase_error`). With vtune forced
+the window's charge flows into a fixed voltage, while in lock the filter's resistor moves vtune during the window,
+and the sampler's pull on the ring changes with the sampling phase. Neither enters the charge zero. CI's figures at
+every point are in the README.
 
 ## Failures and fixes
 
-- The first test (0 < final < 0.9 of the jump after six cycles, against the slice's own level before the step)
-  passed tt, N = 12 by 0.004 ps and failed tt, N = 24 by 0.0006 ps on the same slow loop. The slice was still
-  leaving its start. Before the step its ring drifted from +65 to +125 ppm and its error rose by 0.1 ps a cycle,
-  so the figure read the step on top of that drift. The twin removes it.
-- ff_cold, N = 12 stopped in its preset, because the ring ran 2.7 % slow in its lead-in and the sampling error
-  wrapped round a period between samples. The preset now takes coarse steps on the lead-in frequency first.
-- At ff_cold the 3 ps step limit stopped on a collapsed step at 3.38 ns. Limits of 2.9 and 2.5 ps, xmu 0.45,
-  trtol 1 and reltol 5e-4 were tried. The last two pass at 3 ps but cost more than the half step, so every
-  whole-deck run after the first preset falls back to the 1.5 ps limit.
-- At ff_cold the operating points of six runs failed at the higher shunts before one converged. A shunt that
-  failed on a run of the point is no longer tried on its later runs, and the preset's secant keeps its slope
-  across a fall-back.
-
-## Open
-
-- The model bench is not yet built on the in-situ figures.
-- A point costs more than the 1200 CPU seconds planned (README, CPU of each bench).
+- The earlier slice started from the behavioural settling run's state and ran seven cycles beside its twin. Its
+  twin moved by 0.026 to 0.227 ps a cycle, so none of its static errors was a settled figure.
+- The benches held clr low, so in the whole deck the divider, released before the first reference edge, set act
+  at 3.47 ns and failed `make lock`. Every whole-deck run now drives clr as the controller does, and the first
+  reference edge falls on the divider's first edge.
+- At ff_cold the 3 ps step limit stopped on a collapsed step at 3.38 ns, so every whole-deck run after the first
+  preset falls back to the 1.5 ps limit (note on the loop bench's run time).
