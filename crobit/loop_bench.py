@@ -4,10 +4,11 @@ figures of lock, static error, reference spur, power and vtune leakage."""
 import dataclasses
 import math
 import re
+import threading
 
 import numpy as np
 
-from . import ROOT, measure, spice
+from . import ROOT, lumping, measure, spice
 
 F_REF = 250e6
 T_REF = 1 / F_REF
@@ -30,6 +31,7 @@ R_FILTER, C1, C2 = 2.5e3, 80e-12, 2e-12
 
 SHUNTS = (1e12, 1e10, 1e9)
 _LOWEST_SHUNT = {}  # (run folder of a point, split deck): index in SHUNTS of the lowest shunt that a run without a start took
+_LUMPING = threading.Lock()  # one solve of the bias's rows for runs started side by side
 
 
 @dataclasses.dataclass
@@ -38,9 +40,25 @@ class Setup:
     folder: object
     header: object
     cells: object
+    lumped_bias: bool = False  # the bias's static rows as one instance each in the decks of this setup
+    _lumped: dict = dataclasses.field(default_factory=dict, init=False, repr=False, compare=False)
 
     def deck(self, title, body, control, seed=None):
-        return spice.deck(title, self.header, self.cells, body, control, self.folder, corner=self.corner, seed=seed)
+        cells, fixed = self.cells, None
+        if self.lumped_bias:
+            lumped = self.bias_rows(seed)
+            cells, fixed = lumped.cells, lumped.fixed
+        return spice.deck(title, self.header, cells, body, control, self.folder, corner=self.corner, seed=seed,
+                          fixed=fixed)
+
+    def bias_rows(self, seed=None):
+        """The bias's rows lumped at the corner and draw, solved once for each seed of the setup. The block benches
+        take self.cells and keep the rows."""
+        seed = self.corner.vt_seed if seed is None else int(seed)
+        with _LUMPING:
+            if seed not in self._lumped:
+                self._lumped[seed] = lumping.lump(self.corner, self.folder, self.header, self.cells, seed)
+            return self._lumped[seed]
 
 
 def bits(value, names):

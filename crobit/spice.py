@@ -59,8 +59,9 @@ def spiceinit(folder):
     return str(path)
 
 
-def deck(title, header, cells, body, control, folder, corner=None, seed=None, mismatch_on=True):
-    """The text of a whole deck. control holds the analysis lines; the mismatch alters go ahead of them."""
+def deck(title, header, cells, body, control, folder, corner=None, seed=None, mismatch_on=True, fixed=None):
+    """The text of a whole deck. control holds the analysis lines; the mismatch alters go ahead of them. fixed,
+    {flattened name: delvtrand}, replaces the draw of devices that the deck must place."""
     corner = corner or corners.corner()
     # ngspice runs inside the run folder, so included files are named by absolute path
     header, cells = Path(header).resolve(), Path(cells).resolve()
@@ -70,7 +71,11 @@ def deck(title, header, cells, body, control, folder, corner=None, seed=None, mi
     if mismatch_on:
         names = netlist.transistors(body, Path(cells).read_text())
         seed = corner.vt_seed if seed is None else seed
-        alters = mismatch.alter_lines(mismatch.draw(names, corner.vt_sigma, seed))
+        offsets = mismatch.draw(names, corner.vt_sigma, seed)
+        unplaced = sorted(set(fixed or {}) - set(offsets))
+        if unplaced:
+            raise SimulationError(f"{title}: the deck places no {unplaced[0]}, whose offset is fixed")
+        alters = mismatch.alter_lines(offsets | (fixed or {}))
         (Path(folder) / "mismatch.txt").write_text("\n".join(alters) + "\n")
     # one time column in wrdata files, whatever the number of vectors
     return text + ".control\nset wr_singlescale\n" + "\n".join([*alters, *control]) + "\n.endc\n.end\n"
@@ -98,7 +103,7 @@ def run(text, folder, name, stop=None, wave="wave"):
     (folder / f"{name}.log").write_text(log)
     # CPU of every run, retries included, for the benches' timing
     with open(folder / "cpu.txt", "a") as record:
-        record.write(f"{name} {cpu:.1f}\n")
+        record.write(f"{name} {cpu:.3f}\n")
     if process.returncode != 0 and not log.strip():
         raise SimulationError(f"{path}: ngspice exit code {process.returncode} with no output")
     errors = [line.strip() for line in log.split("\n") if ERROR.search(line)]
