@@ -15,3 +15,74 @@ The core current is set by the difference in gate-source voltage between the two
 - Rset set to 5.2 kΩ for 20 µA at tt. Every row was later made four times as long, with Rset at 1.3 kΩ for 80 µA, when the 2 MΩ filter was added for the bias noise.
 
 With the draw applied the core now sits within a few percent of its nominal current, and the start-up node is pulled to about 6 mV at every corner.
+
+## Lumped rows in the loop deck
+
+The whole deck of the loop bench places 950 BSIM-CMG devices (crobit_top's 936 and the bench's kit inverters), 183
+of them in crobit_bias. 160 of those sit in eight rows of parallel units whose currents are static once the bias
+has started:
+
+| row | units | fins a unit | part |
+|---|---|---|---|
+| Nref | 16 | 1 | reference diode |
+| Nbig | 32 | 4 | degenerated side |
+| Npref | 24 | 1 | PMOS mirror into the reference |
+| Npdio | 24 | 1 | PMOS reference diode |
+| Ncopy | 16 | 10 | fast copy |
+| Nfastdio | 16 | 8 | diode of the fast copy |
+| Nsource | 16 | 20 | output sources |
+| Nout | 16 | 24 | output diode |
+
+A row can run as one instance of all its fins only if that instance takes a threshold offset (delvtrand) that gives
+the row's current at the row's terminal voltages. The mean of the units' draws does not. The current is convex in the
+offset, so the units together carry more than one instance at their mean. With the mean draw ibn moved by 1.19 mV on
+average over seeds 1 to 8 at tt, about 60 MHz at the ring's bias gain, and by up to 3.36 mV at ff_cold (seed 8), about
+230 MHz. The kit's device is also not exactly linear in nfin. With equal draws, one instance of the two longest rows
+(Nsource, Nout) carries about 2e-5 less than its units, which is worth about 2 µV of offset.
+
+We therefore solve the offset of every row at each corner and seed (crobit.lumping):
+
+- The bias alone is run to its operating point with the loop deck's draw, placed as xtop.xbias so that every unit
+  takes the same offset as in the loop deck.
+- A fixture forces each row's four terminals to those voltages and holds the units at their own draws beside one
+  lumped instance, and beside a second instance 0.1 mV above it for the slope.
+- Newton steps on the offset start from the units' mean. A row is solved when its current is within 1e-7 of the
+  units' sum, and the solve fails after 8 fixture runs. Every corner and seed below took 4.
+- The lumped bias is run to its operating point, and the solve fails if any node of the bias lies more than 10 µV
+  from the row form.
+
+The largest node difference over seeds 1 to 8, against the row form, with the solved offsets and with the mean
+draw (`python3 -m crobit.lumping build/lumping`, one ngspice process):
+
+| corner | largest difference, solved (µV) | node, seed | largest shift of ibn, mean draw (mV) | CPU of operating point, solve, check (s) |
+|---|---|---|---|---|
+| tt | 0.18 | quiet, 3 | −2.18 | 0.29 to 0.60, 0.09 to 0.15, 0.06 to 0.14 |
+| ss_hot | 0.13 | quiet, 3 | −0.73 | 0.19 to 0.44, 0.09 to 0.13, 0.07 to 0.16 |
+| ff_cold | −0.07 | fastp, 3 | −3.36 | 0.24 to 0.77, 0.10 to 0.16, 0.08 to 0.18 |
+
+Every node of the bias is compared: its ports (ibn, ibp, vmid) and every internal node. The three runs of a corner
+and seed take 0.63 CPU s on average.
+
+The whole deck was checked at tt, seed 1, N = 24 with a preset run of the loop bench's form (band 28, transconductor
+code 3, vtune forced at 0.431711 V, reference edge at 4 ns and three further cycles, 16.3 ns at the 3 ps limit),
+once with the rows and once lumped:
+
+| figure | rows | lumped |
+|---|---|---|
+| ibn at the operating point (V) | 0.36135169 | 0.36135160 |
+| ring frequency before the first edge (GHz) | 6.0026611 | 6.0026571 |
+| sampled errors (ps) | 19.928, 22.043, 24.569, 27.191 | 19.924, 22.036, 24.559, 27.177 |
+| time points | 5492 | 5492 |
+| ngspice CPU, mean and range of six runs (s) | 139 (128 to 149) | 124 (109 to 142) |
+
+The twelve runs alternated between the two forms on a machine loaded with 4 to 8 processes on 8 cores, so a single
+run scatters by about 8 %. Lumped, the whole deck saves about 11 % of its CPU with 16 % fewer devices, at the same
+time points. Every run of one form gave the same figures.
+
+The lumped ring runs 0.66 ppm slow, about what the 0.09 µV on ibn gives at the ring's bias gain, and its sampled
+error gains 3.4 fs a cycle on the row form's. Both are far inside the 90 ppm tolerance of the preset. The solve
+and its check cost under 1 CPU s a point.
+
+The loop bench keeps the rows by default. With `lumped_bias=True`, a loop bench setup solves the rows once a seed
+and places the lumped bias in every deck that it builds, the whole and the split decks alike. The block benches
+keep the rows.
