@@ -75,13 +75,15 @@ once with the rows and once lumped:
 | time points | 5492 | 5492 |
 | ngspice CPU, mean and range of six runs (s) | 139 (128 to 149) | 124 (109 to 142) |
 
-The twelve runs alternated between the two forms on a machine loaded with 4 to 8 processes on 8 cores, so a single
-run scatters by about 8 %. Lumped, the whole deck saves about 11 % of its CPU with 16 % fewer devices, at the same
-time points. Every run of one form gave the same figures.
-
 The lumped ring runs 0.66 ppm slow, about what the 0.09 µV on ibn gives at the ring's bias gain, and its sampled
 error gains 3.4 fs a cycle on the row form's. Both are far inside the 90 ppm tolerance of the preset. The solve
 and its check cost under 1 CPU s a point.
+
+The twelve runs alternated between the two forms on a machine loaded with 4 to 8 processes on 8 cores, so a single
+run scatters by about 8 %. Lumped, the whole deck saves about 11 % of its CPU with 16 % fewer devices, at the same
+time points. Every run of one form gave the same figures. In the split deck, where the ring, divider, PFD and pump
+are models, the bias holds 183 of 430 devices and lumping removes 35 % of them. That deck's saving was not
+measured.
 
 The loop bench keeps the rows by default. With `lumped_bias=True`, a loop bench setup solves the rows once a seed
 and places the lumped bias in every deck that it builds, the whole and the split decks alike. The block benches
