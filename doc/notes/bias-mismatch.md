@@ -81,9 +81,13 @@ and its check cost under 1 CPU s a point.
 
 The twelve runs alternated between the two forms on a machine loaded with 4 to 8 processes on 8 cores, so a single
 run scatters by about 8 %. Lumped, the whole deck saves about 11 % of its CPU with 16 % fewer devices, at the same
-time points. Every run of one form gave the same figures. In the split deck, where the ring, divider, PFD and pump
-are models, the bias holds 183 of 430 devices and lumping removes 35 % of them. That deck's saving was not
-measured.
+time points. Every run of one form gave the same figures.
+
+In the split deck, where the ring, divider, PFD and pump are models, the bias holds 183 of 430 devices, so lumping
+removes 35 % of them. A split deck in the settling run's form at the same point (the ring fitted to five points of
+band 28 and to the preset run above, 10 reference cycles from 2 ns) took 31 CPU s with the rows and 20 s lumped
+(means of three runs each, 29 to 34 s and 19 to 22 s), at the same time points and with every sampled error within
+0.0001 ps. The fitted ring does not follow ibn, so this run checks the transconductor's and the pump's bias only.
 
 The loop bench keeps the rows by default. With `lumped_bias=True`, a loop bench setup solves the rows once a seed
 and places the lumped bias in every deck that it builds, the whole and the split decks alike. The block benches
