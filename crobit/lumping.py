@@ -308,6 +308,9 @@ def lump(corner, folder, header, cells, seed=None):
     corner = spice.corner_of(corner)
     seed = corner.vt_seed if seed is None else int(seed)
     folder, header, cells = spice.run_paths(Path(folder) / f"bias_rows_seed{seed}", header, cells)
+    # cpu.txt is appended to by every run, so a repeated solve in the same folder starts from fresh records
+    for stale in folder.rglob("cpu.txt"):
+        stale.unlink()
     text = cells.read_text()
     found = rows(text)
     if not found:
