@@ -88,7 +88,8 @@ def main():
     mode = "whole" if args.whole else "split"
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "loop" / f"{corner.name}_n{ndiv}_{mode}")
     folder.mkdir(parents=True, exist_ok=True)
-    setup = loop_bench.Setup(corner, folder, corners.header_path(corner, folder), netlist.netlist_path(folder))
+    setup = loop_bench.Setup(corner, folder, corners.header_path(corner, folder), netlist.netlist_path(folder),
+                             lumped_bias=True)
     target = ndiv * F_REF
     period = 1 / target
     cpu = {}

@@ -400,7 +400,8 @@ def point_of(folder, out, drift=None, shift=0.0):
     record = json.loads((folder / "loop.json").read_text())
     corner = corners.corner(record["corner"])
     out.mkdir(parents=True, exist_ok=True)
-    setup = loop_bench.Setup(corner, out, corners.header_path(corner, out), netlist.netlist_path(out))
+    setup = loop_bench.Setup(corner, out, corners.header_path(corner, out), netlist.netlist_path(out),
+                             lumped_bias=True)
     levels = loop_bench.controls(record["band"], record["gm_code"], loop_bench.PUMP_CODE, record["ndiv"], gm_on=True,
                                  pump_on=False)
     vdd, period = corner.vdd, 1 / (record["ndiv"] * loop_bench.F_REF)
