@@ -45,13 +45,40 @@ every step.
 
 ## The 1.5 ps fallback at ff_cold
 
-At ff_cold the whole-deck runs after the first preset fall back to a 1.5 ps limit, which doubles their CPU. The
-failing preset of the previous CI (ff_cold, N = 24, its second preset at 3 ps) was rerun in a scratch folder. It
-stops at 7.379 ns with a time step of 4e-24 s on the internal drain node of the kit inverter that drives the static
-high level. With 100 fF instead of 20 fF on the level nets it stops at the same instant. With the level nets driven
-by ideal sources through 1 kΩ it runs past that instant and stops at 11.379 ns, exactly one reference period
-later, on the level net itself. The cause is therefore in the deck at a fixed phase of the reference cycle, not in
-the driver, and it is not found yet.
+At ff_cold the whole-deck runs after the first preset fall back to a 1.5 ps limit, which doubles their CPU. Only
+one run has to fail for that, because every later run of the point starts from the preset's Start and keeps its
+limit. We reran the failing preset of a standalone `python3 -m benches.loop --corner ff_cold --ndiv 24` (preset1:
+band 27, vtune 0.4452 V forced, reference delay 3.848 ns, 10 GΩ shunt, stop 16.15 ns) by hand in scratch
+folders. At 3 ps it stops at 7.3787 ns after 64.7 s, and the bench's rerun at 1.5 ps took 227.6 s.
+
+The fixed instant is the divider's output edge, not the reference. At N = 24 the divider's period is the
+reference period, and its edges sit at 3.379, 7.379 and 11.379 ns from the reset release whatever the reference
+delay. At the last accepted point the retiming flops of crobit_mmd (qr, qs) are switching and div has overshot
+to 0.787 V before its falling edge. The 3 ps step across that edge fails, and so does every shorter retry down to
+the least step (3.75e-24 s is that least step, 1e-11 of the limit, divided by 8). After the failure `show` reads
+nan for the drain current of every BSIM-CMG device. The Newton iteration of that step diverges to nan, and the
+OSDI devices start each retry from the last iterate, not from a predicted one, so no step cut recovers. The node
+that ngspice names is only the first node of the matrix: the kit inverter's drain at the head of the deck, or the
+level net once that inverter is replaced by a source. That is why the level nets' capacitance made no difference.
+
+| change to the failing deck, 3 ps limit | result |
+|---|---|
+| none | stops at 7.3787 ns |
+| no .nodeset lines | stops at 7.3787 ns |
+| itl4 = 100 | stops at 7.3787 ns |
+| KLU in place of the default solver | stops at 7.3787 ns |
+| reference delay 3.500 ns or 3.848 ns + 0.1 ps | stops at 7.3785 ns or 7.3788 ns |
+| reference delay 4.000 ns (the first preset's), run to 8 ns | runs through |
+| PFD's div input tied low | stops at 3.3785 ns, the first divider edge |
+| PFD's ref input tied low | stops at 7.3787 ns |
+
+The reference delay enters only through the phase of the 3 ps grid at the divider edge, which is set after the
+reference's falling-edge breakpoint, and three delays of four failed. The first preset stops at 4.3 ns, after one
+divider edge, which the grid from t = 0 crosses. A lighter div net (PFD disconnected) fails at that first edge as
+well. The PFD's flip-flops are not the cause.
+
+The device whose evaluation first returns nan is not identified, because ngspice 45 reports neither the instance
+nor the iterate. No change to the deck that leaves the figures in place has been found, so the fallback stays.
 
 ## CPU of a point
 
