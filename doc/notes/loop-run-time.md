@@ -52,10 +52,11 @@ band 27, vtune 0.4452 V forced, reference delay 3.848 ns, 10 GΩ shunt, stop 16.
 folders. At 3 ps it stops at 7.3787 ns after 64.7 s, and the bench's rerun at 1.5 ps took 227.6 s.
 
 The fixed instant is the divider's output edge, not the reference. At N = 24 the divider's period is the
-reference period, and its edges sit at 3.379, 7.379 and 11.379 ns from the reset release whatever the reference
-delay. At the last accepted point the retiming flops of crobit_mmd (qr, qs) are switching and div has overshot
-to 0.787 V before its falling edge. The 3 ps step across that edge fails, and so does every shorter retry down to
-the least step (3.75e-24 s is that least step, 1e-11 of the limit, divided by 8). After the failure `show` reads
+reference period, and its output edges fall at 3.379, 7.379 and 11.379 ns, counted from the reset release and so
+the same whatever the reference delay. At the last accepted point the retiming flops of crobit_mmd (qr, qs) are switching and div has overshot
+to 0.787 V before its falling edge. The 3 ps step across that edge fails, and so does every shorter retry. The
+reported step of 3.75e-24 s is the least step (1e-11 of the limit) divided by 8, so the try at the least step
+failed as well. After the failure `show` reads
 nan for the drain current of every BSIM-CMG device. The Newton iteration of that step diverges to nan, and the
 OSDI devices start each retry from the last iterate, not from a predicted one, so no step cut recovers. The node
 that ngspice names is only the first node of the matrix: the kit inverter's drain at the head of the deck, or the
@@ -65,8 +66,9 @@ level net once that inverter is replaced by a source. That is why the level nets
 |---|---|
 | none | stops at 7.3787 ns |
 | no .nodeset lines | stops at 7.3787 ns |
-| itl4 = 100 | stops at 7.3787 ns |
 | KLU in place of the default solver | stops at 7.3787 ns |
+| Gear integration in place of trapezoidal | stops at 3.3832 ns, the first divider edge |
+| trtol = 1 in place of 7, run to 8 ns | runs through in 122.8 s |
 | reference delay 3.500 ns or 3.848 ns + 0.1 ps | stops at 7.3785 ns or 7.3788 ns |
 | reference delay 4.000 ns (the first preset's), run to 8 ns | runs through |
 | PFD's div input tied low | stops at 3.3785 ns, the first divider edge |
@@ -77,8 +79,11 @@ reference's falling-edge breakpoint, and three delays of four failed. The first 
 divider edge, which the grid from t = 0 crosses. A lighter div net (PFD disconnected) fails at that first edge as
 well. The PFD's flip-flops are not the cause.
 
-The device whose evaluation first returns nan is not identified, because ngspice 45 reports neither the instance
-nor the iterate. No change to the deck that leaves the figures in place has been found, so the fallback stays.
+The device whose evaluation first returns nan is not identified. ngspice 45 reports neither the instance nor the
+iterate, and with `set ngdebug` it names only the first node again. A tighter trtol lets the step shrink at the
+edge, but it costs more than the 1.5 ps limit (the run to 8 ns at reference delay 4 ns took 69.7 s at trtol 7, and
+the 1.5 ps rerun about 113 s for the same span, pro rata) and moves the figures at every corner. No change to the deck that
+leaves the figures in place has been found, so the fallback stays.
 
 ## CPU of a point
 
