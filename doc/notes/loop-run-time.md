@@ -51,16 +51,16 @@ limit. We reran the failing preset of a standalone `python3 -m benches.loop --co
 band 27, vtune 0.4452 V forced, reference delay 3.848 ns, 10 GΩ shunt, stop 16.15 ns) by hand in scratch
 folders. At 3 ps it stops at 7.3787 ns after 64.7 s, and the bench's rerun at 1.5 ps took 227.6 s.
 
-The fixed instant is the divider's output edge, not the reference. At N = 24 the divider's period is the
-reference period, and its output edges fall at 3.379, 7.379 and 11.379 ns, counted from the reset release and so
-the same whatever the reference delay. At the last accepted point the retiming flops of crobit_mmd (qr, qs) are switching and div has overshot
-to 0.787 V before its falling edge. The 3 ps step across that edge fails, and so does every shorter retry. The
-reported step of 3.75e-24 s is the least step (1e-11 of the limit) divided by 8, so the try at the least step
-failed as well. After the failure `show` reads
-nan for the drain current of every BSIM-CMG device. The Newton iteration of that step diverges to nan, and the
-OSDI devices start each retry from the last iterate, not from a predicted one, so no step cut recovers. The node
-that ngspice names is only the first node of the matrix: the kit inverter's drain at the head of the deck, or the
-level net once that inverter is replaced by a source. That is why the level nets' capacitance made no difference.
+The fixed instant is the divider's output edge, not the reference. At N = 24 the divider's period is the reference
+period, and its output edges fall at 3.379, 7.379 and 11.379 ns, counted from the reset release and so the same
+whatever the reference delay. At the last accepted point the retiming flops of crobit_mmd (qr, qs) are switching and
+div has overshot to 0.787 V before its falling edge. The 3 ps step across that edge fails, and so does every shorter
+retry. The reported step of 3.75e-24 s is the least step (1e-11 of the limit) divided by 8, so the try at the least
+step failed as well. After the failure `show` reads nan for the drain current of every BSIM-CMG device. The Newton
+iteration of that step diverges to nan, and the OSDI devices start each retry from the last iterate, not from a
+predicted one, so no step cut recovers. The node that ngspice names is only the first node of the matrix: the kit
+inverter's drain at the head of the deck, or the level net once that inverter is replaced by a source. That is why the
+level nets' capacitance made no difference.
 
 | change to the failing deck, 3 ps limit | result |
 |---|---|
@@ -83,7 +83,8 @@ The device whose evaluation first returns nan is not identified. ngspice 45 repo
 iterate, and with `set ngdebug` it names only the first node again. A tighter trtol lets the step shrink at the
 edge, but it costs more than the 1.5 ps limit (the run to 8 ns at reference delay 4 ns took 69.7 s at trtol 7, and
 the 1.5 ps rerun about 113 s for the same span, pro rata) and moves the figures at every corner. No change to the deck that
-leaves the figures in place has been found, so the fallback stays.
+leaves the figures in place has been found, so the fallback stays. A real fix needs voltage limiting in the kit's
+compiled BSIM-CMG or a retry from the last accepted point in ngspice, and the project holds neither.
 
 ## CPU of a point
 
