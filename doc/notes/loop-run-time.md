@@ -80,9 +80,9 @@ divider edge, which the grid from t = 0 crosses. A lighter div net (PFD disconne
 well. The PFD's flip-flops are not the cause.
 
 The device whose evaluation first returns nan is not identified. ngspice 45 reports neither the instance nor the
-iterate, and with `set ngdebug` it names only the first node again. A tighter trtol lets the step shrink at the
-edge, but it costs more than the 1.5 ps limit (the run to 8 ns at reference delay 4 ns took 69.7 s at trtol 7, and
-the 1.5 ps rerun about 113 s for the same span, pro rata) and moves the figures at every corner. No change to the deck that
+iterate, and with `set ngdebug` it names only the first node again. A tighter trtol lets the step shrink at the edge,
+but it costs more than the 1.5 ps limit (the run to 8 ns at reference delay 4 ns took 69.7 s at trtol 7, and the 1.5
+ps rerun about 113 s for the same span, pro rata) and moves the figures at every corner. No change to the deck that
 leaves the figures in place has been found, so the fallback stays. A real fix needs voltage limiting in the kit's
 compiled BSIM-CMG or a retry from the last accepted point in ngspice, and the project holds neither.
 
