@@ -69,6 +69,7 @@ level nets' capacitance made no difference.
 | KLU in place of the default solver | stops at 7.3787 ns |
 | Gear integration in place of trapezoidal | stops at 3.3832 ns, the first divider edge |
 | trtol = 1 in place of 7, run to 8 ns | runs through in 122.8 s |
+| a breakpoint source at 7.3797 ns, 1 ps before the edge, run to 8 ns | runs through in 76.6 s |
 | reference delay 3.500 ns or 3.848 ns + 0.1 ps | stops at 7.3785 ns or 7.3788 ns |
 | reference delay 4.000 ns (the first preset's), run to 8 ns | runs through |
 | PFD's div input tied low | stops at 3.3785 ns, the first divider edge |
@@ -80,11 +81,17 @@ divider edge, which the grid from t = 0 crosses. A lighter div net (PFD disconne
 well. The PFD's flip-flops are not the cause.
 
 The device whose evaluation first returns nan is not identified. ngspice 45 reports neither the instance nor the
-iterate, and with `set ngdebug` it names only the first node again. A tighter trtol lets the step shrink at the edge,
-but it costs more than the 1.5 ps limit (the run to 8 ns at reference delay 4 ns took 69.7 s at trtol 7, and the 1.5
-ps rerun about 113 s for the same span, pro rata) and moves the figures at every corner. No change to the deck that
-leaves the figures in place has been found, so the fallback stays. A real fix needs voltage limiting in the kit's
-compiled BSIM-CMG or a retry from the last accepted point in ngspice, and the project holds neither.
+iterate, and with `set ngdebug` it names only the first node again. The breakpoint run shows that the failure is the
+size of the first try across the edge: after a breakpoint ngspice cuts the integration order and starts with a short
+step, and from there the Newton iteration converges. A tighter trtol also shrinks the step at the edge, but it costs
+more than the 1.5 ps limit (the run to 8 ns at reference delay 4 ns took 69.7 s at trtol 7, and the 1.5 ps rerun about
+113 s for the same span, pro rata) and moves the figures at every corner.
+
+No change to the deck that leaves the figures in place has been found, so the fallback stays. A fix at the root needs
+voltage limiting in the kit's compiled BSIM-CMG or a retry from the last accepted point in ngspice, and the project
+holds neither. Within the deck, the step could be bounded a few picoseconds ahead of every divider output edge, as the
+split deck's ring bounds it at the reference edges. The edges follow from the preset's ring crossings, but every
+whole-deck run would then need the same bound and a check of its figures against the runs at 3 ps.
 
 ## CPU of a point
 
