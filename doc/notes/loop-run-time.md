@@ -87,11 +87,18 @@ step, and from there the Newton iteration converges. A tighter trtol also shrink
 more than the 1.5 ps limit (the run to 8 ns at reference delay 4 ns took 69.7 s at trtol 7, and the 1.5 ps rerun about
 113 s for the same span, pro rata) and moves the figures at every corner.
 
+The whole preset1 deck with such a breakpoint 1 ps ahead of each of its three divider edges ran through at 3 ps in
+131.2 s, against 227.6 s for its rerun at 1.5 ps. Its first sample agrees with that of the failed run within 0.001 ps.
+Its drift reads the ring 25 ppm fast, where the rerun at 1.5 ps read 505 ppm. The step limit alone therefore moves the
+whole deck's ring by about 480 ppm at ff_cold, N = 24, which is over five times the preset tolerance, so a point that
+fell back is preset and measured on a ring that differs by that much from the one the other points run at 3 ps. In the
+deck that runs through at a reference delay of 4 ns, the same breakpoint moves the later rising crossings of ph1 by up
+to 0.08 ps with alternating sign, which is the interpolation noise of the 3 ps grid.
+
 No change to the deck that leaves the figures in place has been found, so the fallback stays. A fix at the root needs
 voltage limiting in the kit's compiled BSIM-CMG or a retry from the last accepted point in ngspice, and the project
-holds neither. Within the deck, the step could be bounded a few picoseconds ahead of every divider output edge, as the
-split deck's ring bounds it at the reference edges. The edges follow from the preset's ring crossings, but every
-whole-deck run would then need the same bound and a check of its figures against the runs at 3 ps.
+holds neither. A step bound ahead of every divider output edge would remove the fallback at the cost of that grid
+noise, but every whole-deck run would need the edges' times, taken from the preset's ring crossings.
 
 ## CPU of a point
 
