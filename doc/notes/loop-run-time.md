@@ -45,13 +45,60 @@ every step.
 
 ## The 1.5 ps fallback at ff_cold
 
-At ff_cold the whole-deck runs after the first preset fall back to a 1.5 ps limit, which doubles their CPU. The
-failing preset of the previous CI (ff_cold, N = 24, its second preset at 3 ps) was rerun in a scratch folder. It
-stops at 7.379 ns with a time step of 4e-24 s on the internal drain node of the kit inverter that drives the static
-high level. With 100 fF instead of 20 fF on the level nets it stops at the same instant. With the level nets driven
-by ideal sources through 1 kΩ it runs past that instant and stops at 11.379 ns, exactly one reference period
-later, on the level net itself. The cause is therefore in the deck at a fixed phase of the reference cycle, not in
-the driver, and it is not found yet.
+At ff_cold the whole-deck runs after the first preset fall back to a 1.5 ps limit, which doubles their CPU. Only
+one run has to fail for that, because every later run of the point starts from the preset's Start and keeps its
+limit. We reran the failing preset of a standalone `python3 -m benches.loop --corner ff_cold --ndiv 24` (preset1:
+band 27, vtune 0.4452 V forced, reference delay 3.848 ns, 10 GΩ shunt, stop 16.15 ns) by hand in scratch
+folders. At 3 ps it stops at 7.3787 ns after 64.7 s, and the bench's rerun at 1.5 ps took 227.6 s.
+
+The fixed instant is the divider's output edge, not the reference. At N = 24 the divider's period is the reference
+period, and its output edges fall at 3.379, 7.379 and 11.379 ns, counted from the reset release and so the same
+whatever the reference delay. At the last accepted point the retiming flops of crobit_mmd (qr, qs) are switching and
+div has overshot to 0.787 V before its falling edge. The 3 ps step across that edge fails, and so does every shorter
+retry. The reported step of 3.75e-24 s is the least step (1e-11 of the limit) divided by 8, so the try at the least
+step failed as well. After the failure `show` reads nan for the drain current of every BSIM-CMG device. The Newton
+iteration of that step diverges to nan, and the OSDI devices start each retry from the last iterate, not from a
+predicted one, so no step cut recovers. The node that ngspice names is only the first node of the matrix: the kit
+inverter's drain at the head of the deck, or the level net once that inverter is replaced by a source. That is why the
+level nets' capacitance made no difference.
+
+| change to the failing deck, 3 ps limit | result |
+|---|---|
+| none | stops at 7.3787 ns |
+| no .nodeset lines | stops at 7.3787 ns |
+| KLU in place of the default solver | stops at 7.3787 ns |
+| Gear integration in place of trapezoidal | stops at 3.3832 ns, the first divider edge |
+| trtol = 1 in place of 7, run to 8 ns | runs through in 122.8 s |
+| a breakpoint source at 7.3797 ns, 1 ps before the edge, run to 8 ns | runs through in 76.6 s |
+| reference delay 3.500 ns or 3.848 ns + 0.1 ps | stops at 7.3785 ns or 7.3788 ns |
+| reference delay 4.000 ns (the first preset's), run to 8 ns | runs through |
+| PFD's div input tied low | stops at 3.3785 ns, the first divider edge |
+| PFD's ref input tied low | stops at 7.3787 ns |
+
+The reference delay enters only through the phase of the 3 ps grid at the divider edge, which is set after the
+reference's falling-edge breakpoint, and three delays of four failed. The first preset stops at 4.3 ns, after one
+divider edge, which the grid from t = 0 crosses. A lighter div net (PFD disconnected) fails at that first edge as
+well. The PFD's flip-flops are not the cause.
+
+The device whose evaluation first returns nan is not identified. ngspice 45 reports neither the instance nor the
+iterate, and with `set ngdebug` it names only the first node again. The breakpoint run shows that the failure is the
+size of the first try across the edge: after a breakpoint ngspice cuts the integration order and starts with a short
+step, and from there the Newton iteration converges. A tighter trtol also shrinks the step at the edge, but it costs
+more than the 1.5 ps limit (the run to 8 ns at reference delay 4 ns took 69.7 s at trtol 7, and the 1.5 ps rerun about
+113 s for the same span, pro rata) and moves the figures at every corner.
+
+The whole preset1 deck with such a breakpoint 1 ps ahead of each of its three divider edges ran through at 3 ps in
+131.2 s, against 227.6 s for its rerun at 1.5 ps. Its first sample agrees with that of the failed run within 0.001 ps.
+Its drift reads the ring 25 ppm fast, where the rerun at 1.5 ps read 505 ppm. The step limit alone therefore moves the
+whole deck's ring by about 480 ppm at ff_cold, N = 24, which is over five times the preset tolerance, so a point that
+fell back is preset and measured on a ring that differs by that much from the one the other points run at 3 ps. In the
+deck that runs through at a reference delay of 4 ns, the same breakpoint moves the later rising crossings of ph1 by up
+to 0.08 ps with alternating sign, which is the interpolation noise of the 3 ps grid.
+
+No change to the deck that leaves the figures in place has been found, so the fallback stays. A fix at the root needs
+voltage limiting in the kit's compiled BSIM-CMG or a retry from the last accepted point in ngspice, and the project
+holds neither. A step bound ahead of every divider output edge would remove the fallback at the cost of that grid
+noise, but every whole-deck run would need the edges' times, taken from the preset's ring crossings.
 
 ## CPU of a point
 
