@@ -100,8 +100,7 @@ def body(levels, ref_delay, vtune_force=None, initial=None, shunt=SHUNTS[0], kic
     # CONTROL LEVELS
     # One kit inverter drives every control pin of each level: the pins are static, and a driver per pin would
     # only add devices to every time step of the long runs.
-    # The 20 fF stand for the wiring of the logic's outputs. Without them the kit inverter's own parasitic nodes
-    # stopped the transient at ff_cold (timestep too small on its drain).
+    # The 20 fF stand for the wiring of the logic's outputs.
     lines += ["vlevel_low low_b 0 0", "xlevel_high 0 vdd_drv low_b level_high INVx1_ASAP7_75t_L",
               "vlevel_high high_b 0 {vdd}", "xlevel_low 0 vdd_drv high_b level_low INVx1_ASAP7_75t_L",
               "clevel_high level_high 0 20f", "clevel_low level_low 0 20f"]
