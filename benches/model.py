@@ -903,6 +903,16 @@ class Plan:
         return tasks
 
 
+def step_part(tasks):
+    """The tasks of the step part alone: the block runs that the step runs need, and the step runs."""
+    kept = [task for task in tasks if task.part in STEP_PART]
+    names = {task.name for task in kept}
+    outside = sorted({need for task in kept for need in task.needs} - names)
+    if outside:
+        raise ValueError(f"the step part needs {', '.join(outside)} from another part")
+    return kept
+
+
 def gathered(results, failures, names):
     """{key: result} of the named tasks in the order given, and the reasons of those that failed."""
     found, missing = {}, {}
@@ -1005,6 +1015,8 @@ def main(argv=None):
     parser.add_argument("--channels", type=int, nargs="+", default=list(model_fit.CHANNELS), metavar="N",
                         help="characterisation only: run these channels instead of N = 12 to 24")
     parser.add_argument("--workers", type=int, default=WORKERS, help="worker processes at once")
+    parser.add_argument("--step-only", action="store_true",
+                        help="run the step part alone and print its bandwidth and peaking")
     parser.add_argument("--worker", type=Path, help=argparse.SUPPRESS)
     args = parser.parse_args(argv)
     if args.worker:
@@ -1026,13 +1038,13 @@ def main(argv=None):
         return 1
 
     plan = Plan(corner, channels)
-    tasks = plan.tasks()
+    tasks = step_part(plan.tasks()) if args.step_only else plan.tasks()
     context = {"corner": corner.name, "header": str(header), "cells": str(cells)}
     results, failures, cpu = run_tasks(tasks, folder, context, args.workers)
     for name, reason in failures.items():
         print(f"# {name} failed: {reason}", file=sys.stderr)
 
-    record = {"corner": corner.name, "failures": failures}
+    record = {"corner": corner.name, "step_only": args.step_only, "failures": failures}
     missing = []
     loops = {}
     try:
@@ -1045,13 +1057,13 @@ def main(argv=None):
     record["channels"] = {n: {k: v for k, v in loop.items() if k != "fit"} | {"fit": dataclasses.asdict(loop["fit"])}
                           for n, loop in loops.items()}
 
-    if not report_ring_gain(results, failures, record):
+    if not (args.step_only or report_ring_gain(results, failures, record)):
         missing.append("ring_gain")
     if not (loops and report_steps(results, failures, channels, loops, record)):
         missing.append("bandwidth")
-    if not report_locks(results, failures, channels, record):
+    if not (args.step_only or report_locks(results, failures, channels, record)):
         missing.append("lock_time")
-    if not report_jitter(results, failures, record):
+    if not (args.step_only or report_jitter(results, failures, record)):
         missing.append("jitter")
 
     if "fits" in record:
@@ -1065,10 +1077,11 @@ def main(argv=None):
     spent = part_cpu(cpu, tasks)
     own = resource.getrusage(resource.RUSAGE_SELF)
     bench = own.ru_utime + own.ru_stime - started.ru_utime - started.ru_stime
-    for part in PARTS:
+    for part in STEP_PART if args.step_only else PARTS:
         print(f"cpu_{part}_s = {spent[part]:.0f}")
     print(f"cpu_step_part_s = {sum(spent[part] for part in STEP_PART):.0f}")
-    print(f"cpu_lock_part_s = {sum(spent[part] for part in LOCK_PART):.0f}")
+    if not args.step_only:
+        print(f"cpu_lock_part_s = {sum(spent[part] for part in LOCK_PART):.0f}")
     print(f"cpu_bench_s = {bench:.0f}")
     print(f"cpu_s = {bench + sum(cpu.values()):.0f}")
     print(f"wall_s = {time.monotonic() - wall:.0f}")

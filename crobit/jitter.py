@@ -301,9 +301,9 @@ def probe(corner, folder, header, cells, band, vtune, period_guess):
     operating point fails is tried again with ph0 held at the other rail, as crobit.ring_bench.sweep does; at
     ss_hot the low start failed on band 30."""
     step = period_guess / STEPS_PER_CYCLE
-    vectors = " ".join(f"v({node})" for node in HELD)
-    control = [*_bits(band, corner.vdd), f"tran {step / 4:.3e} {PROBE_STOP:.4e} 0 {step:.3e}",
-               f"wrdata probe.dat {vectors} i(vring)"]
+    vectors = " ".join(f"v({node})" for node in HELD) + " i(vring)"
+    control = [*_bits(band, corner.vdd), f"save {vectors}", f"tran {step / 4:.3e} {PROBE_STOP:.4e} 0 {step:.3e}",
+               f"wrdata probe.dat {vectors}"]
     for held in START_LEVELS:
         lines = _ring_lines(cells, vtune, level=held)
         text = spice.deck(f"ring probe, {corner.name}", header, cells, lines, control, folder, corner=corner)
@@ -606,8 +606,9 @@ def kick_run(corner, folder, header, cells, band, vtune, probe_run, capacitance,
     lines = _ring_lines(cells, vtune, level=probe_run.level) + f"\nikick 0 {HELD[KICKED]} {_pwl(times, charge)}"
     stop = times[-1] + (GROUP + 1) * probe_run.period
     step = probe_run.period / steps
-    control = [*_bits(band, vdd), f"tran {step / 4:.3e} {stop:.9e} 0 {step:.3e}",
-               "wrdata kicks.dat " + " ".join(f"v({node})" for node in RING_NODES)]
+    vectors = " ".join(f"v({node})" for node in RING_NODES)
+    control = [*_bits(band, vdd), f"save {vectors}", f"tran {step / 4:.3e} {stop:.9e} 0 {step:.3e}",
+               f"wrdata kicks.dat {vectors}"]
     text = spice.deck(f"ring kicks, {corner.name}", header, cells, lines, control, folder, corner=corner)
     data = spice.run(text, folder, "kicks", stop=stop, wave="kicks").data("kicks")
     t = data[:, 0]

@@ -278,7 +278,8 @@ def comparisons(corner, folder, header, cells, errors, period, en=1, dzw=0, clea
               "Xpfd vdd 0 ref div up dn crobit_pfd",
               "Xpump vdd 0 up dn en dzw ibn i0 i1 out act clr crobit_pump", ".option method=trap"]
     # out sits on an ideal source, as it would on the 80 pF of the filter over a few ns
-    control = [f"tran 1p {stop:.6e} 0 2p", f"wrdata {name}.dat i(vout) v(act) v(up) v(dn)"]
+    vectors = "i(vout) v(act) v(up) v(dn)"
+    control = [f"save {vectors}", f"tran 1p {stop:.6e} 0 2p", f"wrdata {name}.dat {vectors}"]
     text = spice.deck(f"crobit_pump comparisons, {corner.name}", header, cells, "\n".join(lines), control, folder,
                       corner=corner, seed=seed)
     run = spice.run(text, folder, name, stop=stop, wave=name)

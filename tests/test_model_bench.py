@@ -940,3 +940,53 @@ def test_the_bias_runs_once_and_every_deck_that_places_it_gets_its_levels():
         assert tasks[name].inputs({model.BIAS: levels})["bias"] is levels
     # the step and lock decks place no transistor bias
     assert not any(model.BIAS in task.needs for task in tasks.values() if task.kind in ("step", "lock", "jitter"))
+
+
+def test_the_step_part_alone_runs_its_own_tasks_and_prints_its_own_figures(monkeypatch, tmp_path, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    ran = []
+
+    def run_tasks(tasks, folder, context, workers):
+        ran.extend(tasks)
+        names = {task.name for task in tasks}
+        return ({name: value for name, value in worker_results().items() if name in names}, {},
+                {task.name: 2.0 for task in tasks})
+
+    monkeypatch.setattr(model, "run_tasks", run_tasks)
+    assert model.main(["--corner", "tt", "--step-only", "--workers", "1"]) == 0
+    out = capsys.readouterr().out
+    assert {task.part for task in ran} == set(model.STEP_PART)
+    whole = model.Plan(model.corners.corner("tt"), list(model_fit.CHANNELS)).tasks()
+    assert [task.name for task in ran] == [task.name for task in whole if task.part in model.STEP_PART]
+    assert "bandwidth_min_mhz = 8.2000" in out and "bandwidth_max_mhz = 9.4000" in out and "peaking_max_db" in out
+    assert f"cpu_step_part_s = {2.0 * len(ran):.0f}" in out
+    for figure in ("lock_time_us", "jitter_ps", "ring_gain_error_max_pct", "cpu_lock_part_s", "cpu_jitter_s"):
+        assert figure not in out
+    assert json.loads((tmp_path / "model.json").read_text())["step_only"]
+
+
+def test_the_step_part_fails_without_a_step_figure(monkeypatch, tmp_path, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    results = worker_results()
+    del results["step_n20"]
+    monkeypatch.setattr(model, "run_tasks", lambda tasks, folder, context, workers: (
+        results, {"step_n20": "timestep too small"}, {task.name: 1.0 for task in tasks}))
+    assert model.main(["--corner", "tt", "--step-only"]) == 1
+    captured = capsys.readouterr()
+    assert "bandwidth_min_mhz" not in captured.out and "no figure for bandwidth" in captured.err
+    assert "lock_time" not in captured.err and "jitter" not in captured.err
+
+
+def test_the_step_part_refuses_a_plan_that_needs_another_part():
+    tasks = [model.Task("gm_kcp", "transconductor", "kcp"), model.Task("step_n12", "step", "step", ("gm_kcp",)),
+             model.Task("lock_n12", "lock", "lock", ("gm_kcp",))]
+    assert [task.name for task in model.step_part(tasks)] == ["gm_kcp", "step_n12"]
+    with pytest.raises(ValueError):
+        model.step_part(tasks + [model.Task("step_n13", "step", "step", ("pump_zone",)),
+                                 model.Task("pump_zone", "pump", "pump_zone")])
+    with pytest.raises(SystemExit):
+        model.main(["--corner", "tt", "--step-only", "extra"])

@@ -2,7 +2,26 @@
 
 The model bench may use 480 s of CPU a corner, its own and every child's, and its step part (bias levels, compliance, ring sweeps, transconductor and step runs, cpu_step_part_s) 300 s. Each part's CPU is the sum of its own worker processes, read with wait4, so it includes ngspice and the worker's own Python.
 
-Every block run feeds the fits that the lock runs read, and a lock time moves by several reference cycles on a change of one part in a million in its inputs. The block runs therefore keep their decks to the character, and the saving comes from the step runs and from work that was done more than once.
+Every block run feeds the fits that the lock runs read, and a lock time moves by several reference cycles on a change of one part in a million in its inputs. The block runs therefore keep every value that they write to the byte, and the saving comes from the step runs, from work that was done more than once and from vectors that were kept for nothing.
+
+## Where the CPU goes
+
+A tt run with one worker (`python3 -m benches.model --corner tt --workers 1`, load average 4 to 6 on 8 cores) took 672 s, of which 289 s in the step part and 202 s in the lock part.
+
+| task | CPU (s) | what runs |
+|---|---|---|
+| bias levels | 0.7 | crobit_bias alone |
+| compliance | 15.3 | transconductor 5.3, pump 10.0 |
+| ring sweeps | 106.9 | bands 0 to 16 at vdd/2 27.9, band 8 33.9, band 28 45.1 |
+| transconductor | 122.7 | Kcp 33.9, transfer 88.8 |
+| step runs | 43.6 | 13 decks of 2.8 to 4.3 s, the Verilog-A build and the calibration |
+| pump | 78.3 | currents 13.6, comparisons 64.7 |
+| leakage | 2.8 | |
+| lock runs | 121.0 | 13 decks of 6.0 to 11.3 s, the Verilator build 8.5 |
+| jitter estimate | 139.0 | probe 29.8, kicks 60.3, nine noise decks 44.0, transconductor noise 2.8 |
+| ring gain | 41.9 | six ring transients |
+
+The block runs and the lock runs alone come to 448 s. Their decks stay as they are, because the lock times follow every digit of the fits, and each lock run already stops two reference cycles after STATUS first reads locked. The plan's 480 s is therefore out of reach while the lock times are held to one reference cycle, and the step part (289 s here) meets its 300 s only on a quiet machine.
 
 ## Step runs
 
@@ -27,6 +46,23 @@ The ring sweeps, the ring gain run, the Kcp run, the transfer and the pump compa
 
 Earlier savings remain in the bench: nodesets in the noise decks of the jitter estimate, one BLAS thread a process, no disabled transconductor in the leakage deck, the Kcp run at 6 ps, the kick run at 50 steps a cycle and binary raw files from the step runs.
 
+## Saved vectors
+
+A transient with no save line keeps every node and branch of the deck at every time point, the internal nodes of each BSIM-CMG device included. The ring sweeps (also those of the ring gain check), the pump comparisons and the probe and kick runs of the jitter estimate now save only the vectors that they write. Every value that they write is the same to the byte. Each deck was run twice in turn on the same machine:
+
+| deck | before (s) | after (s) |
+|---|---|---|
+| ring sweep, bands 0 to 16 at vdd/2 | 25.1 | 23.2 |
+| pump comparisons | 85.9 | 73.2 |
+| jitter probe | 35.2 | 32.9 |
+| jitter kicks | 57.5 | 57.0 |
+
+On the tt run above this takes about 24 s off the bench and 8 s off the step part.
+
+## Step part alone
+
+`python3 -m benches.model --step-only` runs the tasks of the step part and nothing else, and prints the bandwidth and peaking rows, their channels, the CPU of each of its parts and cpu_step_part_s. The tasks and their inputs are those of the whole bench, so the figures are the same to every digit. A fault that acts on the bandwidth rows can be judged on this run alone.
+
 ## Tried and not kept
 
 - Ring sweeps at 50 points a cycle of each band group. The ph1 shape read at vdd/2 changed Kpd, and bandwidth moved by 4 to 7%.
@@ -38,31 +74,31 @@ Earlier savings remain in the bench: nodesets in the noise decks of the jitter e
 
 ## Results
 
-The runs are `python3 -m benches.model --corner NAME`, one corner at a time on a shared machine (load average 4 to 6 on 8 cores). The tt run before the change had two workers and the others one, which changes the wall time but not a task's CPU. The load moved the CPU of the same decks a good deal. The unchanged parts took 1.32, 0.92 and 1.00 times their CPU before at tt, ss_hot and ff_cold.
+The runs are `python3 -m benches.model --corner NAME --workers 1` on this change, one at a time beside other work on the machine.
 
-| part (s) | tt before | tt after | ss_hot before | ss_hot after | ff_cold before | ff_cold after |
-|---|---|---|---|---|---|---|
-| bias | | 1 | | 1 | | 1 |
-| compliance | 17 | 21 | 20 | 21 | 21 | 25 |
-| ring | 114 | 142 | 134 | 125 | 153 | 142 |
-| transconductor | 150 | 201 | 176 | 182 | 186 | 157 |
-| pump | 101 | 139 | 143 | 121 | 138 | 157 |
-| leakage | 3 | 6 | 4 | 4 | 6 | 7 |
-| ring gain | 38 | 48 | 43 | 50 | 50 | 49 |
-| step | 125 | 50 | 147 | 41 | 152 | 54 |
-| lock | 120 | 140 | 167 | 134 | 113 | 140 |
-| jitter | 158 | 228 | 173 | 156 | 217 | 208 |
-| step part | 406 | 415 | 477 | 371 | 513 | 379 |
-| all | 827 | 976 | 1007 | 837 | 1039 | 940 |
+| figure | tt before | tt after | tt, step part alone |
+|---|---|---|---|
+| bandwidth_min_mhz | 7.4785 (N = 21) | 7.4785 | 7.4785 (N = 21) |
+| bandwidth_max_mhz | 10.1994 (N = 19) | 10.1994 | 10.1994 (N = 19) |
+| peaking_max_db | 0.9406 (N = 21) | 0.9406 | 0.9406 (N = 21) |
+| lock_time_us | 2.7780 (N = 24) | 2.7780 | |
+| jitter_ps | 2.5180 | 2.5180 | |
+| cpu_step_part_s | 289 | 295 | 357 |
+| cpu_s | 672 | 711 | 358 |
+| transfer deck, unchanged (s) | 88.8 | 102.8 | 141.0 |
 
-The step runs took 0.28 to 0.40 times their CPU before. The 13 step decks of tt were also run one after the other, old and new in turn, and took 146 s before and 46 s after. The step part is still over its 300 s and the bench over its 480 s, because the compliance, ring and transconductor runs alone took 276 to 364 s in these runs.
+Every record of model.json (fits, channels, steps, locks, ring gain and jitter) was the same before and after, and the step part alone gave the same step record on every channel. The load on the machine rose from run to run, as the unchanged transfer deck shows, so these runs do not show the saving that the decks run in turn show.
 
-The fits, every lock time and the jitter estimate were the same to every digit of model.json at all three corners, and every deck but the step decks was the same to the character. Each channel's bandwidth moved by −0.016 to +0.014% and its peaking by −0.075 to +0.065%, and no worst channel changed.
+OTHERCORNERS
 
-| figure | tt before | tt after | ss_hot before | ss_hot after | ff_cold before | ff_cold after |
-|---|---|---|---|---|---|---|
-| bandwidth_min_mhz | 7.4785 (N = 21) | 7.4785 | 4.3430 (N = 18) | 4.3429 | 11.2768 (N = 21) | 11.2767 |
-| bandwidth_max_mhz | 10.1994 (N = 19) | 10.1994 | 6.1592 (N = 24) | 6.1583 | 18.1274 (N = 16) | 18.1262 |
-| peaking_max_db | 0.9406 (N = 21) | 0.9406 | 1.0206 (N = 18) | 1.0206 | 0.9995 (N = 21) | 0.9995 |
-| lock_time_us | 2.7780 (N = 24) | 2.7780 | 3.4780 (N = 12) | 3.4780 | 2.7100 (N = 12) | 2.7100 |
-| jitter_ps | 2.5180 | 2.5180 | 2.9643 | 2.9643 | 1.9500 | 1.9500 |
+### Earlier change, step bound
+
+The step bound of the section Step runs took the 13 step decks at tt from 146 s to 46 s, run in turn, and from 125 to 152 s to 41 to 54 s a corner in whole runs, with every other deck the same to the character. Each channel's bandwidth moved by −0.016 to +0.014% and its peaking by −0.075 to +0.065%, and no worst channel changed. The fits, every lock time and the jitter estimate were the same to every digit. The figures after that change, which this change keeps at tt:
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| bandwidth_min_mhz | 7.4785 (N = 21) | 4.3429 (N = 18) | 11.2767 (N = 21) |
+| bandwidth_max_mhz | 10.1994 (N = 19) | 6.1583 (N = 24) | 18.1262 (N = 16) |
+| peaking_max_db | 0.9406 (N = 21) | 1.0206 (N = 18) | 0.9995 (N = 21) |
+| lock_time_us | 2.7780 (N = 24) | 3.4780 (N = 12) | 2.7100 (N = 12) |
+| jitter_ps | 2.5180 | 2.9643 | 1.9500 |
