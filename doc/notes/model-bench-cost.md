@@ -21,7 +21,7 @@ A tt run with one worker (`python3 -m benches.model --corner tt --workers 1`, lo
 | jitter estimate | 139.0 | probe 29.8, kicks 60.3, nine noise decks 44.0, transconductor noise 2.8 |
 | ring gain | 41.9 | six ring transients |
 
-The block runs and the lock runs alone come to 448 s. Their decks stay as they are, because the lock times follow every digit of the fits, and each lock run already stops two reference cycles after STATUS first reads locked. The plan's 480 s is therefore out of reach while the lock times are held to one reference cycle, and the step part (289 s here) meets its 300 s only on a quiet machine.
+The block runs and the lock runs alone come to 448 s. Their decks stay as they are, because the lock times follow every digit of the fits, and each lock run already stops two reference cycles after STATUS first reads locked. The 480 s is therefore out of reach while the lock times are held to one reference cycle, and the step part (289 s here) meets its 300 s only on a quiet machine.
 
 ## Step runs
 
@@ -89,7 +89,7 @@ The runs are `python3 -m benches.model --corner NAME --workers 1` on this change
 
 Every record of model.json (fits, channels, steps, locks, ring gain and jitter) was the same before and after, and the step part alone gave the same step record on every channel. The load on the machine rose from run to run, as the unchanged transfer deck shows, so these runs do not show the saving that the decks run in turn show.
 
-OTHERCORNERS
+At ss_hot and ff_cold only runs after the change were made. Both printed every figure of the table below to the digit, and took 684 s (step part 310 s) and 713 s (step part 309 s).
 
 ### Earlier change, step bound
 
