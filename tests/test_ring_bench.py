@@ -306,3 +306,15 @@ def test_body_hints_every_running_level_of_the_bias():
     # a start from the disabled state keeps its own hint
     assert ".nodeset v(ibn)=0 v(xbias.core)=0" in ring_bench.body("", 0.35, bias_levels=levels, enable_at=1e-9)
     assert ".nodeset v(ibn)=0.35 v(ibp)=0.35 v(xbias.core)=0.35" in ring_bench.body("", 0.35)
+
+
+def test_each_point_saves_exactly_the_vectors_that_it_writes():
+    lines = ring_bench.control([(3, 0.3), (20, 0.35)], 0.7)
+    saves = [line for line in lines if line.startswith("save ")]
+    writes = [line for line in lines if line.startswith("wrdata ")]
+    assert len(saves) == len(writes) == 2
+    for save, write in zip(saves, writes):
+        assert save.split()[1:] == write.split()[2:]
+    for index, line in enumerate(lines):
+        if line.startswith("tran "):
+            assert lines[index - 1].startswith("save ")
