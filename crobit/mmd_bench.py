@@ -106,15 +106,22 @@ def divides(found, periods=1):
 
 
 def max_count_hz(corner, folder, header, cells):
-    """The highest of FREQUENCIES at which crobit_mmd divides by 24 and by 12, by bisection over the list. Each
-    ratio gets one whole period after the first edge that follows its reset, which keeps a run near 20 s."""
+    """The highest of FREQUENCIES at which crobit_mmd divides by 24 and by 12. The top of the list is tried first and
+    the rest is bisected only when it fails. Each ratio gets one whole period after the first edge that follows its
+    reset, which keeps a run near 20 s."""
     corner = _corner(corner)
-    low, high, best = 0, len(FREQUENCIES) - 1, None
+
+    def counts(frequency):
+        found, _, _ = count(corner, folder, header, cells, frequency, name=f"count_{frequency / 1e9:.0f}g")
+        return divides(found)
+
+    # The divider has counted at the top of the list at every corner, so one run usually settles it.
+    if counts(FREQUENCIES[-1]):
+        return FREQUENCIES[-1]
+    low, high, best = 0, len(FREQUENCIES) - 2, None
     while low <= high:
         middle = (low + high) // 2
-        frequency = FREQUENCIES[middle]
-        found, _, _ = count(corner, folder, header, cells, frequency, name=f"count_{frequency / 1e9:.0f}g")
-        if divides(found):
+        if counts(FREQUENCIES[middle]):
             best, low = middle, middle + 1
         else:
             high = middle - 1

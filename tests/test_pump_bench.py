@@ -171,6 +171,38 @@ def test_segments_leave_room_for_the_first_edge():
     assert segments[1][1] - segments[0][2] == pytest.approx(mmd_bench.HOLD)
 
 
+def counting_below(limit, tried):
+    """A stand-in for mmd_bench.count whose divider counts up to limit (Hz) and records every frequency tried."""
+    def count(corner, folder, header, cells, frequency, name="count"):
+        tried.append(frequency)
+        good = frequency <= limit
+        return {24: np.array([24.0 if good else 12.0]), 12: np.array([12.0])}, None, None
+    return count
+
+
+def test_max_count_takes_the_top_in_one_run(monkeypatch):
+    tried = []
+    monkeypatch.setattr(mmd_bench, "count", counting_below(20e9, tried))
+    assert mmd_bench.max_count_hz("tt", None, None, None) == 16e9
+    assert tried == [16e9]
+
+
+@pytest.mark.parametrize("limit", [8e9, 9e9, 10e9, 11e9, 12e9, 14e9, 15e9])
+def test_max_count_bisects_below_a_failed_top(monkeypatch, limit):
+    tried = []
+    monkeypatch.setattr(mmd_bench, "count", counting_below(limit, tried))
+    expected = max(frequency for frequency in mmd_bench.FREQUENCIES if frequency <= limit)
+    assert mmd_bench.max_count_hz("tt", None, None, None) == expected
+    assert tried[0] == 16e9
+    assert len(tried) <= 4
+
+
+def test_max_count_fails_when_nothing_counts(monkeypatch):
+    monkeypatch.setattr(mmd_bench, "count", counting_below(7e9, []))
+    with pytest.raises(mmd_bench.CountError):
+        mmd_bench.max_count_hz("tt", None, None, None)
+
+
 def test_search_brackets_a_known_threshold():
     calls = []
 

@@ -27,7 +27,7 @@ rst drives an NMOS on the dynamic node y of every flop. Pulling y low forces the
 
 ## Measured
 
-crobit.mmd_bench, with clk from a full-swing sine through a kit INVx1, controls through kit inverters, div loaded by crobit_pfd and the fixed mismatch draw. max_count_hz bisects the list 8, 9, 10, 11, 12, 14 and 16 GHz and needs one whole period at N = 24 and at N = 12, each after its own reset. It takes about 60 s of CPU at each corner.
+crobit.mmd_bench, with clk from a full-swing sine through a kit INVx1, controls through kit inverters, div loaded by crobit_pfd and the fixed mismatch draw. max_count_hz tries 16 GHz first and bisects the rest of the list (8, 9, 10, 11, 12 and 14 GHz) only when the divider miscounts there. It needs one whole period at N = 24 and at N = 12, each after its own reset. A run takes about 20 s of CPU, and one run settles it when the divider counts at 16 GHz.
 
 | corner | max_count_hz | every N from 12 to 24 at 11 GHz | N = 12, 15, 16, 24 at 2.5 GHz |
 |---|---|---|---|
