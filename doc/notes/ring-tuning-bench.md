@@ -28,9 +28,61 @@ The vtune limits are the larger of the two low compliance limits and the smaller
 
 ## Run time
 
-With the ring that steers a bias current, the whole bench took 530 to 680 s of CPU a corner (`/usr/bin/time -v python3 -m benches.tuning --corner NAME`, user time with the ngspice children), nearly all of it in the sweep at 7 to 10 s a transient. The machine was shared with other simulations at the time. Run side by side at tt, the bench took 558 s with the earlier ring, which had vtune on its feet, and 675 s with the present one, so the added tuning path costs about a fifth more. With `--plot` every band is also run at three inner vtune levels (160 transients, 1160 s at tt).
+The bench took 928 s of ngspice CPU at tt before the change below (`python3 -m benches.tuning --corner tt`, the four runs after the sweep two side by side, on a machine shared with four other simulations). The CPU of each run is read from the cpu.txt of its folder.
 
-A larger maximum step does not help (2.5 ps for codes 16 to 31 and 4 ps below, still 50 steps a cycle at the fastest band). A `crobit.ring_bench.sweep` of eight points at ff_cold with the larger steps took 47 s against 44 s and moved no frequency by more than 0.02 %, because ngspice's own error control sets the step at the edges. The time goes into the device evaluations of the whole loaded deck.
+| part | ngspice runs | CPU (s) |
+|---|---|---|
+| transconductor and pump compliance | 6 | 15 |
+| sweep, 64 transients of 2.2 ns | 1, and 4 retries | 355 + 25 |
+| drift, 61 ns | 1 | 145 |
+| start from enable, 129 ns | 1 | 296 |
+| bias gain, two transients of 6 ns | 1 | 35 |
+| divider search at 11, 14 and 16 GHz | 3 | 58 |
+
+Every transient deck places 326 transistors, 183 of them in the bias. A Newton iteration costs about 1.3 ms and ngspice takes about 3.1 of them a time point. The step sits at its limit through every transient (753 points at 3 ps and 1118 at 2 ps in a sweep point), so the cost follows the simulated time over the step. That gives 83 to 140 points a cycle in codes 0 to 15, 70 to 124 in codes 16 to 31, and 81 in the drift, start and bias gain runs, which run the 6.15 GHz band. In the start run the ring stands still until the bias comes up (its first edge is at 18 ns at tt).
+
+A sweep point's operating point takes about 1000 iterations (1.0 to 1.6 s), 22 to 30 % of the point, because direct Newton fails at every point and dynamic gmin stepping follows. At tt four points (codes 2 and 29 at the low limit, 15 and 26 at the high one) fail every stepping method from ph0 at 0.1 V. Each costs 5 to 7 s in the main run and 4 to 10 s in its retry.
+
+With `--plot` every band is also run at three inner vtune levels (160 transients).
+
+### Divider search
+
+The divider search now tries 16 GHz, the top of its list, and bisects the rest only when that fails. The divider counts at 16 GHz at every corner (Divider: design and measured figures, section Measured), so one run takes the place of three. Every other deck of the bench is unchanged to the character.
+
+| corner | divider search before (s) | after (s) | bench before (s) | after (s) |
+|---|---|---|---|---|
+| tt | 58 (3 runs) | 16 (1 run) | 928 | 888 |
+| ss_hot | 67 | 20 | 894 | 847 |
+| ff_cold | 69 | 27 | 992 | 950 |
+
+At tt both columns are whole runs, and the unchanged decks took 0.82 to 1.06 times their CPU before (1.00 in sum), because the load on the machine changed. At ss_hot and ff_cold one run of the bench supplied the unchanged parts of both columns, and the start run and divider search of the earlier code ran beside it.
+
+Every printed figure is the same before and after at all three corners, since the sweep, drift, bias gain and start decks are unchanged and both searches read 16 GHz:
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| f_low_ghz | 2.3827 | 2.0848 | 2.7934 |
+| f_high_ghz | 7.1084 | 6.7278 | 7.2297 |
+| overlap_min_pct | 10.0768 | 8.2410 | 10.6076 |
+| kv_6g_ghz_per_v (code) | 2.4286 (29) | 2.7577 (30) | 1.9084 (28) |
+| kv_min_ghz_per_v | 1.2337 | 1.5102 | 1.0796 |
+| kv_max_ghz_per_v | 2.4286 | 2.8097 | 1.9550 |
+| div_margin | 2.2509 | 2.3782 | 2.2131 |
+| bias_sensitivity_ghz_per_v | 53.3240 | 37.4655 | 69.9036 |
+| drift_ppm_per_ns | 0.2699 | 0.1487 | 0.3961 |
+| start_offset_ppm | 13.67 | 12.46 | 23.68 |
+
+The bench is still over the 600 s a corner planned.
+
+### Tried and not kept
+
+- 50 points a cycle (3.2 ps) in the drift, start and bias gain runs at tt. They took 97, 207 and 24 s against 145, 296 and 35 s, but the drift read 0.207 against 0.270 ppm/ns, the start offset −7.1 against −13.7 ppm and the bias gain 53.22 against 53.32 GHz/V.
+- The same step in the start run alone, up to 1 ns ahead of its measured span and 2 ps from there, through a Verilog-A element that bounds the step from a set instant. The run took 243 to 257 s against 296 s at tt, and the start offset read −13.55 against −13.67 ppm there, but −15.23 against −12.46 ppm at ss_hot and +4.40 against +23.68 ppm at ff_cold. The lead-in's step reaches the measured span through a slow state of the deck, which was not traced (vr of the sampler settles with a time constant of 96 to 216 ns).
+- Larger steps in the sweep. Against 3 ps, code 0 at the low limit moved −73 ppm at 4 ps for 9 % less CPU, −180 ppm at 5 ps, and stopped with a time step too small at 8 ps. Against 2 ps, code 31 at the high limit moved −480 ppm at 2.8 ps. The error grows with the square of step times frequency, while the CPU falls far more slowly than the number of points, so a larger step buys little for the frequency it moves.
+- `.option noopiter` in the sweep, to skip the direct Newton that fails at every point. Frequencies moved by up to 1.6 ppm, and code 2 at the low limit, which falls back to the other rail in the bench, converged from 0.1 V and read 0.145 % higher. Nodesets of every node from a solved point did the same.
+- A shorter sweep transient or a later window. A sweep point's frequency is read while the ring still slows by up to 0.3 % a cycle (code 20 at the low limit runs 0.9 % fast in its first measured cycle and 0.24 % slow in its last, against the mean), so the figure depends on the window and on the start state. For the same reason any change to the operating point that lets a different set of points fall back moves a band by up to 0.15 %.
+
+At tt the sweep alone takes about 380 s and the drift and start runs about 440 s, and none of them was made cheaper here without moving its figures. The bench can therefore come under 600 s only with new definitions of those figures (for example a sweep read on a settled ring), which were not tried.
 
 ## Numerical problems met
 
