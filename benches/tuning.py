@@ -3,6 +3,7 @@
 import argparse
 import json
 import os
+import resource
 import sys
 from pathlib import Path
 
@@ -61,6 +62,7 @@ def main(argv=None):
     parser.add_argument("--divider-cell", action="store_true",
                         help="load ph2 with the whole divider in reset instead of an inverter of its input size")
     arguments = parser.parse_args(argv)
+    started = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     corner = corners.corner(arguments.corner)
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "tuning" / corner.name).resolve()
@@ -120,6 +122,9 @@ def main(argv=None):
     print(f"bias_sensitivity_ghz_per_v = {bias_gain:.4f}")
     print(f"drift_ppm_per_ns = {abs(drift):.4f}")
     print(f"start_offset_ppm = {abs(settling):.2f}")
+    # every ngspice run is a child process that the bench waits for
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"ngspice_cpu_s = {used.ru_utime + used.ru_stime - started.ru_utime - started.ru_stime:.0f}")
     return 0
 
 
