@@ -8,10 +8,12 @@ the reset sequence, a binary band search, the handoff to the sampling loop, lock
 Crobit is a pre-layout design on the ASAP7 low-threshold FinFET models at 0.7 V ±5% and -40 to 125 °C.
 
 This release holds every analog block in transistors, the controller in SystemVerilog and the behavioural model.
-The ring's bias node is driven by a low-impedance line, so the transistor runs hold no node of any block. At every
-loop point the loop bench measures the loop gain in situ on the whole transistor deck, and a model step built on
-those figures follows the transistor loop's step response. The model bench itself still runs on the block
-benches' figures. The duty-cycle monitor, the doubled wire loads and the logic's flow follow.
+The ring's bias node is driven by a low-impedance line, so the transistor runs hold no node of any block. The loop
+bench ends every point with twelve reference cycles of the whole transistor deck, started at the charge zero that
+its in-situ runs find, with clr released as the controller does and the transistor act latch judged. The model of
+record, the model bench's, still runs on the block benches' figures, whose Kpd·Kcp is 0.70 to 0.81 of the loop's
+own, so its bandwidth, peaking and lock time are not yet those of the transistor loop. The duty-cycle monitor, the
+doubled wire loads and the logic's flow follow.
 
 ## Block diagram
 
@@ -152,14 +154,14 @@ Two commands do all the set-up on a fresh machine:
 
 | command | what it does |
 |---|---|
-| `make lock` | builds the netlist, presets the loop at 6.0 GHz at tt and runs the whole transistor deck from a fifth of a period, printing its figures (`CORNER=ss_hot NDIV=12` for others) |
+| `make loop` | builds the netlist, presets the loop at 6.0 GHz at tt and runs the split run as the sign-off does, with a line of progress on stderr for every run and stage (`CORNER=ss_hot NDIV=12` for others) |
 | `make check` | installs the Python packages, builds the gm/ID tables and runs the tests (pytest) |
 
 Other jobs of the Makefile:
 
 | command | what it does |
 |---|---|
-| `make loop` | the split run of the loop bench at one point (`CORNER`, `NDIV`), as the sign-off runs it |
+| `make lock` | the whole transistor deck at one point from a fifth of a period, with clr released as the controller does, printing its figures and the trend of its last sixteen cycles (about two hours of wall time at tt, N = 24) |
 | `make tuning` | every band at both vtune limits at one corner |
 | `make model` | the model bench at one corner: lock time over every channel, bandwidth, peaking and the jitter estimate |
 | `make logic` | the controller's reset test in Icarus and its closed-loop bench through d_cosim |
