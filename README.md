@@ -42,7 +42,7 @@ doubled wire loads and the logic's flow follow.
 
 Every figure names the run that made it and whether it comes from the transistor schematic, the split run, the
 model or an estimate. The split run (transistor schematic with the ring and divider as fitted behavioural blocks
-for the settling, then seven reference cycles of the whole transistor deck) is described in the note on the split
+for the settling, then twelve reference cycles of the whole transistor deck) is described in the note on the split
 run. "CI" figures come from `.ci/run` on a clean clone of this release with an empty HOME (`signoff run
 signoff/crobit.toml`, one run folder a point); "standalone" runs are `python3 -m benches.<bench> --corner C`.
 
@@ -54,18 +54,21 @@ signoff/crobit.toml`, one run folder a point); "standalone" runs are `python3 -m
 | Kv on the band of 6.0 GHz (GHz/V) | ≤ 2.5 (plan, tt) | 2.43 | 2.76 | 1.91 | same, mean over the vtune range; 3.42 local at the lock point in situ (tt, N = 24) |
 | ring's gain from its bias node, 6.0 GHz band (GHz/V) | near Kv (plan) | 53.3 | 37.5 | 69.9 | same |
 | ring's drift at constant vtune, 10 to 60 ns (ppm/ns) | ≤ 1.5 (plan) | 0.27 | 0.15 | 0.40 | same |
-| locked at N = 24 | 1 | 1 | 1 | 1 | split run, CI |
+| locked at N = 24 | 1 | 1 | 1 | 1 | split run, CI; act of the transistor latch low in every slice |
 | locked at N = 12 | 1 | 1 | 1 | 1 | same |
-| static phase error (ps) | ≤ 5 | 3.08 (N = 24), 0.04 (N = 12) | 1.70 (N = 24), **7.65** (N = 12) | 2.70 (N = 24), 0.57 (N = 12) | twin of the slice, same runs; printed only for a locked point |
-| reference spur at N = 24 (dBc) | ≤ −32 | −53.6 | −54.4 | −65.9 | same |
+| slice's trend over samples 1 to 5, N = 24 and 12 (ps a cycle) | within ±0.01 for a static error | 0.032, 0.045 | −0.371, 0.093 | −0.084, 0.035 | whole-deck slice from the in-situ charge zero, same runs |
+| static phase error (ps) | ≤ 5 | not printed: trend over 0.01 | not printed: trend over 0.01 | not printed: trend over 0.01 | same; printed only for a locked point whose trend is within 0.01 ps a cycle |
+| charge zero and slice's mean of samples 1 to 5, N = 24 (ps) |  | −1.10, −1.17 | 1.72, −1.43 | −2.40, −2.94 | in-situ gain run and slice, same runs |
+| charge zero and slice's mean of samples 1 to 5, N = 12 (ps) |  | 0.97, 0.97 | 7.06, 6.33 | −1.31, −1.47 | same |
+| settling run's static error and spread, N = 24 and 12 (ps) |  | 3.31, 0.66; 0.06, 0.59 | 0.24, 0.38; 8.65, 0.33 | 2.03, 0.08; 0.22, 0.00 | split run's settling (behavioural ring, divider, PFD and pump), magnitude, same runs |
+| reference spur at N = 24 (dBc) | ≤ −32 | −56.7 | −52.7 | −64.6 | slice, five cycles ahead of the step, same runs |
 | power at N = 24 (mW) | ≤ 13 | 3.14 | 2.79 | 3.53 | same, every analog block with the bias line's 2 mA output stage |
-| settling static error and spread, N = 24 (ps) | | 3.32, 0.66 | 0.19, 0.45 | 2.03, 0.08 | split run's settling, same runs |
-| slice decay a cycle, transistor and model in situ, N = 24 | above its fit error | 0.055 ± 0.010, 0.060 | 0.284 ± 0.018, 0.331 | 0.106 ± 0.015, 0.071 | slice minus its twin, and the model's step, same runs |
-| model agreement, N = 24, in situ and on block figures (%) | ≤ 20 | 2.71, 13.8 | 6.15, 55.1 | 16.8, 12.8 | same |
-| Kpd·Kcp and Kv in situ against the model's figures, N = 24 | | 0.70, 1.03 | 0.73, 1.01 | 0.81, 1.10 | in-situ runs, same runs |
-| sampler's pull against the loop's correction, N = 24 | ≤ 0.1 (plan) | −0.03 | 3.50 | −0.35 | same |
-| capture reach, N = 24 and 12 (ppm) | | 244, 357 | 275, 371 | 183, 298 | split run, from measured Kpd, end-to-end Kcp, Kv and linear range |
-| preset error, N = 24 and 12 (ppm) | ≤ 90 | 65.9, 71.0 | 67.4, 53.4 | 27.5, 40.8 | preset runs of the whole deck, same runs |
+| slice decay a cycle, transistor, model of record and model in situ, N = 24 | above its fit error | 0.036 ± 0.009, 0.099, 0.066 | 0.294 ± 0.017, 0.069, 0.335 | 0.102 ± 0.013, 0.158, 0.071 | slice minus its twin, and the models' steps, same runs |
+| model agreement, N = 24, model of record and in situ (%) | ≤ 20 | **23.0**, 10.4 | **57.3**, 5.3 | 13.9, 18.6 | same; the model of record takes the block benches' figures, as the model bench |
+| Kpd·Kcp and Kv in situ against the model's figures, N = 24 |  | 0.69, 1.03 | 0.75, 1.01 | 0.80, 1.10 | in-situ runs, same runs |
+| sampler's pull against the loop's correction, N = 24 | ≤ 0.1 (plan) | 0.03 | 3.59 | −0.37 | same |
+| capture reach, N = 24 and 12 (ppm) |  | 244, 357 | 277, 371 | 183, 298 | split run, from measured Kpd, end-to-end Kcp, Kv and linear range |
+| preset error, N = 24 and 12 (ppm) | ≤ 90 | 65.0, 76.6 | 48.8, 79.5 | 28.1, 64.9 | preset runs of the whole deck, same runs |
 | lock time over N = 12 to 24 (µs) | ≤ 3 | 2.78 | 3.48 | 2.71 | model, `model`, CI |
 | closed-loop bandwidth (MHz) | 4 to 20 | 7.48 to 10.20 | 4.34 to 6.16 | 11.28 to 18.13 | same, on the block benches' gain |
 | peaking (dB) | ≤ 2 | 0.94 | 1.02 | 1.00 | same |
@@ -81,14 +84,27 @@ model bench now start the bias at its running levels, because the filtered line 
 0 V, which the logic's 32-cycle wait after enable covers but the short block decks did not (note on the ring
 pulling its bias line).
 
-The slice's step response is the difference between the slice and a twin run of the same deck without the step,
-run side by side, so the start transient and any drift cancel (note on the slice). Beside them the loop bench
-runs the whole deck at the slice's state with vtune forced, and prints Kpd·Kcp, the sampler's loss and pull and
-the local Kv against the figures that the model takes from the block benches (note on the loop gain in situ).
-Kpd·Kcp in situ is 0.70 to 0.81 of the block bench's end-to-end figure and the local Kv within 10 % of the
-fitted ring's. A model step built on the in-situ figures follows the transistor slice within 2.7 % (tt), 6.2 % (ss_hot) and 16.8 % (ff_cold) at N = 24,
-where the model on the block figures is 12.8 to 55 % off. The model bench still runs on the block figures. The
-sampler's pull is small at tt but 3.5 times the loop's own correction at ss_hot, N = 24 (`sampler_pull`).
+The slice starts the whole transistor deck at the in-situ charge zero, the sampling error at which the charge into
+vtune over a cycle, leakage included, is zero with vtune forced where the ring runs on the channel (note on the
+whole-deck slice). Its trend over samples 1 to 5 decides what it prints. Within 0.01 ps a cycle the loop sits at its
+own equilibrium and the mean of those samples is the static error. Beyond it no static error is printed, and a twin
+of the same deck without the step gives the step response as the difference of the two. In this CI every point's
+trend lay beyond 0.01 ps a cycle, so the twin ran at every point and no static error is on record
+(`static_phase_error` in the pending list). The loop does not hold at the charge zero. At tt and at ff_cold,
+N = 12 it rises from it by 0.03 to 0.05 ps a cycle and at ss_hot, N = 12 by 0.09. At ff_cold, N = 24 it falls by
+0.08 ps a cycle, and at ss_hot, N = 24, whose loop corrects 0.29 of an error a cycle, by 0.37 ps a cycle, from
+1.72 ps to about −1.4 ps. With vtune forced the window's
+charge flows into a fixed voltage, while in lock the filter's resistor moves vtune during the window and the
+sampler's pull follows the sampling phase, and neither enters the charge zero.
+
+model_agreement is now read on the model of record, the model bench's loop on the block benches' figures. Its step
+is 23.0 % (tt), 57.3 % (ss_hot) and 13.9 % (ff_cold) off the slice at N = 24, so the row is open again
+(`model_agreement`). The model on the in-situ figures (Kpd·Kcp, Kv and the sampler's kick measured on the whole
+deck of the same point) is printed beside it as the check on those figures and follows the slice within 10.4 %,
+5.3 % and 18.6 %. The model's bandwidth,
+peaking and lock time rest on block figures whose Kpd·Kcp is 0.69 to 0.81 of the loop's own, which would put the
+least bandwidth near 3.2 MHz at ss_hot on the loop's own gain, under the 4 MHz row. The sampler's pull is small at
+tt but 3.6 times the loop's own correction at ss_hot, N = 24 (`sampler_pull`).
 
 The settling run lasts three times the model's count of cycles to lock, at most 240 cycles, because the transistor
 loop's integral tail runs at about 0.7 of the model's gain. The split deck's fitted ring bounds the time step to
@@ -96,15 +112,18 @@ loop's integral tail runs at about 0.7 of the model's gain. The split deck's fit
 settling cycle's CPU to about a third with the sampled errors within 0.01 ps of the 3 ps run (note on the loop
 bench's run time). With the cap at 240, tt, N = 12 runs 179 cycles and locks (note on the split run).
 
-`make lock`, the whole transistor deck at tt and N = 24 from a fifth of a period (149 cycles), was run once on a
-clean clone of this release's cells and whole-deck bench (commit ec9509e, before the split deck's step bound, which
-the whole deck does not use). It prints locked = 0. The sampled error fell from 32.5 ps through zero at about
-cycle 50, undershot to −7.7 ps at cycle 70 and came back on the integral tail at 0.04 ps a cycle to −4.68 ps at
-cycle 149, with no cycle slip and a spread of 0.57 ps over the last 16 cycles, which the lock criterion accepts.
-The point fails on act, which went high at 3.47 ns, inside the 4 ns lead-in: the transistor divider runs from
-reset before the first reference edge, so the PFD sees divided edges alone, and the bench holds clr low, so the
-flag stays set. The split run places its behavioural divider on the reference edge and does not meet this. The
-run took 7480 s of ngspice CPU (6622 s of it the whole deck) and 2 h 23 min of wall time.
+`make lock`, the whole transistor deck at tt and N = 24 from a fifth of a period, was run once on this release's
+bench before the bias rows were lumped (commit 86ab4f5, unlumped bias, 3 ps limit), to its cap of 149 cycles.
+It prints locked = 1. clr is held high until half a cycle after the first reference edge, which falls on the
+divider's first edge, and the transistor act latch stayed low. The sampled error fell from 32.5 ps through zero
+at about cycle 50, undershot to −7.7 ps at cycle 70 and came back on the integral tail to −4.68 ps at cycle 149,
+still rising 0.034 ps a cycle over the last 16 cycles, with no cycle slip and a spread of 0.52 ps. So the run did
+not reach its own settled end (a trend within 0.01 ps a cycle) within the cap, and its −4.9 ps (mean of the last
+16 cycles) is not a settled static error. The slice of the same point starts at the in-situ charge zero (−1.10 ps)
+and rises from it, and the split run's settling ended at −3.31 ps. The run took 5525 s of ngspice CPU (4843 s of
+it the whole deck) and 1 h 41 min of wall time on a machine loaded by five to sixteen processes.
+
+![make lock at tt, N = 24: the whole transistor deck from a fifth of a period](doc/plots/lock_whole_tt.png)
 
 The figure below is drawn from the record (loop.json) of a standalone split run at tt and N = 24 on an earlier
 release's bench and cells.

@@ -103,18 +103,23 @@ noise, but every whole-deck run would need the edges' times, taken from the pres
 ## CPU of a point
 
 ngspice CPU in seconds of each loop point in this release's CI (`.ci/run` on a clean clone), from the bench's
-`ngspice_cpu_*` lines, and the settling run of the CI before the step bound. The machine ran up to 14 processes
-on 8 cores through most of the run, and the same whole-deck runs took about 1.5 times the CPU they took in the CI
-before (slice at tt, N = 24: 454 s against 292 s), so the columns other than settling are not a saving or a loss.
+`ngspice_cpu_*` lines. Other is the block runs, the model's settling run, the model steps and the leakage run. The
+machine ran up to sixteen processes on 8 cores in the first half of the run, where the same deck takes about 1.3
+to 1.5 times its CPU on a quiet machine.
 
-| point | settling cycles | settling | settling before | slice and twin | in-situ | presets | tuning runs | all |
+| point | settling cycles | tuning runs | presets | settling | in-situ | slice and twin | other | all |
 |---|---|---|---|---|---|---|---|---|
-| tt, N = 24 | 149 | 509 | 1009 | 909 | 622 | 482 | 488 | 3142 |
-| ss_hot, N = 24 | 158 | 554 | 1107 | 863 | 611 | 710 | 574 | 3534 |
-| ff_cold, N = 24 | 149 | 457 | 1067 | 1420 | 1026 | 1267 | 582 | 4847 |
-| tt, N = 12 | 179 | 563 | 1124 | 722 | 498 | 243 | 453 | 2600 |
-| ss_hot, N = 12 | 230 | 795 | 1107 | 748 | 544 | 644 | 616 | 3446 |
-| ff_cold, N = 12 | 240 | 719 | 1087 | 1443 | 1008 | 540 | 568 | 4383 |
+| tt, N = 24 | 149 | 334 | 260 | 226 | 353 | 755 | 89 | 2017 |
+| ss_hot, N = 24 | 161 | 376 | 359 | 265 | 295 | 719 | 92 | 2105 |
+| ff_cold, N = 24 | 149 | 430 | 808 | 239 | 488 | 1179 | 82 | 3226 |
+| tt, N = 12 | 179 | 316 | 132 | 250 | 110 | 653 | 80 | 1542 |
+| ss_hot, N = 12 | 240 | 295 | 126 | 329 | 111 | 647 | 114 | 1621 |
+| ff_cold, N = 12 | 240 | 384 | 612 | 385 | 223 | 1075 | 85 | 2764 |
 
-Every point is still over the 1200 s planned. The whole-deck runs now take most of it, and at ff_cold they run at
-1.5 ps.
+Against the CI before (3142 s at tt, N = 24 to 4847 s at ff_cold, N = 24) the savings come from the bias's rows lumped
+with solved offsets in every deck of a point (note on the bias's mismatch: settling 329 to 219 s, in-situ runs 420
+to 261 s, slice and twin 735 to 595 s at tt, N = 24 in standalone runs) and from the in-situ runs other than the gain
+run at N = 24 only. Every point is still over the 1200 s
+planned. tt and ss_hot at N = 12 are within the 1800 s allowed, and the other four over it, ff_cold most, because
+its whole-deck runs fall back to the 1.5 ps limit. The twin runs at every point whose trend exceeds 0.01 ps a cycle,
+which was every point of this CI (pending `loop_cost`).

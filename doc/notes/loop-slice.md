@@ -32,21 +32,27 @@ on the in-situ figures is printed beside it (`step_error_insitu_pct`).
 
 ## Results
 
-Runs of this release's loop bench on the transistor schematic, standalone (`python3 -m benches.loop`), one run
-folder a point:
+Split run in CI on this release (`.ci/run` on a clean clone, the README's run), transistor schematic for the slice
+and its twin. Every point's trend lay beyond 0.01 ps a cycle, so the twin ran at every point and no static error
+was printed.
 
-| point | charge zero (ps) | slice, samples 1 to 5 (ps) | trend (ps a cycle) | twin's last sample (ps) | settling run's static (ps) | act | locked |
-|---|---|---|---|---|---|---|---|
-| tt, N = 24 | −1.10 | −1.17 | 0.032 ± 0.008 | −0.71 | −3.31 | low | 1 |
-| ss_hot, N = 12 | 5.64 | 5.08 | 0.075 ± 0.014 | 6.10 | 8.20 | low | 1 |
+| point | charge zero (ps) | slice, samples 1 to 5 (ps) | trend (ps a cycle) | settling run's static, magnitude (ps) | decay a cycle | act | locked | slice and twin CPU (s) |
+|---|---|---|---|---|---|---|---|---|
+| tt, N = 24 | −1.10 | −1.17 | 0.032 ± 0.008 | 3.31 | 0.036 ± 0.009 | low | 1 | 755 |
+| ss_hot, N = 24 | 1.72 | −1.43 | −0.371 ± 0.064 | 0.24 | 0.294 ± 0.017 | low | 1 | 719 |
+| ff_cold, N = 24 | −2.40 | −2.94 | −0.084 ± 0.017 | 2.03 | 0.102 ± 0.013 | low | 1 | 1179 |
+| tt, N = 12 | 0.97 | 0.97 | 0.045 ± 0.007 | 0.06 | 0.036 ± 0.008 | low | 1 | 653 |
+| ss_hot, N = 12 | 7.06 | 6.33 | 0.093 ± 0.012 | 8.65 | 0.015 ± 0.004 | low | 1 | 647 |
+| ff_cold, N = 12 | −1.31 | −1.47 | 0.035 ± 0.014 | 0.22 | 0.101 ± 0.013 | low | 1 | 1075 |
 
-Neither point holds at the charge zero. At tt, N = 24 the twin rises from −1.14 to −0.71 ps over eleven cycles,
-slowing from 0.065 to 0.055 ps a cycle, and at ss_hot, N = 12 it rises faster toward the end (0.14 ps a cycle),
-toward the settling run's 8.2 ps. So the in-situ charge zero, read with vtune forced, is not the closed loop's
-equilibrium, and the static error stays unprinted at both points (pending `static_phase_error`). With vtune forced
-the window's charge flows into a fixed voltage, while in lock the filter's resistor moves vtune during the window,
-and the sampler's pull on the ring changes with the sampling phase. Neither enters the charge zero. CI's figures at
-every point are in the README.
+The loop does not hold at the charge zero. At tt, N = 24 the standalone twin of the same point rose from −1.14 to
+−0.71 ps over eleven cycles, slowing from 0.065 to 0.055 ps a cycle, and `make lock` at that point was still at
+−4.68 ps and rising 0.034 ps a cycle after 149 cycles (README). At ss_hot, N = 24, whose loop corrects 0.29 of an
+error a cycle, the slice fell from 1.72 ps to about −1.4 ps within its first cycles. So the in-situ charge zero,
+read with vtune forced, is not the closed loop's equilibrium. With vtune forced the window's charge flows into a
+fixed voltage, while in lock the filter's resistor moves vtune during the window, and the sampler's pull on the
+ring changes with the sampling phase. Neither enters the charge zero. The static error stays open
+(`static_phase_error`).
 
 ## Failures and fixes
 
