@@ -8,14 +8,15 @@ from . import ROOT
 MODEL = ROOT / "model"
 BLOCKS = MODEL / "crobit_model.sp"
 SOURCES = ("crobit_ring_va.va", "crobit_div_va.va")
+PROBE = "crobit_div_probe.va"  # loaded by every deck around the transistor crobit_top
 
 
-def compile_models(folder):
-    """Compile every Verilog-A block into folder and return the .osdi paths."""
+def compile_models(folder, sources=SOURCES):
+    """Compile the Verilog-A blocks into folder and return the .osdi paths."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     built = []
-    for name in SOURCES:
+    for name in sources:
         source, target = MODEL / name, folder / name.replace(".va", ".osdi")
         done = subprocess.run(["openvaf", str(source), "-o", str(target)], capture_output=True, text=True)
         if done.returncode != 0 or not target.exists():

@@ -9,7 +9,7 @@ import threading
 
 import numpy as np
 
-from . import ROOT, lumping, measure, spice
+from . import ROOT, behavioural, lumping, measure, spice
 
 F_REF = 250e6
 T_REF = 1 / F_REF
@@ -34,6 +34,7 @@ R_FILTER, C1, C2 = 2.5e3, 80e-12, 2e-12
 SHUNTS = (1e12, 1e10, 1e9)
 _LOWEST_SHUNT = {}  # (run folder of a point, split deck): index in SHUNTS of the lowest shunt that a run without a start took
 _LUMPING = threading.Lock()  # one solve of the bias's rows for runs started side by side
+_PROBE = threading.Lock()  # one build of the divider probe for runs started side by side
 
 
 @dataclasses.dataclass
@@ -44,14 +45,23 @@ class Setup:
     cells: object
     lumped_bias: bool = False  # the bias's static rows as one instance each in the decks of this setup
     _lumped: dict = dataclasses.field(default_factory=dict, init=False, repr=False, compare=False)
+    _probe: list = dataclasses.field(default_factory=list, init=False, repr=False, compare=False)
 
     def deck(self, title, body, control, seed=None):
         cells, fixed = self.cells, None
         if self.lumped_bias:
             lumped = self.bias_rows(seed)
             cells, fixed = lumped.cells, lumped.fixed
+        if PROBE_MODEL in body:
+            control = [*behavioural.load_lines(self.probe()), *control]
         return spice.deck(title, self.header, cells, body, control, self.folder, corner=self.corner, seed=seed,
                           fixed=fixed)
+
+    def probe(self):
+        with _PROBE:
+            if not self._probe:
+                self._probe.extend(behavioural.compile_models(self.folder / "probe", (behavioural.PROBE,)))
+            return self._probe
 
     def bias_rows(self, seed=None):
         """The bias's rows lumped at the corner and draw, solved once for each seed of the setup. The block benches
@@ -76,8 +86,19 @@ def controls(band, gm_code, pump_code, ndiv, *, gm_on, pump_on, preset=0, dzw=1)
     return levels
 
 
+# DIVIDER PROBE
+# At ff_cold the kit's BSIM-CMG sends the Newton iterates of a 3 ps step across the falling edge of div to nan,
+# and no shorter retry recovers (note on the loop bench's run time). The probe senses the divider's clock, the
+# stretch flop's input and div without loading them, and bounds the step from the rising clock edge that takes div
+# low until div has fallen.
+PROBE_MODEL = "crobit_div_probe"
+PROBE_STEP = 1e-12
+PROBE_LINES = [f".model {PROBE_MODEL} {PROBE_MODEL}",
+               f"nprobe vdd_ip 0 xtop.xmmd.ck xtop.xmmd.xst.x div {PROBE_MODEL} fine_step={PROBE_STEP:.1e}"]
+
+
 def body(levels, ref_delay, vtune_force=None, initial=None, shunt=SHUNTS[0], kick=0.0, top=None, reference=None,
-         clear_until=None):
+         clear_until=None, probe=True):
     """The deck around crobit_top, or around the text of another top level given as top: its own supply, control
     levels and reference through kit inverters, and the spine. reference replaces the source line of the
     reference, a pulse from ref_delay on. clr is high until clear_until and low after it, as the controller drives
@@ -122,6 +143,8 @@ def body(levels, ref_delay, vtune_force=None, initial=None, shunt=SHUNTS[0], kic
             "level_high" if levels[name] else "level_low" for name in CONTROLS]
     lines.append("xtop vdd_ip 0 ref " + " ".join(pins) + f" out div act {name}")
     lines.append(f"cspine out 0 {{{SPINE_F:.3e}*cscale}}")
+    if top is None and probe:
+        lines += PROBE_LINES
     if vtune_force is not None:
         lines += [f"vforce vtune_source 0 {vtune_force:.6f}", f"rforce vtune_source {VTUNE} 10"]
     initial = {RING_KICK: kick} | (initial or {})
@@ -179,7 +202,8 @@ def run_started(setup, name, stop, vectors, make_body, prefix=(), step=None, sta
             body_text += nodeset_lines(start.nodes, body_text)
         # At ff_cold the kit's BSIM-CMG sent the whole deck's Newton iterates to nan at a 3 ps step limit (a preset
         # run stopped at 3.08 ns with the step collapsed) and ran through at 1.5 ps, so such a run is repeated once
-        # at half the limit. A failed operating point goes to the next start instead.
+        # at half the limit. The divider probe keeps such runs at 3 ps at ff_cold, and the rerun stays as the
+        # safety net. A failed operating point goes to the next start instead.
         for tried in (first, first / 2) if first == limit else (first,):
             text = setup.deck(name, body_text, [*prefix, *transient(stop, vectors, tried, first_step=first_step)])
             try:

@@ -355,3 +355,28 @@ def test_transient_starts_at_the_first_step_under_its_limit():
     assert split_run[1] == "tran 3.000e-12 1.000000e-08 0.000000e+00 3.000e-11"
     # a first step above the limit is held to the limit
     assert loop_bench.transient(1e-8, ["v(a)"], 3e-12, first_step=30e-12)[1] == plain[1]
+
+
+# DIVIDER PROBE
+
+def test_every_transistor_deck_holds_the_divider_probe():
+    levels = loop_bench.controls(27, 3, 3, 24, gm_on=True, pump_on=False)
+    text = loop_bench.body(levels, 4e-9)
+    assert all(line in text.split("\n") for line in loop_bench.PROBE_LINES)
+    # it senses the clock, the stretch flop and the output, on the same supply as the divider
+    assert "nprobe vdd_ip 0 xtop.xmmd.ck xtop.xmmd.xst.x div crobit_div_probe" in text
+    top = ".subckt split_top vdd vss\n.ends split_top"
+    assert loop_bench.PROBE_MODEL not in loop_bench.body(levels, 4e-9, top=top)
+
+
+def test_a_deck_with_the_probe_loads_it_ahead_of_the_netlist(monkeypatch, tmp_path):
+    from crobit import corners
+    decks = []
+    monkeypatch.setattr(spice, "deck", lambda title, header, cells, body, control, folder, **_: decks.append(control))
+    setup = loop_bench.Setup(corners.corner("tt"), tmp_path, None, None)
+    levels = loop_bench.controls(27, 3, 3, 24, gm_on=True, pump_on=False)
+    setup.deck("with", loop_bench.body(levels, 4e-9), ["tran 3p 1n"])
+    setup.deck("without", loop_bench.body(levels, 4e-9, probe=False), ["tran 3p 1n"])
+    loaded, plain = decks
+    assert loaded[0].startswith("pre_osdi ") and loaded[0].endswith("crobit_div_probe.osdi") and loaded[1:] == plain
+    assert (tmp_path / "probe" / "crobit_div_probe.osdi").exists()

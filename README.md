@@ -162,10 +162,11 @@ the split deck's step bound in brackets):
 | tuning (ngspice s, four runs side by side) | 1556 | 1410 | 1589 |
 
 Every loop point is over the 1200 CPU seconds planned and the model bench over its 480 s (pending `loop_cost` and
-`model`). At ff_cold the whole-deck runs after the first fall back to the 1.5 ps step limit (note on the loop
-bench's run time). The model bench's 13 step decks take the split deck's step bound too (2 ps about the reference
-edges and track windows, 10 ps between) and cost 41 to 45 s a corner in CI, against 125 to 152 s in standalone
-runs before the bound, with every figure of the bench within 0.02 % (note on the model bench's cost).
+`model`). At ff_cold the whole-deck runs after the first fell back to the 1.5 ps step limit in these runs, and a step
+bound at the divider's falling output edge now keeps them at 3 ps (note on the loop bench's run time). The model
+bench's 13 step decks take the split deck's step bound too (2 ps about the reference edges and track windows, 10 ps
+between) and cost 41 to 45 s a corner in CI, against 125 to 152 s in standalone runs before the bound, with every
+figure of the bench within 0.02 % (note on the model bench's cost).
 
 ## Using it
 

@@ -45,8 +45,8 @@ every step.
 
 ## The 1.5 ps fallback at ff_cold
 
-At ff_cold the whole-deck runs after the first preset fall back to a 1.5 ps limit, which doubles their CPU. Only
-one run has to fail for that, because every later run of the point starts from the preset's Start and keeps its
+Without a step bound at the divider, the whole-deck runs at ff_cold after the first preset fell back to a 1.5 ps
+limit, which doubled their CPU. Only one run has to fail for that, because every later run of the point starts from the preset's Start and keeps its
 limit. We reran the failing preset of a standalone `python3 -m benches.loop --corner ff_cold --ndiv 24` (preset1:
 band 27, vtune 0.4452 V forced, reference delay 3.848 ns, 10 GΩ shunt, stop 16.15 ns) by hand in scratch
 folders. At 3 ps it stops at 7.3787 ns after 64.7 s, and the bench's rerun at 1.5 ps took 227.6 s.
@@ -95,10 +95,56 @@ fell back is preset and measured on a ring that differs by that much from the on
 deck that runs through at a reference delay of 4 ns, the same breakpoint moves the later rising crossings of ph1 by up
 to 0.08 ps with alternating sign, which is the interpolation noise of the 3 ps grid.
 
-No change to the deck that leaves the figures in place has been found, so the fallback stays. A fix at the root needs
-voltage limiting in the kit's compiled BSIM-CMG or a retry from the last accepted point in ngspice, and the project
-holds neither. A step bound ahead of every divider output edge would remove the fallback at the cost of that grid
-noise, but every whole-deck run would need the edges' times, taken from the preset's ring crossings.
+### Divider probe
+
+Every deck around the transistor crobit_top holds a Verilog-A probe (crobit_div_probe), compiled with OpenVAF and
+loaded by `pre_osdi` ahead of the netlist. It senses three nodes of crobit_mmd and bounds the step to 1 ps while all
+three conditions hold:
+
+| node | condition | reason |
+|---|---|---|
+| ck | above 0.2 vdd | the clock edge has started |
+| x of the stretch flop (Xst) | above vdd/2 | qs will rise on this edge |
+| div | above 0.1 vdd | div has not fallen yet |
+
+The probe has no contribution, so it draws no current and loads no node. x is high on a rising clock
+with div high only on the edge that takes div low. On the edge before it, which raises qr, x is still low from the
+cycle before, so the bound covers only the clock edge and the fall of div, about 25 time points a divider edge. The
+bench's rerun at 1.5 ps stays as a safety net.
+
+A first probe bounded the step from the rise of qr, one ring cycle (167 ps) ahead of the edge. At tt it moved the
+later crossings of ph1 by up to 0.45 ps with a steady trend (the ring ran 27 ppm fast), because the transistor ring's
+period depends on the step, so we narrowed the bound to the clock edge.
+
+We compared decks of the preset's form (transconductor code from the controller's table, VR and VS started at vdd/2)
+with and without the probe, one run each, started side by side on a shared machine:
+
+| deck | probe | result | ngspice CPU | rows | ph1 rising crossings against no probe |
+|---|---|---|---|---|---|
+| tt, band 28, vtune 0.431711 V, reference at 4 ns, 16.3 ns | none | runs through | 118.3 s | 5492 | |
+| | qr window | runs through | 126.1 s | 5961 | up to 0.45 ps, mean -0.20 ps |
+| | clock edge | runs through | 135.8 s | 5599 | up to 0.089 ps, mean 0.035 ps |
+| ff_cold, band 27, vtune 0.4452 V, reference at 3.848 ns, 8 ns | none | runs through | 67.0 s | 2700 | |
+| | qr window | runs through | 80.4 s | 2932 | up to 0.13 ps, mean -0.05 ps |
+| | clock edge | runs through | 74.9 s | 2740 | up to 0.022 ps, mean 0.008 ps |
+
+The falling sampler pulse moved by under 0.002 ps in every run with the clock-edge probe. div itself falls 0.5 to
+0.75 ps earlier, because its edge is resolved at 1 ps where it was interpolated across 3 ps. The CPU of these runs
+is not a clean figure, because other benches ran on the machine. The rows, which count the accepted time points,
+rise by 2 % at tt. Note that the ff_cold deck of this table ran through without the probe too: it starts the sampler
+from vdd/2 and without the preset's nodeset, so it is not the failing deck of the bench.
+
+We ran a standalone `python3 -m benches.loop --corner ff_cold --ndiv 24` with the probe (three ngspice runs at
+most side by side). Its preset1 is the failing deck above (band 27, vtune 0.4452 V forced, reference delay
+3.848 ns, stop 16.15 ns). It ran through at 3 ps in one run, and every whole-deck run of the point kept the 3 ps
+limit:
+
+| run | limit | ngspice CPU | before the probe |
+|---|---|---|---|
+| preset0 | 3 ps | 46.1 s | |
+| preset1 | 3 ps | 131.6 s | 64.7 s to the stop at 7.3787 ns, then 227.6 s at 1.5 ps |
+| insitu_kv_low, insitu_kv_high | 3 ps | 29.4 s, 27.1 s | |
+| insitu_gain, insitu_kick | 3 ps | 132.7 s, 154.0 s | |
 
 ## CPU of a point
 
@@ -121,5 +167,5 @@ with solved offsets in every deck of a point (note on the bias's mismatch: settl
 to 261 s, slice and twin 735 to 595 s at tt, N = 24 in standalone runs) and from the in-situ runs other than the gain
 run at N = 24 only. Every point is still over the 1200 s
 planned. tt and ss_hot at N = 12 are within the 1800 s allowed, and the other four over it, ff_cold most, because
-its whole-deck runs fall back to the 1.5 ps limit. The twin runs at every point whose trend exceeds 0.01 ps a cycle,
+its whole-deck runs fell back to the 1.5 ps limit in this CI, before the divider probe. The twin runs at every point whose trend exceeds 0.01 ps a cycle,
 which was every point of this CI (pending `loop_cost`).

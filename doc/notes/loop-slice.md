@@ -62,4 +62,5 @@ ring changes with the sampling phase. Neither enters the charge zero. The static
   at 3.47 ns and failed `make lock`. Every whole-deck run now drives clr as the controller does, and the first
   reference edge falls on the divider's first edge.
 - At ff_cold the 3 ps step limit stopped on a collapsed step at 3.38 ns, so every whole-deck run after the first
-  preset falls back to the 1.5 ps limit (note on the loop bench's run time).
+  preset fell back to the 1.5 ps limit. A step bound at the divider's falling output edge now keeps them at 3 ps
+  (note on the loop bench's run time).
