@@ -97,7 +97,8 @@ to 0.08 ps with alternating sign, which is the interpolation noise of the 3 ps g
 
 ### Divider probe
 
-Every deck around the transistor crobit_top holds a Verilog-A probe (crobit_div_probe), compiled with OpenVAF and
+A breakpoint needs the edge's time before the run, which only the preset's ring crossings give, so we let the
+deck find the edge itself. Every deck around the transistor crobit_top holds a Verilog-A probe (crobit_div_probe), compiled with OpenVAF and
 loaded by `pre_osdi` ahead of the netlist. It senses three nodes of crobit_mmd and bounds the step to 1 ps while all
 three conditions hold:
 
@@ -145,6 +146,13 @@ limit:
 | preset1 | 3 ps | 131.6 s | 64.7 s to the stop at 7.3787 ns, then 227.6 s at 1.5 ps |
 | insitu_kv_low, insitu_kv_high | 3 ps | 29.4 s, 27.1 s | |
 | insitu_gain, insitu_kick | 3 ps | 132.7 s, 154.0 s | |
+| slice | 3 ps | 345.1 s | |
+| leak | 3 ps | 34.8 s | |
+
+The point took 1557 ngspice CPU s (tuning runs 381, presets 177, settling 222, in-situ 343, slice 345, other 89 s),
+against 3226 s in this release's CI on a loaded machine (table below). The preset read the ring 26.5 ppm off after
+preset1, where the rerun at 1.5 ps had read 505 ppm. The slice's trend was 0.005 ps a cycle, so no twin ran, and
+the point locked with a static error of 2.18 ps.
 
 ## CPU of a point
 
