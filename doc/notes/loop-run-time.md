@@ -97,10 +97,10 @@ to 0.08 ps with alternating sign, which is the interpolation noise of the 3 ps g
 
 ### Divider probe
 
-A breakpoint needs the edge's time before the run, which only the preset's ring crossings give, so we let the
-deck find the edge itself. Every deck around the transistor crobit_top holds a Verilog-A probe (crobit_div_probe), compiled with OpenVAF and
-loaded by `pre_osdi` ahead of the netlist. It senses three nodes of crobit_mmd and bounds the step to 1 ps while all
-three conditions hold:
+A breakpoint needs the edge's time before the run, which only the preset's ring crossings give, so we let the deck
+find the edge itself. Every deck around the transistor crobit_top holds a Verilog-A probe (crobit_div_probe), compiled
+with OpenVAF and loaded by `pre_osdi` ahead of the netlist. It senses three nodes of crobit_mmd and bounds the step to
+1 ps while all three conditions hold:
 
 | node | condition | reason |
 |---|---|---|
@@ -108,10 +108,10 @@ three conditions hold:
 | x of the stretch flop (Xst) | above vdd/2 | qs will rise on this edge |
 | div | above 0.1 vdd | div has not fallen yet |
 
-The probe has no contribution, so it draws no current and loads no node. x is high on a rising clock
-with div high only on the edge that takes div low. On the edge before it, which raises qr, x is still low from the
-cycle before, so the bound covers only the clock edge and the fall of div, about 25 time points a divider edge. The
-bench's rerun at 1.5 ps stays as a safety net.
+The probe has no contribution, so it draws no current and loads no node. x is high on a rising clock with div high
+only on the edge that takes div low. On the edge before it, which raises qr, x is still low from the cycle before, so
+the bound covers only the clock edge and the fall of div, about 25 time points a divider edge. The bench's rerun at
+1.5 ps stays as a safety net.
 
 A first probe bounded the step from the rise of qr, one ring cycle (167 ps) ahead of the edge. At tt it moved the
 later crossings of ph1 by up to 0.45 ps with a steady trend (the ring ran 27 ppm fast), because the transistor ring's
