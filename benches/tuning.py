@@ -78,8 +78,11 @@ def main(argv=None):
     levels = [v_low, v_high]
     if arguments.plot:
         levels = list(np.linspace(v_low, v_high, PLOT_POINTS))
+    # The bias's rows run as one instance each with solved draws, about half the CPU of the sweep.
+    lumped = ring_bench.lumped_bias(corner, folder, header, cells)
     grid = [(code, float(v)) for code in range(ring_bench.BANDS) for v in levels]
-    points = ring_bench.sweep(corner, folder / "sweep", header, cells, grid, divider_cell=arguments.divider_cell)
+    points = ring_bench.sweep(corner, folder / "sweep", header, cells, grid, divider_cell=arguments.divider_cell,
+                              lumped=lumped)
     ranges = ring_bench.band_ranges(points, v_low, v_high)
     results = ring_bench.figures(ranges, v_low, v_high)
 
@@ -96,8 +99,9 @@ def main(argv=None):
     six = results["kv_6g_code"]
     # The four runs are independent decks, so they run side by side, one ngspice process each.
     runs = spice.side_by_side({
-        "drift": lambda: ring_bench.drift_run(corner, folder / "drift", header, cells, six, middle),
-        "sensitivity": lambda: ring_bench.sensitivity_run(corner, folder / "sensitivity", header, cells, six, middle),
+        "drift": lambda: ring_bench.drift_run(corner, folder / "drift", header, cells, six, middle, lumped=lumped),
+        "sensitivity": lambda: ring_bench.sensitivity_run(corner, folder / "sensitivity", header, cells, six, middle,
+                                                          lumped=lumped),
         "start": lambda: ring_bench.start_trace(corner, folder / "settling", header, cells, six, middle),
         "divider": lambda: divider_limit(corner, folder, header, cells)}, workers=4)
     drift, final = runs["drift"]

@@ -62,6 +62,18 @@ class Setup:
                 self._lumped[seed] = lumping.lump(self.corner, self.folder, self.header, self.cells, seed)
             return self._lumped[seed]
 
+    def ring_rows(self):
+        """The bias's rows lumped for the ring's own decks at the corner's draw, or None where this setup keeps
+        the rows."""
+        from . import ring_bench
+
+        if not self.lumped_bias:
+            return None
+        with _LUMPING:
+            if "ring" not in self._lumped:
+                self._lumped["ring"] = ring_bench.lumped_bias(self.corner, self.folder, self.header, self.cells)
+            return self._lumped["ring"]
+
 
 def bits(value, names):
     return {name: (int(value) >> k) & 1 for k, name in enumerate(names)}
@@ -253,7 +265,7 @@ def pick_band_light(setup, target, v_mid):
     def frequency(code):
         if code not in measured:
             point, = ring_bench.sweep(setup.corner, setup.folder / "bands" / f"band{code:02d}", setup.header,
-                                      setup.cells, [(code, v_mid)], name="bands")
+                                      setup.cells, [(code, v_mid)], name="bands", lumped=setup.ring_rows())
             measured[code] = point.frequency
         return measured[code]
 
@@ -279,7 +291,7 @@ def tune_light(setup, band, target, ndiv, limits, refinements=2, tolerance=100e-
 
     volts = np.linspace(limits[0], limits[1], TUNING_LEVELS)
     points = ring_bench.sweep(setup.corner, setup.folder / f"curve{band:02d}", setup.header, setup.cells,
-                              [(band, float(v)) for v in volts], name="curve")
+                              [(band, float(v)) for v in volts], name="curve", lumped=setup.ring_rows())
     freqs = np.array([point.frequency for point in points])
     if np.any(np.diff(freqs) <= 0):
         raise spice.SimulationError(f"band {band}: frequency does not rise with vtune ({freqs / 1e9} GHz)")

@@ -18,6 +18,10 @@ TOLERANCE = 1e-7
 STEP = 1e-4  # V, offset step of the slope
 ITERATIONS = 8  # fixture runs; every seed and corner so far met TOLERANCE in 4
 SHIFT_LIMIT = 10e-6  # V, largest node shift of the lumped bias from the row form
+# At ngspice's default tolerances a row form at ff_cold stopped 4.8 uV from its own solution on ibn and 16 uV on gn,
+# so the operating point is solved again at these with the first solution as nodeset. From the usual hints alone
+# the operating point at these fails at tt.
+TIGHT = "reltol=1e-6 vntol=1e-10 abstol=1e-16"
 
 
 class RowError(ValueError):
@@ -164,28 +168,43 @@ def lumped_text(text, found, cell=CELL):
 
 # OPERATING POINT
 
-def _bias_body(cell_ports):
-    """The bias enabled and alone, placed at PATH so that its devices take the loop deck's draw."""
+def _bias_body(cell_ports, path=PATH):
+    """The bias enabled and alone, placed at path so that its devices take the draw of the deck that places it
+    there."""
     if len(cell_ports) != len(PORTS):
         raise RowError(f"{CELL} has {len(cell_ports)} ports, not {len(PORTS)}")
-    wrapper = [f".subckt {WRAPPER} {' '.join(PORTS)}", f"{PATH[1]} {' '.join(PORTS)} {CELL}", f".ends {WRAPPER}"]
+    if len(path) not in (1, 2):
+        raise RowError(f"the bias must sit one or two levels down, not at {'.'.join(path)}")
     top = " ".join(["vdd", "0", *PORTS[2:]])
-    inner = ".".join(PATH)
-    return "\n".join([".option rshunt=1e12", "vdd vdd 0 {vdd}", "ven en 0 {vdd}", *wrapper, f"{PATH[0]} {top} {WRAPPER}",
+    if len(path) == 2:
+        placed = [f".subckt {WRAPPER} {' '.join(PORTS)}", f"{path[1]} {' '.join(PORTS)} {CELL}", f".ends {WRAPPER}",
+                  f"{path[0]} {top} {WRAPPER}"]
+    else:
+        placed = [f"{path[0]} {top} {CELL}"]
+    inner = ".".join(path)
+    return "\n".join([".option rshunt=1e12", "vdd vdd 0 {vdd}", "ven en 0 {vdd}", *placed,
                       f".nodeset v(ibn)=0.35 v(ibp)=0.35 v({inner}.core)=0.35"])
 
 
-def operating_point(corner, folder, header, cells, seed=None, fixed=None, name="bias_op"):
-    """{node: V} of the bias alone with the loop deck's draw, fixed replacing the draw of lumped instances. en is
-    high and the filter timer has run out, as long after enable."""
+def operating_point(corner, folder, header, cells, seed=None, fixed=None, name="bias_op", path=PATH):
+    """{node: V} of the bias alone at path with its deck's draw, fixed replacing the draw of lumped instances. en
+    is high and the filter timer has run out, as long after enable."""
     corner = spice.corner_of(corner)
     folder, header, cells = spice.run_paths(folder, header, cells)
     ports = netlist.subcircuits(cells.read_text()).get(CELL, (None,))[0]
     if ports is None:
         raise RowError(f"{cells} defines no {CELL}")
-    text = spice.deck(f"crobit_bias operating point, {corner.name}", header, cells, _bias_body(ports),
-                      ["op", "print all"], folder, corner=corner, seed=seed, fixed=fixed)
+    body = _bias_body(ports, path)
+    title = f"crobit_bias operating point, {corner.name}"
+    text = spice.deck(title, header, cells, body, ["op", "print all"], folder, corner=corner, seed=seed, fixed=fixed)
     nodes = printed_nodes(spice.run(text, folder, name).log)
+
+    # polish at tight tolerances from the first solution
+    held = [f"v({node})={volts:.12g}" for node, volts in nodes.items()]
+    lines = [f".option {TIGHT}", *(".nodeset " + " ".join(held[k:k + 6]) for k in range(0, len(held), 6))]
+    polish = re.sub(r"(?m)^\.nodeset .*\n?", "", body) + "\n" + "\n".join(lines)
+    text = spice.deck(title, header, cells, polish, ["op", "print all"], folder, corner=corner, seed=seed, fixed=fixed)
+    nodes = printed_nodes(spice.run(text, folder, f"{name}_tight").log)
     if not 0.15 * corner.vdd < nodes["ibn"] < 0.85 * corner.vdd:
         raise spice.SimulationError(f"{folder}: ibn sits at {nodes['ibn']:.4f} V, so the bias did not start")
     return nodes
@@ -207,12 +226,12 @@ def printed_nodes(log):
     return nodes
 
 
-def level(nodes, net):
-    """Voltage of a net of the bias placed at PATH."""
+def level(nodes, net, path=PATH):
+    """Voltage of a net of the bias placed at path."""
     net = net.lower()
     if net == "vss":
         return 0.0
-    key = net if net in PORTS else ".".join([*PATH, net])
+    key = net if net in PORTS else ".".join([*path, net])
     if key not in nodes:
         raise spice.SimulationError(f"the operating point lacks {key}")
     return nodes[key]
@@ -229,24 +248,24 @@ def largest_shift(nodes, reference):
 
 # SOLVE
 
-def flattened(device):
-    return "n." + ".".join([*PATH, device.lower()])
+def flattened(device, path=PATH):
+    return "n." + ".".join([*path, device.lower()])
 
 
-def _fixture(found, nodes, draws, guesses):
+def _fixture(found, nodes, draws, guesses, path=PATH):
     """Every row's units, its lumped instance at the guessed offset and a copy STEP above, at the row's terminal
     voltages."""
     lines = [".option reltol=1e-6 abstol=1e-16 vntol=1e-10"]
     alters, prints = [], []
     for k, row in enumerate(found):
         for port, net in (("g", row.gate), ("s", row.source), ("b", row.bulk)):
-            lines.append(f"v{port}{k} {port}{k} 0 {level(nodes, net):.12g}")
-        drain = level(nodes, row.drain)
+            lines.append(f"v{port}{k} {port}{k} 0 {level(nodes, net, path):.12g}")
+        drain = level(nodes, row.drain, path)
         for tag in ("u", "l", "h"):
             lines.append(f"v{tag}{k} d{tag}{k} 0 {drain:.12g}")
         for j, unit in enumerate(row.units):
             lines.append(row.line(f"nu{k}x{j}", (f"du{k}", f"g{k}", f"s{k}", f"b{k}")))
-            alters.append(f"alter @nu{k}x{j}[delvtrand]={draws[flattened(unit)]:.9e}")
+            alters.append(f"alter @nu{k}x{j}[delvtrand]={draws[flattened(unit, path)]:.9e}")
         for tag, offset in (("l", guesses[k]), ("h", guesses[k] + STEP)):
             lines.append(row.line(f"n{tag}{k}", (f"d{tag}{k}", f"g{k}", f"s{k}", f"b{k}"), row.fins))
             alters.append(f"alter @n{tag}{k}[delvtrand]={offset:.9e}")
@@ -255,19 +274,19 @@ def _fixture(found, nodes, draws, guesses):
     return "\n".join(lines), [*alters, "op", *prints]
 
 
-def solve(corner, folder, header, found, nodes, draws):
+def solve(corner, folder, header, found, nodes, draws, path=PATH):
     """({row name: delvtrand}, fixture runs). For each row, the offset of one instance of all its fins whose drain
     current equals the sum of the units' currents, each unit at its own draw and every device at the terminal
     voltages in nodes. Newton steps on a slope taken STEP above each guess, from the units' mean."""
     corner = spice.corner_of(corner)
     folder = Path(folder).resolve()
-    missing = sorted({flattened(unit) for row in found for unit in row.units} - set(draws))
+    missing = sorted({flattened(unit, path) for row in found for unit in row.units} - set(draws))
     if missing:
         raise RowError(f"the draw holds no {missing[0]}")
-    guesses = [sum(draws[flattened(unit)] for unit in row.units) / len(row.units) for row in found]
+    guesses = [sum(draws[flattened(unit, path)] for unit in row.units) / len(row.units) for row in found]
     solved = {}
     for iteration in range(1, ITERATIONS + 1):
-        body, control = _fixture(found, nodes, draws, guesses)
+        body, control = _fixture(found, nodes, draws, guesses, path)
         text = (f"* row currents, {corner.name}\n.include \"{Path(header).resolve()}\"\n{body}\n.control\n"
                 + "\n".join(control) + "\n.endc\n.end\n")
         values = spice.run(text, folder, f"rows{iteration}").values
@@ -301,13 +320,14 @@ def _cpu(folder):
     return total
 
 
-def lump(corner, folder, header, cells, seed=None):
-    """The bias's rows lumped for the loop deck at the corner and draw seed (the corner's own by default), in a
-    folder of its own under folder. The lumped bias's operating point must lie within SHIFT_LIMIT of the row
-    form's at every node."""
+def lump(corner, folder, header, cells, seed=None, path=PATH):
+    """The bias's rows lumped for the decks that place the bias at path (the loop deck's by default), at the
+    corner and draw seed (the corner's own by default), in a folder of its own under folder. The lumped bias's
+    operating point must lie within SHIFT_LIMIT of the row form's at every node."""
     corner = spice.corner_of(corner)
     seed = corner.vt_seed if seed is None else int(seed)
-    folder, header, cells = spice.run_paths(Path(folder) / f"bias_rows_seed{seed}", header, cells)
+    place = "" if tuple(path) == PATH else "_" + "_".join(path)
+    folder, header, cells = spice.run_paths(Path(folder) / f"bias_rows{place}_seed{seed}", header, cells)
     # cpu.txt is appended to by every run, so a repeated solve in the same folder starts from fresh records
     for stale in folder.rglob("cpu.txt"):
         stale.unlink()
@@ -316,16 +336,17 @@ def lump(corner, folder, header, cells, seed=None):
     if not found:
         raise RowError(f"{cells}: {CELL} holds no row")
 
-    nodes = operating_point(corner, folder / "op", header, cells, seed=seed)
-    names = netlist.transistors(_bias_body(netlist.subcircuits(text)[CELL][0]), text)
+    nodes = operating_point(corner, folder / "op", header, cells, seed=seed, path=path)
+    names = netlist.transistors(_bias_body(netlist.subcircuits(text)[CELL][0], path), text)
     draws = mismatch.draw(names, corner.vt_sigma, seed)
-    solved, iterations = solve(corner, folder / "solve", header, found, nodes, draws)
+    solved, iterations = solve(corner, folder / "solve", header, found, nodes, draws, path)
 
     copy = folder / "cells_lumped.spice"
     copy.write_text(lumped_text(text, found))
-    fixed = {flattened(row.name): solved[row.name] for row in found}
-    mean = {flattened(row.name): sum(draws[flattened(unit)] for unit in row.units) / len(row.units) for row in found}
-    lumped_nodes = operating_point(corner, folder / "lumped", header, copy, seed=seed, fixed=fixed)
+    fixed = {flattened(row.name, path): solved[row.name] for row in found}
+    mean = {flattened(row.name, path): sum(draws[flattened(unit, path)] for unit in row.units) / len(row.units)
+            for row in found}
+    lumped_nodes = operating_point(corner, folder / "lumped", header, copy, seed=seed, fixed=fixed, path=path)
     result = Lumped(copy, fixed, found, nodes, lumped_nodes, mean, iterations, _cpu(folder / "op"),
                     _cpu(folder / "solve"), _cpu(folder / "lumped"))
     node, shift = result.shift
@@ -337,13 +358,13 @@ def lump(corner, folder, header, cells, seed=None):
 
 # ROW FORM AGAINST LUMPED
 
-def compare(corner, folder, header, cells, seed):
+def compare(corner, folder, header, cells, seed, path=PATH):
     """The largest node shift of the lumped bias from the row form at one corner and draw, with the solved draw
     and with the units' mean draw."""
     corner = spice.corner_of(corner)
-    lumped = lump(corner, folder, header, cells, seed)
-    base = Path(folder).resolve() / f"bias_rows_seed{seed}"
-    mean = operating_point(corner, base / "mean", header, lumped.cells, seed=seed, fixed=lumped.mean)
+    lumped = lump(corner, folder, header, cells, seed, path)
+    base = lumped.cells.parent
+    mean = operating_point(corner, base / "mean", header, lumped.cells, seed=seed, fixed=lumped.mean, path=path)
     node, shift = lumped.shift
     mean_node, mean_shift = largest_shift(mean, lumped.nodes)
     return {"corner": corner.name, "seed": seed, "ibn_v": lumped.nodes["ibn"], "worst_node": node, "worst_v": shift,
@@ -369,7 +390,9 @@ def main():
     parser.add_argument("--corners", nargs="+", default=["tt", "ss_hot", "ff_cold"])
     parser.add_argument("--seeds", type=int, default=8, help="vt_seed 1 to this")
     parser.add_argument("--workers", type=int, default=1)
+    parser.add_argument("--path", default=".".join(PATH), help="instance path of the bias, xbias in the ring's decks")
     args = parser.parse_args()
+    path = tuple(args.path.lower().split("."))
     jobs = {}
     for name in args.corners:
         corner = corners.corner(name)
@@ -377,7 +400,7 @@ def main():
         folder.mkdir(parents=True, exist_ok=True)
         header, cells = corners.header_path(corner, folder), netlist.netlist_path(folder)
         for seed in range(1, args.seeds + 1):
-            jobs[(name, seed)] = (lambda c=corner, f=folder, h=header, n=cells, s=seed: compare(c, f, h, n, s))
+            jobs[(name, seed)] = (lambda c=corner, f=folder, h=header, n=cells, s=seed: compare(c, f, h, n, s, path))
     table = list(spice.side_by_side(jobs, workers=args.workers).values())
     (Path(args.folder) / "lumping.json").write_text(json.dumps(table, indent=1))
 

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import bias_bench, measure, netlist, spice
+from . import bias_bench, lumping, measure, netlist, spice
 
 BANDS = 32
 BITS = ("b0", "b1", "b2", "b3", "b4")
@@ -31,6 +31,7 @@ ENABLE_AT = 1e-9  # en rises in the start-up run
 SEARCH_WAIT = 128e-9  # 32 reference cycles from en to the band search
 SETTLED_SPAN = 8e-9  # frequency window that ends at the band search
 POWER_UP_LEAD = 20e-9  # en held low after a start from 0 V, when the disabled operating point fails
+BIAS_PATH = ("xbias",)  # the bias as body() places it
 
 
 @dataclasses.dataclass(frozen=True)
@@ -143,6 +144,12 @@ def kit_cells(text, cells_text):
     return netlist.kit_cells(missing) + "\n" if missing else ""
 
 
+def lumped_bias(corner, folder, header, cells):
+    """The bias's rows as one instance each for the decks of this bench, solved at the corner's draw. The start
+    from the disabled state keeps the rows, because the solved draws hold only at the running operating point."""
+    return lumping.lump(corner, folder, header, cells, path=BIAS_PATH)
+
+
 def run_name(index):
     return f"point{index:03d}"
 
@@ -200,14 +207,17 @@ def point(code, vtune, data, vdd, settle=SETTLE):
                  measure.supply_power(t, buffer, vdd, t0, t1), rise, fall)
 
 
-def deck(corner, header, cells, points, folder, start="0.1", first=0, divider_cell=False, bias_levels=None):
+def deck(corner, header, cells, points, folder, start="0.1", first=0, divider_cell=False, bias_levels=None,
+         lumped=None):
+    cells, fixed = (cells, None) if lumped is None else (lumped.cells, lumped.fixed)
     cells_text = Path(cells).read_text()
     lines = body(cells_text, points[0][1], start, divider_cell, bias_levels=bias_levels)
     lines = kit_cells(lines, cells_text) + lines
     title = f"ring tuning sweep, {corner.name}"
-    draw = [line for line in spice.deck(title, header, cells, lines, [], folder, corner=corner).split("\n")
+    draw = [line for line in spice.deck(title, header, cells, lines, [], folder, corner=corner, fixed=fixed).split("\n")
             if line.startswith("alter @")]
-    return spice.deck(title, header, cells, lines, control(points, corner.vdd, draw, first), folder, corner=corner)
+    return spice.deck(title, header, cells, lines, control(points, corner.vdd, draw, first), folder, corner=corner,
+                      fixed=fixed)
 
 
 def complete(folder, index):
@@ -219,10 +229,10 @@ HIGH_START = "{vdd-0.1}"
 
 
 def sweep(corner, folder, header, cells, points, name="tuning", divider_cell=False, start="0.1", bias_hint=False,
-          bias_levels=None):
+          bias_levels=None, lumped=None):
     """Run every (code, vtune) of points in one ngspice process and measure each. With bias_hint the operating
     point starts from every level of the running bias, found in a run of the bias alone unless bias_levels gives
-    them.
+    them. lumped (from lumped_bias) places the bias's rows as one instance each.
 
     A point whose operating point or transient fails is run once more on its own, with ph0 held at the other rail
     for the operating point; a second failure raises."""
@@ -232,8 +242,8 @@ def sweep(corner, folder, header, cells, points, name="tuning", divider_cell=Fal
         stale.unlink()
     levels = bias_bench.levels(corner, folder, header, cells, known=bias_levels) if bias_hint else None
     try:
-        spice.run(deck(corner, header, cells, points, folder, start, divider_cell=divider_cell, bias_levels=levels),
-                  folder, name)
+        spice.run(deck(corner, header, cells, points, folder, start, divider_cell=divider_cell, bias_levels=levels,
+                       lumped=lumped), folder, name)
     except spice.SimulationError:
         if all(complete(folder, index) for index in range(len(points))):
             raise
@@ -241,7 +251,7 @@ def sweep(corner, folder, header, cells, points, name="tuning", divider_cell=Fal
     for index, (code, vtune) in enumerate(points):
         if not complete(folder, index):
             retry = deck(corner, header, cells, [(code, vtune)], folder, start=other, first=index,
-                         divider_cell=divider_cell, bias_levels=levels)
+                         divider_cell=divider_cell, bias_levels=levels, lumped=lumped)
             spice.run(retry, folder, f"{name}_retry{index:03d}")
 
     out = []
@@ -369,13 +379,14 @@ def settling(t, v, level, final, at=ENABLE_AT + SEARCH_WAIT, span=SETTLED_SPAN):
 
 
 def _single_deck(corner, header, cells, code, vtune, folder, title, bias_offset, runs, start="0.1", enable_at=None,
-                 power_up=False):
+                 power_up=False, lumped=None):
     """A deck on body() with vtune forced through FORCE_OHMS and one transient per (offset, stop, file) of runs.
     power_up starts every transient from 0 V on every node instead of an operating point."""
+    cells, fixed = (cells, None) if lumped is None else (lumped.cells, lumped.fixed)
     cells_text = Path(cells).read_text()
     lines = body(cells_text, vtune, start=start, source_ohms=FORCE_OHMS, bias_offset=bias_offset, enable_at=enable_at)
     lines = kit_cells(lines, cells_text) + lines
-    draw = [line for line in spice.deck(title, header, cells, lines, [], folder, corner=corner).split("\n")
+    draw = [line for line in spice.deck(title, header, cells, lines, [], folder, corner=corner, fixed=fixed).split("\n")
             if line.startswith("alter @")]
     control = []
     for index, (offset, stop, name) in enumerate(runs):
@@ -388,7 +399,7 @@ def _single_deck(corner, header, cells, code, vtune, folder, title, bias_offset,
             control.append(f"alter vbias_offset dc={offset:.6f}")
         control += [f"tran 1p {stop:.4e} 0 {MAX_STEP:.1e}{' uic' if power_up else ''}", f"wrdata {name}.dat v(ph1) v(ibn)",
                     "destroy all"]
-    return spice.deck(title, header, cells, lines, control, folder, corner=corner)
+    return spice.deck(title, header, cells, lines, control, folder, corner=corner, fixed=fixed)
 
 
 def _loaded(folder, name, stop):
@@ -401,14 +412,16 @@ def _loaded(folder, name, stop):
     return data
 
 
-def _run_single(corner, header, cells, code, vtune, folder, title, bias_offset, runs, name, enable_at=None):
+def _run_single(corner, header, cells, code, vtune, folder, title, bias_offset, runs, name, enable_at=None,
+                lumped=None):
     """Run a _single_deck and load every file of runs. A deck whose operating point or transient fails is run once
     more with ph0 held at the other rail for the operating point, as the sweep does; a second failure raises."""
     folder = Path(folder)
     for start in ("0.1", HIGH_START):
         for _, _, file in runs:
             (folder / f"{file}.dat").unlink(missing_ok=True)
-        text = _single_deck(corner, header, cells, code, vtune, folder, title, bias_offset, runs, start, enable_at)
+        text = _single_deck(corner, header, cells, code, vtune, folder, title, bias_offset, runs, start, enable_at,
+                            lumped=lumped)
         try:
             spice.run(text, folder, name if start == "0.1" else f"{name}_retry")
             return [_loaded(folder, file, stop) for _, stop, file in runs]
@@ -417,22 +430,22 @@ def _run_single(corner, header, cells, code, vtune, folder, title, bias_offset, 
                 raise
 
 
-def drift_run(corner, folder, header, cells, code, vtune):
+def drift_run(corner, folder, header, cells, code, vtune, lumped=None):
     """Drift of the ring in ppm/ns over DRIFT_WINDOW after a start from the operating point, with vtune forced
     through FORCE_OHMS and nothing on the bias line, and the ring's mean frequency (Hz) over that window. The start
     switch on ph0 opens 10 ps into the run."""
     data, = _run_single(corner, header, cells, code, vtune, folder, f"ring drift, {corner.name}", None,
-                        [(None, DRIFT_STOP, "drift")], "drift")
+                        [(None, DRIFT_STOP, "drift")], "drift", lumped=lumped)
     keep = (data[:, 0] >= DRIFT_WINDOW[0]) & (data[:, 0] <= DRIFT_WINDOW[1])
     level = corner.vdd / 2
     return drift(data[:, 0], data[:, 1], level), measure.frequency(data[keep, 0], data[keep, 1], level)
 
 
-def sensitivity_run(corner, folder, header, cells, code, vtune, step=SENSITIVITY_STEP):
+def sensitivity_run(corner, folder, header, cells, code, vtune, step=SENSITIVITY_STEP, lumped=None):
     """The ring's gain from its bias line (GHz/V), the line offset by a source between the bias and the ring."""
     runs = [(-step, SENSITIVITY_STOP, "bias_low"), (step, SENSITIVITY_STOP, "bias_high")]
     loaded = _run_single(corner, header, cells, code, vtune, folder, f"ring bias sensitivity, {corner.name}", 0.0, runs,
-                         "sensitivity")
+                         "sensitivity", lumped=lumped)
     frequencies = []
     for data in loaded:
         keep = data[:, 0] >= 2e-9

@@ -2,7 +2,7 @@ import shutil
 
 import pytest
 
-from crobit import ROOT, corners, loop_bench, lumping, mismatch, spice
+from crobit import ROOT, corners, loop_bench, lumping, mismatch, netlist, ring_bench, spice
 
 BIAS = (ROOT / "spice" / "crobit_bias.sp").read_text()
 
@@ -208,3 +208,78 @@ def test_the_loop_bench_lumps_only_when_asked(tmp_path, monkeypatch):
     lumped.deck("c", "body", [], seed=5)
     assert made[1:] == [(tmp_path / "lumped.spice", {"n.xtop.xbias.nout": 0.001})] * 3
     assert calls == [corner.vt_seed, 5]
+
+
+def test_the_ring_bench_places_the_bias_one_level_down():
+    ports = list(lumping.PORTS)
+    body = lumping._bias_body(ports, ("xbias",))
+    assert "xbias vdd 0 en ibn ibp vmid crobit_bias" in body.split("\n")
+    assert lumping.WRAPPER not in body and "v(xbias.core)=0.35" in body
+    names = netlist.transistors(body, BIAS)
+    assert "n.xbias.nout0" in names and not any(name.startswith("n.xtop.") for name in names)
+    assert "n.xtop.xbias.nout0" in netlist.transistors(lumping._bias_body(ports), BIAS)
+    assert lumping.flattened("Nout", ("xbias",)) == "n.xbias.nout"
+    assert lumping.level({"xbias.core": 0.36, "xtop.xbias.core": 0.2}, "core", ("xbias",)) == 0.36
+    with pytest.raises(spice.SimulationError, match="lacks xbias.src"):
+        lumping.level({"xtop.xbias.src": 0.1}, "src", ("xbias",))
+    with pytest.raises(lumping.RowError, match="one or two levels"):
+        lumping._bias_body(ports, ("xa", "xb", "xbias"))
+
+
+def test_ring_decks_take_the_lumped_cells_and_draws(tmp_path, monkeypatch):
+    made = []
+
+    def deck(title, header, cells, body, control, folder, **options):
+        made.append((cells, options.get("fixed")))
+        return "alter @n.xbias.nout[delvtrand]=1e-3\n"
+
+    monkeypatch.setattr(spice, "deck", deck)
+    cells = tmp_path / "lumped.spice"
+    cells.write_text(PAIR)
+    lumped = lumping.Lumped(cells, {"n.xbias.nunit": 0.001}, [], {}, {}, {}, 4, 0, 0, 0)
+    corner = corners.corner("tt")
+    ring_bench.deck(corner, "header", tmp_path / "rows.spice", [(28, 0.35)], tmp_path, lumped=lumped)
+    ring_bench._single_deck(corner, "header", tmp_path / "rows.spice", 28, 0.35, tmp_path, "drift", None,
+                            [(None, 1e-9, "drift")], lumped=lumped)
+    assert made == [(cells, {"n.xbias.nunit": 0.001})] * 4
+
+
+def test_the_loop_bench_lumps_the_ring_decks_only_when_asked(tmp_path, monkeypatch):
+    calls = []
+
+    def lumped_bias(corner, folder, header, cells):
+        calls.append(cells)
+        return "lumped"
+
+    monkeypatch.setattr(ring_bench, "lumped_bias", lumped_bias)
+    corner = corners.corner("tt")
+    assert loop_bench.Setup(corner, tmp_path, "header", "cells").ring_rows() is None
+    setup = loop_bench.Setup(corner, tmp_path, "header", "cells", lumped_bias=True)
+    assert setup.ring_rows() == "lumped" and setup.ring_rows() == "lumped"
+    assert calls == ["cells"]
+
+
+def test_the_operating_point_is_polished_from_its_first_solution(tmp_path, monkeypatch):
+    decks = []
+
+    class Done:
+        def __init__(self, log):
+            self.log = log
+
+    def run(text, folder, name):
+        decks.append((name, text))
+        return Done("ibn = 3.6000000000e-01\nxbias.core = 3.7000000000e-01\n" if len(decks) == 1 else
+                    "ibn = 3.6000100000e-01\nxbias.core = 3.7000000000e-01\n")
+
+    monkeypatch.setattr(spice, "run", run)
+    cells = tmp_path / "cells.spice"
+    cells.write_text(PAIR)
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    nodes = lumping.operating_point("tt", tmp_path, header, cells, path=("xbias",))
+    assert nodes["ibn"] == 0.360001
+    assert [name for name, _ in decks] == ["bias_op", "bias_op_tight"]
+    first, second = decks[0][1], decks[1][1]
+    assert lumping.TIGHT not in first and f".option {lumping.TIGHT}" in second
+    assert "v(ibn)=0.35" in first and "v(ibn)=0.35" not in second
+    assert ".nodeset v(ibn)=0.36 v(xbias.core)=0.37" in second

@@ -50,18 +50,27 @@ We therefore solve the offset of every row at each corner and seed (crobit.lumpi
   units' sum, and the solve fails after 8 fixture runs. Every corner and seed below took 4.
 - The lumped bias is run to its operating point, and the solve fails if any node of the bias lies more than 10 µV
   from the row form.
+- Every operating point of the bias alone is solved twice: at ngspice's default tolerances, and again at reltol
+  1e-6, vntol 1e-10 and abstol 1e-16 with the first solution as nodeset. At the default tolerances the row form at
+  ff_cold, seed 5 (ring bench placement) stopped 4.8 µV short of its own solution on ibn and 16 µV on gn, and the
+  check failed on the row form's error. From the usual hints alone the tight solve fails at tt.
 
-The largest node difference over seeds 1 to 8, against the row form, with the solved offsets and with the mean
-draw (`python3 -m crobit.lumping build/lumping`, one ngspice process):
+The loop bench places the bias at xtop.xbias and the ring's decks (tuning bench, the loop bench's band search and
+tuning curves) at xbias, so each placement takes its own draw and is solved on its own. The largest node difference
+over seeds 1 to 8, against the row form, with the solved offsets and with the mean draw
+(`python3 -m crobit.lumping build/lumping --workers 2`, and `--path xbias` for the ring's decks):
 
-| corner | largest difference, solved (µV) | node, seed | largest shift of ibn, mean draw (mV) | CPU of operating point, solve, check (s) |
-|---|---|---|---|---|
-| tt | 0.18 | quiet, 3 | −2.18 | 0.29 to 0.60, 0.09 to 0.15, 0.06 to 0.14 |
-| ss_hot | 0.13 | quiet, 3 | −0.73 | 0.19 to 0.44, 0.09 to 0.13, 0.07 to 0.16 |
-| ff_cold | −0.07 | fastp, 3 | −3.36 | 0.24 to 0.77, 0.10 to 0.16, 0.08 to 0.18 |
+| corner | placement | largest difference, solved (µV) | node, seed | largest shift of ibn, mean draw (mV) | CPU of operating points, solve, check (s) |
+|---|---|---|---|---|---|
+| tt | xtop.xbias | 0.16 | quiet, 7 | −2.18 | 0.37 to 0.90, 0.12 to 0.17, 0.09 to 0.23 |
+| ss_hot | xtop.xbias | 0.11 | quiet, 1 | −0.73 | 0.37 to 0.97, 0.11 to 0.18, 0.08 to 0.23 |
+| ff_cold | xtop.xbias | −0.07 | quiet, 4 | −3.36 | 0.43 to 0.90, 0.14 to 0.18, 0.15 to 0.25 |
+| tt | xbias | 0.16 | quiet, 1 | −2.25 | 0.42 to 1.00, 0.15 to 0.18, 0.10 to 0.25 |
+| ss_hot | xbias | 0.12 | quiet, 6 | −0.80 | 0.32 to 2.97, 0.14 to 0.18, 0.11 to 0.21 |
+| ff_cold | xbias | −0.09 | fastp, 4 | −3.52 | 0.38 to 1.85, 0.10 to 0.17, 0.11 to 0.20 |
 
-Every node of the bias is compared: its ports (ibn, ibp, vmid) and every internal node. The three runs of a corner
-and seed take 0.63 CPU s on average.
+Every node of the bias is compared: its ports (ibn, ibp, vmid) and every internal node. Every row met its current
+in 4 fixture runs.
 
 The whole deck was checked at tt, seed 1, N = 24 with a preset run of the loop bench's form (band 28, transconductor
 code 3, vtune forced at 0.431711 V, reference edge at 4 ns and three further cycles, 16.3 ns at the 3 ps limit),
@@ -91,7 +100,33 @@ band 28 and to the preset run above, 10 reference cycles from 2 ns) took 31 CPU 
 
 The loop bench places the lumped bias in every deck of a point, the whole and the split decks alike (its setup
 takes `lumped_bias=True` and solves the rows once a seed). The block benches (compliance, end-to-end gain, linear
-range) and the tuning and model benches keep the rows. A standalone loop bench at tt, N = 24 gave the same figures
+range) and the model bench keep the rows. A standalone loop bench at tt, N = 24 gave the same figures
 lumped as with the rows to within 0.1 % of the step (model_agreement 23.00 against 23.05 %, trend 0.0316 against
 0.0323 ps a cycle, slice −1.174 against −1.171 ps), and its stages took 219 against 329 s (settling), 261 against
 420 s (in-situ runs) and 595 against 735 s (slice and twin), on a machine loaded by five to eight processes.
+
+## Ring decks
+
+The tuning bench's sweep, drift and bias gain runs and the loop bench's band search and tuning curves place the
+lumped bias (`crobit.ring_bench.lumped_bias`). The tuning bench at tt, run once in each form side by side
+(`python3 -m benches.tuning --corner tt`):
+
+| part | rows (s) | lumped (s) |
+|---|---|---|
+| sweep, 64 points | 405 | 208 |
+| drift, 61 ns | 174 | 90 |
+| bias gain | 43 | 32 |
+| start from enable (rows in both) | 335 | 336 |
+| whole bench | 993 | 698 |
+
+The 59 sweep points that both runs started from the same side agree within 3.2 ppm (median 1.6 ppm), and the drift
+run's frequency within 1.6 ppm. f_low_ghz, f_high_ghz and overlap_min_pct agree to their printed digits (overlap
+10.0768 and 10.0769 %). The row form needed the retry from the other start at four points and the lumped form at one,
+and a retried point reads up to 0.7 % off its neighbours in the band (note on the ring's tuning bench), so
+kv_6g_ghz_per_v read 2.4286 with the rows and 2.3242 GHz/V lumped, where band 29's low point was retried in the row
+run only.
+
+The start from enable keeps the rows, because the solved draws hold at the running operating point only. Lumped, it
+read −7.7 against −12.1 ppm. The model bench keeps the rows as well. Lumped, its ring points agreed within 2.4 ppm,
+but one point of band 8 took the retry and read 3040 ppm fast, which moved lock_time by 16 ns and the least
+bandwidth by 0.15 %.

@@ -43,6 +43,16 @@ Every transient deck places 326 transistors, 183 of them in the bias. A Newton i
 
 A sweep point's operating point takes about 1000 iterations (1.0 to 1.6 s), 22 to 30 % of the point, because direct Newton fails at every point and dynamic gmin stepping follows. At tt four points (codes 2 and 29 at the low limit, 15 and 26 at the high one) fail every stepping method from ph0 at 0.1 V. Each costs 5 to 7 s in the main run and 4 to 10 s in its retry.
 
+The sweep, drift and bias gain runs place the bias's rows as one instance each with solved draws (note on the bias's
+mismatch, Ring decks). At tt that took the bench from 993 to 698 CPU s (sweep 405 to 208 s, drift 174 to 90 s), with
+the start from enable, which keeps the rows, now the largest run at 336 s.
+
+A point that takes the retry reads 0.3 to 0.7 % away from the same point started from the first side (six points
+in the runs of that comparison, 2725 to 6835 ppm), because the bias's filtered line is still settling from the
+operating point of the held ring through the 2.2 ns run. Which points fail their first operating point changes
+with any change to the deck, so kv_6g_ghz_per_v can move by a few percent between runs. The range and overlap rows
+did not move in those runs. A start that does not depend on the side is not built.
+
 With `--plot` every band is also run at three inner vtune levels (160 transients).
 
 ### Divider search
