@@ -452,9 +452,15 @@ A fifth review read the third release (the split run locked at every point). Its
      - CI cannot hold the doubled-wire configuration.
      - serious (bench)
      - The in-situ runs other than the gain run only at N = 24, the slice's twin only where the trend needs it,
-       and the cost of each bench recorded in the README from CI. Open where a point still costs more than
-       30 CPU minutes.
-     - CI's wall time and each point's CPU in the README, ``signoff/pending`` (loop_cost).
+       and the cost of each bench recorded in the README from CI. The bias's rows run as one instance each with
+       solved draws in the loop decks and the ring's decks, every bias node within 0.2 µV of the row form over
+       eight seeds at tt, ss_hot and ff_cold (tuning bench 993 to 698 CPU s at tt). A sensing probe on the divider
+       bounds the step to 1 ps across div's falling edge, so the whole-deck runs at ff_cold keep the 3 ps limit
+       (ff_cold, N = 24 took 1557 CPU s standalone). Open where a point or bench is still over its CPU or CI over
+       its wall time.
+     - CI's wall time and each point's CPU in the README, ``test_the_ring_bench_places_the_bias_one_level_down``,
+       ``test_ring_decks_take_the_lumped_cells_and_draws``, ``test_every_transistor_deck_holds_the_divider_probe``,
+       ``signoff/pending`` (loop_cost, tuning_cost).
    * - 32
      - The transistor act latch is never judged in lock, and the benches hold clr low.
      - serious

@@ -19,5 +19,10 @@ module crobit_div_probe(vdd, vss, ck, x, div);
         // takes div low. On the edge that raises qr, x is still low from the cycle before.
         if (V(ck, vss) > start * supply && V(x, vss) > 0.5 * supply && V(div, vss) > low * supply)
             $bound_step(fine_step);
+
+        // At ff_cold, N = 12 the 3 ps step failed on a rising clock edge with x low and div high, so every
+        // clock transition is bounded while div is high.
+        if (V(ck, vss) > start * supply && V(ck, vss) < (1 - start) * supply && V(div, vss) > low * supply)
+            $bound_step(fine_step);
     end
 endmodule

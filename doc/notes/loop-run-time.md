@@ -154,6 +154,24 @@ against 3226 s in this release's CI on a loaded machine (table below). The prese
 preset1, where the rerun at 1.5 ps had read 505 ppm. The slice's trend was 0.005 ps a cycle, so no twin ran, and
 the point locked with a static error of 2.18 ps.
 
+In CI the probe kept every whole-deck run at N = 24 and at ff_cold, N = 24 at 3 ps, but at ff_cold, N = 12 preset2
+stopped at 3.3625 ns and preset2, preset3, insitu_gain and the slice fell back to 1.5 ps. There the step failed on
+the rising clock edge that raises qr, with x still low and div high, which the first condition leaves alone. The
+probe therefore also bounds the step through every clock transition (ck between 0.2 and 0.8 of the supply) while div
+is high. Scratch runs of CI's own decks, one run each:
+
+| deck | probe | result | ngspice CPU | rows |
+|---|---|---|---|---|
+| ff_cold, N = 12, preset2, 16.0 ns | falling edge only, 3 ps | stops at 3.3625 ns | 32.6 s | |
+| | falling edge only, 1.5 ps (CI's rerun) | runs through | 217.6 s | 10781 |
+| | every clock transition with div high, 3 ps | runs through | 110.5 s | 5562 |
+| tt, N = 24, preset1, 16.3 ns | falling edge only, 3 ps | runs through | 110.2 s | 5593 |
+| | every clock transition with div high, 3 ps | runs through | 113.9 s | 5670 |
+
+At tt the wider bound moved the rising crossings of ph1 by at most 0.053 ps (mean 0.021 ps) and the sampler's
+falling edges by under 0.003 ps. At ff_cold, N = 12 the ring read 3.000118 GHz at 3 ps against 3.000436 GHz at 1.5 ps
+over the same span, 106 ppm apart.
+
 ## CPU of a point
 
 ngspice CPU in seconds of each loop point in this release's CI (`.ci/run` on a clean clone), from the bench's
