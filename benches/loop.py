@@ -38,6 +38,7 @@ TREND_FROM = 1  # first sample of the trend; the first meets a hold capacitor st
 TREND_LIMIT = 0.01e-12  # s a cycle
 PHASE_STEP = 3e-12  # reference delayed from sample LOCK_CYCLES on
 SLICE_WORKERS = 4  # in-situ runs side by side
+LEAK_RUN = "leak"
 INSITU_NDIV = 24  # the model_agreement point, where the in-situ runs give the loop's own gain
 ACT_AFTER_CLEAR = 0.2e-9  # act is read this long after clr falls
 MODEL_LEAD = 12  # cycles of the model in lock ahead of the slice's
@@ -109,15 +110,18 @@ def main():
 
     # BAND, VTUNE AND LOOP GAIN
     band, _ = loop_bench.pick_band_light(setup, target, sum(limits) / 2)
-    vtune, kv, ring, f_sorted, v_sorted = loop_bench.tune_light(setup, band, target, ndiv, limits)
-    kpd = ring.slope / (2 * math.pi * ring.frequency)
     # the controller's transconductor code for the band, so the loop runs as the product does
     gm_code = model_fit.rtl_gm_table()[band]
-    gm_runs = spice.side_by_side({
-        "e2e": lambda: gm_bench.end_to_end(corner, folder / "gm_end_to_end", setup.header, setup.cells, gm_code,
-                                           ring.slope, target),
-        "vlin": lambda: gm_bench.linear_range(corner, folder / "gm_transfer", setup.header, setup.cells, gm_code)})
-    e2e, vlin = gm_runs["e2e"], gm_runs["vlin"]
+    # The transconductor's decks place the bias's static rows as one instance each with their solved draws, as the
+    # ring's decks do. The linear range needs only the code, so it runs beside the tuning of the band.
+    tuned = spice.side_by_side({
+        "tune": lambda: loop_bench.tune_light(setup, band, target, ndiv, limits),
+        "vlin": lambda: gm_bench.linear_range(corner, folder / "gm_transfer", setup.header, setup.cells, gm_code,
+                                              lumped=setup.ring_rows())}, workers=2)
+    (vtune, kv, ring, f_sorted, v_sorted), vlin = tuned["tune"], tuned["vlin"]
+    kpd = ring.slope / (2 * math.pi * ring.frequency)
+    e2e = gm_bench.end_to_end(corner, folder / "gm_end_to_end", setup.header, setup.cells, gm_code, ring.slope, target,
+                              lumped=setup.ring_rows())
     reach, fc = capture_reach(kpd, e2e.kcp, 2 * math.pi * kv, vlin / e2e.ratio, rscale, cscale, target)
     levels = loop_bench.controls(band, gm_code, PUMP_CODE, ndiv, gm_on=True, pump_on=False)
     lap("tune")
@@ -229,8 +233,14 @@ def main():
     figures["run_cycles"] = cycles
 
     # LEAKAGE WITH THE LOOP OPEN
-    leak = loop_bench.vtune_leakage(setup, levels, record["vtune_end_v"], "leak")
-    lap("leakage")
+    # The split run has run it beside its in-situ runs; its CPU is moved out of theirs.
+    if "vtune_leak_a" in record:
+        leak = record["vtune_leak_a"]
+        cpu["insitu"] -= record["leakage_cpu_s"]
+        cpu["leakage"] = record["leakage_cpu_s"]
+    else:
+        leak = loop_bench.vtune_leakage(setup, levels, record["vtune_end_v"], LEAK_RUN)
+        lap("leakage")
     record["cpu_s"] = cpu
     (folder / "loop.json").write_text(json.dumps(record, indent=1, default=float))
 
@@ -423,7 +433,10 @@ def split_run(setup, levels, ring, vtune, kv, fit, osdi, crossings_free, sampler
     point = insitu.Point(setup, levels, v_channel, ring_start, crossings_free, sampler_delay, period, lock.static_error,
                          ring.level, drift, record["divided_s"])
     wanted = {name: job for name, job in insitu.jobs(point) if ndiv == INSITU_NDIV or name == insitu.GAIN_RUN}
-    runs = spice.side_by_side(wanted, workers=SLICE_WORKERS)
+    # the leakage run with both loops open needs only the settling run's end, so it runs beside them
+    wanted[LEAK_RUN] = lambda: loop_bench.vtune_leakage(setup, levels, end[VTUNE], LEAK_RUN)
+    runs = spice.side_by_side(wanted, workers=SLICE_WORKERS + 1)
+    record["vtune_leak_a"] = runs.pop(LEAK_RUN)
     zero = insitu.charge_zero(point, runs[insitu.GAIN_RUN])
     gains = None
     if ndiv == INSITU_NDIV:
@@ -432,6 +445,9 @@ def split_run(setup, levels, ring, vtune, kv, fit, osdi, crossings_free, sampler
     record.update(vtune_channel_v=v_channel, charge_zero_ps=zero * 1e12,
                   insitu_cpu_s={name: run.cpu_s for name, run in runs.items()})
     lap("insitu")
+    # the leakage run's CPU, its retries and free operating point included, is kept apart from the in-situ runs'
+    record["leakage_cpu_s"] = sum(insitu.run_cpu(setup.folder / LEAK_RUN, label)
+                                  for label in (LEAK_RUN, f"{LEAK_RUN}_free"))
 
     # SLICE OF THE WHOLE TRANSISTOR DECK
     # The slice starts at that equilibrium, with its first reference edge on the divider's first edge as in lock,

@@ -1,6 +1,7 @@
 """Band coverage, overlap and fine-tuning gain of the ring, loaded as in the loop, at one corner."""
 
 import argparse
+import concurrent.futures
 import json
 import os
 import resource
@@ -9,9 +10,23 @@ from pathlib import Path
 
 import numpy as np
 
-from crobit import ROOT, corners, gm_bench, mmd_bench, netlist, pump_bench, ring_bench, spice
+from crobit import ROOT, corners, gm_bench, mmd_bench, netlist, pump_bench, ring_bench
 
 PLOT_POINTS = 5  # vtune levels per band on the plot, limits included
+# the sweep's groups of codes, each one ngspice process; the band of 6.0 GHz lies in the top group at every corner
+SWEEP_GROUPS = {"sweep_top": range(24, 32), "sweep_middle": range(16, 24), "sweep_low": range(0, 16)}
+
+
+def partial_ranges(points, v_low, v_high):
+    """{code: (f at v_low, f at v_high)} for the codes that points hold, each of which must have both limits."""
+    table = {(p.code, round(p.vtune, 6)): p.frequency for p in points}
+    codes = sorted({p.code for p in points})
+    if not codes:
+        raise ValueError("no sweep points")
+    missing = [code for code in codes for v in (v_low, v_high) if (code, round(v, 6)) not in table]
+    if missing:
+        raise ValueError(f"band {missing[0]} lacks a point at a vtune limit")
+    return {code: (table[(code, round(v_low, 6))], table[(code, round(v_high, 6))]) for code in codes}
 
 
 def vtune_limits(corner, folder, header, cells):
@@ -80,30 +95,49 @@ def main(argv=None):
         levels = list(np.linspace(v_low, v_high, PLOT_POINTS))
     # The bias's rows run as one instance each with solved draws, about half the CPU of the sweep.
     lumped = ring_bench.lumped_bias(corner, folder, header, cells)
-    grid = [(code, float(v)) for code in range(ring_bench.BANDS) for v in levels]
-    points = ring_bench.sweep(corner, folder / "sweep", header, cells, grid, divider_cell=arguments.divider_cell,
-                              lumped=lumped)
-    ranges = ring_bench.band_ranges(points, v_low, v_high)
-    results = ring_bench.figures(ranges, v_low, v_high)
+    middle = (v_low + v_high) / 2
+
+    # SWEEP, BIAS SENSITIVITY, DRIFT AND START
+    # The sweep runs as three ngspice processes side by side, each in a folder of its own, beside the divider
+    # search; each point starts from reset and its own draw, as in one process. The drift, bias gain and start runs
+    # run on the band that holds 6.0 GHz, at mid vtune forced through 10 ohm, so they start as soon as the group of
+    # the top codes has given that band. The start run raises en from the disabled state and compares the ring just
+    # before the band search with the drift run's frequency. The band is checked against the whole sweep's, and the
+    # three runs are repeated on the whole sweep's band if they differ.
+    def sweep(name, codes):
+        return ring_bench.sweep(corner, folder / name, header, cells, [(code, float(v)) for code in codes for v in levels],
+                                divider_cell=arguments.divider_cell, lumped=lumped)
+
+    def band_runs(pool, code):
+        return {"drift": pool.submit(ring_bench.drift_run, corner, folder / "drift", header, cells, code, middle,
+                                     lumped=lumped),
+                "sensitivity": pool.submit(ring_bench.sensitivity_run, corner, folder / "sensitivity", header, cells,
+                                           code, middle, lumped=lumped),
+                "start": pool.submit(ring_bench.start_trace, corner, folder / "settling", header, cells, code, middle)}
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(SWEEP_GROUPS) + 4) as pool:
+        sweeps = {name: pool.submit(sweep, name, codes) for name, codes in SWEEP_GROUPS.items()}
+        divider = pool.submit(divider_limit, corner, folder, header, cells)
+        try:
+            early = ring_bench.top_band(partial_ranges(sweeps["sweep_top"].result(), v_low, v_high))
+        except ValueError:
+            early = None  # no code of the top group holds 6.0 GHz; the runs wait for the whole sweep
+        ends = band_runs(pool, early) if early is not None else None
+        points = [point for name in SWEEP_GROUPS for point in sweeps[name].result()]
+        ranges = ring_bench.band_ranges(points, v_low, v_high)
+        results = ring_bench.figures(ranges, v_low, v_high)
+        six = results["kv_6g_code"]
+        if ends is not None:
+            concurrent.futures.wait(ends.values())
+        if early != six:
+            ends = band_runs(pool, six)
+        runs = {name: future.result() for name, future in ends.items()}
+        div_limit = divider.result()
 
     record = {"corner": corner.name, "vtune_low_v": v_low, "vtune_high_v": v_high, "figures": results,
               "loads": ring_bench.loads(Path(cells).read_text(), arguments.divider_cell)[1], "points": [vars(p) for p in points]}
-    (folder / "tuning.json").write_text(json.dumps(record, indent=1))
     if arguments.plot:
         plot(points, corner, v_low, v_high, arguments.plot)
-
-    # BIAS SENSITIVITY, DRIFT AND START
-    # All three run on the band that holds 6.0 GHz, at mid vtune forced through 10 ohm. The start run raises en
-    # from the disabled state and compares the ring just before the band search with the drift run's frequency.
-    middle = (v_low + v_high) / 2
-    six = results["kv_6g_code"]
-    # The four runs are independent decks, so they run side by side, one ngspice process each.
-    runs = spice.side_by_side({
-        "drift": lambda: ring_bench.drift_run(corner, folder / "drift", header, cells, six, middle, lumped=lumped),
-        "sensitivity": lambda: ring_bench.sensitivity_run(corner, folder / "sensitivity", header, cells, six, middle,
-                                                          lumped=lumped),
-        "start": lambda: ring_bench.start_trace(corner, folder / "settling", header, cells, six, middle),
-        "divider": lambda: divider_limit(corner, folder, header, cells)}, workers=4)
     drift, final = runs["drift"]
     bias_gain = runs["sensitivity"]
     t, v, at = runs["start"]
@@ -113,7 +147,7 @@ def main(argv=None):
     (folder / "tuning.json").write_text(json.dumps(record, indent=1))
 
     fastest = max(high for _, high in ranges.values())
-    div_margin = runs["divider"] / fastest
+    div_margin = div_limit / fastest
 
     for name in ("f_low_ghz", "f_high_ghz", "overlap_min_pct"):
         print(f"{name} = {results[name]:.4f}")

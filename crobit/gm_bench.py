@@ -248,6 +248,13 @@ def _bias_start(corner, folder, header, cells, seed=None, bias_levels=None):
     return [*bias_bench.start_lines(found), f".ic v(high)={corner.vdd:.6f}"]
 
 
+def _deck_cells(cells, lumped):
+    """(cells, fixed) of a deck: the row form, or with lumped (from crobit.lumping.lump at the path xbias) the bias's
+    static rows as one instance each with their solved draws. The bias's start levels stay those of the row form,
+    which the lumped bias meets within crobit.lumping.SHIFT_LIMIT."""
+    return (cells, None) if lumped is None else (lumped.cells, lumped.fixed)
+
+
 def _code(code):
     if isinstance(code, bool) or int(code) != code or not 0 <= code <= 15:
         raise ValueError(f"the transconductor code must be an integer from 0 to 15, not {code!r}")
@@ -349,7 +356,7 @@ def distinct_times(data):
 
 
 def _window_run(corner, folder, header, cells, codes, levels, seed=None, name="window", vin=None,
-                max_step=MAX_STEP, bias_levels=None):
+                max_step=MAX_STEP, bias_levels=None, lumped=None):
     """A transient of crobit_sspd and crobit_gm with out held at vdd/2, one code and one input step per cycle:
     (charges, differences) of every cycle but the first."""
     vdd = corner.vdd
@@ -367,7 +374,8 @@ def _window_run(corner, folder, header, cells, codes, levels, seed=None, name="w
     vectors = ["v(ref)", "v(gate)", "v(vs)", "v(vr)", "i(vout)"]
     control = ["save " + " ".join(vectors), f"tran 1p {stop:.6e} 0 {max_step}", "wrdata wave.dat " + " ".join(vectors)]
     title = f"crobit_gm behind crobit_sspd, codes {min(codes)} to {max(codes)}, {corner.name}"
-    text = spice.deck(title, header, cells, "\n".join(body), control, folder, corner=corner, seed=seed)
+    deck_cells, fixed = _deck_cells(cells, lumped)
+    text = spice.deck(title, header, deck_cells, "\n".join(body), control, folder, corner=corner, seed=seed, fixed=fixed)
     data = distinct_times(spice.run(text, folder, name, stop=stop).data())
     t, ref, gate, vs, vr, current = data.T
     # edges in the first half nanosecond are not cycles
@@ -438,9 +446,9 @@ def transfer_levels(span=TRANSFER_SPAN, count=TRANSFER_LEVELS):
     return [0.0] + [float(sign * step) for step in steps for sign in (1, -1)]
 
 
-def transfer(corner, folder, header, cells, code, max_step=MAX_STEP, bias_levels=None):
+def transfer(corner, folder, header, cells, code, max_step=MAX_STEP, bias_levels=None, lumped=None):
     """Charge per reference cycle against (vr - vs) over +-TRANSFER_SPAN at one code, with the small-signal Kcp,
-    the linear range on each side and the saturated charge."""
+    the linear range on each side and the saturated charge. lumped places the bias's rows as one instance each."""
     corner = corners.corner(corner) if isinstance(corner, str) else corner
     _code(code)
     if code == 0:
@@ -451,7 +459,7 @@ def transfer(corner, folder, header, cells, code, max_step=MAX_STEP, bias_levels
     # vs is vin at the sample, so vin steps by minus the wanted (vr - vs)
     levels = [0.0] + [-value for value in differences]
     charges, measured = _window_run(corner, folder, header, cells, [code] * len(levels), levels, name="transfer",
-                                    max_step=max_step, bias_levels=bias_levels)
+                                    max_step=max_step, bias_levels=bias_levels, lumped=lumped)
     slope, intercept = linear_fit(charges, measured)
     (low, compressed_low), (high, compressed_high) = compression_edges(charges, measured, slope, intercept)
     return Transfer(measured.tolist(), charges.tolist(), slope / T_REF, -intercept / slope, low, high, compressed_low,
@@ -466,9 +474,9 @@ def narrower_side(result):
     return min(low, high)
 
 
-def linear_range(corner, folder, header, cells, code):
+def linear_range(corner, folder, header, cells, code, lumped=None):
     """Linear range of crobit_gm at a code, the narrower side of its transfer at COMPRESSION, V."""
-    return narrower_side(transfer(corner, folder, header, cells, code))
+    return narrower_side(transfer(corner, folder, header, cells, code, lumped=lumped))
 
 KCP_STEP = 0.05  # (vr - vs) of the Kcp table, V, inside the linear range
 
@@ -527,7 +535,7 @@ END_TO_END_SWING = 0.02  # held-value offsets of the end-to-end ramps, V each si
 END_TO_END_POINTS = 5
 
 
-def pulse_delay(corner, folder, header, cells, cycles=3):
+def pulse_delay(corner, folder, header, cells, cycles=3, lumped=None):
     """Mean delay from the rising edge of the reference source to the pulse's falling edge, s, with vin still."""
     corner = corners.corner(corner) if isinstance(corner, str) else corner
     folder = Path(folder)
@@ -540,8 +548,9 @@ def pulse_delay(corner, folder, header, cells, cycles=3):
             f".ic v(vr)={vdd / 2:.6f} v(vs)={vdd / 2:.6f}"]
     vectors = ["v(ref)", "v(xsspd.pulse)"]
     control = ["save " + " ".join(vectors), f"tran 0.5p {stop:.6e} 0 {MAX_STEP} uic", "wrdata wave.dat " + " ".join(vectors)]
-    text = spice.deck(f"crobit_sspd pulse delay, {corner.name}", header, cells, "\n".join(body), control, folder,
-                      corner=corner)
+    deck_cells, fixed = _deck_cells(cells, lumped)
+    text = spice.deck(f"crobit_sspd pulse delay, {corner.name}", header, deck_cells, "\n".join(body), control, folder,
+                      corner=corner, fixed=fixed)
     data = distinct_times(spice.run(text, folder, "delay", stop=stop).data())
     return edge_delay(data[:, 0], data[:, 2], vdd, cycles)
 
@@ -571,9 +580,10 @@ def _end_to_end_input(vdd, crossings, slope, swing=0.15):
     return " ".join(f"{time:.6e} {value:.6f}" for time, value in points)
 
 
-def end_to_end(corner, folder, header, cells, code, slope, frequency=None):
+def end_to_end(corner, folder, header, cells, code, slope, frequency=None, lumped=None):
     """Gain from a ramp on vin through crobit_sspd and crobit_gm to the charge on out: the ramp crosses vdd/2 at
-    END_TO_END_POINTS offsets around the mean sampling instant, one a cycle, timed from the reference."""
+    END_TO_END_POINTS offsets around the mean sampling instant, one a cycle, timed from the reference. lumped places
+    the bias's rows as one instance each in both decks."""
     corner = corners.corner(corner) if isinstance(corner, str) else corner
     _code(code)
     slope = measure._finite("slope", slope)
@@ -582,7 +592,7 @@ def end_to_end(corner, folder, header, cells, code, slope, frequency=None):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     vdd = corner.vdd
-    delay = pulse_delay(corner, folder / "delay", header, cells)
+    delay = pulse_delay(corner, folder / "delay", header, cells, lumped=lumped)
     offsets = np.linspace(-END_TO_END_SWING, END_TO_END_SWING, END_TO_END_POINTS) / slope
     # the first cycle, in which the sampler settles, is left out
     planned = [0.0, *offsets]
@@ -597,8 +607,9 @@ def end_to_end(corner, folder, header, cells, code, slope, frequency=None):
             f".ic v(vr)={vdd / 2:.6f} v(vs)={vdd / 2:.6f}", *_bias_start(corner, folder, header, cells)]
     vectors = ["v(ref)", "v(xsspd.pulse)", "v(vs)", "i(vout)"]
     control = ["save " + " ".join(vectors), f"tran 0.5p {stop:.6e} 0 {MAX_STEP}", "wrdata wave.dat " + " ".join(vectors)]
-    text = spice.deck(f"crobit_sspd and crobit_gm end to end, {slope * 1e-9:.1f} V/ns, {corner.name}", header, cells,
-                      "\n".join(body), control, folder, corner=corner)
+    deck_cells, fixed = _deck_cells(cells, lumped)
+    text = spice.deck(f"crobit_sspd and crobit_gm end to end, {slope * 1e-9:.1f} V/ns, {corner.name}", header,
+                      deck_cells, "\n".join(body), control, folder, corner=corner, fixed=fixed)
     data = distinct_times(spice.run(text, folder, "end_to_end", stop=stop).data())
     t, ref, pulse, vs, current = data.T
     edges = measure.crossings(t, ref, vdd / 2, 1)

@@ -83,7 +83,8 @@ def count(corner, folder, header, cells, frequency, ratios=RATIOS, periods=1, na
     # Counting needs 30 steps a cycle, not the 50 of a frequency measurement. Above 2 ps the kit
     # inverter at ff_cold can stop the run with a timestep too small.
     # TSPC nodes have no DC solution at ff_cold, so the run starts from uic with reset held
-    control = [f"tran 1p {stop:.6e} 0 {step:.3e} uic", "wrdata wave.dat v(div) i(vmmd)"]
+    # only the written vectors are kept
+    control = ["save v(div) i(vmmd)", f"tran 1p {stop:.6e} 0 {step:.3e} uic", "wrdata wave.dat v(div) i(vmmd)"]
     text = spice.deck(f"crobit_mmd count at {frequency / 1e9:.3g} GHz, {corner.name}", header, cells,
                       _body(corner, frequency, segments), control, folder, corner=corner)
     run = spice.run(text, folder, name, stop=stop)

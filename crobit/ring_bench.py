@@ -378,6 +378,9 @@ def settling(t, v, level, final, at=ENABLE_AT + SEARCH_WAIT, span=SETTLED_SPAN):
     return (1 / period / final - 1) * 1e6
 
 
+SINGLE_VECTORS = "v(ph1) v(ibn)"
+
+
 def _single_deck(corner, header, cells, code, vtune, folder, title, bias_offset, runs, start="0.1", enable_at=None,
                  power_up=False, lumped=None):
     """A deck on body() with vtune forced through FORCE_OHMS and one transient per (offset, stop, file) of runs.
@@ -397,8 +400,9 @@ def _single_deck(corner, header, cells, code, vtune, folder, title, bias_offset,
             control.append(f"alter v{bit}_level dc={level:.6f}")
         if offset is not None:
             control.append(f"alter vbias_offset dc={offset:.6f}")
-        control += [f"tran 1p {stop:.4e} 0 {MAX_STEP:.1e}{' uic' if power_up else ''}", f"wrdata {name}.dat v(ph1) v(ibn)",
-                    "destroy all"]
+        # only the written vectors are kept, as in the sweep
+        control += [f"save {SINGLE_VECTORS}", f"tran 1p {stop:.4e} 0 {MAX_STEP:.1e}{' uic' if power_up else ''}",
+                    f"wrdata {name}.dat {SINGLE_VECTORS}", "destroy all"]
     return spice.deck(title, header, cells, lines, control, folder, corner=corner, fixed=fixed)
 
 

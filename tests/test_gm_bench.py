@@ -490,7 +490,7 @@ def test_window_runs_take_a_step_limit_and_keep_their_own_by_default(monkeypatch
         raise spice.SimulationError("stop here")
 
     monkeypatch.setattr(spice, "run", run)
-    monkeypatch.setattr(spice, "deck", lambda title, header, cells, body, control, folder, corner=None, seed=None:
+    monkeypatch.setattr(spice, "deck", lambda title, header, cells, body, control, folder, corner=None, seed=None, fixed=None:
                         "\n".join(control))
     monkeypatch.setattr(gm_bench, "_kit", lambda cells: "* kit")
     monkeypatch.setattr(gm_bench.bias_bench, "levels", lambda *args, **kwargs: {"ibn": 0.368})
@@ -516,7 +516,7 @@ def test_window_runs_start_the_bias_at_its_running_levels(monkeypatch, tmp_path)
         return {"ibn": 0.368227, "xbias.quiet": 0.323048}
 
     monkeypatch.setattr(spice, "run", run)
-    monkeypatch.setattr(spice, "deck", lambda title, header, cells, body, control, folder, corner=None, seed=None:
+    monkeypatch.setattr(spice, "deck", lambda title, header, cells, body, control, folder, corner=None, seed=None, fixed=None:
                         body)
     monkeypatch.setattr(gm_bench, "_kit", lambda cells: "* kit")
     monkeypatch.setattr(gm_bench.bias_bench, "levels", levels)
@@ -541,7 +541,7 @@ def test_window_runs_take_levels_solved_once_without_running_the_bias_again(monk
         return known
 
     monkeypatch.setattr(spice, "run", run)
-    monkeypatch.setattr(spice, "deck", lambda title, header, cells, body, control, folder, corner=None, seed=None:
+    monkeypatch.setattr(spice, "deck", lambda title, header, cells, body, control, folder, corner=None, seed=None, fixed=None:
                         body)
     monkeypatch.setattr(gm_bench, "_kit", lambda cells: "* kit")
     monkeypatch.setattr(gm_bench.bias_bench, "levels", levels)
@@ -551,3 +551,36 @@ def test_window_runs_take_levels_solved_once_without_running_the_bias_again(monk
         with pytest.raises(spice.SimulationError):
             call()
         assert ".ic v(ibn)=0.368227 v(xbias.quiet)=0.323048" in decks[-1].split("\n")
+
+
+def test_lumped_decks_take_the_lumped_cells_and_their_draws_and_start_from_the_row_form(monkeypatch, tmp_path):
+    from types import SimpleNamespace
+    decks, bias_cells = [], []
+
+    def run(text, folder, name, **_):
+        raise spice.SimulationError("stop here")
+
+    def deck(title, header, cells, body, control, folder, corner=None, seed=None, fixed=None):
+        decks.append((cells, fixed))
+        return body
+
+    def levels(corner, folder, header, cells, seed=None, known=None):
+        bias_cells.append(cells)
+        return {"ibn": 0.368227}
+
+    monkeypatch.setattr(spice, "run", run)
+    monkeypatch.setattr(spice, "deck", deck)
+    monkeypatch.setattr(gm_bench, "_kit", lambda cells: "* kit")
+    monkeypatch.setattr(gm_bench.bias_bench, "levels", levels)
+    lumped = SimpleNamespace(cells="lumped.spice", fixed={"n.xbias.nrow1": 0.004})
+    for call in (lambda **extra: gm_bench.transfer("tt", tmp_path, "h", "rows.spice", 3, **extra),
+                 lambda **extra: gm_bench.pulse_delay("tt", tmp_path, "h", "rows.spice", **extra),
+                 lambda **extra: gm_bench.end_to_end("tt", tmp_path, "h", "rows.spice", 3, 2e10, **extra)):
+        with pytest.raises(spice.SimulationError):
+            call()
+        assert decks[-1] == ("rows.spice", None)
+        with pytest.raises(spice.SimulationError):
+            call(lumped=lumped)
+        assert decks[-1] == ("lumped.spice", {"n.xbias.nrow1": 0.004})
+    # the bias's start levels come from the row form in both
+    assert set(bias_cells) == {"rows.spice"}

@@ -318,3 +318,28 @@ def test_each_point_saves_exactly_the_vectors_that_it_writes():
     for index, line in enumerate(lines):
         if line.startswith("tran "):
             assert lines[index - 1].startswith("save ")
+
+
+def test_single_run_decks_keep_only_the_vectors_that_they_write(tmp_path, monkeypatch):
+    from crobit import corners, spice
+    made = []
+
+    def deck(title, header, cells, body, control, folder, **options):
+        made.append(control)
+        return ""
+
+    monkeypatch.setattr(spice, "deck", deck)
+    monkeypatch.setattr(ring_bench, "body", lambda *args, **kwargs: "* ring")
+    monkeypatch.setattr(ring_bench, "kit_cells", lambda lines, cells_text: "")
+    cells = tmp_path / "rows.spice"
+    cells.write_text("")
+    ring_bench._single_deck(corners.corner("tt"), "header", cells, 29, 0.36, tmp_path, "gain", 0.0,
+                            [(-2e-3, 6e-9, "bias_low"), (2e-3, 6e-9, "bias_high")])
+    control = made[-1]
+    saves = [k for k, line in enumerate(control) if line.startswith("save ")]
+    trans = [k for k, line in enumerate(control) if line.startswith("tran ")]
+    # one save line ahead of each transient, naming exactly what its wrdata writes
+    assert len(saves) == len(trans) == 2 and all(t == s + 1 for s, t in zip(saves, trans))
+    for name in ("bias_low", "bias_high"):
+        line = next(line for line in control if line.startswith(f"wrdata {name}.dat "))
+        assert line.split()[2:] == control[saves[0]].split()[1:] == ["v(ph1)", "v(ibn)"]

@@ -99,8 +99,10 @@ band 28 and to the preset run above, 10 reference cycles from 2 ns) took 31 CPU 
 0.0001 ps. The fitted ring does not follow ibn, so this run checks the transconductor's and the pump's bias only.
 
 The loop bench places the lumped bias in every deck of a point, the whole and the split decks alike (its setup
-takes `lumped_bias=True` and solves the rows once a seed). The block benches (compliance, end-to-end gain, linear
-range) and the model bench keep the rows. A standalone loop bench at tt, N = 24 gave the same figures
+takes `lumped_bias=True` and solves the rows once a seed). Its transconductor decks (end-to-end gain with its
+pulse delay, and the linear range) place the lumped rows of the ring's decks, whose path is the same, and start the
+bias at the row form's levels; at ss_hot, N = 24 they read Kpd·Kcp and the linear range within 31 ppm of the row form
+at about half the CPU (note on the loop bench's run time). The compliance decks and the model bench keep the rows. A standalone loop bench at tt, N = 24 gave the same figures
 lumped as with the rows to within 0.1 % of the step (model_agreement 23.00 against 23.05 %, trend 0.0316 against
 0.0323 ps a cycle, slice −1.174 against −1.171 ps), and its stages took 219 against 329 s (settling), 261 against
 420 s (in-situ runs) and 595 against 735 s (slice and twin), on a machine loaded by five to eight processes.

@@ -172,6 +172,54 @@ At tt the wider bound moved the rising crossings of ph1 by at most 0.053 ps (mea
 falling edges by under 0.003 ps. At ff_cold, N = 12 the ring read 3.000118 GHz at 3 ps against 3.000436 GHz at 1.5 ps
 over the same span, 106 ppm apart.
 
+## Transconductor decks, failed operating points and runs side by side
+
+A standalone ss_hot, N = 24 point of the previous release (`python3 -m benches.loop --corner ss_hot --ndiv 24`,
+beside other runs) took 1992 ngspice CPU s against 1863 s in CI, with every printed figure as in CI. Its stage
+"tune" (band search, tuning curve, three whole-deck free runs, the transconductor's end-to-end gain with its pulse
+delay, and the linear range) took 349 s. Three changes act on it.
+
+The transconductor decks of the point (end-to-end gain, pulse delay, linear range) placed the bias's 183 devices in
+row form, as block benches. They now place the lumped rows that the ring's decks of the same point take (solved
+once a point at path xbias), and start the bias at the row form's levels. At ss_hot, N = 24, band 30, code 3:
+
+| deck | rows (s) | lumped (s) | figure, rows | figure, lumped |
+|---|---|---|---|---|
+| end-to-end gain, 24.7 ns | 46.2 | 22.3 | Kpd·Kcp 0.3909042 µA/rad, sampler gain 1.3668301 | 0.3909106 µA/rad, 1.3668301 |
+| pulse delay, 12.7 ns | 19.0 | 12.5 | | |
+| linear range, 64.7 ns | 106.8 | 60.9 | 0.2898927 V | 0.2898838 V |
+
+The lumped run took the ring's slope as printed to five digits (20.121 V/ns against 20.1208), so the end-to-end gain
+differs by 16 ppm, and the linear range, which takes no slope, by 31 ppm.
+
+The first whole-deck run of a point has no earlier run whose operating point it can take. At ss_hot, N = 24 its
+operating point failed at 1 TΩ with both kicks (31.9 and 36.0 s) and converged at 10 GΩ (22.0 s with the transient),
+and every later run of the point then ran at 10 GΩ. A hand run of the same deck at 1 TΩ without its `.ic` lines
+converged in 6.7 s, and with that operating point as the nodeset the deck with its `.ic` lines converged in 6.3 s.
+A run without a start whose operating point fails is now tried once more at the same shunt and kick, with the
+operating point of its own deck without the `.ic` lines as the nodeset (`crobit.loop_bench.free_operating_point`),
+before it goes to the next start. In the point's run with this change the first run took 22.0 s to fail, 8.3 s for
+the free operating point and 23.3 s at 1 TΩ, and the point kept 1 TΩ. Two whole-deck runs of the same preset deck
+side by side, at 10 GΩ and 1 TΩ, took 115.2 and 119.1 s.
+
+The linear range needs only the band's transconductor code, so it runs beside the tuning of the band, and the
+leakage run with the loops open needs only the settling run's end, so it runs beside the in-situ runs, its CPU
+kept apart from theirs. Both shorten a point's wall time and leave its CPU.
+
+The preset at ss_hot, N = 24 needs three sampled runs (read again from the runs' waveforms). The first, at the
+vtune where the free-running whole deck meets the channel (0.3567 V), reads the ring 1438 ppm fast, because the
+sampler pulls it (3.6 times the loop's own correction there). The step on the ring deck's Kv (3.68 GHz/V, 614 ppm/mV)
+to 0.3544 V leaves 341 ppm, so the whole deck's slope under sampling is 468 ppm/mV, and the secant step leaves
+−40 ppm. The free runs of the band search give 561 ppm/mV over their last 1.55 mV, which would leave about 240 ppm
+after the first step, so no slope at hand before the first sampled run brings the preset within its 90 ppm in two.
+
+### Tried and not kept
+
+- A snapshot of the slice at the step, to start its twin from it. ngspice 45 has `snsave` and `snload`. Stopping the
+  tt, N = 24 slice at 6 ns with `stop when`, saving, and resuming in the same process moved the crossings of ph1
+  after 6 ns by up to 0.059 ps against the uninterrupted run, and `snload` in a new process stopped with a
+  segmentation fault on the deck with BSIM-CMG and the divider probe loaded through OSDI.
+
 ## CPU of a point
 
 ngspice CPU in seconds of each loop point in this release's CI (`.ci/run` on a clean clone), from the bench's
