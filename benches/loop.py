@@ -445,9 +445,8 @@ def split_run(setup, levels, ring, vtune, kv, fit, osdi, crossings_free, sampler
     record.update(vtune_channel_v=v_channel, charge_zero_ps=zero * 1e12,
                   insitu_cpu_s={name: run.cpu_s for name, run in runs.items()})
     lap("insitu")
-    # the leakage run's CPU, its retries and free operating point included, is kept apart from the in-situ runs'
-    record["leakage_cpu_s"] = sum(insitu.run_cpu(setup.folder / LEAK_RUN, label)
-                                  for label in (LEAK_RUN, f"{LEAK_RUN}_free"))
+    # the leakage run's CPU, its retries included, is kept apart from the in-situ runs'
+    record["leakage_cpu_s"] = insitu.run_cpu(setup.folder / LEAK_RUN, LEAK_RUN)
 
     # SLICE OF THE WHOLE TRANSISTOR DECK
     # The slice starts at that equilibrium, with its first reference edge on the divider's first edge as in lock,

@@ -15,6 +15,7 @@ from crobit import ROOT, corners, gm_bench, mmd_bench, netlist, pump_bench, ring
 PLOT_POINTS = 5  # vtune levels per band on the plot, limits included
 # the sweep's groups of codes, each one ngspice process; the band of 6.0 GHz lies in the top group at every corner
 SWEEP_GROUPS = {"sweep_top": range(24, 32), "sweep_middle": range(16, 24), "sweep_low": range(0, 16)}
+WORKERS = 4  # ngspice processes of the bench at once
 
 
 def partial_ranges(points, v_low, v_high):
@@ -101,21 +102,23 @@ def main(argv=None):
     # The sweep runs as three ngspice processes side by side, each in a folder of its own, beside the divider
     # search; each point starts from reset and its own draw, as in one process. The drift, bias gain and start runs
     # run on the band that holds 6.0 GHz, at mid vtune forced through 10 ohm, so they start as soon as the group of
-    # the top codes has given that band. The start run raises en from the disabled state and compares the ring just
-    # before the band search with the drift run's frequency. The band is checked against the whole sweep's, and the
-    # three runs are repeated on the whole sweep's band if they differ.
+    # the top codes has given that band, the start run, the longest, first. At most WORKERS processes run at once,
+    # as many as the bench ran before, because signoff runs the three corners beside the loop points. The start run
+    # raises en from the disabled state and compares the ring just before the band search with the drift run's
+    # frequency. The band is checked against the whole sweep's, and the three runs are repeated on the whole
+    # sweep's band if they differ.
     def sweep(name, codes):
         return ring_bench.sweep(corner, folder / name, header, cells, [(code, float(v)) for code in codes for v in levels],
                                 divider_cell=arguments.divider_cell, lumped=lumped)
 
     def band_runs(pool, code):
-        return {"drift": pool.submit(ring_bench.drift_run, corner, folder / "drift", header, cells, code, middle,
+        return {"start": pool.submit(ring_bench.start_trace, corner, folder / "settling", header, cells, code, middle),
+                "drift": pool.submit(ring_bench.drift_run, corner, folder / "drift", header, cells, code, middle,
                                      lumped=lumped),
                 "sensitivity": pool.submit(ring_bench.sensitivity_run, corner, folder / "sensitivity", header, cells,
-                                           code, middle, lumped=lumped),
-                "start": pool.submit(ring_bench.start_trace, corner, folder / "settling", header, cells, code, middle)}
+                                           code, middle, lumped=lumped)}
 
-    with concurrent.futures.ThreadPoolExecutor(max_workers=len(SWEEP_GROUPS) + 4) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
         sweeps = {name: pool.submit(sweep, name, codes) for name, codes in SWEEP_GROUPS.items()}
         divider = pool.submit(divider_limit, corner, folder, header, cells)
         try:

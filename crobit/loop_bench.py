@@ -208,61 +208,30 @@ def run_started(setup, name, stop, vectors, make_body, prefix=(), step=None, sta
     starts = [(shunt, each) for shunt in shunts for each in kicks]
     limit = step or MAX_STEP
     first = limit if start is None else start.step
-    failure = None
     for shunt, each in starts:
         body_text = make_body(shunt, each)
         if start is not None:
             body_text += nodeset_lines(start.nodes, body_text)
-        outcome = _attempt(setup, name, stop, vectors, body_text, prefix, first, limit, first_step)
-        # A run without a start whose operating point fails is tried once more at the same start, with the
-        # operating point of its own deck without the initial conditions as its nodeset. At ss_hot, N = 24 the
-        # first tuning run failed at 1 TOhm with both kicks (22 s a failure) and converged so in 7 s, and the point
-        # kept its 1 TOhm shunt.
-        if isinstance(outcome, spice.SimulationError) and start is None:
+        # At ff_cold the kit's BSIM-CMG sent the whole deck's Newton iterates to nan at a 3 ps step limit (a preset
+        # run stopped at 3.08 ns with the step collapsed) and ran through at 1.5 ps, so such a run is repeated once
+        # at half the limit. The divider probe keeps such runs at 3 ps at ff_cold, and the rerun stays as the
+        # safety net. A failed operating point goes to the next start instead.
+        for tried in (first, first / 2) if first == limit else (first,):
+            text = setup.deck(name, body_text, [*prefix, *transient(stop, vectors, tried, first_step=first_step)])
             try:
-                nodes = free_operating_point(setup, name, body_text, prefix, limit)
-            except spice.SimulationError:
-                nodes = None
-            if nodes:
-                outcome = _attempt(setup, name, stop, vectors, body_text + nodeset_lines(nodes, body_text), prefix,
-                                   first, limit, first_step)
-        if isinstance(outcome, spice.SimulationError):
-            failure = outcome
-            continue
-        done, tried = outcome
-        if start is None:
-            _LOWEST_SHUNT[kind] = max(_LOWEST_SHUNT.get(kind, 0), SHUNTS.index(shunt))
-        print(f"{setup.corner.name} {name}: {stop * 1e9:.1f} ns at a {tried * 1e12:.2f} ps limit", file=sys.stderr,
-              flush=True)
-        return done.data(transient=True), Start(shunt, each, spice.operating_point(done.log), tried)
-    raise failure
-
-
-def _attempt(setup, name, stop, vectors, body_text, prefix, first, limit, first_step):
-    """(run, step limit) of one start, or the error where its operating point failed. At ff_cold the kit's
-    BSIM-CMG sent the whole deck's Newton iterates to nan at a 3 ps step limit (a preset run stopped at 3.08 ns
-    with the step collapsed) and ran through at 1.5 ps, so such a run is repeated once at half the limit. The
-    divider probe keeps such runs at 3 ps at ff_cold, and the rerun stays as the safety net. Any other error
-    raises."""
-    for tried in (first, first / 2) if first == limit else (first,):
-        text = setup.deck(name, body_text, [*prefix, *transient(stop, vectors, tried, first_step=first_step)])
-        try:
-            return spice.run(text, setup.folder / name, name, stop=stop), tried
-        except spice.SimulationError as error:
-            failed_op = "op failed" in str(error) or "operating point" in str(error)
-            if failed_op:
-                return error
-            if "imestep too small" in str(error) and tried == limit:
-                continue
-            raise
-
-
-def free_operating_point(setup, name, body_text, prefix, step):
-    """{node: V} of the operating point of a deck with its .ic lines left out, from a transient of two steps."""
-    free = "\n".join(line for line in body_text.split("\n") if not line.lower().startswith(".ic"))
-    label = f"{name}_free"
-    text = setup.deck(label, free, [*prefix, f"tran {step:.3e} {2 * step:.3e}"])
-    return spice.operating_point(spice.run(text, setup.folder / name, label).log)
+                done = spice.run(text, setup.folder / name, name, stop=stop)
+            except spice.SimulationError as error:
+                failed_op = "op failed" in str(error) or "operating point" in str(error)
+                if not failed_op and "imestep too small" in str(error) and tried == limit:
+                    continue
+                if not failed_op or (shunt, each) == starts[-1]:
+                    raise
+                break
+            if start is None:
+                _LOWEST_SHUNT[kind] = max(_LOWEST_SHUNT.get(kind, 0), SHUNTS.index(shunt))
+            print(f"{setup.corner.name} {name}: {stop * 1e9:.1f} ns at a {tried * 1e12:.2f} ps limit", file=sys.stderr,
+                  flush=True)
+            return done.data(transient=True), Start(shunt, each, spice.operating_point(done.log), tried)
 
 
 def transient(stop, vectors, step=MAX_STEP, start=0.0, first_step=None):

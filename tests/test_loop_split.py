@@ -311,61 +311,25 @@ def test_run_started_repeats_a_stalled_transient_once_at_half_the_step(monkeypat
     assert steps == [loop_bench.MAX_STEP, loop_bench.MAX_STEP / 2]
 
 
-def _failing_op_runs(monkeypatch, setup, fails):
-    """Deck texts as run, where a deck is its body and its first control line; fails(text, count) says whether
-    the operating point of that run fails."""
+def test_run_started_moves_a_failed_operating_point_to_the_next_start_at_the_same_step(monkeypatch, tmp_path):
+    from crobit import corners
+    setup = _Setup(corners.corner("ff_cold"), tmp_path, None, None)
+    vdd = setup.corner.vdd
     tried = []
     monkeypatch.setattr(loop_bench, "transient", lambda stop, vectors, step, first_step=None: [f"{step}"])
     monkeypatch.setattr(setup.__class__, "deck", lambda self, title, body, control, seed=None: f"{body} {control[0]}")
 
     def run(text, folder, name, stop=None):
         tried.append(text)
-        if fails(text, len(tried)):
+        if len(tried) == 1:
             raise spice.SimulationError(f"{name}.sp: Error: Transient op failed, timestep too small")
         return spice.Run(folder, OP_LOG, {})
 
     monkeypatch.setattr(spice, "run", run)
     monkeypatch.setattr(spice.Run, "data", lambda self, wave="wave", transient=False: np.zeros((2, 2)))
-    return tried
-
-
-def test_a_failed_operating_point_is_tried_again_from_the_deck_without_its_initial_conditions(monkeypatch, tmp_path):
-    from crobit import corners
-    setup = _Setup(corners.corner("ss_hot"), tmp_path, None, None)
-    vdd = setup.corner.vdd
-    tried = _failing_op_runs(monkeypatch, setup, lambda text, count: count == 1)
-    _, start = loop_bench.run_started(setup, "x", 1e-9, [],
-                                      lambda shunt, kick: f"{shunt:.0e}\n.ic v(xtop.ph0)={kick}\n")
+    loop_bench.run_started(setup, "x", 1e-9, [], lambda shunt, kick: f"{shunt:.0e} {kick}")
     step = loop_bench.MAX_STEP
-    body = f"{loop_bench.SHUNTS[0]:.0e}\n.ic v(xtop.ph0)={vdd}\n"
-    assert tried == [f"{body} {step}", f"{loop_bench.SHUNTS[0]:.0e}\n {'tran'} {step:.3e} {2 * step:.3e}",
-                     f"{body}.nodeset v(xtop.xring.ibf)=0.38\n {step}"]
-    # the point keeps the highest shunt and the first kick
-    assert (start.shunt, start.kick, start.step) == (loop_bench.SHUNTS[0], vdd, step)
-
-
-def test_run_started_moves_a_failed_operating_point_to_the_next_start_at_the_same_step(monkeypatch, tmp_path):
-    from crobit import corners
-    setup = _Setup(corners.corner("ff_cold"), tmp_path, None, None)
-    vdd = setup.corner.vdd
-    first = f"{loop_bench.SHUNTS[0]:.0e} {vdd}"
-    # the first start fails both plain and with the free operating point as its nodeset
-    tried = _failing_op_runs(monkeypatch, setup, lambda text, count: text.startswith(first) and "tran" not in text)
-    _, start = loop_bench.run_started(setup, "x", 1e-9, [], lambda shunt, kick: f"{shunt:.0e} {kick}")
-    step = loop_bench.MAX_STEP
-    assert tried[0] == f"{first} {step}" and "tran" in tried[1] and tried[2].startswith(first)
-    assert tried[3:] == [f"{loop_bench.SHUNTS[0]:.0e} 0.0 {step}"]
-    assert (start.shunt, start.kick, start.step) == (loop_bench.SHUNTS[0], 0.0, step)
-
-
-def test_a_given_start_is_not_tried_from_the_free_operating_point(monkeypatch, tmp_path):
-    from crobit import corners
-    setup = _Setup(corners.corner("tt"), tmp_path, None, None)
-    tried = _failing_op_runs(monkeypatch, setup, lambda text, count: True)
-    with pytest.raises(spice.SimulationError, match="op failed"):
-        loop_bench.run_started(setup, "x", 1e-9, [], lambda shunt, kick: f"{shunt:.0e} {kick}",
-                               start=loop_bench.Start(loop_bench.SHUNTS[0], 0.0, {}))
-    assert len(tried) == 1
+    assert tried == [f"{loop_bench.SHUNTS[0]:.0e} {vdd} {step}", f"{loop_bench.SHUNTS[0]:.0e} 0.0 {step}"]
 
 
 def test_a_given_start_sets_every_node_that_the_initial_conditions_leave_free(monkeypatch, tmp_path):

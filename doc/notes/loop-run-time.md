@@ -177,7 +177,7 @@ over the same span, 106 ppm apart.
 A standalone ss_hot, N = 24 point of the previous release (`python3 -m benches.loop --corner ss_hot --ndiv 24`,
 beside other runs) took 1992 ngspice CPU s against 1863 s in CI, with every printed figure as in CI. Its stage
 "tune" (band search, tuning curve, three whole-deck free runs, the transconductor's end-to-end gain with its pulse
-delay, and the linear range) took 349 s. Three changes act on it.
+delay, and the linear range) took 349 s, 68 s of it in two failed operating points of the first free run.
 
 The transconductor decks of the point (end-to-end gain, pulse delay, linear range) placed the bias's 183 devices in
 row form, as block benches. They now place the lumped rows that the ring's decks of the same point take (solved
@@ -192,16 +192,6 @@ once a point at path xbias), and start the bias at the row form's levels. At ss_
 The lumped run took the ring's slope as printed to five digits (20.121 V/ns against 20.1208), so the end-to-end gain
 differs by 16 ppm, and the linear range, which takes no slope, by 31 ppm.
 
-The first whole-deck run of a point has no earlier run whose operating point it can take. At ss_hot, N = 24 its
-operating point failed at 1 TΩ with both kicks (31.9 and 36.0 s) and converged at 10 GΩ (22.0 s with the transient),
-and every later run of the point then ran at 10 GΩ. A hand run of the same deck at 1 TΩ without its `.ic` lines
-converged in 6.7 s, and with that operating point as the nodeset the deck with its `.ic` lines converged in 6.3 s.
-A run without a start whose operating point fails is now tried once more at the same shunt and kick, with the
-operating point of its own deck without the `.ic` lines as the nodeset (`crobit.loop_bench.free_operating_point`),
-before it goes to the next start. In the point's run with this change the first run took 22.0 s to fail, 8.3 s for
-the free operating point and 23.3 s at 1 TΩ, and the point kept 1 TΩ. Two whole-deck runs of the same preset deck
-side by side, at 10 GΩ and 1 TΩ, took 115.2 and 119.1 s.
-
 The linear range needs only the band's transconductor code, so it runs beside the tuning of the band, and the
 leakage run with the loops open needs only the settling run's end, so it runs beside the in-situ runs, its CPU
 kept apart from theirs. Both shorten a point's wall time and leave its CPU.
@@ -215,6 +205,17 @@ after the first step, so no slope at hand before the first sampled run brings th
 
 ### Tried and not kept
 
+- A failed operating point tried again from the deck's own operating point without its `.ic` lines. The first
+  whole-deck run of a point has no earlier run whose operating point it can take. At ss_hot, N = 24 its operating
+  point failed at 1 TΩ with both kicks (31.9 and 36.0 s) and converged at 10 GΩ (22.0 s with the transient), and
+  every later run of the point then ran at 10 GΩ. A hand run of the same deck at 1 TΩ without its `.ic` lines
+  converged in 6.7 s, and with that operating point as the nodeset the deck with its `.ic` lines converged in
+  6.3 s. In the bench, a run without a start whose operating point failed was tried once more at the same start
+  with that nodeset. At ss_hot, N = 24 the first run then took 22.0 s to fail, 8.3 s for the free operating point
+  and 23.3 s at 1 TΩ, the point kept 1 TΩ, and its figures moved by the shunt (step_error_pct 57.43 to 57.26 %,
+  charge zero 1.71 to 1.78 ps, vtune_leak_na 9.33 to 11.90). But in a CI run that was stopped early, the free
+  operating point itself failed at ss_hot, N = 12 at 1 TΩ with both kicks (42.2 and 48.4 s), a third took 31.3 s
+  at 10 GΩ, and the stage took 586 s against 430 s in the CI before, so the change was taken out.
 - A snapshot of the slice at the step, to start its twin from it. ngspice 45 has `snsave` and `snload`. Stopping the
   tt, N = 24 slice at 6 ns with `stop when`, saving, and resuming in the same process moved the crossings of ph1
   after 6 ns by up to 0.059 ps against the uninterrupted run, and `snload` in a new process stopped with a
