@@ -1,7 +1,7 @@
 """Band coverage, overlap and fine-tuning gain of the ring, loaded as in the loop, at one corner."""
 
 import argparse
-import concurrent.futures
+import functools
 import json
 import os
 import resource
@@ -10,24 +10,12 @@ from pathlib import Path
 
 import numpy as np
 
-from crobit import ROOT, corners, gm_bench, mmd_bench, netlist, pump_bench, ring_bench
+from crobit import ROOT, corners, gm_bench, mmd_bench, netlist, pump_bench, ring_bench, spice
 
 PLOT_POINTS = 5  # vtune levels per band on the plot, limits included
-# the sweep's groups of codes, each one ngspice process; the band of 6.0 GHz lies in the top group at every corner
+# the sweep's groups of codes, each one ngspice process, of about the same CPU (the upper codes run at 2 ps)
 SWEEP_GROUPS = {"sweep_top": range(24, 32), "sweep_middle": range(16, 24), "sweep_low": range(0, 16)}
 WORKERS = 4  # ngspice processes of the bench at once
-
-
-def partial_ranges(points, v_low, v_high):
-    """{code: (f at v_low, f at v_high)} for the codes that points hold, each of which must have both limits."""
-    table = {(p.code, round(p.vtune, 6)): p.frequency for p in points}
-    codes = sorted({p.code for p in points})
-    if not codes:
-        raise ValueError("no sweep points")
-    missing = [code for code in codes for v in (v_low, v_high) if (code, round(v, 6)) not in table]
-    if missing:
-        raise ValueError(f"band {missing[0]} lacks a point at a vtune limit")
-    return {code: (table[(code, round(v_low, 6))], table[(code, round(v_high, 6))]) for code in codes}
 
 
 def vtune_limits(corner, folder, header, cells):
@@ -100,47 +88,34 @@ def main(argv=None):
 
     # SWEEP, BIAS SENSITIVITY, DRIFT AND START
     # The sweep runs as three ngspice processes side by side, each in a folder of its own, beside the divider
-    # search; each point starts from reset and its own draw, as in one process. The drift, bias gain and start runs
-    # run on the band that holds 6.0 GHz, at mid vtune forced through 10 ohm, so they start as soon as the group of
-    # the top codes has given that band, the start run, the longest, first. At most WORKERS processes run at once,
-    # as many as the bench ran before, because signoff runs the three corners beside the loop points. The start run
+    # search; each point starts from reset and its own draw, as in one process. Then the drift, bias gain and start
+    # runs run side by side on the band that holds 6.0 GHz, at mid vtune forced through 10 ohm. The start run
     # raises en from the disabled state and compares the ring just before the band search with the drift run's
-    # frequency. The band is checked against the whole sweep's, and the three runs are repeated on the whole
-    # sweep's band if they differ.
-    def sweep(name, codes):
-        return ring_bench.sweep(corner, folder / name, header, cells, [(code, float(v)) for code in codes for v in levels],
-                                divider_cell=arguments.divider_cell, lumped=lumped)
-
-    def band_runs(pool, code):
-        return {"start": pool.submit(ring_bench.start_trace, corner, folder / "settling", header, cells, code, middle),
-                "drift": pool.submit(ring_bench.drift_run, corner, folder / "drift", header, cells, code, middle,
-                                     lumped=lumped),
-                "sensitivity": pool.submit(ring_bench.sensitivity_run, corner, folder / "sensitivity", header, cells,
-                                           code, middle, lumped=lumped)}
-
-    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        sweeps = {name: pool.submit(sweep, name, codes) for name, codes in SWEEP_GROUPS.items()}
-        divider = pool.submit(divider_limit, corner, folder, header, cells)
-        try:
-            early = ring_bench.top_band(partial_ranges(sweeps["sweep_top"].result(), v_low, v_high))
-        except ValueError:
-            early = None  # no code of the top group holds 6.0 GHz; the runs wait for the whole sweep
-        ends = band_runs(pool, early) if early is not None else None
-        points = [point for name in SWEEP_GROUPS for point in sweeps[name].result()]
-        ranges = ring_bench.band_ranges(points, v_low, v_high)
-        results = ring_bench.figures(ranges, v_low, v_high)
-        six = results["kv_6g_code"]
-        if ends is not None:
-            concurrent.futures.wait(ends.values())
-        if early != six:
-            ends = band_runs(pool, six)
-        runs = {name: future.result() for name, future in ends.items()}
-        div_limit = divider.result()
-
+    # frequency. At most WORKERS processes run at once, as many as the bench ran before, because signoff runs the
+    # three corners beside the loop points.
+    first = spice.side_by_side({
+        **{name: functools.partial(ring_bench.sweep, corner, folder / name, header, cells,
+                                   [(code, float(v)) for code in codes for v in levels],
+                                   divider_cell=arguments.divider_cell, lumped=lumped)
+           for name, codes in SWEEP_GROUPS.items()},
+        "divider": functools.partial(divider_limit, corner, folder, header, cells)}, workers=WORKERS)
+    points = [point for name in SWEEP_GROUPS for point in first[name]]
+    ranges = ring_bench.band_ranges(points, v_low, v_high)
+    results = ring_bench.figures(ranges, v_low, v_high)
     record = {"corner": corner.name, "vtune_low_v": v_low, "vtune_high_v": v_high, "figures": results,
               "loads": ring_bench.loads(Path(cells).read_text(), arguments.divider_cell)[1], "points": [vars(p) for p in points]}
+    (folder / "tuning.json").write_text(json.dumps(record, indent=1))
     if arguments.plot:
         plot(points, corner, v_low, v_high, arguments.plot)
+    six = results["kv_6g_code"]
+    runs = spice.side_by_side({
+        "start": functools.partial(ring_bench.start_trace, corner, folder / "settling", header, cells, six, middle),
+        "drift": functools.partial(ring_bench.drift_run, corner, folder / "drift", header, cells, six, middle,
+                                   lumped=lumped),
+        "sensitivity": functools.partial(ring_bench.sensitivity_run, corner, folder / "sensitivity", header, cells,
+                                         six, middle, lumped=lumped)}, workers=WORKERS)
+    div_limit = first["divider"]
+
     drift, final = runs["drift"]
     bias_gain = runs["sensitivity"]
     t, v, at = runs["start"]

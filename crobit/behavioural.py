@@ -9,6 +9,7 @@ MODEL = ROOT / "model"
 BLOCKS = MODEL / "crobit_model.sp"
 SOURCES = ("crobit_ring_va.va", "crobit_div_va.va")
 PROBE = "crobit_div_probe.va"  # loaded by every deck around the transistor crobit_top
+REF_PROBE = "crobit_ref_probe.va"  # the same, across the reference's edges
 
 
 def compile_models(folder, sources=SOURCES):

@@ -60,7 +60,8 @@ class Setup:
     def probe(self):
         with _PROBE:
             if not self._probe:
-                self._probe.extend(behavioural.compile_models(self.folder / "probe", (behavioural.PROBE,)))
+                self._probe.extend(behavioural.compile_models(self.folder / "probe",
+                                                              (behavioural.PROBE, behavioural.REF_PROBE)))
             return self._probe
 
     def bias_rows(self, seed=None):
@@ -103,10 +104,16 @@ def controls(band, gm_code, pump_code, ndiv, *, gm_on, pump_on, preset=0, dzw=1)
 # and no shorter retry recovers (note on the loop bench's run time). The probe senses the divider's clock, the
 # stretch flop's input and div without loading them, and bounds the step from the rising clock edge that takes div
 # low until div has fallen.
+# At ff_cold, N = 12 the in-situ gain run failed the same way at 3 ps on the reference's rising edge with div high,
+# where the PFD's flops reset, so a second probe senses the reference's first and last stage and div, and bounds
+# the step while either stage is between the rails and div is high.
 PROBE_MODEL = "crobit_div_probe"
+REF_PROBE_MODEL = "crobit_ref_probe"
 PROBE_STEP = 1e-12
 PROBE_LINES = [f".model {PROBE_MODEL} {PROBE_MODEL}",
-               f"nprobe vdd_ip 0 xtop.xmmd.ck xtop.xmmd.xst.x div {PROBE_MODEL} fine_step={PROBE_STEP:.1e}"]
+               f"nprobe vdd_ip 0 xtop.xmmd.ck xtop.xmmd.xst.x div {PROBE_MODEL} fine_step={PROBE_STEP:.1e}",
+               f".model {REF_PROBE_MODEL} {REF_PROBE_MODEL}",
+               f"nrefprobe vdd_ip 0 ref_a ref div {REF_PROBE_MODEL} fine_step={PROBE_STEP:.1e}"]
 
 
 def body(levels, ref_delay, vtune_force=None, initial=None, shunt=SHUNTS[0], kick=0.0, top=None, reference=None,

@@ -365,6 +365,9 @@ def test_every_transistor_deck_holds_the_divider_probe():
     assert all(line in text.split("\n") for line in loop_bench.PROBE_LINES)
     # it senses the clock, the stretch flop and the output, on the same supply as the divider
     assert "nprobe vdd_ip 0 xtop.xmmd.ck xtop.xmmd.xst.x div crobit_div_probe" in text
+    # and the reference's probe senses the first and last stage of the reference and div
+    assert "nrefprobe vdd_ip 0 ref_a ref div crobit_ref_probe" in text
+    assert "xref_a 0 vdd_drv ref_a ref_b INVx2_ASAP7_75t_L" in text and "xref_b 0 vdd_drv ref_b ref INVx2_ASAP7_75t_L" in text
     top = ".subckt split_top vdd vss\n.ends split_top"
     assert loop_bench.PROBE_MODEL not in loop_bench.body(levels, 4e-9, top=top)
 
@@ -378,5 +381,7 @@ def test_a_deck_with_the_probe_loads_it_ahead_of_the_netlist(monkeypatch, tmp_pa
     setup.deck("with", loop_bench.body(levels, 4e-9), ["tran 3p 1n"])
     setup.deck("without", loop_bench.body(levels, 4e-9, probe=False), ["tran 3p 1n"])
     loaded, plain = decks
-    assert loaded[0].startswith("pre_osdi ") and loaded[0].endswith("crobit_div_probe.osdi") and loaded[1:] == plain
+    assert loaded[0].startswith("pre_osdi ") and loaded[0].endswith("crobit_div_probe.osdi")
+    assert loaded[1].startswith("pre_osdi ") and loaded[1].endswith("crobit_ref_probe.osdi") and loaded[2:] == plain
     assert (tmp_path / "probe" / "crobit_div_probe.osdi").exists()
+    assert (tmp_path / "probe" / "crobit_ref_probe.osdi").exists()

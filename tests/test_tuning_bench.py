@@ -1,5 +1,3 @@
-import pytest
-
 from benches import tuning
 from crobit import ring_bench
 from crobit.ring_bench import Point
@@ -9,25 +7,9 @@ def _point(code, vtune, frequency):
     return Point(code, vtune, frequency, 1e-3, 1e-4, 1e10, 1e10)
 
 
-def test_partial_ranges_pair_each_code_with_its_two_limits():
-    points = [_point(29, 0.55, 6.4e9), _point(28, 0.18, 5.5e9), _point(29, 0.18, 5.9e9), _point(28, 0.55, 6.1e9)]
-    ranges = tuning.partial_ranges(points, 0.18, 0.55)
-    assert ranges == {28: (5.5e9, 6.1e9), 29: (5.9e9, 6.4e9)}
-    # the band of 6.0 GHz with its centre nearest, as the whole sweep's figures pick it
-    assert ring_bench.top_band(ranges) == 29  # centres 6.15 and 5.80 GHz
-
-
-def test_partial_ranges_refuse_a_missing_limit_or_no_points():
-    with pytest.raises(ValueError, match="band 29"):
-        tuning.partial_ranges([_point(29, 0.18, 5.9e9), _point(28, 0.18, 5.5e9), _point(28, 0.55, 6.1e9)], 0.18, 0.55)
-    with pytest.raises(ValueError):
-        tuning.partial_ranges([], 0.18, 0.55)
-
-
-def test_the_sweep_groups_cover_every_code_once_with_the_top_codes_first():
+def test_the_sweep_groups_cover_every_code_once():
     codes = [code for group in tuning.SWEEP_GROUPS.values() for code in group]
     assert sorted(codes) == list(range(ring_bench.BANDS))
-    assert list(tuning.SWEEP_GROUPS)[0] == "sweep_top" and max(tuning.SWEEP_GROUPS["sweep_top"]) == ring_bench.BANDS - 1
 
 
 def _bench(monkeypatch, tmp_path, frequency):
@@ -64,18 +46,18 @@ def _bands(code, v):
     return low if v < 0.3 else low * 1.09
 
 
-def test_the_band_runs_start_on_the_top_group_s_band_of_6_ghz(monkeypatch, tmp_path, capsys):
+def test_the_band_runs_take_the_whole_sweep_s_band_of_6_ghz(monkeypatch, tmp_path, capsys):
     started = _bench(monkeypatch, tmp_path, _bands)
     assert tuning.main(["--corner", "tt"]) == 0
     printed = capsys.readouterr().out
     six = ring_bench.top_band({code: (_bands(code, 0.18), _bands(code, 0.55)) for code in range(ring_bench.BANDS)})
-    assert six in tuning.SWEEP_GROUPS["sweep_top"]
     assert f"kv_6g_code = {six}" in printed and "start_offset_ppm = 12.00" in printed
     assert started == [six]
 
 
-def test_the_band_runs_are_repeated_where_the_whole_sweep_picks_another_band(monkeypatch, tmp_path, capsys):
-    # a band of the middle group that holds 6.0 GHz with its centre nearer than any band of the top group
+def test_the_band_runs_follow_the_band_wherever_the_sweep_finds_it(monkeypatch, tmp_path, capsys):
+    # a band of the middle group that holds 6.0 GHz with its centre nearer than any band of the top group, as a
+    # band-bit fault can make it; the runs start once, on that band
     def bands(code, v):
         if code == 23:
             return 5.9e9 if v < 0.3 else 6.1e9
@@ -84,4 +66,4 @@ def test_the_band_runs_are_repeated_where_the_whole_sweep_picks_another_band(mon
     started = _bench(monkeypatch, tmp_path, bands)
     assert tuning.main(["--corner", "tt"]) == 0
     assert "kv_6g_code = 23" in capsys.readouterr().out
-    assert len(started) == 2 and started[0] in tuning.SWEEP_GROUPS["sweep_top"] and started[1] == 23
+    assert started == [23]

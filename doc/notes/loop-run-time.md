@@ -172,6 +172,32 @@ At tt the wider bound moved the rising crossings of ph1 by at most 0.053 ps (mea
 falling edges by under 0.003 ps. At ff_cold, N = 12 the ring read 3.000118 GHz at 3 ps against 3.000436 GHz at 1.5 ps
 over the same span, 106 ppm apart.
 
+### Reference probe
+
+In the next two CI runs every whole-deck run kept 3 ps but one, the in-situ gain run at ff_cold, N = 12, which fell
+back to 1.5 ps both times (84 s to the stop and 207 s at 1.5 ps in the second). Its deck, rerun by hand at 3 ps
+with the divider's output, clock and stretch node and the reference saved, stopped at 11.0826 ns with the step
+collapsed. At the last accepted point the reference source was halfway up its 20 ps ramp (0.50 of 0.735 V), the
+reference behind the two kit inverters had not moved yet, and div and the divider's clock were high and still: the
+step failed where the reference's edge meets the PFD with div high, so its flops reset, and the divider probe's
+conditions do not hold there. A second probe (crobit_ref_probe) senses the reference's first stage (ref_a), its
+last stage (ref) and div, and bounds the step to 1 ps while either stage lies between 5 % and 95 % of the supply and
+div is above a tenth of it.
+
+| deck | probes | result | ngspice CPU | rows |
+|---|---|---|---|---|
+| ff_cold, N = 12, insitu_gain, 17.3 ns | divider, 3 ps | stops at 11.0826 ns | 104.3 s | 3822 |
+| | divider, 1.5 ps (CI's rerun) | runs through | 206.5 s | 11678 |
+| | divider and reference, 3 ps | runs through | 117.7 s | 6062 |
+| tt, N = 24, preset1 of the same CI, 16.3 ns | divider, 3 ps | runs through | 138.0 s | 5669 |
+| | divider and reference, 3 ps | runs through | 145.6 s | 5669 |
+
+At tt the reference probe bounded no step (the same accepted points, and every crossing of ph1 and sampler edge the
+same), and the CPU differs by the load of the machine. At ff_cold, N = 12 the crossings of ph1 at 3 ps with both
+probes lie up to 1.73 ps (mean 0.85 ps) before those of the 1.5 ps rerun over 17 ns, the step-dependence of the
+ring's period noted above, and the run now has the step limit of every other run of its point, from which the slice
+starts at the charge zero that it gives.
+
 ## Transconductor decks, failed operating points and runs side by side
 
 A standalone ss_hot, N = 24 point of the previous release (`python3 -m benches.loop --corner ss_hot --ndiv 24`,

@@ -97,22 +97,28 @@ a bench run at tt, rerun by hand with the save line beside other work on the mac
 | drift, 61 ns | 92.0 | 81.4 |
 | divider count at 16 GHz | 21.8 | 15.8 |
 
-The sweep runs as two ngspice processes side by side, codes 0 to 15 and codes 16 to 31, each in a folder of its own,
-beside the divider search, and then the drift, bias gain and start runs run side by side. Each point of the sweep
-starts from reset and its own draw in either form. This shortens the bench's wall time, which the ring fault pays
-at every corner, and leaves its CPU. A run at ff_cold with both changes (`python3 -m benches.tuning --corner
-ff_cold`, beside two loop points) printed the figures of the previous CI to every digit that the README holds
-(f_low 2.7934 GHz, f_high 7.2297 GHz, overlap 10.6076 %, Kv 1.9084 GHz/V on code 28, bias gain 69.90 GHz/V, drift
-0.399 ppm/ns, start offset 23.15 ppm) and took 547 s of wall time for 807 s of ngspice CPU: sweep 105 and 139 s with
-one retry of 4 s, drift 108 s, start 13 s for the operating point that failed from 0.1 V and 363 s from the other
-rail, bias gain 23 s, divider 27 s, compliance 17 s. The same machine gave 1.1 to 1.5 times the CPU of a quiet one
-for the same deck in these runs, so CI's figure decides.
+The sweep runs as three ngspice processes side by side, codes 24 to 31, 16 to 23 and 0 to 15 (the upper codes run at
+2 ps), each in a folder of its own, beside the divider search, and then the drift, bias gain and start runs run side
+by side, at most four processes at once. Each point of the sweep starts from reset and its own draw in either form.
+This shortens the bench's wall time, which the ring fault pays at every corner, and leaves its CPU. A run at ff_cold
+with the sweep in two halves (`python3 -m benches.tuning --corner ff_cold`, beside two loop points) printed the
+figures of the previous CI to every digit that the README holds (f_low 2.7934 GHz, f_high 7.2297 GHz, overlap
+10.6076 %, Kv 1.9084 GHz/V on code 28, bias gain 69.90 GHz/V, drift 0.399 ppm/ns, start offset 23.15 ppm) and took
+547 s of wall time for 807 s of ngspice CPU: sweep 105 and 139 s with one retry of 4 s, drift 108 s, start 13 s for
+the operating point that failed from 0.1 V and 363 s from the other rail, bias gain 23 s, divider 27 s, compliance
+17 s. A run at tt in three groups printed every figure of the one-process run at tt to the digit, with the same
+five points retried, in 420 s of wall time against 595 s. The same machine gave 1.1 to 1.5 times the CPU of a quiet
+one for the same deck in these runs, so CI's figure decides.
 
 ### Tried and not kept
 
 - 50 points a cycle (3.2 ps) in the drift, start and bias gain runs at tt. They took 97, 207 and 24 s against 145, 296 and 35 s, but the drift read 0.207 against 0.270 ppm/ns, the start offset −7.1 against −13.7 ppm and the bias gain 53.22 against 53.32 GHz/V.
 - The same step in the start run alone, up to 1 ns ahead of its measured span and 2 ps from there, through a Verilog-A element that bounds the step from a set instant. The run took 243 to 257 s against 296 s at tt, and the start offset read −13.55 against −13.67 ppm there, but −15.23 against −12.46 ppm at ss_hot and +4.40 against +23.68 ppm at ff_cold. The lead-in's step reaches the measured span through a slow state of the deck, which was not traced (vr of the sampler settles with a time constant of 96 to 216 ns).
 - The same bound once more at tt on this release's cells: −13.25 against −12.12 ppm, 227 against 303 s.
+- The drift, bias gain and start runs started as soon as the group of codes 24 to 31 gave a band of 6.0 GHz, and
+  repeated on the whole sweep's band where it differed. Under the ring fault of the sign-off (band bit 4's switch on
+  bit 3) codes 8 to 15 run near codes 24 to 31, the whole sweep's band differed, and the three runs ran twice at tt
+  and ss_hot in CI, so the bench under the fault took about twice its wall time. They now wait for the whole sweep.
 - Larger steps in the sweep. Against 3 ps, code 0 at the low limit moved −73 ppm at 4 ps for 9 % less CPU, −180 ppm at 5 ps, and stopped with a time step too small at 8 ps. Against 2 ps, code 31 at the high limit moved −480 ppm at 2.8 ps. The error grows with the square of step times frequency, while the CPU falls far more slowly than the number of points, so a larger step buys little for the frequency it moves.
 - `.option noopiter` in the sweep, to skip the direct Newton that fails at every point. Frequencies moved by up to 1.6 ppm, and code 2 at the low limit, which falls back to the other rail in the bench, converged from 0.1 V and read 0.145 % higher. Nodesets of every node from a solved point did the same.
 - A shorter sweep transient or a later window. A sweep point's frequency is read while the ring still slows by up to 0.3 % a cycle (code 20 at the low limit runs 0.9 % fast in its first measured cycle and 0.24 % slow in its last, against the mean), so the figure depends on the window and on the start state. For the same reason any change to the operating point that lets a different set of points fall back moves a band by up to 0.15 %.
