@@ -456,10 +456,16 @@ A fifth review read the third release (the split run locked at every point). Its
        solved draws in the loop decks and the ring's decks, every bias node within 0.2 µV of the row form over
        eight seeds at tt, ss_hot and ff_cold (tuning bench 993 to 698 CPU s at tt). A sensing probe on the divider
        bounds the step to 1 ps across div's falling edge, so the whole-deck runs at ff_cold keep the 3 ps limit
-       (ff_cold, N = 24 took 1557 CPU s standalone). Open where a point or bench is still over its CPU or CI over
-       its wall time.
+       (ff_cold, N = 24 took 1557 CPU s standalone), and a second probe does the same across the reference's edges
+       with div high, where the in-situ gain run at ff_cold, N = 12 fell back to 1.5 ps. The loop bench's
+       transconductor decks take the lumped rows as well (about half their CPU, Kpd·Kcp and linear range within
+       31 ppm at ss_hot), the linear range runs beside the band's tuning and the leakage run beside the in-situ
+       runs, and the tuning bench sweeps in three processes side by side and keeps only the vectors that it
+       writes. Open where a point or bench is still over its CPU or CI over its wall time.
      - CI's wall time and each point's CPU in the README, ``test_the_ring_bench_places_the_bias_one_level_down``,
        ``test_ring_decks_take_the_lumped_cells_and_draws``, ``test_every_transistor_deck_holds_the_divider_probe``,
+       ``test_lumped_decks_take_the_lumped_cells_and_their_draws_and_start_from_the_row_form``,
+       ``test_single_run_decks_keep_only_the_vectors_that_they_write``, ``tests/test_tuning_bench.py``,
        ``signoff/pending`` (loop_cost, tuning_cost).
    * - 32
      - The transistor act latch is never judged in lock, and the benches hold clr low.

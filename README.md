@@ -51,24 +51,25 @@ signoff/crobit.toml`, one run folder a point); "standalone" runs are `python3 -m
 | lowest frequency of the bands (GHz) | ≤ 3.0 | 2.383 | 2.085 | 2.793 | transistor schematic, `tuning`, CI |
 | highest frequency of the bands (GHz) | ≥ 6.0 | 7.108 | 6.728 | 7.230 | same |
 | least overlap of adjacent bands (%) | ≥ 5 | 10.1 | 8.2 | 10.6 | same |
-| Kv on the band of 6.0 GHz (GHz/V) | ≤ 2.5 (plan, tt) | 2.43 | 2.76 | 1.91 | same, mean over the vtune range; 3.42 local at the lock point in situ (tt, N = 24) |
+| Kv on the band of 6.0 GHz (GHz/V) | ≤ 2.5 (plan, tt) | 2.32 | 2.76 | 1.91 | same, mean over the vtune range |
 | ring's gain from its bias node, 6.0 GHz band (GHz/V) | near Kv (plan) | 53.3 | 37.5 | 69.9 | same |
-| ring's drift at constant vtune, 10 to 60 ns (ppm/ns) | ≤ 1.5 (plan) | 0.27 | 0.15 | 0.40 | same |
+| ring's drift at constant vtune, 10 to 60 ns (ppm/ns) | ≤ 1.5 (plan) | 0.21 | 0.15 | 0.40 | same |
+| ring's offset just before the band search, from enable (ppm) |  | 12.1 | 12.0 | 23.1 | same |
 | locked at N = 24 | 1 | 1 | 1 | 1 | split run, CI; act of the transistor latch low in every slice |
 | locked at N = 12 | 1 | 1 | 1 | 1 | same |
-| slice's trend over samples 1 to 5, N = 24 and 12 (ps a cycle) | within ±0.01 for a static error | 0.032, 0.045 | −0.371, 0.093 | −0.084, 0.035 | whole-deck slice from the in-situ charge zero, same runs |
-| static phase error (ps) | ≤ 5 | not printed: trend over 0.01 | not printed: trend over 0.01 | not printed: trend over 0.01 | same; printed only for a locked point whose trend is within 0.01 ps a cycle |
-| charge zero and slice's mean of samples 1 to 5, N = 24 (ps) |  | −1.10, −1.17 | 1.72, −1.43 | −2.40, −2.94 | in-situ gain run and slice, same runs |
-| charge zero and slice's mean of samples 1 to 5, N = 12 (ps) |  | 0.97, 0.97 | 7.06, 6.33 | −1.31, −1.47 | same |
-| settling run's static error and spread, N = 24 and 12 (ps) |  | 3.31, 0.66; 0.06, 0.59 | 0.24, 0.38; 8.65, 0.33 | 2.03, 0.08; 0.22, 0.00 | split run's settling (behavioural ring, divider, PFD and pump), magnitude, same runs |
-| reference spur at N = 24 (dBc) | ≤ −32 | −56.7 | −52.7 | −64.6 | slice, five cycles ahead of the step, same runs |
+| slice's trend over samples 1 to 5, N = 24 and 12 (ps a cycle) | within ±0.01 for a static error | 0.021, 0.075 | −0.294, 0.111 | 0.003, −0.015 | whole-deck slice from the in-situ charge zero, same runs |
+| static phase error (ps) | ≤ 5 | not printed: trend over 0.01 at both N | not printed: trend over 0.01 at both N | 2.17 (N = 24); N = 12 not printed, trend −0.015 | same; printed only for a locked point whose trend is within 0.01 ps a cycle |
+| charge zero and slice's mean of samples 1 to 5, N = 24 (ps) |  | −1.08, −1.24 | 1.69, −1.30 | −1.95, −2.17 | in-situ gain run and slice, same runs |
+| charge zero and slice's mean of samples 1 to 5, N = 12 (ps) |  | 0.91, 0.65 | 6.86, 6.49 | −1.34, −2.22 | in-situ gain run and slice, same runs |
+| settling run's static error and spread, N = 24 and 12 (ps) |  | 3.32, 0.66; 0.04, 0.57 | 0.46, 0.39; 8.36, 0.48 | 2.05, 0.10; 0.22, 0.00 | split run's settling (behavioural ring, divider, PFD and pump), magnitude, same runs |
+| reference spur at N = 24 (dBc) | ≤ −32 | −54.1 | −53.1 | −63.2 | slice, five cycles ahead of the step, same runs |
 | power at N = 24 (mW) | ≤ 13 | 3.14 | 2.79 | 3.53 | same, every analog block with the bias line's 2 mA output stage |
-| slice decay a cycle, transistor, model of record and model in situ, N = 24 | above its fit error | 0.036 ± 0.009, 0.099, 0.066 | 0.294 ± 0.017, 0.069, 0.335 | 0.102 ± 0.013, 0.158, 0.071 | slice minus its twin, and the models' steps, same runs |
-| model agreement, N = 24, model of record and in situ (%) | ≤ 20 | **23.0**, 10.4 | **57.3**, 5.3 | 13.9, 18.6 | same; the model of record takes the block benches' figures, as the model bench |
-| Kpd·Kcp and Kv in situ against the model's figures, N = 24 |  | 0.69, 1.03 | 0.75, 1.01 | 0.80, 1.10 | in-situ runs, same runs |
-| sampler's pull against the loop's correction, N = 24 | ≤ 0.1 (plan) | 0.03 | 3.59 | −0.37 | same |
-| capture reach, N = 24 and 12 (ppm) |  | 244, 357 | 277, 371 | 183, 298 | split run, from measured Kpd, end-to-end Kcp, Kv and linear range |
-| preset error, N = 24 and 12 (ppm) | ≤ 90 | 65.0, 76.6 | 48.8, 79.5 | 28.1, 64.9 | preset runs of the whole deck, same runs |
+| slice decay a cycle, transistor, model of record and model in situ, N = 24 | above its fit error | 0.037 ± 0.011, 0.099, 0.067 | 0.297 ± 0.011, 0.069, 0.334 | 0.123 ± 0.046, 0.157, 0.051 | slice minus its twin (or its trend line), and the models' steps, same runs |
+| model agreement, N = 24, model of record and in situ (%) | ≤ 20 | 19.4, 7.3 | **55.3**, 7.4 | 9.1, 31.2 | same; the model of record takes the block benches' figures, as the model bench |
+| Kpd·Kcp and Kv in situ against the model's figures, N = 24 |  | 0.69, 1.03 | 0.76, 1.01 | 0.66, 1.08 | in-situ runs, same runs |
+| sampler's pull against the loop's correction, N = 24 | ≤ 0.1 (plan) | 0.04 | 3.53 | −0.38 | same |
+| capture reach, N = 24 and 12 (ppm) |  | 244, 357 | 277, 380 | 183, 298 | split run, from measured Kpd, end-to-end Kcp, Kv and linear range |
+| preset error, N = 24 and 12 (ppm) | ≤ 90 | 65.7, 57.9 | 40.2, 9.2 | 20.3, 27.8 | preset runs of the whole deck, same runs |
 | lock time over N = 12 to 24 (µs) | ≤ 3 | 2.78 | 3.48 | 2.71 | model, `model`, CI |
 | closed-loop bandwidth (MHz) | 4 to 20 | 7.48 to 10.20 | 4.34 to 6.16 | 11.28 to 18.13 | same, on the block benches' gain |
 | peaking (dB) | ≤ 2 | 0.94 | 1.02 | 1.00 | same |
@@ -88,23 +89,24 @@ The slice starts the whole transistor deck at the in-situ charge zero, the sampl
 vtune over a cycle, leakage included, is zero with vtune forced where the ring runs on the channel (note on the
 whole-deck slice). Its trend over samples 1 to 5 decides what it prints. Within 0.01 ps a cycle the loop sits at its
 own equilibrium and the mean of those samples is the static error. Beyond it no static error is printed, and a twin
-of the same deck without the step gives the step response as the difference of the two. In this CI every point's
-trend lay beyond 0.01 ps a cycle, so the twin ran at every point and no static error is on record
-(`static_phase_error` in the pending list). The loop does not hold at the charge zero. At tt and at ff_cold,
-N = 12 it rises from it by 0.03 to 0.05 ps a cycle and at ss_hot, N = 12 by 0.09. At ff_cold, N = 24 it falls by
-0.08 ps a cycle, and at ss_hot, N = 24, whose loop corrects 0.29 of an error a cycle, by 0.37 ps a cycle, from
-1.72 ps to about −1.4 ps. With vtune forced the window's
+of the same deck without the step gives the step response as the difference of the two. In this CI only ff_cold,
+N = 24 stayed within it (0.003 ps a cycle), so it printed the static error, 2.17 ps, and ran no twin; the twin ran
+at the other five points, and their static errors stay in the pending list (`static_phase_error`). The loop does
+not hold at the charge zero. At tt it rises from it by 0.021 (N = 24) and 0.075 ps a cycle (N = 12), and at
+ss_hot, N = 12 by 0.111. At ff_cold, N = 12 it falls by 0.015 ps a cycle, and at ss_hot, N = 24, whose loop
+corrects 0.30 of an error a cycle, by 0.29 ps a cycle, from
+1.69 ps to about −1.3 ps. With vtune forced the window's
 charge flows into a fixed voltage, while in lock the filter's resistor moves vtune during the window and the
 sampler's pull follows the sampling phase, and neither enters the charge zero.
 
-model_agreement is now read on the model of record, the model bench's loop on the block benches' figures. Its step
-is 23.0 % (tt), 57.3 % (ss_hot) and 13.9 % (ff_cold) off the slice at N = 24, so the row is open again
+model_agreement is read on the model of record, the model bench's loop on the block benches' figures. Its step is
+19.4 % (tt), 55.3 % (ss_hot) and 9.1 % (ff_cold) off the slice at N = 24 in this CI, so the row stays open
 (`model_agreement`). The model on the in-situ figures (Kpd·Kcp, Kv and the sampler's kick measured on the whole
-deck of the same point) is printed beside it as the check on those figures and follows the slice within 10.4 %,
-5.3 % and 18.6 %. The model's bandwidth,
-peaking and lock time rest on block figures whose Kpd·Kcp is 0.69 to 0.81 of the loop's own, which would put the
-least bandwidth near 3.2 MHz at ss_hot on the loop's own gain, under the 4 MHz row. The sampler's pull is small at
-tt but 3.6 times the loop's own correction at ss_hot, N = 24 (`sampler_pull`).
+deck of the same point) is printed beside it as the check on those figures and follows the slice within 7.3 %,
+7.4 % and 31.2 %. The model's bandwidth, peaking and lock time rest on block figures whose Kpd·Kcp is 0.66 to 0.76
+of the loop's own in this CI (0.70 to 0.81 in the third release's), which would put the least bandwidth near
+3.2 MHz at ss_hot on the loop's own gain, under the 4 MHz row. The sampler's pull is small at tt (0.04) but 3.5
+times the loop's own correction at ss_hot, N = 24 (`sampler_pull`).
 
 The settling run lasts three times the model's count of cycles to lock, at most 240 cycles, because the transistor
 loop's integral tail runs at about 0.7 of the model's gain. The split deck's fitted ring bounds the time step to
