@@ -461,7 +461,9 @@ A fifth review read the third release (the split run locked at every point). Its
        transconductor decks take the lumped rows as well (about half their CPU, Kpd·Kcp and linear range within
        31 ppm at ss_hot), the linear range runs beside the band's tuning and the leakage run beside the in-situ
        runs, and the tuning bench sweeps in three processes side by side and keeps only the vectors that it
-       writes. Open where a point or bench is still over its CPU or CI over its wall time.
+       writes. Open: on a quiet machine CI took 57.6 minutes and about 20,600 CPU s, faults included, four loop
+       points are over 1800 CPU s (1511 to 2182), the tuning bench over 600 s (691 to 793, its start run from the
+       disabled state 321 to 358 s) and the model's step part over 300 s (317 to 335).
      - CI's wall time and each point's CPU in the README, ``test_the_ring_bench_places_the_bias_one_level_down``,
        ``test_ring_decks_take_the_lumped_cells_and_draws``, ``test_every_transistor_deck_holds_the_divider_probe``,
        ``test_lumped_decks_take_the_lumped_cells_and_their_draws_and_start_from_the_row_form``,

@@ -11,8 +11,8 @@ This release holds every analog block in transistors, the controller in SystemVe
 The ring's bias node is driven by a low-impedance line, so the transistor runs hold no node of any block. The loop
 bench ends every point with twelve reference cycles of the whole transistor deck, started at the charge zero that
 its in-situ runs find, with clr released as the controller does and the transistor act latch judged. The model of
-record, the model bench's, still runs on the block benches' figures, whose Kpd·Kcp is 0.70 to 0.81 of the loop's
-own, so its bandwidth, peaking and lock time are not yet those of the transistor loop. The duty-cycle monitor, the
+record, the model bench's, still runs on the block benches' figures, whose Kpd·Kcp is 0.66 to 0.76 of the loop's
+own in CI, so its bandwidth, peaking and lock time are not yet those of the transistor loop. The duty-cycle monitor, the
 doubled wire loads and the logic's flow follow.
 
 ## Block diagram
@@ -139,36 +139,40 @@ table's tt column holds the present figures.
 ![Tuning curves at tt](doc/plots/tuning_tt.png)
 
 Figures not yet met or parts not yet built stand in `signoff/pending` with their reasons, and CI prints that list.
-`.ci/run` ran whole on a clean clone with an empty HOME on commit e9fdcb9, which differs from the final commit by the
-pending list, the docs, the test of the ring's step bound and one code change that keeps every deck as it was: the
-ring, transconductor and pump benches now pass the levels of an earlier bias run through crobit.bias_bench.levels
-instead of each choosing them itself. After that change `make check` passed on the final commit; `.ci/run` was not
-repeated on it. It took 122 minutes of wall time on 8 cores, 2 minutes over the 120 that CI allows, with one
-`make lock` process beside it for its first hour: 5220 s for the specification rows and 2089 s for the three planted faults,
-each of which failed its row (the faults' stage starts only when every row has run). Its verdict was FAIL only because
-static_phase_error, which reads 7.65 ps at ss_hot, N = 12 on that run, had been taken out of the pending list; it is
-back in it. Every other failure is listed in `signoff/pending`. In that run signoff started eight commands at once,
-and ff_cold, N = 24, the dearest point, started 23 minutes in, when a tuning run ended, and ran 64 minutes, so it set
-the end of the rows' stage. CI's wall time is over the 45 minutes planned (pending `loop_cost`).
+`.ci/run` ran whole on a clean clone with an empty HOME on commit 7696ac9 (the code of this release; the commits
+after it change only the docs and the pending list), on a quiet machine with 8 cores, where signoff and the benches
+were the only load. It took 3457 s (57.6 minutes) of wall time: 2327 s for the specification rows and 1088 s for
+the three planted faults, each of which failed its row (the faults' stage starts only when every row has run). Its
+verdict was SIGNOFF OPEN: everything that failed is listed in `signoff/pending`. Every figure of the table above
+came out as in the CI run before it on the same code (run on a machine loaded by other work), and only the CPU
+differs. CI's wall time is over the 45 minutes planned and its CPU over the 14,400 s planned for every
+configuration and fault (pending `loop_cost`, `tuning_cost` and `model`).
 
-CPU of each bench in that run, ngspice's own for the loop, every process's for the model bench and ngspice's for
-the tuning bench. The machine ran up to 14 processes on 8 cores through most of it, and the same whole-deck runs
-took about 1.5 times the CPU of the run before, so only the settling run's figure shows the change (its CPU before
-the split deck's step bound in brackets):
+CPU of each bench in that run, ngspice's own for the loop and tuning benches (cpu.txt of every run, failed ones
+included), every process's for the model and logic benches:
 
 | bench | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| loop, N = 24 (ngspice s) | 3142 (settling 509 [1009], slice and twin 909) | 3534 (554 [1107], 863) | 4847 (457 [1067], 1420) |
-| loop, N = 12 (ngspice s) | 2600 (563 [1124], 722) | 3446 (795 [1107], 748) | 4383 (719 [1087], 1443) |
-| model (s, its own and every child's) | 859 (step part 383) | 804 (356) | 868 (366) |
-| tuning (ngspice s, four runs side by side) | 1556 | 1410 | 1589 |
+| loop, N = 24 (ngspice s) | 1961 | 2182 | 1511 |
+| loop, N = 12 (ngspice s) | 1521 | 1828 | 1810 |
+| tuning (ngspice s) | 793 (sweep 257, start run 357, drift 110) | 691 (210, 321, 98) | 777 (238, 358, 110) |
+| model (s) | 764 (step part 335) | 763 (326) | 753 (317) |
+| logic (s, once, no corner) | 256 | | |
+| planted faults (s) | ring fault 2228 (tuning at three corners), transconductor fault 2531 (model at three corners), logic fault 283 | | |
 
-Every loop point is over the 1200 CPU seconds planned and the model bench over its 480 s (pending `loop_cost` and
-`model`). At ff_cold the whole-deck runs after the first fell back to the 1.5 ps step limit in these runs, and a step
-bound at the divider's falling output edge now keeps them at 3 ps (note on the loop bench's run time). The model
-bench's 13 step decks take the split deck's step bound too (2 ps about the reference edges and track windows, 10 ps
-between) and cost 41 to 45 s a corner in CI, against 125 to 152 s in standalone runs before the bound, with every
-figure of the bench within 0.02 % (note on the model bench's cost).
+The rows took about 15,600 CPU s and the faults about 5,000, so about 20,600 in all. Of the loop points, tt and
+ff_cold at N = 24 and tt at N = 12 are within the 1800 s allowed, and ss_hot at both N, tt at N = 24 and ff_cold at
+N = 12 over it; every point is over the 1200 s planned. The stages of each point are in the note on the loop bench's
+run time. The first whole-deck run of a point failed its operating point at 1 TΩ at ss_hot and ff_cold and ran at
+10 GΩ, which cost 75 to 155 s a point. The tuning bench's start run alone costs 321 to 358 s (a ring started from
+the disabled state, 129 ns at 2 ps), more than its 64-point sweep, and the transconductor fault reruns the whole
+model bench, because the locked limits read bandwidth and peaking from it.
+
+The CPU of one deck depends on how many processes share the cores. The same 2.5 ns whole-deck run took 20.0 to
+28.8 CPU s alone (three runs), 24.6 s with four copies at once, 26.3 and 27.6 s with eight, 29.5 s with twelve and
+29.9 and 31.9 s with sixteen on this machine. signoff starts eight commands at once and the benches run up to four
+ngspice processes side by side, so the machine ran 11 to 16 processes in the first half of CI, which costs about a
+seventh more CPU than eight would.
 
 ## Using it
 

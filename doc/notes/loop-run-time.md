@@ -249,24 +249,31 @@ after the first step, so no slope at hand before the first sampled run brings th
 
 ## CPU of a point
 
-ngspice CPU in seconds of each loop point in this release's CI (`.ci/run` on a clean clone), from the bench's
-`ngspice_cpu_*` lines. Other is the block runs, the model's settling run, the model steps and the leakage run. The
-machine ran up to sixteen processes on 8 cores in the first half of the run, where the same deck takes about 1.3
-to 1.5 times its CPU on a quiet machine.
+ngspice CPU in seconds of each loop point in this release's CI (`.ci/run` on a clean clone, on a machine with no
+other load), from the bench's `ngspice_cpu_*` lines, failed runs included. Other is the block runs, the model's
+settling run, the model steps and the leakage run. The machine ran 11 to 16 processes on 8 cores in the first half
+of the run (eight signoff commands, each with up to four runs side by side); the same 2.5 ns whole-deck run took
+26.3 to 27.6 CPU s with eight copies at once and 29.9 to 31.9 s with sixteen.
 
 | point | settling cycles | tuning runs | presets | settling | in-situ | slice and twin | other | all |
 |---|---|---|---|---|---|---|---|---|
-| tt, N = 24 | 149 | 334 | 260 | 226 | 353 | 755 | 89 | 2017 |
-| ss_hot, N = 24 | 161 | 376 | 359 | 265 | 295 | 719 | 92 | 2105 |
-| ff_cold, N = 24 | 149 | 430 | 808 | 239 | 488 | 1179 | 82 | 3226 |
-| tt, N = 12 | 179 | 316 | 132 | 250 | 110 | 653 | 80 | 1542 |
-| ss_hot, N = 12 | 240 | 295 | 126 | 329 | 111 | 647 | 114 | 1621 |
-| ff_cold, N = 12 | 240 | 384 | 612 | 385 | 223 | 1075 | 85 | 2764 |
+| tt, N = 24 | 149 | 268 | 318 | 234 | 332 | 715 | 93 | 1961 |
+| ss_hot, N = 24 | 164 | 332 | 436 | 240 | 298 | 749 | 128 | 2182 |
+| ff_cold, N = 24 | 146 | 318 | 183 | 214 | 323 | 395 | 79 | 1511 |
+| tt, N = 12 | 179 | 244 | 178 | 257 | 130 | 631 | 80 | 1521 |
+| ss_hot, N = 12 | 239 | 402 | 274 | 334 | 106 | 643 | 69 | 1828 |
+| ff_cold, N = 12 | 240 | 337 | 267 | 344 | 122 | 667 | 74 | 1810 |
 
-Against the CI before (3142 s at tt, N = 24 to 4847 s at ff_cold, N = 24) the savings come from the bias's rows lumped
-with solved offsets in every deck of a point (note on the bias's mismatch: settling 329 to 219 s, in-situ runs 420
-to 261 s, slice and twin 735 to 595 s at tt, N = 24 in standalone runs) and from the in-situ runs other than the gain
-run at N = 24 only. Every point is still over the 1200 s
-planned. tt and ss_hot at N = 12 are within the 1800 s allowed, and the other four over it, ff_cold most, because
-its whole-deck runs fell back to the 1.5 ps limit in this CI, before the divider probe. The twin runs at every point whose trend exceeds 0.01 ps a cycle,
-which was every point of this CI (pending `loop_cost`).
+Against the CI of the release before (1542 s at tt, N = 12 to 3226 s at ff_cold, N = 24) the probes keep every
+whole-deck run at ff_cold at 3 ps, and the transconductor decks take the lumped rows. Every point is still over the
+1200 s planned, and four are over the 1800 s allowed (pending `loop_cost`). What a point spends beyond its runs:
+
+- The first whole-deck run of a point (a free run of the band search) has no earlier run to start from. At ss_hot
+  and ff_cold its operating point failed at 1 TΩ with both kicks, and at ss_hot, N = 12 at 10 GΩ with the first
+  kick as well, before a start converged: 75 to 155 s a point (tune stage). In a failed start ngspice tries
+  dynamic and true gmin stepping, source stepping (about 7.5 s of a 38.4 s failure at ff_cold, N = 12) and the
+  transient operating point, and names the internal node t of the widest devices (the ring's pull-up, 384 fins, and
+  the bias's charge dummy, 80 fins) as singular. Not traced further.
+- The twin ran at five points, where the slice's trend lay beyond 0.01 ps a cycle (about 300 s each).
+- ss_hot, N = 24 needs three sampled preset runs (above), 436 s.
+- At ss_hot, N = 24 the leakage run ran twice, its first try failing (75 s against about 30 s elsewhere).
