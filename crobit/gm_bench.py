@@ -535,8 +535,9 @@ END_TO_END_SWING = 0.02  # held-value offsets of the end-to-end ramps, V each si
 END_TO_END_POINTS = 5
 
 
-def pulse_delay(corner, folder, header, cells, cycles=3, lumped=None):
-    """Mean delay from the rising edge of the reference source to the pulse's falling edge, s, with vin still."""
+def pulse_delay(corner, folder, header, cells, cycles=3, lumped=None, loop=None):
+    """Mean delay from the rising edge of the reference source to the pulse's falling edge, s, with vin still.
+    loop, as in end_to_end, gives the deck the loop deck's draws."""
     corner = corners.corner(corner) if isinstance(corner, str) else corner
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -548,7 +549,11 @@ def pulse_delay(corner, folder, header, cells, cycles=3, lumped=None):
             f".ic v(vr)={vdd / 2:.6f} v(vs)={vdd / 2:.6f}"]
     vectors = ["v(ref)", "v(xsspd.pulse)"]
     control = ["save " + " ".join(vectors), f"tran 0.5p {stop:.6e} 0 {MAX_STEP} uic", "wrdata wave.dat " + " ".join(vectors)]
-    deck_cells, fixed = _deck_cells(cells, lumped)
+    if loop is not None and lumped is not None:
+        raise ValueError("give lumped or loop, not both")
+    deck_cells, fixed = _deck_cells(cells, lumped if loop is None else loop)
+    if loop is not None:
+        fixed = loop_draws("\n".join(body), Path(deck_cells).read_text(), corner, loop)
     text = spice.deck(f"crobit_sspd pulse delay, {corner.name}", header, deck_cells, "\n".join(body), control, folder,
                       corner=corner, fixed=fixed)
     data = distinct_times(spice.run(text, folder, "delay", stop=stop).data())
@@ -569,9 +574,13 @@ def edge_delay(t, pulse, vdd, cycles):
     return float(np.mean(delays[1:]))
 
 
-def _end_to_end_input(vdd, crossings, slope, swing=0.15):
+def _end_to_end_input(vdd, crossings, slope, swing=0.15, shape=None):
     """PWL text of vin: a rise through vdd/2 at each crossing with the given slope, held high through the
-    window, then low for as long, so the average stays at vdd/2."""
+    window, then low for as long, so the average stays at vdd/2. With shape (a RingShape), vin is instead that
+    period repeated, its rising crossing at each crossing, from 1.9 ns before it to 2.0 ns after, so the sampler
+    sees the ring's own waveform around the window."""
+    if shape is not None:
+        return _shaped_input(crossings, shape)
     span = swing / slope
     points = [(0.0, vdd / 2 - swing)]
     for cross in crossings:
@@ -580,10 +589,95 @@ def _end_to_end_input(vdd, crossings, slope, swing=0.15):
     return " ".join(f"{time:.6e} {value:.6f}" for time, value in points)
 
 
-def end_to_end(corner, folder, header, cells, code, slope, frequency=None, lumped=None):
+@dataclasses.dataclass(frozen=True)
+class RingShape:
+    period: float  # s
+    times: tuple  # s from the rising crossing, -period/2 to period/2, the last left out
+    values: tuple  # V
+    level: float  # V, the crossing level
+
+
+SHAPE_POINTS = 60  # samples of one period, 2.8 ps at 6 GHz, about the step limit: each is a breakpoint of the source
+SHAPE_PERIOD_SPREAD = 0.02  # largest spread of the record's periods about their median, as a share
+
+
+def ring_shape(t, v, level, points=SHAPE_POINTS):
+    """One period of a free-running ring's node from a record of several periods: the period is the median of the
+    rising crossings of level, and the period is taken about the crossing nearest the record's middle that has
+    half a period of record on each side. A record whose periods spread by more than SHAPE_PERIOD_SPREAD does not
+    run free and raises."""
+    t, v = measure._array("t", t, 3), measure._array("v", v, 3)
+    if t.size != v.size or np.any(np.diff(t) <= 0):
+        raise ValueError("the record's times must rise and match its values")
+    rising = measure.crossings(t, v, float(level), 1)
+    if rising.size < 3:
+        raise ValueError(f"the record crosses {level:.3f} V upward {rising.size} times; it needs three or more")
+    periods = np.diff(rising)
+    period = float(np.median(periods))
+    if np.max(np.abs(periods - period)) > SHAPE_PERIOD_SPREAD * period:
+        raise ValueError(f"the record's periods spread from {periods.min() * 1e12:.2f} to {periods.max() * 1e12:.2f} ps")
+    inside = rising[(rising - period / 2 >= t[0]) & (rising + period / 2 <= t[-1])]
+    if inside.size == 0:
+        raise ValueError("no rising crossing has half a period of record on each side")
+    centre = inside[np.argmin(np.abs(inside - (t[0] + t[-1]) / 2))]
+    times = np.linspace(-period / 2, period / 2, int(points), endpoint=False)
+    return RingShape(period, tuple(times.tolist()), tuple(np.interp(centre + times, t, v).tolist()), float(level))
+
+
+def _shaped_input(crossings, shape):
+    times = np.asarray(shape.times)
+    first = crossings[0] if len(crossings) else 0.0
+    points = [(0.0, float(np.interp(-first, times, shape.values, period=shape.period)))]
+    for k, cross in enumerate(crossings):
+        start, stop = (0.0 if k == 0 else cross - 1.9e-9), cross + 2.0e-9
+        for n in range(int(np.floor((start - cross) / shape.period)) - 1, int(np.ceil((stop - cross) / shape.period)) + 1):
+            for time, value in zip(cross + n * shape.period + times, shape.values):
+                if start <= time < stop and (not points or time > points[-1][0]):
+                    points.append((float(time), value))
+    return " ".join(f"{time:.6e} {value:.6f}" for time, value in points)
+
+
+def loop_draws(body, cells_text, corner, lumped, instances=("xsspd", "xgm", "xbias")):
+    """fixed draws for a block deck whose instances of crobit_sspd, crobit_gm and crobit_bias stand for the loop
+    deck's xtop.xsspd, xtop.xgm and xtop.xbias: each transistor takes the draw of its name under xtop, and the
+    bias's lumped rows take the draws that lumped (solved at crobit.lumping.PATH, the loop deck's bias) holds. The
+    draw is keyed by the flattened name, so without this a block bench measures another sample than the loop's."""
+    from . import lumping, mismatch
+
+    if tuple(lumping.PATH[:-1]) != ("xtop",):
+        raise ValueError(f"the loop deck's bias is not under xtop but under {'.'.join(lumping.PATH)}")
+    names = netlist.transistors(body, cells_text)
+    fixed = {}
+    for name in names:
+        head, _, rest = name.partition(".")
+        if rest.split(".")[0] in instances:
+            fixed[name] = mismatch.offset(f"{head}.xtop.{rest}", corner.vt_sigma, corner.vt_seed)
+    if not {rest.split(".")[0] for rest in (name.partition(".")[2] for name in fixed)} >= set(instances):
+        raise ValueError(f"the deck places no transistor under one of {', '.join(instances)}")
+    rows = {}
+    for name, value in lumped.fixed.items():
+        head, _, rest = name.partition(".")
+        if not rest.startswith("xtop.xbias."):
+            raise ValueError(f"{name} is not a row of the loop deck's bias")
+        rows[f"{head}.{rest[len('xtop.'):]}"] = value
+    missing = sorted(set(rows) - set(names))
+    if missing:
+        raise ValueError(f"the deck places no {missing[0]}, a lumped row of the loop deck's bias")
+    return fixed | rows
+
+
+def end_to_end(corner, folder, header, cells, code, slope, frequency=None, lumped=None, shape=None,
+               swing=END_TO_END_SWING, alternate=False, loop=None, out_level=None):
     """Gain from a ramp on vin through crobit_sspd and crobit_gm to the charge on out: the ramp crosses vdd/2 at
     END_TO_END_POINTS offsets around the mean sampling instant, one a cycle, timed from the reference. lumped places
-    the bias's rows as one instance each in both decks."""
+    the bias's rows as one instance each in both decks.
+
+    The other options drive sampler and transconductor closer to the loop (note on the loop gain in situ): shape
+    (a RingShape) replaces the ramp by the ring's own waveform; swing (V at slope) sets the offsets each side;
+    alternate takes them as -swing, +swing, -swing, ... so each sample follows one of the other sign, as the
+    in-situ runs do; loop (a crobit.lumping.Lumped at the loop deck's bias) gives sampler, transconductor and bias
+    the draws of the loop deck's own instances, in place of lumped (the bias's start levels stay those of the block
+    deck's own draw, and the bias settles from them); out_level holds out at that voltage instead of vdd/2."""
     corner = corners.corner(corner) if isinstance(corner, str) else corner
     _code(code)
     slope = measure._finite("slope", slope)
@@ -592,8 +686,15 @@ def end_to_end(corner, folder, header, cells, code, slope, frequency=None, lumpe
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     vdd = corner.vdd
-    delay = pulse_delay(corner, folder / "delay", header, cells, lumped=lumped)
-    offsets = np.linspace(-END_TO_END_SWING, END_TO_END_SWING, END_TO_END_POINTS) / slope
+    if loop is not None and lumped is not None:
+        raise ValueError("give lumped or loop, not both")
+    if not swing > 0:
+        raise ValueError(f"the swing must be positive, not {swing!r}")
+    delay = pulse_delay(corner, folder / "delay", header, cells, lumped=lumped, loop=loop)
+    if alternate:
+        offsets = swing * np.where(np.arange(END_TO_END_POINTS) % 2, 1.0, -1.0) / slope
+    else:
+        offsets = np.linspace(-swing, swing, END_TO_END_POINTS) / slope
     # the first cycle, in which the sampler settles, is left out
     planned = [0.0, *offsets]
     crossings = [REF_EDGE + k * T_REF + delay + value for k, value in enumerate(planned)]
@@ -601,13 +702,16 @@ def end_to_end(corner, folder, header, cells, code, slope, frequency=None, lumpe
     stop = REF_EDGE + cycles * T_REF - 0.3e-9
     bits = _code(code)
     body = [_kit(cells), TRANSIENT_OPTIONS, *_supplies(), *_reference(),
-            f"vin vin 0 pwl({_end_to_end_input(vdd, crossings, slope, min(0.3, vdd / 2 - 0.03))})",
-            "xsspd vdd 0 ref vin vs vr gate crobit_sspd", f"vout out 0 {vdd / 2:.6f}",
+            f"vin vin 0 pwl({_end_to_end_input(vdd, crossings, slope, min(0.3, vdd / 2 - 0.03), shape)})",
+            "xsspd vdd 0 ref vin vs vr gate crobit_sspd",
+            f"vout out 0 {vdd / 2 if out_level is None else measure._finite('out_level', out_level):.6f}",
             "xgm vdd 0 vs vr gate high ibn " + " ".join(bits) + " out crobit_gm",
             f".ic v(vr)={vdd / 2:.6f} v(vs)={vdd / 2:.6f}", *_bias_start(corner, folder, header, cells)]
     vectors = ["v(ref)", "v(xsspd.pulse)", "v(vs)", "i(vout)"]
     control = ["save " + " ".join(vectors), f"tran 0.5p {stop:.6e} 0 {MAX_STEP}", "wrdata wave.dat " + " ".join(vectors)]
-    deck_cells, fixed = _deck_cells(cells, lumped)
+    deck_cells, fixed = _deck_cells(cells, lumped if loop is None else loop)
+    if loop is not None:
+        fixed = loop_draws("\n".join(body), Path(deck_cells).read_text(), corner, loop)
     text = spice.deck(f"crobit_sspd and crobit_gm end to end, {slope * 1e-9:.1f} V/ns, {corner.name}", header,
                       deck_cells, "\n".join(body), control, folder, corner=corner, fixed=fixed)
     data = distinct_times(spice.run(text, folder, "end_to_end", stop=stop).data())
@@ -638,8 +742,10 @@ def end_to_end_gain(slope, offsets, held, charges, frequency=None):
     charge_slope = np.polyfit(offsets, charges, 1)[0]
     if held_slope >= 0:
         raise ValueError("the held value rises as the crossing comes later: the sampler does not follow the ramp")
-    order = np.argsort(offsets)
-    if np.any(np.diff(held[order]) >= 0):
+    # cycles at the same offset (alternating offsets) are checked by their mean
+    distinct, group = np.unique(offsets, return_inverse=True)
+    means = np.array([held[group == k].mean() for k in range(distinct.size)])
+    if np.any(np.diff(means) >= 0):
         raise ValueError("the held value does not fall steadily as the crossing comes later")
     # a ramp placed off the sampling instant is held on its flat ends, where the held value hardly moves
     if np.ptp(held) < 0.5 * slope * np.ptp(offsets):

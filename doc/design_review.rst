@@ -434,9 +434,12 @@ A fifth review read the third release (the split run locked at every point). Its
        off the slice.
      - serious
      - Open. model_agreement now prints the gap of the model of record (block figures, as the model bench), and
-       the model on the in-situ figures is printed beside it as the check. The model bench is not yet built on
-       the loop's own gain.
-     - model_agreement, ``step_error_insitu_pct``, ``signoff/pending`` (model_agreement).
+       the model on the in-situ figures is printed beside it as the check. The block bench's gap to the in-situ
+       Kpd·Kcp is traced one change at a time: the amplitude (±0.8 ps of a ramp against ±3 ps of the ring's
+       waveform) takes 13 to 22 % and the loop deck's draws another 19 % at ff_cold, and with both the loop's
+       own Kpd·Kcp is 0.86 to 0.99 of the block figure. The model bench is not yet built on the loop's own gain.
+     - model_agreement, ``step_error_insitu_pct``, ``python3 -m benches.gain_ladder`` on the CI points at N = 24,
+       ``tests/test_gain_ladder.py``, ``signoff/pending`` (model_agreement).
    * - 30
      - The static error and lock are read on an unsettled integral tail, from seven cycles started at the
        behavioural loop's state.

@@ -584,3 +584,141 @@ def test_lumped_decks_take_the_lumped_cells_and_their_draws_and_start_from_the_r
         assert decks[-1] == ("lumped.spice", {"n.xbias.nrow1": 0.004})
     # the bias's start levels come from the row form in both
     assert set(bias_cells) == {"rows.spice"}
+
+
+# END TO END DRIVEN AS THE LOOP DRIVES IT
+
+def _sine(period=166.7e-12, periods=8, level=0.35, amplitude=0.33, delay=20e-12):
+    t = np.linspace(0, periods * period, periods * 400 + 1)
+    return t, level + amplitude * np.sin(2 * math.pi * (t - delay) / period)
+
+
+def test_ring_shape_of_a_sine_starts_its_period_at_a_rising_crossing():
+    period = 166.7e-12
+    t, v = _sine(period)
+    shape = gm_bench.ring_shape(t, v, 0.35)
+    assert shape.period == pytest.approx(period, rel=1e-4)
+    times, values = np.array(shape.times), np.array(shape.values)
+    assert times[0] == pytest.approx(-period / 2) and times[-1] < period / 2
+    # the crossing sits at time 0, rising, with the sine's slope there
+    assert np.interp(0.0, times, values) == pytest.approx(0.35, abs=1e-3)
+    slope = np.interp(1e-13, times, values) - np.interp(-1e-13, times, values)
+    assert slope / 2e-13 == pytest.approx(0.33 * 2 * math.pi / period, rel=2e-2)
+    # a falling crossing would put the minimum a quarter period after time 0
+    assert times[np.argmax(values)] == pytest.approx(period / 4, abs=2e-12)
+
+
+@pytest.mark.parametrize("case", ["short", "chirp", "length", "flat"])
+def test_ring_shape_refuses_a_record_that_does_not_run_free(case):
+    t, v = _sine()
+    if case == "short":
+        t, v = t[:500], v[:500]
+    elif case == "chirp":
+        v = 0.35 + 0.33 * np.sin(2 * math.pi * t / 166.7e-12 * (1 + t / 2e-9))
+    elif case == "length":
+        v = v[:-1]
+    elif case == "flat":
+        v = np.full_like(t, 0.2)
+    with pytest.raises(ValueError):
+        gm_bench.ring_shape(t, v, 0.35)
+
+
+def test_shaped_input_crosses_mid_rail_at_each_crossing_with_the_ring_slope():
+    period = 166.7e-12
+    shape = gm_bench.ring_shape(*_sine(period), 0.35)
+    crossings = [1.07e-9, 5.0713e-9, 9.0689e-9]
+    text = gm_bench._end_to_end_input(0.7, crossings, 12e9, 0.3, shape)
+    numbers = np.array(text.split(), dtype=float).reshape(-1, 2)
+    t, v = numbers[:, 0], numbers[:, 1]
+    assert t[0] == 0 and np.all(np.diff(t) > 0)
+    for cross in crossings:
+        assert np.interp(cross, t, v) == pytest.approx(0.35, abs=2e-3)
+        rise = (np.interp(cross + 1e-12, t, v) - np.interp(cross - 1e-12, t, v)) / 2e-12
+        assert rise == pytest.approx(0.33 * 2 * math.pi / period, rel=3e-2)
+        # a period later it crosses again, rising
+        assert np.interp(cross + period, t, v) == pytest.approx(0.35, abs=2e-3)
+
+
+CELLS = """.subckt crobit_sspd vdd vss ref vin vs vr gate
+Nsw vs ref vin vss nmos_lvt l=21n nfin=2
+.ends
+.subckt crobit_gm vdd vss vs vr gate en ibn g0 g1 g2 g3 out
+Nin out vs vss vss nmos_lvt l=21n nfin=2
+.ends
+.subckt crobit_bias vdd vss en ibn ibp vmid
+Nrow1 ibn ibn vss vss nmos_lvt l=21n nfin=8
+Nkick ibp en vss vss nmos_lvt l=21n nfin=1
+.ends
+"""
+BODY = "\n".join(["xbias vdd 0 high ibn ibp vmid crobit_bias", "xsspd vdd 0 ref vin vs vr gate crobit_sspd",
+                  "xgm vdd 0 vs vr gate high ibn g0 g1 g2 g3 out crobit_gm", "xother vdd 0 a b c d e crobit_sspd"])
+
+
+def test_loop_draws_give_each_device_the_draw_of_its_name_in_the_loop_deck():
+    from types import SimpleNamespace
+    from crobit import corners, mismatch
+    corner = corners.corner("tt")
+    loop = SimpleNamespace(cells="c", fixed={"n.xtop.xbias.nrow1": 0.0042})
+    fixed = gm_bench.loop_draws(BODY, CELLS, corner, loop)
+    for name in ("n.xsspd.nsw", "n.xgm.nin", "n.xbias.nkick"):
+        loop_name = name.replace("n.", "n.xtop.", 1)
+        assert fixed[name] == mismatch.offset(loop_name, corner.vt_sigma, corner.vt_seed)
+        assert fixed[name] != mismatch.offset(name, corner.vt_sigma, corner.vt_seed)
+    # the lumped row takes its solved draw, and an instance that the loop deck does not hold keeps its own
+    assert fixed["n.xbias.nrow1"] == 0.0042
+    assert "n.xother.nsw" not in fixed
+
+
+@pytest.mark.parametrize("case", ["row elsewhere", "row missing", "no transconductor"])
+def test_loop_draws_refuse_rows_and_decks_that_do_not_match(case):
+    from types import SimpleNamespace
+    from crobit import corners
+    body, fixed = BODY, {"n.xtop.xbias.nrow1": 0.0042}
+    if case == "row elsewhere":
+        fixed = {"n.xbias.nrow1": 0.0042}
+    elif case == "row missing":
+        fixed = {"n.xtop.xbias.nrow9": 0.0042}
+    elif case == "no transconductor":
+        body = "\n".join(line for line in BODY.split("\n") if not line.startswith("xgm"))
+    with pytest.raises(ValueError):
+        gm_bench.loop_draws(body, CELLS, corners.corner("tt"), SimpleNamespace(cells="c", fixed=fixed))
+
+
+def test_end_to_end_gain_of_alternating_offsets():
+    slope = 25e9
+    offsets = 3e-12 * np.array([-1, 1, -1, 1, -1])
+    held = -1.2 * slope * offsets + np.array([0.0, 0.001, -0.001, 0.0, 0.0005])
+    charges = 5e-7 * 4e-9 * 1.2 * slope * offsets
+    result = gm_bench.end_to_end_gain(slope, offsets, held, charges, 6e9)
+    assert result.ratio == pytest.approx(1.2, rel=2e-2)
+    assert result.kcp == pytest.approx(5e-7 * 1.2)
+    # the same cycles with the held values of the two signs swapped fail
+    with pytest.raises(ValueError):
+        gm_bench.end_to_end_gain(slope, offsets, -held, charges)
+
+
+def test_end_to_end_with_the_loop_draws_places_them_on_both_decks(monkeypatch, tmp_path):
+    from types import SimpleNamespace
+    decks = []
+
+    def run(text, folder, name, **_):
+        raise spice.SimulationError("stop here")
+
+    def deck(title, header, cells, body, control, folder, corner=None, seed=None, fixed=None):
+        decks.append((title, cells, fixed))
+        return body
+
+    monkeypatch.setattr(spice, "run", run)
+    monkeypatch.setattr(spice, "deck", deck)
+    monkeypatch.setattr(gm_bench, "_kit", lambda cells: "* kit")
+    monkeypatch.setattr(gm_bench, "loop_draws", lambda body, text, corner, loop: {"drawn": body.count("crobit_")})
+    cells = tmp_path / "lumped.spice"
+    cells.write_text("* cells")
+    loop = SimpleNamespace(cells=cells, fixed={"n.xtop.xbias.nrow1": 0.004})
+    with pytest.raises(spice.SimulationError):
+        gm_bench.pulse_delay("tt", tmp_path, "h", "rows.spice", loop=loop)
+    assert decks[-1][1:] == (cells, {"drawn": 3})
+    with pytest.raises(ValueError):
+        gm_bench.end_to_end("tt", tmp_path, "h", "rows.spice", 3, 2e10, lumped=loop, loop=loop)
+    with pytest.raises(ValueError):
+        gm_bench.end_to_end("tt", tmp_path, "h", "rows.spice", 3, 2e10, swing=0.0)

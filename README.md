@@ -11,8 +11,8 @@ This release holds every analog block in transistors, the controller in SystemVe
 The ring's bias node is driven by a low-impedance line, so the transistor runs hold no node of any block. The loop
 bench ends every point with twelve reference cycles of the whole transistor deck, started at the charge zero that
 its in-situ runs find, with clr released as the controller does and the transistor act latch judged. The model of
-record, the model bench's, still runs on the block benches' figures, whose Kpd·Kcp is 0.66 to 0.76 of the loop's
-own in CI, so its bandwidth, peaking and lock time are not yet those of the transistor loop. The duty-cycle monitor, the
+record, the model bench's, still runs on the block benches' figures, while the loop's own Kpd·Kcp is 0.66 to 0.76 of
+theirs in CI, so its bandwidth, peaking and lock time are not yet those of the transistor loop. The duty-cycle monitor, the
 doubled wire loads and the logic's flow follow.
 
 ## Block diagram
@@ -103,10 +103,19 @@ model_agreement is read on the model of record, the model bench's loop on the bl
 19.4 % (tt), 55.3 % (ss_hot) and 9.1 % (ff_cold) off the slice at N = 24 in this CI, so the row stays open
 (`model_agreement`). The model on the in-situ figures (Kpd·Kcp, Kv and the sampler's kick measured on the whole
 deck of the same point) is printed beside it as the check on those figures and follows the slice within 7.3 %,
-7.4 % and 31.2 %. The model's bandwidth, peaking and lock time rest on block figures whose Kpd·Kcp is 0.66 to 0.76
-of the loop's own in this CI (0.70 to 0.81 in the third release's), which would put the least bandwidth near
+7.4 % and 31.2 %. The model's bandwidth, peaking and lock time rest on block figures, and the loop's own Kpd·Kcp is 0.66
+to 0.76 of theirs in this CI (0.70 to 0.81 in the third release's), which would put the least bandwidth near
 3.2 MHz at ss_hot on the loop's own gain, under the 4 MHz row. The sampler's pull is small at tt (0.04) but 3.5
 times the loop's own correction at ss_hot, N = 24 (`sampler_pull`).
+
+Why the block bench reads more gain than the loop is traced by `python3 -m benches.gain_ladder POINT`, which reruns
+the block bench on a finished loop point with one change a step (note on the loop gain in situ; transistor
+schematic, on this CI's points at N = 24). The largest cause is the amplitude: the block bench reads the gain over
+±0.8 ps of a 25 ps ramp, the in-situ runs over ±3 ps of the ring's waveform, and from the one to the other the
+block figure falls by 13 to 22 %. The loop deck's own draws take another 19 % off at ff_cold. With the ring's
+waveform, ±3 ps, the loop's draws and alternating offsets, the loop's own Kpd·Kcp is 0.89 (tt), 0.86 (ss_hot) and
+0.99 (ff_cold) of the block figure, against 0.69, 0.76 and 0.66 before; the ring's own drive of the sampler is
+what the ladder leaves out. The model bench does not use these settings yet.
 
 The settling run lasts three times the model's count of cycles to lock, at most 240 cycles, because the transistor
 loop's integral tail runs at about 0.7 of the model's gain. The split deck's fitted ring bounds the time step to

@@ -23,32 +23,63 @@ through the three samples' own and last phases.
 
 ## Results
 
-Split run in CI on the release before this one (its README's run), transistor schematic, N = 24, with the runs
-placed at the settling run's end vtune. Ratios are against the model's
-figures, the block bench's end-to-end Kpd·Kcp and the fitted ring's Kv at lock.
+Split run in this release's CI (commit 7696ac9), transistor schematic, N = 24, with the runs placed at the vtune
+where the ring runs on the channel. Ratios are against the model's figures, the block bench's end-to-end Kpd·Kcp
+and the fitted ring's Kv at lock.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Kpd·Kcp in situ, ratio | 0.70 | 0.73 | 0.81 |
-| Kv in situ, ratio | 1.03 | 1.01 | 1.10 |
-| sampler's pull against the loop's correction | −0.03 | 3.50 | −0.35 |
+| Kpd·Kcp in situ (µA/rad) and its ratio | 0.441, 0.69 | 0.297, 0.76 | 0.726, 0.66 |
+| Kv in situ, ratio | 1.03 | 1.01 | 1.08 |
+| sampler's pull against the loop's correction | 0.04 | 3.53 | −0.38 |
 
 A model step on the in-situ figures, its ring carrying the sampler's kick, follows the slice far closer than one
 on the block figures at tt and ss_hot. Its figures are in Loop bench: the whole-deck slice.
 
-## Why the transistor loop is slower
+## Why the block bench reads more gain than the loop
 
-- The transconductor's path gives less than the block bench, whose own crobit_sspd and crobit_gm draw other
-  threshold offsets than xtop.xgm, because the draw is keyed by the flattened name. In the first probes (tt,
-  N = 24, earlier 2 MΩ bias line) the held value moved 1.10 V per ring volt in situ against 1.47 in the block
-  bench. Each window in the deck also starts with a negative transient of 140 to 270 nA lasting about 0.5 ns.
-- The sampler pulls the ring toward the sample. In the first probes at ss_hot the pull came mostly from the last
-  sample's held value, which the hold capacitor shares with the ring node at the next track window. The
-  architecture allows a tenth.
-- Kv is not the cause. In situ it is within 10 % of the fitted ring's.
+`python3 -m benches.gain_ladder POINT` runs crobit_sspd and crobit_gm alone, on the header, cells and band of a
+finished loop point, from the block bench as the loop bench runs it to the sampler and transconductor driven as
+the loop drives them, one change a step, and sets the point's in-situ Kpd·Kcp over each step. The ring's waveform
+is one period of the sampled node from the point's last free run of the whole deck (`gm_bench.ring_shape`), repeated
+with its rising crossing where the ramp crossed. Run on the CI points at N = 24 of this release (commit 7696ac9),
+transistor schematic; Kpd·Kcp in µA/rad, and in situ over it in brackets:
 
-The model bench still runs on the block figures and its ring carries no pull, so its bandwidth and lock time are
-not those of the transistor loop. The transconductor table was not picked again on the in-situ gain.
+| step | change | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| ramp | the block bench: a 25 ps ramp, offsets ±0.02 V at the ring's slope (±0.8 ps) | 0.644 (0.685) | 0.391 (0.760) | 1.091 (0.665) |
+| ramp_draw | the loop deck's draws (xtop names) on sampler, transconductor and bias | 0.651 (0.677) | 0.395 (0.753) | 0.882 (0.823) |
+| shape | the ring's waveform in place of the ramp, own draws | 0.639 (0.691) | 0.378 (0.786) | 0.941 (0.771) |
+| shape_wide | offsets ±3 ps, the in-situ runs' placements | 0.499 (0.885) | 0.328 (0.906) | 0.745 (0.974) |
+| wide_draw | the loop deck's draws | 0.523 (0.844) | 0.337 (0.882) | 0.793 (0.915) |
+| wide_vtune | out held at the channel's vtune, not vdd/2 | 0.519 (0.850) | 0.337 (0.883) | 0.785 (0.924) |
+| alternate | offsets −3, +3, −3, … ps, each sample after one of the other sign | 0.494 (0.893) | 0.345 (0.862) | 0.734 (0.989) |
+| in situ | the whole deck with vtune forced, samples at −3, −3, +3, +3 ps | 0.441 | 0.297 | 0.726 |
+
+The ramp step gives the loop bench's block figure of the same CI to four digits. What each step shows:
+
+- The amplitude is the largest cause. From ±0.8 ps to ±3 ps on the ring's waveform the figure falls by 22 % (tt),
+  13 % (ss_hot) and 21 % (ff_cold), while the held value per ring volt moves by 4 % or less, so the charge per
+  held volt compresses at about ±0.1 V of held value, well inside the transfer bench's linear range (0.29 V at tt),
+  whose input is held for three cycles. With alternating offsets the charge of the same offset still drifts from
+  cycle to cycle (at tt, in a first run of that step with the waveform taken from the in-situ run, −2.93, −2.62
+  and −2.49 × 10⁻¹⁶ C at −3 ps), so the transconductor keeps a state over
+  cycles. The in-situ runs sample at ±3 ps, and no in-situ run at ±0.8 ps was made, so it is not known whether the
+  transistor loop's small-signal gain is the block bench's.
+- The draw matters at ff_cold only: the loop deck's draws on the block deck take 19 % off the ramp figure there and
+  move tt and ss_hot by 1 to 2 %.
+- The ring's waveform in place of the ramp lowers the held value per ring volt from 1.54 to 1.28 at tt (the ramp
+  starts 12 ps before the sampling instant, so an earlier ramp also leaves the hold capacitor longer to follow),
+  but the charge per ring volt hardly moves at tt and ss_hot (−1 and −3 %); at ff_cold it falls by 14 %.
+- The output level moves the figure by 1 % or less.
+
+After every step the block figure is still 1 % (ff_cold), 12 % (tt) and 16 % (ss_hot) above the in-situ one. What
+is left is what the ladder leaves out: the ring itself drives the sampler, and its node moves by 8 to 14 mV while
+the window is open (ph1 in the tt and ss_hot in-situ runs against the same phase a ring period earlier), back to
+within 4 mV at the pulse's falling edge, and the sampler's pull moves the ring's phase; both are largest at ss_hot.
+A block run of ring, sampler and transconductor (crobit.ring_bench's deck with the reference running) would show
+it, and was not built. Each ladder run took 30 to 33 CPU s on the ramp and 97 to 124 s on the ring's waveform,
+whose 60 points a period are each a breakpoint of the source.
 
 ## Loss and pull in the fitted ring
 
