@@ -15,6 +15,9 @@ The steps, each adding one change to the one before unless it says otherwise:
     wide_draw     the loop deck's draws
     wide_vtune    out held at the channel's vtune instead of vdd/2
     alternate     offsets in the order -3, +3, -3, ... ps, each sample after one of the other sign
+    ring          on its own, the transistor ring of the point's band at the channel's vtune drives the sampler
+                  (crobit.ring_bench's deck, with the transconductor on vtune), windows at -3, -3, +3 and +3 ps
+                  as in situ, with the loop deck's draws
 """
 
 import argparse
@@ -28,7 +31,7 @@ import numpy as np
 from crobit import corners, gm_bench, insitu, lumping, ring_bench, spice
 
 WIDE = max(abs(p) for p in insitu.PLACEMENTS)  # s, the in-situ runs' sample placements
-STEPS = ("ramp", "ramp_draw", "shape", "shape_wide", "wide_draw", "wide_vtune", "alternate")
+STEPS = ("ramp", "ramp_draw", "shape", "shape_wide", "wide_draw", "wide_vtune", "alternate", "ring")
 WORKERS = 4
 
 
@@ -46,8 +49,8 @@ def free_record(point, band):
 
 def settings(step, slope, vtune):
     """end_to_end keywords of a step of the ladder."""
-    if step not in STEPS:
-        raise ValueError(f"no step {step!r}; the steps are {', '.join(STEPS)}")
+    if step not in STEPS or step == "ring":
+        raise ValueError(f"no end-to-end step {step!r}; the steps are {', '.join(STEPS[:-1])}")
     index = STEPS.index(step)
     options = {"shape": index >= 2, "swing": WIDE * slope if index >= 3 else gm_bench.END_TO_END_SWING,
                "loop": step == "ramp_draw" or index >= 4, "out_level": vtune if index >= 5 else None,
@@ -85,6 +88,9 @@ def main(argv=None):
     loop = lumping.lump(corner, folder, header, cells)
 
     def job(step):
+        if step == "ring":
+            return gm_bench.ring_end_to_end(corner, folder / step, header, cells, int(record["band"]),
+                                            record["vtune_channel_v"], code, loop=loop)[0]
         options = settings(step, slope, record["vtune_channel_v"])
         options["shape"] = shape if options["shape"] else None
         options["loop"] = loop if options["loop"] else None

@@ -728,6 +728,120 @@ def end_to_end(corner, folder, header, cells, code, slope, frequency=None, lumpe
     return end_to_end_gain(slope, offsets, held, charges, frequency)
 
 
+RING_LEAD = 3.0e-9  # first reference edge of the ring-driven run: the ring runs free from its operating point before it
+RING_PLACEMENTS = (-3e-12, -3e-12, 3e-12, 3e-12)  # ring crossing minus pulse fall of each window, the in-situ runs'
+RING_CONDITIONING = 1  # first windows left out, as in the in-situ runs
+RING_INSTANCES = ("xsspd", "xgm", "xbias", "xring", "xbuffer")  # of the ring deck, as the loop deck places them
+
+
+def ring_end_to_end(corner, folder, header, cells, band, vtune, code, placements=RING_PLACEMENTS, lumped=None,
+                    loop=None):
+    """Gain from the transistor ring's own phase through crobit_sspd and crobit_gm to the charge into vtune: the
+    ring's deck of crobit.ring_bench (ring, bias, buffer into the spine, sampler, an inverter in place of the
+    divider's input) at band with vtune forced through its FORCE_OHMS, and crobit_gm on it at code, its output on
+    vtune as in the loop. A first run with the reference held low gives the ring's rising crossings of vdd/2; the
+    second places one reference edge a cycle so that the sampler's pulse falls each placement (crossing minus
+    fall) from a crossing. The offsets fitted are those of the second run itself, between the pulse's fall and the
+    nearest rising crossing of the ring, which the sampler pulls. loop (a crobit.lumping.Lumped at the loop deck's
+    bias) gives the ring, buffer, sampler, transconductor and bias the loop deck's draws, in place of lumped."""
+    from . import ring_bench
+
+    corner = corners.corner(corner) if isinstance(corner, str) else corner
+    _code(code)
+    placements = measure._array("placements", placements, RING_CONDITIONING + 2)
+    if loop is not None and lumped is not None:
+        raise ValueError("give lumped or loop, not both")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    vdd = corner.vdd
+    bias_cells = lumped if loop is None else loop
+    deck_cells = Path(cells if bias_cells is None else bias_cells.cells)
+    cells_text = deck_cells.read_text()
+    delay = pulse_delay(corner, folder / "delay", header, cells, lumped=lumped, loop=loop)
+    levels = bias_bench.levels(corner, folder, header, cells)
+    stop = RING_LEAD + placements.size * T_REF - 0.3e-9
+
+    def deck(name, edges):
+        lines = ring_bench.body(cells_text, vtune, source_ohms=ring_bench.FORCE_OHMS, bias_levels=levels).split("\n")
+        # the reference reaches the sampler through the chain of the other benches of this module, from which
+        # pulse_delay was measured, in place of the ring deck's inverter that holds it low
+        drive = ["xref_drive 0 vdd_aux ref_level ref INVx1_ASAP7_75t_L", "vref_level ref_level 0 {vdd}"]
+        if not all(line in lines for line in drive):
+            raise spice.SimulationError("the ring's deck holds no reference drive to replace")
+        lines = [line for line in lines if line not in drive]
+        points = [(0.0, 0.0)]
+        for edge in edges:
+            points += [(edge, 0.0), (edge + 20e-12, vdd), (edge + T_REF / 2 - 20e-12, vdd), (edge + T_REF / 2, 0.0)]
+        lines += ["vref refs 0 pwl(" + " ".join(f"{a:.6e} {b:.6f}" for a, b in points) + ")", "rref refs refa 100",
+                  "xrefa 0 vdd_aux refa refb INVx2_ASAP7_75t_L", "xrefb 0 vdd_aux refb ref INVx2_ASAP7_75t_L"]
+        lines += ["vlow low 0 0", "vhigh hib 0 {vdd}", "xhigh 0 vdd_aux low high INVx1_ASAP7_75t_L",
+                  "xlowd 0 vdd_aux hib lowd INVx1_ASAP7_75t_L",
+                  "xgm vdd_aux 0 vs vr gate high ibn " + " ".join(_code(code)) + " vtune crobit_gm",
+                  f".ic v(vr)={vdd / 2:.6f} v(vs)={vdd / 2:.6f}"]
+        # the band bits: each bit's level source is low where the band's bit is set, since its drive inverts it
+        for k, bit in enumerate(ring_bench.BITS):
+            source = f"v{bit}_level {bit}_level 0 {{vdd}}"
+            if source not in lines:
+                raise spice.SimulationError(f"the ring's deck holds no level source of band bit {bit}")
+            lines[lines.index(source)] = source.replace("{vdd}", "0") if (band >> k) & 1 else source
+        body = "\n".join(lines)
+        body = ring_bench.kit_cells(body, cells_text) + body
+        fixed = None if bias_cells is None else bias_cells.fixed
+        if loop is not None:
+            fixed = loop_draws(body, cells_text, corner, loop, instances=RING_INSTANCES)
+        vectors = ["v(ph1)", "v(xsspd.pulse)", "v(vs)", "i(vtune_source)"]
+        control = ["save " + " ".join(vectors), f"tran 1p {stop:.6e} 0 {ring_bench.MAX_STEP:.1e}",
+                   "wrdata wave.dat " + " ".join(vectors)]
+        text = spice.deck(f"ring, crobit_sspd and crobit_gm, band {band}, {corner.name}", header, deck_cells, body,
+                          control, folder / name, corner=corner, fixed=fixed)
+        return distinct_times(spice.run(text, folder / name, name, stop=stop).data())
+
+    free = deck("free", [])
+    t, ph1 = free[:, 0], free[:, 1]
+    crossings = measure.crossings(t, ph1, vdd / 2, 1)
+    ring = crossings[crossings > 1.5e-9]
+    frequency = measure.frequency(t[t > 1.5e-9], ph1[t > 1.5e-9], vdd / 2)
+    slopes = [np.interp(c, t[1:], np.diff(ph1) / np.diff(t)) for c in ring]
+    slope = float(np.median(slopes))
+    edges = []
+    for k, placement in enumerate(placements):
+        wanted = RING_LEAD + k * T_REF + delay
+        crossing = ring[np.argmin(np.abs(ring - wanted))]
+        edges.append(crossing - placement - delay)
+    data = deck("sampled", edges)
+    return ring_gain(*data.T, edges, placements, slope, frequency, vdd), float(frequency)
+
+
+RING_TOLERANCE = 2e-12  # largest offset of a window from its placement; the sampler's pull moves the ring by less
+
+
+def ring_gain(t, ph1, pulse, vs, current, edges, placements, slope, frequency, vdd):
+    """EndToEnd of a ring-driven run from its waveforms: each window's offset is the ring's rising crossing of
+    vdd/2 nearest the pulse's fall, minus that fall; its held value is vs 20 ps after the fall; its charge is that
+    of current over the reference period from 0.5 ns before its edge. The first RING_CONDITIONING windows are left
+    out. A window whose offset lies more than RING_TOLERANCE from its placement, or a pulse too many or too few,
+    raises."""
+    placements = measure._array("placements", placements, RING_CONDITIONING + 2)
+    edges = measure._array("edges", edges, RING_CONDITIONING + 2)
+    if edges.size != placements.size:
+        raise ValueError(f"{edges.size} reference edges for {placements.size} placements")
+    falls = measure.crossings(t, pulse, vdd / 2, -1)
+    falls = falls[falls > edges[0] - 0.1e-9]
+    if falls.size != placements.size:
+        raise spice.SimulationError(f"{falls.size} pulses for {placements.size} placements")
+    rising = measure.crossings(t, ph1, vdd / 2, 1)
+    if rising.size < 2:
+        raise spice.SimulationError("the ring does not run")
+    offsets = np.array([rising[np.argmin(np.abs(rising - fall))] - fall for fall in falls])
+    if np.any(np.abs(offsets - placements) > RING_TOLERANCE):
+        raise spice.SimulationError(f"offsets of {np.round(offsets * 1e12, 2)} ps against placements of "
+                                    f"{np.round(placements * 1e12, 2)} ps")
+    held = np.interp(falls + 20e-12, t, vs) - vdd / 2
+    charges = np.array([charge_per_cycle(t, current, edge - 0.5e-9, T_REF, 1)[0] for edge in edges])
+    keep = slice(RING_CONDITIONING, None)
+    return end_to_end_gain(slope, offsets[keep], held[keep], charges[keep], frequency)
+
+
 def end_to_end_gain(slope, offsets, held, charges, frequency=None):
     """EndToEnd from the crossing offsets (crossing minus sampling instant, s), the held values (V about the mid
     level) and the charges per cycle (C). A later crossing holds a lower value, which raises (vr - vs) and the
@@ -743,7 +857,7 @@ def end_to_end_gain(slope, offsets, held, charges, frequency=None):
     if held_slope >= 0:
         raise ValueError("the held value rises as the crossing comes later: the sampler does not follow the ramp")
     # cycles at the same offset (alternating offsets) are checked by their mean
-    distinct, group = np.unique(offsets, return_inverse=True)
+    distinct, group = np.unique(np.round(offsets, 13), return_inverse=True)  # cycles within 0.1 ps count as one offset
     means = np.array([held[group == k].mean() for k in range(distinct.size)])
     if np.any(np.diff(means) >= 0):
         raise ValueError("the held value does not fall steadily as the crossing comes later")

@@ -7,7 +7,7 @@ from crobit import gm_bench
 
 def test_each_step_adds_one_change_to_the_one_before():
     slope, vtune = 25e9, 0.431
-    seen = [gain_ladder.settings(step, slope, vtune) for step in gain_ladder.STEPS]
+    seen = [gain_ladder.settings(step, slope, vtune) for step in gain_ladder.STEPS[:-1]]
     assert seen[0] == {"shape": False, "swing": gm_bench.END_TO_END_SWING, "loop": False, "out_level": None,
                        "alternate": False}
     assert seen[1]["loop"] and not seen[2]["loop"]  # ramp_draw alone takes the loop's draws on the ramp
@@ -15,8 +15,9 @@ def test_each_step_adds_one_change_to_the_one_before():
         assert sum(before[key] != after[key] for key in before) == 1
     assert seen[3]["swing"] == pytest.approx(3e-12 * slope)
     assert seen[5]["out_level"] == vtune
-    with pytest.raises(ValueError):
-        gain_ladder.settings("ramp2", slope, vtune)
+    for step in ("ramp2", "ring"):  # the ring step is a run of its own, not a setting of the end-to-end bench
+        with pytest.raises(ValueError):
+            gain_ladder.settings(step, slope, vtune)
 
 
 def test_ratios_put_the_in_situ_figure_over_each_step():

@@ -722,3 +722,52 @@ def test_end_to_end_with_the_loop_draws_places_them_on_both_decks(monkeypatch, t
         gm_bench.end_to_end("tt", tmp_path, "h", "rows.spice", 3, 2e10, lumped=loop, loop=loop)
     with pytest.raises(ValueError):
         gm_bench.end_to_end("tt", tmp_path, "h", "rows.spice", 3, 2e10, swing=0.0)
+
+
+def _ring_run(placements, gain=2e-4, drop=None):
+    """Waveforms of a ring-driven run with a known answer: a 6 GHz ring, a pulse falling at each placement before
+    a crossing, a held value of 1.2 times the ring's swing at that offset, and a charge of gain C/s times the
+    offset."""
+    vdd, period, slope = 0.7, 1 / 6e9, 0.33 * 2 * math.pi * 6e9
+    t = np.arange(0, 3e-9 + len(placements) * 4e-9, 0.5e-12)
+    ph1 = 0.35 + 0.33 * np.sin(2 * math.pi * t / period)
+    edges, pulse = [], np.zeros_like(t)
+    vs = np.full_like(t, 0.35)
+    current = np.full_like(t, 1e-9)  # a steady leakage, which cancels in the fit
+    for k, placement in enumerate(placements):
+        crossing = (round((3e-9 + k * 4e-9 + 70e-12) / period)) * period
+        fall = crossing - placement
+        edge = fall - 70e-12
+        edges.append(edge)
+        if k != drop:
+            near = (t > fall - 60e-12) & (t < fall + 10e-12)
+            pulse[near] = vdd * np.clip((fall - t[near]) / 4e-12 + 0.5, 0, 1)  # falls through vdd/2 at fall
+        vs[t >= fall] = 0.35 - 1.2 * slope * placement
+        window = (t > edge + 0.1e-9) & (t < edge + 1.1e-9)
+        current[window] += gain * placement / 1e-9
+    return (t, ph1, pulse, vs, current), edges, slope
+
+
+def test_ring_gain_of_a_known_run():
+    placements = [-3e-12, -3e-12, 3e-12, 3e-12, -1e-12]
+    waves, edges, slope = _ring_run(placements)
+    result = gm_bench.ring_gain(*waves, edges, placements, slope, 6e9, 0.7)
+    assert result.offsets == pytest.approx(placements[1:], abs=0.05e-12)
+    assert result.ratio == pytest.approx(1.2, rel=2e-2)
+    assert result.kpd_kcp == pytest.approx(2e-4 / (2 * math.pi * 6e9 * 4e-9), rel=2e-2)
+    # the charge's sign swapped reads as a reversed output
+    t, ph1, pulse, vs, current = waves
+    with pytest.raises(ValueError):
+        gm_bench.ring_gain(t, ph1, pulse, vs, 2e-9 - current, edges, placements, slope, 6e9, 0.7)
+
+
+@pytest.mark.parametrize("case", ["missing pulse", "misplaced", "edges"])
+def test_ring_gain_refuses_a_run_that_does_not_match_its_placements(case):
+    placements = [-3e-12, -3e-12, 3e-12, 3e-12]
+    waves, edges, slope = _ring_run(placements, drop=2 if case == "missing pulse" else None)
+    if case == "misplaced":
+        placements = [p + 5e-12 for p in placements]
+    elif case == "edges":
+        edges = edges[:-1]
+    with pytest.raises((ValueError, gm_bench.spice.SimulationError)):
+        gm_bench.ring_gain(*waves, edges, placements, slope, 6e9, 0.7)
