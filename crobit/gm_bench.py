@@ -761,8 +761,9 @@ def ring_end_to_end(corner, folder, header, cells, band, vtune, code, placements
     levels = bias_bench.levels(corner, folder, header, cells)
     stop = RING_LEAD + placements.size * T_REF - 0.3e-9
 
-    def deck(name, edges):
-        lines = ring_bench.body(cells_text, vtune, source_ohms=ring_bench.FORCE_OHMS, bias_levels=levels).split("\n")
+    def deck(name, edges, start):
+        lines = ring_bench.body(cells_text, vtune, start=start, source_ohms=ring_bench.FORCE_OHMS,
+                                bias_levels=levels).split("\n")
         # the reference reaches the sampler through the chain of the other benches of this module, from which
         # pulse_delay was measured, in place of the ring deck's inverter that holds it low
         drive = ["xref_drive 0 vdd_aux ref_level ref INVx1_ASAP7_75t_L", "vref_level ref_level 0 {vdd}"]
@@ -796,7 +797,15 @@ def ring_end_to_end(corner, folder, header, cells, band, vtune, code, placements
                           control, folder / name, corner=corner, fixed=fixed)
         return distinct_times(spice.run(text, folder / name, name, stop=stop).data())
 
-    free = deck("free", [])
+    # an operating point that fails with ph0 held low is tried with it held high, as the ring bench does; the
+    # sampled run starts as the free run did, so that the ring's crossings are the same until the first window
+    for start in ("0.1", ring_bench.HIGH_START):
+        try:
+            free = deck("free", [], start)
+            break
+        except spice.SimulationError:
+            if start == ring_bench.HIGH_START:
+                raise
     t, ph1 = free[:, 0], free[:, 1]
     crossings = measure.crossings(t, ph1, vdd / 2, 1)
     ring = crossings[crossings > 1.5e-9]
@@ -808,7 +817,7 @@ def ring_end_to_end(corner, folder, header, cells, band, vtune, code, placements
         wanted = RING_LEAD + k * T_REF + delay
         crossing = ring[np.argmin(np.abs(ring - wanted))]
         edges.append(crossing - placement - delay)
-    data = deck("sampled", edges)
+    data = deck("sampled", edges, start)
     return ring_gain(*data.T, edges, placements, slope, frequency, vdd), float(frequency)
 
 
