@@ -437,7 +437,8 @@ A fifth review read the third release (the split run locked at every point). Its
        the model on the in-situ figures is printed beside it as the check. The block bench's gap to the in-situ
        Kpd·Kcp is traced one change at a time: the amplitude (±0.8 ps of a ramp against ±3 ps of the ring's
        waveform) takes 13 to 22 % and the loop deck's draws another 19 % at ff_cold, and with both the loop's
-       own Kpd·Kcp is 0.86 to 0.99 of the block figure. The model bench is not yet built on the loop's own gain.
+       own Kpd·Kcp is 0.86 to 0.99 of the block figure; with the transistor ring driving sampler and
+       transconductor on the ring bench's deck it is 0.91 to 0.94. The model bench is not yet built on it.
      - model_agreement, ``step_error_insitu_pct``, ``python3 -m benches.gain_ladder`` on the CI points at N = 24,
        ``tests/test_gain_ladder.py``, ``signoff/pending`` (model_agreement).
    * - 30
@@ -464,9 +465,10 @@ A fifth review read the third release (the split run locked at every point). Its
        transconductor decks take the lumped rows as well (about half their CPU, Kpd·Kcp and linear range within
        31 ppm at ss_hot), the linear range runs beside the band's tuning and the leakage run beside the in-situ
        runs, and the tuning bench sweeps in three processes side by side and keeps only the vectors that it
-       writes. Open: on a quiet machine CI took 57.6 minutes and about 20,600 CPU s, faults included, four loop
-       points are over 1800 CPU s (1511 to 2182), the tuning bench over 600 s (691 to 793, its start run from the
-       disabled state 321 to 358 s) and the model's step part over 300 s (317 to 335).
+       writes. Open: on a quiet machine CI took 52.1 minutes and about 17,900 CPU s, faults included (57.6 minutes
+       and about 20,600 s in the run before on the same benches), ss_hot, N = 24 is over 1800 CPU s (1305 to 1950
+       a point), the tuning bench over 600 s at tt and ff_cold (561 to 656, its start run from the disabled state
+       252 to 303 s) and the model's step part over 300 s at ff_cold (277 to 303).
      - CI's wall time and each point's CPU in the README, ``test_the_ring_bench_places_the_bias_one_level_down``,
        ``test_ring_decks_take_the_lumped_cells_and_draws``, ``test_every_transistor_deck_holds_the_divider_probe``,
        ``test_lumped_decks_take_the_lumped_cells_and_their_draws_and_start_from_the_row_form``,

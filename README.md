@@ -114,8 +114,10 @@ schematic, on this CI's points at N = 24). The largest cause is the amplitude: t
 ±0.8 ps of a 25 ps ramp, the in-situ runs over ±3 ps of the ring's waveform, and from the one to the other the
 block figure falls by 13 to 22 %. The loop deck's own draws take another 19 % off at ff_cold. With the ring's
 waveform, ±3 ps, the loop's draws and alternating offsets, the loop's own Kpd·Kcp is 0.89 (tt), 0.86 (ss_hot) and
-0.99 (ff_cold) of the block figure, against 0.69, 0.76 and 0.66 before; the ring's own drive of the sampler is
-what the ladder leaves out. The model bench does not use these settings yet.
+0.99 (ff_cold) of the block figure, against 0.69, 0.76 and 0.66 before. Driven by the transistor ring itself (the
+ring bench's deck with the transconductor on vtune, windows at the in-situ placements), the block run reads 0.469,
+0.320 and 0.794 µA/rad, and the loop's own figure is 0.94, 0.93 and 0.91 of it, within a tenth at every corner, for
+114 to 136 CPU s a corner. The model bench does not use it yet.
 
 The settling run lasts three times the model's count of cycles to lock, at most 240 cycles, because the transistor
 loop's integral tail runs at about 0.7 of the model's gain. The split deck's fitted ring bounds the time step to
@@ -148,34 +150,35 @@ table's tt column holds the present figures.
 ![Tuning curves at tt](doc/plots/tuning_tt.png)
 
 Figures not yet met or parts not yet built stand in `signoff/pending` with their reasons, and CI prints that list.
-`.ci/run` ran whole on a clean clone with an empty HOME on commit 7696ac9 (the code of this release; the commits
-after it change only the docs and the pending list), on a quiet machine with 8 cores, where signoff and the benches
-were the only load. It took 3457 s (57.6 minutes) of wall time: 2327 s for the specification rows and 1088 s for
-the three planted faults, each of which failed its row (the faults' stage starts only when every row has run). Its
-verdict was SIGNOFF OPEN: everything that failed is listed in `signoff/pending`. Every figure of the table above
-came out as in the CI run before it on the same code (run on a machine loaded by other work), and only the CPU
-differs. CI's wall time is over the 45 minutes planned and its CPU over the 14,400 s planned for every
-configuration and fault (pending `loop_cost`, `tuning_cost` and `model`).
+`.ci/run` ran whole on a clean clone with an empty HOME on commit 2b72104 (the code of this release; the commits
+after it change only the docs and the pending list), on a machine with 8 cores and no other load but the gain
+ladder's runs (above) during the faults' stage. It took 3126 s (52.1 minutes) of wall time: 2024 s for the
+specification rows and 1073 s for the three planted faults, each of which failed its row (the faults' stage starts
+only when every row has run). Its verdict was SIGNOFF OPEN: everything that failed is listed in `signoff/pending`.
+Every figure that CI printed, but the CPU, came out as in the CI run before it on commit 7696ac9, whose benches are
+the same; that run took 57.6 minutes and 3 to 24 % more CPU a bench on the same kind of machine, so the CPU of a
+bench varies by that much from run to run here. CI's wall time is over the 45 minutes planned and its CPU over the
+14,400 s planned for every configuration and fault (pending `loop_cost`, `tuning_cost` and `model`).
 
 CPU of each bench in that run, ngspice's own for the loop and tuning benches (cpu.txt of every run, failed ones
 included), every process's for the model and logic benches:
 
 | bench | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| loop, N = 24 (ngspice s) | 1961 | 2182 | 1511 |
-| loop, N = 12 (ngspice s) | 1521 | 1828 | 1810 |
-| tuning (ngspice s) | 793 (sweep 257, start run 357, drift 110) | 691 (210, 321, 98) | 777 (238, 358, 110) |
-| model (s) | 764 (step part 335) | 763 (326) | 753 (317) |
-| logic (s, once, no corner) | 256 | | |
-| planted faults (s) | ring fault 2228 (tuning at three corners), transconductor fault 2531 (model at three corners), logic fault 283 | | |
+| loop, N = 24 (ngspice s) | 1708 | 1950 | 1357 |
+| loop, N = 12 (ngspice s) | 1305 | 1657 | 1600 |
+| tuning (ngspice s) | 638 (sweep 230, start run 277, drift 78) | 561 (191, 252, 72) | 656 (217, 303, 83) |
+| model (s) | 688 (step part 294) | 662 (277) | 728 (303) |
+| logic (s, once, no corner) | 242 | | |
+| planted faults (s) | ring fault 1857 (tuning at three corners), transconductor fault 2022 (model at three corners), logic fault 233 | | |
 
-The rows took about 15,600 CPU s and the faults about 5,000, so about 20,600 in all. Of the loop points, tt and
-ff_cold at N = 24 and tt at N = 12 are within the 1800 s allowed, and ss_hot at both N, tt at N = 24 and ff_cold at
-N = 12 over it; every point is over the 1200 s planned. The stages of each point are in the note on the loop bench's
-run time. The first whole-deck run of a point failed its operating point at 1 TΩ at ss_hot and ff_cold and ran at
-10 GΩ, which cost 75 to 155 s a point. The tuning bench's start run alone costs 321 to 358 s (a ring started from
-the disabled state, 129 ns at 2 ps), more than its 64-point sweep, and the transconductor fault reruns the whole
-model bench, because the locked limits read bandwidth and peaking from it.
+The rows took about 13,750 CPU s and the faults about 4,100, so about 17,900 in all. Every loop point is within the
+1800 s allowed but ss_hot, N = 24, and every one is over the 1200 s planned (the stages of each point are in the
+note on the loop bench's run time). The first whole-deck run of a point failed its operating point at 1 TΩ at
+ss_hot and ff_cold and ran at 10 GΩ, which cost 60 to 155 s a point in the last two CI runs. The tuning bench is within its 600 s at ss_hot
+only; its start run alone (a ring started from the disabled state, 129 ns at 2 ps) costs more than its 64-point
+sweep. The model's step part is within its 300 s at tt and ss_hot and 3 s over at ff_cold, and the transconductor
+fault reruns the whole model bench, because the locked limits read bandwidth and peaking from it.
 
 The CPU of one deck depends on how many processes share the cores. The same 2.5 ns whole-deck run took 20.0 to
 28.8 CPU s alone (three runs), 24.6 s with four copies at once, 26.3 and 27.6 s with eight, 29.5 s with twelve and

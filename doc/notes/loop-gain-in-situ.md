@@ -42,8 +42,9 @@ on the block figures at tt and ss_hot. Its figures are in Loop bench: the whole-
 finished loop point, from the block bench as the loop bench runs it to the sampler and transconductor driven as
 the loop drives them, one change a step, and sets the point's in-situ Kpd·Kcp over each step. The ring's waveform
 is one period of the sampled node from the point's last free run of the whole deck (`gm_bench.ring_shape`), repeated
-with its rising crossing where the ramp crossed. Run on the CI points at N = 24 of this release (commit 7696ac9),
-transistor schematic; Kpd·Kcp in µA/rad, and in situ over it in brackets:
+with its rising crossing where the ramp crossed. The last step runs the transistor ring itself
+(`gm_bench.ring_end_to_end`). Run on the CI points at N = 24 of this release (commit 2b72104; the run before on the
+same benches gave the same figures), transistor schematic; Kpd·Kcp in µA/rad, and in situ over it in brackets:
 
 | step | change | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
@@ -54,6 +55,7 @@ transistor schematic; Kpd·Kcp in µA/rad, and in situ over it in brackets:
 | wide_draw | the loop deck's draws | 0.523 (0.844) | 0.337 (0.882) | 0.793 (0.915) |
 | wide_vtune | out held at the channel's vtune, not vdd/2 | 0.519 (0.850) | 0.337 (0.883) | 0.785 (0.924) |
 | alternate | offsets −3, +3, −3, … ps, each sample after one of the other sign | 0.494 (0.893) | 0.345 (0.862) | 0.734 (0.989) |
+| ring | on its own: the ring bench's deck at the band and the channel's vtune drives the sampler, the transconductor on vtune, windows at −3, −3, +3, +3 ps about the ring's own crossings, the loop's draws | 0.469 (0.941) | 0.320 (0.929) | 0.794 (0.914) |
 | in situ | the whole deck with vtune forced, samples at −3, −3, +3, +3 ps | 0.441 | 0.297 | 0.726 |
 
 The ramp step gives the loop bench's block figure of the same CI to four digits. What each step shows:
@@ -73,13 +75,16 @@ The ramp step gives the loop bench's block figure of the same CI to four digits.
   but the charge per ring volt hardly moves at tt and ss_hot (−1 and −3 %); at ff_cold it falls by 14 %.
 - The output level moves the figure by 1 % or less.
 
-After every step the block figure is still 1 % (ff_cold), 12 % (tt) and 16 % (ss_hot) above the in-situ one. What
-is left is what the ladder leaves out: the ring itself drives the sampler, and its node moves by 8 to 14 mV while
-the window is open (ph1 in the tt and ss_hot in-situ runs against the same phase a ring period earlier), back to
-within 4 mV at the pulse's falling edge, and the sampler's pull moves the ring's phase; both are largest at ss_hot.
-A block run of ring, sampler and transconductor (crobit.ring_bench's deck with the reference running) would show
-it, and was not built. Each ladder run took 30 to 33 CPU s on the ramp and 97 to 124 s on the ring's waveform,
-whose 60 points a period are each a breakpoint of the source.
+After the alternate step the block figure is still 1 % (ff_cold), 12 % (tt) and 16 % (ss_hot) above the in-situ
+one. The ring's node moves by 8 to 14 mV while the window is open (ph1 in the tt and ss_hot in-situ runs against
+the same phase a ring period earlier), back to within 4 mV at the pulse's falling edge, and the sampler's pull
+moves the ring's phase: in a first run of the ring step at ss_hot the last window sat 1.6 ps from the crossing where 3 ps was
+placed. With the transistor ring driving sampler and transconductor, the loop's own figure is 0.91 to 0.94 of the
+block run's at every corner, within the tenth that the model needs; what is left (the divider, PFD, pump and filter
+of the whole deck, the 2 ps step of the ring's deck against 3 ps) was not split further. The ring step took 114 to
+136 CPU s a corner (free run, sampled run, pulse delay), the other runs 30 to 33 s on the ramp and 97 to 124 s on
+the ring's waveform, whose 60 points a period are each a breakpoint of the source. The model bench still takes
+the ramp's figure.
 
 ## Loss and pull in the fitted ring
 

@@ -77,31 +77,33 @@ give 561 ppm/mV, which would leave about 240 ppm).
 
 ## CPU of a point
 
-ngspice CPU in seconds of each loop point in this release's CI (`.ci/run` on a clean clone, commit 7696ac9, on a
+ngspice CPU in seconds of each loop point in this release's CI (`.ci/run` on a clean clone, commit 2b72104, on a
 machine with no other load), from the bench's `ngspice_cpu_*` lines, failed runs included. Other is the block
-runs, the model's settling run, the model steps and the leakage run. The machine ran 11 to 16 processes on 8 cores
-in the first half of the run (eight signoff commands, each with up to four runs side by side); the same 2.5 ns
-whole-deck run took 26.3 to 27.6 CPU s with eight copies at once and 29.9 to 31.9 s with sixteen.
+runs, the model's settling run, the model steps and the leakage run. The CI run before it, on benches that are the
+same, printed every other figure alike and took 10 to 17 % more CPU a point. The machine ran 11 to 16 processes on
+8 cores in the first half of the run (eight signoff commands, each with up to four runs side by side); the same
+2.5 ns whole-deck run took 26.3 to 27.6 CPU s with eight copies at once and 29.9 to 31.9 s with sixteen.
 
 | point | settling cycles | tuning runs | presets | settling | in-situ | slice and twin | other | all |
 |---|---|---|---|---|---|---|---|---|
-| tt, N = 24 | 149 | 268 | 318 | 234 | 332 | 715 | 93 | 1961 |
-| ss_hot, N = 24 | 164 | 332 | 436 | 240 | 298 | 749 | 128 | 2182 |
-| ff_cold, N = 24 | 146 | 318 | 183 | 214 | 323 | 395 | 79 | 1511 |
-| tt, N = 12 | 179 | 244 | 178 | 257 | 130 | 631 | 80 | 1521 |
-| ss_hot, N = 12 | 239 | 402 | 274 | 334 | 106 | 643 | 69 | 1828 |
-| ff_cold, N = 12 | 240 | 337 | 267 | 344 | 122 | 667 | 74 | 1810 |
+| tt, N = 24 | 149 | 225 | 248 | 236 | 284 | 632 | 84 | 1708 |
+| ss_hot, N = 24 | 164 | 273 | 373 | 225 | 313 | 646 | 121 | 1950 |
+| ff_cold, N = 24 | 146 | 304 | 156 | 213 | 281 | 330 | 74 | 1357 |
+| tt, N = 12 | 179 | 208 | 134 | 240 | 114 | 539 | 71 | 1305 |
+| ss_hot, N = 12 | 239 | 326 | 242 | 313 | 108 | 599 | 68 | 1657 |
+| ff_cold, N = 12 | 240 | 268 | 237 | 311 | 115 | 599 | 70 | 1600 |
 
 Against the CI of the release before (1542 s at tt, N = 12 to 3226 s at ff_cold, N = 24) the probes keep every
 whole-deck run at ff_cold at 3 ps, and the transconductor decks take the lumped rows. Every point is still over the
-1200 s planned, and four are over the 1800 s allowed (pending `loop_cost`). What a point spends beyond its runs:
+1200 s planned, and ss_hot, N = 24 over the 1800 s allowed (pending `loop_cost`). What a point spends beyond its
+runs, in both CI runs:
 
 - The first whole-deck run of a point (a free run of the band search) has no earlier run to start from. At ss_hot
   and ff_cold its operating point failed at 1 TΩ with both kicks, and at ss_hot, N = 12 at 10 GΩ with the first
-  kick as well, before a start converged: 75 to 155 s a point (tune stage). In a failed start ngspice tries
+  kick as well, before a start converged: 60 to 155 s a point in the last two CI runs (tune stage). In a failed start ngspice tries
   dynamic and true gmin stepping, source stepping (about 7.5 s of a 38.4 s failure at ff_cold, N = 12) and the
   transient operating point, and names the internal node t of the widest devices (the ring's pull-up, 384 fins, and
   the bias's charge dummy, 80 fins) as singular. Not traced further.
 - The twin ran at five points, where the slice's trend lay beyond 0.01 ps a cycle (about 300 s each).
-- ss_hot, N = 24 needs three sampled preset runs (above), 436 s.
-- At ss_hot, N = 24 the leakage run ran twice, its first try failing (75 s against about 30 s elsewhere).
+- ss_hot, N = 24 needs three sampled preset runs (above), 373 s.
+- At ss_hot, N = 24 the leakage run ran twice, its first try failing (about 37 s a try).
