@@ -255,16 +255,30 @@ def _deck_cells(cells, lumped):
     return (cells, None) if lumped is None else (lumped.cells, lumped.fixed)
 
 
+def _deck_draws(cells, lumped, loop, body, corner, instances=("xsspd", "xgm", "xbias")):
+    """(cells, fixed) of a deck: those of _deck_cells with lumped, or with loop (a crobit.lumping.Lumped at the
+    loop deck's bias) its cells and the loop deck's draws on instances (loop_draws)."""
+    if loop is not None and lumped is not None:
+        raise ValueError("give lumped or loop, not both")
+    deck_cells, fixed = _deck_cells(cells, lumped if loop is None else loop)
+    if loop is not None:
+        fixed = loop_draws(body, Path(deck_cells).read_text(), corner, loop, instances)
+    return deck_cells, fixed
+
+
 def _code(code):
     if isinstance(code, bool) or int(code) != code or not 0 <= code <= 15:
         raise ValueError(f"the transconductor code must be an integer from 0 to 15, not {code!r}")
     return ["high" if (int(code) >> bit) & 1 else "lowd" for bit in range(4)]
 
 
-def _reference():
+def _reference(source=None, supply="vdd"):
+    """The reference chain of every deck of this module: a source (a 250 MHz pulse unless given) through 100 ohm
+    and two kit inverters on supply to ref."""
     high = T_REF / 2 - 20e-12
-    return [f"vref refs 0 pulse(0 {{vdd}} {REF_EDGE:.4e} 20p 20p {high:.6e} {T_REF:.6e})", "rref refs refa 100",
-            "xrefa 0 vdd refa refb INVx2_ASAP7_75t_L", "xrefb 0 vdd refb ref INVx2_ASAP7_75t_L"]
+    source = source or f"pulse(0 {{vdd}} {REF_EDGE:.4e} 20p 20p {high:.6e} {T_REF:.6e})"
+    return [f"vref refs 0 {source}", "rref refs refa 100",
+            f"xrefa 0 {supply} refa refb INVx2_ASAP7_75t_L", f"xrefb 0 {supply} refb ref INVx2_ASAP7_75t_L"]
 
 
 def compliance(corner, folder, header, cells):
@@ -549,11 +563,7 @@ def pulse_delay(corner, folder, header, cells, cycles=3, lumped=None, loop=None)
             f".ic v(vr)={vdd / 2:.6f} v(vs)={vdd / 2:.6f}"]
     vectors = ["v(ref)", "v(xsspd.pulse)"]
     control = ["save " + " ".join(vectors), f"tran 0.5p {stop:.6e} 0 {MAX_STEP} uic", "wrdata wave.dat " + " ".join(vectors)]
-    if loop is not None and lumped is not None:
-        raise ValueError("give lumped or loop, not both")
-    deck_cells, fixed = _deck_cells(cells, lumped if loop is None else loop)
-    if loop is not None:
-        fixed = loop_draws("\n".join(body), Path(deck_cells).read_text(), corner, loop)
+    deck_cells, fixed = _deck_draws(cells, lumped, loop, "\n".join(body), corner)
     text = spice.deck(f"crobit_sspd pulse delay, {corner.name}", header, deck_cells, "\n".join(body), control, folder,
                       corner=corner, fixed=fixed)
     data = distinct_times(spice.run(text, folder, "delay", stop=stop).data())
@@ -647,13 +657,15 @@ def loop_draws(body, cells_text, corner, lumped, instances=("xsspd", "xgm", "xbi
     if tuple(lumping.PATH[:-1]) != ("xtop",):
         raise ValueError(f"the loop deck's bias is not under xtop but under {'.'.join(lumping.PATH)}")
     names = netlist.transistors(body, cells_text)
-    fixed = {}
+    fixed, placed = {}, set()
     for name in names:
         head, _, rest = name.partition(".")
-        if rest.split(".")[0] in instances:
+        instance = rest.split(".")[0]
+        if instance in instances:
             fixed[name] = mismatch.offset(f"{head}.xtop.{rest}", corner.vt_sigma, corner.vt_seed)
-    if not {rest.split(".")[0] for rest in (name.partition(".")[2] for name in fixed)} >= set(instances):
-        raise ValueError(f"the deck places no transistor under one of {', '.join(instances)}")
+            placed.add(instance)
+    if placed != set(instances):
+        raise ValueError(f"the deck places no transistor under {', '.join(sorted(set(instances) - placed))}")
     rows = {}
     for name, value in lumped.fixed.items():
         head, _, rest = name.partition(".")
@@ -686,8 +698,6 @@ def end_to_end(corner, folder, header, cells, code, slope, frequency=None, lumpe
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     vdd = corner.vdd
-    if loop is not None and lumped is not None:
-        raise ValueError("give lumped or loop, not both")
     if not swing > 0:
         raise ValueError(f"the swing must be positive, not {swing!r}")
     delay = pulse_delay(corner, folder / "delay", header, cells, lumped=lumped, loop=loop)
@@ -709,9 +719,7 @@ def end_to_end(corner, folder, header, cells, code, slope, frequency=None, lumpe
             f".ic v(vr)={vdd / 2:.6f} v(vs)={vdd / 2:.6f}", *_bias_start(corner, folder, header, cells)]
     vectors = ["v(ref)", "v(xsspd.pulse)", "v(vs)", "i(vout)"]
     control = ["save " + " ".join(vectors), f"tran 0.5p {stop:.6e} 0 {MAX_STEP}", "wrdata wave.dat " + " ".join(vectors)]
-    deck_cells, fixed = _deck_cells(cells, lumped if loop is None else loop)
-    if loop is not None:
-        fixed = loop_draws("\n".join(body), Path(deck_cells).read_text(), corner, loop)
+    deck_cells, fixed = _deck_draws(cells, lumped, loop, "\n".join(body), corner)
     text = spice.deck(f"crobit_sspd and crobit_gm end to end, {slope * 1e-9:.1f} V/ns, {corner.name}", header,
                       deck_cells, "\n".join(body), control, folder, corner=corner, fixed=fixed)
     data = distinct_times(spice.run(text, folder, "end_to_end", stop=stop).data())
@@ -749,14 +757,10 @@ def ring_end_to_end(corner, folder, header, cells, band, vtune, code, placements
     corner = corners.corner(corner) if isinstance(corner, str) else corner
     _code(code)
     placements = measure._array("placements", placements, RING_CONDITIONING + 2)
-    if loop is not None and lumped is not None:
-        raise ValueError("give lumped or loop, not both")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     vdd = corner.vdd
-    bias_cells = lumped if loop is None else loop
-    deck_cells = Path(cells if bias_cells is None else bias_cells.cells)
-    cells_text = deck_cells.read_text()
+    cells_text = Path(_deck_cells(cells, lumped if loop is None else loop)[0]).read_text()
     delay = pulse_delay(corner, folder / "delay", header, cells, lumped=lumped, loop=loop)
     levels = bias_bench.levels(corner, folder, header, cells)
     stop = RING_LEAD + placements.size * T_REF - 0.3e-9
@@ -773,8 +777,7 @@ def ring_end_to_end(corner, folder, header, cells, band, vtune, code, placements
         points = [(0.0, 0.0)]
         for edge in edges:
             points += [(edge, 0.0), (edge + 20e-12, vdd), (edge + T_REF / 2 - 20e-12, vdd), (edge + T_REF / 2, 0.0)]
-        lines += ["vref refs 0 pwl(" + " ".join(f"{a:.6e} {b:.6f}" for a, b in points) + ")", "rref refs refa 100",
-                  "xrefa 0 vdd_aux refa refb INVx2_ASAP7_75t_L", "xrefb 0 vdd_aux refb ref INVx2_ASAP7_75t_L"]
+        lines += _reference("pwl(" + " ".join(f"{a:.6e} {b:.6f}" for a, b in points) + ")", "vdd_aux")
         lines += ["vlow low 0 0", "vhigh hib 0 {vdd}", "xhigh 0 vdd_aux low high INVx1_ASAP7_75t_L",
                   "xlowd 0 vdd_aux hib lowd INVx1_ASAP7_75t_L",
                   "xgm vdd_aux 0 vs vr gate high ibn " + " ".join(_code(code)) + " vtune crobit_gm",
@@ -787,9 +790,7 @@ def ring_end_to_end(corner, folder, header, cells, band, vtune, code, placements
             lines[lines.index(source)] = source.replace("{vdd}", "0") if (band >> k) & 1 else source
         body = "\n".join(lines)
         body = ring_bench.kit_cells(body, cells_text) + body
-        fixed = None if bias_cells is None else bias_cells.fixed
-        if loop is not None:
-            fixed = loop_draws(body, cells_text, corner, loop, instances=RING_INSTANCES)
+        deck_cells, fixed = _deck_draws(cells, lumped, loop, body, corner, RING_INSTANCES)
         vectors = ["v(ph1)", "v(xsspd.pulse)", "v(vs)", "i(vtune_source)"]
         control = ["save " + " ".join(vectors), f"tran 1p {stop:.6e} 0 {ring_bench.MAX_STEP:.1e}",
                    "wrdata wave.dat " + " ".join(vectors)]

@@ -711,7 +711,7 @@ def test_end_to_end_with_the_loop_draws_places_them_on_both_decks(monkeypatch, t
     monkeypatch.setattr(spice, "run", run)
     monkeypatch.setattr(spice, "deck", deck)
     monkeypatch.setattr(gm_bench, "_kit", lambda cells: "* kit")
-    monkeypatch.setattr(gm_bench, "loop_draws", lambda body, text, corner, loop: {"drawn": body.count("crobit_")})
+    monkeypatch.setattr(gm_bench, "loop_draws", lambda body, text, corner, loop, instances: {"drawn": body.count("crobit_")})
     cells = tmp_path / "lumped.spice"
     cells.write_text("* cells")
     loop = SimpleNamespace(cells=cells, fixed={"n.xtop.xbias.nrow1": 0.004})
