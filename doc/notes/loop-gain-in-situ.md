@@ -89,8 +89,8 @@ the ramp's figure.
 ### Failures met in the ladder's runs
 
 - The ring-driven run first drove the reference through the ring deck's single kit inverter, while the windows
-  were placed with the pulse delay of the other benches' chain (100 Ω and two INVx2); the windows fell about 9 ps
-  late of their placements at tt, and the run stopped on its offset check. The run now takes the same chain.
+  were placed with the pulse delay of the other benches' chain (100 Ω and two INVx2); the pulses fell about 9 ps
+  ahead of their placements at tt, and the run stopped on its offset check. The run now takes the same chain.
 - At ff_cold the ring deck's free run failed its operating point with ph0 held at 0.1 V. As in the ring bench, it
   is tried again with ph0 held at vdd − 0.1 V, and the sampled run starts as the free run did.
 - The ring's waveform at 240 points a period cost 433 CPU s a run, each point being a breakpoint of the source; at
