@@ -160,6 +160,11 @@ the same; that run took 57.6 minutes and 3 to 24 % more CPU a bench on the same 
 bench varies by that much from run to run here. CI's wall time is over the 45 minutes planned and its CPU over the
 14,400 s planned for every configuration and fault (pending `loop_cost`, `tuning_cost` and `model`).
 
+After a refactor of the end-to-end benches that leaves every deck as it was (one helper for their cells and
+draws), `.ci/run` ran again whole on a clean clone on commit bdfd6bc (the commits after it change only the docs and
+the pending list): 3002 s (50.0 minutes), 2048 s for the rows and 926 s for the faults, SIGNOFF OPEN, each fault
+caught, and every printed figure but the CPU as in the run on commit 2b72104 (loop points 1378 to 1942 CPU s).
+
 CPU of each bench in that run, ngspice's own for the loop and tuning benches (cpu.txt of every run, failed ones
 included), every process's for the model and logic benches:
 
