@@ -26,7 +26,10 @@ SETTLE_MARGIN = 3.0
 SETTLE_LIMIT = 240  # reference cycles; tt, N = 12 met the lock criterion from 168 cycles on, run to 240
 PRESET_AFTER = 0.3e-9  # preset run after its last reference edge, past the sampling pulse
 PRESET_ATTEMPTS = 5  # three steps left 296 ppm at ff_cold and N = 24, where the band flattens
-COARSE_TOLERANCE = 2000e-6  # over six times the sampler's largest pull on the ring's frequency (ss_hot)
+# A lead-in this far off takes a coarse step. It stays under the 3500 ppm at which a run's sampling error moves by a
+# quarter of a 6.0 GHz period over the three cycles that its drift is read on, and above the sampler's pull: at
+# ss_hot the sampled ring ran about 2000 ppm slower than its own lead-in on band 24 at 4.5 GHz.
+COARSE_TOLERANCE = 3000e-6
 COARSE_STEPS = 3
 PRESET_SAMPLES = 4  # reference cycles of a preset run after the first; the first sample is left out of its drift
 # The slice: its first sample left out, five cycles for the trend ahead of the step, six after it.
@@ -127,75 +130,11 @@ def main():
     lap("tune")
 
     # PRESET
-    # The transistor ring free-runs at the preset vtune through the lead-in of the long runs, then meets the
-    # reference. The crossings before its first edge place the reference of the later runs, because they start
-    # from the same operating point. A placement run only places the edge. Every later run samples the ring on its
-    # rising crossing, as in lock, for PRESET_SAMPLES cycles with vtune forced, and the drift of the sampling error
-    # from the second sample on gives the ring's frequency in lock, the sampler's and the window's kicks included.
-    # A preset outside the tolerance takes another secant step, up to PRESET_ATTEMPTS runs that sample. A ring
-    # more than COARSE_TOLERANCE off in its lead-in first takes steps on that free-running frequency, each with a
-    # new placement run, because its sampling error would wrap round a period within the few samples of a run.
-    edge, tried, ring_start, placed, sampled, coarse = LEAD_IN, [], None, False, 0, 0
-    preset_initial = {VTUNE: vtune, C1_NODE: vtune, VR: ring.level, VS: ring.level}
-    for attempt in range(PRESET_ATTEMPTS + COARSE_STEPS + 1):
-        samples_wanted = PRESET_SAMPLES if placed else 1
-        stop = edge + (samples_wanted - 1) * T_REF + PRESET_AFTER
-        preset, ring_start = loop_bench.run_started(
-            setup, f"preset{attempt}", stop, [f"v({SAMPLED})", f"v({SAMPLER})", "v(div)"],
-            lambda shunt, kick: loop_bench.body(levels, edge, vtune_force=vtune, initial=preset_initial, shunt=shunt,
-                                                kick=kick), start=ring_start)
-        t_free, v_free = preset[:, 0], preset[:, 1]
-        pulses = sampling_instants(t_free, preset[:, 2], vdd)
-        pulses = pulses[pulses > edge]
-        if pulses.size != samples_wanted:
-            raise spice.SimulationError(f"the preset run sampled {pulses.size} times after its reference edge, "
-                                        f"not {samples_wanted}")
-        crossings = measure.crossings(t_free[t_free > 1.5e-9], v_free[t_free > 1.5e-9], ring.level, 1)
-        sampler_delay = float(pulses[0] - edge)
-        crossings_free = free_crossings(crossings, pulses[0], LEAD_IN + T_REF)
-        f_free = 1 / free_line(crossings, pulses[0])[1]
-        if abs(f_free / target - 1) > COARSE_TOLERANCE:
-            if coarse == COARSE_STEPS:
-                raise spice.SimulationError(f"the preset ring runs {(f_free / target - 1) * 1e6:.0f} ppm from "
-                                            f"{target / 1e9:.4f} GHz in its lead-in after {coarse} coarse steps")
-            vtune += (target - f_free) / kv
-            preset_initial = {VTUNE: vtune, C1_NODE: vtune, VR: ring.level, VS: ring.level}
-            edge, placed, coarse = LEAD_IN, False, coarse + 1
-            continue
-        if placed:
-            _, errors = errors_of(t_free, v_free, preset[:, 2], ring.level, vdd, after=edge)
-            drift = preset_drift(errors)
-            preset_error = drift / T_REF
-            f_preset = target * (1 + preset_error)
-            sampled += 1
-            if abs(preset_error) <= PRESET_TOLERANCE or sampled == PRESET_ATTEMPTS:
-                break
-            # later steps take the secant of the preset runs, because the ring deck's slope can be far off the
-            # whole deck's on the steep part of a band (1.7 times at ss_hot on band 30)
-            # a run that fell back to half the step limit reads the ring some hundred ppm off the runs before it
-            # (470 against 510 ppm at ff_cold, N = 24, 0.6 mV lower), so the secant takes the last two runs at one
-            # step limit, whose slope holds at the other
-            tried.append((vtune, f_preset, ring_start.step))
-            step_kv = kv
-            pairs = [(a, b) for a, b in zip(tried[:-1], tried[1:]) if a[2] == b[2] and a[0] != b[0]]
-            if pairs:
-                (v_a, f_a, _), (v_b, f_b, _) = pairs[-1]
-                secant = (f_b - f_a) / (v_b - v_a)
-                step_kv = secant if secant > 0 else kv
-            vtune += (target - f_preset) / step_kv
-            preset_initial = {VTUNE: vtune, C1_NODE: vtune, VR: ring.level, VS: ring.level}
-        edge, placed = first_edge(crossings_free, 0.0, sampler_delay, period), True
-    if not placed or sampled == 0:
-        raise spice.SimulationError("the preset ran out of runs before it sampled the ring")
-    if abs(preset_error) > PRESET_TOLERANCE:
-        raise spice.SimulationError(f"the preset ring runs {preset_error * 1e6:.0f} ppm from {target / 1e9:.4f} GHz, "
-                                    f"outside {PRESET_TOLERANCE * 1e6:.0f} ppm")
-    # the divider runs from its reset release whatever the reference does, so its first edge is the same in every
-    # run that starts from the preset's operating point
-    divided = measure.crossings(t_free, preset[:, 3], vdd / 2, 1)
-    if divided.size == 0:
-        raise spice.SimulationError("div did not rise in the last preset run")
-    divided = float(divided[0])
+    preset = preset_ring(setup, levels, ring, vtune, kv, target)
+    vtune, ring_start, crossings_free, sampler_delay = (preset.vtune, preset.start, preset.crossings_free,
+                                                        preset.sampler_delay)
+    divided, drift, preset_error, f_preset, f_free = (preset.divided, preset.drift, preset.error, preset.frequency,
+                                                      preset.free_running)
     lap("preset")
 
     record = {"corner": corner.name, "ndiv": ndiv, "band": band, "gm_code": gm_code, "vtune_v": vtune,
@@ -275,6 +214,102 @@ def main():
         from crobit import plots
         plots.lock_transient(record, corner.name, args.plot)
     return 0
+
+
+@dataclasses.dataclass
+class Preset:
+    vtune: float
+    start: object  # loop_bench.Start of the last preset run
+    crossings_free: np.ndarray  # rising crossings of ph1 running free, up to the first sample and on its line
+    sampler_delay: float  # reference edge to sampling instant
+    divided: float  # first rising edge of div
+    drift: float  # sampling error gained a cycle with vtune forced, s
+    error: float  # share of the target
+    frequency: float  # ring in lock, Hz
+    free_running: float  # ring in the lead-in, Hz
+
+
+def preset_ring(setup, levels, ring, vtune, kv, target):
+    """vtune at which the whole deck's ring, sampled as in lock with vtune forced, runs within PRESET_TOLERANCE of
+    the target, with the crossings and start that place the reference of later runs."""
+    vdd, period = setup.corner.vdd, 1 / target
+    # The transistor ring free-runs at the preset vtune through the lead-in of the long runs, then meets the
+    # reference. The crossings before its first edge place the reference of the later runs, because they start
+    # from the same operating point. A placement run only places the edge. Every later run samples the ring on its
+    # rising crossing, as in lock, for PRESET_SAMPLES cycles with vtune forced, and the drift of the sampling error
+    # from the second sample on gives the ring's frequency in lock, the sampler's and the window's kicks included.
+    # A preset outside the tolerance takes another secant step, up to PRESET_ATTEMPTS runs that sample. A ring
+    # more than COARSE_TOLERANCE off in its lead-in first takes steps on that free-running frequency, each with a
+    # new placement run, because its sampling error would wrap round a period within the few samples of a run.
+    edge, tried, ring_start, placed, sampled, coarse = LEAD_IN, [], None, False, 0, 0
+    preset_initial = {VTUNE: vtune, C1_NODE: vtune, VR: ring.level, VS: ring.level}
+    for attempt in range(PRESET_ATTEMPTS + COARSE_STEPS + 1):
+        samples_wanted = PRESET_SAMPLES if placed else 1
+        stop = edge + (samples_wanted - 1) * T_REF + PRESET_AFTER
+        preset, ring_start = loop_bench.run_started(
+            setup, f"preset{attempt}", stop, [f"v({SAMPLED})", f"v({SAMPLER})", "v(div)"],
+            lambda shunt, kick: loop_bench.body(levels, edge, vtune_force=vtune, initial=preset_initial, shunt=shunt,
+                                                kick=kick), start=ring_start)
+        t_free, v_free = preset[:, 0], preset[:, 1]
+        pulses = sampling_instants(t_free, preset[:, 2], vdd)
+        pulses = pulses[pulses > edge]
+        if pulses.size != samples_wanted:
+            raise spice.SimulationError(f"the preset run sampled {pulses.size} times after its reference edge, "
+                                        f"not {samples_wanted}")
+        crossings = measure.crossings(t_free[t_free > 1.5e-9], v_free[t_free > 1.5e-9], ring.level, 1)
+        sampler_delay = float(pulses[0] - edge)
+        crossings_free = free_crossings(crossings, pulses[0], LEAD_IN + T_REF)
+        f_free = 1 / free_line(crossings, pulses[0])[1]
+        if abs(f_free / target - 1) > COARSE_TOLERANCE:
+            if coarse == COARSE_STEPS:
+                raise spice.SimulationError(f"the preset ring runs {(f_free / target - 1) * 1e6:.0f} ppm from "
+                                            f"{target / 1e9:.4f} GHz in its lead-in after {coarse} coarse steps")
+            vtune += (target - f_free) / kv
+            preset_initial = {VTUNE: vtune, C1_NODE: vtune, VR: ring.level, VS: ring.level}
+            edge, placed, coarse = LEAD_IN, False, coarse + 1
+            continue
+        if placed:
+            _, errors = errors_of(t_free, v_free, preset[:, 2], ring.level, vdd, after=edge)
+            drift = preset_drift(errors)
+            preset_error = drift / T_REF
+            f_preset = target * (1 + preset_error)
+            sampled += 1
+            if abs(preset_error) <= PRESET_TOLERANCE or sampled == PRESET_ATTEMPTS:
+                break
+            # later steps take the secant of the preset runs, because the ring deck's slope can be far off the
+            # whole deck's on the steep part of a band (1.7 times at ss_hot on band 30)
+            # a run that fell back to half the step limit reads the ring some hundred ppm off the runs before it
+            # (470 against 510 ppm at ff_cold, N = 24, 0.6 mV lower), so the secant takes the last two runs at one
+            # step limit, whose slope holds at the other
+            tried.append((vtune, f_preset, ring_start.step))
+            step_kv = kv
+            pairs = [(a, b) for a, b in zip(tried[:-1], tried[1:]) if a[2] == b[2] and a[0] != b[0]]
+            if pairs:
+                (v_a, f_a, _), (v_b, f_b, _) = pairs[-1]
+                secant = (f_b - f_a) / (v_b - v_a)
+                step_kv = secant if secant > 0 else kv
+            vtune += (target - f_preset) / step_kv
+            preset_initial = {VTUNE: vtune, C1_NODE: vtune, VR: ring.level, VS: ring.level}
+        edge, placed = first_edge(crossings_free, 0.0, sampler_delay, period), True
+    if not placed or sampled == 0:
+        raise spice.SimulationError("the preset ran out of runs before it sampled the ring")
+    if abs(preset_error) > PRESET_TOLERANCE:
+        raise spice.SimulationError(f"the preset ring runs {preset_error * 1e6:.0f} ppm from {target / 1e9:.4f} GHz, "
+                                    f"outside {PRESET_TOLERANCE * 1e6:.0f} ppm")
+    # the divider runs from its reset release whatever the reference does, so its first edge is the same in every
+    # run that starts from the preset's operating point
+    divided = measure.crossings(t_free, preset[:, 3], vdd / 2, 1)
+    if divided.size == 0:
+        raise spice.SimulationError("div did not rise in the last preset run")
+    divided = float(divided[0])
+    return Preset(vtune, ring_start, crossings_free, sampler_delay, divided, drift, preset_error, f_preset, f_free)
+
+
+def on_channel(vtune, frequency, drift, gain, target):
+    """(vtune, drift a cycle in s) where the ring runs on the target, from a preset at vtune whose ring ran at
+    frequency and gained drift a cycle, on a local gain in Hz/V."""
+    v_channel = vtune + (target - frequency) / gain
+    return v_channel, drift + gain * (v_channel - vtune) / target * T_REF
 
 
 def model_run(setup, fit, kcp, vlin, osdi, edges, first_error, vtune, name, pull=None):
@@ -428,8 +463,8 @@ def split_run(setup, levels, ring, vtune, kv, fit, osdi, crossings_free, sampler
     # error at which the charge into vtune over a cycle, leakage included, is zero there. The in-situ runs hold
     # vtune at that value with the reference placed about the settling run's error, and the slice starts from the
     # zero that they give. At N = 24 the rest of the in-situ runs give the loop's own gain beside them.
-    v_channel = vtune + (target - record["preset_hz"]) / float(fit.gain(vtune))
-    drift = record["preset_drift_s"] + float(fit.gain(vtune)) * (v_channel - vtune) / target * T_REF
+    v_channel, drift = on_channel(vtune, record["preset_hz"], record["preset_drift_s"], float(fit.gain(vtune)),
+                                  target)
     point = insitu.Point(setup, levels, v_channel, ring_start, crossings_free, sampler_delay, period, lock.static_error,
                          ring.level, drift, record["divided_s"])
     wanted = {name: job for name, job in insitu.jobs(point) if ndiv == INSITU_NDIV or name == insitu.GAIN_RUN}

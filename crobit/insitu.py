@@ -330,6 +330,29 @@ def charge_zero(point, gain):
     return point.lock_error - plane.value / (plane.steady * radians)
 
 
+def window_planes(point, gain):
+    """Planes of the window charge (C) and the held value (V) against the sample's own and the last sample's phase
+    (rad of VCO phase) about the lock point, from a window run with the transconductor on."""
+    radians = 2 * math.pi / point.period
+    own = np.asarray(gain.errors, dtype=float) * radians
+    last = np.asarray(gain.previous, dtype=float) * radians
+    lock = point.lock_error * radians
+    charge = plane_at(own, last, gain.charges, lock, "charge")
+    held = plane_at(own, last, gain.held, lock, "held value")
+    if charge.steady >= 0 or held.steady <= 0:
+        raise spice.SimulationError(f"the window charge ({charge.steady:.3g} C/rad) or the held value "
+                                    f"({held.steady:.3g} V/rad) moves the wrong way with a later sample")
+    return charge, held
+
+
+def loop_gain(point, gain, low, high):
+    """(Kpd·Kcp in A/rad for a phase held from sample to sample, local Kv in Hz/V, ring frequency at lock vtune) of
+    the gain run and the two ring runs either side of lock vtune."""
+    charge, _ = window_planes(point, gain)
+    kv, frequency = local_gain([low.vtune, high.vtune], [low.frequency, high.frequency])
+    return -charge.steady / T_REF, kv, frequency
+
+
 def combine(point, results, model_kpd_kcp, model_kv):
     """Figures from the results of jobs(point), keyed by name, against the model's Kpd·Kcp (A/rad, the end-to-end
     figure) and Kv (Hz/V, the fitted ring's gain at lock)."""
@@ -344,14 +367,8 @@ def combine(point, results, model_kpd_kcp, model_kv):
     def phases(samples):
         return np.asarray(samples.errors, dtype=float) * radians, np.asarray(samples.previous, dtype=float) * radians
 
-    own, last = phases(gain)
-    lock = point.lock_error * radians
-    charge = plane_at(own, last, gain.charges, lock, "charge")
-    held = plane_at(own, last, gain.held, lock, "held value")
+    charge, held = window_planes(point, gain)
     kpd_kcp = -charge.steady / T_REF
-    if kpd_kcp <= 0 or held.steady <= 0:
-        raise spice.SimulationError(f"the window charge ({charge.steady:.3g} C/rad) or the held value "
-                                    f"({held.steady:.3g} V/rad) moves the wrong way with a later sample")
     zero = charge_zero(point, gain)
 
     # ring phase against sampling phase

@@ -57,6 +57,13 @@ class Setup:
         return spice.deck(title, self.header, cells, body, control, self.folder, corner=self.corner, seed=seed,
                           fixed=fixed)
 
+    def at(self, folder):
+        """A setup of the same corner, header and cells whose runs go to folder, sharing the lumped rows and the
+        probe's build."""
+        other = dataclasses.replace(self, folder=folder)
+        other._lumped, other._probe = self._lumped, self._probe
+        return other
+
     def probe(self):
         with _PROBE:
             if not self._probe:
@@ -257,14 +264,24 @@ class Ring:
     high: float
 
 
-def free_run(setup, band, vtune, ndiv, name, stop=2.5e-9, gm_code=8):
+def free_run(setup, band, vtune, ndiv, name, stop=2.5e-9, gm_code=8, start=None):
     """Frequency, mid level and slope of the sampled node with vtune forced through 10 ohm, so both loops are open.
     Every block runs as in lock, the transconductor into the forcing source, because sampler kick-back and
-    divider load move the ring by more than the loop can pull in."""
+    divider load move the ring by more than the loop can pull in. start, the Start of another run of the deck,
+    is tried first, and every start after it."""
     levels = controls(band, gm_code, 0, ndiv, gm_on=True, pump_on=False)
-    data = run(setup, name, stop, [f"v({SAMPLED})"],
-               lambda shunt, kick: body(levels, 1e-9, vtune_force=vtune, initial={VTUNE: vtune, C1_NODE: vtune},
-                                        shunt=shunt, kick=kick))
+
+    def make_body(shunt, kick):
+        return body(levels, 1e-9, vtune_force=vtune, initial={VTUNE: vtune, C1_NODE: vtune}, shunt=shunt, kick=kick)
+
+    data = None
+    if start is not None:
+        try:
+            data, _ = run_started(setup, name, stop, [f"v({SAMPLED})"], make_body, start=start)
+        except spice.SimulationError as error:
+            print(f"{setup.corner.name} {name}: {error}; tried again from every start", file=sys.stderr, flush=True)
+    if data is None:
+        data = run(setup, name, stop, [f"v({SAMPLED})"], make_body)
     t, v = data[:, 0], data[:, 1]
     keep = t > 0.8e-9
     t, v = t[keep], v[keep]
@@ -315,18 +332,21 @@ def search(frequency, target):
     return code
 
 
-def tune_light(setup, band, target, ndiv, limits, refinements=2, tolerance=100e-6):
+def tune_light(setup, band, target, ndiv, limits, refinements=2, tolerance=100e-6, known=None):
     """vtune for the target on the whole deck by Newton steps on the band's curve from the ring's own deck, Kv
-    there, the whole deck's waveform, and the ring deck's tuning points."""
+    there, the whole deck's waveform, and the ring deck's tuning points. known, (vtune, frequency) of a whole-deck
+    run on the band, takes the first step from there, so the target need not lie on the ring deck's curve."""
     from . import ring_bench
 
     volts = np.linspace(limits[0], limits[1], TUNING_LEVELS)
     points = ring_bench.sweep(setup.corner, setup.folder / f"curve{band:02d}", setup.header, setup.cells,
                               [(band, float(v)) for v in volts], name="curve", lumped=setup.ring_rows())
     freqs = np.array([point.frequency for point in points])
-    if np.any(np.diff(freqs) <= 0):
+    # from a known run only the slope at each step is needed, and at ff_cold the curve falls again at the top of
+    # some bands (band 25: 5.890 GHz at 0.486 V, 5.879 GHz at 0.6025 V)
+    if known is None and np.any(np.diff(freqs) <= 0):
         raise spice.SimulationError(f"band {band}: frequency does not rise with vtune ({freqs / 1e9} GHz)")
-    if not freqs[0] <= target <= freqs[-1]:
+    if known is None and not freqs[0] <= target <= freqs[-1]:
         raise spice.SimulationError(f"band {band} spans {freqs[0] / 1e9:.4f} to {freqs[-1] / 1e9:.4f} GHz between the "
                                     f"vtune limits, not {target / 1e9:.4f} GHz")
     curve = np.polynomial.Polynomial.fit(volts, freqs, min(3, volts.size - 1))
@@ -334,7 +354,10 @@ def tune_light(setup, band, target, ndiv, limits, refinements=2, tolerance=100e-
 
     # Kv comes from the ring deck's curve: two whole-deck runs a few tenths of a millivolt apart differ by less
     # than their own read-out scatter, and gave Kv of the wrong sign at ss_hot
-    vtune = float(np.interp(target, freqs, volts))
+    if known is None:
+        vtune = float(np.interp(target, freqs, volts))
+    else:
+        vtune = known[0] + (target - known[1]) / float(slope(known[0]))
     for step in range(refinements + 1):
         ring = free_run(setup, band, vtune, ndiv, f"tune{band:02d}_{step}")
         kv = float(slope(vtune))
