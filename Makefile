@@ -3,7 +3,7 @@ CORNER ?= tt
 NDIV ?= 24
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all setup gmid check lock tuning loop logic model jitter signoff pending clean
+.PHONY: all setup gmid check lock tuning loop loop_gain logic model jitter signoff pending clean
 
 all: check
 
@@ -27,6 +27,9 @@ lock: setup
 
 loop: setup
 	$(PYTHON) -m benches.loop --corner $(CORNER) --ndiv $(NDIV)
+
+loop_gain: setup
+	$(PYTHON) -m benches.loop_gain --corner $(CORNER)
 
 tuning: setup
 	$(PYTHON) -m benches.tuning --corner $(CORNER)
