@@ -62,7 +62,7 @@ def nearest_band(ndiv, band_zero=BAND_ZERO):
 
 def gm_table(code):
     """The controller's transconductor table, for the checks."""
-    for last, value in [(15, 5), (23, 4), (31, 3)]:
+    for last, value in [(17, 5), (26, 4), (31, 3)]:
         if code <= last:
             return value
     raise ValueError(f"no band {code}")

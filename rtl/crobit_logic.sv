@@ -71,15 +71,16 @@ module crobit_logic #(
     localparam logic [7:0] WINDOW_TARGET = 8'(WINDOW_CYCLES);
 
     // PER-BAND TABLES
-    // Gm follows 1/Kv in three steps, picked to keep the bandwidth on every channel's band inside 4 to 20 MHz at
-    // tt, ss_hot and ff_cold. A band holds a slower channel at ss_hot than at ff_cold, so only about 13% is left
-    // at either end. The helper pump runs from 130 uA on the slowest bands (code 3) to 80 uA on the fastest
-    // (code 0).
+    // Gm follows 1/Kv in three steps, picked on the loop's own gain measured on the whole deck at every channel at
+    // tt, ss_hot and ff_cold, under 20 MHz there and with the model's bandwidth inside 4 to 20 MHz. A band holds a
+    // slower channel at ss_hot than at ff_cold, and the loop's bandwidth on one band at one code spreads by up to
+    // 4.5 times between them, so the slowest channels at ss_hot stay a little under 4 MHz. The helper pump runs
+    // from 130 uA on the slowest bands (code 3) to 80 uA on the fastest (code 0).
     function automatic logic [3:0] gm_code_of(input logic [4:0] code);
         case (code)
-            5'd0, 5'd1, 5'd2, 5'd3, 5'd4, 5'd5, 5'd6, 5'd7,
-            5'd8, 5'd9, 5'd10, 5'd11, 5'd12, 5'd13, 5'd14, 5'd15: return 4'd5;
-            5'd16, 5'd17, 5'd18, 5'd19, 5'd20, 5'd21, 5'd22, 5'd23: return 4'd4;
+            5'd0, 5'd1, 5'd2, 5'd3, 5'd4, 5'd5, 5'd6, 5'd7, 5'd8,
+            5'd9, 5'd10, 5'd11, 5'd12, 5'd13, 5'd14, 5'd15, 5'd16, 5'd17: return 4'd5;
+            5'd18, 5'd19, 5'd20, 5'd21, 5'd22, 5'd23, 5'd24, 5'd25, 5'd26: return 4'd4;
             default: return 4'd3;
         endcase
     endfunction

@@ -143,7 +143,7 @@ def test_bench_ring_and_tables():
     assert logic.band_frequency(0) == pytest.approx(2.6e9)
     assert logic.band_frequency(31) == pytest.approx(6.6e9, rel=1e-3)
     assert logic.nearest_band(24) == 29
-    assert [logic.gm_table(code) for code in (0, 7, 8, 15, 16, 23, 24, 31)] == [5, 5, 5, 5, 4, 4, 3, 3]
+    assert [logic.gm_table(code) for code in (0, 7, 17, 18, 26, 27, 31)] == [5, 5, 5, 4, 4, 3, 3]
     assert [logic.pump_table(code) for code in (0, 8, 31)] == [3, 2, 0]
 
 
