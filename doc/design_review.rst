@@ -481,3 +481,21 @@ A fifth review read the third release (the split run locked at every point). Its
        inverter, and the first reference edge falls on the divider's first edge. The slice's and twin's act is
        read from 0.2 ns after clr falls and is part of locked.
      - ``test_clr_falls_where_the_deck_says``, ``test_first_edge_*``, ``slice_act`` of the loop bench, `make lock`.
+
+Cases found after the third release
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 34
+     - The README's range figures rest on an unstated mismatch draw, and its spur figures on five unsettled cycles.
+     - minor
+     - The draw is described, with band 0 at ff_cold without it. The spur figures are withdrawn.
+     - The README's results table.

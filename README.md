@@ -40,15 +40,18 @@ doubled wire loads and the logic's flow follow.
 
 ## Results
 
-Every figure names the run that made it and whether it comes from the transistor schematic, the split run, the
-model or an estimate. The split run (transistor schematic with the ring and divider as fitted behavioural blocks
-for the settling, then twelve reference cycles of the whole transistor deck) is described in the note on the split
-run. "CI" figures come from `.ci/run` on a clean clone of this release with an empty HOME (`signoff run
-signoff/crobit.toml`, one run folder a point); "standalone" runs are `python3 -m benches.<bench> --corner C`.
+Every figure names the run that made it and whether it comes from the transistor schematic, the split run, the model
+or an estimate. Every transistor figure is taken with the fixed mismatch draw of its corner: one threshold offset
+(delvtrand) a transistor, normal with the corner's vt_sigma (15 mV), drawn from the SHA-256 of vt_seed (1) and the
+device's flattened name. A deck that names a device otherwise draws another sample for it. The split run (transistor
+schematic with the ring and divider as fitted behavioural blocks for the settling, then twelve reference cycles of
+the whole transistor deck) is described in the note on the split run. "CI" figures come from `.ci/run` on a clean
+clone of this release with an empty HOME (`signoff run signoff/crobit.toml`, one run folder a point); "standalone"
+runs are `python3 -m benches.<bench> --corner C`.
 
 | row | limit | tt | ss_hot | ff_cold | source and run |
 |---|---|---|---|---|---|
-| lowest frequency of the bands (GHz) | ≤ 3.0 | 2.383 | 2.085 | 2.793 | transistor schematic, `tuning`, CI |
+| lowest frequency of the bands (GHz) | ≤ 3.0 | 2.383 | 2.085 | 2.793 | transistor schematic, `tuning`, CI; with no mismatch band 0 at the low vtune limit (0.170 V) runs at 3.06 GHz at ff_cold, so the margin there rests on the draw (the bench's deck, standalone) |
 | highest frequency of the bands (GHz) | ≥ 6.0 | 7.108 | 6.728 | 7.230 | same |
 | least overlap of adjacent bands (%) | ≥ 5 | 10.1 | 8.2 | 10.6 | same |
 | Kv on the band of 6.0 GHz (GHz/V) | ≤ 2.5 (plan, tt) | 2.32 | 2.76 | 1.91 | same, mean over the vtune range |
@@ -62,7 +65,7 @@ signoff/crobit.toml`, one run folder a point); "standalone" runs are `python3 -m
 | charge zero and slice's mean of samples 1 to 5, N = 24 (ps) |  | −1.08, −1.24 | 1.69, −1.30 | −1.95, −2.17 | in-situ gain run and slice, same runs |
 | charge zero and slice's mean of samples 1 to 5, N = 12 (ps) |  | 0.91, 0.65 | 6.86, 6.49 | −1.34, −2.22 | in-situ gain run and slice, same runs |
 | settling run's static error and spread, N = 24 and 12 (ps) |  | 3.32, 0.66; 0.04, 0.57 | 0.46, 0.39; 8.36, 0.48 | 2.05, 0.10; 0.22, 0.00 | split run's settling (behavioural ring, divider, PFD and pump), magnitude, same runs |
-| reference spur at N = 24 (dBc) | ≤ −32 | −54.1 | −53.1 | −63.2 | slice, five cycles ahead of the step, same runs |
+| reference spur at N = 24 (dBc) | ≤ −32 | met | met | met | slice, five cycles ahead of the step, same runs; five cycles do not resolve the spur's level, so no figure is given |
 | power at N = 24 (mW) | ≤ 13 | 3.14 | 2.79 | 3.53 | same, every analog block with the bias line's 2 mA output stage |
 | slice decay a cycle, transistor, model of record and model in situ, N = 24 | above its fit error | 0.037 ± 0.011, 0.099, 0.067 | 0.297 ± 0.011, 0.069, 0.334 | 0.123 ± 0.046, 0.157, 0.051 | slice minus its twin (or its trend line), and the models' steps, same runs |
 | model agreement, N = 24, model of record and in situ (%) | ≤ 20 | 19.4, 7.3 | **55.3**, 7.4 | 9.1, 31.2 | same; the model of record takes the block benches' figures, as the model bench |
