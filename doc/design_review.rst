@@ -494,6 +494,11 @@ Cases found after the third release
      - Severity
      - Fix
      - Covered by
+   * - 33
+     - The loop's own bandwidth at ss_hot is 3.54 MHz, because the table was picked on block figures.
+     - serious
+     - Table picked again on whole-deck gain at every channel. About 3.7 MHz remains, which no table reaches.
+     - bandwidth_low_loop_gain, ``benches/loop_gain.py``, ``signoff/pending``.
    * - 34
      - The README's range figures rest on an unstated mismatch draw, and its spur figures on five unsettled cycles.
      - minor

@@ -7,13 +7,14 @@ a dead zone) pulls the ring to the right harmonic and then goes quiet. A control
 the reset sequence, a binary band search, the handoff to the sampling loop, lock detection and the registers.
 Crobit is a pre-layout design on the ASAP7 low-threshold FinFET models at 0.7 V ±5% and -40 to 125 °C.
 
-This release holds every analog block in transistors, the controller in SystemVerilog and the behavioural model.
-The ring's bias node is driven by a low-impedance line, so the transistor runs hold no node of any block. The loop
-bench ends every point with twelve reference cycles of the whole transistor deck, started at the charge zero that
-its in-situ runs find, with clr released as the controller does and the transistor act latch judged. The model of
-record, the model bench's, still runs on the block benches' figures, while the loop's own Kpd·Kcp is 0.66 to 0.76 of
-theirs in CI, so its bandwidth, peaking and lock time are not yet those of the transistor loop. The duty-cycle monitor, the
-doubled wire loads and the logic's flow follow.
+This release holds every analog block in transistors, the controller in SystemVerilog and the behavioural model. The
+ring's bias node is driven by a low-impedance line, so the transistor runs hold no node of any block. The loop bench
+ends every point with twelve reference cycles of the whole transistor deck, started at the charge zero that its in-
+situ runs find, with clr released as the controller does and the transistor act latch judged. The model of record,
+the model bench's, still runs on the block benches' figures, so its bandwidth, peaking and lock time are not yet
+those of the transistor loop. The transconductor table is picked on the loop's own gain, which a bench of its own
+measures on the whole transistor deck, and on that gain the least bandwidth at ss_hot stays a little under 4 MHz on
+every table. The duty-cycle monitor, the doubled wire loads and the logic's flow follow.
 
 ## Block diagram
 
@@ -75,6 +76,8 @@ runs are `python3 -m benches.<bench> --corner C`.
 | preset error, N = 24 and 12 (ppm) | ≤ 90 | 65.7, 57.9 | 40.2, 9.2 | 20.3, 27.8 | preset runs of the whole deck, same runs |
 | lock time over N = 12 to 24 (µs) | ≤ 3 | 2.78 | 3.48 | 2.71 | model, `model`, CI |
 | closed-loop bandwidth (MHz) | 4 to 20 | 7.48 to 10.20 | 4.34 to 6.16 | 11.28 to 18.13 | same, on the block benches' gain |
+| least bandwidth on the loop's own gain, N = 12 and each code's first band (MHz) | ≥ 4 (project's row) | | **3.72** | | transistor schematic, whole deck, `loop_gain`, standalone |
+| bandwidth on the loop's own gain over every channel, previous table (MHz) | 4 to 20 | 7.40 to 9.62 | **3.54** to 4.77 | 12.02 to 17.96 | transistor schematic, whole deck, `loop_gain --channels 12 … 24`, standalone |
 | peaking (dB) | ≤ 2 | 0.94 | 1.02 | 1.00 | same |
 | jitter, 10 kHz to 100 MHz at 6.0 GHz (ps) | ≤ 5 | 2.52 | 2.96 | 1.95 | estimate, `model`, CI |
 | logic bench failures | 0 | 0 | | | controller through d_cosim around the behavioural loop, `make logic` |
@@ -104,12 +107,21 @@ sampler's pull follows the sampling phase, and neither enters the charge zero.
 
 model_agreement is read on the model of record, the model bench's loop on the block benches' figures. Its step is
 19.4 % (tt), 55.3 % (ss_hot) and 9.1 % (ff_cold) off the slice at N = 24 in this CI, so the row stays open
-(`model_agreement`). The model on the in-situ figures (Kpd·Kcp, Kv and the sampler's kick measured on the whole
-deck of the same point) is printed beside it as the check on those figures and follows the slice within 7.3 %,
-7.4 % and 31.2 %. The model's bandwidth, peaking and lock time rest on block figures, and the loop's own Kpd·Kcp is 0.66
-to 0.76 of theirs in this CI (0.70 to 0.81 in the third release's), which would put the least bandwidth near
-3.2 MHz at ss_hot on the loop's own gain, under the 4 MHz row. The sampler's pull is small at tt (0.04) but 3.5
-times the loop's own correction at ss_hot, N = 24 (`sampler_pull`).
+(`model_agreement`). The model on the in-situ figures (Kpd·Kcp, Kv and the sampler's kick measured on the whole deck
+of the same point) is printed beside it as the check on those figures and follows the slice within 7.3 %, 7.4 % and
+31.2 %. The model's bandwidth, peaking and lock time rest on block figures. The sampler's pull is small at tt (0.04)
+but 3.5 times the loop's own correction at ss_hot, N = 24 (`sampler_pull`).
+
+`python3 -m benches.loop_gain --corner C` measures the bandwidth that the transistor loop itself has. It runs the
+controller's band search on the whole deck at vmid, and at N = 12 and on the first band of each code of the table
+it presets the whole deck on the channel and reads Kpd·Kcp and Kv as the in-situ runs do (note on the bandwidth on
+the loop's own gain). At ss_hot the model's Kpd·Kcp stands 1.18 to 1.39 times above the loop's own at every
+channel, so the table picked on the model left the loop's own bandwidth at 3.54 MHz there. The table is now picked
+on the loop's own gain at every channel and corner (`python3 -m crobit.gm_table`), with the model's rows as bounds:
+code 5 on bands 0 to 17, 4 on 18 to 26 and 3 on 27 to 31. The bench reads 3.72 MHz at ss_hot on it
+(`bandwidth_low_loop_gain`). No code table reaches 4 MHz there. At one code the loop's bandwidth on one band
+spreads by up to 4.5 times between ss_hot and ff_cold, and a code step moves it by 16 to 35 %, so such a band
+cannot sit inside 4 to 20 MHz at both corners.
 
 Why the block bench reads more gain than the loop is traced by `python3 -m benches.gain_ladder POINT`, which reruns
 the block bench on a finished loop point with one change a step (note on the loop gain in situ; transistor
@@ -208,6 +220,7 @@ Other jobs of the Makefile:
 | command | what it does |
 |---|---|
 | `make lock` | the whole transistor deck at one point from a fifth of a period, with clr released as the controller does, printing its figures and the trend of its last sixteen cycles (about two hours of wall time at tt, N = 24) |
+| `make loop_gain` | the closed-loop bandwidth on the loop's own gain at one corner, from whole-deck runs at N = 12 and the first band of each transconductor code |
 | `make tuning` | every band at both vtune limits at one corner |
 | `make model` | the model bench at one corner: lock time over every channel, bandwidth, peaking and the jitter estimate |
 | `make logic` | the controller's reset test in Icarus and its closed-loop bench through d_cosim |
@@ -231,7 +244,7 @@ whole sign-off, prints the pending list and its own wall time.
 |---|---|
 | spice/ | one hand-written subcircuit a block, and crobit_top.sp that joins them |
 | rtl/ | the controller in SystemVerilog |
-| benches/ | the sign-off benches (tuning, loop, model, logic) |
+| benches/ | the sign-off benches (tuning, loop, loop_gain, model, logic) |
 | crobit/ | Python: gm/ID tables and picks, block benches, measurements, loop equations, figure of merit, mismatch draw, deck runner, jitter estimate |
 | model/ | behavioural blocks (Verilog-A ring and divider, helper, transconductor and sampler) and the controller's d_cosim wrapper |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |

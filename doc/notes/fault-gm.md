@@ -1,10 +1,10 @@
 # Transconductor fault: eight-unit group on code bit 2
 
-The sign-off plants one circuit fault whose effect is read on the model bench. In the fault gm_msb_on_bit2, both code switches of the eight-unit group in crobit_gm (Nsa3 on the side-A copy and Nsb3 on the sink) take their gate from g2 instead of g3, as a line copied from the group of four and left unedited would. Bit 2 then switches 12 units a side. Source and sink stay matched, so the cell still works, but codes 4 to 7 run at the Kcp of codes 12 to 15 and codes 8 to 11 lose their eight-unit group, while codes 0 to 3 keep their own. The controller gives code 5 to bands 0 to 15 and code 4 to bands 16 to 23, so those bands run at codes 13 and 12. They hold channels N = 12 to 19 at tt, N = 12 to 17 at ss_hot and N = 12 to 20 at ff_cold. The fault is judged on bandwidth_high (model.bandwidth_max_mhz, at most 20 MHz).
+The sign-off plants one circuit fault whose effect is read on the model bench. In the fault gm_msb_on_bit2, both code switches of the eight-unit group in crobit_gm (Nsa3 on the side-A copy and Nsb3 on the sink) take their gate from g2 instead of g3, as a line copied from the group of four and left unedited would. Bit 2 then switches 12 units a side. Source and sink stay matched, so the cell still works, but codes 4 to 7 run at the Kcp of codes 12 to 15 and codes 8 to 11 lose their eight-unit group, while codes 0 to 3 keep their own. The controller gives code 5 to bands 0 to 17 and code 4 to bands 18 to 26, so those bands run at codes 13 and 12. On the model's fits they hold channels N = 12 to 21 at tt, N = 12 to 20 at ss_hot and N = 12 to 22 at ff_cold. The fault is judged on bandwidth_high (model.bandwidth_max_mhz, at most 20 MHz).
 
 ## Prediction
 
-crobit.loopeq with a 1 ns charge delay, the Kpd and Kv of each channel's band from the ring fits of the table's scoring (note Model bench, section Transconductor table), and the Kcp of codes 12 and 13 from the fifteen-code table of the note Sampling transconductor (section Kcp per code) gives:
+crobit.loopeq with a 1 ns charge delay, the Kpd and Kv of each channel's band from the model bench's ring fits of that time, and the Kcp of codes 12 and 13 from the fifteen-code table of the note Sampling transconductor (section Kcp per code) gives:
 
 | corner | Kcp, codes 12 and 13 (µS) | widest bandwidth, fault (MHz) | largest peaking, fault (dB) | bandwidth, clean (MHz) |
 |---|---|---|---|---|
@@ -16,7 +16,7 @@ bandwidth_high therefore fails by a wide margin at tt and ff_cold. At ss_hot the
 
 ## Runs
 
-The patch was applied to a copy of the project with the present table, and `python3 -m benches.model --corner tt` was run there over every channel, as the sign-off runs it, on one core. Every figure comes from the model fitted to the patched transistor schematic by the same run. The clean column is the tt run of the note Model bench (section Results).
+The prediction and this run were made on the table of that time (code 5 on bands 0 to 15, 4 on 16 to 23), before the table was picked again on the loop's own gain, and were not repeated on the present one, which the sign-off's fault run covers at every corner. The patch was applied to a copy of the project, and `python3 -m benches.model --corner tt` was run there over every channel, as the sign-off runs it, on one core. Every figure comes from the model fitted to the patched transistor schematic by the same run. The clean column is the tt run of the note Model bench (section Results).
 
 | figure | limit | tt, clean | tt, fault |
 |---|---|---|---|

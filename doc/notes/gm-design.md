@@ -126,7 +126,7 @@ The ff_cold slope at 3.0 GHz is assumed. It is 32.2 V/ns over the ratio of the 6
 | ff_cold | 10 | 2.435 | 0.305 | 0.324 | +41.3 | 66 |
 | ff_cold | 15 | 3.630 | 0.335 or more | 0.294 | −9.2 | 68 |
 
-The narrowest range is 0.228 V, at code 3 at ff_cold, so every code that a pick uses has at least ±0.2 V. The controller's table, picked on the model with the Kcp per code above (note Model bench, section Transconductor table), uses codes 5, 4 and 3, and the 6.0 GHz band takes code 3 at every corner. With the previous circuit the same bench gave 0.173 V at code 3 and 0.133 V at code 1 at ff_cold, and 0.160 V at code 1 at tt. The offsets of the fixed draw change sign from code to code, because each code group has its own output units. The note on the offset sweep compares the spread over eight seeds at the picks.
+The narrowest range is 0.228 V, at code 3 at ff_cold, so every code that a pick uses has at least ±0.2 V. The controller's table, picked on the loop's own gain (note Bandwidth on the loop's own gain), uses codes 5, 4 and 3, and the 6.0 GHz band takes code 3 at every corner. With the previous circuit the same bench gave 0.173 V at code 3 and 0.133 V at code 1 at ff_cold, and 0.160 V at code 1 at tt. The offsets of the fixed draw change sign from code to code, because each code group has its own output units. The note on the offset sweep compares the spread over eight seeds at the picks.
 
 ### End to end
 

@@ -73,14 +73,14 @@ The timeout is about 1.5 times the longest acquisition in the bench, 1.34 µs fr
 
 ## Per-band tables
 
-Gm should follow 1/Kv to hold the loop gain, and Kv grows with the band's frequency. The transconductor code is 5 on bands 0 to 15, 4 on bands 16 to 23 and 3 on bands 24 to 31. The codes were picked on the model's fits at tt, ss_hot and ff_cold to keep the bandwidth on every channel's band inside 4 to 20 MHz, as described in the note Model bench. A band holds a slower channel at ss_hot than at ff_cold, so only about 13% is left at either end. Codes 2 and 6 stay free on both sides of the picks. The earlier tables were picked on a model whose Kv was half the ring's at the lock point (see Model: ring gain at the lock point), or on the transconductor before its Kcp per code fell about 2.5 times. The helper pump gives a crossover near 3 MHz with 80 µA at the top band, where Kv/f is highest, and more current below.
+Gm should follow 1/Kv to hold the loop gain, and Kv grows with the band's frequency. The transconductor code is 5 on bands 0 to 17, 4 on bands 18 to 26 and 3 on bands 27 to 31. The codes were picked on the transistor loop's own Kpd·Kcp and Kv, measured on the whole deck at every channel at tt, ss_hot and ff_cold, with the model's bandwidth and peaking held inside their rows, as described in the note Bandwidth on the loop's own gain. A band holds a slower channel at ss_hot than at ff_cold, and no table with the present transconductor keeps every channel at ss_hot at 4 MHz or more. Codes 2 and 6 stay free on both sides of the picks. The helper pump gives a crossover near 3 MHz with 80 µA at the top band, where Kv/f is highest, and more current below.
 
 | bands | transconductor code | | bands | pump code (i1 i0) | pump current |
 |---|---|---|---|---|---|
-| 0 to 7 | 5 | | 0 to 7 | 3 | 130 µA |
-| 8 to 15 | 5 | | 8 to 15 | 2 | 113 µA |
-| 16 to 23 | 4 | | 16 to 23 | 1 | 97 µA |
-| 24 to 31 | 3 | | 24 to 31 | 0 | 80 µA |
+| 0 to 17 | 5 | | 0 to 7 | 3 | 130 µA |
+| 18 to 26 | 4 | | 8 to 15 | 2 | 113 µA |
+| 27 to 31 | 3 | | 16 to 23 | 1 | 97 µA |
+| | | | 24 to 31 | 0 | 80 µA |
 
 ## Monitor trim
 

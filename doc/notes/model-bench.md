@@ -49,23 +49,7 @@ Each worst figure names its channel (bandwidth_min_channel and so on), and model
 
 ## Transconductor table
 
-The controller's table (gm_code_of, see the note Controller logic) was picked on this model: code 5 on bands 0 to 15, code 4 on bands 16 to 23 and code 3 on bands 24 to 31. Kcp per code is the fifteen-code table of the note Sampling transconductor (section Kcp per code) at each corner. At ss_hot code 15 was the first code of that run and read low, so its value comes from the seven-code run of the same note (2.51 µA/V).
-
-Every table made of runs of adjacent bands, with codes 2 to 14 so that each pick has a code on both sides and never rising towards the fast bands, was scored by crobit.loopeq (1 ns charge delay) on the band of every channel at tt, ss_hot and ff_cold, with the model's Kpd and Kv at each lock point. The score is the worst channel's distance inside 4 to 20 MHz, as a ratio, over all three corners. The ring fits at tt and ss_hot are those of the previous model bench runs, and at ff_cold those of the gain-check runs (note Model: ring gain at the lock point), each with the vtune limits that the new transconductor's compliance gives. Three runs of bands reach the best score, 1.134, and neither more runs nor one code for each eighth of the bands raises it. A table free to rise and fall from band to band reaches 1.160, so we kept the simple one.
-
-| table, code on bands | score | tt (MHz) | ss_hot (MHz) | ff_cold (MHz) |
-|---|---|---|---|---|
-| 5 on 0–15, 4 on 16–23, 3 on 24–31 (picked) | 1.134 | 7.41 to 9.73 | 4.56 to 5.91 | 11.69 to 17.63 |
-| 5 on 0–15, 4 on 16–27, 3 on 28–31 | 1.123 | 8.07 to 10.72 | 4.56 to 6.44 | 12.88 to 17.81 |
-| 6 on 0–7, 5 on 8–15, 4 on 16–23, 3 on 24–31 | 1.114 | 7.41 to 10.02 | 4.56 to 5.91 | 11.69 to 17.95 |
-| 5 on 0–15, 4 on 16–31 | 1.092 | 8.07 to 11.36 | 4.56 to 7.51 | 12.88 to 18.31 |
-| 5 on 0–15, 4 on 16–19, 3 on 20–31 | 1.003 | 6.81 to 9.22 | 4.01 to 5.91 | 11.50 to 17.63 |
-| 5 on 0–11, 4 on 12–23, 3 on 24–31 | 0.991 | 7.37 to 9.73 | 3.97 to 5.91 | 11.69 to 16.62 |
-| 3 on 0–7, 2 on 8–31 (previous) | 0.625 | 3.80 to 5.73 | 2.50 to 4.40 | 6.01 to 8.67 |
-
-Both ends are set by bands that hold different channels at different corners. Band 14 holds N = 16 at ff_cold (17.63 MHz at code 5), and its neighbours 12 and 15 hold N = 12 and 13 at ss_hot. Band 17 holds N = 14 at ss_hot (4.56 MHz at code 4) and shares its run with band 16, which holds N = 17 at ff_cold. Bands 19, 21 and 23 hold a channel at both corners, and at one code their bandwidth spreads by 2.9 to 3.5 times from ss_hot to ff_cold (codes 3 to 5). A run of bands adds the spread between its own bands, against the factor of five between the rows, so about 13% is left at either end. The previous table is 2.5 times too weak on the present transconductor and leaves the 4 MHz row at tt and ss_hot.
-
-With each run's own fits and Kcp, the loop equation gives the step runs' bandwidth within 2% at tt (the runs read 0.6 to 1.9% lower) and within 8% at ss_hot (0.4% lower to 7.7% higher). The ss_hot Kcp that the bench measures at code 3 is 0.629 µA/V, 4.5% under the fifteen-code table, which puts N = 18 at 4.42 MHz against 4.65 MHz in the score.
+The controller's table (gm_code_of, see the note Controller logic) gives code 5 to bands 0 to 17, code 4 to bands 18 to 26 and code 3 to bands 27 to 31. It was picked on the transistor loop's own gain, with this model's bandwidth and peaking as bounds that every pick must hold (note Bandwidth on the loop's own gain). With that table the model's least and largest bandwidth are 8.14 and 10.20 MHz at tt, 5.12 and 6.73 MHz at ss_hot and 12.19 and 19.31 MHz at ff_cold (N = 17 on band 16 at code 5), with peaking at most 0.95 dB and lock time and jitter as on the table before (`python3 -m benches.model --corner C`, standalone, this release's cells). With each run's own fits and Kcp, the loop equation gives the step runs' bandwidth within 2 % at tt, 2.5 % at ff_cold and 3 % at ss_hot.
 
 ## Results
 
